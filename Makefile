@@ -30,11 +30,16 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	@test -s $@
 
 # ---- modulator for d_cosim ----
-rtl: $(BUILD)/rtl/mod_cosim.vvp
+rtl: $(BUILD)/rtl/mod_cosim.vvp $(BUILD)/rtl/loop_cosim.vvp
 
 $(BUILD)/rtl/mod_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s mod_cosim $(RTL)
+
+# the behavioural divider shares the modulator's one d_cosim instance
+$(BUILD)/rtl/loop_cosim.vvp: rtl/mash111.sv rtl/divctl.sv benches/behavioural/divider_model.sv benches/behavioural/loop_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s loop_cosim $^
 
 # ---- benches, one corner ----
 vco mmd dcc pump power loop: all

@@ -1,0 +1,71 @@
+# ============================================================================
+# phase.py  phase error, lock error and pump sign of the loop
+# ============================================================================
+"""Phase error of the divider against the reference, cycle by cycle."""
+
+import numpy as np
+
+
+class PhaseError(ValueError):
+    """The edges or ratios cannot be paired into reference cycles."""
+
+
+def _edges(values, what):
+    edges = np.asarray(values, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2 or not np.all(np.isfinite(edges)):
+        raise PhaseError(f"{what}: needs two or more finite edge times")
+    if np.any(np.diff(edges) <= 0):
+        raise PhaseError(f"{what}: edge times must increase")
+    return edges
+
+
+def pair(reference, divider, period):
+    """(reference edges, divider minus reference) for each divider edge, paired by cycle.
+
+    The first divider edge is paired with its nearest reference edge and the rest follow in order, so a slip
+    of a whole cycle shows as an error of a period rather than being hidden by a fresh nearest match.
+    """
+    reference = _edges(reference, "reference edges")
+    divider = _edges(divider, "divider edges")
+    start = int(np.argmin(np.abs(reference - divider[0])))
+    count = min(len(divider), len(reference) - start)
+    if count < 2:
+        raise PhaseError("fewer than two divider edges have a reference edge to pair with")
+    if abs(divider[0] - reference[start]) > period / 2:
+        raise PhaseError("the first divider edge lies more than half a period from every reference edge")
+    return reference[start:start + count], divider[:count] - reference[start:start + count]
+
+
+def quantization(ratios, mean_ratio, vco_period):
+    """Phase of each divider edge that the ratio sequence itself puts there, relative to the first edge."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 1 or len(ratios) == 0 or not np.all(np.isfinite(ratios)):
+        raise PhaseError("ratios: needs one or more finite values")
+    if not (mean_ratio > 0 and vco_period > 0):
+        raise PhaseError("mean ratio and oscillator period must be positive")
+    return np.concatenate([[0.0], np.cumsum(ratios - mean_ratio)]) * vco_period
+
+
+def lock_error(errors, window=32):
+    """Largest deviation from the mean over the last `window` cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < window or not np.all(np.isfinite(errors)):
+        raise PhaseError(f"lock error: needs {window} or more finite cycles, got {errors.size}")
+    tail = errors[-window:]
+    return float(np.max(np.abs(tail - tail.mean())))
+
+
+def wrong_sign(errors, charges, settled, threshold=50e-12):
+    """Cycles whose error is over `threshold` from `settled` and whose net pump charge does not oppose it.
+
+    A positive error is a late divider edge, which the pump must answer with positive charge into the filter.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.ndim != 1 or len(errors) == 0:
+        raise PhaseError("wrong sign: errors and charges must be two lists of the same length")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise PhaseError("wrong sign: errors and charges must be finite")
+    offset = errors - settled
+    judged = np.abs(offset) > threshold
+    return int(np.sum(judged & (np.sign(charges) != np.sign(offset)))), int(np.sum(judged))

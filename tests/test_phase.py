@@ -1,0 +1,95 @@
+# ============================================================================
+# test_phase.py  phase error, lock error and pump sign
+# ============================================================================
+import numpy as np
+import pytest
+
+from nermash import phase
+
+PERIOD = 8e-9
+
+
+def test_pair_gives_divider_minus_reference():
+    reference = np.arange(10) * PERIOD
+    divider = reference + 1e-9
+    _, errors = phase.pair(reference, divider, PERIOD)
+    assert np.allclose(errors, 1e-9)
+
+
+def test_pair_sign_of_an_early_divider():
+    reference = np.arange(10) * PERIOD + 5e-9
+    divider = reference - 0.3e-9
+    _, errors = phase.pair(reference, divider, PERIOD)
+    assert np.allclose(errors, -0.3e-9)
+
+
+def test_pair_keeps_a_cycle_slip_visible():
+    reference = np.arange(12) * PERIOD
+    divider = np.concatenate([reference[:6] + 1e-9, reference[7:] + 1e-9])
+    _, errors = phase.pair(reference, divider, PERIOD)
+    assert errors[5] == pytest.approx(1e-9)
+    assert errors[6] == pytest.approx(1e-9 + PERIOD)
+
+
+def test_pair_refuses_garbled_edges():
+    with pytest.raises(phase.PhaseError):
+        phase.pair([0.0], [1e-9, 2e-9], PERIOD)
+    with pytest.raises(phase.PhaseError):
+        phase.pair([0.0, 8e-9, 4e-9], [1e-9, 9e-9], PERIOD)
+    with pytest.raises(phase.PhaseError):
+        phase.pair([0.0, 8e-9], [float("nan"), 9e-9], PERIOD)
+
+
+def test_quantization_follows_the_ratio_sequence():
+    vco = PERIOD / 23.5
+    steps = phase.quantization([23, 24, 24, 23], 23.5, vco)
+    assert np.allclose(steps / vco, [0, -0.5, 0, 0.5, 0])
+
+
+def test_quantization_removes_the_modulator_wander():
+    vco = PERIOD / 23.5
+    ratios = np.array([23, 24] * 20)
+    reference = np.arange(41) * PERIOD
+    divider = reference[0] + 1e-9 + np.concatenate([[0], np.cumsum(ratios)]) * vco
+    _, errors = phase.pair(reference, divider, PERIOD)
+    cleaned = errors - phase.quantization(ratios, 23.5, vco)
+    assert np.allclose(cleaned, 1e-9)
+    assert phase.lock_error(cleaned) < 1e-15
+    assert phase.lock_error(errors) > 0.1 * vco
+
+
+def test_lock_error_is_the_largest_deviation_either_way():
+    tail = np.zeros(32)
+    tail[3], tail[20] = 7e-12, -19e-12
+    assert phase.lock_error(tail) == pytest.approx(19e-12 + tail.mean(), rel=1e-9)
+    assert phase.lock_error(-tail) == pytest.approx(19e-12 + tail.mean(), rel=1e-9)
+
+
+def test_lock_error_reads_only_the_window():
+    errors = np.concatenate([np.full(10, 500e-12), np.full(32, 1e-9)])
+    assert phase.lock_error(errors) == pytest.approx(0.0, abs=1e-18)
+    assert phase.lock_error(errors, window=33) > 400e-12
+
+
+def test_lock_error_refuses_a_short_run():
+    with pytest.raises(phase.PhaseError):
+        phase.lock_error(np.zeros(31))
+
+
+def test_wrong_sign_counts_only_opposed_cycles():
+    errors = np.array([1.2e-9, 0.8e-9, 1.02e-9, 1.3e-9])
+    charges = np.array([+1e-13, -1e-13, -1e-13, -1e-13])
+    wrong, judged = phase.wrong_sign(errors, charges, settled=1e-9)
+    assert (wrong, judged) == (1, 3)
+
+
+def test_wrong_sign_catches_a_swapped_pump():
+    errors = np.array([1.5e-9, 0.5e-9, 1.4e-9])
+    charges = np.array([+1e-13, -1e-13, +2e-13])
+    assert phase.wrong_sign(errors, charges, 1e-9) == (0, 3)
+    assert phase.wrong_sign(errors, -charges, 1e-9) == (3, 3)
+
+
+def test_wrong_sign_refuses_unequal_lists():
+    with pytest.raises(phase.PhaseError):
+        phase.wrong_sign([1e-9, 2e-9], [1e-13], 0.0)
