@@ -43,10 +43,10 @@ KVCO_GUESS = 64e6          # only to correct the preset vtune once
 MAX_STEP = 5e-12           # 60 points an oscillator period
 # divider periods from the edge that makes p to the period that counts it
 LATENCY = {"behavioural": 0, "transistor": 1}
-FILTER_CAPS = {"x_lf.c1top": 63e-12, "cp_out": 2.6e-12, "vtune": 0.5e-12}
+FILTER_CAPS = {"x_lf.c1_top": 63e-12, "cp_out": 2.6e-12, "vtune": 0.5e-12}
 
 PROBES = ["xip.ref", "div_clk", "p0", "p1", "p2", "p3", "xip.ck_p", "xip.ck_n",
-          "xip.cp_out", "xip.vtune", "xip.x_lf.c1top"]
+          "xip.cp_out", "xip.vtune", "xip.x_lf.c1_top"]
 
 
 class LoopFailure(RuntimeError):
@@ -67,14 +67,14 @@ def analog_top(behavioural):
     return text
 
 
-def ratio_bits():
+def ratio_bits(n_int, frac):
     """n_int[0..4] then frac[0..23], LSB first."""
-    return [(N_INT >> k) & 1 for k in range(5)] + [(FRAC >> k) & 1 for k in range(24)]
+    return [(n_int >> k) & 1 for k in range(5)] + [(frac >> k) & 1 for k in range(24)]
 
 
-def modulator_lines(behavioural):
+def modulator_lines(behavioural, n_int, frac):
     """The modulator's cell, or for a behavioural divider the bench's own d_cosim that holds both."""
-    bits = ratio_bits()
+    bits = ratio_bits(n_int, frac)
     if "divider" not in behavioural:
         ties = " ".join("vdd" if bit else "0" for bit in bits)
         return [f"xmod vdd 0 div_clk modrst 0 {ties} p0 p1 p2 p3 modulator"]
@@ -95,7 +95,7 @@ def modulator_lines(behavioural):
     ]
 
 
-def deck(folder, header, netlist, corner, behavioural, release, ref_delay, vtune, tstop):
+def deck(folder, header, netlist, corner, behavioural, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, probes=PROBES):
     preset = PRESET[corner]
     band = [(preset["band"] >> k) & 1 for k in range(4)]
     code = [(preset["icp"] >> k) & 1 for k in range(3)]
@@ -130,16 +130,16 @@ def deck(folder, header, netlist, corner, behavioural, release, ref_delay, vtune
         f"xip vdd 0 ref_clk clk_out div_clk p0 p1 p2 p3 {pins} nermash_analog",
         "cout clk_out 0 100f",
         *(["rout clk_out 0 100k"] if "support" in behavioural else []),
-        *modulator_lines(behavioural),
+        *modulator_lines(behavioural, n_int, frac),
         "",
-        f".ic v(xip.cp_out)={vtune:.5f} v(xip.vtune)={vtune:.5f} v(xip.x_lf.c1top)={vtune:.5f}",
+        f".ic v(xip.cp_out)={vtune:.5f} v(xip.vtune)={vtune:.5f} v(xip.x_lf.c1_top)={vtune:.5f}",
         f".ic v(xip.tank_p)={vdd_guess - 0.05:.3f} v(xip.tank_n)={vdd_guess + 0.05:.3f}",
         ".option method=trap",
         f".tran {MAX_STEP:.3g} {tstop:.6g}",
         ".control",
         "set filetype=binary",
         "run",
-        "write loop.raw " + " ".join(f"v({probe})" for probe in PROBES),
+        "write loop.raw " + " ".join(probe if probe.startswith("i(") else f"v({probe})" for probe in probes),
         ".endc",
         ".end",
     ]
@@ -171,14 +171,11 @@ def vco_edges(data):
 
 
 def applied_ratios(data, divider, vdd):
-    """16 + p sampled 3 ns after each divider edge, when the new p has settled."""
-    ratios = []
-    for edge in divider:
-        at = np.searchsorted(data["time"], edge + 3e-9)
-        if at >= len(data["time"]):
-            break
-        ratios.append(16 + sum(int(data[f"v(p{bit})"][at] > vdd / 2) << bit for bit in range(4)))
-    return np.array(ratios)
+    """16 + p, read 3 ns after each divider edge when the new p has settled."""
+    instants = divider + 3e-9
+    instants = instants[instants < data["time"][-1]]
+    bits = [data[f"v(p{bit})"] for bit in range(4)]
+    return 16 + count.code_at(data["time"], bits, instants, vdd / 2, margin=0.2 * vdd)
 
 
 def pump_charges(data, reference, settled):
@@ -211,8 +208,10 @@ def measure(data, release, vdd, latency):
     usable = min(len(measured), len(expected))
     count_errors = count.count_errors(measured[:usable], expected[:usable])
 
-    steps = phase.quantization(ratios[:len(errors) - 1], RATIO, T_REF / RATIO)
-    cleaned = errors[:len(steps)] - steps
+    # The period that starts at edge j counts the p made at edge j - latency.
+    tail = errors[latency:latency + len(ratios)]
+    steps = phase.quantization(ratios[:len(tail) - 1], RATIO, T_REF / RATIO)
+    cleaned = tail - steps
     settled = float(np.mean(errors[-32:]))
     charges = pump_charges(data, paired[:len(errors)], settled)
     keep = np.isfinite(charges)
@@ -229,9 +228,10 @@ def measure(data, release, vdd, latency):
     }, cleaned
 
 
-def preset_run(folder, header, netlist, corner, behavioural, vdd, vtune):
+def preset_run(folder, header, netlist, corner, behavioural, vdd, vtune, n_int=N_INT, frac=FRAC):
     """Open loop at a preset vtune: oscillator frequency and the divider's edges."""
-    path = deck(folder, header, netlist, corner, behavioural, release=2 * T_PRESET, ref_delay=1e-9, vtune=vtune, tstop=T_PRESET)
+    path = deck(folder, header, netlist, corner, behavioural, release=2 * T_PRESET, ref_delay=1e-9, vtune=vtune,
+                tstop=T_PRESET, n_int=n_int, frac=frac)
     _, seconds = simulate(path)
     data = raw.read(folder / "loop.raw")
     vco = vco_edges(data)
@@ -241,6 +241,28 @@ def preset_run(folder, header, netlist, corner, behavioural, vdd, vtune):
         raise LoopFailure(f"preset run: {len(late)} oscillator and {len(divider)} divider edges")
     frequency = (len(late) - 1) / (late[-1] - late[0])
     return frequency, divider, seconds
+
+
+def preset(folder, header, netlist, corner, behavioural, vdd, n_int=N_INT, frac=FRAC, step=PHASE_STEP):
+    """Preset vtune from two open-loop runs, and place the reference ahead of a divider edge by offset and step."""
+    target, vtune, seconds = (n_int + frac / 2**24) / T_REF, PRESET[corner]["vtune"], 0.0
+    for run in range(2):
+        frequency, divider, spent = preset_run(folder, header, netlist, corner, behavioural, vdd, vtune, n_int, frac)
+        seconds += spent
+        if run == 0:
+            vtune += (target - frequency) / KVCO_GUESS
+    edge = divider[np.searchsorted(divider, T_RELEASE)]
+    ref_delay = edge - BLEED_OFFSET - step
+    return {"vtune": vtune, "error_hz": frequency - target, "ref_delay": ref_delay, "release": ref_delay - T_REF / 2,
+            "seconds": seconds}
+
+
+def links(folder):
+    """The compiled modulator models, under the lower-case names the decks use."""
+    for name in ("mod_cosim.vvp", "loop_cosim.vvp"):
+        link = folder / name
+        link.unlink(missing_ok=True)
+        link.symlink_to(ROOT / "build" / "rtl" / name)
 
 
 def main():
@@ -257,41 +279,25 @@ def main():
     behavioural = {name for name in args.behavioural.split(",") if name}
     folder = Path(args.dir).resolve()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    for name in ("mod_cosim.vvp", "loop_cosim.vvp"):
-        link = folder / name
-        link.unlink(missing_ok=True)
-        link.symlink_to(ROOT / "build" / "rtl" / name)
-
-    # Two open-loop runs: the first corrects vtune, the second gives the divider edges at that vtune.
-    target, vtune, preset_seconds = RATIO / T_REF, PRESET[args.corner]["vtune"], 0.0
-    for run in range(2):
-        frequency, divider, seconds = preset_run(folder, args.header, args.netlist, args.corner, behavioural, vdd, vtune)
-        preset_seconds += seconds
-        if run == 0:
-            vtune += (target - frequency) / KVCO_GUESS
-    print(f"preset_error_mhz = {(frequency - target) / 1e6:.4f}")
-    print(f"preset_vtune_v = {vtune:.4f}")
-
-    # Release the detector on a divider edge and put the reference ahead of it by the offset and the step.
-    edge = divider[np.searchsorted(divider, T_RELEASE)]
-    ref_delay = edge - BLEED_OFFSET - PHASE_STEP
-    while ref_delay - T_REF > T_RELEASE - T_REF:
-        ref_delay -= T_REF
-    release = ref_delay - T_REF / 2
-    path = deck(folder, args.header, args.netlist, args.corner, behavioural, release, ref_delay, vtune, release + args.settle)
+    links(folder)
+    plan = preset(folder, args.header, args.netlist, args.corner, behavioural, vdd)
+    print(f"preset_error_mhz = {plan['error_hz'] / 1e6:.4f}")
+    print(f"preset_vtune_v = {plan['vtune']:.4f}")
+    path = deck(folder, args.header, args.netlist, args.corner, behavioural, plan["release"], plan["ref_delay"],
+                plan["vtune"], plan["release"] + args.settle)
     _, seconds = simulate(path)
     latency = LATENCY["behavioural" if "divider" in behavioural else "transistor"]
-    figures, cleaned = measure(raw.read(folder / "loop.raw"), release, vdd, latency)
+    figures, cleaned = measure(raw.read(folder / "loop.raw"), plan["release"], vdd, latency)
     np.save(folder / "phase_error.npy", cleaned)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {seconds + preset_seconds:.1f}")
+    print(f"cpu_s = {seconds + plan['seconds']:.1f}")
     print(f"form_{FORM[args.corner]} = 1")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LoopFailure, phase.PhaseError, count.CountError if hasattr(count, "CountError") else LoopFailure, raw.RawError) as error:
+    except (LoopFailure, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

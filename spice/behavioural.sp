@@ -50,8 +50,8 @@ btn tank_n vss v = v(vdd) - swing - swing*sin(6.283185307*v(phase))
 
 * ---- loop filter of ideal elements ----
 .subckt lf_beh vdd vss force cp_out vtune
-r1 cp_out c1top 12.5k
-c1 c1top vss 63p
+r1 cp_out c1_top 12.5k
+c1 c1_top vss 63p
 c2 cp_out vss 2.6p
 r3 cp_out vtune 20k
 c3 vtune vss 0.25p
