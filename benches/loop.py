@@ -20,7 +20,6 @@ from nermash import count, phase, raw  # noqa: E402
 # ---- frequency plan of the run ----
 N_INT = 24
 FRAC = round(0.3 * 2**24)
-RATIO = N_INT + FRAC / 2**24
 T_REF = 8e-9
 
 # ---- presets per corner: band, pump code and vtune guess ----
@@ -30,41 +29,49 @@ PRESET = {
     "fast": {"band": 7, "icp": 3, "vtune": 0.60},
 }
 
-# Form of the run at each corner, fixed from `make loop-timing` (benches/loop_timing.txt).
-FORM = {"tt": "whole", "slow": "whole", "fast": "whole"}
+# Form of the run at each corner, fixed from `make loop-timing` (benches/loop_timing.txt): the whole deck
+# would take hours for the settling time, so every corner takes the two-run form.
+FORM = {"tt": "two_run", "slow": "two_run", "fast": "two_run"}
 
-# ---- run lengths ----
-T_RELEASE = 40e-9          # detector held in reset while oscillator and divider start
-T_PRESET = T_RELEASE + 16e-9
-T_SETTLE = 2.0e-6          # from release to the end of the run
+# ---- run lengths and steps ----
+T_RELEASE = 30e-9          # detector held in reset while oscillator and divider start
+T_OPEN = T_RELEASE + 16e-9
+T_SETTLE = 1.6e-6          # settling run, release to end
+SHORT_CYCLES = 10          # transistor run started in lock
 PHASE_STEP = 0.4e-9        # divider lag at release beyond the bleed offset
 BLEED_OFFSET = T_REF / 8
-KVCO_GUESS = 64e6          # only to correct the preset vtune once
-MAX_STEP = 5e-12           # 60 points an oscillator period
+KVCO_GUESS = 64e6          # first vtune correction only; the fit takes over
+FIT_OFFSET = 0.08          # first open-loop run sits this far above the guess, so the fit has a span
+MAX_STEP = {"cell": 5e-12, "model": 50e-12}   # 60 points an oscillator period, or the detector's edges alone
+VARACTOR_SHARE = 0.25e-12  # drawn C3 leaves this to the varactors, so the settling run puts it on vtune
+
 # divider periods from the edge that makes p to the period that counts it
-LATENCY = {"behavioural": 0, "transistor": 1}
+LATENCY = {"model": 0, "cell": 1}
 FILTER_CAPS = {"x_lf.c1_top": 63e-12, "cp_out": 2.6e-12, "vtune": 0.5e-12}
 
-PROBES = ["xip.ref", "div_clk", "p0", "p1", "p2", "p3", "xip.ck_p", "xip.ck_n",
-          "xip.cp_out", "xip.vtune", "xip.x_lf.c1_top"]
+PROBES = ["xip.ref", "div_clk", "p0", "p1", "p2", "p3", "xip.cp_out", "xip.vtune", "xip.x_lf.c1_top"]
+TANK_PROBES = ["xip.ck_p", "xip.ck_n"]
+
+# blocks of nermash_analog that the settling run leaves to the oscillator model
+OSCILLATOR_SIDE = ("vco", "coil_pi", "vbuf", "mmd", "retime", "outbuf", "dcc")
 
 
 class LoopFailure(RuntimeError):
     """The run gave nothing that can be measured."""
 
 
-# ---- decks ----
-def analog_top(behavioural):
-    """nermash_analog with the named blocks swapped for their behavioural stand-ins."""
+# ============================================================================
+# Decks
+# ============================================================================
+
+def analog_top(swap=(), drop=()):
+    """nermash_analog with blocks on their stand-ins of behavioural.sp, or left out, and vtune as a port."""
     text = (ROOT / "spice" / "nermash_analog.sp").read_text()
-    for block in ("pfd", "cp", "lf", "vco", "vbuf"):
-        if block in behavioural:
-            text = re.sub(rf"(?m)^(x_{block} .*) {block}$", rf"\1 {block}_beh", text)
-    if "divider" in behavioural:
-        text = re.sub(r"(?m)^x_(mmd|retime) .*\n", "", text)
-    if "support" in behavioural:
-        text = re.sub(r"(?m)^x_(bias|pref|vcomp|outbuf|dcc) .*\n", "", text)
-    return text
+    for name in swap:
+        text = re.sub(rf"(?m)^(x_\w+ .*) {name}$", rf"\1 {name}_beh", text)
+    for name in drop:
+        text = re.sub(rf"(?m)^x_\w+ .* {name}\n", "", text)
+    return text.replace("bleed_en vtune_force dcc_en hi lo\n", "bleed_en vtune_force dcc_en hi lo vtune\n", 1)
 
 
 def ratio_bits(n_int, frac):
@@ -72,44 +79,52 @@ def ratio_bits(n_int, frac):
     return [(n_int >> k) & 1 for k in range(5)] + [(frac >> k) & 1 for k in range(24)]
 
 
-def modulator_lines(behavioural, n_int, frac):
-    """The modulator's cell, or for a behavioural divider the bench's own d_cosim that holds both."""
+def modulator_lines(divider, n_int, frac, fit=None):
+    """The modulator's cell, or for a divider model the bench's own d_cosim that holds both."""
     bits = ratio_bits(n_int, frac)
-    if "divider" not in behavioural:
+    if divider == "cell":
         ties = " ".join("vdd" if bit else "0" for bit in bits)
-        return [f"xmod vdd 0 div_clk modrst 0 {ties} p0 p1 p2 p3 modulator"]
-    msb_first = ["one" if bit else "zero" for bit in bits[4::-1] + bits[:4:-1]]
+        return [f"xmod vdd 0 div_clk modrst 0 {ties} p0 p1 p2 p3 modulator vsupply={{vdd}}"]
+    msb_first = " ".join("one" if bit else "zero" for bit in bits[4::-1] + bits[:4:-1])
+    low, high = fit["slope"] * (0.0 - fit["vtune"]) + fit["frequency"], fit["slope"] * (1.5 - fit["vtune"]) + fit["frequency"]
     return [
+        "* ---- oscillator and divider fitted to this corner's open-loop runs ----",
         "aone one tie_high",
         "azero zero tie_low",
         ".model tie_high d_pullup",
         ".model tie_low d_pulldown",
-        "bsense cksense 0 v = {vdd/2} + 20*(v(xip.ck_p) - v(xip.ck_n))",
-        "ain [cksense modrst] [vco_d rst_d] loop_in",
+        "aosc vtune vco_d osc_fit",
+        f".model osc_fit d_osc cntl_array=[0 1.5] freq_array=[{low:.8g} {high:.8g}] duty_cycle=0.5 init_phase=0"
+        " rise_delay=1p fall_delay=1p",
+        "amodrst [modrst] [rst_d] loop_in",
         ".model loop_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        f"aloop [vco_d rst_d zero {' '.join(msb_first)}] [div_d p3_d p2_d p1_d p0_d] loop_model",
-        '.model loop_model d_cosim simulation="ivlng" sim_args=["./loop_cosim.vvp"] delay=1p',
+        f"aloop [vco_d rst_d zero {msb_first}] [div_d p3_d p2_d p1_d p0_d] loop_model",
+        f'.model loop_model d_cosim simulation="ivlng" sim_args=["./loop_cosim.vvp"] delay={fit["delay"]:.4g}',
         "aout [div_d p3_d p2_d p1_d p0_d] [div_raw p3 p2 p1 p0] loop_out",
         ".model loop_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p",
         "x_divbuf div_clk div_raw vdd 0 sg13g2_buf_4",
+        f"cvaractor vtune 0 {VARACTOR_SHARE:.4g}",
     ]
 
 
-def deck(folder, header, netlist, corner, behavioural, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, probes=PROBES):
-    preset = PRESET[corner]
+def deck(folder, env, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, fit=None, probes=None):
+    """One transient of the IP and its modulator. With a fit, the oscillator side runs on the fitted model."""
+    preset = PRESET[env["corner"]]
     band = [(preset["band"] >> k) & 1 for k in range(4)]
     code = [(preset["icp"] >> k) & 1 for k in range(3)]
-    # en rst_n b0..b3 icp0..icp2 bleed_en vtune_force dcc_en hi lo
-    pins = " ".join(["en", "rst_n"] + ["vdd" if bit else "0" for bit in band + code] + ["bleed_en", "0", "vdd", "hi", "lo"])
-    (folder / "analog.sp").write_text(analog_top(behavioural))
-    vdd_guess = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    divider = "model" if fit else "cell"
+    # en rst_n b0..b3 icp0..icp2 bleed_en vtune_force dcc_en hi lo vtune
+    pins = " ".join(["en", "rst_n"] + ["vdd" if bit else "0" for bit in band + code] + ["bleed_en", "0", "vdd", "hi", "lo", "vtune"])
+    (folder / "analog.sp").write_text(analog_top(drop=OSCILLATOR_SIDE if fit else ()))
+    probes = probes or PROBES + ([] if fit else TANK_PROBES)
+    vdd = env["vdd"]
     lines = [
         "* nermash closed loop from preset codes",
-        f".include {header}",
-        f".include {netlist}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
         f".include {ROOT}/spice/coil_pi.sp",
-        *([] if "divider" in behavioural else [f".include {ROOT}/spice/mmd.sp", f".include {ROOT}/spice/modulator.sp"]),
-        f".include {ROOT}/spice/behavioural.sp",
+        f".include {ROOT}/spice/mmd.sp",
+        f".include {ROOT}/spice/modulator.sp",
         ".include analog.sp",
         "",
         "* ---- supply, enables and resets ----",
@@ -122,20 +137,22 @@ def deck(folder, header, netlist, corner, behavioural, release, ref_delay, vtune
         "* the bleed would pull the filter while the detector is held, so it starts with the release",
         "rbleed rst_src bleed_en 1k",
         "",
-        "* ---- reference with real edges and a 50 ohm source ----",
-        f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} 50p 50p {T_REF / 2 - 50e-12:.6g} {T_REF:.6g})",
-        "rref ref_src ref_clk 50",
+        "* ---- reference: a sine through 50 ohm, squared by a kit buffer ----",
+        "* A pulse source here can stop ngspice with a time step too small at its breakpoints.",
+        f"vref ref_src 0 sin({{vdd/2}} {{vdd/2}} {1 / T_REF:.6g} 0 0 {-360 * (ref_delay % T_REF) / T_REF:.6g})",
+        "rref ref_src ref_sq 50",
+        "x_refin ref_clk ref_sq vdd 0 sg13g2_buf_1",
         "",
         "* ---- the IP and its logic ----",
         f"xip vdd 0 ref_clk clk_out div_clk p0 p1 p2 p3 {pins} nermash_analog",
         "cout clk_out 0 100f",
-        *(["rout clk_out 0 100k"] if "support" in behavioural else []),
-        *modulator_lines(behavioural, n_int, frac),
+        *(["rout clk_out 0 100k"] if fit else []),
+        *modulator_lines(divider, n_int, frac, fit),
         "",
-        f".ic v(xip.cp_out)={vtune:.5f} v(xip.vtune)={vtune:.5f} v(xip.x_lf.c1_top)={vtune:.5f}",
-        f".ic v(xip.tank_p)={vdd_guess - 0.05:.3f} v(xip.tank_n)={vdd_guess + 0.05:.3f}",
+        f".ic v(xip.cp_out)={vtune:.5f} v(vtune)={vtune:.5f} v(xip.x_lf.c1_top)={vtune:.5f}",
+        *([] if fit else [f".ic v(xip.tank_p)={vdd - 0.05:.3f} v(xip.tank_n)={vdd + 0.05:.3f}"]),
         ".option method=trap",
-        f".tran {MAX_STEP:.3g} {tstop:.6g}",
+        f".tran {MAX_STEP[divider]:.3g} {tstop:.6g}",
         ".control",
         "set filetype=binary",
         "run",
@@ -143,24 +160,30 @@ def deck(folder, header, netlist, corner, behavioural, release, ref_delay, vtune
         ".endc",
         ".end",
     ]
+    text = "\n".join(lines).replace("v(xip.vtune)", "v(vtune)") + "\n"
     path = folder / "loop.sp"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(text)
     return path
 
 
 def simulate(path):
-    """Run ngspice in the deck's folder; return (its output, processor seconds)."""
+    """Run ngspice in the deck's folder; return its processor seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (path.parent / (path.stem + ".log")).write_text(done.stdout + done.stderr)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if done.returncode or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted", done.stdout + done.stderr):
         raise LoopFailure(f"ngspice failed on {path}; see {path.stem}.log")
-    return done.stdout, seconds
+    stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", path.read_text())[1])
+    if raw.read(path.parent / "loop.raw")["time"][-1] < stop * (1 - 1e-6):
+        raise LoopFailure(f"{path.name} stopped before its end time of {stop:.4g} s")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-# ---- measurements ----
+# ============================================================================
+# Measurements
+# ============================================================================
+
 def edges(data, name, level, rising=True):
     return np.asarray(count.crossings(data["time"], data[f"v({name})"], level, rising=rising))
 
@@ -187,74 +210,148 @@ def pump_charges(data, reference, settled):
         if stop >= len(time):
             charges.append(np.nan)
             continue
-        charges.append(sum(cap * (data[f"v(xip.{node})"][stop] - data[f"v(xip.{node})"][start]) for node, cap in FILTER_CAPS.items()))
+        charges.append(sum(cap * (data[f"v({'' if node == 'vtune' else 'xip.'}{node})"][stop]
+                                  - data[f"v({'' if node == 'vtune' else 'xip.'}{node})"][start])
+                           for node, cap in FILTER_CAPS.items()))
     return np.array(charges)
 
 
-def measure(data, release, vdd, latency):
+def cycle_errors(data, release, vdd):
+    """(reference edges, divider minus reference, divider edges), one a cycle from the release."""
     reference = edges(data, "xip.ref", vdd / 2)
     divider = edges(data, "div_clk", vdd / 2)
     reference = reference[reference > release]
     divider = divider[divider > release]
-    if len(reference) < 64 or len(divider) < 64:
+    if len(reference) < 2 or len(divider) < 2:
         raise LoopFailure(f"only {len(reference)} reference and {len(divider)} divider edges after release")
-
     paired, errors = phase.pair(reference, divider, T_REF)
-    divider = divider[:len(errors)]
+    return paired, errors, divider[:len(errors)]
+
+
+def lock_figures(data, release, vdd, latency, ratio):
+    """Lock error with the quantization phase removed, and the settled offset."""
+    _, errors, divider = cycle_errors(data, release, vdd)
+    if len(errors) < 64:
+        raise LoopFailure(f"only {len(errors)} cycles after release")
+    ratios = applied_ratios(data, divider, vdd)
+    # The period that starts at edge j counts the p made at edge j - latency.
+    tail = errors[latency:latency + len(ratios)]
+    steps = phase.quantization(ratios[:len(tail) - 1], ratio, T_REF / ratio)
+    cleaned = tail - steps
+    return {
+        "lock_error_ps": phase.lock_error(cleaned) * 1e12,
+        "settled_raw_ps": float(np.mean(errors[-32:])) * 1e12,
+        "initial_error_ps": float(cleaned[0] - np.mean(cleaned[-32:])) * 1e12,
+        "vtune_end_v": float(data["v(vtune)"][-1]),
+    }, cleaned
+
+
+def count_and_sign(data, release, vdd, latency, settled):
+    """Divider counts against the p applied, and cycles whose pump charge has the wrong sign."""
+    paired, errors, divider = cycle_errors(data, release, vdd)
     ratios = applied_ratios(data, divider, vdd)
     counts = count.cycles_between(vco_edges(data), divider)
     expected = ratios[:len(ratios) - latency]
     measured = counts[latency:latency + len(expected)]
     usable = min(len(measured), len(expected))
-    count_errors = count.count_errors(measured[:usable], expected[:usable])
-
-    # The period that starts at edge j counts the p made at edge j - latency.
-    tail = errors[latency:latency + len(ratios)]
-    steps = phase.quantization(ratios[:len(tail) - 1], RATIO, T_REF / RATIO)
-    cleaned = tail - steps
-    settled = float(np.mean(errors[-32:]))
-    charges = pump_charges(data, paired[:len(errors)], settled)
+    charges = pump_charges(data, paired, settled)
     keep = np.isfinite(charges)
     wrong, judged = phase.wrong_sign(errors[keep], charges[keep], settled)
     return {
-        "lock_error_ps": phase.lock_error(cleaned) * 1e12,
-        "count_errors": count_errors,
+        "count_errors": count.count_errors(measured[:usable], expected[:usable]),
         "periods": usable,
         "wrong_sign": wrong,
         "sign_cycles": judged,
-        "settled_offset_ps": (settled - float(np.mean(steps[-32:]))) * 1e12,
-        "initial_error_ps": float(cleaned[0] - np.mean(cleaned[-32:])) * 1e12,
-        "vtune_end_v": float(data["v(xip.vtune)"][-1]),
-    }, cleaned
+    }
 
 
-def preset_run(folder, header, netlist, corner, behavioural, vdd, vtune, n_int=N_INT, frac=FRAC):
-    """Open loop at a preset vtune: oscillator frequency and the divider's edges."""
-    path = deck(folder, header, netlist, corner, behavioural, release=2 * T_PRESET, ref_delay=1e-9, vtune=vtune,
-                tstop=T_PRESET, n_int=n_int, frac=frac)
-    _, seconds = simulate(path)
+# ============================================================================
+# Runs
+# ============================================================================
+
+def open_loop(folder, env, vtune, n_int, frac, fit=None):
+    """Detector held in reset: oscillator frequency, divider edges, reference path delay, processor seconds."""
+    path = deck(folder, env, release=2 * T_OPEN, ref_delay=0.0, vtune=vtune, tstop=T_OPEN, n_int=n_int, frac=frac, fit=fit)
+    found = {"seconds": simulate(path)}
     data = raw.read(folder / "loop.raw")
+    found["divider"] = edges(data, "div_clk", env["vdd"] / 2)
+    reference = edges(data, "xip.ref", env["vdd"] / 2)
+    if len(found["divider"]) < 3 or len(reference) < 3:
+        raise LoopFailure(f"open loop: {len(found['divider'])} divider and {len(reference)} reference edges")
+    # the sine crosses mid-supply at whole periods; the buffers add their delay
+    found["ref_delay"] = float(np.median(reference - np.round(reference / T_REF) * T_REF))
+    if fit:
+        found["frequency"] = fit["frequency"] + fit["slope"] * (vtune - fit["vtune"])
+        return found
     vco = vco_edges(data)
-    divider = edges(data, "div_clk", vdd / 2)
-    late = vco[vco > T_PRESET / 2]
-    if len(late) < 20 or len(divider) < 3:
-        raise LoopFailure(f"preset run: {len(late)} oscillator and {len(divider)} divider edges")
-    frequency = (len(late) - 1) / (late[-1] - late[0])
-    return frequency, divider, seconds
+    late = vco[vco > T_OPEN / 2]
+    if len(late) < 20:
+        raise LoopFailure(f"open loop: {len(late)} oscillator edges")
+    found["frequency"] = (len(late) - 1) / (late[-1] - late[0])
+    # delay from the oscillator edge that ends a period to the divider edge
+    found["div_delay"] = found["divider"][-1] - vco[np.searchsorted(vco, found["divider"][-1]) - 1]
+    return found
 
 
-def preset(folder, header, netlist, corner, behavioural, vdd, n_int=N_INT, frac=FRAC, step=PHASE_STEP):
-    """Preset vtune from two open-loop runs, and place the reference ahead of a divider edge by offset and step."""
-    target, vtune, seconds = (n_int + frac / 2**24) / T_REF, PRESET[corner]["vtune"], 0.0
-    for run in range(2):
-        frequency, divider, spent = preset_run(folder, header, netlist, corner, behavioural, vdd, vtune, n_int, frac)
-        seconds += spent
-        if run == 0:
-            vtune += (target - frequency) / KVCO_GUESS
-    edge = divider[np.searchsorted(divider, T_RELEASE)]
-    ref_delay = edge - BLEED_OFFSET - step
-    return {"vtune": vtune, "error_hz": frequency - target, "ref_delay": ref_delay, "release": ref_delay - T_REF / 2,
-            "seconds": seconds}
+def fit_oscillator(folder, env, n_int, frac):
+    """Two open-loop transistor runs: the band's line f(vtune) near lock, and vtune and edges for lock."""
+    target = (n_int + frac / 2**24) / T_REF
+    first = PRESET[env["corner"]]["vtune"] + FIT_OFFSET
+    one = open_loop(folder, env, first, n_int, frac)
+    second = first + (target - one["frequency"]) / KVCO_GUESS
+    two = open_loop(folder, env, second, n_int, frac)
+    if abs(second - first) < 0.01:
+        raise LoopFailure("the two open-loop runs are too close in vtune for a fit")
+    slope = (two["frequency"] - one["frequency"]) / (second - first)
+    if not slope > 0:
+        raise LoopFailure(f"the oscillator's gain is {slope / 1e6:.1f} MHz/V; its sign or size is wrong")
+    return {"vtune": second, "frequency": two["frequency"], "slope": slope, "delay": max(two["div_delay"] - 60e-12, 1e-12),
+            "divider": two["divider"], "ref_path": two["ref_delay"], "seconds": one["seconds"] + two["seconds"],
+            "target": target}
+
+
+def reference_for(divider, ref_path, after, step):
+    """Source phase that puts the reference at the detector ahead of a divider edge by offset and step."""
+    edge = divider[np.searchsorted(divider, after)]
+    at_detector = edge - BLEED_OFFSET - step
+    return at_detector - ref_path, at_detector - T_REF / 2
+
+
+def two_run(folder, env, n_int=N_INT, frac=FRAC):
+    ratio = n_int + frac / 2**24
+    fit = fit_oscillator(folder, env, n_int, frac)
+    figures = {"kvco_fit_mhz_per_v": fit["slope"] / 1e6, "preset_vtune_v": fit["vtune"],
+               "preset_error_mhz": (fit["frequency"] - fit["target"]) / 1e6, "div_delay_ps": fit["delay"] * 1e12}
+
+    # settling run: transistors up to vtune, fitted oscillator and divider beyond it
+    lock_vtune = fit["vtune"] + (fit["target"] - fit["frequency"]) / fit["slope"]
+    model = open_loop(folder, env, lock_vtune, n_int, frac, fit=fit)
+    ref_delay, release = reference_for(model["divider"], model["ref_delay"], T_RELEASE, PHASE_STEP)
+    path = deck(folder, env, release, ref_delay, lock_vtune, release + T_SETTLE, n_int, frac, fit=fit)
+    seconds_settle = simulate(path) + model["seconds"]
+    lock, cleaned = lock_figures(raw.read(folder / "loop.raw"), release, env["vdd"], LATENCY["model"], ratio)
+    np.save(folder / "phase_error.npy", cleaned)
+    (folder / "loop.raw").rename(folder / "settle.raw")
+
+    # ten cycles on transistors, started in lock with the same step
+    ref_delay, release = reference_for(fit["divider"], fit["ref_path"], T_RELEASE, PHASE_STEP)
+    path = deck(folder, env, release, ref_delay, fit["vtune"], release + SHORT_CYCLES * T_REF, n_int, frac)
+    seconds_short = simulate(path)
+    short = count_and_sign(raw.read(folder / "loop.raw"), release, env["vdd"], LATENCY["cell"], lock["settled_raw_ps"] * 1e-12)
+    return figures | lock | short | {"cpu_settle_s": seconds_settle, "cpu_transistor_s": fit["seconds"] + seconds_short}
+
+
+def whole(folder, env, n_int=N_INT, frac=FRAC):
+    ratio = n_int + frac / 2**24
+    fit = fit_oscillator(folder, env, n_int, frac)
+    ref_delay, release = reference_for(fit["divider"], fit["ref_path"], T_RELEASE, PHASE_STEP)
+    path = deck(folder, env, release, ref_delay, fit["vtune"], release + T_SETTLE, n_int, frac)
+    seconds = simulate(path)
+    data = raw.read(folder / "loop.raw")
+    lock, cleaned = lock_figures(data, release, env["vdd"], LATENCY["cell"], ratio)
+    np.save(folder / "phase_error.npy", cleaned)
+    short = count_and_sign(data, release, env["vdd"], LATENCY["cell"], lock["settled_raw_ps"] * 1e-12)
+    return lock | short | {"cpu_transistor_s": fit["seconds"] + seconds}
 
 
 def links(folder):
@@ -265,34 +362,29 @@ def links(folder):
         link.symlink_to(ROOT / "build" / "rtl" / name)
 
 
+def environment(args):
+    if not (args.header and args.netlist):
+        raise LoopFailure("needs the corner's header and netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST)")
+    return {"header": args.header, "netlist": args.netlist, "corner": args.corner,
+            "vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default="", help="blocks on stand-ins: pfd,cp,lf,vco,vbuf,divider,support")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--settle", type=float, default=T_SETTLE)
+    parser.add_argument("--form", choices=("whole", "two_run"))
     args = parser.parse_args()
-    if not (args.header and args.netlist):
-        raise SystemExit("loop: needs the corner's header and netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST)")
-    behavioural = {name for name in args.behavioural.split(",") if name}
+    env = environment(args)
     folder = Path(args.dir).resolve()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     links(folder)
-    plan = preset(folder, args.header, args.netlist, args.corner, behavioural, vdd)
-    print(f"preset_error_mhz = {plan['error_hz'] / 1e6:.4f}")
-    print(f"preset_vtune_v = {plan['vtune']:.4f}")
-    path = deck(folder, args.header, args.netlist, args.corner, behavioural, plan["release"], plan["ref_delay"],
-                plan["vtune"], plan["release"] + args.settle)
-    _, seconds = simulate(path)
-    latency = LATENCY["behavioural" if "divider" in behavioural else "transistor"]
-    figures, cleaned = measure(raw.read(folder / "loop.raw"), plan["release"], vdd, latency)
-    np.save(folder / "phase_error.npy", cleaned)
+    form = args.form or FORM[args.corner]
+    figures = (two_run if form == "two_run" else whole)(folder, env)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {seconds + plan['seconds']:.1f}")
-    print(f"form_{FORM[args.corner]} = 1")
+    print(f"form_{form} = 1")
 
 
 if __name__ == "__main__":

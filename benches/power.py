@@ -2,6 +2,7 @@
 # ============================================================================
 # power.py  supply power of the whole deck in lock at 3.0 GHz
 # ============================================================================
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -17,29 +18,43 @@ N_INT, FRAC = 24, 0
 T_AVERAGE = 2 * loop.T_REF
 
 
+def average_power(data, start, vdd):
+    """Mean supply power over [start, end of run]."""
+    window = data["time"] >= start
+    time, current = data["time"][window], -data["i(vsupply)"][window]
+    if len(time) < 100 or time[-1] - time[0] < 0.9 * (data["time"][-1] - start):
+        raise loop.LoopFailure("too few points in the averaging window")
+    return vdd * np.trapezoid(current, time) / (time[-1] - time[0])
+
+
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    corner, vdd = os.environ.get("SIGNOFF_CORNER", "tt"), float(os.environ["SIGNOFF_VDD"])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    env = loop.environment(parser.parse_args())
+    folder = Path(parser.parse_args().dir).resolve()
     loop.links(folder)
 
-    plan = loop.preset(folder, header, netlist, corner, set(), vdd, n_int=N_INT, frac=FRAC)
-    stop = plan["release"] + 6 * loop.T_REF
-    path = loop.deck(folder, header, netlist, corner, set(), plan["release"], plan["ref_delay"], plan["vtune"], stop,
-                     n_int=N_INT, frac=FRAC, probes=["i(vsupply)", "xip.vtune", "xip.ck_p", "xip.ck_n"])
-    loop.simulate(path)
+    # one open-loop run to find vtune for 3.0 GHz, then the loop closed for six reference periods
+    target = N_INT / loop.T_REF
+    guess = loop.PRESET[env["corner"]]["vtune"]
+    found = loop.open_loop(folder, env, guess, N_INT, FRAC)
+    seconds = found["seconds"]
+    vtune = guess + (target - found["frequency"]) / loop.KVCO_GUESS
+    ref_delay, release = loop.reference_for(found["divider"], found["ref_delay"], loop.T_RELEASE, 0.0)
+    stop = release + 6 * loop.T_REF
+    path = loop.deck(folder, env, release, ref_delay, vtune, stop, N_INT, FRAC,
+                     probes=["i(vsupply)", "xip.ck_p", "xip.ck_n"])
+    seconds += loop.simulate(path)
     data = raw.read(folder / "loop.raw")
 
-    # whole reference periods at the end of the run
-    time, current = data["time"], -data["i(vsupply)"]
-    window = time >= stop - T_AVERAGE
-    if np.count_nonzero(window) < 100:
-        raise loop.LoopFailure("too few points in the averaging window")
-    average = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
     edges = loop.vco_edges(data)
     late = edges[edges > stop - T_AVERAGE]
     print(f"vco_ghz = {(len(late) - 1) / (late[-1] - late[0]) / 1e9:.5f}")
-    print(f"total_mw = {vdd * average * 1e3:.4f}")
+    print(f"total_mw = {average_power(data, stop - T_AVERAGE, env['vdd']) * 1e3:.4f}")
+    print(f"cpu_s = {seconds:.1f}")
 
 
 if __name__ == "__main__":
