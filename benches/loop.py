@@ -34,7 +34,7 @@ PRESET = {
 FORM = {"tt": "two_run", "slow": "two_run", "fast": "two_run"}
 
 # ---- run lengths and steps ----
-T_RELEASE = 30e-9          # detector held in reset while oscillator and divider start
+T_RELEASE = 20e-9          # detector held in reset while oscillator and divider start
 T_OPEN = T_RELEASE + 16e-9
 T_SETTLE = 1.6e-6          # settling run, release to end
 SHORT_CYCLES = 10          # transistor run started in lock
@@ -42,7 +42,7 @@ PHASE_STEP = 0.4e-9        # divider lag at release beyond the bleed offset
 BLEED_OFFSET = T_REF / 8
 KVCO_GUESS = 64e6          # first vtune correction only; the fit takes over
 FIT_OFFSET = 0.08          # first open-loop run sits this far above the guess, so the fit has a span
-MAX_STEP = {"cell": 5e-12, "model": 50e-12}   # 60 points an oscillator period, or the detector's edges alone
+MAX_STEP = {"cell": 6.5e-12, "model": 50e-12}   # 50 points an oscillator period, or the detector's edges alone
 VARACTOR_SHARE = 0.25e-12  # drawn C3 leaves this to the varactors, so the settling run puts it on vtune
 
 # divider periods from the edge that makes p to the period that counts it
@@ -151,7 +151,8 @@ def deck(folder, env, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, 
         "",
         f".ic v(xip.cp_out)={vtune:.5f} v(vtune)={vtune:.5f} v(xip.x_lf.c1_top)={vtune:.5f}",
         *([] if fit else [f".ic v(xip.tank_p)={vdd - 0.05:.3f} v(xip.tank_n)={vdd + 0.05:.3f}"]),
-        ".option method=trap",
+        "* KLU gives the same edges as Sparse here in three quarters of the time; no .noise is run",
+        ".option method=trap klu",
         f".tran {MAX_STEP[divider]:.3g} {tstop:.6g}",
         ".control",
         "set filetype=binary",

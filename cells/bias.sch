@@ -1,0 +1,319 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================
+bias.sch   beta-multiplier bias, ten 50 uA sources
+============================================================} -400 -260 0 0 0.4 0.4 {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 30 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 60 0 0 {name=p3 lab=en}
+C {opin.sym} -400 90 0 0 {name=p4 lab=ib_vco}
+C {opin.sym} -400 120 0 0 {name=p5 lab=ib_vbuf}
+C {opin.sym} -400 150 0 0 {name=p6 lab=ib_div1}
+C {opin.sym} -400 180 0 0 {name=p7 lab=ib_div2}
+C {opin.sym} -400 210 0 0 {name=p8 lab=ib_div3}
+C {opin.sym} -400 240 0 0 {name=p9 lab=ib_div4}
+C {opin.sym} -400 270 0 0 {name=p10 lab=ib_retime}
+C {opin.sym} -400 300 0 0 {name=p11 lab=ib_outbuf}
+C {opin.sym} -400 330 0 0 {name=p12 lab=ib_dcc}
+C {opin.sym} -400 360 0 0 {name=p13 lab=ib_vcomp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 0 {name=l14 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 30 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l17 sig_type=std_logic lab=vss}
+T {unit device of the multiplier, L 2u for matching} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN2
+l=2u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -30 0 0 {name=l18 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 280 0 0 0 {name=l19 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 320 30 0 0 {name=l20 sig_type=std_logic lab=vres}
+C {lab_pin.sym} 320 0 0 0 {name=l21 sig_type=std_logic lab=vss}
+T {K = 4 against MN1, same finger} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1
+w=1u
+l=72u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 -30 0 0 {name=l22 sig_type=std_logic lab=vres}
+C {lab_pin.sym} 600 30 0 0 {name=l23 sig_type=std_logic lab=vss}
+T {18.7 k, sets the core to 5 uA at tt} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP1
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 30 0 0 {name=l24 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 880 0 0 0 {name=l25 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 920 -30 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 0 0 0 {name=l27 sig_type=std_logic lab=vdd}
+T {5 uA unit mirror, core kept small for the power budget} 940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP2
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 30 0 0 {name=l28 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1180 0 0 0 {name=l29 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1220 -30 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 0 0 0 {name=l31 sig_type=std_logic lab=vdd}
+T {diode of the PMOS mirror} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 260 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -40 260 0 0 {name=l32 sig_type=std_logic lab=en}
+C {lab_pin.sym} 40 260 0 0 {name=l33 sig_type=std_logic lab=en_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=MS1
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 290 0 0 {name=l34 sig_type=std_logic lab=vsu}
+C {lab_pin.sym} 280 260 0 0 {name=l35 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 320 230 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 260 0 0 {name=l37 sig_type=std_logic lab=vdd}
+T {weak pull-up, under 1 uA} 340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=MS2
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 230 0 0 {name=l38 sig_type=std_logic lab=vsu}
+C {lab_pin.sym} 580 260 0 0 {name=l39 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 620 290 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 260 0 0 {name=l41 sig_type=std_logic lab=vss}
+T {releases start-up once vbn rises} 640 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=MS3
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 230 0 0 {name=l42 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 880 260 0 0 {name=l43 sig_type=std_logic lab=vsu}
+C {lab_pin.sym} 920 290 0 0 {name=l44 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 920 260 0 0 {name=l45 sig_type=std_logic lab=vss}
+T {injects current while the core is off} 940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MS4
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 230 0 0 {name=l46 sig_type=std_logic lab=vsu}
+C {lab_pin.sym} 1180 260 0 0 {name=l47 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 1220 290 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 260 0 0 {name=l49 sig_type=std_logic lab=vss}
+T {holds start-up off when disabled} 1240 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=ME1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 290 0 0 {name=l50 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1480 260 0 0 {name=l51 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1520 230 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 260 0 0 {name=l53 sig_type=std_logic lab=vdd}
+T {en low turns every PMOS off} 1540 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=ME2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 490 0 0 {name=l54 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 520 0 0 {name=l55 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 20 550 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 520 0 0 {name=l57 sig_type=std_logic lab=vss}
+T {en low discharges vbn} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MO0
+l=1u
+w=10u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 810 0 0 {name=l58 sig_type=std_logic lab=ib_vco}
+C {lab_pin.sym} -20 780 0 0 {name=l59 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 750 0 0 {name=l60 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 780 0 0 {name=l61 sig_type=std_logic lab=vdd}
+T {10 x MP1 for 50 uA} 40 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 780 0 0 {name=MO1
+l=1u
+w=10u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 810 0 0 {name=l62 sig_type=std_logic lab=ib_vbuf}
+C {lab_pin.sym} 280 780 0 0 {name=l63 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 750 0 0 {name=l64 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 780 0 0 {name=l65 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 780 0 0 {name=MO2
+l=1u
+w=10u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 810 0 0 {name=l66 sig_type=std_logic lab=ib_div1}
+C {lab_pin.sym} 580 780 0 0 {name=l67 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 620 750 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 780 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 0 {name=MO3
+l=1u
+w=10u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 810 0 0 {name=l70 sig_type=std_logic lab=ib_div2}
+C {lab_pin.sym} 880 780 0 0 {name=l71 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 920 750 0 0 {name=l72 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 780 0 0 {name=l73 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 780 0 0 {name=MO4
+l=1u
+w=10u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 810 0 0 {name=l74 sig_type=std_logic lab=ib_div3}
+C {lab_pin.sym} 1180 780 0 0 {name=l75 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1220 750 0 0 {name=l76 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 780 0 0 {name=l77 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 780 0 0 {name=MO5
+l=1u
+w=10u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 810 0 0 {name=l78 sig_type=std_logic lab=ib_div4}
+C {lab_pin.sym} 1480 780 0 0 {name=l79 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1520 750 0 0 {name=l80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 780 0 0 {name=l81 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MO6
+l=1u
+w=10u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1070 0 0 {name=l82 sig_type=std_logic lab=ib_retime}
+C {lab_pin.sym} -20 1040 0 0 {name=l83 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 1010 0 0 {name=l84 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1040 0 0 {name=l85 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1040 0 0 {name=MO7
+l=1u
+w=10u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1070 0 0 {name=l86 sig_type=std_logic lab=ib_outbuf}
+C {lab_pin.sym} 280 1040 0 0 {name=l87 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 1010 0 0 {name=l88 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 1040 0 0 {name=l89 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1040 0 0 {name=MO8
+l=1u
+w=10u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1070 0 0 {name=l90 sig_type=std_logic lab=ib_dcc}
+C {lab_pin.sym} 580 1040 0 0 {name=l91 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 620 1010 0 0 {name=l92 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1040 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1040 0 0 {name=MO9
+l=1u
+w=10u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1070 0 0 {name=l94 sig_type=std_logic lab=ib_vcomp}
+C {lab_pin.sym} 880 1040 0 0 {name=l95 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 920 1010 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1040 0 0 {name=l97 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CW0 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 0 {name=l98 sig_type=std_logic lab=ib_vco}
+C {lab_pin.sym} 0 1330 0 0 {name=l99 sig_type=std_logic lab=vss}
+T {wire to consumer} 20 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 1270 0 0 {name=l100 sig_type=std_logic lab=ib_vbuf}
+C {lab_pin.sym} 300 1330 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1300 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 600 1270 0 0 {name=l102 sig_type=std_logic lab=ib_div1}
+C {lab_pin.sym} 600 1330 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 1300 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 900 1270 0 0 {name=l104 sig_type=std_logic lab=ib_div2}
+C {lab_pin.sym} 900 1330 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 1300 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 1270 0 0 {name=l106 sig_type=std_logic lab=ib_div3}
+C {lab_pin.sym} 1200 1330 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 1300 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1500 1270 0 0 {name=l108 sig_type=std_logic lab=ib_div4}
+C {lab_pin.sym} 1500 1330 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1560 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1530 0 0 {name=l110 sig_type=std_logic lab=ib_retime}
+C {lab_pin.sym} 0 1590 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 1560 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 1530 0 0 {name=l112 sig_type=std_logic lab=ib_outbuf}
+C {lab_pin.sym} 300 1590 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1560 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 600 1530 0 0 {name=l114 sig_type=std_logic lab=ib_dcc}
+C {lab_pin.sym} 600 1590 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 1560 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 900 1530 0 0 {name=l116 sig_type=std_logic lab=ib_vcomp}
+C {lab_pin.sym} 900 1590 0 0 {name=l117 sig_type=std_logic lab=vss}

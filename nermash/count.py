@@ -1,0 +1,85 @@
+# ============================================================================
+# count.py  divider period counts from simulated waveforms
+# ============================================================================
+"""Edges, oscillator cycles per divider period, and count errors."""
+
+import numpy as np
+
+
+def _trace(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise ValueError("time and value must be 1-D arrays of the same length")
+    if len(time) < 2:
+        raise ValueError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase strictly")
+    return time, value
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, linearly interpolated."""
+    time, value = _trace(time, value)
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _edges(edges, what):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError(f"{what} must be a 1-D array of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{what} must increase strictly")
+    return edges
+
+
+def cycles_between(clock_edges, output_edges):
+    """Clock edges in each output period (after one output edge, up to and at the next)."""
+    clock = _edges(clock_edges, "clock edges")
+    output = _edges(output_edges, "output edges")
+    if len(output) < 2:
+        raise ValueError("at least two output edges are needed for one period")
+    if len(clock) == 0 or clock[0] > output[0] or clock[-1] < output[-1]:
+        raise ValueError("clock edges must span every output period")
+    index = np.searchsorted(clock, output, side="right")
+    return np.diff(index)
+
+
+def code_at(time, bits, instants, level, margin=0.0):
+    """Integer formed by the bit waveforms (LSB first) at each instant.
+
+    A bit closer to level than margin at an instant is still switching and raises ValueError.
+    """
+    if len(bits) == 0:
+        raise ValueError("no bit waveforms")
+    instants = _edges(instants, "instants")
+    code = np.zeros(len(instants), dtype=int)
+    for weight, wave in enumerate(bits):
+        t, v = _trace(time, wave)
+        if len(instants) and (instants[0] < t[0] or instants[-1] > t[-1]):
+            raise ValueError("instants lie outside the waveform")
+        sample = np.interp(instants, t, v)
+        if np.any(np.abs(sample - level) < margin):
+            raise ValueError(f"bit {weight} is switching at a sampling instant")
+        code += (sample >= level).astype(int) << weight
+    return code
+
+
+def count_errors(counts, expected):
+    """Number of periods whose count differs from the expected one."""
+    counts = np.asarray(counts)
+    expected = np.asarray(expected)
+    if counts.ndim != 1 or counts.shape != expected.shape:
+        raise ValueError("counts and expected must be 1-D and of the same length")
+    if len(counts) == 0:
+        raise ValueError("nothing was counted")
+    return int(np.count_nonzero(counts != expected))

@@ -1,0 +1,59 @@
+# ============================================================================
+# duty.py  duty cycle of a clock waveform
+# ============================================================================
+
+import numpy as np
+
+
+def crossings(time, value, threshold):
+    """Interpolated times where value passes threshold, as (rising, falling) arrays."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise ValueError("time and value must be one-dimensional and of equal length")
+    if len(time) < 2:
+        raise ValueError("fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+
+    above = value > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    rising = above[index + 1]
+    return times[rising], times[~rising]
+
+
+def duty_cycle(time, value, threshold, start=None, stop=None, periods=1):
+    """High fraction of value over threshold, between the first and last rising edge in the window.
+
+    Only whole periods count, and fewer than `periods` of them is an error.
+    """
+    rising, falling = crossings(time, value, threshold)
+    if start is not None:
+        rising, falling = rising[rising >= start], falling[falling >= start]
+    if stop is not None:
+        rising, falling = rising[rising <= stop], falling[falling <= stop]
+    if len(rising) < periods + 1:
+        raise ValueError(f"{max(len(rising) - 1, 0)} whole periods, {periods} needed")
+
+    first, last = rising[0], rising[-1]
+    falling = falling[(falling > first) & (falling < last)]
+    if len(falling) != len(rising) - 1:
+        raise ValueError(f"{len(falling)} falling edges in {len(rising) - 1} periods")
+    high = np.sum(falling - rising[:-1])
+    return high / (last - first)
+
+
+def period(time, value, threshold, start=None, stop=None):
+    """Mean period between rising crossings in the window."""
+    rising, _ = crossings(time, value, threshold)
+    if start is not None:
+        rising = rising[rising >= start]
+    if stop is not None:
+        rising = rising[rising <= stop]
+    if len(rising) < 2:
+        raise ValueError("fewer than two rising edges")
+    return (rising[-1] - rising[0]) / (len(rising) - 1)

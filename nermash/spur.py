@@ -1,0 +1,90 @@
+# ============================================================================
+# spur.py  Fourier amplitude of a ripple and its spur
+# ============================================================================
+
+import numpy as np
+
+
+def _waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise ValueError("time and value must be one-dimensional and of equal length")
+    if len(time) < 2:
+        raise ValueError("fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return time, value
+
+
+def fourier_amplitude(time, value, frequency, periods=None, detrend=True, points=256):
+    """Peak amplitude of the component at frequency, over the last whole periods of the record.
+
+    The record is resampled on a uniform grid of `points` samples a period. With detrend, the
+    drift between the means of the first and the last period is removed first, because a ramp
+    leaks 1 / pi of its drift per period into the first harmonic. A fitted line would not do,
+    since it takes up part of the sine itself.
+    """
+    time, value = _waveform(time, value)
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError("frequency must be positive")
+    period = 1.0 / frequency
+    available = int(np.floor((time[-1] - time[0]) / period * (1 + 1e-9)))
+    if periods is None:
+        periods = available
+    if periods < 1 or periods > available:
+        raise ValueError(f"{periods} whole periods asked, the record holds {available}")
+
+    count = periods * points
+    grid = time[-1] - periods * period + np.arange(count) * (period / points)
+    grid = np.clip(grid, time[0], time[-1])
+    sample = np.interp(grid, time, value)
+    if detrend and periods > 1:
+        drift = (sample[-points:].mean() - sample[:points].mean()) / ((periods - 1) * period)
+        sample = sample - drift * (grid - grid[0])
+
+    phasor = np.exp(-2j * np.pi * frequency * (grid - grid[0]))
+    return float(2.0 * abs(np.sum(sample * phasor)) / count)
+
+
+def spur_dbc(amplitude, kvco, f_ref):
+    """Sideband of narrow-band FM, 20 log10(Kvco A / (2 f_ref)), with Kvco in Hz/V and A in V."""
+    for name, number in (("amplitude", amplitude), ("kvco", kvco), ("f_ref", f_ref)):
+        if not np.isfinite(number) or number <= 0:
+            raise ValueError(f"{name} must be positive and finite, not {number}")
+    return float(20.0 * np.log10(kvco * amplitude / (2.0 * f_ref)))
+
+
+def zero_crossing(x, y):
+    """x where y, linear between samples sorted by x, first passes through zero."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
+        raise ValueError("x and y must be one-dimensional, of equal length and at least two long")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("a sample is not finite")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) == 0):
+        raise ValueError("x repeats a value")
+    sign = np.sign(y)
+    where = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+    if len(where) == 0:
+        raise ValueError("y does not change sign")
+    k = where[0]
+    if y[k] == y[k + 1]:
+        return float(x[k])
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def slope(x, y):
+    """Least-squares slope of y against x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
+        raise ValueError("x and y must be one-dimensional, of equal length and at least two long")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.ptp(x) == 0:
+        raise ValueError("samples are not finite or x does not vary")
+    return float(np.polyfit(x, y, 1)[0])

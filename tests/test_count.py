@@ -1,0 +1,106 @@
+# ============================================================================
+# test_count.py  edges, cycle counts and count errors
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from nermash import count
+
+
+def square(period, duty, stop, step=1e-12, delay=0.0):
+    time = np.arange(0.0, stop, step)
+    phase = ((time - delay) / period) % 1.0
+    return time, np.where(phase < duty, 1.0, 0.0)
+
+
+# ---- crossings ----
+def test_crossings_interpolate_on_a_ramp():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert count.crossings(time, value, 0.25) == pytest.approx([0.25, 2.25])
+    assert count.crossings(time, value, 0.25, rising=False) == pytest.approx([1.75])
+
+
+def test_crossings_of_a_sine_give_its_period():
+    time = np.linspace(0, 10e-9, 5001)
+    edges = count.crossings(time, np.sin(2 * np.pi * 1e9 * time - 0.1), 0.0)
+    assert np.diff(edges) == pytest.approx(1e-9, rel=1e-4)
+    assert edges[0] == pytest.approx(0.1 / (2 * np.pi) * 1e-9, rel=1e-3)
+
+
+def test_crossings_reject_garbled_input():
+    with pytest.raises(ValueError):
+        count.crossings([0.0, 1.0], [0.0], 0.5)
+    with pytest.raises(ValueError):
+        count.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(ValueError):
+        count.crossings([0.0, 1.0], [0.0, np.nan], 0.5)
+    with pytest.raises(ValueError):
+        count.crossings([], [], 0.5)
+
+
+# ---- cycles between output edges ----
+def test_cycles_of_a_divide_by_23_and_24():
+    clock = np.arange(100) * 1.0 + 0.5
+    output = np.concatenate(([3.2], 3.2 + np.cumsum([23, 24, 23, 24])))
+    assert list(count.cycles_between(clock, output)) == [23, 24, 23, 24]
+
+
+def test_cycles_count_an_edge_at_the_period_end_once():
+    clock = np.arange(10) * 1.0
+    assert list(count.cycles_between(clock, [1.0, 3.0, 7.0])) == [2, 4]
+
+
+def test_cycles_reject_short_or_disordered_edges():
+    clock = np.arange(10) * 1.0
+    with pytest.raises(ValueError):
+        count.cycles_between(clock, [2.0])
+    with pytest.raises(ValueError):
+        count.cycles_between(clock, [5.0, 2.0])
+    with pytest.raises(ValueError):
+        count.cycles_between(clock, [2.0, 12.0])
+    with pytest.raises(ValueError):
+        count.cycles_between([], [2.0, 3.0])
+
+
+def test_cycles_from_waveforms():
+    period = 1 / 3.075e9
+    time, osc = square(period, 0.5, 130 * period, step=period / 50)
+    divided = ((time / period) // 20) % 2 == 0
+    clock = count.crossings(time, osc, 0.5)
+    output = count.crossings(time, np.where(divided, 1.0, 0.0), 0.5, rising=False)
+    assert list(count.cycles_between(clock, output)) == [40, 40]
+
+
+# ---- bit sampling ----
+def test_code_at_reads_lsb_first():
+    time = np.array([0.0, 1.0, 1.1, 3.0])
+    bits = [np.array([1.2, 1.2, 0.0, 0.0]), np.array([0.0, 0.0, 0.0, 0.0]),
+            np.array([0.0, 0.0, 1.2, 1.2]), np.array([1.2, 1.2, 1.2, 1.2])]
+    assert list(count.code_at(time, bits, [0.5, 2.0], 0.6)) == [9, 12]
+
+
+def test_code_at_refuses_a_switching_bit_and_bad_instants():
+    time = np.array([0.0, 1.0, 2.0])
+    bits = [np.array([0.0, 0.6, 1.2])]
+    with pytest.raises(ValueError):
+        count.code_at(time, bits, [1.0], 0.6, margin=0.1)
+    with pytest.raises(ValueError):
+        count.code_at(time, bits, [5.0], 0.6)
+    with pytest.raises(ValueError):
+        count.code_at(time, [], [1.0], 0.6)
+
+
+# ---- count errors ----
+def test_count_errors_finds_each_miss():
+    assert count.count_errors([23, 24, 23, 24], [23, 24, 23, 24]) == 0
+    assert count.count_errors([24, 23, 23, 24], [23, 24, 23, 24]) == 2
+    assert count.count_errors([23, 24, 31, 16], [23, 24, 23, 24]) == 2
+
+
+def test_count_errors_rejects_empty_or_unequal_input():
+    with pytest.raises(ValueError):
+        count.count_errors([], [])
+    with pytest.raises(ValueError):
+        count.count_errors([23, 24], [23])

@@ -1,0 +1,84 @@
+# ============================================================================
+# test_duty.py  duty cycle from threshold crossings
+# ============================================================================
+import numpy as np
+import pytest
+
+from nermash import duty
+
+PERIOD = 1 / 3e9
+
+
+def pulse_train(high, periods=60, rise=30e-12, fall=20e-12, delay=0.1, points=80, vdd=1.2):
+    """Trapezoid clock whose 50 % crossings enclose exactly `high` of each period."""
+    time = np.linspace(0, periods * PERIOD, periods * points + 1)
+    phase = (time / PERIOD - delay) % 1.0
+    up, down = rise / PERIOD, fall / PERIOD
+    value = np.where(phase < up / 2, 0.5 + phase / up,
+             np.where(phase < high - down / 2, 1.0,
+             np.where(phase < high + down / 2, 0.5 - (phase - high) / down,
+             np.where(phase < 1 - up / 2, 0.0, 0.5 + (phase - 1) / up))))
+    return time, vdd * np.clip(value, 0, 1)
+
+
+@pytest.mark.parametrize("high", [0.3, 0.7])
+def test_known_pulse_train(high):
+    time, value = pulse_train(high)
+    assert duty.duty_cycle(time, value, 0.6, periods=50) == pytest.approx(high, abs=1e-4)
+
+
+def test_low_and_high_do_not_swap():
+    low = duty.duty_cycle(*pulse_train(0.3), 0.6)
+    high = duty.duty_cycle(*pulse_train(0.7), 0.6)
+    assert low < 0.5 < high
+    assert low + high == pytest.approx(1.0, abs=2e-4)
+
+
+def test_sine_is_half():
+    time = np.linspace(0, 40 * PERIOD, 40 * 37 + 1)
+    value = 0.6 + 0.5 * np.sin(2 * np.pi * time / PERIOD + 0.3)
+    assert duty.duty_cycle(time, value, 0.6, periods=30) == pytest.approx(0.5, abs=1e-4)
+
+
+def test_threshold_moves_the_answer():
+    time = np.linspace(0, 40 * PERIOD, 40 * 200 + 1)
+    value = np.sin(2 * np.pi * time / PERIOD)
+    above = duty.duty_cycle(time, value, 0.5)
+    assert above == pytest.approx(1 / 3, abs=1e-3)
+
+
+def test_window_counts_whole_periods_only():
+    time, value = pulse_train(0.3, periods=60)
+    start, stop = 10.37 * PERIOD, 40.81 * PERIOD
+    assert duty.duty_cycle(time, value, 0.6, start, stop, periods=29) == pytest.approx(0.3, abs=1e-4)
+    with pytest.raises(ValueError):
+        duty.duty_cycle(time, value, 0.6, start, stop, periods=31)
+
+
+def test_period():
+    time, value = pulse_train(0.4)
+    assert duty.period(time, value, 0.6) == pytest.approx(PERIOD, rel=1e-6)
+
+
+def test_flat_waveform_raises():
+    time = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(ValueError):
+        duty.duty_cycle(time, np.full_like(time, 1.2), 0.6)
+
+
+def test_missing_input_raises():
+    with pytest.raises(ValueError):
+        duty.duty_cycle([], [], 0.6)
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "order"])
+def test_garbled_input_raises(garble):
+    time, value = pulse_train(0.3)
+    if garble == "nan":
+        value[100] = np.nan
+    elif garble == "length":
+        value = value[:-5]
+    else:
+        time = time[::-1].copy()
+    with pytest.raises(ValueError):
+        duty.duty_cycle(time, value, 0.6)

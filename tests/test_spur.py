@@ -1,0 +1,89 @@
+# ============================================================================
+# test_spur.py  ripple amplitude, spur and zero crossing
+# ============================================================================
+import numpy as np
+import pytest
+
+from nermash import spur
+
+F_REF = 125e6
+
+
+def ripple(amplitude, periods=12, points=400, phase=0.3, drift=0.0, offset=0.6):
+    time = np.linspace(0, periods / F_REF, periods * points + 1)
+    value = offset + drift * time + amplitude * np.sin(2 * np.pi * F_REF * time + phase)
+    value += 0.4 * amplitude * np.sin(2 * np.pi * 2 * F_REF * time)
+    return time, value
+
+
+def test_known_sine():
+    time, value = ripple(1e-3)
+    assert spur.fourier_amplitude(time, value, F_REF) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_harmonic_is_not_the_fundamental():
+    time, value = ripple(1e-3)
+    assert spur.fourier_amplitude(time, value, 2 * F_REF, detrend=False) == pytest.approx(0.4e-3, rel=1e-3)
+
+
+def test_drift_is_removed():
+    time, value = ripple(1e-4, drift=1e3)
+    assert spur.fourier_amplitude(time, value, F_REF) == pytest.approx(1e-4, rel=1e-2)
+
+
+def test_nonuniform_samples():
+    time, value = ripple(2e-3)
+    keep = np.sort(np.random.default_rng(7).choice(len(time) - 2, len(time) // 2, replace=False) + 1)
+    keep = np.concatenate(([0], keep, [len(time) - 1]))
+    assert spur.fourier_amplitude(time[keep], value[keep], F_REF) == pytest.approx(2e-3, rel=1e-2)
+
+
+def test_spur_known_answer():
+    # 64 MHz/V and 1 mV give a deviation of 64 kHz, a sideband of 2.56e-4
+    assert spur.spur_dbc(1e-3, 64e6, F_REF) == pytest.approx(20 * np.log10(2.56e-4), abs=1e-6)
+    assert spur.spur_dbc(2e-3, 64e6, F_REF) - spur.spur_dbc(1e-3, 64e6, F_REF) == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("bad", [
+    dict(time=[0.0], value=[1.0]),
+    dict(time=[0.0, 1e-9, 1e-9], value=[0.0, 1.0, 2.0]),
+    dict(time=[0.0, 1e-9, 2e-9], value=[0.0, np.nan, 2.0]),
+    dict(time=[0.0, 1e-9], value=[0.0, 1.0, 2.0]),
+])
+def test_garbled_waveform_raises(bad):
+    with pytest.raises(ValueError):
+        spur.fourier_amplitude(bad["time"], bad["value"], F_REF)
+
+
+def test_short_record_raises():
+    time, value = ripple(1e-3, periods=1)
+    with pytest.raises(ValueError):
+        spur.fourier_amplitude(time[: len(time) // 2], value[: len(time) // 2], F_REF)
+    with pytest.raises(ValueError):
+        spur.fourier_amplitude(time, value, F_REF, periods=3)
+
+
+@pytest.mark.parametrize("args", [(0.0, 64e6, F_REF), (1e-3, -64e6, F_REF), (1e-3, 64e6, float("nan"))])
+def test_spur_bad_numbers_raise(args):
+    with pytest.raises(ValueError):
+        spur.spur_dbc(*args)
+
+
+def test_zero_crossing_both_orders():
+    assert spur.zero_crossing([0.5, 1.0, 1.5], [-2.0, 1.0, 4.0]) == pytest.approx(5 / 6)
+    assert spur.zero_crossing([1.5, 1.0, 0.5], [4.0, 1.0, -2.0]) == pytest.approx(5 / 6)
+    assert spur.zero_crossing([0.5, 1.0, 1.5], [2.0, -1.0, -4.0]) == pytest.approx(5 / 6)
+
+
+def test_zero_crossing_without_sign_change_raises():
+    with pytest.raises(ValueError):
+        spur.zero_crossing([0.5, 1.0], [1.0, 2.0])
+    with pytest.raises(ValueError):
+        spur.zero_crossing([0.5], [1.0])
+
+
+def test_slope_known_and_bad():
+    assert spur.slope([0.0, 1.0, 2.0], [1.0, 3.0, 5.0]) == pytest.approx(2.0)
+    assert spur.slope([0.0, 1.0, 2.0], [5.0, 3.0, 1.0]) == pytest.approx(-2.0)
+    with pytest.raises(ValueError):
+        spur.slope([1.0, 1.0], [0.0, 1.0])

@@ -1,0 +1,61 @@
+# nermash
+
+nermash is a 3 GHz fractional-N clock synthesizer IP for the IHP SG13G2 process. It multiplies a 125 MHz reference to
+an output between 2.925 and 3.075 GHz (ratios 23.4 to 24.6) with a charge-pump PLL whose divider is steered by a
+pipelined MASH 1-1-1 delta-sigma modulator with digital noise cancellation. The oscillator is an HBT LC pair with a
+four-bit capacitor bank, the divider is a chain of four CML 2/3 cells, and the CMOS output is held at 50 % duty by an
+analog loop. The supply is 1.2 V ±5 % and the junction range is -40 to 125 °C.
+
+## 1 Block diagram
+
+```
+ref_clk --->[PFD]--up/dn-->[CP, bleed]-->[LF]--vtune--+-->[VCO, 4-bit bank]-->[VBUF]--+-->[OUTBUF]--> clk_out
+              ^               ^ icp[2:0], bleed_en,    +-->[VCOMP] hi lo               |       ^ vthr
+              |                 vtune_force                                            |     [DCC]
+           div_clk <--[CML to CMOS]<--[RETIME]<--[MMD, 4 x 2/3, ratio 16..31]<---------+
+              |                                       ^ p[3:0]
+              +---> [MASH 1-1-1] ---> p = n_int + u - 16        (logic, div_clk domain)
+[BIAS] feeds every analog block; [PUMP_REF] sets the pump current as k vdd / R
+```
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Use
+
+Two commands serve the project. Both need the tools listed in section 5.
+
+| Command     | What it does |
+|-------------|--------------|
+| `make run`  | Runs the locked loop at the typical corner through the sign-off command and draws its lock transient in `doc/lock_transient.png`. |
+| `make test` | Builds the netlists and the modulator model, runs the measurement tests, then `signoff run signoff/nermash.toml` whole, and prints `signoff/pending`. |
+
+Benches can be run one at a time while designing, for example `make vco CORNER=slow`, which calls
+`signoff sim signoff/nermash.toml vco --corner slow`.
+
+## 4 Sign-off
+
+The project is judged by `signoff`, a sign-off command installed on the machine, which the project needs and does
+not contain. It runs every bench of `signoff/nermash.toml` at the typical, slow and fast corners and holds each
+figure to the limits of the specification, which are locked in `signoff/nermash.limits.toml`. Only `SIGNOFF PASS` on
+its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each
+item with its reason. That file also lists every part of the specification not built yet.
+
+## 5 Tools
+
+ngspice 45 with the XSPICE d_cosim model and Icarus Verilog, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
+with NumPy, pytest and Matplotlib, and the `signoff` command. `.ci/run` installs the Python packages and checks for
+the rest.
+
+## 6 Layout of the repository
+
+| Path                 | Contents |
+|----------------------|----------|
+| `cells/`             | Leaf cells as xschem schematics, each size with its reason |
+| `spice/`             | Hand-written levels above the cells (`mmd`, `nermash_analog`, `modulator`), the coil model and behavioural stand-ins |
+| `rtl/`               | Modulator (`mash111`), divider control (`divctl`) and the d_cosim wrapper |
+| `benches/`           | One bench a file, run by `signoff` |
+| `nermash/`           | Measurements used by the benches, and a bit-exact copy of the modulator |
+| `tests/`             | pytest tests of the measurements and the modulator; `tests/cases/` holds decks the project wrote |
+| `doc/`               | Design review, control-logic rules and design notes |
