@@ -4,7 +4,7 @@
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
-PDK        ?= ihp-sg13g2
+PDK        := ihp-sg13g2
 export PDK_ROOT PDK
 
 BUILD      := build

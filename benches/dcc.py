@@ -31,11 +31,12 @@ DIV_STAND_IN = 25e-15
 # ---- timing, seconds ----
 T_ENABLE     = 40e-9
 T_OPEN_FROM  = 20e-9
-T_STOP       = 230e-9
+T_STOP       = 300e-9
 T_MEASURE    = 20e-9
 T_EDGE       = 100e-12
 T_STEP       = 4e-12
 WINDOW       = 10
+T_DRIFT      = 50e-9
 SETTLED_PCT  = 0.5
 PERIODS      = 50
 
@@ -184,12 +185,15 @@ def main():
     threshold = vdd / 2
     start = T_STOP - T_MEASURE
     try:
-        open_loop = 100 * duty.duty_cycle(time, clock, threshold, T_OPEN_FROM, T_ENABLE, PERIODS)
+        open_loop = 100 * duty.duty_or_level(time, clock, threshold, T_OPEN_FROM, T_ENABLE, PERIODS)
         closed = 100 * duty.duty_cycle(time, clock, threshold, start, T_STOP, PERIODS)
         freq = 1 / duty.period(time, clock, threshold, start, T_STOP)
         settle = settling(time, clock, threshold, T_ENABLE, closed)
+        earlier = 100 * duty.duty_cycle(time, clock, threshold, start - T_DRIFT, T_STOP - T_DRIFT, PERIODS)
     except ValueError as error:
         sys.exit(f"dcc: {error}")
+    if open_loop in (0.0, 100.0):
+        print("dcc: clk_out does not toggle with the corrector off", file=sys.stderr)
     window = time >= start
     span = time[window][-1] - time[window][0]
     power = -vdd * np.trapezoid(supply[window], time[window]) / span
@@ -200,6 +204,7 @@ def main():
     print(f"dcc_mw = {power * 1e3:.3f}")
     print(f"vthr_v = {level:.4f}")
     print(f"settle_ns = {settle * 1e9:.1f}")
+    print(f"drift_pct = {closed - earlier:.3f}")
     print(f"f_out_ghz = {freq / 1e9:.4f}")
 
 

@@ -22,11 +22,11 @@ N_INT = 24
 FRAC = round(0.3 * 2**24)
 T_REF = 8e-9
 
-# ---- presets per corner: band, pump code and vtune guess ----
+# ---- presets per corner for 3.0375 GHz: band, pump code and vtune guess, from the vco bench ----
 PRESET = {
-    "tt":   {"band": 7, "icp": 3, "vtune": 0.60},
-    "slow": {"band": 7, "icp": 3, "vtune": 0.60},
-    "fast": {"band": 7, "icp": 3, "vtune": 0.60},
+    "tt":   {"band": 5, "icp": 3, "vtune": 0.494},
+    "slow": {"band": 1, "icp": 3, "vtune": 0.561},
+    "fast": {"band": 11, "icp": 3, "vtune": 0.60},
 }
 
 # Form of the run at each corner, fixed from `make loop-timing` (benches/loop_timing.txt): the whole deck
@@ -40,10 +40,11 @@ T_SETTLE = 1.6e-6          # settling run, release to end
 SHORT_CYCLES = 10          # transistor run started in lock
 PHASE_STEP = 0.4e-9        # divider lag at release beyond the bleed offset
 BLEED_OFFSET = T_REF / 8
-KVCO_GUESS = 64e6          # first vtune correction only; the fit takes over
+KVCO_GUESS = 78e6          # first vtune correction only; the fit takes over
 FIT_OFFSET = 0.08          # first open-loop run sits this far above the guess, so the fit has a span
 MAX_STEP = {"cell": 6.5e-12, "model": 50e-12}   # 50 points an oscillator period, or the detector's edges alone
-VARACTOR_SHARE = 0.25e-12  # drawn C3 leaves this to the varactors, so the settling run puts it on vtune
+# the varactors' capacitance on vtune from the vco bench, which the settling run puts back beside the drawn C3
+VARACTOR_SHARE = {"tt": 0.38e-12, "slow": 0.36e-12, "fast": 0.42e-12}
 
 # divider periods from the edge that makes p to the period that counts it
 LATENCY = {"model": 0, "cell": 1}
@@ -103,14 +104,14 @@ def modulator_lines(divider, n_int, frac, fit=None):
         "aout [div_d p3_d p2_d p1_d p0_d] [div_raw p3 p2 p1 p0] loop_out",
         ".model loop_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p",
         "x_divbuf div_clk div_raw vdd 0 sg13g2_buf_4",
-        f"cvaractor vtune 0 {VARACTOR_SHARE:.4g}",
+        f"cvaractor vtune 0 {fit['varactor']:.4g}",
     ]
 
 
-def deck(folder, env, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, fit=None, probes=None):
+def deck(folder, env, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, fit=None, probes=None, band=None):
     """One transient of the IP and its modulator. With a fit, the oscillator side runs on the fitted model."""
     preset = PRESET[env["corner"]]
-    band = [(preset["band"] >> k) & 1 for k in range(4)]
+    band = [((preset["band"] if band is None else band) >> k) & 1 for k in range(4)]
     code = [(preset["icp"] >> k) & 1 for k in range(3)]
     divider = "model" if fit else "cell"
     # en rst_n b0..b3 icp0..icp2 bleed_en vtune_force dcc_en hi lo vtune
@@ -270,9 +271,10 @@ def count_and_sign(data, release, vdd, latency, settled):
 # Runs
 # ============================================================================
 
-def open_loop(folder, env, vtune, n_int, frac, fit=None):
+def open_loop(folder, env, vtune, n_int, frac, fit=None, band=None):
     """Detector held in reset: oscillator frequency, divider edges, reference path delay, processor seconds."""
-    path = deck(folder, env, release=2 * T_OPEN, ref_delay=0.0, vtune=vtune, tstop=T_OPEN, n_int=n_int, frac=frac, fit=fit)
+    path = deck(folder, env, release=2 * T_OPEN, ref_delay=0.0, vtune=vtune, tstop=T_OPEN, n_int=n_int, frac=frac, fit=fit,
+                band=band)
     found = {"seconds": simulate(path)}
     data = raw.read(folder / "loop.raw")
     found["divider"] = edges(data, "div_clk", env["vdd"] / 2)
@@ -308,7 +310,7 @@ def fit_oscillator(folder, env, n_int, frac):
         raise LoopFailure(f"the oscillator's gain is {slope / 1e6:.1f} MHz/V; its sign or size is wrong")
     return {"vtune": second, "frequency": two["frequency"], "slope": slope, "delay": max(two["div_delay"] - 60e-12, 1e-12),
             "divider": two["divider"], "ref_path": two["ref_delay"], "seconds": one["seconds"] + two["seconds"],
-            "target": target}
+            "target": target, "varactor": VARACTOR_SHARE[env["corner"]]}
 
 
 def reference_for(divider, ref_path, after, step):

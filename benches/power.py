@@ -15,6 +15,8 @@ import loop  # noqa: E402
 from nermash import raw  # noqa: E402
 
 N_INT, FRAC = 24, 0
+# band and vtune for 3.0 GHz, from the vco bench at tt
+PRESET = {"tt": {"band": 7, "vtune": 0.734}}
 T_AVERAGE = 2 * loop.T_REF
 
 
@@ -39,14 +41,14 @@ def main():
 
     # one open-loop run to find vtune for 3.0 GHz, then the loop closed for six reference periods
     target = N_INT / loop.T_REF
-    guess = loop.PRESET[env["corner"]]["vtune"]
-    found = loop.open_loop(folder, env, guess, N_INT, FRAC)
+    band, guess = PRESET[env["corner"]]["band"], PRESET[env["corner"]]["vtune"]
+    found = loop.open_loop(folder, env, guess, N_INT, FRAC, band=band)
     seconds = found["seconds"]
     vtune = guess + (target - found["frequency"]) / loop.KVCO_GUESS
     ref_delay, release = loop.reference_for(found["divider"], found["ref_delay"], loop.T_RELEASE, 0.0)
-    stop = release + 6 * loop.T_REF
+    stop = release + 4 * loop.T_REF
     path = loop.deck(folder, env, release, ref_delay, vtune, stop, N_INT, FRAC,
-                     probes=["i(vsupply)", "xip.ck_p", "xip.ck_n"])
+                     probes=["i(vsupply)", "xip.ck_p", "xip.ck_n"], band=band)
     seconds += loop.simulate(path)
     data = raw.read(folder / "loop.raw")
 

@@ -21,20 +21,20 @@ F_REF      = 125e6
 PERIOD     = 1 / F_REF
 CODE       = 3
 KVCO       = 64e6
-VARACTOR_C = "0.25p"
+VARACTOR_C = 0.25e-12
 
 # ---- offset sweep, ref leading div, seconds ----
 LEADS      = [0.6e-9, 1.0e-9, 1.4e-9]
-T_WARM     = 120e-9
-SWEEP_AVG  = 12
+T_WARM     = 64e-9
+SWEEP_AVG  = 6
 
 # ---- lock run ----
-LOCK_CYCLES = 48
-LOCK_AVG    = 16
+LOCK_CYCLES = 24
+LOCK_AVG    = 8
 
 # ---- timing ----
 T_EDGE     = 50e-12
-T_STEP     = 10e-12
+T_STEP     = 20e-12
 T_START    = 4e-9
 R_SOURCE   = 200
 
@@ -68,10 +68,10 @@ def controls():
     return lines
 
 
-def pump(tag, div):
-    """Detector, reference and pump of one copy; the output net is cp_{tag}."""
+def pump(tag, ref, div):
+    """Detector, reference and pump of one copy, driving cp_{tag}."""
     return [
-        f"xpfd_{tag} vdd 0 ref {div} rst_n up_{tag} upb_{tag} dn_{tag} dnb_{tag} pfd",
+        f"xpfd_{tag} vdd 0 {ref} {div} rst_n up_{tag} upb_{tag} dn_{tag} dnb_{tag} pfd",
         f"xref_{tag} vdd 0 en icp_ref_{tag} pump_ref",
         f"xcp_{tag} vdd 0 up_{tag} upb_{tag} dn_{tag} dnb_{tag} icp0 icp1 icp2 bleed_en vtune_force "
         f"icp_ref_{tag} cp_{tag} cp",
@@ -83,12 +83,11 @@ def pump(tag, div):
 # ============================================================================
 
 def sweep_deck(header, netlist, vmid):
-    """Copies of the pump with cp_out held at vdd / 2, each at its own ref lead."""
+    """Copies of the pump with cp_out held at vdd / 2, each at its own ref lead and with its own buffers."""
     lines = ["* pump offset sweep", f".include {header}", f".include {netlist}", f".include {stdcells()}", ""] + controls()
-    lines += clock("ref", T_START)
     for index, lead in enumerate(LEADS):
-        lines += clock(f"div{index}", T_START + lead)
-        lines += pump(f"s{index}", f"div{index}")
+        lines += clock(f"ref{index}", T_START) + clock(f"div{index}", T_START + lead)
+        lines += pump(f"s{index}", f"ref{index}", f"div{index}")
         lines += [f"vout{index} cp_s{index} 0 {vmid:.4f}"]
 
     start = T_START + np.ceil(T_WARM / PERIOD) * PERIOD - PERIOD / 4
@@ -102,20 +101,21 @@ def sweep_deck(header, netlist, vmid):
 
 def lock_deck(header, netlist, lead, vmid, wave):
     """One pump into the loop filter, vtune loaded by a stand-in for the varactors."""
+    side = np.sqrt(VARACTOR_C / 1.5e-3) * 1e6
     lines = ["* pump in lock", f".include {header}", f".include {netlist}", f".include {stdcells()}", ""] + controls()
     lines += clock("ref", T_START) + clock("div", T_START + lead)
-    lines += pump("l", "div")
+    lines += pump("l", "ref", "div")
     lines += [
         "xlf vdd 0 force cp_l vtune lf",
         "",
         "* the varactors' share of C3, a MIM stand-in for the oscillator",
-        f"xvar vtune 0 cap_cmim w={np.sqrt(0.25e-12 / 1.5e-3) * 1e6:.2f}u l={np.sqrt(0.25e-12 / 1.5e-3) * 1e6:.2f}u",
+        f"xvar vtune 0 cap_cmim w={side:.2f}u l={side:.2f}u",
         f".ic v(xlf.c1_top)={vmid:.4f} v(cp_l)={vmid:.4f} v(vtune)={vmid:.4f}",
         ".options method=trap",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        f"tran {T_STEP:.2e} {T_START + LOCK_CYCLES * PERIOD:.4e} 0 {T_STEP:.2e} uic",
+        f"tran {T_STEP:.2e} {T_START + LOCK_CYCLES * PERIOD:.4e} 0 {T_STEP:.2e}",
         f"wrdata {wave} v(vtune)",
         "quit",
         ".endc",

@@ -30,7 +30,7 @@ MID        = 0.6
 T_START    = 3e-9
 T_BAND     = 2e-9
 T_SETTLE   = 0.8e-9
-T_MEASURE  = 1.3e-9
+T_MEASURE  = 1.6e-9
 T_EDGE     = 50e-12
 T_STEP     = 6e-12
 
@@ -187,7 +187,7 @@ def main():
         if vtune not in VTUNE:
             continue
         try:
-            freq[band, vtune] = tuning.frequency(time, tank, start, end, min_cycles=2)
+            freq[band, vtune] = tuning.frequency(time, tank, start, end, min_cycles=3)
         except ValueError as error:
             sys.exit(f"vco: band {band} at vtune {vtune} V does not oscillate ({error})")
 

@@ -96,6 +96,7 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l34 sig_type=std_logic lab=bank2}
 C {lab_pin.sym} 1580 0 0 0 {name=l35 sig_type=std_logic lab=icp_ref}
 C {lab_pin.sym} 1620 30 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l37 sig_type=std_logic lab=vss}
+T {32 uA step} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MK2
 l=0.13u
 w=2u
@@ -120,6 +121,7 @@ C {lab_pin.sym} 340 230 0 0 {name=l42 sig_type=std_logic lab=bank3}
 C {lab_pin.sym} 300 260 0 0 {name=l43 sig_type=std_logic lab=icp_ref}
 C {lab_pin.sym} 340 290 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 260 0 0 {name=l45 sig_type=std_logic lab=vss}
+T {64 uA step} 360 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=MK3
 l=0.13u
 w=2u
@@ -157,6 +159,7 @@ C {lab_pin.sym} 340 550 0 0 {name=l54 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 300 520 0 0 {name=l55 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 340 490 0 0 {name=l56 sig_type=std_logic lab=pa0}
 C {lab_pin.sym} 340 520 0 0 {name=l57 sig_type=std_logic lab=vdd}
+T {cascode at the same density, short for headroom} 360 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 520 0 0 {name=RP
 w=1u
 l=6u
@@ -194,6 +197,7 @@ C {lab_pin.sym} 1300 550 0 0 {name=l64 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1260 520 0 0 {name=l65 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1300 490 0 0 {name=l66 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 1300 520 0 0 {name=l67 sig_type=std_logic lab=vdd}
+T {matches MPB0} 1320 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=RN
 w=1u
 l=9u
@@ -218,6 +222,7 @@ C {lab_pin.sym} 20 750 0 0 {name=l70 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -20 780 0 0 {name=l71 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 20 810 0 0 {name=l72 sig_type=std_logic lab=na0}
 C {lab_pin.sym} 20 780 0 0 {name=l73 sig_type=std_logic lab=vss}
+T {cascode, 0.4u for output resistance} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 780 0 0 {name=MNA0
 l=0.5u
 w=16u
@@ -256,6 +261,7 @@ C {lab_pin.sym} 340 1070 0 0 {name=l82 sig_type=std_logic lab=upc}
 C {lab_pin.sym} 300 1040 0 0 {name=l83 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 340 1010 0 0 {name=l84 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 340 1040 0 0 {name=l85 sig_type=std_logic lab=vdd}
+T {4 x MPB0} 360 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1040 0 0 {name=MSU0
 l=0.13u
 w=32u
@@ -307,6 +313,7 @@ C {lab_pin.sym} 340 1270 0 0 {name=l98 sig_type=std_logic lab=dnc}
 C {lab_pin.sym} 300 1300 0 0 {name=l99 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 340 1330 0 0 {name=l100 sig_type=std_logic lab=na2}
 C {lab_pin.sym} 340 1300 0 0 {name=l101 sig_type=std_logic lab=vss}
+T {4 x MNB0} 360 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1300 0 0 {name=MSD0
 l=0.13u
 w=16u
@@ -358,6 +365,7 @@ C {lab_pin.sym} 340 1530 0 0 {name=l114 sig_type=std_logic lab=blc}
 C {lab_pin.sym} 300 1560 0 0 {name=l115 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 340 1590 0 0 {name=l116 sig_type=std_logic lab=na3}
 C {lab_pin.sym} 340 1560 0 0 {name=l117 sig_type=std_logic lab=vss}
+T {half of MNB0} 360 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1560 0 0 {name=MSB0
 l=0.13u
 w=1u
@@ -370,6 +378,7 @@ C {lab_pin.sym} 660 1530 0 0 {name=l118 sig_type=std_logic lab=blc}
 C {lab_pin.sym} 620 1560 0 0 {name=l119 sig_type=std_logic lab=bleed_en}
 C {lab_pin.sym} 660 1590 0 0 {name=l120 sig_type=std_logic lab=cp_out}
 C {lab_pin.sym} 660 1560 0 0 {name=l121 sig_type=std_logic lab=vss}
+T {bleed switch, 25 uA only} 680 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RD0
 w=0.5u
 l=19u
@@ -393,6 +402,7 @@ m=1
 }
 C {lab_pin.sym} 320 1790 0 0 {name=l124 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 320 1850 0 0 {name=l125 sig_type=std_logic lab=vss}
+T {matches RD0} 360 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=CD
 model=cap_cmim
 w=36u
@@ -431,6 +441,7 @@ C {lab_pin.sym} 660 2110 0 0 {name=l134 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 620 2080 0 0 {name=l135 sig_type=std_logic lab=force_n}
 C {lab_pin.sym} 660 2050 0 0 {name=l136 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 2080 0 0 {name=l137 sig_type=std_logic lab=vdd}
+T {minimum, static gate line} 680 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 2080 0 0 {name=MF2
 l=0.13u
 w=1u
@@ -443,6 +454,7 @@ C {lab_pin.sym} 980 2110 0 0 {name=l138 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 940 2080 0 0 {name=l139 sig_type=std_logic lab=force_n}
 C {lab_pin.sym} 980 2050 0 0 {name=l140 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 2080 0 0 {name=l141 sig_type=std_logic lab=vdd}
+T {minimum, static gate line} 1000 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2080 0 0 {name=MF3
 l=0.13u
 w=1u
@@ -455,6 +467,7 @@ C {lab_pin.sym} 1300 2050 0 0 {name=l142 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1260 2080 0 0 {name=l143 sig_type=std_logic lab=vtune_force}
 C {lab_pin.sym} 1300 2110 0 0 {name=l144 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 2080 0 0 {name=l145 sig_type=std_logic lab=vss}
+T {minimum, static gate line} 1320 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2080 0 0 {name=MF4
 l=0.13u
 w=1u
@@ -467,6 +480,7 @@ C {lab_pin.sym} 1620 2050 0 0 {name=l146 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1580 2080 0 0 {name=l147 sig_type=std_logic lab=vtune_force}
 C {lab_pin.sym} 1620 2110 0 0 {name=l148 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 2080 0 0 {name=l149 sig_type=std_logic lab=vss}
+T {minimum, static gate line} 1640 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=MH0
 l=0.13u
 w=2u
@@ -479,6 +493,7 @@ C {lab_pin.sym} 20 2370 0 0 {name=l150 sig_type=std_logic lab=hold_p}
 C {lab_pin.sym} -20 2340 0 0 {name=l151 sig_type=std_logic lab=force_n}
 C {lab_pin.sym} 20 2310 0 0 {name=l152 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2340 0 0 {name=l153 sig_type=std_logic lab=vdd}
+T {small against the 5 k halves} 40 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 2340 0 0 {name=RH0
 w=0.5u
 l=9.5u
@@ -502,6 +517,7 @@ m=1
 }
 C {lab_pin.sym} 640 2310 0 0 {name=l156 sig_type=std_logic lab=cp_out}
 C {lab_pin.sym} 640 2370 0 0 {name=l157 sig_type=std_logic lab=hold_n}
+T {matches RH0} 680 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 2340 0 0 {name=MH1
 l=0.13u
 w=1u
@@ -514,6 +530,7 @@ C {lab_pin.sym} 980 2310 0 0 {name=l158 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 940 2340 0 0 {name=l159 sig_type=std_logic lab=vtune_force}
 C {lab_pin.sym} 980 2370 0 0 {name=l160 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2340 0 0 {name=l161 sig_type=std_logic lab=vss}
+T {small against the 5 k halves} 1000 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1280 2340 0 0 {name=CW0 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1280 2310 0 0 {name=l162 sig_type=std_logic lab=cp_out}
 C {lab_pin.sym} 1280 2370 0 0 {name=l163 sig_type=std_logic lab=vss}

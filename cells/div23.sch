@@ -26,7 +26,7 @@ C {lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {diode for 50 uA, 5u fingers as in the tails} 30 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 -400 0 0 {name=R1 w=1u l=14.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 -400 0 0 {name=R1 w=1u l=17.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -430 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 -370 0 0 {name=l6 sig_type=std_logic lab=vref}
 T {twice a load at half current} 290 -460 0 0 0.2 0.2 {}
@@ -96,11 +96,11 @@ C {lab_pin.sym} 1440 -400 0 0 {name=l42 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1480 -370 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 -400 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {small, p settles once a cycle} 1490 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1720 -400 0 0 {name=R4 w=1u l=29.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1720 -400 0 0 {name=R4 w=1u l=34.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 -430 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 -370 0 0 {name=l46 sig_type=std_logic lab=p_n}
 T {four loads at a quarter current} 1750 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1980 -400 0 0 {name=R5 w=1u l=29.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1980 -400 0 0 {name=R5 w=1u l=34.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980 -430 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 -370 0 0 {name=l48 sig_type=std_logic lab=p_p}
 T {four loads at a quarter current} 2010 -460 0 0 0.2 0.2 {}
@@ -123,14 +123,14 @@ C {lab_pin.sym} 1740 -170 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1740 -200 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {a quarter of a latch tail} 1750 -260 0 0 0.2 0.2 {}
 T {Prescaler flop} -60 290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R6 w=1u l=7.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R6 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 430 0 0 {name=l62 sig_type=std_logic lab=fm_n}
-T {1900 ohm, 0.38 V at 200 uA} 30 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R7 w=1u l=7.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2250 ohm, 0.45 V at 200 uA} 30 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R7 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 370 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 430 0 0 {name=l64 sig_type=std_logic lab=fm_p}
-T {1900 ohm, 0.38 V at 200 uA} 290 340 0 0 0.2 0.2 {}
+T {2250 ohm, 0.45 V at 200 uA} 290 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M11 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l65 sig_type=std_logic lab=fm_n}
 C {lab_pin.sym} 500 400 0 0 {name=l66 sig_type=std_logic lab=out_n}
@@ -179,14 +179,14 @@ C {lab_pin.sym} 240 800 0 0 {name=l94 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 830 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 800 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {4 times the bias diode} 290 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R8 w=1u l=4.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R8 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 430 0 0 {name=l98 sig_type=std_logic lab=out_p}
-T {1267 ohm, 0.38 V at 300 uA} 1230 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 400 0 0 {name=R9 w=1u l=4.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1500 ohm, 0.45 V at 300 uA} 1230 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 400 0 0 {name=R9 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 370 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 430 0 0 {name=l100 sig_type=std_logic lab=out_n}
-T {1267 ohm, 0.38 V at 300 uA} 1490 340 0 0 0.2 0.2 {}
+T {1500 ohm, 0.45 V at 300 uA} 1490 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 400 0 0 {name=M19 l=0.13u w=10.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 370 0 0 {name=l101 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1700 400 0 0 {name=l102 sig_type=std_logic lab=fm_p}
@@ -230,14 +230,14 @@ C {lab_pin.sym} 1220 830 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {6 times the bias diode} 1230 740 0 0 0.2 0.2 {}
 T {Modulus flop} -60 1290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R10 w=1u l=7.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R10 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1430 0 0 {name=l130 sig_type=std_logic lab=mm_p}
-T {1900 ohm, 0.38 V at 200 uA} 30 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=R11 w=1u l=7.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2250 ohm, 0.45 V at 200 uA} 30 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=R11 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1370 0 0 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 1430 0 0 {name=l132 sig_type=std_logic lab=mm_n}
-T {1900 ohm, 0.38 V at 200 uA} 290 1340 0 0 0.2 0.2 {}
+T {2250 ohm, 0.45 V at 200 uA} 290 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M26 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 0 {name=l133 sig_type=std_logic lab=mm_p}
 C {lab_pin.sym} 500 1400 0 0 {name=l134 sig_type=std_logic lab=modin_n}
@@ -286,14 +286,14 @@ C {lab_pin.sym} 240 1800 0 0 {name=l162 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 1830 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1800 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {4 times the bias diode} 290 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R12 w=1u l=7.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R12 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1370 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 1430 0 0 {name=l166 sig_type=std_logic lab=modout_p}
-T {1900 ohm, 0.38 V at 200 uA} 1230 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 1400 0 0 {name=R13 w=1u l=7.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2250 ohm, 0.45 V at 200 uA} 1230 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 1400 0 0 {name=R13 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 1370 0 0 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 1430 0 0 {name=l168 sig_type=std_logic lab=modout_n}
-T {1900 ohm, 0.38 V at 200 uA} 1490 1340 0 0 0.2 0.2 {}
+T {2250 ohm, 0.45 V at 200 uA} 1490 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1400 0 0 {name=M34 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 1370 0 0 {name=l169 sig_type=std_logic lab=modout_n}
 C {lab_pin.sym} 1700 1400 0 0 {name=l170 sig_type=std_logic lab=mm_p}
@@ -337,11 +337,11 @@ C {lab_pin.sym} 1220 1830 0 0 {name=l195 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1800 0 0 {name=l196 sig_type=std_logic lab=vss}
 T {4 times the bias diode} 1230 1740 0 0 0.2 0.2 {}
 T {Swallow gate} -60 2290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R14 w=1u l=14.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R14 w=1u l=17.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l197 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 2430 0 0 {name=l198 sig_type=std_logic lab=y_p}
 T {twice a latch load at half current} 30 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 2400 0 0 {name=R15 w=1u l=14.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 2400 0 0 {name=R15 w=1u l=17.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 2370 0 0 {name=l199 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 2430 0 0 {name=l200 sig_type=std_logic lab=y_n}
 T {twice a latch load at half current} 290 2340 0 0 0.2 0.2 {}

@@ -212,6 +212,7 @@ m=1
 }
 C {lab_pin.sym} 1200 1010 0 0 {name=l50 sig_type=std_logic lab=c1_top}
 C {lab_pin.sym} 1200 1070 0 0 {name=l51 sig_type=std_logic lab=fn}
+T {matches RF0} 1240 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1040 0 0 {name=MF1
 l=0.13u
 w=30u
@@ -250,3 +251,4 @@ C {lab_pin.sym} 320 1330 0 0 {name=l60 sig_type=std_logic lab=cp_out}
 C {lab_pin.sym} 280 1300 0 0 {name=l61 sig_type=std_logic lab=force_n}
 C {lab_pin.sym} 320 1270 0 0 {name=l62 sig_type=std_logic lab=c1_top}
 C {lab_pin.sym} 320 1300 0 0 {name=l63 sig_type=std_logic lab=vdd}
+T {PMOS half of the gate, twice the NMOS} 340 1340 0 0 0.2 0.2 {}

@@ -47,6 +47,7 @@ C {lab_pin.sym} 660 -30 0 0 {name=l9 sig_type=std_logic lab=rb_low}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=en}
 C {lab_pin.sym} 660 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {minimum, in series with 19 k} 680 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MT0
 l=1u
 w=4u
@@ -59,6 +60,7 @@ C {lab_pin.sym} 980 30 0 0 {name=l13 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 980 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {diode of the tail mirror} 1000 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=RT
 w=1u
 l=200u
@@ -83,6 +85,7 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l19 sig_type=std_logic lab=rt_low}
 C {lab_pin.sym} 1580 0 0 0 {name=l20 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1620 30 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {minimum, in series with 52 k} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MT1
 l=1u
 w=4u
@@ -95,6 +98,7 @@ C {lab_pin.sym} 20 290 0 0 {name=l23 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 260 0 0 {name=l24 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 260 0 0 {name=l26 sig_type=std_logic lab=vdd}
+T {copies MT0} 40 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=MI0
 l=1u
 w=8u
@@ -107,6 +111,7 @@ C {lab_pin.sym} 340 290 0 0 {name=l27 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 300 260 0 0 {name=l28 sig_type=std_logic lab=vset}
 C {lab_pin.sym} 340 230 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 340 260 0 0 {name=l30 sig_type=std_logic lab=vdd}
+T {long pair for low offset} 360 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=MI1
 l=1u
 w=8u
@@ -119,6 +124,7 @@ C {lab_pin.sym} 660 290 0 0 {name=l31 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 620 260 0 0 {name=l32 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 660 230 0 0 {name=l33 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 660 260 0 0 {name=l34 sig_type=std_logic lab=vdd}
+T {matches MI0} 680 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=ML0
 l=4u
 w=2u
@@ -131,6 +137,7 @@ C {lab_pin.sym} 980 230 0 0 {name=l35 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 940 260 0 0 {name=l36 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 980 290 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 260 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {matches ML1} 1000 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=ML1
 l=4u
 w=2u
@@ -166,9 +173,10 @@ C {lab_pin.sym} 20 490 0 0 {name=l45 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -20 520 0 0 {name=l46 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 20 550 0 0 {name=l47 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 20 520 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {wide follower, 0.5 V of gate drive at 15 uA} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=RSET
 w=1u
-l=82u
+l=75u
 model=rppd
 body=vss
 spiceprefix=X
@@ -190,6 +198,7 @@ C {lab_pin.sym} 660 550 0 0 {name=l51 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 620 520 0 0 {name=l52 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 660 490 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 520 0 0 {name=l54 sig_type=std_logic lab=vdd}
+T {diode of the 1:1 output mirror} 680 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=MP1
 l=1u
 w=8u
@@ -218,6 +227,7 @@ C {lab_pin.sym} 340 810 0 0 {name=l61 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 300 780 0 0 {name=l62 sig_type=std_logic lab=en}
 C {lab_pin.sym} 340 750 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 780 0 0 {name=l64 sig_type=std_logic lab=vdd}
+T {minimum, static} 360 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=MD1
 l=0.13u
 w=1u
@@ -230,6 +240,7 @@ C {lab_pin.sym} 660 810 0 0 {name=l65 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 620 780 0 0 {name=l66 sig_type=std_logic lab=en}
 C {lab_pin.sym} 660 750 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 780 0 0 {name=l68 sig_type=std_logic lab=vdd}
+T {minimum, static} 680 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=MD2
 l=0.13u
 w=1u
@@ -242,6 +253,7 @@ C {lab_pin.sym} 980 750 0 0 {name=l69 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 940 780 0 0 {name=l70 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 980 810 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 780 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {minimum, static} 1000 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1280 780 0 0 {name=CW0 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1280 750 0 0 {name=l73 sig_type=std_logic lab=icp_ref}
 C {lab_pin.sym} 1280 810 0 0 {name=l74 sig_type=std_logic lab=vss}

@@ -22,7 +22,7 @@ C {lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {diode for 50 uA, 5u fingers as in the tails} 30 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 -400 0 0 {name=R1 w=1u l=9.53u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 -400 0 0 {name=R1 w=1u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -430 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 -370 0 0 {name=l6 sig_type=std_logic lab=vref}
 T {twice a load at half current} 290 -460 0 0 0.2 0.2 {}
@@ -80,14 +80,14 @@ C {lab_pin.sym} 2400 770 0 0 {name=l35 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 2400 830 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {clock wire across the cell} 2430 740 0 0 0.2 0.2 {}
 T {Retiming flop} -60 290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R4 w=1u l=4.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R4 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 430 0 0 {name=l38 sig_type=std_logic lab=am_p}
-T {1267 ohm, 0.38 V at 300 uA} 30 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R5 w=1u l=4.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1500 ohm, 0.45 V at 300 uA} 30 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R5 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 370 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 430 0 0 {name=l40 sig_type=std_logic lab=am_n}
-T {1267 ohm, 0.38 V at 300 uA} 290 340 0 0 0.2 0.2 {}
+T {1500 ohm, 0.45 V at 300 uA} 290 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M6 l=0.13u w=10.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l41 sig_type=std_logic lab=am_n}
 C {lab_pin.sym} 500 400 0 0 {name=l42 sig_type=std_logic lab=d_p}
@@ -130,14 +130,14 @@ C {lab_pin.sym} -20 800 0 0 {name=l66 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 830 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {6 times the bias diode} 30 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R6 w=1u l=4.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R6 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 430 0 0 {name=l70 sig_type=std_logic lab=qa_p}
-T {1267 ohm, 0.38 V at 300 uA} 1230 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 400 0 0 {name=R7 w=1u l=4.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1500 ohm, 0.45 V at 300 uA} 1230 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 400 0 0 {name=R7 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 370 0 0 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 430 0 0 {name=l72 sig_type=std_logic lab=qa_n}
-T {1267 ohm, 0.38 V at 300 uA} 1490 340 0 0 0.2 0.2 {}
+T {1500 ohm, 0.45 V at 300 uA} 1490 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 400 0 0 {name=M13 l=0.13u w=10.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 370 0 0 {name=l73 sig_type=std_logic lab=qa_n}
 C {lab_pin.sym} 1700 400 0 0 {name=l74 sig_type=std_logic lab=am_p}
@@ -181,14 +181,14 @@ C {lab_pin.sym} 1220 830 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {6 times the bias diode} 1230 740 0 0 0.2 0.2 {}
 T {Stretch flop} -60 1290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R8 w=1u l=4.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R8 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1430 0 0 {name=l102 sig_type=std_logic lab=bm_p}
-T {1267 ohm, 0.38 V at 300 uA} 30 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=R9 w=1u l=4.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1500 ohm, 0.45 V at 300 uA} 30 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=R9 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1370 0 0 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 1430 0 0 {name=l104 sig_type=std_logic lab=bm_n}
-T {1267 ohm, 0.38 V at 300 uA} 290 1340 0 0 0.2 0.2 {}
+T {1500 ohm, 0.45 V at 300 uA} 290 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M20 l=0.13u w=10.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 0 {name=l105 sig_type=std_logic lab=bm_n}
 C {lab_pin.sym} 500 1400 0 0 {name=l106 sig_type=std_logic lab=qa_p}
@@ -231,14 +231,14 @@ C {lab_pin.sym} -20 1800 0 0 {name=l130 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 1830 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1800 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {6 times the bias diode} 30 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R10 w=1u l=4.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R10 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1370 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 1430 0 0 {name=l134 sig_type=std_logic lab=qb_p}
-T {1267 ohm, 0.38 V at 300 uA} 1230 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 1400 0 0 {name=R11 w=1u l=4.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1500 ohm, 0.45 V at 300 uA} 1230 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 1400 0 0 {name=R11 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 1370 0 0 {name=l135 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 1430 0 0 {name=l136 sig_type=std_logic lab=qb_n}
-T {1267 ohm, 0.38 V at 300 uA} 1490 1340 0 0 0.2 0.2 {}
+T {1500 ohm, 0.45 V at 300 uA} 1490 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1400 0 0 {name=M27 l=0.13u w=10.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 1370 0 0 {name=l137 sig_type=std_logic lab=qb_n}
 C {lab_pin.sym} 1700 1400 0 0 {name=l138 sig_type=std_logic lab=bm_p}
@@ -282,11 +282,11 @@ C {lab_pin.sym} 1220 1830 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1800 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {6 times the bias diode} 1230 1740 0 0 0.2 0.2 {}
 T {OR of both flops} -60 2290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R12 w=1u l=9.53u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R12 w=1u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 2430 0 0 {name=l166 sig_type=std_logic lab=or_n}
 T {twice a latch load at half current} 30 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 2400 0 0 {name=R13 w=1u l=9.53u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 2400 0 0 {name=R13 w=1u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 2370 0 0 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 2430 0 0 {name=l168 sig_type=std_logic lab=or_p}
 T {twice a latch load at half current} 290 2340 0 0 0.2 0.2 {}

@@ -68,6 +68,7 @@ C {lab_pin.sym} 1040 -30 0 0 {name=l13 sig_type=std_logic lab=vgt}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1040 30 0 0 {name=l15 sig_type=std_logic lab=otail}
 C {lab_pin.sym} 1040 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {as M1} 1060 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=M3
 l=0.5u
 w=4u
@@ -93,6 +94,7 @@ C {lab_pin.sym} 1720 30 0 0 {name=l21 sig_type=std_logic lab=vgt}
 C {lab_pin.sym} 1680 0 0 0 {name=l22 sig_type=std_logic lab=om}
 C {lab_pin.sym} 1720 -30 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
+T {as M3} 1740 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2040 0 0 0 {name=CC
 model=cap_cmim
 w=20u
@@ -192,6 +194,7 @@ m=1
 }
 C {lab_pin.sym} 260 870 0 0 {name=l45 sig_type=std_logic lab=rep1}
 C {lab_pin.sym} 260 930 0 0 {name=l46 sig_type=std_logic lab=rep2}
+T {as RR1} 300 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 900 0 0 {name=RR3
 w=3.5u
 l=1.2u
@@ -203,6 +206,7 @@ m=1
 }
 C {lab_pin.sym} 520 870 0 0 {name=l47 sig_type=std_logic lab=rep2}
 C {lab_pin.sym} 520 930 0 0 {name=l48 sig_type=std_logic lab=rep3}
+T {as RR1} 560 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 900 0 0 {name=RR4
 w=3.5u
 l=1.2u
@@ -214,6 +218,7 @@ m=1
 }
 C {lab_pin.sym} 780 870 0 0 {name=l49 sig_type=std_logic lab=rep3}
 C {lab_pin.sym} 780 930 0 0 {name=l50 sig_type=std_logic lab=rep4}
+T {as RR1} 820 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 900 0 0 {name=RR5
 w=3.5u
 l=1.2u
@@ -225,6 +230,7 @@ m=1
 }
 C {lab_pin.sym} 1040 870 0 0 {name=l51 sig_type=std_logic lab=rep4}
 C {lab_pin.sym} 1040 930 0 0 {name=l52 sig_type=std_logic lab=rep5}
+T {as RR1} 1080 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 900 0 0 {name=RR6
 w=3.5u
 l=1.2u
@@ -236,6 +242,7 @@ m=1
 }
 C {lab_pin.sym} 1300 870 0 0 {name=l53 sig_type=std_logic lab=rep5}
 C {lab_pin.sym} 1300 930 0 0 {name=l54 sig_type=std_logic lab=rep6}
+T {as RR1} 1340 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 900 0 0 {name=RR7
 w=3.5u
 l=1.2u
@@ -247,6 +254,7 @@ m=1
 }
 C {lab_pin.sym} 1560 870 0 0 {name=l55 sig_type=std_logic lab=rep6}
 C {lab_pin.sym} 1560 930 0 0 {name=l56 sig_type=std_logic lab=rep7}
+T {as RR1} 1600 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1820 900 0 0 {name=RR8
 w=3.5u
 l=1.2u
@@ -258,6 +266,7 @@ m=1
 }
 C {lab_pin.sym} 1820 870 0 0 {name=l57 sig_type=std_logic lab=rep7}
 C {lab_pin.sym} 1820 930 0 0 {name=l58 sig_type=std_logic lab=rep8}
+T {as RR1} 1860 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RR9
 w=3.5u
 l=1.2u
@@ -269,6 +278,7 @@ m=1
 }
 C {lab_pin.sym} 0 1170 0 0 {name=l59 sig_type=std_logic lab=rep8}
 C {lab_pin.sym} 0 1230 0 0 {name=l60 sig_type=std_logic lab=rep9}
+T {as RR1} 40 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 1200 0 0 {name=RR10
 w=3.5u
 l=1.2u
@@ -280,6 +290,7 @@ m=1
 }
 C {lab_pin.sym} 260 1170 0 0 {name=l61 sig_type=std_logic lab=rep9}
 C {lab_pin.sym} 260 1230 0 0 {name=l62 sig_type=std_logic lab=rep10}
+T {as RR1} 300 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 1200 0 0 {name=RR11
 w=3.5u
 l=1.2u
@@ -291,6 +302,7 @@ m=1
 }
 C {lab_pin.sym} 520 1170 0 0 {name=l63 sig_type=std_logic lab=rep10}
 C {lab_pin.sym} 520 1230 0 0 {name=l64 sig_type=std_logic lab=rep11}
+T {as RR1} 560 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 1200 0 0 {name=RR12
 w=3.5u
 l=1.2u
@@ -302,6 +314,7 @@ m=1
 }
 C {lab_pin.sym} 780 1170 0 0 {name=l65 sig_type=std_logic lab=rep11}
 C {lab_pin.sym} 780 1230 0 0 {name=l66 sig_type=std_logic lab=rep12}
+T {as RR1} 820 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 1200 0 0 {name=RR13
 w=3.5u
 l=1.2u
@@ -313,6 +326,7 @@ m=1
 }
 C {lab_pin.sym} 1040 1170 0 0 {name=l67 sig_type=std_logic lab=rep12}
 C {lab_pin.sym} 1040 1230 0 0 {name=l68 sig_type=std_logic lab=rep13}
+T {as RR1} 1080 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 1200 0 0 {name=RR14
 w=3.5u
 l=1.2u
@@ -324,6 +338,7 @@ m=1
 }
 C {lab_pin.sym} 1300 1170 0 0 {name=l69 sig_type=std_logic lab=rep13}
 C {lab_pin.sym} 1300 1230 0 0 {name=l70 sig_type=std_logic lab=rep14}
+T {as RR1} 1340 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 1200 0 0 {name=RR15
 w=3.5u
 l=1.2u
@@ -335,6 +350,7 @@ m=1
 }
 C {lab_pin.sym} 1560 1170 0 0 {name=l71 sig_type=std_logic lab=rep14}
 C {lab_pin.sym} 1560 1230 0 0 {name=l72 sig_type=std_logic lab=rep15}
+T {as RR1} 1600 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1820 1200 0 0 {name=RR16
 w=3.5u
 l=1.2u
@@ -346,6 +362,7 @@ m=1
 }
 C {lab_pin.sym} 1820 1170 0 0 {name=l73 sig_type=std_logic lab=rep15}
 C {lab_pin.sym} 1820 1230 0 0 {name=l74 sig_type=std_logic lab=vrep}
+T {as RR1} 1860 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1200 0 0 {name=MRI
 l=0.13u
 w=4u
@@ -396,6 +413,7 @@ m=1
 }
 C {lab_pin.sym} 340 1470 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1530 0 0 {name=l86 sig_type=std_logic lab=div_p}
+T {as RDP} 380 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1500 0 0 {name=MDP
 l=0.13u
 w=48u
@@ -421,6 +439,7 @@ C {lab_pin.sym} 1040 1470 0 0 {name=l91 sig_type=std_logic lab=div_p}
 C {lab_pin.sym} 1000 1500 0 0 {name=l92 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 1040 1530 0 0 {name=l93 sig_type=std_logic lab=sdiv}
 C {lab_pin.sym} 1040 1500 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {as MDP} 1060 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1500 0 0 {name=MDT
 l=0.26u
 w=32u
@@ -449,6 +468,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2040 1470 0 0 {name=l101 sig_type=std_logic lab=div_n}
 C {lab_pin.sym} 2040 1530 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {as CWDP} 2080 1540 0 0 0.2 0.2 {}
 T {---- output clock buffer, loads ----} -20 1690 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=ROP1
 w=3.5u
@@ -473,6 +493,7 @@ m=1
 }
 C {lab_pin.sym} 260 1770 0 0 {name=l105 sig_type=std_logic lab=op1}
 C {lab_pin.sym} 260 1830 0 0 {name=l106 sig_type=std_logic lab=op2}
+T {as ROP1} 300 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 1800 0 0 {name=ROP3
 w=3.5u
 l=1.2u
@@ -484,6 +505,7 @@ m=1
 }
 C {lab_pin.sym} 520 1770 0 0 {name=l107 sig_type=std_logic lab=op2}
 C {lab_pin.sym} 520 1830 0 0 {name=l108 sig_type=std_logic lab=op3}
+T {as ROP1} 560 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 1800 0 0 {name=ROP4
 w=3.5u
 l=1.2u
@@ -495,6 +517,7 @@ m=1
 }
 C {lab_pin.sym} 780 1770 0 0 {name=l109 sig_type=std_logic lab=op3}
 C {lab_pin.sym} 780 1830 0 0 {name=l110 sig_type=std_logic lab=out_n}
+T {as ROP1} 820 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 1800 0 0 {name=RON1
 w=3.5u
 l=1.2u
@@ -506,6 +529,7 @@ m=1
 }
 C {lab_pin.sym} 1040 1770 0 0 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 1830 0 0 {name=l112 sig_type=std_logic lab=on1}
+T {as ROP1} 1080 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 1800 0 0 {name=RON2
 w=3.5u
 l=1.2u
@@ -517,6 +541,7 @@ m=1
 }
 C {lab_pin.sym} 1300 1770 0 0 {name=l113 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 1300 1830 0 0 {name=l114 sig_type=std_logic lab=on2}
+T {as ROP1} 1340 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 1800 0 0 {name=RON3
 w=3.5u
 l=1.2u
@@ -528,6 +553,7 @@ m=1
 }
 C {lab_pin.sym} 1560 1770 0 0 {name=l115 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 1560 1830 0 0 {name=l116 sig_type=std_logic lab=on3}
+T {as ROP1} 1600 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1820 1800 0 0 {name=RON4
 w=3.5u
 l=1.2u
@@ -539,6 +565,7 @@ m=1
 }
 C {lab_pin.sym} 1820 1770 0 0 {name=l117 sig_type=std_logic lab=on3}
 C {lab_pin.sym} 1820 1830 0 0 {name=l118 sig_type=std_logic lab=out_p}
+T {as ROP1} 1860 1840 0 0 0.2 0.2 {}
 T {---- output clock buffer ----} -20 1990 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MOP
 l=0.13u
@@ -565,6 +592,7 @@ C {lab_pin.sym} 360 2070 0 0 {name=l123 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 320 2100 0 0 {name=l124 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 360 2130 0 0 {name=l125 sig_type=std_logic lab=sout}
 C {lab_pin.sym} 360 2100 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {as MOP} 380 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 2100 0 0 {name=MOT
 l=0.26u
 w=8u
@@ -577,6 +605,7 @@ C {lab_pin.sym} 700 2070 0 0 {name=l127 sig_type=std_logic lab=sout}
 C {lab_pin.sym} 660 2100 0 0 {name=l128 sig_type=std_logic lab=vgt}
 C {lab_pin.sym} 700 2130 0 0 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 2100 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {a quarter of MDT} 720 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1020 2100 0 0 {name=CWOP
 model=cparasitic
 C=20f
@@ -592,3 +621,4 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1360 2070 0 0 {name=l133 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1360 2130 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {as CWOP} 1400 2140 0 0 0.2 0.2 {}

@@ -26,6 +26,7 @@ prefix=sg13g2_
 }
 C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=en}
 C {lab_pin.sym} 40 0 0 0 {name=l2 sig_type=std_logic lab=en_n}
+T {enable inverter, kit cell} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=MOFF
 l=0.13u
 w=1u
@@ -89,7 +90,7 @@ m=1
 }
 C {lab_pin.sym} 340 270 0 0 {name=l17 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 340 330 0 0 {name=l18 sig_type=std_logic lab=vb_off}
-T {12.5 k} 380 340 0 0 0.2 0.2 {}
+T {12.5 k, 95 uA in the divider} 380 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 300 0 0 {name=MBS
 l=0.13u
 w=2u
@@ -136,6 +137,7 @@ m=1
 }
 C {lab_pin.sym} 1700 270 0 0 {name=l27 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1700 330 0 0 {name=l28 sig_type=std_logic lab=base_n}
+T {as RB1} 1740 340 0 0 0.2 0.2 {}
 T {---- core ----} -20 490 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q1
 model=npn13G2
@@ -156,6 +158,7 @@ C {lab_pin.sym} 360 570 0 0 {name=l33 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 320 600 0 0 {name=l34 sig_type=std_logic lab=base_n}
 C {lab_pin.sym} 360 630 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 360 600 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {as Q1} 380 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 600 0 0 {name=CC1
 model=cap_cmim
 w=10u
@@ -175,6 +178,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1020 570 0 0 {name=l39 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 1020 630 0 0 {name=l40 sig_type=std_logic lab=base_n}
+T {as CC1} 1060 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 600 0 0 {name=CF
 model=cap_cmim
 w=34.7u
@@ -200,6 +204,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2040 570 0 0 {name=l45 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 2040 630 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {as CWP} 2080 640 0 0 0.2 0.2 {}
 T {---- varactors ----} -20 790 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MVP1
 l=0.5u
@@ -226,6 +231,7 @@ C {lab_pin.sym} 360 930 0 0 {name=l51 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 320 900 0 0 {name=l52 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 360 870 0 0 {name=l53 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 360 900 0 0 {name=l54 sig_type=std_logic lab=vtune}
+T {as MVP1} 380 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 680 900 0 0 {name=MVN1
 l=0.5u
 w=14u
@@ -253,6 +259,7 @@ C {lab_pin.sym} 1040 870 0 0 {name=l59 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1000 900 0 0 {name=l60 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 1040 930 0 0 {name=l61 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1040 900 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {as MVN1} 1060 940 0 0 0.2 0.2 {}
 T {---- bank bit 0 ----} -20 1090 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1200 0 0 {name=XB0
 VDD=vdd
@@ -271,7 +278,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 340 1170 0 0 {name=l65 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 340 1230 0 0 {name=l66 sig_type=std_logic lab=x0p}
-T {LSB, binary weighted by area} 380 1240 0 0 0.2 0.2 {}
+T {LSB, 96 fF} 380 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 1200 0 0 {name=C0N
 model=cap_cmim
 w=8u
@@ -281,6 +288,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 680 1170 0 0 {name=l67 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 680 1230 0 0 {name=l68 sig_type=std_logic lab=x0n}
+T {as C0P} 720 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1200 0 0 {name=MS0
 l=0.13u
 w=16u
@@ -293,7 +301,7 @@ C {lab_pin.sym} 1040 1170 0 0 {name=l69 sig_type=std_logic lab=x0p}
 C {lab_pin.sym} 1000 1200 0 0 {name=l70 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1040 1230 0 0 {name=l71 sig_type=std_logic lab=x0n}
 C {lab_pin.sym} 1040 1200 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {Ron 40 ohm, Q about 30 with CkP} 1060 1240 0 0 0.2 0.2 {}
+T {Ron 40 ohm, Q about 30 with C0P} 1060 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 1200 0 0 {name=R0P
 w=0.5u
 l=10u
@@ -305,7 +313,7 @@ m=1
 }
 C {lab_pin.sym} 1360 1170 0 0 {name=l73 sig_type=std_logic lab=b0_n}
 C {lab_pin.sym} 1360 1230 0 0 {name=l74 sig_type=std_logic lab=x0p}
-T {pulls the plates up when off} 1400 1240 0 0 0.2 0.2 {}
+T {5.3 k, pulls the plates up when off} 1400 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 1200 0 0 {name=R0N
 w=0.5u
 l=10u
@@ -317,6 +325,7 @@ m=1
 }
 C {lab_pin.sym} 1700 1170 0 0 {name=l75 sig_type=std_logic lab=b0_n}
 C {lab_pin.sym} 1700 1230 0 0 {name=l76 sig_type=std_logic lab=x0n}
+T {as R0P} 1740 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1200 0 0 {name=MP0P
 l=0.13u
 w=1u
@@ -342,6 +351,7 @@ C {lab_pin.sym} 2400 1170 0 0 {name=l81 sig_type=std_logic lab=x0n}
 C {lab_pin.sym} 2360 1200 0 0 {name=l82 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 2400 1230 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2400 1200 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {as MP0P} 2420 1240 0 0 0.2 0.2 {}
 T {---- bank bit 1 ----} -20 1390 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1500 0 0 {name=XB1
 VDD=vdd
@@ -350,6 +360,7 @@ prefix=sg13g2_
 }
 C {lab_pin.sym} -40 1500 0 0 {name=l85 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 40 1500 0 0 {name=l86 sig_type=std_logic lab=b1_n}
+T {bit inverter} 40 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 340 1500 0 0 {name=C1P
 model=cap_cmim
 w=11.25u
@@ -359,6 +370,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 340 1470 0 0 {name=l87 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 340 1530 0 0 {name=l88 sig_type=std_logic lab=x1p}
+T {2 times the area of C0P} 380 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 1500 0 0 {name=C1N
 model=cap_cmim
 w=11.25u
@@ -368,6 +380,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 680 1470 0 0 {name=l89 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 680 1530 0 0 {name=l90 sig_type=std_logic lab=x1n}
+T {as C1P} 720 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1500 0 0 {name=MS1
 l=0.13u
 w=32u
@@ -380,6 +393,7 @@ C {lab_pin.sym} 1040 1470 0 0 {name=l91 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 1000 1500 0 0 {name=l92 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1040 1530 0 0 {name=l93 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 1040 1500 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {2 times MS0, same Q} 1060 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 1500 0 0 {name=R1P
 w=0.5u
 l=10u
@@ -391,6 +405,7 @@ m=1
 }
 C {lab_pin.sym} 1360 1470 0 0 {name=l95 sig_type=std_logic lab=b1_n}
 C {lab_pin.sym} 1360 1530 0 0 {name=l96 sig_type=std_logic lab=x1p}
+T {as R0P} 1400 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 1500 0 0 {name=R1N
 w=0.5u
 l=10u
@@ -402,6 +417,7 @@ m=1
 }
 C {lab_pin.sym} 1700 1470 0 0 {name=l97 sig_type=std_logic lab=b1_n}
 C {lab_pin.sym} 1700 1530 0 0 {name=l98 sig_type=std_logic lab=x1n}
+T {as R0P} 1740 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1500 0 0 {name=MP1P
 l=0.13u
 w=1u
@@ -414,6 +430,7 @@ C {lab_pin.sym} 2060 1470 0 0 {name=l99 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 2020 1500 0 0 {name=l100 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 2060 1530 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 1500 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {as MP0P} 2080 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1500 0 0 {name=MP1N
 l=0.13u
 w=1u
@@ -426,6 +443,7 @@ C {lab_pin.sym} 2400 1470 0 0 {name=l103 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 2360 1500 0 0 {name=l104 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 2400 1530 0 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2400 1500 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {as MP0P} 2420 1540 0 0 0.2 0.2 {}
 T {---- bank bit 2 ----} -20 1690 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1800 0 0 {name=XB2
 VDD=vdd
@@ -434,24 +452,27 @@ prefix=sg13g2_
 }
 C {lab_pin.sym} -40 1800 0 0 {name=l107 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 40 1800 0 0 {name=l108 sig_type=std_logic lab=b2_n}
+T {bit inverter} 40 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 340 1800 0 0 {name=C2P
 model=cap_cmim
-w=15.6u
-l=15.6u
+w=16u
+l=16u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 340 1770 0 0 {name=l109 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 340 1830 0 0 {name=l110 sig_type=std_logic lab=x2p}
+T {4 times the area of C0P} 380 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 1800 0 0 {name=C2N
 model=cap_cmim
-w=15.6u
-l=15.6u
+w=16u
+l=16u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 680 1770 0 0 {name=l111 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 680 1830 0 0 {name=l112 sig_type=std_logic lab=x2n}
+T {as C2P} 720 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1800 0 0 {name=MS2
 l=0.13u
 w=64u
@@ -464,6 +485,7 @@ C {lab_pin.sym} 1040 1770 0 0 {name=l113 sig_type=std_logic lab=x2p}
 C {lab_pin.sym} 1000 1800 0 0 {name=l114 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1040 1830 0 0 {name=l115 sig_type=std_logic lab=x2n}
 C {lab_pin.sym} 1040 1800 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {4 times MS0, same Q} 1060 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 1800 0 0 {name=R2P
 w=0.5u
 l=10u
@@ -475,6 +497,7 @@ m=1
 }
 C {lab_pin.sym} 1360 1770 0 0 {name=l117 sig_type=std_logic lab=b2_n}
 C {lab_pin.sym} 1360 1830 0 0 {name=l118 sig_type=std_logic lab=x2p}
+T {as R0P} 1400 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 1800 0 0 {name=R2N
 w=0.5u
 l=10u
@@ -486,6 +509,7 @@ m=1
 }
 C {lab_pin.sym} 1700 1770 0 0 {name=l119 sig_type=std_logic lab=b2_n}
 C {lab_pin.sym} 1700 1830 0 0 {name=l120 sig_type=std_logic lab=x2n}
+T {as R0P} 1740 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1800 0 0 {name=MP2P
 l=0.13u
 w=1u
@@ -498,6 +522,7 @@ C {lab_pin.sym} 2060 1770 0 0 {name=l121 sig_type=std_logic lab=x2p}
 C {lab_pin.sym} 2020 1800 0 0 {name=l122 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 2060 1830 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 1800 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {as MP0P} 2080 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1800 0 0 {name=MP2N
 l=0.13u
 w=1u
@@ -510,6 +535,7 @@ C {lab_pin.sym} 2400 1770 0 0 {name=l125 sig_type=std_logic lab=x2n}
 C {lab_pin.sym} 2360 1800 0 0 {name=l126 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 2400 1830 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2400 1800 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {as MP0P} 2420 1840 0 0 0.2 0.2 {}
 T {---- bank bit 3 ----} -20 1990 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2100 0 0 {name=XB3
 VDD=vdd
@@ -518,6 +544,7 @@ prefix=sg13g2_
 }
 C {lab_pin.sym} -40 2100 0 0 {name=l129 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 40 2100 0 0 {name=l130 sig_type=std_logic lab=b3_n}
+T {bit inverter} 40 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 340 2100 0 0 {name=C3P
 model=cap_cmim
 w=22.6u
@@ -527,6 +554,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 340 2070 0 0 {name=l131 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 340 2130 0 0 {name=l132 sig_type=std_logic lab=x3p}
+T {8 times the area of C0P} 380 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 2100 0 0 {name=C3N
 model=cap_cmim
 w=22.6u
@@ -536,6 +564,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 680 2070 0 0 {name=l133 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 680 2130 0 0 {name=l134 sig_type=std_logic lab=x3n}
+T {as C3P} 720 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2100 0 0 {name=MS3
 l=0.13u
 w=128u
@@ -548,6 +577,7 @@ C {lab_pin.sym} 1040 2070 0 0 {name=l135 sig_type=std_logic lab=x3p}
 C {lab_pin.sym} 1000 2100 0 0 {name=l136 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1040 2130 0 0 {name=l137 sig_type=std_logic lab=x3n}
 C {lab_pin.sym} 1040 2100 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {8 times MS0, same Q} 1060 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 2100 0 0 {name=R3P
 w=0.5u
 l=10u
@@ -559,6 +589,7 @@ m=1
 }
 C {lab_pin.sym} 1360 2070 0 0 {name=l139 sig_type=std_logic lab=b3_n}
 C {lab_pin.sym} 1360 2130 0 0 {name=l140 sig_type=std_logic lab=x3p}
+T {as R0P} 1400 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 2100 0 0 {name=R3N
 w=0.5u
 l=10u
@@ -570,6 +601,7 @@ m=1
 }
 C {lab_pin.sym} 1700 2070 0 0 {name=l141 sig_type=std_logic lab=b3_n}
 C {lab_pin.sym} 1700 2130 0 0 {name=l142 sig_type=std_logic lab=x3n}
+T {as R0P} 1740 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 2100 0 0 {name=MP3P
 l=0.13u
 w=1u
@@ -582,6 +614,7 @@ C {lab_pin.sym} 2060 2070 0 0 {name=l143 sig_type=std_logic lab=x3p}
 C {lab_pin.sym} 2020 2100 0 0 {name=l144 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 2060 2130 0 0 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 2100 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {as MP0P} 2080 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 2100 0 0 {name=MP3N
 l=0.13u
 w=1u
@@ -594,3 +627,4 @@ C {lab_pin.sym} 2400 2070 0 0 {name=l147 sig_type=std_logic lab=x3n}
 C {lab_pin.sym} 2360 2100 0 0 {name=l148 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 2400 2130 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2400 2100 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {as MP0P} 2420 2140 0 0 0.2 0.2 {}

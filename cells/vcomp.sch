@@ -63,6 +63,7 @@ C {lab_pin.sym} 980 -30 0 0 {name=l15 sig_type=std_logic lab=vt_low}
 C {lab_pin.sym} 940 0 0 0 {name=l16 sig_type=std_logic lab=en}
 C {lab_pin.sym} 980 30 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {wide, so the lower tap moves under 1 mV} 1000 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=ME1
 l=0.13u
 w=4u
@@ -114,6 +115,7 @@ C {lab_pin.sym} 980 230 0 0 {name=l31 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 940 260 0 0 {name=l32 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 980 290 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 260 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {20 uA for the PMOS tail} 1000 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=MB3
 l=1u
 w=4u
@@ -126,6 +128,7 @@ C {lab_pin.sym} 1300 290 0 0 {name=l35 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1260 260 0 0 {name=l36 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1300 230 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 260 0 0 {name=l38 sig_type=std_logic lab=vdd}
+T {diode of the PMOS tail mirror} 1320 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 260 0 0 {name=MB4
 l=1u
 w=4u
@@ -164,6 +167,7 @@ C {lab_pin.sym} 340 490 0 0 {name=l47 sig_type=std_logic lab=oh}
 C {lab_pin.sym} 300 520 0 0 {name=l48 sig_type=std_logic lab=vth_hi}
 C {lab_pin.sym} 340 550 0 0 {name=l49 sig_type=std_logic lab=tail_hi}
 C {lab_pin.sym} 340 520 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {matches MH0} 360 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=MH2
 l=0.5u
 w=8u
@@ -176,6 +180,7 @@ C {lab_pin.sym} 660 550 0 0 {name=l51 sig_type=std_logic lab=ah}
 C {lab_pin.sym} 620 520 0 0 {name=l52 sig_type=std_logic lab=ah}
 C {lab_pin.sym} 660 490 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 520 0 0 {name=l54 sig_type=std_logic lab=vdd}
+T {wide, so the output sits near 0.7 V} 680 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=MH3
 l=0.5u
 w=8u
@@ -188,6 +193,7 @@ C {lab_pin.sym} 980 550 0 0 {name=l55 sig_type=std_logic lab=oh}
 C {lab_pin.sym} 940 520 0 0 {name=l56 sig_type=std_logic lab=ah}
 C {lab_pin.sym} 980 490 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 520 0 0 {name=l58 sig_type=std_logic lab=vdd}
+T {matches MH2} 1000 560 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1280 520 0 0 {name=xh0 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1240 520 0 0 {name=l59 sig_type=std_logic lab=oh}
 C {lab_pin.sym} 1320 520 0 0 {name=l60 sig_type=std_logic lab=oh_n}
@@ -206,6 +212,7 @@ C {lab_pin.sym} 20 810 0 0 {name=l63 sig_type=std_logic lab=al}
 C {lab_pin.sym} -20 780 0 0 {name=l64 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 20 750 0 0 {name=l65 sig_type=std_logic lab=tail_lo}
 C {lab_pin.sym} 20 780 0 0 {name=l66 sig_type=std_logic lab=vdd}
+T {wide pair in weak inversion near 0.35 V} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=ML1
 l=0.5u
 w=8u
@@ -218,6 +225,7 @@ C {lab_pin.sym} 340 810 0 0 {name=l67 sig_type=std_logic lab=ol}
 C {lab_pin.sym} 300 780 0 0 {name=l68 sig_type=std_logic lab=vth_lo}
 C {lab_pin.sym} 340 750 0 0 {name=l69 sig_type=std_logic lab=tail_lo}
 C {lab_pin.sym} 340 780 0 0 {name=l70 sig_type=std_logic lab=vdd}
+T {matches ML0} 360 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=ML2
 l=1u
 w=1u
@@ -230,6 +238,7 @@ C {lab_pin.sym} 660 750 0 0 {name=l71 sig_type=std_logic lab=al}
 C {lab_pin.sym} 620 780 0 0 {name=l72 sig_type=std_logic lab=al}
 C {lab_pin.sym} 660 810 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 780 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {loads hold the pair drain near 0.5 V} 680 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=ML3
 l=1u
 w=1u
@@ -242,6 +251,7 @@ C {lab_pin.sym} 980 750 0 0 {name=l75 sig_type=std_logic lab=ol}
 C {lab_pin.sym} 940 780 0 0 {name=l76 sig_type=std_logic lab=al}
 C {lab_pin.sym} 980 810 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 780 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {matches ML2} 1000 820 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1280 780 0 0 {name=xl0 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1240 780 0 0 {name=l79 sig_type=std_logic lab=ol}
 C {lab_pin.sym} 1320 780 0 0 {name=l80 sig_type=std_logic lab=dl}
@@ -273,6 +283,7 @@ C {lab_pin.sym} 340 1270 0 0 {name=l93 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 300 1300 0 0 {name=l94 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 340 1330 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 1300 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {minimum, static} 360 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1300 0 0 {name=MP1
 l=0.13u
 w=1u
@@ -285,6 +296,7 @@ C {lab_pin.sym} 660 1330 0 0 {name=l97 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 620 1300 0 0 {name=l98 sig_type=std_logic lab=en}
 C {lab_pin.sym} 660 1270 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1300 0 0 {name=l100 sig_type=std_logic lab=vdd}
+T {minimum, static} 680 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 960 1300 0 0 {name=CW0 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 960 1270 0 0 {name=l101 sig_type=std_logic lab=hi}
 C {lab_pin.sym} 960 1330 0 0 {name=l102 sig_type=std_logic lab=vss}

@@ -57,3 +57,17 @@ def period(time, value, threshold, start=None, stop=None):
     if len(rising) < 2:
         raise ValueError("fewer than two rising edges")
     return (rising[-1] - rising[0]) / (len(rising) - 1)
+
+
+def duty_or_level(time, value, threshold, start, stop, periods=1):
+    """Duty cycle as duty_cycle, or 0 or 1 for a clock that stays on one side of threshold in the window."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    rising, falling = crossings(time, value, threshold)
+    inside = np.concatenate((rising, falling))
+    if not np.any((inside >= start) & (inside <= stop)):
+        window = (time >= start) & (time <= stop)
+        if not np.any(window):
+            raise ValueError("no samples in the window")
+        return float(np.all(value[window] > threshold))
+    return duty_cycle(time, value, threshold, start, stop, periods)

@@ -4,7 +4,7 @@
 *
 * The shunt capacitors return to node 0, which every bench ties to vss.
 *
-* 1.2 nH across the coil keeps the tank at about 4 pF a side near 3 GHz, so
+* 1.2 nH across the coil keeps the tank at about 4.7 pF a side at 3 GHz, so
 * the bank and the varactors stay a large share of it, and gives about
 * 230 ohm of differential parallel resistance at Q = 10.
 * The series resistance is 2 pi f L / Q at 3 GHz, split over the two halves.

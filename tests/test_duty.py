@@ -82,3 +82,27 @@ def test_garbled_input_raises(garble):
         time = time[::-1].copy()
     with pytest.raises(ValueError):
         duty.duty_cycle(time, value, 0.6)
+
+
+@pytest.mark.parametrize("level, expected", [(1.2, 1.0), (0.0, 0.0)])
+def test_stuck_clock_reads_as_level(level, expected):
+    time = np.linspace(0, 20e-9, 2001)
+    value = np.full_like(time, level)
+    assert duty.duty_or_level(time, value, 0.6, 5e-9, 15e-9) == expected
+
+
+def test_stuck_reading_still_measures_a_clock():
+    time, value = pulse_train(0.7)
+    assert duty.duty_or_level(time, value, 0.6, 0, time[-1], 50) == pytest.approx(0.7, abs=1e-4)
+
+
+def test_few_edges_are_not_a_stuck_clock():
+    time, value = pulse_train(0.3, periods=60)
+    with pytest.raises(ValueError):
+        duty.duty_or_level(time, value, 0.6, 10 * PERIOD, 13 * PERIOD, 50)
+
+
+def test_stuck_reading_needs_samples():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(ValueError):
+        duty.duty_or_level(time, np.zeros_like(time), 0.6, 30e-9, 40e-9)

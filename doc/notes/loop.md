@@ -28,3 +28,25 @@ While the detector was held in reset, the bleed pulled cp_out down by Ibleed R1 
 The reference was placed against divider edges taken from an open-loop run at the first vtune guess, and the
 corrected vtune moved the divider by 0.3 ns in 40 ns, so the phase step came out at 80 ps instead of 400 ps. Two
 open-loop runs are made: the first corrects vtune, and the second gives the edges at the corrected vtune.
+
+## 3 Blocks swapped to transistors
+
+The detector, pump, filter, bias and pump reference went first, with the oscillator, its buffers and the divider
+still behavioural. This deck had to resolve the 3 GHz sine of the behavioural oscillator, so it stepped at 5 ps and
+ran at about 1.3 processor seconds a nanosecond under the load of other runs. A settling run of 2 us would have taken
+most of an hour, and it was stopped after 30 minutes. The settling run was therefore moved to an oscillator that
+makes events and no waveform (an XSPICE d_osc fitted to this corner's open-loop transistor runs) and the behavioural
+divider, so that only the detector's edges set the time step. With the transistor detector, pump, filter, bias and
+pump reference, that deck settled from a 1.4 ns error in 0.6 us of simulated time in 255 processor seconds.
+
+The whole deck on first-cut transistors ran 20 ns in 110 processor seconds with KLU and 147 with Sparse, which gave
+the same divider edges to within a femtosecond. That is about 5.5 s a nanosecond, so a 1.6 us settling run on
+transistors alone would take about 2.5 hours. The loop bench therefore takes the two-run form at every corner:
+the settling run on the fitted oscillator and divider, and ten reference cycles on transistors alone, started in
+lock with the same phase step, for the count and the sign.
+
+## 4 Netlisting
+
+xschem returned 10 for the pfd schematic while writing a netlist that looked whole. The kit's xschemrc reads files
+under $PDK_ROOT/$PDK, and the machine's default PDK names another kit, so the rc file stopped part way. The Makefile
+now sets PDK to ihp-sg13g2 itself and fails on any non-zero exit of xschem.

@@ -27,4 +27,7 @@ below, for vtune 0.3 to 0.9 V and all 16 bands.
 
 The cost is a gain of about 78 MHz/V at 3.0 GHz and tt against the planned 64 MHz/V, and about 0.38 pF of varactor
 capacitance on vtune. Bands 3 and 4 overlap least at tt and slow because the step that sets bit 2 and clears bits 0
-and 1 is about 6 % larger than its neighbours, and a small trim of C2P and C2N would even out the pairs.
+and 1 is about 6 % larger than its neighbours. Shrinking C2P and C2N alone does not help, because the excess moves to
+the step from band 7 to band 8. With C2P and C2N at 15.6 µm the least overlap at slow fell to 15.2 %, so they were
+restored to 16 µm. Raising the on-state capacitance of bits 0 and 1 a little should even out the steps, but it has
+not been tried.
