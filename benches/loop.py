@@ -57,6 +57,9 @@ TANK_PROBES = ["xip.ck_p", "xip.ck_n"]
 OSCILLATOR_SIDE = ("vco", "coil_pi", "vbuf", "mmd", "retime", "outbuf", "dcc")
 
 
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
 class LoopFailure(RuntimeError):
     """The run gave nothing that can be measured."""
 
@@ -123,6 +126,8 @@ def deck(folder, env, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, 
         "* nermash closed loop from preset codes",
         f".include {env['header']}",
         f".include {env['netlist']}",
+        "* kit cells of the levels above the leaf cells and of the bench",
+        f".include {STDCELLS}",
         f".include {ROOT}/spice/coil_pi.sp",
         f".include {ROOT}/spice/mmd.sp",
         f".include {ROOT}/spice/modulator.sp",

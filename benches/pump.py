@@ -20,11 +20,12 @@ from nermash import spur  # noqa: E402
 F_REF      = 125e6
 PERIOD     = 1 / F_REF
 CODE       = 3
-KVCO       = 64e6
-VARACTOR_C = 0.25e-12
+# Largest band gain (band 0) and the varactors' capacitance on vtune, from the vco bench at each corner
+KVCO       = {"tt": 95.9e6, "slow": 80.8e6, "fast": 112.3e6}
+VARACTOR_C = {"tt": 0.38e-12, "slow": 0.36e-12, "fast": 0.42e-12}
 
-# ---- offset sweep, ref leading div, seconds ----
-LEADS      = [0.6e-9, 1.0e-9, 1.4e-9]
+# ---- offset sweep, div behind ref, seconds ----
+DELAYS     = [0.6e-9, 1.0e-9, 1.4e-9]
 T_WARM     = 64e-9
 SWEEP_AVG  = 6
 
@@ -37,6 +38,10 @@ T_EDGE     = 50e-12
 T_STEP     = 20e-12
 T_START    = 4e-9
 R_SOURCE   = 200
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
 def stdcells():
@@ -83,27 +88,27 @@ def pump(tag, ref, div):
 # ============================================================================
 
 def sweep_deck(header, netlist, vmid):
-    """Copies of the pump with cp_out held at vdd / 2, each at its own ref lead and with its own buffers."""
+    """Copies of the pump with cp_out held at vdd / 2, each with its own div delay and its own buffers."""
     lines = ["* pump offset sweep", f".include {header}", f".include {netlist}", f".include {stdcells()}", ""] + controls()
-    for index, lead in enumerate(LEADS):
-        lines += clock(f"ref{index}", T_START) + clock(f"div{index}", T_START + lead)
+    for index, delay_div in enumerate(DELAYS):
+        lines += clock(f"ref{index}", T_START) + clock(f"div{index}", T_START + delay_div)
         lines += pump(f"s{index}", f"ref{index}", f"div{index}")
         lines += [f"vout{index} cp_s{index} 0 {vmid:.4f}"]
 
     start = T_START + np.ceil(T_WARM / PERIOD) * PERIOD - PERIOD / 4
     stop = start + SWEEP_AVG * PERIOD
     lines += [".options method=trap", ".control", "set num_threads=1", f"tran {T_STEP:.2e} {stop:.4e} 0 {T_STEP:.2e}"]
-    for index in range(len(LEADS)):
+    for index in range(len(DELAYS)):
         lines += [f"meas tran iavg{index} avg i(vout{index}) from={start:.4e} to={stop:.4e}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def lock_deck(header, netlist, lead, vmid, wave):
+def lock_deck(header, netlist, delay_div, vmid, wave):
     """One pump into the loop filter, vtune loaded by a stand-in for the varactors."""
-    side = np.sqrt(VARACTOR_C / 1.5e-3) * 1e6
+    side = np.sqrt(VARACTOR_C[corner()] / 1.5e-3) * 1e6
     lines = ["* pump in lock", f".include {header}", f".include {netlist}", f".include {stdcells()}", ""] + controls()
-    lines += clock("ref", T_START) + clock("div", T_START + lead)
+    lines += clock("ref", T_START) + clock("div", T_START + delay_div)
     lines += pump("l", "ref", "div")
     lines += [
         "xlf vdd 0 force cp_l vtune lf",
@@ -156,17 +161,17 @@ def main():
 
     # ---- offset and pump current ----
     log = ngspice(folder, "pump_sweep", sweep_deck(header, netlist, vmid))
-    names = [f"iavg{index}" for index in range(len(LEADS))]
+    names = [f"iavg{index}" for index in range(len(DELAYS))]
     current = measures(log, names)
     average = np.array([current[name] for name in names])
-    lead = spur.zero_crossing(LEADS, average)
-    icp = spur.slope(LEADS, average) * PERIOD
+    delay_div = spur.zero_crossing(DELAYS, average)
+    icp = spur.slope(DELAYS, average) * PERIOD
     if not 100e-6 < icp < 400e-6:
         sys.exit(f"pump: pump current {icp * 1e6:.1f} uA from the sweep is not plausible")
 
     # ---- ripple in lock ----
     wave = folder / "pump_vtune.txt"
-    ngspice(folder, "pump_lock", lock_deck(header, netlist, lead, vmid, wave))
+    ngspice(folder, "pump_lock", lock_deck(header, netlist, delay_div, vmid, wave))
     if not wave.exists():
         sys.exit("pump: ngspice wrote no vtune waveform")
     data = np.loadtxt(wave)
@@ -176,10 +181,10 @@ def main():
     tail = data[:, 0] > data[-1, 0] - LOCK_AVG * PERIOD
     drift = (data[tail, 1][-1] - data[tail, 1][0]) / (LOCK_AVG * PERIOD)
 
-    print(f"ref_spur_dbc = {spur.spur_dbc(amplitude, KVCO, F_REF):.2f}")
-    print(f"kvco_used_mhz_per_v = {KVCO / 1e6:.1f}")
+    print(f"ref_spur_dbc = {spur.spur_dbc(amplitude, KVCO[corner()], F_REF):.2f}")
+    print(f"kvco_used_mhz_per_v = {KVCO[corner()] / 1e6:.1f}")
     print(f"ripple_uv = {amplitude * 1e6:.3f}")
-    print(f"offset_ps = {lead * 1e12:.1f}")
+    print(f"offset_ps = {delay_div * 1e12:.1f}")
     print(f"icp_ua = {icp * 1e6:.1f}")
     print(f"vtune_drift_mv_per_us = {drift * 1e-3:.3f}")
 

@@ -157,14 +157,14 @@ C {lab_pin.sym} 0 810 0 0 {name=l35 sig_type=std_logic lab=vtune}
 T {20 k} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 780 0 0 {name=C3
 model=cap_cmim
-w=12.5u
-l=12.5u
+w=8.35u
+l=8.35u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 300 750 0 0 {name=l36 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 300 810 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {0.235 pF, because the varactors add about 0.25 pF and the wire 15 fF to make 0.5 pF} 340 820 0 0 0.2 0.2 {}
+T {0.105 pF, because the varactors add about 0.38 pF (vco bench, tt) and the wire 15 fF to make 0.5 pF} 340 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 780 0 0 {name=CW0 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 600 750 0 0 {name=l38 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 600 810 0 0 {name=l39 sig_type=std_logic lab=vss}

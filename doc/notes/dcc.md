@@ -36,6 +36,10 @@ The open figure is taken with en low, and the corrected figure 240 ns after en r
 | ss, 1.14 V, -40 C            | 50.21    | 0             | 1.28   | 0.591  | 149       |
 | ff, 1.14 V, 125 C            | 50.92    | 51.91         | 1.72   | 0.599  | 100       |
 
+The cold crossing was run with an earlier length of the bench, which measures 170 ns after en rises.
+With the source frequency changed to the band edges, the corrected figure was 50.62 % at 3.075 GHz at slow and
+50.15 % at 2.925 GHz at fast.
+
 The corrected duty cycle sits 0.2 to 0.9 % above 50 %. The loop holds the mean of clk_out at half the supply, and the
 crossing duty differs from the mean because the edges are not symmetric about their midpoint. The amplifier's own
 offset adds about 0.1 % at most.
@@ -51,16 +55,16 @@ Ten fixed-seed mismatch samples at the slow corner gave the duty cycles below.
 | 5    | 50.83    | 59.60         | -0.54     |
 | 6    | 49.64    | 38.04         | 0.40      |
 | 7    | 50.64    | 49.87         | 0.04      |
-| 8    | S8_D     | S8_O          | S8_R      |
-| 9    | S9_D     | S9_O          | S9_R      |
-| 10   | S10_D    | S10_O         | S10_R     |
+| 8    | 50.65    | 55.40         | -0.21     |
+| 9    | 50.76    | 51.10         | -0.03     |
+| 10   | 50.99    | 59.24         | -0.53     |
 
 Every sample holds 48 to 52 %, but a sample whose open duty cycle is more than 8 % from 50 % has not settled when it
-is measured. drift_pct is the change of the corrected figure over the last 50 ns, and for seeds 1 to 4 it was
-taken from the saved waveforms. At the slow corner and a high vthr the fall
+is measured, and its figure is still moving towards 50 %. drift_pct is the change of the corrected figure over the
+last 50 ns, and for seeds 1 to 4 it was taken from the saved waveforms. At the slow corner and a high vthr the fall
 device is no longer the slower path, so the duty cycle moves little with vthr and the loop's time constant grows to
-about 80 ns. The 8 pF integrator that keeps the cold crossing stable sets this, and a control whose gain varies less
-over the corners is the next change.
+about 80 ns. The 8 pF integrator that keeps the cold crossing stable sets this. A control whose gain varies less over
+the corners is needed before the bench can settle every sample in its run.
 
 ## 3 Failures met
 

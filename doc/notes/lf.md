@@ -20,7 +20,7 @@ for the PMOS gate.
 The divider halves were lowered to 180 Ω and the switches widened to 90 µm (PMOS) and 30 µm (NMOS). The rise after
 release came from the slow edge of the small inverter on the large PMOS gate. The NMOS switch turned off first, and
 the PMOS half pulled C1 toward vdd for a few hundred picoseconds with about 3 mA. The gates are now driven by two
-sg13g2_inv_4 in series, and the NMOS gate follows the PMOS gate, so the brief overlap pulls C1 down by a few
+sg13g2_inv_4 in series, and the NMOS gate follows the PMOS gate, so the short overlap pulls C1 down by a few
 millivolts instead. The results of a 50 ns force from 0 V, with 0.25 pF standing in for the varactors, are listed
 below.
 

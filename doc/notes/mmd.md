@@ -63,21 +63,22 @@ figures below are from the schematic with estimated wire loads.
 
 | Figure       | tt    | slow  | fast  | Unit |
 |--------------|-------|-------|-------|------|
-| count_errors | 0     | 0     |       |      |
-| periods      | 41    | 41    |       |      |
-| ratio_min    | 23    | 23    |       |      |
-| ratio_max    | 24    | 24    |       |      |
-| mmd_mw       | 14.0  | 14.5  |       | mW   |
-| clk_to_q_ps  | 319   | 369   |       | ps   |
-| q_to_p_ps    | 301   | 425   |       | ps   |
-| p_to_read_ps | 5220  | 5081  |       | ps   |
-| cpu_s_per_ns | 1.38  | 1.36  |       | s/ns |
+| count_errors | 0     | 0     | 0     |      |
+| periods      | 41    | 41    | 41    |      |
+| ratio_min    | 23    | 23    | 23    |      |
+| ratio_max    | 24    | 24    | 24    |      |
+| mmd_mw       | 14.0  | 14.5  | 14.7  | mW   |
+| clk_to_q_ps  | 319   | 369   | 278   | ps   |
+| q_to_p_ps    | 301   | 425   | 220   | ps   |
+| p_to_read_ps | 5220  | 5081  | 5319  | ps   |
+| cpu_s_per_ns | 1.38  | 1.36  | 0.95  | s/ns |
 
 mmd_mw is the supply power of mmd and retime together. clk_to_q_ps runs from the oscillator edge that samples the
 modout of cell 1 to the rising edge of q. q_to_p_ps runs from div_clk to the change of p3 through the toggle flop and
-its buffer. The last read (cell 1) comes clk_to_q_ps before div_clk, so its hold margin is the sum of the two. p_to_read_ps runs from that change to the next fall of the
-modout of cell 4, which comes one clock-to-output delay after the earliest read of the next cycle, so it bounds the
-setup margin from above by that delay.
+its buffer. The last read (cell 1) comes clk_to_q_ps before div_clk, so its hold margin is the sum of the two.
+p_to_read_ps runs from that change to the next fall of the modout of cell 4, which comes one clock-to-output delay
+after the earliest read of the next cycle, so the setup margin is that figure less the delay. cpu_s_per_ns depends on
+the load of the shared machine, and a run at one corner takes 5 to 8 minutes.
 
 ## 5 Other ratios, frequency and bias
 

@@ -23,3 +23,16 @@ Two faults were met in the first version.
 The step limit is 20 ps, which moves the offset by about 13 ps against 10 ps, and the warm-up is 64 ns. The run
 starts without uic, so ngspice solves the operating point with the listed nodes held at vdd / 2. The whole bench
 takes about 4 minutes at tt on one core.
+
+## 4 Results
+
+The bench's figures at code 3 with the bleed on are listed below. The spur uses the fixed Kvco of 64 MHz/V, not the
+oscillator bench's value at each corner.
+
+| Corner | ref_spur_dbc | Ripple at f_ref (mV) | offset_ps | icp_ua |
+|--------|--------------|----------------------|-----------|--------|
+| tt     | -61.9        | 3.14                 | 1105      | 197.7  |
+| slow   | -66.1        | 1.94                 | 1105      | 165.5  |
+| fast   | -57.4        | 5.26                 | 1114      | 242.2  |
+
+Icp follows vdd / R of the rppd, so Icp R1 follows vdd alone and does not move with the resistor corner.
