@@ -210,17 +210,9 @@ def applied_ratios(data, divider, vdd):
 
 def pump_charges(data, reference, settled):
     """Net charge into the filter in a window of one period about each detector event."""
-    time = data["time"]
-    charges = []
-    for edge in reference:
-        start, stop = np.searchsorted(time, [edge + settled - T_REF / 2, edge + settled + T_REF / 2])
-        if stop >= len(time):
-            charges.append(np.nan)
-            continue
-        charges.append(sum(cap * (data[f"v({'' if node == 'vtune' else 'xip.'}{node})"][stop]
-                                  - data[f"v({'' if node == 'vtune' else 'xip.'}{node})"][start])
-                           for node, cap in FILTER_CAPS.items()))
-    return np.array(charges)
+    nodes = [f"v({'' if node == 'vtune' else 'xip.'}{node})" for node in FILTER_CAPS]
+    return phase.net_charge(data["time"], [data[node] for node in nodes], list(FILTER_CAPS.values()),
+                            np.asarray(reference) + settled, T_REF)
 
 
 def cycle_errors(data, release, vdd):

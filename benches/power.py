@@ -7,26 +7,15 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop  # noqa: E402
-from nermash import raw  # noqa: E402
+from nermash import raw, supply  # noqa: E402
 
 N_INT, FRAC = 24, 0
 # band and vtune for 3.0 GHz, from the vco bench at tt
 PRESET = {"tt": {"band": 7, "vtune": 0.734}}
 T_AVERAGE = 2 * loop.T_REF
-
-
-def average_power(data, start, vdd):
-    """Mean supply power over [start, end of run]."""
-    window = data["time"] >= start
-    time, current = data["time"][window], -data["i(vsupply)"][window]
-    if len(time) < 100 or time[-1] - time[0] < 0.9 * (data["time"][-1] - start):
-        raise loop.LoopFailure("too few points in the averaging window")
-    return vdd * np.trapezoid(current, time) / (time[-1] - time[0])
 
 
 def main():
@@ -55,7 +44,8 @@ def main():
     edges = loop.vco_edges(data)
     late = edges[edges > stop - T_AVERAGE]
     print(f"vco_ghz = {(len(late) - 1) / (late[-1] - late[0]) / 1e9:.5f}")
-    print(f"total_mw = {average_power(data, stop - T_AVERAGE, env['vdd']) * 1e3:.4f}")
+    power = supply.mean_power(data["time"], -data["i(vsupply)"], env["vdd"], stop - T_AVERAGE)
+    print(f"total_mw = {power * 1e3:.4f}")
     print(f"cpu_s = {seconds:.1f}")
 
 

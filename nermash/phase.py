@@ -69,3 +69,26 @@ def wrong_sign(errors, charges, settled, threshold=50e-12):
     offset = errors - settled
     judged = np.abs(offset) > threshold
     return int(np.sum(judged & (np.sign(charges) != np.sign(offset)))), int(np.sum(judged))
+
+
+def net_charge(time, traces, caps, centres, width):
+    """Charge into a set of capacitors over a window of `width` about each centre.
+
+    traces and caps are matched lists of voltage waveforms and capacitances. A window that leaves the run gives NaN.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise PhaseError("net charge: time must be increasing, with two or more points")
+    if len(traces) != len(caps) or not traces:
+        raise PhaseError("net charge: one capacitance for each trace")
+    waves = [np.asarray(trace, dtype=float) for trace in traces]
+    if any(wave.shape != time.shape or not np.all(np.isfinite(wave)) for wave in waves):
+        raise PhaseError("net charge: every trace must be finite and as long as time")
+    charges = []
+    for centre in np.asarray(centres, dtype=float):
+        start, stop = centre - width / 2, centre + width / 2
+        if start < time[0] or stop > time[-1]:
+            charges.append(np.nan)
+            continue
+        charges.append(sum(cap * (np.interp(stop, time, wave) - np.interp(start, time, wave)) for wave, cap in zip(waves, caps)))
+    return np.array(charges)

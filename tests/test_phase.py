@@ -93,3 +93,33 @@ def test_wrong_sign_catches_a_swapped_pump():
 def test_wrong_sign_refuses_unequal_lists():
     with pytest.raises(phase.PhaseError):
         phase.wrong_sign([1e-9, 2e-9], [1e-13], 0.0)
+
+
+def test_net_charge_of_a_known_ramp():
+    time = np.linspace(0, 100e-9, 1001)
+    fast = 1e6 * time            # 1 mV/ns
+    slow = -0.5e6 * time
+    charges = phase.net_charge(time, [fast, slow], [10e-12, 2e-12], [20e-9, 50e-9], 8e-9)
+    assert np.allclose(charges, 10e-12 * 8e-3 - 2e-12 * 4e-3)
+
+
+def test_net_charge_sign_follows_the_voltage():
+    time = np.linspace(0, 100e-9, 1001)
+    step = np.where(time > 40e-9, 0.6, 0.5)
+    charges = phase.net_charge(time, [step], [63e-12], [20e-9, 40e-9, 80e-9], 8e-9)
+    assert charges[0] == 0
+    assert charges[1] == pytest.approx(63e-12 * 0.1)
+    assert phase.net_charge(time, [-step], [63e-12], [40e-9], 8e-9)[0] == pytest.approx(-63e-12 * 0.1)
+
+
+def test_net_charge_marks_windows_outside_the_run():
+    time = np.linspace(0, 100e-9, 1001)
+    assert np.isnan(phase.net_charge(time, [time], [1e-12], [98e-9], 8e-9)[0])
+
+
+def test_net_charge_refuses_garbled_traces():
+    time = np.linspace(0, 100e-9, 11)
+    with pytest.raises(phase.PhaseError):
+        phase.net_charge(time, [time[:5]], [1e-12], [50e-9], 8e-9)
+    with pytest.raises(phase.PhaseError):
+        phase.net_charge(time, [time, time], [1e-12], [50e-9], 8e-9)
