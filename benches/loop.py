@@ -208,11 +208,15 @@ def applied_ratios(data, divider, vdd):
     return 16 + count.code_at(data["time"], bits, instants, vdd / 2, margin=0.2 * vdd)
 
 
-def pump_charges(data, reference, settled):
-    """Net charge into the filter in a window of one period about each detector event."""
+def pump_charges(data, reference, settled, ratio):
+    """Net charge into the filter in a window of one period about each detector event.
+
+    The varactors put a ripple of tens of millivolts at twice the oscillator frequency on vtune and cp_out, so
+    each voltage is averaged over three oscillator periods at the window's ends.
+    """
     nodes = [f"v({'' if node == 'vtune' else 'xip.'}{node})" for node in FILTER_CAPS]
     return phase.net_charge(data["time"], [data[node] for node in nodes], list(FILTER_CAPS.values()),
-                            np.asarray(reference) + settled, T_REF)
+                            np.asarray(reference) + settled, T_REF, smoothing=3 * T_REF / ratio)
 
 
 def cycle_errors(data, release, vdd):
@@ -245,7 +249,7 @@ def lock_figures(data, release, vdd, latency, ratio):
     }, cleaned
 
 
-def count_and_sign(data, release, vdd, latency, settled):
+def count_and_sign(data, release, vdd, latency, settled, ratio):
     """Divider counts against the p applied, and cycles whose pump charge has the wrong sign."""
     paired, errors, divider = cycle_errors(data, release, vdd)
     ratios = applied_ratios(data, divider, vdd)
@@ -253,7 +257,7 @@ def count_and_sign(data, release, vdd, latency, settled):
     expected = ratios[:len(ratios) - latency]
     measured = counts[latency:latency + len(expected)]
     usable = min(len(measured), len(expected))
-    charges = pump_charges(data, paired, settled)
+    charges = pump_charges(data, paired, settled, ratio)
     keep = np.isfinite(charges)
     wrong, judged = phase.wrong_sign(errors[keep], charges[keep], settled)
     return {
@@ -337,7 +341,7 @@ def two_run(folder, env, n_int=N_INT, frac=FRAC):
     ref_delay, release = reference_for(fit["divider"], fit["ref_path"], T_RELEASE, PHASE_STEP)
     path = deck(folder, env, release, ref_delay, fit["vtune"], release + SHORT_CYCLES * T_REF, n_int, frac)
     seconds_short = simulate(path)
-    short = count_and_sign(raw.read(folder / "loop.raw"), release, env["vdd"], LATENCY["cell"], lock["settled_raw_ps"] * 1e-12)
+    short = count_and_sign(raw.read(folder / "loop.raw"), release, env["vdd"], LATENCY["cell"], lock["settled_raw_ps"] * 1e-12, ratio)
     return figures | lock | short | {"cpu_settle_s": seconds_settle, "cpu_transistor_s": fit["seconds"] + seconds_short}
 
 
@@ -350,7 +354,7 @@ def whole(folder, env, n_int=N_INT, frac=FRAC):
     data = raw.read(folder / "loop.raw")
     lock, cleaned = lock_figures(data, release, env["vdd"], LATENCY["cell"], ratio)
     np.save(folder / "phase_error.npy", cleaned)
-    short = count_and_sign(data, release, env["vdd"], LATENCY["cell"], lock["settled_raw_ps"] * 1e-12)
+    short = count_and_sign(data, release, env["vdd"], LATENCY["cell"], lock["settled_raw_ps"] * 1e-12, ratio)
     return lock | short | {"cpu_transistor_s": fit["seconds"] + seconds}
 
 

@@ -71,10 +71,12 @@ def wrong_sign(errors, charges, settled, threshold=50e-12):
     return int(np.sum(judged & (np.sign(charges) != np.sign(offset)))), int(np.sum(judged))
 
 
-def net_charge(time, traces, caps, centres, width):
+def net_charge(time, traces, caps, centres, width, smoothing=0.0):
     """Charge into a set of capacitors over a window of `width` about each centre.
 
-    traces and caps are matched lists of voltage waveforms and capacitances. A window that leaves the run gives NaN.
+    traces and caps are matched lists of voltage waveforms and capacitances. Each voltage is averaged over
+    `smoothing` seconds about the window's ends, so that a ripple faster than that does not count as charge.
+    A window that leaves the run gives NaN.
     """
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or len(time) < 2 or np.any(np.diff(time) <= 0):
@@ -84,11 +86,19 @@ def net_charge(time, traces, caps, centres, width):
     waves = [np.asarray(trace, dtype=float) for trace in traces]
     if any(wave.shape != time.shape or not np.all(np.isfinite(wave)) for wave in waves):
         raise PhaseError("net charge: every trace must be finite and as long as time")
+    areas = [np.concatenate([[0.0], np.cumsum(np.diff(time) * (wave[1:] + wave[:-1]) / 2)]) for wave in waves]
+
+    def level(index, at):
+        if smoothing <= 0:
+            return np.interp(at, time, waves[index])
+        low, high = at - smoothing / 2, at + smoothing / 2
+        return (np.interp(high, time, areas[index]) - np.interp(low, time, areas[index])) / smoothing
+
     charges = []
     for centre in np.asarray(centres, dtype=float):
         start, stop = centre - width / 2, centre + width / 2
-        if start < time[0] or stop > time[-1]:
+        if start - smoothing / 2 < time[0] or stop + smoothing / 2 > time[-1]:
             charges.append(np.nan)
             continue
-        charges.append(sum(cap * (np.interp(stop, time, wave) - np.interp(start, time, wave)) for wave, cap in zip(waves, caps)))
+        charges.append(sum(cap * (level(index, stop) - level(index, start)) for index, cap in enumerate(caps)))
     return np.array(charges)

@@ -123,3 +123,14 @@ def test_net_charge_refuses_garbled_traces():
         phase.net_charge(time, [time[:5]], [1e-12], [50e-9], 8e-9)
     with pytest.raises(phase.PhaseError):
         phase.net_charge(time, [time, time], [1e-12], [50e-9], 8e-9)
+
+
+def test_net_charge_averages_out_a_fast_ripple():
+    time = np.linspace(0, 100e-9, 200001)
+    ramp = 1e6 * time
+    ripple = ramp + 0.02 * np.sin(2 * np.pi * 6.075e9 * time + 0.3)
+    exact = 10e-12 * 8e-3
+    plain = phase.net_charge(time, [ripple], [10e-12], [30.1e-9, 50.07e-9], 8e-9)
+    smooth = phase.net_charge(time, [ripple], [10e-12], [30.1e-9, 50.07e-9], 8e-9, smoothing=1e-9)
+    assert np.max(np.abs(plain - exact)) > 0.2 * exact
+    assert np.allclose(smooth, exact, rtol=0.01)

@@ -50,3 +50,12 @@ lock with the same phase step, for the count and the sign.
 xschem returned 10 for the pfd schematic while writing a netlist that looked whole. The kit's xschemrc reads files
 under $PDK_ROOT/$PDK, and the machine's default PDK names another kit, so the rc file stopped part way. The Makefile
 now sets PDK to ihp-sg13g2 itself and fails on any non-zero exit of xschem.
+
+## 5 Sign of the pump's charge
+
+The first ten-cycle run at tt counted one cycle of the wrong sign out of seven: a divider 61 ps early against a net
+charge of +1.5 fC. The charge was read from the filter capacitors' voltages at the two ends of each window, and the
+varactors put a ripple of 40 mV peak to peak on vtune and 11 mV on cp_out at twice the oscillator frequency. Sampled
+at one instant, that ripple was worth about 15 fC, as much as 70 ps of pump current. Each voltage is now averaged over
+three oscillator periods at the window's ends, and the same run then reads charges within a few percent of
+200 uA times the phase error, with no cycle of the wrong sign.
