@@ -16,7 +16,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL        := rtl/mash111.sv rtl/divctl.sv rtl/mod_cosim.sv
 
-.PHONY: all netlists rtl vco mmd dcc pump power loop loop-timing run test pytest signoff clean
+.PHONY: all netlists rtl vco mmd dcc pump lf power loop loop-timing run plots test pytest signoff clean
 
 all: netlists rtl
 
@@ -42,7 +42,7 @@ $(BUILD)/rtl/loop_cosim.vvp: rtl/mash111.sv rtl/divctl.sv benches/behavioural/di
 	iverilog -g2012 -o $@ -s loop_cosim $^
 
 # ---- benches, one corner ----
-vco mmd dcc pump power loop: all
+vco mmd dcc pump lf power loop: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # records the processor time that fixes the loop bench's form at each corner
@@ -57,6 +57,11 @@ loop-timing: all
 run: all
 	signoff sim $(CONFIG) loop --corner tt
 	python3 benches/plot_lock.py $(BUILD)/signoff/nermash.sim.loop/spec/loop/tt doc/lock_transient.png
+
+# ---- plots for the datasheet ----
+plots: all
+	signoff sim $(CONFIG) vco --corner tt
+	python3 benches/plot_tuning.py $(BUILD)/signoff/nermash.sim.vco/spec/vco/tt/tuning.csv doc/tuning_curves.png
 
 # ---- tests ----
 pytest:

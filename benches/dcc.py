@@ -16,6 +16,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from nermash import duty  # noqa: E402
+from nermash.bench import has_cell  # noqa: E402
+from nermash.bench import env as bench_env  # noqa: E402
+
+
+def env(name):
+    return bench_env("dcc", name)
+
 
 # ---- clock source ----
 F_CLOCK      = 3.0e9
@@ -41,15 +48,6 @@ SETTLED_PCT  = 0.5
 PERIODS      = 50
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"dcc: ${name} is not set")
-    return value
-
-
-def has_cell(netlist, name):
-    return f".subckt {name} " in Path(netlist).read_text().lower()
 
 
 def deck(header, netlist, folder, real):

@@ -373,17 +373,24 @@ def environment(args):
             "vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
 
 
-def main():
+def arguments(*extra):
+    """Run folder, header, netlist and corner, from the sign-off command's variables unless given."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--form", choices=("whole", "two_run"))
+    for name, choices in extra:
+        parser.add_argument(name, choices=choices)
     args = parser.parse_args()
     env = environment(args)
     folder = Path(args.dir).resolve()
     links(folder)
+    return args, env, folder
+
+
+def main():
+    args, env, folder = arguments(("--form", ("whole", "two_run")))
     form = args.form or FORM[args.corner]
     figures = (two_run if form == "two_run" else whole)(folder, env)
     for name, value in figures.items():

@@ -2,8 +2,6 @@
 # ============================================================================
 # loop_timing.py  processor time of the whole transistor deck
 # ============================================================================
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -15,15 +13,7 @@ T_SAMPLE = 36e-9
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    args = parser.parse_args()
-    env = loop.environment(args)
-    folder = Path(args.dir).resolve()
-    loop.links(folder)
+    _, env, folder = loop.arguments()
 
     loop.T_OPEN = T_SAMPLE
     found = loop.open_loop(folder, env, loop.PRESET[env["corner"]]["vtune"], loop.N_INT, loop.FRAC)

@@ -15,6 +15,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from nermash import count  # noqa: E402
+from nermash.bench import has_cell  # noqa: E402
+from nermash.bench import env as bench_env  # noqa: E402
+
+
+def env(name):
+    return bench_env("mmd", name)
+
 
 # ---- oscillator stand-in ----
 F_OSC      = 3.075e9
@@ -41,15 +48,6 @@ WAVES = ["v(div_p)", "v(div_n)", "v(mod_p)", "v(mod_n)", "v(q)", "v(p0)", "v(p1)
          "v(xmmd.m4_p)", "v(xmmd.m4_n)", "i(vdiv)"]
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"mmd: ${name} is not set")
-    return value
-
-
-def has_cell(netlist, name):
-    return f".subckt {name} " in Path(netlist).read_text().lower()
 
 
 def deck(header, netlist, folder, stop, real):

@@ -2,8 +2,6 @@
 # ============================================================================
 # power.py  supply power of the whole deck in lock at 3.0 GHz
 # ============================================================================
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -19,14 +17,7 @@ T_AVERAGE = 2 * loop.T_REF
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    env = loop.environment(parser.parse_args())
-    folder = Path(parser.parse_args().dir).resolve()
-    loop.links(folder)
+    _, env, folder = loop.arguments()
 
     # one open-loop run to find vtune for 3.0 GHz, then the loop closed for six reference periods
     target = N_INT / loop.T_REF

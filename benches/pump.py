@@ -15,6 +15,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from nermash import spur  # noqa: E402
+from nermash.bench import env as bench_env  # noqa: E402
+
+
+def env(name):
+    return bench_env("pump", name)
+
 
 # ---- operating point ----
 F_REF      = 125e6
@@ -47,12 +53,6 @@ def corner():
 def stdcells():
     return Path(env("PDK_ROOT")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"pump: ${name} is not set")
-    return value
 
 
 def clock(name, delay):

@@ -4,7 +4,6 @@
 # ============================================================================
 
 import csv
-import os
 import resource
 import subprocess
 import sys
@@ -16,6 +15,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from nermash import tuning  # noqa: E402
+from nermash.bench import env as bench_env  # noqa: E402
+
+
+def env(name):
+    return bench_env("vco", name)
+
 
 # ---- sweep ----
 BANDS      = range(16)
@@ -39,12 +44,6 @@ CELL2_CLOCK = 25e-15
 PFD_INPUT   = 10e-15
 CLOCK_OUT   = 100e-15
 
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"vco: ${name} is not set")
-    return value
 
 
 def schedule():

@@ -4,19 +4,12 @@
 
 import numpy as np
 
+from .waveform import checked
+
 
 def crossings(time, value, threshold):
     """Interpolated times where value passes threshold, as (rising, falling) arrays."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise ValueError("time and value must be one-dimensional and of equal length")
-    if len(time) < 2:
-        raise ValueError("fewer than two samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("waveform holds a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time is not strictly increasing")
+    time, value = checked(time, value)
 
     above = value > threshold
     index = np.nonzero(above[1:] != above[:-1])[0]

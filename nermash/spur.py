@@ -4,19 +4,7 @@
 
 import numpy as np
 
-
-def _waveform(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise ValueError("time and value must be one-dimensional and of equal length")
-    if len(time) < 2:
-        raise ValueError("fewer than two samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("waveform holds a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time is not strictly increasing")
-    return time, value
+from .waveform import checked as _waveform
 
 
 def fourier_amplitude(time, value, frequency, periods=None, detrend=True, points=256):

@@ -6,22 +6,10 @@ import math
 
 import numpy as np
 
+from .waveform import checked as _trace
+
 
 # ---- input checks ----
-
-def _trace(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise ValueError("time and value must be 1-D arrays of the same length")
-    if time.size < 2:
-        raise ValueError("a trace needs at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("trace holds a non-finite value")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase strictly")
-    return time, value
-
 
 def _curve(vtune, freq):
     vtune = np.asarray(vtune, dtype=float)
