@@ -173,13 +173,23 @@ def deck(folder, env, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, 
     return path
 
 
+REVERSALS = re.compile(r"(?m)^Error: time reversal \(\S+\) in Icarus Shim VPI!\n")
+REVERSED = {"count": 0}
+
+
 def simulate(path):
-    """Run ngspice in the deck's folder; return its processor seconds."""
+    """Run ngspice in the deck's folder; return its processor seconds.
+
+    The Icarus shim reports a time reversal when the analog solver rejects a step after the modulator has
+    advanced. The run goes on, so these lines are counted and printed rather than taken as a failure.
+    """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (path.parent / (path.stem + ".log")).write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted", done.stdout + done.stderr):
+    output = done.stdout + done.stderr
+    (path.parent / (path.stem + ".log")).write_text(output)
+    REVERSED["count"] += len(REVERSALS.findall(output))
+    if done.returncode or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted", REVERSALS.sub("", output)):
         raise LoopFailure(f"ngspice failed on {path}; see {path.stem}.log")
     stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", path.read_text())[1])
     if raw.read(path.parent / "loop.raw")["time"][-1] < stop * (1 - 1e-6):
@@ -395,6 +405,7 @@ def main():
     figures = (two_run if form == "two_run" else whole)(folder, env)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cosim_time_reversals = {REVERSED['count']}")
     print(f"form_{form} = 1")
 
 
