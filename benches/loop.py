@@ -36,7 +36,7 @@ FORM = {"tt": "two_run", "slow": "two_run", "fast": "two_run"}
 # ---- run lengths and steps ----
 T_RELEASE = 20e-9          # detector held in reset while oscillator and divider start
 T_OPEN = T_RELEASE + 16e-9
-T_SETTLE = 1.6e-6          # settling run, release to end
+T_SETTLE = 1.2e-6          # settling run, release to end
 SHORT_CYCLES = 10          # transistor run started in lock
 PHASE_STEP = 0.4e-9        # divider lag at release beyond the bleed offset
 BLEED_OFFSET = T_REF / 8

@@ -22,7 +22,8 @@ def main(source, target):
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for band, points in sorted(curves.items()):
         points.sort()
-        axis.plot([v for v, _ in points], [f for _, f in points], linewidth=0.9, label=f"{band}" if band % 3 == 0 else None)
+        axis.plot([v for v, _ in points], [f for _, f in points], linewidth=0.9, color=plt.cm.viridis(band / 15),
+                  label=f"{band}" if band % 3 == 0 else None)
     axis.axhspan(2.925, 3.075, color="0.9", zorder=0)
     axis.axvspan(0.35, 0.85, color="0.95", zorder=0)
     axis.set_xlabel("vtune (V)")

@@ -20,7 +20,40 @@ ref_clk --->[PFD]--up/dn-->[CP, bleed]-->[LF]--vtune--+-->[VCO, 4-bit bank]-->[V
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below holds the figures of one whole `signoff run signoff/nermash.toml` on this revision. Every figure
+comes from the schematic netlists with estimated wire loads (no block is drawn yet), and the bench that made it is
+named in the first column. Rows that need the phase-domain model or the control logic are not measured yet and are
+listed in `signoff/pending`.
+
+| Bench and figure                         | Limit        | tt      | slow    | fast    |
+|------------------------------------------|--------------|---------|---------|---------|
+| vco: lowest frequency, 0.3 to 0.9 V       | ≤ 2.925 GHz  | 2.767   | 2.650   | 2.902   |
+| vco: highest frequency, 0.3 to 0.9 V      | ≥ 3.075 GHz  | 3.235   | 3.096   | 3.389   |
+| vco: least overlap of adjacent bands      | ≥ 30 %       | 56.7    | 35.4    | 79.4    |
+| vco: capacitance on vtune (fF)            |              | 384     | 362     | 423     |
+| pump: reference spur, largest band gain   | ≤ -40 dBc    | -58.4   | -63.7   | -53.2   |
+| pump: reference spur, 10 mismatch samples | ≤ -40 dBc    |         | -63.3 worst |     |
+| pump: static offset with the bleed (ps)   |              | 1105    | 1105    | 1114    |
+| dcc: duty cycle after correction          | 48 to 52 %   | 50.22   | 50.61   | 50.16   |
+| dcc: duty cycle, 10 mismatch samples      | 48 to 52 %   |         | 49.64 to 51.10 |  |
+| lf: C1 after a 50 ns force from 0 V (mV from vdd / 2) | ≤ 25 | 2.7 | 3.5     | 3.5     |
+| mmd: count errors at 3.075 GHz, p 0111 and 1000 | 0      |         | 0       | 0       |
+| power: whole deck in lock at 3.0 GHz      | ≤ 90 mW      | 27.1    |         |         |
+LOOP_ROWS
+
+The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 5.2 to 7.1
+processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt`), which would be 2.5 to
+3.3 hours for the settling time. The settling run keeps the bias, pump reference, detector, pump, filter and window
+comparator on transistors and replaces the oscillator and divider with a model fitted to two open-loop transistor
+runs at the same corner. Ten reference cycles on transistors alone, started in lock with the same phase step, give
+the count and the sign, with the modulator running in d_cosim in both runs.
+
+Figure 1 shows the settling run at tt (`make run`), and figure 2 the tuning curves at tt (`make plots`). Both PNG
+files are made by those commands.
+
+![Lock transient](doc/lock_transient.png)
+
+![Tuning curves](doc/tuning_curves.png)
 
 ## 3 Use
 
