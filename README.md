@@ -20,9 +20,12 @@ ref_clk --->[PFD]--up/dn-->[CP, bleed]-->[LF]--vtune--+-->[VCO, 4-bit bank]-->[V
 
 ## 2 Results
 
-The table below holds the figures of one whole `signoff run signoff/nermash.toml` on this revision. Every figure
-comes from the schematic netlists with estimated wire loads (no block is drawn yet), and the bench that made it is
-named in the first column. Rows that need the phase-domain model or the control logic are not measured yet and are
+The table below holds the figures of one whole `signoff run signoff/nermash.toml` in the work tree, except the loop
+at the slow corner, which comes from `signoff sim signoff/nermash.toml loop --corner slow` after the bench was taught
+to go on past the Icarus shim's time-reversal messages. Both ran with a settling run of 1.6 us, which was then
+shortened to 1.2 us (the lock error read at 1.2 us from the same tt run is 4.3 ps). Every figure comes from the
+schematic netlists with estimated wire loads (no block is drawn yet), and the bench that made it is named in the first
+column. Rows that need the phase-domain model or the control logic are not measured yet and are
 listed in `signoff/pending`.
 
 | Bench and figure                         | Limit        | tt      | slow    | fast    |
@@ -39,7 +42,11 @@ listed in `signoff/pending`.
 | lf: C1 after a 50 ns force from 0 V (mV from vdd / 2) | ≤ 25 | 2.7 | 3.5     | 3.5     |
 | mmd: count errors at 3.075 GHz, p 0111 and 1000 | 0      |         | 0       | 0       |
 | power: whole deck in lock at 3.0 GHz      | ≤ 90 mW      | 27.1    |         |         |
-LOOP_ROWS
+| loop: lock error, quantization phase removed, settling run | ≤ 20 ps | 3.1 | 3.5 | 2.3 |
+| loop: divider count errors, ten cycles on transistors | 0     | 0 of 8  | 0 of 8  | 0 of 8  |
+| loop: cycles whose pump charge has the wrong sign     | 0     | 0 of 7  | 0 of 7  | 0 of 7  |
+| loop: oscillator gain fitted near lock (MHz/V)        |       | 81.7    | 89.0    | 87.4    |
+| loop: settled phase offset of the divider (ps)        |       | 1062    | 1127    | 1264    |
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 5.2 to 7.1
 processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt`), which would be 2.5 to

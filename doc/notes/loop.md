@@ -67,3 +67,11 @@ Shim VPI", eight times in 36 ns. The analog solver rejects a step at a divider e
 already advanced, and the shim cannot step back, so it goes on from its own later time. The divider periods of that
 run agree within 2 ps, the same spread as at tt where no reversal was reported, so the lines are counted and printed
 as cosim_time_reversals beside the figures instead of failing the run. Any other error still fails it.
+
+## 7 Divider delay of the fitted model
+
+The open-loop run reads the divider's delay from the last oscillator edge before each divider edge. At the slow
+corner the retime and converter take longer than one oscillator period, so that reading wraps and the fitted delay
+fell to its 1 ps floor. The delay only moves the sampling instant of the settling run by a fraction of a nanosecond,
+which is far below what the loop's phase margin notices, and it does not enter the lock error. A count of whole
+oscillator periods through the divider would remove the ambiguity.
