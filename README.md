@@ -55,8 +55,9 @@ comparator on transistors and replaces the oscillator and divider with a model f
 runs at the same corner. Ten reference cycles on transistors alone, started in lock with the same phase step, give
 the count and the sign, with the modulator running in d_cosim in both runs.
 
-Figure 1 shows the settling run at tt (`make run`), and figure 2 the tuning curves at tt (`make plots`). Both PNG
-files are made by those commands.
+Figure 1 shows the settling run at tt from that sign-off run, drawn by `benches/plot_lock.py`, and figure 2 the
+tuning curves at tt from the same run, drawn by `benches/plot_tuning.py`. `make run` and `make plots` make both files
+again from fresh runs.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -99,3 +100,16 @@ the rest.
 | `nermash/`           | Measurements used by the benches, and a bit-exact copy of the modulator |
 | `tests/`             | pytest tests of the measurements and the modulator; `tests/cases/` holds decks the project wrote |
 | `doc/`               | Design review, control-logic rules and design notes |
+
+## 7 Known limits of this release
+
+The items below are measured or seen in the runs above and are not yet mended. Every row of the specification that
+is not met or not built is in `signoff/pending`.
+
+| Item | Seen in |
+|------|---------|
+| The oscillator gain is 78 MHz/V at band 7 and tt against the planned 64 MHz/V, so the pump table will have to scale Icp by band. | vco bench |
+| The tank amplitude and the divider's swing follow the bias current. vbuf misses the CML swing at ss, 1.14 V and -40 °C, and the divider stops at 0.6 times its bias current. | doc/notes/vco_bias_crossings.md, doc/notes/mmd.md |
+| The varactors put 0.38 pF on vtune, so the drawn C3 is 0.105 pF of the 0.5 pF in total. | vco bench, lf |
+| The detector's reset delay is 120 ps at the fast corner, below the planned 150 ps. | doc/notes/pfd.md |
+| The corner crossings (slow and cold, fast and hot at low supply) were run for a few blocks only. | doc/notes |
