@@ -75,3 +75,9 @@ corner the retime and converter take longer than one oscillator period, so that 
 fell to its 1 ps floor. The delay only moves the sampling instant of the settling run by a fraction of a nanosecond,
 which is far below what the loop's phase margin notices, and it does not enter the lock error. A count of whole
 oscillator periods through the divider would remove the ambiguity.
+
+## 8 xschem in parallel
+
+With `make -j` in CI several xschem runs started in the same second and two of them failed to create their
+temporary folder under /tmp, which has the same random name for runs started together. The netlists were still
+written, but such runs can also exit 1, so CI now builds the netlists one at a time, which takes a few seconds.
