@@ -20,13 +20,11 @@ ref_clk --->[PFD]--up/dn-->[CP, bleed]-->[LF]--vtune--+-->[VCO, 4-bit bank]-->[V
 
 ## 2 Results
 
-The table below holds the figures of one whole `signoff run signoff/nermash.toml` in the work tree, except the loop
-at the slow corner, which comes from `signoff sim signoff/nermash.toml loop --corner slow` after the bench was taught
-to go on past the Icarus shim's time-reversal messages. Both ran with a settling run of 1.6 us, which was then
-shortened to 1.2 us (the lock error read at 1.2 us from the same tt run is 4.3 ps). Every figure comes from the
-schematic netlists with estimated wire loads (no block is drawn yet), and the bench that made it is named in the first
-column. Rows that need the phase-domain model or the control logic are not measured yet and are
-listed in `signoff/pending`.
+The table below holds the figures of `.ci/run` in a fresh clone of commit 1259f48, whose `signoff run
+signoff/nermash.toml` took 55 minutes on 8 cores and ended SIGNOFF OPEN. The circuits and benches have not changed
+since. Every figure comes from the schematic netlists with estimated wire loads (no block is drawn yet), and the bench
+that made it is named in the first column. Rows that need the phase-domain model or the control logic are not
+measured yet and are listed in `signoff/pending`.
 
 | Bench and figure                         | Limit        | tt      | slow    | fast    |
 |------------------------------------------|--------------|---------|---------|---------|
@@ -42,11 +40,11 @@ listed in `signoff/pending`.
 | lf: C1 after a 50 ns force from 0 V (mV from vdd / 2) | ≤ 25 | 2.7 | 3.5     | 3.5     |
 | mmd: count errors at 3.075 GHz, p 0111 and 1000 | 0      |         | 0       | 0       |
 | power: whole deck in lock at 3.0 GHz      | ≤ 90 mW      | 27.1    |         |         |
-| loop: lock error, quantization phase removed, settling run | ≤ 20 ps | 3.1 | 3.5 | 2.3 |
+| loop: lock error, quantization phase removed, settling run | ≤ 20 ps | 4.0 | 2.1 | 3.0 |
 | loop: divider count errors, ten cycles on transistors | 0     | 0 of 8  | 0 of 8  | 0 of 8  |
 | loop: cycles whose pump charge has the wrong sign     | 0     | 0 of 7  | 0 of 7  | 0 of 7  |
 | loop: oscillator gain fitted near lock (MHz/V)        |       | 81.7    | 89.0    | 87.4    |
-| loop: settled phase offset of the divider (ps)        |       | 1062    | 1127    | 1264    |
+| loop: settled phase offset of the divider (ps)        |       | 1056    | 1123    | 1263    |
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 5.2 to 7.1
 processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt`), which would be 2.5 to
@@ -55,8 +53,8 @@ comparator on transistors and replaces the oscillator and divider with a model f
 runs at the same corner. Ten reference cycles on transistors alone, started in lock with the same phase step, give
 the count and the sign, with the modulator running in d_cosim in both runs.
 
-Figure 1 shows the settling run at tt from that sign-off run, drawn by `benches/plot_lock.py`, and figure 2 the
-tuning curves at tt from the same run, drawn by `benches/plot_tuning.py`. `make run` and `make plots` make both files
+Figure 1 shows the settling run at tt from that run, drawn by `benches/plot_lock.py`, and figure 2 the tuning curves
+at tt from the same run, drawn by `benches/plot_tuning.py`. `make run` and `make plots` make both files
 again from fresh runs.
 
 ![Lock transient](doc/lock_transient.png)
