@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from nermash import duty  # noqa: E402
 from nermash.bench import has_cell  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
+from nermash.bench import read_wave as bench_read_wave  # noqa: E402
 
 
 def env(name):
@@ -120,13 +121,7 @@ def deck(header, netlist, folder, real):
 
 
 def read_wave(path):
-    if not path.exists():
-        sys.exit("dcc: ngspice wrote no waveform")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 4:
-        sys.exit("dcc: waveform file has the wrong shape")
-    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
-    return data[keep]
+    return bench_read_wave("dcc", path, 4)
 
 
 def settling(time, clock, threshold, start, final):

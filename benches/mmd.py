@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from nermash import count  # noqa: E402
 from nermash.bench import has_cell  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
+from nermash.bench import read_wave as bench_read_wave  # noqa: E402
 
 
 def env(name):
@@ -130,13 +131,7 @@ def deck(header, netlist, folder, stop, real):
 
 
 def read_wave(path):
-    if not path.exists():
-        sys.exit("mmd: ngspice wrote no waveform")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(WAVES) + 1:
-        sys.exit("mmd: waveform file has the wrong shape")
-    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
-    return data[keep]
+    return bench_read_wave("mmd", path, len(WAVES) + 1)
 
 
 def main():

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from nermash import tuning  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
+from nermash.bench import read_wave as bench_read_wave  # noqa: E402
 
 
 def env(name):
@@ -141,13 +142,7 @@ def deck(header, netlist, folder, bits, tune, stop, vdd):
 
 
 def read_wave(path):
-    if not path.exists():
-        sys.exit("vco: ngspice wrote no waveform")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 10:
-        sys.exit("vco: waveform file has the wrong shape")
-    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
-    return data[keep]
+    return bench_read_wave("vco", path, 10)
 
 
 def main():

@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 
 def env(bench, name):
     """The variable's value; a bench without it stops with its name."""
@@ -19,3 +21,14 @@ def env(bench, name):
 def has_cell(netlist, name):
     """Whether the netlist defines the subcircuit."""
     return f".subckt {name} " in Path(netlist).read_text().lower()
+
+
+def read_wave(bench, path, columns):
+    """Table that ngspice's wrdata wrote (one header line, time first), with repeated time points dropped."""
+    if not Path(path).exists():
+        sys.exit(f"{bench}: ngspice wrote no waveform")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != columns:
+        sys.exit(f"{bench}: waveform file has the wrong shape")
+    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    return data[keep]
