@@ -119,7 +119,7 @@ def deck(folder, env, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, 
     divider = "model" if fit else "cell"
     # en rst_n b0..b3 icp0..icp2 bleed_en vtune_force dcc_en hi lo vtune
     pins = " ".join(["en", "rst_n"] + ["vdd" if bit else "0" for bit in band + code] + ["bleed_en", "0", "vdd", "hi", "lo", "vtune"])
-    (folder / "analog.sp").write_text(analog_top(drop=OSCILLATOR_SIDE if fit else ()))
+    (folder / "analog.sp").write_text(analog_top(swap=env["swap"], drop=OSCILLATOR_SIDE if fit else ()))
     probes = probes or PROBES + ([] if fit else TANK_PROBES)
     vdd = env["vdd"]
     lines = [
@@ -131,6 +131,7 @@ def deck(folder, env, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, 
         f".include {ROOT}/spice/coil_pi.sp",
         f".include {ROOT}/spice/mmd.sp",
         f".include {ROOT}/spice/modulator.sp",
+        *([f".include {ROOT}/spice/behavioural.sp"] if env["swap"] else []),
         ".include analog.sp",
         "",
         "* ---- supply, enables and resets ----",
@@ -380,7 +381,7 @@ def environment(args):
     if not (args.header and args.netlist):
         raise LoopFailure("needs the corner's header and netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST)")
     return {"header": args.header, "netlist": args.netlist, "corner": args.corner,
-            "vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
+            "vdd": float(os.environ.get("SIGNOFF_VDD", "1.2")), "swap": tuple(filter(None, args.swap.split(",")))}
 
 
 def arguments(*extra):
@@ -390,6 +391,7 @@ def arguments(*extra):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--swap", default="", help="blocks on their stand-ins of behavioural.sp: pfd,cp,lf,vco,vbuf")
     for name, choices in extra:
         parser.add_argument(name, choices=choices)
     args = parser.parse_args()

@@ -4,7 +4,8 @@
 
 The loop was first closed with every block on a stand-in of spice/behavioural.sp (ideal detector, pump and filter, a
 phase-integrating oscillator) and a behavioural divider that shares the modulator's d_cosim instance
-(benches/behavioural/loop_cosim.sv). `benches/loop.py --behavioural pfd,cp,lf,vco,vbuf,divider,support` runs it.
+(benches/behavioural/loop_cosim.sv). That divider model now serves the settling run of the two-run form, and
+`benches/loop.py --swap pfd,cp,lf,vco,vbuf` puts any of the other blocks back on their stand-ins.
 At ratio 24.3 with a 0.4 ns phase step it settled to a lock error of 3.2 ps, with no count error and no cycle of the
 wrong sign, in 206 processor seconds (tt, behavioural).
 
