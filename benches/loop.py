@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nermash import count, phase, raw  # noqa: E402
+from nermash import count, phase, raw, tuning  # noqa: E402
 
 # ---- frequency plan of the run ----
 N_INT = 24
@@ -299,10 +299,8 @@ def open_loop(folder, env, vtune, n_int, frac, fit=None, band=None):
         found["frequency"] = fit["frequency"] + fit["slope"] * (vtune - fit["vtune"])
         return found
     vco = vco_edges(data)
-    late = vco[vco > T_OPEN / 2]
-    if len(late) < 20:
-        raise LoopFailure(f"open loop: {len(late)} oscillator edges")
-    found["frequency"] = (len(late) - 1) / (late[-1] - late[0])
+    difference = data["v(xip.ck_p)"] - data["v(xip.ck_n)"]
+    found["frequency"] = tuning.frequency(data["time"], difference, T_OPEN / 2, T_OPEN, min_cycles=20)
     # delay from the oscillator edge that ends a period to the divider edge
     found["div_delay"] = found["divider"][-1] - vco[np.searchsorted(vco, found["divider"][-1]) - 1]
     return found

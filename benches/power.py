@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop  # noqa: E402
-from nermash import raw, supply  # noqa: E402
+from nermash import raw, supply, tuning  # noqa: E402
 
 N_INT, FRAC = 24, 0
 # band and vtune for 3.0 GHz, from the vco bench at tt
@@ -32,9 +32,8 @@ def main():
     seconds += loop.simulate(path)
     data = raw.read(folder / "loop.raw")
 
-    edges = loop.vco_edges(data)
-    late = edges[edges > stop - T_AVERAGE]
-    print(f"vco_ghz = {(len(late) - 1) / (late[-1] - late[0]) / 1e9:.5f}")
+    difference = data["v(xip.ck_p)"] - data["v(xip.ck_n)"]
+    print(f"vco_ghz = {tuning.frequency(data['time'], difference, stop - T_AVERAGE, stop) / 1e9:.5f}")
     power = supply.mean_power(data["time"], -data["i(vsupply)"], env["vdd"], stop - T_AVERAGE)
     print(f"total_mw = {power * 1e3:.4f}")
     print(f"cpu_s = {seconds:.1f}")
