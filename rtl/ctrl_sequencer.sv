@@ -1,0 +1,222 @@
+// ============================================================================
+// ctrl_sequencer.sv  start-up sequencer and closed-loop band search
+// ============================================================================
+
+`timescale 1ps / 1ps
+
+module ctrl_sequencer
+    import nermash_pkg::*;
+#(
+    parameter int BIAS_CYCLES    = 63,
+    parameter int OSC_COUNTS     = 16,
+    parameter int FORCE_CYCLES   = 7,
+    parameter int ACQUIRE_CYCLES = 100,
+    parameter int DWELL_CYCLES   = 63,
+    parameter int SEARCH_TRIES   = 2
+) (
+    input  logic        ref_clk,
+    input  logic        ref_rst_n,
+
+    input  logic        enable,
+    input  logic        manual,
+    input  logic [3:0]  manual_band,
+    input  logic        auto_relock,
+    input  logic [28:0] ratio,
+    input  logic [47:0] icp_table,
+    input  logic        restart,
+    input  logic        ratio_busy,
+    input  logic        loss,
+    input  logic [7:0]  div_count,
+    input  logic        hi,
+    input  logic        lo,
+
+    output logic        en,
+    output logic        pfd_rst_n,
+    output logic        vtune_force,
+    output logic [3:0]  band,
+    output logic [2:0]  icp,
+    output logic        cal_fail,
+    output logic        armed,
+    output logic [3:0]  state
+);
+
+    // ------------------------------------------------------------------------
+    // States
+    // ------------------------------------------------------------------------
+
+    localparam logic [3:0] OFF        = 4'd0;
+    localparam logic [3:0] BIAS       = 4'd1;
+    localparam logic [3:0] OSC        = 4'd2;
+    localparam logic [3:0] WAIT_RATIO = 4'd3;
+    localparam logic [3:0] PRESET     = 4'd4;
+    localparam logic [3:0] ACQUIRE    = 4'd5;
+    localparam logic [3:0] DWELL      = 4'd6;
+    localparam logic [3:0] TABLE      = 4'd7;
+    localparam logic [3:0] LOCKING    = 4'd8;
+    localparam logic [3:0] FAIL       = 4'd9;
+
+    // The states from PRESET on are ordered so that range checks select them.
+
+    // ------------------------------------------------------------------------
+    // Pump table index from the ratio
+    // ------------------------------------------------------------------------
+
+    logic [3:0] icp_index;
+
+    always_comb begin
+        icp_index = '0;
+        for (int entry = 1; entry < ICP_ENTRIES; entry++)
+            if (32'(ratio) >= 32'(ICP_INDEX_BASE + entry * ICP_INDEX_STEP))
+                icp_index = 4'(entry);
+    end
+
+    // ------------------------------------------------------------------------
+    // Search bounds
+    // ------------------------------------------------------------------------
+
+    // Band 0 has the highest frequency. vtune above the window asks for more
+    // frequency, so the search moves toward lower codes, and below it toward
+    // higher codes.
+    logic [3:0] lowest, highest;
+    logic [3:0] lowest_next, highest_next;
+    logic       higher_frequency;
+    logic       gap;
+
+    always_comb begin
+        higher_frequency = hi;
+        lowest_next      = lowest;
+        highest_next     = highest;
+        if (higher_frequency)
+            highest_next = band - 4'd1;
+        else
+            lowest_next  = band + 4'd1;
+        gap = lowest_next > highest_next;
+    end
+
+    // ------------------------------------------------------------------------
+    // Next state
+    // ------------------------------------------------------------------------
+
+    logic [9:0] timer;
+    logic [7:0] count_start;
+    logic [1:0] tries;
+    logic       at_edge;
+    logic [3:0] state_next;
+
+    assign at_edge = higher_frequency ? band == 4'd0 : band == 4'd15;
+
+    always_comb begin
+        state_next = state;
+        case (state)
+            OFF:        if (enable) state_next = BIAS;
+            BIAS:       if (timer == 10'(BIAS_CYCLES - 1)) state_next = OSC;
+            OSC:        if (div_count - count_start >= 8'(OSC_COUNTS) && !ratio_busy)
+                            state_next = PRESET;
+            WAIT_RATIO: if (!ratio_busy) state_next = PRESET;
+            PRESET:     if (timer == 10'(FORCE_CYCLES - 1)) state_next = ACQUIRE;
+            ACQUIRE:    if (timer == 10'(ACQUIRE_CYCLES - 1))
+                            state_next = manual ? TABLE : DWELL;
+            DWELL:
+                if (hi || lo) begin
+                    if (at_edge)
+                        state_next = FAIL;
+                    else if (gap && tries == '0)
+                        state_next = TABLE;
+                    else
+                        state_next = PRESET;
+                end else if (timer == 10'(DWELL_CYCLES - 1)) begin
+                    state_next = TABLE;
+                end
+            TABLE:      state_next = LOCKING;
+            LOCKING:    if (loss && auto_relock) state_next = WAIT_RATIO;
+            FAIL:       ;
+            default:    state_next = OFF;
+        endcase
+
+        // a new ratio or a restart aborts whatever runs after start-up
+        if (restart && state_next >= PRESET)
+            state_next = WAIT_RATIO;
+        if (!enable)
+            state_next = OFF;
+    end
+
+    // ------------------------------------------------------------------------
+    // State, timer and search registers
+    // ------------------------------------------------------------------------
+
+    logic search_start;
+
+    assign search_start = state_next == PRESET && (state == OSC || state == WAIT_RATIO);
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            state       <= OFF;
+            timer       <= '0;
+            count_start <= '0;
+            lowest      <= '0;
+            highest     <= 4'd15;
+            tries       <= '0;
+            band        <= 4'd7;
+            icp         <= 3'd3;
+            cal_fail    <= 1'b0;
+        end else begin
+            state <= state_next;
+            timer <= state_next == state ? timer + 10'd1 : '0;
+
+            if (state != OSC)
+                count_start <= div_count;
+
+            if (state_next == OFF)
+                cal_fail <= 1'b0;
+
+            // new search over every band
+            if (search_start) begin
+                lowest   <= '0;
+                highest  <= 4'd15;
+                tries    <= 2'(SEARCH_TRIES - 1);
+                band     <= manual ? manual_band : 4'd7;
+                icp      <= icp_table[3 * icp_index +: 3];
+                cal_fail <= 1'b0;
+            end
+
+            // next trial band
+            if (state == DWELL && state_next == PRESET) begin
+                if (gap) begin
+                    lowest  <= '0;
+                    highest <= 4'd15;
+                    tries   <= tries - 2'd1;
+                    band    <= 4'd7;
+                end else begin
+                    lowest  <= lowest_next;
+                    highest <= highest_next;
+                    band    <= 4'((5'(lowest_next) + 5'(highest_next)) >> 1);
+                end
+            end
+
+            if (state_next == FAIL && state != FAIL)
+                cal_fail <= 1'b1;
+
+            if (state_next == TABLE)
+                icp <= icp_table[3 * icp_index +: 3];
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Registered outputs
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            en          <= 1'b0;
+            pfd_rst_n   <= 1'b0;
+            vtune_force <= 1'b0;
+            armed       <= 1'b0;
+        end else begin
+            en          <= state_next != OFF;
+            pfd_rst_n   <= state_next >= ACQUIRE && state_next <= LOCKING;
+            vtune_force <= state_next == PRESET;
+            armed       <= state_next == LOCKING;
+        end
+    end
+
+endmodule
