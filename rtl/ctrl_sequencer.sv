@@ -10,9 +10,10 @@ module ctrl_sequencer
     parameter int BIAS_CYCLES    = 63,
     parameter int OSC_COUNTS     = 16,
     parameter int FORCE_CYCLES   = 7,
-    parameter int ACQUIRE_CYCLES = 100,
+    parameter int ACQUIRE_CYCLES = 50,
     parameter int DWELL_CYCLES   = 63,
-    parameter int SEARCH_TRIES   = 2
+    parameter int OUTSIDE_CYCLES = 40,
+    parameter int TRIAL_CYCLES   = 250
 ) (
     input  logic        ref_clk,
     input  logic        ref_rst_n,
@@ -77,13 +78,22 @@ module ctrl_sequencer
     // Band 0 has the highest frequency. vtune above the window asks for more
     // frequency, so the search moves toward lower codes, and below it toward
     // higher codes.
+    logic [9:0] timer;
+    logic [7:0] run;
+    logic       last_high;
+    logic       last_outside;
+    logic       decided;
+    logic       settled;
+    logic [7:0] count_start;
+    logic       at_edge;
     logic [3:0] lowest, highest;
     logic [3:0] lowest_next, highest_next;
     logic       higher_frequency;
     logic       gap;
+    logic [3:0] state_next;
 
     always_comb begin
-        higher_frequency = hi;
+        higher_frequency = hi || (!lo && last_high);
         lowest_next      = lowest;
         highest_next     = highest;
         if (higher_frequency)
@@ -97,13 +107,16 @@ module ctrl_sequencer
     // Next state
     // ------------------------------------------------------------------------
 
-    logic [9:0] timer;
-    logic [7:0] count_start;
-    logic [1:0] tries;
-    logic       at_edge;
-    logic [3:0] state_next;
 
     assign at_edge = higher_frequency ? band == 4'd0 : band == 4'd15;
+
+    // A trial is decided by vtune staying outside the window on one side, so
+    // the overshoot of a band that does hold the target is not taken for a
+    // frequency error. A trial that keeps crossing is decided at its time
+    // limit by the side it left last.
+    assign settled = !hi && !lo && (last_outside ? 8'd1 : run + 8'd1) >= 8'(DWELL_CYCLES);
+    assign decided = (hi || lo) && ((hi == last_high && last_outside) ? run + 8'd1 : 8'd1) >= 8'(OUTSIDE_CYCLES)
+                   || timer == 10'(TRIAL_CYCLES - 1);
 
     always_comb begin
         state_next = state;
@@ -117,15 +130,15 @@ module ctrl_sequencer
             ACQUIRE:    if (timer == 10'(ACQUIRE_CYCLES - 1))
                             state_next = manual ? TABLE : DWELL;
             DWELL:
-                if (hi || lo) begin
+                if (settled) begin
+                    state_next = TABLE;
+                end else if (decided) begin
                     if (at_edge)
                         state_next = FAIL;
-                    else if (gap && tries == '0)
+                    else if (gap)
                         state_next = TABLE;
                     else
                         state_next = PRESET;
-                end else if (timer == 10'(DWELL_CYCLES - 1)) begin
-                    state_next = TABLE;
                 end
             TABLE:      state_next = LOCKING;
             LOCKING:    if (loss && auto_relock) state_next = WAIT_RATIO;
@@ -155,13 +168,30 @@ module ctrl_sequencer
             count_start <= '0;
             lowest      <= '0;
             highest     <= 4'd15;
-            tries       <= '0;
             band        <= 4'd7;
             icp         <= 3'd3;
             cal_fail    <= 1'b0;
+            run          <= '0;
+            last_high    <= 1'b0;
+            last_outside <= 1'b0;
         end else begin
             state <= state_next;
             timer <= state_next == state ? timer + 10'd1 : '0;
+
+            // runs of vcomp samples on one side
+            if (state != DWELL) begin
+                run          <= '0;
+                last_high    <= 1'b0;
+                last_outside <= 1'b0;
+            end else begin
+                if ((hi || lo) == last_outside && (!(hi || lo) || hi == last_high))
+                    run <= run == '1 ? run : run + 8'd1;
+                else
+                    run <= 8'd1;
+                last_outside <= hi || lo;
+                if (hi || lo)
+                    last_high <= hi;
+            end
 
             if (state != OSC)
                 count_start <= div_count;
@@ -173,7 +203,6 @@ module ctrl_sequencer
             if (search_start) begin
                 lowest   <= '0;
                 highest  <= 4'd15;
-                tries    <= 2'(SEARCH_TRIES - 1);
                 band     <= manual ? manual_band : 4'd7;
                 icp      <= icp_table[3 * icp_index +: 3];
                 cal_fail <= 1'b0;
@@ -181,16 +210,9 @@ module ctrl_sequencer
 
             // next trial band
             if (state == DWELL && state_next == PRESET) begin
-                if (gap) begin
-                    lowest  <= '0;
-                    highest <= 4'd15;
-                    tries   <= tries - 2'd1;
-                    band    <= 4'd7;
-                end else begin
-                    lowest  <= lowest_next;
-                    highest <= highest_next;
-                    band    <= 4'((5'(lowest_next) + 5'(highest_next)) >> 1);
-                end
+                lowest  <= lowest_next;
+                highest <= highest_next;
+                band    <= 4'((5'(lowest_next) + 5'(highest_next)) >> 1);
             end
 
             if (state_next == FAIL && state != FAIL)

@@ -62,16 +62,19 @@ module lock_detect #(
     // ------------------------------------------------------------------------
 
     // A stopped reference also stops this detector, so the divider domain
-    // watches a reference toggle and flags its absence on its own.
-    logic       ref_toggle;
+    // watches a reference-derived square wave and flags its absence itself.
+    // The wave changes every fourth reference cycle, because a toggle at the
+    // reference rate is aliased to a constant when the divider edges straddle
+    // the reference edges alternately (ratio n + 0.5 with the bleed off).
+    logic [2:0] ref_divider;
     logic [2:0] toggle_sync;
     logic [4:0] quiet;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
-            ref_toggle <= 1'b0;
+            ref_divider <= '0;
         else
-            ref_toggle <= ~ref_toggle;
+            ref_divider <= ref_divider + 3'd1;
     end
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
@@ -80,7 +83,7 @@ module lock_detect #(
             quiet       <= '0;
             ref_lost    <= 1'b0;
         end else begin
-            toggle_sync <= {toggle_sync[1:0], ref_toggle};
+            toggle_sync <= {toggle_sync[1:0], ref_divider[2]};
             if (toggle_sync[2] != toggle_sync[1])
                 quiet <= '0;
             else if (quiet != '1)

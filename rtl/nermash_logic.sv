@@ -4,9 +4,7 @@
 
 `timescale 1ps / 1ps
 
-module nermash_logic #(
-    parameter int ACQUIRE_CYCLES = 100
-) (
+module nermash_logic (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        div_clk,
@@ -47,9 +45,7 @@ module nermash_logic #(
     logic        [23:0] frac;
     logic signed [3:0]  u;
 
-    pll_ctrl #(
-        .ACQUIRE_CYCLES (ACQUIRE_CYCLES)
-    ) control (
+    pll_ctrl control (
         .ref_clk     (ref_clk),
         .rst_n       (rst_n),
         .div_clk     (div_clk),

@@ -4,9 +4,7 @@
 
 `timescale 1ps / 1ps
 
-module pll_ctrl #(
-    parameter int ACQUIRE_CYCLES = 100
-) (
+module pll_ctrl (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        div_clk,
@@ -140,9 +138,7 @@ module pll_ctrl #(
     logic [7:0] div_count;
     logic       armed;
 
-    ctrl_sequencer #(
-        .ACQUIRE_CYCLES (ACQUIRE_CYCLES)
-    ) sequencer (
+    ctrl_sequencer sequencer (
         .ref_clk     (ref_clk),
         .ref_rst_n   (ref_rst_n),
         .enable      (enable),
