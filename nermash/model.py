@@ -1,0 +1,709 @@
+# ============================================================================
+# model.py  phase-domain model of the synthesizer loop
+# ============================================================================
+"""Phase-domain model of the loop: detector, pump, filter, oscillator bands and divider.
+
+Time is in seconds, frequency in hertz, phase of the oscillator in cycles. The
+parameters are one JSON-able dict (see PARAMETERS), taken from the corner's
+block benches or, for the logic bench, from the design values.
+"""
+
+import bisect
+import json
+import math
+import random
+from pathlib import Path
+
+import numpy as np
+
+from . import mash
+
+BANDS = 16
+CODES = 8
+
+# name: (kind, lower bound, upper bound); kind "value" is a positive float
+PARAMETERS = {
+    "corner":           ("text", None, None),
+    "vdd":              ("value", 0.9, 1.5),
+    "t_ref":            ("value", 1e-9, 100e-9),
+    "icp_a":            ("codes", 10e-6, 2e-3),
+    "bleed_fraction":   ("value", 0.0, 0.5),
+    "reset_delay_s":    ("value", 0.0, 2e-9),
+    "r1":               ("value", 100.0, 1e6),
+    "c1":               ("value", 1e-13, 1e-9),
+    "c2":               ("value", 1e-14, 1e-10),
+    "r3":               ("value", 100.0, 1e6),
+    "c3":               ("value", 1e-14, 1e-10),
+    "c_varactor":       ("value", 0.0, 1e-10),
+    "curves":           ("curves", 1e8, 1e11),
+    "vcomp_high_v":     ("value", 0.1, 1.5),
+    "vcomp_low_v":      ("value", 0.0, 1.5),
+    "sampling_delay_s": ("value", 0.0, 100e-9),
+    "osc_start_s":      ("value", 0.0, 10e-6),
+    "bias_start_s":     ("value", 0.0, 10e-6),
+    "divider_latency":  ("count", 0, 4),
+}
+
+# optional, with the value used when absent
+OPTIONAL = {
+    "force_resistance_ohm": 150.0,
+    "source": "",
+}
+
+
+class ModelError(ValueError):
+    """Parameters or inputs that the model cannot use."""
+
+
+# ============================================================================
+# Parameters
+# ============================================================================
+
+def _number(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"parameter {name} is {value!r}, not a number")
+    value = float(value)
+    if not math.isfinite(value) or not low <= value <= high:
+        raise ModelError(f"parameter {name} = {value!r} lies outside {low:g} to {high:g}")
+    return value
+
+
+def check_params(params):
+    """A checked copy of params with every float a float; raises ModelError."""
+    if not isinstance(params, dict):
+        raise ModelError("parameters must be a dict")
+    missing = sorted(set(PARAMETERS) - set(params))
+    if missing:
+        raise ModelError(f"parameters missing: {', '.join(missing)}")
+    unknown = sorted(set(params) - set(PARAMETERS) - set(OPTIONAL))
+    if unknown:
+        raise ModelError(f"unknown parameters: {', '.join(unknown)}")
+
+    checked = dict(OPTIONAL)
+    for name, (kind, low, high) in PARAMETERS.items():
+        value = params[name]
+        if kind == "text":
+            if not isinstance(value, str) or not value:
+                raise ModelError(f"parameter {name} must be a non-empty string")
+            checked[name] = value
+        elif kind == "value":
+            checked[name] = _number(name, value, low, high)
+        elif kind == "count":
+            if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+                raise ModelError(f"parameter {name} = {value!r} is not a whole number from {low} to {high}")
+            checked[name] = value
+        elif kind == "codes":
+            if not isinstance(value, (list, tuple)) or len(value) != CODES:
+                raise ModelError(f"parameter {name} must hold {CODES} currents")
+            checked[name] = [_number(f"{name}[{code}]", item, low, high) for code, item in enumerate(value)]
+        elif kind == "curves":
+            checked[name] = _check_curves(value, low, high)
+    if "force_resistance_ohm" in params:
+        checked["force_resistance_ohm"] = _number("force_resistance_ohm", params["force_resistance_ohm"], 1.0, 1e5)
+    if "source" in params:
+        if not isinstance(params["source"], str):
+            raise ModelError("parameter source must be a string")
+        checked["source"] = params["source"]
+
+    if not checked["vcomp_low_v"] < checked["vcomp_high_v"] < checked["vdd"]:
+        raise ModelError("vcomp thresholds must satisfy 0 < low < high < vdd")
+    if checked["c_varactor"] > checked["c3"]:
+        raise ModelError("c3 is the total on vtune and cannot be less than c_varactor")
+    return checked
+
+
+def _check_curves(curves, low, high):
+    if not isinstance(curves, list) or len(curves) != BANDS:
+        raise ModelError(f"parameter curves must be a list of {BANDS} bands")
+    checked = []
+    for band, curve in enumerate(curves):
+        if not isinstance(curve, dict) or set(curve) != {"vtune", "frequency"}:
+            raise ModelError(f"curve of band {band} must have exactly the keys vtune and frequency")
+        vtune = [_number(f"curves[{band}].vtune", v, 0.0, 2.0) for v in _listed(curve["vtune"], band)]
+        freq = [_number(f"curves[{band}].frequency", f, low, high) for f in _listed(curve["frequency"], band)]
+        if len(vtune) != len(freq) or len(vtune) < 3:
+            raise ModelError(f"curve of band {band} needs three or more (vtune, frequency) pairs")
+        if any(b <= a for a, b in zip(vtune, vtune[1:])):
+            raise ModelError(f"vtune of band {band} must increase strictly")
+        if any(b <= a for a, b in zip(freq, freq[1:])):
+            raise ModelError(f"frequency of band {band} must rise with vtune")
+        checked.append({"vtune": vtune, "frequency": freq})
+    return checked
+
+
+def _listed(values, band):
+    if not isinstance(values, (list, tuple)):
+        raise ModelError(f"curve of band {band} must hold lists")
+    return values
+
+
+def load_params(path):
+    """Checked parameters from a JSON file; raises ModelError on a missing or garbled file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read parameters from {path}: {error}") from None
+    try:
+        params = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ModelError(f"parameters in {path} are not JSON: {error}") from None
+    return check_params(params)
+
+
+def save_params(params, path):
+    checked = check_params(params)
+    Path(path).write_text(json.dumps(checked, indent=1) + "\n")
+    return checked
+
+
+def sampling_delay(t_ref, reset_delay, bleed_fraction):
+    """Delay that stands in for the sampled detector in the continuous-time loop gain.
+
+    The pump's charge comes once a reference period, which costs half a period
+    as a hold, and it flows over a pulse of bleed_fraction * t_ref plus the reset
+    delay, whose centre lies half that width after the reference edge.
+    """
+    return t_ref / 2 + (bleed_fraction * t_ref + reset_delay) / 2
+
+
+# ============================================================================
+# Tuning curve
+# ============================================================================
+
+class Curve:
+    """Natural cubic spline through a band's measured f(vtune), straight beyond its ends.
+
+    A spline rather than straight segments keeps the gain continuous at the
+    measured points, where the loop's lock points (0.35, 0.6, 0.85 V) lie.
+    """
+
+    def __init__(self, vtune, frequency):
+        x = [float(v) for v in vtune]
+        y = [float(f) for f in frequency]
+        if len(x) < 3 or len(x) != len(y) or any(b <= a for a, b in zip(x, x[1:])):
+            raise ModelError("a curve needs three or more points with vtune increasing")
+        self.x, self.y = x, y
+        self.m = self._second_derivatives(x, y)
+        self.low_slope = self.slope(x[0])
+        self.high_slope = self.slope(x[-1])
+
+    @staticmethod
+    def _second_derivatives(x, y):
+        # tridiagonal system of the natural spline, M0 = Mn = 0
+        n = len(x)
+        h = [x[k + 1] - x[k] for k in range(n - 1)]
+        diagonal = [2 * (h[k - 1] + h[k]) for k in range(1, n - 1)]
+        right = [6 * ((y[k + 1] - y[k]) / h[k] - (y[k] - y[k - 1]) / h[k - 1]) for k in range(1, n - 1)]
+        for k in range(1, len(diagonal)):
+            factor = h[k] / diagonal[k - 1]
+            diagonal[k] -= factor * h[k]
+            right[k] -= factor * right[k - 1]
+        inner = [0.0] * len(diagonal)
+        for k in reversed(range(len(diagonal))):
+            upper = h[k + 1] * inner[k + 1] if k + 1 < len(diagonal) else 0.0
+            inner[k] = (right[k] - upper) / diagonal[k]
+        return [0.0] + inner + [0.0]
+
+    def _segment(self, v):
+        return min(max(bisect.bisect_right(self.x, v) - 1, 0), len(self.x) - 2)
+
+    def __call__(self, v):
+        x, y, m = self.x, self.y, self.m
+        if v <= x[0]:
+            return y[0] + self.low_slope * (v - x[0])
+        if v >= x[-1]:
+            return y[-1] + self.high_slope * (v - x[-1])
+        k = self._segment(v)
+        h = x[k + 1] - x[k]
+        a, b = (x[k + 1] - v) / h, (v - x[k]) / h
+        return a * y[k] + b * y[k + 1] + ((a ** 3 - a) * m[k] + (b ** 3 - b) * m[k + 1]) * h * h / 6
+
+    def slope(self, v):
+        """Gain df/dvtune in Hz/V."""
+        x, y, m = self.x, self.y, self.m
+        v = min(max(v, x[0]), x[-1])
+        k = self._segment(v)
+        h = x[k + 1] - x[k]
+        a, b = (x[k + 1] - v) / h, (v - x[k]) / h
+        return (y[k + 1] - y[k]) / h + ((1 - 3 * a * a) * m[k] + (3 * b * b - 1) * m[k + 1]) * h / 6
+
+    def vtune_for(self, frequency):
+        """vtune that gives the frequency, extrapolated beyond the measured ends."""
+        low, high = self.x[0] - 2.0, self.x[-1] + 2.0
+        if not self(low) <= frequency <= self(high):
+            raise ModelError(f"{frequency:.6g} Hz lies far outside the band")
+        for _ in range(80):
+            middle = 0.5 * (low + high)
+            if self(middle) < frequency:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
+def curves_of(params):
+    return [Curve(curve["vtune"], curve["frequency"]) for curve in params["curves"]]
+
+
+# ============================================================================
+# Frequency domain
+# ============================================================================
+
+def filter_impedance(params, frequency):
+    """Transimpedance from pump current at cp_out to vtune, in ohms.
+
+    Z = Zcp / (1 + s R3 C3), with Zcp = 1/(s C2) || (R1 + 1/(s C1)) || (R3 + 1/(s C3)).
+    """
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    r1, c1, c2, r3, c3 = (params[name] for name in ("r1", "c1", "c2", "r3", "c3"))
+    admittance = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
+    return 1 / admittance / (1 + s * r3 * c3)
+
+
+def open_loop(params, frequency, icp, kvco, ratio, delay=None):
+    """Open-loop gain G = Icp Z Kvco e^(-s delay) / (s N), with Kvco in Hz/V.
+
+    The detector gives Icp / (2 pi) per radian and the oscillator 2 pi Kvco / s
+    radians per volt, so the two factors of 2 pi cancel.
+    """
+    if delay is None:
+        delay = params["sampling_delay_s"]
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return icp * filter_impedance(params, frequency) * kvco * np.exp(-s * delay) / (s * ratio)
+
+
+def crossover(params, icp, kvco, ratio, delay=None):
+    """(unity-gain frequency, phase margin in degrees) of the open loop.
+
+    |G| falls monotonically for this filter, so the crossing is found by
+    bisection on a logarithmic scale.
+    """
+    if not (icp > 0 and kvco > 0 and ratio > 0):
+        raise ModelError("pump current, oscillator gain and ratio must be positive")
+
+    def magnitude(f):
+        return abs(open_loop(params, f, icp, kvco, ratio, delay))
+
+    low, high = 1e3, 1e9
+    if not magnitude(low) > 1 > magnitude(high):
+        raise ModelError("the open loop does not cross unity between 1 kHz and 1 GHz")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    f_c = math.sqrt(low * high)
+    margin = 180.0 + math.degrees(np.angle(open_loop(params, f_c, icp, kvco, ratio, delay)))
+    return f_c, margin
+
+
+def bandwidth_3db(params, icp, kvco, ratio, delay=None):
+    """Closed-loop -3 dB frequency of G / (1 + G), the first fall below 1/sqrt(2) above the peak."""
+    grid = np.logspace(3, 9, 6001)
+    gain = open_loop(params, grid, icp, kvco, ratio, delay)
+    response = np.abs(gain / (1 + gain))
+    peak = int(np.argmax(response))
+    below = np.flatnonzero(response[peak:] < 1 / math.sqrt(2))
+    if len(below) == 0:
+        raise ModelError("the closed loop stays above -3 dB up to 1 GHz")
+    k = peak + int(below[0])
+    # interpolate in log frequency and dB
+    level = 20 * math.log10(1 / math.sqrt(2))
+    d0, d1 = 20 * math.log10(response[k - 1]), 20 * math.log10(response[k])
+    fraction = (level - d0) / (d1 - d0)
+    return float(10 ** (math.log10(grid[k - 1]) + fraction * (math.log10(grid[k]) - math.log10(grid[k - 1]))))
+
+
+def loop_point(params, band, vtune, icp_code, ratio, curves=None):
+    """Crossover, margin and -3 dB bandwidth at one lock point of one band."""
+    curve = (curves or curves_of(params))[band]
+    kvco = curve.slope(vtune)
+    icp = params["icp_a"][icp_code]
+    f_c, margin = crossover(params, icp, kvco, ratio)
+    return {"band": band, "vtune": vtune, "icp_code": icp_code, "ratio": ratio, "kvco": kvco,
+            "bw_hz": f_c, "pm_deg": margin, "bw3db_hz": bandwidth_3db(params, icp, kvco, ratio)}
+
+
+def extremes(points, key):
+    """(least, greatest) of the points by key; ties keep the first met."""
+    if not points:
+        raise ModelError("no loop points to pick from")
+    least = greatest = points[0]
+    for point in points[1:]:
+        if point[key] < least[key]:
+            least = point
+        if point[key] > greatest[key]:
+            greatest = point
+    return least, greatest
+
+
+# ============================================================================
+# Loop filter in the time domain
+# ============================================================================
+
+class Filter:
+    """Exact propagation of the filter nodes (cp_out, C1's top plate, vtune) over a constant input.
+
+    With C the node capacitances and G the conductances, C dx/dt = -G x + u.
+    In y = C^(1/2) x the matrix S = -C^(-1/2) G C^(-1/2) is symmetric, so
+    S = Q diag(lambda) Q^T, and over a step h with constant u
+        y(h) = Q [e^(lambda h) Q^T y0 + h phi(lambda h) Q^T C^(-1/2) u],
+    phi(z) = (e^z - 1) / z. While force is high, cp_out and C1 are each held to
+    vdd / 2 through force_resistance_ohm.
+    """
+
+    def __init__(self, params):
+        self.vdd = params["vdd"]
+        caps = np.array([params["c2"], params["c1"], params["c3"]])
+        self.root = np.sqrt(caps)
+        self.modes = {}
+        g1, g3 = 1 / params["r1"], 1 / params["r3"]
+        g_force = 1 / params["force_resistance_ohm"]
+        for force in (False, True):
+            g = np.array([[g1 + g3, -g1, -g3],
+                          [-g1, g1, 0.0],
+                          [-g3, 0.0, g3]])
+            if force:
+                g[0, 0] += g_force
+                g[1, 1] += g_force
+            s = -g / np.outer(self.root, self.root)
+            lam, q = np.linalg.eigh(s)
+            lam[np.abs(lam) < 1e-9 * np.max(np.abs(lam))] = 0.0
+            self.modes[force] = (lam, q)
+        self.g_force = g_force
+
+    def step(self, state, h, current, force):
+        lam, q = self.modes[force]
+        u = np.array([current, 0.0, 0.0])
+        if force:
+            u += self.g_force * self.vdd / 2 * np.array([1.0, 1.0, 0.0])
+        z = lam * h
+        with np.errstate(invalid="ignore", divide="ignore"):
+            phi = np.where(z == 0.0, 1.0, np.expm1(z) / np.where(z == 0.0, 1.0, z))
+        y = q @ (np.exp(z) * (q.T @ (self.root * state)) + h * phi * (q.T @ (u / self.root)))
+        return y / self.root
+
+
+# ============================================================================
+# Plant
+# ============================================================================
+
+MAX_STEP = 2e-9
+WARM_UP = 64
+SETTLE_CYCLES = 256
+EDGE_TOLERANCE = 1e-15
+
+
+class Plant:
+    """The analog loop without logic or modulator, stepped from event to event.
+
+    Controls, set between calls: en, band, icp_code, bleed, force, closed and
+    ref_running. Readable: time, vtune, frequency, and hi and lo as vcomp
+    sampled them at the last reference edge. frequency is the instantaneous
+    value and carries the pump's ripple (tens of ppm at a reference edge), so
+    cycle_frequency, the mean over the last divider period, is the one to hold
+    against a ppm tolerance.
+
+    Detector: a reference edge sets UP and a divider edge sets DN, and once both
+    are set they clear reset_delay_s later. Edges that arrive during the reset
+    are lost, as in the flip-flop detector. closed = False holds it in reset.
+    Pump into cp_out: Icp (UP - DN) - bleed_fraction Icp with the bleed on. The
+    sources are off while force is high, and a source stops at its rail.
+    Oscillator: f(vtune) of the band's curve, running osc_start_s after the
+    bias, which is valid bias_start_s after en rises. The divider's edge ends
+    `modulus` oscillator cycles from its last edge.
+    """
+
+    def __init__(self, params, seed=1):
+        self.params = check_params(params)
+        p = self.params
+        self.t_ref = p["t_ref"]
+        self.vdd = p["vdd"]
+        self.curves = curves_of(p)
+        self.filter = Filter(p)
+        self.random = random.Random(seed)
+
+        # controls
+        self.en = False
+        self.band = 0
+        self.icp_code = 3
+        self.bleed = False
+        self.force = False
+        self.closed = False
+        self.ref_running = True
+
+        # state
+        self.time = 0.0
+        self.state = np.zeros(3)
+        self.up = self.dn = False
+        self.reset_end = None
+        self.hi = self.lo = False
+        self.next_ref = 0
+        self.enabled_at = None
+        self.divider_phase = 0.0
+        self.last_edge = None
+        self.cycle_frequency = 0.0
+        self._reference_was_running = True
+        self._oscillating = False
+
+    # ---- readable state ----
+    @property
+    def vtune(self):
+        return float(self.state[2])
+
+    @property
+    def frequency(self):
+        return self.curves[self.band](self.vtune) if self._oscillator_on(self.time) else 0.0
+
+    def preset(self, vtune):
+        """Every filter node at vtune, as after a long settling there."""
+        self.state = np.full(3, float(vtune))
+
+    # ---- controls and event times ----
+    def _bias_at(self):
+        return None if self.enabled_at is None else self.enabled_at + self.params["bias_start_s"]
+
+    def _oscillator_at(self):
+        bias = self._bias_at()
+        return None if bias is None else bias + self.params["osc_start_s"]
+
+    def _bias_on(self, t):
+        bias = self._bias_at()
+        return bias is not None and t >= bias - EDGE_TOLERANCE
+
+    def _oscillator_on(self, t):
+        start = self._oscillator_at()
+        return start is not None and t >= start - EDGE_TOLERANCE
+
+    def _take_controls(self):
+        if not 0 <= self.band < BANDS:
+            raise ModelError(f"band {self.band!r} is outside 0 to {BANDS - 1}")
+        if not 0 <= self.icp_code < CODES:
+            raise ModelError(f"pump code {self.icp_code!r} is outside 0 to {CODES - 1}")
+        if self.en and self.enabled_at is None:
+            self.enabled_at = self.time
+        elif not self.en:
+            self.enabled_at = None
+            self._oscillating = False
+            self.divider_phase = 0.0
+            self.last_edge = None
+            self.cycle_frequency = 0.0
+        if not self.closed:
+            self.up = self.dn = False
+            self.reset_end = None
+        if self.ref_running and not self._reference_was_running:
+            self.next_ref = math.floor(self.time / self.t_ref + 1e-9) + 1
+        self._reference_was_running = self.ref_running
+
+    def _current(self):
+        if self.force or not self._bias_on(self.time):
+            return 0.0
+        icp = self.params["icp_a"][self.icp_code]
+        current = icp * (int(self.up) - int(self.dn))
+        if self.bleed:
+            current -= self.params["bleed_fraction"] * icp
+        if (current > 0 and self.state[0] >= self.vdd) or (current < 0 and self.state[0] <= 0.0):
+            return 0.0
+        return current
+
+    def _detector_edge(self, which):
+        if not (self.closed and self._bias_on(self.time)) or self.reset_end is not None:
+            return
+        if which == "ref":
+            self.up = True
+        else:
+            self.dn = True
+        if self.up and self.dn:
+            self.reset_end = self.time + self.params["reset_delay_s"]
+
+    # ---- integration ----
+    def _propagate(self, h, current):
+        state = self.filter.step(self.state, h, current, self.force)
+        return np.clip(state, 0.0, self.vdd)
+
+    def _phase(self, curve, h, current):
+        """Oscillator cycles over h by Simpson's rule, and the state at h."""
+        middle = self._propagate(h / 2, current)
+        end = self._propagate(h, current)
+        cycles = h * (curve(self.state[2]) + 4 * curve(middle[2]) + curve(end[2])) / 6
+        return cycles, end
+
+    def _integrate(self, t_next, modulus):
+        """Move to t_next, or to the divider edge before it; return the edge time or None."""
+        h = t_next - self.time
+        current = self._current()
+        if not self._oscillator_on(self.time):
+            if h > 0:
+                self.state = self._propagate(h, current)
+            self.time = t_next
+            return None
+        if not self._oscillating:
+            # the divider's count at start-up is arbitrary
+            self._oscillating = True
+            self.divider_phase = self.random.uniform(0.0, modulus)
+
+        need = modulus - self.divider_phase
+        if need <= 0:
+            return self.time
+        curve = self.curves[self.band]
+        cycles, end = self._phase(curve, h, current) if h > 0 else (0.0, self.state)
+        if cycles < need:
+            self.divider_phase += cycles
+            self.state = end
+            self.time = t_next
+            return None
+
+        # Newton on the phase from the segment's start
+        tau = min(h, need / curve(self.state[2]))
+        for _ in range(6):
+            cycles, end = self._phase(curve, tau, current)
+            correction = (cycles - need) / curve(end[2])
+            tau = min(max(tau - correction, 0.0), h)
+            if abs(correction) < 1e-16:
+                break
+        self.state = self._propagate(tau, current)
+        self.time += tau
+        return self.time
+
+    def advance(self, t_end, modulus):
+        """Integrate to t_end or to the divider's next edge, whichever is first.
+
+        Reference edges up to and including t_end are taken. Returns the divider
+        edge's time, or None when none came before t_end.
+        """
+        if not t_end >= self.time - EDGE_TOLERANCE:
+            raise ModelError(f"advance to {t_end!r} s lies before the plant's time {self.time!r} s")
+        if isinstance(modulus, bool) or not isinstance(modulus, (int, np.integer)) or not 1 <= modulus <= 63:
+            raise ModelError(f"modulus {modulus!r} is not a divider ratio")
+        self._take_controls()
+
+        while True:
+            events = [t_end, self.time + MAX_STEP]
+            reference = self.next_ref * self.t_ref if self.ref_running else math.inf
+            events.append(reference)
+            for moment in (self.reset_end, self._bias_at(), self._oscillator_at()):
+                if moment is not None and moment > self.time + EDGE_TOLERANCE:
+                    events.append(moment)
+            t_next = max(min(events), self.time)
+
+            edge = self._integrate(t_next, modulus)
+            if edge is not None:
+                self.divider_phase = 0.0
+                if self.last_edge is not None and edge > self.last_edge:
+                    self.cycle_frequency = modulus / (edge - self.last_edge)
+                self.last_edge = edge
+                if self.reset_end is not None and self.reset_end <= self.time + EDGE_TOLERANCE:
+                    self.up = self.dn = False
+                    self.reset_end = None
+                self._detector_edge("div")
+                return edge
+
+            if self.reset_end is not None and self.reset_end <= self.time + EDGE_TOLERANCE:
+                self.up = self.dn = False
+                self.reset_end = None
+            if self.ref_running and reference <= self.time + EDGE_TOLERANCE:
+                self._sample_vcomp()
+                self._detector_edge("ref")
+                self.next_ref += 1
+            if self.time >= t_end - EDGE_TOLERANCE:
+                self.time = max(self.time, t_end)
+                return None
+
+    def _sample_vcomp(self):
+        if self.en and self._bias_on(self.time):
+            self.hi = self.vtune > self.params["vcomp_high_v"]
+            self.lo = self.vtune < self.params["vcomp_low_v"]
+        else:
+            self.hi = self.lo = False
+
+
+# ============================================================================
+# Runs of the model
+# ============================================================================
+
+def lock_time(times, frequency, target, tolerance=10e-6):
+    """First time after which every sample stays within tolerance of target.
+
+    Raises ModelError when the last sample is still outside, because the run
+    then shows no lock at all.
+    """
+    times = np.asarray(times, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if times.ndim != 1 or times.shape != frequency.shape or len(times) < 2:
+        raise ModelError("lock time needs equally long time and frequency lists of two or more samples")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(frequency))) or np.any(np.diff(times) <= 0):
+        raise ModelError("lock time needs finite samples at increasing times")
+    if not target > 0:
+        raise ModelError("target frequency must be positive")
+    outside = np.abs(frequency / target - 1) > tolerance
+    if outside[-1]:
+        raise ModelError("the run ends outside the lock tolerance")
+    if not outside.any():
+        return float(times[0])
+    return float(times[np.flatnonzero(outside)[-1] + 1])
+
+
+def settled_vtune(params, band, ratio):
+    return curves_of(params)[band].vtune_for(ratio / params["t_ref"])
+
+
+def step_response(params, band, icp_code, ratio, step_s, length_s, bleed=True, seed=1):
+    """(reference edge times, phase error) of the locked loop after a phase step.
+
+    The loop runs in lock with the modulator for SETTLE_CYCLES, and then the
+    divider's next edge is delayed by step_s. The error is divider edge minus
+    reference edge once a reference cycle from that edge on, with the
+    modulator's own quantization phase removed and the settled offset of the
+    last 32 cycles subtracted. Times count from the reference edge of the step.
+    """
+    params = check_params(params)
+    t_ref = params["t_ref"]
+    n_int = int(math.floor(ratio))
+    frac = int(round((ratio - n_int) * mash.MODULUS))
+    exact = n_int + frac / mash.MODULUS
+    cycles = int(round(length_s / t_ref))
+    if cycles < 64:
+        raise ModelError("a step response needs 64 or more reference cycles")
+    total = SETTLE_CYCLES + cycles
+
+    # The modulus sequence does not depend on the loop, so it is made first. Edge k ends the
+    # period of moduli[k], and the period after edge k counts the p made divider_latency edges earlier.
+    modulator = mash.Mash111()
+    for _ in range(WARM_UP):
+        modulator.clock(frac, False, n_int)
+    made = [16 + modulator.p] * (params["divider_latency"] + 1)
+    moduli = []
+    for _ in range(total):
+        moduli.append(made[-1 - params["divider_latency"]])
+        made.append(16 + modulator.clock(frac, False, n_int))
+    quantization = np.concatenate([[0.0], np.cumsum(np.array(moduli[1:]) - exact)]) * t_ref / exact
+
+    # loop near lock at time 0, reference edge 0 skipped
+    offset = params["bleed_fraction"] * t_ref if bleed else 0.0
+    first = t_ref + offset - np.mean(quantization)
+    params = dict(params, bias_start_s=0.0, osc_start_s=0.0)
+    plant = Plant(params, seed=seed)
+    plant.en, plant.band, plant.icp_code, plant.bleed, plant.closed = True, band, icp_code, bleed, True
+    plant.preset(settled_vtune(params, band, exact))
+    plant.next_ref = 1
+    plant._oscillating = True
+    plant.divider_phase = moduli[0] - first * exact / t_ref
+
+    edges = []
+    while len(edges) < total:
+        edge = plant.advance(plant.time + 2 * t_ref, moduli[len(edges)])
+        if edge is None:
+            continue
+        edges.append(edge)
+        if len(edges) == SETTLE_CYCLES:
+            plant.divider_phase = -step_s * plant.cycle_frequency
+
+    edges = np.array(edges)
+    reference = t_ref * np.arange(1, total + 1)
+    errors = edges - reference
+    if np.any(np.abs(errors - offset) > t_ref / 2):
+        raise ModelError("the loop slipped a cycle")
+    cleaned = (errors - quantization)[SETTLE_CYCLES:]
+    return reference[SETTLE_CYCLES:] - reference[SETTLE_CYCLES], cleaned - np.mean(cleaned[-32:])

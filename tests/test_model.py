@@ -1,0 +1,382 @@
+# ============================================================================
+# test_model.py  phase-domain model and its parameters
+# ============================================================================
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nermash import model
+
+DESIGN = Path(__file__).parent / "cases" / "plant_design.json"
+T_REF = 8e-9
+
+
+def design():
+    return model.load_params(DESIGN)
+
+
+def straight(f_mid=3.0e9, gain=64e6):
+    """Design parameters with every band a straight line, band 7 at f_mid at 0.6 V."""
+    params = design()
+    vtune = [0.3, 0.45, 0.6, 0.75, 0.9]
+    params["curves"] = [{"vtune": vtune,
+                         "frequency": [f_mid + 25e6 * (band - 7) + gain * (v - 0.6) for v in vtune]}
+                        for band in range(16)]
+    return params
+
+
+PLAN = {"r1": 12.5e3, "c1": 63e-12, "c2": 2.6e-12, "r3": 20e3, "c3": 0.5e-12, "sampling_delay_s": 0.0}
+FIRST = {"r1": 13e3, "c1": 61e-12, "c2": 2.5e-12, "r3": 20e3, "c3": 0.5e-12, "sampling_delay_s": 0.0}
+
+
+# ---- filter ----
+
+def test_filter_matches_the_hand_formula():
+    r1, c1, c2, r3, c3 = (PLAN[name] for name in ("r1", "c1", "c2", "r3", "c3"))
+    a0 = c1 + c2 + c3
+    a1 = c1 * r1 * (c2 + c3) + c3 * r3 * (c1 + c2)
+    a2 = c1 * c2 * c3 * r1 * r3
+    for f in (1e4, 2e5, 1e6, 5e6, 3e7):
+        s = 2j * math.pi * f
+        hand = (1 + s * r1 * c1) / (s * (a0 + s * a1 + s * s * a2))
+        assert model.filter_impedance(PLAN, f) == pytest.approx(hand, rel=1e-9)
+
+
+def test_filter_is_the_total_capacitance_at_low_frequency():
+    total = PLAN["c1"] + PLAN["c2"] + PLAN["c3"]
+    z = model.filter_impedance(PLAN, 100.0)
+    assert abs(z) == pytest.approx(1 / (2 * math.pi * 100.0 * total), rel=1e-3)
+
+
+def test_time_domain_filter_keeps_the_charge():
+    params = design()
+    caps = np.array([params["c2"], params["c1"], params["c3"]])
+    state = model.Filter(params).step(np.full(3, 0.5), 40e-9, 100e-6, False)
+    assert np.sum(caps * (state - 0.5)) == pytest.approx(100e-6 * 40e-9, rel=1e-9)
+    assert state[0] > state[2] > state[1]
+
+
+def test_time_domain_filter_follows_its_transfer_function():
+    # a pump step's vtune against the inverse transform of Z / s, sampled late enough to be a ramp
+    params = design()
+    current, h = 50e-6, 5e-6
+    state = model.Filter(params).step(np.zeros(3), h, current, False)
+    total = params["c1"] + params["c2"] + params["c3"]
+    a1 = (params["c1"] * params["r1"] * (params["c2"] + params["c3"])
+          + params["c3"] * params["r3"] * (params["c1"] + params["c2"]))
+    ramp = current / total * (h + params["r1"] * params["c1"] - a1 / total)
+    assert state[2] == pytest.approx(ramp, rel=1e-6)
+
+
+def test_force_holds_the_filter_at_half_supply():
+    params = design()
+    state = model.Filter(params).step(np.array([0.0, 0.0, 1.2]), 200e-9, 0.0, True)
+    assert np.allclose(state, 0.6, atol=1e-3)
+
+
+# ---- loop gain ----
+
+def test_crossover_of_the_planned_loop():
+    f_c, margin = model.crossover(PLAN, 200e-6, 64e6, 24)
+    assert f_c == pytest.approx(1.00e6, rel=0.005)
+    assert margin == pytest.approx(62.0, abs=0.3)
+
+
+def test_crossover_and_margin_of_the_first_loop():
+    f_c, margin = model.crossover(FIRST, 200e-6, 55e6, 24)
+    assert f_c == pytest.approx(0.903e6, rel=0.002)
+    assert margin == pytest.approx(62.4, abs=0.2)
+    f_high, _ = model.crossover(FIRST, 200e-6, 55e6, 24.6)
+    assert f_high == pytest.approx(0.883e6, rel=0.003)
+
+
+def test_crossover_follows_the_loop_gain():
+    base, _ = model.crossover(PLAN, 200e-6, 64e6, 24)
+    double, _ = model.crossover(PLAN, 400e-6, 64e6, 24)
+    half, _ = model.crossover(PLAN, 200e-6, 64e6, 48)
+    assert double > 1.5 * base
+    assert half < 0.7 * base
+
+
+def test_sampling_delay_costs_its_phase():
+    _, plain = model.crossover(PLAN, 200e-6, 64e6, 24, delay=0.0)
+    f_c, delayed = model.crossover(PLAN, 200e-6, 64e6, 24, delay=4.3e-9)
+    assert plain - delayed == pytest.approx(360 * f_c * 4.3e-9, rel=1e-6)
+
+
+def test_three_db_of_a_first_order_loop_is_its_crossover():
+    # C1 large and C2, C3 small leave G = Icp R1 Kvco / (s N) over a wide span
+    loop = {"r1": 12.5e3, "c1": 1e-9, "c2": 1e-14, "r3": 100.0, "c3": 1e-14, "sampling_delay_s": 0.0}
+    expected = 200e-6 * 12.5e3 * 64e6 / 24 / (2 * math.pi)
+    f_c, margin = model.crossover(loop, 200e-6, 64e6, 24)
+    assert f_c == pytest.approx(expected, rel=0.01)
+    assert margin == pytest.approx(90, abs=1)
+    assert model.bandwidth_3db(loop, 200e-6, 64e6, 24) == pytest.approx(expected, rel=0.02)
+
+
+def test_three_db_lies_above_the_crossover_with_peaking():
+    f_c, _ = model.crossover(PLAN, 200e-6, 64e6, 24, delay=4.3e-9)
+    f_3db = model.bandwidth_3db(PLAN, 200e-6, 64e6, 24, delay=4.3e-9)
+    assert 1.3 * f_c < f_3db < 2.2 * f_c
+
+
+def test_a_loop_without_gain_is_refused():
+    with pytest.raises(model.ModelError):
+        model.crossover(PLAN, 0.0, 64e6, 24)
+    with pytest.raises(model.ModelError):
+        model.crossover(PLAN, 200e-6, -64e6, 24)
+
+
+def test_extremes_in_both_orders():
+    points = [{"bw_hz": 0.8e6, "band": 2}, {"bw_hz": 1.1e6, "band": 9}, {"bw_hz": 0.95e6, "band": 4}]
+    for order in (points, points[::-1]):
+        least, greatest = model.extremes(order, "bw_hz")
+        assert least["band"] == 2
+        assert greatest["band"] == 9
+    with pytest.raises(model.ModelError):
+        model.extremes([], "bw_hz")
+
+
+# ---- tuning curve ----
+
+def test_curve_passes_through_its_points_and_keeps_a_line():
+    vtune = [0.3, 0.35, 0.45, 0.6, 0.75, 0.85, 0.9]
+    line = model.Curve(vtune, [2.9e9 + 70e6 * v for v in vtune])
+    for v in (0.2, 0.35, 0.5, 0.6, 0.87, 1.0):
+        assert line(v) == pytest.approx(2.9e9 + 70e6 * v, rel=1e-12)
+        assert line.slope(v) == pytest.approx(70e6, rel=1e-9)
+    assert line.vtune_for(2.9e9 + 70e6 * 0.52) == pytest.approx(0.52, abs=1e-9)
+
+
+def test_curve_gain_is_the_local_slope_and_continuous():
+    vtune = [0.3, 0.35, 0.45, 0.6, 0.75, 0.85, 0.9]
+    bent = model.Curve(vtune, [3e9 + 60e6 * math.tanh(v - 0.6) for v in vtune])
+    assert bent(0.52) == pytest.approx(3e9 + 60e6 * math.tanh(-0.08), abs=5e3)
+    assert bent.slope(0.6) == pytest.approx(60e6, rel=0.01)
+    assert bent.slope(0.6 - 1e-9) == pytest.approx(bent.slope(0.6 + 1e-9), rel=1e-6)
+    assert bent.slope(0.9) < bent.slope(0.6)
+
+
+# ---- parameters ----
+
+def test_design_parameters_load_and_round_trip(tmp_path):
+    params = design()
+    path = tmp_path / "params.json"
+    model.save_params(params, path)
+    assert model.load_params(path) == params
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("r1"),
+    lambda p: p.pop("curves"),
+    lambda p: p.update(r1="12.5k"),
+    lambda p: p.update(c1=float("nan")),
+    lambda p: p.update(c3=-1e-12),
+    lambda p: p.update(icp_a=p["icp_a"][:7]),
+    lambda p: p.update(divider_latency=1.0),
+    lambda p: p.update(vcomp_low_v=0.9),
+    lambda p: p.update(c_varactor=1e-12),
+    lambda p: p.update(typo_r1=12.5e3),
+    lambda p: p["curves"].pop(),
+    lambda p: p["curves"][3]["frequency"].reverse(),
+    lambda p: p["curves"][5]["vtune"].pop(),
+    lambda p: p["curves"][0].update(extra=[1]),
+])
+def test_garbled_parameters_are_refused(change):
+    params = copy.deepcopy(design())
+    change(params)
+    with pytest.raises(model.ModelError):
+        model.check_params(params)
+
+
+def test_missing_or_garbled_file_is_refused(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.load_params(tmp_path / "absent.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text(json.dumps(design())[:-40])
+    with pytest.raises(model.ModelError):
+        model.load_params(broken)
+
+
+# ---- lock time ----
+
+def test_lock_time_of_a_known_exponential():
+    times = np.arange(0, 20e-6, 1e-9)
+    target = 3e9
+    frequency = target * (1 + 1e-3 * np.exp(-times / 1e-6))
+    assert model.lock_time(times, frequency, target) == pytest.approx(1e-6 * math.log(100), abs=2e-9)
+    below = target * (1 - 1e-3 * np.exp(-times / 1e-6))
+    assert model.lock_time(times, below, target) == pytest.approx(1e-6 * math.log(100), abs=2e-9)
+
+
+def test_lock_time_waits_for_the_last_excursion():
+    times = np.arange(0, 20e-6, 1e-9)
+    ringing = 3e9 * (1 + 1e-3 * np.exp(-times / 1e-6) * np.cos(2 * np.pi * 1e6 * times))
+    settled = model.lock_time(times, ringing, 3e9)
+    assert settled < 1e-6 * math.log(100) + 1e-9
+    late = np.abs(ringing[times >= settled] / 3e9 - 1)
+    assert late.max() <= 10e-6
+    assert abs(ringing[times < settled][-1] / 3e9 - 1) > 10e-6
+
+
+def test_lock_time_refuses_a_run_that_never_locks():
+    times = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(model.ModelError):
+        model.lock_time(times, np.full(len(times), 3.001e9), 3e9)
+    with pytest.raises(model.ModelError):
+        model.lock_time(times[:10], np.full(9, 3e9), 3e9)
+    with pytest.raises(model.ModelError):
+        model.lock_time(times[::-1], np.full(len(times), 3e9), 3e9)
+
+
+# ---- plant ----
+
+def run_loop(plant, cycles, modulus, start=0):
+    """Close the loop for a number of reference cycles; return divider edges and cycle frequencies."""
+    edges, frequency = [], []
+    for k in range(start + 1, start + cycles + 1):
+        while True:
+            edge = plant.advance(k * T_REF, modulus)
+            if edge is None:
+                break
+            edges.append(edge)
+            frequency.append(plant.cycle_frequency)
+    return np.array(edges), np.array(frequency)
+
+
+def locked_plant(params, bleed=True, band=7, ratio=24):
+    plant = model.Plant(params, seed=3)
+    plant.en, plant.band, plant.icp_code, plant.bleed = True, band, 3, bleed
+    plant.preset(0.6)
+    run_loop(plant, 80, ratio)
+    plant.closed = True
+    return plant
+
+
+def test_plant_locks_on_a_straight_line_with_the_bleed_offset():
+    params = straight(f_mid=3.0e9 - 10e6, gain=64e6)
+    plant = locked_plant(params)
+    edges, frequency = run_loop(plant, 1500, 24, start=80)
+    assert frequency[-1] == pytest.approx(3e9, rel=1e-6)
+    # vtune at a reference edge sits at the foot of the pump's ripple
+    assert plant.vtune == pytest.approx(0.6 + 10e6 / 64e6, abs=6e-3)
+    offset = edges[-50:] - np.round(edges[-50:] / T_REF) * T_REF
+    assert np.allclose(offset, params["bleed_fraction"] * T_REF, atol=5e-12)
+
+
+def test_plant_locks_without_the_bleed_at_zero_offset():
+    params = straight(f_mid=3.0e9 + 8e6)
+    plant = locked_plant(params, bleed=False)
+    edges, _ = run_loop(plant, 1500, 24, start=80)
+    offset = edges[-50:] - np.round(edges[-50:] / T_REF) * T_REF
+    assert np.allclose(offset, 0.0, atol=5e-12)
+    assert plant.vtune == pytest.approx(0.6 - 8e6 / 64e6, abs=1e-3)
+
+
+def test_open_loop_holds_the_filter_and_vcomp_reads_it():
+    params = straight()
+    plant = model.Plant(params)
+    plant.en, plant.band = True, 7
+    plant.preset(0.95)
+    run_loop(plant, 80, 24)
+    assert plant.vtune == pytest.approx(0.95, abs=1e-9)
+    assert (plant.hi, plant.lo) == (True, False)
+    plant.preset(0.2)
+    run_loop(plant, 2, 24, start=80)
+    assert (plant.hi, plant.lo) == (False, True)
+    assert plant.frequency == pytest.approx(3.0e9 + 64e6 * (0.2 - 0.6), rel=1e-9)
+
+
+def test_bleed_alone_pulls_vtune_down():
+    plant = model.Plant(straight())
+    plant.en, plant.bleed = True, True
+    plant.preset(0.6)
+    run_loop(plant, 100, 24)
+    p = plant.params
+    current = p["bleed_fraction"] * p["icp_a"][3]
+    time = 100 * T_REF - p["bias_start_s"]
+    total = p["c1"] + p["c2"] + p["c3"]
+    lag = p["c1"] * p["r1"] * (p["c2"] + p["c3"]) + p["c3"] * p["r3"] * (p["c1"] + p["c2"])
+    ramp = current / total * (time + p["r1"] * p["c1"] - lag / total)
+    assert plant.vtune == pytest.approx(0.6 - ramp, abs=2e-3)
+
+
+def test_force_presets_vtune_to_half_supply():
+    plant = model.Plant(straight())
+    plant.en, plant.force = True, True
+    run_loop(plant, 100, 24)
+    assert plant.vtune == pytest.approx(0.6, abs=1e-3)
+
+
+def test_no_edges_before_start_or_without_enable():
+    params = straight()
+    plant = model.Plant(params)
+    edges, _ = run_loop(plant, 100, 24)
+    assert len(edges) == 0 and plant.frequency == 0.0
+    plant.en = True
+    edges, _ = run_loop(plant, 100, 24, start=100)
+    start = 100 * T_REF + params["bias_start_s"] + params["osc_start_s"]
+    assert len(edges) > 0 and edges[0] >= start
+    assert plant.hi is False and plant.lo is True
+
+
+def test_divider_edge_ends_the_modulus():
+    params = straight()
+    plant = model.Plant(params)
+    plant.en, plant.band = True, 7
+    plant.preset(0.6)
+    plant.advance(1e-6, 24)
+    first = plant.advance(2e-6, 20)
+    second = plant.advance(2e-6, 20)
+    assert second - first == pytest.approx(20 / 3.0e9, rel=1e-9)
+    third = plant.advance(2e-6, 28)
+    assert third - second == pytest.approx(28 / 3.0e9, rel=1e-9)
+
+
+def test_stopped_reference_sets_no_up_pulse():
+    params = straight(f_mid=2.99e9)
+    plant = locked_plant(params)
+    run_loop(plant, 300, 24, start=80)
+    plant.ref_running = False
+    before = plant.vtune
+    run_loop(plant, 20, 24, start=380)
+    assert plant.vtune < before - 0.05
+
+
+def test_plant_refuses_bad_controls():
+    plant = model.Plant(straight())
+    plant.band = 16
+    with pytest.raises(model.ModelError):
+        plant.advance(1e-9, 24)
+    plant.band, plant.icp_code = 0, 8
+    with pytest.raises(model.ModelError):
+        plant.advance(1e-9, 24)
+    plant.icp_code = 3
+    with pytest.raises(model.ModelError):
+        plant.advance(1e-9, 0)
+    plant.advance(2e-9, 24)
+    with pytest.raises(model.ModelError):
+        plant.advance(1e-9, 24)
+
+
+# ---- phase step ----
+
+def test_step_response_decays_from_the_step():
+    params = straight()
+    times, errors = model.step_response(params, 7, 3, 24.0, 0.4e-9, 4e-6)
+    assert len(times) == 500
+    assert errors[0] == pytest.approx(0.4e-9, abs=20e-12)
+    assert np.max(np.abs(errors[-100:])) < 5e-12
+    assert errors.min() < 0
+
+
+def test_step_response_sign_follows_the_step():
+    params = straight()
+    _, late = model.step_response(params, 8, 3, 24.3, 0.3e-9, 2e-6)
+    _, early = model.step_response(params, 8, 3, 24.3, -0.3e-9, 2e-6)
+    assert late[0] > 0.25e-9 and early[0] < -0.25e-9
+    assert np.argmax(np.abs(late) < 0.05e-9) > 5
