@@ -20,11 +20,11 @@ def design():
 
 
 def straight(f_mid=3.0e9, gain=64e6):
-    """Design parameters with every band a straight line, band 7 at f_mid at 0.6 V."""
+    """Design parameters with every band a straight line, band 7 at f_mid at 0.6 V and band 0 the highest."""
     params = design()
     vtune = [0.3, 0.45, 0.6, 0.75, 0.9]
     params["curves"] = [{"vtune": vtune,
-                         "frequency": [f_mid + 25e6 * (band - 7) + gain * (v - 0.6) for v in vtune]}
+                         "frequency": [f_mid - 25e6 * (band - 7) + gain * (v - 0.6) for v in vtune]}
                         for band in range(16)]
     return params
 
@@ -376,7 +376,7 @@ def test_step_response_decays_from_the_step():
 
 def test_step_response_sign_follows_the_step():
     params = straight()
-    _, late = model.step_response(params, 8, 3, 24.3, 0.3e-9, 2e-6)
-    _, early = model.step_response(params, 8, 3, 24.3, -0.3e-9, 2e-6)
+    _, late = model.step_response(params, 6, 3, 24.3, 0.3e-9, 2e-6)
+    _, early = model.step_response(params, 6, 3, 24.3, -0.3e-9, 2e-6)
     assert late[0] > 0.25e-9 and early[0] < -0.25e-9
     assert np.argmax(np.abs(late) < 0.05e-9) > 5
