@@ -56,7 +56,8 @@ module ctrl_sequencer
     localparam logic [3:0] LOCKING    = 4'd8;
     localparam logic [3:0] FAIL       = 4'd9;
 
-    // The states from PRESET on are ordered so that range checks select them.
+    // PRESET to FAIL are the states after start-up, and ACQUIRE to LOCKING
+    // close the loop, so both sets are selected by range.
 
     // ------------------------------------------------------------------------
     // Pump table index from the ratio
@@ -72,25 +73,35 @@ module ctrl_sequencer
     end
 
     // ------------------------------------------------------------------------
-    // Search bounds
+    // Trial decision
     // ------------------------------------------------------------------------
 
-    // Band 0 has the highest frequency. vtune above the window asks for more
-    // frequency, so the search moves toward lower codes, and below it toward
-    // higher codes.
     logic [9:0] timer;
     logic [7:0] run;
     logic       last_high;
     logic       last_outside;
-    logic       decided;
     logic       settled;
-    logic [7:0] count_start;
-    logic       at_edge;
+    logic       decided;
+
+    // A trial is decided by vtune staying outside the window on one side, so
+    // the overshoot of a band that does hold the target is not taken for a
+    // frequency error. A trial that keeps crossing is decided at its time
+    // limit by the side it left last.
+    assign settled = !hi && !lo && (last_outside ? 8'd1 : run + 8'd1) >= 8'(DWELL_CYCLES);
+    assign decided = (hi || lo) && ((hi == last_high && last_outside) ? run + 8'd1 : 8'd1) >= 8'(OUTSIDE_CYCLES)
+                   || timer == 10'(TRIAL_CYCLES - 1);
+
+    // ------------------------------------------------------------------------
+    // Search bounds
+    // ------------------------------------------------------------------------
+
+    // Band 0 has the highest frequency. vtune above the window asks for more
+    // frequency, so the search moves toward lower codes.
     logic [3:0] lowest, highest;
     logic [3:0] lowest_next, highest_next;
     logic       higher_frequency;
+    logic       at_edge;
     logic       gap;
-    logic [3:0] state_next;
 
     always_comb begin
         higher_frequency = hi || (!lo && last_high);
@@ -100,23 +111,17 @@ module ctrl_sequencer
             highest_next = band - 4'd1;
         else
             lowest_next  = band + 4'd1;
-        gap = lowest_next > highest_next;
     end
+
+    assign at_edge = higher_frequency ? band == 4'd0 : band == 4'd15;
+    assign gap     = lowest_next > highest_next;
 
     // ------------------------------------------------------------------------
     // Next state
     // ------------------------------------------------------------------------
 
-
-    assign at_edge = higher_frequency ? band == 4'd0 : band == 4'd15;
-
-    // A trial is decided by vtune staying outside the window on one side, so
-    // the overshoot of a band that does hold the target is not taken for a
-    // frequency error. A trial that keeps crossing is decided at its time
-    // limit by the side it left last.
-    assign settled = !hi && !lo && (last_outside ? 8'd1 : run + 8'd1) >= 8'(DWELL_CYCLES);
-    assign decided = (hi || lo) && ((hi == last_high && last_outside) ? run + 8'd1 : 8'd1) >= 8'(OUTSIDE_CYCLES)
-                   || timer == 10'(TRIAL_CYCLES - 1);
+    logic [7:0] count_start;
+    logic [3:0] state_next;
 
     always_comb begin
         state_next = state;
@@ -136,7 +141,7 @@ module ctrl_sequencer
                     if (at_edge)
                         state_next = FAIL;
                     else if (gap)
-                        state_next = TABLE;
+                        state_next = TABLE;    // neighbours both rejected, keep the last
                     else
                         state_next = PRESET;
                 end
@@ -163,14 +168,14 @@ module ctrl_sequencer
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            state       <= OFF;
-            timer       <= '0;
-            count_start <= '0;
-            lowest      <= '0;
-            highest     <= 4'd15;
-            band        <= 4'd7;
-            icp         <= 3'd3;
-            cal_fail    <= 1'b0;
+            state        <= OFF;
+            timer        <= '0;
+            count_start  <= '0;
+            lowest       <= '0;
+            highest      <= 4'd15;
+            band         <= 4'd7;
+            icp          <= 3'd3;
+            cal_fail     <= 1'b0;
             run          <= '0;
             last_high    <= 1'b0;
             last_outside <= 1'b0;

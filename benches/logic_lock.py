@@ -1,0 +1,74 @@
+# ============================================================================
+# logic_lock.py  lock-time cases of the logic around a corner's plant
+# ============================================================================
+
+import json
+import shutil
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "logic"
+RTL = [ROOT / "rtl" / name for name in (
+    "nermash_pkg.sv", "reset_sync.sv", "ratio_sync.sv", "lock_detect.sv", "ctrl_regs.sv",
+    "ctrl_sequencer.sv", "pll_ctrl.sv", "mash111.sv", "divctl.sv", "nermash_logic.sv")]
+TOP = "nermash_logic"
+
+
+def build(folder):
+    """Compile nermash_logic for Icarus into folder and return it."""
+    folder = Path(folder)
+    runner = get_runner("icarus")
+    runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=folder, always=True,
+                 timescale=("1ps", "1ps"), log_file=folder / "build.log")
+    return folder
+
+
+def run_cocotb(build_folder, module, results, environment):
+    """Run one test module of benches/logic; return the path of its results file."""
+    runner = get_runner("icarus")
+    results = Path(results)
+    extra = {"LOGIC_RESULTS": str(results), **environment}
+    path = runner.test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module=module, test_dir=BENCH, build_dir=build_folder,
+                       extra_env=extra, results_xml=str(results / "results.xml"),
+                       log_file=results / "sim.log")
+    if not Path(path).exists():
+        raise RuntimeError(f"{module} left no results file")
+    return Path(path)
+
+
+def lock_cases(params_path, cases, folder):
+    """Run each case (name, n_int, frac) from cold start with the plant's parameters.
+
+    Returns {name: {locked, lock_time_us, band, icp_code, cal_fail, lock_pin_us}}. The
+    lock time runs from enable to the loop staying within 10 ppm of the target,
+    and locked needs both that and the lock pin. A case that can't run raises.
+    """
+    folder = Path(folder).resolve()
+    params_path = Path(params_path).resolve()
+    if not params_path.exists():
+        raise FileNotFoundError(f"plant parameters {params_path} are missing")
+    for case in cases:
+        if not {"name", "n_int", "frac"} <= set(case):
+            raise ValueError(f"lock case {case!r} needs name, n_int and frac")
+
+    results = folder / "logic_lock"
+    shutil.rmtree(results, ignore_errors=True)
+    results.mkdir(parents=True)
+    sim_build = build(folder / "logic_build")
+    run_cocotb(sim_build, "test_lock", results,
+               {"LOGIC_PARAMS": str(params_path), "LOGIC_CASES": json.dumps(list(cases))})
+
+    outcome = {}
+    for case in cases:
+        record = results / f"{case['name']}.json"
+        if not record.exists():
+            raise RuntimeError(f"lock case {case['name']} wrote no result")
+        result = json.loads(record.read_text())
+        outcome[case["name"]] = {key: result[key] for key in
+                                 ("locked", "lock_time_us", "band", "icp_code", "cal_fail", "lock_pin_us")}
+        pin = result["lock_pin_us"]
+        print(f"logic lock case {case['name']}: 10 ppm at {result['lock_time_us']} us, "
+              f"lock pin at {pin} us, band {result['band']}, pump code {result['icp_code']}")
+    return outcome
