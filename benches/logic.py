@@ -113,10 +113,20 @@ def main():
     if unknown is None:
         sys.exit("logic: the reset test wrote no result")
 
+    lock_times = []
+    for name in cases:
+        record = folder / "test_cases" / f"{name}.json"
+        if name.startswith("lock_") and record.exists():
+            value = json.loads(record.read_text()).get("lock_time_us")
+            if value is not None:
+                lock_times.append(value)
+
     print(f"cases = {len(cases)}")
     print(f"failures = {sum(1 for failed in cases.values() if failed)}")
     print(f"unknown_outputs = {len(unknown)}")
     print(f"modulator_mismatches = {sum(mismatches)}")
+    if lock_times:
+        print(f"lock_time_max_us = {max(lock_times):.2f}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ module ctrl_sequencer
     parameter int BIAS_CYCLES    = 63,
     parameter int OSC_COUNTS     = 16,
     parameter int FORCE_CYCLES   = 7,
-    parameter int ACQUIRE_CYCLES = 50,
+    parameter int ACQUIRE_CYCLES = 75,
     parameter int DWELL_CYCLES   = 63,
     parameter int OUTSIDE_CYCLES = 40,
     parameter int TRIAL_CYCLES   = 250
@@ -102,6 +102,8 @@ module ctrl_sequencer
     logic       higher_frequency;
     logic       at_edge;
     logic       gap;
+    logic       retried;
+    logic [3:0] neighbour;
 
     always_comb begin
         higher_frequency = hi || (!lo && last_high);
@@ -113,8 +115,9 @@ module ctrl_sequencer
             lowest_next  = band + 4'd1;
     end
 
-    assign at_edge = higher_frequency ? band == 4'd0 : band == 4'd15;
-    assign gap     = lowest_next > highest_next;
+    assign at_edge   = higher_frequency ? band == 4'd0 : band == 4'd15;
+    assign gap       = lowest_next > highest_next;
+    assign neighbour = higher_frequency ? band - 4'd1 : band + 4'd1;
 
     // ------------------------------------------------------------------------
     // Next state
@@ -140,8 +143,8 @@ module ctrl_sequencer
                 end else if (decided) begin
                     if (at_edge)
                         state_next = FAIL;
-                    else if (gap)
-                        state_next = TABLE;    // neighbours both rejected, keep the last
+                    else if (gap && retried)
+                        state_next = TABLE;
                     else
                         state_next = PRESET;
                 end
@@ -179,6 +182,7 @@ module ctrl_sequencer
             run          <= '0;
             last_high    <= 1'b0;
             last_outside <= 1'b0;
+            retried      <= 1'b0;
         end else begin
             state <= state_next;
             timer <= state_next == state ? timer + 10'd1 : '0;
@@ -211,13 +215,23 @@ module ctrl_sequencer
                 band     <= manual ? manual_band : 4'd7;
                 icp      <= icp_table[3 * icp_index +: 3];
                 cal_fail <= 1'b0;
+                retried  <= 1'b0;
             end
 
-            // next trial band
+            // Next trial band. When two neighbours have both been rejected,
+            // one of the readings was a phase transient longer than the
+            // acquisition wait, so the other neighbour is tried once more.
             if (state == DWELL && state_next == PRESET) begin
-                lowest  <= lowest_next;
-                highest <= highest_next;
-                band    <= 4'((5'(lowest_next) + 5'(highest_next)) >> 1);
+                if (gap) begin
+                    lowest  <= neighbour;
+                    highest <= neighbour;
+                    band    <= neighbour;
+                    retried <= 1'b1;
+                end else begin
+                    lowest  <= lowest_next;
+                    highest <= highest_next;
+                    band    <= 4'((5'(lowest_next) + 5'(highest_next)) >> 1);
+                end
             end
 
             if (state_next == FAIL && state != FAIL)

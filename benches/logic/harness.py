@@ -47,7 +47,7 @@ TOLERANCE_PPM = 10.0
 # The divider's edges carry the modulator's phase steps of several oscillator
 # periods, so the frequency is taken from the plant's own oscillator phase and
 # averaged over whole reference cycles, which removes the pump's ripple.
-AVERAGE_CYCLES = 32
+AVERAGE_CYCLES = 64
 
 # sequencer states, as in ctrl_sequencer
 STATE_LOCKING = 8
@@ -98,6 +98,43 @@ class Check:
     def finish(self, **figures):
         write_result(self.name, {"failed": self.failed, **figures})
         assert not self.failed, "; ".join(self.failed)
+
+
+# ============================================================================
+# Lock time
+# ============================================================================
+
+def mean_frequencies(samples, average=AVERAGE_CYCLES):
+    """(times, mean oscillator frequency over the `average` samples before each).
+
+    samples are (time, oscillator cycles, ...) at the reference edges. Samples
+    whose cycle count is not a number (oscillator not yet running) are left out.
+    """
+    if average < 1:
+        raise ValueError("the average needs at least one reference cycle")
+    times, frequency = [], []
+    for index in range(average, len(samples)):
+        now, before = samples[index], samples[index - average]
+        if math.isnan(now[1]) or math.isnan(before[1]):
+            continue
+        if not now[0] > before[0]:
+            raise ValueError(f"sample times do not increase at {now[0]!r} s")
+        times.append(now[0])
+        frequency.append((now[1] - before[1]) / (now[0] - before[0]))
+    return times, frequency
+
+
+def settling_time(times, frequency, target, start, tolerance_ppm=TOLERANCE_PPM):
+    """Seconds from start until frequency stays within tolerance of target, or None."""
+    kept = [index for index, time in enumerate(times) if time >= start]
+    if len(kept) < 2:
+        return None
+    try:
+        settled = model.lock_time([times[index] for index in kept], [frequency[index] for index in kept],
+                                  target, tolerance_ppm * 1e-6)
+    except model.ModelError:
+        return None
+    return settled - start
 
 
 # ============================================================================
@@ -251,34 +288,13 @@ class Loop:
                 return
 
     # ---- measured figures ----
-    def frequencies(self):
-        """(times, mean oscillator frequency over the AVERAGE_CYCLES reference cycles before each)."""
-        times, frequency = [], []
-        for index in range(AVERAGE_CYCLES, len(self.samples)):
-            now, before = self.samples[index], self.samples[index - AVERAGE_CYCLES]
-            if math.isnan(now[1]) or math.isnan(before[1]) or now[0] <= before[0]:
-                continue
-            times.append(now[0])
-            frequency.append((now[1] - before[1]) / (now[0] - before[0]))
-        return times, frequency
-
     def lock_time(self, target_ratio, since=None):
         """Seconds from enable (or since) until the loop stays within 10 ppm, or None."""
         start = self.enabled_at if since is None else since
         if start is None:
             return None
-        times, freqs = self.frequencies()
-        kept = [index for index, time in enumerate(times) if time >= start]
-        if len(kept) < 2:
-            return None
-        times = [times[index] for index in kept]
-        freqs = [freqs[index] for index in kept]
-        target = target_ratio / self.t_ref
-        try:
-            settled = model.lock_time(times, freqs, target, TOLERANCE_PPM * 1e-6)
-        except model.ModelError:
-            return None
-        return settled - start
+        times, frequency = mean_frequencies(self.samples)
+        return settling_time(times, frequency, target_ratio / self.t_ref, start)
 
     def trace(self):
         """Band changes and force pulses as text, for the log of a failed case."""
