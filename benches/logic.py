@@ -3,6 +3,7 @@
 # logic.py  self-checking bench of the control logic
 # ============================================================================
 
+import ast
 import json
 import os
 import shutil
@@ -39,15 +40,31 @@ MODULATOR_WORDS = [
 # Cases in cocotb
 # ============================================================================
 
-def run_module(folder, build, module, params):
-    """Run one cocotb module; return {case: failed checks} and whether it ran."""
+def case_names(module):
+    """Names of the cocotb tests in a module of benches/logic, in file order."""
+    tree = ast.parse((ROOT / "benches" / "logic" / f"{module}.py").read_text())
+    return [node.name for node in tree.body if isinstance(node, ast.AsyncFunctionDef)
+            and any(ast.unparse(decorator).startswith("cocotb.test") for decorator in node.decorator_list)]
+
+
+def run_module(folder, build, module, params, workers=1):
+    """Run one cocotb module in up to `workers` simulations; return {case: failed checks}."""
     results = folder / module
     shutil.rmtree(results, ignore_errors=True)
     results.mkdir(parents=True)
-    xml = logic_lock.run_cocotb(build, module, results, {"LOGIC_PARAMS": str(params)})
-    tree = ElementTree.parse(xml)
+    names = case_names(module)
+    if not names:
+        raise RuntimeError(f"{module} holds no case")
+    groups = [names[index::workers] for index in range(min(workers, len(names)))]
+    environment = {"LOGIC_PARAMS": str(params)}
+    with ProcessPoolExecutor(max_workers=len(groups)) as pool:
+        futures = [pool.submit(logic_lock.run_cocotb, build, module, results, environment, group, f"group{index}")
+                   for index, group in enumerate(groups)]
+        files = [future.result() for future in futures]
+
     outcome = {}
-    for case in tree.iter("testcase"):
+    cases = [case for path in files for case in ElementTree.parse(path).iter("testcase")]
+    for case in cases:
         name = case.get("name")
         failed = [f"cocotb: {element.get('message', element.tag)}" for element in case
                   if element.tag in ("failure", "error")]
@@ -57,9 +74,10 @@ def run_module(folder, build, module, params):
         elif not failed:
             failed = ["the case wrote no result"]
         outcome[name] = failed
-    if not outcome:
-        raise RuntimeError(f"{module} ran no case")
-    return outcome
+    missing = set(names) - set(outcome)
+    for name in missing:
+        outcome[name] = ["the case did not run"]
+    return {name: outcome[name] for name in names}
 
 
 # ============================================================================
@@ -95,7 +113,7 @@ def main():
 
     try:
         build = logic_lock.build(folder / "sim_build")
-        cases = run_module(folder, build, "test_cases", PARAMS)
+        cases = run_module(folder, build, "test_cases", PARAMS, workers=3)
         run_module(folder, build, "test_reset", PARAMS)
         mismatches = modulator(folder)
     except (RuntimeError, OSError, subprocess.CalledProcessError, ElementTree.ParseError, ValueError) as error:

@@ -25,14 +25,14 @@ def build(folder):
     return folder
 
 
-def run_cocotb(build_folder, module, results, environment):
-    """Run one test module of benches/logic; return the path of its results file."""
+def run_cocotb(build_folder, module, results, environment, cases=None, label="all"):
+    """Run a test module of benches/logic, or some of its cases; return the path of its results file."""
     runner = get_runner("icarus")
     results = Path(results)
     extra = {"LOGIC_RESULTS": str(results), **environment}
-    path = runner.test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module=module, test_dir=BENCH, build_dir=build_folder,
-                       extra_env=extra, results_xml=str(results / "results.xml"),
-                       log_file=results / "sim.log")
+    path = runner.test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module=module, test_dir=BENCH,
+                       build_dir=build_folder, testcase=cases, extra_env=extra,
+                       results_xml=str(results / f"results_{label}.xml"), log_file=results / f"sim_{label}.log")
     if not Path(path).exists():
         raise RuntimeError(f"{module} left no results file")
     return Path(path)

@@ -118,3 +118,22 @@ def test_ndiv_word(ratio, word):
 def test_word_ratio_inverts_ndiv_word():
     for ratio in (23.4, 24.6, 24.123456):
         assert harness.word_ratio(harness.ndiv_word(ratio)) == pytest.approx(ratio, abs=2 ** -24)
+
+
+# ----------------------------------------------------------------------------
+# Lock cases for the model bench
+# ----------------------------------------------------------------------------
+
+def test_lock_cases_need_a_parameter_file(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import logic_lock
+    with pytest.raises(FileNotFoundError):
+        logic_lock.lock_cases(tmp_path / "nokit.json", [{"name": "a", "n_int": 24, "frac": 0}], tmp_path)
+
+
+def test_lock_cases_need_name_and_ratio(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import logic_lock
+    params = ROOT / "tests" / "cases" / "plant_design.json"
+    with pytest.raises(ValueError):
+        logic_lock.lock_cases(params, [{"name": "a", "n_int": 24}], tmp_path)

@@ -115,6 +115,23 @@ async def lock_bleed_off_near_one(dut):
     await lock_case(dut, "lock_bleed_off_near_one", 23.0 + 0.999, ENABLE | DITHER | DCC, hold=HOLD_S)
 
 
+@cocotb.test()
+async def lock_sweep(dut):
+    """Ratios 23.4 to 24.6 in steps of 0.05, about a quarter of a band step, each from cold start."""
+    check = Check(dut, "lock_sweep")
+    params = design()
+    times = {}
+    for step in range(25):
+        ratio = round(23.4 + 0.05 * step, 2)
+        loop, apb = await start(dut, ratio, params=params)
+        await loop.wait(RUN_S)
+        times[ratio] = await check_lock(check, loop, apb, ratio, f"ratio {ratio}")
+        loop.stop()
+    known = [value for value in times.values() if value is not None]
+    check.finish(lock_time_us=max(known) * 1e6 if known else None,
+                 lock_times_us={str(ratio): None if value is None else value * 1e6 for ratio, value in times.items()})
+
+
 # ============================================================================
 # Calibration that can't succeed
 # ============================================================================
