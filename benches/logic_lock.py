@@ -38,6 +38,10 @@ def run_cocotb(build_folder, module, results, environment, cases=None, label="al
     return Path(path)
 
 
+def microseconds(value):
+    return "never" if value is None else f"{value:.2f} us"
+
+
 def lock_cases(params_path, cases, folder):
     """Run each case (name, n_int, frac) from cold start with the plant's parameters.
 
@@ -68,7 +72,7 @@ def lock_cases(params_path, cases, folder):
         result = json.loads(record.read_text())
         outcome[case["name"]] = {key: result[key] for key in
                                  ("locked", "lock_time_us", "band", "icp_code", "cal_fail", "lock_pin_us")}
-        pin = result["lock_pin_us"]
-        print(f"logic lock case {case['name']}: 10 ppm at {result['lock_time_us']} us, "
-              f"lock pin at {pin} us, band {result['band']}, pump code {result['icp_code']}")
+        print(f"logic lock case {case['name']}: 10 ppm at {microseconds(result['lock_time_us'])}, "
+              f"lock pin at {microseconds(result['lock_pin_us'])}, band {result['band']}, "
+              f"pump code {result['icp_code']}, cal_fail {int(result['cal_fail'])}")
     return outcome

@@ -1,52 +1,558 @@
 .. ===========================================================================
-.. control_logic.rst  band search, lock detection and ratio handshake
+.. control_logic.rst  control logic of the synthesizer as built
 .. ===========================================================================
 
-=============================
-nermash control logic (plan)
-=============================
+======================
+nermash control logic
+======================
 
-This section describes the control logic in the ref_clk domain as it is to be built. Only the modulator (mash111)
-and the divider control (divctl) exist in SystemVerilog so far. The rules below are binding on the logic and on its
-self-checking bench, and every case that they answer stands in signoff/pending until the bench runs it.
+1 Design
+========
 
-1 Sequencer
+The control logic, pll_ctrl, starts the synthesizer, chooses the oscillator band with the loop closed, takes the pump
+code from a register table, watches the lock and hands each new ratio to the modulator. It runs on ref_clk (125 MHz)
+and is reached through a small APB port clocked by ref_clk. The top nermash_logic joins pll_ctrl with the modulator
+(mash111) and the divider control (divctl), which run on div_clk. Every module is synthesisable SystemVerilog in its
+own file under rtl/, and the pump table's reset codes and index constants are in rtl/nermash_pkg.sv.
+
+The modules are listed below.
+
+.. list-table:: Modules
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Module
+     - Clock
+     - Function
+   * - nermash_logic
+     - both
+     - Top level, pins as in spice/nermash_analog.sp
+   * - pll_ctrl
+     - both
+     - Reset synchronizers, dither synchronizer and the blocks below
+   * - ctrl_regs
+     - ref_clk
+     - APB decode, registers and sticky status
+   * - ctrl_sequencer
+     - ref_clk
+     - Start-up sequence, band search, pump code and cal_fail
+   * - lock_detect
+     - both
+     - Divider cycle counter, lock and loss of lock, reference watchdog
+   * - ratio_sync
+     - both
+     - Toggle handshake of the ratio into div_clk, with a holding register
+   * - reset_sync
+     - either
+     - Asynchronous assertion and synchronous release of rst_n
+   * - mash111, divctl
+     - div_clk
+     - MASH 1-1-1 modulator and divider modulus p = n_int + u - 16
+
+Every flop that drives an output is reset by rst_n. rst_n asserts asynchronously in both domains and is released
+through two flops of each domain's clock, so the div_clk side stays in reset until div_clk runs.
+
+2 Pins
+======
+
+The pins of nermash_logic are listed below. They match the pins of spice/nermash_analog.sp.
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 28 8 64
+
+   * - Pin
+     - Dir
+     - Function
+   * - ref_clk
+     - in
+     - Reference clock, 125 MHz
+   * - rst_n
+     - in
+     - Power-on reset, active low
+   * - div_clk
+     - in
+     - Divider output
+   * - psel, penable, pwrite, paddr[7:0], pwdata[31:0]
+     - in
+     - APB request
+   * - prdata[31:0], pready, pslverr
+     - out
+     - APB response. pready is always high.
+   * - hi, lo
+     - in
+     - vcomp outputs, sampled on ref_clk. hi means vtune above the window, lo below it.
+   * - en
+     - out
+     - Analog enable of bias, oscillator and comparator
+   * - pfd_rst_n
+     - out
+     - Detector release. Low holds the detector in reset and opens the loop.
+   * - band[3:0]
+     - out
+     - Bank code. Band 0 has the highest frequency.
+   * - icp[2:0]
+     - out
+     - Pump code
+   * - bleed_en, vtune_force, dcc_en
+     - out
+     - Bleed current, filter preset to vdd / 2, duty-cycle corrector enable
+   * - lock, lol, cal_fail
+     - out
+     - Status
+   * - p[3:0]
+     - out
+     - Divider modulus code in the div_clk domain, ratio 16 + p
+
+3 Registers
 ===========
 
-After enable the sequencer steps through bias start (0.5 us), oscillator start, band search, the pump current taken
-from the per-band table, and the wait for lock. A write of a new ratio while locked starts a new search, and with
-auto_relock set so does a loss of lock.
+The registers are 32 bits wide at word addresses. An access to any other address, unaligned ones included, returns
+PSLVERR and writes nothing. No access waits, so PREADY is always high. The map is given below.
 
-2 Band search
+.. list-table:: Register map
+   :header-rows: 1
+   :widths: 18 12 14 56
+
+   * - Register
+     - Address
+     - Reset
+     - Content
+   * - CTRL
+     - 0x00
+     - 0x0000_0058
+     - Enable and modes
+   * - NDIV
+     - 0x04
+     - 0x1800_0000
+     - Ratio n_int + frac / 2^24, 24.0 after reset
+   * - BAND
+     - 0x08
+     - 0x0000_0707
+     - Manual band and the band in use
+   * - ICP_TABLE0
+     - 0x0C
+     - 0x3333_3333
+     - Pump codes of entries 0 to 7
+   * - ICP_TABLE1
+     - 0x10
+     - 0x3333_3333
+     - Pump codes of entries 8 to 15
+   * - STATUS
+     - 0x14
+     - 0x0000_0000
+     - Lock state, sticky flags and sequencer state
+
+The fields of CTRL are listed below.
+
+.. list-table:: CTRL
+   :header-rows: 1
+   :widths: 10 18 10 62
+
+   * - Bit
+     - Field
+     - Reset
+     - Function
+   * - 0
+     - enable
+     - 0
+     - Starts the sequence. Clearing it turns the analog blocks off and clears cal_fail.
+   * - 1
+     - restart
+     - 0
+     - Writing 1 starts a new search in any state after start-up. Reads 0.
+   * - 2
+     - auto_relock
+     - 0
+     - A loss of lock starts a new search.
+   * - 3
+     - dither
+     - 1
+     - LSB dither of the modulator
+   * - 4
+     - bleed
+     - 1
+     - Drives bleed_en
+   * - 5
+     - manual
+     - 0
+     - The next search uses BAND.manual_band without trials.
+   * - 6
+     - dcc
+     - 1
+     - dcc_en follows it while enable is set.
+
+The fields of NDIV, BAND and STATUS are listed below. NDIV reads back the last accepted ratio. A write whose n_int
+lies outside 19 to 27 returns PSLVERR, sets ndiv_err and keeps the old ratio, and the running loop is left alone.
+
+.. list-table:: NDIV, BAND and STATUS
+   :header-rows: 1
+   :widths: 14 12 18 10 46
+
+   * - Register
+     - Bits
+     - Field
+     - Access
+     - Function
+   * - NDIV
+     - 28:24
+     - n_int
+     - RW
+     - Integer part, 19 to 27
+   * - NDIV
+     - 23:0
+     - frac
+     - RW
+     - Fraction in units of 2^-24
+   * - BAND
+     - 3:0
+     - manual_band
+     - RW
+     - Band for manual mode
+   * - BAND
+     - 11:8
+     - band
+     - RO
+     - Band driven on band[3:0]
+   * - STATUS
+     - 0
+     - lock
+     - RO
+     - Lock detector output
+   * - STATUS
+     - 1
+     - lol
+     - W1C
+     - Sticky loss of lock
+   * - STATUS
+     - 2
+     - cal_fail
+     - RO
+     - The search found no band
+   * - STATUS
+     - 3
+     - ndiv_err
+     - W1C
+     - Sticky refusal of an NDIV write
+   * - STATUS
+     - 4
+     - ratio_busy
+     - RO
+     - A ratio waits in the holding register or has not been acknowledged
+   * - STATUS
+     - 11:8
+     - state
+     - RO
+     - Sequencer state, see section 4
+
+Entry k of the pump table is held in ICP_TABLE0 (k below 8) or ICP_TABLE1 at bits 4(k mod 8) + 2 to 4(k mod 8).
+The other bits read 0.
+
+4 Sequencer
+===========
+
+The sequencer steps through the states below. Its analog outputs are registered from the next state, so each pin
+changes on a ref_clk edge and never glitches.
+
+.. list-table:: Sequencer states
+   :header-rows: 1
+   :widths: 6 14 10 10 60
+
+   * - Code
+     - State
+     - en
+     - pfd_rst_n
+     - Exit
+   * - 0
+     - OFF
+     - 0
+     - 0
+     - enable set
+   * - 1
+     - BIAS
+     - 1
+     - 0
+     - After 63 cycles (504 ns) for the bias to start
+   * - 2
+     - OSC
+     - 1
+     - 0
+     - Once div_clk has counted 16 cycles and no ratio is outstanding
+   * - 3
+     - WAIT_RATIO
+     - 1
+     - 0
+     - Once no ratio is outstanding
+   * - 4
+     - PRESET
+     - 1
+     - 0
+     - After 7 cycles (56 ns) with vtune_force high
+   * - 5
+     - ACQUIRE
+     - 1
+     - 1
+     - After 75 cycles (600 ns), vcomp ignored
+   * - 6
+     - DWELL
+     - 1
+     - 1
+     - When the trial is decided, see section 5
+   * - 7
+     - TABLE
+     - 1
+     - 1
+     - After one cycle, with icp taken from the table
+   * - 8
+     - LOCKING
+     - 1
+     - 1
+     - Loss of lock with auto_relock set
+   * - 9
+     - FAIL
+     - 1
+     - 0
+     - A new ratio, restart, or enable cleared
+
+Every accepted NDIV write and every restart moves the states from PRESET to FAIL to WAIT_RATIO, so a search in
+progress is aborted and a new one starts once the last ratio has been acknowledged. A write during BIAS or OSC is
+waited for in OSC. Clearing enable returns to OFF from any state.
+
+The oscillator's start is taken from div_clk itself, so the sequencer does not depend on a start-up time. A ratio
+written while div_clk is stopped stays outstanding until the oscillator runs, which OSC waits for.
+
+5 Band search
 =============
 
-The search is binary over the 16 bands with the loop closed. Each step presets the filter and then reads the vtune
-window comparator (vcomp), whose thresholds are 0.35 and 0.85 V at 1.2 V. The rules are these.
+The search is binary over the 16 bands with the loop closed. Each trial sets the band, presets the filter with
+vtune_force for 56 ns while the detector is held, releases both, and ignores vcomp for 600 ns while the loop
+acquires phase, because the divider and the reference are not aligned at release and a phase error of about 1 ns
+already drives vtune out of the window. The trial is then decided from vcomp as follows.
 
-1. The preset asserts vtune_force for 50 ns. The force drives cp_out and the top plate of C1 to vdd / 2 through
-   less than 150 ohm, so C1 is preset in a few time constants of 9.5 ns, rather than through R1 (0.79 us).
-2. vcomp is ignored until phase acquisition is over. The divider and the detector are not aligned at release, and a
-   phase error of 1.1 ns is enough to take the linear loop out of the window, so the reading must show the frequency
-   error only. The search time stays within the 10 us lock budget with this wait included.
-3. vtune above the window asks for a band of higher frequency, below it for a lower one, and vtune that stays inside
-   for 0.5 us ends the search.
-4. cal_fail is set only when band 0 still leaves vtune above the window or band 15 below it, and the loop is then
-   opened.
+1. vtune inside the window for 63 consecutive cycles (504 ns) ends the search on that band.
+2. vtune above the window for 40 consecutive cycles (320 ns) asks for more frequency, which is a lower band code.
+   vtune below it for 40 cycles asks for a higher code.
+3. A trial still undecided after 250 cycles (2 us) is decided by the side that vtune left last.
 
-3 Lock detector
+A single excursion is not enough to reject a band, because the settling overshoot of a band that holds the target
+near a threshold also leaves the window. The first trial is band 7 (or BAND.manual_band in manual mode, which skips
+the decision and goes on to TABLE after ACQUIRE).
+
+cal_fail is set only when band 0 still asks for more frequency or band 15 for less. The loop is then opened
+(pfd_rst_n low), en stays high, and the band stays at that end until a new ratio, a restart or a disable. When the
+two neighbours of the target have both been rejected, one of the readings was a phase transient longer than the
+acquisition wait, so the other neighbour is tried once more. If it is rejected again, the search ends on it.
+
+The search fits the lock budget in the logic bench around the design plant. The 10 ppm lock time from enable is given
+in section 10.
+
+6 Pump table
+============
+
+The pump code is taken from ICP_TABLE at the start of every search and again in TABLE. The entry is chosen by the
+ratio, because the oscillator gain follows the output frequency and not the band code. With N = n_int + frac / 2^24,
+the index is clamp(floor((N - 23.4) * 16 / 1.2), 0, 15). The logic compares N in units of 2^-24 against
+ICP_INDEX_BASE + k ICP_INDEX_STEP for k from 1 to 15, both constants of rtl/nermash_pkg.sv, so the rule is exact
+in integers. The reset codes are the line ICP_TABLE_RESET of that package, which the table generator of the model
+rewrites.
+
+7 Lock detector
 ===============
 
-The detector counts div_clk cycles in windows of 64 reference cycles, with the count crossing in Gray code through
-two flops. Because the divider edge and the reference edge coincide in lock (and with the bleed off they wander by
-up to two oscillator periods about each other), a window is accepted when it counts 63 to 65, and lock needs four
-consecutive accepted windows that total 256 plus or minus 1 while vtune stays inside the window. The sticky lol is
-set by a window off by two or more, or by vtune leaving the window.
+div_clk drives an 8-bit counter whose Gray code crosses into ref_clk through two flops. The detector runs in LOCKING
+only and counts divider cycles in windows of 64 reference cycles. Its rules are listed below.
 
-4 Ratio handshake
+.. list-table:: Lock rules
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Event
+     - Condition
+   * - Window accepted
+     - 63 to 65 divider cycles, with hi and lo low on every cycle of the window
+   * - lock set
+     - Four accepted windows in a row whose counts total 255 to 257
+   * - lock cleared, lol set
+     - A window of 62 or fewer or 66 or more cycles, hi or lo on any cycle, or a stopped reference
+
+A stopped reference also stops the ref_clk domain, so a watchdog in the div_clk domain looks at a square wave that
+changes every fourth reference cycle and flags the reference as lost after 16 divider cycles without a change. While
+it is flagged the lock pin is low and the lol pin high, and once the reference returns the sticky lol is set. A
+toggle at the reference rate cannot be used, since at a ratio of n + 0.5 with the bleed off the divider edges fall
+alternately just before and just after the reference edges and the sampled toggle then looks constant.
+
+Without auto_relock the sequencer stays in LOCKING after a loss of lock and the detector may set lock again by
+itself, while lol stays set until it is cleared.
+
+8 Ratio handshake
 =================
 
-A new ratio crosses from the register domain by a toggle handshake and is applied whole at a modulator cycle
-boundary. A second write while one is in flight waits in a holding register and is sent after the acknowledge, and
-PREADY never waits for div_clk. Every accepted NDIV write, in any enabled state, aborts the search and restarts it
-once the last outstanding ratio has been acknowledged, so a ratio written before lock still ends in lock at its own
-band.
+An accepted NDIV write is stored in a holding register. Whenever nothing is in flight, the holding register is copied
+to a send register and a request toggle changes. The div_clk side synchronizes the toggle through two flops, takes
+the send register whole on the next div_clk edge and returns the toggle as its acknowledge, which crosses back
+through two flops. The send register is held still while the toggle is outstanding, so it needs no synchronizer of
+its own. A write made while a ratio is in flight overwrites the holding register and is sent after the
+acknowledge, so the last write always arrives. PREADY never waits for div_clk, and the div_clk side resets to the
+NDIV reset value of 24.0 (p = 8). The dither bit crosses through two flops of its own.
+
+9 Timing exceptions
+===================
+
+The lock and lol pins combine ref_clk flops with the div_clk watchdog flop, which is how the pins react while
+ref_clk is stopped. The paths from the send register of ratio_sync into the div_clk domain are multicycle, held by
+the handshake. The Gray counter, the acknowledge, the request, the dither bit and the watchdog wave each cross
+through two flops.
+
+10 Verification
+===============
+
+The logic bench (python3 benches/logic.py, bench logic with no corners) runs nermash_logic in Icarus with cocotb and
+closes its loops around nermash.model.Plant with the design's own values from tests/cases/plant_design.json. At
+every reference edge it copies en, band, icp, bleed_en, vtune_force and pfd_rst_n into the plant and returns the
+plant's vcomp reading on hi and lo. At every divider edge it pulses div_clk and passes 16 + p as the modulus of the
+next period. The lock time runs from enable to the point after which the oscillator's frequency, averaged over 64
+reference cycles from the plant's own phase, stays within 10 ppm of the target. Averaging over whole reference
+cycles removes the pump's ripple, and the plant's phase is used because the divider's edges carry the modulator's
+steps of several oscillator periods.
+
+The cases are listed below. Their results are in section 11.
+
+.. list-table:: Cases of the logic bench
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Case
+     - Checks
+     - Result
+   * - lock_23p4, lock_24p0, lock_24p6
+     - lock in STATUS and on the pin, 10 ppm within 10 us, vtune inside the window, no cal_fail or lol
+     - section 11
+   * - lock_band_edge
+     - The same at the fractional ratio that puts vtune 5 mV below the upper threshold of the band nearest 24.0
+     - section 11
+   * - lock_bleed_off_half, lock_bleed_off_near_one
+     - The same with the bleed off at 23.5 and 23.999, and no lol over a further 6 us
+     - section 11
+   * - lock_sweep
+     - The same at ratios 23.4 to 24.6 in steps of 0.05, about a quarter of a band step, each from cold start
+     - pass
+   * - cal_fail_19p5, cal_fail_27p5, cal_fail_above_coverage, cal_fail_below_coverage
+     - cal_fail in STATUS and on the pin, the loop open, state FAIL, and lock at 24.0 after a new write. The
+       coverage targets lie 0.4 % beyond the highest and lowest window edge of the plant's bands.
+     - pass
+   * - phase_error_late_4ns, phase_error_early_4ns
+     - Target at the middle of band 7, the divider edge placed 4 ns after or before the reference edge at the
+       first release. The band never leaves 7, and the loop locks.
+     - pass
+   * - ndiv_during_search_and_locked
+     - A write of 24.4 during the search of 23.6, then 23.5 and 23.8 back to back while locked. Lock at 24.4 and
+       then at 23.8 on their own bands, and NDIV reads 23.8.
+     - pass
+   * - lol_ratio_jump_relock, lol_ratio_jump_no_relock
+     - Locked at 23.6, the divider then counts one more on every other cycle (ratio 24.1). lol is set and lock
+       cleared. With auto_relock the loop locks at 24.1, and without it the state and band stay.
+     - pass
+   * - lol_stopped_reference_relock, lol_stopped_reference_no_relock
+     - The reference stops for 2 us while locked at 24.0. The lol pin rises and the lock pin falls during the
+       stop, and STATUS.lol is set afterwards. With auto_relock a new search locks, and without it none runs.
+     - pass
+   * - reset_divider_stopped
+     - Locked, then disabled so that div_clk stops, reset, and written 23.7 and 24.3. Each write completes in two
+       cycles, p is 8 and NDIV 24.0 after reset, and after enable the loop locks at 24.3.
+     - pass
+   * - bad_input
+     - NDIV with n_int 0, 18, 28 and 31 returns PSLVERR, sets ndiv_err (cleared by writing 1) and restarts no
+       search. Reads and writes of 0x03, 0x18, 0x40 and 0xFC return PSLVERR, and no register changes. The loop
+       stays locked at 24.2.
+     - pass
+
+The reset test (benches/logic/test_reset.py) samples every output of nermash_logic each 0.5 ns from power-up with
+rst_n low, through its release with div_clk stopped, with div_clk running, and through a second reset. Any output
+bit that is X or Z counts in unknown_outputs. The modulator check runs mash111 and divctl in Icarus
+(tests/cases/mash_tb.sv) for 10^6 words at each of six settings and compares u and p with nermash/mash.py, which
+gives modulator_mismatches. The settings are fraction 1 at n_int 19, 0.5 at 23 with and without dither, 0.3 at 24
+with dither, and 0.999 at 27 with and without dither.
+
+The figures of the bench are listed below.
+
+.. list-table:: Figures of the logic bench
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Figure
+     - Limit
+     - Meaning
+   * - failures
+     - 0
+     - Cases with a failed check
+   * - unknown_outputs
+     - 0
+     - Outputs unknown after power-up
+   * - modulator_mismatches
+     - 0
+     - Words where u or p differ from the Python copy
+   * - lock_time_max_us
+     - none
+     - Largest 10 ppm lock time of the lock cases
+
+benches/logic_lock.py offers lock_cases(params_path, cases, folder), which runs the same harness from cold start
+with a corner's plant parameters for the model bench and returns, for each case, locked, lock_time_us, band,
+icp_code, cal_fail and lock_pin_us.
+
+The fault logic_search_direction (tests/faults/logic_search_direction.patch) makes the search step as if band 0 had
+the lowest frequency. The bench then reports failures = 8 (run by hand on a patched copy at commit 61eaf11).
+
+11 Results
+==========
+
+The results below come from python3 benches/logic.py at commit 626cca1, on the model plant with the design values.
+Every case passed, and the figures were failures = 0, unknown_outputs = 0, modulator_mismatches = 0 and
+lock_time_max_us = 9.37. The same figures came from signoff sim signoff/nermash.toml logic --corner tt at commit
+61eaf11, before lock_sweep was added, with lock_time_max_us = 7.54.
+
+The lock cases gave the figures below. Every pump code is 3, because the table holds its reset codes.
+
+.. list-table:: Lock cases (model, design values)
+   :header-rows: 1
+   :widths: 28 14 10 24 24
+
+   * - Case
+     - Ratio
+     - Band
+     - 10 ppm lock (us)
+     - Lock pin (us)
+   * - lock_23p4
+     - 23.4
+     - 10
+     - 6.42
+     - 6.82
+   * - lock_24p0
+     - 24.0
+     - 7
+     - 4.50
+     - 4.10
+   * - lock_24p6
+     - 24.6
+     - 5
+     - 7.18
+     - 6.06
+   * - lock_band_edge
+     - 24.0204
+     - 7
+     - 4.61
+     - 3.98
+   * - lock_bleed_off_half
+     - 23.5
+     - 10
+     - 7.54
+     - 6.82
+   * - lock_bleed_off_near_one
+     - 23.999
+     - 7
+     - 4.70
+     - 4.18
+
+In lock_sweep the 10 ppm lock times of the 25 ratios lay between 4.50 us (24.0) and 9.37 us (23.8). The slow
+ratios are those that two neighbouring bands hold near opposite thresholds (23.8 at 0.81 V on band 9 and at
+0.40 V on band 8), where the search needs its retry and the loop then settles at low oscillator gain. The margin to
+the 10 us budget is therefore smallest there, and the corner plants of the model bench are the ones that decide it.

@@ -1,0 +1,79 @@
+# Control logic
+
+## 1 Design
+
+pll_ctrl searches the band with the loop closed, counts divider cycles for lock, and hands ratios to the div_clk
+domain by a toggle handshake. doc/control_logic.rst describes it as built. The figures below come from the model, from
+nermash.model.Plant with the design values of tests/cases/plant_design.json (as merged at commit 05d985f), run around
+the RTL in Icarus with cocotb. The sweeps in sections 2 and 4 used a scratch test module of the same harness that
+stepped the ratio from 23.4 to 24.6, and were not kept in the project.
+
+## 2 Search misled by overshoot and phase transients
+
+### Failure
+
+The first search decided a trial on the first vcomp sample outside the window after an acquisition wait of 100 cycles
+(RTL of commit 8134518). In the design plant 24.0 lies at 0.40 V on band 7 and at 0.80 V on band 8, so both bands hold
+it inside 0.348 to 0.852 V. Both were rejected. The loop's settling undershoot took band 7 below the window and the
+overshoot took band 8 above it. The search then found no band, repeated itself and ended late.
+
+With a decision on 40 consecutive samples outside the window, an acquisition wait of 50 cycles, and a search that
+ended on its last band when two neighbours had both been rejected (RTL of commit fff5404), 24.5 ended on band 6. Band
+5 had been rejected because the phase transient after release held vtune near 0 V for longer than the wait plus the 40
+samples, and band 6 settled at 0.977 V, outside the window, so lock never asserted.
+
+### Cause
+
+The divider and the reference are not aligned when the detector is released, and the error can reach a whole reference
+period. The loop then slews vtune to a rail for several hundred nanoseconds before it comes back. A band whose target
+lies near a threshold also leaves the window by its own settling overshoot.
+
+### Fix
+
+A trial is decided only by vtune staying outside on one side for 40 cycles, and it ends the search after 63 cycles
+inside. The acquisition wait is 75 cycles (600 ns). When two neighbours have both been rejected, the other neighbour
+is tried once more, because one of the two readings must have been a transient. Over ratios 23.4 to 24.6 in steps of
+0.05 every case then locked (case lock_sweep of python3 benches/logic.py at commit 626cca1), and the slowest 10 ppm
+lock took 9.37 us, at 23.8. There band 9 holds the target at 0.81 V, next to the upper threshold, where the varactor's
+gain is low and the loop settles slowly.
+
+## 3 Reference watchdog aliased at ratio n + 0.5
+
+### Failure
+
+With the bleed off at 23.5 the detector set lock and then cleared it in the middle of a window with vtune at 0.62 V.
+STATUS read 0x0803 (lock and lol both set, state LOCKING) at the end of the case lock_bleed_off_half (RTL of commit
+8134518).
+
+### Cause
+
+The watchdog that flags a stopped reference sampled a toggle at the reference rate with div_clk. At a fraction of 0.5
+the modulator alternates, so the divider edges fall alternately just before and just after the reference edges. Each
+sample then sees the same toggle value, and after 16 such samples the reference was taken for stopped.
+
+### Fix
+
+The watchdog samples a square wave that changes every fourth reference cycle, which a wander of two oscillator periods
+cannot alias. Both bleed-off cases pass since commit 1a0c077.
+
+## 4 Lock time read too late
+
+### Failure
+
+At 24.55 the lock pin rose at 6.4 us, but the 10 ppm lock time read 12.56 us, beyond the budget.
+
+### Cause
+
+The frequency was averaged over 32 reference cycles (256 ns). After settling, the mean still wandered by up to 8 ppm,
+and a single excursion past 10 ppm late in the run moved the lock time there. The run used an acquisition wait of 63
+cycles.
+
+### Fix
+
+The mean is taken over 64 reference cycles (512 ns), where the wander after settling is within 3 ppm and the same run
+gives 6.48 us. The time is stamped at the end of the averaging window, so the figure errs late rather than early.
+
+## 5 Tool limits met
+
+Icarus 13 supports neither packed nor unpacked array parameters, so ICP_TABLE_RESET is a flat 48-bit vector with entry
+15 leftmost. It also reserves inside as a keyword in port lists, even though it does not support inside expressions.
