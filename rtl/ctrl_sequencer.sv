@@ -72,6 +72,14 @@ module ctrl_sequencer
                 icp_index = 4'(entry);
     end
 
+    // The first trial is the band that holds the ratio at the design values,
+    // band 10 at 23.4 down to band 5 at 24.6, so that a typical part ends its
+    // search on it. A corner's shift of a few bands is found by the bisection
+    // that follows.
+    logic [3:0] first_band;
+
+    assign first_band = 4'd10 - 4'((6'd3 * 6'(icp_index)) >> 3);
+
     // ------------------------------------------------------------------------
     // Trial decision
     // ------------------------------------------------------------------------
@@ -212,7 +220,7 @@ module ctrl_sequencer
             if (search_start) begin
                 lowest   <= '0;
                 highest  <= 4'd15;
-                band     <= manual ? manual_band : 4'd7;
+                band     <= manual ? manual_band : first_band;
                 icp      <= icp_table[3 * icp_index +: 3];
                 cal_fail <= 1'b0;
                 retried  <= 1'b0;
