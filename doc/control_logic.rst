@@ -324,7 +324,7 @@ written while div_clk is stopped stays outstanding until the oscillator runs, wh
 5 Band search
 =============
 
-The search is binary over the 16 bands with the loop closed. Each trial sets the band, presets the filter with
+The search bisects the 16 bands with the loop closed. Each trial sets the band, presets the filter with
 vtune_force for 56 ns while the detector is held, releases both, and ignores vcomp for 600 ns while the loop
 acquires phase, because the divider and the reference are not aligned at release and a phase error of about 1 ns
 already drives vtune out of the window. The trial is then decided from vcomp as follows.
@@ -335,8 +335,12 @@ already drives vtune out of the window. The trial is then decided from vcomp as 
 3. A trial still undecided after 250 cycles (2 us) is decided by the side that vtune left last.
 
 A single excursion is not enough to reject a band, because the settling overshoot of a band that holds the target
-near a threshold also leaves the window. The first trial is band 7 (or BAND.manual_band in manual mode, which skips
-the decision and goes on to TABLE after ACQUIRE).
+near a threshold also leaves the window.
+
+The first trial is the band that holds the ratio at the design values, 10 - floor(3 k / 8) for the pump table index k
+of section 6, which runs from band 10 at 23.4 to band 5 at 24.6. A typical part therefore ends its search on the
+first trial, and the shift of a few bands at a corner is found by the bisection that follows. In manual mode the only
+trial is BAND.manual_band, and the sequencer goes on to TABLE after ACQUIRE without a decision.
 
 cal_fail is set only when band 0 still asks for more frequency or band 15 for less. The loop is then opened
 (pfd_rst_n low), en stays high, and the band stays at that end until a new ratio, a restart or a disable. When the
@@ -500,15 +504,16 @@ with a corner's plant parameters for the model bench and returns, for each case,
 icp_code, cal_fail and lock_pin_us.
 
 The fault logic_search_direction (tests/faults/logic_search_direction.patch) makes the search step as if band 0 had
-the lowest frequency. The bench then reports failures = 8 (run by hand on a patched copy at commit 61eaf11).
+the lowest frequency. The bench then reports failures = 7 (python3 benches/logic.py on a copy of commit a595b84 with
+the patch applied).
 
 11 Results
 ==========
 
-The results below come from python3 benches/logic.py at commit 626cca1, on the model plant with the design values.
+The results below come from python3 benches/logic.py at commit a595b84, on the model plant with the design values.
 Every case passed, and the figures were failures = 0, unknown_outputs = 0, modulator_mismatches = 0 and
-lock_time_max_us = 9.37. The same figures came from signoff sim signoff/nermash.toml logic --corner tt at commit
-61eaf11, before lock_sweep was added, with lock_time_max_us = 7.54.
+lock_time_max_us = 8.57. signoff sim signoff/nermash.toml logic --corner tt met the rows logic_bench, logic_reset and
+modulator_bit_exact at commit 61eaf11, before lock_sweep and the first trial from the ratio were added.
 
 The lock cases gave the figures below. Every pump code is 3, because the table holds its reset codes.
 
@@ -524,8 +529,8 @@ The lock cases gave the figures below. Every pump code is 3, because the table h
    * - lock_23p4
      - 23.4
      - 10
-     - 6.42
-     - 6.82
+     - 8.43
+     - 7.38
    * - lock_24p0
      - 24.0
      - 7
@@ -534,8 +539,8 @@ The lock cases gave the figures below. Every pump code is 3, because the table h
    * - lock_24p6
      - 24.6
      - 5
-     - 7.18
-     - 6.06
+     - 4.56
+     - 3.89
    * - lock_band_edge
      - 24.0204
      - 7
@@ -544,15 +549,16 @@ The lock cases gave the figures below. Every pump code is 3, because the table h
    * - lock_bleed_off_half
      - 23.5
      - 10
-     - 7.54
-     - 6.82
+     - 5.25
+     - 3.96
    * - lock_bleed_off_near_one
      - 23.999
-     - 7
-     - 4.70
-     - 4.18
+     - 8
+     - 4.93
+     - 4.38
 
-In lock_sweep the 10 ppm lock times of the 25 ratios lay between 4.50 us (24.0) and 9.37 us (23.8). The slow
-ratios are those that two neighbouring bands hold near opposite thresholds (23.8 at 0.81 V on band 9 and at
-0.40 V on band 8), where the search needs its retry and the loop then settles at low oscillator gain. The margin to
-the 10 us budget is therefore smallest there, and the corner plants of the model bench are the ones that decide it.
+In lock_sweep the 10 ppm lock times of the 25 ratios lay between 4.06 us (24.45) and 8.57 us (23.6). The slow ratios
+are those near the upper threshold of their predicted band (23.6 at 0.83 V on band 10 and 0.41 V on band 9), which the
+settling overshoot rejects. The bisection then takes three or four more trials before it reaches the neighbour. The
+margin to the 10 us budget is therefore smallest there, and the corner plants of the model bench are the ones that
+decide it.

@@ -37,6 +37,9 @@ is tried once more, because one of the two readings must have been a transient. 
 lock took 9.37 us, at 23.8. There band 9 holds the target at 0.81 V, next to the upper threshold, where the varactor's
 gain is low and the loop settles slowly.
 
+Since commit a595b84 the first trial is the band that holds the ratio at the design values rather than band 7, and the
+slowest case of lock_sweep is 8.57 us, at 23.6.
+
 ## 3 Reference watchdog aliased at ratio n + 0.5
 
 ### Failure
