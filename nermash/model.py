@@ -12,6 +12,7 @@ import bisect
 import json
 import math
 import random
+import re
 from pathlib import Path
 
 import numpy as np
@@ -393,6 +394,8 @@ class Filter:
 MAX_STEP = 2e-9
 WARM_UP = 64
 SETTLE_CYCLES = 256
+SPUR_CYCLES = 4096
+OVERSAMPLE = 8
 EDGE_TOLERANCE = 1e-15
 
 
@@ -445,6 +448,7 @@ class Plant:
         self.divider_phase = 0.0
         self.last_edge = None
         self.cycle_frequency = 0.0
+        self.cycles = 0.0
         self._reference_was_running = True
         self._oscillating = False
 
@@ -551,6 +555,7 @@ class Plant:
         cycles, end = self._phase(curve, h, current) if h > 0 else (0.0, self.state)
         if cycles < need:
             self.divider_phase += cycles
+            self.cycles += cycles
             self.state = end
             self.time = t_next
             return None
@@ -565,6 +570,7 @@ class Plant:
                 break
         self.state = self._propagate(tau, current)
         self.time += tau
+        self.cycles += need
         return self.time
 
     def advance(self, t_end, modulus):
@@ -649,38 +655,48 @@ def settled_vtune(params, band, ratio):
     return curves_of(params)[band].vtune_for(ratio / params["t_ref"])
 
 
-def step_response(params, band, icp_code, ratio, step_s, length_s, bleed=True, seed=1):
-    """(reference edge times, phase error) of the locked loop after a phase step.
+def split_ratio(ratio):
+    """(n_int, frac) of the 24-bit word nearest to ratio, and the ratio that word gives."""
+    n_int = int(math.floor(ratio))
+    frac = int(round((ratio - n_int) * mash.MODULUS))
+    if frac == mash.MODULUS:
+        n_int, frac = n_int + 1, 0
+    return n_int, frac, n_int + frac / mash.MODULUS
 
-    The loop runs in lock with the modulator for SETTLE_CYCLES, and then the
-    divider's next edge is delayed by step_s. The error is divider edge minus
-    reference edge once a reference cycle from that edge on, with the
-    modulator's own quantization phase removed and the settled offset of the
-    last 32 cycles subtracted. Times count from the reference edge of the step.
+
+def modulus_sequence(params, n_int, frac, cycles, dither=False):
+    """Moduli of `cycles` divider periods after the modulator has run WARM_UP edges.
+
+    Entry k is the period that ends at divider edge k. The period after edge k
+    counts the p made divider_latency edges earlier.
+    """
+    modulator = mash.Mash111()
+    for _ in range(WARM_UP):
+        modulator.clock(frac, dither, n_int)
+    latency = params["divider_latency"]
+    made = [16 + modulator.p] * (latency + 1)
+    moduli = []
+    for _ in range(cycles):
+        moduli.append(made[-1 - latency])
+        made.append(16 + modulator.clock(frac, dither, n_int))
+    return np.array(moduli)
+
+
+def locked_run(params, band, icp_code, ratio, cycles, bleed=True, dither=False, step_s=0.0, step_at=None, seed=1):
+    """The loop started in lock with the modulator running, one divider edge a reference cycle.
+
+    The filter starts at the band's lock vtune and the first divider edge at
+    the bleed offset, less the mean of the quantization phase. With step_at,
+    the edge after divider edge step_at comes step_s late. Returns a dict with
+    the divider edges, their moduli, the exact ratio, the quantization phase,
+    and the oscillator's total cycles sampled OVERSAMPLE times a reference period.
     """
     params = check_params(params)
     t_ref = params["t_ref"]
-    n_int = int(math.floor(ratio))
-    frac = int(round((ratio - n_int) * mash.MODULUS))
-    exact = n_int + frac / mash.MODULUS
-    cycles = int(round(length_s / t_ref))
-    if cycles < 64:
-        raise ModelError("a step response needs 64 or more reference cycles")
-    total = SETTLE_CYCLES + cycles
+    n_int, frac, exact = split_ratio(ratio)
+    moduli = modulus_sequence(params, n_int, frac, cycles, dither)
+    quantization = np.concatenate([[0.0], np.cumsum(moduli[1:] - exact)]) * t_ref / exact
 
-    # The modulus sequence does not depend on the loop, so it is made first. Edge k ends the
-    # period of moduli[k], and the period after edge k counts the p made divider_latency edges earlier.
-    modulator = mash.Mash111()
-    for _ in range(WARM_UP):
-        modulator.clock(frac, False, n_int)
-    made = [16 + modulator.p] * (params["divider_latency"] + 1)
-    moduli = []
-    for _ in range(total):
-        moduli.append(made[-1 - params["divider_latency"]])
-        made.append(16 + modulator.clock(frac, False, n_int))
-    quantization = np.concatenate([[0.0], np.cumsum(np.array(moduli[1:]) - exact)]) * t_ref / exact
-
-    # loop near lock at time 0, reference edge 0 skipped
     offset = params["bleed_fraction"] * t_ref if bleed else 0.0
     first = t_ref + offset - np.mean(quantization)
     params = dict(params, bias_start_s=0.0, osc_start_s=0.0)
@@ -691,19 +707,152 @@ def step_response(params, band, icp_code, ratio, step_s, length_s, bleed=True, s
     plant._oscillating = True
     plant.divider_phase = moduli[0] - first * exact / t_ref
 
-    edges = []
-    while len(edges) < total:
-        edge = plant.advance(plant.time + 2 * t_ref, moduli[len(edges)])
+    # phase samples at OVERSAMPLE points a reference period, so that lines near f_ref do not alias
+    edges, samples = [], []
+    grid = 1
+    while len(edges) < cycles:
+        instant = grid * t_ref / OVERSAMPLE
+        edge = plant.advance(instant, int(moduli[len(edges)]))
         if edge is None:
+            samples.append((plant.time, plant.cycles))
+            grid += 1
             continue
         edges.append(edge)
-        if len(edges) == SETTLE_CYCLES:
+        if step_at is not None and len(edges) == step_at:
             plant.divider_phase = -step_s * plant.cycle_frequency
 
     edges = np.array(edges)
-    reference = t_ref * np.arange(1, total + 1)
-    errors = edges - reference
-    if np.any(np.abs(errors - offset) > t_ref / 2):
+    reference = t_ref * np.arange(1, cycles + 1)
+    if np.any(np.abs(edges - reference - offset) > t_ref / 2):
         raise ModelError("the loop slipped a cycle")
-    cleaned = (errors - quantization)[SETTLE_CYCLES:]
-    return reference[SETTLE_CYCLES:] - reference[SETTLE_CYCLES], cleaned - np.mean(cleaned[-32:])
+    samples = np.array(samples)
+    return {"edges": edges, "reference": reference, "moduli": moduli, "ratio": exact, "offset": offset,
+            "quantization": quantization, "times": samples[:, 0], "cycles": samples[:, 1]}
+
+
+def step_response(params, band, icp_code, ratio, step_s, length_s, bleed=True, seed=1):
+    """(reference edge times, phase error) of the locked loop after a phase step.
+
+    The loop runs in lock with the modulator for SETTLE_CYCLES, and then the
+    divider's next edge is delayed by step_s. The error is divider edge minus
+    reference edge once a reference cycle from that edge on, with the
+    modulator's own quantization phase removed and the settled offset of the
+    last 32 cycles subtracted. Times count from the reference edge of the step.
+    """
+    cycles = int(round(length_s / params["t_ref"]))
+    if cycles < 64:
+        raise ModelError("a step response needs 64 or more reference cycles")
+    run = locked_run(params, band, icp_code, ratio, SETTLE_CYCLES + cycles, bleed=bleed, step_s=step_s,
+                     step_at=SETTLE_CYCLES, seed=seed)
+    cleaned = (run["edges"] - run["reference"] - run["quantization"])[SETTLE_CYCLES:]
+    times = run["reference"][SETTLE_CYCLES:]
+    return times - times[0], cleaned - np.mean(cleaned[-32:])
+
+
+# ============================================================================
+# Spurs
+# ============================================================================
+
+def phase_spectrum(phase, rate):
+    """(frequency, single-sideband level in dBc) of a sampled phase in radians.
+
+    A phase A sin(2 pi f t) puts a line of (A / 2)^2 beside the carrier at f.
+    The trend is removed, a Hann window is applied, and each bin's amplitude is
+    corrected by the window's coherent gain of 1/2.
+    """
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or len(phase) < 64 or not np.all(np.isfinite(phase)):
+        raise ModelError("a phase spectrum needs 64 or more finite samples")
+    index = np.arange(len(phase))
+    phase = phase - np.polyval(np.polyfit(index, phase, 1), index)
+    window = np.hanning(len(phase))
+    amplitude = 2 * np.abs(np.fft.rfft(phase * window)) / np.sum(window)
+    frequency = np.fft.rfftfreq(len(phase), 1 / rate)
+    with np.errstate(divide="ignore"):
+        return frequency, 20 * np.log10(amplitude / 2)
+
+
+def worst_spur(frequency, level, low):
+    """(level, frequency) of the highest local peak above `low` hertz."""
+    frequency = np.asarray(frequency)
+    level = np.asarray(level)
+    inner = np.arange(1, len(level) - 1)
+    peaks = inner[(level[inner] >= level[inner - 1]) & (level[inner] >= level[inner + 1]) & (frequency[inner] > low)]
+    if len(peaks) == 0:
+        raise ModelError("the spectrum has no peak above the lowest offset")
+    best = peaks[np.argmax(level[peaks])]
+    return float(level[best]), float(frequency[best])
+
+
+def output_phase(times, cycles):
+    """Oscillator phase in radians about its mean frequency."""
+    times = np.asarray(times, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    if times.shape != cycles.shape or len(times) < 64:
+        raise ModelError("too few phase samples for a spectrum")
+    slope, intercept = np.polyfit(times - times[0], cycles, 1)
+    return 2 * np.pi * (cycles - (slope * (times - times[0]) + intercept))
+
+
+def fractional_spur(params, band, icp_code, ratio, cycles=SPUR_CYCLES, dither=False):
+    """Worst spur of the output phase over a locked run, (dBc, offset in Hz)."""
+    run = locked_run(params, band, icp_code, ratio, SETTLE_CYCLES + cycles, dither=dither)
+    keep = run["times"] > SETTLE_CYCLES * params["t_ref"]
+    phase = output_phase(run["times"][keep], run["cycles"][keep])
+    frequency, level = phase_spectrum(phase, OVERSAMPLE / params["t_ref"])
+    inside = frequency < 0.5 / params["t_ref"]
+    return worst_spur(frequency[inside], level[inside], low=4 / (cycles * params["t_ref"]))
+
+
+# ============================================================================
+# Pump table
+# ============================================================================
+
+TABLE_LINE = re.compile(r"^\s*localparam\s+logic\s*\[\s*47\s*:\s*0\s*\]\s*ICP_TABLE_RESET\s*=\s*\{(?P<codes>[^}]*)\}\s*;")
+FIELD = re.compile(r"^3'd([0-7])$")
+CONSTANT = re.compile(r"^\s*localparam\s+int\s+(?P<name>\w+)\s*=\s*(?P<value>\d+)\s*;", re.M)
+
+
+def read_table(path):
+    """Pump codes by entry (entry 0 first) and the index constants from the package file.
+
+    The table line holds 16 fields of 3'dN with entry 15 leftmost. Raises
+    ModelError on a missing file, a missing or second table line, or a field
+    that is not a 3-bit code.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read the pump table from {path}: {error}") from None
+    lines = [line for line in text.splitlines() if "ICP_TABLE_RESET" in line and not line.lstrip().startswith("//")]
+    if len(lines) != 1:
+        raise ModelError(f"{path.name} has {len(lines)} lines that set ICP_TABLE_RESET, expected one")
+    match = TABLE_LINE.match(lines[0])
+    if not match:
+        raise ModelError(f"the ICP_TABLE_RESET line of {path.name} is not a 48-bit concatenation: {lines[0]!r}")
+    fields = [field.strip() for field in match["codes"].split(",")]
+    if len(fields) != BANDS or not all(FIELD.match(field) for field in fields):
+        raise ModelError(f"ICP_TABLE_RESET must hold {BANDS} fields of 3'd0 to 3'd7, found {fields}")
+    codes = [int(FIELD.match(field)[1]) for field in reversed(fields)]
+
+    constants = {found["name"]: int(found["value"]) for found in CONSTANT.finditer(text)}
+    for name in ("ICP_INDEX_BASE", "ICP_INDEX_STEP", "RATIO_FRAC_BITS"):
+        if name not in constants:
+            raise ModelError(f"{path.name} does not set {name}")
+    if constants["ICP_INDEX_STEP"] <= 0:
+        raise ModelError("ICP_INDEX_STEP must be positive")
+    return {"codes": codes, "base": constants["ICP_INDEX_BASE"], "step": constants["ICP_INDEX_STEP"],
+            "frac_bits": constants["RATIO_FRAC_BITS"]}
+
+
+def table_index(table, n_int, frac):
+    """Entry of the table for a ratio word, as the logic computes it: clamp(floor((N - base) / step), 0, 15)."""
+    word = (n_int << table["frac_bits"]) + frac
+    difference = word - table["base"]
+    return 0 if difference < 0 else min(difference // table["step"], BANDS - 1)
+
+
+def table_code(table, ratio):
+    n_int, frac, _ = split_ratio(ratio)
+    return table["codes"][table_index(table, n_int, frac)]

@@ -380,3 +380,126 @@ def test_step_response_sign_follows_the_step():
     _, early = model.step_response(params, 6, 3, 24.3, -0.3e-9, 2e-6)
     assert late[0] > 0.25e-9 and early[0] < -0.25e-9
     assert np.argmax(np.abs(late) < 0.05e-9) > 5
+
+
+# ---- spurs ----
+
+def test_phase_spectrum_reads_a_known_line():
+    rate = 1e9
+    times = np.arange(8192) / rate
+    amplitude = 0.01
+    frequency, level = model.phase_spectrum(amplitude * np.sin(2 * np.pi * 10e6 * times), rate)
+    peak, offset = model.worst_spur(frequency, level, low=1e6)
+    assert offset == pytest.approx(10e6, rel=0.01)
+    assert peak == pytest.approx(20 * math.log10(amplitude / 2), abs=0.2)
+
+
+def test_worst_spur_in_both_orders():
+    rate = 1e9
+    times = np.arange(8192) / rate
+    small, large = 0.001 * np.sin(2 * np.pi * 5e6 * times), 0.004 * np.sin(2 * np.pi * 20e6 * times)
+    for phase in (small + large, large + small):
+        _, offset = model.worst_spur(*model.phase_spectrum(phase, rate), low=1e6)
+        assert offset == pytest.approx(20e6, rel=0.01)
+    swapped = 0.004 * np.sin(2 * np.pi * 5e6 * times) + 0.001 * np.sin(2 * np.pi * 20e6 * times)
+    _, offset = model.worst_spur(*model.phase_spectrum(swapped, rate), low=1e6)
+    assert offset == pytest.approx(5e6, rel=0.01)
+
+
+def test_phase_spectrum_refuses_a_short_or_broken_record():
+    with pytest.raises(model.ModelError):
+        model.phase_spectrum(np.zeros(10), 1e9)
+    with pytest.raises(model.ModelError):
+        model.phase_spectrum(np.full(128, np.nan), 1e9)
+
+
+def test_output_phase_removes_the_carrier():
+    times = 5e-6 + np.arange(8192) * 1e-9
+    cycles = 3e9 * times + 0.002 * np.sin(2 * np.pi * 5e6 * times)
+    phase = model.output_phase(times, cycles)
+    assert abs(np.polyfit(times, phase, 1)[0]) < 1e-3
+    level, offset = model.worst_spur(*model.phase_spectrum(phase, 1e9), low=1e6)
+    assert offset == pytest.approx(5e6, rel=0.01)
+    assert level == pytest.approx(20 * math.log10(np.pi * 0.002), abs=0.3)
+
+
+def test_fractional_spur_of_an_integer_ratio_is_low():
+    level, _ = model.fractional_spur(straight(), 7, 3, 24.0, cycles=1024)
+    assert level < -100
+
+
+# ---- modulator in the loop ----
+
+def test_split_ratio_rounds_to_the_word():
+    assert model.split_ratio(24.0) == (24, 0, 24.0)
+    n_int, frac, exact = model.split_ratio(23.4)
+    assert (n_int, frac) == (23, 6710886)
+    assert exact == pytest.approx(23.4, abs=1e-7)
+    assert model.split_ratio(24.99999999)[:2] == (25, 0)
+
+
+def test_modulus_sequence_averages_the_ratio_and_honours_latency():
+    params = design()
+    n_int, frac, exact = model.split_ratio(24.3)
+    moduli = model.modulus_sequence(params, n_int, frac, 4000)
+    assert np.mean(moduli) == pytest.approx(exact, abs=2e-3)
+    assert set(np.unique(moduli)) <= set(range(21, 29))
+    early = model.modulus_sequence(dict(params, divider_latency=0), n_int, frac, 50)
+    assert np.array_equal(early[1:], moduli[:49]) or np.array_equal(early[:-1], moduli[1:50])
+
+
+# ---- pump table ----
+
+PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "nermash_pkg.sv"
+
+
+def test_table_parser_reads_the_real_package():
+    table = model.read_table(PACKAGE)
+    assert len(table["codes"]) == 16
+    assert all(0 <= code <= 7 for code in table["codes"])
+    assert table["base"] == round(23.4 * 2 ** 24)
+    assert table["step"] == round(1.2 / 16 * 2 ** 24)
+    assert table["frac_bits"] == 24
+
+
+def test_table_entry_15_is_the_leftmost_field(tmp_path):
+    text = PACKAGE.read_text()
+    fields = ", ".join(f"3'd{k % 8}" for k in range(15, -1, -1))
+    line = [line for line in text.splitlines() if "ICP_TABLE_RESET" in line and not line.lstrip().startswith("//")][0]
+    copy = tmp_path / "pkg.sv"
+    copy.write_text(text.replace(line, line[:line.index("{") + 1] + fields + "};"))
+    assert model.read_table(copy)["codes"] == [k % 8 for k in range(16)]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda line: line.replace("3'd3, ", "", 1),
+    lambda line: line.replace("3'd3", "3'd9", 1),
+    lambda line: line.replace("3'd3", "2'd3", 1),
+    lambda line: line.replace("[47:0]", "[44:0]"),
+    lambda line: line + "\n" + line,
+    lambda line: "// " + line,
+])
+def test_garbled_table_is_refused(tmp_path, garble):
+    text = PACKAGE.read_text()
+    line = [line for line in text.splitlines() if "ICP_TABLE_RESET" in line and not line.lstrip().startswith("//")][0]
+    copy = tmp_path / "pkg.sv"
+    copy.write_text(text.replace(line, garble(line)))
+    with pytest.raises(model.ModelError):
+        model.read_table(copy)
+
+
+def test_table_without_its_constants_is_refused(tmp_path):
+    copy = tmp_path / "pkg.sv"
+    copy.write_text(PACKAGE.read_text().replace("ICP_INDEX_STEP", "ICP_STEP"))
+    with pytest.raises(model.ModelError):
+        model.read_table(copy)
+    with pytest.raises(model.ModelError):
+        model.read_table(tmp_path / "absent.sv")
+
+
+def test_table_index_follows_the_rule():
+    table = {"codes": list(range(16)), "base": round(23.4 * 2 ** 24), "step": round(1.2 / 16 * 2 ** 24), "frac_bits": 24}
+    for ratio, expected in [(23.0, 0), (23.4, 0), (23.47, 0), (23.48, 1), (24.0, 8), (24.59, 15), (24.6, 15), (26.0, 15)]:
+        n_int, frac, _ = model.split_ratio(ratio)
+        assert model.table_index(table, n_int, frac) == expected, ratio
+    assert model.table_code(table, 24.1) == 9

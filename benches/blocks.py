@@ -1,0 +1,492 @@
+# ============================================================================
+# blocks.py  block simulations that set the model's parameters
+# ============================================================================
+"""Pump, detector, filter, comparator, bias and oscillator measured at one corner.
+
+Every figure comes from a simulation of this run through the corner's header
+and netlist. measure(env, folder) returns (figures, parts): figures are printed
+by the model bench, parts are the model's parameters that the blocks give.
+"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import vco  # noqa: E402
+from nermash import tuning  # noqa: E402
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+BOLTZMANN = 1.380649e-23
+
+# ---- pump ----
+CODES       = range(8)
+PUMP_POINTS = [0.35, 0.6, 0.85]
+PUMP_STATES = ("up", "dn", "bleed", "idle")
+MID         = 0.6
+
+# ---- detector ----
+T_REF       = 8e-9
+T_EDGE      = 50e-12
+R_SOURCE    = 200
+DIV_LATE    = 1e-9
+T_CLOCK     = 4e-9
+PULSES      = range(2, 5)
+
+# ---- filter, AC points ----
+F_LOW       = 1e3
+F_HIGH      = 1e7
+F_OUTPUT    = 1e6
+
+# ---- comparator and bias ----
+T_BIAS      = 0.5e-6
+T_RAMP      = 0.2e-6
+RAMPS       = [(0.30, 0.40), (0.40, 0.30), (0.80, 0.90), (0.90, 0.80)]
+R_VTUNE     = 20e3
+C_VTUNE     = 0.5e-12
+BIAS_SHARE  = 0.9
+
+# ---- oscillator start ----
+TANK_L      = 1.2e-9       # coil_pi, both halves in series
+START_BAND  = 8
+START_VTUNE = 0.6
+START_KICK  = 0.1e-9
+START_STOP  = 20e-9
+
+
+class BlockError(RuntimeError):
+    """A block simulation failed or gave no usable figure."""
+
+
+# ============================================================================
+# Simulation
+# ============================================================================
+
+def simulate(folder, name, text):
+    """Run one deck in folder; return (log, processor seconds)."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = run.stdout + run.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if run.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", log):
+        raise BlockError(f"ngspice failed on {name}; see {name}.log")
+    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def measured(log, names):
+    """Values that meas printed, each one required."""
+    found = {}
+    for name in names:
+        if re.search(rf"(?im)^\s*{name}\b.*failed", log):
+            raise BlockError(f"measure {name} found no event")
+        match = re.search(rf"(?im)^{name}\s*=\s*(\S+)", log)
+        if not match:
+            raise BlockError(f"measure {name} printed no value")
+        found[name] = float(match.group(1))
+    return found
+
+
+def read_table(path, columns):
+    """wrdata output with one header line of names; rows with a repeated scale value are dropped."""
+    path = Path(path)
+    if not path.exists():
+        raise BlockError(f"ngspice wrote no {path.name}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BlockError(f"{path.name} is garbled: {error}") from None
+    if data.shape[1] != columns or len(data) < 2:
+        raise BlockError(f"{path.name} has shape {data.shape}, expected {columns} columns")
+    keep = np.concatenate(([True], np.diff(data[:, 0]) != 0))
+    return data[keep]
+
+
+def head(title, env, stdcells=False):
+    lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}"]
+    if stdcells:
+        lines.append(f".include {STDCELLS}")
+    return lines + ["", "vvdd vdd 0 {vdd}", "vone one_src 0 {vdd}", "rone one_src one 1k",
+                    "vzero zero_src 0 0", "rzero zero_src zero 1k", ""]
+
+
+def control(analysis, tail):
+    return [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            analysis, *tail, "quit", ".endc", ".end"]
+
+
+def code_bits(code):
+    return " ".join("one" if (code >> bit) & 1 else "zero" for bit in range(3))
+
+
+def clock(name, delay):
+    """A bench pulse through a source resistor into a kit buffer."""
+    return [f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.4e} {T_EDGE:.2e} {T_EDGE:.2e} "
+            f"{T_REF / 2 - T_EDGE:.4e} {T_REF:.4e})",
+            f"r{name} {name}_src {name}_in {R_SOURCE}",
+            f"x{name}_buf {name} {name}_in vdd 0 sg13g2_buf_4"]
+
+
+# ============================================================================
+# Pump currents
+# ============================================================================
+
+SWITCHES = {"up": "one zero zero one", "dn": "zero one one zero", "bleed": "zero one zero one",
+            "idle": "zero one zero one"}
+
+
+def pump_deck(env, folder):
+    """Every code and switch state on its own pump, cp_out held by one swept source."""
+    lines = head("pump currents by code", env)
+    lines += ["vhold hold 0 dc 0.6"]
+    vectors = []
+    for code in CODES:
+        for state in PUMP_STATES:
+            tag = f"{state}{code}"
+            bleed = "one" if state == "bleed" else "zero"
+            lines += [f"xref_{tag} vdd 0 one icp_ref_{tag} pump_ref",
+                      f"xcp_{tag} vdd 0 {SWITCHES[state]} {code_bits(code)} {bleed} zero icp_ref_{tag} cp_{tag} cp",
+                      f"vout_{tag} cp_{tag} hold 0"]
+            vectors.append(f"i(vout_{tag})")
+    step = PUMP_POINTS[1] - PUMP_POINTS[0]
+    lines += control(f"dc vhold {PUMP_POINTS[0]} {PUMP_POINTS[-1] + step / 2:.3f} {step:.3f}",
+                     [f"wrdata {folder / 'pump_dc.txt'} " + " ".join(vectors)])
+    return "\n".join(lines) + "\n"
+
+
+def pump_currents(table):
+    """UP, DN and bleed in amperes, [code][point], from the DC table; current out of the pump is positive."""
+    columns = {f"{state}{code}": 1 + index for index, (code, state) in
+               enumerate((code, state) for code in CODES for state in PUMP_STATES)}
+    points = table[:, 0]
+    if len(points) != len(PUMP_POINTS) or not np.allclose(points, PUMP_POINTS, atol=1e-6):
+        raise BlockError(f"pump sweep has points {points}, expected {PUMP_POINTS}")
+    up = np.array([table[:, columns[f"up{code}"]] for code in CODES])
+    dn = -np.array([table[:, columns[f"dn{code}"]] for code in CODES])
+    bleed = -np.array([table[:, columns[f"bleed{code}"]] - table[:, columns[f"idle{code}"]] for code in CODES])
+    if np.any(up <= 0) or np.any(dn <= 0) or np.any(bleed <= 0):
+        raise BlockError("a pump source delivers no current or the wrong sign")
+    return up, dn, bleed
+
+
+# ============================================================================
+# Detector reset delay
+# ============================================================================
+
+def detector_deck(env):
+    """Two detectors loaded by their pumps: edges together, and the divider 1 ns late."""
+    lines = head("detector reset delay", env, stdcells=True)
+    lines += clock("ref", T_CLOCK) + clock("div", T_CLOCK) + clock("late", T_CLOCK + DIV_LATE)
+    for tag, divider in (("a", "div"), ("b", "late")):
+        lines += [f"xpfd_{tag} vdd 0 ref {divider} one up_{tag} upb_{tag} dn_{tag} dnb_{tag} pfd",
+                  f"xref_{tag} vdd 0 one icp_ref_{tag} pump_ref",
+                  f"xcp_{tag} vdd 0 up_{tag} upb_{tag} dn_{tag} dnb_{tag} {code_bits(3)} zero zero icp_ref_{tag} "
+                  f"cp_{tag} cp",
+                  f"vcp_{tag} cp_{tag} 0 {{vdd/2}}"]
+    stop = T_CLOCK + (max(PULSES) + 1) * T_REF
+    meas = []
+    for tag in ("a", "b"):
+        for line in ("up", "dn"):
+            for k in PULSES:
+                meas.append(f"meas tran w_{line}_{tag}_{k} trig v({line}_{tag}) val={env['vdd'] / 2:.4f} rise={k} "
+                            f"targ v({line}_{tag}) val={env['vdd'] / 2:.4f} fall={k}")
+    lines += control(f"tran 10p {stop:.4e} 0 20p", meas)
+    return "\n".join(lines) + "\n"
+
+
+def reset_delays(log):
+    names = [f"w_{line}_{tag}_{k}" for tag in ("a", "b") for line in ("up", "dn") for k in PULSES]
+    values = measured(log, names)
+
+    def width(line, tag):
+        return float(np.mean([values[f"w_{line}_{tag}_{k}"] for k in PULSES]))
+
+    together = 0.5 * (width("up", "a") + width("dn", "a"))
+    late_dn = width("dn", "b")
+    late_up = width("up", "b") - DIV_LATE
+    if not 20e-12 < together < 2e-9:
+        raise BlockError(f"detector reset delay of {together * 1e12:.0f} ps is not plausible")
+    return together, late_up, late_dn
+
+
+# ============================================================================
+# Filter values
+# ============================================================================
+
+def filter_deck(env, folder):
+    """The filter driven at cp_out with vtune held, at vtune with cp_out held, and at cp_out while forced."""
+    lines = head("loop filter values", env)
+    lines += ["xlf_a vdd 0 zero cp_a vt_a lf", "vac_a cp_a 0 dc {vdd/2} ac 1", "vvt_a vt_a 0 dc {vdd/2}",
+              "xlf_b vdd 0 zero cp_b vt_b lf", "vcp_b cp_b 0 dc {vdd/2}", "vac_b vt_b 0 dc {vdd/2} ac 1",
+              "xlf_c vdd 0 one cp_c vt_c lf", "vac_c cp_c 0 dc {vdd/2} ac 1", "vvt_c vt_c 0 dc {vdd/2}"]
+    lines += control("ac dec 1 1e3 1e8",
+                     ["let ya = -i(vac_a)", "let yb = -i(vac_b)", "let yc = -i(vac_c)",
+                      f"wrdata {folder / 'filter_ac.txt'} real(ya) imag(ya) real(yb) imag(yb) real(yc) imag(yc)"])
+    return "\n".join(lines) + "\n"
+
+
+def at_frequency(table, frequency):
+    row = np.flatnonzero(np.isclose(table[:, 0], frequency, rtol=1e-6))
+    if len(row) != 1:
+        raise BlockError(f"the AC table has no point at {frequency:g} Hz")
+    return table[row[0]]
+
+
+def filter_values(table):
+    """R1, C1, C2, R3 and the drawn C3 from the two AC admittances.
+
+    At the vtune end with cp_out held, Y = 1/R3 + s C3. At cp_out with vtune
+    held, Y - 1/R3 = s C2 + s C1 / (1 + s R1 C1), which is solved at a low and
+    a high frequency by a few fixed-point steps. While force is high, the
+    conductance at cp_out beyond 1/R3 is the preset's path to vdd / 2.
+    """
+    out = at_frequency(table, F_OUTPUT)
+    w_out = 2 * math.pi * F_OUTPUT
+    if not (out[3] > 0 and out[4] > 0):
+        raise BlockError("the filter's output admittance has the wrong sign")
+    r3 = 1 / out[3]
+    c3 = out[4] / w_out
+
+    low, high = at_frequency(table, F_LOW), at_frequency(table, F_HIGH)
+    w_low, w_high = 2 * math.pi * F_LOW, 2 * math.pi * F_HIGH
+    g_high = high[1] - 1 / r3
+    b_low, b_high = low[2] / w_low, high[2] / w_high
+    if not (g_high > 0 and b_low > 0 and b_high > 0):
+        raise BlockError("the filter's input admittance has the wrong sign")
+    r1, c2 = 1 / g_high, b_high
+    c1 = b_low - c2
+    for _ in range(20):
+        x_low, x_high = (w_low * r1 * c1) ** 2, (w_high * r1 * c1) ** 2
+        c2 = b_high - c1 / (1 + x_high)
+        c1 = (b_low - c2) * (1 + x_low)
+        # conductance at the high point: w^2 R1 C1^2 / (1 + w^2 R1^2 C1^2), larger root
+        a = g_high * (w_high * c1) ** 2
+        r1 = ((w_high * c1) ** 2 + math.sqrt((w_high * c1) ** 4 - 4 * g_high * a)) / (2 * a)
+    forced = low[5] - 1 / r3
+    if not forced > 1 / r3:
+        raise BlockError("force does not connect cp_out to its preset")
+    return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3_drawn": c3, "force_ohm": 1 / forced}
+
+
+# ============================================================================
+# Comparator thresholds and bias start
+# ============================================================================
+
+def vcomp_schedule():
+    points = [(0.0, RAMPS[0][0]), (T_BIAS, RAMPS[0][0])]
+    time = T_BIAS
+    for start, stop in RAMPS:
+        points += [(time + T_EDGE, start), (time + T_RAMP, stop)]
+        time += T_RAMP
+    return points, time
+
+
+def vcomp_deck(env, folder):
+    """Bias and comparator from a cold enable; vtune ramps slowly across both thresholds."""
+    points, stop = vcomp_schedule()
+    lines = head("comparator thresholds and bias start", env, stdcells=True)
+    lines += ["ven en_src 0 pwl(0 0 1n 0 1.05n {vdd})", "ren en_src en 1k",
+              "xbias vdd 0 en ib_vco ib_vbuf ib_div1 ib_div2 ib_div3 ib_div4 ib_retime ib_outbuf ib_dcc ib_sense bias",
+              *[f"rib_{name} {name} 0 10k" for name in ("ib_vco", "ib_vbuf", "ib_div1", "ib_div2", "ib_div3",
+                                                        "ib_div4", "ib_retime", "ib_outbuf", "ib_dcc")],
+              "vsense ib_sense ib_vcomp 0",
+              "vtune_src vt_src 0 pwl(" + " ".join(f"{t:.4e} {v:.3f}" for t, v in points) + ")",
+              f"rvtune vt_src vtune {R_VTUNE:g}",
+              f"cvtune vtune 0 {C_VTUNE:g}",
+              *clock("ref", T_REF / 2),
+              "xvcomp vdd 0 en ib_vcomp vtune ref hi lo vcomp",
+              "xhi_load hi_q hi vdd 0 sg13g2_buf_1",
+              "xlo_load lo_q lo vdd 0 sg13g2_buf_1"]
+    lines += control(f"tran 20p {stop:.4e} 0 250p",
+                     [f"wrdata {folder / 'vcomp_wave.txt'} v(vtune) v(ref) v(hi) v(lo) i(vsense)"])
+    return "\n".join(lines) + "\n", stop
+
+
+def sampled(time, wave, instants):
+    return np.interp(instants, time, wave)
+
+
+def vcomp_thresholds(table, vdd):
+    """Thresholds of hi and lo, each the mean of its rising and falling ramp, and the bias start time."""
+    time, vtune, ref, hi, lo, sense = table.T
+    edges = tuning.crossings(time, ref, vdd / 2, "rise")
+    edges = edges[(edges > T_BIAS) & (edges < time[-1] - T_REF)]
+    # vcomp samples at the edge; its outputs are read half a period later
+    at_edge = sampled(time, vtune, edges)
+    hi_out = sampled(time, hi, edges + T_REF / 2) > vdd / 2
+    lo_out = sampled(time, lo, edges + T_REF / 2) > vdd / 2
+
+    def switch(output, start, stop):
+        window = (edges >= start) & (edges < stop)
+        values, levels = at_edge[window], output[window]
+        change = np.flatnonzero(levels[1:] != levels[:-1])
+        if len(change) != 1:
+            raise BlockError(f"comparator output changes {len(change)} times on a ramp, not once")
+        k = change[0]
+        return 0.5 * (values[k] + values[k + 1])
+
+    bounds = [T_BIAS + index * T_RAMP for index in range(len(RAMPS) + 1)]
+    low = 0.5 * (switch(lo_out, bounds[0], bounds[1]) + switch(lo_out, bounds[1], bounds[2]))
+    high = 0.5 * (switch(hi_out, bounds[2], bounds[3]) + switch(hi_out, bounds[3], bounds[4]))
+
+    # bias start: the comparator's bias current reaching its share of the settled value
+    settled = np.mean(np.abs(sense[(time > T_BIAS - 50e-9) & (time < T_BIAS)]))
+    if not settled > 0:
+        raise BlockError("the bias gives the comparator no current")
+    reached = np.flatnonzero(np.abs(sense) >= BIAS_SHARE * settled)
+    if len(reached) == 0 or time[reached[0]] > T_BIAS - 50e-9:
+        raise BlockError("the bias does not settle before the ramps")
+    return high, low, float(time[reached[0]] - 1e-9)
+
+
+# ============================================================================
+# Oscillator bands, varactors and start
+# ============================================================================
+
+def tuning_run(env, folder):
+    """The vco bench's transient through every band, with its deck."""
+    plateaus, bits, tune, stop = vco.schedule()
+    text = vco.deck(env["header"], env["netlist"], Path(folder), bits, tune, stop, env["vdd"])
+    log, seconds = simulate(folder, "vco", text)
+    table = read_table(Path(folder) / "vco_wave.txt", 10)
+    if table[-1, 0] < 0.999 * stop:
+        raise BlockError(f"tuning transient stopped at {table[-1, 0]:.3e} s of {stop:.3e} s")
+    return plateaus, table, seconds
+
+
+def band_curves(plateaus, table):
+    time, tank = table[:, 0], table[:, 1] - table[:, 2]
+    curves = []
+    for band in vco.BANDS:
+        frequency = []
+        for vtune in vco.VTUNE:
+            (start, end), = [(s, e) for b, v, s, e in plateaus if b == band and v == vtune]
+            try:
+                frequency.append(tuning.frequency(time, tank, start, end, min_cycles=3))
+            except ValueError as error:
+                raise BlockError(f"band {band} at {vtune} V does not oscillate ({error})") from None
+        curves.append({"vtune": list(vco.VTUNE), "frequency": frequency})
+    return curves
+
+
+def varactor_capacitance(plateaus, table):
+    """Charge into vtune over the vco bench's step on its step band, as vco.py reads it."""
+    time, tank = table[:, 0], table[:, 1] - table[:, 2]
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (table[1:, 7] + table[:-1, 7]) * np.diff(time))))
+    edges = tuning.crossings(time, tank)
+    (_, _, s0, e0), (_, _, s1, e1) = [p for p in plateaus if p[0] == vco.STEP_BAND and p[1] in (vco.MID, vco.VTUNE_STEP)]
+    q0 = tuning.whole_cycle_mean(time, charge, edges[(edges >= s0) & (edges <= e0)])
+    q1 = tuning.whole_cycle_mean(time, charge, edges[(edges >= s1) & (edges <= e1)])
+    return abs(q1 - q0) / (vco.VTUNE_STEP - vco.MID)
+
+
+def start_deck(env, folder):
+    """The vco bench's deck on one band, its tank offset replaced by a kick of the tank's kT/C charge.
+
+    With the bias up at the operating point, the tank starts from a charge
+    kick into tank_p of sqrt(kT C) at START_KICK, which stands in for the
+    noise that starts it in silicon.
+    """
+    bits = {bit: [(0.0, (START_BAND >> bit) & 1)] for bit in range(4)}
+    text = vco.deck(env["header"], env["netlist"], Path(folder), bits, [(0.0, START_VTUNE)], START_STOP, env["vdd"])
+    offset = re.search(r"(?m)^\.ic v\(tank_p\).*\n", text)
+    if offset is None or "vco_wave.txt" not in text:
+        raise BlockError("the vco bench's deck no longer has the tank offset or the waveform this bench replaces")
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    c_tank = 1 / ((2 * math.pi * 3e9) ** 2 * TANK_L)
+    charge = math.sqrt(BOLTZMANN * (temperature + 273.15) * c_tank)
+    kick = (f"ikick 0 tank_p pwl(0 0 {START_KICK:.3e} 0 {START_KICK + 1e-12:.3e} {charge / 10e-12:.4e} "
+            f"{START_KICK + 11e-12:.3e} {charge / 10e-12:.4e} {START_KICK + 12e-12:.3e} 0)\n")
+    text = text.replace(offset.group(0), kick).replace("vco_wave.txt", "start_wave.txt")
+    return text
+
+
+def oscillator_start(table):
+    """Time from the kick to the tank reaching half its final swing, and the final swing."""
+    time, tank = table[:, 0], table[:, 1] - table[:, 2]
+    final = np.ptp(tank[time > START_STOP - 1e-9]) / 2
+    if not final > 0.1:
+        raise BlockError(f"the tank's swing is {final:.3f} V at the end of the start run")
+    reached = np.flatnonzero(np.abs(tank) >= 0.5 * final)
+    if len(reached) == 0 or time[reached[0]] > START_STOP - 2e-9:
+        raise BlockError("the tank does not reach half its swing inside the start run")
+    return float(time[reached[0]] - START_KICK), float(final)
+
+
+# ============================================================================
+# All blocks
+# ============================================================================
+
+def measure(env, folder):
+    folder = Path(folder)
+    figures, parts, seconds = {}, {}, {}
+
+    # pump
+    log, seconds["pump"] = simulate(folder, "pump_dc", pump_deck(env, folder))
+    up, dn, bleed = pump_currents(read_table(folder / "pump_dc.txt", 1 + 8 * len(PUMP_STATES)))
+    middle = PUMP_POINTS.index(MID)
+    icp = 0.5 * (up[:, middle] + dn[:, middle])
+    parts["icp_a"] = [float(value) for value in icp]
+    parts["bleed_fraction"] = float(np.mean(bleed[:, middle] / icp))
+    for code in CODES:
+        figures[f"icp_up_c{code}_ua"] = up[code, middle] * 1e6
+        figures[f"icp_dn_c{code}_ua"] = dn[code, middle] * 1e6
+    edge_change = np.concatenate([up / up[:, [middle]], dn / dn[:, [middle]]]) - 1
+    figures["icp_window_change_pct"] = float(np.max(np.abs(edge_change)) * 100)
+    figures["icp_mismatch_pct"] = float(np.max(np.abs(up[:, middle] / dn[:, middle] - 1)) * 100)
+    figures["bleed_fraction"] = parts["bleed_fraction"]
+    figures["bleed_spread_pct"] = float(np.ptp(bleed[:, middle] / icp) / parts["bleed_fraction"] * 100)
+
+    # detector
+    log, seconds["detector"] = simulate(folder, "detector", detector_deck(env))
+    together, late_up, late_dn = reset_delays(log)
+    parts["reset_delay_s"] = together
+    figures["reset_delay_ps"] = together * 1e12
+    figures["reset_delay_late_up_ps"] = late_up * 1e12
+    figures["reset_delay_late_dn_ps"] = late_dn * 1e12
+
+    # filter
+    log, seconds["filter"] = simulate(folder, "filter_ac", filter_deck(env, folder))
+    values = filter_values(read_table(folder / "filter_ac.txt", 7))
+    parts.update({name: values[name] for name in ("r1", "c1", "c2", "r3")})
+    parts["force_resistance_ohm"] = values["force_ohm"]
+    figures["force_ohm"] = values["force_ohm"]
+    figures.update({"r1_kohm": values["r1"] / 1e3, "c1_pf": values["c1"] * 1e12, "c2_pf": values["c2"] * 1e12,
+                    "r3_kohm": values["r3"] / 1e3, "c3_drawn_pf": values["c3_drawn"] * 1e12})
+
+    # comparator and bias
+    text, _ = vcomp_deck(env, folder)
+    log, seconds["vcomp"] = simulate(folder, "vcomp", text)
+    high, low, bias_start = vcomp_thresholds(read_table(folder / "vcomp_wave.txt", 6), env["vdd"])
+    parts.update({"vcomp_high_v": high, "vcomp_low_v": low, "bias_start_s": bias_start})
+    figures.update({"vcomp_high_v": high, "vcomp_low_v": low, "bias_start_ns": bias_start * 1e9})
+
+    # oscillator
+    plateaus, table, seconds["vco"] = tuning_run(env, folder)
+    parts["curves"] = band_curves(plateaus, table)
+    parts["c_varactor"] = varactor_capacitance(plateaus, table)
+    parts["c3"] = values["c3_drawn"] + parts["c_varactor"]
+    figures.update({"c_varactor_pf": parts["c_varactor"] * 1e12, "c3_total_pf": parts["c3"] * 1e12})
+    every = np.array([curve["frequency"] for curve in parts["curves"]])
+    figures["fmin_ghz"] = every.min() / 1e9
+    figures["fmax_ghz"] = every.max() / 1e9
+
+    log, seconds["start"] = simulate(folder, "start", start_deck(env, folder))
+    start, swing = oscillator_start(read_table(folder / "start_wave.txt", 10))
+    parts["osc_start_s"] = start
+    figures.update({"osc_start_ns": start * 1e9, "osc_start_swing_v": swing})
+
+    for name, value in seconds.items():
+        figures[f"cpu_{name}_s"] = value
+    return figures, parts
