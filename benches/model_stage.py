@@ -71,24 +71,28 @@ def ratios():
     return [RATIO_LOW + k * RATIO_STEP for k in range(count + 1)]
 
 
-def loop_points(params, table):
-    """Every band at its window's ends and centre, and every ratio of the range at each band that serves it.
-
-    The pump code is the table's entry for the output frequency of the point, by the logic's index rule.
+def lock_points(params):
+    """(band, vtune, ratio) of every band at its window's ends and centre, and of every ratio of the range
+    at each band that holds it inside the window.
     """
     curves = model.curves_of(params)
     points = []
     for band, curve in enumerate(curves):
         for vtune in window(params):
-            ratio = curve(vtune) * params["t_ref"]
-            points.append(model.loop_point(params, band, vtune, model.table_code(table, ratio), ratio, curves))
+            points.append((band, vtune, curve(vtune) * params["t_ref"]))
     for ratio in ratios():
         served = serving_bands(params, curves, ratio)
         if not served:
             raise StageError(f"no band holds ratio {ratio:.2f} inside vcomp's window")
-        for band, vtune in served:
-            points.append(model.loop_point(params, band, vtune, model.table_code(table, ratio), ratio, curves))
+        points += [(band, vtune, ratio) for band, vtune in served]
     return points
+
+
+def loop_points(params, table):
+    """Loop figures at every lock point, with the pump code that the logic's index rule takes from the table."""
+    curves = model.curves_of(params)
+    return [model.loop_point(params, band, vtune, model.table_code(table, ratio), ratio, curves)
+            for band, vtune, ratio in lock_points(params)]
 
 
 def bandwidth_figures(points):

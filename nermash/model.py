@@ -21,6 +21,7 @@ from . import mash
 
 BANDS = 16
 CODES = 8
+PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "nermash_pkg.sv"
 
 # name: (kind, lower bound, upper bound); kind "value" is a positive float
 PARAMETERS = {
@@ -856,3 +857,8 @@ def table_index(table, n_int, frac):
 def table_code(table, ratio):
     n_int, frac, _ = split_ratio(ratio)
     return table["codes"][table_index(table, n_int, frac)]
+
+
+def icp_code_for(ratio, package=PACKAGE):
+    """Reset code of the pump table that the logic writes for a ratio."""
+    return table_code(read_table(package), ratio)

@@ -503,3 +503,178 @@ def test_table_index_follows_the_rule():
         n_int, frac, _ = model.split_ratio(ratio)
         assert model.table_index(table, n_int, frac) == expected, ratio
     assert model.table_code(table, 24.1) == 9
+
+
+def test_code_for_a_ratio_comes_from_the_package():
+    table = model.read_table(PACKAGE)
+    for ratio in (23.4, 24.0, 24.6):
+        n_int, frac, _ = model.split_ratio(ratio)
+        assert model.icp_code_for(ratio) == table["codes"][model.table_index(table, n_int, frac)]
+
+
+# ---- block measurements ----
+
+import sys  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import blocks  # noqa: E402
+import icp_table  # noqa: E402
+
+
+def filter_table(r1=12.5e3, c1=63e-12, c2=2.6e-12, r3=20e3, c3=0.12e-12, force=300.0):
+    rows = []
+    for f in (1e3, 1e4, 1e5, 1e6, 1e7, 1e8):
+        s = 2j * math.pi * f
+        ya = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / r3
+        yb = 1 / r3 + s * c3
+        yc = ya + 1 / force
+        rows.append([f, ya.real, ya.imag, yb.real, yb.imag, yc.real, yc.imag])
+    return np.array(rows)
+
+
+def test_filter_values_of_a_known_network():
+    values = blocks.filter_values(filter_table())
+    assert values["r1"] == pytest.approx(12.5e3, rel=1e-4)
+    assert values["c1"] == pytest.approx(63e-12, rel=1e-4)
+    assert values["c2"] == pytest.approx(2.6e-12, rel=1e-3)
+    assert values["r3"] == pytest.approx(20e3, rel=1e-6)
+    assert values["c3_drawn"] == pytest.approx(0.12e-12, rel=1e-6)
+    assert values["force_ohm"] == pytest.approx(300.0, rel=1e-3)
+    short = blocks.filter_values(filter_table(r1=1.25e3))
+    assert short["r1"] == pytest.approx(1.25e3, rel=1e-3)
+
+
+def test_filter_values_refuse_a_missing_point_or_a_dead_force():
+    with pytest.raises(blocks.BlockError):
+        blocks.filter_values(filter_table()[[0, 1, 2, 3, 5]])
+    with pytest.raises(blocks.BlockError):
+        blocks.filter_values(filter_table(force=1e12))
+
+
+def pump_table(up=200e-6, dn=210e-6, bleed=25e-6):
+    columns = []
+    for code in range(8):
+        scale = 1 + 0.08 * code
+        columns += [np.full(3, up * scale), np.full(3, -dn * scale), np.full(3, -bleed * scale - 1e-9),
+                    np.full(3, -1e-9)]
+    return np.column_stack([[0.35, 0.6, 0.85]] + columns)
+
+
+def test_pump_currents_signs_and_bleed():
+    up, dn, bleed = blocks.pump_currents(pump_table())
+    assert up[0, 1] == pytest.approx(200e-6)
+    assert dn[7, 1] == pytest.approx(210e-6 * 1.56)
+    assert bleed[3, 1] == pytest.approx(25e-6 * 1.24)
+
+
+def test_pump_currents_refuse_a_swapped_source_or_sweep():
+    swapped = pump_table()
+    swapped[:, [1, 2]] = swapped[:, [2, 1]]
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_currents(swapped)
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_currents(pump_table()[:2])
+
+
+def test_reset_delays_read_every_measure():
+    lines = []
+    for tag, extra in (("a", 0.0), ("b", 1e-9)):
+        for line in ("up", "dn"):
+            for k in blocks.PULSES:
+                width = 300e-12 + (extra if line == "up" else 0.0)
+                lines.append(f"w_{line}_{tag}_{k}          =  {width:.6e}")
+    together, late_up, late_dn = blocks.reset_delays("\n".join(lines))
+    assert together == pytest.approx(300e-12)
+    assert late_up == pytest.approx(300e-12)
+    assert late_dn == pytest.approx(300e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.reset_delays("\n".join(lines[1:]))
+    with pytest.raises(blocks.BlockError):
+        blocks.reset_delays("\n".join(lines).replace("w_dn_b_2          =  3.000000e-10", "w_dn_b_2 failed"))
+
+
+def vcomp_table(high=0.84, low=0.36, vdd=1.2, start=200e-9):
+    points, stop = blocks.vcomp_schedule()
+    time = np.arange(0, stop, 50e-12)
+    vtune = np.interp(time, [p[0] for p in points], [p[1] for p in points])
+    ref = np.where((time % 8e-9) >= 4e-9, vdd, 0.0)
+    edges = np.arange(4e-9, stop, 8e-9)
+    index = np.searchsorted(edges, time, side="right") - 1
+    held = np.where(index >= 0, np.interp(edges[np.maximum(index, 0)], time, vtune), vtune[0])
+    hi = np.where(held > high, vdd, 0.0)
+    lo = np.where(held < low, vdd, 0.0)
+    sense = np.where(time > start, -20e-6, -1e-9)
+    return np.column_stack([time, vtune, ref, hi, lo, sense])
+
+
+def test_vcomp_thresholds_of_known_comparators():
+    high, low, bias = blocks.vcomp_thresholds(vcomp_table(), 1.2)
+    assert high == pytest.approx(0.84, abs=3e-3)
+    assert low == pytest.approx(0.36, abs=3e-3)
+    assert bias == pytest.approx(199e-9, abs=1e-9)
+    swapped_high, swapped_low, _ = blocks.vcomp_thresholds(vcomp_table(high=0.82, low=0.38), 1.2)
+    assert swapped_high < high and swapped_low > low
+
+
+def test_vcomp_thresholds_refuse_a_dead_output_or_bias():
+    table = vcomp_table()
+    table[:, 3] = 0.0
+    with pytest.raises(blocks.BlockError):
+        blocks.vcomp_thresholds(table, 1.2)
+    with pytest.raises(blocks.BlockError):
+        blocks.vcomp_thresholds(vcomp_table(start=0.49e-6), 1.2)
+
+
+def start_table(start=4e-9, swing=0.5):
+    time = np.arange(0, blocks.START_STOP, 5e-12)
+    envelope = swing * np.clip(np.exp((time - start) / 0.5e-9) / 2, 0, 1)
+    wave = envelope * np.sin(2 * np.pi * 3e9 * time)
+    table = np.zeros((len(time), 10))
+    table[:, 0], table[:, 1], table[:, 2] = time, 0.6 + wave / 2, 0.6 - wave / 2
+    return table
+
+
+def test_oscillator_start_of_a_known_envelope():
+    start, swing = blocks.oscillator_start(start_table())
+    assert start == pytest.approx(4e-9 - blocks.START_KICK, abs=0.1e-9)
+    assert swing == pytest.approx(0.5, rel=0.01)
+    with pytest.raises(blocks.BlockError):
+        blocks.oscillator_start(start_table(swing=0.05))
+    with pytest.raises(blocks.BlockError):
+        blocks.oscillator_start(start_table(start=19e-9))
+
+
+# ---- pump table generator ----
+
+def test_generator_centres_each_entry():
+    params = straight()
+    table = model.read_table(PACKAGE)
+    chosen = icp_table.codes_for(params, table)
+    assert [entry for entry, *_ in chosen] == list(range(16))
+    for _, _, low, high, _ in chosen:
+        assert 0.7e6 < low <= high < 1.3e6
+
+
+def test_generator_picks_the_code_nearest_the_centre():
+    params = straight()
+    curves = model.curves_of(params)
+    point = [(7, 0.6, 24.0)]
+    code, low, high, _ = icp_table.choose(params, point, curves)
+    below = icp_table.choose(dict(params, icp_a=params["icp_a"][::-1]), point, curves)[0]
+    assert below == 7 - code
+    worse = [abs(math.log(model.crossover(params, icp, 64e6, 24.0)[0] / icp_table.CENTRE_HZ))
+             for icp in params["icp_a"]]
+    assert worse[code] == min(worse)
+
+
+def test_generator_rewrites_one_line(tmp_path):
+    copy = tmp_path / "pkg.sv"
+    copy.write_text(PACKAGE.read_text())
+    codes = [k % 8 for k in range(16)]
+    copy.write_text(icp_table.rewrite(copy, codes, "a test"))
+    assert model.read_table(copy)["codes"] == codes
+    once = copy.read_text()
+    copy.write_text(icp_table.rewrite(copy, codes, "a test"))
+    assert copy.read_text() == once
+    assert once.count("benches/icp_table.py") == 1
+    assert len(once.splitlines()) == len(PACKAGE.read_text().splitlines()) + ("benches/icp_table.py" not in PACKAGE.read_text())
