@@ -231,8 +231,9 @@ def filter_deck(env, folder):
               "xlf_b vdd 0 zero cp_b vt_b lf", "vcp_b cp_b 0 dc {vdd/2}", "vac_b vt_b 0 dc {vdd/2} ac 1",
               "xlf_c vdd 0 one cp_c vt_c lf", "vac_c cp_c 0 dc {vdd/2} ac 1", "vvt_c vt_c 0 dc {vdd/2}"]
     lines += control("ac dec 1 1e3 1e8",
-                     ["let ya = -i(vac_a)", "let yb = -i(vac_b)", "let yc = -i(vac_c)",
-                      f"wrdata {folder / 'filter_ac.txt'} real(ya) imag(ya) real(yb) imag(yb) real(yc) imag(yc)"])
+                     ["let ya = -i(vac_a)", "let yb = -i(vac_b)", "let yc = -i(vac_c)", "let vc = v(xlf_c.c1_top)",
+                      f"wrdata {folder / 'filter_ac.txt'} real(ya) imag(ya) real(yb) imag(yb) real(yc) imag(yc) "
+                      "real(vc)"])
     return "\n".join(lines) + "\n"
 
 
@@ -249,7 +250,8 @@ def filter_values(table):
     At the vtune end with cp_out held, Y = 1/R3 + s C3. At cp_out with vtune
     held, Y - 1/R3 = s C2 + s C1 / (1 + s R1 C1), which is solved at a low and
     a high frequency by a few fixed-point steps. While force is high, the
-    conductance at cp_out beyond 1/R3 is the preset's path to vdd / 2.
+    current at cp_out beyond 1/R3 flows through the switch to C1's top plate
+    and on through the divider, and the plate's voltage splits the two.
     """
     out = at_frequency(table, F_OUTPUT)
     w_out = 2 * math.pi * F_OUTPUT
@@ -273,10 +275,11 @@ def filter_values(table):
         # conductance at the high point: w^2 R1 C1^2 / (1 + w^2 R1^2 C1^2), larger root
         a = g_high * (w_high * c1) ** 2
         r1 = ((w_high * c1) ** 2 + math.sqrt((w_high * c1) ** 4 - 4 * g_high * a)) / (2 * a)
-    forced = low[5] - 1 / r3
-    if not forced > 1 / r3:
+    forced, plate = low[5] - 1 / r3, low[7]
+    if not (forced > 1 / r3 and 0 < plate < 1):
         raise BlockError("force does not connect cp_out to its preset")
-    return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3_drawn": c3, "force_ohm": 1 / forced}
+    return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3_drawn": c3,
+            "force_divider_ohm": plate / forced, "force_switch_ohm": (1 - plate) / forced}
 
 
 # ============================================================================
@@ -458,10 +461,10 @@ def measure(env, folder):
 
     # filter
     log, seconds["filter"] = simulate(folder, "filter_ac", filter_deck(env, folder))
-    values = filter_values(read_table(folder / "filter_ac.txt", 7))
-    parts.update({name: values[name] for name in ("r1", "c1", "c2", "r3")})
-    parts["force_resistance_ohm"] = values["force_ohm"]
-    figures["force_ohm"] = values["force_ohm"]
+    values = filter_values(read_table(folder / "filter_ac.txt", 8))
+    parts.update({name: values[name] for name in ("r1", "c1", "c2", "r3", "force_divider_ohm", "force_switch_ohm")})
+    figures["force_divider_ohm"] = values["force_divider_ohm"]
+    figures["force_switch_ohm"] = values["force_switch_ohm"]
     figures.update({"r1_kohm": values["r1"] / 1e3, "c1_pf": values["c1"] * 1e12, "c2_pf": values["c2"] * 1e12,
                     "r3_kohm": values["r3"] / 1e3, "c3_drawn_pf": values["c3_drawn"] * 1e12})
 

@@ -95,7 +95,7 @@ def loop_points(params, table):
             for band, vtune, ratio in lock_points(params)]
 
 
-def bandwidth_figures(points):
+def bandwidth_figures(points, curves):
     figures = {}
     rows = [("bw_min", "bw_hz", 0), ("bw_max", "bw_hz", 1), ("bw3db_min", "bw3db_hz", 0),
             ("bw3db_max", "bw3db_hz", 1), ("pm_min", "pm_deg", 0)]
@@ -108,6 +108,7 @@ def bandwidth_figures(points):
         figures[f"{name}_ratio"] = point["ratio"]
         figures[f"{name}_icp_code"] = point["icp_code"]
     gains = [point["kvco"] for point in points]
+    figures["curve_residual_max_mhz"] = max(curve.residual() for curve in curves) / 1e6
     figures["kvco_min_mhz_per_v"] = min(gains) / 1e6
     figures["kvco_max_mhz_per_v"] = max(gains) / 1e6
     figures["loop_points"] = len(points)
@@ -204,7 +205,7 @@ def run(env, folder):
 
     figures = dict(block_figures)
     figures["sampling_delay_ns"] = params["sampling_delay_s"] * 1e9
-    figures.update(bandwidth_figures(loop_points(params, table)))
+    figures.update(bandwidth_figures(loop_points(params, table), model.curves_of(params)))
     figures.update(spur_figures(params, table))
     figures.update(lock_figures(params_path, params, folder))
 

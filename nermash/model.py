@@ -48,7 +48,8 @@ PARAMETERS = {
 
 # optional, with the value used when absent
 OPTIONAL = {
-    "force_resistance_ohm": 150.0,
+    "force_divider_ohm": 150.0,
+    "force_switch_ohm": 150.0,
     "source": "",
 }
 
@@ -100,8 +101,9 @@ def check_params(params):
             checked[name] = [_number(f"{name}[{code}]", item, low, high) for code, item in enumerate(value)]
         elif kind == "curves":
             checked[name] = _check_curves(value, low, high)
-    if "force_resistance_ohm" in params:
-        checked["force_resistance_ohm"] = _number("force_resistance_ohm", params["force_resistance_ohm"], 1.0, 1e5)
+    for name in ("force_divider_ohm", "force_switch_ohm"):
+        if name in params:
+            checked[name] = _number(name, params[name], 1.0, 1e5)
     if "source" in params:
         if not isinstance(params["source"], str):
             raise ModelError("parameter source must be a string")
@@ -174,10 +176,12 @@ def sampling_delay(t_ref, reset_delay, bleed_fraction):
 # ============================================================================
 
 class Curve:
-    """Natural cubic spline through a band's measured f(vtune), straight beyond its ends.
+    """A band's measured f(vtune): a natural cubic spline through the points, straight beyond its ends.
 
-    A spline rather than straight segments keeps the gain continuous at the
-    measured points, where the loop's lock points (0.35, 0.6, 0.85 V) lie.
+    The gain is the slope of a least-squares cubic over the same points, not
+    of the spline. The plateaus that give the points scatter by a few hundred
+    kilohertz, and the spline's slope would turn that into gain errors of
+    20 MHz/V or more at the window ends.
     """
 
     def __init__(self, vtune, frequency):
@@ -187,8 +191,9 @@ class Curve:
             raise ModelError("a curve needs three or more points with vtune increasing")
         self.x, self.y = x, y
         self.m = self._second_derivatives(x, y)
-        self.low_slope = self.slope(x[0])
-        self.high_slope = self.slope(x[-1])
+        self.low_slope = self._spline_slope(x[0])
+        self.high_slope = self._spline_slope(x[-1])
+        self.fit = np.polyder(np.polyfit(x, y, min(3, len(x) - 1)))
 
     @staticmethod
     def _second_derivatives(x, y):
@@ -221,14 +226,22 @@ class Curve:
         a, b = (x[k + 1] - v) / h, (v - x[k]) / h
         return a * y[k] + b * y[k + 1] + ((a ** 3 - a) * m[k] + (b ** 3 - b) * m[k + 1]) * h * h / 6
 
-    def slope(self, v):
-        """Gain df/dvtune in Hz/V."""
+    def _spline_slope(self, v):
         x, y, m = self.x, self.y, self.m
-        v = min(max(v, x[0]), x[-1])
         k = self._segment(v)
         h = x[k + 1] - x[k]
         a, b = (x[k + 1] - v) / h, (v - x[k]) / h
         return (y[k + 1] - y[k]) / h + ((1 - 3 * a * a) * m[k] + (3 * b * b - 1) * m[k + 1]) * h / 6
+
+    def slope(self, v):
+        """Gain df/dvtune in Hz/V, held at its end values outside the measured range."""
+        return float(np.polyval(self.fit, min(max(v, self.x[0]), self.x[-1])))
+
+    def residual(self):
+        """Largest distance in hertz of a measured point from the least-squares cubic."""
+        cubic = np.polyint(self.fit, k=0)
+        offset = np.mean(np.array(self.y) - np.polyval(cubic, self.x))
+        return float(np.max(np.abs(np.array(self.y) - np.polyval(cubic, self.x) - offset)))
 
     def vtune_for(self, frequency):
         """vtune that gives the frequency, extrapolated beyond the measured ends."""
@@ -352,8 +365,9 @@ class Filter:
     In y = C^(1/2) x the matrix S = -C^(-1/2) G C^(-1/2) is symmetric, so
     S = Q diag(lambda) Q^T, and over a step h with constant u
         y(h) = Q [e^(lambda h) Q^T y0 + h phi(lambda h) Q^T C^(-1/2) u],
-    phi(z) = (e^z - 1) / z. While force is high, cp_out and C1 are each held to
-    vdd / 2 through force_resistance_ohm.
+    phi(z) = (e^z - 1) / z. While force is high, C1's top plate is held to
+    vdd / 2 through force_divider_ohm and joined to cp_out through
+    force_switch_ohm.
     """
 
     def __init__(self, params):
@@ -361,26 +375,26 @@ class Filter:
         caps = np.array([params["c2"], params["c1"], params["c3"]])
         self.root = np.sqrt(caps)
         self.modes = {}
-        g1, g3 = 1 / params["r1"], 1 / params["r3"]
-        g_force = 1 / params["force_resistance_ohm"]
+        g3 = 1 / params["r3"]
+        g_divider = 1 / params["force_divider_ohm"]
         for force in (False, True):
+            g1 = 1 / params["r1"] + (1 / params["force_switch_ohm"] if force else 0.0)
             g = np.array([[g1 + g3, -g1, -g3],
                           [-g1, g1, 0.0],
                           [-g3, 0.0, g3]])
             if force:
-                g[0, 0] += g_force
-                g[1, 1] += g_force
+                g[1, 1] += g_divider
             s = -g / np.outer(self.root, self.root)
             lam, q = np.linalg.eigh(s)
             lam[np.abs(lam) < 1e-9 * np.max(np.abs(lam))] = 0.0
             self.modes[force] = (lam, q)
-        self.g_force = g_force
+        self.g_divider = g_divider
 
     def step(self, state, h, current, force):
         lam, q = self.modes[force]
         u = np.array([current, 0.0, 0.0])
         if force:
-            u += self.g_force * self.vdd / 2 * np.array([1.0, 1.0, 0.0])
+            u[1] += self.g_divider * self.vdd / 2
         z = lam * h
         with np.errstate(invalid="ignore", divide="ignore"):
             phi = np.where(z == 0.0, 1.0, np.expm1(z) / np.where(z == 0.0, 1.0, z))

@@ -78,6 +78,14 @@ def test_force_holds_the_filter_at_half_supply():
     assert np.allclose(state, 0.6, atol=1e-3)
 
 
+def test_force_presets_c1_through_its_divider():
+    # C1 reaches vdd / 2 with the divider's time constant, whatever the switch to cp_out
+    params = dict(design(), force_divider_ohm=100.0, force_switch_ohm=1000.0)
+    tau = 100.0 * params["c1"]
+    state = model.Filter(params).step(np.zeros(3), tau, 0.0, True)
+    assert state[1] == pytest.approx(0.6 * (1 - math.exp(-1)), rel=0.05)
+
+
 # ---- loop gain ----
 
 def test_crossover_of_the_planned_loop():
@@ -150,6 +158,16 @@ def test_curve_passes_through_its_points_and_keeps_a_line():
         assert line(v) == pytest.approx(2.9e9 + 70e6 * v, rel=1e-12)
         assert line.slope(v) == pytest.approx(70e6, rel=1e-9)
     assert line.vtune_for(2.9e9 + 70e6 * 0.52) == pytest.approx(0.52, abs=1e-9)
+
+
+def test_curve_gain_ignores_one_scattered_point():
+    vtune = [0.3, 0.35, 0.45, 0.6, 0.75, 0.85, 0.9]
+    frequency = [2.9e9 + 70e6 * v for v in vtune]
+    frequency[0] -= 0.4e6
+    curve = model.Curve(vtune, frequency)
+    assert curve.slope(0.35) == pytest.approx(70e6, rel=0.08)
+    assert curve(0.3) == frequency[0]
+    assert 0.1e6 < curve.residual() < 0.4e6
 
 
 def test_curve_gain_is_the_local_slope_and_continuous():
@@ -521,14 +539,15 @@ import blocks  # noqa: E402
 import icp_table  # noqa: E402
 
 
-def filter_table(r1=12.5e3, c1=63e-12, c2=2.6e-12, r3=20e3, c3=0.12e-12, force=300.0):
+def filter_table(r1=12.5e3, c1=63e-12, c2=2.6e-12, r3=20e3, c3=0.12e-12, divider=100.0, switch=900.0):
     rows = []
     for f in (1e3, 1e4, 1e5, 1e6, 1e7, 1e8):
         s = 2j * math.pi * f
         ya = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / r3
         yb = 1 / r3 + s * c3
-        yc = ya + 1 / force
-        rows.append([f, ya.real, ya.imag, yb.real, yb.imag, yc.real, yc.imag])
+        yc = 1 / r3 + 1 / (divider + switch)
+        plate = divider / (divider + switch)
+        rows.append([f, ya.real, ya.imag, yb.real, yb.imag, yc.real, yc.imag, plate])
     return np.array(rows)
 
 
@@ -539,7 +558,8 @@ def test_filter_values_of_a_known_network():
     assert values["c2"] == pytest.approx(2.6e-12, rel=1e-3)
     assert values["r3"] == pytest.approx(20e3, rel=1e-6)
     assert values["c3_drawn"] == pytest.approx(0.12e-12, rel=1e-6)
-    assert values["force_ohm"] == pytest.approx(300.0, rel=1e-3)
+    assert values["force_divider_ohm"] == pytest.approx(100.0, rel=1e-6)
+    assert values["force_switch_ohm"] == pytest.approx(900.0, rel=1e-6)
     short = blocks.filter_values(filter_table(r1=1.25e3))
     assert short["r1"] == pytest.approx(1.25e3, rel=1e-3)
 
@@ -548,7 +568,7 @@ def test_filter_values_refuse_a_missing_point_or_a_dead_force():
     with pytest.raises(blocks.BlockError):
         blocks.filter_values(filter_table()[[0, 1, 2, 3, 5]])
     with pytest.raises(blocks.BlockError):
-        blocks.filter_values(filter_table(force=1e12))
+        blocks.filter_values(filter_table(divider=1e12))
 
 
 def pump_table(up=200e-6, dn=210e-6, bleed=25e-6):
