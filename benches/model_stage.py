@@ -91,7 +91,7 @@ def lock_points(params):
 def loop_points(params, table):
     """Loop figures at every lock point, with the pump code that the logic's index rule takes from the table."""
     curves = model.curves_of(params)
-    return [model.loop_point(params, band, vtune, model.table_code(table, ratio), ratio, curves)
+    return [model.loop_point(params, band, vtune, model.table_code(ratio, table), ratio, curves)
             for band, vtune, ratio in lock_points(params)]
 
 
@@ -183,7 +183,7 @@ def spur_figures(params, table):
         if not served:
             raise StageError(f"no band holds ratio {ratio:.4f} for the spur run")
         band, _ = min(served, key=lambda item: abs(item[1] - centre))
-        level, offset = model.fractional_spur(params, band, model.table_code(table, ratio), ratio)
+        level, offset = model.fractional_spur(params, band, model.table_code(ratio, table), ratio)
         if worst is None or level > worst[0]:
             worst = (level, offset, ratio, band)
     return {"frac_spur_dbc": worst[0], "frac_spur_offset_khz": worst[1] / 1e3, "frac_spur_ratio": worst[2],

@@ -868,11 +868,13 @@ def table_index(table, n_int, frac):
     return 0 if difference < 0 else min(difference // table["step"], BANDS - 1)
 
 
-def table_code(table, ratio):
+def table_code(ratio, table=None):
+    """Pump code that the logic writes for a ratio, from the given table or the package's reset codes."""
+    table = read_table(PACKAGE) if table is None else table
     n_int, frac, _ = split_ratio(ratio)
     return table["codes"][table_index(table, n_int, frac)]
 
 
 def icp_code_for(ratio, package=PACKAGE):
     """Reset code of the pump table that the logic writes for a ratio."""
-    return table_code(read_table(package), ratio)
+    return table_code(ratio, read_table(package))

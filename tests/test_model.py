@@ -520,7 +520,7 @@ def test_table_index_follows_the_rule():
     for ratio, expected in [(23.0, 0), (23.4, 0), (23.47, 0), (23.48, 1), (24.0, 8), (24.59, 15), (24.6, 15), (26.0, 15)]:
         n_int, frac, _ = model.split_ratio(ratio)
         assert model.table_index(table, n_int, frac) == expected, ratio
-    assert model.table_code(table, 24.1) == 9
+    assert model.table_code(24.1, table) == 9
 
 
 def test_code_for_a_ratio_comes_from_the_package():
