@@ -174,20 +174,24 @@ def lock_figures(params_path, params, folder):
 # ============================================================================
 
 def spur_figures(params, table):
+    """Worst spur over the fractional words, with the dither on as the registers reset, and with it off."""
     curves = model.curves_of(params)
     _, centre, _ = window(params)
-    worst = None
-    for fraction in SPUR_FRACTIONS:
-        ratio = SPUR_N_INT + fraction
-        served = serving_bands(params, curves, ratio)
-        if not served:
-            raise StageError(f"no band holds ratio {ratio:.4f} for the spur run")
-        band, _ = min(served, key=lambda item: abs(item[1] - centre))
-        level, offset = model.fractional_spur(params, band, model.table_code(ratio, table), ratio)
-        if worst is None or level > worst[0]:
-            worst = (level, offset, ratio, band)
-    return {"frac_spur_dbc": worst[0], "frac_spur_offset_khz": worst[1] / 1e3, "frac_spur_ratio": worst[2],
-            "frac_spur_band": worst[3]}
+    figures = {}
+    for dither, name in ((True, "frac_spur"), (False, "frac_spur_nodither")):
+        worst = None
+        for fraction in SPUR_FRACTIONS:
+            ratio = SPUR_N_INT + fraction
+            served = serving_bands(params, curves, ratio)
+            if not served:
+                raise StageError(f"no band holds ratio {ratio:.4f} for the spur run")
+            band, _ = min(served, key=lambda item: abs(item[1] - centre))
+            level, offset = model.fractional_spur(params, band, model.table_code(ratio, table), ratio, dither=dither)
+            if worst is None or level > worst[0]:
+                worst = (level, offset, ratio, band)
+        figures.update({f"{name}_dbc": worst[0], f"{name}_offset_khz": worst[1] / 1e3, f"{name}_ratio": worst[2],
+                        f"{name}_band": worst[3]})
+    return figures
 
 
 # ============================================================================

@@ -490,9 +490,9 @@ def test_table_entry_15_is_the_leftmost_field(tmp_path):
 
 
 @pytest.mark.parametrize("garble", [
-    lambda line: line.replace("3'd3, ", "", 1),
-    lambda line: line.replace("3'd3", "3'd9", 1),
-    lambda line: line.replace("3'd3", "2'd3", 1),
+    lambda line: line.replace("3'd", "", 1).replace(",", "", 1),
+    lambda line: line.replace("3'd", "3'd9", 1),
+    lambda line: line.replace("3'd", "2'd", 1),
     lambda line: line.replace("[47:0]", "[44:0]"),
     lambda line: line + "\n" + line,
     lambda line: "// " + line,
@@ -697,4 +697,4 @@ def test_generator_rewrites_one_line(tmp_path):
     copy.write_text(icp_table.rewrite(copy, codes, "a test"))
     assert copy.read_text() == once
     assert once.count("benches/icp_table.py") == 1
-    assert len(once.splitlines()) == len(PACKAGE.read_text().splitlines()) + ("benches/icp_table.py" not in PACKAGE.read_text())
+    assert len(once.splitlines()) == len(PACKAGE.read_text().splitlines())
