@@ -49,8 +49,10 @@ F_OUTPUT    = 1e6
 
 # ---- comparator and bias ----
 T_BIAS      = 0.5e-6
-T_RAMP      = 0.2e-6
-RAMPS       = [(0.30, 0.40), (0.40, 0.30), (0.80, 0.90), (0.90, 0.80)]
+T_RAMP      = 0.25e-6
+LOW_SHARE   = 0.29         # thresholds by design, as shares of vdd
+HIGH_SHARE  = 0.71
+RAMP_SPAN   = 0.08         # each ramp runs this far either side of its design threshold
 R_VTUNE     = 20e3
 C_VTUNE     = 0.5e-12
 BIAS_SHARE  = 0.9
@@ -286,10 +288,17 @@ def filter_values(table):
 # Comparator thresholds and bias start
 # ============================================================================
 
-def vcomp_schedule():
-    points = [(0.0, RAMPS[0][0]), (T_BIAS, RAMPS[0][0])]
+def ramps(vdd):
+    low, high = LOW_SHARE * vdd, HIGH_SHARE * vdd
+    return [(low - RAMP_SPAN, low + RAMP_SPAN), (low + RAMP_SPAN, low - RAMP_SPAN),
+            (high - RAMP_SPAN, high + RAMP_SPAN), (high + RAMP_SPAN, high - RAMP_SPAN)]
+
+
+def vcomp_schedule(vdd):
+    steps = ramps(vdd)
+    points = [(0.0, steps[0][0]), (T_BIAS, steps[0][0])]
     time = T_BIAS
-    for start, stop in RAMPS:
+    for start, stop in steps:
         points += [(time + T_EDGE, start), (time + T_RAMP, stop)]
         time += T_RAMP
     return points, time
@@ -297,7 +306,7 @@ def vcomp_schedule():
 
 def vcomp_deck(env, folder):
     """Bias and comparator from a cold enable; vtune ramps slowly across both thresholds."""
-    points, stop = vcomp_schedule()
+    points, stop = vcomp_schedule(env["vdd"])
     lines = head("comparator thresholds and bias start", env, stdcells=True)
     lines += ["ven en_src 0 pwl(0 0 1n 0 1.05n {vdd})", "ren en_src en 1k",
               "xbias vdd 0 en ib_vco ib_vbuf ib_div1 ib_div2 ib_div3 ib_div4 ib_retime ib_outbuf ib_dcc ib_sense bias",
@@ -339,7 +348,7 @@ def vcomp_thresholds(table, vdd):
         k = change[0]
         return 0.5 * (values[k] + values[k + 1])
 
-    bounds = [T_BIAS + index * T_RAMP for index in range(len(RAMPS) + 1)]
+    bounds = [T_BIAS + index * T_RAMP for index in range(len(ramps(vdd)) + 1)]
     low = 0.5 * (switch(lo_out, bounds[0], bounds[1]) + switch(lo_out, bounds[1], bounds[2]))
     high = 0.5 * (switch(hi_out, bounds[2], bounds[3]) + switch(hi_out, bounds[3], bounds[4]))
 

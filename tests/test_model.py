@@ -614,7 +614,7 @@ def test_reset_delays_read_every_measure():
 
 
 def vcomp_table(high=0.84, low=0.36, vdd=1.2, start=200e-9):
-    points, stop = blocks.vcomp_schedule()
+    points, stop = blocks.vcomp_schedule(vdd)
     time = np.arange(0, stop, 50e-12)
     vtune = np.interp(time, [p[0] for p in points], [p[1] for p in points])
     ref = np.where((time % 8e-9) >= 4e-9, vdd, 0.0)
@@ -634,6 +634,9 @@ def test_vcomp_thresholds_of_known_comparators():
     assert bias == pytest.approx(199e-9, abs=1e-9)
     swapped_high, swapped_low, _ = blocks.vcomp_thresholds(vcomp_table(high=0.82, low=0.38), 1.2)
     assert swapped_high < high and swapped_low > low
+    fast_high, fast_low, _ = blocks.vcomp_thresholds(vcomp_table(high=0.89, low=0.37, vdd=1.26), 1.26)
+    assert fast_high == pytest.approx(0.89, abs=3e-3)
+    assert fast_low == pytest.approx(0.37, abs=3e-3)
 
 
 def test_vcomp_thresholds_refuse_a_dead_output_or_bias():
