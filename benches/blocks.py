@@ -56,6 +56,7 @@ RAMP_SPAN   = 0.08         # each ramp runs this far either side of its design t
 R_VTUNE     = 20e3
 C_VTUNE     = 0.5e-12
 BIAS_SHARE  = 0.9
+EN_RISE     = 1e-9
 
 # ---- oscillator start ----
 TANK_L      = 1.2e-9       # coil_pi, both halves in series
@@ -352,14 +353,16 @@ def vcomp_thresholds(table, vdd):
     low = 0.5 * (switch(lo_out, bounds[0], bounds[1]) + switch(lo_out, bounds[1], bounds[2]))
     high = 0.5 * (switch(hi_out, bounds[2], bounds[3]) + switch(hi_out, bounds[3], bounds[4]))
 
-    # bias start: the comparator's bias current reaching its share of the settled value
-    settled = np.mean(np.abs(sense[(time > T_BIAS - 50e-9) & (time < T_BIAS)]))
-    if not settled > 0:
-        raise BlockError("the bias gives the comparator no current")
-    reached = np.flatnonzero(np.abs(sense) >= BIAS_SHARE * settled)
-    if len(reached) == 0 or time[reached[0]] > T_BIAS - 50e-9:
-        raise BlockError("the bias does not settle before the ramps")
-    return high, low, float(time[reached[0]] - 1e-9)
+    # Bias start is the last time the comparator's bias current rises through its share of the settled
+    # value, because the enable's edge couples a spike of either sign into the current first.
+    quiet = (time > T_BIAS - 50e-9) & (time < T_BIAS)
+    settled = np.mean(sense[quiet])
+    if settled == 0 or np.ptp(sense[quiet]) > 0.1 * abs(settled):
+        raise BlockError("the bias gives the comparator no steady current")
+    below = np.flatnonzero((time < T_BIAS - 50e-9) & (sense / settled < BIAS_SHARE))
+    if sense[0] / settled >= BIAS_SHARE or len(below) == 0:
+        raise BlockError("the bias current is already up before en rises")
+    return high, low, float(time[below[-1] + 1] - EN_RISE)
 
 
 # ============================================================================

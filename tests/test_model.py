@@ -624,6 +624,9 @@ def vcomp_table(high=0.84, low=0.36, vdd=1.2, start=200e-9):
     hi = np.where(held > high, vdd, 0.0)
     lo = np.where(held < low, vdd, 0.0)
     sense = np.where(time > start, -20e-6, -1e-9)
+    # the enable's edge couples a spike of each sign into the current
+    sense[(time > 1.0e-9) & (time < 1.1e-9)] = -40e-6
+    sense[(time >= 1.1e-9) & (time < 1.2e-9)] = 15e-6
     return np.column_stack([time, vtune, ref, hi, lo, sense])
 
 
@@ -631,7 +634,7 @@ def test_vcomp_thresholds_of_known_comparators():
     high, low, bias = blocks.vcomp_thresholds(vcomp_table(), 1.2)
     assert high == pytest.approx(0.84, abs=3e-3)
     assert low == pytest.approx(0.36, abs=3e-3)
-    assert bias == pytest.approx(199e-9, abs=1e-9)
+    assert bias == pytest.approx(199e-9, abs=0.1e-9)
     swapped_high, swapped_low, _ = blocks.vcomp_thresholds(vcomp_table(high=0.82, low=0.38), 1.2)
     assert swapped_high < high and swapped_low > low
     fast_high, fast_low, _ = blocks.vcomp_thresholds(vcomp_table(high=0.89, low=0.37, vdd=1.26), 1.26)
@@ -646,6 +649,8 @@ def test_vcomp_thresholds_refuse_a_dead_output_or_bias():
         blocks.vcomp_thresholds(table, 1.2)
     with pytest.raises(blocks.BlockError):
         blocks.vcomp_thresholds(vcomp_table(start=0.49e-6), 1.2)
+    with pytest.raises(blocks.BlockError):
+        blocks.vcomp_thresholds(vcomp_table(start=-1.0), 1.2)
 
 
 def start_table(start=4e-9, swing=0.5):
