@@ -12,6 +12,7 @@ import bisect
 import json
 import math
 import random
+import re
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,7 @@ from . import mash
 
 BANDS = 16
 CODES = 8
+PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "nermash_pkg.sv"
 
 # name: (kind, lower bound, upper bound); kind "value" is a positive float
 PARAMETERS = {
@@ -46,7 +48,8 @@ PARAMETERS = {
 
 # optional, with the value used when absent
 OPTIONAL = {
-    "force_resistance_ohm": 150.0,
+    "force_divider_ohm": 150.0,
+    "force_switch_ohm": 150.0,
     "source": "",
 }
 
@@ -98,8 +101,9 @@ def check_params(params):
             checked[name] = [_number(f"{name}[{code}]", item, low, high) for code, item in enumerate(value)]
         elif kind == "curves":
             checked[name] = _check_curves(value, low, high)
-    if "force_resistance_ohm" in params:
-        checked["force_resistance_ohm"] = _number("force_resistance_ohm", params["force_resistance_ohm"], 1.0, 1e5)
+    for name in ("force_divider_ohm", "force_switch_ohm"):
+        if name in params:
+            checked[name] = _number(name, params[name], 1.0, 1e5)
     if "source" in params:
         if not isinstance(params["source"], str):
             raise ModelError("parameter source must be a string")
@@ -172,10 +176,12 @@ def sampling_delay(t_ref, reset_delay, bleed_fraction):
 # ============================================================================
 
 class Curve:
-    """Natural cubic spline through a band's measured f(vtune), straight beyond its ends.
+    """A band's measured f(vtune): a natural cubic spline through the points, straight beyond its ends.
 
-    A spline rather than straight segments keeps the gain continuous at the
-    measured points, where the loop's lock points (0.35, 0.6, 0.85 V) lie.
+    The gain is the slope of a least-squares cubic over the same points, not
+    of the spline. The plateaus that give the points scatter by a few hundred
+    kilohertz, and the spline's slope would turn that into gain errors of
+    20 MHz/V or more at the window ends.
     """
 
     def __init__(self, vtune, frequency):
@@ -185,8 +191,9 @@ class Curve:
             raise ModelError("a curve needs three or more points with vtune increasing")
         self.x, self.y = x, y
         self.m = self._second_derivatives(x, y)
-        self.low_slope = self.slope(x[0])
-        self.high_slope = self.slope(x[-1])
+        self.low_slope = self._spline_slope(x[0])
+        self.high_slope = self._spline_slope(x[-1])
+        self.fit = np.polyder(np.polyfit(x, y, min(3, len(x) - 1)))
 
     @staticmethod
     def _second_derivatives(x, y):
@@ -219,14 +226,22 @@ class Curve:
         a, b = (x[k + 1] - v) / h, (v - x[k]) / h
         return a * y[k] + b * y[k + 1] + ((a ** 3 - a) * m[k] + (b ** 3 - b) * m[k + 1]) * h * h / 6
 
-    def slope(self, v):
-        """Gain df/dvtune in Hz/V."""
+    def _spline_slope(self, v):
         x, y, m = self.x, self.y, self.m
-        v = min(max(v, x[0]), x[-1])
         k = self._segment(v)
         h = x[k + 1] - x[k]
         a, b = (x[k + 1] - v) / h, (v - x[k]) / h
         return (y[k + 1] - y[k]) / h + ((1 - 3 * a * a) * m[k] + (3 * b * b - 1) * m[k + 1]) * h / 6
+
+    def slope(self, v):
+        """Gain df/dvtune in Hz/V, held at its end values outside the measured range."""
+        return float(np.polyval(self.fit, min(max(v, self.x[0]), self.x[-1])))
+
+    def residual(self):
+        """Largest distance in hertz of a measured point from the least-squares cubic."""
+        cubic = np.polyint(self.fit, k=0)
+        offset = np.mean(np.array(self.y) - np.polyval(cubic, self.x))
+        return float(np.max(np.abs(np.array(self.y) - np.polyval(cubic, self.x) - offset)))
 
     def vtune_for(self, frequency):
         """vtune that gives the frequency, extrapolated beyond the measured ends."""
@@ -350,8 +365,9 @@ class Filter:
     In y = C^(1/2) x the matrix S = -C^(-1/2) G C^(-1/2) is symmetric, so
     S = Q diag(lambda) Q^T, and over a step h with constant u
         y(h) = Q [e^(lambda h) Q^T y0 + h phi(lambda h) Q^T C^(-1/2) u],
-    phi(z) = (e^z - 1) / z. While force is high, cp_out and C1 are each held to
-    vdd / 2 through force_resistance_ohm.
+    phi(z) = (e^z - 1) / z. While force is high, C1's top plate is held to
+    vdd / 2 through force_divider_ohm and joined to cp_out through
+    force_switch_ohm.
     """
 
     def __init__(self, params):
@@ -359,26 +375,26 @@ class Filter:
         caps = np.array([params["c2"], params["c1"], params["c3"]])
         self.root = np.sqrt(caps)
         self.modes = {}
-        g1, g3 = 1 / params["r1"], 1 / params["r3"]
-        g_force = 1 / params["force_resistance_ohm"]
+        g3 = 1 / params["r3"]
+        g_divider = 1 / params["force_divider_ohm"]
         for force in (False, True):
+            g1 = 1 / params["r1"] + (1 / params["force_switch_ohm"] if force else 0.0)
             g = np.array([[g1 + g3, -g1, -g3],
                           [-g1, g1, 0.0],
                           [-g3, 0.0, g3]])
             if force:
-                g[0, 0] += g_force
-                g[1, 1] += g_force
+                g[1, 1] += g_divider
             s = -g / np.outer(self.root, self.root)
             lam, q = np.linalg.eigh(s)
             lam[np.abs(lam) < 1e-9 * np.max(np.abs(lam))] = 0.0
             self.modes[force] = (lam, q)
-        self.g_force = g_force
+        self.g_divider = g_divider
 
     def step(self, state, h, current, force):
         lam, q = self.modes[force]
         u = np.array([current, 0.0, 0.0])
         if force:
-            u += self.g_force * self.vdd / 2 * np.array([1.0, 1.0, 0.0])
+            u[1] += self.g_divider * self.vdd / 2
         z = lam * h
         with np.errstate(invalid="ignore", divide="ignore"):
             phi = np.where(z == 0.0, 1.0, np.expm1(z) / np.where(z == 0.0, 1.0, z))
@@ -393,6 +409,8 @@ class Filter:
 MAX_STEP = 2e-9
 WARM_UP = 64
 SETTLE_CYCLES = 256
+SPUR_CYCLES = 4096
+OVERSAMPLE = 8
 EDGE_TOLERANCE = 1e-15
 
 
@@ -445,6 +463,7 @@ class Plant:
         self.divider_phase = 0.0
         self.last_edge = None
         self.cycle_frequency = 0.0
+        self.cycles = 0.0
         self._reference_was_running = True
         self._oscillating = False
 
@@ -551,6 +570,7 @@ class Plant:
         cycles, end = self._phase(curve, h, current) if h > 0 else (0.0, self.state)
         if cycles < need:
             self.divider_phase += cycles
+            self.cycles += cycles
             self.state = end
             self.time = t_next
             return None
@@ -565,6 +585,7 @@ class Plant:
                 break
         self.state = self._propagate(tau, current)
         self.time += tau
+        self.cycles += need
         return self.time
 
     def advance(self, t_end, modulus):
@@ -649,38 +670,48 @@ def settled_vtune(params, band, ratio):
     return curves_of(params)[band].vtune_for(ratio / params["t_ref"])
 
 
-def step_response(params, band, icp_code, ratio, step_s, length_s, bleed=True, seed=1):
-    """(reference edge times, phase error) of the locked loop after a phase step.
+def split_ratio(ratio):
+    """(n_int, frac) of the 24-bit word nearest to ratio, and the ratio that word gives."""
+    n_int = int(math.floor(ratio))
+    frac = int(round((ratio - n_int) * mash.MODULUS))
+    if frac == mash.MODULUS:
+        n_int, frac = n_int + 1, 0
+    return n_int, frac, n_int + frac / mash.MODULUS
 
-    The loop runs in lock with the modulator for SETTLE_CYCLES, and then the
-    divider's next edge is delayed by step_s. The error is divider edge minus
-    reference edge once a reference cycle from that edge on, with the
-    modulator's own quantization phase removed and the settled offset of the
-    last 32 cycles subtracted. Times count from the reference edge of the step.
+
+def modulus_sequence(params, n_int, frac, cycles, dither=False):
+    """Moduli of `cycles` divider periods after the modulator has run WARM_UP edges.
+
+    Entry k is the period that ends at divider edge k. The period after edge k
+    counts the p made divider_latency edges earlier.
+    """
+    modulator = mash.Mash111()
+    for _ in range(WARM_UP):
+        modulator.clock(frac, dither, n_int)
+    latency = params["divider_latency"]
+    made = [16 + modulator.p] * (latency + 1)
+    moduli = []
+    for _ in range(cycles):
+        moduli.append(made[-1 - latency])
+        made.append(16 + modulator.clock(frac, dither, n_int))
+    return np.array(moduli)
+
+
+def locked_run(params, band, icp_code, ratio, cycles, bleed=True, dither=False, step_s=0.0, step_at=None, seed=1):
+    """The loop started in lock with the modulator running, one divider edge a reference cycle.
+
+    The filter starts at the band's lock vtune and the first divider edge at
+    the bleed offset, less the mean of the quantization phase. With step_at,
+    the edge after divider edge step_at comes step_s late. Returns a dict with
+    the divider edges, their moduli, the exact ratio, the quantization phase,
+    and the oscillator's total cycles sampled OVERSAMPLE times a reference period.
     """
     params = check_params(params)
     t_ref = params["t_ref"]
-    n_int = int(math.floor(ratio))
-    frac = int(round((ratio - n_int) * mash.MODULUS))
-    exact = n_int + frac / mash.MODULUS
-    cycles = int(round(length_s / t_ref))
-    if cycles < 64:
-        raise ModelError("a step response needs 64 or more reference cycles")
-    total = SETTLE_CYCLES + cycles
+    n_int, frac, exact = split_ratio(ratio)
+    moduli = modulus_sequence(params, n_int, frac, cycles, dither)
+    quantization = np.concatenate([[0.0], np.cumsum(moduli[1:] - exact)]) * t_ref / exact
 
-    # The modulus sequence does not depend on the loop, so it is made first. Edge k ends the
-    # period of moduli[k], and the period after edge k counts the p made divider_latency edges earlier.
-    modulator = mash.Mash111()
-    for _ in range(WARM_UP):
-        modulator.clock(frac, False, n_int)
-    made = [16 + modulator.p] * (params["divider_latency"] + 1)
-    moduli = []
-    for _ in range(total):
-        moduli.append(made[-1 - params["divider_latency"]])
-        made.append(16 + modulator.clock(frac, False, n_int))
-    quantization = np.concatenate([[0.0], np.cumsum(np.array(moduli[1:]) - exact)]) * t_ref / exact
-
-    # loop near lock at time 0, reference edge 0 skipped
     offset = params["bleed_fraction"] * t_ref if bleed else 0.0
     first = t_ref + offset - np.mean(quantization)
     params = dict(params, bias_start_s=0.0, osc_start_s=0.0)
@@ -691,19 +722,159 @@ def step_response(params, band, icp_code, ratio, step_s, length_s, bleed=True, s
     plant._oscillating = True
     plant.divider_phase = moduli[0] - first * exact / t_ref
 
-    edges = []
-    while len(edges) < total:
-        edge = plant.advance(plant.time + 2 * t_ref, moduli[len(edges)])
+    # phase samples at OVERSAMPLE points a reference period, so that lines near f_ref do not alias
+    edges, samples = [], []
+    grid = 1
+    while len(edges) < cycles:
+        instant = grid * t_ref / OVERSAMPLE
+        edge = plant.advance(instant, int(moduli[len(edges)]))
         if edge is None:
+            samples.append((plant.time, plant.cycles))
+            grid += 1
             continue
         edges.append(edge)
-        if len(edges) == SETTLE_CYCLES:
+        if step_at is not None and len(edges) == step_at:
             plant.divider_phase = -step_s * plant.cycle_frequency
 
     edges = np.array(edges)
-    reference = t_ref * np.arange(1, total + 1)
-    errors = edges - reference
-    if np.any(np.abs(errors - offset) > t_ref / 2):
+    reference = t_ref * np.arange(1, cycles + 1)
+    if np.any(np.abs(edges - reference - offset) > t_ref / 2):
         raise ModelError("the loop slipped a cycle")
-    cleaned = (errors - quantization)[SETTLE_CYCLES:]
-    return reference[SETTLE_CYCLES:] - reference[SETTLE_CYCLES], cleaned - np.mean(cleaned[-32:])
+    samples = np.array(samples)
+    return {"edges": edges, "reference": reference, "moduli": moduli, "ratio": exact, "offset": offset,
+            "quantization": quantization, "times": samples[:, 0], "cycles": samples[:, 1]}
+
+
+def step_response(params, band, icp_code, ratio, step_s, length_s, bleed=True, seed=1):
+    """(reference edge times, phase error) of the locked loop after a phase step.
+
+    The loop runs in lock with the modulator for SETTLE_CYCLES, and then the
+    divider's next edge is delayed by step_s. The error is divider edge minus
+    reference edge once a reference cycle from that edge on, with the
+    modulator's own quantization phase removed and the settled offset of the
+    last 32 cycles subtracted. Times count from the reference edge of the step.
+    """
+    cycles = int(round(length_s / params["t_ref"]))
+    if cycles < 64:
+        raise ModelError("a step response needs 64 or more reference cycles")
+    run = locked_run(params, band, icp_code, ratio, SETTLE_CYCLES + cycles, bleed=bleed, step_s=step_s,
+                     step_at=SETTLE_CYCLES, seed=seed)
+    cleaned = (run["edges"] - run["reference"] - run["quantization"])[SETTLE_CYCLES:]
+    times = run["reference"][SETTLE_CYCLES:]
+    return times - times[0], cleaned - np.mean(cleaned[-32:])
+
+
+# ============================================================================
+# Spurs
+# ============================================================================
+
+def phase_spectrum(phase, rate):
+    """(frequency, single-sideband level in dBc) of a sampled phase in radians.
+
+    A phase A sin(2 pi f t) puts a line of (A / 2)^2 beside the carrier at f.
+    The trend is removed, a Hann window is applied, and each bin's amplitude is
+    corrected by the window's coherent gain of 1/2.
+    """
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or len(phase) < 64 or not np.all(np.isfinite(phase)):
+        raise ModelError("a phase spectrum needs 64 or more finite samples")
+    index = np.arange(len(phase))
+    phase = phase - np.polyval(np.polyfit(index, phase, 1), index)
+    window = np.hanning(len(phase))
+    amplitude = 2 * np.abs(np.fft.rfft(phase * window)) / np.sum(window)
+    frequency = np.fft.rfftfreq(len(phase), 1 / rate)
+    with np.errstate(divide="ignore"):
+        return frequency, 20 * np.log10(amplitude / 2)
+
+
+def worst_spur(frequency, level, low):
+    """(level, frequency) of the highest local peak above `low` hertz."""
+    frequency = np.asarray(frequency)
+    level = np.asarray(level)
+    inner = np.arange(1, len(level) - 1)
+    peaks = inner[(level[inner] >= level[inner - 1]) & (level[inner] >= level[inner + 1]) & (frequency[inner] > low)]
+    if len(peaks) == 0:
+        raise ModelError("the spectrum has no peak above the lowest offset")
+    best = peaks[np.argmax(level[peaks])]
+    return float(level[best]), float(frequency[best])
+
+
+def output_phase(times, cycles):
+    """Oscillator phase in radians about its mean frequency."""
+    times = np.asarray(times, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    if times.shape != cycles.shape or len(times) < 64:
+        raise ModelError("too few phase samples for a spectrum")
+    slope, intercept = np.polyfit(times - times[0], cycles, 1)
+    return 2 * np.pi * (cycles - (slope * (times - times[0]) + intercept))
+
+
+def fractional_spur(params, band, icp_code, ratio, cycles=SPUR_CYCLES, dither=False):
+    """Worst spur of the output phase over a locked run, (dBc, offset in Hz)."""
+    run = locked_run(params, band, icp_code, ratio, SETTLE_CYCLES + cycles, dither=dither)
+    keep = run["times"] > SETTLE_CYCLES * params["t_ref"]
+    phase = output_phase(run["times"][keep], run["cycles"][keep])
+    frequency, level = phase_spectrum(phase, OVERSAMPLE / params["t_ref"])
+    inside = frequency < 0.5 / params["t_ref"]
+    return worst_spur(frequency[inside], level[inside], low=4 / (cycles * params["t_ref"]))
+
+
+# ============================================================================
+# Pump table
+# ============================================================================
+
+TABLE_LINE = re.compile(r"^\s*localparam\s+logic\s*\[\s*47\s*:\s*0\s*\]\s*ICP_TABLE_RESET\s*=\s*\{(?P<codes>[^}]*)\}\s*;")
+FIELD = re.compile(r"^3'd([0-7])$")
+CONSTANT = re.compile(r"^\s*localparam\s+int\s+(?P<name>\w+)\s*=\s*(?P<value>\d+)\s*;", re.M)
+
+
+def read_table(path):
+    """Pump codes by entry (entry 0 first) and the index constants from the package file.
+
+    The table line holds 16 fields of 3'dN with entry 15 leftmost. Raises
+    ModelError on a missing file, a missing or second table line, or a field
+    that is not a 3-bit code.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read the pump table from {path}: {error}") from None
+    lines = [line for line in text.splitlines() if "ICP_TABLE_RESET" in line and not line.lstrip().startswith("//")]
+    if len(lines) != 1:
+        raise ModelError(f"{path.name} has {len(lines)} lines that set ICP_TABLE_RESET, expected one")
+    match = TABLE_LINE.match(lines[0])
+    if not match:
+        raise ModelError(f"the ICP_TABLE_RESET line of {path.name} is not a 48-bit concatenation: {lines[0]!r}")
+    fields = [field.strip() for field in match["codes"].split(",")]
+    if len(fields) != BANDS or not all(FIELD.match(field) for field in fields):
+        raise ModelError(f"ICP_TABLE_RESET must hold {BANDS} fields of 3'd0 to 3'd7, found {fields}")
+    codes = [int(FIELD.match(field)[1]) for field in reversed(fields)]
+
+    constants = {found["name"]: int(found["value"]) for found in CONSTANT.finditer(text)}
+    for name in ("ICP_INDEX_BASE", "ICP_INDEX_STEP", "RATIO_FRAC_BITS"):
+        if name not in constants:
+            raise ModelError(f"{path.name} does not set {name}")
+    if constants["ICP_INDEX_STEP"] <= 0:
+        raise ModelError("ICP_INDEX_STEP must be positive")
+    return {"codes": codes, "base": constants["ICP_INDEX_BASE"], "step": constants["ICP_INDEX_STEP"],
+            "frac_bits": constants["RATIO_FRAC_BITS"]}
+
+
+def table_index(table, n_int, frac):
+    """Entry of the table for a ratio word, as the logic computes it: clamp(floor((N - base) / step), 0, 15)."""
+    word = (n_int << table["frac_bits"]) + frac
+    difference = word - table["base"]
+    return 0 if difference < 0 else min(difference // table["step"], BANDS - 1)
+
+
+def table_code(ratio, table=None):
+    """Pump code that the logic writes for a ratio, from the given table or the package's reset codes."""
+    table = read_table(PACKAGE) if table is None else table
+    n_int, frac, _ = split_ratio(ratio)
+    return table["codes"][table_index(table, n_int, frac)]
+
+
+def icp_code_for(ratio, package=PACKAGE):
+    """Reset code of the pump table that the logic writes for a ratio."""
+    return table_code(ratio, read_table(package))

@@ -78,6 +78,14 @@ def test_force_holds_the_filter_at_half_supply():
     assert np.allclose(state, 0.6, atol=1e-3)
 
 
+def test_force_presets_c1_through_its_divider():
+    # C1 reaches vdd / 2 with the divider's time constant, whatever the switch to cp_out
+    params = dict(design(), force_divider_ohm=100.0, force_switch_ohm=1000.0)
+    tau = 100.0 * params["c1"]
+    state = model.Filter(params).step(np.zeros(3), tau, 0.0, True)
+    assert state[1] == pytest.approx(0.6 * (1 - math.exp(-1)), rel=0.05)
+
+
 # ---- loop gain ----
 
 def test_crossover_of_the_planned_loop():
@@ -150,6 +158,16 @@ def test_curve_passes_through_its_points_and_keeps_a_line():
         assert line(v) == pytest.approx(2.9e9 + 70e6 * v, rel=1e-12)
         assert line.slope(v) == pytest.approx(70e6, rel=1e-9)
     assert line.vtune_for(2.9e9 + 70e6 * 0.52) == pytest.approx(0.52, abs=1e-9)
+
+
+def test_curve_gain_ignores_one_scattered_point():
+    vtune = [0.3, 0.35, 0.45, 0.6, 0.75, 0.85, 0.9]
+    frequency = [2.9e9 + 70e6 * v for v in vtune]
+    frequency[0] -= 0.4e6
+    curve = model.Curve(vtune, frequency)
+    assert curve.slope(0.35) == pytest.approx(70e6, rel=0.08)
+    assert curve(0.3) == frequency[0]
+    assert 0.1e6 < curve.residual() < 0.4e6
 
 
 def test_curve_gain_is_the_local_slope_and_continuous():
@@ -380,3 +398,311 @@ def test_step_response_sign_follows_the_step():
     _, early = model.step_response(params, 6, 3, 24.3, -0.3e-9, 2e-6)
     assert late[0] > 0.25e-9 and early[0] < -0.25e-9
     assert np.argmax(np.abs(late) < 0.05e-9) > 5
+
+
+# ---- spurs ----
+
+def test_phase_spectrum_reads_a_known_line():
+    rate = 1e9
+    times = np.arange(8192) / rate
+    amplitude = 0.01
+    frequency, level = model.phase_spectrum(amplitude * np.sin(2 * np.pi * 10e6 * times), rate)
+    peak, offset = model.worst_spur(frequency, level, low=1e6)
+    assert offset == pytest.approx(10e6, rel=0.01)
+    assert peak == pytest.approx(20 * math.log10(amplitude / 2), abs=0.2)
+
+
+def test_worst_spur_in_both_orders():
+    rate = 1e9
+    times = np.arange(8192) / rate
+    small, large = 0.001 * np.sin(2 * np.pi * 5e6 * times), 0.004 * np.sin(2 * np.pi * 20e6 * times)
+    for phase in (small + large, large + small):
+        _, offset = model.worst_spur(*model.phase_spectrum(phase, rate), low=1e6)
+        assert offset == pytest.approx(20e6, rel=0.01)
+    swapped = 0.004 * np.sin(2 * np.pi * 5e6 * times) + 0.001 * np.sin(2 * np.pi * 20e6 * times)
+    _, offset = model.worst_spur(*model.phase_spectrum(swapped, rate), low=1e6)
+    assert offset == pytest.approx(5e6, rel=0.01)
+
+
+def test_phase_spectrum_refuses_a_short_or_broken_record():
+    with pytest.raises(model.ModelError):
+        model.phase_spectrum(np.zeros(10), 1e9)
+    with pytest.raises(model.ModelError):
+        model.phase_spectrum(np.full(128, np.nan), 1e9)
+
+
+def test_output_phase_removes_the_carrier():
+    times = 5e-6 + np.arange(8192) * 1e-9
+    cycles = 3e9 * times + 0.002 * np.sin(2 * np.pi * 5e6 * times)
+    phase = model.output_phase(times, cycles)
+    assert abs(np.polyfit(times, phase, 1)[0]) < 1e-3
+    level, offset = model.worst_spur(*model.phase_spectrum(phase, 1e9), low=1e6)
+    assert offset == pytest.approx(5e6, rel=0.01)
+    assert level == pytest.approx(20 * math.log10(np.pi * 0.002), abs=0.3)
+
+
+def test_fractional_spur_of_an_integer_ratio_is_low():
+    level, _ = model.fractional_spur(straight(), 7, 3, 24.0, cycles=1024)
+    assert level < -100
+
+
+# ---- modulator in the loop ----
+
+def test_split_ratio_rounds_to_the_word():
+    assert model.split_ratio(24.0) == (24, 0, 24.0)
+    n_int, frac, exact = model.split_ratio(23.4)
+    assert (n_int, frac) == (23, 6710886)
+    assert exact == pytest.approx(23.4, abs=1e-7)
+    assert model.split_ratio(24.99999999)[:2] == (25, 0)
+
+
+def test_modulus_sequence_averages_the_ratio_and_honours_latency():
+    params = design()
+    n_int, frac, exact = model.split_ratio(24.3)
+    moduli = model.modulus_sequence(params, n_int, frac, 4000)
+    assert np.mean(moduli) == pytest.approx(exact, abs=2e-3)
+    assert set(np.unique(moduli)) <= set(range(21, 29))
+    early = model.modulus_sequence(dict(params, divider_latency=0), n_int, frac, 50)
+    assert np.array_equal(early[1:], moduli[:49]) or np.array_equal(early[:-1], moduli[1:50])
+
+
+# ---- pump table ----
+
+PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "nermash_pkg.sv"
+
+
+def test_table_parser_reads_the_real_package():
+    table = model.read_table(PACKAGE)
+    assert len(table["codes"]) == 16
+    assert all(0 <= code <= 7 for code in table["codes"])
+    assert table["base"] == round(23.4 * 2 ** 24)
+    assert table["step"] == round(1.2 / 16 * 2 ** 24)
+    assert table["frac_bits"] == 24
+
+
+def test_table_entry_15_is_the_leftmost_field(tmp_path):
+    text = PACKAGE.read_text()
+    fields = ", ".join(f"3'd{k % 8}" for k in range(15, -1, -1))
+    line = [line for line in text.splitlines() if "ICP_TABLE_RESET" in line and not line.lstrip().startswith("//")][0]
+    copy = tmp_path / "pkg.sv"
+    copy.write_text(text.replace(line, line[:line.index("{") + 1] + fields + "};"))
+    assert model.read_table(copy)["codes"] == [k % 8 for k in range(16)]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda line: line.replace("3'd", "", 1).replace(",", "", 1),
+    lambda line: line.replace("3'd", "3'd9", 1),
+    lambda line: line.replace("3'd", "2'd", 1),
+    lambda line: line.replace("[47:0]", "[44:0]"),
+    lambda line: line + "\n" + line,
+    lambda line: "// " + line,
+])
+def test_garbled_table_is_refused(tmp_path, garble):
+    text = PACKAGE.read_text()
+    line = [line for line in text.splitlines() if "ICP_TABLE_RESET" in line and not line.lstrip().startswith("//")][0]
+    copy = tmp_path / "pkg.sv"
+    copy.write_text(text.replace(line, garble(line)))
+    with pytest.raises(model.ModelError):
+        model.read_table(copy)
+
+
+def test_table_without_its_constants_is_refused(tmp_path):
+    copy = tmp_path / "pkg.sv"
+    copy.write_text(PACKAGE.read_text().replace("ICP_INDEX_STEP", "ICP_STEP"))
+    with pytest.raises(model.ModelError):
+        model.read_table(copy)
+    with pytest.raises(model.ModelError):
+        model.read_table(tmp_path / "absent.sv")
+
+
+def test_table_index_follows_the_rule():
+    table = {"codes": list(range(16)), "base": round(23.4 * 2 ** 24), "step": round(1.2 / 16 * 2 ** 24), "frac_bits": 24}
+    for ratio, expected in [(23.0, 0), (23.4, 0), (23.47, 0), (23.48, 1), (24.0, 8), (24.59, 15), (24.6, 15), (26.0, 15)]:
+        n_int, frac, _ = model.split_ratio(ratio)
+        assert model.table_index(table, n_int, frac) == expected, ratio
+    assert model.table_code(24.1, table) == 9
+
+
+def test_code_for_a_ratio_comes_from_the_package():
+    table = model.read_table(PACKAGE)
+    for ratio in (23.4, 24.0, 24.6):
+        n_int, frac, _ = model.split_ratio(ratio)
+        assert model.icp_code_for(ratio) == table["codes"][model.table_index(table, n_int, frac)]
+
+
+# ---- block measurements ----
+
+import sys  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import blocks  # noqa: E402
+import icp_table  # noqa: E402
+
+
+def filter_table(r1=12.5e3, c1=63e-12, c2=2.6e-12, r3=20e3, c3=0.12e-12, divider=100.0, switch=900.0):
+    rows = []
+    for f in (1e3, 1e4, 1e5, 1e6, 1e7, 1e8):
+        s = 2j * math.pi * f
+        ya = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / r3
+        yb = 1 / r3 + s * c3
+        yc = 1 / r3 + 1 / (divider + switch)
+        plate = divider / (divider + switch)
+        rows.append([f, ya.real, ya.imag, yb.real, yb.imag, yc.real, yc.imag, plate])
+    return np.array(rows)
+
+
+def test_filter_values_of_a_known_network():
+    values = blocks.filter_values(filter_table())
+    assert values["r1"] == pytest.approx(12.5e3, rel=1e-4)
+    assert values["c1"] == pytest.approx(63e-12, rel=1e-4)
+    assert values["c2"] == pytest.approx(2.6e-12, rel=1e-3)
+    assert values["r3"] == pytest.approx(20e3, rel=1e-6)
+    assert values["c3_drawn"] == pytest.approx(0.12e-12, rel=1e-6)
+    assert values["force_divider_ohm"] == pytest.approx(100.0, rel=1e-6)
+    assert values["force_switch_ohm"] == pytest.approx(900.0, rel=1e-6)
+    short = blocks.filter_values(filter_table(r1=1.25e3))
+    assert short["r1"] == pytest.approx(1.25e3, rel=1e-3)
+
+
+def test_filter_values_refuse_a_missing_point_or_a_dead_force():
+    with pytest.raises(blocks.BlockError):
+        blocks.filter_values(filter_table()[[0, 1, 2, 3, 5]])
+    with pytest.raises(blocks.BlockError):
+        blocks.filter_values(filter_table(divider=1e12))
+
+
+def pump_table(up=200e-6, dn=210e-6, bleed=25e-6):
+    columns = []
+    for code in range(8):
+        scale = 1 + 0.08 * code
+        columns += [np.full(3, up * scale), np.full(3, -dn * scale), np.full(3, -bleed * scale - 1e-9),
+                    np.full(3, -1e-9)]
+    return np.column_stack([[0.35, 0.6, 0.85]] + columns)
+
+
+def test_pump_currents_signs_and_bleed():
+    up, dn, bleed = blocks.pump_currents(pump_table())
+    assert up[0, 1] == pytest.approx(200e-6)
+    assert dn[7, 1] == pytest.approx(210e-6 * 1.56)
+    assert bleed[3, 1] == pytest.approx(25e-6 * 1.24)
+
+
+def test_pump_currents_refuse_a_swapped_source_or_sweep():
+    swapped = pump_table()
+    swapped[:, [1, 2]] = swapped[:, [2, 1]]
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_currents(swapped)
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_currents(pump_table()[:2])
+
+
+def test_reset_delays_read_every_measure():
+    lines = []
+    for tag, extra in (("a", 0.0), ("b", 1e-9)):
+        for line in ("up", "dn"):
+            for k in blocks.PULSES:
+                width = 300e-12 + (extra if line == "up" else 0.0)
+                lines.append(f"w_{line}_{tag}_{k}          =  {width:.6e}")
+    together, late_up, late_dn = blocks.reset_delays("\n".join(lines))
+    assert together == pytest.approx(300e-12)
+    assert late_up == pytest.approx(300e-12)
+    assert late_dn == pytest.approx(300e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.reset_delays("\n".join(lines[1:]))
+    with pytest.raises(blocks.BlockError):
+        blocks.reset_delays("\n".join(lines).replace("w_dn_b_2          =  3.000000e-10", "w_dn_b_2 failed"))
+
+
+def vcomp_table(high=0.84, low=0.36, vdd=1.2, start=200e-9):
+    points, stop = blocks.vcomp_schedule(vdd)
+    time = np.arange(0, stop, 50e-12)
+    vtune = np.interp(time, [p[0] for p in points], [p[1] for p in points])
+    ref = np.where((time % 8e-9) >= 4e-9, vdd, 0.0)
+    edges = np.arange(4e-9, stop, 8e-9)
+    index = np.searchsorted(edges, time, side="right") - 1
+    held = np.where(index >= 0, np.interp(edges[np.maximum(index, 0)], time, vtune), vtune[0])
+    hi = np.where(held > high, vdd, 0.0)
+    lo = np.where(held < low, vdd, 0.0)
+    sense = np.where(time > start, -20e-6, -1e-9)
+    # the enable's edge couples a spike of each sign into the current
+    sense[(time > 1.0e-9) & (time < 1.1e-9)] = -40e-6
+    sense[(time >= 1.1e-9) & (time < 1.2e-9)] = 15e-6
+    return np.column_stack([time, vtune, ref, hi, lo, sense])
+
+
+def test_vcomp_thresholds_of_known_comparators():
+    high, low, bias = blocks.vcomp_thresholds(vcomp_table(), 1.2)
+    assert high == pytest.approx(0.84, abs=3e-3)
+    assert low == pytest.approx(0.36, abs=3e-3)
+    assert bias == pytest.approx(199e-9, abs=0.1e-9)
+    swapped_high, swapped_low, _ = blocks.vcomp_thresholds(vcomp_table(high=0.82, low=0.38), 1.2)
+    assert swapped_high < high and swapped_low > low
+    fast_high, fast_low, _ = blocks.vcomp_thresholds(vcomp_table(high=0.89, low=0.37, vdd=1.26), 1.26)
+    assert fast_high == pytest.approx(0.89, abs=3e-3)
+    assert fast_low == pytest.approx(0.37, abs=3e-3)
+
+
+def test_vcomp_thresholds_refuse_a_dead_output_or_bias():
+    table = vcomp_table()
+    table[:, 3] = 0.0
+    with pytest.raises(blocks.BlockError):
+        blocks.vcomp_thresholds(table, 1.2)
+    with pytest.raises(blocks.BlockError):
+        blocks.vcomp_thresholds(vcomp_table(start=0.49e-6), 1.2)
+    with pytest.raises(blocks.BlockError):
+        blocks.vcomp_thresholds(vcomp_table(start=-1.0), 1.2)
+
+
+def start_table(start=4e-9, swing=0.5):
+    time = np.arange(0, blocks.START_STOP, 5e-12)
+    envelope = swing * np.clip(np.exp((time - start) / 0.5e-9) / 2, 0, 1)
+    wave = envelope * np.sin(2 * np.pi * 3e9 * time)
+    table = np.zeros((len(time), 10))
+    table[:, 0], table[:, 1], table[:, 2] = time, 0.6 + wave / 2, 0.6 - wave / 2
+    return table
+
+
+def test_oscillator_start_of_a_known_envelope():
+    start, swing = blocks.oscillator_start(start_table())
+    assert start == pytest.approx(4e-9 - blocks.START_KICK, abs=0.1e-9)
+    assert swing == pytest.approx(0.5, rel=0.01)
+    with pytest.raises(blocks.BlockError):
+        blocks.oscillator_start(start_table(swing=0.05))
+    with pytest.raises(blocks.BlockError):
+        blocks.oscillator_start(start_table(start=19e-9))
+
+
+# ---- pump table generator ----
+
+def test_generator_centres_each_entry():
+    params = straight()
+    table = model.read_table(PACKAGE)
+    chosen = icp_table.codes_for(params, table)
+    assert [entry for entry, *_ in chosen] == list(range(16))
+    for _, _, low, high, _ in chosen:
+        assert 0.7e6 < low <= high < 1.3e6
+
+
+def test_generator_picks_the_code_nearest_the_centre():
+    params = straight()
+    curves = model.curves_of(params)
+    point = [(7, 0.6, 24.0)]
+    code, low, high, _ = icp_table.choose(params, point, curves)
+    below = icp_table.choose(dict(params, icp_a=params["icp_a"][::-1]), point, curves)[0]
+    assert below == 7 - code
+    worse = [abs(math.log(model.crossover(params, icp, 64e6, 24.0)[0] / icp_table.CENTRE_HZ))
+             for icp in params["icp_a"]]
+    assert worse[code] == min(worse)
+
+
+def test_generator_rewrites_one_line(tmp_path):
+    copy = tmp_path / "pkg.sv"
+    copy.write_text(PACKAGE.read_text())
+    codes = [k % 8 for k in range(16)]
+    copy.write_text(icp_table.rewrite(copy, codes, "a test"))
+    assert model.read_table(copy)["codes"] == codes
+    once = copy.read_text()
+    copy.write_text(icp_table.rewrite(copy, codes, "a test"))
+    assert copy.read_text() == once
+    assert once.count("benches/icp_table.py") == 1
+    assert len(once.splitlines()) == len(PACKAGE.read_text().splitlines())
