@@ -510,12 +510,13 @@ the patch applied).
 11 Results
 ==========
 
-The results below come from python3 benches/logic.py at commit a595b84, on the model plant with the design values.
+The results below come from python3 benches/logic.py at commit 1b34d60, on the model plant with the design values.
 Every case passed, and the figures were failures = 0, unknown_outputs = 0, modulator_mismatches = 0 and
-lock_time_max_us = 8.57. signoff sim signoff/nermash.toml logic --corner tt met the rows logic_bench, logic_reset and
+lock_time_max_us = 8.70. signoff sim signoff/nermash.toml logic --corner tt met the rows logic_bench, logic_reset and
 modulator_bit_exact at commit 61eaf11, before lock_sweep and the first trial from the ratio were added.
 
-The lock cases gave the figures below. Every pump code is 3, because the table holds its reset codes.
+The lock cases gave the figures below. Every pump code is 0, the reset code that the table generator chose from the
+model stage at tt, where the oscillator gain is higher than in the design values.
 
 .. list-table:: Lock cases (model, design values)
    :header-rows: 1
@@ -529,36 +530,36 @@ The lock cases gave the figures below. Every pump code is 3, because the table h
    * - lock_23p4
      - 23.4
      - 10
-     - 8.43
-     - 7.38
+     - 8.35
+     - 7.39
    * - lock_24p0
      - 24.0
      - 7
-     - 4.50
-     - 4.10
+     - 4.53
+     - 4.18
    * - lock_24p6
      - 24.6
      - 5
-     - 4.56
+     - 4.49
      - 3.89
    * - lock_band_edge
      - 24.0204
      - 7
      - 4.61
-     - 3.98
+     - 4.03
    * - lock_bleed_off_half
      - 23.5
      - 10
-     - 5.25
-     - 3.96
+     - 4.85
+     - 3.97
    * - lock_bleed_off_near_one
      - 23.999
-     - 8
-     - 4.93
-     - 4.38
+     - 7
+     - 8.70
+     - 8.37
 
-In lock_sweep the 10 ppm lock times of the 25 ratios lay between 4.06 us (24.45) and 8.57 us (23.6). The slow ratios
-are those near the upper threshold of their predicted band (23.6 at 0.83 V on band 10 and 0.41 V on band 9), which the
-settling overshoot rejects. The bisection then takes three or four more trials before it reaches the neighbour. The
-margin to the 10 us budget is therefore smallest there, and the corner plants of the model bench are the ones that
-decide it.
+In lock_sweep the 10 ppm lock times of the 25 ratios lay between 4.10 us (24.45) and 8.65 us (23.6). Twenty-one of
+them locked within 5.0 us. The slow ratios are those near the upper threshold of their predicted band (23.6 at 0.83 V
+on band 10 and 0.41 V on band 9), which the settling overshoot rejects. The bisection then takes three or four more
+trials before it reaches the neighbour. The margin to the 10 us budget is therefore smallest there, and the corner
+plants of the model bench are the ones that decide it.

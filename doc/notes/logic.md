@@ -38,7 +38,7 @@ lock took 9.37 us, at 23.8. There band 9 holds the target at 0.81 V, next to the
 gain is low and the loop settles slowly.
 
 Since commit a595b84 the first trial is the band that holds the ratio at the design values rather than band 7, and the
-slowest case of lock_sweep is 8.57 us, at 23.6.
+slowest case of lock_sweep is 8.57 us, at 23.6 (python3 benches/logic.py at commit a595b84).
 
 ## 3 Reference watchdog aliased at ratio n + 0.5
 
