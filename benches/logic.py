@@ -124,12 +124,13 @@ def main():
         for text in failed:
             print(f"    {text}")
     for (frac, dither, n_int), count in zip(MODULATOR_WORDS, mismatches):
-        print(f"modulator frac {frac} dither {int(dither)} n_int {n_int}: {count} mismatches in {MODULATOR_CYCLES} words")
+        print(f"modulator frac {frac} dither {int(dither)} n_int {n_int}: "
+              f"{count} mismatches in {MODULATOR_CYCLES} words")
 
-    unknown = json.loads((folder / "test_reset" / "reset.json").read_text())["unknown_outputs"] \
-        if (folder / "test_reset" / "reset.json").exists() else None
-    if unknown is None:
+    record = folder / "test_reset" / "reset.json"
+    if not record.exists():
         sys.exit("logic: the reset test wrote no result")
+    unknown = json.loads(record.read_text())["unknown_outputs"]
 
     lock_times = []
     for name in cases:

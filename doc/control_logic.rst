@@ -452,6 +452,11 @@ The cases are listed below. Their results are in section 11.
      - A write of 24.4 during the search of 23.6, then 23.5 and 23.8 back to back while locked. Lock at 24.4 and
        then at 23.8 on their own bands, and NDIV reads 23.8.
      - pass
+   * - restart_and_manual_band
+     - CTRL.restart while locked at 24.0 starts a search that ends on the same band, and restart reads 0. Then
+       a neighbouring band that holds 24.0 at least 20 mV inside the window is written to BAND with manual and
+       restart, and the loop locks on it without other trials.
+     - pass
    * - lol_ratio_jump_relock, lol_ratio_jump_no_relock
      - Locked at 23.6, the divider then counts one more on every other cycle (ratio 24.1). lol is set and lock
        cleared. With auto_relock the loop locks at 24.1, and without it the state and band stay.

@@ -3,11 +3,11 @@
 # ============================================================================
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import RisingEdge
 
 from harness import (AUTO_RELOCK, BAND, BLEED, CAL_FAIL, CTRL, DCC, DITHER, ENABLE, ICP_HIGH, ICP_LOW,
-                     LOCK, LOL, NDIV, NDIV_ERR, STATE_FAIL, STATE_LOCKING, STATUS, Apb, Check, Loop, model,
-                     ndiv_word, params_path, reset, word_ratio)
+                     LOCK, LOL, MANUAL, NDIV, NDIV_ERR, RATIO_BUSY, RESTART, STATE_FAIL, STATE_LOCKING, STATUS,
+                     Apb, Check, Loop, model, ndiv_word, params_path, reset, word_ratio)
 
 RUN_S = 14e-6
 LOCK_BUDGET_S = 10e-6
@@ -250,6 +250,46 @@ async def ndiv_during_search_and_locked(dut):
     check.finish(band_24p4=first_band, band_23p8=int(dut.band.value))
 
 
+@cocotb.test()
+async def restart_and_manual_band(dut):
+    """Restart while locked, then a manual band, each taking effect through CTRL.restart."""
+    check = Check(dut, "restart_and_manual_band")
+    loop, apb = await start(dut, 24.0)
+    await loop.wait(RUN_S)
+    await check_lock(check, loop, apb, 24.0, "first lock")
+    band = int(dut.band.value)
+
+    since = loop.plant.time
+    await apb.write(CTRL, NORMAL | RESTART)
+    await loop.wait(RELOCK_S)
+    check(loop.searched_since(since), "restart started no search")
+    await check_lock(check, loop, apb, 24.0, "after restart", since)
+    check(int(dut.band.value) == band, f"restart moved the band from {band} to {int(dut.band.value)}")
+    control, _ = await apb.read(CTRL)
+    check(not control & RESTART, f"CTRL reads {control:#x}, restart not self-clearing")
+
+    # a neighbouring band that also holds 24.0 inside the window
+    params = loop.params
+    curves = model.curves_of(params)
+    target = 24.0 / loop.t_ref
+    low, high = params["vcomp_low_v"] + 0.02, params["vcomp_high_v"] - 0.02
+    holding = [other for other in (band - 1, band + 1)
+               if 0 <= other < 16 and curves[other](low) < target < curves[other](high)]
+    check(holding, f"no neighbour of band {band} holds 24.0 inside the window")
+    manual = holding[0] if holding else band
+    await apb.write(BAND, manual)
+    since = loop.plant.time
+    await apb.write(CTRL, NORMAL | MANUAL | RESTART)
+    await loop.wait(RELOCK_S)
+    bands = held_band(loop, since)
+    check(bands <= {band, manual} and int(dut.band.value) == manual, f"manual band {manual}: bands {sorted(bands)}")
+    await check_lock(check, loop, apb, 24.0, "on the manual band", since)
+    word, _ = await apb.read(BAND)
+    check(word == (manual << 8) | manual, f"BAND reads {word:#x}")
+    loop.stop()
+    check.finish(band=band, manual_band=manual)
+
+
 # ============================================================================
 # Loss of lock
 # ============================================================================
@@ -372,7 +412,7 @@ async def reset_divider_stopped(dut):
         check(not error, f"write of {ratio} refused")
         check(loop.plant.time - began < 4 * loop.t_ref, "the write waited on div_clk")
     status, _ = await apb.read(STATUS)
-    check(status & (1 << 4), "no ratio shown in flight with div_clk stopped")
+    check(status & RATIO_BUSY, "no ratio shown in flight with div_clk stopped")
 
     await apb.write(CTRL, NORMAL)
     since = loop.plant.time
