@@ -515,7 +515,7 @@ the patch applied).
 11 Results
 ==========
 
-The results below come from python3 benches/logic.py at commit 1b34d60, on the model plant with the design values.
+The results below come from python3 benches/logic.py at commit d58e915, on the model plant with the design values.
 Every case passed, and the figures were failures = 0, unknown_outputs = 0, modulator_mismatches = 0 and
 lock_time_max_us = 8.70. signoff sim signoff/nermash.toml logic --corner tt met the rows logic_bench, logic_reset and
 modulator_bit_exact at commit 61eaf11, before lock_sweep and the first trial from the ratio were added.
