@@ -74,9 +74,9 @@ def run_module(folder, build, module, params, workers=1):
         elif not failed:
             failed = ["the case wrote no result"]
         outcome[name] = failed
-    missing = set(names) - set(outcome)
-    for name in missing:
-        outcome[name] = ["the case did not run"]
+    missing = sorted(set(names) - set(outcome))
+    if missing:
+        raise RuntimeError(f"{module}: {', '.join(missing)} did not run")
     return {name: outcome[name] for name in names}
 
 
