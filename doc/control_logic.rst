@@ -377,7 +377,10 @@ only and counts divider cycles in windows of 64 reference cycles. Its rules are 
    * - lock set
      - Four accepted windows in a row whose counts total 255 to 257
    * - lock cleared, lol set
-     - A window of 62 or fewer or 66 or more cycles, hi or lo on any cycle, or a stopped reference
+     - A window of 62 or fewer or 66 or more cycles, hi or lo on 64 consecutive cycles, or a stopped reference
+
+vtune must stay outside for a whole window before lock is lost, because a phase step such as the bleed being
+switched off lifts vtune out of the window for about 40 cycles while the frequency holds.
 
 A stopped reference also stops the ref_clk domain, so a watchdog in the div_clk domain looks at a square wave that
 changes every fourth reference cycle and flags the reference as lost after 16 divider cycles without a change. While
@@ -437,6 +440,10 @@ The cases are listed below. Their results are in section 11.
    * - lock_bleed_off_half, lock_bleed_off_near_one
      - The same with the bleed off at 23.5 and 23.999, and no lol over a further 6 us
      - section 11
+   * - pump_code_seven_bleed_toggle
+     - Every table entry at code 7 and lock at 23.999, then the bleed switched off and on again while locked. icp
+       is 7, bleed_en follows CTRL, and lock holds with no lol.
+     - pass
    * - lock_sweep
      - The same at ratios 23.4 to 24.6 in steps of 0.05, about a quarter of a band step, each from cold start
      - pass

@@ -6,6 +6,7 @@
 
 module lock_detect #(
     parameter int WINDOW       = 64,
+    parameter int OUTSIDE_LOSS = 64,
     parameter int REF_TIMEOUT  = 16
 ) (
     input  logic       ref_clk,
@@ -114,6 +115,14 @@ module lock_detect #(
     assign window_count = div_count - window_start;
     assign window_end   = window == 6'(WINDOW - 1);
 
+    // Loss of lock by vtune needs a whole window outside, because a phase step
+    // such as the bleed being switched off lifts vtune out for about 40 cycles
+    // without any loss of frequency.
+    logic [6:0] outside_run;
+    logic       outside_long;
+
+    assign outside_long = !in_window && outside_run >= 7'(OUTSIDE_LOSS - 1);
+
     // last four windows, newest first
     logic [3:0][7:0] history;
     logic [3:0]      history_good;
@@ -134,6 +143,7 @@ module lock_detect #(
             history_good  <= '0;
             lock          <= 1'b0;
             loss          <= 1'b0;
+            outside_run   <= '0;
         end else if (!armed) begin
             window        <= '0;
             window_start  <= div_count;
@@ -141,11 +151,13 @@ module lock_detect #(
             history_good  <= '0;
             lock          <= 1'b0;
             loss          <= 1'b0;
+            outside_run   <= '0;
         end else begin
-            loss <= 1'b0;
+            loss        <= 1'b0;
+            outside_run <= in_window ? '0 : outside_run + {6'd0, !outside_long};
 
             // loss of lock
-            if (lock && (!in_window || lost_sync[1])) begin
+            if (lock && (outside_long || lost_sync[1])) begin
                 lock <= 1'b0;
                 loss <= 1'b1;
             end

@@ -116,6 +116,32 @@ async def lock_bleed_off_near_one(dut):
 
 
 @cocotb.test()
+async def pump_code_seven_bleed_toggle(dut):
+    """Every table entry at code 7, then the bleed turned off and on again while locked, at fraction 0.999."""
+    check = Check(dut, "pump_code_seven_bleed_toggle")
+    loop = Loop(dut, design()).start()
+    await reset(dut)
+    apb = Apb(dut)
+    await apb.write(ICP_LOW, 0x77777777)
+    await apb.write(ICP_HIGH, 0x77777777)
+    ratio = 23.0 + 0.999
+    await apb.write(NDIV, ndiv_word(ratio))
+    await apb.write(CTRL, NORMAL)
+    await loop.wait(RUN_S)
+    await check_lock(check, loop, apb, ratio, "code 7")
+    check(int(dut.icp.value) == 7, f"pump code {int(dut.icp.value)}, not 7 from the table")
+
+    for control in (ENABLE | DITHER | DCC, NORMAL):
+        await apb.write(CTRL, control)
+        await loop.wait(HOLD_S)
+        status, _ = await apb.read(STATUS)
+        check(status & LOCK and not status & LOL, f"bleed {int(bool(control & BLEED))}: STATUS {status:#06x}")
+        check(dut.bleed_en.value == int(bool(control & BLEED)), "bleed_en does not follow CTRL.bleed")
+    loop.stop()
+    check.finish(band=int(dut.band.value))
+
+
+@cocotb.test()
 async def lock_sweep(dut):
     """Ratios 23.4 to 24.6 in steps of 0.05, about a quarter of a band step, each from cold start."""
     check = Check(dut, "lock_sweep")

@@ -76,7 +76,25 @@ cycles.
 The mean is taken over 64 reference cycles (512 ns), where the wander after settling is within 3 ppm and the same run
 gives 6.48 us. The time is stamped at the end of the averaging window, so the figure errs late rather than early.
 
-## 5 Tool limits met
+## 5 False loss of lock when the bleed is switched off
+
+### Failure
+
+With every table entry at code 7 and the loop locked at 23.999 with vtune near 0.80 V, switching the bleed off set lol
+while the frequency held (case pump_code_seven_bleed_toggle, RTL of commit 564fc7b, STATUS 0x0803).
+
+### Cause
+
+The bleed sets the lock point's phase offset, so switching it off is a phase step of about 1 ns. The loop's response
+lifted vtune above the window for about 37 reference cycles, and the detector took any sample outside the window for
+a loss of lock.
+
+### Fix
+
+vtune must stay outside for 64 consecutive cycles, a whole window, before lock is lost. A real loss, such as the ratio
+jump of lol_ratio_jump_relock, keeps vtune at a rail and is still caught.
+
+## 6 Tool limits met
 
 Icarus 13 supports neither packed nor unpacked array parameters, so ICP_TABLE_RESET is a flat 48-bit vector with entry
 15 leftmost. It also reserves inside as a keyword in port lists, even though it does not support inside expressions.
