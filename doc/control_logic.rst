@@ -516,13 +516,13 @@ with a corner's plant parameters for the model bench and returns, for each case,
 icp_code, cal_fail and lock_pin_us.
 
 The fault logic_search_direction (tests/faults/logic_search_direction.patch) makes the search step as if band 0 had
-the lowest frequency. The bench then reports failures = 7 (python3 benches/logic.py on a copy of commit a595b84 with
+the lowest frequency. The bench then reports failures = 9 (python3 benches/logic.py on a copy of commit 5c075a9 with
 the patch applied).
 
 11 Results
 ==========
 
-The results below come from python3 benches/logic.py at commit d58e915, on the model plant with the design values.
+The results below come from python3 benches/logic.py at commit 5c075a9, on the model plant with the design values.
 Every case passed, and the figures were failures = 0, unknown_outputs = 0, modulator_mismatches = 0 and
 lock_time_max_us = 8.70. signoff sim signoff/nermash.toml logic --corner tt met the rows logic_bench, logic_reset and
 modulator_bit_exact at commit 61eaf11, before lock_sweep and the first trial from the ratio were added.
