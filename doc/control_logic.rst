@@ -525,7 +525,7 @@ the patch applied).
 The results below come from python3 benches/logic.py at commit 5c075a9, on the model plant with the design values.
 Every case passed, and the figures were failures = 0, unknown_outputs = 0, modulator_mismatches = 0 and
 lock_time_max_us = 8.70. signoff sim signoff/nermash.toml logic --corner tt met the rows logic_bench, logic_reset and
-modulator_bit_exact at commit 61eaf11, before lock_sweep and the first trial from the ratio were added.
+modulator_bit_exact at commit bf2fd0d.
 
 The lock cases gave the figures below. Every pump code is 0, the reset code that the table generator chose from the
 model stage at tt, where the oscillator gain is higher than in the design values.
