@@ -392,7 +392,9 @@ toggle at the reference rate cannot be used, since at a ratio of n + 0.5 with th
 alternately just before and just after the reference edges and the sampled toggle then looks constant.
 
 Without auto_relock the sequencer stays in LOCKING after a loss of lock and the detector may set lock again by
-itself, while lol stays set until it is cleared.
+itself, while lol stays set until it is cleared. A search that ends on a band that cannot hold the target leaves the
+sequencer in LOCKING with lock low and no loss event, even with auto_relock set, so software must restart it after a
+time-out of its own. No case of the logic bench ended that way.
 
 8 Ratio handshake
 =================
