@@ -27,8 +27,8 @@ RATIO_HIGH      = 24.6
 RATIO_STEP      = 0.05
 LOCK_RATIOS     = (23.4, 24.0, 24.6)
 EDGE_INSIDE     = 0.005      # volts inside the window top for the band-edge case
-SPUR_N_INT      = 24
-SPUR_FRACTIONS  = (2 ** -9, 1 - 2 ** -9, 0.5, 0.5 + 2 ** -9, 0.25, 0.25 + 2 ** -9, 0.125, 0.125 + 2 ** -9)
+NEAR            = 2 ** -9     # a word this far from a simple fraction puts its spur near 244 kHz
+SPUR_RATIOS     = (24 + NEAR, 24 - NEAR, 23.5, 23.5 + NEAR, 24.5 + NEAR, 24.25, 24.25 + NEAR, 24.125, 24.125 + NEAR)
 
 
 class StageError(RuntimeError):
@@ -180,8 +180,7 @@ def spur_figures(params, table):
     figures = {}
     for dither, name in ((True, "frac_spur"), (False, "frac_spur_nodither")):
         worst = None
-        for fraction in SPUR_FRACTIONS:
-            ratio = SPUR_N_INT + fraction
+        for ratio in SPUR_RATIOS:
             served = serving_bands(params, curves, ratio)
             if not served:
                 raise StageError(f"no band holds ratio {ratio:.4f} for the spur run")
@@ -198,17 +197,14 @@ def spur_figures(params, table):
 # Stage
 # ============================================================================
 
-def run(env, folder):
-    """Blocks at the corner, then the model's rows. Returns (figures, params)."""
+def rows(env, folder, params):
+    """The model's figures from a corner's parameters, which are saved in folder first."""
     folder = Path(folder)
-    block_figures, parts = blocks.measure(env, folder)
-    params = parameters(env, parts)
     params_path = folder / "params.json"
-    model.save_params(params, params_path)
+    params = model.save_params(params, params_path)
     table = model.read_table(PACKAGE)
 
-    figures = dict(block_figures)
-    figures["sampling_delay_ns"] = params["sampling_delay_s"] * 1e9
+    figures = {"sampling_delay_ns": params["sampling_delay_s"] * 1e9}
     figures.update(bandwidth_figures(loop_points(params, table), model.curves_of(params)))
     figures.update(spur_figures(params, table))
     figures.update(lock_figures(params_path, params, folder))
@@ -216,4 +212,11 @@ def run(env, folder):
     noise = optional("noise_runs")
     if noise is not None:
         figures.update(noise.jitter(env, folder, params))
-    return figures, params
+    return figures
+
+
+def run(env, folder):
+    """Blocks at the corner, then the model's rows. Returns (figures, params)."""
+    block_figures, parts = blocks.measure(env, folder)
+    params = parameters(env, parts)
+    return block_figures | rows(env, folder, params), params
