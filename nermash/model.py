@@ -422,7 +422,9 @@ class Plant:
     sampled them at the last reference edge. frequency is the instantaneous
     value and carries the pump's ripple (tens of ppm at a reference edge), so
     cycle_frequency, the mean over the last divider period, is the one to hold
-    against a ppm tolerance.
+    against a ppm tolerance. cycles counts the oscillator's cycles from the
+    start, and divider_phase those since the last divider edge. A bench may
+    write divider_phase to place the next edge.
 
     Detector: a reference edge sets UP and a divider edge sets DN, and once both
     are set they clear reset_delay_s later. Edges that arrive during the reset

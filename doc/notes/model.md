@@ -1,0 +1,146 @@
+# Phase-domain model
+
+## 1 Design
+
+nermash/model.py models the loop in the phase domain. The tristate detector sets UP on a reference edge and DN on a
+divider edge, and clears both the reset delay after the second one. The pump drives Icp (UP - DN) into cp_out, less
+the bleed of bleed_fraction Icp, and the filter nodes (cp_out, C1's top plate and vtune) are propagated exactly over
+each interval of constant current. The oscillator runs at the band's measured f(vtune), a cubic spline through the
+vco bench's points, and the divider's edge ends the modulus that the caller presents. The bit-exact modulator of
+nermash/mash.py sets the modulus in the model's own runs, one divider period after the edge that made it.
+
+The loop gain for the bandwidth rows is G = Icp Z Kvco e^(-s td) / (s N), where Z is the filter's transimpedance to
+vtune and td the sampling delay. The crossover is read where |G| = 1 and the phase margin there, and the closed-loop
+-3 dB frequency is printed beside it. The sampling delay is half a reference period plus half the width of the
+locked UP pulse (the bleed's eighth of a period and the reset delay). Kvco is the slope of a least-squares cubic
+through the band's points, for the reason given in section 5.
+
+The parameters are one JSON dict. Each is measured by benches/blocks.py at the corner, as listed below.
+
+| Parameter                             | Measurement                                                                      |
+|---------------------------------------|----------------------------------------------------------------------------------|
+| icp_a                                 | DC current into cp_out held at 0.6 V, mean of UP and DN, each code on its own pump |
+| bleed_fraction                        | Bleed-only current less the idle current, over icp_a, mean of the codes          |
+| reset_delay_s                         | UP and DN widths with reference and divider edges together, detector loaded by its pump |
+| r1, c1, c2, r3                        | AC admittances of the filter at cp_out with vtune held and at vtune with cp_out held |
+| c3                                    | Drawn C3 from the AC run plus c_varactor                                          |
+| c_varactor                            | Charge into vtune over the vco bench's vtune step, as benches/vco.py reads it    |
+| curves                                | Every band at seven vtune points, from the vco bench's deck (benches/vco.py)     |
+| vcomp_high_v, vcomp_low_v             | vtune ramps through each threshold both ways, clocked comparator, mean of the two |
+| bias_start_s                          | Comparator's bias current reaching 90 % of its settled value after en rises      |
+| osc_start_s                           | Tank reaching half its swing after a kick of its kT/C charge, bias already up    |
+| force_divider_ohm, force_switch_ohm   | Admittance at cp_out while force is high, split by the voltage of C1's top plate |
+| sampling_delay_s                      | Computed from t_ref, bleed_fraction and reset_delay_s                            |
+
+The model bench prints the block figures, the extremes of bandwidth and margin with the band, vtune and ratio that
+gave each, the lock time from the logic's RTL around the Plant (benches/logic_lock.py), and the fractional spur. The
+bandwidth points are every band at both window ends and the centre, and every ratio from 23.4 to 24.6 in steps of
+0.05 at each band that holds it inside the window. The pump code at each point is the table's entry for its ratio.
+
+## 2 Runs
+
+The figures below come from benches/model_stage.run at each corner through `signoff sim` with all blocks as
+schematics. The model bench's command (benches/loop.py --stage model) was not yet on this branch, so a scratch
+command bench called model_stage.run in the same environment. The tt and fast runs were made at commits 480c3c6 and
+3328436. At the slow corner the block runs of commit 3552374 completed, its spur sweep stopped on a ratio outside the
+range (since fixed), and the model rows were computed at commit 480c3c6 from the saved parameters. The fast run's
+bias start was read before the fix of section 4 and is left out.
+
+The block figures are listed below.
+
+| Figure                      | tt      | slow    | fast    |
+|-----------------------------|---------|---------|---------|
+| Icp code 0 (µA)             | 167.0   | 139.3   | 205.0   |
+| Icp code 7 (µA)             | 283.9   | 236.5   | 348.9   |
+| Bleed fraction              | 0.1257  | 0.1255  | 0.1258  |
+| Reset delay (ps)            | 583     | 816     | 426     |
+| R1 (kΩ)                     | 12.42   | 13.93   | 11.09   |
+| C1 (pF)                     | 63.06   | 69.32   | 56.76   |
+| C2 (pF)                     | 2.619   | 2.880   | 2.359   |
+| R3 (kΩ)                     | 19.88   | 22.30   | 17.73   |
+| C3 with varactors (pF)      | 0.510   | 0.500   | 0.537   |
+| Varactors on vtune (pF)     | 0.383   | 0.362   | 0.422   |
+| vcomp high, low (V)         | 0.844, 0.354 | 0.799, 0.334 | 0.884, 0.374 |
+| Bias start (ns)             | 287     | 260     | -       |
+| Oscillator start (ns)       | 4.3     | 6.4     | 3.0     |
+| Sampling delay (ns)         | 4.79    | 4.91    | 4.72    |
+
+The model's rows with the generated table (every entry at code 0) are listed below.
+
+| Row                               | tt                  | slow                | fast                | Limit        |
+|-----------------------------------|---------------------|---------------------|---------------------|--------------|
+| Least crossover (MHz)             | 0.892, band 15      | 0.689, band 15      | 1.005, band 15      | 0.7          |
+| Greatest crossover (MHz)          | 1.197, band 0       | 1.015, band 0       | 1.450, band 0       | 1.3          |
+| Least phase margin (deg)          | 58.5                | 59.0                | 57.3                | 55           |
+| Closed-loop -3 dB (MHz)           | 1.45 to 2.06        | 1.09 to 1.73        | 1.63 to 2.53        | -            |
+| Kvco at the points (MHz/V)        | 63 to 101           | 49 to 87            | 68 to 116           | -            |
+| Lock time, worst case (µs)        | 9.72 at 24.0        | 9.55 at 24.6        | 15.88 at 24.0       | 10           |
+| Fractional spur, dither on (dBc)  | -60.6               | -62.9               | -58.2               | -45, stretch |
+| Fractional spur, dither off (dBc) | -44.4 at 24.125     | -47.1 at 24.125     | -41.7 at 24.125     | -            |
+
+The table was generated from an earlier tt run (commit 37a8dd8) in which every entry was at code 3, and that run
+gave 1.14 to 1.52 MHz with 54.9 deg. The block runs take about 213 processor seconds at tt (154 of them the tuning
+transient), and the model rows about 60 more.
+
+## 3 Pump table
+
+benches/icp_table.py reads a corner's params.json and writes ICP_TABLE_RESET in rtl/nermash_pkg.sv. For each table
+entry it takes every lock point that the index rule sends there and picks the code whose least and greatest
+crossovers lie nearest, on a log scale, to 0.98 MHz. The current table was made from the tt run above, and every
+entry chose code 0, because the measured codes (167 to 284 µA at tt) lie above the currents that centre the entries.
+
+The currents that centre the entries at each corner are listed below, with the same currents expressed at tt for
+the same code (a code's current is 0.834 of its tt value at slow and 1.228 at fast).
+
+| Corner | Centring Icp at the corner (µA) | The same codes at tt (µA) |
+|--------|---------------------------------|---------------------------|
+| tt     | 151 to 173                      | 151 to 173                |
+| slow   | 138 to 173                      | 166 to 208                |
+| fast   | 157 to 189                      | 128 to 154                |
+
+No fixed code centres all three corners, because Kvco and Icp R1 both fall at slow and rise at fast. A pump range
+of about 130 to 210 µA at tt holds every corner's centre, but a table chosen at one corner leaves the others about
+20 % off. The table must be generated again once the pump's codes and the oscillator's bank and bias have changed.
+
+## 4 Failures met
+
+The spline's slope was first taken as Kvco. The vco bench's plateaus scatter by up to 0.47 MHz about a smooth curve
+at tt (band 8's point at 0.3 V, which follows the bank's largest step), and the spline turned that into 98 MHz/V at
+0.354 V where a cubic fit gives 90 MHz/V. The gain now comes from the least-squares cubic, and the bench prints the
+largest distance of a point from it (curve_residual_max_mhz).
+
+The filter preset was first one resistance from cp_out and C1 to vdd / 2, set to the 1.08 kΩ measured at cp_out.
+That is mostly the switch from cp_out to C1, so C1 was preset ten times too slowly. The divider on C1 (102 Ω at tt)
+and the switch (980 Ω) are now measured apart and modelled as such.
+
+The comparator's ramps were first fixed at 0.30 to 0.40 V and 0.80 to 0.90 V, and the slow corner's high threshold
+of 0.799 V fell outside. The ramps now run 80 mV either side of 0.29 vdd and 0.71 vdd.
+
+The enable's edge couples a spike into the comparator's bias current, which at fast exceeded 90 % of the settled
+current and gave a bias start of 0.05 ns. The start is now the last rise through 90 %.
+
+## 5 Open findings
+
+The lock time misses 10 µs at fast (15.9 µs) and lies within 0.5 µs of it at tt and slow. The loop's own settling does
+not explain it. A Python loop around the same tt Plant from a 50 ns preset at band 7 reaches 10 ppm 3.8 µs after
+release at code 0 or 3, while the RTL's lock pin rises at 3.6 µs and 10 ppm follows only at 9.7 µs (tt, code 0).
+At tt with every entry at code 3 the RTL cases took 14.8 to 15.9 µs.
+
+The bandwidth rows fail at slow (0.689 MHz) and fast (1.450 MHz) at the bands outside the specified range (band 15
+at ratio 21.2, band 0 at 26.6). Kvco at the lock points spans 49 to 116 MHz/V over the corners, more than the ±6 %
+that the plan allowed after the table, and Icp R1 rises 10 % from tt to fast. A table chosen at tt cannot centre all
+three corners.
+
+The drawn C3 measures 0.126 pF at tt (0.105 pF of MIM and 15 fF of wire), so C3 in total is 0.51 pF as planned.
+
+The reset delay is 583 ps at tt and 816 ps at slow, against 150 to 250 ps in the plan. It costs about 0.2 deg of
+margin at 1 MHz through the sampling delay.
+
+## 6 Limits of the model
+
+The pump delivers the mean of its UP and DN currents, so mismatch and the pump's switching transients are not
+modelled, and the currents are static. The model carries no device noise. The jitter comes from
+benches/noise_runs.py. The oscillator starts from a kick of its kT/C charge, which stands in for noise. The spur
+figure is the highest peak of the output phase's spectrum. With the dither on, that peak is shaped quantization
+noise and not a line, so the figure bounds the spurs from above. The bandwidth sweep takes every band that holds a
+ratio inside the window, which includes the band that the search picks.
