@@ -41,10 +41,9 @@ bandwidth points are every band at both window ends and the centre, and every ra
 
 The figures below come from benches/model_stage.run at each corner through `signoff sim` with all blocks as
 schematics. The model bench's command (benches/loop.py --stage model) was not yet on this branch, so a scratch
-command bench called model_stage.run in the same environment. The tt and fast runs were made at commits 480c3c6 and
-3328436. At the slow corner the block runs of commit 3552374 completed, its spur sweep stopped on a ratio outside the
-range (since fixed), and the model rows were computed at commit 480c3c6 from the saved parameters. The fast run's
-bias start was read before the fix of section 4 and is left out.
+command bench called model_stage.run in the same environment. The tt and fast runs were made at commit 480c3c6. At
+the slow corner the block runs of commit 3552374 completed, its spur sweep stopped on a ratio outside the range
+(since fixed), and the model rows were computed at commit 480c3c6 from the saved parameters.
 
 The block figures are listed below.
 
@@ -60,8 +59,8 @@ The block figures are listed below.
 | R3 (kΩ)                     | 19.88   | 22.30   | 17.73   |
 | C3 with varactors (pF)      | 0.510   | 0.500   | 0.537   |
 | Varactors on vtune (pF)     | 0.383   | 0.362   | 0.422   |
-| vcomp high, low (V)         | 0.844, 0.354 | 0.799, 0.334 | 0.884, 0.374 |
-| Bias start (ns)             | 287     | 260     | -       |
+| vcomp high, low (V)         | 0.844, 0.354 | 0.799, 0.334 | 0.883, 0.373 |
+| Bias start (ns)             | 287     | 260     | 235     |
 | Oscillator start (ns)       | 4.3     | 6.4     | 3.0     |
 | Sampling delay (ns)         | 4.79    | 4.91    | 4.72    |
 
@@ -74,13 +73,13 @@ The model's rows with the generated table (every entry at code 0) are listed bel
 | Least phase margin (deg)          | 58.5                | 59.0                | 57.3                | 55           |
 | Closed-loop -3 dB (MHz)           | 1.45 to 2.06        | 1.09 to 1.73        | 1.63 to 2.53        | -            |
 | Kvco at the points (MHz/V)        | 63 to 101           | 49 to 87            | 68 to 116           | -            |
-| Lock time, worst case (µs)        | 9.72 at 24.0        | 9.55 at 24.6        | 15.88 at 24.0       | 10           |
-| Fractional spur, dither on (dBc)  | -60.6               | -62.9               | -58.2               | -45, stretch |
+| Lock time, worst case (µs)        | 9.72 at 24.0        | 9.55 at 24.6        | 15.98 at 24.0       | 10           |
+| Fractional spur, dither on (dBc)  | -60.6               | -62.9               | -58.7               | -45, stretch |
 | Fractional spur, dither off (dBc) | -44.4 at 24.125     | -47.1 at 24.125     | -41.7 at 24.125     | -            |
 
 The table was generated from an earlier tt run (commit 37a8dd8) in which every entry was at code 3, and that run
-gave 1.14 to 1.52 MHz with 54.9 deg. The block runs take about 213 processor seconds at tt (154 of them the tuning
-transient), and the model rows about 60 more.
+gave 1.14 to 1.52 MHz with 54.9 deg. The block runs take about 213 processor seconds at tt and 258 at fast (154 and
+191 of them the tuning transient), and the model rows about 60 more.
 
 ## 3 Pump table
 
@@ -121,7 +120,7 @@ current and gave a bias start of 0.05 ns. The start is now the last rise through
 
 ## 5 Open findings
 
-The lock time misses 10 µs at fast (15.9 µs) and lies within 0.5 µs of it at tt and slow. The loop's own settling does
+The lock time misses 10 µs at fast (16.0 µs) and lies within 0.5 µs of it at tt and slow. The loop's own settling does
 not explain it. A Python loop around the same tt Plant from a 50 ns preset at band 7 reaches 10 ppm 3.8 µs after
 release at code 0 or 3, while the RTL's lock pin rises at 3.6 µs and 10 ppm follows only at 9.7 µs (tt, code 0).
 At tt with every entry at code 3 the RTL cases took 14.8 to 15.9 µs.
