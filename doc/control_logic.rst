@@ -423,8 +423,8 @@ closes its loops around nermash.model.Plant with the design's own values from te
 every reference edge it copies en, band, icp, bleed_en, vtune_force and pfd_rst_n into the plant and returns the
 plant's vcomp reading on hi and lo. At every divider edge it pulses div_clk and passes 16 + p as the modulus of the
 next period. The lock time runs from enable to the point after which the oscillator's frequency, averaged over 64
-reference cycles from the plant's own phase, stays within 10 ppm of the target. Averaging over whole reference
-cycles removes the pump's ripple, and the plant's phase is used because the divider's edges carry the modulator's
+reference cycles from the plant's own cycle count, stays within 10 ppm of the target. Averaging over whole reference
+cycles removes the pump's ripple, and the plant's count is used because the divider's edges carry the modulator's
 steps of several oscillator periods.
 
 The cases are listed below. Their results are in section 11.

@@ -45,7 +45,7 @@ DIV_PULSE_S = 2e-9
 TOLERANCE_PPM = 10.0
 
 # The divider's edges carry the modulator's phase steps of several oscillator
-# periods, so the frequency is taken from the plant's own oscillator phase and
+# periods, so the frequency is taken from the plant's own cycle count and
 # averaged over whole reference cycles, which removes the pump's ripple.
 AVERAGE_CYCLES = 64
 
@@ -154,7 +154,6 @@ class Loop:
         self.div_fall = None
         self.p_latest = 8
         self.origin_ps = get_sim_time("ps")
-        self.cycles_done = 0
         self.modulus = 24
         self.divider_edges = 0
         self.release_error = None
@@ -229,7 +228,7 @@ class Loop:
             self.lock_at = plant.time
         elif not lock:
             self.lock_at = None
-        cycles = self.cycles_done + plant.divider_phase if plant.last_edge is not None else math.nan
+        cycles = plant.cycles if plant.last_edge is not None else math.nan
         self.samples.append((plant.time, cycles, plant.vtune, plant.band, lock, plant.force))
 
     def _shift_divider(self, error):
@@ -267,7 +266,6 @@ class Loop:
 
             edge = self.plant.advance(t_next, modulus)
             if edge is not None:
-                self.cycles_done += modulus
                 self.divider_edges += 1
                 modulus = await self._divider_edge(edge)
                 self.modulus = modulus

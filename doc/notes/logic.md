@@ -86,15 +86,30 @@ while the frequency held (case pump_code_seven_bleed_toggle, RTL of commit 564fc
 ### Cause
 
 The bleed sets the lock point's phase offset, so switching it off is a phase step of about 1 ns. The loop's response
-lifted vtune above the window for about 37 reference cycles, and the detector took any sample outside the window for
-a loss of lock.
+lifted vtune above the window for about 37 reference cycles, and the detector took any sample outside the window for a
+loss of lock.
 
 ### Fix
 
 vtune must stay outside for 64 consecutive cycles, a whole window, before lock is lost. A real loss, such as the ratio
 jump of lol_ratio_jump_relock, keeps vtune at a rail and is still caught.
 
-## 6 Tool limits met
+## 6 Lock time at the corners' plants
+
+The model bench's first runs (doc/notes/model.md) used the logic merged at commit e18bbcc and found worst 10 ppm lock
+times of 9.72 us at tt, 9.55 us at slow and 15.98 us at fast. The parameter files that those runs wrote at each corner
+were then run through benches/logic_lock.lock_cases with the logic of commit e5bae7e, at ratios 23.4 to 24.6 in steps
+of 0.1 (model, scratch runs outside the project). The worst cases are listed below.
+
+| Corner | Worst 10 ppm lock (us) | At ratio | Bands used |
+|--------|------------------------|----------|------------|
+| tt     | 8.95                   | 23.9     | 9 to 4     |
+| slow   | 9.15                   | 23.7     | 5 to 0     |
+| fast   | 8.16                   | 24.4     | 15 to 9    |
+
+Every case locked without cal_fail. At slow, 24.6 ends on band 0, so the coverage there has no band to spare.
+
+## 7 Tool limits met
 
 Icarus 13 supports neither packed nor unpacked array parameters, so ICP_TABLE_RESET is a flat 48-bit vector with entry
 15 leftmost. It also reserves inside as a keyword in port lists, even though it does not support inside expressions.
