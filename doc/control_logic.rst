@@ -26,7 +26,7 @@ The modules are listed below.
      - Function
    * - nermash_logic
      - both
-     - Top level, pins as in spice/nermash_analog.sp
+     - Top level, joined to spice/nermash_analog.sp
    * - pll_ctrl
      - both
      - Reset synchronizers, dither synchronizer and the blocks below
@@ -58,7 +58,8 @@ through two flops of each domain's clock, so the div_clk side stays in reset unt
 2 Pins
 ======
 
-The pins of nermash_logic are listed below. They match the pins of spice/nermash_analog.sp.
+The pins of nermash_logic are listed below. They connect to the pins of the same names of spice/nermash_analog.sp,
+except that pfd_rst_n drives its rst_n and the buses split into b0 to b3, icp0 to icp2 and p0 to p3.
 
 .. list-table:: Pins
    :header-rows: 1
