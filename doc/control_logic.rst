@@ -342,8 +342,8 @@ A single excursion is not enough to reject a band, because the settling overshoo
 near a threshold also leaves the window.
 
 The first trial is the band that holds the ratio at the design values, 10 - floor(3 k / 8) for the pump table index k
-of section 6, which runs from band 10 at 23.4 to band 5 at 24.6. A typical part therefore ends its search on the
-first trial, and the shift of a few bands at a corner is found by the bisection that follows. In manual mode the only
+of section 6, which runs from band 10 at 23.4 to band 5 at 24.6. At the design values most ratios therefore end the
+search on the first trial, and the shift of a few bands at a corner is found by the bisection that follows. In manual mode the only
 trial is BAND.manual_band, and the sequencer goes on to TABLE after ACQUIRE without a decision.
 
 cal_fail is set only when band 0 still asks for more frequency or band 15 for less. The loop is then opened
@@ -351,8 +351,7 @@ cal_fail is set only when band 0 still asks for more frequency or band 15 for le
 two neighbours of the target have both been rejected, one of the readings was a phase transient longer than the
 acquisition wait, so the other neighbour is tried once more. If it is rejected again, the search ends on it.
 
-The search fits the lock budget in the logic bench around the design plant. The 10 ppm lock time from enable is given
-in section 10.
+The 10 ppm lock times from enable that the logic bench measured around the design plant are given in section 11.
 
 6 Pump table
 ============
