@@ -281,8 +281,12 @@ def filter_values(table):
     forced, plate = low[5] - 1 / r3, low[7]
     if not (forced > 1 / r3 and 0 < plate < 1):
         raise BlockError("force does not connect cp_out to its preset")
+    # R1 joins cp_out to the plate beside the switch, so its conductance is taken out of the path
+    path = (1 - plate) / forced
+    if not path < r1:
+        raise BlockError("the path from cp_out to C1 while forced is not below R1")
     return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3_drawn": c3,
-            "force_divider_ohm": plate / forced, "force_switch_ohm": (1 - plate) / forced}
+            "force_divider_ohm": plate / forced, "force_switch_ohm": 1 / (1 / path - 1 / r1)}
 
 
 # ============================================================================

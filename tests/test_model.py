@@ -545,8 +545,9 @@ def filter_table(r1=12.5e3, c1=63e-12, c2=2.6e-12, r3=20e3, c3=0.12e-12, divider
         s = 2j * math.pi * f
         ya = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / r3
         yb = 1 / r3 + s * c3
-        yc = 1 / r3 + 1 / (divider + switch)
-        plate = divider / (divider + switch)
+        path = 1 / (1 / switch + 1 / r1)
+        yc = 1 / r3 + 1 / (divider + path)
+        plate = divider / (divider + path)
         rows.append([f, ya.real, ya.imag, yb.real, yb.imag, yc.real, yc.imag, plate])
     return np.array(rows)
 

@@ -110,7 +110,8 @@ largest distance of a point from it (curve_residual_max_mhz).
 
 The filter preset was first one resistance from cp_out and C1 to vdd / 2, set to the 1.08 kΩ measured at cp_out.
 That is mostly the switch from cp_out to C1, so C1 was preset ten times too slowly. The divider on C1 (102 Ω at tt)
-and the switch (980 Ω) are now measured apart and modelled as such.
+and the switch are now measured apart and modelled as such. The switch was at first read with R1 in parallel
+(980 Ω at tt, 1063 Ω once R1 is taken out), and the tt lock cases give the same times with either value.
 
 The comparator's ramps were first fixed at 0.30 to 0.40 V and 0.80 to 0.90 V, and the slow corner's high threshold
 of 0.799 V fell outside. The ramps now run 80 mV either side of 0.29 vdd and 0.71 vdd.
@@ -135,7 +136,14 @@ The drawn C3 measures 0.126 pF at tt (0.105 pF of MIM and 15 fF of wire), so C3 
 The reset delay is 583 ps at tt and 816 ps at slow, against 150 to 250 ps in the plan. It costs about 0.2 deg of
 margin at 1 MHz through the sampling delay.
 
-## 6 Limits of the model
+## 6 Planted fault
+
+tests/faults/lf_r1_short.patch draws R1 at a tenth of its length. On a scratch copy of commit aafe31e with the patch
+applied, the model stage at tt (same scratch command bench) measured R1 at 1.31 kΩ, a least crossover of
+0.431 MHz and a least margin of 9.7 deg, and no lock case reached 10 ppm, so bandwidth_low, phase_margin and
+lock_time fail.
+
+## 7 Limits of the model
 
 The pump delivers the mean of its UP and DN currents, so mismatch and the pump's switching transients are not
 modelled, and the currents are static. The model carries no device noise. The jitter comes from
