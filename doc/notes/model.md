@@ -138,7 +138,7 @@ margin at 1 MHz through the sampling delay.
 
 ## 6 Planted fault
 
-tests/faults/lf_r1_short.patch draws R1 at a tenth of its length. On a scratch copy of commit aafe31e with the patch
+tests/faults/lf_r1_short.patch draws R1 at a tenth of its length. On a scratch copy of commit 492bbfa with the patch
 applied, the model stage at tt (same scratch command bench) measured R1 at 1.31 kΩ, a least crossover of
 0.431 MHz and a least margin of 9.7 deg, and no lock case reached 10 ppm, so bandwidth_low, phase_margin and
 lock_time fail.
