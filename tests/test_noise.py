@@ -1,0 +1,249 @@
+# ============================================================================
+# test_noise.py  phase-noise arithmetic and the jitter integral
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from nermash import mash, noise  # noqa: E402
+
+F_REF = 125e6
+CARRIER = 3e9
+GRID = np.logspace(3, 8, 201)
+
+# design values of the loop filter, pump and oscillator
+DESIGN = {"icp": 200e-6, "kvco": 64e6, "ratio": 24, "r1": 12.5e3, "c1": 63e-12, "c2": 2.6e-12,
+          "r3": 20e3, "c3": 0.5e-12}
+
+
+def design_gain(freq, delay=0.0):
+    """Open-loop gain of the design, written out here apart from the module."""
+    s = 2j * np.pi * np.asarray(freq)
+    d = DESIGN
+    z1 = d["r1"] + 1 / (s * d["c1"])
+    z3 = d["r3"] + 1 / (s * d["c3"])
+    vtune = 1 / (s * d["c2"] + 1 / z1 + 1 / z3) / (1 + s * d["c3"] * d["r3"])
+    return d["icp"] * vtune * d["kvco"] / (s * d["ratio"]) * np.exp(-s * delay)
+
+
+# ---- jitter integral ----
+
+def test_flat_spectrum_integral():
+    level = -110.0
+    expected = math.sqrt(2 * 10 ** (level / 10) * (40e6 - 10e3)) / (2 * math.pi * CARRIER)
+    got = noise.jitter(GRID, np.full_like(GRID, level), CARRIER)
+    assert got == pytest.approx(expected, rel=1e-9)
+
+
+def test_twenty_db_per_decade_integral():
+    # L(f) = L1 (f1 / f)^2 integrates to L1 f1^2 (1 / fa - 1 / fb)
+    l1, f1 = -90.0, 1e6
+    spectrum = l1 - 20 * np.log10(GRID / f1)
+    power = 10 ** (l1 / 10) * f1**2 * (1 / 10e3 - 1 / 40e6)
+    expected = math.sqrt(2 * power) / (2 * math.pi * CARRIER)
+    assert noise.jitter(GRID, spectrum, CARRIER) == pytest.approx(expected, rel=1e-9)
+
+
+def test_integral_catches_a_factor_of_two_in_power():
+    flat = noise.jitter(GRID, np.full_like(GRID, -120.0), CARRIER)
+    raised = noise.jitter(GRID, np.full_like(GRID, -120.0 + 10 * math.log10(2)), CARRIER)
+    assert raised / flat == pytest.approx(math.sqrt(2), rel=1e-6)
+
+
+def test_band_edges_between_grid_points():
+    grid = np.logspace(3, 8, 11)
+    level = -100.0
+    expected = math.sqrt(2 * 10 ** (level / 10) * (40e6 - 10e3)) / (2 * math.pi * CARRIER)
+    assert noise.jitter(grid, np.full_like(grid, level), CARRIER) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("freq, level", [
+    (np.array([1e3]), np.array([-100.0])),
+    (np.array([1e6, 1e3, 1e8]), np.array([-100.0, -100.0, -100.0])),
+    (np.logspace(3, 8, 5), np.array([-100.0, np.nan, -100.0, -100.0, -100.0])),
+    (np.logspace(3, 8, 5), np.full(4, -100.0)),
+    (np.logspace(5, 8, 5), np.full(5, -100.0)),
+])
+def test_garbled_spectrum_fails(freq, level):
+    with pytest.raises(ValueError):
+        noise.jitter(freq, level, CARRIER)
+
+
+# ---- impulse sensitivity ----
+
+def test_sinusoidal_isf():
+    # h(x) = H cos x with white density S gives L = H^2 S / (4 w^2)
+    phases = np.linspace(0, 2 * np.pi, 24, endpoint=False)
+    height, density = 3e10, 1e-22
+    isf = height * np.cos(phases)
+    got = noise.isf_phase_noise(GRID, isf, np.full(24, density))
+    expected = height**2 * density / (4 * (2 * np.pi * GRID) ** 2)
+    assert np.allclose(got, expected, rtol=1e-9)
+
+
+def test_isf_mean_upconverts_flicker():
+    # h = D + H cos x, density S (1 + fc / f): white part (D^2 + H^2 / 2) S, flicker D^2 S fc / f
+    phases = np.linspace(0, 2 * np.pi, 24, endpoint=False)
+    mean, height, density, corner = 4e10, 3e10, 1e-22, 1e6
+    isf = mean + height * np.cos(phases)
+    low = np.outer(np.ones(24), density * (1 + corner / GRID))
+    got = noise.isf_phase_noise(GRID, isf, np.full(24, density), low)
+    omega = 2 * np.pi * GRID
+    expected = ((mean**2 + height**2 / 2) * density + mean**2 * density * corner / GRID) / (2 * omega**2)
+    assert np.allclose(got, expected, rtol=1e-9)
+
+
+def test_isf_rejects_mismatched_inputs():
+    with pytest.raises(ValueError):
+        noise.isf_phase_noise(GRID, np.ones(12), np.ones(11))
+    with pytest.raises(ValueError):
+        noise.isf_phase_noise(GRID, np.ones(12), -np.ones(12))
+    with pytest.raises(ValueError):
+        noise.isf_phase_noise(GRID, np.ones(12), np.ones(12), np.ones((12, 3)))
+
+
+def synthetic_crossings(period, kicks, steps, stop):
+    """Rising crossings of a clean oscillator whose phase jumps by steps (rad) at kicks."""
+    times, offset, t = [], 0.0, 0.0
+    pending = list(zip(kicks, steps))
+    while t < stop:
+        while pending and pending[0][0] < t + offset:
+            offset -= pending.pop(0)[1] / (2 * np.pi) * period
+        times.append(t + offset)
+        t += period
+    return np.array(times)
+
+
+def test_kick_response_finds_phase_and_step():
+    period = 1 / 3.04e9
+    kicks = (16.3 + np.arange(6) * (11 + 1 / 6)) * period
+    steps = np.array([0.02, -0.01, 0.005, 0.03, -0.025, 0.0])
+    crossings = synthetic_crossings(period, kicks, steps, kicks[-1] + 4e-9)
+    phases, found = noise.kick_response(crossings, kicks, (1.6e-9, 0.05e-9), (1.5e-9, 3.5e-9))
+    assert np.allclose(found, steps, atol=1e-9)
+    # each kick lies a sixth of a cycle further on, less the steps already taken
+    drift = np.concatenate(([0.0], np.cumsum(steps[:-1]))) / (2 * np.pi)
+    expected = 2 * np.pi * ((0.3 + np.arange(6) / 6 + drift) % 1.0)
+    assert np.allclose(phases, expected, atol=1e-6)
+
+
+def test_kick_response_needs_crossings():
+    with pytest.raises(ValueError):
+        noise.kick_response(np.array([1e-9, 2e-9]), np.array([1.5e-9]), (1e-9, 0), (0, 1e-9))
+
+
+def test_fourier_fit_recovers_harmonics():
+    phases = np.random.default_rng(1).uniform(0, 2 * np.pi, 30)
+    values = 0.1 + np.cos(phases) - 0.4 * np.sin(3 * phases)
+    coefficients = noise.fourier_fit(phases, values, harmonics=5)
+    assert coefficients[0] == pytest.approx(0.1, abs=1e-9)
+    assert coefficients[1] == pytest.approx(1.0, abs=1e-9)
+    assert coefficients[6] == pytest.approx(-0.4, abs=1e-9)
+
+
+# ---- loop shaping ----
+
+def test_open_loop_matches_design_formula():
+    d = DESIGN
+    got = noise.open_loop(GRID, d["icp"], d["kvco"], d["ratio"], d["r1"], d["c1"], d["c2"], d["r3"], d["c3"], 1e-9)
+    assert np.allclose(got, design_gain(GRID, 1e-9), rtol=1e-9)
+    crossover = GRID[np.argmin(np.abs(np.abs(got) - 1))]
+    assert 0.8e6 < crossover < 1.25e6
+
+
+def test_low_and_high_pass_split_the_loop():
+    gain = design_gain(GRID)
+    assert noise.low_pass(gain)[0] == pytest.approx(1.0, abs=1e-3)
+    assert noise.high_pass(gain)[-1] == pytest.approx(1.0, abs=2e-2)
+    assert noise.high_pass(gain)[0] < 1e-6
+
+
+def test_resistor_noise_in_band_is_r1_over_r1_c1():
+    # far below the zero the loop cancels it; far above the poles it falls as 1/f^4 or faster
+    d = DESIGN
+    gain = design_gain(GRID)
+    r1 = noise.resistor_phase_noise(GRID, "r1", d["r1"], d["c1"], d["c2"], d["r3"], d["c3"], d["kvco"], gain)
+    r3 = noise.resistor_phase_noise(GRID, "r3", d["r1"], d["c1"], d["c2"], d["r3"], d["c3"], d["kvco"], gain)
+    peak = GRID[np.argmax(r1)]
+    assert 2e5 < peak < 5e6
+    # open-loop check near 3 MHz: R1's voltage reaches vtune through C2 and the R3 C3 pole
+    f = np.array([3e6, 3.1e6])
+    s = 2j * np.pi * f
+    transfer = (1 / (d["r1"] + 1 / (s * d["c1"]))) / (s * d["c2"] + 1 / (d["r1"] + 1 / (s * d["c1"]))
+                                                     + 1 / (d["r3"] + 1 / (s * d["c3"]))) / (1 + s * d["c3"] * d["r3"])
+    expected = 0.5 * (d["kvco"] / f) ** 2 * np.abs(transfer) ** 2 * 4 * noise.BOLTZMANN * 300.15 * d["r1"]
+    got = noise.resistor_phase_noise(f, "r1", d["r1"], d["c1"], d["c2"], d["r3"], d["c3"], d["kvco"], np.zeros(2))
+    assert np.allclose(got, expected, rtol=1e-9)
+    assert np.all(r3 > 0)
+    with pytest.raises(ValueError):
+        noise.resistor_phase_noise(GRID, "r2", 1, 1, 1, 1, 1, 1, gain)
+
+
+def test_reference_floor_is_raised_by_the_ratio():
+    gain = design_gain(GRID)
+    level = noise.to_dbc(noise.reference_phase_noise(GRID, -150.0, 24, gain))
+    assert level[0] == pytest.approx(-150 + 20 * math.log10(24), abs=0.01)
+    assert level[-1] < level[0] - 30
+
+
+def test_pump_noise_referred_to_the_output():
+    # 1 pA/rtHz on 200 uA is 2 pi 5e-9 rad/rtHz at the detector, times 24
+    got = noise.pump_phase_noise(np.array([1e3, 2e3]), 1e-24, 200e-6, 24, np.array([1e9, 1e9]))
+    expected = 0.5 * (2 * np.pi * 1e-12 / 200e-6 * 24) ** 2
+    assert got[0] == pytest.approx(expected, rel=1e-6)
+
+
+# ---- quantization ----
+
+def test_quantization_slopes():
+    low = np.array([1e5, 1e6])
+    ratio = noise.quantization_frequency_noise(low, F_REF)
+    assert 10 * math.log10(ratio[1] / ratio[0]) == pytest.approx(60, abs=0.1)
+    phase = noise.quantization_phase_noise(low, F_REF)
+    assert 10 * math.log10(phase[1] / phase[0]) == pytest.approx(40, abs=0.1)
+
+
+def welch(samples, segment=4096):
+    samples = samples - samples.mean()
+    window = np.hanning(segment)
+    step = segment // 2
+    chunks = [samples[k:k + segment] for k in range(0, len(samples) - segment + 1, step)]
+    power = np.mean([np.abs(np.fft.rfft(chunk * window)) ** 2 for chunk in chunks], axis=0)
+    density = 2 * power / (F_REF * np.sum(window**2))
+    return np.fft.rfftfreq(segment, 1 / F_REF), density
+
+
+@pytest.fixture(scope="module")
+def modulator_run():
+    u, _ = mash.run(round(0.3 * 2**24), 2**16, dither=True)
+    return u[8:].astype(float)
+
+
+def test_quantization_level_against_mash(modulator_run):
+    freq, density = welch(modulator_run)
+    band = (freq > 3e6) & (freq < 30e6)
+    model = noise.quantization_frequency_noise(freq[band], F_REF)
+    offset = 10 * np.log10(np.mean(density[band]) / np.mean(model))
+    assert abs(offset) < 1.0
+
+
+def test_quantization_phase_against_mash(modulator_run):
+    # running sum of the ratio error, one count is 2 pi at the output
+    cycles = np.cumsum(modulator_run - modulator_run.mean())
+    freq, density = welch(cycles)
+    band = (freq > 3e6) & (freq < 30e6)
+    measured = 0.5 * (2 * np.pi) ** 2 * density[band]
+    model = noise.quantization_phase_noise(freq[band], F_REF)
+    assert abs(10 * np.log10(np.mean(measured) / np.mean(model))) < 1.0
+
+
+def test_quantization_slope_of_mash_output(modulator_run):
+    slope = mash.noise_slope(modulator_run, 0.002, 0.02)
+    assert slope == pytest.approx(60, abs=6)
