@@ -172,7 +172,7 @@ def fourier_value(coefficients, phases):
     return value
 
 
-def isf_phase_noise(freq, isf, carrier_density, low_density=None):
+def isf_phase_noise(freq, isf, carrier_density, low_density=None, sign=None):
     """L(f) as a ratio from the Hajimiri-Lee impulse sensitivity of one noise source.
 
     isf holds the phase step per unit of injected charge (rad/C) at evenly
@@ -180,9 +180,11 @@ def isf_phase_noise(freq, isf, carrier_density, low_density=None):
     density (A^2/Hz) into the tank at the same phases, taken near the carrier.
     Its rms over the cycle sets the 1/f^2 part. low_density (phases x offsets)
     is the density at the offset frequency itself. Its excess over the
-    carrier density is flicker noise, upconverted by the cycle's mean of
-    |isf| times its root. Using |isf| bounds the sign of the modulation from
-    above, because .noise returns densities without it.
+    carrier density is flicker noise, which the cycle's mean of the effective
+    sensitivity, isf times the root of the density, upconverts. .noise gives
+    densities without a sign, so sign (+1 or -1 at each phase) restores the
+    direction of the injected current, and is +1 throughout for a source that
+    feeds one tank node.
     """
     freq = _offsets(freq)
     isf = _finite("isf", isf)
@@ -198,14 +200,45 @@ def isf_phase_noise(freq, isf, carrier_density, low_density=None):
         low_density = _finite("low density", low_density)
         if low_density.shape != (len(isf), len(freq)):
             raise ValueError("low density must be phases by offsets")
+        sign = np.ones_like(isf) if sign is None else _finite("sign", sign)
+        if sign.shape != isf.shape or not np.all(np.abs(sign) == 1):
+            raise ValueError("sign must be +1 or -1 at each phase")
         excess = np.sqrt(np.clip(low_density - carrier_density[:, None], 0, None))
-        flicker = np.mean(np.abs(isf)[:, None] * excess, axis=0) ** 2
+        flicker = np.mean((isf * sign)[:, None] * excess, axis=0) ** 2
     return (white + flicker) / (2 * omega**2)
 
 
 # ----------------------------------------------------------------------------
 # Sources referred to the output
 # ----------------------------------------------------------------------------
+
+def windowed_density(freq, grid, density, share, f_ref, harmonics=64):
+    """Density at freq of a current that reaches the filter for share of every reference cycle.
+
+    The charge of each cycle is the current seen through a window of
+    share / f_ref, so every band about a multiple of f_ref aliases down with
+    the window's sinc^2. White noise is scaled by share, and noise much slower
+    than the window by share^2.
+    """
+    freq = _offsets(freq)
+    grid = _offsets(grid)
+    density = _finite("density", density)
+    if density.shape != grid.shape or np.any(density < 0):
+        raise ValueError("density must be one value, not negative, at each grid frequency")
+    if not 0 < share <= 1:
+        raise ValueError(f"share {share!r} of the cycle is outside 0 to 1")
+    if share == 1:
+        return np.interp(np.log10(freq), np.log10(grid), density)
+    width = share / f_ref
+    total = np.zeros_like(freq)
+    for m in range(-harmonics, harmonics + 1):
+        shifted = freq + m * f_ref
+        away = np.abs(shifted)
+        if np.any((away < grid[0]) | (away > grid[-1])):
+            raise ValueError(f"the density grid {grid[0]:g} to {grid[-1]:g} Hz does not reach harmonic {m}")
+        total += np.sinc(shifted * width) ** 2 * np.interp(np.log10(away), np.log10(grid), density)
+    return share**2 * total
+
 
 def pump_phase_noise(freq, current_density, icp, ratio, gain):
     """L(f) of the pump's current noise (A^2/Hz, averaged over the reference cycle)."""

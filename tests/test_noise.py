@@ -100,6 +100,23 @@ def test_isf_mean_upconverts_flicker():
     assert np.allclose(got, expected, rtol=1e-9)
 
 
+def test_isf_sign_turns_an_odd_sensitivity_into_a_mean():
+    # a tail source splits between the sides, so its sign follows the half cycle
+    phases = (np.arange(24) + 0.5) * 2 * np.pi / 24
+    height, density, corner = 3e10, 1e-22, 1e6
+    isf = height * np.sin(phases)
+    sign = np.where(np.sin(phases) >= 0, 1.0, -1.0)
+    low = np.outer(np.ones(24), density * (1 + corner / GRID))
+    plain = noise.isf_phase_noise(GRID, isf, np.full(24, density), low)
+    signed = noise.isf_phase_noise(GRID, isf, np.full(24, density), low, sign)
+    omega = 2 * np.pi * GRID
+    assert np.allclose(plain, height**2 / 2 * density / (2 * omega**2), rtol=1e-9)
+    mean = np.mean(np.abs(isf))
+    expected = (height**2 / 2 * density + mean**2 * density * corner / GRID) / (2 * omega**2)
+    assert np.allclose(signed, expected, rtol=1e-9)
+    assert abs(mean - 2 * height / np.pi) < 0.01 * height
+
+
 def test_isf_rejects_mismatched_inputs():
     with pytest.raises(ValueError):
         noise.isf_phase_noise(GRID, np.ones(12), np.ones(11))
@@ -107,6 +124,8 @@ def test_isf_rejects_mismatched_inputs():
         noise.isf_phase_noise(GRID, np.ones(12), -np.ones(12))
     with pytest.raises(ValueError):
         noise.isf_phase_noise(GRID, np.ones(12), np.ones(12), np.ones((12, 3)))
+    with pytest.raises(ValueError):
+        noise.isf_phase_noise(GRID, np.ones(12), np.ones(12), np.ones((12, len(GRID))), np.zeros(12))
 
 
 def synthetic_crossings(period, kicks, steps, stop):
@@ -198,6 +217,26 @@ def test_pump_noise_referred_to_the_output():
     got = noise.pump_phase_noise(np.array([1e3, 2e3]), 1e-24, 200e-6, 24, np.array([1e9, 1e9]))
     expected = 0.5 * (2 * np.pi * 1e-12 / 200e-6 * 24) ** 2
     assert got[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_window_passes_share_of_white_noise():
+    grid = np.logspace(2, 11, 200)
+    got = noise.windowed_density(np.array([1e4, 1e6]), grid, np.full(200, 1e-22), 0.125, F_REF, harmonics=700)
+    assert np.allclose(got, 0.125 * 1e-22, rtol=0.01)
+
+
+def test_window_passes_share_squared_of_slow_noise():
+    grid = np.logspace(2, 11, 200)
+    slow = np.where(grid < 1e7, 1e-20, 0.0)
+    got = noise.windowed_density(np.array([1e4, 1e6]), grid, slow, 0.125, F_REF)
+    assert np.allclose(got, 0.125**2 * 1e-20, rtol=0.01)
+
+
+def test_window_rejects_a_short_grid():
+    with pytest.raises(ValueError):
+        noise.windowed_density(GRID, np.logspace(2, 8, 20), np.ones(20), 0.125, F_REF)
+    with pytest.raises(ValueError):
+        noise.windowed_density(GRID, np.logspace(2, 11, 20), np.ones(20), 1.5, F_REF)
 
 
 # ---- quantization ----
