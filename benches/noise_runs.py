@@ -4,6 +4,7 @@
 # ============================================================================
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -14,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nermash import noise, raw  # noqa: E402
+from nermash import noise, raw, tuning  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -63,6 +64,8 @@ SHARED = ("xvco.xmt.", "xvco.xmd.", "xbias.")
 
 # .noise needs an input source with an AC value; this one drives nothing
 NOISE_INPUT = ["vinput input 0 dc 0 ac 1", "rinput input 0 1k"]
+# KLU gives wrong .noise results, so every noise deck names the sparse solver
+SPARSE = ".options sparse"
 
 SOURCES = ("oscillator", "pump", "filter", "reference", "divider", "quantization")
 
@@ -84,7 +87,7 @@ def simulate(folder, name, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
-    if done.returncode or "Error" in output or "simulation(s) aborted" in output:
+    if done.returncode or re.search(r"(?m)^(Error|ERROR)|simulation\(s\) aborted|Timestep too small", output):
         raise NoiseFailure(f"ngspice failed on {path}; see {name}.log")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
@@ -105,7 +108,7 @@ def bits(value, count):
 
 
 def oscillator_lines(band, vtune):
-    """Bias, oscillator, coil and vbuf with their next stages, as on the vco bench."""
+    """Bias, oscillator, coil and vbuf, with vbuf's next stages as their input capacitance."""
     b0, b1, b2, b3 = bits(band, 4)
     return [
         "vvdd vdd 0 {vdd}",
@@ -166,8 +169,7 @@ def isf_deck(env, band, vtune, period):
         "set num_threads=1",
         "set filetype=binary",
         f"tran {step:.4e} {stop:.5e} 0 {step:.4e}",
-        "write isf.raw v(tank_p) v(tank_n) v(xvco.base_p) v(xvco.base_n) v(xvco.tail) "
-        "v(div_p) v(div_n)",
+        "write isf.raw v(tank_p) v(tank_n) v(xvco.base_p) v(xvco.base_n) v(div_p) v(div_n)",
         "quit",
         ".endc",
         ".end",
@@ -184,7 +186,7 @@ def isf_measure(folder, env, band, vtune, period):
     if time[-1] < stop * (1 - 1e-6):
         raise NoiseFailure(f"isf run stopped at {time[-1]:.4g} s of {stop:.4g} s")
     tank = data["v(tank_p)"] - data["v(tank_n)"]
-    crossings = noise_crossings(time, tank)
+    crossings = tuning.crossings(time, tank)
     if len(crossings) < KICKS * KICK_CYCLES:
         raise NoiseFailure(f"the oscillator gave {len(crossings)} crossings; it did not start")
 
@@ -206,7 +208,7 @@ def isf_measure(folder, env, band, vtune, period):
 
     # clock edge at the retime input
     clock = data["v(div_p)"] - data["v(div_n)"]
-    rising = noise_crossings(time, clock)
+    rising = tuning.crossings(time, clock)
     rising = rising[(rising > T_SETTLED) & (rising < kicks[0])]
     if len(rising) < 3:
         raise NoiseFailure("vbuf's divider clock has too few edges before the first kick")
@@ -218,13 +220,6 @@ def isf_measure(folder, env, band, vtune, period):
             "amplitude": float(np.ptp(tank[(time > T_SETTLED) & (time < kicks[0])]) / 2),
             "isf_rms": float(np.sqrt(np.mean(isf**2))), "isf_dc": float(coefficients[0]), "fit_residual": residual,
             "clock_slew": slew, "clock_common": common, "seconds": seconds}
-
-
-def noise_crossings(time, value):
-    above = value > 0
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
-    return t0 - v0 * (t1 - t0) / (v1 - v0)
 
 
 # ============================================================================
@@ -248,6 +243,7 @@ def held_tank_deck(env, band, vtune, points):
         "hsp sense_p 0 vhp 0.5",
         "hsn sense sense_p vhn -0.5",
         *NOISE_INPUT,
+        SPARSE,
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -354,6 +350,7 @@ def pump_deck(env, code, vtune):
         f"vhold cp_out 0 dc {vtune:.5f}",
         "hsense sense 0 vhold 1",
         *NOISE_INPUT,
+        SPARSE,
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -417,9 +414,12 @@ def read_print(path, name):
         fields = line.replace("=", " ").split()
         if len(fields) >= 2 and fields[0].lower() == name:
             try:
-                return float(fields[-1])
+                value = float(fields[-1])
             except ValueError:
                 break
+            if np.isfinite(value):
+                return value
+            break
     raise NoiseFailure(f"{path.name} has no value of {name}")
 
 
@@ -441,6 +441,7 @@ def edge_deck(env, common):
         "vdn d_n 0 {vdd - 0.4}",
         "xret vdd 0 ib_retime d_p d_n clk_p clk_n div_clk retime",
         f"cq div_clk 0 {PFD_INPUT}",
+        SPARSE,
         ".control",
         "set num_threads=1",
         "set sqrnoise",

@@ -286,3 +286,42 @@ def test_quantization_phase_against_mash(modulator_run):
 def test_quantization_slope_of_mash_output(modulator_run):
     slope = mash.noise_slope(modulator_run, 0.002, 0.02)
     assert slope == pytest.approx(60, abs=6)
+
+
+# ---- run readers ----
+
+def test_device_totals_keep_one_vector_a_device():
+    import noise_runs
+    data = {"frequency": GRID, "onoise_spectrum": np.ones(3),
+            "onoise_q.xvco.xq1.qnpn13g2": np.full(3, 2.0), "onoise_q.xvco.xq1.qnpn13g2_ic": np.ones(3),
+            "onoise_r.xcoil.rp": np.full(3, 3.0), "onoise_r.xcoil.rp_thermal": np.full(3, 3.0)}
+    totals = noise_runs.device_totals(data)
+    assert set(totals) == {"xvco.xq1.qnpn13g2", "xcoil.rp"}
+    assert noise_runs.group_of("xvco.xq1.qnpn13g2") == "tank pair"
+    assert noise_runs.group_of("xvco.xmt.nsg13_lv_nmos") == "tail"
+    assert noise_runs.group_of("xvco.xmvp1.psg13_lv_pmos") == "varactor, bank and base bias"
+    assert noise_runs.group_of("rinput") is None
+
+
+def test_printed_value_missing_or_garbled_fails(tmp_path):
+    import noise_runs
+    with pytest.raises(noise_runs.NoiseFailure):
+        noise_runs.read_print(tmp_path / "absent.txt", "i(vhold)")
+    (tmp_path / "garbled.txt").write_text("i(vhold) = nan-ish\n")
+    with pytest.raises(noise_runs.NoiseFailure):
+        noise_runs.read_print(tmp_path / "garbled.txt", "i(vhold)")
+    (tmp_path / "good.txt").write_text("i(vhold) = -2.74922e-05\n")
+    assert noise_runs.read_print(tmp_path / "good.txt", "i(vhold)") == pytest.approx(-2.74922e-05)
+
+
+def test_plot_refuses_missing_or_garbled_arrays(tmp_path):
+    import plot_noise
+    with pytest.raises(SystemExit):
+        plot_noise.load(tmp_path / "absent.npz")
+    arrays = {name: np.zeros(5) for name in ("total", *plot_noise.SOURCES)}
+    np.savez(tmp_path / "short.npz", offset=np.logspace(3, 8, 6), run=np.array("tt"), jitter_ps=1.0, **arrays)
+    with pytest.raises(SystemExit):
+        plot_noise.load(tmp_path / "short.npz")
+    np.savez(tmp_path / "partial.npz", offset=np.logspace(3, 8, 5), total=np.zeros(5))
+    with pytest.raises(SystemExit):
+        plot_noise.load(tmp_path / "partial.npz")
