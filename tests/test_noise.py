@@ -325,3 +325,46 @@ def test_plot_refuses_missing_or_garbled_arrays(tmp_path):
     np.savez(tmp_path / "partial.npz", offset=np.logspace(3, 8, 5), total=np.zeros(5))
     with pytest.raises(SystemExit):
         plot_noise.load(tmp_path / "partial.npz")
+
+
+class LineCurve:
+    """Straight tuning curve with the part of the model's Curve that the bench uses."""
+
+    def __init__(self, f_low, f_high):
+        self.x = [0.3, 0.9]
+        self.f_low, self.f_high = f_low, f_high
+
+    def __call__(self, v):
+        return self.f_low + (self.f_high - self.f_low) * (v - 0.3) / 0.6
+
+    def slope(self, v):
+        return (self.f_high - self.f_low) / 0.6
+
+    def vtune_for(self, frequency):
+        return 0.3 + 0.6 * (frequency - self.f_low) / (self.f_high - self.f_low)
+
+
+class LineModel:
+    def __init__(self, curves):
+        self.curves = curves
+
+    def curves_of(self, params):
+        return self.curves
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_operating_point_takes_the_band_nearest_mid_range(order):
+    import noise_runs
+    # 3.0 GHz sits at 0.8 V, at 0.6 V and outside the third band
+    bands = [LineCurve(2.95e9, 3.01e9), LineCurve(2.97e9, 3.03e9), LineCurve(3.05e9, 3.11e9)]
+    curves = [bands[k] for k in order]
+    band, vtune, kvco = noise_runs.operating_point(LineModel(curves), {"t_ref": 8e-9}, 24)
+    assert curves[band] is bands[1]
+    assert vtune == pytest.approx(0.6, abs=1e-9)
+    assert kvco == pytest.approx(100e6)
+
+
+def test_operating_point_fails_when_no_band_reaches():
+    import noise_runs
+    with pytest.raises(noise_runs.NoiseFailure):
+        noise_runs.operating_point(LineModel([LineCurve(3.1e9, 3.2e9)]), {"t_ref": 8e-9}, 24)
