@@ -499,7 +499,7 @@ def temperature(env):
 # Jitter by source
 # ============================================================================
 
-def budget_spectra(params, gain, found, osc, pump_density, icp, sigma_edge, kvco, celsius, ratio):
+def budget_spectra(params, gain, osc, pump_density, icp, sigma_edge, kvco, celsius, ratio):
     """Output L(f) of every source (ratio), on OFFSETS."""
     f_ref = 1 / params["t_ref"]
     carrier = ratio * f_ref
@@ -524,7 +524,8 @@ def jitter(env, folder, params):
     from nermash import model
 
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    decks = folder / "noise"
+    decks.mkdir(parents=True, exist_ok=True)
     ratio = RATIO
     params = model.check_params(params)
     band, vtune, kvco = operating_point(model, params, ratio)
@@ -533,12 +534,12 @@ def jitter(env, folder, params):
     gain = model.open_loop(params, OFFSETS, icp, kvco, ratio)
     celsius = temperature(env)
 
-    found = isf_measure(folder, env, band, vtune, params["t_ref"] / ratio)
-    osc, seconds_osc = oscillator_noise(folder, env, band, vtune, found)
-    pump_density, icp_found, seconds_pump = pump_noise(folder, env, code, vtune, params)
-    sigma_edge, seconds_edge = edge_jitter(folder, env, found)
+    found = isf_measure(decks, env, band, vtune, params["t_ref"] / ratio)
+    osc, seconds_osc = oscillator_noise(decks, env, band, vtune, found)
+    pump_density, icp_found, seconds_pump = pump_noise(decks, env, code, vtune, params)
+    sigma_edge, seconds_edge = edge_jitter(decks, env, found)
 
-    spectra = budget_spectra(params, gain, found, osc, pump_density, icp, sigma_edge, kvco, celsius, ratio)
+    spectra = budget_spectra(params, gain, osc, pump_density, icp, sigma_edge, kvco, celsius, ratio)
     total = sum(spectra.values())
     carrier = 1 / found["period"]
     figures = {"jitter_ps": noise.jitter(OFFSETS, noise.to_dbc(total), carrier) * 1e12}
@@ -548,6 +549,7 @@ def jitter(env, folder, params):
     figures |= {
         "vco_l1mhz_dbc": float(noise.to_dbc(loglog(1e6, OFFSETS, free_running))),
         "vco_isf_rms_rad_per_pc": found["isf_rms"] * 1e-12,
+        "vco_isf_dc_rad_per_pc": found["isf_dc"] * 1e-12,
         "vco_isf_fit_residual": found["fit_residual"],
         "retime_edge_jitter_fs": sigma_edge * 1e15,
         "noise_icp_ua": icp_found * 1e6,
