@@ -541,13 +541,14 @@ def jitter(env, folder, params):
 
     spectra = budget_spectra(params, gain, osc, pump_density, icp, sigma_edge, kvco, celsius, ratio)
     total = sum(spectra.values())
-    carrier = 1 / found["period"]
+    carrier = ratio / params["t_ref"]
     figures = {"jitter_ps": noise.jitter(OFFSETS, noise.to_dbc(total), carrier) * 1e12}
     for source in SOURCES:
         figures[f"jitter_{source}_ps"] = noise.jitter(OFFSETS, noise.to_dbc(spectra[source]), carrier) * 1e12
     free_running = sum(osc.values())
     figures |= {
         "vco_l1mhz_dbc": float(noise.to_dbc(loglog(1e6, OFFSETS, free_running))),
+        "isf_run_ghz": 1e-9 / found["period"],
         "vco_isf_rms_rad_per_pc": found["isf_rms"] * 1e-12,
         "vco_isf_dc_rad_per_pc": found["isf_dc"] * 1e-12,
         "vco_isf_fit_residual": found["fit_residual"],

@@ -57,7 +57,7 @@ differential output noise, referred to its input by its gain, over the slew of v
 from the oscillator run. The later stages of the flop and the PFD's flip-flops are not counted. The loop passes about
 a fifth of any white edge jitter to the output, so 200 fs a detector edge would add 0.04 ps.
 
-## 2 Results at tt
+## 2 Results
 
 The estimate at tt comes from `noise_runs.jitter()` of commit 8e288c9 (model, schematic cells of d199875), called
 from a scratch driver with the corner's header and netlist from `signoff sim` and with parameters that
@@ -94,6 +94,22 @@ At 1 MHz the free-running oscillator shows -111.0 dBc/Hz, where the tail group (
 gives -112.0 dBc/Hz and the tank pair -120.5 dBc/Hz. The bias cell's flicker noise is mirrored into the tail with
 the mirror's ratio of 80, and the ISF upconverts it. The sensitivity has an rms of 0.563 rad/pC and a mean of
 -0.0008 rad/pC, and the five-harmonic fit leaves 0.7 % of the rms.
+
+### 2.1 Other corners
+
+The same driver ran at slow and fast, each with parameters from its own block runs. At slow, benches/blocks.py of
+commit 94107af stopped on the comparator ("comparator output changes 0 times on a ramp"), so that run took the tt
+comparator thresholds in their place. The jitter does not use them. In every run the kicked oscillator ran within
+0.1 % of 3.0 GHz. The figures by corner are listed below.
+
+| Corner | Total (ps) | Pump (ps) | Quantization (ps) | Oscillator (ps) | Filter (ps) | Reference (ps) | Oscillator at 1 MHz (dBc/Hz) |
+|--------|------------|-----------|-------------------|-----------------|-------------|----------------|------------------------------|
+| tt     | 1.23       | 1.00      | 0.66              | 0.27            | 0.12        | 0.095          | -111.0                       |
+| slow   | 1.31       | 1.18      | 0.53              | 0.15            | 0.15        | 0.094          | -116.7                       |
+| fast   | 1.29       | 0.86      | 0.83              | 0.46            | 0.09        | 0.099          | -105.6                       |
+
+At fast (-40 °C) the tail group's flicker noise raises the oscillator by 5 dB at 1 MHz, and the wider loop of the
+fast pump and oscillator passes more quantization noise. At slow the pump's flicker noise leads.
 
 ## 3 Limits of the estimate
 
