@@ -59,41 +59,40 @@ a fifth of any white edge jitter to the output, so 200 fs a detector edge would 
 
 ## 2 Results
 
-The estimate at tt comes from `noise_runs.jitter()` of commit 8e288c9 (model, schematic cells of d199875), called
-from a scratch driver with the corner's header and netlist from `signoff sim` and with parameters that
-benches/blocks.py and benches/model_stage.parameters() of commit 94107af measured in the same session.
-The loop point is band 7 at vtune 0.734 V, with Kvco 76.9 MHz/V and pump code 3 (218 µA), which crosses over at
-1.27 MHz with 57.7° of margin. The run took 77 processor seconds, 67 of them in the kicked transient.
+The estimate at tt comes from `noise_runs.jitter()` of commit 4060f4f (model, schematic cells), called from a
+scratch driver with the corner's header and netlist from `signoff sim` and with the parameters that benches/blocks.py
+and `model_stage.parameters()` of the same commit measured just before it. The loop point is band 7 at vtune
+0.734 V, with Kvco 76.9 MHz/V and pump code 0 from the generated pump table (167 µA), which crosses over at
+1.00 MHz with 60.1° of margin. The noise runs took 71 processor seconds, about 60 of them in the kicked transient.
 
 The architecture's budget and the estimate are compared below.
 
 | Source                 | Budget (ps) | Estimate at tt (ps) | Counted here                             |
 |------------------------|-------------|---------------------|------------------------------------------|
-| Pump and PFD           | 0.6         | 1.00                | Pump only                                |
-| Quantization           | 0.5         | 0.66                | MASH 1-1-1 through the loop              |
-| Oscillator             | 0.4         | 0.27                | ISF with the devices of vco, coil, vbuf and bias |
-| Filter resistors       | 0.3         | 0.12                | R1 and R3                                |
-| Divider and output     | 0.2         | 0.003               | Retime clock stage only                  |
-| Reference              | 0.1         | 0.095               | -150 dBc/Hz floor                        |
-| Total (RSS)            | 0.95        | 1.23                |                                          |
+| Pump and PFD           | 0.6         | 0.96                | Pump only                                |
+| Quantization           | 0.5         | 0.50                | MASH 1-1-1 through the loop              |
+| Oscillator             | 0.4         | 0.32                | ISF with the devices of vco, coil, vbuf and bias |
+| Filter resistors       | 0.3         | 0.13                | R1 and R3                                |
+| Divider and output     | 0.2         | 0.002               | Retime clock stage only                  |
+| Reference              | 0.1         | 0.084               | -150 dBc/Hz floor                        |
+| Total (RSS)            | 0.95        | 1.14                |                                          |
 
-The total lies under the specification's 1.5 ps, but two sources exceed their share.
+The total lies under the specification's 1.5 ps, but the pump exceeds its share.
 
-The pump gives 1.00 ps against 0.6 ps. Its density is flicker noise of the reference chain. The output pair of
+The pump gives 0.96 ps against 0.6 ps. Its density is flicker noise of the reference chain. The output pair of
 pump_ref (MP0 and MP1, 8 µm by 1 µm) and the pump's diode MR0 (8 µm by 1 µm) lead the list, and the UP source
 carries their noise at the gain of the mirror chain. The bleed source takes the same reference and runs all the time,
-so its noise is not reduced by any on-time. At 10 kHz the bleed alone gives 2.7e-21 A²/Hz and the windowed UP source
-3.1e-21 A²/Hz. A larger gate area in those mirrors, or an RC low-pass on the pump's gate lines, would lower both.
+so its noise is not reduced by any on-time. At 10 kHz the bleed alone gives 1.6e-21 A²/Hz and the windowed UP source
+1.9e-21 A²/Hz. A larger gate area in those mirrors, or an RC low-pass on the pump's gate lines, would lower both.
 Neither change is in the cells measured here.
 
-Quantization gives 0.66 ps against 0.5 ps, because this loop point crosses over at 1.27 MHz and not at 1.0 MHz.
-The quantization phase rises at 40 dB per decade, so a wider loop passes more of it. With the same parameters at
-code 0 (167 µA) the loop crosses over at 1.00 MHz and quantization gives 0.50 ps.
+Quantization rises at 40 dB per decade in phase, so it follows the loop's bandwidth. The same parameters at code 3
+(218 µA, 1.27 MHz) give 0.66 ps, against 0.50 ps at the table's code 0.
 
 At 1 MHz the free-running oscillator shows -111.0 dBc/Hz, where the tail group (the tail mirror and the bias cell)
 gives -112.0 dBc/Hz and the tank pair -120.5 dBc/Hz. The bias cell's flicker noise is mirrored into the tail with
 the mirror's ratio of 80, and the ISF upconverts it. The sensitivity has an rms of 0.563 rad/pC and a mean of
--0.0008 rad/pC, and the five-harmonic fit leaves 0.7 % of the rms.
+-0.0008 rad/pC, and the five-harmonic fit leaves 0.7 % of the rms. The kicked oscillator ran at 3.0017 GHz.
 
 ### 2.1 Other corners
 
