@@ -96,19 +96,25 @@ the mirror's ratio of 80, and the ISF upconverts it. The sensitivity has an rms 
 
 ### 2.1 Other corners
 
-The same driver ran at slow and fast, each with parameters from its own block runs. At slow, benches/blocks.py of
-commit 94107af stopped on the comparator ("comparator output changes 0 times on a ramp"), so that run took the tt
-comparator thresholds in their place. The jitter does not use them. In every run the kicked oscillator ran within
-0.1 % of 3.0 GHz. The figures by corner are listed below.
+The same driver ran at slow and fast with commit 4060f4f, each with parameters from its own block runs. In every run
+the pump code from the table was 0 and the kicked oscillator ran within 0.1 % of 3.0 GHz. The loop points and
+figures by corner are listed below.
+
+| Corner | Band | vtune (V) | Kvco (MHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) |
+|--------|------|-----------|--------------|----------|-----------------|------------|
+| tt     | 7    | 0.734     | 76.9         | 167      | 1.00            | 60.1       |
+| slow   | 2    | 0.489     | 81.1         | 139      | 0.97            | 59.5       |
+| fast   | 12   | 0.636     | 73.4         | 205      | 1.06            | 59.7       |
+
+The jitter by source at those points is listed below.
 
 | Corner | Total (ps) | Pump (ps) | Quantization (ps) | Oscillator (ps) | Filter (ps) | Reference (ps) | Oscillator at 1 MHz (dBc/Hz) |
 |--------|------------|-----------|-------------------|-----------------|-------------|----------------|------------------------------|
-| tt     | 1.23       | 1.00      | 0.66              | 0.27            | 0.12        | 0.095          | -111.0                       |
-| slow   | 1.31       | 1.18      | 0.53              | 0.15            | 0.15        | 0.094          | -116.7                       |
-| fast   | 1.29       | 0.86      | 0.83              | 0.46            | 0.09        | 0.099          | -105.6                       |
+| tt     | 1.14       | 0.96      | 0.50              | 0.32            | 0.13        | 0.084          | -111.0                       |
+| slow   | 1.22       | 1.12      | 0.40              | 0.17            | 0.17        | 0.082          | -116.7                       |
+| fast   | 1.19       | 0.83      | 0.62              | 0.55            | 0.10        | 0.087          | -105.6                       |
 
-At fast (-40 °C) the tail group's flicker noise raises the oscillator by 5 dB at 1 MHz, and the wider loop of the
-fast pump and oscillator passes more quantization noise. At slow the pump's flicker noise leads.
+At fast (-40 °C) the tail group's flicker noise raises the oscillator by 5 dB at 1 MHz. At slow the pump leads.
 
 ## 3 Limits of the estimate
 
