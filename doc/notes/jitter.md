@@ -24,22 +24,23 @@ The sources and the way each is obtained are listed below.
 ### 1.1 Oscillator
 
 The oscillator runs with bias and vbuf, and vbuf is loaded with the input capacitance of the first divider cell and
-the retime clock (60 fF a side) and of outbuf (30 fF a side). Drawn cells in their place would double the run's
-time. Every 11 periods plus 1/24 of one, a 4 ps pulse pushes 40 fC into tank_p and pulls it from tank_n. A line
-fitted to the tank's rising zero crossings 1.6 ns to 0.05 ns before the kick is compared with one fitted 1.5 to 3.5 ns
-after it, and the difference at the kick is the phase step. Five harmonics fitted to the 24 steps give the impulse
-sensitivity function (ISF) h(x) in rad/C, with x = 0 at the rising zero crossing of tank_p - tank_n. The same run at 20 fC gave the same rms within 0.1 %, so the kicks are small enough.
+the retime clock (60 fF a side) and of outbuf (30 fF a side). Drawn cells in their place would double the run's time.
+Every 11 periods plus 1/24 of one, a 4 ps pulse pushes 40 fC into tank_p and pulls it from tank_n. A line fitted to
+the tank's rising zero crossings 1.6 ns to 0.05 ns before the kick is compared with one fitted 1.5 to 3.5 ns after it,
+and the difference at the kick is the phase step. Five harmonics fitted to the 24 steps give the impulse sensitivity
+function (ISF) h(x) in rad/C, with x = 0 at the rising zero crossing of tank_p - tank_n. A scratch run of the same
+deck at tt with 20 fC kicks gave the same rms within 0.1 %, so the kicks are small enough.
 
 The 12 bias points are taken from the last unkicked cycle. At each one the tank nodes are held by sources at their
 voltages of that instant, and the bases by sources through 1 H, so that the bases keep their own impedance at the
-noise frequencies. .noise then gives every device's density of half the difference of the two held currents, which
-is the differential current that a kick injects. The 1/f² part of L(f) is the cycle's mean of h² times the density
-at the carrier, divided by 2(2πf)². Flicker noise, the density at the offset above that at the carrier, is
-upconverted by the cycle's mean of h times the root of the density, which is Γdc of the effective sensitivity in
-Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators". .noise gives no sign, so a device that feeds one tank node takes one sign through the cycle, and the
-tail, its mirror and the bias cell take the sign of the conducting side, read from the base voltages. The coil's
-resistors are counted at the carrier only, because at low frequency their current flows through the coil and does
-not reach the tank's capacitance.
+noise frequencies. .noise then gives every device's density of half the difference of the two held currents, which is
+the differential current that a kick injects. The 1/f² part of L(f) is the cycle's mean of h² times the density at the
+carrier, divided by 2(2πf)². Flicker noise, the density at the offset above that at the carrier, is upconverted by the
+cycle's mean of h times the root of the density, which is Γdc of the effective sensitivity in Hajimiri and Lee, "A
+General Theory of Phase Noise in Electrical Oscillators". .noise gives no sign, so a device that feeds one tank node
+takes one sign through the cycle, and the tail, its mirror and the bias cell take the sign of the conducting side,
+read from the base voltages. The coil's resistors are counted at the carrier only, because at low frequency their
+current flows through the coil and does not reach the tank's capacitance.
 
 ### 1.2 Pump
 
@@ -51,11 +52,11 @@ which passes white noise in proportion to the on-time and slow noise in proporti
 
 ### 1.3 Divider
 
-The retime flop times div_clk from the oscillator's clock, so the divider cells' own noise only uses setup margin
-and does not reach the detector. The edge's timing noise is set by the retime's clock stage: its integrated
-differential output noise, referred to its input by its gain, over the slew of vbuf's divider clock at the crossing
-from the oscillator run. The later stages of the flop and the PFD's flip-flops are not counted. The loop passes about
-a fifth of any white edge jitter to the output, so 200 fs a detector edge would add 0.04 ps.
+The retime flop times div_clk from the oscillator's clock, so the divider cells' own noise only uses setup margin and
+does not reach the detector. The edge's timing noise is taken as that of the retime's clock stage, which is its
+integrated differential output noise, referred to its input by its gain, over the slew of vbuf's divider clock at the
+crossing in the oscillator run. The later stages of the flop and the PFD's flip-flops are not counted. The loop passes
+about a fifth of any white edge jitter to the output, so 200 fs a detector edge would add 0.04 ps.
 
 ## 2 Results
 
@@ -81,8 +82,8 @@ The total lies under the specification's 1.5 ps, but the pump exceeds its share.
 
 The pump gives 0.96 ps against 0.6 ps. Its density is flicker noise of the reference chain. The output pair of
 pump_ref (MP0 and MP1, 8 µm by 1 µm) and the pump's diode MR0 (8 µm by 1 µm) lead the list, and the UP source
-carries their noise at the gain of the mirror chain. The bleed source takes the same reference and runs all the time,
-so its noise is not reduced by any on-time. At 10 kHz the bleed alone gives 1.6e-21 A²/Hz and the windowed UP source
+carries their noise at the gain of the mirror chain. The bleed source (MNA3, first in the idle state's list) takes the same
+reference and runs all the time, so its noise is not reduced by any on-time. At 10 kHz the bleed alone gives 1.6e-21 A²/Hz and the windowed UP source
 1.9e-21 A²/Hz. A larger gate area in those mirrors, or an RC low-pass on the pump's gate lines, would lower both.
 Neither change is in the cells measured here.
 
@@ -120,5 +121,5 @@ At fast (-40 °C) the tail group's flicker noise raises the oscillator by 5 dB a
 
 Common-mode injection into the tank, the PFD's flip-flops, the retime's latches and converter, outbuf and the
 duty-cycle corrector are not counted. vtune is held by a source in the oscillator runs, so the filter's impedance and
-the varactors' ripple on vtune are left out there. The sign rule for shared sources assumes that their current splits between
-the sides as the bases do. The kicked run is noiseless, so no jitter is read from a transient.
+the varactors' ripple on vtune are left out there. The sign rule for shared sources assumes that their current splits
+between the sides as the bases do. The kicked run is noiseless, so no jitter is read from a transient.
