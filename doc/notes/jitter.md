@@ -81,11 +81,11 @@ The architecture's budget and the estimate are compared below.
 The total lies under the specification's 1.5 ps, but the pump exceeds its share.
 
 The pump gives 0.96 ps against 0.6 ps. Its density is flicker noise of the reference chain. The output pair of
-pump_ref (MP0 and MP1, 8 µm by 1 µm) and the pump's diode MR0 (8 µm by 1 µm) lead the list, and the UP source
-carries their noise at the gain of the mirror chain. The bleed source (MNA3, first in the idle state's list) takes the same
-reference and runs all the time, so its noise is not reduced by any on-time. At 10 kHz the bleed alone gives 1.6e-21 A²/Hz and the windowed UP source
-1.9e-21 A²/Hz. A larger gate area in those mirrors, or an RC low-pass on the pump's gate lines, would lower both.
-Neither change is in the cells measured here.
+pump_ref (MP0 and MP1, 8 µm by 1 µm) and the pump's diode MR0 (8 µm by 1 µm) lead the list, and the UP source carries
+their noise at the gain of the mirror chain. The bleed source (MNA3, first in the idle state's list) takes the same
+reference and runs all the time, so its noise is not reduced by any on-time. At 10 kHz the bleed alone gives 1.6e-21
+A²/Hz and the windowed UP source 1.9e-21 A²/Hz. A larger gate area in those mirrors, or an RC low-pass on the pump's
+gate lines, would lower both. Neither change is in the cells measured here.
 
 Quantization rises at 40 dB per decade in phase, so it follows the loop's bandwidth. The same parameters at code 3
 (218 µA, 1.27 MHz) give 0.66 ps, against 0.50 ps at the table's code 0.
