@@ -94,22 +94,6 @@ def high_pass(gain):
     return np.abs(1 / (1 + gain)) ** 2
 
 
-def open_loop(freq, icp, kvco, ratio, r1, c1, c2, r3, c3, delay=0.0):
-    """G(f) of the charge-pump loop with the third-order passive filter and a sampling delay."""
-    s = 2j * np.pi * _offsets(freq)
-    return icp / (2 * np.pi) * filter_impedance(freq, r1, c1, c2, r3, c3) * 2 * np.pi * kvco / s / ratio \
-        * np.exp(-s * delay)
-
-
-def filter_impedance(freq, r1, c1, c2, r3, c3):
-    """vtune per unit of pump current into cp_out."""
-    s = 2j * np.pi * np.asarray(freq, dtype=float)
-    branch = r1 + 1 / (s * c1)
-    output = r3 + 1 / (s * c3)
-    node = 1 / (s * c2 + 1 / branch + 1 / output)
-    return node / (1 + s * c3 * r3)
-
-
 # ----------------------------------------------------------------------------
 # Oscillator: impulse sensitivity
 # ----------------------------------------------------------------------------

@@ -169,9 +169,11 @@ def test_fourier_fit_recovers_harmonics():
 
 # ---- loop shaping ----
 
-def test_open_loop_matches_design_formula():
+def test_model_gain_matches_design_formula():
+    from nermash import model
     d = DESIGN
-    got = noise.open_loop(GRID, d["icp"], d["kvco"], d["ratio"], d["r1"], d["c1"], d["c2"], d["r3"], d["c3"], 1e-9)
+    params = {"r1": d["r1"], "c1": d["c1"], "c2": d["c2"], "r3": d["r3"], "c3": d["c3"]}
+    got = model.open_loop(params, GRID, d["icp"], d["kvco"], d["ratio"], delay=1e-9)
     assert np.allclose(got, design_gain(GRID, 1e-9), rtol=1e-9)
     crossover = GRID[np.argmin(np.abs(np.abs(got) - 1))]
     assert 0.8e6 < crossover < 1.25e6
