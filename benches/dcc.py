@@ -26,32 +26,32 @@ def env(name):
 
 
 # ---- clock source ----
-F_CLOCK      = 3.0e9
-TANK_SWING   = 0.35
-TANK_SOURCE  = 100.0
-CML_SWING    = 0.35
-CML_SOURCE   = 400.0
+F_CLOCK         = 3.0e9
+TANK_SWING      = 0.35
+TANK_SOURCE     = 100.0
+CML_SWING       = 0.35
+CML_SOURCE      = 436.0
 
 # ---- loads ----
-CLK_LOAD     = 100e-15
-DIV_STAND_IN = 25e-15
+CLK_LOAD        = 100e-15
+DIV_STAND_IN    = 25e-15
 
-# ---- timing, seconds ----
-T_ENABLE     = 40e-9
-T_OPEN_FROM  = 20e-9
-T_STOP       = 300e-9
-T_MEASURE    = 20e-9
-T_EDGE       = 100e-12
-T_STEP       = 4e-12
-WINDOW       = 10
-T_DRIFT      = 50e-9
-SETTLED_PCT  = 0.5
-PERIODS      = 50
+# ---- timing ----
+T_ENABLE        = 40e-9
+T_OPEN_FROM     = 20e-9
+T_EDGE          = 100e-12
+STEPS           = 50
+T_STEP          = 1 / (STEPS * F_CLOCK)
+SETTLE_PERIODS  = 1500
+MEASURE_PERIODS = 60
+DRIFT_PERIODS   = 150
+PERIODS         = 50
+WINDOW          = 10
+SETTLED_PCT     = 0.5
+T_STOP          = T_ENABLE + (SETTLE_PERIODS + MEASURE_PERIODS) / F_CLOCK
 
 
-
-
-def deck(header, netlist, folder, real):
+def deck(header, netlist, folder, real, out_swing):
     lines = [
         "* dcc bench, outbuf and dcc closed around vbuf",
         f".include {header}",
@@ -67,15 +67,16 @@ def deck(header, netlist, folder, real):
         "",
         "* bias",
     ]
+    unused = ("vco", "div1", "div2", "div3", "div4", "retime", "vcomp") + ("vbuf",) * (out_swing is not None)
     if real["bias"]:
         lines += [
             "xbias vdd 0 bias_en ib_vco ib_vbuf ib_div1 ib_div2 ib_div3 ib_div4 ib_retime ib_outbuf ib_dcc "
             "ib_vcomp bias",
-        ] + [f"rib_{name} ib_{name} 0 10k" for name in ("vco", "div1", "div2", "div3", "div4", "retime", "vcomp")]
+        ] + [f"rib_{name} ib_{name} 0 10k" for name in unused]
     else:
         lines += [f"iib_{name} vdd ib_{name} 50u" for name in ("vbuf", "outbuf", "dcc")]
 
-    if real["vbuf"]:
+    if out_swing is None:
         lines += [
             "",
             "* tank stand-in, a sine at the centre-tap level through the tank's parallel resistance",
@@ -88,12 +89,12 @@ def deck(header, netlist, folder, real):
             f"cdiv_n div_n 0 {DIV_STAND_IN:.3e}",
         ]
     else:
-        high = f"{{vdd-{CML_SWING / 2}}}"
+        high = f"{{vdd-{out_swing / 2}}}"
         lines += [
             "",
-            "* CML-like source in place of vbuf",
-            f"vcml_p out_p_src 0 sin({high} {CML_SWING / 2} {F_CLOCK:.6e})",
-            f"vcml_n out_n_src 0 sin({high} {-CML_SWING / 2} {F_CLOCK:.6e})",
+            "* vbuf stand-in, an open-circuit swing through vbuf's own load resistance",
+            f"vcml_p out_p_src 0 sin({high} {out_swing / 2} {F_CLOCK:.6e})",
+            f"vcml_n out_n_src 0 sin({high} {-out_swing / 2} {F_CLOCK:.6e})",
             f"rcml_p out_p_src out_p {CML_SOURCE}",
             f"rcml_n out_n_src out_n {CML_SOURCE}",
         ]
@@ -110,9 +111,9 @@ def deck(header, netlist, folder, real):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(clk_out) v(vthr) i(vvout)",
+        "save v(clk_out) v(vthr) i(vvout) v(out_p)",
         f"tran {T_STEP:.3e} {T_STOP:.4e} 0 {T_STEP:.3e}",
-        f"wrdata {folder / 'dcc_wave.txt'} v(clk_out) v(vthr) i(vvout)",
+        f"wrdata {folder / 'dcc_wave.txt'} v(clk_out) v(vthr) i(vvout) v(out_p)",
         "quit",
         ".endc",
         ".end",
@@ -121,24 +122,7 @@ def deck(header, netlist, folder, real):
 
 
 def read_wave(path):
-    return bench_read_wave("dcc", path, 4)
-
-
-def settling(time, clock, threshold, start, final):
-    """First time after start from which every window of WINDOW periods stays within SETTLED_PCT of final."""
-    rising, _ = duty.crossings(time, clock, threshold)
-    rising = rising[rising >= start]
-    edges = rising[::WINDOW]
-    settled = None
-    for begin, end in zip(edges[:-1], edges[1:]):
-        value = 100 * duty.duty_cycle(time, clock, threshold, begin, end, WINDOW)
-        if abs(value - final) > SETTLED_PCT:
-            settled = None
-        elif settled is None:
-            settled = begin
-    if settled is None:
-        raise ValueError("duty cycle never settles")
-    return settled - start
+    return bench_read_wave("dcc", path, 5)
 
 
 def main():
@@ -151,10 +135,19 @@ def main():
     real = {name: has_cell(netlist, name) for name in ("bias", "vbuf", "outbuf", "dcc")}
     if not (real["outbuf"] and real["dcc"]):
         sys.exit("dcc: outbuf or dcc is not in the netlist")
-    for name in ("bias", "vbuf"):
-        if not real[name]:
-            print(f"dcc: {name} is not in the netlist, the bench stands in for it", file=sys.stderr)
-    (folder / "dcc.sp").write_text(deck(header, netlist, folder, real))
+    if not real["bias"]:
+        print("dcc: bias is not in the netlist, the bench stands in for it", file=sys.stderr)
+
+    # A swing given with --at out_swing=V drives outbuf from a vbuf stand-in at that level.
+    out_swing = os.environ.get("SIGNOFF_OUT_SWING")
+    if out_swing:
+        out_swing = float(out_swing)
+    elif not real["vbuf"]:
+        print("dcc: vbuf is not in the netlist, the bench stands in for it", file=sys.stderr)
+        out_swing = CML_SWING
+    else:
+        out_swing = None
+    (folder / "dcc.sp").write_text(deck(header, netlist, folder, real, out_swing))
 
     # ---- simulation ----
     kit = Path(env("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -170,19 +163,21 @@ def main():
     print(f"dcc: {cpu:.0f} CPU s for {T_STOP * 1e9:.0f} ns", file=sys.stderr)
 
     wave = read_wave(folder / "dcc_wave.txt")
-    time, clock, vthr, supply = wave[:, 0], wave[:, 1], wave[:, 2], wave[:, 3]
+    time, clock, vthr, supply, drive = (wave[:, column] for column in range(5))
     if time[-1] < 0.999 * T_STOP:
         sys.exit(f"dcc: transient stopped at {time[-1]:.3e} s of {T_STOP:.3e} s")
 
     # ---- figures ----
     threshold = vdd / 2
-    start = T_STOP - T_MEASURE
+    start = T_STOP - MEASURE_PERIODS / F_CLOCK
+    earlier = start - DRIFT_PERIODS / F_CLOCK
     try:
         open_loop = 100 * duty.duty_or_level(time, clock, threshold, T_OPEN_FROM, T_ENABLE, PERIODS)
         closed = 100 * duty.duty_cycle(time, clock, threshold, start, T_STOP, PERIODS)
+        before_drift = 100 * duty.duty_cycle(time, clock, threshold, earlier, earlier + MEASURE_PERIODS / F_CLOCK,
+                                             PERIODS)
         freq = 1 / duty.period(time, clock, threshold, start, T_STOP)
-        settle = settling(time, clock, threshold, T_ENABLE, closed)
-        earlier = 100 * duty.duty_cycle(time, clock, threshold, start - T_DRIFT, T_STOP - T_DRIFT, PERIODS)
+        settle = duty.settling_time(time, clock, threshold, T_ENABLE, closed / 100, WINDOW, SETTLED_PCT / 100)
     except ValueError as error:
         sys.exit(f"dcc: {error}")
     if open_loop in (0.0, 100.0):
@@ -191,13 +186,17 @@ def main():
     span = time[window][-1] - time[window][0]
     power = -vdd * np.trapezoid(supply[window], time[window]) / span
     level = np.trapezoid(vthr[window], time[window]) / span
+    swing = np.ptp(drive[window])
 
     print(f"duty_pct = {closed:.3f}")
     print(f"duty_open_pct = {open_loop:.3f}")
+    print(f"drift_pct = {closed - before_drift:.3f}")
+    print(f"drift_abs_pct = {abs(closed - before_drift):.3f}")
+    print(f"settle_ns = {settle * 1e9:.1f}")
+    print(f"settle_periods = {settle * F_CLOCK:.0f}")
     print(f"dcc_mw = {power * 1e3:.3f}")
     print(f"vthr_v = {level:.4f}")
-    print(f"settle_ns = {settle * 1e9:.1f}")
-    print(f"drift_pct = {closed - earlier:.3f}")
+    print(f"out_swing_v = {swing:.4f}")
     print(f"f_out_ghz = {freq / 1e9:.4f}")
 
 

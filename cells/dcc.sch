@@ -198,13 +198,13 @@ C {lab_pin.sym} 700 440 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {Mirror output} 640 495 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 440 0 0 {name=CI1
 model=cap_cmim
-w=73u
-l=73u
+w=51.5u
+l=51.5u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1020 410 0 0 {name=l49 sig_type=std_logic lab=vthr}
 C {lab_pin.sym} 1020 470 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {8 pF integrator, crossover near 5 MHz} 980 495 0 0 0.2 0.2 {}
+T {4 pF integrator, still damped at ss and -40 C} 980 495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 440 0 0 {name=MX1
 l=0.13u
 w=0.5u

@@ -231,8 +231,8 @@ C {lab_pin.sym} 1720 440 0 1 {name=l62 sig_type=std_logic lab=vdd}
 T {PMOS diode, one unit} 1660 495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MS4
 l=0.5u
-w=16u
-ng=4
+w=32u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -241,11 +241,11 @@ C {lab_pin.sym} 20 690 0 1 {name=l63 sig_type=std_logic lab=rise}
 C {lab_pin.sym} -20 660 0 0 {name=l64 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 630 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 660 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {200 uA rise current, equal to the fall current at neutral vthr} -40 715 0 0 0.2 0.2 {}
+T {400 uA rise current, eight units, fast enough to square st5 at ss and -40 C} -40 715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 660 0 0 {name=MS3
 l=0.13u
-w=6u
-ng=2
+w=12u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -254,11 +254,11 @@ C {lab_pin.sym} 360 690 0 1 {name=l67 sig_type=std_logic lab=st5}
 C {lab_pin.sym} 320 660 0 0 {name=l68 sig_type=std_logic lab=st4}
 C {lab_pin.sym} 360 630 0 1 {name=l69 sig_type=std_logic lab=rise}
 C {lab_pin.sym} 360 660 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {Switch of the rising edge} 300 715 0 0 0.2 0.2 {}
+T {Rising-edge switch, sized for 400 uA} 300 715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 660 0 0 {name=MS1
 l=0.13u
-w=3u
-ng=2
+w=6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -267,11 +267,11 @@ C {lab_pin.sym} 700 630 0 1 {name=l71 sig_type=std_logic lab=st5}
 C {lab_pin.sym} 660 660 0 0 {name=l72 sig_type=std_logic lab=st4}
 C {lab_pin.sym} 700 690 0 1 {name=l73 sig_type=std_logic lab=fall}
 C {lab_pin.sym} 700 660 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {Switch of the falling edge} 640 715 0 0 0.2 0.2 {}
+T {Falling-edge switch, sized for 400 uA} 640 715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 660 0 0 {name=MS2
 l=0.5u
-w=8u
-ng=4
+w=16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -280,7 +280,7 @@ C {lab_pin.sym} 1040 630 0 1 {name=l75 sig_type=std_logic lab=fall}
 C {lab_pin.sym} 1000 660 0 0 {name=l76 sig_type=std_logic lab=vthr}
 C {lab_pin.sym} 1040 690 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 660 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {Fall current set by vthr, 4x the dcc bias diode} 980 715 0 0 0.2 0.2 {}
+T {Fall current set by vthr, 8x the dcc bias diode} 980 715 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1360 660 0 0 {name=CW3 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1360 630 0 0 {name=l79 sig_type=std_logic lab=st5}
 C {lab_pin.sym} 1360 690 0 0 {name=l80 sig_type=std_logic lab=vss}

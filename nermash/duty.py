@@ -64,3 +64,21 @@ def duty_or_level(time, value, threshold, start, stop, periods=1):
             raise ValueError("no samples in the window")
         return float(np.all(value[window] > threshold))
     return duty_cycle(time, value, threshold, start, stop, periods)
+
+
+def settling_time(time, value, threshold, start, final, window, tolerance):
+    """Time from start to the first group of `window` periods after which every group's duty cycle stays within
+    `tolerance` of `final` (both as fractions)."""
+    rising, _ = crossings(time, value, threshold)
+    edges = rising[rising >= start][::window]
+    if len(edges) < 2:
+        raise ValueError(f"fewer than {window} periods after the start")
+    settled = None
+    for begin, end in zip(edges[:-1], edges[1:]):
+        if abs(duty_cycle(time, value, threshold, begin, end, window) - final) > tolerance:
+            settled = None
+        elif settled is None:
+            settled = begin
+    if settled is None:
+        raise ValueError("duty cycle never settles")
+    return settled - start

@@ -106,3 +106,51 @@ def test_stuck_reading_needs_samples():
     time = np.linspace(0, 20e-9, 2001)
     with pytest.raises(ValueError):
         duty.duty_or_level(time, np.zeros_like(time), 0.6, 30e-9, 40e-9)
+
+
+# ---- settling of a corrected clock ----
+def clock_from_duties(duties, edge=10e-12, points=40, vdd=1.2):
+    """Clock whose period k has duty cycle duties[k] at half supply, first rising crossing at 0.2 of a period."""
+    periods = len(duties)
+    time = np.linspace(0, (periods + 1) * PERIOD, (periods + 1) * points + 1)
+    rise = (np.arange(periods + 1) + 0.2) * PERIOD
+    fall = rise[:-1] + np.asarray(duties) * PERIOD
+    corners_t, corners_v = [0.0], [0.0]
+    for up, down in zip(rise[:-1], fall):
+        corners_t += [up - edge / 2, up + edge / 2, down - edge / 2, down + edge / 2]
+        corners_v += [0.0, 1.0, 1.0, 0.0]
+    corners_t += [rise[-1] - edge / 2, rise[-1] + edge / 2, time[-1]]
+    corners_v += [0.0, 1.0, 1.0]
+    return time, vdd * np.interp(time, corners_t, corners_v)
+
+
+def test_settling_of_a_step():
+    time, value = clock_from_duties([0.6] * 30 + [0.5] * 60)
+    settled = duty.settling_time(time, value, 0.6, 0.0, 0.5, 5, 0.005)
+    assert settled == pytest.approx(30.2 * PERIOD, abs=0.01 * PERIOD)
+
+
+def test_settling_of_an_exponential():
+    duties = 0.5 + 0.1 * np.exp(-np.arange(120) / 20)
+    time, value = clock_from_duties(duties, points=400)
+    settled = duty.settling_time(time, value, 0.6, 0.0, 0.5, 1, 0.02)
+    assert settled == pytest.approx(33.2 * PERIOD, abs=1.01 * PERIOD)
+
+
+def test_settling_counts_from_the_last_return():
+    time, value = clock_from_duties([0.6] * 10 + [0.5] * 10 + [0.4] * 10 + [0.5] * 30)
+    settled = duty.settling_time(time, value, 0.6, 0.0, 0.5, 5, 0.005)
+    assert settled == pytest.approx(30.2 * PERIOD, abs=0.01 * PERIOD)
+
+
+@pytest.mark.parametrize("final", [0.4, 0.6])
+def test_settling_to_the_wrong_value_raises(final):
+    time, value = clock_from_duties([0.5] * 60)
+    with pytest.raises(ValueError):
+        duty.settling_time(time, value, 0.6, 0.0, final, 5, 0.005)
+
+
+def test_settling_needs_periods_after_the_start():
+    time, value = clock_from_duties([0.5] * 20)
+    with pytest.raises(ValueError):
+        duty.settling_time(time, value, 0.6, 30 * PERIOD, 0.5, 5, 0.005)
