@@ -48,6 +48,9 @@ DRIFT_PERIODS   = 150
 PERIODS         = 50
 WINDOW          = 10
 SETTLED_PCT     = 0.5
+EDGE_LOW        = 0.4
+EDGE_HIGH       = 0.6
+LEAST_SPAN      = 2e-3
 T_STOP          = T_ENABLE + (SETTLE_PERIODS + MEASURE_PERIODS) / F_CLOCK
 
 
@@ -178,8 +181,16 @@ def main():
                                              PERIODS)
         freq = 1 / duty.period(time, clock, threshold, start, T_STOP)
         settle = duty.settling_time(time, clock, threshold, T_ENABLE, closed / 100, WINDOW, SETTLED_PCT / 100)
+        rise_rate, fall_rate = duty.edge_rates(time, clock, EDGE_LOW * vdd, EDGE_HIGH * vdd, start, T_STOP)
     except ValueError as error:
         sys.exit(f"dcc: {error}")
+    # The settling run doubles as a slow sweep of vthr, so the duty cycle's slope against it is read from the groups
+    # of WINDOW periods after en rises. A run whose vthr hardly moves gives no slope.
+    try:
+        slope = duty.duty_slope(time, clock, threshold, vthr, T_ENABLE, T_STOP, WINDOW, LEAST_SPAN)
+    except ValueError as error:
+        slope = None
+        print(f"dcc: no slope against vthr, {error}", file=sys.stderr)
     if open_loop in (0.0, 100.0):
         print("dcc: clk_out does not toggle with the corrector off", file=sys.stderr)
     window = time >= start
@@ -198,6 +209,11 @@ def main():
     print(f"vthr_v = {level:.4f}")
     print(f"out_swing_v = {swing:.4f}")
     print(f"f_out_ghz = {freq / 1e9:.4f}")
+    print(f"clk_rise_v_per_ns = {rise_rate * 1e-9:.2f}")
+    print(f"clk_fall_v_per_ns = {fall_rate * 1e-9:.2f}")
+    if slope is not None:
+        print(f"duty_pct_per_mv = {slope * 100 / 1000:.4f}")
+        print(f"fall_ps_per_mv = {slope / freq * 1e12 / 1000:.4f}")
 
 
 if __name__ == "__main__":

@@ -82,3 +82,52 @@ def settling_time(time, value, threshold, start, final, window, tolerance):
     if settled is None:
         raise ValueError("duty cycle never settles")
     return settled - start
+
+
+def _edge_times(start_times, end_times):
+    """Time from each crossing in start_times to the first crossing in end_times after it."""
+    index = np.searchsorted(end_times, start_times)
+    keep = index < len(end_times)
+    start_times, index = start_times[keep], index[keep]
+    spans = end_times[index] - start_times
+    if len(spans) == 0:
+        raise ValueError("no complete edge")
+    if len(np.unique(index)) != len(index) or (len(start_times) > 1 and np.any(end_times[index[:-1]] > start_times[1:])):
+        raise ValueError("edges do not pass both levels in turn")
+    return spans
+
+
+def edge_rates(time, value, low, high, start=None, stop=None):
+    """Mean slew of the rising and of the falling edges between the levels low and high, both positive, in units
+    of value per unit of time."""
+    if not low < high:
+        raise ValueError("low must lie below high")
+    rising_low, falling_low = crossings(time, value, low)
+    rising_high, falling_high = crossings(time, value, high)
+    first = -np.inf if start is None else start
+    last = np.inf if stop is None else stop
+
+    def inside(times):
+        return times[(times >= first) & (times <= last)]
+
+    rise = _edge_times(inside(rising_low), inside(rising_high))
+    fall = _edge_times(inside(falling_high), inside(falling_low))
+    return (high - low) / np.mean(rise), (high - low) / np.mean(fall)
+
+
+def duty_slope(time, value, threshold, control, start, stop, window, least_span):
+    """Slope of the duty cycle (as a fraction) against the mean of control, fitted over groups of `window`
+    periods between start and stop. The control must span at least least_span over the groups."""
+    time, control = checked(time, control)
+    rising, _ = crossings(time, value, threshold)
+    edges = rising[(rising >= start) & (rising <= stop)][::window]
+    if len(edges) < 4:
+        raise ValueError(f"fewer than three groups of {window} periods")
+    duties, levels = [], []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        duties.append(duty_cycle(time, value, threshold, begin, end, window))
+        inside = (time >= begin) & (time <= end)
+        levels.append(np.mean(control[inside]))
+    if np.ptp(levels) < least_span:
+        raise ValueError(f"control spans {np.ptp(levels):.3g}, at least {least_span:.3g} needed")
+    return np.polyfit(levels, duties, 1)[0]

@@ -154,3 +154,66 @@ def test_settling_needs_periods_after_the_start():
     time, value = clock_from_duties([0.5] * 20)
     with pytest.raises(ValueError):
         duty.settling_time(time, value, 0.6, 30 * PERIOD, 0.5, 5, 0.005)
+
+
+# ---- edge rates ----
+@pytest.mark.parametrize("rise, fall", [(30e-12, 20e-12), (20e-12, 30e-12)])
+def test_edge_rates_of_a_trapezoid(rise, fall):
+    time, value = pulse_train(0.5, rise=rise, fall=fall, points=400)
+    up, down = duty.edge_rates(time, value, 0.48, 0.72)
+    assert up == pytest.approx(1.2 / rise, rel=1e-3)
+    assert down == pytest.approx(1.2 / fall, rel=1e-3)
+
+
+def test_edge_rates_in_a_window():
+    time, value = pulse_train(0.4, rise=40e-12, fall=20e-12, points=400)
+    up, down = duty.edge_rates(time, value, 0.48, 0.72, 10 * PERIOD, 20 * PERIOD)
+    assert (up, down) == (pytest.approx(30e9, rel=1e-3), pytest.approx(60e9, rel=1e-3))
+
+
+def test_edge_rates_refuse_swapped_levels():
+    time, value = pulse_train(0.5)
+    with pytest.raises(ValueError):
+        duty.edge_rates(time, value, 0.72, 0.48)
+
+
+def test_edge_rates_refuse_a_runt():
+    time, value = pulse_train(0.5, points=400)
+    runt = (time > 21.0 * PERIOD) & (time < 21.95 * PERIOD)
+    value[runt] = np.minimum(value[runt], 0.6)
+    with pytest.raises(ValueError):
+        duty.edge_rates(time, value, 0.48, 0.72)
+
+
+def test_edge_rates_need_edges():
+    time = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(ValueError):
+        duty.edge_rates(time, np.full_like(time, 1.2), 0.48, 0.72)
+
+
+# ---- duty cycle against a control voltage ----
+def swept_clock(gain, periods=200):
+    """Clock whose duty cycle follows 0.5 + gain * (control - 0.6), with control ramping from 0.58 to 0.62."""
+    control_per_period = np.linspace(0.58, 0.62, periods)
+    time, value = clock_from_duties(0.5 + gain * (control_per_period - 0.6), points=200)
+    control = np.interp(time, (np.arange(periods) + 0.2) * PERIOD, control_per_period)
+    return time, value, control
+
+
+@pytest.mark.parametrize("gain", [2.0, -5.0])
+def test_duty_slope_of_a_sweep(gain):
+    time, value, control = swept_clock(gain)
+    slope = duty.duty_slope(time, value, 0.6, control, 0.0, time[-1], 10, 0.01)
+    assert slope == pytest.approx(gain, rel=0.02)
+
+
+def test_duty_slope_needs_a_span():
+    time, value, control = swept_clock(2.0)
+    with pytest.raises(ValueError):
+        duty.duty_slope(time, value, 0.6, control, 0.0, time[-1], 10, 0.1)
+
+
+def test_duty_slope_needs_groups():
+    time, value, control = swept_clock(2.0, periods=25)
+    with pytest.raises(ValueError):
+        duty.duty_slope(time, value, 0.6, control, 0.0, time[-1], 10, 0.001)
