@@ -77,7 +77,7 @@ def deck(header, netlist, folder, real, out_swing):
             "ib_vcomp bias",
         ] + [f"rib_{name} ib_{name} 0 10k" for name in unused]
     else:
-        lines += [f"iib_{name} vdd ib_{name} 50u" for name in ("vbuf", "outbuf", "dcc")]
+        lines += [f"iib_{name} vdd ib_{name} 50u" for name in ("outbuf", "dcc") + ("vbuf",) * (out_swing is None)]
 
     if out_swing is None:
         lines += [

@@ -5,68 +5,76 @@
 The output buffer (outbuf) takes the CML pair out_p/out_n from vbuf. out_p is coupled through 54 fF of MIM into an
 inverter that is self-biased at its own trip point by a 39 k rppd feedback resistor, and three more inverters of the
 same size bring the clock to full swing. out_n sees an identical coupling network and inverter, so vbuf is loaded
-evenly. The duty cycle is then set in a starved inverter. Its rising edge is charged by a fixed 200 uA (four units of
+evenly. The duty cycle is then set in a starved inverter. Its rising edge is charged by a fixed 400 uA (eight units of
 the cell's ibias), and its falling edge is discharged by an NMOS whose gate is vthr. A higher vthr makes the falling
-edge of that stage faster, so the duty cycle of clk_out rises. Two further inverters square the slow edges, and the
-last one (12 um NMOS, 26 um PMOS) drives clk_out into the 100 fF load and the estimated 20 fF of wire.
+edge of that stage faster, so the duty cycle of clk_out rises. Two further inverters square the edges, and the last
+one (12 um NMOS, 26 um PMOS) drives clk_out into the 100 fF load and the estimated 20 fF of wire.
 
 The corrector (dcc) filters clk_out in two rppd and MIM sections (20 k with 45 fF, then 10 k with 200 fF) to the node
 avg, and compares it with half the supply from a divider of two 20 k rppd resistors. The error amplifier is a PMOS pair
-(8 um by 2 um, in its own well) with an NMOS mirror load and an 8 uA tail mirrored from ibias. It integrates on 8 pF at
-vthr, which gives a crossover near 5 MHz at the typical corner. The mirror devices are sized in strong inversion so
-that their gate voltage follows vthr over the corners. The systematic offset is then below 1 mV at the settled vthr of
-every corner, and below 3 mV over vthr of 0.5 to 0.65 V.
+(8 um by 2 um, in its own well) with an NMOS mirror load and an 8 uA tail mirrored from ibias. It integrates on 4 pF at
+vthr. The mirror devices are sized in strong inversion so that their gate voltage follows vthr over the corners, which
+keeps the systematic offset below 3 mV over vthr of 0.5 to 0.65 V.
 
 When en is low, the tail is opened and a transmission gate ties vthr to the gate of the cell's own bias diode. The fall
-device in outbuf is four times that diode and carries four times its current at that voltage, so the parked value
+device in outbuf is eight times that diode and carries eight times its current at that voltage, so the parked value
 gives equal rise and fall currents in the starved stage. This is the neutral value of vthr.
 
-## 2 Results
+## 2 Measurement
 
-The figures below come from the dcc bench (benches/dcc.py) on the schematics with estimated wire loads, with the real
-bias and vbuf cells, a 3.0 GHz differential sine of 0.35 V per side through 100 ohm into vbuf, and 100 fF on clk_out.
-The open figure is taken with en low, and the corrected figure 240 ns after en rises, each over the whole periods of
-20 ns at vdd / 2. A clock that does not toggle with en low reads 0 or 100 %.
+The dcc bench (benches/dcc.py) runs bias, vbuf, outbuf and dcc on the schematics with estimated wire loads. vbuf is
+driven by a 3.0 GHz differential sine of 0.35 V per side through 100 ohm, its divider outputs carry 25 fF each, and
+clk_out carries 100 fF. With `--at out_swing=V` the bench drives outbuf from a stand-in for vbuf instead, a sine of V
+peak to peak per side through vbuf's own load resistance of 436 ohm. en rises 40 ns into the run. The measurements
+are listed below, each at vdd / 2 over whole periods.
 
-| Corner                       | duty_pct | duty_open_pct | dcc_mw | vthr_v | settle_ns |
-|------------------------------|----------|---------------|--------|--------|-----------|
-| tt                           | 50.22    | 44.91         | 1.71   | 0.589  | 140       |
-| slow                         | 50.61    | 51.64         | 1.41   | 0.650  | 57        |
-| fast                         | 50.16    | 41.16         | 2.00   | 0.544  | 104       |
-| ss, 1.14 V, -40 C            | 50.21    | 0             | 1.28   | 0.591  | 149       |
-| ff, 1.14 V, 125 C            | 50.92    | 51.91         | 1.72   | 0.599  | 100       |
+| Figure            | How it is taken |
+|-------------------|-----------------|
+| duty_pct          | Duty cycle over the 60 periods that follow 1500 periods after en rises |
+| duty_open_pct     | Duty cycle from 20 to 40 ns with en low, or 0 or 100 % for a clock that does not toggle |
+| drift_pct         | duty_pct less the same figure 150 periods earlier |
+| settle_periods    | Periods after en rises until every later group of 10 periods is within 0.5 % of duty_pct |
+| dcc_mw            | Power of outbuf and dcc from their own supply over the last 60 periods |
+| out_swing_v       | Peak-to-peak swing of out_p over the last 60 periods |
+| clk_rise_v_per_ns, clk_fall_v_per_ns | Slew of clk_out between 40 and 60 % of vdd over the last 60 periods |
+| duty_pct_per_mv   | Slope of the duty cycle against vthr, fitted over groups of 10 periods while the loop settles |
+| fall_ps_per_mv    | The same slope as a shift of the falling edge |
 
-The cold crossing was run with an earlier length of the bench, which measures 170 ns after en rises.
-With the source frequency changed to the band edges, the corrected figure was 50.62 % at 3.075 GHz at slow and
-50.15 % at 2.925 GHz at fast.
+The 1500 periods cover the slowest mismatch sample at the slow corner with about two times margin. The slope against
+vthr is fitted over the range that vthr passes through while settling, so it is a chord between the neutral and the
+settled value rather than the slope at 50 % alone. It is not printed when vthr moves less than 2 mV.
 
-The corrected duty cycle sits 0.2 to 0.9 % above 50 %. The loop holds the mean of clk_out at half the supply, and the
+## 3 Results
+
+The figures below come from `signoff sim signoff/nermash.toml dcc` at commit 83ebe75, on the schematics.
+
+| Corner | duty_pct | duty_open_pct | drift_pct | settle_periods | dcc_mw | vthr_v | out_swing_v |
+|--------|----------|---------------|-----------|----------------|--------|--------|-------------|
+| tt     | 50.38    | 48.00         | -0.008    | 330            | 1.81   | 0.587  | 0.400       |
+| slow   | 50.56    | 51.74         | -0.007    | 280            | 1.50   | 0.643  | 0.353       |
+| fast   | 50.16    | 45.37         | -0.001    | 231            | 2.12   | 0.544  | 0.422       |
+
+The corrected duty cycle sits 0.2 to 0.6 % above 50 %. The loop holds the mean of clk_out at half the supply, and the
 crossing duty differs from the mean because the edges are not symmetric about their midpoint. The amplifier's own
 offset adds about 0.1 % at most.
 
-Ten fixed-seed mismatch samples at the slow corner gave the duty cycles below.
+Ten fixed-seed mismatch samples at the slow corner (`--corner slow --samples 10`, same commit) gave the figures below.
 
-| Seed | duty_pct | duty_open_pct | drift_pct |
-|------|----------|---------------|-----------|
-| 1    | 51.10    | 59.94         | -0.65     |
-| 2    | 50.43    | 50.63         | 0.00      |
-| 3    | 50.62    | 60.93         | -0.35     |
-| 4    | 50.54    | 52.38         | -0.07     |
-| 5    | 50.83    | 59.60         | -0.54     |
-| 6    | 49.64    | 38.04         | 0.40      |
-| 7    | 50.64    | 49.87         | 0.04      |
-| 8    | 50.65    | 55.40         | -0.21     |
-| 9    | 50.76    | 51.10         | -0.03     |
-| 10   | 50.99    | 59.24         | -0.53     |
+MISMATCH_TABLE
 
-Every sample holds 48 to 52 %, but a sample whose open duty cycle is more than 8 % from 50 % has not settled when it
-is measured, and its figure is still moving towards 50 %. drift_pct is the change of the corrected figure over the
-last 50 ns, and for seeds 1 to 4 it was taken from the saved waveforms. At the slow corner and a high vthr the fall
-device is no longer the slower path, so the duty cycle moves little with vthr and the loop's time constant grows to
-about 80 ns. The 8 pF integrator that keeps the cold crossing stable sets this. A control whose gain varies less over
-the corners is needed before the bench can settle every sample in its run.
+The edge rate at clk_out and the duty cycle's slope against vthr, which the jitter estimate needs for the output's
+share, are listed below from the same runs.
 
-## 3 Failures met
+| Corner | clk_rise_v_per_ns | clk_fall_v_per_ns | duty_pct_per_mv | fall_ps_per_mv |
+|--------|-------------------|-------------------|-----------------|----------------|
+| tt     | 22.5              | 23.1              | 0.111           | 0.372          |
+| slow   | 15.5              | 15.5              | 0.104           | 0.345          |
+| fast   | 32.6              | 33.1              | 0.131           | 0.435          |
+
+Noise on vthr moves only the falling edge of clk_out, by fall_ps_per_mv for each millivolt. The runs are noiseless, so
+these are sensitivities and not jitter.
+
+## 4 Failures met
 
 In the first outbuf the threshold was the DC level of an AC-coupled gain inverter, biased from vthr, followed by a
 DC-coupled chain. Moving vthr by 30 mV from the trip point stuck clk_out at a rail, because the chain's gain at DC
@@ -87,10 +95,21 @@ removed the ringing.
 
 With two inverters ahead of the starved stage, clk_out did not toggle at any vthr at ss, 1.14 V and -40 C. Both
 devices of a self-biased inverter have little overdrive there, and the clock reached the starved stage with 0.65 V of
-swing. Two more inverters were added. The loop then rang at that crossing with a 4 pF integrator, because the fall
-device works near its threshold there and the duty cycle moved ten times faster with vthr than at tt. The integrator
-was raised to 8 pF. A fixed fall current in parallel with the vthr device was also tried, to bound that gain, but it
-left too little range at the slow corner, where the loop stalled at 52 %.
+swing. Two more inverters were added.
 
-At ss, 1.14 V and -40 C the buffer still needs the corrector. With en low and vthr at its neutral value, clk_out does
-not toggle there, and the loop starts it once en rises.
+The bench used to take the corrected figure 260 ns after en rose. At the slow corner, mismatch samples 1, 3, 5 and 10
+then still moved by -0.35 to -0.65 % in the last 50 ns, and passed only because they moved towards 50 %. The corrected
+figure is now taken after a fixed 1500 periods, and the drift over the last 150 periods is printed.
+
+With a starved stage of four units (200 uA) and an 8 pF integrator, outbuf driven at vbuf's design minimum of 0.35 V
+per side did not settle at ss, 1.14 V and -40 C. The loop cycled between 31 and 77 % with a period of about 280 ns, and
+pulses of clk_out were lost. With vthr swept by a source in a scratch deck at that crossing, clk_out toggled only over
+about 13 mV of vthr, and its duty cycle moved by 6.5 % for each millivolt there against 0.3 % at the slow corner. Two
+effects multiplied. The 110 uA that four units give at that crossing left the starved node's edges nearly as long as
+a half period, so the node never settled at a rail. The following inverters then read a triangle, and each of them
+widened the error of its input's duty cycle by about 3.5 times. At that crossing the same slow edges, with the
+neutral vthr, also kept clk_out from toggling with the corrector off. The starved stage now has eight units (400 uA)
+and switches of twice the width, which halves its edge time. The sweep then gave 1.1 % per millivolt at the crossing
+and 0.14 % at the slow corner, so the integrator was reduced to 4 pF to keep the slow corner's settling time. The
+fixed fall current in parallel with the vthr device that was tried earlier, to bound the gain, left too little range
+at the slow corner, where the loop stalled at 52 %.
