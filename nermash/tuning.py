@@ -96,21 +96,35 @@ def kvco_spread(vtune, freq, low, high):
 
 # ---- band overlap ----
 
-def pair_overlap(curve_a, curve_b, mid):
+def _span(vtune, freq, window):
+    if window is None:
+        return freq.min(), freq.max()
+    low, high = window
+    if not (vtune[0] <= low < high <= vtune[-1]):
+        raise ValueError("overlap window lies outside the tuning curve")
+    inside = vtune[(vtune > low) & (vtune < high)]
+    values = np.interp(np.concatenate(([low], inside, [high])), vtune, freq)
+    return values.min(), values.max()
+
+
+def pair_overlap(curve_a, curve_b, mid, window=None):
     """Overlap of two bands as a percentage of the step between their frequencies at mid.
 
-    Each curve is a (vtune, f) pair. A gap between the bands gives a negative result.
+    Each curve is a (vtune, f) pair. window = (low, high) counts only the frequencies that
+    vtune reaches inside it. A gap between the bands gives a negative result.
     """
     va, fa = _curve(*curve_a)
     vb, fb = _curve(*curve_b)
     step = abs(np.interp(mid, va, fa) - np.interp(mid, vb, fb))
     if step == 0:
         raise ValueError("bands have the same frequency at mid")
-    shared = min(fa.max(), fb.max()) - max(fa.min(), fb.min())
+    low_a, high_a = _span(va, fa, window)
+    low_b, high_b = _span(vb, fb, window)
+    shared = min(high_a, high_b) - max(low_a, low_b)
     return 100.0 * shared / step
 
 
-def least_overlap(curves, mid):
+def least_overlap(curves, mid, window=None):
     """Least overlap over adjacent bands, with the lower band index of that pair.
 
     curves maps band number to (vtune, f), and every band from 0 up must be present.
@@ -120,7 +134,30 @@ def least_overlap(curves, mid):
         raise ValueError("curves must hold bands 0, 1, ... without a gap")
     worst = (math.inf, None)
     for band in bands[:-1]:
-        share = pair_overlap(curves[band], curves[band + 1], mid)
+        share = pair_overlap(curves[band], curves[band + 1], mid, window)
         if share < worst[0]:
             worst = (share, band)
     return worst
+
+
+# ---- comparator threshold ----
+
+def threshold(time, vin, vout, level, start, stop):
+    """Input level at which vout crosses level, averaged over one rising and one falling ramp.
+
+    [start, stop] holds a ramp of vin up through the threshold and back down, and vout
+    follows vin in the same sense. The average removes the comparator's delay.
+    """
+    time, vin = _trace(time, vin)
+    _, vout = _trace(time, vout)
+    if not stop > start:
+        raise ValueError("window must have stop > start")
+    inside = (time >= start) & (time <= stop)
+    rises = crossings(time[inside], vout[inside], level, "rise")
+    falls = crossings(time[inside], vout[inside], level, "fall")
+    if rises.size != 1 or falls.size != 1:
+        raise ValueError(f"{rises.size} rising and {falls.size} falling crossings, one of each expected")
+    if not falls[0] > rises[0]:
+        raise ValueError("output falls before it rises, so it does not follow the ramp")
+    up, down = np.interp([rises[0], falls[0]], time, vin)
+    return 0.5 * (up + down)
