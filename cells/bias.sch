@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================
-bias.sch   beta-multiplier bias, ten 50 uA sources
+bias.sch   beta multiplier and swing-holding CML currents
 ============================================================} -400 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 30 0 0 {name=p2 lab=vss}
@@ -174,10 +174,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 810 0 0 {name=l58 sig_type=std_logic lab=ib_vco}
-C {lab_pin.sym} -20 780 0 0 {name=l59 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -20 780 0 0 {name=l59 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 20 750 0 0 {name=l60 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 780 0 0 {name=l61 sig_type=std_logic lab=vdd}
-T {10 x MP1 for 50 uA} 40 820 0 0 0.2 0.2 {}
+T {5 x MQ for 50 uA at tt, tank and CML tails} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 780 0 0 {name=MO1
 l=1u
 w=10u
@@ -187,7 +187,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 320 810 0 0 {name=l62 sig_type=std_logic lab=ib_vbuf}
-C {lab_pin.sym} 280 780 0 0 {name=l63 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 280 780 0 0 {name=l63 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 320 750 0 0 {name=l64 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 780 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 780 0 0 {name=MO2
@@ -199,7 +199,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 620 810 0 0 {name=l66 sig_type=std_logic lab=ib_div1}
-C {lab_pin.sym} 580 780 0 0 {name=l67 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 580 780 0 0 {name=l67 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 620 750 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 780 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 0 {name=MO3
@@ -211,7 +211,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 920 810 0 0 {name=l70 sig_type=std_logic lab=ib_div2}
-C {lab_pin.sym} 880 780 0 0 {name=l71 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 880 780 0 0 {name=l71 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 920 750 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 780 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 780 0 0 {name=MO4
@@ -223,7 +223,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 810 0 0 {name=l74 sig_type=std_logic lab=ib_div3}
-C {lab_pin.sym} 1180 780 0 0 {name=l75 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1180 780 0 0 {name=l75 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 1220 750 0 0 {name=l76 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 780 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 780 0 0 {name=MO5
@@ -235,7 +235,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1520 810 0 0 {name=l78 sig_type=std_logic lab=ib_div4}
-C {lab_pin.sym} 1480 780 0 0 {name=l79 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1480 780 0 0 {name=l79 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 1520 750 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 780 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MO6
@@ -247,9 +247,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 1070 0 0 {name=l82 sig_type=std_logic lab=ib_retime}
-C {lab_pin.sym} -20 1040 0 0 {name=l83 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -20 1040 0 0 {name=l83 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 20 1010 0 0 {name=l84 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1040 0 0 {name=l85 sig_type=std_logic lab=vdd}
+T {10 x MP1 for 50 uA, beta-multiplier outputs from here} 340 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1040 0 0 {name=MO7
 l=1u
 w=10u
@@ -317,3 +318,180 @@ C {lab_pin.sym} 600 1590 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 1560 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 900 1530 0 0 {name=l116 sig_type=std_logic lab=ib_vcomp}
 C {lab_pin.sym} 900 1590 0 0 {name=l117 sig_type=std_logic lab=vss}
+T {---- swing reference, vdd / 4 over rppd ----} -20 1710 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RA
+w=1u
+l=216u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 1790 0 0 {name=l1001 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 1850 0 0 {name=l1002 sig_type=std_logic lab=vset}
+T {3 x RB, so vset is vdd / 4} 40 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1820 0 0 {name=RB
+w=1u
+l=72u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 300 1790 0 0 {name=l1003 sig_type=std_logic lab=vset}
+C {lab_pin.sym} 300 1850 0 0 {name=l1004 sig_type=std_logic lab=rb_low}
+T {19 k} 340 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1820 0 0 {name=MEA
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1790 0 0 {name=l1005 sig_type=std_logic lab=rb_low}
+C {lab_pin.sym} 580 1820 0 0 {name=l1006 sig_type=std_logic lab=en}
+C {lab_pin.sym} 620 1850 0 0 {name=l1007 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1820 0 0 {name=l1008 sig_type=std_logic lab=vss}
+T {no divider current when off} 640 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1820 0 0 {name=MAT
+l=1u
+w=2u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1850 0 0 {name=l1009 sig_type=std_logic lab=atail}
+C {lab_pin.sym} 880 1820 0 0 {name=l1010 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 920 1790 0 0 {name=l1011 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1820 0 0 {name=l1012 sig_type=std_logic lab=vdd}
+T {10 uA amplifier tail from the core} 940 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1820 0 0 {name=MI0
+l=1u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1850 0 0 {name=l1013 sig_type=std_logic lab=oa}
+C {lab_pin.sym} 1180 1820 0 0 {name=l1014 sig_type=std_logic lab=vset}
+C {lab_pin.sym} 1220 1790 0 0 {name=l1015 sig_type=std_logic lab=atail}
+C {lab_pin.sym} 1220 1820 0 0 {name=l1016 sig_type=std_logic lab=vdd}
+T {PMOS pair, inputs near 0.3 V} 1240 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1820 0 0 {name=MI1
+l=1u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1850 0 0 {name=l1017 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1480 1820 0 0 {name=l1018 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1520 1790 0 0 {name=l1019 sig_type=std_logic lab=atail}
+C {lab_pin.sym} 1520 1820 0 0 {name=l1020 sig_type=std_logic lab=vdd}
+T {matches MI0} 1540 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=ML0
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2050 0 0 {name=l1021 sig_type=std_logic lab=oa}
+C {lab_pin.sym} -20 2080 0 0 {name=l1022 sig_type=std_logic lab=oa}
+C {lab_pin.sym} 20 2110 0 0 {name=l1023 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2080 0 0 {name=l1024 sig_type=std_logic lab=vss}
+T {long loads for a small offset} 40 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2080 0 0 {name=ML1
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 2050 0 0 {name=l1025 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 280 2080 0 0 {name=l1026 sig_type=std_logic lab=oa}
+C {lab_pin.sym} 320 2110 0 0 {name=l1027 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 2080 0 0 {name=l1028 sig_type=std_logic lab=vss}
+T {matches ML0} 340 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2080 0 0 {name=CC
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 600 2050 0 0 {name=l1029 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 600 2110 0 0 {name=l1030 sig_type=std_logic lab=vss}
+T {0.6 pF dominant pole of the loop} 640 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2080 0 0 {name=MF
+l=0.5u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 2050 0 0 {name=l1031 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 880 2080 0 0 {name=l1032 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 920 2110 0 0 {name=l1033 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 920 2080 0 0 {name=l1034 sig_type=std_logic lab=vss}
+T {follower, drain left 0.2 V at ss} 940 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 2080 0 0 {name=RS
+w=1u
+l=118u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 2050 0 0 {name=l1035 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1200 2110 0 0 {name=l1036 sig_type=std_logic lab=vss}
+T {30 k, 10 uA at tt, same rppd as the CML loads} 1240 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2080 0 0 {name=MQ
+l=1u
+w=2u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 2110 0 0 {name=l1037 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 1480 2080 0 0 {name=l1038 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 1520 2050 0 0 {name=l1039 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 2080 0 0 {name=l1040 sig_type=std_logic lab=vdd}
+T {diode of the 1:5 output mirror} 1540 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=MEQ
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2370 0 0 {name=l1041 sig_type=std_logic lab=vq}
+C {lab_pin.sym} -20 2340 0 0 {name=l1042 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 2310 0 0 {name=l1043 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2340 0 0 {name=l1044 sig_type=std_logic lab=vdd}
+T {en low turns the CML outputs off} 40 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2340 0 0 {name=MEG
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 2310 0 0 {name=l1045 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 280 2340 0 0 {name=l1046 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 320 2370 0 0 {name=l1047 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 2340 0 0 {name=l1048 sig_type=std_logic lab=vss}
+T {en low grounds the follower gate} 340 2380 0 0 0.2 0.2 {}

@@ -157,10 +157,10 @@ m=1
 }
 C {lab_pin.sym} 0 570 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 630 0 0 {name=l40 sig_type=std_logic lab=vref}
-T {vref is 0.67 vdd, a swing of 0.33 vdd} 40 640 0 0 0.2 0.2 {}
+T {vref is 0.60 vdd, a swing of 0.40 vdd} 40 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 600 0 0 {name=RB
 w=0.5u
-l=40.9u
+l=30u
 model=rppd
 body=vss
 spiceprefix=X
@@ -169,7 +169,7 @@ m=1
 }
 C {lab_pin.sym} 340 570 0 0 {name=l41 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 340 630 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {38 uA through the divider} 380 640 0 0 0.2 0.2 {}
+T {46 uA through the divider} 380 640 0 0 0.2 0.2 {}
 T {---- replica at a sixteenth of the divider buffer ----} -20 790 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RR1
 w=3.5u
@@ -452,7 +452,7 @@ C {lab_pin.sym} 1380 1470 0 0 {name=l95 sig_type=std_logic lab=sdiv}
 C {lab_pin.sym} 1340 1500 0 0 {name=l96 sig_type=std_logic lab=vgt}
 C {lab_pin.sym} 1380 1530 0 0 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 1500 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {3.6 mA, L 0.26u for output resistance} 1400 1540 0 0 0.2 0.2 {}
+T {4.4 mA at tt, L 0.26u for output resistance} 1400 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1700 1500 0 0 {name=CWDP
 model=cparasitic
 C=25f

@@ -455,18 +455,18 @@ C {lab_pin.sym} 40 1800 0 0 {name=l108 sig_type=std_logic lab=b2_n}
 T {bit inverter} 40 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 340 1800 0 0 {name=C2P
 model=cap_cmim
-w=16u
-l=16u
+w=15.87u
+l=15.87u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 340 1770 0 0 {name=l109 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 340 1830 0 0 {name=l110 sig_type=std_logic lab=x2p}
-T {4 times the area of C0P} 380 1840 0 0 0.2 0.2 {}
+T {4 x C0P less 1.6 %, evens the step from band 3 to 4} 380 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 1800 0 0 {name=C2N
 model=cap_cmim
-w=16u
-l=16u
+w=15.87u
+l=15.87u
 m=1
 spiceprefix=X
 }
@@ -547,18 +547,18 @@ C {lab_pin.sym} 40 2100 0 0 {name=l130 sig_type=std_logic lab=b3_n}
 T {bit inverter} 40 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 340 2100 0 0 {name=C3P
 model=cap_cmim
-w=22.6u
-l=22.6u
+w=22.42u
+l=22.42u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 340 2070 0 0 {name=l131 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 340 2130 0 0 {name=l132 sig_type=std_logic lab=x3p}
-T {8 times the area of C0P} 380 2140 0 0 0.2 0.2 {}
+T {8 x C0P less 1.6 %, evens the step from band 7 to 8} 380 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 2100 0 0 {name=C3N
 model=cap_cmim
-w=22.6u
-l=22.6u
+w=22.42u
+l=22.42u
 m=1
 spiceprefix=X
 }

@@ -143,8 +143,8 @@ C {lab_pin.sym} 1620 230 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 260 0 0 {name=l42 sig_type=std_logic lab=vdd}
 T {20 uA tail} 1640 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MH0
-l=1u
-w=1u
+l=2u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -154,10 +154,10 @@ C {lab_pin.sym} 20 490 0 0 {name=l43 sig_type=std_logic lab=ah}
 C {lab_pin.sym} -20 520 0 0 {name=l44 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 20 550 0 0 {name=l45 sig_type=std_logic lab=tail_hi}
 C {lab_pin.sym} 20 520 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {narrow pair and wide loads keep the pair saturated at 0.85 V} 40 560 0 0 0.2 0.2 {}
+T {W/L of 1 keeps the pair saturated at 0.85 V, 4 um2 for offset} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 520 0 0 {name=MH1
-l=1u
-w=1u
+l=2u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -169,9 +169,9 @@ C {lab_pin.sym} 340 550 0 0 {name=l49 sig_type=std_logic lab=tail_hi}
 C {lab_pin.sym} 340 520 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {matches MH0} 360 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=MH2
-l=0.5u
-w=8u
-ng=2
+l=1u
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -180,11 +180,11 @@ C {lab_pin.sym} 660 550 0 0 {name=l51 sig_type=std_logic lab=ah}
 C {lab_pin.sym} 620 520 0 0 {name=l52 sig_type=std_logic lab=ah}
 C {lab_pin.sym} 660 490 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 520 0 0 {name=l54 sig_type=std_logic lab=vdd}
-T {wide, so the output sits near 0.7 V} 680 560 0 0 0.2 0.2 {}
+T {wide, so the output sits near 0.7 V, L 1u for offset} 680 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=MH3
-l=0.5u
-w=8u
-ng=2
+l=1u
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -201,9 +201,9 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 520 0 0 {name=xh1 VDD=vdd VSS=vss pref
 C {lab_pin.sym} 1560 520 0 0 {name=l61 sig_type=std_logic lab=oh_n}
 C {lab_pin.sym} 1640 520 0 0 {name=l62 sig_type=std_logic lab=dh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=ML0
-l=0.5u
-w=8u
-ng=2
+l=1u
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -212,11 +212,11 @@ C {lab_pin.sym} 20 810 0 0 {name=l63 sig_type=std_logic lab=al}
 C {lab_pin.sym} -20 780 0 0 {name=l64 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 20 750 0 0 {name=l65 sig_type=std_logic lab=tail_lo}
 C {lab_pin.sym} 20 780 0 0 {name=l66 sig_type=std_logic lab=vdd}
-T {wide pair in weak inversion near 0.35 V} 40 820 0 0 0.2 0.2 {}
+T {wide pair in weak inversion near 0.35 V, 16 um2 for offset} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=ML1
-l=0.5u
-w=8u
-ng=2
+l=1u
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -227,8 +227,8 @@ C {lab_pin.sym} 340 750 0 0 {name=l69 sig_type=std_logic lab=tail_lo}
 C {lab_pin.sym} 340 780 0 0 {name=l70 sig_type=std_logic lab=vdd}
 T {matches ML0} 360 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=ML2
-l=1u
-w=1u
+l=2u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -238,10 +238,10 @@ C {lab_pin.sym} 660 750 0 0 {name=l71 sig_type=std_logic lab=al}
 C {lab_pin.sym} 620 780 0 0 {name=l72 sig_type=std_logic lab=al}
 C {lab_pin.sym} 660 810 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 780 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {loads hold the pair drain near 0.5 V} 680 820 0 0 0.2 0.2 {}
+T {loads hold the pair drain near 0.5 V, 4 um2 for offset} 680 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=ML3
-l=1u
-w=1u
+l=2u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
