@@ -4,6 +4,8 @@
 # ============================================================================
 
 import csv
+import math
+import re
 import resource
 import subprocess
 import sys
@@ -14,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nermash import tuning  # noqa: E402
+from nermash import swing, tuning  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import read_wave as bench_read_wave  # noqa: E402
 
@@ -44,6 +46,25 @@ T_STEP     = 6e-12
 CELL2_CLOCK = 25e-15
 PFD_INPUT   = 10e-15
 CLOCK_OUT   = 100e-15
+CLOCK_GATES = 250e-15
+
+# ---- start-up run ----
+START_BAND   = 15
+T_ENABLE     = 2e-9
+T_START_RUN  = 50e-9
+T_SETTLED    = 20e-9
+T_NOISE      = 20e-12
+R_TANK       = 230.0
+BOLTZMANN    = 1.380649e-23
+
+# ---- comparator thresholds ----
+VCOMP_HIGH   = 0.703
+VCOMP_LOW    = 0.294
+RAMP_HALF    = 0.06
+RAMP_RATE    = 2e6
+T_RAMP_HOLD  = 20e-9
+F_REF        = 125e6
+VCOMP_SEEDS  = range(1, 6)
 
 
 
@@ -72,6 +93,14 @@ def pwl(points, scale=""):
     return f"pwl({body})"
 
 
+def bias_lines(loads):
+    lines = [
+        "* bias",
+        "xbias vdd 0 en ib_vco ib_vbuf ib_div1 ib_div2 ib_div3 ib_div4 ib_retime ib_outbuf ib_dcc ib_vcomp bias",
+    ]
+    return lines + [f"r{name} {name} 0 10k" for name in loads]
+
+
 def deck(header, netlist, folder, bits, tune, stop, vdd):
     lines = [
         "* vco tuning bench",
@@ -86,13 +115,7 @@ def deck(header, netlist, folder, bits, tune, stop, vdd):
         "ven en_src 0 {vdd}",
         "ren en_src en 1k",
         "",
-        "* bias",
-        "xbias vdd 0 en ib_vco ib_vbuf ib_div1 ib_div2 ib_div3 ib_div4 ib_retime ib_outbuf ib_dcc ib_vcomp bias",
-        "rib2 ib_div2 0 10k",
-        "rib3 ib_div3 0 10k",
-        "rib4 ib_div4 0 10k",
-        "ribd ib_dcc 0 10k",
-        "ribc ib_vcomp 0 10k",
+    ] + bias_lines(["ib_div2", "ib_div3", "ib_div4", "ib_dcc", "ib_vcomp"]) + [
         "",
         "* band and tuning inputs",
     ]
@@ -141,6 +164,162 @@ def deck(header, netlist, folder, bits, tune, stop, vdd):
     return "\n".join(lines) + "\n"
 
 
+def start_deck(header, netlist, folder, vdd, temp):
+    """Band START_BAND from the oscillator's en, with the tank's own thermal noise as the only kick."""
+    sigma = math.sqrt(4 * BOLTZMANN * (temp + 273.15) / R_TANK / (2 * T_NOISE))
+    lines = [
+        "* vco start-up bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'coil_pi.sp'}",
+        "",
+        "vvdd vdd 0 {vdd}",
+        "ven en_src 0 {vdd}",
+        "ren en_src en 1k",
+        f"vosc osc_src 0 pwl(0 0 {T_ENABLE:.4e} 0 {T_ENABLE + T_EDGE:.4e} {{vdd}})",
+        "rosc osc_src en_osc 1k",
+        "",
+    ] + bias_lines(["ib_div1", "ib_div2", "ib_div3", "ib_div4", "ib_retime", "ib_outbuf", "ib_dcc", "ib_vcomp"]) + [
+        "",
+    ]
+    for bit in range(4):
+        lines += [f"vb{bit} b{bit}_src 0 {{{(START_BAND >> bit) & 1}*vdd}}", f"rb{bit} b{bit}_src b{bit} 1k"]
+    lines += [
+        f"vt vtune 0 {MID}",
+        "",
+        "xcoil tank_p tank_n vdd coil_pi",
+        "xvco vdd 0 en_osc ib_vco vtune b0 b1 b2 b3 tank_p tank_n vco",
+        "xvbuf vdd 0 ib_vbuf tank_p tank_n div_p div_n out_p out_n vbuf",
+        "",
+        "* the clock gates of div23_first and retime as capacitance, which is all the tank sees of them",
+        f"cdp div_p 0 {CLOCK_GATES}",
+        f"cdn div_n 0 {CLOCK_GATES}",
+        f"cop out_p 0 {CLOCK_OUT / 4}",
+        f"con out_n 0 {CLOCK_OUT / 4}",
+        "",
+        "* tank noise current, 4kT/R over the step's bandwidth, seeded by the run",
+        f"inoise tank_p tank_n dc 0 trrandom(2 {T_NOISE:.3e} 0 {sigma:.4e} 0)",
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(tank_p) v(tank_n) v(en_osc)",
+        f"tran 10p {T_START_RUN:.4e} 0 10p",
+        f"wrdata {folder / 'start_wave.txt'} v(tank_p) v(tank_n) v(en_osc)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch sections and the given seed."""
+    sections = ("mos", "res", "cap", "hbt")
+    lines, switched = [], 0
+    for line in text.splitlines():
+        match = re.match(r"(\.lib\s+\S+\s+)((\w+?)_\w+)$", line.strip())
+        if match and match.group(3) in sections:
+            line = f"{match.group(1)}{match.group(2)}_mismatch"
+            switched += 1
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    text, seeds = re.subn(r"seed=\d+", f"seed={seed}", text)
+    if switched != 5 or seeds != 1:
+        sys.exit(f"vco: header has {switched} model sections and {seeds} seeds, expected 5 and 1")
+    return text
+
+
+def ramp_schedule(vdd):
+    """vtune up and down through each threshold, with the windows that hold each pair of ramps."""
+    points = []
+    windows = {}
+    time = 0.0
+    for name, share in (("low", VCOMP_LOW), ("high", VCOMP_HIGH)):
+        bottom = share * vdd - RAMP_HALF
+        top = share * vdd + RAMP_HALF
+        duration = (top - bottom) / RAMP_RATE
+        start = time
+        points += [(time, bottom), (time + T_RAMP_HOLD, bottom)]
+        time += T_RAMP_HOLD
+        points += [(time + duration, top), (time + duration + T_RAMP_HOLD, top)]
+        time += duration + T_RAMP_HOLD
+        points += [(time + duration, bottom)]
+        time += duration
+        windows[name] = (start, time)
+        time += T_EDGE
+    return points, windows, time
+
+
+def vcomp_deck(header, netlist, folder, tag, points, stop):
+    lines = [
+        f"* vcomp threshold bench, {tag}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "vvdd vdd 0 {vdd}",
+        "ven en_src 0 {vdd}",
+        "ren en_src en 1k",
+        "",
+    ] + bias_lines(["ib_vco", "ib_vbuf", "ib_div1", "ib_div2", "ib_div3", "ib_div4", "ib_retime", "ib_outbuf", "ib_dcc"]) + [
+        "",
+        "* reference clock, a sine squared by kit inverters",
+        f"vref ref_src 0 sin({{vdd/2}} {{vdd/2}} {F_REF:.6g})",
+        "rref ref_src ref_in 1k",
+        "xref1 ref_mid ref_in vdd 0 sg13g2_inv_1",
+        "xref2 ref_clk ref_mid vdd 0 sg13g2_inv_1",
+        "",
+        "* vtune through the filter's series resistor",
+        f"vt vt_src 0 {pwl(points)}",
+        "rt vt_src vtune 20k",
+        "ct vtune 0 0.5p",
+        "",
+        "xvc vdd 0 en ib_vcomp vtune ref_clk hi lo vcomp",
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(vtune) v(xvc.dh) v(xvc.dl)",
+        f"tran 20p {stop:.4e} 0 50p",
+        f"wrdata {folder / f'vcomp_{tag}.txt'} v(vtune) v(xvc.dh) v(xvc.dl)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name):
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        sys.exit(f"vco: ngspice exited with {run.returncode}, see {folder / (name + '.log')}")
+
+
+def thresholds(folder, header_text, netlist, vdd, tag, seed=None):
+    """vcomp's (low, high) thresholds from one run, nominal or at a mismatch seed."""
+    text = header_text if seed is None else mismatch_header(header_text, seed)
+    header = folder / f"header_{tag}.spice"
+    header.write_text(text)
+    points, windows, stop = ramp_schedule(vdd)
+    (folder / f"vcomp_{tag}.sp").write_text(vcomp_deck(header, netlist, folder, tag, points, stop))
+    simulate(folder, f"vcomp_{tag}")
+    wave = bench_read_wave("vco", folder / f"vcomp_{tag}.txt", 4)
+    if wave[-1, 0] < 0.999 * stop:
+        sys.exit(f"vco: vcomp run {tag} stopped at {wave[-1, 0]:.3e} s of {stop:.3e} s")
+    time, vtune, high_out, low_out = wave.T
+    try:
+        low = tuning.threshold(time, vtune, vdd - low_out, vdd / 2, *windows["low"])
+        high = tuning.threshold(time, vtune, high_out, vdd / 2, *windows["high"])
+    except ValueError as error:
+        sys.exit(f"vco: vcomp run {tag} gives no threshold ({error})")
+    return low, high
+
+
 def read_wave(path):
     return bench_read_wave("vco", path, 10)
 
@@ -150,6 +329,7 @@ def main():
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     vdd = float(env("SIGNOFF_VDD"))
+    temp = float(env("SIGNOFF_TEMP"))
     folder.mkdir(parents=True, exist_ok=True)
 
     plateaus, bits, tune, stop = schedule()
@@ -157,11 +337,8 @@ def main():
 
     # ---- simulation ----
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", "vco.sp"], cwd=folder, capture_output=True, text=True)
+    simulate(folder, "vco")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "vco.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.exit(f"vco: ngspice exited with {run.returncode}, see {folder / 'vco.log'}")
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     print(f"vco: {cpu:.1f} CPU s for {stop * 1e9:.0f} ns, {cpu / (stop * 1e9):.3f} s/ns", file=sys.stderr)
 
@@ -197,31 +374,63 @@ def main():
     q1 = tuning.whole_cycle_mean(time, charge, edges[(edges >= s1) & (edges <= e1)])
     cvtune = abs(q1 - q0) / (VTUNE_STEP - MID)
 
-    # ---- swings and power ----
-    tank_pp, div_swing, out_swing, high = [], [], [], []
-    for band, vtune, start, end in plateaus:
-        if vtune != MID:
-            continue
-        window = (time >= start) & (time <= end)
-        tank_pp.append(np.ptp(tank[window]))
-        div_swing.append(min(np.ptp(wave[window, 3]), np.ptp(wave[window, 4])))
-        div_swing.append(max(np.ptp(wave[window, 3]), np.ptp(wave[window, 4])))
-        out_swing.append(min(np.ptp(wave[window, 5]), np.ptp(wave[window, 6])))
-        out_swing.append(max(np.ptp(wave[window, 5]), np.ptp(wave[window, 6])))
-        high.append(wave[window, 3:7].max())
+    # ---- swings over every plateau ----
+    measured = [(band, start, end) for band, vtune, start, end in plateaus if vtune in VTUNE]
+    windows = [(start, end) for _, start, end in measured]
+    try:
+        tank_pp = [swing.side_swing(time, tank, tank, start, end) for start, end in windows]
+        ck_swing, _, ck_window = swing.least_side_swing(time, [wave[:, 3], wave[:, 4]], tank, windows)
+        out_swing, _, _ = swing.least_side_swing(time, [wave[:, 5], wave[:, 6]], tank, windows)
+    except ValueError as error:
+        sys.exit(f"vco: swing not measured ({error})")
+    high_level = max(wave[(time >= start) & (time <= end), 3:7].max() for start, end in windows)
     settled = time >= T_START
     power_vco = -vdd * np.mean(wave[settled, 8])
     power_vbuf = -vdd * np.mean(wave[settled, 9])
 
+    # ---- start from enable ----
+    (folder / "start.sp").write_text(start_deck(header, netlist, folder, vdd, temp))
+    simulate(folder, "start")
+    start_wave = bench_read_wave("vco", folder / "start_wave.txt", 4)
+    if start_wave[-1, 0] < 0.999 * T_START_RUN:
+        sys.exit(f"vco: start-up run stopped at {start_wave[-1, 0]:.3e} s")
+    enable = tuning.crossings(start_wave[:, 0], start_wave[:, 3], vdd / 2)
+    if enable.size != 1:
+        sys.exit(f"vco: en crosses vdd / 2 {enable.size} times in the start-up run")
+    try:
+        osc_start = swing.start_time(start_wave[:, 0], start_wave[:, 1] - start_wave[:, 2], enable[0],
+                                     T_START_RUN - T_SETTLED)
+    except ValueError as error:
+        sys.exit(f"vco: oscillator does not start ({error})")
+
+    # ---- comparator thresholds, nominal and mismatch ----
+    header_text = Path(header).read_text()
+    vcomp_low, vcomp_high = thresholds(folder, header_text, netlist, vdd, "nominal")
+    offsets = []
+    for seed in VCOMP_SEEDS:
+        low, upper = thresholds(folder, header_text, netlist, vdd, f"seed{seed}", seed)
+        offsets += [abs(low - vcomp_low), abs(upper - vcomp_high)]
+    offset = max(offsets)
+    window = (vcomp_low + offset, vcomp_high - offset)
+
     # ---- figures ----
     every = np.array(list(freq.values()))
     overlap, _ = tuning.least_overlap(curves, MID)
+    try:
+        inside, inside_band = tuning.least_overlap(curves, MID, window)
+    except ValueError as error:
+        sys.exit(f"vco: overlap inside vcomp's window not measured ({error})")
     gains = [tuning.kvco(*curves[band], KVCO_LOW, KVCO_HIGH) for band in BANDS]
     spread = max(tuning.kvco_spread(*curves[band], KVCO_LOW, KVCO_HIGH) for band in BANDS)
 
     print(f"fmin_ghz = {every.min() / 1e9:.5f}")
     print(f"fmax_ghz = {every.max() / 1e9:.5f}")
     print(f"overlap_pct = {overlap:.2f}")
+    print(f"window_overlap_pct = {inside:.2f}")
+    print(f"window_overlap_band = {inside_band}")
+    print(f"vcomp_low_v = {vcomp_low:.4f}")
+    print(f"vcomp_high_v = {vcomp_high:.4f}")
+    print(f"vcomp_offset_mv = {offset * 1e3:.2f}")
     for band in BANDS:
         print(f"kvco_b{band:02d} = {gains[band] / 1e6:.2f}")
     print(f"kvco_spread_pct = {spread:.2f}")
@@ -230,11 +439,11 @@ def main():
         print(f"f06_b{band:02d} = {freq[band, MID] / 1e9:.5f}")
     print(f"tank_swing_min_vpp = {min(tank_pp):.3f}")
     print(f"tank_swing_max_vpp = {max(tank_pp):.3f}")
-    print(f"vbuf_div_swing_min_v = {min(div_swing):.3f}")
-    print(f"vbuf_div_swing_max_v = {max(div_swing):.3f}")
-    print(f"vbuf_out_swing_min_v = {min(out_swing):.3f}")
-    print(f"vbuf_out_swing_max_v = {max(out_swing):.3f}")
-    print(f"vbuf_high_v = {max(high):.3f}")
+    print(f"vbuf_ck_swing_v = {ck_swing:.3f}")
+    print(f"vbuf_ck_swing_band = {measured[ck_window][0]}")
+    print(f"vbuf_out_swing_v = {out_swing:.3f}")
+    print(f"vbuf_high_v = {high_level:.3f}")
+    print(f"osc_start_s = {osc_start:.4e}")
     print(f"p_vco_mw = {power_vco * 1e3:.2f}")
     print(f"p_vbuf_mw = {power_vbuf * 1e3:.2f}")
 
