@@ -42,17 +42,19 @@ are listed below, each at vdd / 2 over whole periods.
 
 The 1500 periods cover the slowest mismatch sample at the slow corner with about two times margin. The slope against
 vthr is fitted over the range that vthr passes through while settling, so it is a chord between the neutral and the
-settled value rather than the slope at 50 % alone. It is not printed when vthr moves less than 2 mV.
+settled value rather than the slope at 50 % alone. It is not printed when vthr moves less than 2 mV. Two windows of a
+settled run differ by up to about 0.04 %, which is the floor of drift_pct (the fast corner's run in section 3 settles
+after 221 periods).
 
 ## 3 Results
 
-The figures below come from `signoff sim signoff/nermash.toml dcc` at commit 83ebe75, on the schematics.
+The figures below come from `signoff sim signoff/nermash.toml dcc` at commit d995ff4, on the schematics.
 
 | Corner | duty_pct | duty_open_pct | drift_pct | settle_periods | dcc_mw | vthr_v | out_swing_v |
 |--------|----------|---------------|-----------|----------------|--------|--------|-------------|
-| tt     | 50.38    | 48.00         | -0.008    | 330            | 1.81   | 0.587  | 0.400       |
-| slow   | 50.56    | 51.74         | -0.007    | 280            | 1.50   | 0.643  | 0.353       |
-| fast   | 50.16    | 45.37         | -0.001    | 231            | 2.12   | 0.544  | 0.422       |
+| tt     | 50.38    | 48.40         | -0.012    | 300            | 1.82   | 0.583  | 0.486       |
+| slow   | 50.56    | 52.65         | -0.012    | 470            | 1.52   | 0.634  | 0.449       |
+| fast   | 50.15    | 45.48         | -0.042    | 221            | 2.11   | 0.543  | 0.506       |
 
 The corrected duty cycle sits 0.2 to 0.6 % above 50 %. The loop holds the mean of clk_out at half the supply, and the
 crossing duty differs from the mean because the edges are not symmetric about their midpoint. The amplifier's own
@@ -60,16 +62,31 @@ offset adds about 0.1 % at most.
 
 Ten fixed-seed mismatch samples at the slow corner (`--corner slow --samples 10`, same commit) gave the figures below.
 
-MISMATCH_TABLE
+| Seed | duty_pct | duty_open_pct | drift_pct | settle_periods |
+|------|----------|---------------|-----------|----------------|
+| 1    | 50.55    | 56.24         | -0.003    | 630            |
+| 2    | 50.69    | 53.38         | -0.015    | 550            |
+| 3    | 51.08    | 54.70         | -0.005    | 650            |
+| 4    | 50.71    | 53.51         | -0.011    | 560            |
+| 5    | 50.31    | 49.81         | 0.009     | 10             |
+| 6    | 50.59    | 54.50         | -0.008    | 520            |
+| 7    | 50.78    | 52.53         | -0.023    | 530            |
+| 8    | 50.58    | 55.10         | -0.009    | 680            |
+| 9    | 50.56    | 49.89         | 0.012     | 230            |
+| 10   | 50.26    | 51.62         | -0.001    | 330            |
+
+Every sample holds 48 to 52 %. The slowest (seed 8) settles in 680 periods, and no sample moves by more than 0.023 %
+over the last 150 periods. The open duty cycle spreads from 49.8 to 56.2 %, against 38.0 to 60.9 % with the
+four-unit starved stage of commit d199875.
 
 The edge rate at clk_out and the duty cycle's slope against vthr, which the jitter estimate needs for the output's
 share, are listed below from the same runs.
 
 | Corner | clk_rise_v_per_ns | clk_fall_v_per_ns | duty_pct_per_mv | fall_ps_per_mv |
 |--------|-------------------|-------------------|-----------------|----------------|
-| tt     | 22.5              | 23.1              | 0.111           | 0.372          |
-| slow   | 15.5              | 15.5              | 0.104           | 0.345          |
-| fast   | 32.6              | 33.1              | 0.131           | 0.435          |
+| tt     | 22.5              | 23.1              | 0.114           | 0.381          |
+| slow   | 15.4              | 15.5              | 0.108           | 0.359          |
+| fast   | 32.8              | 33.2              | 0.132           | 0.439          |
 
 Noise on vthr moves only the falling edge of clk_out, by fall_ps_per_mv for each millivolt. The runs are noiseless, so
 these are sensitivities and not jitter.
@@ -101,15 +118,17 @@ The bench used to take the corrected figure 260 ns after en rose. At the slow co
 then still moved by -0.35 to -0.65 % in the last 50 ns, and passed only because they moved towards 50 %. The corrected
 figure is now taken after a fixed 1500 periods, and the drift over the last 150 periods is printed.
 
-With a starved stage of four units (200 uA) and an 8 pF integrator, outbuf driven at vbuf's design minimum of 0.35 V
-per side did not settle at ss, 1.14 V and -40 C. The loop cycled between 31 and 77 % with a period of about 280 ns, and
-pulses of clk_out were lost. With vthr swept by a source in a scratch deck at that crossing, clk_out toggled only over
-about 13 mV of vthr, and its duty cycle moved by 6.5 % for each millivolt there against 0.3 % at the slow corner. Two
-effects multiplied. The 110 uA that four units give at that crossing left the starved node's edges nearly as long as
-a half period, so the node never settled at a rail. The following inverters then read a triangle, and each of them
-widened the error of its input's duty cycle by about 3.5 times. At that crossing the same slow edges, with the
-neutral vthr, also kept clk_out from toggling with the corrector off. The starved stage now has eight units (400 uA)
-and switches of twice the width, which halves its edge time. The sweep then gave 1.1 % per millivolt at the crossing
-and 0.14 % at the slow corner, so the integrator was reduced to 4 pF to keep the slow corner's settling time. The
-fixed fall current in parallel with the vthr device that was tried earlier, to bound the gain, left too little range
-at the slow corner, where the loop stalled at 52 %.
+With a starved stage of four units (200 uA at tt) and an 8 pF integrator, outbuf did not settle at ss, 1.14 V and -40
+C when the bench's stand-in drove it with 0.37 V open-circuit, about 0.36 V per side at out_p and so just above vbuf's
+design minimum of 0.35 V. These runs used the cells of commit d199875. The loop cycled between 31 and 77 % with a
+period of about 280 ns, and pulses of clk_out were lost. With vthr swept from 0.50 to 0.66 V by a source in a scratch
+deck at that crossing, clk_out toggled only over about 13 mV of vthr, and its duty cycle moved by 6.5 % for each
+millivolt there against 0.3 % at the slow corner. Two effects multiplied. The starved stage itself moved its duty
+cycle by about 1 % per millivolt at that crossing against 0.08 % at the slow corner, because the beta multiplier's
+current falls there (doc/notes/vco_bias_crossings.md) and leaves the starved node's edges long against a half period.
+The three inverters behind it then widened its duty error by 3.3 to 4 times at both points. At that crossing the same
+slow edges, with the neutral vthr, also kept clk_out from toggling with the corrector off. The starved stage now has
+eight units (400 uA at tt) and switches of twice the width. The same sweep then gave 1.1 % per millivolt at the
+crossing and 0.14 % at the slow corner, so the integrator was reduced to 4 pF to keep the slow corner's settling time.
+The fixed fall current in parallel with the vthr device that was tried earlier, to bound the gain, left too little
+range at the slow corner, where the loop stalled at 52 %.
