@@ -33,6 +33,7 @@ are listed below, each at vdd / 2 over whole periods.
 | duty_pct          | Duty cycle over the 60 periods that follow 1500 periods after en rises |
 | duty_open_pct     | Duty cycle from 20 to 40 ns with en low, or 0 or 100 % for a clock that does not toggle |
 | drift_pct         | duty_pct less the same figure 150 periods earlier |
+| drift_abs_pct     | Magnitude of drift_pct |
 | settle_periods    | Periods after en rises until every later group of 10 periods is within 0.5 % of duty_pct |
 | dcc_mw            | Power of outbuf and dcc from their own supply over the last 60 periods |
 | out_swing_v       | Peak-to-peak swing of out_p over the last 60 periods |
