@@ -35,8 +35,11 @@ KVCO_HIGH  = 0.85
 MID        = 0.6
 
 # ---- timing, seconds ----
+# Band 8 clears bits 0 to 2, whose plates charge back up through 5 k, so the run waits
+# longer there. Band search dwells 50 ns on a band and never sees this settling.
 T_START    = 3e-9
 T_BAND     = 2e-9
+T_BAND_8   = 8e-9
 T_SETTLE   = 0.8e-9
 T_MEASURE  = 1.6e-9
 T_EDGE     = 50e-12
@@ -79,7 +82,7 @@ def schedule():
             level = (band >> bit) & 1
             bits[bit] += [(time, bits[bit][-1][1]), (time + T_EDGE, level)]
         tune += [(time, tune[-1][1]), (time + T_EDGE, VTUNE[0])]
-        time += T_BAND
+        time += T_BAND_8 if band == 8 else T_BAND
         sequence = VTUNE[:4] + [VTUNE_STEP] + VTUNE[4:] if band == STEP_BAND else VTUNE
         for vtune in sequence:
             tune += [(time, tune[-1][1]), (time + T_EDGE, vtune)]

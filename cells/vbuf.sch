@@ -416,8 +416,8 @@ C {lab_pin.sym} 340 1530 0 0 {name=l86 sig_type=std_logic lab=div_p}
 T {as RDP} 380 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1500 0 0 {name=MDP
 l=0.13u
-w=48u
-ng=24
+w=96u
+ng=48
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -426,11 +426,11 @@ C {lab_pin.sym} 700 1470 0 0 {name=l87 sig_type=std_logic lab=div_n}
 C {lab_pin.sym} 660 1500 0 0 {name=l88 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 700 1530 0 0 {name=l89 sig_type=std_logic lab=sdiv}
 C {lab_pin.sym} 700 1500 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {wide, so it switches on 0.4 V of input at slow} 720 1540 0 0 0.2 0.2 {}
+T {wide for gain on the small tank swing of band 15 at slow} 720 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1500 0 0 {name=MDN
 l=0.13u
-w=48u
-ng=24
+w=96u
+ng=48
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -181,14 +181,14 @@ C {lab_pin.sym} 1020 630 0 0 {name=l40 sig_type=std_logic lab=base_n}
 T {as CC1} 1060 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 600 0 0 {name=CF
 model=cap_cmim
-w=34.7u
-l=34.7u
+w=33.9u
+l=33.9u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1360 570 0 0 {name=l41 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 1360 630 0 0 {name=l42 sig_type=std_logic lab=tank_n}
-T {fixed tank capacitance, sets band 0} 1400 640 0 0 0.2 0.2 {}
+T {fixed tank capacitance, sets band 0 with vbuf's input} 1400 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1700 600 0 0 {name=CWP
 model=cparasitic
 C=20f
@@ -208,7 +208,7 @@ T {as CWP} 2080 640 0 0 0.2 0.2 {}
 T {---- varactors ----} -20 790 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MVP1
 l=0.5u
-w=38u
+w=40.6u
 ng=19
 m=1
 model=sg13_lv_pmos
@@ -221,7 +221,7 @@ C {lab_pin.sym} 20 900 0 0 {name=l50 sig_type=std_logic lab=vtune}
 T {accumulation, steep at low vtune} 40 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 900 0 0 {name=MVP2
 l=0.5u
-w=38u
+w=40.6u
 ng=19
 m=1
 model=sg13_lv_pmos
@@ -234,7 +234,7 @@ C {lab_pin.sym} 360 900 0 0 {name=l54 sig_type=std_logic lab=vtune}
 T {as MVP1} 380 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 680 900 0 0 {name=MVN1
 l=0.5u
-w=14u
+w=15u
 ng=7
 m=1
 model=sg13_lv_nmos
@@ -248,7 +248,7 @@ C {lab_pin.sym} 700 900 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {inversion, steep at high vtune, evens Kvco} 720 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1020 900 0 0 {name=MVN2
 l=0.5u
-w=14u
+w=15u
 ng=7
 m=1
 model=sg13_lv_nmos
@@ -271,18 +271,18 @@ C {lab_pin.sym} 40 1200 0 0 {name=l64 sig_type=std_logic lab=b0_n}
 T {bit inverter} 40 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 340 1200 0 0 {name=C0P
 model=cap_cmim
-w=8u
-l=8u
+w=8.41u
+l=8.41u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 340 1170 0 0 {name=l65 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 340 1230 0 0 {name=l66 sig_type=std_logic lab=x0p}
-T {LSB, 96 fF} 380 1240 0 0 0.2 0.2 {}
+T {LSB, 106 fF, the step that the end margins need} 380 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 1200 0 0 {name=C0N
 model=cap_cmim
-w=8u
-l=8u
+w=8.41u
+l=8.41u
 m=1
 spiceprefix=X
 }
@@ -291,7 +291,7 @@ C {lab_pin.sym} 680 1230 0 0 {name=l68 sig_type=std_logic lab=x0n}
 T {as C0P} 720 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1200 0 0 {name=MS0
 l=0.13u
-w=16u
+w=17.6u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -301,7 +301,7 @@ C {lab_pin.sym} 1040 1170 0 0 {name=l69 sig_type=std_logic lab=x0p}
 C {lab_pin.sym} 1000 1200 0 0 {name=l70 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1040 1230 0 0 {name=l71 sig_type=std_logic lab=x0n}
 C {lab_pin.sym} 1040 1200 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {Ron 40 ohm, Q about 30 with C0P} 1060 1240 0 0 0.2 0.2 {}
+T {Ron 36 ohm, Q about 30 with C0P} 1060 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 1200 0 0 {name=R0P
 w=0.5u
 l=10u
@@ -363,8 +363,8 @@ C {lab_pin.sym} 40 1500 0 0 {name=l86 sig_type=std_logic lab=b1_n}
 T {bit inverter} 40 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 340 1500 0 0 {name=C1P
 model=cap_cmim
-w=11.25u
-l=11.25u
+w=11.83u
+l=11.83u
 m=1
 spiceprefix=X
 }
@@ -373,8 +373,8 @@ C {lab_pin.sym} 340 1530 0 0 {name=l88 sig_type=std_logic lab=x1p}
 T {2 times the area of C0P} 380 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 1500 0 0 {name=C1N
 model=cap_cmim
-w=11.25u
-l=11.25u
+w=11.83u
+l=11.83u
 m=1
 spiceprefix=X
 }
@@ -383,7 +383,7 @@ C {lab_pin.sym} 680 1530 0 0 {name=l90 sig_type=std_logic lab=x1n}
 T {as C1P} 720 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1500 0 0 {name=MS1
 l=0.13u
-w=32u
+w=35.2u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -455,8 +455,8 @@ C {lab_pin.sym} 40 1800 0 0 {name=l108 sig_type=std_logic lab=b2_n}
 T {bit inverter} 40 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 340 1800 0 0 {name=C2P
 model=cap_cmim
-w=15.87u
-l=15.87u
+w=16.69u
+l=16.69u
 m=1
 spiceprefix=X
 }
@@ -465,8 +465,8 @@ C {lab_pin.sym} 340 1830 0 0 {name=l110 sig_type=std_logic lab=x2p}
 T {4 x C0P less 1.6 %, evens the step from band 3 to 4} 380 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 1800 0 0 {name=C2N
 model=cap_cmim
-w=15.87u
-l=15.87u
+w=16.69u
+l=16.69u
 m=1
 spiceprefix=X
 }
@@ -475,7 +475,7 @@ C {lab_pin.sym} 680 1830 0 0 {name=l112 sig_type=std_logic lab=x2n}
 T {as C2P} 720 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1800 0 0 {name=MS2
 l=0.13u
-w=64u
+w=70.4u
 ng=16
 m=1
 model=sg13_lv_nmos
@@ -547,8 +547,8 @@ C {lab_pin.sym} 40 2100 0 0 {name=l130 sig_type=std_logic lab=b3_n}
 T {bit inverter} 40 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 340 2100 0 0 {name=C3P
 model=cap_cmim
-w=22.42u
-l=22.42u
+w=23.58u
+l=23.58u
 m=1
 spiceprefix=X
 }
@@ -557,8 +557,8 @@ C {lab_pin.sym} 340 2130 0 0 {name=l132 sig_type=std_logic lab=x3p}
 T {8 x C0P less 1.6 %, evens the step from band 7 to 8} 380 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 2100 0 0 {name=C3N
 model=cap_cmim
-w=22.42u
-l=22.42u
+w=23.58u
+l=23.58u
 m=1
 spiceprefix=X
 }
@@ -567,7 +567,7 @@ C {lab_pin.sym} 680 2130 0 0 {name=l134 sig_type=std_logic lab=x3n}
 T {as C3P} 720 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2100 0 0 {name=MS3
 l=0.13u
-w=128u
+w=140.8u
 ng=32
 m=1
 model=sg13_lv_nmos
