@@ -21,8 +21,22 @@ At fast and hot each collector swings down to about 0.3 V, so the pair saturates
 The tail is a fixed mirror of the beta multiplier's 50 µA, and that current moves by about -45 % at slow and cold
 and +65 % at fast and hot. The oscillator runs current-limited, so its amplitude moves with it.
 
-## 3 Status
+## 3 Fix
 
-Not yet mended. The tail needs a current that does not follow the beta multiplier, either a reference of the form
-k vdd / R in rppd like pump_ref or an amplitude loop that compares a peak detector on the tank with a fixed level and
-sets the tail gate. Either change must be rerun at the three corners and at both crossings.
+The tank and every CML stage now take vdd / 4 over rppd from the bias cell (bias.md), which moves by -14 % at slow and
+the cold crossing, +18 % at fast and +6 % at the hot crossing, against -45 % and +65 % for the beta multiplier. vbuf's
+swing target was raised to 0.40 vdd and its input pair widened, so the divider clock holds at least 0.35 V wherever
+the tank is smallest (vco_vbuf_swing.md). The same three cases give the figures below (vco bench, schematic, commit
+96d2f78), and crossings_osc.md has every figure of the five points.
+
+| Case                   | Tank swing (V pp, differential) | VCO power (mW) | ck_p, ck_n least (V) | Lowest tank node (V) |
+|------------------------|----------------------------------|----------------|----------------------|----------------------|
+| tt                     | 0.834 to 1.222                   | 4.84           | 0.462                | 0.855                |
+| Slow and cold          | 0.556 to 0.840                   | 3.43           | 0.409                | 0.896                |
+| Fast and hot, low vdd  | 1.027 to 1.466                   | 5.27           | 0.434                | 0.740                |
+
+The collectors no longer saturate at fast and hot, and the divider clock at slow and cold is above the cells' minimum.
+The tank swing still moves by -33 % at slow and cold and by +40 % at the fast corner, because the coil is not rppd and
+the tail mirror loses current at -40 °C. That spread is outside the ±25 % aimed for, and an amplitude loop on the tank,
+which would hold it, is not built. The gain of band 0 at slow and cold now falls from 104 to 33 MHz/V between 0.6 and
+0.9 V, where it fell to 14 MHz/V before.

@@ -26,8 +26,63 @@ below, for vtune 0.3 to 0.9 V and all 16 bands.
 | fast   | 2.902        | 3.390         | 79.6              |
 
 The cost is a gain of about 78 MHz/V at 3.0 GHz and tt against the planned 64 MHz/V, and about 0.38 pF of varactor
-capacitance on vtune. Bands 3 and 4 overlap least at tt and slow because the step that sets bit 2 and clears bits 0
-and 1 is about 6 % larger than its neighbours. Shrinking C2P and C2N alone does not help, because the excess moves to
-the step from band 7 to band 8. With C2P and C2N at 15.6 µm the least overlap at slow fell to 15.2 %, so they were
-restored to 16 µm. Raising the on-state capacitance of bits 0 and 1 a little should even out the steps, but it has
-not been tried.
+capacitance on vtune. Bands 3 and 4 overlapped least at tt and slow because the step that sets bit 2 and clears
+bits 0 and 1 was about 6 % larger than its neighbours. Shrinking C2P and C2N alone does not help, because the excess moves to the step from band
+7 to band 8. With C2P and C2N at 15.6 µm the least overlap at slow fell to 15.2 %, so they were restored to 16 µm.
+Section 4 shrinks C2 and C3 together.
+
+## 4 Uneven steps
+
+The steps at vtune 0.6 V fell smoothly from band 0 to band 15, except where bit 2 or bit 3 was set and the bits below
+it cleared. At tt the step from band 3 to band 4 was 32.7 MHz against 31.7 and 29.8 MHz beside it, 6.4 % above the
+mean of its neighbours, and the steps from band 7 to 8 and from band 11 to 12 were 6.1 % and 6.5 % above theirs.
+Those three pairs overlapped least (57.1 % at tt, band 3). The steps that set bit 1 were within 0.3 % of their
+neighbours. C2 was therefore 1.6 % too large against C0 and C1, and C3 1.6 % too large against the three bits below
+it. Both were reduced in area by 1.6 % (C2P and C2N from 16 µm to 15.87 µm, C3P and C3N from 22.6 µm to 22.42 µm),
+after which the steps fall from 33.7 to 22.7 MHz without a jump and the least overlap rose to 67.1 % at tt, 48.5 % at
+slow and 88.7 % at fast, always at band 0. These figures are from the vco bench on the schematic, before and after
+that change alone.
+
+## 5 Margins at the ends of the range
+
+With 20 fF of estimated wire on each tank side, the range reached 3.094 GHz at slow and 2.899 GHz at fast after the
+change of section 4, only 0.6 % above 3.075 GHz and 0.9 % below 2.925 GHz. A drawn tank adds tens of femtofarads, so
+each end needs at least 1.5 %, which is 3.121 GHz at slow and 2.881 GHz at fast. The slow corner shifted the highest
+frequency by -4.2 % from tt and the fast corner the lowest by +4.8 %, so the range at tt has to span 3.258 over
+2.749 GHz, 9.6 % more in log terms than the 3.229 over 2.766 GHz it had.
+
+The four-bit bank gives more range only with a larger step. A step 10.6 % larger alone would have cut the least
+overlap at slow from 48.5 % to about 34 %, which still meets band_overlap, but it would have cut the overlap inside
+vcomp's window at slow from 15.3 % to about 4 %, below the 10 % of the row vcomp_window_overlap. The window overlap
+therefore binds. The varactors were enlarged with the bank, and the fixed capacitor trimmed to keep the range
+centred. The changes are listed below.
+
+| Device                   | Before               | After                |
+|--------------------------|----------------------|----------------------|
+| C0P, C0N                 | 8 µm                 | 8.41 µm (106 fF)     |
+| C1P, C1N                 | 11.25 µm             | 11.83 µm             |
+| C2P, C2N                 | 15.87 µm             | 16.69 µm             |
+| C3P, C3N                 | 22.42 µm             | 23.58 µm             |
+| MS0 to MS3               | 16 to 128 µm         | 17.6 to 140.8 µm     |
+| MVP1, MVP2               | 38 µm                | 40.6 µm              |
+| MVN1, MVN2               | 14 µm                | 15 µm                |
+| CF                       | 34.4 µm              | 33.9 µm              |
+
+The results are listed below (vco bench, schematic, commit 96d2f78).
+
+| Corner | Lowest (GHz) | Highest (GHz) | Lowest under 2.925 GHz (%) | Highest over 3.075 GHz (%) | Least overlap (%) | Overlap inside the window (%) | Gain, band 7 (MHz/V) | Capacitance on vtune (fF) |
+|--------|--------------|---------------|----------------------------|----------------------------|-------------------|-------------------------------|----------------------|---------------------------|
+| tt     | 2.7493       | 3.2631        | 6.0                        | 6.1                        | 60.7              | 29.5                          | 84.7                 | 410.5                     |
+| slow   | 2.6343       | 3.1278        | 9.9                        | 1.7                        | 42.4              | 10.7                          | 74.5                 | 391.1                     |
+| fast   | 2.8811       | 3.4100        | 1.5                        | 10.9                       | 82.7              | 49.1                          | 97.0                 | 441.8                     |
+
+Both ends now hold 1.5 %, with no spare at fast (2.8811 GHz) and little in the window overlap at slow. The cost is
+about 8 % more gain at every band and 27 fF more capacitance on vtune at tt, 442 fF at fast. C3 is 0.5 pF in total,
+so the drawn C3 of the filter must shrink to what remains at the corner where the varactors are largest.
+
+A way to gain range without a larger step is to make the fixed capacitance less sensitive to the corner. The kit's
+MIM capacitance rises 10 % at the slow corner while thin-oxide MOS capacitance falls about 3 % there, because the
+oxide is 4 % thicker (an AC run of a 240 µm by 0.26 µm sg13_lv_nmos in inversion against a 30 µm MIM square at 3 GHz,
+scratch deck, not in CI). Moving a sixth of the tank capacitance from CF into inverted NMOS would shrink the corner
+shift by about 1.2 % at each end. It was not taken, because the kit's RF model (rfmode=1) gives that device a Q of
+1.6 at 3 GHz and the quasi-static model a Q of over 300, and the runs here cannot tell which is right.

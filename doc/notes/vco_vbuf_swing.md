@@ -4,32 +4,48 @@
 
 vbuf sets its tail currents by a replica loop, so the CML swing follows vdd and not the bias current. A replica
 branch of sixteen load units in series carries a sixteenth of the divider buffer's tail current through a fully
-switched input device. A five-transistor amplifier compares the replica's output with a reference of 0.67 vdd and
-drives every tail gate, so each load drops 0.33 vdd when its side carries the whole tail current.
+switched input device. A five-transistor amplifier compares the replica's output with a reference of 0.60 vdd and
+drives every tail gate, so each load drops 0.40 vdd when its side carries the whole tail current.
+
+The divider cells (div23_first, div23 and retime) are designed for a clock of at least 0.35 V peak to peak on each
+side of ck_p and ck_n. That is the one figure that verification of this interface needs, and the row
+vbuf_clock_swing holds vbuf to it at every corner. The vco bench measures each side as the mean peak-to-peak over
+the whole cycles of every tuning point of every band (nermash.swing), with div23_first and retime as the load, and
+prints the least (vbuf_ck_swing_v).
 
 ## 2 Failures
 
-The swings of vbuf's outputs are listed below for each version of the cell. The figures are the least and greatest
-single-ended swing over the 16 bands at vtune 0.6 V.
+The swings of vbuf's outputs are listed below for each version of the cell. Versions 1 to 3 give the least and
+greatest single-ended swing over the 16 bands at vtune 0.6 V, taken as the peak-to-peak of the whole plateau. Version
+4 gives the least swing of the current measure over every tuning point except the first one of band 8, where the bank
+had not settled (see below).
 
-| Version | Loads              | Corner | div_p, div_n (V) | out_p, out_n (V) | Cause of the miss                          |
-|---------|--------------------|--------|------------------|------------------|--------------------------------------------|
-| 1       | 25 fF stand-ins    | tt     | 0.297 to 0.381   | 0.299 to 0.385   | 10 µm pairs at 2 mA do not switch fully    |
-| 2       | div23_first, retime | slow  | 0.214 to 0.227   | 0.328 to 0.357   | 254 Ω loads against about 250 fF of clock gates |
-| 3       | div23_first, retime | slow  | 0.272 to 0.299   | 0.289 to 0.319   | incomplete switching and RC loss at 125 °C |
+| Version | Change                    | Corner | div_p, div_n (V) | out_p, out_n (V) | Cause of the miss                          |
+|---------|---------------------------|--------|------------------|------------------|--------------------------------------------|
+| 1       | 25 fF stand-ins as loads  | tt     | 0.297 to 0.381   | 0.299 to 0.385   | 10 µm pairs at 2 mA do not switch fully    |
+| 2       | div23_first, retime loads | slow   | 0.214 to 0.227   | 0.328 to 0.357   | 254 Ω loads against about 250 fF of clock gates |
+| 3       | 109 Ω units, 48 µm pair   | slow   | 0.272 to 0.299   | 0.289 to 0.319   | incomplete switching and RC loss at 125 °C |
+| 4       | swing target 0.40 vdd     | slow   | 0.313            | 0.325            | the pair does not switch on band 15's small tank swing |
 
 The clock inputs of div23_first and retime contain eight 20 µm clocked pairs between them on each line, which is about
-250 fF with the wires.
+250 fF with the wires. The first tuning point after the change from band 7 to band 8 read 0.292 V at slow, because
+bits 0 to 2 recharge their plates through 5 k (vco_bank_settling.md), and the bench now waits 8 ns on that change
+instead of 2 ns. At the slow corner the tank swing falls to 0.61 V peak to peak differential on band 15, and a
+48 µm pair at 3.8 mA has too little gain there to reach its target swing.
 
 ## 3 Fix
 
-The divider buffer drives its loads through 109 Ω units with 3.6 mA at tt, and its input pair is 48 µm wide, so it
-switches fully on the tank swing at the slow corner. The output buffer uses four units in series at a quarter of the
-current, because outbuf's AC-coupled input is light. The target swing was raised from 0.30 vdd to 0.33 vdd to cover
-the remaining loss at 3.1 GHz. The final cell gives the swings below, with the same loads and measure as above.
+The divider buffer drives its loads through 109 Ω units with 4.4 mA at tt, and its input pair is 96 µm wide. The
+pair's gate capacitance adds about 30 fF across the tank, so the fixed tank capacitor was trimmed from 34.7 µm to
+34.4 µm square. The output buffer uses four units in series at a quarter of the current, because outbuf's
+AC-coupled input is light. The final cell gives the swings below (vco bench, schematic, commit of this note).
 
-| Corner | div_p, div_n (V) | out_p, out_n (V) | High level (V) | Power (mW) |
-|--------|------------------|------------------|----------------|------------|
-| tt     | 0.363 to 0.382   | 0.371 to 0.393   | 1.196          | 5.83       |
-| slow   | 0.308 to 0.330   | 0.324 to 0.349   | 1.138          | 4.47       |
-| fast   | 0.401 to 0.415   | 0.407 to 0.421   | 1.256          | 7.12       |
+| Corner | ck_p, ck_n least (V) | out_p, out_n least (V) | High level (V) | Power (mW) |
+|--------|----------------------|------------------------|----------------|------------|
+| tt     | 0.462                | 0.432                  | 1.195          | 7.32       |
+| slow   | 0.358                | 0.314                  | 1.124          | 5.87       |
+| fast   | 0.510                | 0.497                  | 1.261          | 8.81       |
+
+Note that vbuf now takes 7.3 mW at tt against its 6 mW budget, which the total of 90 mW absorbs. The least swing
+is always on band 14 or 15, where the tank swing is smallest, and at slow it leaves only 8 mV above the divider's
+minimum. The figures at the crossings are in crossings_osc.md.

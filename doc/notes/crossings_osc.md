@@ -1,0 +1,64 @@
+# Oscillator blocks at the corners and crossings
+
+## 1 Runs
+
+The bias, the oscillator with vbuf and its loads, and the window comparator were run at the three signed-off corners
+and at the two crossings that the specified ranges allow. The crossings keep the process and passive corners of the
+signed-off corner nearest to them and move vdd and temperature with --at, as listed below.
+
+| Point | Process, passives | vdd (V) | Temperature (°C) | Command                                                           |
+|-------|-------------------|---------|------------------|-------------------------------------------------------------------|
+| tt    | tt, typ           | 1.20    | 27               | signoff sim signoff/nermash.toml vco --corner tt                  |
+| slow  | ss, wcs           | 1.14    | 125              | signoff sim signoff/nermash.toml vco --corner slow                |
+| fast  | ff, bcs           | 1.26    | -40              | signoff sim signoff/nermash.toml vco --corner fast                |
+| cold  | ss, wcs           | 1.14    | -40              | signoff sim signoff/nermash.toml vco --corner slow --at temp=-40  |
+| hot   | ff, bcs           | 1.14    | 125              | signoff sim signoff/nermash.toml vco --corner fast --at vdd=1.14 --at temp=125 |
+
+The vco bench holds bias, vco, vbuf, div23_first, retime, outbuf and vcomp, so one run gives the figures of all three
+blocks. The bias currents come from a scratch run of the bias netlist alone into diode loads (bias.md). Every figure
+below is from the schematic with estimated wire loads, at commit 96d2f78, and none of the crossing runs is in CI.
+
+## 2 Results
+
+The figures of each block are listed below. The tank swing is differential peak to peak, and the vbuf swings are the
+least single-ended peak to peak over every band and tuning point.
+
+| Figure                                   | tt            | slow          | fast          | cold          | hot           |
+|------------------------------------------|---------------|---------------|---------------|---------------|---------------|
+| ib_vco, vdd / 4 over rppd (µA)           | 50.1          | 42.9          | 59.0          | 43.0          | 53.3          |
+| ib_vcomp, beta multiplier (µA)           | 50.9          | 59.7          | 48.0          | 32.3          | 82.7          |
+| Lowest frequency (GHz)                   | 2.7493        | 2.6343        | 2.8811        | 2.6349        | 2.8871        |
+| Highest frequency (GHz)                  | 3.2631        | 3.1278        | 3.4100        | 3.1315        | 3.4117        |
+| Least overlap (%)                        | 60.7          | 42.4          | 82.7          | 35.4          | 68.7          |
+| Overlap inside vcomp's window (%)        | 29.5          | 10.7          | 49.1          | 11.9          | 27.3          |
+| vcomp lower, upper threshold (V)         | 0.354, 0.844  | 0.335, 0.800  | 0.374, 0.884  | 0.335, 0.805  | 0.337, 0.794  |
+| vcomp offset, 5 samples (mV)             | 8.1           | 7.6           | 8.3           | 8.2           | 7.5           |
+| Tank swing (V)                           | 0.834 to 1.222 | 0.576 to 0.913 | 1.168 to 1.639 | 0.556 to 0.840 | 1.027 to 1.466 |
+| Tank swing against tt (%)                | 0             | -31 to -25    | +40 to +34    | -33 to -31    | +23 to +20    |
+| Lowest tank node (V)                     | 0.855         | 0.883         | 0.815         | 0.896         | 0.740         |
+| vbuf ck_p, ck_n (V)                      | 0.462         | 0.358         | 0.510         | 0.409         | 0.434         |
+| vbuf out_p, out_n (V)                    | 0.432         | 0.314         | 0.497         | 0.372         | 0.411         |
+| Gain spread inside the window (%)        | 6.2           | 7.3           | 9.4           | 34.1          | 5.8           |
+| osc_start_s (ns)                         | 11.8          | 19.5          | 8.2           | 14.7          | 9.9           |
+| Oscillator power (mW)                    | 4.84          | 3.86          | 6.25          | 3.43          | 5.27          |
+| vbuf power (mW)                          | 7.32          | 5.87          | 8.81          | 6.04          | 7.22          |
+
+At the cold crossing a scratch run of the same deck held band 15 at vtune 0.3 V, where vbuf's output swing is least,
+with outbuf's threshold at vdd / 2 and the corrector off. clk_out toggled at the tank frequency (2.635 GHz) between
+-0.04 and 0.98 V.
+
+## 3 Failures
+
+The divider clock holds at least 0.35 V at all five points, and the rows tuning_low, tuning_high, band_overlap,
+vcomp_window_overlap and vbuf_clock_swing are met at the crossings as well as at the corners. The items below are
+not met.
+
+| Item | Points | Cause | Status |
+|------|--------|-------|--------|
+| Tank swing within ±25 % of tt | slow, fast, cold | The tail current is vdd / 4 over rppd, and the coil is not rppd, so the swing follows the rppd corner (±10 %) and vdd (±5 %). The tail mirror loses a further 15 % at cold, where the emitters sit at 0.3 V and the 0.26 µm tail runs with little drain voltage. At slow the swing falls 31 % on 14 % less current, so losses in the tank at 125 °C take the rest, and which device loses most was not isolated. | Listed. An amplitude loop on the tank is the remedy and is not built. |
+| Gain inside the window at cold | cold | The small swing no longer smooths the varactors' C-V curve, so the gain of band 15 falls from 76 MHz/V between 0.6 and 0.75 V to 10 MHz/V between 0.85 and 0.9 V, and band 0's from 104 to 33 MHz/V. Before the bias change band 0 fell to 14 MHz/V. | Listed with the tank swing. The model's search uses the measured curves. |
+| Lowest frequency at hot | hot | 2.8871 GHz is 1.3 % below 2.925 GHz, under the 1.5 % that a drawn tank needs, because hot keeps the fast passives at a lower supply. | Listed. The signed-off fast corner holds 1.5 %. |
+| ib_vcomp at cold | cold | The beta multiplier gives 32.3 µA, which the comparator, outbuf and the corrector take. The comparator's thresholds at cold are within 5 mV of slow's, and its offset within 1 mV. | Listed for outbuf and the corrector, whose benches are not part of this run. |
+
+Note that the collectors no longer saturate at the hot crossing. The lowest tank node is 0.74 V there, against about
+0.3 V with the beta multiplier's current (vco_bias_crossings.md).
