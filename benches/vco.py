@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# vco.py  tuning curves of all oscillator bands
+# vco.py  tuning curves, swings, start-up and the comparator window
 # ============================================================================
 
 import csv
@@ -60,7 +60,7 @@ T_NOISE      = 20e-12
 R_TANK       = 230.0
 BOLTZMANN    = 1.380649e-23
 
-# ---- comparator thresholds ----
+# ---- comparator ramps, centred on the thresholds as shares of vdd ----
 VCOMP_HIGH   = 0.703
 VCOMP_LOW    = 0.294
 RAMP_HALF    = 0.06
@@ -68,7 +68,6 @@ RAMP_RATE    = 2e6
 T_RAMP_HOLD  = 20e-9
 F_REF        = 125e6
 VCOMP_SEEDS  = range(1, 6)
-
 
 
 def schedule():
@@ -220,6 +219,8 @@ def start_deck(header, netlist, folder, vdd, temp):
 
 def mismatch_header(text, seed):
     """The corner's header with the kit's mismatch sections and the given seed."""
+    if "_mismatch" in text:
+        sys.exit("vco: the corner's header already has mismatch sections")
     sections = ("mos", "res", "cap", "hbt")
     lines, switched = [], 0
     for line in text.splitlines():
