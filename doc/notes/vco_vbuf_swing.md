@@ -36,9 +36,9 @@ instead of 2 ns. At the slow corner the tank swing falls to 0.61 V peak to peak 
 ## 3 Fix
 
 The divider buffer drives its loads through 109 Ω units with 4.4 mA at tt, and its input pair is 96 µm wide. The
-pair's gate capacitance adds about 30 fF across the tank, so the fixed tank capacitor was trimmed from 34.7 µm to
+pair's gate capacitance adds an estimated 30 fF across the tank, so the fixed tank capacitor was trimmed from 34.7 µm to
 34.4 µm square. The output buffer uses four units in series at a quarter of the current, because outbuf's
-AC-coupled input is light. The final cell gives the swings below (vco bench, schematic, commit of this note).
+AC-coupled input is light. The final cell gives the swings below (vco bench, schematic, commit 96d2f78).
 
 | Corner | ck_p, ck_n least (V) | out_p, out_n least (V) | High level (V) | Power (mW) |
 |--------|----------------------|------------------------|----------------|------------|

@@ -34,8 +34,8 @@ and HBT sections to their mismatch versions and sets the seed, as the sign-off c
 With the pairs of section 2 the first bench run at tt gave an upper threshold that moved by up to 16 mV over two
 samples (schematic, seeds 1 and 2, scratch run of the bench's own decks). Every device of both amplifiers was then
 given four times its gate area at the same W/L: the NMOS pairs and loads 2 µm by 2 µm, and the PMOS pairs and loads
-16 µm by 1 µm. The bias points do not move, and the offset halved. The results are listed below (vco bench, schematic,
-commit of this note).
+16 µm by 1 µm. The thresholds at tt moved by less than 1 mV, and the offset halved. The results are listed below (vco bench, schematic,
+commit 96d2f78).
 
 | Corner | Lower (V) | Upper (V) | Largest offset, 5 samples (mV) | Least overlap inside the window (%) |
 |--------|-----------|-----------|--------------------------------|-------------------------------------|
