@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# vco.py  tuning curves of all oscillator bands
+# vco.py  tuning curves, swings, start-up and the comparator window
 # ============================================================================
 
 import csv
@@ -35,8 +35,11 @@ KVCO_HIGH  = 0.85
 MID        = 0.6
 
 # ---- timing, seconds ----
+# Band 8 clears bits 0 to 2, whose plates charge back up through 5 k, so the run waits
+# longer there. Band search dwells 50 ns on a band and never sees this settling.
 T_START    = 3e-9
 T_BAND     = 2e-9
+T_BAND_8   = 8e-9
 T_SETTLE   = 0.8e-9
 T_MEASURE  = 1.6e-9
 T_EDGE     = 50e-12
@@ -57,7 +60,7 @@ T_NOISE      = 20e-12
 R_TANK       = 230.0
 BOLTZMANN    = 1.380649e-23
 
-# ---- comparator thresholds ----
+# ---- comparator ramps, centred on the thresholds as shares of vdd ----
 VCOMP_HIGH   = 0.703
 VCOMP_LOW    = 0.294
 RAMP_HALF    = 0.06
@@ -65,7 +68,6 @@ RAMP_RATE    = 2e6
 T_RAMP_HOLD  = 20e-9
 F_REF        = 125e6
 VCOMP_SEEDS  = range(1, 6)
-
 
 
 def schedule():
@@ -79,7 +81,7 @@ def schedule():
             level = (band >> bit) & 1
             bits[bit] += [(time, bits[bit][-1][1]), (time + T_EDGE, level)]
         tune += [(time, tune[-1][1]), (time + T_EDGE, VTUNE[0])]
-        time += T_BAND
+        time += T_BAND_8 if band == 8 else T_BAND
         sequence = VTUNE[:4] + [VTUNE_STEP] + VTUNE[4:] if band == STEP_BAND else VTUNE
         for vtune in sequence:
             tune += [(time, tune[-1][1]), (time + T_EDGE, vtune)]
@@ -217,6 +219,8 @@ def start_deck(header, netlist, folder, vdd, temp):
 
 def mismatch_header(text, seed):
     """The corner's header with the kit's mismatch sections and the given seed."""
+    if "_mismatch" in text:
+        sys.exit("vco: the corner's header already has mismatch sections")
     sections = ("mos", "res", "cap", "hbt")
     lines, switched = [], 0
     for line in text.splitlines():
