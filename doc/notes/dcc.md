@@ -89,6 +89,9 @@ share, are listed below from the same runs.
 | slow   | 15.4              | 15.5              | 0.108           | 0.359          |
 | fast   | 32.8              | 33.2              | 0.132           | 0.439          |
 
+The three corners were run again at commit 49ca441, whose vbuf has a wider input pair. duty_pct moved by 0.02 % at
+most, and the edge rates and slopes by less than 1 %.
+
 Noise on vthr moves only the falling edge of clk_out, by fall_ps_per_mv for each millivolt. The runs are noiseless, so
 these are sensitivities and not jitter.
 
