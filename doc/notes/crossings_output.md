@@ -33,7 +33,7 @@ current is dcc_mw divided by the supply, and covers outbuf and dcc together.
 Every point holds 48 to 52 % after correction, and clk_out toggles at every point with the corrector off.
 
 The three corners and the two crossings with vbuf were run again at commit 49ca441, whose vbuf has a wider input pair.
-duty_pct moved by 0.02 % at most, duty_open_pct by 0.26 %, and settle_periods by 40 periods at most.
+duty_pct moved by 0.02 % at most, duty_open_pct by 0.26 %, and settle_periods by 10 periods at most.
 
 ## 3 Failures
 
