@@ -106,3 +106,114 @@ def test_stuck_reading_needs_samples():
     time = np.linspace(0, 20e-9, 2001)
     with pytest.raises(ValueError):
         duty.duty_or_level(time, np.zeros_like(time), 0.6, 30e-9, 40e-9)
+
+
+# ---- settling of a corrected clock ----
+def clock_from_duties(duties, edge=10e-12, points=40, vdd=1.2):
+    """Clock whose period k has duty cycle duties[k] at half supply, first rising crossing at 0.2 of a period."""
+    periods = len(duties)
+    time = np.linspace(0, (periods + 1) * PERIOD, (periods + 1) * points + 1)
+    rise = (np.arange(periods + 1) + 0.2) * PERIOD
+    fall = rise[:-1] + np.asarray(duties) * PERIOD
+    corners_t, corners_v = [0.0], [0.0]
+    for up, down in zip(rise[:-1], fall):
+        corners_t += [up - edge / 2, up + edge / 2, down - edge / 2, down + edge / 2]
+        corners_v += [0.0, 1.0, 1.0, 0.0]
+    corners_t += [rise[-1] - edge / 2, rise[-1] + edge / 2, time[-1]]
+    corners_v += [0.0, 1.0, 1.0]
+    return time, vdd * np.interp(time, corners_t, corners_v)
+
+
+def test_settling_of_a_step():
+    time, value = clock_from_duties([0.6] * 30 + [0.5] * 60)
+    settled = duty.settling_time(time, value, 0.6, 0.0, 0.5, 5, 0.005)
+    assert settled == pytest.approx(30.2 * PERIOD, abs=0.01 * PERIOD)
+
+
+def test_settling_of_an_exponential():
+    duties = 0.5 + 0.1 * np.exp(-np.arange(120) / 20)
+    time, value = clock_from_duties(duties, points=400)
+    settled = duty.settling_time(time, value, 0.6, 0.0, 0.5, 1, 0.02)
+    assert settled == pytest.approx(33.2 * PERIOD, abs=1.01 * PERIOD)
+
+
+def test_settling_counts_from_the_last_return():
+    time, value = clock_from_duties([0.6] * 10 + [0.5] * 10 + [0.4] * 10 + [0.5] * 30)
+    settled = duty.settling_time(time, value, 0.6, 0.0, 0.5, 5, 0.005)
+    assert settled == pytest.approx(30.2 * PERIOD, abs=0.01 * PERIOD)
+
+
+@pytest.mark.parametrize("final", [0.4, 0.6])
+def test_settling_to_the_wrong_value_raises(final):
+    time, value = clock_from_duties([0.5] * 60)
+    with pytest.raises(ValueError):
+        duty.settling_time(time, value, 0.6, 0.0, final, 5, 0.005)
+
+
+def test_settling_needs_periods_after_the_start():
+    time, value = clock_from_duties([0.5] * 20)
+    with pytest.raises(ValueError):
+        duty.settling_time(time, value, 0.6, 30 * PERIOD, 0.5, 5, 0.005)
+
+
+# ---- edge rates ----
+@pytest.mark.parametrize("rise, fall", [(30e-12, 20e-12), (20e-12, 30e-12)])
+def test_edge_rates_of_a_trapezoid(rise, fall):
+    time, value = pulse_train(0.5, rise=rise, fall=fall, points=400)
+    up, down = duty.edge_rates(time, value, 0.48, 0.72)
+    assert up == pytest.approx(1.2 / rise, rel=1e-3)
+    assert down == pytest.approx(1.2 / fall, rel=1e-3)
+
+
+def test_edge_rates_in_a_window():
+    time, value = pulse_train(0.4, rise=40e-12, fall=20e-12, points=400)
+    up, down = duty.edge_rates(time, value, 0.48, 0.72, 10 * PERIOD, 20 * PERIOD)
+    assert (up, down) == (pytest.approx(30e9, rel=1e-3), pytest.approx(60e9, rel=1e-3))
+
+
+def test_edge_rates_refuse_swapped_levels():
+    time, value = pulse_train(0.5)
+    with pytest.raises(ValueError):
+        duty.edge_rates(time, value, 0.72, 0.48)
+
+
+def test_edge_rates_refuse_a_runt():
+    time, value = pulse_train(0.5, points=400)
+    runt = (time > 21.0 * PERIOD) & (time < 21.95 * PERIOD)
+    value[runt] = np.minimum(value[runt], 0.6)
+    with pytest.raises(ValueError):
+        duty.edge_rates(time, value, 0.48, 0.72)
+
+
+def test_edge_rates_need_edges():
+    time = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(ValueError):
+        duty.edge_rates(time, np.full_like(time, 1.2), 0.48, 0.72)
+
+
+# ---- duty cycle against a control voltage ----
+def swept_clock(gain, periods=200):
+    """Clock whose duty cycle follows 0.5 + gain * (control - 0.6), with control ramping from 0.58 to 0.62."""
+    control_per_period = np.linspace(0.58, 0.62, periods)
+    time, value = clock_from_duties(0.5 + gain * (control_per_period - 0.6), points=200)
+    control = np.interp(time, (np.arange(periods) + 0.2) * PERIOD, control_per_period)
+    return time, value, control
+
+
+@pytest.mark.parametrize("gain", [2.0, -5.0])
+def test_duty_slope_of_a_sweep(gain):
+    time, value, control = swept_clock(gain)
+    slope = duty.duty_slope(time, value, 0.6, control, 0.0, time[-1], 10, 0.01)
+    assert slope == pytest.approx(gain, rel=0.02)
+
+
+def test_duty_slope_needs_a_span():
+    time, value, control = swept_clock(2.0)
+    with pytest.raises(ValueError):
+        duty.duty_slope(time, value, 0.6, control, 0.0, time[-1], 10, 0.1)
+
+
+def test_duty_slope_needs_groups():
+    time, value, control = swept_clock(2.0, periods=25)
+    with pytest.raises(ValueError):
+        duty.duty_slope(time, value, 0.6, control, 0.0, time[-1], 10, 0.001)
