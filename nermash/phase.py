@@ -102,3 +102,54 @@ def net_charge(time, traces, caps, centres, width, smoothing=0.0):
             continue
         charges.append(sum(cap * (level(index, stop) - level(index, start)) for index, cap in enumerate(caps)))
     return np.array(charges)
+
+
+# ============================================================================
+# Step response
+# ============================================================================
+
+def _response(times, errors):
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or len(times) < 3:
+        raise PhaseError("step response: times and errors must be two lists of the same length, three or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise PhaseError("step response: times and errors must be finite")
+    if np.any(np.diff(times) <= 0):
+        raise PhaseError("step response: times must increase")
+    if errors[0] == 0:
+        raise PhaseError("step response: the first error is zero, so there is no step to settle from")
+    return times, errors
+
+
+def settling_time(times, errors, tolerance):
+    """Time from the first sample until |error| stays within tolerance.
+
+    errors are already referred to the settled value. The crossing into the band is interpolated between
+    the last sample outside it and the next one. A response that ends outside the band raises PhaseError.
+    """
+    times, errors = _response(times, errors)
+    if not tolerance > 0:
+        raise PhaseError("settling time: the tolerance must be positive")
+    outside = np.flatnonzero(np.abs(errors) > tolerance)
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(errors) - 1:
+        raise PhaseError(f"settling time: the response ends outside {tolerance:.3g}")
+    before, after = abs(errors[last]), abs(errors[last + 1])
+    fraction = (before - tolerance) / (before - after)
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - times[0])
+
+
+def overshoot(errors):
+    """Largest excursion past the settled value, opposite to the first error, as a fraction of it."""
+    _, errors = _response(np.arange(np.size(errors), dtype=float), errors)
+    return float(max(0.0, np.max(-np.sign(errors[0]) * errors)) / abs(errors[0]))
+
+
+def relative_error_pct(model, transistor):
+    """Difference of a model figure from the transistors', in percent of the transistors'."""
+    if not (np.isfinite(model) and np.isfinite(transistor)) or transistor == 0:
+        raise PhaseError("relative error: both figures must be finite and the transistors' non-zero")
+    return float(100 * abs(model - transistor) / abs(transistor))

@@ -134,3 +134,96 @@ def test_net_charge_averages_out_a_fast_ripple():
     smooth = phase.net_charge(time, [ripple], [10e-12], [30.1e-9, 50.07e-9], 8e-9, smoothing=1e-9)
     assert np.max(np.abs(plain - exact)) > 0.2 * exact
     assert np.allclose(smooth, exact, rtol=0.01)
+
+
+# ---- step response ----
+
+def damped(cycles=400, decay=60.0, turns=80.0, step=400e-12):
+    """A step response e0 exp(-k / decay) cos(2 pi k / turns), one sample a reference cycle."""
+    k = np.arange(cycles)
+    return k * PERIOD, step * np.exp(-k / decay) * np.cos(2 * np.pi * k / turns)
+
+
+def test_overshoot_of_a_damped_sinusoid():
+    _, errors = damped()
+    # first trough of exp(-a t) cos(w t), where tan(w t) = -a / w
+    a, w = 1 / 60, 2 * np.pi / 80
+    trough = (np.pi - np.arctan(a / w)) / w
+    expected = np.exp(-a * trough) * -np.cos(w * trough)
+    assert phase.overshoot(errors) == pytest.approx(expected, rel=1e-3)
+    assert phase.overshoot(-errors) == pytest.approx(expected, rel=1e-3)
+
+
+def test_overshoot_picks_the_larger_excursion_in_either_order():
+    errors = np.array([1.0, 0.2, -0.3, 0.0, -0.1, 0.0, 0.0])
+    assert phase.overshoot(errors) == pytest.approx(0.3)
+    errors = np.array([1.0, 0.2, -0.1, 0.0, -0.3, 0.0, 0.0])
+    assert phase.overshoot(errors) == pytest.approx(0.3)
+
+
+def test_overshoot_of_a_plain_decay_is_zero():
+    assert phase.overshoot(400e-12 * np.exp(-np.arange(100) / 10)) == 0.0
+
+
+def test_settling_time_of_a_damped_sinusoid():
+    times, errors = damped()
+    tolerance = 0.05 * 400e-12
+    settle = phase.settling_time(times, errors, tolerance)
+    # the last peak above 5 % of the step, within a sample
+    k = np.arange(400)
+    last = k[400e-12 * np.exp(-k / 60) * np.abs(np.cos(2 * np.pi * k / 80)) > tolerance][-1]
+    assert last * PERIOD <= settle <= (last + 1) * PERIOD
+    assert 140 * PERIOD < settle < 190 * PERIOD
+
+
+def test_settling_time_scales_with_the_decay():
+    times, slow = damped(decay=120.0)
+    _, fast = damped(decay=60.0)
+    ratio = phase.settling_time(times, slow, 20e-12) / phase.settling_time(times, fast, 20e-12)
+    assert 1.7 < ratio < 2.3
+
+
+def test_settling_time_takes_the_last_exit_in_either_order():
+    times = np.arange(8) * PERIOD
+    early = np.array([1.0, 0.5, 0.05, -0.3, 0.02, 0.0, 0.0, 0.0])
+    late = np.array([1.0, 0.5, 0.05, 0.0, 0.0, -0.3, 0.02, 0.0])
+    assert phase.settling_time(times, early, 0.1) > 3 * PERIOD
+    assert phase.settling_time(times, early, 0.1) < 4 * PERIOD
+    assert phase.settling_time(times, late, 0.1) > 5 * PERIOD
+    assert phase.settling_time(times, late, 0.1) < 6 * PERIOD
+
+
+def test_settling_time_interpolates_the_crossing():
+    times = np.arange(4) * PERIOD
+    assert phase.settling_time(times, [1.0, 0.3, 0.1, 0.0], 0.2) == pytest.approx(1.5 * PERIOD)
+
+
+def test_settling_time_refuses_a_response_that_never_settles():
+    times, errors = damped(cycles=100, decay=1e6)
+    with pytest.raises(phase.PhaseError):
+        phase.settling_time(times, errors, 20e-12)
+
+
+def test_step_measurements_refuse_garbled_input():
+    times, errors = damped()
+    with pytest.raises(phase.PhaseError):
+        phase.settling_time(times[:-1], errors, 20e-12)
+    with pytest.raises(phase.PhaseError):
+        phase.settling_time(times[::-1], errors, 20e-12)
+    with pytest.raises(phase.PhaseError):
+        phase.settling_time(times, np.where(times > 1e-7, np.nan, errors), 20e-12)
+    with pytest.raises(phase.PhaseError):
+        phase.settling_time(times, errors, 0.0)
+    with pytest.raises(phase.PhaseError):
+        phase.overshoot([0.0, 1.0, 0.0])
+    with pytest.raises(phase.PhaseError):
+        phase.overshoot([1.0])
+
+
+def test_relative_error_is_against_the_transistors():
+    assert phase.relative_error_pct(1.2, 1.0) == pytest.approx(20.0)
+    assert phase.relative_error_pct(1.0, 1.2) == pytest.approx(100 * 0.2 / 1.2)
+    with pytest.raises(phase.PhaseError):
+        phase.relative_error_pct(1.0, 0.0)
+    with pytest.raises(phase.PhaseError):
+        phase.relative_error_pct(float("nan"), 1.0)
