@@ -11,12 +11,13 @@ BUILD      := build
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/nermash.toml
 CORNER     ?= tt
+LOOP_RUN   := $(BUILD)/signoff/nermash.sim.loop/spec/loop/tt
 
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL        := rtl/mash111.sv rtl/divctl.sv rtl/mod_cosim.sv
 
-.PHONY: all netlists rtl vco mmd dcc pump lf power loop loop-timing run plots test pytest signoff clean
+.PHONY: all netlists rtl vco mmd dcc pump lf power model loop logic loop-timing run plots test pytest signoff clean
 
 all: netlists rtl
 
@@ -42,8 +43,12 @@ $(BUILD)/rtl/loop_cosim.vvp: rtl/mash111.sv rtl/divctl.sv benches/behavioural/di
 	iverilog -g2012 -o $@ -s loop_cosim $^
 
 # ---- benches, one corner ----
-vco mmd dcc pump lf power loop: all
+vco mmd dcc pump lf power model loop: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the logic bench simulates no transistor corner
+logic:
+	signoff sim $(CONFIG) $@
 
 # records the processor time that fixes the loop bench's form at each corner
 loop-timing: all
@@ -54,9 +59,13 @@ loop-timing: all
 	cat benches/loop_timing.txt
 
 # ---- the locked loop at tt, with its plot ----
+# Rows still open make signoff sim exit 1, so its status is not used. The plot needs the settling run's
+# waveform, and the bench prints its form last, after every simulation has passed.
 run: all
-	signoff sim $(CONFIG) loop --corner tt
-	python3 benches/plot_lock.py $(BUILD)/signoff/nermash.sim.loop/spec/loop/tt doc/lock_transient.png
+	-signoff sim $(CONFIG) loop --corner tt
+	@test -s $(LOOP_RUN)/phase_error.npy || { echo "make run: the loop bench left no settling run in $(LOOP_RUN)"; exit 1; }
+	python3 benches/plot_lock.py $(LOOP_RUN) doc/lock_transient.png
+	@grep -q '^form_' $(LOOP_RUN)/command.log || { echo "make run: the loop bench failed; see $(LOOP_RUN)/command.log"; exit 1; }
 
 # ---- plots for the datasheet ----
 plots: all

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# loop.py  closed loop from preset codes and a phase error
+# loop.py  model stage, closed loop and their comparison
 # ============================================================================
 import argparse
 import os
@@ -15,53 +15,93 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nermash import count, phase, raw, tuning  # noqa: E402
+from nermash import count, model, phase, raw, tuning  # noqa: E402
 
 # ---- frequency plan of the run ----
 N_INT = 24
 FRAC = round(0.3 * 2**24)
 T_REF = 8e-9
-
-# ---- presets per corner for 3.0375 GHz: band, pump code and vtune guess, from the vco bench ----
-PRESET = {
-    "tt":   {"band": 5, "icp": 3, "vtune": 0.494},
-    "slow": {"band": 1, "icp": 3, "vtune": 0.561},
-    "fast": {"band": 11, "icp": 3, "vtune": 0.60},
-}
+RANGE_ENDS = {"low": 2.925e9, "high": 3.075e9}
 
 # Form of the run at each corner, fixed from `make loop-timing` (benches/loop_timing.txt): the whole deck
 # would take hours for the settling time, so every corner takes the two-run form.
 FORM = {"tt": "two_run", "slow": "two_run", "fast": "two_run"}
 
 # ---- run lengths and steps ----
-T_RELEASE = 20e-9          # detector held in reset while oscillator and divider start
-T_OPEN = T_RELEASE + 16e-9
-T_SETTLE = 1.2e-6          # settling run, release to end
-SHORT_CYCLES = 10          # transistor run started in lock
-PHASE_STEP = 0.4e-9        # divider lag at release beyond the bleed offset
-BLEED_OFFSET = T_REF / 8
-KVCO_GUESS = 78e6          # first vtune correction only; the fit takes over
-FIT_OFFSET = 0.08          # first open-loop run sits this far above the guess, so the fit has a span
-MAX_STEP = {"cell": 6.5e-12, "model": 50e-12}   # 50 points an oscillator period, or the detector's edges alone
-# the varactors' capacitance on vtune from the vco bench, which the settling run puts back beside the drawn C3
-VARACTOR_SHARE = {"tt": 0.38e-12, "slow": 0.36e-12, "fast": 0.42e-12}
+T_RELEASE        = 12e-9      # detector held in reset while oscillator and divider start
+T_OPEN           = T_RELEASE + 16e-9
+T_START          = 14e-9      # open-loop start at each end of the range
+SHORT_CYCLES     = 10         # transistor run started in lock
+PHASE_STEP       = 0.8e-9     # divider lag at release beyond the bleed offset
+BLEED_OFFSET     = T_REF / 8
+PRESET_LIMIT     = 2e6        # a second open-loop run when the first is further off, in Hz
+START_LIMIT      = 0.01       # start frequency against its target
+MAX_STEP         = {"cell": 6.5e-12, "model": 50e-12}   # 50 points an oscillator period, or the detector's edges
+
+# The settling time is read where |error| stays below 3 % of each run's own first error. The model's
+# undershoot is 6 to 15 % of the step, so this band lies on the slow tail and the reading cannot jump
+# between the undershoot and the tail. The settling run lasts SETTLE_MARGIN times the model's time.
+SETTLE_TOLERANCE = 0.03
+SETTLE_MARGIN    = 1.5
+MODEL_LENGTH     = 8e-6
+
+# ---- oscillator start ----
+# A current kick into the tank after the first time step starts the oscillator. An .ic on the tank nodes
+# instead moves the operating point, which then fails at some bands ("Timestep too small" in x_vco.xq1).
+KICK_AMPS        = 1e-3
+KICK_START       = 20e-12
+KICK_WIDTH       = 50e-12
 
 # divider periods from the edge that makes p to the period that counts it
 LATENCY = {"model": 0, "cell": 1}
 FILTER_CAPS = {"x_lf.c1_top": 63e-12, "cp_out": 2.6e-12, "vtune": 0.5e-12}
 
 PROBES = ["xip.ref", "div_clk", "p0", "p1", "p2", "p3", "xip.cp_out", "xip.vtune", "xip.x_lf.c1_top"]
-TANK_PROBES = ["xip.ck_p", "xip.ck_n"]
+TANK_PROBES = ["xip.ck_p", "xip.ck_n", "xip.mod_p", "xip.mod_n"]
 
 # blocks of nermash_analog that the settling run leaves to the oscillator model
 OSCILLATOR_SIDE = ("vco", "coil_pi", "vbuf", "mmd", "retime", "outbuf", "dcc")
-
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 class LoopFailure(RuntimeError):
     """The run gave nothing that can be measured."""
+
+
+# ============================================================================
+# Presets from the model stage
+# ============================================================================
+
+def preset(params, frequency):
+    """(band, vtune) of the band whose measured curve gives the frequency nearest the window's centre."""
+    low, high = params["vcomp_low_v"], params["vcomp_high_v"]
+    centre = (low + high) / 2
+    found = []
+    for band, curve in enumerate(params["curves"]):
+        vtune, freq = np.asarray(curve["vtune"]), np.asarray(curve["frequency"])
+        if not (np.all(np.diff(freq) > 0) and freq[0] <= frequency <= freq[-1]):
+            continue
+        setting = float(np.interp(frequency, freq, vtune))
+        if low <= setting <= high:
+            found.append((abs(setting - centre), band, setting))
+    if not found:
+        raise LoopFailure(f"no band of the model stage holds {frequency / 1e9:.4f} GHz inside {low:.3f} to {high:.3f} V")
+    _, band, setting = min(found)
+    return band, setting
+
+
+def curve_slope(params, band, vtune, span=0.05):
+    curve = params["curves"][band]
+    f = np.interp([vtune - span, vtune + span], curve["vtune"], curve["frequency"])
+    return float((f[1] - f[0]) / (2 * span))
+
+
+def settings(params, n_int, frac):
+    """Band, vtune, pump code and varactor share that the loop starts from."""
+    ratio = n_int + frac / 2**24
+    band, vtune = preset(params, ratio / T_REF)
+    return {"band": band, "vtune": vtune, "icp": model.table_code(ratio), "varactor": params["c_varactor"]}
 
 
 # ============================================================================
@@ -92,7 +132,7 @@ def modulator_lines(divider, n_int, frac, fit=None):
     msb_first = " ".join("one" if bit else "zero" for bit in bits[4::-1] + bits[:4:-1])
     low, high = fit["slope"] * (0.0 - fit["vtune"]) + fit["frequency"], fit["slope"] * (1.5 - fit["vtune"]) + fit["frequency"]
     return [
-        "* ---- oscillator and divider fitted to this corner's open-loop runs ----",
+        "* ---- oscillator and divider fitted to this corner's open-loop run ----",
         "aone one tie_high",
         "azero zero tie_low",
         ".model tie_high d_pullup",
@@ -111,17 +151,17 @@ def modulator_lines(divider, n_int, frac, fit=None):
     ]
 
 
-def deck(folder, env, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, fit=None, probes=None, band=None):
+def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, fit=None, probes=None):
     """One transient of the IP and its modulator. With a fit, the oscillator side runs on the fitted model."""
-    preset = PRESET[env["corner"]]
-    band = [((preset["band"] if band is None else band) >> k) & 1 for k in range(4)]
-    code = [(preset["icp"] >> k) & 1 for k in range(3)]
+    band = [(start["band"] >> k) & 1 for k in range(4)]
+    code = [(start["icp"] >> k) & 1 for k in range(3)]
     divider = "model" if fit else "cell"
     # en rst_n b0..b3 icp0..icp2 bleed_en vtune_force dcc_en hi lo vtune
     pins = " ".join(["en", "rst_n"] + ["vdd" if bit else "0" for bit in band + code] + ["bleed_en", "0", "vdd", "hi", "lo", "vtune"])
     (folder / "analog.sp").write_text(analog_top(swap=env["swap"], drop=OSCILLATOR_SIDE if fit else ()))
     probes = probes or PROBES + ([] if fit else TANK_PROBES)
-    vdd = env["vdd"]
+    kick = (f"ikick xip.tank_n xip.tank_p pwl(0 0 {KICK_START:.3g} 0 {KICK_START + 10e-12:.3g} {KICK_AMPS:.3g}"
+            f" {KICK_START + KICK_WIDTH:.3g} {KICK_AMPS:.3g} {KICK_START + KICK_WIDTH + 10e-12:.3g} 0)")
     lines = [
         "* nermash closed loop from preset codes",
         f".include {env['header']}",
@@ -155,13 +195,14 @@ def deck(folder, env, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, 
         "cout clk_out 0 100f",
         *(["rout clk_out 0 100k"] if fit else []),
         *modulator_lines(divider, n_int, frac, fit),
+        *([] if fit else ["", "* ---- oscillator start ----", kick]),
         "",
         f".ic v(xip.cp_out)={vtune:.5f} v(vtune)={vtune:.5f} v(xip.x_lf.c1_top)={vtune:.5f}",
-        *([] if fit else [f".ic v(xip.tank_p)={vdd - 0.05:.3f} v(xip.tank_n)={vdd + 0.05:.3f}"]),
         "* KLU gives the same edges as Sparse here in three quarters of the time; no .noise is run",
         ".option method=trap klu",
         f".tran {MAX_STEP[divider]:.3g} {tstop:.6g}",
         ".control",
+        "set num_threads=1",
         "set filetype=binary",
         "run",
         "write loop.raw " + " ".join(probe if probe.startswith("i(") else f"v({probe})" for probe in probes),
@@ -175,27 +216,26 @@ def deck(folder, env, release, ref_delay, vtune, tstop, n_int=N_INT, frac=FRAC, 
 
 
 REVERSALS = re.compile(r"(?m)^Error: time reversal \(\S+\) in Icarus Shim VPI!\n")
-REVERSED = {"count": 0}
 
 
 def simulate(path):
-    """Run ngspice in the deck's folder; return its processor seconds.
+    """Run ngspice in the deck's folder; return (processor seconds, time reversals of the Icarus shim).
 
-    The Icarus shim reports a time reversal when the analog solver rejects a step after the modulator has
-    advanced. The run goes on, so these lines are counted and printed rather than taken as a failure.
+    The shim reports a time reversal when the analog solver rejects a step after the modulator has
+    advanced. The run goes on, so these lines are counted and printed beside the figures of that run.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = done.stdout + done.stderr
     (path.parent / (path.stem + ".log")).write_text(output)
-    REVERSED["count"] += len(REVERSALS.findall(output))
     if done.returncode or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted", REVERSALS.sub("", output)):
         raise LoopFailure(f"ngspice failed on {path}; see {path.stem}.log")
     stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", path.read_text())[1])
     if raw.read(path.parent / "loop.raw")["time"][-1] < stop * (1 - 1e-6):
         raise LoopFailure(f"{path.name} stopped before its end time of {stop:.4g} s")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return seconds, len(REVERSALS.findall(output))
 
 
 # ============================================================================
@@ -209,6 +249,31 @@ def edges(data, name, level, rising=True):
 def vco_edges(data):
     difference = data["v(xip.ck_p)"] - data["v(xip.ck_n)"]
     return np.asarray(count.crossings(data["time"], difference, 0.0, rising=True))
+
+
+def divider_delay(data, divider):
+    """Delay from the oscillator edge that ends each counted period to the divider edge.
+
+    That edge is the first rising oscillator edge after the mmd's output rises, where the retime's first
+    flop takes it. The delay is longer than an oscillator period at slow, so it is never read from the
+    nearest oscillator edge.
+    """
+    vco = vco_edges(data)
+    mod = np.asarray(count.crossings(data["time"], data["v(xip.mod_p)"] - data["v(xip.mod_n)"], 0.0, rising=True))
+    delays = []
+    for edge in divider:
+        before = mod[mod < edge]
+        if len(before) == 0:
+            continue
+        taken = vco[np.searchsorted(vco, before[-1])]
+        delays.append(edge - taken)
+    if len(delays) < 2:
+        raise LoopFailure(f"divider delay: only {len(delays)} divider edges follow an mmd output edge")
+    delays = np.array(delays)
+    period = float(np.median(np.diff(vco[-20:])))
+    if np.ptp(delays) > period / 4 or not 0 < np.median(delays) < 4 * period:
+        raise LoopFailure(f"divider delay: {np.min(delays) * 1e12:.0f} to {np.max(delays) * 1e12:.0f} ps is not one delay")
+    return float(np.median(delays))
 
 
 def applied_ratios(data, divider, vdd):
@@ -279,48 +344,90 @@ def count_and_sign(data, release, vdd, latency, settled, ratio):
     }
 
 
+def comparison(transistor, modelled):
+    """Settling time and overshoot of the two responses, each against its own first error."""
+    figures = {}
+    for name, errors in (("transistor", transistor), ("model", modelled)):
+        times = np.arange(len(errors)) * T_REF
+        figures[f"settle_{name}_us"] = phase.settling_time(times, errors, SETTLE_TOLERANCE * abs(errors[0])) * 1e6
+        figures[f"overshoot_{name}_pct"] = phase.overshoot(errors) * 100
+    figures["settle_error_pct"] = phase.relative_error_pct(figures["settle_model_us"], figures["settle_transistor_us"])
+    figures["overshoot_error_pct"] = phase.relative_error_pct(figures["overshoot_model_pct"], figures["overshoot_transistor_pct"])
+    return figures
+
+
 # ============================================================================
 # Runs
 # ============================================================================
 
-def open_loop(folder, env, vtune, n_int, frac, fit=None, band=None):
-    """Detector held in reset: oscillator frequency, divider edges, reference path delay, processor seconds."""
-    path = deck(folder, env, release=2 * T_OPEN, ref_delay=0.0, vtune=vtune, tstop=T_OPEN, n_int=n_int, frac=frac, fit=fit,
-                band=band)
-    found = {"seconds": simulate(path)}
+def open_loop(folder, env, start, n_int, frac, tstop=T_OPEN, fit=None, edges_needed=2):
+    """Detector held in reset: oscillator frequency, divider edges and delay, reference path delay."""
+    path = deck(folder, env, start, release=2 * tstop, ref_delay=0.0, vtune=start["vtune"], tstop=tstop,
+                n_int=n_int, frac=frac, fit=fit)
+    seconds, reversals = simulate(path)
+    found = {"seconds": seconds, "reversals": reversals}
     data = raw.read(folder / "loop.raw")
     found["divider"] = edges(data, "div_clk", env["vdd"] / 2)
     reference = edges(data, "xip.ref", env["vdd"] / 2)
-    if len(found["divider"]) < 3 or len(reference) < 3:
+    if len(found["divider"]) < edges_needed or len(reference) < 2:
         raise LoopFailure(f"open loop: {len(found['divider'])} divider and {len(reference)} reference edges")
     # the sine crosses mid-supply at whole periods; the buffers add their delay
     found["ref_delay"] = float(np.median(reference - np.round(reference / T_REF) * T_REF))
     if fit:
-        found["frequency"] = fit["frequency"] + fit["slope"] * (vtune - fit["vtune"])
+        found["frequency"] = fit["frequency"] + fit["slope"] * (start["vtune"] - fit["vtune"])
         return found
-    vco = vco_edges(data)
     difference = data["v(xip.ck_p)"] - data["v(xip.ck_n)"]
-    found["frequency"] = tuning.frequency(data["time"], difference, T_OPEN / 2, T_OPEN, min_cycles=20)
-    # delay from the oscillator edge that ends a period to the divider edge
-    found["div_delay"] = found["divider"][-1] - vco[np.searchsorted(vco, found["divider"][-1]) - 1]
+    found["frequency"] = tuning.frequency(data["time"], difference, tstop / 2, tstop, min_cycles=20)
+    if edges_needed > 1:
+        found["div_delay"] = divider_delay(data, found["divider"])
     return found
 
 
-def fit_oscillator(folder, env, n_int, frac):
-    """Two open-loop transistor runs: the band's line f(vtune) near lock, and vtune and edges for lock."""
+def start_ends(folder, env, params):
+    """Open-loop starts at the bands that serve both ends of the range."""
+    failures, worst, seconds = 0, 0.0, 0.0
+    figures = {}
+    for end, target in RANGE_ENDS.items():
+        ratio = target * T_REF
+        n_int = int(ratio)
+        frac = round((ratio - n_int) * 2**24)
+        band, vtune = preset(params, target)
+        figures[f"start_band_{end}"] = band
+        try:
+            found = open_loop(folder, env, {"band": band, "vtune": vtune, "icp": 3}, n_int, frac, tstop=T_START,
+                              edges_needed=1)
+        except (LoopFailure, ValueError) as error:
+            print(f"loop: start at {target / 1e9:.3f} GHz, band {band}: {error}", file=sys.stderr)
+            failures += 1
+            continue
+        seconds += found["seconds"]
+        error = abs(found["frequency"] / target - 1)
+        worst = max(worst, error)
+        if error > START_LIMIT:
+            print(f"loop: start at {target / 1e9:.3f} GHz, band {band}, gave {found['frequency'] / 1e9:.4f} GHz",
+                  file=sys.stderr)
+            failures += 1
+    return figures | {"start_failures": failures, "start_error_pct": worst * 100}, seconds
+
+
+def fit_oscillator(folder, env, start, params, n_int, frac):
+    """Open-loop transistor runs at the model stage's preset, and the band's gain from its measured curve."""
     target = (n_int + frac / 2**24) / T_REF
-    first = PRESET[env["corner"]]["vtune"] + FIT_OFFSET
-    one = open_loop(folder, env, first, n_int, frac)
-    second = first + (target - one["frequency"]) / KVCO_GUESS
-    two = open_loop(folder, env, second, n_int, frac)
-    if abs(second - first) < 0.01:
-        raise LoopFailure("the two open-loop runs are too close in vtune for a fit")
-    slope = (two["frequency"] - one["frequency"]) / (second - first)
+    slope = curve_slope(params, start["band"], start["vtune"])
     if not slope > 0:
-        raise LoopFailure(f"the oscillator's gain is {slope / 1e6:.1f} MHz/V; its sign or size is wrong")
-    return {"vtune": second, "frequency": two["frequency"], "slope": slope, "delay": max(two["div_delay"] - 60e-12, 1e-12),
-            "divider": two["divider"], "ref_path": two["ref_delay"], "seconds": one["seconds"] + two["seconds"],
-            "target": target, "varactor": VARACTOR_SHARE[env["corner"]]}
+        raise LoopFailure(f"the band's measured gain is {slope / 1e6:.1f} MHz/V; its sign or size is wrong")
+    found = open_loop(folder, env, start, n_int, frac)
+    seconds, runs = found["seconds"], 1
+    if abs(found["frequency"] - target) > PRESET_LIMIT:
+        start = start | {"vtune": start["vtune"] + (target - found["frequency"]) / slope}
+        found = open_loop(folder, env, start, n_int, frac)
+        seconds, runs = seconds + found["seconds"], 2
+    delay = found["div_delay"] - 60e-12
+    if not delay > 0:
+        raise LoopFailure(f"the divider delay of {found['div_delay'] * 1e12:.0f} ps leaves nothing for the model")
+    return {"vtune": start["vtune"], "frequency": found["frequency"], "slope": slope, "delay": delay,
+            "divider": found["divider"], "ref_path": found["ref_delay"], "seconds": seconds, "runs": runs,
+            "target": target, "varactor": start["varactor"]}
 
 
 def reference_for(divider, ref_path, after, step):
@@ -330,41 +437,76 @@ def reference_for(divider, ref_path, after, step):
     return at_detector - ref_path, at_detector - T_REF / 2
 
 
-def two_run(folder, env, n_int=N_INT, frac=FRAC):
+def model_settling(params, start, ratio):
+    """The model's response to the bench's step, and the settling run's length from it."""
+    times, errors = model.step_response(params, start["band"], start["icp"], ratio, PHASE_STEP, MODEL_LENGTH)
+    settle = phase.settling_time(times - times[0], errors, SETTLE_TOLERANCE * abs(errors[0]))
+    cycles = int(np.ceil(SETTLE_MARGIN * settle / T_REF))
+    if cycles < 64:
+        raise LoopFailure(f"the model settles in {settle * 1e9:.0f} ns, too short for the lock window")
+    return cycles * T_REF
+
+
+def two_run(folder, env, params, n_int=N_INT, frac=FRAC):
     ratio = n_int + frac / 2**24
-    fit = fit_oscillator(folder, env, n_int, frac)
-    figures = {"kvco_fit_mhz_per_v": fit["slope"] / 1e6, "preset_vtune_v": fit["vtune"],
-               "preset_error_mhz": (fit["frequency"] - fit["target"]) / 1e6, "div_delay_ps": fit["delay"] * 1e12}
+    start = settings(params, n_int, frac)
+    fit = fit_oscillator(folder, env, start, params, n_int, frac)
+    figures = {"preset_band": start["band"], "preset_icp_code": start["icp"], "kvco_fit_mhz_per_v": fit["slope"] / 1e6,
+               "preset_vtune_v": fit["vtune"], "preset_error_mhz": (fit["frequency"] - fit["target"]) / 1e6,
+               "open_loop_runs": fit["runs"], "div_delay_ps": fit["delay"] * 1e12}
 
     # settling run: transistors up to vtune, fitted oscillator and divider beyond it
+    length = model_settling(params, start, ratio)
     lock_vtune = fit["vtune"] + (fit["target"] - fit["frequency"]) / fit["slope"]
-    model = open_loop(folder, env, lock_vtune, n_int, frac, fit=fit)
-    ref_delay, release = reference_for(model["divider"], model["ref_delay"], T_RELEASE, PHASE_STEP)
-    path = deck(folder, env, release, ref_delay, lock_vtune, release + T_SETTLE, n_int, frac, fit=fit)
-    seconds_settle = simulate(path) + model["seconds"]
+    settle_start = start | {"vtune": lock_vtune}
+    modelled = open_loop(folder, env, settle_start, n_int, frac, fit=fit)
+    ref_delay, release = reference_for(modelled["divider"], modelled["ref_delay"], T_RELEASE, PHASE_STEP)
+    path = deck(folder, env, settle_start, release, ref_delay, lock_vtune, release + length, n_int, frac, fit=fit)
+    seconds, reversals = simulate(path)
+    seconds_settle = seconds + modelled["seconds"]
     lock, cleaned = lock_figures(raw.read(folder / "loop.raw"), release, env["vdd"], LATENCY["model"], ratio)
-    np.save(folder / "phase_error.npy", cleaned)
+    settle_reversals = reversals + modelled["reversals"]
     (folder / "loop.raw").rename(folder / "settle.raw")
+
+    # The model takes the step as measured. The modulator's quantization phase at the release edge moves the
+    # step by up to an oscillator period from PHASE_STEP, and the reference is placed before that is known.
+    transistor = cleaned - np.mean(cleaned[-32:])
+    _, response = model.step_response(params, start["band"], start["icp"], ratio, transistor[0], len(cleaned) * T_REF)
+    np.save(folder / "phase_error.npy", cleaned)
+    np.save(folder / "model_error.npy", response)
+    compared = comparison(transistor, response[:len(transistor)])
 
     # ten cycles on transistors, started in lock with the same step
     ref_delay, release = reference_for(fit["divider"], fit["ref_path"], T_RELEASE, PHASE_STEP)
-    path = deck(folder, env, release, ref_delay, fit["vtune"], release + SHORT_CYCLES * T_REF, n_int, frac)
-    seconds_short = simulate(path)
+    path = deck(folder, env, start | {"vtune": fit["vtune"]}, release, ref_delay, fit["vtune"],
+                release + SHORT_CYCLES * T_REF, n_int, frac)
+    seconds_short, short_reversals = simulate(path)
     short = count_and_sign(raw.read(folder / "loop.raw"), release, env["vdd"], LATENCY["cell"], lock["settled_raw_ps"] * 1e-12, ratio)
-    return figures | lock | short | {"cpu_settle_s": seconds_settle, "cpu_transistor_s": fit["seconds"] + seconds_short}
+
+    return (figures | {"settle_run_us": length * 1e6} | lock | {"settle_time_reversals": settle_reversals} | compared
+            | short | {"cosim_time_reversals": short_reversals}
+            | {"cpu_settle_s": seconds_settle, "cpu_transistor_s": fit["seconds"] + seconds_short})
 
 
-def whole(folder, env, n_int=N_INT, frac=FRAC):
+def whole(folder, env, params, n_int=N_INT, frac=FRAC):
     ratio = n_int + frac / 2**24
-    fit = fit_oscillator(folder, env, n_int, frac)
+    start = settings(params, n_int, frac)
+    fit = fit_oscillator(folder, env, start, params, n_int, frac)
+    length = model_settling(params, start, ratio)
     ref_delay, release = reference_for(fit["divider"], fit["ref_path"], T_RELEASE, PHASE_STEP)
-    path = deck(folder, env, release, ref_delay, fit["vtune"], release + T_SETTLE, n_int, frac)
-    seconds = simulate(path)
+    path = deck(folder, env, start | {"vtune": fit["vtune"]}, release, ref_delay, fit["vtune"], release + length, n_int, frac)
+    seconds, reversals = simulate(path)
     data = raw.read(folder / "loop.raw")
     lock, cleaned = lock_figures(data, release, env["vdd"], LATENCY["cell"], ratio)
+    transistor = cleaned - np.mean(cleaned[-32:])
+    _, response = model.step_response(params, start["band"], start["icp"], ratio, transistor[0], len(cleaned) * T_REF)
     np.save(folder / "phase_error.npy", cleaned)
+    np.save(folder / "model_error.npy", response)
+    compared = comparison(transistor, response[:len(cleaned)])
     short = count_and_sign(data, release, env["vdd"], LATENCY["cell"], lock["settled_raw_ps"] * 1e-12, ratio)
-    return lock | short | {"cpu_transistor_s": fit["seconds"] + seconds}
+    (folder / "loop.raw").rename(folder / "settle.raw")
+    return (lock | compared | short | {"cosim_time_reversals": reversals}
+            | {"cpu_transistor_s": fit["seconds"] + seconds})
 
 
 def links(folder):
@@ -390,8 +532,8 @@ def arguments(*extra):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--swap", default="", help="blocks on their stand-ins of behavioural.sp: pfd,cp,lf,vco,vbuf")
-    for name, choices in extra:
-        parser.add_argument(name, choices=choices)
+    for name, options in extra:
+        parser.add_argument(name, **options)
     args = parser.parse_args()
     env = environment(args)
     folder = Path(args.dir).resolve()
@@ -399,14 +541,26 @@ def arguments(*extra):
     return args, env, folder
 
 
-def main():
-    args, env, folder = arguments(("--form", ("whole", "two_run")))
-    form = args.form or FORM[args.corner]
-    figures = (two_run if form == "two_run" else whole)(folder, env)
+def report(figures):
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cosim_time_reversals = {REVERSED['count']}")
-    print(f"form_{form} = 1")
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    import model_stage
+
+    args, env, folder = arguments(("--stage", {"choices": ("model", "loop"), "required": True}),
+                                  ("--form", {"choices": ("whole", "two_run")}))
+    figures, params = model_stage.run(env, folder)
+    report(figures)
+    if args.stage == "model":
+        return
+
+    params = model.check_params(params)
+    started, seconds_start = start_ends(folder, env, params)
+    form = args.form or FORM[args.corner]
+    figures = (two_run if form == "two_run" else whole)(folder, env, params)
+    report(started | {"cpu_start_s": seconds_start} | figures | {f"form_{form}": 1})
 
 
 if __name__ == "__main__":

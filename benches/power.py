@@ -12,7 +12,8 @@ from nermash import raw, supply, tuning  # noqa: E402
 
 N_INT, FRAC = 24, 0
 # band and vtune for 3.0 GHz, from the vco bench at tt
-PRESET = {"tt": {"band": 7, "vtune": 0.734}}
+PRESET = {"tt": {"band": 7, "vtune": 0.734, "icp": 3}}
+KVCO_GUESS = 78e6
 T_AVERAGE = 2 * loop.T_REF
 
 
@@ -21,15 +22,15 @@ def main():
 
     # one open-loop run to find vtune for 3.0 GHz, then the loop closed for six reference periods
     target = N_INT / loop.T_REF
-    band, guess = PRESET[env["corner"]]["band"], PRESET[env["corner"]]["vtune"]
-    found = loop.open_loop(folder, env, guess, N_INT, FRAC, band=band)
+    start = PRESET[env["corner"]]
+    found = loop.open_loop(folder, env, start, N_INT, FRAC)
     seconds = found["seconds"]
-    vtune = guess + (target - found["frequency"]) / loop.KVCO_GUESS
+    vtune = start["vtune"] + (target - found["frequency"]) / KVCO_GUESS
     ref_delay, release = loop.reference_for(found["divider"], found["ref_delay"], loop.T_RELEASE, 0.0)
     stop = release + 4 * loop.T_REF
-    path = loop.deck(folder, env, release, ref_delay, vtune, stop, N_INT, FRAC,
-                     probes=["i(vsupply)", "xip.ck_p", "xip.ck_n"], band=band)
-    seconds += loop.simulate(path)
+    path = loop.deck(folder, env, start, release, ref_delay, vtune, stop, N_INT, FRAC,
+                     probes=["i(vsupply)", "xip.ck_p", "xip.ck_n"])
+    seconds += loop.simulate(path)[0]
     data = raw.read(folder / "loop.raw")
 
     difference = data["v(xip.ck_p)"] - data["v(xip.ck_n)"]
