@@ -31,6 +31,7 @@ FORM = {"tt": "two_run", "slow": "two_run", "fast": "two_run"}
 T_RELEASE        = 12e-9      # detector held in reset while oscillator and divider start
 T_OPEN           = T_RELEASE + 16e-9
 T_START          = 14e-9      # open-loop start at each end of the range
+T_SWING          = 5e-9       # tank at full swing after the kick, read from here on
 SHORT_CYCLES     = 10         # transistor run started in lock
 PHASE_STEP       = 0.8e-9     # divider lag at release beyond the bleed offset
 BLEED_OFFSET     = T_REF / 8
@@ -360,7 +361,7 @@ def comparison(transistor, modelled):
 # Runs
 # ============================================================================
 
-def open_loop(folder, env, start, n_int, frac, tstop=T_OPEN, fit=None, edges_needed=2):
+def open_loop(folder, env, start, n_int, frac, tstop=T_OPEN, fit=None, edges_needed=2, settled=T_OPEN / 2):
     """Detector held in reset: oscillator frequency, divider edges and delay, reference path delay."""
     path = deck(folder, env, start, release=2 * tstop, ref_delay=0.0, vtune=start["vtune"], tstop=tstop,
                 n_int=n_int, frac=frac, fit=fit)
@@ -377,7 +378,7 @@ def open_loop(folder, env, start, n_int, frac, tstop=T_OPEN, fit=None, edges_nee
         found["frequency"] = fit["frequency"] + fit["slope"] * (start["vtune"] - fit["vtune"])
         return found
     difference = data["v(xip.ck_p)"] - data["v(xip.ck_n)"]
-    found["frequency"] = tuning.frequency(data["time"], difference, tstop / 2, tstop, min_cycles=20)
+    found["frequency"] = tuning.frequency(data["time"], difference, settled, tstop, min_cycles=20)
     if edges_needed > 1:
         found["div_delay"] = divider_delay(data, found["divider"])
     return found
@@ -395,7 +396,7 @@ def start_ends(folder, env, params):
         figures[f"start_band_{end}"] = band
         try:
             found = open_loop(folder, env, {"band": band, "vtune": vtune, "icp": 3}, n_int, frac, tstop=T_START,
-                              edges_needed=1)
+                              edges_needed=1, settled=T_SWING)
         except (LoopFailure, ValueError) as error:
             print(f"loop: start at {target / 1e9:.3f} GHz, band {band}: {error}", file=sys.stderr)
             failures += 1

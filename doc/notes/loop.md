@@ -66,16 +66,22 @@ three oscillator periods at the window's ends, and the same run then reads charg
 At the slow corner the open-loop run of the fitted model stopped the bench with "Error: time reversal ... in Icarus
 Shim VPI", eight times in 36 ns. The analog solver rejects a step at a divider edge after the d_cosim model has
 already advanced, and the shim cannot step back, so it goes on from its own later time. The divider periods of that
-run agree within 2 ps, the same spread as at tt where no reversal was reported, so the lines are counted and printed
-as cosim_time_reversals beside the figures instead of failing the run. Any other error still fails it.
+run agree within 2 ps, the same spread as at tt where no reversal was reported, so the lines are counted instead of
+failing the run. Any other error still fails it.
+
+The count is printed per run, beside the figures that guard that run's function. The settling run prints
+settle_time_reversals next to its lock error, and the ten-cycle transistor run prints cosim_time_reversals next to
+count_errors and wrong_sign. A reversal that made the modulator late would show as a count error or a cycle of the
+wrong sign in the same run.
 
 ## 7 Divider delay of the fitted model
 
-The open-loop run reads the divider's delay from the last oscillator edge before each divider edge. At the slow
-corner the retime and converter take longer than one oscillator period, so that reading wraps and the fitted delay
-fell to its 1 ps floor. The delay only moves the sampling instant of the settling run by a fraction of a nanosecond,
-which is far below what the loop's phase margin notices, and it does not enter the lock error. A count of whole
-oscillator periods through the divider would remove the ambiguity.
+The fitted divider's delay used to be read from the last oscillator edge before each divider edge. At the slow
+corner the retime and converter take longer than one oscillator period, so that reading wrapped and the bench
+clamped the delay at 1 ps. The open-loop run now also saves the mmd's output (mod_p, mod_n), and the delay is taken
+from the first rising oscillator edge after the mmd's output rises, which is the edge where the retime's first flop
+takes it. The bench fails when the delays of one run spread by more than a quarter period or when the fitted delay
+is not positive.
 
 ## 8 xschem in parallel
 
