@@ -336,12 +336,16 @@ def count_and_sign(data, release, vdd, latency, settled, ratio):
     usable = min(len(measured), len(expected))
     charges = pump_charges(data, paired, settled, ratio)
     keep = np.isfinite(charges)
-    wrong, judged = phase.wrong_sign(errors[keep], charges[keep], settled)
+    # The cycles are judged about this run's own zero-charge error. The settling run's offset, with the
+    # fitted divider, lay 67 ps below it at fast and put a cycle 60 ps late on the wrong side.
+    zero = phase.zero_charge_error(errors[keep], charges[keep])
+    wrong, judged = phase.wrong_sign(errors[keep], charges[keep], zero)
     return {
         "count_errors": count.count_errors(measured[:usable], expected[:usable]),
         "periods": usable,
         "wrong_sign": wrong,
         "sign_cycles": judged,
+        "sign_zero_shift_ps": (zero - settled) * 1e12,
     }
 
 

@@ -71,6 +71,26 @@ def wrong_sign(errors, charges, settled, threshold=50e-12):
     return int(np.sum(judged & (np.sign(charges) != np.sign(offset)))), int(np.sum(judged))
 
 
+def zero_charge_error(errors, charges):
+    """Error at which a straight line fitted to (error, charge) gives no net charge.
+
+    This is the settled error of a run too short to settle. The line's slope is not used, so a pump of the
+    wrong sign still gives its zero, and wrong_sign then counts its cycles.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.ndim != 1 or len(errors) < 3:
+        raise PhaseError("zero charge: errors and charges must be two lists of the same length, three or more")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise PhaseError("zero charge: errors and charges must be finite")
+    if np.ptp(errors) == 0:
+        raise PhaseError("zero charge: the errors do not spread, so no line can be fitted")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope == 0 or not np.isfinite(slope):
+        raise PhaseError("zero charge: the charge does not follow the error")
+    return float(-intercept / slope)
+
+
 def net_charge(time, traces, caps, centres, width, smoothing=0.0):
     """Charge into a set of capacitors over a window of `width` about each centre.
 

@@ -95,6 +95,31 @@ def test_wrong_sign_refuses_unequal_lists():
         phase.wrong_sign([1e-9, 2e-9], [1e-13], 0.0)
 
 
+def test_zero_charge_of_a_known_line():
+    errors = np.array([1.5e-9, 1.4e-9, 1.2e-9, 1.35e-9, 1.1e-9])
+    charges = 200e-6 * (errors - 1.3e-9)
+    assert phase.zero_charge_error(errors, charges) == pytest.approx(1.3e-9, rel=1e-9)
+    assert phase.zero_charge_error(errors, -charges) == pytest.approx(1.3e-9, rel=1e-9)
+
+
+def test_zero_charge_moves_with_the_offset_not_the_gain():
+    errors = np.linspace(1.0e-9, 1.6e-9, 9)
+    low = phase.zero_charge_error(errors, 150e-6 * (errors - 1.2e-9))
+    high = phase.zero_charge_error(errors, 300e-6 * (errors - 1.4e-9))
+    assert (low, high) == (pytest.approx(1.2e-9, rel=1e-9), pytest.approx(1.4e-9, rel=1e-9))
+
+
+def test_zero_charge_refuses_garbled_input():
+    with pytest.raises(phase.PhaseError):
+        phase.zero_charge_error([1e-9, 2e-9], [1e-13, 2e-13])
+    with pytest.raises(phase.PhaseError):
+        phase.zero_charge_error([1e-9, 1e-9, 1e-9], [1e-13, 2e-13, 3e-13])
+    with pytest.raises(phase.PhaseError):
+        phase.zero_charge_error([1e-9, 2e-9, 3e-9], [0.0, 0.0, 0.0])
+    with pytest.raises(phase.PhaseError):
+        phase.zero_charge_error([1e-9, 2e-9, np.nan], [1e-13, 2e-13, 3e-13])
+
+
 def test_net_charge_of_a_known_ramp():
     time = np.linspace(0, 100e-9, 1001)
     fast = 1e6 * time            # 1 mV/ns
