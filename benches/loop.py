@@ -565,7 +565,7 @@ def main():
     started, seconds_start = start_ends(folder, env, params)
     form = args.form or FORM[args.corner]
     figures = (two_run if form == "two_run" else whole)(folder, env, params)
-    report(started | {"cpu_start_s": seconds_start} | figures | {f"form_{form}": 1})
+    report(started | {"cpu_start_ends_s": seconds_start} | figures | {f"form_{form}": 1})
 
 
 if __name__ == "__main__":
