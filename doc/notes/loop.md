@@ -88,3 +88,62 @@ is not positive.
 With `make -j` in CI several xschem runs started in the same second and two of them failed to create their
 temporary folder under /tmp, which has the same random name for runs started together. The netlists were still
 written, but such runs can also exit 1, so CI now builds the netlists one at a time, which takes a few seconds.
+
+## 9 Presets from the model stage
+
+The bench used to carry the preset band, the vtune guess and the varactors' share per corner, typed from earlier vco
+bench runs, so a changed oscillator would have left the loop starting from the old one. The loop stage now runs the
+model stage first and takes everything from its parameters of the same run. The preset band is the band whose
+measured curve gives the target inside vcomp's two thresholds, nearest their centre, and vtune is read from that
+curve. The varactors' capacitance on vtune is the stage's c_varactor, and the pump code is the one that the
+table in rtl/nermash_pkg.sv gives for the ratio, read through the model's parser. The fitted oscillator takes its
+gain from the same curve at the preset, and its frequency from one open-loop transistor run. A second open-loop run
+at a corrected vtune is made only when the first is more than 2 MHz off the target.
+
+## 10 Oscillator start
+
+The whole deck started the oscillator with an .ic of 50 mV across the tank, and a run at band 15 at fast with vtune
+0.603 V stopped at the initial timepoint with "Timestep too small ... trouble with xip.x_vco.xq1" under KLU and Sparse
+alike. On this branch's cells that case did not recur: open-loop runs with the old .ic at bands 0, 14 and 15 at fast,
+vtune 0.55 to 0.74 V in 10 mV steps, all passed their operating point (scratch runs of the previous loop.py). The .ic
+is removed all the same, because it moves the operating point of the oscillator's transistors. A current pulse of
+1 mA for 50 ps into the tank, 20 ps after the start, now starts the oscillator from its own operating point, and the
+tank reaches full swing within 2 ns (fast, band 15, 0.603 V).
+
+The loop stage also starts the whole deck open-loop at the two ends of the range, 2.925 and 3.075 GHz, on the bands
+that the model stage picks for them, for 14 ns each. A start fails when ngspice fails, when the divider gives no
+edge, or when the frequency after 5 ns is more than 1 % off. The count is printed as start_failures (row
+loop_start).
+
+## 11 Comparison with the model
+
+The model's response to the bench's phase step is held against the settling run at the same corner. Both are the
+divider edge minus the reference edge once a reference cycle, with the modulator's quantization phase removed and
+the mean of the last 32 cycles subtracted. The reference is placed 0.8 ns beyond the bleed offset, but the
+quantization phase of the release edge moves the step by up to one oscillator period, so the model is given the
+step that the transistor run measured (initial_error_ps). The settling time is read where the error stays within
+3 % of each run's own first error, and the overshoot is the largest excursion past zero, as a fraction of that
+error. The model's undershoot is 12 to 16 %, so the 3 % band lies on the slow tail, where the reading moves smoothly
+with the tolerance. The settling run lasts 1.5 times the model's settling time at the corner, from a model run of
+8 us made before it.
+
+The first run placed the step at 0.4 ns, and the quantization phase left 145 ps of it (loop bench at tt, with a
+temporary stand-in for the model stage that held design values and the vco bench's tt curves). At 3 % that is 4 ps,
+close to the run's lock error of 2.6 ps, so the step is now 0.8 ns.
+
+## 12 Sign of the pump's charge in the ten cycles
+
+At fast the ten-cycle run counted one cycle of the wrong sign: a cycle 60 ps late against the settling run's offset
+of 1312 ps, with a net charge of -3.6 fC. A line fitted to the charge against the error of the same run crosses zero
+67 ps later than that offset, so the cycle lay on the correct side of the transistors' own settled value. The
+settling run's divider edge comes from the fitted model through a kit buffer, and the ten-cycle run's from the
+retime. The cycles are now judged about the ten-cycle run's zero-charge error (phase.zero_charge_error), which
+keeps a pump of the wrong sign visible, because the zero does not depend on the slope.
+
+## 13 make run
+
+`make run` in a fresh clone ended with "make: *** [Makefile:58: run] Error 1" after 9 minutes, and the lock
+transient was never drawn. `signoff sim` exits 1 whenever a row of the bench is missed or has no figure, and at that
+time the bench printed neither model_settling nor model_overshoot. The target now ignores that exit status, draws
+the plot whenever the run left its settling waveform, and fails when the bench did not print its last figure
+(form_two_run or form_whole), which it prints only after every simulation has passed.
