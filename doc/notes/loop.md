@@ -147,3 +147,41 @@ transient was never drawn. `signoff sim` exits 1 whenever a row of the bench is 
 time the bench printed neither model_settling nor model_overshoot. The target now ignores that exit status, draws
 the plot whenever the run left its settling waveform, and fails when the bench did not print its last figure
 (form_two_run or form_whole), which it prints only after every simulation has passed.
+
+## 14 Results of the loop stage
+
+The table below holds the loop stage's figures at fast and slow. Both runs are schematic runs with estimated wire
+loads, with every analog block on transistors except the oscillator side of the settling run. The fast run is
+`signoff sim signoff/nermash.toml loop --corner fast` at commit 366d0d7, whose start runs still read the frequency
+from 7 ns (so its one start failure is that window, not the oscillator) and whose sign count was made about the
+settling run's offset. The slow run is the same bench at commit cae94b0, run by hand through a scratch driver that
+left out the model stage's fractional-spur sweep, because that sweep stops at slow with "no band holds ratio 24.9980
+for the spur run".
+
+| Figure                                      | fast     | slow     |
+|---------------------------------------------|----------|----------|
+| Bands at 2.925 and 3.075 GHz                 | 15, 9    | 5, 0     |
+| start_failures                              | 1        | 0        |
+| Preset band and pump code at 3.0375 GHz      | 11, 0    | 1, 0     |
+| Oscillator gain at the preset (MHz/V)        | 78.5     | 83.1     |
+| Preset error of the open-loop run (MHz)      | 1.85     | 1.39     |
+| Divider delay of the fitted model (ps)       | 205      | 289      |
+| Settling run (us)                            | 2.07     | 2.70     |
+| Lock error (ps)                              | 2.4      | 2.0      |
+| Step measured at release (ps)               | 283      | 457      |
+| Settling time, transistors and model (us)   | 1.49, 1.26 | 1.74, 1.50 |
+| Overshoot, transistors and model (%)        | 12.2, 15.8 | 10.3, 13.3 |
+| settle_error_pct                            | 15.1     | 13.7     |
+| overshoot_error_pct                         | 29.3     | 28.6     |
+| Count errors, ten cycles                    | 0 of 8   | 0 of 8   |
+| Wrong sign, ten cycles                      | 1 of 7   | 0 of 7   |
+| Time reversals, settling and ten-cycle runs | 0, 0     | 0, 0     |
+| Processor seconds: starts, transistors, settling | 43, 441, 471 | 68, 268, 511 |
+
+The model's overshoot is 3 points above the transistors' at both corners, which misses model_overshoot by about
+9 %, while the settling times agree within 20 %. The fast run's wrong-sign cycle is the one of section 12, and the
+same data judged about the run's own zero-charge error give 0 of 7. The divider delay at slow is 349 ps before the
+60 ps of the bench's converter model are taken off, which is longer than the oscillator's period of 329 ps.
+
+The loop stage adds 14 to 16 processor minutes to the 4 minutes of the model stage's simulations, against an aim
+of 12 for the whole bench. The settling run costs most, because the fitted oscillator's edges set a time step of about 30 ps.
