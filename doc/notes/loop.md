@@ -150,38 +150,42 @@ the plot whenever the run left its settling waveform, and fails when the bench d
 
 ## 14 Results of the loop stage
 
-The table below holds the loop stage's figures at fast and slow. Both runs are schematic runs with estimated wire
-loads, with every analog block on transistors except the oscillator side of the settling run. The fast run is
-`signoff sim signoff/nermash.toml loop --corner fast` at commit 366d0d7, whose start runs still read the frequency
-from 7 ns (so its one start failure is that window, not the oscillator) and whose sign count was made about the
-settling run's offset. The slow run is the same bench at commit cae94b0, run by hand through a scratch driver that
-left out the model stage's fractional-spur sweep, because that sweep stops at slow with "no band holds ratio 24.9980
-for the spur run".
+The table below holds the loop stage's figures at the three corners. All are schematic runs with estimated wire
+loads, with every analog block on transistors except the oscillator side of the settling run. The tt column is
+`make run` in a fresh clone of commit 865982e with an empty HOME, which took 22 minutes and drew
+doc/lock_transient.png. The fast column is `signoff sim signoff/nermash.toml loop --corner fast` at commit 366d0d7,
+whose start runs still read the frequency from 7 ns (so its one start failure is that window, not the oscillator)
+and whose sign count was made about the settling run's offset. The slow column is the bench at commit cae94b0, run
+by hand through a scratch driver that left out the model stage's fractional-spur sweep, because that sweep stops at
+slow with "no band holds ratio 24.9980 for the spur run".
 
-| Figure                                      | fast     | slow     |
-|---------------------------------------------|----------|----------|
-| Bands at 2.925 and 3.075 GHz                 | 15, 9    | 5, 0     |
-| start_failures                              | 1        | 0        |
-| Preset band and pump code at 3.0375 GHz      | 11, 0    | 1, 0     |
-| Oscillator gain at the preset (MHz/V)        | 78.5     | 83.1     |
-| Preset error of the open-loop run (MHz)      | 1.85     | 1.39     |
-| Divider delay of the fitted model (ps)       | 205      | 289      |
-| Settling run (us)                            | 2.07     | 2.70     |
-| Lock error (ps)                              | 2.4      | 2.0      |
-| Step measured at release (ps)               | 283      | 457      |
-| Settling time, transistors and model (us)   | 1.49, 1.26 | 1.74, 1.50 |
-| Overshoot, transistors and model (%)        | 12.2, 15.8 | 10.3, 13.3 |
-| settle_error_pct                            | 15.1     | 13.7     |
-| overshoot_error_pct                         | 29.3     | 28.6     |
-| Count errors, ten cycles                    | 0 of 8   | 0 of 8   |
-| Wrong sign, ten cycles                      | 1 of 7   | 0 of 7   |
-| Time reversals, settling and ten-cycle runs | 0, 0     | 0, 0     |
-| Processor seconds: starts, transistors, settling | 43, 441, 471 | 68, 268, 511 |
+| Figure                                      | tt         | fast       | slow       |
+|---------------------------------------------|------------|------------|------------|
+| Bands at 2.925 and 3.075 GHz                 | 9, 4       | 15, 9      | 5, 0       |
+| start_failures                              | 0          | 1          | 0          |
+| Preset band and pump code at 3.0375 GHz      | 5, 0       | 11, 0      | 1, 0       |
+| Oscillator gain at the preset (MHz/V)        | 83.0       | 78.5       | 83.1       |
+| Preset error of the open-loop run (MHz)      | 1.07       | 1.85       | 1.39       |
+| Divider delay of the fitted model (ps)       | 244        | 205        | 289        |
+| Settling run (us)                            | 2.34       | 2.07       | 2.70       |
+| Lock error (ps)                              | 2.3        | 2.4        | 2.0        |
+| Step measured at release (ps)               | 551        | 283        | 457        |
+| Settling time, transistors and model (us)   | 1.53, 1.38 | 1.49, 1.26 | 1.74, 1.50 |
+| Overshoot, transistors and model (%)        | 11.8, 14.1 | 12.2, 15.8 | 10.3, 13.3 |
+| settle_error_pct                            | 10.0       | 15.1       | 13.7       |
+| overshoot_error_pct                         | 19.5       | 29.3       | 28.6       |
+| Count errors, ten cycles                    | 0 of 8     | 0 of 8     | 0 of 8     |
+| Wrong sign, ten cycles                      | 0 of 9     | 1 of 7     | 0 of 7     |
+| Zero-charge error above the settling run's offset (ps) | 111 | 67   | 89         |
+| Time reversals, settling and ten-cycle runs | 0, 0       | 0, 0       | 0, 0       |
+| Processor seconds: starts, transistors, settling | 76, 354, 568 | 43, 441, 471 | 68, 268, 511 |
 
-The model's overshoot is 3 points above the transistors' at both corners, which misses model_overshoot by about
-9 %, while the settling times agree within 20 %. The fast run's wrong-sign cycle is the one of section 12, and the
-same data judged about the run's own zero-charge error give 0 of 7. The divider delay at slow is 349 ps before the
-60 ps of the bench's converter model are taken off, which is longer than the oscillator's period of 329 ps.
+The model's overshoot is 2 to 4 points above the transistors' at every corner. That meets model_overshoot at tt
+by a small margin and misses it at fast and slow by about 9 %, while the settling times agree within 20 % at every
+corner. The fast run's wrong-sign cycle is the one of section 12, and the same data judged about the run's own
+zero-charge error give 0 of 7. The divider delay at slow is 349 ps before the 60 ps of the bench's converter model
+are taken off, which is longer than the oscillator's period of 329 ps.
 
-The loop stage adds 14 to 16 processor minutes to the 4 minutes of the model stage's simulations, against an aim
-of 12 for the whole bench. The settling run costs most, because the fitted oscillator's edges set a time step of about 30 ps.
+The loop stage adds 14 to 17 processor minutes to the 4 minutes of the model stage's simulations, against an aim
+of 12 for the whole bench. The settling run costs most, because the fitted oscillator's edges set a time step of
+about 30 ps.
