@@ -123,7 +123,7 @@ the mean of the last 32 cycles subtracted. The reference is placed 0.8 ns beyond
 quantization phase of the release edge moves the step by up to one oscillator period, so the model is given the
 step that the transistor run measured (initial_error_ps). The settling time is read where the error stays within
 3 % of each run's own first error, and the overshoot is the largest excursion past zero, as a fraction of that
-error. The model's undershoot is 12 to 16 %, so the 3 % band lies on the slow tail, where the reading moves smoothly
+error. The model's undershoot is 13 to 16 %, so the 3 % band lies on the slow tail, where the reading moves smoothly
 with the tolerance. The settling run lasts 1.5 times the model's settling time at the corner, from a model run of
 8 us made before it.
 
