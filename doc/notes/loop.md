@@ -66,19 +66,126 @@ three oscillator periods at the window's ends, and the same run then reads charg
 At the slow corner the open-loop run of the fitted model stopped the bench with "Error: time reversal ... in Icarus
 Shim VPI", eight times in 36 ns. The analog solver rejects a step at a divider edge after the d_cosim model has
 already advanced, and the shim cannot step back, so it goes on from its own later time. The divider periods of that
-run agree within 2 ps, the same spread as at tt where no reversal was reported, so the lines are counted and printed
-as cosim_time_reversals beside the figures instead of failing the run. Any other error still fails it.
+run agree within 2 ps, the same spread as at tt where no reversal was reported, so the lines are counted instead of
+failing the run. Any other error still fails it.
+
+The count is printed per run, beside the figures that guard that run's function. The settling run prints
+settle_time_reversals next to its lock error, and the ten-cycle transistor run prints cosim_time_reversals next to
+count_errors and wrong_sign. A reversal that made the modulator late would show as a count error or a cycle of the
+wrong sign in the same run.
 
 ## 7 Divider delay of the fitted model
 
-The open-loop run reads the divider's delay from the last oscillator edge before each divider edge. At the slow
-corner the retime and converter take longer than one oscillator period, so that reading wraps and the fitted delay
-fell to its 1 ps floor. The delay only moves the sampling instant of the settling run by a fraction of a nanosecond,
-which is far below what the loop's phase margin notices, and it does not enter the lock error. A count of whole
-oscillator periods through the divider would remove the ambiguity.
+The fitted divider's delay used to be read from the last oscillator edge before each divider edge. At the slow
+corner the retime and converter take longer than one oscillator period, so that reading wrapped and the bench
+clamped the delay at 1 ps. The open-loop run now also saves the mmd's output (mod_p, mod_n), and the delay is taken
+from the first rising oscillator edge after the mmd's output rises, which is the edge where the retime's first flop
+takes it. The bench fails when the delays of one run spread by more than a quarter period or when the fitted delay
+is not positive.
 
 ## 8 xschem in parallel
 
 With `make -j` in CI several xschem runs started in the same second and two of them failed to create their
 temporary folder under /tmp, which has the same random name for runs started together. The netlists were still
 written, but such runs can also exit 1, so CI now builds the netlists one at a time, which takes a few seconds.
+
+## 9 Presets from the model stage
+
+The bench used to carry the preset band, the vtune guess and the varactors' share per corner, typed from earlier vco
+bench runs, so a changed oscillator would have left the loop starting from the old one. The loop stage now runs the
+model stage first and takes everything from its parameters of the same run. The preset band is the band whose
+measured curve gives the target inside vcomp's two thresholds, nearest their centre, and vtune is read from that
+curve. The varactors' capacitance on vtune is the stage's c_varactor, and the pump code is the one that the
+table in rtl/nermash_pkg.sv gives for the ratio, read through the model's parser. The fitted oscillator takes its
+gain from the same curve at the preset, and its frequency from one open-loop transistor run. A second open-loop run
+at a corrected vtune is made only when the first is more than 2 MHz off the target.
+
+## 10 Oscillator start
+
+The whole deck started the oscillator with an .ic of 50 mV across the tank, and a run at band 15 at fast with vtune
+0.603 V stopped at the initial timepoint with "Timestep too small ... trouble with xip.x_vco.xq1" under KLU and Sparse
+alike. On this branch's cells that case did not recur: open-loop runs with the old .ic at bands 0, 14 and 15 at fast,
+vtune 0.55 to 0.74 V in 10 mV steps, all passed their operating point (scratch runs of the previous loop.py). The .ic
+is removed all the same, because it moves the operating point of the oscillator's transistors. A current pulse of
+1 mA for 50 ps into the tank, 20 ps after the start, now starts the oscillator from its own operating point, and the
+tank reaches full swing within 2 ns (fast, band 15, 0.603 V).
+
+The loop stage also starts the whole deck open-loop at the two ends of the range, 2.925 and 3.075 GHz, on the bands
+that the model stage picks for them, for 14 ns each. A start fails when ngspice fails, when the divider gives no
+edge, or when the frequency after 5 ns is more than 1 % off. The count is printed as start_failures (row
+loop_start).
+
+## 11 Comparison with the model
+
+The model's response to the bench's phase step is held against the settling run at the same corner. Both are the
+divider edge minus the reference edge once a reference cycle, with the modulator's quantization phase removed and
+the mean of the last 32 cycles subtracted. The reference is placed 0.8 ns beyond the bleed offset, but the
+quantization phase of the release edge moves the step by up to one oscillator period, so the model is given the
+step that the transistor run measured (initial_error_ps). The settling time is read where the error stays within
+3 % of each run's own first error, and the overshoot is the largest excursion past zero, as a fraction of that
+error. The model's undershoot is 13 to 16 %, so the 3 % band lies on the slow tail, where the reading moves smoothly
+with the tolerance. The settling run lasts 1.5 times the model's settling time at the corner, from a model run of
+8 us made before it.
+
+The first run placed the step at 0.4 ns, and the quantization phase left 145 ps of it (loop bench at tt, with a
+temporary stand-in for the model stage that held design values and the vco bench's tt curves). At 3 % that is 4 ps,
+close to the run's lock error of 2.6 ps, so the step is now 0.8 ns.
+
+## 12 Sign of the pump's charge in the ten cycles
+
+At fast the ten-cycle run counted one cycle of the wrong sign: a cycle 60 ps late against the settling run's offset
+of 1312 ps, with a net charge of -3.6 fC. A line fitted to the charge against the error of the same run crosses zero
+67 ps later than that offset, so the cycle lay on the correct side of the transistors' own settled value. The
+settling run's divider edge comes from the fitted model through a kit buffer, and the ten-cycle run's from the
+retime. The cycles are now judged about the ten-cycle run's zero-charge error (phase.zero_charge_error), which
+keeps a pump of the wrong sign visible, because the zero does not depend on the slope.
+
+## 13 make run
+
+`make run` in a fresh clone ended with "make: *** [Makefile:58: run] Error 1" after 9 minutes, and the lock
+transient was never drawn. `signoff sim` exits 1 whenever a row of the bench is missed or has no figure, and at that
+time the bench printed neither model_settling nor model_overshoot. The target now ignores that exit status, draws
+the plot whenever the run left its settling waveform, and fails when the bench did not print its last figure
+(form_two_run or form_whole), which it prints only after every simulation has passed.
+
+## 14 Results of the loop stage
+
+The table below holds the loop stage's figures at the three corners. All are schematic runs with estimated wire
+loads, with every analog block on transistors except the oscillator side of the settling run. The tt column is
+`make run` in a fresh clone of commit 865982e with an empty HOME, which took 22 minutes and drew
+doc/lock_transient.png. The fast column is `signoff sim signoff/nermash.toml loop --corner fast` at commit 366d0d7,
+whose start runs still read the frequency from 7 ns (so its one start failure is that window, not the oscillator)
+and whose sign count was made about the settling run's offset. The slow column is the bench at commit cae94b0, run
+by hand through a scratch driver that left out the model stage's fractional-spur sweep, because that sweep stops at
+slow with "no band holds ratio 24.9980 for the spur run".
+
+| Figure                                      | tt         | fast       | slow       |
+|---------------------------------------------|------------|------------|------------|
+| Bands at 2.925 and 3.075 GHz                 | 9, 4       | 15, 9      | 5, 0       |
+| start_failures                              | 0          | 1          | 0          |
+| Preset band and pump code at 3.0375 GHz      | 5, 0       | 11, 0      | 1, 0       |
+| Oscillator gain at the preset (MHz/V)        | 83.0       | 78.5       | 83.1       |
+| Preset error of the open-loop run (MHz)      | 1.07       | 1.85       | 1.39       |
+| Divider delay of the fitted model (ps)       | 244        | 205        | 289        |
+| Settling run (us)                            | 2.34       | 2.07       | 2.70       |
+| Lock error (ps)                              | 2.3        | 2.4        | 2.0        |
+| Step measured at release (ps)               | 551        | 283        | 457        |
+| Settling time, transistors and model (us)   | 1.53, 1.38 | 1.49, 1.26 | 1.74, 1.50 |
+| Overshoot, transistors and model (%)        | 11.8, 14.1 | 12.2, 15.8 | 10.3, 13.3 |
+| settle_error_pct                            | 10.0       | 15.1       | 13.7       |
+| overshoot_error_pct                         | 19.5       | 29.3       | 28.6       |
+| Count errors, ten cycles                    | 0 of 8     | 0 of 8     | 0 of 8     |
+| Wrong sign, ten cycles                      | 0 of 9     | 1 of 7     | 0 of 7     |
+| Zero-charge error above the settling run's offset (ps) | 111 | 67   | 89         |
+| Time reversals, settling and ten-cycle runs | 0, 0       | 0, 0       | 0, 0       |
+| Processor seconds: starts, transistors, settling | 76, 354, 568 | 43, 441, 471 | 68, 268, 511 |
+
+The model's overshoot is 2 to 4 points above the transistors' at every corner. That meets model_overshoot at tt
+by a small margin and misses it at fast and slow by about 9 %, while the settling times agree within 20 % at every
+corner. The fast run's wrong-sign cycle is the one of section 12, and the same data judged about the run's own
+zero-charge error give 0 of 7. The divider delay at slow is 349 ps before the 60 ps of the bench's converter model
+are taken off, which is longer than the oscillator's period of 329 ps.
+
+The loop stage adds 14 to 17 processor minutes to the 4 minutes of the model stage's simulations, against an aim
+of 12 for the whole bench. The settling run costs most, because the fitted oscillator's edges set a time step of
+about 30 ps.
