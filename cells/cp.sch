@@ -22,8 +22,8 @@ C {iopin.sym} -400 330 0 0 {name=p12 lab=icp_ref}
 C {iopin.sym} -400 360 0 0 {name=p13 lab=cp_out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MR0
 l=1u
-w=8u
-ng=8
+w=32u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -32,108 +32,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l14 sig_type=std_logic lab=icp_ref}
 C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=icp_ref}
 C {lab_pin.sym} 20 30 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {16 uA from pump_ref, 2 uA a finger} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MB0
-l=1u
-w=19u
-ng=19
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 340 -30 0 0 {name=l18 sig_type=std_logic lab=bank0}
-C {lab_pin.sym} 300 0 0 0 {name=l19 sig_type=std_logic lab=icp_ref}
-C {lab_pin.sym} 340 30 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 0 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {152 uA base, 19 fingers} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MK0
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 660 -30 0 0 {name=l22 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 620 0 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 30 0 0 {name=l24 sig_type=std_logic lab=bank0}
-C {lab_pin.sym} 660 0 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {code switch, drop under 20 mV} 680 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MB1
-l=1u
-w=2u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 -30 0 0 {name=l26 sig_type=std_logic lab=bank1}
-C {lab_pin.sym} 940 0 0 0 {name=l27 sig_type=std_logic lab=icp_ref}
-C {lab_pin.sym} 980 30 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 0 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {16 uA step} 1000 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MK1
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 -30 0 0 {name=l30 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 1260 0 0 0 {name=l31 sig_type=std_logic lab=icp0}
-C {lab_pin.sym} 1300 30 0 0 {name=l32 sig_type=std_logic lab=bank1}
-C {lab_pin.sym} 1300 0 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MB2
-l=1u
-w=4u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 -30 0 0 {name=l34 sig_type=std_logic lab=bank2}
-C {lab_pin.sym} 1580 0 0 0 {name=l35 sig_type=std_logic lab=icp_ref}
-C {lab_pin.sym} 1620 30 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 0 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {32 uA step} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MK2
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 230 0 0 {name=l38 sig_type=std_logic lab=pc}
-C {lab_pin.sym} -20 260 0 0 {name=l39 sig_type=std_logic lab=icp1}
-C {lab_pin.sym} 20 290 0 0 {name=l40 sig_type=std_logic lab=bank2}
-C {lab_pin.sym} 20 260 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=MB3
-l=1u
-w=8u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 340 230 0 0 {name=l42 sig_type=std_logic lab=bank3}
-C {lab_pin.sym} 300 260 0 0 {name=l43 sig_type=std_logic lab=icp_ref}
-C {lab_pin.sym} 340 290 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 260 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {64 uA step} 360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=MK3
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 660 230 0 0 {name=l46 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 620 260 0 0 {name=l47 sig_type=std_logic lab=icp2}
-C {lab_pin.sym} 660 290 0 0 {name=l48 sig_type=std_logic lab=bank3}
-C {lab_pin.sym} 660 260 0 0 {name=l49 sig_type=std_logic lab=vss}
+T {32 fingers, so one code step is five to nine fingers} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPA0
 l=0.5u
 w=32u
@@ -146,7 +45,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l50 sig_type=std_logic lab=pa0}
 C {lab_pin.sym} -20 520 0 0 {name=l51 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 490 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 520 0 0 {name=l53 sig_type=std_logic lab=vdd}
-T {one quarter of the UP source, 25 uA a finger} 40 560 0 0 0.2 0.2 {}
+T {one quarter of the UP source} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=MPB0
 l=0.2u
 w=32u
@@ -171,7 +70,7 @@ m=1
 }
 C {lab_pin.sym} 640 490 0 0 {name=l58 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 640 550 0 0 {name=l59 sig_type=std_logic lab=pc}
-T {cascode gate offset, about 0.1 V at code 3} 680 560 0 0 0.2 0.2 {}
+T {cascode gate offset, about 0.1 V at code 7} 680 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=MPA1
 l=0.5u
 w=32u
@@ -248,7 +147,7 @@ C {lab_pin.sym} 20 1070 0 0 {name=l78 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} -20 1040 0 0 {name=l79 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 1010 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1040 0 0 {name=l81 sig_type=std_logic lab=vdd}
-T {4 x reference, 200 uA at code 3} 40 1080 0 0 0.2 0.2 {}
+T {4 x reference, 208 uA at code 7} 40 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1040 0 0 {name=MPB2
 l=0.2u
 w=128u
@@ -378,7 +277,7 @@ C {lab_pin.sym} 660 1530 0 0 {name=l118 sig_type=std_logic lab=blc}
 C {lab_pin.sym} 620 1560 0 0 {name=l119 sig_type=std_logic lab=bleed_en}
 C {lab_pin.sym} 660 1590 0 0 {name=l120 sig_type=std_logic lab=cp_out}
 C {lab_pin.sym} 660 1560 0 0 {name=l121 sig_type=std_logic lab=vss}
-T {bleed switch, 25 uA only} 680 1600 0 0 0.2 0.2 {}
+T {bleed switch, 26 uA at most} 680 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RD0
 w=0.5u
 l=19u
@@ -535,3 +434,249 @@ C {sg13g2_pr/cap_cpara.sym} 1280 2340 0 0 {name=CW0 model=cparasitic C=20f spice
 C {lab_pin.sym} 1280 2310 0 0 {name=l162 sig_type=std_logic lab=cp_out}
 C {lab_pin.sym} 1280 2370 0 0 {name=l163 sig_type=std_logic lab=vss}
 T {wire to the loop filter} 1300 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MB0
+l=1u
+w=58u
+ng=58
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2570 0 0 {name=l301 sig_type=std_logic lab=bank0}
+C {lab_pin.sym} -20 2600 0 0 {name=l302 sig_type=std_logic lab=icp_ref}
+C {lab_pin.sym} 20 2630 0 0 {name=l303 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2600 0 0 {name=l304 sig_type=std_logic lab=vss}
+T {58 fingers set code 0} 40 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2600 0 0 {name=MK0
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 2570 0 0 {name=l305 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 300 2600 0 0 {name=l306 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 2630 0 0 {name=l307 sig_type=std_logic lab=bank0}
+C {lab_pin.sym} 340 2600 0 0 {name=l308 sig_type=std_logic lab=vss}
+T {always on, matches the code switches} 360 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2600 0 0 {name=MB1
+l=1u
+w=5u
+ng=5
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 660 2570 0 0 {name=l309 sig_type=std_logic lab=bank1}
+C {lab_pin.sym} 620 2600 0 0 {name=l310 sig_type=std_logic lab=icp_ref}
+C {lab_pin.sym} 660 2630 0 0 {name=l311 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 2600 0 0 {name=l312 sig_type=std_logic lab=vss}
+T {5 more fingers, code 1 is 63} 680 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2600 0 0 {name=MK1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 2570 0 0 {name=l313 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 940 2600 0 0 {name=l314 sig_type=std_logic lab=code1}
+C {lab_pin.sym} 980 2630 0 0 {name=l315 sig_type=std_logic lab=bank1}
+C {lab_pin.sym} 980 2600 0 0 {name=l316 sig_type=std_logic lab=vss}
+T {code switch, drop under 20 mV} 1000 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2600 0 0 {name=MB2
+l=1u
+w=6u
+ng=6
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 2570 0 0 {name=l317 sig_type=std_logic lab=bank2}
+C {lab_pin.sym} 1260 2600 0 0 {name=l318 sig_type=std_logic lab=icp_ref}
+C {lab_pin.sym} 1300 2630 0 0 {name=l319 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 2600 0 0 {name=l320 sig_type=std_logic lab=vss}
+T {6 more fingers, code 2 is 69} 1320 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2600 0 0 {name=MK2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2570 0 0 {name=l321 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1580 2600 0 0 {name=l322 sig_type=std_logic lab=code2}
+C {lab_pin.sym} 1620 2630 0 0 {name=l323 sig_type=std_logic lab=bank2}
+C {lab_pin.sym} 1620 2600 0 0 {name=l324 sig_type=std_logic lab=vss}
+T {code switch, drop under 20 mV} 1640 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2600 0 0 {name=MB3
+l=1u
+w=6u
+ng=6
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1940 2570 0 0 {name=l325 sig_type=std_logic lab=bank3}
+C {lab_pin.sym} 1900 2600 0 0 {name=l326 sig_type=std_logic lab=icp_ref}
+C {lab_pin.sym} 1940 2630 0 0 {name=l327 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 2600 0 0 {name=l328 sig_type=std_logic lab=vss}
+T {6 more fingers, code 3 is 75} 1960 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2600 0 0 {name=MK3
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2260 2570 0 0 {name=l329 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 2220 2600 0 0 {name=l330 sig_type=std_logic lab=code3}
+C {lab_pin.sym} 2260 2630 0 0 {name=l331 sig_type=std_logic lab=bank3}
+C {lab_pin.sym} 2260 2600 0 0 {name=l332 sig_type=std_logic lab=vss}
+T {code switch, drop under 20 mV} 2280 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MB4
+l=1u
+w=7u
+ng=7
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2830 0 0 {name=l333 sig_type=std_logic lab=bank4}
+C {lab_pin.sym} -20 2860 0 0 {name=l334 sig_type=std_logic lab=icp_ref}
+C {lab_pin.sym} 20 2890 0 0 {name=l335 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2860 0 0 {name=l336 sig_type=std_logic lab=vss}
+T {7 more fingers, code 4 is 82} 40 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2860 0 0 {name=MK4
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 2830 0 0 {name=l337 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 300 2860 0 0 {name=l338 sig_type=std_logic lab=icp2}
+C {lab_pin.sym} 340 2890 0 0 {name=l339 sig_type=std_logic lab=bank4}
+C {lab_pin.sym} 340 2860 0 0 {name=l340 sig_type=std_logic lab=vss}
+T {code switch, drop under 20 mV} 360 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2860 0 0 {name=MB5
+l=1u
+w=7u
+ng=7
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 660 2830 0 0 {name=l341 sig_type=std_logic lab=bank5}
+C {lab_pin.sym} 620 2860 0 0 {name=l342 sig_type=std_logic lab=icp_ref}
+C {lab_pin.sym} 660 2890 0 0 {name=l343 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 2860 0 0 {name=l344 sig_type=std_logic lab=vss}
+T {7 more fingers, code 5 is 89} 680 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2860 0 0 {name=MK5
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 2830 0 0 {name=l345 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 940 2860 0 0 {name=l346 sig_type=std_logic lab=code5}
+C {lab_pin.sym} 980 2890 0 0 {name=l347 sig_type=std_logic lab=bank5}
+C {lab_pin.sym} 980 2860 0 0 {name=l348 sig_type=std_logic lab=vss}
+T {code switch, drop under 20 mV} 1000 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2860 0 0 {name=MB6
+l=1u
+w=8u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 2830 0 0 {name=l349 sig_type=std_logic lab=bank6}
+C {lab_pin.sym} 1260 2860 0 0 {name=l350 sig_type=std_logic lab=icp_ref}
+C {lab_pin.sym} 1300 2890 0 0 {name=l351 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 2860 0 0 {name=l352 sig_type=std_logic lab=vss}
+T {8 more fingers, code 6 is 97} 1320 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2860 0 0 {name=MK6
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2830 0 0 {name=l353 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1580 2860 0 0 {name=l354 sig_type=std_logic lab=code6}
+C {lab_pin.sym} 1620 2890 0 0 {name=l355 sig_type=std_logic lab=bank6}
+C {lab_pin.sym} 1620 2860 0 0 {name=l356 sig_type=std_logic lab=vss}
+T {code switch, drop under 20 mV} 1640 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2860 0 0 {name=MB7
+l=1u
+w=9u
+ng=9
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1940 2830 0 0 {name=l357 sig_type=std_logic lab=bank7}
+C {lab_pin.sym} 1900 2860 0 0 {name=l358 sig_type=std_logic lab=icp_ref}
+C {lab_pin.sym} 1940 2890 0 0 {name=l359 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 2860 0 0 {name=l360 sig_type=std_logic lab=vss}
+T {9 more fingers, code 7 is 106} 1960 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2860 0 0 {name=MK7
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2260 2830 0 0 {name=l361 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 2220 2860 0 0 {name=l362 sig_type=std_logic lab=code7}
+C {lab_pin.sym} 2260 2890 0 0 {name=l363 sig_type=std_logic lab=bank7}
+C {lab_pin.sym} 2260 2860 0 0 {name=l364 sig_type=std_logic lab=vss}
+T {code switch, drop under 20 mV} 2280 2900 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_or3_1.sym} 0 3200 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -60 3160 0 0 {name=l365 sig_type=std_logic lab=icp0}
+C {lab_pin.sym} -60 3200 0 0 {name=l366 sig_type=std_logic lab=icp1}
+C {lab_pin.sym} -60 3240 0 0 {name=l367 sig_type=std_logic lab=icp2}
+C {lab_pin.sym} 60 3200 0 0 {name=l368 sig_type=std_logic lab=code1}
+T {minimum, static code lines} -40 3260 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 320 3200 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 260 3180 0 0 {name=l369 sig_type=std_logic lab=icp1}
+C {lab_pin.sym} 260 3220 0 0 {name=l370 sig_type=std_logic lab=icp2}
+C {lab_pin.sym} 380 3200 0 0 {name=l371 sig_type=std_logic lab=code2}
+T {minimum, static code lines} 280 3260 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_a21o_1.sym} 640 3200 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 560 3160 0 0 {name=l372 sig_type=std_logic lab=icp0}
+C {lab_pin.sym} 560 3200 0 0 {name=l373 sig_type=std_logic lab=icp1}
+C {lab_pin.sym} 560 3240 0 0 {name=l374 sig_type=std_logic lab=icp2}
+C {lab_pin.sym} 720 3200 0 0 {name=l375 sig_type=std_logic lab=code3}
+T {minimum, static code lines} 600 3260 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 960 3200 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 900 3180 0 0 {name=l376 sig_type=std_logic lab=icp0}
+C {lab_pin.sym} 900 3220 0 0 {name=l377 sig_type=std_logic lab=icp1}
+C {lab_pin.sym} 1020 3200 0 0 {name=l378 sig_type=std_logic lab=low_any}
+T {minimum, static code lines} 920 3260 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1280 3200 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1220 3180 0 0 {name=l379 sig_type=std_logic lab=low_any}
+C {lab_pin.sym} 1220 3220 0 0 {name=l380 sig_type=std_logic lab=icp2}
+C {lab_pin.sym} 1340 3200 0 0 {name=l381 sig_type=std_logic lab=code5}
+T {minimum, static code lines} 1240 3260 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1600 3200 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1540 3180 0 0 {name=l382 sig_type=std_logic lab=icp1}
+C {lab_pin.sym} 1540 3220 0 0 {name=l383 sig_type=std_logic lab=icp2}
+C {lab_pin.sym} 1660 3200 0 0 {name=l384 sig_type=std_logic lab=code6}
+T {minimum, static code lines} 1560 3260 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and3_1.sym} 1920 3200 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1860 3160 0 0 {name=l385 sig_type=std_logic lab=icp0}
+C {lab_pin.sym} 1860 3200 0 0 {name=l386 sig_type=std_logic lab=icp1}
+C {lab_pin.sym} 1860 3240 0 0 {name=l387 sig_type=std_logic lab=icp2}
+C {lab_pin.sym} 1980 3200 0 0 {name=l388 sig_type=std_logic lab=code7}
+T {minimum, static code lines} 1880 3260 0 0 0.2 0.2 {}
