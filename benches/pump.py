@@ -3,7 +3,6 @@
 # pump.py  detector, pump and filter in lock: spur and offset
 # ============================================================================
 
-import os
 import re
 import subprocess
 import sys
@@ -14,45 +13,59 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nermash import spur  # noqa: E402
+from nermash import spur, tuning  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
+from nermash.bench import read_wave  # noqa: E402
 
 
 def env(name):
     return bench_env("pump", name)
 
 
-# ---- operating point ----
-F_REF      = 125e6
-PERIOD     = 1 / F_REF
-CODE       = 3
-# Largest band gain (band 0) and the varactors' capacitance on vtune, from the vco bench at each corner
-KVCO       = {"tt": 95.9e6, "slow": 80.8e6, "fast": 112.3e6}
-VARACTOR_C = {"tt": 0.38e-12, "slow": 0.36e-12, "fast": 0.42e-12}
+# ---- operating points ----
+F_REF       = 125e6
+PERIOD      = 1 / F_REF
+CODE        = 7
+VTUNE       = [0.35, 0.6, 0.85]
+
+# ---- oscillator gain, band ends ----
+BANDS       = [0, 15]
+TUNE_STEP   = 0.075
+T_OSC_START = 3e-9
+T_BAND      = 2e-9
+T_SETTLE    = 0.8e-9
+T_MEASURE   = 2.4e-9
+T_OSC_STEP  = 6e-12
+
+# ---- oscillator loads beyond the next stages, farads ----
+CELL2_CLOCK = 25e-15
+PFD_INPUT   = 10e-15
+CLOCK_OUT   = 100e-15
 
 # ---- offset sweep, div behind ref, seconds ----
-DELAYS     = [0.6e-9, 1.0e-9, 1.4e-9]
-T_WARM     = 64e-9
-SWEEP_AVG  = 6
+DELAYS      = [-0.6e-9, 0.6e-9, 1.6e-9]
+T_WARM      = 32e-9
+SWEEP_AVG   = 4
 
 # ---- lock run ----
 LOCK_CYCLES = 24
 LOCK_AVG    = 8
 
-# ---- timing ----
-T_EDGE     = 50e-12
-T_STEP     = 20e-12
-T_START    = 4e-9
-R_SOURCE   = 200
+# ---- clocks ----
+T_EDGE      = 50e-12
+T_STEP      = 20e-12
+T_START     = 4e-9
+R_SOURCE    = 200
 
-
-def corner():
-    return os.environ.get("SIGNOFF_CORNER", "tt")
+MIM_DENSITY = 1.5e-3
 
 
 def stdcells():
     return Path(env("PDK_ROOT")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
+
+def tag(vtune):
+    return f"v{round(vtune * 100):03d}"
 
 
 def clock(name, delay):
@@ -73,55 +86,201 @@ def controls():
     return lines
 
 
-def pump(tag, ref, div):
-    """Detector, reference and pump of one copy, driving cp_{tag}."""
+def pump(name, ref, div):
+    """Detector, reference and pump of one copy, driving cp_{name}."""
     return [
-        f"xpfd_{tag} vdd 0 {ref} {div} rst_n up_{tag} upb_{tag} dn_{tag} dnb_{tag} pfd",
-        f"xref_{tag} vdd 0 en icp_ref_{tag} pump_ref",
-        f"xcp_{tag} vdd 0 up_{tag} upb_{tag} dn_{tag} dnb_{tag} icp0 icp1 icp2 bleed_en vtune_force "
-        f"icp_ref_{tag} cp_{tag} cp",
+        f"xpfd_{name} vdd 0 {ref} {div} rst_n up_{name} upb_{name} dn_{name} dnb_{name} pfd",
+        f"xref_{name} vdd 0 en icp_ref_{name} pump_ref",
+        f"xcp_{name} vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} icp0 icp1 icp2 bleed_en vtune_force "
+        f"icp_ref_{name} cp_{name} cp",
     ]
 
 
+def header(title, netlist_header, netlist):
+    return [f"* {title}", f".include {netlist_header}", f".include {netlist}", f".include {stdcells()}", ""]
+
+
 # ============================================================================
-# Decks
+# Oscillator gain and varactor capacitance
 # ============================================================================
 
-def sweep_deck(header, netlist, vmid):
-    """Copies of the pump with cp_out held at vdd / 2, each with its own div delay and its own buffers."""
-    lines = ["* pump offset sweep", f".include {header}", f".include {netlist}", f".include {stdcells()}", ""] + controls()
-    for index, delay_div in enumerate(DELAYS):
-        lines += clock(f"ref{index}", T_START) + clock(f"div{index}", T_START + delay_div)
-        lines += pump(f"s{index}", f"ref{index}", f"div{index}")
-        lines += [f"vout{index} cp_s{index} 0 {vmid:.4f}"]
+def tuning_schedule():
+    """Plateaus as (band, vtune, start, stop) and the PWL points of the band bits and vtune."""
+    plateaus = []
+    bits = {bit: [(0.0, 0.0)] for bit in range(4)}
+    tune = [(0.0, VTUNE[0] - TUNE_STEP)]
+    time = T_OSC_START
+    for band in BANDS:
+        for bit in range(4):
+            bits[bit] += [(time, bits[bit][-1][1]), (time + T_EDGE, (band >> bit) & 1)]
+        time += T_BAND
+        for point in VTUNE:
+            for side in (-1, 1):
+                level = point + side * TUNE_STEP
+                tune += [(time, tune[-1][1]), (time + T_EDGE, level)]
+                plateaus.append((band, level, time + T_SETTLE, time + T_SETTLE + T_MEASURE))
+                time += T_SETTLE + T_MEASURE
+    return plateaus, bits, tune, time
 
-    start = T_START + np.ceil(T_WARM / PERIOD) * PERIOD - PERIOD / 4
-    stop = start + SWEEP_AVG * PERIOD
-    lines += [".options method=trap", ".control", "set num_threads=1", f"tran {T_STEP:.2e} {stop:.4e} 0 {T_STEP:.2e}"]
-    for index in range(len(DELAYS)):
-        lines += [f"meas tran iavg{index} avg i(vout{index}) from={start:.4e} to={stop:.4e}"]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+
+def pwl(points, scale=""):
+    body = " ".join(f"{t:.4e} {{{v}{scale}}}" if scale else f"{t:.4e} {v:.4f}" for t, v in points)
+    return f"pwl({body})"
 
 
-def lock_deck(header, netlist, delay_div, vmid, wave):
-    """One pump into the loop filter, vtune loaded by a stand-in for the varactors."""
-    side = np.sqrt(VARACTOR_C[corner()] / 1.5e-3) * 1e6
-    lines = ["* pump in lock", f".include {header}", f".include {netlist}", f".include {stdcells()}", ""] + controls()
-    lines += clock("ref", T_START) + clock("div", T_START + delay_div)
-    lines += pump("l", "ref", "div")
+def tuning_deck(netlist_header, netlist, wave, bits, tune, stop, vdd):
+    lines = header("pump bench oscillator gain", netlist_header, netlist)
     lines += [
-        "xlf vdd 0 force cp_l vtune lf",
+        f".include {ROOT / 'spice' / 'coil_pi.sp'}",
+        "vvco vdd_vco 0 {vdd}",
+        "vvdd vdd 0 {vdd}",
+        "ven en_src 0 {vdd}",
+        "ren en_src en 1k",
         "",
-        "* the varactors' share of C3, a MIM stand-in for the oscillator",
-        f"xvar vtune 0 cap_cmim w={side:.2f}u l={side:.2f}u",
-        f".ic v(xlf.c1_top)={vmid:.4f} v(cp_l)={vmid:.4f} v(vtune)={vmid:.4f}",
+        "* bias",
+        "xbias vdd 0 en ib_vco ib_vbuf ib_div1 ib_div2 ib_div3 ib_div4 ib_retime ib_outbuf ib_dcc ib_vcomp bias",
+        "rib2 ib_div2 0 10k",
+        "rib3 ib_div3 0 10k",
+        "rib4 ib_div4 0 10k",
+        "ribd ib_dcc 0 10k",
+        "ribc ib_vcomp 0 10k",
+        "",
+        "* band and tuning inputs",
+    ]
+    for bit in range(4):
+        lines += [f"vb{bit} b{bit}_src 0 {pwl(bits[bit], '*vdd')}", f"rb{bit} b{bit}_src b{bit} 1k"]
+    lines += [
+        f"vt vtune 0 {pwl(tune)}",
+        "",
+        "* oscillator and tank",
+        "xcoil tank_p tank_n vdd_vco coil_pi",
+        "xvco vdd_vco 0 en ib_vco vtune b0 b1 b2 b3 tank_p tank_n vco",
+        "xvbuf vdd 0 ib_vbuf tank_p tank_n div_p div_n out_p out_n vbuf",
+        "",
+        "* next stages",
+        "xdiv vdd 0 ib_div1 div_p div_n 0 vdd 0 dout_p dout_n dmod_p dmod_n div23_first",
+        f"cdo1 dout_p 0 {CELL2_CLOCK}",
+        f"cdo2 dout_n 0 {CELL2_CLOCK}",
+        "xret vdd 0 ib_retime dmod_p dmod_n div_p div_n div_clk retime",
+        f"cq div_clk 0 {PFD_INPUT}",
+        "vthr vthr_src 0 {vdd/2}",
+        "rthr vthr_src vthr 10k",
+        "cthr vthr 0 1p",
+        "xout vdd 0 ib_outbuf out_p out_n vthr clk_out outbuf",
+        f"cout clk_out 0 {CLOCK_OUT}",
+        "",
+        "* a small offset held on the tank during the operating point starts the oscillator",
+        f".ic v(tank_p)={vdd + 0.004:.4f} v(tank_n)={vdd - 0.004:.4f}",
         ".options method=trap",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(tank_p) v(tank_n) i(vt)",
+        f"tran {T_OSC_STEP:.3e} {stop:.4e} 0 {T_OSC_STEP:.3e}",
+        f"wrdata {wave} v(tank_p) v(tank_n) i(vt)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def oscillator(folder, netlist_header, netlist, vdd):
+    """Gain of the band of largest gain and the capacitance on vtune, at each point of VTUNE."""
+    plateaus, bits, tune, stop = tuning_schedule()
+    wave_path = folder / "pump_tuning.txt"
+    ngspice(folder, "pump_tuning", tuning_deck(netlist_header, netlist, wave_path, bits, tune, stop, vdd))
+    wave = read_wave("pump", wave_path, 4)
+    time = wave[:, 0]
+    if time[-1] < 0.999 * stop:
+        sys.exit(f"pump: oscillator run stopped at {time[-1]:.3e} s of {stop:.3e} s")
+    tank = wave[:, 1] - wave[:, 2]
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (wave[1:, 3] + wave[:-1, 3]) * np.diff(time))))
+    edges = tuning.crossings(time, tank)
+
+    freq, held = {}, {}
+    for band, level, start, end in plateaus:
+        try:
+            freq[band, level] = tuning.frequency(time, tank, start, end, min_cycles=5)
+        except ValueError as error:
+            sys.exit(f"pump: band {band} at vtune {level:.3f} V does not oscillate ({error})")
+        held[band, level] = tuning.whole_cycle_mean(time, charge, edges[(edges >= start) & (edges <= end)])
+
+    gain, capacitance, band_used = {}, {}, {}
+    for point in VTUNE:
+        low, high = point - TUNE_STEP, point + TUNE_STEP
+        slopes = {band: (freq[band, high] - freq[band, low]) / (high - low) for band in BANDS}
+        band_used[point] = max(BANDS, key=lambda band: slopes[band])
+        gain[point] = slopes[band_used[point]]
+        if gain[point] <= 0:
+            sys.exit(f"pump: oscillator gain at {point} V is not positive ({gain[point] / 1e6:.1f} MHz/V)")
+        capacitance[point] = abs(held[band_used[point], high] - held[band_used[point], low]) / (high - low)
+    for band in BANDS:
+        for point in VTUNE:
+            slope = (freq[band, point + TUNE_STEP] - freq[band, point - TUNE_STEP]) / (2 * TUNE_STEP)
+            print(f"kvco_b{band:02d}_{tag(point)}_mhz_per_v = {slope / 1e6:.2f}")
+    return gain, capacitance, band_used
+
+
+# ============================================================================
+# Offset sweep and lock run
+# ============================================================================
+
+def sweep_deck(netlist_header, netlist, vdd):
+    """Copies of the pump, cp held at each vtune point, each with its own div delay and its own buffers."""
+    lines = header("pump offset sweep", netlist_header, netlist) + controls()
+    for point in VTUNE:
+        for index, delay in enumerate(DELAYS):
+            name = f"{tag(point)}_{index}"
+            lines += clock(f"ref_{name}", T_START) + clock(f"div_{name}", T_START + delay)
+            lines += pump(name, f"ref_{name}", f"div_{name}")
+            lines += [f"vout_{name} cp_{name} 0 {point:.4f}"]
+
+    start = T_START + np.ceil(T_WARM / PERIOD) * PERIOD - PERIOD / 4
+    stop = start + SWEEP_AVG * PERIOD
+    lines += [".options method=trap", ".control", "set num_threads=1", f"tran {T_STEP:.2e} {stop:.4e} 0 {T_STEP:.2e}"]
+    for point in VTUNE:
+        for index in range(len(DELAYS)):
+            name = f"{tag(point)}_{index}"
+            lines += [f"meas tran iavg_{name} avg i(vout_{name}) from={start:.4e} to={stop:.4e}"]
+
+    # reset path, from the copy where div leads so that the UP pulse is the reset pulse alone
+    name, half = f"{tag(0.6)}_0", vdd / 2
+    lines += [
+        f"meas tran reset_delay trig v(xpfd_{name}.both_n) val={half:.4f} fall=1 td={start:.4e} "
+        f"targ v(xpfd_{name}.dly6) val={half:.4f} fall=1 td={start:.4e}",
+        f"meas tran reset_pulse trig v(up_{name}) val={half:.4f} rise=1 td={start:.4e} "
+        f"targ v(up_{name}) val={half:.4f} fall=1 td={start:.4e}",
+    ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lock_deck(netlist_header, netlist, offset, capacitance, wave):
+    """One pump into the loop filter at each vtune point, vtune loaded by a stand-in for the varactors."""
+    lines = header("pump in lock", netlist_header, netlist) + controls()
+    conditions, vectors = [], []
+    for point in VTUNE:
+        name = tag(point)
+        side = np.sqrt(capacitance[point] / MIM_DENSITY) * 1e6
+        lines += clock(f"ref_{name}", T_START) + clock(f"div_{name}", T_START + offset[point])
+        lines += pump(name, f"ref_{name}", f"div_{name}")
+        lines += [
+            f"xlf_{name} vdd 0 force cp_{name} vtune_{name} lf",
+            f"xvar_{name} vtune_{name} 0 cap_cmim w={side:.2f}u l={side:.2f}u",
+        ]
+        conditions += [f"v(xlf_{name}.c1_top)={point:.4f}", f"v(cp_{name})={point:.4f}", f"v(vtune_{name})={point:.4f}"]
+        vectors.append(f"v(vtune_{name})")
+    lines += [
+        ".ic " + " ".join(conditions),
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
         f"tran {T_STEP:.2e} {T_START + LOCK_CYCLES * PERIOD:.4e} 0 {T_STEP:.2e}",
-        f"wrdata {wave} v(vtune)",
+        f"wrdata {wave} " + " ".join(vectors),
         "quit",
         ".endc",
         ".end",
@@ -154,39 +313,68 @@ def measures(log, names):
 
 def main():
     folder = Path(env("SIGNOFF_DIR"))
-    header = env("SIGNOFF_HEADER")
+    netlist_header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     vdd = float(env("SIGNOFF_VDD"))
-    vmid = vdd / 2
+    folder.mkdir(parents=True, exist_ok=True)
 
-    # ---- offset and pump current ----
-    log = ngspice(folder, "pump_sweep", sweep_deck(header, netlist, vmid))
-    names = [f"iavg{index}" for index in range(len(DELAYS))]
-    current = measures(log, names)
-    average = np.array([current[name] for name in names])
-    delay_div = spur.zero_crossing(DELAYS, average)
-    icp = spur.slope(DELAYS, average) * PERIOD
-    if not 100e-6 < icp < 400e-6:
-        sys.exit(f"pump: pump current {icp * 1e6:.1f} uA from the sweep is not plausible")
+    # ---- oscillator ----
+    gain, capacitance, band_used = oscillator(folder, netlist_header, netlist, vdd)
+
+    # ---- pump currents and offset ----
+    log = ngspice(folder, "pump_sweep", sweep_deck(netlist_header, netlist, vdd))
+    names = [f"iavg_{tag(point)}_{index}" for point in VTUNE for index in range(len(DELAYS))]
+    current = measures(log, names + ["reset_delay", "reset_pulse"])
+    for name in ("reset_delay", "reset_pulse"):
+        if not 20e-12 < current[name] < 2e-9:
+            sys.exit(f"pump: {name} of {current[name] * 1e12:.1f} ps is not plausible")
+    sweep = {}
+    for point in VTUNE:
+        average = [current[f"iavg_{tag(point)}_{index}"] for index in range(len(DELAYS))]
+        try:
+            sweep[point] = spur.pump_sweep(DELAYS, average, PERIOD)
+        except ValueError as error:
+            sys.exit(f"pump: sweep at {point} V gives no pump currents ({error})")
+        for side in ("up", "dn"):
+            if not 80e-6 < sweep[point][side] < 400e-6:
+                sys.exit(f"pump: {side} current {sweep[point][side] * 1e6:.1f} uA at {point} V is not plausible")
 
     # ---- ripple in lock ----
-    wave = folder / "pump_vtune.txt"
-    ngspice(folder, "pump_lock", lock_deck(header, netlist, delay_div, vmid, wave))
-    if not wave.exists():
-        sys.exit("pump: ngspice wrote no vtune waveform")
-    data = np.loadtxt(wave)
-    if data.ndim != 2 or data.shape[1] < 2 or data[-1, 0] < LOCK_CYCLES * PERIOD:
-        sys.exit("pump: the vtune waveform is short or malformed")
-    amplitude = spur.fourier_amplitude(data[:, 0], data[:, 1], F_REF, periods=LOCK_AVG)
-    tail = data[:, 0] > data[-1, 0] - LOCK_AVG * PERIOD
-    drift = (data[tail, 1][-1] - data[tail, 1][0]) / (LOCK_AVG * PERIOD)
+    wave_path = folder / "pump_vtune.txt"
+    offset = {point: sweep[point]["offset"] for point in VTUNE}
+    ngspice(folder, "pump_lock", lock_deck(netlist_header, netlist, offset, capacitance, wave_path))
+    wave = read_wave("pump", wave_path, 1 + len(VTUNE))
+    if wave[-1, 0] < T_START + (LOCK_CYCLES - 0.5) * PERIOD:
+        sys.exit("pump: the lock run stopped early")
 
-    print(f"ref_spur_dbc = {spur.spur_dbc(amplitude, KVCO[corner()], F_REF):.2f}")
-    print(f"kvco_used_mhz_per_v = {KVCO[corner()] / 1e6:.1f}")
-    print(f"ripple_uv = {amplitude * 1e6:.3f}")
-    print(f"offset_ps = {delay_div * 1e12:.1f}")
-    print(f"icp_ua = {icp * 1e6:.1f}")
-    print(f"vtune_drift_mv_per_us = {drift * 1e-3:.3f}")
+    spurs = {}
+    for column, point in enumerate(VTUNE, start=1):
+        amplitude = spur.fourier_amplitude(wave[:, 0], wave[:, column], F_REF, periods=LOCK_AVG)
+        tail = wave[:, 0] > wave[-1, 0] - LOCK_AVG * PERIOD
+        drift = (wave[tail, column][-1] - wave[tail, column][0]) / (LOCK_AVG * PERIOD)
+        spurs[point] = spur.spur_dbc(amplitude, gain[point], F_REF)
+        name = tag(point)
+        up, dn = sweep[point]["up"], sweep[point]["dn"]
+        print(f"ref_spur_{name}_dbc = {spurs[point]:.2f}")
+        print(f"kvco_{name}_mhz_per_v = {gain[point] / 1e6:.2f}")
+        print(f"kvco_band_{name} = {band_used[point]}")
+        print(f"cvtune_{name}_ff = {capacitance[point] * 1e15:.1f}")
+        print(f"ripple_{name}_uv = {amplitude * 1e6:.3f}")
+        print(f"offset_{name}_ps = {offset[point] * 1e12:.1f}")
+        print(f"icp_up_{name}_ua = {up * 1e6:.2f}")
+        print(f"icp_dn_{name}_ua = {dn * 1e6:.2f}")
+        print(f"mismatch_{name}_pct = {100 * (up - dn) / (0.5 * (up + dn)):.2f}")
+        print(f"vtune_drift_{name}_mv_per_us = {drift * 1e-3:.3f}")
+
+    worst = max(VTUNE, key=lambda point: spurs[point])
+    print(f"ref_spur_dbc = {spurs[worst]:.2f}")
+    print(f"ref_spur_worst_vtune_v = {worst:.2f}")
+    print(f"offset_min_ps = {min(offset.values()) * 1e12:.1f}")
+    print(f"offset_max_ps = {max(offset.values()) * 1e12:.1f}")
+    print(f"icp_ua = {0.5 * (sweep[0.6]['up'] + sweep[0.6]['dn']) * 1e6:.2f}")
+    print(f"icp_code = {CODE}")
+    print(f"reset_delay_ps = {current['reset_delay'] * 1e12:.1f}")
+    print(f"reset_pulse_ps = {current['reset_pulse'] * 1e12:.1f}")
 
 
 if __name__ == "__main__":

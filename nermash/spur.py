@@ -76,3 +76,34 @@ def slope(x, y):
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.ptp(x) == 0:
         raise ValueError("samples are not finite or x does not vary")
     return float(np.polyfit(x, y, 1)[0])
+
+
+def pump_sweep(delay, current, period):
+    """UP and DN currents and the static offset of a pump, from its average output current at several delays.
+
+    delay is div behind ref and current is the mean current into cp_out over whole periods. A positive delay
+    lengthens the UP pulse alone and a negative one the DN pulse alone, so the points on each side lie on a line of
+    slope I_up / period or I_dn / period. The UP line gives the current at zero delay. The offset is the delay of
+    zero current, read on the side where it falls.
+    """
+    delay = np.asarray(delay, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if delay.ndim != 1 or delay.shape != current.shape:
+        raise ValueError("delay and current must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(delay)) and np.all(np.isfinite(current))):
+        raise ValueError("a sample is not finite")
+    if not (np.isfinite(period) and period > 0):
+        raise ValueError("period must be positive")
+    late, early = delay > 0, delay < 0
+    if np.count_nonzero(late) < 2 or np.count_nonzero(early) < 1:
+        raise ValueError("the sweep needs two positive delays and one negative delay")
+    if len(np.unique(delay[late])) < 2:
+        raise ValueError("the positive delays repeat")
+
+    up_slope, at_zero = np.polyfit(delay[late], current[late], 1)
+    dn_slope = float(np.mean((at_zero - current[early]) / (-delay[early])))
+    up, dn = up_slope * period, dn_slope * period
+    if up <= 0 or dn <= 0:
+        raise ValueError("a pump current comes out negative, so the sweep is not monotonic")
+    offset = -at_zero / up_slope if at_zero <= 0 else -at_zero / dn_slope
+    return {"up": float(up), "dn": float(dn), "offset": float(offset)}

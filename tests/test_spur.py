@@ -87,3 +87,45 @@ def test_slope_known_and_bad():
     assert spur.slope([0.0, 1.0, 2.0], [5.0, 3.0, 1.0]) == pytest.approx(-2.0)
     with pytest.raises(ValueError):
         spur.slope([1.0, 1.0], [0.0, 1.0])
+
+
+def sweep_currents(delays, up=200e-6, dn=180e-6, reset=0.2e-9, bleed=25e-6, period=8e-9):
+    """Mean output current of an ideal tristate pump with its bleed, div behind ref by each delay."""
+    out = []
+    for delay in delays:
+        up_width = reset + max(delay, 0.0)
+        dn_width = reset + max(-delay, 0.0)
+        out.append((up * up_width - dn * dn_width) / period - bleed)
+    return out
+
+
+def test_pump_sweep_known_answer():
+    delays = [-0.6e-9, 0.6e-9, 1.6e-9]
+    result = spur.pump_sweep(delays, sweep_currents(delays), 8e-9)
+    assert result["up"] == pytest.approx(200e-6, rel=1e-9)
+    assert result["dn"] == pytest.approx(180e-6, rel=1e-9)
+    # 25 uA over 8 ns is 200 fC, less the 4 fC that UP gains over DN in the reset pulse, over 200 uA
+    assert result["offset"] == pytest.approx(0.98e-9, rel=1e-9)
+
+
+def test_pump_sweep_order_and_sides():
+    delays = [1.6e-9, -0.6e-9, 0.6e-9]
+    result = spur.pump_sweep(delays, sweep_currents(delays, up=150e-6, dn=210e-6), 8e-9)
+    assert result["up"] == pytest.approx(150e-6, rel=1e-9)
+    assert result["dn"] == pytest.approx(210e-6, rel=1e-9)
+    # without the bleed the DN excess at zero delay is negative charge, so UP must lead
+    result = spur.pump_sweep(delays, sweep_currents(delays, up=210e-6, dn=150e-6, bleed=0.0), 8e-9)
+    assert result["offset"] == pytest.approx(-60e-6 * 0.2e-9 / 150e-6, rel=1e-9)
+    assert result["offset"] < 0
+
+
+@pytest.mark.parametrize("delays,currents", [
+    ([0.6e-9, 1.6e-9], [-1e-6, 2e-6]),
+    ([-0.6e-9, -0.2e-9, 1.6e-9], [-5e-6, -3e-6, 2e-6]),
+    ([-0.6e-9, 0.6e-9, 1.6e-9], [-5e-6, float("nan"), 2e-6]),
+    ([-0.6e-9, 0.6e-9, 1.6e-9], [-5e-6, 2e-6]),
+    ([-0.6e-9, 0.6e-9, 1.6e-9], [-5e-6, 2e-6, -9e-6]),
+])
+def test_pump_sweep_bad_input_raises(delays, currents):
+    with pytest.raises(ValueError):
+        spur.pump_sweep(delays, currents, 8e-9)
