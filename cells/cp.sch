@@ -147,7 +147,7 @@ C {lab_pin.sym} 20 1070 0 0 {name=l78 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} -20 1040 0 0 {name=l79 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 1010 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1040 0 0 {name=l81 sig_type=std_logic lab=vdd}
-T {4 x reference, 208 uA at code 7} 40 1080 0 0 0.2 0.2 {}
+T {4 x reference, 205 uA at code 7} 40 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1040 0 0 {name=MPB2
 l=0.2u
 w=128u

@@ -176,7 +176,7 @@ C {lab_pin.sym} 20 520 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {wide follower, 0.5 V of gate drive at 15 uA} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=RSET
 w=1u
-l=90u
+l=91.7u
 model=rppd
 body=vss
 spiceprefix=X
@@ -185,7 +185,7 @@ m=1
 }
 C {lab_pin.sym} 320 490 0 0 {name=l49 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 320 550 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {same rppd width as R1 of the filter, so Icp R1 tracks, trimmed for 208 uA at code 7} 360 560 0 0 0.2 0.2 {}
+T {same rppd width as R1 of the filter, so Icp R1 tracks, trimmed for 205.5 uA at code 7} 360 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=MP0
 l=1u
 w=8u
