@@ -1,38 +1,124 @@
-# Pump bench run time and start
+# Pump current range and reference spur
 
-## 1 Bench
+## 1 Loop gain and crossover
 
-The bench runs the detector, pump_ref and pump in three copies with cp_out held at vdd / 2, each with div lagging ref
-by its own delay (0.6, 1.0 and 1.4 ns). The delay at which the average output current is zero is the static offset,
-and the slope of the average current against the delay, times the reference period, is the pump current. A second
-run places div at that offset, loads the pump with the loop filter and a 0.25 pF MIM capacitor that stands in for the
-varactors on vtune, and takes the reference-frequency amplitude of vtune over the last 8 of 24 periods. The spur is
-20 log10(Kvco A1 / (2 f_ref)) with Kvco fixed at 64 MHz/V, which the bench prints beside it.
+The open-loop gain of the loop is
 
-## 2 Failures
+    L(s) = Icp Kvco Z(s) exp(-s td) / (N s)
 
-Two faults were met in the first version.
+    Z(s) = 1 / ((1 + s R3 C3) (s C2 + s C1 / (1 + s R1 C1) + s C3 / (1 + s R3 C3)))
 
-- With a 10 ps step limit and 200 ns of warm-up the offset run alone took 8 minutes at tt. The step limit set the
-  number of time points (about 100 a nanosecond), and most of the time was spent in the device models.
-- The filter started near 0 V although every node was given vdd / 2, because `tran ... uic` skips the operating
-  point, so the nodes that were not listed started at zero and the filter charged from the supply for a microsecond.
+where Icp is the mean of the UP and DN currents in A, Kvco is in Hz/V (the 2 pi of the detector and of the oscillator
+cancel), N is the division ratio, td is the detector's sampling delay of 4.3 ns and C3 is the total on vtune, varactors
+included. The crossover fc is the frequency where |L(j 2 pi fc)| = 1, and the phase margin is 180° plus the phase of L
+there. td moves the margin and leaves fc alone.
 
-## 3 Fixes
+The filter keeps its drawn values (R1 12.5 k, C1 63 pF, C2 2.6 pF, R3 20 k, C3 0.5 pF in total), so the zero at 201 kHz,
+the poles at 5.1 and 15.9 MHz and the margin of 60.4° at the design point (200 µA, 64 MHz/V, N 24, fc 1.00 MHz) are
+unchanged. Because fc lies a factor of five from the zero and from the first pole, the current that crosses at 1 MHz is
 
-The step limit is 20 ps, which moves the offset by about 13 ps against 10 ps, and the warm-up is 64 ns. The run
-starts without uic, so ngspice solves the operating point with the listed nodes held at vdd / 2. The whole bench
-takes about 4 minutes at tt on one core.
+    Icp(1 MHz) = 200 µA x (64 MHz/V / Kvco) x (N / 24)
+
+within 0.2 % for Kvco from 60 to 115 MHz/V and N from 23.4 to 24.6. These figures are model figures, from the expression
+above evaluated in Python with the drawn values.
+
+## 2 Code currents
+
+Kvco from 60 to 115 MHz/V at ratios of 23.4 to 24.6 needs 108.4 to 218.5 µA for a crossover of 1 MHz, a ratio of 2.02.
+Eight codes on a geometric ladder of ratio r reach r^8 with no gain further than half a step from a code, so the ladder
+needs r = 2.02^(1/8) = 1.092. Steps of 8 % would reach only 1.08^8 = 1.85 and would leave out either the gains above
+106 MHz/V at N 23.4 or those below 65 MHz/V at N 24.6. The codes therefore step by 8.4 to 9.5 %, in whole fingers of the
+bank, so a gain inside the span lies within 4.7 % of a code.
+
+The ladder sits 2 % below the centre of the span, because the bandwidth budget has less room above 1 MHz (1.28 against
+1.3) than below (0.77 against 0.7). Code 0 then crosses at 1.04 MHz for the largest gain (115 MHz/V at N 23.4) and code
+7 at 0.94 MHz for the smallest (60 MHz/V at N 24.6). Against the 4 % of table rounding in the budget, the product moves
+from 0.77 to 1.28 to 0.75 to 1.28, still inside 0.7 to 1.3.
+
+The bank and its decode are described in cp.md. icp_ref is vdd / 4 over RSET, an rppd of the same width as R1, so Icp R1
+follows vdd alone over the resistor corners. RSET is trimmed so that the pump bench measures about 205.5 µA at code 7 at
+tt. The codes are listed below with the mean of the static UP and DN currents at cp_out = 0.6 V, from a scratch deck of
+pump_ref and cp at tt (schematic), and the switched current that the loop sees.
+
+| Code | Fingers | Step (%) | Static mean at 0.6 V (µA) | Switched, scaled from code 7 (µA) | Kvco at 1 MHz, N 24 (MHz/V) |
+|------|---------|----------|---------------------------|-----------------------------------|-----------------------------|
+| 0    | 58      |          | 123.5                     | 112.9                             | 113                         |
+| 1    | 63      | 8.6      | 134.2                     | 122.7                             | 104                         |
+| 2    | 69      | 9.5      | 146.8                     | 134.3                             | 95                          |
+| 3    | 75      | 8.7      | 159.3                     | 146.0                             | 88                          |
+| 4    | 82      | 9.3      | 173.7                     | 159.7                             | 80                          |
+| 5    | 89      | 8.5      | 188.0                     | 173.3                             | 74                          |
+| 6    | 97      | 9.0      | 204.0                     | 188.9                             | 68                          |
+| 7    | 106     | 9.3      | 221.7                     | 206.4                             | 62                          |
+
+The switched column scales the pump bench's code 7 (tt, mean of UP and DN at 0.6 V) by the fingers. The static ratio of
+code 7 to code 0 is 1.826 against 106 / 58 = 1.828, so the scaling holds to 0.2 %. The model measures every code in its
+own run. The switched mean is 6 % below the static one, because the sweep sees the charge of every switching edge.
+
+## 3 Bench
+
+The bench runs three simulations at each corner.
+
+1. The oscillator (vco with coil_pi, vbuf and bias, loaded by div23_first, retime and outbuf as in the vco bench) is
+   stepped through bands 0 and 15 with vtune held 75 mV either side of 0.35, 0.6 and 0.85 V. The gain at each point is
+   the larger secant of the two bands. The capacitance on vtune is the charge that the vtune source delivers between the
+   two plateaus of that band, over 150 mV.
+2. Nine copies of pfd, pump_ref and cp at code 7 hold cp_out at 0.35, 0.6 and 0.85 V with div behind ref by -0.6, 0.6
+   and 1.6 ns. For each point, the two positive delays give the UP current and the current at zero delay, the negative
+   one gives the DN current, and the offset is the delay of zero mean current (nermash/spur.py, pump_sweep). The copy
+   where div leads also gives the reset delay (the NAND output to the end of the inverter chain) and the width of the
+   reset pulse at the up output.
+3. Three copies of pfd, pump_ref, cp and lf run in lock for 24 reference periods, each with div placed at its own
+   offset, the filter preset to its point and vtune loaded by a MIM capacitor equal to the varactors' capacitance there.
+   The spur at each point is 20 log10(Kvco A1 / (2 f_ref)) with A1 the amplitude of vtune at f_ref over the last 8
+   periods and Kvco the gain at that point. ref_spur_dbc is the worst of the three.
+
+The band of largest gain is band 0 at every corner, because the gain follows the output frequency. The vco bench's
+secants at tt over 0.35 to 0.85 V fall steadily from 95.9 MHz/V (band 0) to 64.3 MHz/V (band 15) without a reversal
+(kvco_b00 to kvco_b15, vco bench at tt on the cells of commit d199875). Measuring band 15 as well keeps the bench honest
+if that order ever changes at one of the three points. Code 7 is the largest current, so the spur is the bound for any
+code that the table can choose. The bench takes about 7 minutes at one corner on one core.
 
 ## 4 Results
 
-The bench's figures at code 3 with the bleed on are listed below. The spur uses the fixed Kvco of 64 MHz/V, not the
-oscillator bench's value at each corner.
+The figures of the pump bench on the cells of commit 85ceb22 (schematic, `signoff sim signoff/nermash.toml pump
+--corner CORNER --samples 0`) are listed below for each corner and point.
 
-| Corner | ref_spur_dbc | Ripple at f_ref (mV) | offset_ps | icp_ua |
-|--------|--------------|----------------------|-----------|--------|
-| tt     | -61.9        | 3.14                 | 1105      | 197.7  |
-| slow   | -66.1        | 1.94                 | 1105      | 165.5  |
-| fast   | -57.4        | 5.26                 | 1114      | 242.2  |
+| Corner | vtune (V)  | Kvco (MHz/V)  | Varactors (fF)  | UP (µA) | DN (µA) | Mismatch (%) | Offset (ps) | Ripple (mV) | Spur (dBc)  |
+|--------|------------|---------------|-----------------|---------|---------|--------------|-------------|-------------|-------------|
+| tt     | 0.35       | 95.0          | 522             | 200.2   | 198.5   | 0.8          | 938         | 2.43        | -60.7       |
+| tt     | 0.60       | 101.6         | 388             | 198.0   | 214.8   | -8.1         | 1104        | 3.09        | -58.0       |
+| tt     | 0.85       | 79.8          | 272             | 186.9   | 218.6   | -15.6        | 1339        | 3.96        | -58.0       |
+| slow   | 0.35       | 76.0          | 497             | 168.8   | 170.9   | -1.3         | 931         | 1.56        | -66.5       |
+| slow   | 0.60       | 87.5          | 366             | 166.7   | 184.2   | -10.0        | 1125        | 2.01        | -63.0       |
+| slow   | 0.85       | 62.2          | 261             | 156.6   | 188.0   | -18.2        | 1404        | 2.51        | -64.1       |
+| fast   | 0.35       | 116.6         | 553             | 247.4   | 236.0   | 4.7          | 947         | 3.93        | -54.7       |
+| fast   | 0.60       | 114.9         | 425             | 244.3   | 257.1   | -5.1         | 1090        | 4.86        | -53.0       |
+| fast   | 0.85       | 96.8          | 297             | 231.0   | 263.1   | -13.0        | 1304        | 6.30        | -52.2       |
 
-Icp follows vdd / R of the rppd, so Icp R1 follows vdd alone and does not move with the resistor corner.
+Every point uses band 0, whose gain exceeds band 15's at every corner and point. The spur is the bound at code 7 with
+the largest gain, so it lies 12 to 18 dB inside the limit of -40 dBc. The DN current exceeds the UP current towards
+0.85 V, where the UP source has the least headroom, and the offset grows with it from about 0.93 to 1.4 ns. The worst
+spur of each corner is listed below with the pump current and the detector's reset timing of the same run.
+
+| Corner | ref_spur_dbc | icp_ua, code 7 at 0.6 V | reset_delay_ps | reset_pulse_ps |
+|--------|--------------|-------------------------|----------------|----------------|
+| tt     | -57.98       | 206.4                   | 171.9          | 571.0          |
+| slow   | -63.05       | 175.5                   | 239.0          | 802.3          |
+| fast   | -52.24       | 250.7                   | 128.3          | 415.4          |
+
+The row pump_offset holds the least offset at 700 ps or more, above the modulator's wander of two oscillator periods
+(684 ps at 2.925 GHz), so that the pump works on one side as the plan requires.
+
+## 5 Failures
+
+Three faults were met in earlier versions of the bench.
+
+- With a 10 ps step limit and 200 ns of warm-up the offset run alone took 8 minutes at tt. The step limit set the number
+  of time points, and most of the time was spent in the device models. The step limit is now 20 ps, which moves the
+  offset by about 13 ps against 10 ps, and the warm-up is 32 ns.
+- The filter started near 0 V although every node was given its preset, because `tran ... uic` skips the operating
+  point. The run now starts without uic, so ngspice solves the operating point with the listed nodes held.
+- The bench took Kvco and the varactor capacitance from earlier vco runs, typed in per corner, and held cp_out at 0.6 V
+  alone. The oscillator's own run now gives both at each point, and the mismatch and charge sharing of the dummy branch,
+  which grow towards the ends of the range, are measured at 0.35 and 0.85 V as well.

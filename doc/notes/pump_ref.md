@@ -19,4 +19,5 @@ loads unbalanced the mirror.
 ## 4 Fix
 
 The loads are 4 µm long, which leaves 5.6 mV. The remaining offset is the same at every corner and is taken up in
-RSET, which is chosen so that the pump bench measures 200 µA at code 3 at tt.
+RSET. RSET is 91.7 µm long, chosen so that the pump bench measures about 205.5 µA at code 7 at tt, where pump.md places
+the ladder of codes. That is about 13.1 µA of icp_ref.
