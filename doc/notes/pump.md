@@ -42,18 +42,20 @@ pump_ref and cp at tt (schematic), and the switched current that the loop sees.
 
 | Code | Fingers | Step (%) | Static mean at 0.6 V (µA) | Switched, scaled from code 7 (µA) | Kvco at 1 MHz, N 24 (MHz/V) |
 |------|---------|----------|---------------------------|-----------------------------------|-----------------------------|
-| 0    | 58      |          | 123.5                     | 112.9                             | 113                         |
-| 1    | 63      | 8.6      | 134.2                     | 122.7                             | 104                         |
-| 2    | 69      | 9.5      | 146.8                     | 134.3                             | 95                          |
-| 3    | 75      | 8.7      | 159.3                     | 146.0                             | 88                          |
-| 4    | 82      | 9.3      | 173.7                     | 159.7                             | 80                          |
-| 5    | 89      | 8.5      | 188.0                     | 173.3                             | 74                          |
-| 6    | 97      | 9.0      | 204.0                     | 188.9                             | 68                          |
-| 7    | 106     | 9.3      | 221.7                     | 206.4                             | 62                          |
+| 0    | 58      |          | 121.7                     | 112.9                             | 113                         |
+| 1    | 63      | 8.6      | 132.2                     | 122.7                             | 104                         |
+| 2    | 69      | 9.5      | 144.6                     | 134.3                             | 95                          |
+| 3    | 75      | 8.7      | 156.9                     | 146.0                             | 88                          |
+| 4    | 82      | 9.3      | 171.1                     | 159.7                             | 80                          |
+| 5    | 89      | 8.5      | 185.1                     | 173.3                             | 74                          |
+| 6    | 97      | 9.0      | 200.9                     | 188.9                             | 68                          |
+| 7    | 106     | 9.3      | 218.4                     | 206.4                             | 62                          |
 
-The switched column scales the pump bench's code 7 (tt, mean of UP and DN at 0.6 V) by the fingers. The static ratio of
-code 7 to code 0 is 1.826 against 106 / 58 = 1.828, so the scaling holds to 0.2 %. The model measures every code in its
-own run. The switched mean is 6 % below the static one, because the sweep sees the charge of every switching edge.
+The switched column scales the pump bench's code 7 (tt, mean of UP and DN at 0.6 V) by the fingers. The static UP
+current of code 7 is 1.827 times that of code 0, against 106 / 58 = 1.828, while the static mean gives 1.795, because the
+DN source of the lowest codes runs about 5 % above UP at 0.6 V. The scaled column is therefore good to about 2 %, and the
+model measures every code in its own run. The switched mean is about 5 % below the static one, because the sweep sees
+the charge of every switching edge.
 
 ## 3 Bench
 
