@@ -9,7 +9,9 @@ vsupply vdd 0 {vdd}
 vforce force_src 0 pwl(0 0 1n 0 1.05n {vdd} {1n + tforce} {vdd} {1.05n + tforce} 0)
 rforce force_src force 1k
 xdut vdd 0 force cp_out vtune lf
-cvar vtune 0 0.25p
+
+* the oscillator held off loads vtune with its own varactors; its tank sits at vdd, as the coil holds it in DC
+xvco vdd 0 0 0 vtune 0 0 0 0 vdd vdd vco
 
 .ic v(xdut.c1_top)=0 v(cp_out)=0 v(vtune)=0
 .option method=trap

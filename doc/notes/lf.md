@@ -34,3 +34,9 @@ below.
 
 Note that vtune lags C1 by R3 C3 and reaches only 0.53 V at the slow corner when force ends. It follows C1 within
 the next 50 ns, because C1 holds almost all of the charge.
+
+The lf bench no longer uses a fixed capacitor for the varactors. It loads vtune with the oscillator cell held off,
+whose tank sits at vdd as the coil holds it in DC, so the load follows the cell and the corner. With that load the bench
+gives lf_preset of 2.9 mV and lf_release of 7.6 mV at tt, and crossings_pump.md lists both rows at the other corners
+and crossings. Because lf_release can fall below 1 mV (0.39 mV at fast), the bench's entry lists both figures in
+as_printed, so that the sign-off command does not take them for a value in the wrong unit.
