@@ -55,6 +55,7 @@ LOCK_AVG    = 8
 T_EDGE      = 50e-12
 T_STEP      = 20e-12
 T_START     = 4e-9
+T_RESET     = 1e-9
 R_SOURCE    = 200
 
 MIM_DENSITY = 1.5e-3
@@ -80,9 +81,13 @@ def clock(name, delay):
 def controls():
     bits = [(CODE >> bit) & 1 for bit in range(3)]
     lines = ["vvdd vdd 0 {vdd}"]
-    for name, level in [("en", 1), ("rst_n", 1), ("bleed_en", 1), ("vtune_force", 0), ("force", 0)] + \
+    for name, level in [("en", 1), ("bleed_en", 1), ("vtune_force", 0), ("force", 0)] + \
             [(f"icp{bit}", bits[bit]) for bit in range(3)]:
         lines += [f"v{name} {name}_src 0 {'{vdd}' if level else '0'}", f"r{name} {name}_src {name} 1k"]
+
+    # The detector is held in reset through the operating point, because with its flops free the operating point
+    # fails at ss, 1.14 V and -40 C.
+    lines += [f"vrst_n rst_n_src 0 pwl(0 0 {T_RESET:.2e} 0 {T_RESET + T_EDGE:.2e} {{vdd}})", "rrst_n rst_n_src rst_n 1k"]
     return lines
 
 
