@@ -58,6 +58,7 @@ T_START     = 4e-9
 T_RESET     = 1e-9
 R_SOURCE    = 200
 
+# ---- varactor stand-in, F/m2 ----
 MIM_DENSITY = 1.5e-3
 
 

@@ -2,12 +2,13 @@
 
 ## 1 Design
 
-The filter is C2 (2.6 pF) on cp_out, R1 (12.5 k) in series with C1 (63 pF, twelve MIM plates of 5.25 pF), R3 (20 k)
-from cp_out to vtune and C3 on vtune. The drawn C3 is 0.105 pF with 15 fF of wire to the oscillator, because the
-varactors add 0.38 pF at 0.6 V (vco bench, tt). The pump bench measures 0.52, 0.39 and 0.27 pF of varactor at 0.35, 0.6
-and 0.85 V (tt, schematic), so C3 in total runs from 0.39 to 0.64 pF. At 0.64 pF the design point of pump.md crosses at
-0.99 MHz with 59.0° of margin, and 56.4° at 1.3 times the loop gain (model, the expression of pump.md). The preset is a divider of two 180 Ω rppd halves on C1's top plate, connected to vdd and
-vss by switches that conduct only while force is high, and a transmission gate from C1's top plate to cp_out.
+The filter is C2 (2.6 pF) on cp_out, R1 (12.5 k) in series with C1 (63 pF, twelve MIM plates of 5.25 pF), R3 (20 k) from
+cp_out to vtune and C3 on vtune. The drawn C3 is 0.105 pF with 15 fF of wire to the oscillator, because the varactors
+add 0.38 pF at 0.6 V (vco bench, tt). The pump bench measures 0.52, 0.39 and 0.27 pF of varactor at 0.35, 0.6 and 0.85 V
+(tt, schematic), so C3 in total runs from 0.39 to 0.64 pF. At 0.64 pF the design point of pump.md crosses at 0.99 MHz
+with 59.0° of margin, and 56.4° at 1.3 times the loop gain (model, the expression of pump.md). The preset is a divider
+of two 180 Ω rppd halves on C1's top plate, connected to vdd and vss by switches that conduct only while force is high,
+and a transmission gate from C1's top plate to cp_out.
 
 ## 2 Failures
 

@@ -25,3 +25,23 @@ below. Skew is the time of the complement's crossing less that of the true phase
 | fast   | 120              | 418                      | 6.3                  | -10.1                 |
 
 Note that the delay is 120 ps at the fast corner, where the kit cells are fastest.
+
+## 4 Reset delay over the corners and crossings
+
+The pump bench measures the reset delay at every run, from the NAND output to the end of the chain in the copy where div
+leads, and the width of the resulting pulse at the up output. The figures at the three corners and the two crossings
+are listed below (pump bench, schematic, crossings_pump.md gives the runs).
+
+| Point | Reset delay (ps) | Pulse at up (ps) |
+|-------|------------------|------------------|
+| tt    | 171.9            | 571.0            |
+| slow  | 239.0            | 802.3            |
+| fast  | 128.3            | 415.4            |
+| cold  | 231.6            | 787.8            |
+| hot   | 157.8            | 518.7            |
+
+The delay stays below the planned 150 ps at the fast corner, and it has not been mended. The chain's delay moves by a
+factor of about 1.9 between the slow and fast corners, while 150 to 250 ps allows only 1.67, so more inverters would
+take the slow corner past 250 ps. A fix would take part of the delay from an element with a smaller spread over the
+corners, which has not been tried. Note that the pulse at the pump's switches is still more than 400 ps wide at every
+point, because it includes the flops' clock-to-output and reset-to-output times.
