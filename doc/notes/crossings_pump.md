@@ -58,7 +58,8 @@ The cases below failed or moved a figure at one of the points, each with its cau
 - The pump bench stopped at the cold point on its first run, because the operating point of the offset sweep did not
   converge (ngspice gave up on gmin and source stepping). With nine detectors whose flops were free the operating
   point had no defined state. The bench now holds rst_n low until 1 ns, so the flops start in reset, and the cold run
-  then completed. The figures above at tt, slow and fast come from the runs before that change (commit 85ceb22).
+  then completed. The figures above at tt, slow and fast come from the runs before that change (commit 85ceb22). A
+  rerun at tt after it (commit 52a4bdf) printed the same figures, apart from the last digit of two ripples and drifts.
 - The reset delay is 128 ps at the fast corner, below the planned 150 to 250 ps, while the other points lie between 158
   and 239 ps. It is listed and not mended. pfd.md gives the reason.
 - At the cold point the oscillator's gain at 0.85 V falls to 29 MHz/V in band 0 (101 MHz/V at 0.6 V), and band 15 to

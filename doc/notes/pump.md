@@ -84,7 +84,8 @@ code that the table can choose. The bench takes about 7 minutes at one corner on
 ## 4 Results
 
 The figures of the pump bench on the cells of commit 85ceb22 (schematic, `signoff sim signoff/nermash.toml pump
---corner CORNER --samples 0`) are listed below for each corner and point.
+--corner CORNER --samples 0`) are listed below for each corner and point. The detector has since been held in reset
+through the operating point (crossings_pump.md), and a rerun at tt after that change printed the same figures.
 
 | Corner | vtune (V)  | Kvco (MHz/V)  | Varactors (fF)  | UP (µA) | DN (µA) | Mismatch (%) | Offset (ps) | Ripple (mV) | Spur (dBc)  |
 |--------|------------|---------------|-----------------|---------|---------|--------------|-------------|-------------|-------------|
