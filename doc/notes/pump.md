@@ -77,8 +77,8 @@ The bench runs three simulations at each corner.
 
 The band of largest gain is band 0 at every corner, because the gain follows the output frequency. The vco bench's
 secants at tt over 0.35 to 0.85 V fall steadily from 95.9 MHz/V (band 0) to 64.3 MHz/V (band 15) without a reversal
-(kvco_b00 to kvco_b15, vco bench at tt on the cells of commit d199875). Measuring band 15 as well keeps the bench honest
-if that order ever changes at one of the three points. Code 7 is the largest current, so the spur is the bound for any
+(kvco_b00 to kvco_b15, vco bench at tt on the cells of commit d199875). Band 15 is measured as well, so that a change
+of that order at one of the three points is caught. Code 7 is the largest current, so the spur is the bound for any
 code that the table can choose. The bench takes about 7 minutes at one corner on one core.
 
 ## 4 Results
