@@ -24,11 +24,23 @@ def env(name):
     return bench_env("mmd", name)
 
 
-# ---- oscillator stand-in ----
+# ---- divider clock at the design minimum ----
 F_OSC      = 3.075e9
-TANK_AMP   = 0.35
-SOURCE_RES = 100.0
-CLOCK_AMP  = 0.2
+CLOCK_PP   = 0.35
+CLOCK_TOL  = 0.05
+C_SOURCE   = 25e-15
+
+# The cells' input capacitance takes about 14 % of the swing through the source
+# impedance, so the source is set above the minimum and the swing is read at the cells.
+SOURCE_PP  = 0.40
+
+# vbuf's divider load, which is the source impedance of the clock
+SOURCE_RES = "w=3.5u l=1.2u"
+
+# ---- bias stand-in, k vdd / R in rppd ----
+BIAS_RES   = "w=1u l=92.5u"
+BIAS_GAIN  = 1.0
+BIAS_NAMES = ("ib_div1", "ib_div2", "ib_div3", "ib_div4", "ib_retime")
 
 # ---- run, seconds ----
 T_RESET    = 4e-9
@@ -37,21 +49,30 @@ PERIODS    = 40
 MEAN_RATIO = 23.5
 
 # A count needs the edges resolved, not a period to 1e-4, so 20 steps a cycle keep the run short.
-T_STEP     = 1 / F_OSC / 20
+STEPS      = 20
 
 # ---- next-stage loads ----
 C_P_WIRE   = 10e-15
 C_Q_WIRE   = 20e-15
-C_VBUF_OUT = 20e-15
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-WAVES = ["v(div_p)", "v(div_n)", "v(mod_p)", "v(mod_n)", "v(q)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
-         "v(xmmd.m4_p)", "v(xmmd.m4_n)", "i(vdiv)"]
+
+# ---- cells, with the clock that each one reads p on ----
+CELLS = {
+    "cell1": ("div_p", "div_n", "mod_p", "mod_n"),
+    "cell2": ("xmmd.o1_p", "xmmd.o1_n", "xmmd.m2_p", "xmmd.m2_n"),
+    "cell3": ("xmmd.o2_p", "xmmd.o2_n", "xmmd.m3_p", "xmmd.m3_n"),
+    "cell4": ("xmmd.o3_p", "xmmd.o3_n", "xmmd.m4_p", "xmmd.m4_n"),
+}
+SUPPLIES = {"cell1": "v.xmmd.vsup1", "cell2": "v.xmmd.vsup2", "cell3": "v.xmmd.vsup3", "cell4": "v.xmmd.vsup4",
+            "retime": "vret"}
+
+NODES = sorted({node for nets in CELLS.values() for node in nets}) + ["q", "p0", "p1", "p2", "p3"]
+WAVES = [f"v({node})" for node in NODES] + [f"i({source})" for source in SUPPLIES.values()]
 
 
-
-
-def deck(header, netlist, folder, stop, real):
+def deck(header, netlist, folder, stop, bias_cell, f_osc=F_OSC, source_pp=SOURCE_PP):
+    step = 1 / f_osc / STEPS
     lines = [
         "* mmd count bench",
         f".include {header}",
@@ -59,45 +80,38 @@ def deck(header, netlist, folder, stop, real):
         f".include {STDCELLS}",
         f".include {ROOT / 'spice' / 'mmd.sp'}",
         "",
-        "* supplies, divider and retime on their own source",
+        "* supplies, retime on its own source",
         "vvdd vdd 0 {vdd}",
-        "vdiv vdd_div 0 {vdd}",
+        "vret vdd vdd_ret 0",
         "",
         "* bias",
     ]
-    if real["bias"]:
+    if bias_cell:
         lines += [
             "ven en_src 0 {vdd}",
             "ren en_src en 1k",
             "xbias vdd 0 en ib_vco ib_vbuf ib_div1 ib_div2 ib_div3 ib_div4 ib_retime ib_outbuf ib_dcc ib_vcomp bias",
         ]
-        lines += [f"r{name} {name} 0 10k" for name in ("ib_vco", "ib_outbuf", "ib_dcc", "ib_vcomp")]
-    else:
-        lines += [f"i{name} vdd {name} 50u" for name in ("ib_vbuf", "ib_div1", "ib_div2", "ib_div3", "ib_div4",
-                                                          "ib_retime")]
-    lines += ["", "* oscillator clock"]
-    if real["vbuf"]:
-        lines += [
-            f"vtp tank_p_src 0 sin({{vdd}} {TANK_AMP} {F_OSC} 0 0 0)",
-            f"vtn tank_n_src 0 sin({{vdd}} {TANK_AMP} {F_OSC} 0 0 180)",
-            f"rtp tank_p_src tank_p {SOURCE_RES}",
-            f"rtn tank_n_src tank_n {SOURCE_RES}",
-            "xvbuf vdd 0 ib_vbuf tank_p tank_n div_p div_n out_p out_n vbuf",
-            f"cop out_p 0 {C_VBUF_OUT}",
-            f"con out_n 0 {C_VBUF_OUT}",
-        ]
+        lines += [f"r{name} {name} 0 10k" for name in ("ib_vco", "ib_vbuf", "ib_outbuf", "ib_dcc", "ib_vcomp")]
     else:
         lines += [
-            f"vcp clk_p_src 0 sin({{vdd-{CLOCK_AMP}}} {CLOCK_AMP} {F_OSC} 0 0 0)",
-            f"vcn clk_n_src 0 sin({{vdd-{CLOCK_AMP}}} {CLOCK_AMP} {F_OSC} 0 0 180)",
-            f"rcp clk_p_src div_p {SOURCE_RES}",
-            f"rcn clk_n_src div_n {SOURCE_RES}",
+            f"xbref vdd bref 0 rppd {BIAS_RES} m=1 b=0",
+            "vbref bref 0 0",
         ]
+        lines += [f"f{name} vdd {name} vbref {BIAS_GAIN}" for name in BIAS_NAMES]
     lines += [
         "",
+        "* divider clock, a sine through the source impedance of vbuf",
+        f"vcp clk_p_src 0 sin({{vdd-{source_pp / 2}}} {source_pp / 2} {f_osc} 0 0 0)",
+        f"vcn clk_n_src 0 sin({{vdd-{source_pp / 2}}} {source_pp / 2} {f_osc} 0 0 180)",
+        f"xrcp clk_p_src div_p 0 rppd {SOURCE_RES} m=1 b=0",
+        f"xrcn clk_n_src div_n 0 rppd {SOURCE_RES} m=1 b=0",
+        f"xccp div_p 0 cparasitic c={C_SOURCE}",
+        f"xccn div_n 0 cparasitic c={C_SOURCE}",
+        "",
         "* divider and retime",
-        "xmmd vdd_div 0 ib_div1 ib_div2 ib_div3 ib_div4 div_p div_n p0 p1 p2 p3 mod_p mod_n mmd",
-        "xret vdd_div 0 ib_retime mod_p mod_n div_p div_n q retime",
+        "xmmd vdd 0 ib_div1 ib_div2 ib_div3 ib_div4 div_p div_n p0 p1 p2 p3 mod_p mod_n mmd",
+        "xret vdd_ret 0 ib_retime mod_p mod_n div_p div_n q retime",
         "",
         "* loads on div_clk, a detector flop and the bridge",
         "xpfd pq pqn q pqn rst_n vdd 0 sg13g2_dfrbp_1",
@@ -121,7 +135,7 @@ def deck(header, netlist, folder, stop, real):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(WAVES),
-        f"tran {T_STEP:.3e} {stop:.4e} 0 {T_STEP:.3e}",
+        f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
         f"wrdata {folder / 'mmd_wave.txt'} " + " ".join(WAVES),
         "quit",
         ".endc",
@@ -134,22 +148,91 @@ def read_wave(path):
     return bench_read_wave("mmd", path, len(WAVES) + 1)
 
 
+def reads(clock, modout):
+    """Clock edge on which each modout pulse ends, which is where the cell reads its p bit."""
+    index = np.searchsorted(clock, modout) - 1
+    return clock[index[index >= 0]]
+
+
+def measure(time, column, vdd, periods=PERIODS):
+    """Figures of one run, or ValueError when an event is missing."""
+    def differential(positive, negative, rising=True):
+        return count.crossings(time, column[f"v({positive})"] - column[f"v({negative})"], 0.0, rising=rising)
+
+    # ---- edges ----
+    clock = differential("div_p", "div_n")
+    output = count.crossings(time, column["v(q)"], vdd / 2)
+    output = output[output > T_START]
+    if len(output) < periods + 1:
+        raise ValueError(f"{max(len(output) - 1, 0)} divider periods counted, {periods} needed")
+
+    # ---- counts against the p held at the start of each period ----
+    bits = [column[f"v(p{bit})"] for bit in range(4)]
+    applied = count.code_at(time, bits, output[:-1], vdd / 2, margin=0.2 * vdd)
+    counts = count.cycles_between(clock, output)
+    if set(applied) != {7, 8}:
+        raise ValueError(f"p took the values {sorted(set(applied))}, not 7 and 8")
+    figures = {"count_errors": count.count_errors(counts, 16 + applied), "periods": len(counts),
+               "ratio_min": counts.min(), "ratio_max": counts.max()}
+
+    # ---- reads of p by every cell ----
+    read = np.sort(np.concatenate([
+        reads(differential(clk_p, clk_n), differential(mod_p, mod_n, rising=False))
+        for clk_p, clk_n, mod_p, mod_n in CELLS.values()]))
+
+    # ---- retime ----
+    modout = differential("mod_p", "mod_n")
+    launch = np.searchsorted(clock, modout, side="right")
+    launch = clock[launch[launch < len(clock)]]
+    launch = launch[(launch > T_START) & (launch < output[-1])]
+    if len(launch) == 0:
+        raise ValueError("no modout pulse of cell 1 is sampled")
+    figures["clk_to_q_ps"] = (output[np.searchsorted(output, launch)] - launch).max() * 1e12
+
+    # ---- read window and the p path ----
+    following = np.searchsorted(read, output[:-1], side="right")
+    if np.any(following >= len(read)):
+        raise ValueError("a divider edge has no read of p after it")
+    figures["p_to_read_ps"] = (read[following] - output[:-1]).min() * 1e12
+    change = np.sort(np.concatenate((count.crossings(time, column["v(p3)"], vdd / 2, rising=True),
+                                     count.crossings(time, column["v(p3)"], vdd / 2, rising=False))))
+    change = change[(change > output[0]) & (change < output[-1])]
+    if len(change) < periods // 2:
+        raise ValueError(f"p3 changed {len(change)} times in {periods} periods")
+    launched = output[np.searchsorted(output, change) - 1]
+    figures["q_to_p_ps"] = (change - launched).max() * 1e12
+    before = read[np.searchsorted(read, change) - 1]
+    after = read[np.minimum(np.searchsorted(read, change), len(read) - 1)]
+    if np.any(after <= change):
+        raise ValueError("a change of p has no read after it")
+    figures["p_setup_ps"] = (after - change).min() * 1e12
+    figures["p_hold_ps"] = (change - before).min() * 1e12
+
+    # ---- clock swing at the cells, each side ----
+    window = (time >= output[0]) & (time <= output[-1])
+    figures["clock_pp_mv"] = min(np.ptp(column[f"v({node})"][window]) for node in ("div_p", "div_n")) * 1e3
+
+    # ---- supply power of each cell ----
+    for name, source in SUPPLIES.items():
+        figures[f"{name}_mw"] = vdd * np.mean(column[f"i({source})"][window]) * 1e3
+    figures["mmd_mw"] = sum(figures[f"{name}_mw"] for name in SUPPLIES)
+    return figures
+
+
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     vdd = float(env("SIGNOFF_VDD"))
     folder.mkdir(parents=True, exist_ok=True)
-    real = {name: has_cell(netlist, name) for name in ("bias", "vbuf")}
     for name in ("div23_first", "div23", "retime"):
         if not has_cell(netlist, name):
             sys.exit(f"mmd: {name} is not in the netlist")
-    print("mmd: bias from " + ("the bias cell" if real["bias"] else "bench current sources of 50 uA"),
+    bias_cell = has_cell(netlist, "bias")
+    print("mmd: bias from " + ("the bias cell" if bias_cell else "a bench current of k vdd / R in rppd"),
           file=sys.stderr)
-    print("mmd: clock from " + ("vbuf, driven by a sine tank stand-in" if real["vbuf"]
-                                else "a resistive CML-like sine source"), file=sys.stderr)
     stop = T_START + (PERIODS + 2) * MEAN_RATIO / F_OSC
-    (folder / "mmd.sp").write_text(deck(header, netlist, folder, stop, real))
+    (folder / "mmd.sp").write_text(deck(header, netlist, folder, stop, bias_cell))
 
     # ---- simulation ----
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -165,55 +248,15 @@ def main():
         sys.exit(f"mmd: transient stopped at {time[-1]:.3e} s of {stop:.3e} s")
     column = {name: wave[:, index + 1] for index, name in enumerate(WAVES)}
 
-    # ---- edges ----
-    clock = count.crossings(time, column["v(div_p)"] - column["v(div_n)"], 0.0)
-    modout = count.crossings(time, column["v(mod_p)"] - column["v(mod_n)"], 0.0)
-    output = count.crossings(time, column["v(q)"], vdd / 2)
-    output = output[output > T_START]
-    if len(output) < PERIODS + 1:
-        sys.exit(f"mmd: {max(len(output) - 1, 0)} divider periods counted, {PERIODS} needed")
-
-    # ---- counts against the p held at the start of each period ----
-    bits = [column[f"v(p{bit})"] for bit in range(4)]
     try:
-        applied = count.code_at(time, bits, output[:-1], vdd / 2, margin=0.2 * vdd)
-        counts = count.cycles_between(clock, output)
+        figures = measure(time, column, vdd)
     except ValueError as error:
         sys.exit(f"mmd: {error}")
-    errors = count.count_errors(counts, 16 + applied)
-    if set(applied) != {7, 8}:
-        sys.exit(f"mmd: p took the values {sorted(set(applied))}, not 7 and 8")
-
-    # ---- delays ----
-    launch = np.searchsorted(clock, modout, side="right")
-    launch = clock[launch[launch < len(clock)]]
-    launch = launch[(launch > T_START) & (launch < output[-1])]
-    first = np.searchsorted(output, launch)
-    clk_to_q = output[first] - launch
-    p_change = count.crossings(time, column["v(p3)"], vdd / 2, rising=True)
-    p_change = np.concatenate((p_change, count.crossings(time, column["v(p3)"], vdd / 2, rising=False)))
-    p_change = np.sort(p_change[p_change > output[0]])
-    q_to_p = p_change - output[np.searchsorted(output, p_change) - 1]
-
-    # cell 4 reads p first, one clock-to-output delay before its modout falls
-    read = count.crossings(time, column["v(xmmd.m4_p)"] - column["v(xmmd.m4_n)"], 0.0, rising=False)
-    following = np.searchsorted(read, p_change)
-    inside = following < len(read)
-    if not np.any(inside):
-        sys.exit("mmd: no read of cell 4 follows a change of p")
-    p_to_read = read[following[inside]] - p_change[inside]
-
-    window = (time >= output[0]) & (time <= output[-1])
-    power = -vdd * np.mean(column["i(vdiv)"][window])
+    if abs(figures["clock_pp_mv"] / (CLOCK_PP * 1e3) - 1) > CLOCK_TOL:
+        sys.exit(f"mmd: the cells saw {figures['clock_pp_mv']:.0f} mV of clock, not {CLOCK_PP * 1e3:.0f} mV")
     print(f"mmd: {cpu:.1f} CPU s for {stop * 1e9:.0f} ns", file=sys.stderr)
-    print(f"count_errors = {errors}")
-    print(f"periods = {len(counts)}")
-    print(f"ratio_min = {counts.min()}")
-    print(f"ratio_max = {counts.max()}")
-    print(f"mmd_mw = {power * 1e3:.3f}")
-    print(f"clk_to_q_ps = {clk_to_q.max() * 1e12:.1f}")
-    print(f"q_to_p_ps = {q_to_p.min() * 1e12:.1f}")
-    print(f"p_to_read_ps = {p_to_read.min() * 1e12:.1f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
 
 

@@ -25,17 +25,17 @@ C {lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {diode for 50 uA, 5u fingers as in the tails} 30 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 -400 0 0 {name=R1 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {diode for 50 uA, one 5u finger} 30 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 -400 0 0 {name=R1 w=1u l=17.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -430 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 -370 0 0 {name=l6 sig_type=std_logic lab=vref}
-T {twice a load at half current} 290 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -400 0 0 {name=M2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4500 ohm, vref 0.27 V below vdd at 60 uA} 290 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -400 0 0 {name=M2 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -430 0 0 {name=l7 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 500 -400 0 0 {name=l8 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 540 -370 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 -400 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {a quarter tail puts vref at mid swing} 550 -460 0 0 0.2 0.2 {}
+T {an eighth of a tail, vref at mid swing} 550 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 -400 0 0 {name=C1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -430 0 0 {name=l11 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 780 -370 0 0 {name=l12 sig_type=std_logic lab=vss}
@@ -44,29 +44,29 @@ T {Clock amplifier} 2340 290 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R2 w=2u l=2.38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 370 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2400 430 0 0 {name=l14 sig_type=std_logic lab=ck_p}
-T {344 ohm for 0.55 V swing} 2430 340 0 0 0.2 0.2 {}
+T {344 ohm for 0.66 V swing} 2430 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2660 400 0 0 {name=R3 w=2u l=2.38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2660 370 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2660 430 0 0 {name=l16 sig_type=std_logic lab=ck_n}
-T {344 ohm for 0.55 V swing} 2690 340 0 0 0.2 0.2 {}
+T {344 ohm for 0.66 V swing} 2690 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 400 0 0 {name=M3 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2940 370 0 0 {name=l17 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 2900 400 0 0 {name=l18 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 2940 430 0 0 {name=l19 sig_type=std_logic lab=ck_tl}
 C {lab_pin.sym} 2940 400 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {steers fully on a 0.25 V input} 2950 340 0 0 0.2 0.2 {}
+T {steers on the 0.35 V minimum clock} 2950 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 400 0 0 {name=M4 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3200 370 0 0 {name=l21 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 3160 400 0 0 {name=l22 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 3200 430 0 0 {name=l23 sig_type=std_logic lab=ck_tl}
 C {lab_pin.sym} 3200 400 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {steers fully on a 0.25 V input} 3210 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=M5 l=0.5u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steers on the 0.35 V minimum clock} 3210 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=M5 l=0.5u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 0 {name=l25 sig_type=std_logic lab=ck_tl}
 C {lab_pin.sym} 2380 600 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2420 630 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 600 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {32 times the bias diode} 2430 540 0 0 0.2 0.2 {}
+T {32 fingers of 6u, 1.2 diodes each} 2430 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2660 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2660 570 0 0 {name=l29 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 2660 630 0 0 {name=l30 sig_type=std_logic lab=vss}
@@ -96,14 +96,14 @@ C {lab_pin.sym} 1440 -400 0 0 {name=l42 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1480 -370 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 -400 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {small, p settles once a cycle} 1490 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1720 -400 0 0 {name=R4 w=1u l=17.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1720 -400 0 0 {name=R4 w=1u l=34.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 -430 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 -370 0 0 {name=l46 sig_type=std_logic lab=p_n}
-T {four loads at a quarter current} 1750 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1980 -400 0 0 {name=R5 w=1u l=17.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {9000 ohm, 0.54 V at 60 uA} 1750 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1980 -400 0 0 {name=R5 w=1u l=34.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980 -430 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 -370 0 0 {name=l48 sig_type=std_logic lab=p_p}
-T {four loads at a quarter current} 2010 -460 0 0 0.2 0.2 {}
+T {9000 ohm, 0.54 V at 60 uA} 2010 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=l49 sig_type=std_logic lab=p_n}
 C {lab_pin.sym} 1180 -200 0 0 {name=l50 sig_type=std_logic lab=p}
@@ -116,21 +116,21 @@ C {lab_pin.sym} 1440 -200 0 0 {name=l54 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1480 -170 0 0 {name=l55 sig_type=std_logic lab=ps_tl}
 C {lab_pin.sym} 1480 -200 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {full CMOS drive, so a small pair} 1490 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -200 0 0 {name=M10 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -200 0 0 {name=M10 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 -230 0 0 {name=l57 sig_type=std_logic lab=ps_tl}
 C {lab_pin.sym} 1700 -200 0 0 {name=l58 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1740 -170 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1740 -200 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {a quarter of a latch tail} 1750 -260 0 0 0.2 0.2 {}
+T {p settles once a cycle, so 60 uA} 1750 -260 0 0 0.2 0.2 {}
 T {Prescaler flop} -60 290 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R6 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 430 0 0 {name=l62 sig_type=std_logic lab=fm_n}
-T {1125 ohm, 0.45 V at 400 uA} 30 340 0 0 0.2 0.2 {}
+T {1125 ohm, 0.54 V at 480 uA} 30 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R7 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 370 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 430 0 0 {name=l64 sig_type=std_logic lab=fm_p}
-T {1125 ohm, 0.45 V at 400 uA} 290 340 0 0 0.2 0.2 {}
+T {1125 ohm, 0.54 V at 480 uA} 290 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M11 l=0.13u w=14.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l65 sig_type=std_logic lab=fm_n}
 C {lab_pin.sym} 500 400 0 0 {name=l66 sig_type=std_logic lab=out_n}
@@ -173,20 +173,20 @@ C {lab_pin.sym} -20 800 0 0 {name=l90 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 20 830 0 0 {name=l91 sig_type=std_logic lab=fm_tl}
 C {lab_pin.sym} 20 800 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {triode switch, wide for a 50 mV drop} 30 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=M18 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=M18 l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 770 0 0 {name=l93 sig_type=std_logic lab=fm_tl}
 C {lab_pin.sym} 240 800 0 0 {name=l94 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 830 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 800 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {8 times the bias diode} 290 740 0 0 0.2 0.2 {}
+T {8 fingers of 6u, 1.2 diodes each} 290 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R8 w=1u l=2.63u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 430 0 0 {name=l98 sig_type=std_logic lab=out_p}
-T {750 ohm, 0.45 V at 600 uA} 1230 340 0 0 0.2 0.2 {}
+T {750 ohm, 0.54 V at 720 uA} 1230 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1460 400 0 0 {name=R9 w=1u l=2.63u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 370 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 430 0 0 {name=l100 sig_type=std_logic lab=out_n}
-T {750 ohm, 0.45 V at 600 uA} 1490 340 0 0 0.2 0.2 {}
+T {750 ohm, 0.54 V at 720 uA} 1490 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 400 0 0 {name=M19 l=0.13u w=21.6u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 370 0 0 {name=l101 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1700 400 0 0 {name=l102 sig_type=std_logic lab=fm_p}
@@ -223,21 +223,21 @@ C {lab_pin.sym} 1960 600 0 0 {name=l122 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 2000 630 0 0 {name=l123 sig_type=std_logic lab=fs_tl}
 C {lab_pin.sym} 2000 600 0 0 {name=l124 sig_type=std_logic lab=vss}
 T {triode switch, wide for a 50 mV drop} 2010 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M25 l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M25 l=0.5u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l125 sig_type=std_logic lab=fs_tl}
 C {lab_pin.sym} 1180 800 0 0 {name=l126 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 830 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {12 times the bias diode} 1230 740 0 0 0.2 0.2 {}
+T {12 fingers of 6u, 1.2 diodes each} 1230 740 0 0 0.2 0.2 {}
 T {Modulus flop} -60 1290 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R10 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1430 0 0 {name=l130 sig_type=std_logic lab=mm_p}
-T {1125 ohm, 0.45 V at 400 uA} 30 1340 0 0 0.2 0.2 {}
+T {1125 ohm, 0.54 V at 480 uA} 30 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=R11 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1370 0 0 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 1430 0 0 {name=l132 sig_type=std_logic lab=mm_n}
-T {1125 ohm, 0.45 V at 400 uA} 290 1340 0 0 0.2 0.2 {}
+T {1125 ohm, 0.54 V at 480 uA} 290 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M26 l=0.13u w=14.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 0 {name=l133 sig_type=std_logic lab=mm_p}
 C {lab_pin.sym} 500 1400 0 0 {name=l134 sig_type=std_logic lab=modin_n}
@@ -280,20 +280,20 @@ C {lab_pin.sym} -20 1800 0 0 {name=l158 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 20 1830 0 0 {name=l159 sig_type=std_logic lab=mm_tl}
 C {lab_pin.sym} 20 1800 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {triode switch, wide for a 50 mV drop} 30 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=M33 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=M33 l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1770 0 0 {name=l161 sig_type=std_logic lab=mm_tl}
 C {lab_pin.sym} 240 1800 0 0 {name=l162 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 1830 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1800 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {8 times the bias diode} 290 1740 0 0 0.2 0.2 {}
+T {8 fingers of 6u, 1.2 diodes each} 290 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R12 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1370 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 1430 0 0 {name=l166 sig_type=std_logic lab=modout_p}
-T {1125 ohm, 0.45 V at 400 uA} 1230 1340 0 0 0.2 0.2 {}
+T {1125 ohm, 0.54 V at 480 uA} 1230 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1460 1400 0 0 {name=R13 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 1370 0 0 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 1430 0 0 {name=l168 sig_type=std_logic lab=modout_n}
-T {1125 ohm, 0.45 V at 400 uA} 1490 1340 0 0 0.2 0.2 {}
+T {1125 ohm, 0.54 V at 480 uA} 1490 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1400 0 0 {name=M34 l=0.13u w=14.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 1370 0 0 {name=l169 sig_type=std_logic lab=modout_n}
 C {lab_pin.sym} 1700 1400 0 0 {name=l170 sig_type=std_logic lab=mm_p}
@@ -330,12 +330,12 @@ C {lab_pin.sym} 1960 1600 0 0 {name=l190 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 2000 1630 0 0 {name=l191 sig_type=std_logic lab=ms_tl}
 C {lab_pin.sym} 2000 1600 0 0 {name=l192 sig_type=std_logic lab=vss}
 T {triode switch, wide for a 50 mV drop} 2010 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M40 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M40 l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 0 {name=l193 sig_type=std_logic lab=ms_tl}
 C {lab_pin.sym} 1180 1800 0 0 {name=l194 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 1830 0 0 {name=l195 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1800 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {8 times the bias diode} 1230 1740 0 0 0.2 0.2 {}
+T {8 fingers of 6u, 1.2 diodes each} 1230 1740 0 0 0.2 0.2 {}
 T {Swallow gate} -60 2290 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R14 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l197 sig_type=std_logic lab=vdd}
@@ -363,7 +363,7 @@ C {lab_pin.sym} -20 2600 0 0 {name=l210 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 20 2630 0 0 {name=l211 sig_type=std_logic lab=y_tl}
 C {lab_pin.sym} 20 2600 0 0 {name=l212 sig_type=std_logic lab=vss}
 T {matches one gate input} 30 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2600 0 0 {name=M44 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2600 0 0 {name=M44 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2570 0 0 {name=l213 sig_type=std_logic lab=y_tl}
 C {lab_pin.sym} 240 2600 0 0 {name=l214 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 2630 0 0 {name=l215 sig_type=std_logic lab=vss}
