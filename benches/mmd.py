@@ -148,12 +148,6 @@ def read_wave(path):
     return bench_read_wave("mmd", path, len(WAVES) + 1)
 
 
-def reads(clock, modout):
-    """Clock edge on which each modout pulse ends, which is where the cell reads its p bit."""
-    index = np.searchsorted(clock, modout) - 1
-    return clock[index[index >= 0]]
-
-
 def measure(time, column, vdd, periods=PERIODS):
     """Figures of one run, or ValueError when an event is missing."""
     def differential(positive, negative, rising=True):
@@ -176,9 +170,13 @@ def measure(time, column, vdd, periods=PERIODS):
                "ratio_min": counts.min(), "ratio_max": counts.max()}
 
     # ---- reads of p by every cell ----
-    read = np.sort(np.concatenate([
-        reads(differential(clk_p, clk_n), differential(mod_p, mod_n, rising=False))
-        for clk_p, clk_n, mod_p, mod_n in CELLS.values()]))
+    # A cell reads its p bit on the clock edge that ends its modout pulse.
+    read = []
+    for clk_p, clk_n, mod_p, mod_n in CELLS.values():
+        edges = differential(clk_p, clk_n)
+        ends = differential(mod_p, mod_n, rising=False)
+        read.append(count.last_before(edges, ends[ends > edges[0]]))
+    read = np.sort(np.concatenate(read))
 
     # ---- retime ----
     modout = differential("mod_p", "mod_n")
@@ -190,10 +188,7 @@ def measure(time, column, vdd, periods=PERIODS):
     figures["clk_to_q_ps"] = (output[np.searchsorted(output, launch)] - launch).max() * 1e12
 
     # ---- read window and the p path ----
-    following = np.searchsorted(read, output[:-1], side="right")
-    if np.any(following >= len(read)):
-        raise ValueError("a divider edge has no read of p after it")
-    figures["p_to_read_ps"] = (read[following] - output[:-1]).min() * 1e12
+    figures["p_to_read_ps"] = count.read_window(output[:-1], read) * 1e12
     change = np.sort(np.concatenate((count.crossings(time, column["v(p3)"], vdd / 2, rising=True),
                                      count.crossings(time, column["v(p3)"], vdd / 2, rising=False))))
     change = change[(change > output[0]) & (change < output[-1])]
@@ -201,12 +196,8 @@ def measure(time, column, vdd, periods=PERIODS):
         raise ValueError(f"p3 changed {len(change)} times in {periods} periods")
     launched = output[np.searchsorted(output, change) - 1]
     figures["q_to_p_ps"] = (change - launched).max() * 1e12
-    before = read[np.searchsorted(read, change) - 1]
-    after = read[np.minimum(np.searchsorted(read, change), len(read) - 1)]
-    if np.any(after <= change):
-        raise ValueError("a change of p has no read after it")
-    figures["p_setup_ps"] = (after - change).min() * 1e12
-    figures["p_hold_ps"] = (change - before).min() * 1e12
+    figures["p_setup_ps"] = (count.first_after(read, change) - change).min() * 1e12
+    figures["p_hold_ps"] = (change - count.last_before(read, change)).min() * 1e12
 
     # ---- clock swing at the cells, each side ----
     window = (time >= output[0]) & (time <= output[-1])
@@ -256,7 +247,10 @@ def main():
         sys.exit(f"mmd: the cells saw {figures['clock_pp_mv']:.0f} mV of clock, not {CLOCK_PP * 1e3:.0f} mV")
     print(f"mmd: {cpu:.1f} CPU s for {stop * 1e9:.0f} ns", file=sys.stderr)
     for name, value in figures.items():
-        print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
+        if not isinstance(value, float):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.2f}" if name.endswith("_mw") else f"{name} = {value:.1f}")
     print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
 
 

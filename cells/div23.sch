@@ -25,12 +25,12 @@ C {lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {diode for 50 uA, one 5u finger} 30 -460 0 0 0.2 0.2 {}
+T {diode for 50 uA, 5u fingers as in the tails} 30 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 -400 0 0 {name=R1 w=1u l=17.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -430 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 -370 0 0 {name=l6 sig_type=std_logic lab=vref}
 T {twice a load at half current} 290 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -400 0 0 {name=M2 l=0.5u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -400 0 0 {name=M2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -430 0 0 {name=l7 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 500 -400 0 0 {name=l8 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 540 -370 0 0 {name=l9 sig_type=std_logic lab=vss}
@@ -44,11 +44,11 @@ T {Clock amplifier} 2340 290 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R2 w=2u l=7.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 370 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2400 430 0 0 {name=l14 sig_type=std_logic lab=ck_p}
-T {1000 ohm for 0.55 V swing} 2430 340 0 0 0.2 0.2 {}
+T {1000 ohm for 0.5 V swing} 2430 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2660 400 0 0 {name=R3 w=2u l=7.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2660 370 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2660 430 0 0 {name=l16 sig_type=std_logic lab=ck_n}
-T {1000 ohm for 0.55 V swing} 2690 340 0 0 0.2 0.2 {}
+T {1000 ohm for 0.5 V swing} 2690 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 400 0 0 {name=M3 l=0.13u w=12u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2940 370 0 0 {name=l17 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 2900 400 0 0 {name=l18 sig_type=std_logic lab=clk_p}
@@ -61,12 +61,12 @@ C {lab_pin.sym} 3160 400 0 0 {name=l22 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 3200 430 0 0 {name=l23 sig_type=std_logic lab=ck_tl}
 C {lab_pin.sym} 3200 400 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {steers fully on a 0.25 V input} 3210 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=M5 l=0.5u w=55u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=M5 l=0.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 0 {name=l25 sig_type=std_logic lab=ck_tl}
 C {lab_pin.sym} 2380 600 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2420 630 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 600 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {10 fingers of 5.5u, 1.1 diodes each} 2430 540 0 0 0.2 0.2 {}
+T {10 times the bias diode} 2430 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2660 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2660 570 0 0 {name=l29 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 2660 630 0 0 {name=l30 sig_type=std_logic lab=vss}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1440 -200 0 0 {name=l54 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1480 -170 0 0 {name=l55 sig_type=std_logic lab=ps_tl}
 C {lab_pin.sym} 1480 -200 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {full CMOS drive, so a small pair} 1490 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -200 0 0 {name=M10 l=0.5u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -200 0 0 {name=M10 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 -230 0 0 {name=l57 sig_type=std_logic lab=ps_tl}
 C {lab_pin.sym} 1700 -200 0 0 {name=l58 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1740 -170 0 0 {name=l59 sig_type=std_logic lab=vss}
@@ -126,11 +126,11 @@ T {Prescaler flop} -60 290 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R6 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 430 0 0 {name=l62 sig_type=std_logic lab=fm_n}
-T {2250 ohm, 0.5 V at 220 uA} 30 340 0 0 0.2 0.2 {}
+T {2250 ohm, 0.45 V at 200 uA} 30 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R7 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 370 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 430 0 0 {name=l64 sig_type=std_logic lab=fm_p}
-T {2250 ohm, 0.5 V at 220 uA} 290 340 0 0 0.2 0.2 {}
+T {2250 ohm, 0.45 V at 200 uA} 290 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M11 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l65 sig_type=std_logic lab=fm_n}
 C {lab_pin.sym} 500 400 0 0 {name=l66 sig_type=std_logic lab=out_n}
@@ -173,20 +173,20 @@ C {lab_pin.sym} -20 800 0 0 {name=l90 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 20 830 0 0 {name=l91 sig_type=std_logic lab=fm_tl}
 C {lab_pin.sym} 20 800 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {triode switch, wide for a 50 mV drop} 30 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=M18 l=0.5u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=M18 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 770 0 0 {name=l93 sig_type=std_logic lab=fm_tl}
 C {lab_pin.sym} 240 800 0 0 {name=l94 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 830 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 800 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {4 fingers of 5.5u, 1.1 diodes each} 290 740 0 0 0.2 0.2 {}
+T {4 times the bias diode} 290 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R8 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 430 0 0 {name=l98 sig_type=std_logic lab=out_p}
-T {1500 ohm, 0.5 V at 330 uA} 1230 340 0 0 0.2 0.2 {}
+T {1500 ohm, 0.45 V at 300 uA} 1230 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1460 400 0 0 {name=R9 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 370 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 430 0 0 {name=l100 sig_type=std_logic lab=out_n}
-T {1500 ohm, 0.5 V at 330 uA} 1490 340 0 0 0.2 0.2 {}
+T {1500 ohm, 0.45 V at 300 uA} 1490 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 400 0 0 {name=M19 l=0.13u w=10.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 370 0 0 {name=l101 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1700 400 0 0 {name=l102 sig_type=std_logic lab=fm_p}
@@ -223,21 +223,21 @@ C {lab_pin.sym} 1960 600 0 0 {name=l122 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 2000 630 0 0 {name=l123 sig_type=std_logic lab=fs_tl}
 C {lab_pin.sym} 2000 600 0 0 {name=l124 sig_type=std_logic lab=vss}
 T {triode switch, wide for a 50 mV drop} 2010 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M25 l=0.5u w=33u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M25 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l125 sig_type=std_logic lab=fs_tl}
 C {lab_pin.sym} 1180 800 0 0 {name=l126 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 830 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {6 fingers of 5.5u, 1.1 diodes each} 1230 740 0 0 0.2 0.2 {}
+T {6 times the bias diode} 1230 740 0 0 0.2 0.2 {}
 T {Modulus flop} -60 1290 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R10 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1430 0 0 {name=l130 sig_type=std_logic lab=mm_p}
-T {2250 ohm, 0.5 V at 220 uA} 30 1340 0 0 0.2 0.2 {}
+T {2250 ohm, 0.45 V at 200 uA} 30 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=R11 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1370 0 0 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 1430 0 0 {name=l132 sig_type=std_logic lab=mm_n}
-T {2250 ohm, 0.5 V at 220 uA} 290 1340 0 0 0.2 0.2 {}
+T {2250 ohm, 0.45 V at 200 uA} 290 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M26 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 0 {name=l133 sig_type=std_logic lab=mm_p}
 C {lab_pin.sym} 500 1400 0 0 {name=l134 sig_type=std_logic lab=modin_n}
@@ -280,12 +280,12 @@ C {lab_pin.sym} -20 1800 0 0 {name=l158 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 20 1830 0 0 {name=l159 sig_type=std_logic lab=mm_tl}
 C {lab_pin.sym} 20 1800 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {triode switch, wide for a 50 mV drop} 30 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=M33 l=0.5u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=M33 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1770 0 0 {name=l161 sig_type=std_logic lab=mm_tl}
 C {lab_pin.sym} 240 1800 0 0 {name=l162 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 1830 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1800 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {4 fingers of 5.5u, 1.1 diodes each} 290 1740 0 0 0.2 0.2 {}
+T {4 times the bias diode} 290 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R12 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1370 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 1430 0 0 {name=l166 sig_type=std_logic lab=modout_p}
@@ -363,7 +363,7 @@ C {lab_pin.sym} -20 2600 0 0 {name=l210 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 20 2630 0 0 {name=l211 sig_type=std_logic lab=y_tl}
 C {lab_pin.sym} 20 2600 0 0 {name=l212 sig_type=std_logic lab=vss}
 T {matches one gate input} 30 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2600 0 0 {name=M44 l=0.5u w=11u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2600 0 0 {name=M44 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2570 0 0 {name=l213 sig_type=std_logic lab=y_tl}
 C {lab_pin.sym} 240 2600 0 0 {name=l214 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 2630 0 0 {name=l215 sig_type=std_logic lab=vss}

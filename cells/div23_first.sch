@@ -41,14 +41,14 @@ C {lab_pin.sym} 780 -430 0 0 {name=l11 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 780 -370 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {holds vref against gate kickback} 810 -460 0 0 0.2 0.2 {}
 T {Clock amplifier} 2340 290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R2 w=2u l=2.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R2 w=2u l=3.26u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 370 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2400 430 0 0 {name=l14 sig_type=std_logic lab=ck_p}
-T {344 ohm for 0.66 V swing} 2430 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2660 400 0 0 {name=R3 w=2u l=2.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {459 ohm for 0.66 V swing} 2430 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2660 400 0 0 {name=R3 w=2u l=3.26u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2660 370 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2660 430 0 0 {name=l16 sig_type=std_logic lab=ck_n}
-T {344 ohm for 0.66 V swing} 2690 340 0 0 0.2 0.2 {}
+T {459 ohm for 0.66 V swing} 2690 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 400 0 0 {name=M3 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2940 370 0 0 {name=l17 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 2900 400 0 0 {name=l18 sig_type=std_logic lab=clk_p}
@@ -61,12 +61,12 @@ C {lab_pin.sym} 3160 400 0 0 {name=l22 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 3200 430 0 0 {name=l23 sig_type=std_logic lab=ck_tl}
 C {lab_pin.sym} 3200 400 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {steers on the 0.35 V minimum clock} 3210 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=M5 l=0.5u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=M5 l=0.5u w=144u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 0 {name=l25 sig_type=std_logic lab=ck_tl}
 C {lab_pin.sym} 2380 600 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2420 630 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 600 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {32 fingers of 6u, 1.2 diodes each} 2430 540 0 0 0.2 0.2 {}
+T {24 fingers of 6u, 1.2 diodes each} 2430 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2660 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2660 570 0 0 {name=l29 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 2660 630 0 0 {name=l30 sig_type=std_logic lab=vss}
@@ -161,18 +161,18 @@ C {lab_pin.sym} 500 600 0 0 {name=l82 sig_type=std_logic lab=fm_p}
 C {lab_pin.sym} 540 630 0 0 {name=l83 sig_type=std_logic lab=fm_ho}
 C {lab_pin.sym} 540 600 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {loop gain near 3 in hold} 550 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 600 0 0 {name=M16 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 600 0 0 {name=M16 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l85 sig_type=std_logic lab=fm_sa}
 C {lab_pin.sym} 760 600 0 0 {name=l86 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 800 630 0 0 {name=l87 sig_type=std_logic lab=fm_tl}
 C {lab_pin.sym} 800 600 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {triode switch, wide for a 50 mV drop} 810 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M17 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {triode switch, narrowed to lighten ck} 810 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M17 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l89 sig_type=std_logic lab=fm_ho}
 C {lab_pin.sym} -20 800 0 0 {name=l90 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 20 830 0 0 {name=l91 sig_type=std_logic lab=fm_tl}
 C {lab_pin.sym} 20 800 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {triode switch, wide for a 50 mV drop} 30 740 0 0 0.2 0.2 {}
+T {triode switch, narrowed to lighten ck} 30 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=M18 l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 770 0 0 {name=l93 sig_type=std_logic lab=fm_tl}
 C {lab_pin.sym} 240 800 0 0 {name=l94 sig_type=std_logic lab=ibias}
@@ -211,18 +211,18 @@ C {lab_pin.sym} 1440 600 0 0 {name=l114 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1480 630 0 0 {name=l115 sig_type=std_logic lab=fs_ho}
 C {lab_pin.sym} 1480 600 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {loop gain near 3 in hold} 1490 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 600 0 0 {name=M23 l=0.13u w=30u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 600 0 0 {name=M23 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 570 0 0 {name=l117 sig_type=std_logic lab=fs_sa}
 C {lab_pin.sym} 1700 600 0 0 {name=l118 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 1740 630 0 0 {name=l119 sig_type=std_logic lab=fs_tl}
 C {lab_pin.sym} 1740 600 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {triode switch, wide for a 50 mV drop} 1750 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 600 0 0 {name=M24 l=0.13u w=30u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {triode switch, narrowed to lighten ck} 1750 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 600 0 0 {name=M24 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=l121 sig_type=std_logic lab=fs_ho}
 C {lab_pin.sym} 1960 600 0 0 {name=l122 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 2000 630 0 0 {name=l123 sig_type=std_logic lab=fs_tl}
 C {lab_pin.sym} 2000 600 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {triode switch, wide for a 50 mV drop} 2010 540 0 0 0.2 0.2 {}
+T {triode switch, narrowed to lighten ck} 2010 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M25 l=0.5u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l125 sig_type=std_logic lab=fs_tl}
 C {lab_pin.sym} 1180 800 0 0 {name=l126 sig_type=std_logic lab=ibias}
@@ -233,11 +233,11 @@ T {Modulus flop} -60 1290 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R10 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1430 0 0 {name=l130 sig_type=std_logic lab=mm_p}
-T {1125 ohm, 0.54 V at 480 uA} 30 1340 0 0 0.2 0.2 {}
+T {1125 ohm, 0.45 V at 400 uA} 30 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=R11 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1370 0 0 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 1430 0 0 {name=l132 sig_type=std_logic lab=mm_n}
-T {1125 ohm, 0.54 V at 480 uA} 290 1340 0 0 0.2 0.2 {}
+T {1125 ohm, 0.45 V at 400 uA} 290 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M26 l=0.13u w=14.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 0 {name=l133 sig_type=std_logic lab=mm_p}
 C {lab_pin.sym} 500 1400 0 0 {name=l134 sig_type=std_logic lab=modin_n}
@@ -268,24 +268,24 @@ C {lab_pin.sym} 500 1600 0 0 {name=l150 sig_type=std_logic lab=mm_n}
 C {lab_pin.sym} 540 1630 0 0 {name=l151 sig_type=std_logic lab=mm_ho}
 C {lab_pin.sym} 540 1600 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {loop gain near 3 in hold} 550 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1600 0 0 {name=M31 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1600 0 0 {name=M31 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 0 {name=l153 sig_type=std_logic lab=mm_sa}
 C {lab_pin.sym} 760 1600 0 0 {name=l154 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 800 1630 0 0 {name=l155 sig_type=std_logic lab=mm_tl}
 C {lab_pin.sym} 800 1600 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {triode switch, wide for a 50 mV drop} 810 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M32 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {triode switch, narrowed to lighten ck} 810 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M32 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l157 sig_type=std_logic lab=mm_ho}
 C {lab_pin.sym} -20 1800 0 0 {name=l158 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 20 1830 0 0 {name=l159 sig_type=std_logic lab=mm_tl}
 C {lab_pin.sym} 20 1800 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {triode switch, wide for a 50 mV drop} 30 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=M33 l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {triode switch, narrowed to lighten ck} 30 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=M33 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1770 0 0 {name=l161 sig_type=std_logic lab=mm_tl}
 C {lab_pin.sym} 240 1800 0 0 {name=l162 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 1830 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1800 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {8 fingers of 6u, 1.2 diodes each} 290 1740 0 0 0.2 0.2 {}
+T {8 fingers of 5u, as the diode} 290 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R12 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1370 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 1430 0 0 {name=l166 sig_type=std_logic lab=modout_p}
@@ -318,18 +318,18 @@ C {lab_pin.sym} 1440 1600 0 0 {name=l182 sig_type=std_logic lab=modout_n}
 C {lab_pin.sym} 1480 1630 0 0 {name=l183 sig_type=std_logic lab=ms_ho}
 C {lab_pin.sym} 1480 1600 0 0 {name=l184 sig_type=std_logic lab=vss}
 T {loop gain near 3 in hold} 1490 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1600 0 0 {name=M38 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1600 0 0 {name=M38 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 1570 0 0 {name=l185 sig_type=std_logic lab=ms_sa}
 C {lab_pin.sym} 1700 1600 0 0 {name=l186 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 1740 1630 0 0 {name=l187 sig_type=std_logic lab=ms_tl}
 C {lab_pin.sym} 1740 1600 0 0 {name=l188 sig_type=std_logic lab=vss}
-T {triode switch, wide for a 50 mV drop} 1750 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1600 0 0 {name=M39 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {triode switch, narrowed to lighten ck} 1750 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1600 0 0 {name=M39 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 1570 0 0 {name=l189 sig_type=std_logic lab=ms_ho}
 C {lab_pin.sym} 1960 1600 0 0 {name=l190 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 2000 1630 0 0 {name=l191 sig_type=std_logic lab=ms_tl}
 C {lab_pin.sym} 2000 1600 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {triode switch, wide for a 50 mV drop} 2010 1540 0 0 0.2 0.2 {}
+T {triode switch, narrowed to lighten ck} 2010 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M40 l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 0 {name=l193 sig_type=std_logic lab=ms_tl}
 C {lab_pin.sym} 1180 1800 0 0 {name=l194 sig_type=std_logic lab=ibias}

@@ -71,3 +71,29 @@ def count_errors(counts, expected):
     if len(counts) == 0:
         raise ValueError("nothing was counted")
     return int(np.count_nonzero(counts != expected))
+
+
+def last_before(edges, instants):
+    """Latest edge before each instant; ValueError when an instant has none."""
+    edges = _edges(edges, "edges")
+    instants = np.asarray(instants, dtype=float)
+    index = np.searchsorted(edges, instants) - 1
+    if len(instants) == 0 or np.any(index < 0):
+        raise ValueError("an instant has no edge before it")
+    return edges[index]
+
+
+def first_after(edges, instants):
+    """Earliest edge after each instant; ValueError when an instant has none."""
+    edges = _edges(edges, "edges")
+    instants = np.asarray(instants, dtype=float)
+    index = np.searchsorted(edges, instants, side="right")
+    if len(instants) == 0 or np.any(index >= len(edges)):
+        raise ValueError("an instant has no edge after it")
+    return edges[index]
+
+
+def read_window(divider_edges, reads):
+    """Least time from a divider edge to the next read of p by any cell."""
+    divider = _edges(divider_edges, "divider edges")
+    return float(np.min(first_after(np.sort(reads), divider) - divider))

@@ -104,3 +104,48 @@ def test_count_errors_rejects_empty_or_unequal_input():
         count.count_errors([], [])
     with pytest.raises(ValueError):
         count.count_errors([23, 24], [23])
+
+
+# ---- reads of p and the read window ----
+def test_last_before_finds_the_edge_that_ends_each_pulse():
+    clock = np.arange(10) * 1.0
+    assert list(count.last_before(clock, [2.3, 5.7])) == [2.0, 5.0]
+    assert list(count.first_after(clock, [2.3, 5.7])) == [3.0, 6.0]
+
+
+def test_an_edge_at_the_instant_is_not_before_or_after_it():
+    clock = np.arange(10) * 1.0
+    assert list(count.last_before(clock, [4.0])) == [3.0]
+    assert list(count.first_after(clock, [4.0])) == [5.0]
+
+
+def test_edges_search_refuses_instants_outside_the_edges():
+    clock = np.arange(1, 10) * 1.0
+    with pytest.raises(ValueError):
+        count.last_before(clock, [0.5, 3.5])
+    with pytest.raises(ValueError):
+        count.first_after(clock, [3.5, 9.5])
+    with pytest.raises(ValueError):
+        count.last_before(clock, [])
+    with pytest.raises(ValueError):
+        count.first_after([3.0, 1.0], [2.0])
+
+
+def test_read_window_takes_the_shortest_of_unequal_windows_in_either_order():
+    divider = [0.0, 10.0]
+    assert count.read_window(divider, [5.2, 13.0, 20.0]) == pytest.approx(3.0)
+    assert count.read_window(divider, [3.0, 15.2, 20.0]) == pytest.approx(3.0)
+
+
+def test_read_window_of_a_divider_at_3075_mhz():
+    period = 1 / 3.075e9
+    divider = np.array([0.0, 24 * period, 47 * period])
+    reads = np.concatenate([edge + np.array([16, 20, 22, 23]) * period for edge in divider])
+    assert count.read_window(divider, reads) == pytest.approx(16 * period, rel=1e-9)
+
+
+def test_read_window_fails_without_a_read_after_the_last_edge():
+    with pytest.raises(ValueError):
+        count.read_window([0.0, 10.0], [5.0])
+    with pytest.raises(ValueError):
+        count.read_window([0.0, 10.0], [])
