@@ -38,6 +38,7 @@ SOURCE_PP  = 0.40
 SOURCE_RES = "w=3.5u l=1.2u"
 
 # ---- bias stand-in, k vdd / R in rppd ----
+# 92.5 um of rppd carries 50 uA from 1.2 V at tt, the bias cell's value
 BIAS_RES   = "w=1u l=92.5u"
 BIAS_GAIN  = 1.0
 BIAS_NAMES = ("ib_div1", "ib_div2", "ib_div3", "ib_div4", "ib_retime")

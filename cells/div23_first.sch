@@ -41,14 +41,14 @@ C {lab_pin.sym} 780 -430 0 0 {name=l11 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 780 -370 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {holds vref against gate kickback} 810 -460 0 0 0.2 0.2 {}
 T {Clock amplifier} 2340 290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R2 w=2u l=3.26u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R2 w=2u l=2.38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 370 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2400 430 0 0 {name=l14 sig_type=std_logic lab=ck_p}
-T {459 ohm for 0.66 V swing} 2430 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2660 400 0 0 {name=R3 w=2u l=3.26u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {344 ohm for 0.66 V swing} 2430 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2660 400 0 0 {name=R3 w=2u l=2.38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2660 370 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2660 430 0 0 {name=l16 sig_type=std_logic lab=ck_n}
-T {459 ohm for 0.66 V swing} 2690 340 0 0 0.2 0.2 {}
+T {344 ohm for 0.66 V swing} 2690 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 400 0 0 {name=M3 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2940 370 0 0 {name=l17 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 2900 400 0 0 {name=l18 sig_type=std_logic lab=clk_p}
@@ -61,12 +61,12 @@ C {lab_pin.sym} 3160 400 0 0 {name=l22 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 3200 430 0 0 {name=l23 sig_type=std_logic lab=ck_tl}
 C {lab_pin.sym} 3200 400 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {steers on the 0.35 V minimum clock} 3210 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=M5 l=0.5u w=144u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=M5 l=0.5u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 0 {name=l25 sig_type=std_logic lab=ck_tl}
 C {lab_pin.sym} 2380 600 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2420 630 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 600 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {24 fingers of 6u, 1.2 diodes each} 2430 540 0 0 0.2 0.2 {}
+T {32 fingers of 6u, 1.2 diodes each} 2430 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2660 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2660 570 0 0 {name=l29 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 2660 630 0 0 {name=l30 sig_type=std_logic lab=vss}
