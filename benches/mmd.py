@@ -32,7 +32,7 @@ C_SOURCE   = 25e-15
 
 # The cells' input capacitance takes about 14 % of the swing through the source
 # impedance, so the source is set above the minimum and the swing is read at the cells.
-SOURCE_PP  = 0.40
+SOURCE_PP  = 0.41
 
 # vbuf's divider load, which is the source impedance of the clock
 SOURCE_RES = "w=3.5u l=1.2u"
