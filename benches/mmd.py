@@ -157,7 +157,9 @@ def measure(time, column, vdd, periods=PERIODS):
     # ---- edges ----
     clock = differential("div_p", "div_n")
     output = count.crossings(time, column["v(q)"], vdd / 2)
-    output = output[output > T_START]
+
+    # q can follow its clock edge by more than a period, so an edge that ends the run has no clock edge to count to
+    output = output[(output > T_START) & (output < clock[-1])]
     if len(output) < periods + 1:
         raise ValueError(f"{max(len(output) - 1, 0)} divider periods counted, {periods} needed")
 
