@@ -18,24 +18,33 @@ the rails, and only modin_n is read.
 
 The logic functions sit in the sampling stage of each master latch. Two input devices in parallel on one side are
 compared with vref on the other, which gives a NOR without a second level of stacking. vref is set at mid swing by a
-load of twice the latch value carrying a quarter of a latch tail. The clock switches below the latches work in
-triode with their gates at CML level, and the off switch turns off only when the clock swing is at least 0.4 V. That
-is more than the 0.25 V that vbuf delivers, so each cell starts with a clock amplifier, a differential pair with rppd
-loads that gives 0.5 to 0.55 V. The p input is
-level-shifted inside the cell by a CMOS inverter and a small differential pair with loads four times those of a
-latch.
+rppd load carrying a fraction of a tail current. The clock switches below the latches work in triode with their gates
+at CML level, so each cell starts with a clock amplifier, a differential pair with rppd loads. The p input is
+level-shifted inside the cell by a CMOS inverter and a small differential pair.
 
-The cells are sized from a unit of 50 uA, which is also the bias current that each cell mirrors. Every latch load is
-set for 0.45 V of swing at its nominal tail current, so the swing stays near 0.36 V when the bias is 20 % low. The
-output latch of F runs at 1.5 times the current of the others because it carries the wire and the next cell's clock
-amplifier. The currents are listed in the table below.
+Every cell mirrors its bias input (ib_div1 to ib_div4, 50 uA at tt) with a diode of one 5 um finger. The cells are
+sized for a bias of the form k vdd / R in rppd. Every load of the cells is rppd too, so each swing is then a fixed
+multiple of vdd over process and temperature. Until the bias cell delivers that form, a bench current of the same form
+stands in for it in the crossing runs. The tail currents at tt are listed in the table below.
 
-| Cell        | Latch tail | Output latch | Clock amplifier | Gate, vref, p | Clock            |
-|-------------|------------|--------------|-----------------|---------------|------------------|
-| div23_first | 400 uA     | 600 uA       | 1.6 mA          | 400 uA        | 3.075 GHz        |
-| div23       | 200 uA     | 300 uA       | 500 uA          | 200 uA        | 1.6 GHz and below |
+| Stage             | div23_first | div23   | Swing of div23_first | Swing of div23 |
+|-------------------|-------------|---------|----------------------|----------------|
+| Clock amplifier   | 1.92 mA     | 500 uA  | 0.66 V               | 0.5 V          |
+| F master          | 480 uA      | 200 uA  | 0.54 V               | 0.45 V         |
+| F slave (out)     | 720 uA      | 300 uA  | 0.54 V               | 0.45 V         |
+| M master          | 400 uA      | 200 uA  | 0.45 V               | 0.45 V         |
+| M slave (modout)  | 480 uA      | 220 uA  | 0.54 V               | 0.5 V          |
+| Swallow gate      | 240 uA      | 100 uA  | 0.54 V               | 0.45 V         |
+| vref and p        | 60 uA each  | 50 uA each |                   |                |
+| Supply current    | 4.36 mA     | 1.62 mA |                      |                |
 
-## 2 Timing of p
+## 2 Clock interface
+
+The design minimum of the divider clock is 0.35 V peak to peak on each side (div_p and div_n at the inputs of cell 1
+and retime, which are vbuf's ck_p and ck_n), at every corner and crossing. The vco bench holds vbuf to it, and the
+mmd bench drives the cells at it.
+
+## 3 Timing of p
 
 Every cell reads its p bit at a single clock edge, the one that ends its modout pulse, where Y decides whether F
 stays high. Cell 1 reads last, on the oscillator edge that also ends its modout pulse. The retime flop samples the
@@ -44,10 +53,12 @@ the rising edges of the outputs that clock them, which come earlier in the divis
 
 The p produced at div_clk edge n is therefore read in the next division cycle, and it sets the length of the period
 that starts at div_clk edge n + 1. This latency of one divider cycle is the same for all four cells, and the loop must
-account for it. The new p must arrive after div_clk (hold, met by the retime and register delays) and before the read
-of cell 4 in the next cycle, which is several nanoseconds later at ratio 20. No cell needs a latch of its own for p.
+account for it. The new p must arrive after the last read before div_clk (hold, met by the retime and register
+delays) and before the first read of the next cycle. The read window (p_to_read_ps) is the least time from a rising
+edge of div_clk to the next read of p by any cell, and the path from div_clk through the modulator's register and
+the level shifters (q_to_p_ps) must fit inside it at the slow corner. No cell needs a latch of its own for p.
 
-## 3 Retime
+## 4 Retime
 
 The retime cell samples the modout of cell 1 with a CML flop on the same vbuf clock as cell 1, behind its own clock
 amplifier. A second flop and a CML OR stretch the one-period pulse to two oscillator periods (650 ps at 3.075 GHz),
@@ -55,62 +66,102 @@ because the kit flip-flop needs a clock high time of 176 ps at its slow corner. 
 and two inverters converts the result to CMOS. The rising edge of q follows the oscillator edge that samples the
 pulse.
 
-## 4 Results
+## 5 Sizing for the slow corner
 
-The bench (benches/mmd.py) drives vbuf with a sine tank stand-in of 0.35 V amplitude through 100 ohm and takes its
-bias from the bias cell. p is made by a kit flip-flop toggling on div_clk and kit buffers, as in the loop. The
-figures below are from the schematic with estimated wire loads.
+With a bias of the form k vdd / R, the tail currents fall to 0.83 of their tt value at the slow corner (ss, 1.14 V,
+125 °C, rppd at wcs), while the swings hold. The speed of cell 1 then sets the margin, and the critical loop runs
+from the out of cell 1 through the clock amplifier and M slave of cell 2 back to the M master of cell 1, which must
+see modin and NOT F together at the edge two oscillator periods later. Every stage of cell 1 other than the M master therefore
+runs at 1.2 times the current of its 0.45 V design with the same loads (6 um tail fingers against the 5 um diode),
+and the M slave of div23 at 1.1 times. The triode clock switches of cell 1 were narrowed by a fifth to lighten ck_p
+and ck_n. Short runs at the slow corner showed each of those increases needed and the M master able to stay at its
+design current (section 8).
 
-| Figure       | tt    | slow  | fast  | Unit |
-|--------------|-------|-------|-------|------|
-| count_errors | 0     | 0     | 0     |      |
-| periods      | 41    | 41    | 41    |      |
-| ratio_min    | 23    | 23    | 23    |      |
-| ratio_max    | 24    | 24    | 24    |      |
-| mmd_mw       | 14.0  | 14.5  | 14.7  | mW   |
-| clk_to_q_ps  | 319   | 369   | 278   | ps   |
-| q_to_p_ps    | 301   | 425   | 220   | ps   |
-| p_to_read_ps | 5220  | 5081  | 5319  | ps   |
-| cpu_s_per_ns | 1.38  | 1.36  | 0.95  | s/ns |
+The layout of div23_first must keep the wiring on the nets below short and symmetric, because the slow corner has
+little margin on each of them.
 
-mmd_mw is the supply power of mmd and retime together. clk_to_q_ps runs from the oscillator edge that samples the
-modout of cell 1 to the rising edge of q. q_to_p_ps runs from div_clk to the change of p3 through the toggle flop and
-its buffer. The last read (cell 1) comes clk_to_q_ps before div_clk, so its hold margin is the sum of the two.
-p_to_read_ps runs from that change to the next fall of the modout of cell 4, which comes one clock-to-output delay
-after the earliest read of the next cycle, so the setup margin is that figure less the delay. cpu_s_per_ns depends on
-the load of the shared machine, and a run at one corner takes 5 to 8 minutes.
+| Net                       | Why it is sensitive |
+|---------------------------|---------------------|
+| ck_p, ck_n                | The clock amplifier's swing at 3 GHz is set by its load resistance times an estimated 0.15 pF of switch gates and wire, and its current had to stay at 1.92 mA for the slow corner. |
+| out_p, out_n              | F's output carries the next cell's clock, two NOR inputs and its own hold pair. With the earlier sizing its low level settled only 0.07 V below vref at slow. |
+| modin_n (m2_n)            | Cell 2's modout must reach the M master of cell 1 within two oscillator periods of the edge of out that launched it. |
+| modout_p, modout_n        | The one-period pulse into retime peaked at 50 mV at slow when the clock amplifier was cut to 1.44 mA. |
+| vref                      | The single-ended NOR inputs compare with it, so clock coupling onto vref moves every threshold of the cell. |
+| fm_tl, fs_tl, mm_tl, ms_tl and vss | fm_tl sat at 0.27 to 0.35 V at slow with the earlier sizing, so a drop in the vss wiring pushes the tails toward triode. |
 
-## 5 Other ratios, frequency and bias
+## 6 Results
 
-Short runs of nine periods used the bench deck with the p pattern, the clock or the bias changed. They are not part of
-the sign-off bench. Every run below had no count error except those marked as failing.
+The bench (benches/mmd.py) drives div_p and div_n with a sine through a kit rppd equal to vbuf's divider load and
+25 fF of its wire. The source is set to 0.41 V peak to peak, so that the swing at the cells is the design minimum,
+and the bench fails when the swing it reads at the cells is more than 5 % away from 0.35 V. The cells are loaded as
+in mmd, and div_clk drives a detector flip-flop and the toggle flop that makes p, as in the loop. p alternates 0111
+and 1000, so the ratio alternates 23 and 24, and every period is counted against the p applied. The bias comes from
+the bias cell when the bench's netlist holds it, and otherwise from a bench current of 50 uA at tt mirrored from
+vdd across a kit rppd. The figures below come from the schematics with estimated wire loads.
 
-| p pattern      | Ratios   | Clock     | Bias               | Corners        | Result            |
-|----------------|----------|-----------|--------------------|----------------|-------------------|
-| 0000 and 1111  | 16, 31   | 3.075 GHz | bias cell          | tt, slow, fast | 0 errors          |
-| 0100 and 1100  | 20, 28   | 3.075 GHz | bias cell          | slow           | 0 errors          |
-| 0111 and 1000  | 23, 24   | 3.15 GHz  | bias cell          | slow           | 0 errors          |
-| 0111 and 1000  | 23, 24   | 3.3 GHz   | bias cell          | slow           | fails, modout of cell 1 stays low |
-| 0111 and 1000  | 23, 24   | 3.075 GHz | 70 uA bench sources | slow          | 0 errors          |
-| 0111 and 1000  | 23, 24   | 3.075 GHz | 40 uA bench sources | fast          | 0 errors          |
-| 0111 and 1000  | 23, 24   | 3.075 GHz | 30 uA bench sources | fast          | fails, no output  |
+The table below holds the figures of `signoff sim signoff/nermash.toml mmd --corner tt` (and slow and fast) at
+commit 802eea4, whose netlist holds the branch's bias cell (the beta multiplier, 51 uA at tt, 60 uA at slow and
+48 uA at fast into a cell's diode). The tt run used commit d2e90ac, which differs only in dropping a div_clk edge
+after the run's last clock edge.
 
-The runs with ratios other than 23 and 24, and the run at 3.15 GHz and 3.3 GHz, were made with a latch swing of
-0.38 V before it was raised to 0.45 V. The bias cell delivers 51 uA at tt, 60 uA at slow and 48 uA at fast into a
-cell's diode. The CML swing is the tail current times an rppd load, so it follows the bias current. With the earlier
-0.38 V swing the chain stopped at 0.8 of the nominal current at the fast corner, because the NOR inputs no longer
-steer against vref. At 0.6 of the nominal current the chain still stops with the present 0.45 V swing. With the
-bias cell the bench passes at all three corners, but a cell that holds its swing by a replica loop, as vbuf does, is
-needed before the divider can take the full spread of the bias.
+| Figure        | tt    | slow  | fast  | Unit |
+|---------------|-------|-------|-------|------|
+| count_errors  | 0     | 0     | 0     |      |
+| periods       | 41    | 41    | 41    |      |
+| ratio_min     | 23    | 23    | 23    |      |
+| ratio_max     | 24    | 24    | 24    |      |
+| clock_pp_mv   | 351   | 342   | 357   | mV   |
+| clk_to_q_ps   | 319   | 369   | 278   | ps   |
+| p_to_read_ps  | 5362  | 5340  | 5378  | ps   |
+| q_to_p_ps     | 333   | 464   | 239   | ps   |
+| p_setup_ps    | 5028  | 4876  | 5140  | ps   |
+| p_hold_ps     | 619   | 794   | 499   | ps   |
+| cell1_mw      | 5.36  | 5.38  | 5.65  | mW   |
+| cell2_mw      | 1.96  | 2.03  | 2.06  | mW   |
+| cell3_mw      | 1.97  | 2.05  | 2.07  | mW   |
+| cell4_mw      | 1.98  | 2.06  | 2.08  | mW   |
+| retime_mw     | 3.50  | 3.55  | 3.68  | mW   |
+| mmd_mw        | 14.78 | 15.08 | 15.55 | mW   |
 
-## 6 Design failures
+clk_to_q_ps runs from the oscillator edge that samples the modout of cell 1 to the rising edge of q. q_to_p_ps runs
+from div_clk to the change of p3 through the toggle flop and its buffer. p_setup_ps is the least time from a change
+of p to the next read by any cell, and p_hold_ps the least time from the last read to the change. cell1_mw to
+cell4_mw and retime_mw are the supply power of each cell, without the bias current that its diode takes, and mmd_mw is their sum.
+
+The read window at the slow corner is 5.34 ns, of which the path from div_clk to p takes 0.46 ns. With the bench bias
+of the form k vdd / R (commit 433ac5e, source of 0.40 V) the same bench gave at slow p_to_read_ps 5309, clk_to_q_ps
+422 and cell1_mw 4.16, and the five crossing points are in the note on the divider at the crossings.
+
+The plan gives div23_first 5 mW, each div23 2 mW and retime 4 mW at tt. div23_first takes 5.36 mW at tt and misses
+its share by 7 %, because the slow corner with the bias of the form k vdd / R needs the current (section 5). The
+three div23 cells and retime are inside theirs, and the divider with retime takes 14.8 mW against the plan's 15 mW.
+
+At the slow corner with the bias of the form k vdd / R, the chain counts up to 3.1 GHz and stops at 3.15 GHz, a
+margin of less than 3 % over 3.075 GHz on the schematic. The layout's wiring on the nets of section 5 will take
+part of that, so the extracted cell must be checked at slow before the margin is relied on.
+
+## 7 Other ratios and frequencies
+
+Short runs of the bench deck with the p drivers changed counted every period against the p applied. They used the
+cells of commit 433ac5e with the bench bias of the form k vdd / R and a source of 0.40 V, and are not part of the
+sign-off bench. Their results are listed below. The steps of clock swing and frequency at the five points are in the
+note on the divider at the crossings.
+
+| p pattern      | Ratios | Corners    | Periods each | Count errors |
+|----------------|--------|------------|--------------|--------------|
+| 0000 and 1111  | 16, 31 | slow, fast | 10           | 0            |
+| 0100 and 1100  | 20, 28 | slow, fast | 9            | 0            |
+
+## 8 Design failures
 
 | Failure | Cause | Fix |
 |---------|-------|-----|
 | Cell 1 divided by 2 whatever p was | The first latch used 1 um fingers at 0.13 um, whose halo and narrow-width threshold left the devices far too weak. The hold switch needed 0.9 V of Vgs, the tail node fell to 0.3 V and the off switch stayed on. | Devices widened with 4 um fingers, clock switches made wide enough to keep the tail node near 0.3 to 0.4 V |
 | Clock pair behind NMOS followers stopped at 3 GHz | The followers slewed the gates of the clock pairs at 1.2 V/ns on 240 uA and gave 0.2 V of clock | Followers removed, triode switches at CML level kept |
 | No output with the real vbuf | vbuf gives 0.25 to 0.27 V of swing, and the triode switches need 0.4 V to turn off | A clock amplifier in every cell and in retime |
-| Cell 1 missed modin at the slow corner | M <= modin AND F left one oscillator period for cell 2 to answer, and its answer took longer at 125 C | M <= modin AND NOT F, which gives two periods, with F held high instead of low for the swallow |
+| Cell 1 missed modin at the slow corner | M <= modin AND F left one oscillator period for cell 2 to answer, and its answer took longer at 125 °C | M <= modin AND NOT F, which gives two periods, with F held high instead of low for the swallow |
 | Cell 1 modout stayed low at the slow corner | F fell too slowly on its loaded output to be seen by M within half a period | Output latch of F at 1.5 times the current, output wire estimate 15 fF with 5 fF more in mmd |
-| No output at 0.8 of the nominal bias at the fast corner | The swing follows the tail current (section 5), and 0.3 V was too little for the NOR gates | Latch swing raised from 0.38 V to 0.45 V |
-| No output at 0.6 of the nominal bias | The swing falls to 0.27 V | Open, a swing held by a replica loop is needed |
+| No output at 0.8 of the nominal bias at the fast corner | The swing followed the tail current, and 0.3 V was too little for the NOR gates | Latch swing raised from 0.38 V to 0.45 V, and later a bias of the form k vdd / R that holds it |
+| No modout from cell 1 at the slow corner with a bias of the form k vdd / R and the clock at 0.35 V (cells of commit d199875) | The tails fell to 0.83 of their tt current, the clock amplifier gave only 0.37 V on ck_p, and out_p settled only 0.07 V below vref when F was low, so the M master never saw modin AND NOT F | The stages of cell 1 and the M slave of div23 at 1.2 and 1.1 times their current, cell 1's clock switches narrowed (section 5) |
+| Cell 1 at 5.43 mW and div23 at 2.13 mW at tt after that mend (commit a31802e) | Every tail of both cells had been raised | Only the stages shown to need it kept the increase (commit aab0707) |
+| No div_clk at the slow corner with cell 1's clock amplifier cut to 1.44 mA (commit aab0707, mmd bench with the bench bias) | Its modout pulse peaked at 50 mV differential, too little for retime, although it still crossed zero | Clock amplifier back at 1.92 mA (commit 433ac5e). |
