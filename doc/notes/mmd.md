@@ -140,6 +140,12 @@ At the slow corner with the bias of the form k vdd / R, the chain counts up to 3
 margin of less than 3 % over 3.075 GHz on the schematic. The layout's wiring on the nets of section 5 will take
 part of that, so the extracted cell must be checked at slow before the margin is relied on.
 
+The bias cell of commit 00e7c03 has the form k vdd / R and gives the dividers and retime 60 uA at tt. With it in
+place of the branch's bias cell (netlisted from that commit into a copy of the build), the same bench counted with no
+error at tt and slow. At tt it gave cell1_mw 6.16, cell2_mw to cell4_mw 2.26 to 2.29 and retime_mw 4.01, which is
+17.0 mW in all and over the plan, and a short run of 8 periods at slow counted with no error at 3.3 GHz. The cells
+above are sized for 50 uA at tt, so one of the two increases is enough.
+
 ## 7 Other ratios and frequencies
 
 Short runs of the bench deck with the p drivers changed counted every period against the p applied. They used the
