@@ -289,11 +289,11 @@ T {4 times the bias diode} 290 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R12 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1370 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 1430 0 0 {name=l166 sig_type=std_logic lab=modout_p}
-T {2250 ohm, 0.45 V at 200 uA} 1230 1340 0 0 0.2 0.2 {}
+T {2250 ohm, 0.5 V at 220 uA} 1230 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1460 1400 0 0 {name=R13 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 1370 0 0 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 1430 0 0 {name=l168 sig_type=std_logic lab=modout_n}
-T {2250 ohm, 0.45 V at 200 uA} 1490 1340 0 0 0.2 0.2 {}
+T {2250 ohm, 0.5 V at 220 uA} 1490 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1400 0 0 {name=M34 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 1370 0 0 {name=l169 sig_type=std_logic lab=modout_n}
 C {lab_pin.sym} 1700 1400 0 0 {name=l170 sig_type=std_logic lab=mm_p}
@@ -330,12 +330,12 @@ C {lab_pin.sym} 1960 1600 0 0 {name=l190 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 2000 1630 0 0 {name=l191 sig_type=std_logic lab=ms_tl}
 C {lab_pin.sym} 2000 1600 0 0 {name=l192 sig_type=std_logic lab=vss}
 T {triode switch, wide for a 50 mV drop} 2010 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M40 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M40 l=0.5u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 0 {name=l193 sig_type=std_logic lab=ms_tl}
 C {lab_pin.sym} 1180 1800 0 0 {name=l194 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 1830 0 0 {name=l195 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1800 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {4 times the bias diode} 1230 1740 0 0 0.2 0.2 {}
+T {4 fingers of 5.5u, 1.1 diodes each} 1230 1740 0 0 0.2 0.2 {}
 T {Swallow gate} -60 2290 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R14 w=1u l=17.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l197 sig_type=std_logic lab=vdd}
