@@ -36,19 +36,24 @@ covered until its test runs in CI.
      - A sign-only search at vdd / 2 ends up to one step below the target, so the loop rails.
      - high
      - The search closes the loop on each trial band and reads the vtune window comparator (vcomp).
-     - Not yet covered. The model and the logic bench will sweep targets across every band boundary.
+     - The logic bench's lock_sweep (23.4 to 24.6 in steps of 0.05 on the design plant) and the model bench's lock
+       cases through the RTL at every corner, which include both range ends and a ratio at a band's window edge.
+       The sweep across every band boundary at every corner is not run.
    * - DR-3
      - cal_fail cannot tell an edge output from an impossible ratio.
      - high
      - cal_fail is set only when band 0 leaves vtune above the window or band 15 below it, and the loop is opened.
-     - Not yet covered. The logic bench around the model will run 2.925 GHz at fast, 3.075 GHz at slow, and NDIV
-       19.5 and 27.5.
+     - The logic bench's cases cal_fail_19p5, cal_fail_27p5, cal_fail_above_coverage and cal_fail_below_coverage,
+       and the model bench's lock cases at 23.4 and 24.6 at every corner (row lock_time).
    * - DR-4
      - The first filter crosses at 0.90 MHz, and the bandwidth allocation does not close.
      - high
      - Kvco 64 MHz/V, R1 12.5 k, C1 63 pF, C2 2.6 pF, R3 20 k, C3 0.5 pF in total, and a pump table of 152 to
-       264 uA in 16 uA steps.
-     - Not yet covered. A model unit test of both filters, and the model's bandwidth rows over bands and corners.
+       264 uA in 16 uA steps. After the first loop measured 64 to 112 MHz/V, the codes became a geometric ladder of
+       113 to 206 uA at tt in steps of 8.4 to 9.5 %, and the table is indexed by the output frequency (R3-2).
+     - tests/test_model.py (1.00 MHz with 62.0 deg for the planned filter, 0.903 MHz with 62.4 deg for the first), and
+       the model bench's rows bandwidth_low and bandwidth_high over every band at its window ends and centre and
+       ratios 23.4 to 24.6, with the table's codes, at every corner.
    * - DR-5
      - The MIM step grows 10 % at the slow corner while the varactor's span does not, so the overlap falls to 18 %.
      - high
@@ -58,17 +63,20 @@ covered until its test runs in CI.
      - Phase margin leaves out the sampling delay and the varactors' load on vtune.
      - high
      - C3 is the total on vtune, so the drawn C3 is 0.5 pF less the varactors' share. The model includes the delay.
-     - The vco bench prints cvtune_ff at every corner. The model's pm_min is not yet built.
+     - The model bench measures the drawn C3 and the varactors' capacitance at each corner and includes the
+       measured sampling delay in pm_min_deg (row phase_margin). The row model_overshoot holds the model to the
+       transistors.
    * - DR-7
      - A lock detector with a phase window ignores the bleed offset, so lock never asserts.
      - high
      - The bleed is Icp / 8 from the same code, and the detector uses div_clk counts and the vtune window.
-     - Not yet covered. The logic bench will run the bleed on and off, both table ends and fractions 0.5 and 0.999.
+     - The logic bench's cases lock_bleed_off_half, lock_bleed_off_near_one and pump_code_seven_bleed_toggle (code 7,
+       bleed switched off and on while locked, no lol).
    * - DR-8
      - A new ratio is lost while div_clk is stopped, and a write while locked rails the loop.
      - medium
      - A holding register, PREADY that never waits for div_clk, and a new search on a write while locked.
-     - Not yet covered. Logic bench sequences of two writes with div_clk stopped and writes while locked.
+     - The logic bench's cases reset_divider_stopped, ndiv_during_search_and_locked and restart_and_manual_band.
    * - DR-9
      - The whole transistor loop takes 14 to 30 minutes a corner, and choosing its form by seconds at run time would
        make CI depend on the machine.
@@ -81,14 +89,13 @@ covered until its test runs in CI.
      - div_clk can reach 165 MHz on the first search step.
      - medium
      - The flow also times div_clk at 6.0 ns on the fast Liberty.
-     - Not yet covered. The flow bench's slack.
+     - Not yet covered. The flow is not built and stands in signoff/pending.
 
 2 Second review
 ===============
 
 A second reading of the plan found the cases below. Each was worked by arithmetic or by the shortest simulation that
-shows it. The cases about logic that is not yet built are rules in doc/control_logic.rst and open items in
-signoff/pending.
+shows it. The rules for the logic are in doc/control_logic.rst.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -107,8 +114,8 @@ signoff/pending.
    * - R2-2
      - A phase error of a few ns after release drives vtune out of the window within a few reference cycles, so the
        search takes phase acquisition for a wrong band.
-     - The search ignores vcomp until phase acquisition is over, and the search time is budgeted within 10 us.
-     - Not built yet (logic). Listed in signoff/pending.
+     - The search ignores vcomp for 600 ns after each release and rejects a band only after 40 cycles outside.
+     - Built. The logic bench's cases phase_error_late_4ns and phase_error_early_4ns keep band 7.
    * - R2-3
      - The routed logic's clock tree and output delay could push p past the read window of the last cell at slow.
      - The read window is a whole divider cycle (section DR-1), so the delay of the routed logic only has to stay
@@ -118,8 +125,153 @@ signoff/pending.
      - With the bleed off, divider edges wander by two oscillator periods around the sampling edge, so exact window
        counts of 64 seldom come four times in a row.
      - Each window accepts 63 to 65, and four consecutive windows must total 256 plus or minus 1.
-     - Not built yet (logic). Listed in signoff/pending.
+     - Built. The logic bench's bleed-off cases lock.
    * - R2-5
      - A second ratio written before lock keeps the band of the first, so the loop rails with no flag.
      - Every accepted NDIV write, in any enabled state, restarts the search once the last ratio is acknowledged.
-     - Not built yet (logic). Listed in signoff/pending.
+     - Built. The logic bench's case ndiv_during_search_and_locked.
+
+3 Review of the first loop
+==========================
+
+The netlists, benches and waveforms of the first loop were read again, and each fault below was run at one corner
+before it was mended at its cause. Every figure comes from the schematic with estimated wire loads, and the runs that
+cover each case are named in the last column.
+
+.. list-table:: Review of the first loop
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - At ss, 1.14 V, -40 C the tank swing fell to 0.42 to 0.59 V, the divider clock to 0.24 to 0.30 V, band 0's gain
+       collapsed from 108 to 14 MHz/V between 0.6 and 0.9 V, and outbuf did not toggle with the corrector off. At ff,
+       1.14 V, 125 C the collectors saturated. The tail and the CML stages followed the beta multiplier.
+     - high
+     - The tank and the CML stages (vbuf, the divider cells, retime) take vdd / 4 over rppd, the same resistor type as
+       their loads, so each CML swing is a fixed share of vdd. The divider cells are sized for that form and counted at
+       the design minimum clock of 0.35 V. outbuf's starved stage runs at eight units.
+     - vco bench row vbuf_clock_swing and mmd_count at every corner, dcc row duty_cycle_cold_drive, and the five
+       points of doc/notes/crossings.md. The tank swing still moves by more than 25 % at slow, fast and the cold
+       crossing, which is listed there.
+   * - R3-2
+     - With the measured Kvco of 64 to 112 MHz/V the loop crossed at 1.24 to 1.31 MHz, and a table indexed by the bank
+       code alone cannot follow a gain that goes with the output frequency.
+     - high
+     - The pump codes are a geometric ladder of 113 to 206 uA at tt, and the table is indexed by the output frequency,
+       which the logic knows from NDIV. The codes come from the model bench at tt through benches/icp_table.py.
+     - Model bench rows bandwidth_low, bandwidth_high and phase_margin at every corner.
+   * - R3-3
+     - vcomp's thresholds follow vdd, so adjacent bands overlapped by about 1.06 steps inside the window at slow, and
+       a target in the gap has no band that holds vtune inside it.
+     - high
+     - The bank's steps were evened and the comparator's pairs enlarged. The vco bench measures the overlap between
+       vcomp's own thresholds, less the largest offset of five fixed-seed samples, and prints the thresholds, which the
+       model's search uses.
+     - vco bench row vcomp_window_overlap (at least 10 %) at every corner.
+   * - R3-4
+     - The reference spur was measured with cp_out at vdd / 2 only, where the UP and DN mismatch and the dummy
+       branch's charge sharing are least.
+     - medium
+     - The pump bench measures the currents, the offset and the spur at vtune 0.35, 0.6 and 0.85 V with the gain at the
+       same vtune, and keeps the worst.
+     - Rows ref_spur, ref_spur_mismatch and pump_offset.
+   * - R3-5
+     - pump.py held Kvco and the varactors' capacitance per corner, and loop.py the preset bands, vtune and the
+       varactors' share, all typed from earlier runs.
+     - medium
+     - The pump bench runs its own oscillator (bands 0 and 15) at the three vtune points. The loop bench takes its
+       presets from the model stage's measurements of the same run.
+     - pump bench at every corner (kvco and cvtune figures), loop bench figures preset_band and preset_error_mhz.
+   * - R3-6
+     - The highest frequency at slow was 0.7 % above 3.075 GHz and the lowest at fast 0.8 % below 2.925 GHz, too thin
+       for a drawn tank.
+     - medium
+     - The bank was re-centred. doc/notes/vco_corner_coverage.md gives the margins at each corner and names the limit
+       that binds.
+     - vco bench rows tuning_low, tuning_high and band_overlap at every corner.
+   * - R3-7
+     - At slow, four mismatch samples of the corrector still drifted by -0.35 to -0.65 % in the last 50 ns.
+     - medium
+     - The duty cycle is read after 1500 periods, about twice the slowest sample's settling, and the drift over the 150
+       periods before it is printed and held.
+     - Rows duty_cycle, duty_cycle_mismatch, duty_drift and duty_drift_mismatch.
+   * - R3-8
+     - vbuf's swing was an interface that nothing held, and every divider bench drove its cells at a typed swing.
+     - medium
+     - The design minimum clock of 0.35 V each side is stated once in doc/notes/mmd.md. The vco bench holds vbuf to it,
+       and the mmd bench drives the cells at it and fails when the swing that it reads at the cells is off by 5 %.
+     - vco bench row vbuf_clock_swing, mmd bench figure clock_pp_mv and row mmd_count.
+   * - R3-9
+     - make run failed after 9 minutes, because signoff sim exits 1 while rows of the bench are open, and the plot was
+       never drawn.
+     - medium
+     - The target draws the plot whenever the settling waveform exists and fails when the bench did not reach its last
+       figure.
+     - make run in a fresh clone (doc/notes/loop.md, section 13).
+   * - R3-10
+     - At fast, band 15 and vtune 0.603 V, the .ic on the tank stopped the open-loop run at its first time point.
+     - medium
+     - The .ic is gone, and a 1 mA, 50 ps current kick from the bench starts the tank from its own operating point. The
+       loop stage starts the whole deck at 2.925 and 3.075 GHz at every corner.
+     - Row loop_start.
+   * - R3-11
+     - The fitted divider delay was read modulo one oscillator period and clamped at 1 ps at slow.
+     - low
+     - The delay is measured from the oscillator edge that ends the counted period, and the bench fails rather than
+       clamp.
+     - Loop bench figure div_delay_ps at every corner.
+   * - R3-12
+     - The slow loop run printed 192 time reversals of the Icarus shim.
+     - low
+     - The count is printed per run beside the count and sign figures of the same run.
+     - Loop bench figures settle_time_reversals and cosim_time_reversals, beside count_errors and wrong_sign.
+
+4 Review of the work after the first loop
+=========================================
+
+A reading of the plan for the logic, the model and the corners found the cases below before that work was built.
+
+.. list-table:: Review of the work after the first loop
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-11
+     - The logic bench asked for cal_fail at 2.925 GHz at fast and 3.075 GHz at slow, which are in range and covered.
+     - high
+     - Both must lock at every corner. cal_fail is tested with ratios 19.5 and 27.5 and targets just outside the
+       plant's coverage.
+     - The model bench's lock cases at every corner (row lock_time) and the logic bench's cal_fail cases.
+   * - DR-12
+     - A pump table indexed by the bank code alone cannot hold the bandwidth over corners.
+     - high
+     - The table is indexed by the output frequency (R3-2).
+     - Model bench rows bandwidth_low, bandwidth_high and phase_margin over every band at every corner.
+   * - DR-13
+     - Adjacent bands barely overlap inside vcomp's window at slow.
+     - high
+     - As R3-3.
+     - vco bench row vcomp_window_overlap at every corner.
+   * - DR-14
+     - The 1.2 us settling run ended before the slow closed-loop pole had died out, and a tolerance near the undershoot
+       made the settling time jump.
+     - high
+     - The settling run lasts 1.5 times the model's settling time at the corner, and both settling times are read where
+       the error stays within 3 % of the run's first error, on the smooth tail.
+     - Rows model_settling and model_overshoot.
+   * - DR-15
+     - Corner figures would have been typed into the logic bench's plant, and vbuf's swing into the layout bench.
+     - medium
+     - The corner lock cases run the RTL around the model inside the model bench. The logic bench's plant is the design's
+       own values (tests/cases/plant_design.json). vbuf's least swing is a row of the vco bench, and divider benches
+       drive at the design minimum.
+     - Row lock_time, the logic bench, row vbuf_clock_swing and the mmd bench's clock_pp_mv.
