@@ -177,7 +177,7 @@ C {lab_pin.sym} 20 810 0 0 {name=l58 sig_type=std_logic lab=ib_vco}
 C {lab_pin.sym} -20 780 0 0 {name=l59 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 20 750 0 0 {name=l60 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 780 0 0 {name=l61 sig_type=std_logic lab=vdd}
-T {5 x MQ for 50 uA at tt, tank and CML tails} 40 820 0 0 0.2 0.2 {}
+T {5 x MQ for 50 uA at tt, tank and vbuf} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 780 0 0 {name=MO1
 l=1u
 w=10u
@@ -192,8 +192,8 @@ C {lab_pin.sym} 320 750 0 0 {name=l64 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 780 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 780 0 0 {name=MO2
 l=1u
-w=10u
-ng=10
+w=12u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -204,8 +204,8 @@ C {lab_pin.sym} 620 750 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 780 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 0 {name=MO3
 l=1u
-w=10u
-ng=10
+w=12u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -216,8 +216,8 @@ C {lab_pin.sym} 920 750 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 780 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 780 0 0 {name=MO4
 l=1u
-w=10u
-ng=10
+w=12u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -228,8 +228,8 @@ C {lab_pin.sym} 1220 750 0 0 {name=l76 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 780 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 780 0 0 {name=MO5
 l=1u
-w=10u
-ng=10
+w=12u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -240,8 +240,8 @@ C {lab_pin.sym} 1520 750 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 780 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MO6
 l=1u
-w=10u
-ng=10
+w=12u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -250,6 +250,7 @@ C {lab_pin.sym} 20 1070 0 0 {name=l82 sig_type=std_logic lab=ib_retime}
 C {lab_pin.sym} -20 1040 0 0 {name=l83 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 20 1010 0 0 {name=l84 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1040 0 0 {name=l85 sig_type=std_logic lab=vdd}
+T {6 x MQ for 60 uA at tt, so the dividers keep 51 uA at slow} 640 820 0 0 0.2 0.2 {}
 T {10 x MP1 for 50 uA, beta-multiplier outputs from here} 340 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1040 0 0 {name=MO7
 l=1u
