@@ -27,13 +27,13 @@ The tank and every CML stage now take vdd / 4 over rppd from the bias cell (bias
 the cold crossing, +18 % at fast and +6 % at the hot crossing, against -45 % and +65 % for the beta multiplier. vbuf's
 swing target was raised to 0.40 vdd and its input pair widened, so the divider clock holds at least 0.35 V wherever
 the tank is smallest (vco_vbuf_swing.md). The same three cases give the figures below (vco bench, schematic, commit
-96d2f78), and crossings_osc.md has every figure of the five points.
+00e7c03), and crossings_osc.md has every figure of the five points.
 
 | Case                   | Tank swing (V pp, differential) | VCO power (mW) | ck_p, ck_n least (V) | Lowest tank node (V) |
 |------------------------|----------------------------------|----------------|----------------------|----------------------|
-| tt                     | 0.834 to 1.222                   | 4.84           | 0.462                | 0.855                |
-| Slow and cold          | 0.556 to 0.840                   | 3.43           | 0.409                | 0.896                |
-| Fast and hot, low vdd  | 1.027 to 1.466                   | 5.27           | 0.434                | 0.740                |
+| tt                     | 0.833 to 1.222                   | 4.84           | 0.456                | 0.853                |
+| Slow and cold          | 0.556 to 0.840                   | 3.43           | 0.404                | 0.899                |
+| Fast and hot, low vdd  | 1.027 to 1.466                   | 5.27           | 0.428                | 0.736                |
 
 The collectors no longer saturate at fast and hot, and the divider clock at slow and cold is above the cells' minimum.
 The tank swing still moves by -33 % at slow and cold and by +40 % at the fast corner, because the coil is not rppd and

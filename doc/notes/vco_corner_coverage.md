@@ -68,16 +68,19 @@ centred. The changes are listed below.
 | MVN1, MVN2               | 14 µm                | 15 µm                |
 | CF                       | 34.4 µm              | 33.9 µm              |
 
-The results are listed below (vco bench, schematic, commit 96d2f78).
+The results are listed below (vco bench, schematic, commit 00e7c03).
 
 | Corner | Lowest (GHz) | Highest (GHz) | Lowest under 2.925 GHz (%) | Highest over 3.075 GHz (%) | Least overlap (%) | Overlap inside the window (%) | Gain, band 7 (MHz/V) | Capacitance on vtune (fF) |
 |--------|--------------|---------------|----------------------------|----------------------------|-------------------|-------------------------------|----------------------|---------------------------|
-| tt     | 2.7493       | 3.2631        | 6.0                        | 6.1                        | 60.7              | 29.5                          | 84.7                 | 410.5                     |
-| slow   | 2.6343       | 3.1278        | 9.9                        | 1.7                        | 42.4              | 10.7                          | 74.5                 | 391.1                     |
-| fast   | 2.8811       | 3.4100        | 1.5                        | 10.9                       | 82.7              | 49.1                          | 97.0                 | 441.8                     |
+| tt     | 2.7495       | 3.2634        | 6.00                       | 6.13                       | 60.7              | 29.5                          | 84.7                 | 410.6                     |
+| slow   | 2.6345       | 3.1281        | 9.93                       | 1.73                       | 42.5              | 10.6                          | 74.5                 | 391.2                     |
+| fast   | 2.8814       | 3.4104        | 1.49                       | 10.91                      | 82.3              | 49.1                          | 97.0                 | 441.3                     |
 
-Both ends now hold 1.5 %, with no spare at fast (2.8811 GHz) and little in the window overlap at slow. The cost is
-about 8 % more gain at every band and 27 fF more capacitance on vtune at tt, 442 fF at fast. C3 is 0.5 pF in total,
+The slow end holds 1.7 %. The fast end reached 2.8811 GHz (1.50 %) with the divider cells at 50 µA, and 2.8814 GHz
+(1.49 %) once they took 60 µA (bias.md), which is 0.3 MHz short of the margin. The overlap inside the window at slow
+is 10.6 %, so the sizes leave room for neither a larger step nor a smaller span. A fixed capacitor 0.3 % larger in
+area would move both ends down by about 0.1 % and close the gap at fast, and it was not run. The cost of the change is
+about 8 % more gain at every band and 26 fF more capacitance on vtune at tt, 441 fF at fast. C3 is 0.5 pF in total,
 so the drawn C3 of the filter must shrink to what remains at the corner where the varactors are largest.
 
 A way to gain range without a larger step is to make the fixed capacitance less sensitive to the corner. The kit's

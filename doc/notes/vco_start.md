@@ -14,7 +14,7 @@ as 4kT / 230 Ω over the 25 GHz bandwidth of a seeded trrandom source with 20 ps
 
 ## 2 Results
 
-The start times are listed below (vco bench, schematic, commit 96d2f78).
+The start times are listed below (vco bench, schematic, commit 00e7c03).
 
 | Corner | osc_start_s (ns) |
 |--------|------------------|
@@ -22,5 +22,5 @@ The start times are listed below (vco bench, schematic, commit 96d2f78).
 | slow   | 19.5             |
 | fast   | 8.2              |
 
-The bias cell's own start from en is not part of this figure. ib_vco takes 101 to 149 ns over the three corners to
+The bias cell's own start from en is not part of this figure. ib_vco takes 107 to 155 ns over the three corners to
 reach 90 % of its settled value (bias.md), and with the shared en of the IP the oscillator starts that much later.

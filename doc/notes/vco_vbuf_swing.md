@@ -38,14 +38,14 @@ instead of 2 ns. At the slow corner the tank swing falls to 0.61 V peak to peak 
 The divider buffer drives its loads through 109 Ω units with 4.4 mA at tt, and its input pair is 96 µm wide. The
 pair's gate capacitance adds an estimated 30 fF across the tank, so the fixed tank capacitor was trimmed from 34.7 µm to
 34.4 µm square. The output buffer uses four units in series at a quarter of the current, because outbuf's
-AC-coupled input is light. The final cell gives the swings below (vco bench, schematic, commit 96d2f78).
+AC-coupled input is light. The final cell gives the swings below (vco bench, schematic, commit 00e7c03).
 
 | Corner | ck_p, ck_n least (V) | out_p, out_n least (V) | High level (V) | Power (mW) |
 |--------|----------------------|------------------------|----------------|------------|
-| tt     | 0.462                | 0.432                  | 1.195          | 7.32       |
-| slow   | 0.358                | 0.314                  | 1.124          | 5.87       |
-| fast   | 0.510                | 0.497                  | 1.261          | 8.81       |
+| tt     | 0.456                | 0.432                  | 1.192          | 7.32       |
+| slow   | 0.354                | 0.314                  | 1.120          | 5.87       |
+| fast   | 0.503                | 0.497                  | 1.258          | 8.82       |
 
 Note that vbuf now takes 7.3 mW at tt against its 6 mW budget, which the total of 90 mW absorbs. The least swing
-is always on band 14 or 15, where the tank swing is smallest, and at slow it leaves only 8 mV above the divider's
+is always on band 14 or 15, where the tank swing is smallest, and at slow it leaves only 4 mV above the divider's
 minimum. The figures at the crossings are in crossings_osc.md.

@@ -35,16 +35,16 @@ With the pairs of section 2 the first bench run at tt gave an upper threshold th
 samples (schematic, seeds 1 and 2, scratch run of the bench's own decks). Every device of both amplifiers was then
 given four times its gate area at the same W/L: the NMOS pairs and loads 2 µm by 2 µm, and the PMOS pairs and loads
 16 µm by 1 µm. The thresholds at tt moved by less than 1 mV, and the offset halved. The results are listed below (vco bench, schematic,
-commit 96d2f78).
+commit 00e7c03).
 
 | Corner | Lower (V) | Upper (V) | Largest offset, 5 samples (mV) | Least overlap inside the window (%) |
 |--------|-----------|-----------|--------------------------------|-------------------------------------|
 | tt     | 0.3537    | 0.8436    | 8.06                           | 29.5                                |
-| slow   | 0.3352    | 0.7996    | 7.56                           | 10.7                                |
+| slow   | 0.3352    | 0.7996    | 7.56                           | 10.6                                |
 | fast   | 0.3736    | 0.8843    | 8.28                           | 49.1                                |
 
 The offset comes from the upper comparator at every corner. The window overlap is least between bands 0 and 1 at tt
 and slow, where the step is largest. Evening the bank's steps (vco_corner_coverage.md, section 4) raised it at tt from
 26.1 % to 34.8 % and left 15.3 % at slow, and the larger step that the end margins need then took the slow figure to
-10.7 %. That is the least margin of any oscillator row, so a change that shrinks the varactors' span against the step
+10.6 %. That is the least margin of any oscillator row, so a change that shrinks the varactors' span against the step
 or widens the offset must be checked against this row first.
