@@ -16,8 +16,8 @@ against the grown MIM step, by about 1.15 in the ratio of span to step.
 ## 3 Fix
 
 The bank LSB was enlarged to 8 µm by 8 µm, with the other bits scaled by area, and the varactors to 38 µm of PMOS and
-14 µm of NMOS per side. The fixed capacitor was trimmed to 34.7 µm by 34.7 µm to centre the range. The results are listed
-below, for vtune 0.3 to 0.9 V and all 16 bands.
+14 µm of NMOS per side. The fixed capacitor was trimmed to 34.7 µm by 34.7 µm to centre the range. The results are
+listed below, for vtune 0.3 to 0.9 V and all 16 bands.
 
 | Corner | Lowest (GHz) | Highest (GHz) | Least overlap (%) |
 |--------|--------------|---------------|-------------------|
@@ -26,36 +26,35 @@ below, for vtune 0.3 to 0.9 V and all 16 bands.
 | fast   | 2.902        | 3.390         | 79.6              |
 
 The cost is a gain of about 78 MHz/V at 3.0 GHz and tt against the planned 64 MHz/V, and about 0.38 pF of varactor
-capacitance on vtune. Bands 3 and 4 overlapped least at tt and slow because the step that sets bit 2 and clears
-bits 0 and 1 was about 6 % larger than its neighbours. Shrinking C2P and C2N alone does not help, because the excess moves to the step from band
-7 to band 8. With C2P and C2N at 15.6 µm the least overlap at slow fell to 15.2 %, so they were restored to 16 µm.
-Section 4 shrinks C2 and C3 together.
+capacitance on vtune. Bands 3 and 4 overlapped least at tt and slow because the step that sets bit 2 and clears bits 0
+and 1 was about 6 % larger than its neighbours. Shrinking C2P and C2N alone does not help, because the excess moves to
+the step from band 7 to band 8. With C2P and C2N at 15.6 µm the least overlap at slow fell to 15.2 %, so they were
+restored to 16 µm. Section 4 shrinks C2 and C3 together.
 
 ## 4 Uneven steps
 
 The steps at vtune 0.6 V fell smoothly from band 0 to band 15, except where bit 2 or bit 3 was set and the bits below
 it cleared. At tt the step from band 3 to band 4 was 32.7 MHz against 31.7 and 29.8 MHz beside it, 6.4 % above the
-mean of its neighbours, and the steps from band 7 to 8 and from band 11 to 12 were 6.1 % and 6.5 % above theirs.
-Those three pairs overlapped least (57.1 % at tt, band 3). The steps that set bit 1 were within 0.3 % of their
-neighbours. C2 was therefore 1.6 % too large against C0 and C1, and C3 1.6 % too large against the three bits below
-it. Both were reduced in area by 1.6 % (C2P and C2N from 16 µm to 15.87 µm, C3P and C3N from 22.6 µm to 22.42 µm),
-after which the steps fall from 33.7 to 22.7 MHz without a jump and the least overlap rose to 67.1 % at tt, 48.5 % at
-slow and 88.7 % at fast, always at band 0. These figures are from the vco bench on the schematic, before and after
-that change alone.
+mean of its neighbours, and the steps from band 7 to 8 and from band 11 to 12 were 6.1 % and 6.5 % above theirs. Those
+three pairs overlapped least (57.1 % at tt, band 3). The steps that set bit 1 were within 0.3 % of their neighbours.
+C2 was therefore 1.6 % too large against C0 and C1, and C3 1.6 % too large against the three bits below it. Both were
+reduced in area by 1.6 % (C2P and C2N from 16 µm to 15.87 µm, C3P and C3N from 22.6 µm to 22.42 µm), after which the
+steps fall from 33.7 to 22.7 MHz without a jump and the least overlap rose to 67.1 % at tt, 48.5 % at slow and 88.7 %
+at fast, always at band 0. These figures are from the vco bench on the schematic, before and after that change alone.
 
 ## 5 Margins at the ends of the range
 
 With 20 fF of estimated wire on each tank side, the range reached 3.094 GHz at slow and 2.899 GHz at fast after the
 change of section 4, only 0.6 % above 3.075 GHz and 0.9 % below 2.925 GHz. A drawn tank adds tens of femtofarads, so
 each end needs at least 1.5 %, which is 3.121 GHz at slow and 2.881 GHz at fast. The slow corner shifted the highest
-frequency by -4.2 % from tt and the fast corner the lowest by +4.8 %, so the range at tt has to span 3.258 over
-2.749 GHz, 9.6 % more in log terms than the 3.229 over 2.766 GHz it had.
+frequency by -4.2 % from tt and the fast corner the lowest by +4.8 %, so the range at tt has to span 3.258 over 2.749
+GHz, 9.6 % more in log terms than the 3.229 over 2.766 GHz it had.
 
 The four-bit bank gives more range only with a larger step. A step 10.6 % larger alone would have cut the least
 overlap at slow from 48.5 % to about 34 %, which still meets band_overlap, but it would have cut the overlap inside
 vcomp's window at slow from 15.3 % to about 4 %, below the 10 % of the row vcomp_window_overlap. The window overlap
-therefore binds. The varactors were enlarged with the bank, and the fixed capacitor trimmed to keep the range
-centred. The changes are listed below.
+therefore binds. The varactors were enlarged with the bank, and the fixed capacitor trimmed to keep the range centred.
+The changes are listed below.
 
 | Device                   | Before               | After                |
 |--------------------------|----------------------|----------------------|
@@ -80,12 +79,12 @@ The slow end holds 1.7 %. The fast end reached 2.8811 GHz (1.50 %) with the divi
 (1.49 %) once they took 60 µA (bias.md), which is 0.3 MHz short of the margin. The overlap inside the window at slow
 is 10.6 %, so the sizes leave room for neither a larger step nor a smaller span. A fixed capacitor 0.3 % larger in
 area would move both ends down by about 0.1 % and close the gap at fast, and it was not run. The cost of the change is
-about 8 % more gain at every band and 26 fF more capacitance on vtune at tt, 441 fF at fast. C3 is 0.5 pF in total,
-so the drawn C3 of the filter must shrink to what remains at the corner where the varactors are largest.
+about 8 % more gain at every band and 26 fF more capacitance on vtune at tt, 441 fF at fast. C3 is 0.5 pF in total, so
+the drawn C3 of the filter must shrink to what remains at the corner where the varactors are largest.
 
-A way to gain range without a larger step is to make the fixed capacitance less sensitive to the corner. The kit's
-MIM capacitance rises 10 % at the slow corner while thin-oxide MOS capacitance falls about 3 % there, because the
-oxide is 4 % thicker (an AC run of a 240 µm by 0.26 µm sg13_lv_nmos in inversion against a 30 µm MIM square at 3 GHz,
-scratch deck, not in CI). Moving a sixth of the tank capacitance from CF into inverted NMOS would shrink the corner
-shift by about 1.2 % at each end. It was not taken, because the kit's RF model (rfmode=1) gives that device a Q of
-1.6 at 3 GHz and the quasi-static model a Q of over 300, and the runs here cannot tell which is right.
+A way to gain range without a larger step is to make the fixed capacitance less sensitive to the corner. The kit's MIM
+capacitance rises 10 % at the slow corner while thin-oxide MOS capacitance falls about 3 % there, because the oxide is
+4 % thicker (an AC run of a 240 µm by 0.26 µm sg13_lv_nmos in inversion against a 30 µm MIM square at 3 GHz, scratch
+deck, not in CI). Moving a sixth of the tank capacitance from CF into inverted NMOS would shrink the corner shift by
+about 1.2 % at each end. It was not taken, because the kit's RF model (rfmode=1) gives that device a Q of 1.6 at 3 GHz
+and the quasi-static model a Q of over 300, and the runs here cannot tell which is right.
