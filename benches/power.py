@@ -7,14 +7,25 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import blocks  # noqa: E402
 import loop  # noqa: E402
-from nermash import raw, supply, tuning  # noqa: E402
+from nermash import model, raw, supply, tuning  # noqa: E402
 
 N_INT, FRAC = 24, 0
-# band and vtune for 3.0 GHz, from the vco bench at tt
-PRESET = {"tt": {"band": 7, "vtune": 0.734, "icp": 3}}
-KVCO_GUESS = 78e6
 T_AVERAGE = 2 * loop.T_REF
+
+# vcomp's design thresholds as fractions of vdd; only the centre of the window is used here
+WINDOW = (0.29, 0.71)
+
+
+def start_for(env, folder, target):
+    """Band, vtune and pump code for the target, from this run's own sweep of the bands."""
+    plateaus, table, seconds = blocks.tuning_run(env, folder)
+    params = {"curves": blocks.band_curves(plateaus, table),
+              "vcomp_low_v": WINDOW[0] * env["vdd"], "vcomp_high_v": WINDOW[1] * env["vdd"]}
+    band, vtune = loop.preset(params, target)
+    slope = loop.curve_slope(params, band, vtune)
+    return {"band": band, "vtune": vtune, "icp": model.table_code(N_INT + FRAC / 2**24)}, slope, seconds
 
 
 def main():
@@ -22,10 +33,10 @@ def main():
 
     # one open-loop run to find vtune for 3.0 GHz, then the loop closed for six reference periods
     target = N_INT / loop.T_REF
-    start = PRESET[env["corner"]]
+    start, slope, seconds = start_for(env, folder, target)
     found = loop.open_loop(folder, env, start, N_INT, FRAC)
-    seconds = found["seconds"]
-    vtune = start["vtune"] + (target - found["frequency"]) / KVCO_GUESS
+    seconds += found["seconds"]
+    vtune = start["vtune"] + (target - found["frequency"]) / slope
     ref_delay, release = loop.reference_for(found["divider"], found["ref_delay"], loop.T_RELEASE, 0.0)
     stop = release + 4 * loop.T_REF
     path = loop.deck(folder, env, start, release, ref_delay, vtune, stop, N_INT, FRAC,
@@ -43,6 +54,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (loop.LoopFailure, ValueError, KeyError) as error:
+    except (loop.LoopFailure, blocks.BlockError, ValueError, KeyError) as error:
         print(f"power: {error}", file=sys.stderr)
         sys.exit(1)
