@@ -79,8 +79,14 @@ pytest:
 signoff: all
 	signoff run $(CONFIG)
 
+# each bench prints its own processor time as cpu_s, read back here from the run's logs
 test: all pytest
-	signoff run $(CONFIG); status=$$?; echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+	signoff run $(CONFIG); status=$$?; \
+	echo "---- processor seconds of each bench run ----"; \
+	for log in $$(find $(BUILD)/signoff/nermash/spec -name command.log | sort); do \
+	    echo "$${log#$(BUILD)/signoff/nermash/spec/} $$(grep -m1 '^cpu_s = ' $$log || echo 'no cpu_s printed')"; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from nermash import mash  # noqa: E402
+from nermash.bench import processor_seconds  # noqa: E402
 import logic_lock  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "plant_design.json"
@@ -150,3 +151,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print(f"cpu_s = {processor_seconds():.1f}")

@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from nermash.bench import processor_seconds  # noqa: E402
 from nermash import count, model, phase, raw, tuning  # noqa: E402
 
 # ---- frequency plan of the run ----
@@ -571,6 +572,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {processor_seconds():.1f}")
     except (LoopFailure, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

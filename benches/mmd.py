@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from nermash.bench import processor_seconds  # noqa: E402
 from nermash import count  # noqa: E402
 from nermash.bench import has_cell  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
@@ -259,3 +260,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print(f"cpu_s = {processor_seconds():.1f}")

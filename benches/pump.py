@@ -13,6 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import vco  # noqa: E402
+from nermash.bench import processor_seconds  # noqa: E402
 from nermash import spur, tuning  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import read_wave  # noqa: E402
@@ -35,12 +37,8 @@ T_OSC_START = 3e-9
 T_BAND      = 2e-9
 T_SETTLE    = 0.8e-9
 T_MEASURE   = 2.4e-9
-T_OSC_STEP  = 6e-12
 
-# ---- oscillator loads beyond the next stages, farads ----
-CELL2_CLOCK = 25e-15
-PFD_INPUT   = 10e-15
-CLOCK_OUT   = 100e-15
+# The oscillator runs in the vco bench's own deck, with its loads and time step.
 
 # ---- offset sweep, div behind ref, seconds ----
 DELAYS      = [-0.6e-9, 0.6e-9, 1.6e-9]
@@ -129,80 +127,17 @@ def tuning_schedule():
     return plateaus, bits, tune, time
 
 
-def pwl(points, scale=""):
-    body = " ".join(f"{t:.4e} {{{v}{scale}}}" if scale else f"{t:.4e} {v:.4f}" for t, v in points)
-    return f"pwl({body})"
-
-
-def tuning_deck(netlist_header, netlist, wave, bits, tune, stop, vdd):
-    lines = header("pump bench oscillator gain", netlist_header, netlist)
-    lines += [
-        f".include {ROOT / 'spice' / 'coil_pi.sp'}",
-        "vvco vdd_vco 0 {vdd}",
-        "vvdd vdd 0 {vdd}",
-        "ven en_src 0 {vdd}",
-        "ren en_src en 1k",
-        "",
-        "* bias",
-        "xbias vdd 0 en ib_vco ib_vbuf ib_div1 ib_div2 ib_div3 ib_div4 ib_retime ib_outbuf ib_dcc ib_vcomp bias",
-        "rib2 ib_div2 0 10k",
-        "rib3 ib_div3 0 10k",
-        "rib4 ib_div4 0 10k",
-        "ribd ib_dcc 0 10k",
-        "ribc ib_vcomp 0 10k",
-        "",
-        "* band and tuning inputs",
-    ]
-    for bit in range(4):
-        lines += [f"vb{bit} b{bit}_src 0 {pwl(bits[bit], '*vdd')}", f"rb{bit} b{bit}_src b{bit} 1k"]
-    lines += [
-        f"vt vtune 0 {pwl(tune)}",
-        "",
-        "* oscillator and tank",
-        "xcoil tank_p tank_n vdd_vco coil_pi",
-        "xvco vdd_vco 0 en ib_vco vtune b0 b1 b2 b3 tank_p tank_n vco",
-        "xvbuf vdd 0 ib_vbuf tank_p tank_n div_p div_n out_p out_n vbuf",
-        "",
-        "* next stages",
-        "xdiv vdd 0 ib_div1 div_p div_n 0 vdd 0 dout_p dout_n dmod_p dmod_n div23_first",
-        f"cdo1 dout_p 0 {CELL2_CLOCK}",
-        f"cdo2 dout_n 0 {CELL2_CLOCK}",
-        "xret vdd 0 ib_retime dmod_p dmod_n div_p div_n div_clk retime",
-        f"cq div_clk 0 {PFD_INPUT}",
-        "vthr vthr_src 0 {vdd/2}",
-        "rthr vthr_src vthr 10k",
-        "cthr vthr 0 1p",
-        "xout vdd 0 ib_outbuf out_p out_n vthr clk_out outbuf",
-        f"cout clk_out 0 {CLOCK_OUT}",
-        "",
-        "* a small offset held on the tank during the operating point starts the oscillator",
-        f".ic v(tank_p)={vdd + 0.004:.4f} v(tank_n)={vdd - 0.004:.4f}",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(tank_p) v(tank_n) i(vt)",
-        f"tran {T_OSC_STEP:.3e} {stop:.4e} 0 {T_OSC_STEP:.3e}",
-        f"wrdata {wave} v(tank_p) v(tank_n) i(vt)",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
 def oscillator(folder, netlist_header, netlist, vdd):
     """Gain of the band of largest gain and the capacitance on vtune, at each point of VTUNE."""
     plateaus, bits, tune, stop = tuning_schedule()
-    wave_path = folder / "pump_tuning.txt"
-    ngspice(folder, "pump_tuning", tuning_deck(netlist_header, netlist, wave_path, bits, tune, stop, vdd))
-    wave = read_wave("pump", wave_path, 4)
+    ngspice(folder, "pump_tuning", vco.deck(netlist_header, netlist, folder, bits, tune, stop, vdd))
+    wave = read_wave("pump", folder / "vco_wave.txt", 10)
     time = wave[:, 0]
     if time[-1] < 0.999 * stop:
         sys.exit(f"pump: oscillator run stopped at {time[-1]:.3e} s of {stop:.3e} s")
     tank = wave[:, 1] - wave[:, 2]
-    charge = np.concatenate(([0.0], np.cumsum(0.5 * (wave[1:, 3] + wave[:-1, 3]) * np.diff(time))))
+    # i(vt), the tuning source's current, is the seventh saved vector
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (wave[1:, 7] + wave[:-1, 7]) * np.diff(time))))
     edges = tuning.crossings(time, tank)
 
     freq, held = {}, {}
@@ -385,3 +320,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print(f"cpu_s = {processor_seconds():.1f}")

@@ -4,6 +4,7 @@
 """Settings a bench reads from its environment."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -32,3 +33,9 @@ def read_wave(bench, path, columns):
         sys.exit(f"{bench}: waveform file has the wrong shape")
     keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
     return data[keep]
+
+
+def processor_seconds():
+    """Processor time of this process and of every child that it has waited for, in seconds."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)

@@ -1,6 +1,9 @@
 # ============================================================================
-# test_bench.py  wrdata reader shared by the benches
+# test_bench.py  wrdata reader and processor time of the benches
 # ============================================================================
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -27,3 +30,16 @@ def test_refuses_the_wrong_number_of_columns(tmp_path):
 def test_refuses_a_missing_file(tmp_path):
     with pytest.raises(SystemExit):
         bench.read_wave("test", tmp_path / "none.txt", 3)
+
+
+def test_processor_time_counts_a_waited_child():
+    before = bench.processor_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(20_000_000))"], check=True)
+    spent = bench.processor_seconds() - before
+    assert 0.1 < spent < 60
+
+
+def test_processor_time_leaves_out_sleep():
+    before = bench.processor_seconds()
+    subprocess.run([sys.executable, "-c", "import time; time.sleep(1.0)"], check=True)
+    assert bench.processor_seconds() - before < 0.5
