@@ -34,6 +34,13 @@ PUMP_POINTS = [0.35, 0.6, 0.85]
 PUMP_STATES = ("up", "dn", "bleed", "idle")
 MID         = 0.6
 
+# ---- pump in pulsed operation ----
+PULSE_CODES  = (0, 7)
+PULSE_LAGS   = (0.8e-9, 1.6e-9)   # divider behind the reference, about the lock offset of T_REF / 8
+PULSE_HOLDS  = (0.45, 0.75)       # cp_out, inside vcomp's window
+PULSE_FROM   = 3                  # whole periods integrated, after the mirrors settle
+PULSE_TO     = 7
+
 # ---- detector ----
 T_REF       = 8e-9
 T_EDGE      = 50e-12
@@ -181,6 +188,76 @@ def pump_currents(table):
     if np.any(up <= 0) or np.any(dn <= 0) or np.any(bleed <= 0):
         raise BlockError("a pump source delivers no current or the wrong sign")
     return up, dn, bleed
+
+
+# ============================================================================
+# Pump in pulsed operation
+# ============================================================================
+
+def pulse_cases():
+    """(tag, code, lag, hold): two lags at the first hold, and the first lag at the second hold."""
+    cases = []
+    for code in PULSE_CODES:
+        for lag, hold in ((PULSE_LAGS[0], PULSE_HOLDS[0]), (PULSE_LAGS[1], PULSE_HOLDS[0]),
+                          (PULSE_LAGS[0], PULSE_HOLDS[1])):
+            cases.append((f"c{code}_{round(lag * 1e12)}_{round(hold * 1e3)}", code, lag, hold))
+    return cases
+
+
+def pulse_deck(env):
+    """Detector and pump with the bleed on, cp_out held, the divider a fixed lag behind the reference."""
+    lines = head("pump charge in pulsed operation", env, stdcells=True)
+    lines += clock("ref", T_CLOCK)
+    for index, lag in enumerate(PULSE_LAGS):
+        lines += clock(f"div{index}", T_CLOCK + lag)
+    meas = []
+    start, stop = T_CLOCK - 2e-9 + PULSE_FROM * T_REF, T_CLOCK - 2e-9 + PULSE_TO * T_REF
+    for tag, code, lag, hold in pulse_cases():
+        divider = f"div{PULSE_LAGS.index(lag)}"
+        lines += [f"xpfd_{tag} vdd 0 ref {divider} one up_{tag} upb_{tag} dn_{tag} dnb_{tag} pfd",
+                  f"xref_{tag} vdd 0 one icp_ref_{tag} pump_ref",
+                  f"xcp_{tag} vdd 0 up_{tag} upb_{tag} dn_{tag} dnb_{tag} {code_bits(code)} one zero icp_ref_{tag} "
+                  f"cp_{tag} cp",
+                  f"vcp_{tag} cp_{tag} 0 {hold}"]
+        meas.append(f"meas tran q_{tag} integ i(vcp_{tag}) from={start:.4e} to={stop:.4e}")
+    lines += control(f"tran 10p {stop + 1e-9:.4e} 0 20p", meas)
+    return "\n".join(lines) + "\n"
+
+
+def pulse_charges(log):
+    """Charge into cp_out per reference period for each pulse case, from the log's measures."""
+    periods = PULSE_TO - PULSE_FROM
+    values = measured(log, [f"q_{tag}" for tag, *_ in pulse_cases()])
+    return {tag: values[f"q_{tag}"] / periods for tag, *_ in pulse_cases()}
+
+
+def pulse_pump(charges, icp, bleed_fraction):
+    """Pulse gain, leak and offset of the pump by code, from the charge per period of each case.
+
+    The charge per period is taken as q = Ip lag - bleed_fraction Icp T + (I0 - G v) T, with Icp and
+    the bleed from the DC sweep. Ip is the charge per second of lag, G the conductance that the
+    steered nodes' charge gives at cp_out (v), and I0 the rest. Codes between the two measured ones
+    are interpolated linearly in code, as the banks add their currents linearly.
+    """
+    found = {}
+    for code in PULSE_CODES:
+        q = {(lag, hold): charges[tag] for tag, c, lag, hold in pulse_cases() if c == code}
+        (lag0, lag1), (hold0, hold1) = PULSE_LAGS, PULSE_HOLDS
+        gain = (q[lag1, hold0] - q[lag0, hold0]) / (lag1 - lag0)
+        leak = -(q[lag0, hold1] - q[lag0, hold0]) / (hold1 - hold0) / T_REF
+        if not 0.5 * icp[code] < gain < 1.5 * icp[code]:
+            raise BlockError(f"pulse gain at code {code} is {gain * 1e6:.1f} uA against {icp[code] * 1e6:.1f} uA in DC")
+        if not abs(leak) * (hold1 - hold0) < icp[code]:
+            raise BlockError(f"pump leak at code {code} is {leak * 1e6:.1f} uS, more than its current over the holds")
+        offset = (q[lag0, hold0] - gain * lag0 + bleed_fraction * icp[code] * T_REF) / T_REF + leak * hold0
+        found[code] = (gain, leak, offset)
+    first, last = PULSE_CODES
+    parts = {"icp_pulse_a": [], "pump_leak_s": [], "pump_offset_a": []}
+    for code in CODES:
+        share = (code - first) / (last - first)
+        for index, name in enumerate(parts):
+            parts[name].append(float((1 - share) * found[first][index] + share * found[last][index]))
+    return parts
 
 
 # ============================================================================
@@ -466,6 +543,15 @@ def measure(env, folder):
     figures["icp_mismatch_pct"] = float(np.max(np.abs(up[:, middle] / dn[:, middle] - 1)) * 100)
     figures["bleed_fraction"] = parts["bleed_fraction"]
     figures["bleed_spread_pct"] = float(np.ptp(bleed[:, middle] / icp) / parts["bleed_fraction"] * 100)
+
+    # pump in pulsed operation
+    log, seconds["pulse"] = simulate(folder, "pump_pulse", pulse_deck(env))
+    pulsed = pulse_pump(pulse_charges(log), parts["icp_a"], parts["bleed_fraction"])
+    parts.update(pulsed)
+    for code in PULSE_CODES:
+        figures[f"icp_pulse_c{code}_ua"] = pulsed["icp_pulse_a"][code] * 1e6
+        figures[f"pump_leak_c{code}_us"] = pulsed["pump_leak_s"][code] * 1e6
+        figures[f"pump_offset_c{code}_ua"] = pulsed["pump_offset_a"][code] * 1e6
 
     # detector
     log, seconds["detector"] = simulate(folder, "detector", detector_deck(env))

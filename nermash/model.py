@@ -53,6 +53,13 @@ OPTIONAL = {
     "source": "",
 }
 
+# pump in pulsed operation by code, optional; absent means icp_a, no leak and no offset
+PULSED = {
+    "icp_pulse_a":   (10e-6, 2e-3),
+    "pump_leak_s":   (-1e-3, 1e-3),
+    "pump_offset_a": (-1e-3, 1e-3),
+}
+
 
 class ModelError(ValueError):
     """Parameters or inputs that the model cannot use."""
@@ -78,7 +85,7 @@ def check_params(params):
     missing = sorted(set(PARAMETERS) - set(params))
     if missing:
         raise ModelError(f"parameters missing: {', '.join(missing)}")
-    unknown = sorted(set(params) - set(PARAMETERS) - set(OPTIONAL))
+    unknown = sorted(set(params) - set(PARAMETERS) - set(OPTIONAL) - set(PULSED))
     if unknown:
         raise ModelError(f"unknown parameters: {', '.join(unknown)}")
 
@@ -108,6 +115,14 @@ def check_params(params):
         if not isinstance(params["source"], str):
             raise ModelError("parameter source must be a string")
         checked["source"] = params["source"]
+    for name, (low, high) in PULSED.items():
+        if name not in params:
+            checked[name] = list(checked["icp_a"]) if name == "icp_pulse_a" else [0.0] * CODES
+            continue
+        value = params[name]
+        if not isinstance(value, (list, tuple)) or len(value) != CODES:
+            raise ModelError(f"parameter {name} must hold {CODES} values")
+        checked[name] = [_number(f"{name}[{code}]", item, low, high) for code, item in enumerate(value)]
 
     if not checked["vcomp_low_v"] < checked["vcomp_high_v"] < checked["vdd"]:
         raise ModelError("vcomp thresholds must satisfy 0 < low < high < vdd")
@@ -367,7 +382,8 @@ class Filter:
         y(h) = Q [e^(lambda h) Q^T y0 + h phi(lambda h) Q^T C^(-1/2) u],
     phi(z) = (e^z - 1) / z. While force is high, C1's top plate is held to
     vdd / 2 through force_divider_ohm and joined to cp_out through
-    force_switch_ohm.
+    force_switch_ohm. A leak G at cp_out (the pump's steered nodes) adds G to
+    cp_out's own conductance, and the caller's current carries its source.
     """
 
     def __init__(self, params):
@@ -375,23 +391,28 @@ class Filter:
         caps = np.array([params["c2"], params["c1"], params["c3"]])
         self.root = np.sqrt(caps)
         self.modes = {}
-        g3 = 1 / params["r3"]
-        g_divider = 1 / params["force_divider_ohm"]
-        for force in (False, True):
-            g1 = 1 / params["r1"] + (1 / params["force_switch_ohm"] if force else 0.0)
-            g = np.array([[g1 + g3, -g1, -g3],
+        self.g1 = 1 / params["r1"]
+        self.g3 = 1 / params["r3"]
+        self.g_switch = 1 / params["force_switch_ohm"]
+        self.g_divider = 1 / params["force_divider_ohm"]
+
+    def _modes(self, force, leak):
+        key = (force, leak)
+        if key not in self.modes:
+            g1 = self.g1 + (self.g_switch if force else 0.0)
+            g = np.array([[g1 + self.g3 + leak, -g1, -self.g3],
                           [-g1, g1, 0.0],
-                          [-g3, 0.0, g3]])
+                          [-self.g3, 0.0, self.g3]])
             if force:
-                g[1, 1] += g_divider
+                g[1, 1] += self.g_divider
             s = -g / np.outer(self.root, self.root)
             lam, q = np.linalg.eigh(s)
             lam[np.abs(lam) < 1e-9 * np.max(np.abs(lam))] = 0.0
-            self.modes[force] = (lam, q)
-        self.g_divider = g_divider
+            self.modes[key] = (lam, q)
+        return self.modes[key]
 
-    def step(self, state, h, current, force):
-        lam, q = self.modes[force]
+    def step(self, state, h, current, force, leak=0.0):
+        lam, q = self._modes(force, leak)
         u = np.array([current, 0.0, 0.0])
         if force:
             u[1] += self.g_divider * self.vdd / 2
@@ -429,8 +450,14 @@ class Plant:
     Detector: a reference edge sets UP and a divider edge sets DN, and once both
     are set they clear reset_delay_s later. Edges that arrive during the reset
     are lost, as in the flip-flop detector. closed = False holds it in reset.
-    Pump into cp_out: Icp (UP - DN) - bleed_fraction Icp with the bleed on. The
-    sources are off while force is high, and a source stops at its rail.
+    Pump into cp_out: Ip (UP - DN) - bleed_fraction Icp with the bleed on, and
+    I0 - G v(cp_out) while the detector runs. Icp is the DC current by code,
+    Ip the charge per second of pulse (icp_pulse_a), and G and I0 the pump's
+    leak and offset in pulsed operation (pump_leak_s, pump_offset_a). G comes
+    from the steered nodes, which move between cp_out and the dummy node at
+    every detector event and carry a charge C (v_dummy - v(cp_out)) each
+    period. The sources are off while force is high, and a source stops at
+    its rail.
     Oscillator: f(vtune) of the band's curve, running osc_start_s after the
     bias, which is valid bias_start_s after en rises. The divider's edge ends
     `modulus` oscillator cycles from its last edge.
@@ -518,14 +545,24 @@ class Plant:
             self.next_ref = math.floor(self.time / self.t_ref + 1e-9) + 1
         self._reference_was_running = self.ref_running
 
+    def _pumping(self):
+        return self.closed and not self.force and self._bias_on(self.time)
+
+    def _leak(self):
+        return self.params["pump_leak_s"][self.icp_code] if self._pumping() else 0.0
+
     def _current(self):
+        """Source current into cp_out; the leak's own term -G v(cp_out) is left to the filter."""
         if self.force or not self._bias_on(self.time):
             return 0.0
-        icp = self.params["icp_a"][self.icp_code]
-        current = icp * (int(self.up) - int(self.dn))
+        code = self.icp_code
+        current = self.params["icp_pulse_a"][code] * (int(self.up) - int(self.dn))
         if self.bleed:
-            current -= self.params["bleed_fraction"] * icp
-        if (current > 0 and self.state[0] >= self.vdd) or (current < 0 and self.state[0] <= 0.0):
+            current -= self.params["bleed_fraction"] * self.params["icp_a"][code]
+        if self._pumping():
+            current += self.params["pump_offset_a"][code]
+        net = current - self._leak() * self.state[0]
+        if (net > 0 and self.state[0] >= self.vdd) or (net < 0 and self.state[0] <= 0.0):
             return 0.0
         return current
 
@@ -541,7 +578,7 @@ class Plant:
 
     # ---- integration ----
     def _propagate(self, h, current):
-        state = self.filter.step(self.state, h, current, self.force)
+        state = self.filter.step(self.state, h, current, self.force, self._leak())
         return np.clip(state, 0.0, self.vdd)
 
     def _phase(self, curve, h, current):
@@ -672,6 +709,17 @@ def settled_vtune(params, band, ratio):
     return curves_of(params)[band].vtune_for(ratio / params["t_ref"])
 
 
+def lock_offset(params, icp_code, vtune, bleed=True):
+    """Divider lag behind the reference at which the pump's net charge per period is zero.
+
+    Ip lag = bleed_fraction Icp T - (I0 - G vtune) T, since cp_out sits at vtune in lock.
+    """
+    t_ref = params["t_ref"]
+    rest = (params["pump_offset_a"][icp_code] - params["pump_leak_s"][icp_code] * vtune) * t_ref
+    charge = (params["bleed_fraction"] * params["icp_a"][icp_code] * t_ref if bleed else 0.0) - rest
+    return charge / params["icp_pulse_a"][icp_code]
+
+
 def split_ratio(ratio):
     """(n_int, frac) of the 24-bit word nearest to ratio, and the ratio that word gives."""
     n_int = int(math.floor(ratio))
@@ -714,12 +762,13 @@ def locked_run(params, band, icp_code, ratio, cycles, bleed=True, dither=False, 
     moduli = modulus_sequence(params, n_int, frac, cycles, dither)
     quantization = np.concatenate([[0.0], np.cumsum(moduli[1:] - exact)]) * t_ref / exact
 
-    offset = params["bleed_fraction"] * t_ref if bleed else 0.0
+    vtune = settled_vtune(params, band, exact)
+    offset = lock_offset(params, icp_code, vtune, bleed)
     first = t_ref + offset - np.mean(quantization)
     params = dict(params, bias_start_s=0.0, osc_start_s=0.0)
     plant = Plant(params, seed=seed)
     plant.en, plant.band, plant.icp_code, plant.bleed, plant.closed = True, band, icp_code, bleed, True
-    plant.preset(settled_vtune(params, band, exact))
+    plant.preset(vtune)
     plant.next_ref = 1
     plant._oscillating = True
     plant.divider_phase = moduli[0] - first * exact / t_ref

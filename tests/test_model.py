@@ -400,6 +400,49 @@ def test_step_response_sign_follows_the_step():
     assert np.argmax(np.abs(late) < 0.05e-9) > 5
 
 
+def pulsed(params, gain=0.9, leak=20e-6, offset=10e-6):
+    params = copy.deepcopy(params)
+    params["icp_pulse_a"] = [gain * icp for icp in params["icp_a"]]
+    params["pump_leak_s"] = [leak] * 8
+    params["pump_offset_a"] = [offset] * 8
+    return model.check_params(params)
+
+
+def test_pulsed_pump_defaults_to_the_dc_pump():
+    params = design()
+    assert params["icp_pulse_a"] == params["icp_a"]
+    assert params["pump_leak_s"] == [0.0] * 8 and params["pump_offset_a"] == [0.0] * 8
+    broken = dict(design(), pump_leak_s=[20e-6] * 7)
+    with pytest.raises(model.ModelError):
+        model.check_params(broken)
+
+
+def test_filter_leak_settles_at_its_own_voltage():
+    params = design()
+    state = model.Filter(params).step(np.zeros(3), 100e-6, 10e-6, False, leak=25e-6)
+    assert np.allclose(state, 0.4, atol=1e-4)
+
+
+def test_lock_offset_balances_the_charge():
+    params = pulsed(straight())
+    vtune = 0.6
+    lag = model.lock_offset(params, 3, vtune)
+    icp, pulse = params["icp_a"][3], params["icp_pulse_a"][3]
+    charge = pulse * lag - params["bleed_fraction"] * icp * T_REF + (10e-6 - 20e-6 * vtune) * T_REF
+    assert charge == pytest.approx(0.0, abs=1e-20)
+    assert model.lock_offset(design(), 3, vtune) == pytest.approx(params["bleed_fraction"] * T_REF)
+
+
+def test_pulsed_pump_starts_in_lock_and_damps_the_step():
+    plain, leaky = straight(), pulsed(straight(), gain=1.0, leak=30e-6)
+    _, still = model.step_response(leaky, 7, 3, 24.0, 0.0, 1e-6)
+    assert np.max(np.abs(still)) < 3e-12
+    _, before = model.step_response(plain, 7, 3, 24.0, 0.4e-9, 4e-6)
+    _, after = model.step_response(leaky, 7, 3, 24.0, 0.4e-9, 4e-6)
+    assert np.max(np.abs(after[-50:])) < 5e-12
+    assert -after.min() < 0.8 * -before.min()
+
+
 # ---- spurs ----
 
 def test_phase_spectrum_reads_a_known_line():
@@ -595,6 +638,46 @@ def test_pump_currents_refuse_a_swapped_source_or_sweep():
         blocks.pump_currents(swapped)
     with pytest.raises(blocks.BlockError):
         blocks.pump_currents(pump_table()[:2])
+
+
+def pulse_log(gain=(180e-6, 300e-6), leak=(22e-6, 20e-6), offset=(13e-6, 14e-6), icp=(200e-6, 350e-6),
+              bleed=0.125, missing=None):
+    lines = []
+    periods = blocks.PULSE_TO - blocks.PULSE_FROM
+    for tag, code, lag, hold in blocks.pulse_cases():
+        k = blocks.PULSE_CODES.index(code)
+        q = gain[k] * lag - bleed * icp[k] * T_REF + (offset[k] - leak[k] * hold) * T_REF
+        if tag != missing:
+            lines.append(f"q_{tag}               =  {q * periods:.9e} from=  1.0e-08 to=  4.2e-08")
+    return "\n".join(lines)
+
+
+def test_pulse_pump_of_a_known_pump():
+    icp = [200e-6 + 150e-6 * code / 7 for code in range(8)]
+    parts = blocks.pulse_pump(blocks.pulse_charges(pulse_log()), icp, 0.125)
+    assert parts["icp_pulse_a"][0] == pytest.approx(180e-6, rel=1e-6)
+    assert parts["icp_pulse_a"][7] == pytest.approx(300e-6, rel=1e-6)
+    assert parts["pump_leak_s"][0] == pytest.approx(22e-6, rel=1e-6)
+    assert parts["pump_leak_s"][7] == pytest.approx(20e-6, rel=1e-6)
+    assert parts["pump_offset_a"][7] == pytest.approx(14e-6, rel=1e-6)
+    assert parts["icp_pulse_a"][3] == pytest.approx(180e-6 + 120e-6 * 3 / 7, rel=1e-6)
+    # a leak of the other sign is read as such, not folded into the gain
+    other = blocks.pulse_pump(blocks.pulse_charges(pulse_log(leak=(-5e-6, 22e-6))), icp, 0.125)
+    assert other["pump_leak_s"][0] == pytest.approx(-5e-6, rel=1e-6)
+    assert other["icp_pulse_a"][0] == pytest.approx(180e-6, rel=1e-6)
+
+
+def test_pulse_pump_refuses_a_missing_measure_or_a_wrong_gain():
+    icp = [200e-6 + 150e-6 * code / 7 for code in range(8)]
+    tag = blocks.pulse_cases()[1][0]
+    with pytest.raises(blocks.BlockError):
+        blocks.pulse_charges(pulse_log(missing=tag))
+    with pytest.raises(blocks.BlockError):
+        blocks.pulse_charges(pulse_log().replace(f"q_{tag} ", f"q_{tag} failed "))
+    with pytest.raises(blocks.BlockError):
+        blocks.pulse_pump(blocks.pulse_charges(pulse_log(gain=(-180e-6, 300e-6))), icp, 0.125)
+    with pytest.raises(blocks.BlockError):
+        blocks.pulse_pump(blocks.pulse_charges(pulse_log(gain=(400e-6, 300e-6))), icp, 0.125)
 
 
 def test_reset_delays_read_every_measure():
