@@ -53,7 +53,7 @@ OPTIONAL = {
     "source": "",
 }
 
-# pump in pulsed operation by code, optional; absent means icp_a, no leak and no offset
+# pump in pulsed operation by code, optional, and when absent the DC pump without leak or offset
 PULSED = {
     "icp_pulse_a":   (10e-6, 2e-3),
     "pump_leak_s":   (-1e-3, 1e-3),

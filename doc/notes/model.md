@@ -3,8 +3,9 @@
 ## 1 Design
 
 nermash/model.py models the loop in the phase domain. The tristate detector sets UP on a reference edge and DN on a
-divider edge, and clears both the reset delay after the second one. The pump drives Icp (UP - DN) into cp_out, less
-the bleed of bleed_fraction Icp, and the filter nodes (cp_out, C1's top plate and vtune) are propagated exactly over
+divider edge, and clears both the reset delay after the second one. The pump drives Ip (UP - DN) into cp_out, less
+the bleed of bleed_fraction Icp, where Icp is the DC current and Ip the charge per second of pulse. While the detector
+runs, the pump also carries the leak and offset of its steered nodes, I0 - G v(cp_out) (section 8). The filter nodes (cp_out, C1's top plate and vtune) are propagated exactly over
 each interval of constant current. The oscillator runs at the band's measured f(vtune), a cubic spline through the
 vco bench's points, and the divider's edge ends the modulus that the caller presents. The bit-exact modulator of
 nermash/mash.py sets the modulus in the model's own runs, one divider period after the edge that made it.
@@ -29,6 +30,7 @@ The parameters are one JSON dict. Each is measured by benches/blocks.py at the c
 | vcomp_high_v, vcomp_low_v             | vtune ramps through each threshold both ways, clocked comparator, mean of the two |
 | bias_start_s                          | Comparator's bias current reaching 90 % of its settled value after en rises      |
 | osc_start_s                           | Tank reaching half its swing after a kick of its kT/C charge, bias already up    |
+| icp_pulse_a, pump_leak_s, pump_offset_a | Charge per period into cp_out held at 0.45 and 0.75 V, divider 0.8 and 1.6 ns behind the reference, detector and pump with the bleed on, codes 0 and 7, linear in code between them |
 | force_divider_ohm, force_switch_ohm   | Admittance at cp_out while force is high, split by the voltage of C1's top plate |
 | sampling_delay_s                      | Computed from t_ref, bleed_fraction and reset_delay_s                            |
 
@@ -145,9 +147,43 @@ lock_time fail.
 
 ## 7 Limits of the model
 
-The pump delivers the mean of its UP and DN currents, so mismatch and the pump's switching transients are not
-modelled, and the currents are static. The model carries no device noise. The jitter comes from
+In the Plant the pump's pulse gain, leak and offset are measured at codes 0 and 7 only. The bandwidth rows, the
+pump table generator and the noise runs still take the DC current icp_a and no leak, which puts their loop gain
+about 10 % above the pulsed pump's at code 0. The model carries no device noise. The jitter comes from
 benches/noise_runs.py. The oscillator starts from a kick of its kT/C charge, which stands in for noise. The spur
 figure is the highest peak of the output phase's spectrum. With the dither on, that peak is shaped quantization
 noise and not a line, so the figure bounds the spurs from above. The bandwidth sweep takes every band that holds a
 ratio inside the window, which includes the band that the search picks.
+
+## 8 Overshoot against the transistors
+
+The loop bench's model_overshoot row compares the Plant's step response with the settling run at the same corner.
+Before this change the model's overshoot was 2 to 4 points above the transistors' at every corner (doc/notes/loop.md
+section 14). The saved settling runs of that table at fast (commit 366d0d7) and slow (commit cae94b0) were examined
+by scratch scripts, and the model was rerun on their saved parameters. The model also crossed zero well before the
+transistors (cycle 31 against 51 at fast, 36 against 54 at slow), so its loop was both faster and less damped.
+
+The experiments and their results are listed below. Rows 1 to 3 and 5 use the saved schematic runs, and row 4 is
+blocks.pulse_deck at the fast and slow corners through the same headers and netlists.
+
+| Experiment                                                    | Result                                                        |
+|---------------------------------------------------------------|---------------------------------------------------------------|
+| 1 Oscillator gain at the lock point, spline and deck's line   | 79.4 and 78.5 MHz/V at fast, 84.8 and 83.1 at slow. A straight line in the model moves its overshoot from 15.80 to 15.90 % at fast |
+| 2 Divider error per cycle from the settling run's vtune       | The fitted line predicts the measured change with a slope of 0.987 at fast |
+| 3 Charge per cycle in the settling run, fitted to the error and v(cp_out) | 184 µA and -38 µS at fast, 131 µA and -22 µS at slow. The residual falls from 3.8 to 0.85 fC rms at fast once v(cp_out) is included |
+| 4 Pump in pulsed operation, code 0                            | 184.1 µA, 22.4 µS and 13.1 µA at fast, 124.9 µA, 17.5 µS and 9.2 µA at slow, against DC currents of 205.0 and 139.3 µA |
+| 5 Model with row 4 against the saved transistor responses     | Overshoot 12.71 against 12.22 % at fast and 10.03 against 10.32 % at slow. Settling 1.42 against 1.49 µs and 1.69 against 1.74 µs |
+
+The oscillator side was ruled out by rows 1 and 2, so the difference lay in the pump. The pump steers each source
+between cp_out and the dummy node, which the bleed divider holds near vdd / 2. The source's and sink's inner nodes
+move between the two at every detector event, so each period they carry a charge of about C (v_dummy - v(cp_out))
+into cp_out. That charge follows v(cp_out) like a conductance of C / T (about 0.18 pF over 8 ns at fast), which
+makes the filter's integrator lossy and damps the loop. The DC sweep holds the switches still and cannot see it.
+The pulsed gain alone lowers the loop gain and raises the overshoot (16.57 % at fast), so the leak is the effect that
+brings the model to the transistors.
+
+The model now carries the measured pulse gain, leak and offset, and the Plant starts the locked run at the lag where
+the net charge is zero, Ip lag = bleed_fraction Icp T - (I0 - G vtune) T. The leak fitted in the loop (row 3) is
+larger than the bench's, which holds cp_out with a stiff source while in the loop it rises by about 80 mV during each
+pulse. The loop bench was rerun at one corner with this change, and its figures are given in doc/notes/loop.md
+section 11.
