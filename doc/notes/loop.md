@@ -131,6 +131,26 @@ The first run placed the step at 0.4 ns, and the quantization phase left 145 ps 
 temporary stand-in for the model stage that held design values and the vco bench's tt curves). At 3 % that is 4 ps,
 close to the run's lock error of 2.6 ps, so the step is now 0.8 ns.
 
+The model's overshoot was 2 to 4 points above the transistors' at every corner (section 14), because the model's
+pump had no leak. The pump's steered nodes carry a charge that follows v(cp_out) at every detector event, which makes
+the filter's integrator lossy, and its pulse gain lies 10 % below the DC current. Both are now measured by the model
+stage and carried by the Plant (doc/notes/model.md section 8). The settling deck was left as it was. The rerun at
+fast is listed below (`signoff sim signoff/nermash.toml loop --corner fast` at commit 8c7b202, schematic, every row
+of the bench met).
+
+| Figure                                    | fast          |
+|-------------------------------------------|---------------|
+| Preset band and pump code at 3.0375 GHz   | 10, 0         |
+| Oscillator gain at the preset (MHz/V)     | 89.9          |
+| Step measured at release (ps)             | 509           |
+| Lock error (ps)                           | 2.2           |
+| Settling time, transistors and model (us) | 1.345, 1.340  |
+| Overshoot, transistors and model (%)      | 12.50, 12.24  |
+| settle_error_pct                          | 0.39          |
+| overshoot_error_pct                       | 2.07          |
+| Count errors and wrong sign, ten cycles   | 0, 0 of 9     |
+| Processor seconds: starts, transistors, settling | 139, 498, 657 |
+
 ## 12 Sign of the pump's charge in the ten cycles
 
 At fast the ten-cycle run counted one cycle of the wrong sign: a cycle 60 ps late against the settling run's offset

@@ -185,5 +185,8 @@ brings the model to the transistors.
 The model now carries the measured pulse gain, leak and offset, and the Plant starts the locked run at the lag where
 the net charge is zero, Ip lag = bleed_fraction Icp T - (I0 - G vtune) T. The leak fitted in the loop (row 3) is
 larger than the bench's, which holds cp_out with a stiff source while in the loop it rises by about 80 mV during each
-pulse. The loop bench was rerun at one corner with this change, and its figures are given in doc/notes/loop.md
-section 11.
+pulse. The loop bench at fast with this change (commit 8c7b202, schematic) gave an overshoot of 12.50 % on
+transistors and 12.24 % in the model, so overshoot_error_pct is 2.07 and settle_error_pct 0.39. Its other figures
+are given in doc/notes/loop.md section 11. The tt and slow corners were not rerun on transistors.
+
+The pump bench in pulsed operation adds about 110 processor seconds to the model stage at fast.
