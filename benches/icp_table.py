@@ -39,7 +39,8 @@ def choose(params, points, curves):
     """(code, least crossover, greatest crossover, least margin) of the best code for these points."""
     best = None
     for code in range(model.CODES):
-        figures = [model.crossover(params, params["icp_a"][code], curves[band].slope(vtune), ratio)
+        icp, leak = model.pump_gain(params, code)
+        figures = [model.crossover(params, icp, curves[band].slope(vtune), ratio, leak=leak)
                    for band, vtune, ratio in points]
         low, high = min(f for f, _ in figures), max(f for f, _ in figures)
         margin = min(m for _, m in figures)
@@ -87,7 +88,7 @@ def main():
     # the crossover follows Icp closely near 1 MHz, so the current that centres an entry is scaled from its code
     print("entry  code  least (MHz)  greatest (MHz)  margin (deg)  centring Icp (uA)")
     for entry, code, low, high, margin in chosen:
-        ideal = params["icp_a"][code] * CENTRE_HZ / math.sqrt(low * high)
+        ideal = model.pump_gain(params, code)[0] * CENTRE_HZ / math.sqrt(low * high)
         print(f"{entry:5d}  {code:4d}  {low / 1e6:11.3f}  {high / 1e6:14.3f}  {margin:12.1f}  {ideal * 1e6:17.1f}")
 
     source = f"the model stage's {params['corner']} parameters"

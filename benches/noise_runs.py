@@ -530,8 +530,8 @@ def jitter(env, folder, params):
     params = model.check_params(params)
     band, vtune, kvco = operating_point(model, params, ratio)
     code = model.icp_code_for(ratio)
-    icp = params["icp_a"][code]
-    gain = model.open_loop(params, OFFSETS, icp, kvco, ratio)
+    icp, leak = model.pump_gain(params, code)
+    gain = model.open_loop(params, OFFSETS, icp, kvco, ratio, leak=leak)
     celsius = temperature(env)
 
     found = isf_measure(decks, env, band, vtune, params["t_ref"] / ratio)

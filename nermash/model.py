@@ -280,18 +280,19 @@ def curves_of(params):
 # Frequency domain
 # ============================================================================
 
-def filter_impedance(params, frequency):
+def filter_impedance(params, frequency, leak=0.0):
     """Transimpedance from pump current at cp_out to vtune, in ohms.
 
-    Z = Zcp / (1 + s R3 C3), with Zcp = 1/(s C2) || (R1 + 1/(s C1)) || (R3 + 1/(s C3)).
+    Z = Zcp / (1 + s R3 C3), with Zcp = 1/(s C2) || 1/G || (R1 + 1/(s C1)) || (R3 + 1/(s C3)),
+    where G is the pump's leak at cp_out (zero for an ideal pump).
     """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     r1, c1, c2, r3, c3 = (params[name] for name in ("r1", "c1", "c2", "r3", "c3"))
-    admittance = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
+    admittance = s * c2 + leak + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
     return 1 / admittance / (1 + s * r3 * c3)
 
 
-def open_loop(params, frequency, icp, kvco, ratio, delay=None):
+def open_loop(params, frequency, icp, kvco, ratio, delay=None, leak=0.0):
     """Open-loop gain G = Icp Z Kvco e^(-s delay) / (s N), with Kvco in Hz/V.
 
     The detector gives Icp / (2 pi) per radian and the oscillator 2 pi Kvco / s
@@ -300,10 +301,15 @@ def open_loop(params, frequency, icp, kvco, ratio, delay=None):
     if delay is None:
         delay = params["sampling_delay_s"]
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return icp * filter_impedance(params, frequency) * kvco * np.exp(-s * delay) / (s * ratio)
+    return icp * filter_impedance(params, frequency, leak) * kvco * np.exp(-s * delay) / (s * ratio)
 
 
-def crossover(params, icp, kvco, ratio, delay=None):
+def pump_gain(params, icp_code):
+    """(pump current per unit of detector pulse, leak at cp_out) of a code, as the loop sees them in lock."""
+    return params["icp_pulse_a"][icp_code], params["pump_leak_s"][icp_code]
+
+
+def crossover(params, icp, kvco, ratio, delay=None, leak=0.0):
     """(unity-gain frequency, phase margin in degrees) of the open loop.
 
     |G| falls monotonically for this filter, so the crossing is found by
@@ -313,7 +319,7 @@ def crossover(params, icp, kvco, ratio, delay=None):
         raise ModelError("pump current, oscillator gain and ratio must be positive")
 
     def magnitude(f):
-        return abs(open_loop(params, f, icp, kvco, ratio, delay))
+        return abs(open_loop(params, f, icp, kvco, ratio, delay, leak))
 
     low, high = 1e3, 1e9
     if not magnitude(low) > 1 > magnitude(high):
@@ -325,14 +331,14 @@ def crossover(params, icp, kvco, ratio, delay=None):
         else:
             high = middle
     f_c = math.sqrt(low * high)
-    margin = 180.0 + math.degrees(np.angle(open_loop(params, f_c, icp, kvco, ratio, delay)))
+    margin = 180.0 + math.degrees(np.angle(open_loop(params, f_c, icp, kvco, ratio, delay, leak)))
     return f_c, margin
 
 
-def bandwidth_3db(params, icp, kvco, ratio, delay=None):
+def bandwidth_3db(params, icp, kvco, ratio, delay=None, leak=0.0):
     """Closed-loop -3 dB frequency of G / (1 + G), the first fall below 1/sqrt(2) above the peak."""
     grid = np.logspace(3, 9, 6001)
-    gain = open_loop(params, grid, icp, kvco, ratio, delay)
+    gain = open_loop(params, grid, icp, kvco, ratio, delay, leak)
     response = np.abs(gain / (1 + gain))
     peak = int(np.argmax(response))
     below = np.flatnonzero(response[peak:] < 1 / math.sqrt(2))
@@ -350,10 +356,10 @@ def loop_point(params, band, vtune, icp_code, ratio, curves=None):
     """Crossover, margin and -3 dB bandwidth at one lock point of one band."""
     curve = (curves or curves_of(params))[band]
     kvco = curve.slope(vtune)
-    icp = params["icp_a"][icp_code]
-    f_c, margin = crossover(params, icp, kvco, ratio)
+    icp, leak = pump_gain(params, icp_code)
+    f_c, margin = crossover(params, icp, kvco, ratio, leak=leak)
     return {"band": band, "vtune": vtune, "icp_code": icp_code, "ratio": ratio, "kvco": kvco,
-            "bw_hz": f_c, "pm_deg": margin, "bw3db_hz": bandwidth_3db(params, icp, kvco, ratio)}
+            "bw_hz": f_c, "pm_deg": margin, "bw3db_hz": bandwidth_3db(params, icp, kvco, ratio, leak=leak)}
 
 
 def extremes(points, key):

@@ -52,6 +52,26 @@ def test_filter_is_the_total_capacitance_at_low_frequency():
     assert abs(z) == pytest.approx(1 / (2 * math.pi * 100.0 * total), rel=1e-3)
 
 
+def test_filter_with_a_leak_is_the_leak_at_low_frequency():
+    assert abs(model.filter_impedance(PLAN, 1.0, leak=20e-6)) == pytest.approx(1 / 20e-6, rel=1e-3)
+    s = 2j * math.pi * 1e6
+    without = model.filter_impedance(PLAN, 1e6) * (1 + s * PLAN["r3"] * PLAN["c3"])
+    hand = 1 / (1 / without + 20e-6) / (1 + s * PLAN["r3"] * PLAN["c3"])
+    assert model.filter_impedance(PLAN, 1e6, leak=20e-6) == pytest.approx(hand, rel=1e-9)
+
+
+def test_loop_point_takes_the_pulsed_current_and_the_leak():
+    params = straight()
+    base = model.loop_point(params, 7, 0.6, 3, 24.0)
+    params["icp_pulse_a"] = [0.5 * current for current in params["icp_a"]]
+    params["pump_leak_s"] = [0.0] * model.CODES
+    half = model.loop_point(model.check_params(params), 7, 0.6, 3, 24.0)
+    assert half["bw_hz"] == pytest.approx(0.5 * base["bw_hz"], rel=0.1)
+    params["pump_leak_s"] = [20e-6] * model.CODES
+    leaky = model.loop_point(model.check_params(params), 7, 0.6, 3, 24.0)
+    assert leaky["pm_deg"] > half["pm_deg"]
+
+
 def test_time_domain_filter_keeps_the_charge():
     params = design()
     caps = np.array([params["c2"], params["c1"], params["c3"]])
@@ -772,10 +792,10 @@ def test_generator_picks_the_code_nearest_the_centre():
     curves = model.curves_of(params)
     point = [(7, 0.6, 24.0)]
     code, low, high, _ = icp_table.choose(params, point, curves)
-    below = icp_table.choose(dict(params, icp_a=params["icp_a"][::-1]), point, curves)[0]
+    below = icp_table.choose(dict(params, icp_pulse_a=params["icp_pulse_a"][::-1]), point, curves)[0]
     assert below == 7 - code
     worse = [abs(math.log(model.crossover(params, icp, 64e6, 24.0)[0] / icp_table.CENTRE_HZ))
-             for icp in params["icp_a"]]
+             for icp in params["icp_pulse_a"]]
     assert worse[code] == min(worse)
 
 
