@@ -230,6 +230,15 @@ cover each case are named in the last column.
      - low
      - The count is printed per run beside the count and sign figures of the same run.
      - Loop bench figures settle_time_reversals and cosim_time_reversals, beside count_errors and wrong_sign.
+   * - R3-13
+     - Found by the loop bench's comparison, not by the reading. The model's overshoot was 2 to 4 points above the
+       transistors' at every corner (29.3 % apart at fast), because the pump's steered nodes carry a charge that
+       follows v(cp_out) into the filter each period, a leak that damps the loop, and the pulsed current is about
+       10 % below the DC current. The DC pump sweep saw neither.
+     - medium
+     - The model stage measures the pump in pulsed operation (charge per pulse, leak and offset by code), and the
+       Plant, the bandwidth and margin rows, the table generator and the noise shaping use them.
+     - Rows model_settling and model_overshoot at every corner (doc/notes/model.md, section 8).
 
 4 Review of the work after the first loop
 =========================================
