@@ -254,18 +254,31 @@ module ctrl_sequencer
     // Registered outputs
     // ------------------------------------------------------------------------
 
+    logic closing;
+
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             en          <= 1'b0;
-            pfd_rst_n   <= 1'b0;
+            closing     <= 1'b0;
             vtune_force <= 1'b0;
             armed       <= 1'b0;
         end else begin
             en          <= state_next != OFF;
-            pfd_rst_n   <= state_next >= ACQUIRE && state_next <= LOCKING;
+            closing     <= state_next >= ACQUIRE && state_next <= LOCKING;
             vtune_force <= state_next == PRESET;
             armed       <= state_next == LOCKING;
         end
+    end
+
+    // The detector is released on the falling edge, half a period away from
+    // every reference edge. A release on the rising edge loses that reference
+    // edge, so a locked loop's divider edge just after it is taken first and
+    // read as a phase error of nearly a whole period.
+    always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            pfd_rst_n <= 1'b0;
+        else
+            pfd_rst_n <= closing;
     end
 
 endmodule

@@ -42,6 +42,7 @@ RATIO_BUSY = 1 << 4
 
 FRAC_BITS = 24
 DIV_PULSE_S = 2e-9
+EDGE_CYCLES = 1e-3
 TOLERANCE_PPM = 10.0
 
 # The divider's edges carry the modulator's phase steps of several oscillator
@@ -215,10 +216,6 @@ class Loop:
         plant.icp_code = int(dut.icp.value)
         plant.bleed = bool(dut.bleed_en.value)
         plant.force = bool(dut.vtune_force.value)
-        closing = bool(dut.pfd_rst_n.value) and not plant.closed
-        plant.closed = bool(dut.pfd_rst_n.value)
-        if closing and self.release_error is not None and not self.release_applied:
-            self._shift_divider(self.release_error)
         dut.hi.value = int(plant.hi)
         dut.lo.value = int(plant.lo)
         lock = bool(dut.lock.value)
@@ -231,10 +228,25 @@ class Loop:
         cycles = plant.cycles if plant.last_edge is not None else math.nan
         self.samples.append((plant.time, cycles, plant.vtune, plant.band, lock, plant.force))
 
+    async def _reference_fall(self):
+        """pfd_rst_n changes on the falling edge, so the detector is opened and closed here."""
+        await Timer(1, unit="ps")
+        released = bool(self.dut.pfd_rst_n.value)
+        closing = released and not self.plant.closed
+        self.plant.closed = released
+        if closing and self.release_error is not None and not self.release_applied:
+            self._shift_divider(self.release_error)
+
     def _shift_divider(self, error):
         """Place the divider's next edge error seconds after the next reference edge."""
         plant = self.plant
-        remaining = plant.frequency * (self.t_ref + error)
+        remaining = plant.frequency * (self.next_rise * self.t_ref - plant.time + error)
+
+        # An early error of half a period puts the edge on the release itself,
+        # so it is moved a thousandth of a cycle later, where the detector
+        # takes it first.
+        if -EDGE_CYCLES < remaining <= EDGE_CYCLES:
+            remaining = EDGE_CYCLES
         if remaining <= 0 or plant.last_edge is None:
             return
         plant.divider_phase = self.modulus - remaining
@@ -278,6 +290,7 @@ class Loop:
             if self.next_fall is not None and t_next >= self.next_fall - 1e-15:
                 self.dut.ref_clk.value = 0
                 self.next_fall = None
+                await self._reference_fall()
             if self.ref_running and t_next >= self.next_rise * self.t_ref - 1e-15:
                 await self._reference_edge()
                 self.next_fall = t_next + self.t_ref / 2
