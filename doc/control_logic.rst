@@ -256,7 +256,10 @@ The other bits read 0.
 ===========
 
 The sequencer steps through the states below. Its analog outputs are registered from the next state, so each pin
-changes on a ref_clk edge and never glitches.
+changes on a ref_clk edge and never glitches. pfd_rst_n is retimed to the falling edge of ref_clk and follows the
+state half a period later. A release on the rising edge would lose the reference edge that comes with it. A locked
+loop's divider edge trails that edge by about 1 ns, so the detector would take it first and read a phase error of
+nearly a whole period (section 8 of doc/notes/logic.md).
 
 .. list-table:: Sequencer states
    :header-rows: 1
@@ -413,15 +416,16 @@ NDIV reset value of 24.0 (p = 8). The dither bit crosses through two flops of it
 The lock and lol pins combine ref_clk flops with the div_clk watchdog flop, which is how the pins react while
 ref_clk is stopped. The paths from the send register of ratio_sync into the div_clk domain are multicycle, held by
 the handshake. The Gray counter, the acknowledge, the request, the dither bit and the watchdog wave each cross
-through two flops.
+through two flops. The pfd_rst_n flop is clocked by the falling edge of ref_clk from a rising-edge flop, so that
+path has half a period (4 ns).
 
 10 Verification
 ===============
 
 The logic bench (python3 benches/logic.py, bench logic with no corners) runs nermash_logic in Icarus with cocotb and
 closes its loops around nermash.model.Plant with the design's own values from tests/cases/plant_design.json. At
-every reference edge it copies en, band, icp, bleed_en, vtune_force and pfd_rst_n into the plant and returns the
-plant's vcomp reading on hi and lo. At every divider edge it pulses div_clk and passes 16 + p as the modulus of the
+every reference edge it copies en, band, icp, bleed_en and vtune_force into the plant and returns the plant's
+vcomp reading on hi and lo. pfd_rst_n is copied at every falling edge of ref_clk. At every divider edge it pulses div_clk and passes 16 + p as the modulus of the
 next period. The lock time runs from enable to the point after which the oscillator's frequency, averaged over 64
 reference cycles from the plant's own cycle count, stays within 10 ppm of the target. Averaging over whole reference
 cycles removes the pump's ripple, and the plant's count is used because the divider's edges carry the modulator's
@@ -457,8 +461,9 @@ The cases are listed below. Their results are in section 11.
        coverage targets lie 0.4 % beyond the highest and lowest window edge of the plant's bands.
      - pass
    * - phase_error_late_4ns, phase_error_early_4ns
-     - Target at the middle of band 7, the divider edge placed 4 ns after or before the reference edge at the
-       first release. The band never leaves 7, and the loop locks.
+     - Target at the middle of band 7, the divider edge placed 4 ns after or before the first reference edge
+       after the first release. The early edge then falls on the release itself and is moved 0.001 oscillator
+       cycles later, where the detector takes it first. The band never leaves 7, and the loop locks.
      - pass
    * - ndiv_during_search_and_locked
      - A write of 24.4 during the search of 23.6, then 23.5 and 23.8 back to back while locked. Lock at 24.4 and
@@ -527,56 +532,61 @@ the patch applied).
 11 Results
 ==========
 
-The results below come from python3 benches/logic.py at commit 5c075a9, on the model plant with the design values.
-Every case passed, and the figures were failures = 0, unknown_outputs = 0, modulator_mismatches = 0 and
-lock_time_max_us = 8.70. signoff sim signoff/nermash.toml logic --corner tt met the rows logic_bench, logic_reset and
-modulator_bit_exact at commit bf2fd0d.
+The results below come from signoff sim signoff/nermash.toml logic --corner tt at commit e92c174, on the model plant
+with the design values. Every case passed, and the figures were failures = 0, unknown_outputs = 0,
+modulator_mismatches = 0 and lock_time_max_us = 4.71. The rows logic_bench, logic_reset and modulator_bit_exact were
+met.
 
-The lock cases gave the figures below. Every pump code is 0, the reset code that the table generator chose from the
-model stage at tt, where the oscillator gain is higher than in the design values.
+The lock cases gave the figures below. The pump codes are the reset codes of the table, which the table generator
+chose from the model stage at tt.
 
 .. list-table:: Lock cases (model, design values)
    :header-rows: 1
-   :widths: 28 14 10 24 24
+   :widths: 26 12 8 8 22 24
 
    * - Case
      - Ratio
      - Band
+     - icp
      - 10 ppm lock (us)
      - Lock pin (us)
    * - lock_23p4
      - 23.4
      - 10
-     - 8.35
-     - 7.39
-   * - lock_24p0
-     - 24.0
      - 7
-     - 4.53
-     - 4.18
+     - 4.06
+     - 3.89
+   * - lock_24p0
+     - 24
+     - 7
+     - 5
+     - 4.41
+     - 4.06
    * - lock_24p6
      - 24.6
      - 5
-     - 4.49
+     - 4
+     - 4.53
      - 3.89
    * - lock_band_edge
      - 24.0204
      - 7
+     - 5
      - 4.61
-     - 4.03
+     - 3.96
    * - lock_bleed_off_half
      - 23.5
      - 10
-     - 4.85
-     - 3.97
+     - 6
+     - 3.58
+     - 3.89
    * - lock_bleed_off_near_one
      - 23.999
-     - 7
-     - 8.70
-     - 8.37
+     - 8
+     - 5
+     - 4.02
+     - 3.96
 
-In lock_sweep the 10 ppm lock times of the 25 ratios lay between 4.10 us (24.45) and 8.65 us (23.6). Twenty-one of
-them locked within 5.0 us. The slow ratios are those near the upper threshold of their predicted band (23.6 at 0.83 V
-on band 10 and 0.41 V on band 9), which the settling overshoot rejects. The bisection then takes three or four more
-trials before it reaches the neighbour. The margin to the 10 us budget is therefore smallest there, and the corner
-plants of the model bench are the ones that decide it.
+In lock_sweep the 10 ppm lock times of the 25 ratios lay between 1.73 us (23.75) and 4.71 us (24.05), so every
+ratio locked within 5.0 us. The corner plants of the model bench are the ones that decide the margin to the 10 us
+budget.

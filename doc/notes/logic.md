@@ -113,3 +113,43 @@ Every case locked without cal_fail. At slow, 24.6 ends on band 0, so the coverag
 
 Icarus 13 supports neither packed nor unpacked array parameters, so ICP_TABLE_RESET is a flat 48-bit vector with entry
 15 leftmost. It also reserves inside as a keyword in port lists, even though it does not support inside expressions.
+
+## 8 Restart moved the band
+
+### Failure
+
+After the pump table's reset codes became 4 to 7, the case restart_and_manual_band failed with "restart moved the band
+from 7 to 8" (signoff sim signoff/nermash.toml logic --corner tt at commit 5db8fbf, model, design values). The first
+search at 24.0 ended on band 7, its first trial, with vtune at 0.40 V. A CTRL.restart while locked searched again.
+Band 7 was rejected with vtune below the window, then bands 11 and 9 above it, and the search ended on band 8 at
+0.83 V.
+
+Both bands hold 24.0 inside the window (0.348 to 0.852 V), so band 8 is not a wrong answer in itself. Band 7 was
+rejected falsely, however. The table below gives the detector's first edges at each release in the same case, read
+by a scratch cocotb probe around the RTL of commit 5db8fbf. The divider edge of the locked loop trailed the reference
+edge by 0.67 to 1.33 ns just before the restart.
+
+| Release                | First divider edge after release (ns) | Phase error seen (ns) | vtune after release            |
+|------------------------|---------------------------------------|-----------------------|--------------------------------|
+| First search, band 7   | 4.28                                  | -3.7                  | back from 0 V after 0.42 us    |
+| Restart, band 7        | 0.84                                  | -7.2                  | held at 0 V beyond 0.73 us     |
+
+On the restart vtune stayed at 0 V through the 600 ns acquisition wait and the 40 samples that followed, so the trial
+was decided as too high a frequency for band 7.
+
+### Cause
+
+pfd_rst_n was registered on the rising edge of ref_clk, which is the reference edge itself. The detector lost that
+reference edge and took the divider edge that followed it about 1 ns later as the first event, which it read as the
+divider leading by nearly a whole period. At the band's lowest frequency the loop needs close to 1 us to slew that
+error, which is longer than the acquisition wait. A cold start releases at an arbitrary phase and usually escaped it,
+so the outcome depended on the phase at release.
+
+### Fix
+
+pfd_rst_n is retimed to the falling edge of ref_clk, half a period from every reference edge, so the first edges the
+detector takes after a release are the pair that belongs together. The bench copies pfd_rst_n into the plant at the
+falling edge. In phase_error_early_4ns the divider edge placed 4 ns before the reference edge then falls on the
+release itself, so the bench moves it 0.001 oscillator cycles later. With this change every case passed, and the
+restart stayed on band 7 (signoff sim signoff/nermash.toml logic --corner tt at commit e92c174, model, design values,
+failures = 0, lock_time_max_us = 4.71).
