@@ -49,8 +49,9 @@ The modules are listed below.
      - div_clk
      - MASH 1-1-1 modulator and divider modulus p = n_int + u - 16
 
-Yosys with read_slang (synth -top nermash_logic) maps the logic to 2032 generic cells without a warning, which is
-the only synthesis run so far.
+Yosys with read_slang (synth -top nermash_logic) maps the logic of commit e92c174 to 2067 generic cells. The
+frontend reported no warning, and ABC noted once that a network it was given is combinational. No other synthesis
+has been run.
 
 Every flop that drives an output is reset by rst_n. rst_n asserts asynchronously in both domains and is released
 through two flops of each domain's clock, so the div_clk side stays in reset until div_clk runs.

@@ -141,9 +141,9 @@ was decided as too high a frequency for band 7.
 
 pfd_rst_n was registered on the rising edge of ref_clk, which is the reference edge itself. The detector lost that
 reference edge and took the divider edge that followed it about 1 ns later as the first event, which it read as the
-divider leading by nearly a whole period. At the band's lowest frequency the loop needs close to 1 us to slew that
-error, which is longer than the acquisition wait. A cold start releases at an arbitrary phase and usually escaped it,
-so the outcome depended on the phase at release.
+divider leading by nearly a whole period. With vtune at 0 V the loop slews that error for longer than the
+acquisition wait. The cold start released at an arbitrary phase, 4.28 ns before a divider edge, and escaped it, so
+the outcome depended on the phase at release.
 
 ### Fix
 
