@@ -239,6 +239,13 @@ cover each case are named in the last column.
      - The model stage measures the pump in pulsed operation (charge per pulse, leak and offset by code), and the
        Plant, the bandwidth and margin rows, the table generator and the noise shaping use them.
      - Rows model_settling and model_overshoot at every corner (doc/notes/model.md, section 8).
+   * - R3-14
+     - Found by the logic bench's case restart_and_manual_band once the pump table's codes rose. pfd_rst_n was released
+       on the reference edge itself, so the detector could miss that edge and see almost a whole period of error,
+       and a restart's search rejected band 7, which holds 24.0 at 0.40 V, and ended on band 8 at 0.83 V.
+     - medium
+     - pfd_rst_n changes on the falling edge of ref_clk, half a period away from every reference edge.
+     - The logic bench (row logic_bench), case restart_and_manual_band (doc/notes/logic.md, section 8).
 
 4 Review of the work after the first loop
 =========================================
