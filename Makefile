@@ -68,9 +68,12 @@ run: all
 	@grep -q '^form_' $(LOOP_RUN)/command.log || { echo "make run: the loop bench failed; see $(LOOP_RUN)/command.log"; exit 1; }
 
 # ---- plots for the datasheet ----
+# an open row does not stop a plot; a run that left no data does, in the plotting script
 plots: all
-	signoff sim $(CONFIG) vco --corner tt
+	-signoff sim $(CONFIG) vco --corner tt
 	python3 benches/plot_tuning.py $(BUILD)/signoff/nermash.sim.vco/spec/vco/tt/tuning.csv doc/tuning_curves.png
+	-signoff sim $(CONFIG) model --corner tt
+	python3 benches/plot_noise.py $(BUILD)/signoff/nermash.sim.model/spec/model/tt/phase_noise.npz doc/phase_noise.png
 
 # ---- tests ----
 pytest:
