@@ -200,8 +200,10 @@ def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac
         *([] if fit else ["", "* ---- oscillator start ----", kick]),
         "",
         f".ic v(xip.cp_out)={vtune:.5f} v(vtune)={vtune:.5f} v(xip.x_lf.c1_top)={vtune:.5f}",
-        "* KLU gives the same edges as Sparse here in three quarters of the time; no .noise is run",
-        ".option method=trap klu",
+        *(["* KLU gives the same edges as Sparse here in three quarters of the time; no .noise is run",
+           ".option method=trap klu"] if fit else
+          ["* KLU failed the operating point of the transistor oscillator at fast (band 10, vtune 0.541 V), Sparse not",
+           ".option method=trap"]),
         f".tran {MAX_STEP[divider]:.3g} {tstop:.6g}",
         ".control",
         "set num_threads=1",
@@ -557,7 +559,8 @@ def main():
 
     args, env, folder = arguments(("--stage", {"choices": ("model", "loop"), "required": True}),
                                   ("--form", {"choices": ("whole", "two_run")}))
-    figures, params = model_stage.run(env, folder)
+    # the loop bench needs the corner's parameters only, since the model bench prints the model's rows
+    figures, params = model_stage.run(env, folder, model_rows=args.stage == "model")
     report(figures)
     if args.stage == "model":
         return

@@ -215,8 +215,10 @@ def rows(env, folder, params):
     return figures
 
 
-def run(env, folder):
-    """Blocks at the corner, then the model's rows. Returns (figures, params)."""
+def run(env, folder, model_rows=True):
+    """Blocks at the corner, then the model's rows unless left to the model bench. Returns (figures, params)."""
     block_figures, parts = blocks.measure(env, folder)
     params = parameters(env, parts)
+    if not model_rows:
+        return block_figures, model.save_params(params, Path(folder) / "params.json")
     return block_figures | rows(env, folder, params), params
