@@ -15,51 +15,81 @@ ref_clk --->[PFD]--up/dn-->[CP, bleed]-->[LF]--vtune--+-->[VCO, 4-bit bank]-->[V
            div_clk <--[CML to CMOS]<--[RETIME]<--[MMD, 4 x 2/3, ratio 16..31]<---------+
               |                                       ^ p[3:0]
               +---> [MASH 1-1-1] ---> p = n_int + u - 16        (logic, div_clk domain)
+ref_clk ---> [APB registers, sequencer, band search, lock detector, icp table]  (pll_ctrl, ref_clk domain)
 [BIAS] feeds every analog block; [PUMP_REF] sets the pump current as k vdd / R
 ```
 
 ## 2 Results
 
-The table below holds the figures of `.ci/run` in a fresh clone of commit 1259f48, whose `signoff run
-signoff/nermash.toml` took 55 minutes on 8 cores and ended SIGNOFF OPEN. The circuits and benches have not changed
-since. Every figure comes from the schematic netlists with estimated wire loads (no block is drawn yet), and the bench
-that made it is named in the first column. Rows that need the phase-domain model or the control logic are not
-measured yet and are listed in `signoff/pending`.
+The table below holds the figures of `.ci/run` in a fresh clone of commit f9d4bdd with an empty HOME and nothing
+beside it. Its `signoff run signoff/nermash.toml` took 46 minutes for the rows on 8 cores with nothing else running
+(2760 s) and ended SIGNOFF FAIL on two items that the commits after it mend: the loop bench at fast stopped at the
+operating point of its first transistor run, and vbuf's least clock swing at slow was 0.349 V against 0.35 V. Both
+mends are listed below the table with the runs that checked them. Every transistor figure comes from the schematic
+netlists with estimated wire loads (no block is drawn yet), and every model figure from the phase-domain model fed by
+block simulations that the same bench ran at that corner. The source column says which.
 
-| Bench and figure                         | Limit        | tt      | slow    | fast    |
-|------------------------------------------|--------------|---------|---------|---------|
-| vco: lowest frequency, 0.3 to 0.9 V       | ≤ 2.925 GHz  | 2.767   | 2.650   | 2.902   |
-| vco: highest frequency, 0.3 to 0.9 V      | ≥ 3.075 GHz  | 3.235   | 3.096   | 3.389   |
-| vco: least overlap of adjacent bands      | ≥ 30 %       | 56.7    | 35.4    | 79.4    |
-| vco: capacitance on vtune (fF)            |              | 384     | 362     | 423     |
-| pump: reference spur, largest band gain   | ≤ -40 dBc    | -58.4   | -63.7   | -53.2   |
-| pump: reference spur, 10 mismatch samples | ≤ -40 dBc    |         | -63.3 worst |     |
-| pump: static offset with the bleed (ps)   |              | 1105    | 1105    | 1114    |
-| dcc: duty cycle after correction          | 48 to 52 %   | 50.22   | 50.61   | 50.16   |
-| dcc: duty cycle, 10 mismatch samples      | 48 to 52 %   |         | 49.64 to 51.10 |  |
-| lf: C1 after a 50 ns force from 0 V (mV from vdd / 2) | ≤ 25 | 2.7 | 3.5     | 3.5     |
-| mmd: count errors at 3.075 GHz, p 0111 and 1000 | 0      |         | 0       | 0       |
-| power: whole deck in lock at 3.0 GHz      | ≤ 90 mW      | 27.1    |         |         |
-| loop: lock error, quantization phase removed, settling run | ≤ 20 ps | 4.0 | 2.1 | 3.0 |
-| loop: divider count errors, ten cycles on transistors | 0     | 0 of 8  | 0 of 8  | 0 of 8  |
-| loop: cycles whose pump charge has the wrong sign     | 0     | 0 of 7  | 0 of 7  | 0 of 7  |
-| loop: oscillator gain fitted near lock (MHz/V)        |       | 81.7    | 89.0    | 87.4    |
-| loop: settled phase offset of the divider (ps)        |       | 1056    | 1123    | 1263    |
+| Bench and figure                                            | Source    | Limit        | tt      | slow    | fast    |
+|-------------------------------------------------------------|-----------|--------------|---------|---------|---------|
+| vco: lowest frequency, 0.3 to 0.9 V (GHz)                    | schematic | ≤ 2.925      | 2.750   | 2.635   | 2.882   |
+| vco: highest frequency, 0.3 to 0.9 V (GHz)                   | schematic | ≥ 3.075      | 3.264   | 3.128   | 3.411   |
+| vco: least overlap of adjacent bands (%)                     | schematic | ≥ 30         | 60.6    | 42.4    | 82.3    |
+| vco: least overlap inside vcomp's window, less its offset (%) | schematic | ≥ 10         | 29.5    | 10.6    | 49.1    |
+| vco: vbuf's least divider-clock swing, each side (V)          | schematic | ≥ 0.35       | 0.451   | 0.349   | 0.499   |
+| vco: capacitance on vtune at 0.6 V (fF)                       | schematic |              | 410     | 391     | 443     |
+| pump: reference spur, worst of 0.35, 0.6 and 0.85 V (dBc)     | schematic | ≤ -40        | -57.3   | -62.5   | -52.1   |
+| pump: reference spur, 10 mismatch samples (dBc)               | schematic | ≤ -40        |         | -62.2 worst |     |
+| pump: least static offset with the bleed (ps)                 | schematic | ≥ 700        | 938     | 931     | 947     |
+| dcc: duty cycle after correction (%)                          | schematic | 48 to 52     | 50.39   | 50.56   | 50.17   |
+| dcc: duty cycle, 10 mismatch samples (%)                      | schematic | 48 to 52     |         | 50.26 to 51.08 |  |
+| dcc: duty cycle at ss, 1.14 V, -40 °C, 0.35 V drive (%)       | schematic | 48 to 52     |         | 50.42   |         |
+| lf: C1 after a 50 ns force from 0 V (mV from vdd / 2)         | schematic | ≤ 25         | 2.9     | 3.8     | 3.4     |
+| mmd: count errors at 3.075 GHz, p 0111 and 1000               | schematic | 0            |         | 0       | 0       |
+| mmd: time from a change of p to the next read (ns)            | schematic | ≥ 0          |         | 4.87    | 5.13    |
+| power: whole deck in lock at 3.0 GHz (mW)                     | schematic | ≤ 90         | 32.3    |         |         |
+| model: lock from cold start to 10 ppm, worst case (µs)        | model     | ≤ 10         | 7.14    | 8.01    | 7.16    |
+| model: least loop bandwidth over every band (MHz)             | model     | ≥ 0.7        | 0.849   | 0.745   | 0.862   |
+| model: greatest loop bandwidth over every band (MHz)          | model     | ≤ 1.3        | 1.077   | 0.999   | 1.281   |
+| model: closed-loop -3 dB bandwidth (MHz)                      | model     |              | 1.30 to 1.74 | 1.14 to 1.64 | 1.29 to 2.09 |
+| model: least phase margin (°)                                 | model     | ≥ 55         | 63.3    | 63.1    | 62.8    |
+| model: jitter 10 kHz to 40 MHz, estimate (ps rms)             | model     | ≤ 1.5        | 1.16    | 1.28    | 1.19    |
+| model: worst fractional spur, stretch row (dBc)               | model     | ≤ -45        | -60.1   | -61.9   | -58.4   |
+| loop: lock error, quantization phase removed (ps)             | schematic | ≤ 20         | 1.6     | 1.6     | see below |
+| loop: divider count errors, ten cycles on transistors         | schematic | 0            | 0 of 8  | 0 of 8  | see below |
+| loop: cycles whose pump charge has the wrong sign             | schematic | 0            | 0 of 7  | 0 of 7  | see below |
+| loop: co-simulation time reversals, settling and ten-cycle runs | schematic |            | 0, 0    | 0, 0    | see below |
+| loop: starts at 2.925 and 3.075 GHz that fail                 | schematic | 0            | 0       | 0       | see below |
+| loop: settling time, model against transistors (%)            | both      | ≤ 20         | 8.1     | 7.7     | see below |
+| loop: overshoot, model against transistors (%)                | both      | ≤ 20         | 2.7     | 0.1     | see below |
+| logic: failed cases of 22, unknown outputs, modulator mismatches | model  | 0            | 0, 0, 0 |         |         |
+
+The two items that failed in that run were mended as follows. The loop bench at fast stopped at the operating point
+of its first open-loop run (band 10, vtune 0.541 V, "Timestep too small ... trouble with xip.x_vco.xq1") under KLU,
+and the same deck found its operating point under Sparse, so every deck with the transistor oscillator now runs on
+Sparse (commit 612d075). vbuf's swing reference was raised from 0.40 to 0.42 of vdd in the same commit. The runs
+that checked both are listed in section 7.
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 5.2 to 7.1
-processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt`), which would be 2.5 to
-3.3 hours for the settling time. The settling run keeps the bias, pump reference, detector, pump, filter and window
-comparator on transistors and replaces the oscillator and divider with a model fitted to two open-loop transistor
-runs at the same corner. Ten reference cycles on transistors alone, started in lock with the same phase step, give
-the count and the sign, with the modulator running in d_cosim in both runs.
+processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt` from the first loop's
+cells). The settling run keeps the bias, pump reference, detector, pump, filter and window comparator on transistors
+and replaces the oscillator and divider with a model fitted to open-loop transistor runs at the same corner. Its
+length is 1.5 times the model's settling time at that corner (2.48 µs at tt). Ten reference cycles on transistors
+alone, started in lock with the same phase step, give the count and the sign, with the modulator running in d_cosim
+in both runs. Its presets (band, vtune, pump code, the varactors' share) come from the block measurements of the same
+run. The processor time of each bench run is printed at the end of `make test`. In that run the loop bench took 1572
+processor seconds at tt and the model bench 577.
 
-Figure 1 shows the settling run at tt from that run, drawn by `benches/plot_lock.py`, and figure 2 the tuning curves
-at tt from the same run, drawn by `benches/plot_tuning.py`. `make run` and `make plots` make both files
+Figure 1 shows the settling run at tt with the model's response to the same step, figure 2 the tuning curves at tt,
+and figure 3 the phase noise at tt by source, an estimate from the oscillator's impulse sensitivity and the devices'
+noise by .noise, shaped by the model's loop. All three are drawn from the run folders of the same CI run
+(`benches/plot_lock.py`, `benches/plot_tuning.py`, `benches/plot_noise.py`). `make run` and `make plots` draw them
 again from fresh runs.
 
 ![Lock transient](doc/lock_transient.png)
 
 ![Tuning curves](doc/tuning_curves.png)
+
+![Phase noise by source](doc/phase_noise.png)
 
 ## 3 Use
 
@@ -67,11 +97,14 @@ Two commands serve the project. Both need the tools listed in section 5.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make run`  | Runs the locked loop at the typical corner through the sign-off command and draws its lock transient in `doc/lock_transient.png`. |
-| `make test` | Builds the netlists and the modulator model, runs the measurement tests, then `signoff run signoff/nermash.toml` whole, and prints `signoff/pending`. |
+| `make run`  | Runs the locked loop at the typical corner through the sign-off command and draws its lock transient, with the model's curve, in `doc/lock_transient.png`. It draws the plot whenever the bench left its settling run, whatever rows are still open, and fails when a simulation fails. |
+| `make test` | Builds the netlists and the modulator model, runs the measurement tests, then `signoff run signoff/nermash.toml` whole, and prints each bench run's processor time and `signoff/pending`. |
 
 Benches can be run one at a time while designing, for example `make vco CORNER=slow`, which calls
-`signoff sim signoff/nermash.toml vco --corner slow`.
+`signoff sim signoff/nermash.toml vco --corner slow`. `make model` runs the phase-domain model with its block
+measurements, `make logic` the control logic's bench, and `make plots` draws the tuning curves and the phase noise.
+`benches/icp_table.py` writes the pump table's reset codes in `rtl/nermash_pkg.sv` from the model bench's tt
+parameters.
 
 ## 4 Sign-off
 
@@ -83,31 +116,38 @@ item with its reason. That file also lists every part of the specification not b
 
 ## 5 Tools
 
-ngspice 45 with the XSPICE d_cosim model and Icarus Verilog, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
-with NumPy, pytest and Matplotlib, and the `signoff` command. `.ci/run` installs the Python packages and checks for
-the rest.
+ngspice 45 with the XSPICE d_cosim model, Icarus Verilog 13, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
+with NumPy, pytest, Matplotlib and cocotb, and the `signoff` command. `.ci/run` installs the Python packages and checks
+for the rest.
 
 ## 6 Layout of the repository
+
+The folders of the repository are listed below.
 
 | Path                 | Contents |
 |----------------------|----------|
 | `cells/`             | Leaf cells as xschem schematics, each size with its reason |
 | `spice/`             | Hand-written levels above the cells (`mmd`, `nermash_analog`, `modulator`), the coil model and behavioural stand-ins |
-| `rtl/`               | Modulator (`mash111`), divider control (`divctl`) and the d_cosim wrapper |
-| `benches/`           | One bench a file, run by `signoff` |
-| `nermash/`           | Measurements used by the benches, and a bit-exact copy of the modulator |
-| `tests/`             | pytest tests of the measurements and the modulator; `tests/cases/` holds decks the project wrote |
-| `doc/`               | Design review, control-logic rules and design notes |
+| `rtl/`               | Control logic (`pll_ctrl` and its parts, `nermash_pkg`), modulator (`mash111`), divider control (`divctl`), the top `nermash_logic` and the d_cosim wrapper |
+| `benches/`           | One bench a file, run by `signoff`; `loop.py` serves the model and loop benches, and `benches/logic/` holds the cocotb cases |
+| `nermash/`           | The phase-domain model, the phase-noise arithmetic, the measurements used by the benches, and a bit-exact copy of the modulator |
+| `tests/`             | pytest tests of the model and the measurements; `tests/cases/` holds inputs the project wrote, `tests/faults/` the planted faults |
+| `doc/`               | Design review, control logic, design notes (one a failure or a block, with the crossings in `doc/notes/crossings.md`) |
 
 ## 7 Known limits of this release
 
-The items below are measured or seen in the runs above and are not yet mended. Every row of the specification that
+The items below are measured or seen in the runs named and are not yet mended. Every row of the specification that
 is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| The oscillator gain is 78 MHz/V at band 7 and tt against the planned 64 MHz/V, so the pump table will have to scale Icp by band. | vco bench |
-| The tank amplitude and the divider's swing follow the bias current. vbuf misses the CML swing at ss, 1.14 V and -40 °C, and the divider stops at 0.6 times its bias current. | doc/notes/vco_bias_crossings.md, doc/notes/mmd.md |
-| The varactors put 0.38 pF on vtune, so the drawn C3 is 0.105 pF of the 0.5 pF in total. | vco bench, lf |
-| The detector's reset delay is 120 ps at the fast corner, below the planned 150 ps. | doc/notes/pfd.md |
-| The corner crossings (slow and cold, fast and hot at low supply) were run for a few blocks only. | doc/notes |
+| The mends of commit 612d075 were checked by `signoff sim` at the corner that failed, not by a whole CI run: the loop bench at fast and the vco bench at slow. | README section 2 |
+| The whole CI run took longer than the 45 minutes aimed at, because the sign-off command starts the loop bench after the benches whose rows come first in the locked limits, and the loop bench then needs about 25 minutes at each corner. | CI run of commit f9d4bdd |
+| The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. An amplitude loop on the tank is not built. | doc/notes/crossings_osc.md |
+| At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V. | doc/notes/crossings_osc.md |
+| The lowest frequency at fast is 1.49 % below 2.925 GHz, short of the 1.5 % aimed at for a drawn tank. | doc/notes/vco_corner_coverage.md |
+| The bandwidth margins are thin: 0.745 MHz at slow against 0.7 and 1.281 MHz at fast against 1.3, because Kvco and Icp R1 move together over the corners and the table follows the output frequency only. | model bench |
+| The pump's leak fitted in the loop (38 µS at fast) is larger than the pulsed bench's (22 µS). | doc/notes/model.md |
+| The detector's reset delay is 128 ps at fast, below the planned 150 ps. | doc/notes/pfd.md |
+| The divider counts at 3.1 GHz at slow and fails at 3.15 GHz, under 3 % of margin on the schematic. | doc/notes/crossings_divider.md |
+| The flow of the logic and the layout of div23_first are not built. | signoff/pending |
