@@ -200,10 +200,8 @@ def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac
         *([] if fit else ["", "* ---- oscillator start ----", kick]),
         "",
         f".ic v(xip.cp_out)={vtune:.5f} v(vtune)={vtune:.5f} v(xip.x_lf.c1_top)={vtune:.5f}",
-        *(["* KLU gives the same edges as Sparse here in three quarters of the time; no .noise is run",
-           ".option method=trap klu"] if fit else
-          ["* KLU failed the operating point of the transistor oscillator at fast (band 10, vtune 0.541 V), Sparse not",
-           ".option method=trap"]),
+        "* KLU gives the same edges as Sparse here in three quarters of the time; no .noise is run",
+        SOLVERS[0],
         f".tran {MAX_STEP[divider]:.3g} {tstop:.6g}",
         ".control",
         "set num_threads=1",
@@ -219,7 +217,20 @@ def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac
     return path
 
 
+SOLVERS = (".option method=trap klu", ".option method=trap")
+OPERATING_POINT = re.compile(r"initial timepoint|operating point could not be simulated")
+SOLVER_RETRIES = {"count": 0}
 REVERSALS = re.compile(r"(?m)^Error: time reversal \(\S+\) in Icarus Shim VPI!\n")
+
+
+def other_solver(text):
+    """The deck with its solver line swapped between KLU and Sparse."""
+    lines = text.split("\n")
+    found = [k for k, line in enumerate(lines) if line in SOLVERS]
+    if len(found) != 1:
+        raise LoopFailure(f"the deck has {len(found)} solver lines, expected one")
+    lines[found[0]] = SOLVERS[1 - SOLVERS.index(lines[found[0]])]
+    return "\n".join(lines)
 
 
 def simulate(path):
@@ -228,17 +239,28 @@ def simulate(path):
     The shim reports a time reversal when the analog solver rejects a step after the modulator has
     advanced. The run goes on, so these lines are counted and printed beside the figures of that run.
     """
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = done.stdout + done.stderr
-    (path.parent / (path.stem + ".log")).write_text(output)
-    if done.returncode or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted", REVERSALS.sub("", output)):
-        raise LoopFailure(f"ngspice failed on {path}; see {path.stem}.log")
+    seconds = 0.0
+    for attempt in range(2):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        output = done.stdout + done.stderr
+        (path.parent / (path.stem + ".log")).write_text(output)
+        failed = done.returncode or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted",
+                                              REVERSALS.sub("", output))
+        # The transistor oscillator's operating point fails under KLU at some bands and corners and under
+        # Sparse at others, so the other solver is tried once and the retry is counted.
+        if failed and attempt == 0 and OPERATING_POINT.search(output):
+            path.write_text(other_solver(path.read_text()))
+            SOLVER_RETRIES["count"] += 1
+            continue
+        if failed:
+            raise LoopFailure(f"ngspice failed on {path}; see {path.stem}.log")
+        break
     stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", path.read_text())[1])
     if raw.read(path.parent / "loop.raw")["time"][-1] < stop * (1 - 1e-6):
         raise LoopFailure(f"{path.name} stopped before its end time of {stop:.4g} s")
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return seconds, len(REVERSALS.findall(output))
 
 
@@ -569,7 +591,8 @@ def main():
     started, seconds_start = start_ends(folder, env, params)
     form = args.form or FORM[args.corner]
     figures = (two_run if form == "two_run" else whole)(folder, env, params)
-    report(started | {"cpu_start_ends_s": seconds_start} | figures | {f"form_{form}": 1})
+    report(started | {"cpu_start_ends_s": seconds_start} | figures | {"solver_retries": SOLVER_RETRIES["count"]}
+           | {f"form_{form}": 1})
 
 
 if __name__ == "__main__":
