@@ -22,10 +22,11 @@ ref_clk ---> [APB registers, sequencer, band search, lock detector, icp table]  
 ## 2 Results
 
 The table below holds the figures of `.ci/run` in a fresh clone of commit f9d4bdd with an empty HOME and nothing
-beside it. Its `signoff run signoff/nermash.toml` took 46 minutes for the rows on 8 cores with nothing else running
-(2760 s) and ended SIGNOFF FAIL on two items that the commits after it mend: the loop bench at fast stopped at the
-operating point of its first transistor run, and vbuf's least clock swing at slow was 0.349 V against 0.35 V. Both
-mends are listed below the table with the runs that checked them. Every transistor figure comes from the schematic
+beside it. The run took 66 minutes on 8 cores with nothing else running (3971 s, of which 2760 s for the rows and
+1126 s for the three planted faults, all of which were caught) and ended SIGNOFF FAIL on two items that the commits
+after it mend: the loop bench at fast stopped at the operating point of its first transistor run, and vbuf's least
+clock swing at slow was 0.349 V against 0.35 V. Both mends are listed below the table with the runs that checked
+them. Every transistor figure comes from the schematic
 netlists with estimated wire loads (no block is drawn yet), and every model figure from the phase-domain model fed by
 block simulations that the same bench ran at that corner. The source column says which.
 
@@ -65,9 +66,11 @@ block simulations that the same bench ran at that corner. The source column says
 
 The two items that failed in that run were mended as follows. The loop bench at fast stopped at the operating point
 of its first open-loop run (band 10, vtune 0.541 V, "Timestep too small ... trouble with xip.x_vco.xq1") under KLU,
-and the same deck found its operating point under Sparse, so every deck with the transistor oscillator now runs on
-Sparse (commit 612d075). vbuf's swing reference was raised from 0.40 to 0.42 of vdd in the same commit. The runs
-that checked both are listed in section 7.
+and the same deck found its operating point under Sparse, while a tt deck failed under Sparse and passed under KLU.
+A deck whose operating point fails is now run once more with the other solver, and the bench prints the count
+(solver_retries, commit 03b73f3). vbuf's swing reference was raised from 0.40 to 0.42 of vdd (commit 612d075), and the
+vco bench at slow then gave 0.361 V with every row of the bench met. The loop runs that checked the retry are named in
+section 7.
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 5.2 to 7.1
 processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt` from the first loop's
@@ -141,8 +144,8 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| The mends of commit 612d075 were checked by `signoff sim` at the corner that failed, not by a whole CI run: the loop bench at fast and the vco bench at slow. | README section 2 |
-| The whole CI run took longer than the 45 minutes aimed at, because the sign-off command starts the loop bench after the benches whose rows come first in the locked limits, and the loop bench then needs about 25 minutes at each corner. | CI run of commit f9d4bdd |
+| The mends after commit f9d4bdd were checked by `signoff sim` at the corners that failed, not by a whole CI run: the vco bench at slow, the loop bench at fast, and the loop bench at tt through `make run` in a fresh clone. | README section 2 |
+| The whole CI run took 66 minutes against the 45 aimed at. The sign-off command starts the loop bench after the benches whose rows come first in the locked limits (the pump's ten mismatch samples take about 7 processor minutes each), the loop bench then needs about 25 minutes at each corner, and the faults rerun the model and pump benches at every corner. | CI run of commit f9d4bdd |
 | The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. An amplitude loop on the tank is not built. | doc/notes/crossings_osc.md |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V. | doc/notes/crossings_osc.md |
 | The lowest frequency at fast is 1.49 % below 2.925 GHz, short of the 1.5 % aimed at for a drawn tank. | doc/notes/vco_corner_coverage.md |

@@ -209,3 +209,14 @@ are taken off, which is longer than the oscillator's period of 329 ps.
 The loop stage adds 14 to 17 processor minutes to the 4 minutes of the model stage's simulations, against an aim
 of 12 for the whole bench. The settling run costs most, because the fitted oscillator's edges set a time step of
 about 30 ps.
+
+## 15 Operating point of the transistor oscillator under KLU and Sparse
+
+In the CI run of commit f9d4bdd the loop bench at fast stopped at the operating point of its first open-loop run
+(band 10, vtune 0.541 V) with "Timestep too small; initial timepoint: trouble with xip.x_vco.xq1" under KLU, the case
+of section 10 again with the new bias cell. A copy of that deck found its operating point under Sparse. With every
+transistor deck moved to Sparse, the start run at tt (band 9 for 2.925 GHz) then failed in the same way, where KLU had
+passed. Neither solver alone serves every band and corner, and the oscillator's own operating point is not at fault,
+since the other solver finds it. A deck whose operating point fails is now run once more with the other solver, and
+the bench prints the count as solver_retries. Any other failure, and a failure under both solvers, still stops the
+bench.
