@@ -148,7 +148,7 @@ T {grounds the tail gates} 720 340 0 0 0.2 0.2 {}
 T {---- swing reference ----} -20 490 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RA
 w=0.5u
-l=21u
+l=20u
 model=rppd
 body=vss
 spiceprefix=X
@@ -157,10 +157,10 @@ m=1
 }
 C {lab_pin.sym} 0 570 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 630 0 0 {name=l40 sig_type=std_logic lab=vref}
-T {vref is 0.58 vdd, a swing of 0.42 vdd, which keeps 0.35 V at the slowest band at slow} 40 640 0 0 0.2 0.2 {}
+T {vref is 0.60 vdd, a swing of 0.40 vdd} 40 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 600 0 0 {name=RB
 w=0.5u
-l=29u
+l=30u
 model=rppd
 body=vss
 spiceprefix=X

@@ -4,8 +4,8 @@
 
 vbuf sets its tail currents by a replica loop, so the CML swing follows vdd and not the bias current. A replica
 branch of sixteen load units in series carries a sixteenth of the divider buffer's tail current through a fully
-switched input device. A five-transistor amplifier compares the replica's output with a reference of 0.58 vdd and
-drives every tail gate, so each load drops 0.42 vdd when its side carries the whole tail current.
+switched input device. A five-transistor amplifier compares the replica's output with a reference of 0.60 vdd and
+drives every tail gate, so each load drops 0.40 vdd when its side carries the whole tail current.
 
 The divider cells (div23_first, div23 and retime) are designed for a clock of at least 0.35 V peak to peak on each
 side of ck_p and ck_n. That is the one figure that verification of this interface needs, and the row
@@ -50,10 +50,12 @@ Note that vbuf now takes 7.3 mW at tt against its 6 mW budget, which the total o
 is always on band 14 or 15, where the tank swing is smallest, and at slow it leaves only 4 mV above the divider's
 minimum. The figures at the crossings are in crossings_osc.md.
 
-## 4 Swing target raised to 0.42 vdd
+## 4 Least swing at slow after the divider changed
 
 With the divider cells of the final divider (a cell 1 whose clock switches are a fifth narrower and whose stages run
-at 1.2 times the current), the CI run of commit f9d4bdd measured 0.349 V at slow, 1 mV under the row. The swing
-reference was moved from 0.60 to 0.58 vdd (RA 21 µm, RB 29 µm), a target of 0.42 vdd, and the vco bench at slow then
-gave 0.361 V with every other row of the bench met (`signoff sim signoff/nermash.toml vco --corner slow`, commit
-612d075, schematic). The tail current rises by the same 5 %, so vbuf's power does too.
+at 1.2 times the current), the CI run of commit f9d4bdd measured 0.349 V at slow, 1 mV under the row
+vbuf_clock_swing. Moving the swing reference from 0.60 to 0.58 vdd (a target of 0.42 vdd) gave 0.361 V at slow with
+every other row of the vco bench met (`signoff sim signoff/nermash.toml vco --corner slow`, commit 612d075,
+schematic), but the loop bench's open-loop start at tt (band 9, 2.925 GHz) then stopped in ngspice with no error
+message (`make run` in a fresh clone of commit 03b73f3), where it had passed with the old reference. The cause was
+not found in the time left, so the reference is back at 0.60 vdd and the row stands in signoff/pending.
