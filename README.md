@@ -64,13 +64,14 @@ block simulations that the same bench ran at that corner. The source column says
 | loop: overshoot, model against transistors (%)                | both      | ≤ 20         | 2.7     | 0.1     | see below |
 | logic: failed cases of 22, unknown outputs, modulator mismatches | model  | 0            | 0, 0, 0 |         |         |
 
-The two items that failed in that run were mended as follows. The loop bench at fast stopped at the operating point
-of its first open-loop run (band 10, vtune 0.541 V, "Timestep too small ... trouble with xip.x_vco.xq1") under KLU,
-and the same deck found its operating point under Sparse, while a tt deck failed under Sparse and passed under KLU.
-A deck whose operating point fails is now run once more with the other solver, and the bench prints the count
-(solver_retries, commit 03b73f3). vbuf's swing reference was raised from 0.40 to 0.42 of vdd (commit 612d075), and the
-vco bench at slow then gave 0.361 V with every row of the bench met. The loop runs that checked the retry are named in
-section 7.
+The two items that failed in that run stand as follows. The loop bench at fast stopped at the operating point of its
+first open-loop run (band 10, vtune 0.541 V, "Timestep too small ... trouble with xip.x_vco.xq1") under KLU, and a copy
+of the same deck found its operating point under Sparse, while a tt deck failed under Sparse and passed under KLU. A
+deck whose operating point fails is now run once more with the other solver, and the bench prints the count
+(solver_retries, commit 03b73f3). That retry was not run through the whole loop bench before this release. vbuf's
+least swing at slow stays at 0.349 V and stands in `signoff/pending`: a swing target of 0.42 vdd gave 0.361 V, but the
+loop bench's transistor start at tt then stopped in ngspice with no message, so the target is back at 0.40 vdd
+(doc/notes/vco_vbuf_swing.md).
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 5.2 to 7.1
 processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt` from the first loop's
@@ -144,7 +145,8 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| The mends after commit f9d4bdd were checked by `signoff sim` at the corners that failed, not by a whole CI run: the vco bench at slow, the loop bench at fast, and the loop bench at tt through `make run` in a fresh clone. | README section 2 |
+| The solver retry of the loop bench (commit 03b73f3) was not checked by a whole loop run before this release, and `make run` last drew its plot in a fresh clone of commit 865982e; in a fresh clone of 03b73f3, with vbuf at 0.42 vdd, it failed at the transistor start at tt. | README section 2, doc/notes/loop.md |
+| vbuf's least divider-clock swing at slow is 0.349 V, 1 mV under its row. | signoff/pending |
 | The whole CI run took 66 minutes against the 45 aimed at. The sign-off command starts the loop bench after the benches whose rows come first in the locked limits (the pump's ten mismatch samples take about 7 processor minutes each), the loop bench then needs about 25 minutes at each corner, and the faults rerun the model and pump benches at every corner. | CI run of commit f9d4bdd |
 | The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. An amplitude loop on the tank is not built. | doc/notes/crossings_osc.md |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V. | doc/notes/crossings_osc.md |
