@@ -31,7 +31,7 @@ def start_for(env, folder, target):
 def main():
     _, env, folder = loop.arguments()
 
-    # one open-loop run to find vtune for 3.0 GHz, then the loop closed for six reference periods
+    # one open-loop run to find vtune for 3.0 GHz, then the loop closed for four reference periods
     target = N_INT / loop.T_REF
     start, slope, seconds = start_for(env, folder, target)
     found = loop.open_loop(folder, env, start, N_INT, FRAC)
