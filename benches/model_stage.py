@@ -2,7 +2,6 @@
 # model_stage.py  phase-domain model fed by the corner's blocks
 # ============================================================================
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -13,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
+import logic_lock  # noqa: E402
+import noise_runs  # noqa: E402
 from nermash import model  # noqa: E402
 
 PACKAGE = ROOT / "rtl" / "nermash_pkg.sv"
@@ -136,19 +137,9 @@ def lock_cases(params):
     return cases
 
 
-def optional(name):
-    """A bench module of another part, or None while it does not exist."""
-    if importlib.util.find_spec(name) is None:
-        return None
-    return importlib.import_module(name)
-
-
 def lock_figures(params_path, params, folder):
-    harness = optional("logic_lock")
-    if harness is None:
-        return {}
     cases = lock_cases(params)
-    results = harness.lock_cases(params_path, cases, folder)
+    results = logic_lock.lock_cases(params_path, cases, folder)
     figures, unlocked, times = {}, 0, []
     for case in cases:
         result = results.get(case["name"])
@@ -209,9 +200,7 @@ def rows(env, folder, params):
     figures.update(spur_figures(params, table))
     figures.update(lock_figures(params_path, params, folder))
 
-    noise = optional("noise_runs")
-    if noise is not None:
-        figures.update(noise.jitter(env, folder, params))
+    figures.update(noise_runs.jitter(env, folder, params))
     return figures
 
 
