@@ -217,20 +217,41 @@ def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac
     return path
 
 
-SOLVERS = (".option method=trap klu", ".option method=trap")
-OPERATING_POINT = re.compile(r"initial timepoint|operating point could not be simulated")
+# The first solver line of a deck, then the others in this order when its operating point or its first
+# time step fails. In the whole IP the HBTs' self-heating takes a NaN during the operating point's Newton
+# steps at some start voltages, which gmin stepping survives, and the first time step then fails at
+# x_vco.xq1. Which vtune values fail depends on the solver and the corner (doc/notes/loop.md, section on
+# the operating point), so each rung tries another linear solver or a 1 Tohm shunt from every node to
+# ground (1.2 pA at vdd against the pump's 22 uS leak). Every retry is counted and printed.
+SOLVERS = (
+    ".option method=trap klu",
+    ".option method=trap",
+    ".option rshunt=1e12 method=trap klu",
+    ".option rshunt=1e12 method=trap",
+)
+START_FAILURE = re.compile(r"initial timepoint|operating point could not be simulated"
+                           r"|Timestep too small; time = (\S+),")
 SOLVER_RETRIES = {"count": 0}
 REVERSALS = re.compile(r"(?m)^Error: time reversal \(\S+\) in Icarus Shim VPI!\n")
 
 
-def other_solver(text):
-    """The deck with its solver line swapped between KLU and Sparse."""
+def next_solver(text):
+    """The deck with its solver line moved to the next rung of SOLVERS, or None after the last."""
     lines = text.split("\n")
     found = [k for k, line in enumerate(lines) if line in SOLVERS]
     if len(found) != 1:
         raise LoopFailure(f"the deck has {len(found)} solver lines, expected one")
-    lines[found[0]] = SOLVERS[1 - SOLVERS.index(lines[found[0]])]
+    rung = SOLVERS.index(lines[found[0]]) + 1
+    if rung == len(SOLVERS):
+        return None
+    lines[found[0]] = SOLVERS[rung]
     return "\n".join(lines)
+
+
+def failed_at_start(output):
+    """True when the run stopped at its operating point or before the oscillator's kick."""
+    found = START_FAILURE.search(output)
+    return bool(found) and (found[1] is None or float(found[1]) < KICK_START)
 
 
 def simulate(path):
@@ -238,26 +259,27 @@ def simulate(path):
 
     The shim reports a time reversal when the analog solver rejects a step after the modulator has
     advanced. The run goes on, so these lines are counted and printed beside the figures of that run.
+    A run that fails at its start is run again on the next rung of SOLVERS; each attempt keeps its log
+    until the next deck of the folder.
     """
     seconds = 0.0
-    for attempt in range(2):
+    for attempt in range(len(SOLVERS)):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         output = done.stdout + done.stderr
         (path.parent / (path.stem + ".log")).write_text(output)
+        (path.parent / f"{path.stem}_attempt{attempt}.log").write_text(output)
         failed = done.returncode or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted",
                                               REVERSALS.sub("", output))
-        # The transistor oscillator's operating point fails under KLU at some bands and corners and under
-        # Sparse at others, so the other solver is tried once and the retry is counted.
-        if failed and attempt == 0 and OPERATING_POINT.search(output):
-            path.write_text(other_solver(path.read_text()))
-            SOLVER_RETRIES["count"] += 1
-            continue
-        if failed:
-            raise LoopFailure(f"ngspice failed on {path}; see {path.stem}.log")
-        break
+        if not failed:
+            break
+        following = next_solver(path.read_text()) if failed_at_start(output) else None
+        if following is None:
+            raise LoopFailure(f"ngspice failed on {path} (exit {done.returncode}); see {path.stem}.log")
+        path.write_text(following)
+        SOLVER_RETRIES["count"] += 1
     stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", path.read_text())[1])
     if raw.read(path.parent / "loop.raw")["time"][-1] < stop * (1 - 1e-6):
         raise LoopFailure(f"{path.name} stopped before its end time of {stop:.4g} s")

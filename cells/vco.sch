@@ -181,8 +181,8 @@ C {lab_pin.sym} 1020 630 0 0 {name=l40 sig_type=std_logic lab=base_n}
 T {as CC1} 1060 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 600 0 0 {name=CF
 model=cap_cmim
-w=33.9u
-l=33.9u
+w=33.95u
+l=33.95u
 m=1
 spiceprefix=X
 }

@@ -191,7 +191,8 @@ cover each case are named in the last column.
      - The highest frequency at slow was 0.7 % above 3.075 GHz and the lowest at fast 0.8 % below 2.925 GHz, too thin
        for a drawn tank.
      - medium
-     - The bank was re-centred. doc/notes/vco_corner_coverage.md gives the margins at each corner and names the limit
+     - The bank was re-centred, and the fixed tank capacitor was then enlarged by 0.3 % in area, which gives 1.58 % at
+       slow and 1.60 % at fast. doc/notes/vco_corner_coverage.md gives the margins at each corner and names the limit
        that binds.
      - vco bench rows tuning_low, tuning_high and band_overlap at every corner.
    * - R3-7
@@ -205,6 +206,8 @@ cover each case are named in the last column.
      - medium
      - The design minimum clock of 0.35 V each side is stated once in doc/notes/mmd.md. The vco bench holds vbuf to it,
        and the mmd bench drives the cells at it and fails when the swing that it reads at the cells is off by 5 %.
+       vbuf's replica loop sets each side's swing to 0.42 vdd, which gives 0.356 V at slow on band 15
+       (doc/notes/vco_vbuf_swing.md).
      - vco bench row vbuf_clock_swing, mmd bench figure clock_pp_mv and row mmd_count.
    * - R3-9
      - make run failed after 9 minutes, because signoff sim exits 1 while rows of the bench are open, and the plot was
@@ -217,7 +220,10 @@ cover each case are named in the last column.
      - At fast, band 15 and vtune 0.603 V, the .ic on the tank stopped the open-loop run at its first time point.
      - medium
      - The .ic is gone, and a 1 mA, 50 ps current kick from the bench starts the tank from its own operating point. The
-       loop stage starts the whole deck at 2.925 and 3.075 GHz at every corner.
+       loop stage starts the whole deck at 2.925 and 3.075 GHz at every corner. The first time step of the whole IP
+       still fails at some start voltages under each solver, so a deck that fails at its start climbs a ladder of KLU,
+       Sparse and the two with a 1 Tohm shunt on every node, each retry counted as solver_retries (doc/notes/loop.md,
+       section 16).
      - Row loop_start.
    * - R3-11
      - The fitted divider delay was read modulo one oscillator period and clamped at 1 ps at slow.

@@ -32,7 +32,7 @@ stays listed in its note.
 |---------------------------------------------------|----------------------|-----------------------|
 | Tank swing within ±25 % of tt (-33 %)             | slow and cold        | crossings_osc.md      |
 | Oscillator gain falls to 9 to 33 MHz/V at 0.85 to 0.9 V | slow and cold   | crossings_osc.md      |
-| Lowest frequency 1.3 % below 2.925 GHz, under the 1.5 % margin for a drawn tank | fast and hot | crossings_osc.md |
+| Lowest frequency 1.4 % below 2.925 GHz, under the 1.5 % margin for a drawn tank | fast and hot | crossings_osc.md |
 | Divider speed margin (3.3 GHz at both crossings, 3.1 GHz at slow) | both   | crossings_divider.md  |
 | Pump's switched DN current 20.6 % above UP at 0.85 V | both             | crossings_pump.md     |
 | Corrector's loop gain 28 times apart between the crossings | both        | crossings_output.md   |

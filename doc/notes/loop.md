@@ -220,3 +220,31 @@ passed. Neither solver alone serves every band and corner, and the oscillator's 
 since the other solver finds it. A deck whose operating point fails is now run once more with the other solver, and
 the bench prints the count as solver_retries. Any other failure, and a failure under both solvers, still stops the
 bench.
+
+## 16 Start failures by start voltage, and the solver ladder
+
+With vbuf's swing reference at 0.58 vdd, the loop bench at tt (commit 2924701 with that change) failed its start at
+3.075 GHz (band 4, vtune 0.476 V) under both solvers, and counted it in loop_start. The bench's log seemed to end
+without a message because it holds ngspice's standard output before its standard error; the message was "Timestep
+too small; initial timepoint: trouble with xip.x_vco.xq1" again. Each failing run also printed "The temperature
+limiting function received NaN": the HBTs' self-heating takes a NaN during the Newton steps of the operating point,
+gmin stepping then finds a point, and the first time step from it fails.
+
+Scratch runs of the start deck (0.2 ns each, not in CI) mapped the failures by start voltage, with the run folders
+of the loop bench at tt (vbuf at 0.58 vdd), fast (commit 2924701) and slow (commit f9d4bdd) for header and netlist:
+
+| Corner | Decks                                             | KLU fails                  | Sparse fails    | KLU, 1 Tohm shunt fails    | Sparse, 1 Tohm shunt fails |
+|--------|---------------------------------------------------|----------------------------|-----------------|----------------------------|----------------------------|
+| tt     | 16 bands x 10 vtune, 0.4 to 0.8 V                 | 32: every band at 0.5, 0.7 | 24 of those 32  | 14: at 0.5 V               | 0 of those 14              |
+| fast   | 7 bands x 0.45, 0.541, 0.75 V; 16 bands x 0.7, 0.8 V | 0                       | not run         | 32 of 80 (16 bands x 0.4 to 0.8 V): every band at 0.7, 0.8 | not run |
+| slow   | 16 bands x 0.4 to 0.8 V in steps of 0.1 V         | not run                    | not run         | 0 of 80                    | not run                    |
+
+The failures follow the start voltage and the corner, not the band, so the bank and the oscillator's bias are not
+their cause, and a .ic on the tank, a .nodeset on the tank or on vcomp's flags, Gear integration, more Newton steps
+(itl1 500) and source stepping each failed at least one of the failing decks. The bench therefore climbs a ladder on a
+failure at the operating point or before the oscillator's kick: KLU, Sparse, KLU with `rshunt=1e12`, Sparse with it.
+The shunt is 1 Tohm from every node to ground, 1.2 pA at vdd against the pump's 22 uS leak. On the 64 failing decks of
+the table above (tt at 0.5 and 0.7 V, fast at 0.7 and 0.8 V, every band) the ladder passed every deck: 32 on KLU, 8 on
+Sparse, 12 on KLU with the shunt and 12 on Sparse with it. Each retry is counted in solver_retries, each attempt keeps
+its log (loop_attemptN.log) until the next deck, and a deck that fails on every rung, or fails later in its run, still
+stops the bench.

@@ -78,7 +78,17 @@ The results are listed below (vco bench, schematic, commit 00e7c03).
 The slow end holds 1.7 %. The fast end reached 2.8811 GHz (1.50 %) with the divider cells at 50 µA, and 2.8814 GHz
 (1.49 %) once they took 60 µA (bias.md), which is 0.3 MHz short of the margin. The overlap inside the window at slow
 is 10.6 %, so the sizes leave room for neither a larger step nor a smaller span. A fixed capacitor 0.3 % larger in
-area would move both ends down by about 0.1 % and close the gap at fast, and it was not run. The cost of the change is
+area moves both ends down by about 0.1 %: CF went from 33.9 to 33.95 µm square, which with vbuf's swing reference at
+0.58 vdd (vco_vbuf_swing.md section 4) gave the figures below (vco bench, schematic, the commit that made this
+change).
+
+| Corner | Lowest (GHz) | Highest (GHz) | Lowest under 2.925 GHz (%) | Highest over 3.075 GHz (%) | Least overlap (%) | Overlap inside the window (%) | Gain, band 7 (MHz/V) | Capacitance on vtune (fF) |
+|--------|--------------|---------------|----------------------------|----------------------------|-------------------|-------------------------------|----------------------|---------------------------|
+| tt     | 2.7466       | 3.2585        | 6.10                       | 5.97                       | 60.9              | 29.6                          | 84.4                 | 409.7                     |
+| slow   | 2.6318       | 3.1236        | 10.02                      | 1.58                       | 42.5              | 10.6                          | 74.2                 | 391.2                     |
+| fast   | 2.8782       | 3.4055        | 1.60                       | 10.75                      | 82.9              | 49.1                          | 96.6                 | 442.8                     |
+
+Both ends now hold at least 1.5 %: 1.58 % at slow and 1.60 % at fast. The cost of the change is
 about 8 % more gain at every band and 26 fF more capacitance on vtune at tt, 441 fF at fast. C3 is 0.5 pF in total, so
 the drawn C3 of the filter must shrink to what remains at the corner where the varactors are largest.
 

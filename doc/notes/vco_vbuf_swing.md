@@ -54,8 +54,17 @@ minimum. The figures at the crossings are in crossings_osc.md.
 
 With the divider cells of the final divider (a cell 1 whose clock switches are a fifth narrower and whose stages run
 at 1.2 times the current), the CI run of commit f9d4bdd measured 0.349 V at slow, 1 mV under the row
-vbuf_clock_swing. Moving the swing reference from 0.60 to 0.58 vdd (a target of 0.42 vdd) gave 0.361 V at slow with
-every other row of the vco bench met (`signoff sim signoff/nermash.toml vco --corner slow`, commit 612d075,
-schematic), but the loop bench's open-loop start at tt (band 9, 2.925 GHz) then stopped in ngspice with no error
-message (`make run` in a fresh clone of commit 03b73f3), where it had passed with the old reference. The cause was
-not found in the time left, so the reference is back at 0.60 vdd and the row stands in signoff/pending.
+vbuf_clock_swing. The swing reference moved from 0.60 to 0.58 vdd (RA from 20 to 21 µm), a target of 0.42 vdd. The
+loop bench's transistor start at tt then failed at one end of the range. That failure was the simulator's, not the
+cell's: the first time step of the whole IP fails at some start voltages under each solver, and the loop bench now
+climbs a ladder of solvers there (loop.md section 16). With the reference at 0.58 vdd and the fixed tank capacitor of
+vco_corner_coverage.md section 5, the vco bench gives the figures below (`signoff sim signoff/nermash.toml vco
+--corner C`, schematic, the commit that made this change).
+
+| Corner | ck_p, ck_n least (V) | Band | out_p, out_n least (V) | High level (V) | Power (mW) |
+|--------|----------------------|------|------------------------|----------------|------------|
+| tt     | 0.463                | 14   | 0.441                  | 1.191          | 7.55       |
+| slow   | 0.356                | 15   | 0.318                  | 1.117          | 6.04       |
+| fast   | 0.512                | 14   | 0.510                  | 1.258          | 9.08       |
+
+The slow corner holds 6 mV above the divider's design minimum of 0.35 V. The cost is 0.2 mW more in vbuf at tt.
