@@ -157,14 +157,16 @@ cover each case are named in the last column.
        the design minimum clock of 0.35 V. outbuf's starved stage runs at eight units.
      - vco bench row vbuf_clock_swing and mmd_count at every corner, dcc row duty_cycle_cold_drive, and the five
        points of doc/notes/crossings.md. The tank swing still moves by more than 25 % at slow, fast and the cold
-       crossing, which is listed there.
+       crossing, which is listed there and stands in signoff/pending as tank_swing_aim.
    * - R3-2
      - With the measured Kvco of 64 to 112 MHz/V the loop crossed at 1.24 to 1.31 MHz, and a table indexed by the bank
        code alone cannot follow a gain that goes with the output frequency.
      - high
      - The pump codes are a geometric ladder of 113 to 206 uA at tt, and the table is indexed by the output frequency,
        which the logic knows from NDIV. The codes come from the model bench at tt through benches/icp_table.py.
-     - Model bench rows bandwidth_low, bandwidth_high and phase_margin at every corner.
+     - Model bench rows bandwidth_low, bandwidth_high and phase_margin at every corner. The crossover spans 0.744 to
+       1.276 MHz, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, which stands in
+       signoff/pending as bandwidth_aim (doc/notes/model.md section 9).
    * - R3-3
      - vcomp's thresholds follow vdd, so adjacent bands overlapped by about 1.06 steps inside the window at slow, and
        a target in the gap has no band that holds vtune inside it.

@@ -190,3 +190,31 @@ transistors and 12.24 % in the model, so overshoot_error_pct is 2.07 and settle_
 are given in doc/notes/loop.md section 11. The tt and slow corners were not rerun on transistors.
 
 The pump bench in pulsed operation adds about 110 processor seconds to the model stage at fast.
+
+## 9 Crossover against the 0.8 to 1.2 MHz aimed at
+
+The specification's rows hold the crossover to 0.7 to 1.3 MHz at every band and corner, and the design aimed at 0.8
+to 1.2 MHz for margin. The model bench at the commit that set vbuf's swing to 0.42 vdd and CF to 33.95 µm
+(`signoff sim signoff/nermash.toml model --corner C`, schematic blocks) gives the ranges below, over every lock
+point of the bandwidth rows, and over those with a ratio inside the specified 23.4 to 24.6 (scratch script on the
+same params.json files and the same table, not in CI).
+
+| Corner | Every lock point (MHz) | Extremes at                             | Ratios 23.4 to 24.6 only (MHz) |
+|--------|------------------------|-----------------------------------------|--------------------------------|
+| tt     | 0.854 to 1.075         | band 5 at 24.57, band 9 at 23.26        | 0.854 to 1.061                 |
+| slow   | 0.744 to 0.994         | band 15 at 21.07 (code 7), band 5 at 23.36 | 0.770 to 0.993              |
+| fast   | 0.858 to 1.276         | band 7 at 25.22, band 0 at 27.00 (code 4) | 0.916 to 1.210               |
+
+The aim is not met. Two causes are left, and no table can remove either:
+
+- The table's index covers ratios 23.4 to 24.6 and clamps outside it. The window ends of band 15 at slow (ratio 21.07)
+  and band 0 at fast (27.00) take the end entries' codes. At 21.07 slow already takes code 7, the ladder's top
+  (206 µA at tt), so a wider index would lower the fast extreme but not raise the slow one.
+- Inside the specified range the crossover still spans 0.770 to 1.210 MHz, a ratio of 1.57 against the aim's 1.5.
+  At one output frequency the tank's total capacitance is the same at every corner, so Kvco follows the varactors'
+  MOS corner (capacitance on vtune 391 fF at slow, 443 fF at fast) and Icp R1 follows vdd (the pump reference is
+  k vdd / RSET, pump_ref.md). Both fall at slow and rise at fast by 5 to 8 % each.
+
+What would widen it: a pump reference that does not follow vdd would move slow to about 0.81 MHz and fast to about
+1.15 MHz inside the range, and a ladder whose top is about 15 % higher would serve band 15 at slow. Neither was built
+in this release; the item stands in signoff/pending.
