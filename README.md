@@ -21,67 +21,59 @@ ref_clk ---> [APB registers, sequencer, band search, lock detector, icp table]  
 
 ## 2 Results
 
-The table below holds the figures of `.ci/run` in a fresh clone of commit f9d4bdd with an empty HOME and nothing
-beside it. The run took 66 minutes on 8 cores with nothing else running (3971 s, of which 2760 s for the rows and
-1126 s for the three planted faults, all of which were caught) and ended SIGNOFF FAIL on two items that the commits
-after it mend: the loop bench at fast stopped at the operating point of its first transistor run, and vbuf's least
-clock swing at slow was 0.349 V against 0.35 V. Both mends are listed below the table with the runs that checked
-them. Every transistor figure comes from the schematic
-netlists with estimated wire loads (no block is drawn yet), and every model figure from the phase-domain model fed by
-block simulations that the same bench ran at that corner. The source column says which.
+The table below holds the figures of `.ci/run` in a fresh clone of commit e11b4fb with an empty HOME and nothing
+beside it. It ended SIGNOFF OPEN, with only the rows of the logic's flow failing, which are listed in
+`signoff/pending`, and the three planted faults caught. The run took 74 minutes of wall time on 8 cores (4435 s, of
+which 3199 s for the rows and 1155 s for the faults) while a second fresh clone ran `make run`, which drew the plot and
+ended with status 0. Every transistor figure comes from the schematic netlists with estimated wire loads (no block is
+drawn yet), and every model figure from the phase-domain model fed by block simulations that the same bench ran at
+that corner. The source column says which.
 
 | Bench and figure                                            | Source    | Limit        | tt      | slow    | fast    |
 |-------------------------------------------------------------|-----------|--------------|---------|---------|---------|
-| vco: lowest frequency, 0.3 to 0.9 V (GHz)                    | schematic | ≤ 2.925      | 2.750   | 2.635   | 2.882   |
-| vco: highest frequency, 0.3 to 0.9 V (GHz)                   | schematic | ≥ 3.075      | 3.264   | 3.128   | 3.411   |
-| vco: least overlap of adjacent bands (%)                     | schematic | ≥ 30         | 60.6    | 42.4    | 82.3    |
-| vco: least overlap inside vcomp's window, less its offset (%) | schematic | ≥ 10         | 29.5    | 10.6    | 49.1    |
-| vco: vbuf's least divider-clock swing, each side (V)          | schematic | ≥ 0.35       | 0.451   | 0.349   | 0.499   |
-| vco: capacitance on vtune at 0.6 V (fF)                       | schematic |              | 410     | 391     | 443     |
-| pump: reference spur, worst of 0.35, 0.6 and 0.85 V (dBc)     | schematic | ≤ -40        | -57.3   | -62.5   | -52.1   |
+| vco: lowest frequency, 0.3 to 0.9 V (GHz)                    | schematic | ≤ 2.925      | 2.747   | 2.632   | 2.878   |
+| vco: highest frequency, 0.3 to 0.9 V (GHz)                   | schematic | ≥ 3.075      | 3.259   | 3.124   | 3.406   |
+| vco: least overlap of adjacent bands (%)                     | schematic | ≥ 30         | 60.9    | 42.5    | 82.9    |
+| vco: least overlap inside vcomp's window, less its offset (%) | schematic | ≥ 10         | 29.6    | 10.6    | 49.1    |
+| vco: vbuf's least divider-clock swing, each side (V)          | schematic | ≥ 0.35       | 0.463   | 0.356   | 0.512   |
+| pump: reference spur, worst of 0.35, 0.6 and 0.85 V (dBc)     | schematic | ≤ -40        | -57.3   | -62.5   | -52.2   |
 | pump: reference spur, 10 mismatch samples (dBc)               | schematic | ≤ -40        |         | -62.2 worst |     |
 | pump: least static offset with the bleed (ps)                 | schematic | ≥ 700        | 938     | 931     | 947     |
-| dcc: duty cycle after correction (%)                          | schematic | 48 to 52     | 50.39   | 50.56   | 50.17   |
+| dcc: duty cycle after correction (%)                          | schematic | 48 to 52     | 50.38   | 50.57   | 50.15   |
 | dcc: duty cycle, 10 mismatch samples (%)                      | schematic | 48 to 52     |         | 50.26 to 51.08 |  |
-| dcc: duty cycle at ss, 1.14 V, -40 °C, 0.35 V drive (%)       | schematic | 48 to 52     |         | 50.42   |         |
-| lf: C1 after a 50 ns force from 0 V (mV from vdd / 2)         | schematic | ≤ 25         | 2.9     | 3.8     | 3.4     |
+| dcc: duty cycle at ss, 1.14 V, -40 °C, 0.36 V drive (%)       | schematic | 48 to 52     |         | 50.42   |         |
+| lf: C1 after a 50 ns force from 0 V (mV from vdd / 2)         | schematic | ≤ 25         | 3.0     | 3.8     | 3.4     |
 | mmd: count errors at 3.075 GHz, p 0111 and 1000               | schematic | 0            |         | 0       | 0       |
 | mmd: time from a change of p to the next read (ns)            | schematic | ≥ 0          |         | 4.87    | 5.13    |
-| power: whole deck in lock at 3.0 GHz (mW)                     | schematic | ≤ 90         | 32.3    |         |         |
-| model: lock from cold start to 10 ppm, worst case (µs)        | model     | ≤ 10         | 7.14    | 8.01    | 7.16    |
-| model: least loop bandwidth over every band (MHz)             | model     | ≥ 0.7        | 0.849   | 0.745   | 0.862   |
-| model: greatest loop bandwidth over every band (MHz)          | model     | ≤ 1.3        | 1.077   | 0.999   | 1.281   |
-| model: closed-loop -3 dB bandwidth (MHz)                      | model     |              | 1.30 to 1.74 | 1.14 to 1.64 | 1.29 to 2.09 |
-| model: least phase margin (°)                                 | model     | ≥ 55         | 63.3    | 63.1    | 62.8    |
-| model: jitter 10 kHz to 40 MHz, estimate (ps rms)             | model     | ≤ 1.5        | 1.16    | 1.28    | 1.19    |
-| model: worst fractional spur, stretch row (dBc)               | model     | ≤ -45        | -60.1   | -61.9   | -58.4   |
-| loop: lock error, quantization phase removed (ps)             | schematic | ≤ 20         | 1.6     | 1.6     | see below |
-| loop: divider count errors, ten cycles on transistors         | schematic | 0            | 0 of 8  | 0 of 8  | see below |
-| loop: cycles whose pump charge has the wrong sign             | schematic | 0            | 0 of 7  | 0 of 7  | see below |
-| loop: co-simulation time reversals, settling and ten-cycle runs | schematic |            | 0, 0    | 0, 0    | see below |
-| loop: starts at 2.925 and 3.075 GHz that fail                 | schematic | 0            | 0       | 0       | see below |
-| loop: settling time, model against transistors (%)            | both      | ≤ 20         | 8.1     | 7.7     | see below |
-| loop: overshoot, model against transistors (%)                | both      | ≤ 20         | 2.7     | 0.1     | see below |
+| power: whole deck in lock at 3.0 GHz (mW)                     | schematic | ≤ 90         | 32.6    |         |         |
+| model: lock from cold start to 10 ppm, worst case (µs)        | model     | ≤ 10         | 6.81    | 8.09    | 6.66    |
+| model: least loop bandwidth over every band (MHz)             | model     | ≥ 0.7        | 0.854   | 0.744   | 0.858   |
+| model: greatest loop bandwidth over every band (MHz)          | model     | ≤ 1.3        | 1.075   | 0.994   | 1.276   |
+| model: closed-loop -3 dB bandwidth (MHz)                      | model     |              | 1.31 to 1.74 | 1.14 to 1.63 | 1.29 to 2.08 |
+| model: least phase margin (°)                                 | model     | ≥ 55         | 63.4    | 63.2    | 62.9    |
+| model: jitter 10 kHz to 40 MHz, estimate (ps rms)             | model     | ≤ 1.5        | 1.18    | 1.29    | 1.23    |
+| model: worst fractional spur, stretch row (dBc)               | model     | ≤ -45        | -60.1   | -61.9   | -57.8   |
+| loop: lock error, quantization phase removed (ps)             | schematic | ≤ 20         | 2.7     | 2.3     | 3.2     |
+| loop: divider count errors, ten cycles on transistors         | schematic | 0            | 0       | 0       | 0       |
+| loop: cycles whose pump charge has the wrong sign             | schematic | 0            | 0       | 0       | 0       |
+| loop: co-simulation time reversals, settling and ten-cycle runs | schematic |            | 0, 0    | 0, 0    | 0, 0    |
+| loop: starts at 2.925 and 3.075 GHz that fail                 | schematic | 0            | 0       | 0       | 0       |
+| loop: solver retries of its transistor runs                   | schematic |              | 0       | 0       | 0       |
+| loop: settling time, model against transistors (%)            | both      | ≤ 20         | 3.0     | 7.2     | 4.2     |
+| loop: overshoot, model against transistors (%)                | both      | ≤ 20         | 4.9     | 1.5     | 1.0     |
 | logic: failed cases of 22, unknown outputs, modulator mismatches | model  | 0            | 0, 0, 0 |         |         |
 
-The two items that failed in that run stand as follows. The loop bench at fast stopped at the operating point of its
-first open-loop run (band 10, vtune 0.541 V, "Timestep too small ... trouble with xip.x_vco.xq1") under KLU, and a copy
-of the same deck found its operating point under Sparse, while a tt deck failed under Sparse and passed under KLU. A
-deck whose operating point fails is now run once more with the other solver, and the bench prints the count
-(solver_retries, commit 03b73f3). That retry was not run through the whole loop bench before this release. vbuf's
-least swing at slow stays at 0.349 V and stands in `signoff/pending`: a swing target of 0.42 vdd gave 0.361 V, but the
-loop bench's transistor start at tt then stopped in ngspice with no message, so the target is back at 0.40 vdd
-(doc/notes/vco_vbuf_swing.md).
-
-The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 5.2 to 7.1
-processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt` from the first loop's
-cells). The settling run keeps the bias, pump reference, detector, pump, filter and window comparator on transistors
-and replaces the oscillator and divider with a model fitted to open-loop transistor runs at the same corner. Its
-length is 1.5 times the model's settling time at that corner (2.48 µs at tt). Ten reference cycles on transistors
-alone, started in lock with the same phase step, give the count and the sign, with the modulator running in d_cosim
-in both runs. Its presets (band, vtune, pump code, the varactors' share) come from the block measurements of the same
-run. The processor time of each bench run is printed at the end of `make test`. In that run the loop bench took 1572
-processor seconds at tt and the model bench 577.
+The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 2.1 to 4.0
+processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt`), which would be 88 to 166
+minutes for the settling run. The settling run keeps the bias, pump reference, detector, pump, filter and window
+comparator on transistors and replaces the oscillator and divider with a model fitted to open-loop transistor runs at
+the same corner. Its length is 1.5 times the model's settling time at that corner (2.38 µs at tt, 2.74 µs at slow,
+2.02 µs at fast). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
+and the sign, with the modulator running in d_cosim in both runs. Its presets (band, vtune, pump code, the varactors'
+share) come from the block measurements of the same run. A transistor run that fails at its start is run again with
+the next solver of a fixed list, and the bench prints the count (solver_retries). The processor time of each bench
+run is printed at the end of `make test`. In that run the loop bench took 1566, 1513 and 1780 processor seconds at
+tt, slow and fast, and the model bench 641, 615 and 698.
 
 Figure 1 shows the settling run at tt with the model's response to the same step, figure 2 the tuning curves at tt,
 and figure 3 the phase noise at tt by source, an estimate from the oscillator's impulse sensitivity and the devices'
@@ -97,7 +89,8 @@ again from fresh runs.
 
 ## 3 Use
 
-Two commands serve the project. Both need the tools listed in section 5.
+Two commands serve the project. Both need the tools listed in section 5 and the Python packages of
+`requirements.txt` (`python3 -m pip install -r requirements.txt`, which `.ci/run` does).
 
 | Command     | What it does |
 |-------------|--------------|
@@ -145,13 +138,10 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| The solver retry of the loop bench (commit 03b73f3) was not checked by a whole loop run before this release, and `make run` last drew its plot in a fresh clone of commit 865982e; in a fresh clone of 03b73f3, with vbuf at 0.42 vdd, it failed at the transistor start at tt. | README section 2, doc/notes/loop.md |
-| vbuf's least divider-clock swing at slow is 0.349 V, 1 mV under its row. | signoff/pending |
-| The whole CI run took 66 minutes against the 45 aimed at. The sign-off command starts the loop bench after the benches whose rows come first in the locked limits (the pump's ten mismatch samples take about 7 processor minutes each), the loop bench then needs about 25 minutes at each corner, and the faults rerun the model and pump benches at every corner. | CI run of commit f9d4bdd |
-| The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. An amplitude loop on the tank is not built. | doc/notes/crossings_osc.md |
+| The whole CI run took 74 minutes of wall time against the 45 aimed at, with a second run beside it. The sign-off command starts the loop bench after the benches whose rows come first in the locked limits (the pump's ten mismatch samples take about 7 processor minutes each), the loop bench then needs 25 to 30 minutes at each corner, and the faults rerun the model and pump benches at every corner. | CI run of commit e11b4fb |
+| The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. An amplitude loop on the tank is not built. | doc/notes/crossings_osc.md, signoff/pending (tank_swing_aim) |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V. | doc/notes/crossings_osc.md |
-| The lowest frequency at fast is 1.49 % below 2.925 GHz, short of the 1.5 % aimed at for a drawn tank. | doc/notes/vco_corner_coverage.md |
-| The bandwidth margins are thin: 0.745 MHz at slow against 0.7 and 1.281 MHz at fast against 1.3, because Kvco and Icp R1 move together over the corners and the table follows the output frequency only. | model bench |
+| The crossover spans 0.744 to 1.276 MHz over every band and corner, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, because Kvco and the pump current times R1 move together over the corners and the table follows the output frequency only. | doc/notes/model.md section 9, signoff/pending (bandwidth_aim) |
 | The pump's leak fitted in the loop (38 µS at fast) is larger than the pulsed bench's (22 µS). | doc/notes/model.md |
 | The detector's reset delay is 128 ps at fast, below the planned 150 ps. | doc/notes/pfd.md |
 | The divider counts at 3.1 GHz at slow and fails at 3.15 GHz, under 3 % of margin on the schematic. | doc/notes/crossings_divider.md |
