@@ -10,6 +10,7 @@ export PDK_ROOT PDK
 BUILD      := build
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/nermash.toml
+DRAWN      := signoff/div23_first.toml
 CORNER     ?= tt
 LOOP_RUN   := $(BUILD)/signoff/nermash.sim.loop/spec/loop/tt
 
@@ -17,9 +18,9 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL        := rtl/mash111.sv rtl/divctl.sv rtl/mod_cosim.sv
 
-.PHONY: all netlists rtl vco mmd dcc pump lf power model loop logic loop-timing run plots test pytest signoff clean
+.PHONY: all netlists layout layout-png div23_first rtl vco mmd dcc pump lf power model loop logic loop-timing run plots test pytest signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ---- xschem netlists ----
 netlists: $(NETLISTS)
@@ -29,6 +30,26 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
+
+# ---- drawn layout ----
+layout: $(BUILD)/gds/div23_first.gds $(BUILD)/lvs/div23_first.spice
+
+# The schematic's estimated wire loads stay for the loop, which still simulates it, and
+# leave the view that the layout is matched against.
+$(BUILD)/lvs/div23_first.spice: $(BUILD)/netlist/div23_first.spice
+	@mkdir -p $(@D)
+	grep -v ' cparasitic ' $< > $@
+
+$(BUILD)/gds/div23_first.gds: layout/div23_first.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
+layout-png: layout
+	klayout -zz -r layout/draw_png.py -rd gds=$(BUILD)/gds/div23_first.gds -rd png=doc/layout_div23_first.png
+
+# the drawn cell's bench, on its extracted netlist
+div23_first: all
+	signoff sim $(DRAWN) $@ --corner $(CORNER)
 
 # ---- modulator for d_cosim ----
 rtl: $(BUILD)/rtl/mod_cosim.vvp $(BUILD)/rtl/loop_cosim.vvp
@@ -80,16 +101,19 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 
 # each bench prints its own processor time as cpu_s, read back here from the run's logs
 test: all pytest
+	signoff run $(DRAWN); cell_status=$$?; \
 	signoff run $(CONFIG); status=$$?; \
 	echo "---- processor seconds of each bench run ----"; \
 	for log in $$(find $(BUILD)/signoff/nermash/spec -name command.log | sort); do \
 	    echo "$${log#$(BUILD)/signoff/nermash/spec/} $$(grep -m1 '^cpu_s = ' $$log || echo 'no cpu_s printed')"; \
 	done; \
-	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+	echo "---- signoff/pending ----"; cat signoff/pending; \
+	[ $$cell_status -eq 0 ] && [ $$status -eq 0 ]
 
 clean:
 	rm -rf $(BUILD)

@@ -97,3 +97,40 @@ def read_window(divider_edges, reads):
     """Least time from a divider edge to the next read of p by any cell."""
     divider = _edges(divider_edges, "divider edges")
     return float(np.min(first_after(np.sort(reads), divider) - divider))
+
+
+def pair_errors(clock_edges, cell_edges, next_edges, asked, keep):
+    """Count errors of a 2/3 cell whose next cell divides by 2.
+
+    Each period of the next cell must hold 4 + p clock cycles, with p the cell's own p over that period, and each
+    period of the cell 2 or 3. The result adds the next cell's wrong periods (where keep is true) to the cell's
+    periods of any other length.
+    """
+    asked = np.asarray(asked)
+    keep = np.asarray(keep, dtype=bool)
+    pairs = cycles_between(clock_edges, next_edges)
+    if asked.shape != pairs.shape or keep.shape != pairs.shape:
+        raise ValueError("asked and keep must give one value for each period of the next cell")
+    if not np.all(np.isin(asked[keep], (0, 1))):
+        raise ValueError("p must be 0 or 1")
+    if not np.any(keep):
+        raise ValueError("no period of the next cell is kept")
+    singles = cycles_between(clock_edges, cell_edges)
+    return count_errors(pairs[keep], 4 + asked[keep]) + int(np.count_nonzero(~np.isin(singles, (2, 3))))
+
+
+def highest_passing(frequencies, errors):
+    """Highest frequency of a sweep below which every frequency, and itself, had no error; None when the lowest failed."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    errors = np.asarray(errors)
+    if frequencies.ndim != 1 or frequencies.shape != errors.shape or len(frequencies) == 0:
+        raise ValueError("frequencies and errors must be 1-D and of the same length")
+    order = np.argsort(frequencies)
+    if np.any(np.diff(frequencies[order]) == 0):
+        raise ValueError("a frequency is listed twice")
+    best = None
+    for frequency, error in zip(frequencies[order], errors[order]):
+        if error != 0:
+            break
+        best = float(frequency)
+    return best

@@ -149,3 +149,62 @@ def test_read_window_fails_without_a_read_after_the_last_edge():
         count.read_window([0.0, 10.0], [5.0])
     with pytest.raises(ValueError):
         count.read_window([0.0, 10.0], [])
+
+
+# ---- 2/3 cell with a divide-by-2 next cell ----
+def pair_edges(periods, start=0.5):
+    """Clock edges at 0, 1, 2 ... and the cell's and next cell's edges for the cell's periods given."""
+    cell = start + np.concatenate(([0], np.cumsum(periods)))
+    next_cell = cell[::2] + 0.1
+    clock = np.arange(int(cell[-1]) + 3) * 1.0
+    return clock, cell, next_cell
+
+
+def test_pairs_of_a_correct_cell_count_no_error():
+    clock, cell, next_cell = pair_edges([2, 2, 2, 2, 3, 2, 2, 3, 2, 2])
+    asked = np.array([0, 0, 1, 1, 0])
+    assert count.pair_errors(clock, cell, next_cell, asked, np.ones(5, bool)) == 0
+
+
+def test_pairs_catch_a_missing_swallow_and_a_swapped_p():
+    clock, cell, next_cell = pair_edges([2, 2, 2, 2, 3, 2, 2, 2])
+    keep = np.ones(4, bool)
+    assert count.pair_errors(clock, cell, next_cell, [0, 0, 1, 1], keep) == 1
+    assert count.pair_errors(clock, cell, next_cell, [1, 1, 0, 0], keep) == 3
+
+
+def test_pairs_catch_a_cell_period_of_four_and_skip_unkept_periods():
+    clock, cell, next_cell = pair_edges([2, 2, 4, 1, 2, 2])
+    keep = np.array([True, False, True])
+    assert count.pair_errors(clock, cell, next_cell, [0, 0, 0], keep) == 2
+    clock, cell, next_cell = pair_edges([2, 2, 3, 2, 2, 2])
+    assert count.pair_errors(clock, cell, next_cell, [0, 0, 0], np.array([True, False, True])) == 0
+
+
+def test_pairs_reject_garbled_input():
+    clock, cell, next_cell = pair_edges([2, 2, 2, 2])
+    with pytest.raises(ValueError):
+        count.pair_errors(clock, cell, next_cell, [0], [True])
+    with pytest.raises(ValueError):
+        count.pair_errors(clock, cell, next_cell, [0, 2], [True, True])
+    with pytest.raises(ValueError):
+        count.pair_errors(clock, cell, next_cell, [0, 0], [False, False])
+    with pytest.raises(ValueError):
+        count.pair_errors(clock, cell, next_cell[:1], [], [])
+
+
+# ---- highest clock with no count error ----
+def test_highest_passing_stops_at_the_first_failure_in_either_order():
+    assert count.highest_passing([3.0, 3.4, 3.8, 4.0], [0, 0, 1, 0]) == 3.4
+    assert count.highest_passing([4.0, 3.8, 3.4, 3.0], [0, 1, 0, 0]) == 3.4
+    assert count.highest_passing([3.0, 3.4], [0, 0]) == 3.4
+    assert count.highest_passing([3.0, 3.4], [2, 0]) is None
+
+
+def test_highest_passing_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        count.highest_passing([3.0, 3.4], [0])
+    with pytest.raises(ValueError):
+        count.highest_passing([], [])
+    with pytest.raises(ValueError):
+        count.highest_passing([3.0, 3.0], [0, 0])

@@ -95,7 +95,7 @@ Two commands serve the project. Both need the tools listed in section 5 and the 
 | Command     | What it does |
 |-------------|--------------|
 | `make run`  | Runs the locked loop at the typical corner through the sign-off command and draws its lock transient, with the model's curve, in `doc/lock_transient.png`. It draws the plot whenever the bench left its settling run, whatever rows are still open, and fails when a simulation fails. |
-| `make test` | Builds the netlists and the modulator model, runs the measurement tests, then `signoff run signoff/nermash.toml` whole, and prints each bench run's processor time and `signoff/pending`. |
+| `make test` | Builds the netlists, the layout of div23_first and the modulator model, runs the measurement tests, then `signoff run` whole on `signoff/div23_first.toml` and `signoff/nermash.toml`, and prints each bench run's processor time and `signoff/pending`. |
 
 Benches can be run one at a time while designing, for example `make vco CORNER=slow`, which calls
 `signoff sim signoff/nermash.toml vco --corner slow`. `make model` runs the phase-domain model with its block
@@ -126,6 +126,7 @@ The folders of the repository are listed below.
 | `cells/`             | Leaf cells as xschem schematics, each size with its reason |
 | `spice/`             | Hand-written levels above the cells (`mmd`, `nermash_analog`, `modulator`), the coil model and behavioural stand-ins |
 | `rtl/`               | Control logic (`pll_ctrl` and its parts, `nermash_pkg`), modulator (`mash111`), divider control (`divctl`), the top `nermash_logic` and the d_cosim wrapper |
+| `layout/`            | The layout script of div23_first (`make layout`) and the script that draws its picture (`make layout-png`) |
 | `benches/`           | One bench a file, run by `signoff`; `loop.py` serves the model and loop benches, and `benches/logic/` holds the cocotb cases |
 | `nermash/`           | The phase-domain model, the phase-noise arithmetic, the measurements used by the benches, and a bit-exact copy of the modulator |
 | `tests/`             | pytest tests of the model and the measurements; `tests/cases/` holds inputs the project wrote, `tests/faults/` the planted faults |
@@ -145,4 +146,5 @@ is not met or not built is in `signoff/pending`.
 | The pump's leak fitted in the loop (38 µS at fast) is larger than the pulsed bench's (22 µS). | doc/notes/model.md |
 | The detector's reset delay is 128 ps at fast, below the planned 150 ps. | doc/notes/pfd.md |
 | The divider counts at 3.1 GHz at slow and fails at 3.15 GHz, under 3 % of margin on the schematic. | doc/notes/crossings_divider.md |
-| The flow of the logic and the layout of div23_first are not built. | signoff/pending |
+| div23_first is drawn, with DRC clean and LVS matched, but the extracted cell miscounts at 3.075 GHz at slow (7 errors), so the loop still simulates its schematic with estimated wire loads. | doc/notes/layout_div23_first.md, signoff/pending |
+| The flow of the logic is not built. | signoff/pending |
