@@ -78,10 +78,17 @@ Metal4 is the longest of the cell. The clock to output grows by 13 ps at tt and 
 At slow the extracted cell miscounts at every step from 3.075 GHz up, while the schematic counts to 3.6 GHz. In
 the mmd bench at slow, with the extracted cell in the chain, retime gave no output at all, and modout of the first
 cell swung only between 0.54 and 0.84 V (run with a copy of signoff/nermash.toml that had the cell's layout key,
-`signoff sim ... mmd --corner slow`). A swing that never reaches vdd points at the ms latch or its load rather than
-at the clock, and the unequal capacitance of modout_n and modout_p makes that pair the first suspect. The cause is
-not yet found, so signoff/nermash.toml still simulates the schematic with its estimated wire loads, and the row
-stands in signoff/pending. This is the first attempt.
+`signoff sim ... mmd --corner slow`). In the cell's own bench at slow and 3.075 GHz the divide by 2 is right, but with p at 1 the cell
+swallows a cycle in only every other period of the next cell (next-cell counts 4, 5, 4, 5 where 5, 5, 5, 5 are
+asked), so one modin pulse in two is missed. The swallow path runs from ms through modout_n to the y gate and on to
+fm, and must close inside one clock period. In this floorplan it crosses the whole cell, since ms is the rightmost
+column and y stands left of fm, and modout_n carries 20.1 fF of wiring (4.5 fF of it coupled to out_p, 3.4 fF to
+vref) against 15 fF estimated. The schematic with estimated loads already counted only to 3.1 GHz at slow
+(doc/notes/crossings_divider.md), so the added delay of this path is enough to break it.
+
+What would mend it is a floorplan that puts ms and y beside fm, so that modout_n and y_p stay short, or more current
+in the ms and y stages at slow. Neither is built yet, so signoff/nermash.toml still simulates the schematic with its
+estimated wire loads, and the row stands in signoff/pending. This is the first attempt.
 
 ## 4. Failures met while drawing
 
