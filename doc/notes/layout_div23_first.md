@@ -78,17 +78,35 @@ Metal4 is the longest of the cell. The clock to output grows by 13 ps at tt and 
 At slow the extracted cell miscounts at every step from 3.075 GHz up, while the schematic counts to 3.6 GHz. In
 the mmd bench at slow, with the extracted cell in the chain, retime gave no output at all, and modout of the first
 cell swung only between 0.54 and 0.84 V (run with a copy of signoff/nermash.toml that had the cell's layout key,
-`signoff sim ... mmd --corner slow`). In the cell's own bench at slow and 3.075 GHz the divide by 2 is right, but with p at 1 the cell
-swallows a cycle in only every other period of the next cell (next-cell counts 4, 5, 4, 5 where 5, 5, 5, 5 are
-asked), so one modin pulse in two is missed. The swallow path runs from ms through modout_n to the y gate and on to
-fm, and must close inside one clock period. In this floorplan it crosses the whole cell, since ms is the rightmost
-column and y stands left of fm, and modout_n carries 20.1 fF of wiring (4.5 fF of it coupled to out_p, 3.4 fF to
-vref) against 15 fF estimated. The schematic with estimated loads already counted only to 3.1 GHz at slow
-(doc/notes/crossings_divider.md), so the added delay of this path is enough to break it.
+`signoff sim ... mmd --corner slow`). In the cell's own bench at slow and 3.075 GHz the divide by 2 is
+right, but with p at 1 the cell swallows a cycle in only every other period of the next cell (next-cell counts 4,
+5, 4, 5 where 5, 5, 5, 5 are asked), so one modin pulse in two is missed. The swallow path runs from mm and ms
+through modout_n and the y gate into fm.
 
-What would mend it is a floorplan that puts ms and y beside fm, so that modout_n and y_p stay short, or more current
-in the ms and y stages at slow. Neither is built yet, so signoff/nermash.toml still simulates the schematic with its
-estimated wire loads, and the row stands in signoff/pending. This is the first attempt.
+The wiring was located by rerunning that deck at slow with the extracted netlist's capacitors removed by groups
+(scratch copies of the deck, not in CI). The table below gives the next-cell counts of each run (25 to 27 periods, p
+at 0 for the first six and then in blocks); a run passes when the counts follow p.
+
+| Capacitors removed                              | Next-cell counts           | Result |
+|-------------------------------------------------|----------------------------|--------|
+| none                                            | 444444454545444444444454545 | fails |
+| every capacitor of the cell                     | 4444445555554444445555555  | counts |
+| those on modout_n only                          | 444444454545444444444454545 | fails |
+| those on ck_p, ck_n and ck_tl                   | 4444446444574444446544554  | fails  |
+| those on vref, ibias and the p converter        | 44444474544444444464544454 | fails  |
+| those on the mm and ms latches and modout       | 4444445555554444445555555  | counts |
+| those on the fm and fs latches, out and y       | 4444445555554444445555555  | counts |
+
+Neither the clock nets nor modout_n alone break it. The latch nodes do, which the schematic's estimates left out:
+fm_p and fm_n carry 13.1 and 13.7 fF of wiring, mm_p and mm_n 12.9 and 10.9 fF, and each of the tails and
+source nodes about 10 fF. Removing either half of that restores the count, so the cell at slow runs with only a few
+percent of margin, as the schematic with estimated loads already did (it counted only to 3.1 GHz at slow in
+doc/notes/crossings_divider.md).
+
+What would mend it is either less wiring on the latch nodes (the hold pairs' gate tracks and the stage-to-stage
+runs are the long parts) or latches that are faster at slow, with lower load resistors and more tail current at the
+same swing. Neither is built yet, so signoff/nermash.toml still simulates the schematic with its estimated wire
+loads, and the row stands in signoff/pending. This is the first attempt.
 
 ## 4. Failures met while drawing
 
