@@ -139,7 +139,7 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| The whole CI run took 74 minutes of wall time against the 45 aimed at, with a second run beside it. The sign-off command starts the loop bench after the benches whose rows come first in the locked limits (the pump's ten mismatch samples take about 7 processor minutes each), the loop bench then needs 25 to 30 minutes at each corner, and the faults rerun the model and pump benches at every corner. | CI run of commit e11b4fb |
+| The whole CI run took 74 minutes of wall time against the 45 aimed at, with a second run beside it. The sign-off command starts the loop bench after the benches whose rows come first in the locked limits (the pump's ten mismatch samples take about 7 processor minutes each), the loop bench then needs 25 to 30 minutes at each corner, and the faults rerun the model and pump benches at every corner. | CI run of commit e11b4fb; 63 minutes (3794 s) for both configurations in a fresh clone of 1e1951e, with only short scratch runs beside it |
 | The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. An amplitude loop on the tank is not built. | doc/notes/crossings_osc.md, signoff/pending (tank_swing_aim) |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V. | doc/notes/crossings_osc.md |
 | The crossover spans 0.744 to 1.276 MHz over every band and corner, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, because Kvco and the pump current times R1 move together over the corners and the table follows the output frequency only. | doc/notes/model.md section 9, signoff/pending (bandwidth_aim) |
