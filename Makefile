@@ -109,8 +109,8 @@ test: all pytest
 	signoff run $(DRAWN); cell_status=$$?; \
 	signoff run $(CONFIG); status=$$?; \
 	echo "---- processor seconds of each bench run ----"; \
-	for log in $$(find $(BUILD)/signoff/nermash/spec -name command.log | sort); do \
-	    echo "$${log#$(BUILD)/signoff/nermash/spec/} $$(grep -m1 '^cpu_s = ' $$log || echo 'no cpu_s printed')"; \
+	for log in $$(find $(BUILD)/signoff/div23_first/spec $(BUILD)/signoff/nermash/spec -name command.log | sort); do \
+	    echo "$${log#$(BUILD)/signoff/} $$(grep -m1 '^cpu_s = ' $$log || echo 'no cpu_s printed')"; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	[ $$cell_status -eq 0 ] && [ $$status -eq 0 ]
