@@ -104,14 +104,19 @@ signoff: all
 	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 
-# each bench prints its own processor time as cpu_s, read back here from the run's logs
+# The drawn cell's configuration runs beside the synthesizer's, its output held until both end. Each bench
+# prints its own processor time as cpu_s, read back here from the logs of the rows' and the faults' runs.
 test: all pytest
-	signoff run $(DRAWN); cell_status=$$?; \
+	signoff run $(DRAWN) > $(BUILD)/div23_first.signoff.log 2>&1 & cell=$$!; \
 	signoff run $(CONFIG); status=$$?; \
+	wait $$cell; cell_status=$$?; \
+	echo "---- signoff run $(DRAWN) ----"; cat $(BUILD)/div23_first.signoff.log; \
 	echo "---- processor seconds of each bench run ----"; \
-	for log in $$(find $(BUILD)/signoff/div23_first/spec $(BUILD)/signoff/nermash/spec -name command.log | sort); do \
+	for log in $$(find $(BUILD)/signoff/div23_first $(BUILD)/signoff/nermash -name command.log | sort); do \
 	    echo "$${log#$(BUILD)/signoff/} $$(grep -m1 '^cpu_s = ' $$log || echo 'no cpu_s printed')"; \
-	done; \
+	done | tee $(BUILD)/bench_seconds.txt; \
+	awk '$$2 == "cpu_s" { total += $$4; runs++ } END { printf "%d bench runs, %.0f processor seconds in all\n", runs, total }' \
+	    $(BUILD)/bench_seconds.txt; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	[ $$cell_status -eq 0 ] && [ $$status -eq 0 ]
 
