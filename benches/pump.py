@@ -33,28 +33,40 @@ VTUNE       = [0.35, 0.6, 0.85]
 # ---- oscillator gain, band ends ----
 BANDS       = [0, 15]
 TUNE_STEP   = 0.075
-T_OSC_START = 3e-9
-T_BAND      = 2e-9
-T_SETTLE    = 0.8e-9
-T_MEASURE   = 2.4e-9
+T_OSC_START = 1e-9
+T_BAND      = 4e-9
+T_SETTLE    = 0.4e-9
+T_MEASURE   = 1.4e-9
+MIN_CYCLES  = 2
 
-# The oscillator runs in the vco bench's own deck, with its loads and time step.
+# The oscillator runs in the vco bench's own deck, with its loads and time step. A change of band settles in about
+# 3.4 ns at slow, while the frequency follows a step of vtune within a cycle.
 
 # ---- offset sweep, div behind ref, seconds ----
-DELAYS      = [-0.6e-9, 0.6e-9, 1.6e-9]
-T_WARM      = 32e-9
-SWEEP_AVG   = 4
+DELAYS        = [-0.6e-9, 0.6e-9, 1.6e-9]
+SWEEP_PERIODS = 3
 
 # ---- lock run ----
-LOCK_CYCLES = 24
-LOCK_AVG    = 8
+LOCK_CYCLES = 8
+LOCK_AVG    = 2
 
 # ---- clocks ----
 T_EDGE      = 50e-12
-T_STEP      = 20e-12
+T_FALL      = 2.4e-9
 T_START     = 4e-9
 T_RESET     = 1e-9
 R_SOURCE    = 200
+
+# ---- time step ----
+T_STEP      = 20e-12
+T_MAX_SWEEP = 200e-12
+TRTOL_SWEEP = 1
+T_MAX_LOCK  = 100e-12
+TRTOL_LOCK  = 7
+
+# The sweep's step follows the truncation error, with trtol tightened from its default of 7, because the mean
+# currents then stay within 0.5 % of a run held to 20 ps while the quiet part of each period is crossed in long
+# steps. The ripple of the lock run is within 1.5 % of the 20 ps run at a plain 100 ps limit.
 
 # ---- varactor stand-in, F/m2 ----
 MIM_DENSITY = 1.5e-3
@@ -70,8 +82,13 @@ def tag(vtune):
 
 def clock(name, delay):
     """A bench pulse through a source resistor into a kit buffer, as the reference pin sees it."""
+    # Every clock falls T_FALL after the reference rises, so the falling edges of all copies share one time point.
+    # The detector acts on rising edges alone.
+    width = T_START + T_FALL - delay - T_EDGE
+    if width < 2 * T_EDGE:
+        sys.exit(f"pump: a clock at {delay * 1e9:.3f} ns rises too late to fall at {T_FALL * 1e9:.1f} ns")
     return [
-        f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.4e} {T_EDGE:.2e} {T_EDGE:.2e} {PERIOD / 2 - T_EDGE:.4e} {PERIOD:.4e})",
+        f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.4e} {T_EDGE:.2e} {T_EDGE:.2e} {width:.4e} {PERIOD:.4e})",
         f"r{name} {name}_src {name}_in {R_SOURCE}",
         f"x{name}_buf {name} {name}_in vdd 0 sg13g2_buf_2",
     ]
@@ -102,6 +119,18 @@ def pump(name, ref, div):
 
 def header(title, netlist_header, netlist):
     return [f"* {title}", f".include {netlist_header}", f".include {netlist}", f".include {stdcells()}", ""]
+
+
+def transient(stop, ceiling, trtol):
+    """Options and tran line of the sweep and lock decks."""
+    # Gmin stepping fails on these decks and costs more than the source stepping that then finds the operating
+    # point, so it is skipped.
+    return [
+        f".options method=trap trtol={trtol} gminsteps=0",
+        ".control",
+        "set num_threads=1",
+        f"tran {T_STEP:.2e} {stop:.4e} 0 {ceiling:.2e}",
+    ]
 
 
 # ============================================================================
@@ -143,7 +172,7 @@ def oscillator(folder, netlist_header, netlist, vdd):
     freq, held = {}, {}
     for band, level, start, end in plateaus:
         try:
-            freq[band, level] = tuning.frequency(time, tank, start, end, min_cycles=5)
+            freq[band, level] = tuning.frequency(time, tank, start, end, min_cycles=MIN_CYCLES)
         except ValueError as error:
             sys.exit(f"pump: band {band} at vtune {level:.3f} V does not oscillate ({error})")
         held[band, level] = tuning.whole_cycle_mean(time, charge, edges[(edges >= start) & (edges <= end)])
@@ -168,26 +197,33 @@ def oscillator(folder, netlist_header, netlist, vdd):
 # Offset sweep and lock run
 # ============================================================================
 
-def sweep_deck(netlist_header, netlist, vdd):
+def sweep_windows():
+    """Start of each period over which the mean output current is taken."""
+    return [T_START - PERIOD / 4 + k * PERIOD for k in range(SWEEP_PERIODS)]
+
+
+def sweep_deck(netlist_header, netlist, vdd, wave):
     """Copies of the pump, cp held at each vtune point, each with its own div delay and its own buffers."""
     lines = header("pump offset sweep", netlist_header, netlist) + controls()
+    vectors = []
     for point in VTUNE:
         for index, delay in enumerate(DELAYS):
             name = f"{tag(point)}_{index}"
-            lines += clock(f"ref_{name}", T_START) + clock(f"div_{name}", T_START + delay)
+            # The earlier clock of every copy rises at T_START, so that the edges of a copy where div leads fall on
+            # the time points of those where it lags.
+            lines += clock(f"ref_{name}", T_START + max(0.0, -delay)) + clock(f"div_{name}", T_START + max(0.0, delay))
             lines += pump(name, f"ref_{name}", f"div_{name}")
             lines += [f"vout_{name} cp_{name} 0 {point:.4f}"]
+            vectors.append(f"i(vout_{name})")
 
-    start = T_START + np.ceil(T_WARM / PERIOD) * PERIOD - PERIOD / 4
-    stop = start + SWEEP_AVG * PERIOD
-    lines += [".options method=trap", ".control", "set num_threads=1", f"tran {T_STEP:.2e} {stop:.4e} 0 {T_STEP:.2e}"]
-    for point in VTUNE:
-        for index in range(len(DELAYS)):
-            name = f"{tag(point)}_{index}"
-            lines += [f"meas tran iavg_{name} avg i(vout_{name}) from={start:.4e} to={stop:.4e}"]
+    # The means are taken from the written currents, because meas avg stops at the first time point past its end,
+    # which lies up to a whole step beyond the period once the steps are long.
+    starts = sweep_windows()
+    lines += transient(starts[-1] + PERIOD + T_EDGE, T_MAX_SWEEP, TRTOL_SWEEP)
+    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {wave} " + " ".join(vectors)]
 
     # reset path, from the copy where div leads so that the UP pulse is the reset pulse alone
-    name, half = f"{tag(0.6)}_0", vdd / 2
+    name, half, start = f"{tag(0.6)}_0", vdd / 2, starts[-1]
     lines += [
         f"meas tran reset_delay trig v(xpfd_{name}.both_n) val={half:.4f} fall=1 td={start:.4e} "
         f"targ v(xpfd_{name}.dly6) val={half:.4f} fall=1 td={start:.4e}",
@@ -215,12 +251,9 @@ def lock_deck(netlist_header, netlist, offset, capacitance, wave):
         vectors.append(f"v(vtune_{name})")
     lines += [
         ".ic " + " ".join(conditions),
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
+    ] + transient(T_START + LOCK_CYCLES * PERIOD, T_MAX_LOCK, TRTOL_LOCK) + [
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {T_STEP:.2e} {T_START + LOCK_CYCLES * PERIOD:.4e} 0 {T_STEP:.2e}",
         f"wrdata {wave} " + " ".join(vectors),
         "quit",
         ".endc",
@@ -235,7 +268,9 @@ def lock_deck(netlist_header, netlist, offset, capacitance, wave):
 
 def ngspice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
+    before = processor_seconds()
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    print(f"cpu_{name}_s = {processor_seconds() - before:.1f}")
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)", run.stdout + run.stderr):
         sys.exit(f"pump: ngspice failed on {name}, see {folder / (name + '.log')}")
@@ -252,6 +287,43 @@ def measures(log, names):
     return found
 
 
+def offset_sweep(folder, netlist_header, netlist, vdd):
+    """UP and DN currents and offset at each vtune point, the settling ratio and the detector's reset timing."""
+    wave_path = folder / "pump_sweep.txt"
+    log = ngspice(folder, "pump_sweep", sweep_deck(netlist_header, netlist, vdd, wave_path))
+    timing = measures(log, ["reset_delay", "reset_pulse"])
+    for name, value in timing.items():
+        if not 20e-12 < value < 2e-9:
+            sys.exit(f"pump: {name} of {value * 1e12:.1f} ps is not plausible")
+
+    # The dummy node of each pump settles with a time constant of about 10 ns once the clocks start, and the mean
+    # current of each period follows it geometrically. Each period is measured and carried to its final value.
+    copies = [f"{tag(point)}_{index}" for point in VTUNE for index in range(len(DELAYS))]
+    wave = read_wave("pump", wave_path, 1 + len(copies))
+    starts = sweep_windows()
+    if wave[-1, 0] < starts[-1] + PERIOD:
+        sys.exit("pump: the sweep stopped early")
+    means = [[tuning.whole_cycle_mean(wave[:, 0], wave[:, column], [start, start + PERIOD]) for start in starts]
+             for column in range(1, 1 + len(copies))]
+    try:
+        settled, ratio = spur.settled_means(means)
+    except ValueError as error:
+        sys.exit(f"pump: the sweep's mean currents have not settled ({error})")
+    current = dict(zip(copies, settled))
+
+    sweep = {}
+    for point in VTUNE:
+        average = [current[f"{tag(point)}_{index}"] for index in range(len(DELAYS))]
+        try:
+            sweep[point] = spur.pump_sweep(DELAYS, average, PERIOD)
+        except ValueError as error:
+            sys.exit(f"pump: sweep at {point} V gives no pump currents ({error})")
+        for side in ("up", "dn"):
+            if not 80e-6 < sweep[point][side] < 400e-6:
+                sys.exit(f"pump: {side} current {sweep[point][side] * 1e6:.1f} uA at {point} V is not plausible")
+    return sweep, ratio, timing
+
+
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     netlist_header = env("SIGNOFF_HEADER")
@@ -263,22 +335,7 @@ def main():
     gain, capacitance, band_used = oscillator(folder, netlist_header, netlist, vdd)
 
     # ---- pump currents and offset ----
-    log = ngspice(folder, "pump_sweep", sweep_deck(netlist_header, netlist, vdd))
-    names = [f"iavg_{tag(point)}_{index}" for point in VTUNE for index in range(len(DELAYS))]
-    current = measures(log, names + ["reset_delay", "reset_pulse"])
-    for name in ("reset_delay", "reset_pulse"):
-        if not 20e-12 < current[name] < 2e-9:
-            sys.exit(f"pump: {name} of {current[name] * 1e12:.1f} ps is not plausible")
-    sweep = {}
-    for point in VTUNE:
-        average = [current[f"iavg_{tag(point)}_{index}"] for index in range(len(DELAYS))]
-        try:
-            sweep[point] = spur.pump_sweep(DELAYS, average, PERIOD)
-        except ValueError as error:
-            sys.exit(f"pump: sweep at {point} V gives no pump currents ({error})")
-        for side in ("up", "dn"):
-            if not 80e-6 < sweep[point][side] < 400e-6:
-                sys.exit(f"pump: {side} current {sweep[point][side] * 1e6:.1f} uA at {point} V is not plausible")
+    sweep, ratio, timing = offset_sweep(folder, netlist_header, netlist, vdd)
 
     # ---- ripple in lock ----
     wave_path = folder / "pump_vtune.txt"
@@ -314,8 +371,9 @@ def main():
     print(f"offset_max_ps = {max(offset.values()) * 1e12:.1f}")
     print(f"icp_ua = {0.5 * (sweep[0.6]['up'] + sweep[0.6]['dn']) * 1e6:.2f}")
     print(f"icp_code = {CODE}")
-    print(f"reset_delay_ps = {current['reset_delay'] * 1e12:.1f}")
-    print(f"reset_pulse_ps = {current['reset_pulse'] * 1e12:.1f}")
+    print(f"reset_delay_ps = {timing['reset_delay'] * 1e12:.1f}")
+    print(f"reset_pulse_ps = {timing['reset_pulse'] * 1e12:.1f}")
+    print(f"sweep_settling_ratio = {ratio:.3f}")
 
 
 if __name__ == "__main__":

@@ -129,3 +129,40 @@ def test_pump_sweep_order_and_sides():
 def test_pump_sweep_bad_input_raises(delays, currents):
     with pytest.raises(ValueError):
         spur.pump_sweep(delays, currents, 8e-9)
+
+
+def settling(final, step, ratio, periods):
+    return np.array([[m + a * ratio ** k for k in range(periods)] for m, a in zip(final, step)])
+
+
+def test_settled_means_known_answer():
+    final, step = [-38e-6, 16.5e-6, 2e-6], [-1.5e-6, 3e-6, 0.0]
+    means, ratio = spur.settled_means(settling(final, step, 0.4, 3))
+    assert ratio == pytest.approx(0.4, rel=1e-9)
+    assert means == pytest.approx(final, rel=1e-9, abs=1e-15)
+    # a longer record uses its last three periods
+    means, ratio = spur.settled_means(settling(final, step, 0.25, 6))
+    assert ratio == pytest.approx(0.25, rel=1e-9)
+    assert means == pytest.approx(final, rel=1e-9, abs=1e-15)
+
+
+def test_settled_means_rising_and_falling_rows():
+    means, _ = spur.settled_means(settling([1.0, 1.0], [0.5, -0.5], 0.5, 3))
+    assert means == pytest.approx([1.0, 1.0], rel=1e-12)
+    # already settled rows come back unchanged
+    means, ratio = spur.settled_means(np.full((2, 3), 3.0))
+    assert ratio == 0.0 and means == pytest.approx([3.0, 3.0])
+
+
+@pytest.mark.parametrize("bad", [
+    settling([1.0], [1.0], 1.2, 3),
+    settling([1.0], [1.0], -0.5, 3),
+    settling([1.0], [1.0], 0.9, 3),
+    [[1.0, 2.0]],
+    [1.0, 2.0, 3.0],
+    [[1.0, np.nan, 2.0]],
+])
+def test_settled_means_bad_input_raises(bad):
+    with pytest.raises(ValueError):
+        spur.settled_means(bad)
+
