@@ -47,7 +47,7 @@ DELAYS        = [-0.6e-9, 0.6e-9, 1.6e-9]
 SWEEP_PERIODS = 3
 
 # ---- lock run ----
-LOCK_CYCLES = 8
+LOCK_CYCLES = 6
 LOCK_AVG    = 2
 
 # ---- clocks ----
@@ -59,14 +59,14 @@ R_SOURCE    = 200
 
 # ---- time step ----
 T_STEP      = 20e-12
-T_MAX_SWEEP = 200e-12
+T_MAX_SWEEP = 100e-12
 TRTOL_SWEEP = 1
 T_MAX_LOCK  = 100e-12
 TRTOL_LOCK  = 7
 
-# The sweep's step follows the truncation error, with trtol tightened from its default of 7, because the mean
-# currents then stay within 0.5 % of a run held to 20 ps while the quiet part of each period is crossed in long
-# steps. The ripple of the lock run is within 1.5 % of the 20 ps run at a plain 100 ps limit.
+# The sweep's step follows the truncation error with trtol tightened from its default of 7, which keeps the offsets
+# within 3 ps of a run held to 5 ps while the quiet part of each period is crossed in long steps. The lock run's
+# ripple comes within 1.5 % of a run held to 20 ps at a plain 100 ps limit.
 
 # ---- varactor stand-in, F/m2 ----
 MIM_DENSITY = 1.5e-3

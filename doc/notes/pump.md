@@ -66,20 +66,21 @@ The bench runs three simulations at each corner.
    the larger secant of the two bands. The capacitance on vtune is the charge that the vtune source delivers between the
    two plateaus of that band, over 150 mV.
 2. Nine copies of pfd, pump_ref and cp at code 7 hold cp_out at 0.35, 0.6 and 0.85 V with div behind ref by -0.6, 0.6
-   and 1.6 ns. For each point, the two positive delays give the UP current and the current at zero delay, the negative
-   one gives the DN current, and the offset is the delay of zero mean current (nermash/spur.py, pump_sweep). The copy
-   where div leads also gives the reset delay (the NAND output to the end of the inverter chain) and the width of the
-   reset pulse at the up output.
-3. Three copies of pfd, pump_ref, cp and lf run in lock for 24 reference periods, each with div placed at its own
+   and 1.6 ns. The mean output current of each copy is taken over each of the first three periods and carried to its
+   settled value (section 6). For each point, the two positive delays give the UP current and the current at zero
+   delay, the negative one gives the DN current, and the offset is the delay of zero mean current (nermash/spur.py,
+   pump_sweep). The copy where div leads also gives the reset delay (the NAND output to the end of the inverter chain)
+   and the width of the reset pulse at the up output.
+3. Three copies of pfd, pump_ref, cp and lf run in lock for 6 reference periods, each with div placed at its own
    offset, the filter preset to its point and vtune loaded by a MIM capacitor equal to the varactors' capacitance there.
-   The spur at each point is 20 log10(Kvco A1 / (2 f_ref)) with A1 the amplitude of vtune at f_ref over the last 8
+   The spur at each point is 20 log10(Kvco A1 / (2 f_ref)) with A1 the amplitude of vtune at f_ref over the last 2
    periods and Kvco the gain at that point. ref_spur_dbc is the worst of the three.
 
 The band of largest gain is band 0 at every corner, because the gain follows the output frequency. The vco bench's
 secants at tt over 0.35 to 0.85 V fall steadily from 95.9 MHz/V (band 0) to 64.3 MHz/V (band 15) without a reversal
 (kvco_b00 to kvco_b15, vco bench at tt on the cells of commit d199875). Band 15 is measured as well, so that a change
 of that order at one of the three points is caught. Code 7 is the largest current, so the spur is the bound for any
-code that the table can choose. The bench takes about 7 minutes at one corner on one core.
+code that the table can choose. The bench takes about 1.5 minutes at one corner on one core (ci_time_pump.md).
 
 ## 4 Results
 
@@ -118,10 +119,72 @@ The row pump_offset holds the least offset at 700 ps or more, above the modulato
 Three faults were met in earlier versions of the bench.
 
 - With a 10 ps step limit and 200 ns of warm-up the offset run alone took 8 minutes at tt. The step limit set the number
-  of time points, and most of the time was spent in the device models. The step limit is now 20 ps, which moves the
-  offset by about 13 ps against 10 ps, and the warm-up is 32 ns.
+  of time points, and most of the time was spent in the device models. The step limit was then raised to 20 ps, which
+  moved the offset by about 13 ps against 10 ps, and the warm-up cut to 32 ns. Section 6 describes the present runs.
 - The filter started near 0 V although every node was given its preset, because `tran ... uic` skips the operating
   point. The run now starts without uic, so ngspice solves the operating point with the listed nodes held.
 - The bench took Kvco and the varactor capacitance from earlier vco runs, typed in per corner, and held cp_out at 0.6 V
   alone. The oscillator's own run now gives both at each point, and the mismatch and charge sharing of the dummy branch,
   which grow towards the ends of the range, are measured at 0.35 and 0.85 V as well.
+
+## 6 Run length
+
+Each of the three runs is cut to what its figures need. The cuts were checked on the waveforms of longer runs at tt and
+slow (schematic), and the bench's figures before and after are compared in ci_time_pump.md.
+
+The oscillator's frequency follows a step of vtune within one cycle, while a change of band settles in about 3.4 ns at
+slow. Each plateau therefore holds 0.4 ns of settling and 1.4 ns of measurement, read over at least two whole cycles,
+and a change of band is given 4 ns. The oscillator still has 5 ns to start before the first plateau. The run is
+30.6 ns long instead of 45.4 ns.
+
+In the offset sweep, the dummy node of each pump (2 pF held by its rppd divider) settles with a time constant of about
+10 ns once the clocks start, and the mean output current of each period approaches its final value geometrically. The
+offsets of each period at slow are listed below, from the sweep of the earlier bench held to 20 ps and run for eight
+periods.
+
+| Period | Offset at 0.35 V (ps) | Offset at 0.6 V (ps) | Offset at 0.85 V (ps) |
+|--------|-----------------------|----------------------|-----------------------|
+| 0      | 877.3                 | 1066.9               | 1336.6                |
+| 1      | 905.4                 | 1097.3               | 1372.8                |
+| 2      | 919.3                 | 1112.2               | 1389.7                |
+| 3      | 926.1                 | 1119.4               | 1397.9                |
+| 4      | 929.4                 | 1122.9               | 1401.8                |
+| 7      | 932.1                 | 1125.6               | 1404.9                |
+
+The bench measures the first three periods of every copy and fits one ratio to the last two differences of all nine
+copies together (nermash/spur.py, settled_means), then adds the rest of each copy's geometric tail. The ratio is
+about 0.4 a period at tt and 0.5 at slow. On the run above, periods 0 to 2 carried this way give 931.9, 1125.5 and
+1405.0 ps, periods 5 to 7 give 932.4, 1126.0 and 1405.3 ps, and the mean of periods 4 to 7 that the earlier bench
+printed was 931.1, 1124.6 and 1403.7 ps.
+
+The sweep's step follows the truncation error with trtol set to 1 and a ceiling of 100 ps, so the quiet part of each
+period is crossed in long steps. Against a run held to 5 ps at slow, the offsets are within 2.4 ps and the UP and DN
+currents within 1.2 %, where the 20 ps limit of the earlier bench read the offset at 0.85 V 10 ps low. Every clock
+falls 2.4 ns after the reference rises, and in every copy the earlier of ref and div rises at the same instant, so the
+edges of all nine copies fall on few time points. The detector acts on rising edges alone, and the mean current of a
+copy does not depend on where its period starts, so neither change moves a figure beyond the scatter of the step
+control (a few picoseconds of offset). Gmin stepping fails on these decks before source stepping finds the operating
+point, so it is skipped.
+
+The ripple in lock settles within a few periods of the preset. The amplitude at slow over two periods, by the period
+where the window ends, is listed below, from the lock run of the earlier bench (24 periods held to 20 ps).
+
+| Window ends at period | 0.35 V (µV) | 0.6 V (µV) | 0.85 V (µV) |
+|-----------------------|-------------|------------|-------------|
+| 4                     | 1494        | 1920       | 2516        |
+| 6                     | 1487        | 1909       | 2500        |
+| 8                     | 1483        | 1904       | 2493        |
+| 12                    | 1482        | 1902       | 2493        |
+| 24                    | 1483        | 1903       | 2495        |
+
+The lock run therefore stops after 6 periods and reads the last 2, within 0.4 % of the 8 periods that ended the
+24-period run. A plain 100 ps step limit there reads the ripple 1.5 % low against 20 ps, which is 0.13 dB of spur.
+vtune_drift is read over the same two periods, while the filter is still sharing the preset charge, so it is larger
+than the drift over periods 17 to 24 that the earlier bench printed.
+
+## 7 Bleed bench
+
+The bleed bench (benches/bleed.py) runs the offset sweep of the pump bench alone, with the same deck, and prints the
+offset at each point and the least of them. Its row bleed_offset holds the least offset at 700 ps or more, as
+pump_offset does on the pump bench. The planted fault bleed_into_dummy fails this row, so the fault is judged at three
+corners without the oscillator and lock runs.
