@@ -38,11 +38,9 @@ T_BAND      = 4e-9
 T_SETTLE    = 0.4e-9
 T_MEASURE   = 1.4e-9
 MIN_CYCLES  = 2
-T_OSC_STEP  = 12e-12
 
-# The oscillator runs in the vco bench's own deck and loads, at twice its time step. Trapezoidal integration then reads
-# the frequency 0.3 % and the gain 1.7 % lower than at 6 ps, which is 0.15 dB of spur. A change of band settles in
-# about 3.4 ns at slow, while the frequency follows a step of vtune within a cycle.
+# The oscillator runs in the vco bench's own deck, with its loads and time step. A change of band settles in about
+# 3.4 ns at slow, while the frequency follows a step of vtune within a cycle.
 
 # ---- offset sweep, div behind ref, seconds ----
 DELAYS        = [-0.6e-9, 0.6e-9, 1.6e-9]
@@ -161,11 +159,7 @@ def tuning_schedule():
 def oscillator(folder, netlist_header, netlist, vdd):
     """Gain of the band of largest gain and the capacitance on vtune, at each point of VTUNE."""
     plateaus, bits, tune, stop = tuning_schedule()
-    deck = vco.deck(netlist_header, netlist, folder, bits, tune, stop, vdd)
-    line = f"tran {vco.T_STEP:.3e} {stop:.4e} 0 {vco.T_STEP:.3e}"
-    if deck.count(line) != 1:
-        sys.exit("pump: the vco deck has no tran line to set the step of")
-    ngspice(folder, "pump_tuning", deck.replace(line, f"tran {T_OSC_STEP:.3e} {stop:.4e} 0 {T_OSC_STEP:.3e}"))
+    ngspice(folder, "pump_tuning", vco.deck(netlist_header, netlist, folder, bits, tune, stop, vdd))
     wave = read_wave("pump", folder / "vco_wave.txt", 10)
     time = wave[:, 0]
     if time[-1] < 0.999 * stop:
