@@ -80,7 +80,7 @@ The band of largest gain is band 0 at every corner, because the gain follows the
 secants at tt over 0.35 to 0.85 V fall steadily from 95.9 MHz/V (band 0) to 64.3 MHz/V (band 15) without a reversal
 (kvco_b00 to kvco_b15, vco bench at tt on the cells of commit d199875). Band 15 is measured as well, so that a change
 of that order at one of the three points is caught. Code 7 is the largest current, so the spur is the bound for any
-code that the table can choose. The bench takes about 1.5 minutes at one corner on one core (ci_time_pump.md).
+code that the table can choose. The bench takes about 100 processor seconds at one corner (ci_time_pump.md).
 
 ## 4 Results
 
@@ -153,9 +153,9 @@ periods.
 
 The bench measures the first three periods of every copy and fits one ratio to the last two differences of all nine
 copies together (nermash/spur.py, settled_means), then adds the rest of each copy's geometric tail. The ratio is
-about 0.4 a period at tt and 0.5 at slow. On the run above, periods 0 to 2 carried this way give 931.9, 1125.5 and
-1405.0 ps, periods 5 to 7 give 932.4, 1126.0 and 1405.3 ps, and the mean of periods 4 to 7 that the earlier bench
-printed was 931.1, 1124.6 and 1403.7 ps.
+about 0.4 a period at tt, 0.5 at slow and 0.25 at fast. On the run above, periods 0 to 2 carried this way give
+931.9, 1125.5 and 1405.0 ps, periods 5 to 7 give 932.4, 1126.0 and 1405.3 ps, and the mean of periods 4 to 7 that the
+earlier bench printed was 931.1, 1124.6 and 1403.7 ps.
 
 The sweep's step follows the truncation error with trtol set to 1 and a ceiling of 100 ps, so the quiet part of each
 period is crossed in long steps. Against a run held to 5 ps at slow, the offsets are within 2.4 ps and the UP and DN
