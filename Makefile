@@ -18,7 +18,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL        := rtl/mash111.sv rtl/divctl.sv rtl/mod_cosim.sv
 
-.PHONY: all netlists layout layout-png div23_first rtl vco mmd dcc pump lf power model loop logic loop-timing run plots test pytest signoff clean
+.PHONY: all netlists layout layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic loop-timing run plots test pytest signoff clean
 
 all: netlists rtl layout
 
@@ -64,7 +64,7 @@ $(BUILD)/rtl/loop_cosim.vvp: rtl/mash111.sv rtl/divctl.sv benches/behavioural/di
 	iverilog -g2012 -o $@ -s loop_cosim $^
 
 # ---- benches, one corner ----
-vco mmd dcc pump lf power model loop: all
+vco mmd dcc pump bleed lf power model loop: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic bench simulates no transistor corner
