@@ -38,12 +38,17 @@ CLK_LOAD        = 100e-15
 DIV_STAND_IN    = 25e-15
 
 # ---- timing ----
+# 76 points every three periods put the time points at three phases of the clock. A grid locked to the clock
+# at 25 points a period moves the duty cycle by up to 0.05 % with its phase.
+# The stand-in drive keeps 50 points a period, because at vbuf's least swing the start of the clock in outbuf,
+# and with it the open duty cycle and the loop's first error, moves with the time step.
+# The slowest tail of the loop (about 120 ns at slow) is below 0.05 % of duty after 1200 periods.
 T_ENABLE        = 40e-9
 T_OPEN_FROM     = 20e-9
 T_EDGE          = 100e-12
-STEPS           = 50
-T_STEP          = 1 / (STEPS * F_CLOCK)
-SETTLE_PERIODS  = 1500
+STEPS           = 76 / 3
+STEPS_STAND_IN  = 50
+SETTLE_PERIODS  = 1200
 MEASURE_PERIODS = 60
 DRIFT_PERIODS   = 150
 PERIODS         = 50
@@ -103,6 +108,7 @@ def deck(header, netlist, folder, real, out_swing):
             f"rcml_n out_n_src out_n {CML_SOURCE}",
         ]
 
+    step = 1 / ((STEPS if out_swing is None else STEPS_STAND_IN) * F_CLOCK)
     lines += [
         "",
         "* output and corrector",
@@ -116,7 +122,7 @@ def deck(header, netlist, folder, real, out_swing):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(clk_out) v(vthr) i(vvout) v(out_p)",
-        f"tran {T_STEP:.3e} {T_STOP:.4e} 0 {T_STEP:.3e}",
+        f"tran {step:.6e} {T_STOP:.4e} 0 {step:.6e}",
         f"wrdata {folder / 'dcc_wave.txt'} v(clk_out) v(vthr) i(vvout) v(out_p)",
         "quit",
         ".endc",
