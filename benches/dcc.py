@@ -38,16 +38,17 @@ CLK_LOAD        = 100e-15
 DIV_STAND_IN    = 25e-15
 
 # ---- timing ----
-# 76 points every three periods put the time points at three phases of the clock. A grid locked to the clock
-# at 25 points a period moves the duty cycle by up to 0.05 % with its phase.
-# The stand-in drive keeps 50 points a period, because at vbuf's least swing the start of the clock in outbuf,
-# and with it the open duty cycle and the loop's first error, moves with the time step.
+# The slow corner runs at 76 points every three periods, which fall at three phases of the clock. Its edges at
+# clk_out are about 1.5 times slower than at tt, and that step holds the corrected duty cycle within 0.04 % of a
+# run at 50 points a period, where at tt it moves it by 0.12 %. The stand-in drive keeps 50 points a period at
+# every corner, because at vbuf's least swing the start of the clock in outbuf, and with it the open duty cycle
+# and the loop's first error, moves with the time step.
 # The slowest tail of the loop (about 120 ns at slow) is below 0.05 % of duty after 1200 periods.
 T_ENABLE        = 40e-9
 T_OPEN_FROM     = 20e-9
 T_EDGE          = 100e-12
-STEPS           = 76 / 3
-STEPS_STAND_IN  = 50
+STEPS           = 50
+STEPS_SLOW      = 76 / 3
 SETTLE_PERIODS  = 1200
 MEASURE_PERIODS = 60
 DRIFT_PERIODS   = 150
@@ -60,7 +61,7 @@ LEAST_SPAN      = 2e-3
 T_STOP          = T_ENABLE + (SETTLE_PERIODS + MEASURE_PERIODS) / F_CLOCK
 
 
-def deck(header, netlist, folder, real, out_swing):
+def deck(header, netlist, folder, real, out_swing, corner):
     lines = [
         "* dcc bench, outbuf and dcc closed around vbuf",
         f".include {header}",
@@ -108,7 +109,7 @@ def deck(header, netlist, folder, real, out_swing):
             f"rcml_n out_n_src out_n {CML_SOURCE}",
         ]
 
-    step = 1 / ((STEPS if out_swing is None else STEPS_STAND_IN) * F_CLOCK)
+    step = 1 / ((STEPS_SLOW if corner == "slow" and out_swing is None else STEPS) * F_CLOCK)
     lines += [
         "",
         "* output and corrector",
@@ -157,7 +158,7 @@ def main():
         out_swing = CML_SWING
     else:
         out_swing = None
-    (folder / "dcc.sp").write_text(deck(header, netlist, folder, real, out_swing))
+    (folder / "dcc.sp").write_text(deck(header, netlist, folder, real, out_swing, env("SIGNOFF_CORNER")))
 
     # ---- simulation ----
     kit = Path(env("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
