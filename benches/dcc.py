@@ -40,7 +40,7 @@ DIV_STAND_IN    = 25e-15
 # ---- timing ----
 # The slow corner runs at 76 points every three periods, which fall at three phases of the clock. Its edges at
 # clk_out are about 1.5 times slower than at tt, and that step holds the corrected duty cycle within 0.04 % of a
-# run at 50 points a period, where at tt it moves it by 0.12 %. The stand-in drive keeps 50 points a period at
+# run at 50 points a period, where at tt it moves it by 0.11 %. The stand-in drive keeps 50 points a period at
 # every corner, because at vbuf's least swing the start of the clock in outbuf, and with it the open duty cycle
 # and the loop's first error, moves with the time step.
 # The slowest tail of the loop (about 120 ns at slow) is below 0.05 % of duty after 1200 periods.
