@@ -30,7 +30,7 @@ are listed below, each at vdd / 2 over whole periods.
 
 | Figure            | How it is taken |
 |-------------------|-----------------|
-| duty_pct          | Duty cycle over the 60 periods that follow 1500 periods after en rises |
+| duty_pct          | Duty cycle over the 60 periods that follow 1200 periods after en rises |
 | duty_open_pct     | Duty cycle from 20 to 40 ns with en low, or 0 or 100 % for a clock that does not toggle |
 | drift_pct         | duty_pct less the same figure 150 periods earlier |
 | drift_abs_pct     | Magnitude of drift_pct |
@@ -41,15 +41,29 @@ are listed below, each at vdd / 2 over whole periods.
 | duty_pct_per_mv   | Slope of the duty cycle against vthr, fitted over groups of 10 periods while the loop settles |
 | fall_ps_per_mv    | The same slope as a shift of the falling edge |
 
-The 1500 periods cover the slowest mismatch sample at the slow corner with about two times margin. The slope against
-vthr is fitted over the range that vthr passes through while settling, so it is a chord between the neutral and the
-settled value rather than the slope at 50 % alone. It is not printed when vthr moves less than 2 mV. Two windows of a
-settled run differ by up to about 0.04 %, which is the floor of drift_pct (the fast corner's run in section 3 settles
-after 221 periods).
+The settling after en is set by the integrator. Its 4 pF against the amplifier's transconductance and the starved
+stage's gain leaves a tail with a time constant of 57 to 119 ns in the ten mismatch samples at the slow corner, while
+the two filter sections (0.9 and 2 ns) are far faster. The loop starts from the neutral vthr with the open duty
+cycle's error, which is up to 5.8 % in those samples. After 1200 periods every sample reads within 0.05 % of its
+figure after 1500 periods. For a tail of 100 ns, drift_pct is 0.65 times the error that is left, so a loop that
+settles more slowly shows as a larger drift_pct.
+
+At the slow corner the transient takes 76 points every three clock periods (13.2 ps), which fall at three phases of
+the clock. The corrected duty cycle then reads about 0.04 % below a run at 50 points a period, and the open one 0.06 %
+below. The edges of clk_out are 1.5 to 2 times faster at tt and fast, where the same step moves the corrected duty
+cycle by 0.11 %, so these corners keep 50 points a period. The stand-in drive keeps 50 points a period at every
+corner, because at vbuf's least swing the start of the clock in outbuf moves with the step, and with it the open duty
+cycle and the loop's first error.
+
+The slope against vthr is fitted over the range that vthr passes through while settling, so it is a chord between the
+neutral and the settled value rather than the slope at 50 % alone. It is not printed when vthr moves less than 2 mV.
+Two windows of a settled run differ by up to about 0.04 %, which is the floor of drift_pct (the fast corner's run in
+section 3 settles after 221 periods).
 
 ## 3 Results
 
-The figures below come from `signoff sim signoff/nermash.toml dcc` at commit d995ff4, on the schematics.
+The figures below come from `signoff sim signoff/nermash.toml dcc` at commit d995ff4, on the schematics, with
+that commit's 1500 settling periods and 50 points a period.
 
 | Corner | duty_pct | duty_open_pct | drift_pct | settle_periods | dcc_mw | vthr_v | out_swing_v |
 |--------|----------|---------------|-----------|----------------|--------|--------|-------------|
@@ -120,7 +134,7 @@ swing. Two more inverters were added.
 
 The bench used to take the corrected figure 260 ns after en rose. At the slow corner, mismatch samples 1, 3, 5 and 10
 then still moved by -0.35 to -0.65 % in the last 50 ns, and passed only because they moved towards 50 %. The corrected
-figure is now taken after a fixed 1500 periods, and the drift over the last 150 periods is printed.
+figure is now taken after a fixed number of periods (section 2), and the drift over the last 150 periods is printed.
 
 With a starved stage of four units (200 uA at tt) and an 8 pF integrator, outbuf did not settle at ss, 1.14 V and -40
 C when the bench's stand-in drove it with 0.37 V open-circuit, about 0.36 V per side at out_p and so just above vbuf's
