@@ -48,5 +48,6 @@ per mV at ss, 1.14 V and -40 °C with the 0.35 V drive, where the loop rings wit
 in 391 periods. At ff, 1.14 V and 125 °C it is 0.039 % per mV, where the figure still moves by -0.042 % over the last
 150 periods. An exponential fitted to the duty cycle of 20 ns windows from 380 to 560 ns of that run has a time
 constant of about 210 ns and leaves the measured figure about 0.17 % above its final value. A mismatch sample far from
-50 % at that crossing would need more than the bench's 1500 periods to settle. Neither point is a row, and both are
-listed here and not mended.
+50 % at that crossing would need more than the 1500 periods that the bench then ran to settle, and the bench now
+runs 1200 (doc/notes/ci_time_dcc.md), so such a run would read further from its final value. Neither point is a
+row, and both are listed here and not mended.
