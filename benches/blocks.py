@@ -47,7 +47,7 @@ T_EDGE      = 50e-12
 R_SOURCE    = 200
 DIV_LATE    = 1e-9
 T_CLOCK     = 4e-9
-PULSES      = range(2, 5)
+PULSES      = (2,)         # widths repeat within 0.1 ps from the second pulse on
 
 # ---- filter, AC points ----
 F_LOW       = 1e3
@@ -71,6 +71,14 @@ START_BAND  = 8
 START_VTUNE = 0.6
 START_KICK  = 0.1e-9
 START_STOP  = 20e-9
+
+
+# The detector's flops defeat both kinds of gmin stepping, and their operating point is found only by
+# source stepping. Going there at once saves about 2900 iterations of the failed attempts.
+NO_GMIN = "gminsteps=0"
+
+# The pulsed decks keep their 20 ps step. At 50 ps the reset pulses widen by 30 ps and the charges
+# move by up to 4 %.
 
 
 class BlockError(RuntimeError):
@@ -131,9 +139,9 @@ def head(title, env, stdcells=False):
                     "vzero zero_src 0 0", "rzero zero_src zero 1k", ""]
 
 
-def control(analysis, tail):
-    return [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            analysis, *tail, "quit", ".endc", ".end"]
+def control(analysis, tail, options=""):
+    return [f".options method=trap {options}".rstrip(), ".control", "set num_threads=1", "set wr_singlescale",
+            "set wr_vecnames", analysis, *tail, "quit", ".endc", ".end"]
 
 
 def code_bits(code):
@@ -152,33 +160,50 @@ def clock(name, delay):
 # Pump currents
 # ============================================================================
 
-SWITCHES = {"up": "one zero zero one", "dn": "zero one one zero", "bleed": "zero one zero one",
-            "idle": "zero one zero one"}
+SWITCHES = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0), "bleed": (0, 1, 0, 1), "idle": (0, 1, 0, 1)}
+PUMP_INPUTS = ("up", "upb", "dn", "dnb", "icp0", "icp1", "icp2", "bleed_en", "force")
+
+
+def pump_states():
+    return [(code, state) for code in CODES for state in PUMP_STATES]
 
 
 def pump_deck(env, folder):
-    """Every code and switch state on its own pump, cp_out held by one swept source."""
+    """One pump, its inputs set by alter for each code and switch state, and cp_out swept each time.
+
+    A single copy converges at every operating point by gmin stepping, where 32 copies in one
+    operating point needed source stepping as well and took ten times as long.
+    """
     lines = head("pump currents by code", env)
-    lines += ["vhold hold 0 dc 0.6"]
-    vectors = []
-    for code in CODES:
-        for state in PUMP_STATES:
-            tag = f"{state}{code}"
-            bleed = "one" if state == "bleed" else "zero"
-            lines += [f"xref_{tag} vdd 0 one icp_ref_{tag} pump_ref",
-                      f"xcp_{tag} vdd 0 {SWITCHES[state]} {code_bits(code)} {bleed} zero icp_ref_{tag} cp_{tag} cp",
-                      f"vout_{tag} cp_{tag} hold 0"]
-            vectors.append(f"i(vout_{tag})")
+    lines += [f"v_{name} {name} 0 0" for name in PUMP_INPUTS]
+    lines += ["vhold hold 0 dc 0.6",
+              "xref vdd 0 one icp_ref pump_ref",
+              "xcp vdd 0 up upb dn dnb icp0 icp1 icp2 bleed_en force icp_ref cp_out cp",
+              "vout cp_out hold 0"]
     step = PUMP_POINTS[1] - PUMP_POINTS[0]
-    lines += control(f"dc vhold {PUMP_POINTS[0]} {PUMP_POINTS[-1] + step / 2:.3f} {step:.3f}",
-                     [f"wrdata {folder / 'pump_dc.txt'} " + " ".join(vectors)])
+    runs = []
+    for code, state in pump_states():
+        levels = SWITCHES[state] + tuple((code >> bit) & 1 for bit in range(3)) + (int(state == "bleed"), 0)
+        runs += [f"alter v_{name} dc = {level * env['vdd']:.4f}" for name, level in zip(PUMP_INPUTS, levels)]
+        runs += [f"dc vhold {PUMP_POINTS[0]} {PUMP_POINTS[-1] + step / 2:.3f} {step:.3f}",
+                 f"wrdata {folder / f'pump_dc_{state}{code}.txt'} i(vout)"]
+    lines += control("\n".join(runs), [])
     return "\n".join(lines) + "\n"
+
+
+def pump_table(folder):
+    """The DC sweeps of every code and state as one table: cp_out, then a column per state in deck order."""
+    columns = [read_table(Path(folder) / f"pump_dc_{state}{code}.txt", 2) for code, state in pump_states()]
+    points = columns[0][:, 0]
+    for column in columns[1:]:
+        if column.shape != columns[0].shape or not np.array_equal(column[:, 0], points):
+            raise BlockError("the pump sweeps do not share their cp_out points")
+    return np.column_stack([points] + [column[:, 1] for column in columns])
 
 
 def pump_currents(table):
     """UP, DN and bleed in amperes, [code][point], from the DC table; current out of the pump is positive."""
-    columns = {f"{state}{code}": 1 + index for index, (code, state) in
-               enumerate((code, state) for code in CODES for state in PUMP_STATES)}
+    columns = {f"{state}{code}": 1 + index for index, (code, state) in enumerate(pump_states())}
     points = table[:, 0]
     if len(points) != len(PUMP_POINTS) or not np.allclose(points, PUMP_POINTS, atol=1e-6):
         raise BlockError(f"pump sweep has points {points}, expected {PUMP_POINTS}")
@@ -220,7 +245,7 @@ def pulse_deck(env):
                   f"cp_{tag} cp",
                   f"vcp_{tag} cp_{tag} 0 {hold}"]
         meas.append(f"meas tran q_{tag} integ i(vcp_{tag}) from={start:.4e} to={stop:.4e}")
-    lines += control(f"tran 10p {stop + 1e-9:.4e} 0 20p", meas)
+    lines += control(f"tran 10p {stop + 1e-9:.4e} 0 20p", meas, options=NO_GMIN)
     return "\n".join(lines) + "\n"
 
 
@@ -281,7 +306,7 @@ def detector_deck(env):
             for k in PULSES:
                 meas.append(f"meas tran w_{line}_{tag}_{k} trig v({line}_{tag}) val={env['vdd'] / 2:.4f} rise={k} "
                             f"targ v({line}_{tag}) val={env['vdd'] / 2:.4f} fall={k}")
-    lines += control(f"tran 10p {stop:.4e} 0 20p", meas)
+    lines += control(f"tran 10p {stop:.4e} 0 20p", meas, options=NO_GMIN)
     return "\n".join(lines) + "\n"
 
 
@@ -450,10 +475,10 @@ def vcomp_thresholds(table, vdd):
 # Oscillator bands, varactors and start
 # ============================================================================
 
-def tuning_run(env, folder):
-    """The vco bench's transient through every band, with its deck."""
+def tuning_run(env, folder, next_stages=True):
+    """The vco bench's transient through every band, with its deck or with vbuf's loads as capacitance."""
     plateaus, bits, tune, stop = vco.schedule()
-    text = vco.deck(env["header"], env["netlist"], Path(folder), bits, tune, stop, env["vdd"])
+    text = vco.deck(env["header"], env["netlist"], Path(folder), bits, tune, stop, env["vdd"], next_stages)
     log, seconds = simulate(folder, "vco", text)
     table = read_table(Path(folder) / "vco_wave.txt", 10)
     if table[-1, 0] < 0.999 * stop:
@@ -495,7 +520,8 @@ def start_deck(env, folder):
     noise that starts it in silicon.
     """
     bits = {bit: [(0.0, (START_BAND >> bit) & 1)] for bit in range(4)}
-    text = vco.deck(env["header"], env["netlist"], Path(folder), bits, [(0.0, START_VTUNE)], START_STOP, env["vdd"])
+    text = vco.deck(env["header"], env["netlist"], Path(folder), bits, [(0.0, START_VTUNE)], START_STOP, env["vdd"],
+                    next_stages=False)
     offset = re.search(r"(?m)^\.ic v\(tank_p\).*\n", text)
     if offset is None or "vco_wave.txt" not in text:
         raise BlockError("the vco bench's deck no longer has the tank offset or the waveform this bench replaces")
@@ -530,7 +556,7 @@ def measure(env, folder):
 
     # pump
     log, seconds["pump"] = simulate(folder, "pump_dc", pump_deck(env, folder))
-    up, dn, bleed = pump_currents(read_table(folder / "pump_dc.txt", 1 + 8 * len(PUMP_STATES)))
+    up, dn, bleed = pump_currents(pump_table(folder))
     middle = PUMP_POINTS.index(MID)
     icp = 0.5 * (up[:, middle] + dn[:, middle])
     parts["icp_a"] = [float(value) for value in icp]
@@ -578,7 +604,7 @@ def measure(env, folder):
     figures.update({"vcomp_high_v": high, "vcomp_low_v": low, "bias_start_ns": bias_start * 1e9})
 
     # oscillator
-    plateaus, table, seconds["vco"] = tuning_run(env, folder)
+    plateaus, table, seconds["vco"] = tuning_run(env, folder, next_stages=False)
     parts["curves"] = band_curves(plateaus, table)
     parts["c_varactor"] = varactor_capacitance(plateaus, table)
     parts["c3"] = values["c3_drawn"] + parts["c_varactor"]

@@ -165,23 +165,20 @@ def lock_figures(params_path, params, folder):
 # ============================================================================
 
 def spur_figures(params, table):
-    """Worst spur over the fractional words, with the dither on as the registers reset, and with it off."""
+    """Worst spur over the fractional words, with the dither on as the registers reset."""
     curves = model.curves_of(params)
     _, centre, _ = window(params)
-    figures = {}
-    for dither, name in ((True, "frac_spur"), (False, "frac_spur_nodither")):
-        worst = None
-        for ratio in SPUR_RATIOS:
-            served = serving_bands(params, curves, ratio)
-            if not served:
-                raise StageError(f"no band holds ratio {ratio:.4f} for the spur run")
-            band, _ = min(served, key=lambda item: abs(item[1] - centre))
-            level, offset = model.fractional_spur(params, band, model.table_code(ratio, table), ratio, dither=dither)
-            if worst is None or level > worst[0]:
-                worst = (level, offset, ratio, band)
-        figures.update({f"{name}_dbc": worst[0], f"{name}_offset_khz": worst[1] / 1e3, f"{name}_ratio": worst[2],
-                        f"{name}_band": worst[3]})
-    return figures
+    worst = None
+    for ratio in SPUR_RATIOS:
+        served = serving_bands(params, curves, ratio)
+        if not served:
+            raise StageError(f"no band holds ratio {ratio:.4f} for the spur run")
+        band, _ = min(served, key=lambda item: abs(item[1] - centre))
+        level, offset = model.fractional_spur(params, band, model.table_code(ratio, table), ratio, dither=True)
+        if worst is None or level > worst[0]:
+            worst = (level, offset, ratio, band)
+    return {"frac_spur_dbc": worst[0], "frac_spur_offset_khz": worst[1] / 1e3, "frac_spur_ratio": worst[2],
+            "frac_spur_band": worst[3]}
 
 
 # ============================================================================

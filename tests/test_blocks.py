@@ -1,0 +1,72 @@
+# ============================================================================
+# test_blocks.py  pump sweeps read back from their files
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import blocks  # noqa: E402
+
+POINTS = blocks.PUMP_POINTS
+
+
+def write_sweeps(folder, current):
+    """One wrdata file a code and state, as the deck writes them; current(code, state, v) in amperes."""
+    for code, state in blocks.pump_states():
+        rows = [f" {v:.10e}  {current(code, state, v):.10e}" for v in POINTS]
+        (folder / f"pump_dc_{state}{code}.txt").write_text(" v-sweep  i(vout)\n" + "\n".join(rows) + "\n")
+
+
+def known(code, state, vhold):
+    """UP sources 100 uA + 10 uA a code, DN draws 5 % more, the bleed draws a tenth of UP."""
+    up = (100 + 10 * code) * 1e-6 * (1 - 0.02 * (vhold - 0.6))
+    return {"up": up, "dn": -1.05 * up, "bleed": -0.1 * up + 1e-11, "idle": 1e-11}[state]
+
+
+def test_sweeps_give_each_code_its_own_currents(tmp_path):
+    write_sweeps(tmp_path, known)
+    up, dn, bleed = blocks.pump_currents(blocks.pump_table(tmp_path))
+    middle = POINTS.index(blocks.MID)
+    assert up[:, middle] == pytest.approx([(100 + 10 * code) * 1e-6 for code in blocks.CODES], rel=1e-6)
+    assert dn[:, middle] == pytest.approx(1.05 * up[:, middle], rel=1e-6)
+    assert bleed[:, middle] == pytest.approx(0.1 * up[:, middle], rel=1e-6)
+    assert up[3, 0] > up[3, -1]
+
+
+def test_swapped_up_and_dn_are_refused(tmp_path):
+    write_sweeps(tmp_path, lambda code, state, v: known(code, {"up": "dn", "dn": "up"}.get(state, state), v))
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_currents(blocks.pump_table(tmp_path))
+
+
+def test_missing_sweep_fails(tmp_path):
+    write_sweeps(tmp_path, known)
+    (tmp_path / "pump_dc_bleed5.txt").unlink()
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_table(tmp_path)
+
+
+def test_garbled_or_shifted_sweep_fails(tmp_path):
+    write_sweeps(tmp_path, known)
+    (tmp_path / "pump_dc_up2.txt").write_text(" v-sweep  i(vout)\n 0.35  1.2e-4\n 0.6  oops\n 0.85  1.1e-4\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_table(tmp_path)
+    write_sweeps(tmp_path, known)
+    shifted = " v-sweep  i(vout)\n" + "\n".join(f" {v + 0.01:.4f}  1e-4" for v in POINTS) + "\n"
+    (tmp_path / "pump_dc_dn6.txt").write_text(shifted)
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_table(tmp_path)
+
+
+def test_deck_sets_every_state_once(tmp_path):
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    text = blocks.pump_deck(env, tmp_path)
+    assert text.count("\ndc vhold ") == len(blocks.CODES) * len(blocks.PUMP_STATES)
+    assert "set num_threads=1" in text
+    assert np.all([f"pump_dc_{state}{code}.txt" in text for code, state in blocks.pump_states()])
