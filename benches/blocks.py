@@ -47,7 +47,7 @@ T_EDGE      = 50e-12
 R_SOURCE    = 200
 DIV_LATE    = 1e-9
 T_CLOCK     = 4e-9
-PULSES      = (2,)         # widths repeat within 0.1 ps from the second pulse on
+PULSES      = (2,)         # widths repeat within 0.3 ps from the second pulse on
 
 # ---- filter, AC points ----
 F_LOW       = 1e3
@@ -74,11 +74,9 @@ START_STOP  = 20e-9
 
 
 # The detector's flops defeat both kinds of gmin stepping, and their operating point is found only by
-# source stepping. Going there at once saves about 2900 iterations of the failed attempts.
+# source stepping, so the pulsed decks go there at once. Their 20 ps step stays, because at 50 ps the
+# reset pulses widen by 30 ps and the charges move by up to 4 %.
 NO_GMIN = "gminsteps=0"
-
-# The pulsed decks keep their 20 ps step. At 50 ps the reset pulses widen by 30 ps and the charges
-# move by up to 4 %.
 
 
 class BlockError(RuntimeError):
@@ -171,8 +169,8 @@ def pump_states():
 def pump_deck(env, folder):
     """One pump, its inputs set by alter for each code and switch state, and cp_out swept each time.
 
-    A single copy converges at every operating point by gmin stepping, where 32 copies in one
-    operating point needed source stepping as well and took ten times as long.
+    Swept this way the pump takes a tenth of the time of 32 copies in one deck, which spend most of
+    theirs finding a common operating point.
     """
     lines = head("pump currents by code", env)
     lines += [f"v_{name} {name} 0 0" for name in PUMP_INPUTS]

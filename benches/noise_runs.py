@@ -25,7 +25,7 @@ VTUNE_MID   = 0.6
 REF_FLOOR   = -150.0       # dBc/Hz at 125 MHz, assumed for the reference clock
 
 # ---- kicks for the impulse sensitivity ----
-KICKS       = 12
+KICKS       = 16
 KICK_Q      = 40e-15       # differential charge of one kick, under 2 % of the tank's
 KICK_WIDTH  = 4e-12
 T_FIRST     = 8e-9
@@ -33,8 +33,11 @@ T_SETTLED   = 5e-9         # start of the unkicked cycles that give the bias poi
 KICK_CYCLES = 11           # whole periods between kicks, plus 1 / KICKS of one
 FIT_BEFORE  = (1.6e-9, 0.05e-9)
 FIT_AFTER   = (1.5e-9, 3.5e-9)
-HARMONICS   = 3
-STEPS_PER_CYCLE = 100
+HARMONICS   = 5
+STEPS_PER_CYCLE = 200
+
+# The sensitivity's mean sets the flicker term and is the first thing a coarser run loses. At fast,
+# 100 steps a cycle moved L(1 MHz) by 4 dB, and 12 kicks with three harmonics by 1 dB.
 
 # ---- bias points over the cycle ----
 PHASES      = 12

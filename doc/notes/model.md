@@ -26,10 +26,10 @@ The parameters are one JSON dict. Each is measured by benches/blocks.py at the c
 | r1, c1, c2, r3                        | AC admittances of the filter at cp_out with vtune held and at vtune with cp_out held |
 | c3                                    | Drawn C3 from the AC run plus c_varactor                                          |
 | c_varactor                            | Charge into vtune over the vco bench's vtune step, as benches/vco.py reads it    |
-| curves                                | Every band at seven vtune points, from the vco bench's deck (benches/vco.py)     |
+| curves                                | Every band at seven vtune points, the vco bench's schedule with vbuf's next stages as capacitance |
 | vcomp_high_v, vcomp_low_v             | vtune ramps through each threshold both ways, clocked comparator, mean of the two |
 | bias_start_s                          | Comparator's bias current reaching 90 % of its settled value after en rises      |
-| osc_start_s                           | Tank reaching half its swing after a kick of its kT/C charge, bias already up    |
+| osc_start_s                           | Tank reaching half its swing after a kick of its kT/C charge, bias already up, next stages as capacitance |
 | icp_pulse_a, pump_leak_s, pump_offset_a | Charge per period into cp_out held at 0.45 and 0.75 V, divider 0.8 and 1.6 ns behind the reference, detector and pump with the bleed on, codes 0 and 7, linear in code between them |
 | force_divider_ohm, force_switch_ohm   | Admittance at cp_out while force is high, split by the voltage of C1's top plate |
 | sampling_delay_s                      | Computed from t_ref, bleed_fraction and reset_delay_s                            |
@@ -218,3 +218,11 @@ The aim is not met. Two causes are left, and no table can remove either:
 What would widen it: a pump reference that does not follow vdd would move slow to about 0.81 MHz and fast to about
 1.15 MHz inside the range, and a ladder whose top is about 15 % higher would serve band 15 at slow. Neither was built
 in this release; the item stands in signoff/pending.
+
+## 10 Shorter block runs
+
+The block runs were shortened without moving the model's figures by more than their tolerances (ci_time_model.md).
+The tuning and start runs load vbuf with 200 fF a side on the divider clock and 25 fF on the output in place of
+div23_first, retime and outbuf, which keeps every band's frequency within 0.013 % of the loaded deck at tt. The pump's
+DC currents come from one pump swept once for each code and state. The spur sweep runs with the dither on only, so
+the bench no longer prints the dither-off figures of section 2.
