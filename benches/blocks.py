@@ -39,7 +39,7 @@ PULSE_CODES  = (0, 7)
 PULSE_LAGS   = (0.8e-9, 1.6e-9)   # divider behind the reference, about the lock offset of T_REF / 8
 PULSE_HOLDS  = (0.45, 0.75)       # cp_out, inside vcomp's window
 PULSE_FROM   = 3                  # whole periods integrated, after the mirrors settle
-PULSE_TO     = 7
+PULSE_TO     = 5                  # two more move the gain by 0.07 % and the offset by 0.4 %
 
 # ---- detector ----
 T_REF       = 8e-9
