@@ -47,7 +47,7 @@ T_EDGE      = 50e-12
 R_SOURCE    = 200
 DIV_LATE    = 1e-9
 T_CLOCK     = 4e-9
-PULSES      = (2,)         # widths repeat within 0.3 ps from the second pulse on
+PULSES      = (2,)         # pulses 2 and 3 agree within 0.2 ps at tt and fast
 
 # ---- filter, AC points ----
 F_LOW       = 1e3

@@ -58,7 +58,7 @@ CLOCK_OUT   = 100e-15
 CLOCK_GATES = 250e-15
 
 # Stand-in for div23_first and retime on vbuf's divider clock when the deck leaves them out. The value
-# was set so that every band's frequency matches the loaded deck's within 0.01 % at tt.
+# was set so that every band's frequency matches the loaded deck's within 0.013 % at tt.
 CLOCK_STAND_IN = 200e-15
 
 # ---- start-up run ----
@@ -74,7 +74,7 @@ BOLTZMANN    = 1.380649e-23
 VCOMP_HIGH   = 0.703
 VCOMP_LOW    = 0.294
 RAMP_HALF    = 0.045
-RAMP_RATE    = 2e6
+RAMP_RATE    = 2e6          # at 4e6 vtune lags too far behind its source for the down ramp to switch
 T_RAMP_HOLD  = 10e-9
 F_REF        = 125e6
 VCOMP_SEEDS  = range(1, 6)
