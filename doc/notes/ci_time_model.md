@@ -105,9 +105,9 @@ fraction of the 1 % that the loop gain must keep.
 | jitter_pump_ps           | 0.98940  | 0.99045  | +0.11 %    | 2 %       |
 
 The frequencies are held to 0.03 %, below the 0.05 % that moves a lock point to another table entry. The whole reset
-delay costs about 0.2 deg of margin through the sampling delay (model.md section 5). The pump's leak and offset set
-the lock offset, not the crossover. The oscillator carries 4 to 6 % of the jitter's power, so 15 % on its share is
-under 1 % on the row.
+delay costs about 0.2 deg of margin through the sampling delay (model.md section 5). A leak 2 % higher lowers the
+crossovers by 0.3 %, and the offset does not enter them. The oscillator carries 4 to 6 % of the jitter's power, so
+15 % on its share is under 1 % on the row.
 
 The same comparison at slow, where bandwidth_low has the least margin, is listed below. The before run used an
 export of commit a58ef71 and the after run commit ed8ca5e, with the same command at `--corner slow`.
