@@ -14,7 +14,7 @@ The sources and the way each is obtained are listed below.
 
 | Source       | Obtained from                                                                                 | Output shaping              |
 |--------------|------------------------------------------------------------------------------------------------|-----------------------------|
-| Oscillator   | Impulse sensitivity from 24 charge kicks in one transient, device densities by .noise at 12 bias points of the cycle | \|1 / (1 + G)\|²  |
+| Oscillator   | Impulse sensitivity from 16 charge kicks in one transient, device densities by .noise at 12 bias points of the cycle | \|1 / (1 + G)\|²  |
 | Pump         | .noise of cp and pump_ref at cp_out in three states of the lock cycle, each seen through its on-time | N² \|G / (1 + G)\|²  |
 | Filter       | 4kTR of R1 and R3 through the filter to vtune and Kvco / f                                     | \|1 / (1 + G)\|²            |
 | Reference    | Flat floor of -150 dBc/Hz at 125 MHz, the architecture's assumption                            | N² \|G / (1 + G)\|²         |
@@ -25,9 +25,9 @@ The sources and the way each is obtained are listed below.
 
 The oscillator runs with bias and vbuf, and vbuf is loaded with the input capacitance of the first divider cell and
 the retime clock (60 fF a side) and of outbuf (30 fF a side). Drawn cells in their place would double the run's time.
-Every 11 periods plus 1/24 of one, a 4 ps pulse pushes 40 fC into tank_p and pulls it from tank_n. A line fitted to
+Every 11 periods plus 1/16 of one, a 4 ps pulse pushes 40 fC into tank_p and pulls it from tank_n. A line fitted to
 the tank's rising zero crossings 1.6 ns to 0.05 ns before the kick is compared with one fitted 1.5 to 3.5 ns after it,
-and the difference at the kick is the phase step. Five harmonics fitted to the 24 steps give the impulse sensitivity
+and the difference at the kick is the phase step. Five harmonics fitted to the 16 steps give the impulse sensitivity
 function (ISF) h(x) in rad/C, with x = 0 at the rising zero crossing of tank_p - tank_n. A scratch run of the same
 deck at tt with 20 fC kicks gave the same rms within 0.1 %, so the kicks are small enough.
 

@@ -147,9 +147,9 @@ lock_time fail.
 
 ## 7 Limits of the model
 
-In the Plant the pump's pulse gain, leak and offset are measured at codes 0 and 7 only. The bandwidth rows, the
-pump table generator and the noise runs still take the DC current icp_a and no leak, which puts their loop gain
-about 10 % above the pulsed pump's at code 0. The model carries no device noise. The jitter comes from
+In the Plant the pump's pulse gain, leak and offset are measured at codes 0 and 7 only, and the codes between are
+interpolated linearly. The bandwidth rows, the pump table generator and the noise shaping take that pulsed gain and
+its leak (model.pump_gain). The model carries no device noise. The jitter comes from
 benches/noise_runs.py. The oscillator starts from a kick of its kT/C charge, which stands in for noise. The spur
 figure is the highest peak of the output phase's spectrum. With the dither on, that peak is shaped quantization
 noise and not a line, so the figure bounds the spurs from above. The bandwidth sweep takes every band that holds a
