@@ -73,9 +73,10 @@ BOLTZMANN    = 1.380649e-23
 # ---- comparator ramps, centred on the thresholds as shares of vdd ----
 VCOMP_HIGH   = 0.703
 VCOMP_LOW    = 0.294
-RAMP_HALF    = 0.045
+# Ramps of 45 mV with 10 ns holds left a mismatch sample without its falling crossing at slow and fast.
+RAMP_HALF    = 0.06
 RAMP_RATE    = 2e6          # at 4e6 vtune lags too far behind its source for the down ramp to switch
-T_RAMP_HOLD  = 10e-9
+T_RAMP_HOLD  = 20e-9
 F_REF        = 125e6
 VCOMP_SEEDS  = range(1, 6)
 

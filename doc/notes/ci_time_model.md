@@ -20,7 +20,7 @@ Every run now measures what its rows read with a shorter deck. The changes are l
 | impulse sensitivity | 24 kicks                                                  | 16 kicks, the same five harmonics and 200 steps a cycle    |
 | spur sweep          | Nine fractional words with the dither on, nine with it off | Nine words with the dither on                             |
 | vco bench tuning    | 0.8 ns after each vtune step before the 1.6 ns read       | 0.5 ns after each step                                     |
-| vco bench vcomp     | Ramps 60 mV either side of each threshold, 20 ns holds    | Ramps 45 mV either side, 10 ns holds                       |
+| vco bench vcomp     | Ramps 60 mV either side of each threshold, 20 ns holds    | Unchanged (ramps of 45 mV with 10 ns holds failed, below)  |
 
 The 32 pump copies in one matrix spent most of their time in the common operating point. A single copy swept 32
 times takes about 6 s in place of 61 to 83 s, and its currents agree with the 32-copy deck within 0.002 %.
@@ -157,9 +157,12 @@ below.
 
 The frequency rows have 6 % of margin, so 0.05 % is far inside it. The band step is 25 to 38 MHz, so a point of
 overlap is 0.25 to 0.38 MHz, and the overlap rows, with 30 and 20 points of margin, are held to one point. The swing
-has 113 mV of margin and is held to 5 mV. The figures that feed window_overlap_pct moved as follows: vcomp_low_v
-0.3537 to 0.3538 V, vcomp_high_v 0.8436 to 0.8449 V and vcomp_offset_mv 8.06 to 7.92, because the shorter holds
-leave the comparator's delay less even between its two ramps. The least clock swing stays at 0.463 V and moved from
+has 113 mV of margin and is held to 5 mV. The after run above had the comparator's ramps cut to 45 mV either side
+with 10 ns holds, which moved vcomp_low_v from 0.3537 to 0.3538 V, vcomp_high_v from 0.8436 to 0.8449 V and
+vcomp_offset_mv from 8.06 to 7.92. In the CI run of commit e0da414 those ramps left mismatch seed 4 at slow and at
+fast with one crossing of a threshold and none back, so the vco bench failed there, and the ramps are back at 60 mV
+and 20 ns. The comparator's figures are then those of the bench before, and window_overlap_pct moves by the shorter
+wait after each vtune step alone. The least clock swing stays at 0.463 V and moved from
 band 14 to band 15, which tie to the millivolt.
 
 ## 4 Processor time
