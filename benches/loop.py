@@ -5,9 +5,14 @@
 import argparse
 import os
 import re
-import resource
+import signal
 import subprocess
 import sys
+import tempfile
+import threading
+import time
+import traceback
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -264,26 +269,119 @@ def simulate(path):
     """
     seconds = 0.0
     for attempt in range(len(SOLVERS)):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        output = done.stdout + done.stderr
+        code, output, used = ngspice(path)
+        seconds += used
         (path.parent / (path.stem + ".log")).write_text(output)
         (path.parent / f"{path.stem}_attempt{attempt}.log").write_text(output)
-        failed = done.returncode or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted",
-                                              REVERSALS.sub("", output))
+        failed = code or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted",
+                                   REVERSALS.sub("", output))
         if not failed:
             break
         following = next_solver(path.read_text()) if failed_at_start(output) else None
         if following is None:
-            raise LoopFailure(f"ngspice failed on {path} (exit {done.returncode}); see {path.stem}.log")
+            raise LoopFailure(f"ngspice failed on {path} (exit {code}); see {path.stem}.log")
         path.write_text(following)
-        SOLVER_RETRIES["count"] += 1
+        with LIVE["lock"]:
+            SOLVER_RETRIES["count"] += 1
     stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", path.read_text())[1])
     if raw.read(path.parent / "loop.raw")["time"][-1] < stop * (1 - 1e-6):
         raise LoopFailure(f"{path.name} stopped before its end time of {stop:.4g} s")
     return seconds, len(REVERSALS.findall(output))
+
+
+# ============================================================================
+# Concurrent runs
+# ============================================================================
+NGSPICE = ("ngspice", "-b")
+RUNS_AT_ONCE = 3
+
+# live ngspice processes, the bench's stop, and processor seconds by run folder
+LIVE = {"lock": threading.Lock(), "stop": threading.Event(), "processes": set(), "seconds": {}}
+
+
+class RunStopped(LoopFailure):
+    """Ended because another run of the bench failed."""
+
+
+def ngspice(path):
+    """One ngspice process on the deck: (exit code, output, processor seconds of that process alone).
+
+    The time is the child's own resource usage from wait4. Usage of all children taken around the call
+    would also count every run that ended meanwhile in another thread.
+    """
+    with tempfile.TemporaryFile("w+", errors="replace") as out, tempfile.TemporaryFile("w+", errors="replace") as err:
+        with LIVE["lock"]:
+            if LIVE["stop"].is_set():
+                raise RunStopped(f"{path} not started, another run failed")
+            (path.parent / "loop.raw").unlink(missing_ok=True)
+            process = subprocess.Popen([*NGSPICE, path.name], cwd=path.parent, stdout=out, stderr=err)
+            LIVE["processes"].add(process.pid)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            with LIVE["lock"]:
+                LIVE["processes"].discard(process.pid)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        with LIVE["lock"]:
+            LIVE["seconds"][path.parent] = LIVE["seconds"].get(path.parent, 0.0) + seconds
+            if LIVE["stop"].is_set():
+                raise RunStopped(f"{path} ended, another run failed")
+        out.seek(0)
+        err.seek(0)
+        return process.returncode, out.read() + err.read(), seconds
+
+
+def stop_runs():
+    """Set the bench's stop and kill every live ngspice process."""
+    with LIVE["lock"]:
+        LIVE["stop"].set()
+        for pid in LIVE["processes"]:
+            try:
+                os.kill(pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+
+
+def run_folder(folder, name):
+    """Subfolder of the run folder for one run, with its own links to the modulator models."""
+    path = Path(folder) / name
+    path.mkdir(exist_ok=True)
+    links(path)
+    return path
+
+
+def side_by_side(jobs):
+    """{name: result} of jobs that each run in a thread of their own.
+
+    The first failure stops the others at once, and once every thread has ended the bench fails with
+    each failure that the stop did not cause.
+    """
+    LIVE["stop"].clear()
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        names = {pool.submit(job): name for name, job in jobs.items()}
+        for future in as_completed(names):
+            try:
+                results[names[future]] = future.result()
+            except RunStopped:
+                print(f"loop: {names[future]} stopped", file=sys.stderr)
+            except Exception as error:
+                stop_runs()
+                failures.append(names[future])
+                print(f"loop: {names[future]} failed: {error}", file=sys.stderr)
+                if not isinstance(error, (LoopFailure, ValueError)):
+                    traceback.print_exception(error)
+    if failures:
+        raise LoopFailure(f"{', '.join(failures)} failed, {len(jobs) - len(results)} of {len(jobs)} runs gave nothing")
+    return results
+
+
+def run_seconds(folder):
+    """cpu_NAME_s of every run folder under the run folder, ngspice processes only."""
+    with LIVE["lock"]:
+        found = dict(LIVE["seconds"])
+    return {f"cpu_{path.name}_s": seconds for path, seconds in found.items() if path.parent == Path(folder)}
 
 
 # ============================================================================
@@ -435,31 +533,35 @@ def open_loop(folder, env, start, n_int, frac, tstop=T_OPEN, fit=None, edges_nee
     return found
 
 
-def start_ends(folder, env, params):
-    """Open-loop starts at the bands that serve both ends of the range."""
-    failures, worst, seconds = 0, 0.0, 0.0
-    figures = {}
-    for end, target in RANGE_ENDS.items():
-        ratio = target * T_REF
-        n_int = int(ratio)
-        frac = round((ratio - n_int) * 2**24)
-        band, vtune = preset(params, target)
-        figures[f"start_band_{end}"] = band
-        try:
-            found = open_loop(folder, env, {"band": band, "vtune": vtune, "icp": 3}, n_int, frac, tstop=T_START,
-                              edges_needed=1, settled=T_SWING)
-        except (LoopFailure, ValueError) as error:
-            print(f"loop: start at {target / 1e9:.3f} GHz, band {band}: {error}", file=sys.stderr)
-            failures += 1
-            continue
-        seconds += found["seconds"]
-        error = abs(found["frequency"] / target - 1)
-        worst = max(worst, error)
-        if error > START_LIMIT:
-            print(f"loop: start at {target / 1e9:.3f} GHz, band {band}, gave {found['frequency'] / 1e9:.4f} GHz",
-                  file=sys.stderr)
-            failures += 1
-    return figures | {"start_failures": failures, "start_error_pct": worst * 100}, seconds
+def start_at(folder, env, params, end):
+    """Open-loop start at the band that serves one end of the range: (band, frequency error or None)."""
+    target = RANGE_ENDS[end]
+    ratio = target * T_REF
+    n_int = int(ratio)
+    frac = round((ratio - n_int) * 2**24)
+    band, vtune = preset(params, target)
+    try:
+        found = open_loop(folder, env, {"band": band, "vtune": vtune, "icp": 3}, n_int, frac, tstop=T_START,
+                          edges_needed=1, settled=T_SWING)
+    except RunStopped:
+        raise
+    except (LoopFailure, ValueError) as error:
+        print(f"loop: start at {target / 1e9:.3f} GHz, band {band}: {error}", file=sys.stderr)
+        return band, None
+    error = abs(found["frequency"] / target - 1)
+    if error > START_LIMIT:
+        print(f"loop: start at {target / 1e9:.3f} GHz, band {band}, gave {found['frequency'] / 1e9:.4f} GHz",
+              file=sys.stderr)
+    return band, error
+
+
+def start_figures(results):
+    """Bands, failures and worst frequency error of the starts at both ends of the range."""
+    figures = {f"start_band_{end}": results[f"start_{end}"][0] for end in RANGE_ENDS}
+    errors = [results[f"start_{end}"][1] for end in RANGE_ENDS]
+    failures = sum(error is None or error > START_LIMIT for error in errors)
+    worst = max([error for error in errors if error is not None], default=0.0)
+    return figures | {"start_failures": failures, "start_error_pct": worst * 100}
 
 
 def fit_oscillator(folder, env, start, params, n_int, frac):
@@ -499,26 +601,38 @@ def model_settling(params, start, ratio):
     return cycles * T_REF
 
 
-def two_run(folder, env, params, n_int=N_INT, frac=FRAC):
+def two_run(folder, env, params, start, fit, n_int=N_INT, frac=FRAC):
     ratio = n_int + frac / 2**24
-    start = settings(params, n_int, frac)
-    fit = fit_oscillator(folder, env, start, params, n_int, frac)
     figures = {"preset_band": start["band"], "preset_icp_code": start["icp"], "kvco_fit_mhz_per_v": fit["slope"] / 1e6,
                "preset_vtune_v": fit["vtune"], "preset_error_mhz": (fit["frequency"] - fit["target"]) / 1e6,
                "open_loop_runs": fit["runs"], "div_delay_ps": fit["delay"] * 1e12}
-
-    # settling run: transistors up to vtune, fitted oscillator and divider beyond it
     length = model_settling(params, start, ratio)
     lock_vtune = fit["vtune"] + (fit["target"] - fit["frequency"]) / fit["slope"]
     settle_start = start | {"vtune": lock_vtune}
-    modelled = open_loop(folder, env, settle_start, n_int, frac, fit=fit)
-    ref_delay, release = reference_for(modelled["divider"], modelled["ref_delay"], T_RELEASE, PHASE_STEP)
-    path = deck(folder, env, settle_start, release, ref_delay, lock_vtune, release + length, n_int, frac, fit=fit)
-    seconds, reversals = simulate(path)
-    seconds_settle = seconds + modelled["seconds"]
-    lock, cleaned = lock_figures(raw.read(folder / "loop.raw"), release, env["vdd"], LATENCY["model"], ratio)
-    settle_reversals = reversals + modelled["reversals"]
-    (folder / "loop.raw").rename(folder / "settle.raw")
+
+    # settling run: transistors up to vtune, fitted oscillator and divider beyond it
+    def settling():
+        modelled = open_loop(run_folder(folder, "open_model"), env, settle_start, n_int, frac, fit=fit)
+        ref_delay, release = reference_for(modelled["divider"], modelled["ref_delay"], T_RELEASE, PHASE_STEP)
+        path = deck(run_folder(folder, "settling"), env, settle_start, release, ref_delay, lock_vtune,
+                    release + length, n_int, frac, fit=fit)
+        seconds, reversals = simulate(path)
+        return {"path": path, "release": release, "seconds": seconds + modelled["seconds"],
+                "reversals": reversals + modelled["reversals"]}
+
+    # ten cycles on transistors, started in lock with the same step
+    def cycles():
+        ref_delay, release = reference_for(fit["divider"], fit["ref_path"], T_RELEASE, PHASE_STEP)
+        path = deck(run_folder(folder, "cycles"), env, start | {"vtune": fit["vtune"]}, release, ref_delay,
+                    fit["vtune"], release + SHORT_CYCLES * T_REF, n_int, frac)
+        seconds, reversals = simulate(path)
+        return {"path": path, "release": release, "seconds": seconds, "reversals": reversals}
+
+    runs = side_by_side({"settling": settling, "cycles": cycles})
+    settled, short = runs["settling"], runs["cycles"]
+    lock, cleaned = lock_figures(raw.read(settled["path"].parent / "loop.raw"), settled["release"], env["vdd"],
+                                 LATENCY["model"], ratio)
+    (settled["path"].parent / "loop.raw").rename(folder / "settle.raw")
 
     # The model takes the step as measured. The modulator's quantization phase at the release edge moves the
     # step by up to an oscillator period from PHASE_STEP, and the reference is placed before that is known.
@@ -528,27 +642,23 @@ def two_run(folder, env, params, n_int=N_INT, frac=FRAC):
     np.save(folder / "model_error.npy", response)
     compared = comparison(transistor, response[:len(transistor)])
 
-    # ten cycles on transistors, started in lock with the same step
-    ref_delay, release = reference_for(fit["divider"], fit["ref_path"], T_RELEASE, PHASE_STEP)
-    path = deck(folder, env, start | {"vtune": fit["vtune"]}, release, ref_delay, fit["vtune"],
-                release + SHORT_CYCLES * T_REF, n_int, frac)
-    seconds_short, short_reversals = simulate(path)
-    short = count_and_sign(raw.read(folder / "loop.raw"), release, env["vdd"], LATENCY["cell"], lock["settled_raw_ps"] * 1e-12, ratio)
+    # the count and the sign need the settling run's offset, so they are read after both runs
+    signs = count_and_sign(raw.read(short["path"].parent / "loop.raw"), short["release"], env["vdd"], LATENCY["cell"],
+                           lock["settled_raw_ps"] * 1e-12, ratio)
 
-    return (figures | {"settle_run_us": length * 1e6} | lock | {"settle_time_reversals": settle_reversals} | compared
-            | short | {"cosim_time_reversals": short_reversals}
-            | {"cpu_settle_s": seconds_settle, "cpu_transistor_s": fit["seconds"] + seconds_short})
+    return (figures | {"settle_run_us": length * 1e6} | lock | {"settle_time_reversals": settled["reversals"]}
+            | compared | signs | {"cosim_time_reversals": short["reversals"]}
+            | {"cpu_settle_s": settled["seconds"], "cpu_transistor_s": fit["seconds"] + short["seconds"]})
 
 
-def whole(folder, env, params, n_int=N_INT, frac=FRAC):
+def whole(folder, env, params, start, fit, n_int=N_INT, frac=FRAC):
     ratio = n_int + frac / 2**24
-    start = settings(params, n_int, frac)
-    fit = fit_oscillator(folder, env, start, params, n_int, frac)
     length = model_settling(params, start, ratio)
     ref_delay, release = reference_for(fit["divider"], fit["ref_path"], T_RELEASE, PHASE_STEP)
-    path = deck(folder, env, start | {"vtune": fit["vtune"]}, release, ref_delay, fit["vtune"], release + length, n_int, frac)
+    path = deck(run_folder(folder, "whole"), env, start | {"vtune": fit["vtune"]}, release, ref_delay, fit["vtune"],
+                release + length, n_int, frac)
     seconds, reversals = simulate(path)
-    data = raw.read(folder / "loop.raw")
+    data = raw.read(path.parent / "loop.raw")
     lock, cleaned = lock_figures(data, release, env["vdd"], LATENCY["cell"], ratio)
     transistor = cleaned - np.mean(cleaned[-32:])
     _, response = model.step_response(params, start["band"], start["icp"], ratio, transistor[0], len(cleaned) * T_REF)
@@ -556,7 +666,7 @@ def whole(folder, env, params, n_int=N_INT, frac=FRAC):
     np.save(folder / "model_error.npy", response)
     compared = comparison(transistor, response[:len(cleaned)])
     short = count_and_sign(data, release, env["vdd"], LATENCY["cell"], lock["settled_raw_ps"] * 1e-12, ratio)
-    (folder / "loop.raw").rename(folder / "settle.raw")
+    (path.parent / "loop.raw").rename(folder / "settle.raw")
     return (lock | compared | short | {"cosim_time_reversals": reversals}
             | {"cpu_transistor_s": fit["seconds"] + seconds})
 
@@ -610,12 +720,23 @@ def main():
         return
 
     params = model.check_params(params)
-    started, seconds_start = start_ends(folder, env, params)
     form = args.form or FORM[args.corner]
-    figures = (two_run if form == "two_run" else whole)(folder, env, params)
-    report(started | {"cpu_start_ends_s": seconds_start} | figures | {"solver_retries": SOLVER_RETRIES["count"]}
-           | {f"form_{form}": 1})
+    began = time.monotonic()
+    start = settings(params, N_INT, FRAC)
 
+    # both starts and the fit, side by side
+    first = side_by_side({
+        **{f"start_{end}": (lambda end=end: start_at(run_folder(folder, f"start_{end}"), env, params, end))
+           for end in RANGE_ENDS},
+        "fit": lambda: fit_oscillator(run_folder(folder, "fit"), env, start, params, N_INT, FRAC),
+    })
+    started = start_figures(first)
+    figures = (two_run if form == "two_run" else whole)(folder, env, params, start, first["fit"])
+
+    seconds = run_seconds(folder)
+    starts = seconds["cpu_start_low_s"] + seconds["cpu_start_high_s"]
+    report(started | {"cpu_start_ends_s": starts} | figures | {"solver_retries": SOLVER_RETRIES["count"]}
+           | seconds | {"wall_loop_s": time.monotonic() - began} | {f"form_{form}": 1})
 
 if __name__ == "__main__":
     try:
