@@ -36,6 +36,7 @@ FORM = {"tt": "two_run", "slow": "two_run", "fast": "two_run"}
 # ---- run lengths and steps ----
 T_RELEASE        = 12e-9      # detector held in reset while oscillator and divider start
 T_OPEN           = T_RELEASE + 16e-9
+T_FIT            = T_RELEASE + 9e-9       # the divider edges on both sides of T_RELEASE, frequency after it
 T_START          = 14e-9      # open-loop start at each end of the range
 T_SWING          = 5e-9       # tank at full swing after the kick, read from here on
 SHORT_CYCLES     = 10         # transistor run started in lock
@@ -570,11 +571,11 @@ def fit_oscillator(folder, env, start, params, n_int, frac):
     slope = curve_slope(params, start["band"], start["vtune"])
     if not slope > 0:
         raise LoopFailure(f"the band's measured gain is {slope / 1e6:.1f} MHz/V; its sign or size is wrong")
-    found = open_loop(folder, env, start, n_int, frac)
+    found = open_loop(folder, env, start, n_int, frac, tstop=T_FIT, settled=T_RELEASE)
     seconds, runs = found["seconds"], 1
     if abs(found["frequency"] - target) > PRESET_LIMIT:
         start = start | {"vtune": start["vtune"] + (target - found["frequency"]) / slope}
-        found = open_loop(folder, env, start, n_int, frac)
+        found = open_loop(folder, env, start, n_int, frac, tstop=T_FIT, settled=T_RELEASE)
         seconds, runs = seconds + found["seconds"], 2
     delay = found["div_delay"] - 60e-12
     if not delay > 0:
@@ -612,7 +613,7 @@ def two_run(folder, env, params, start, fit, n_int=N_INT, frac=FRAC):
 
     # settling run: transistors up to vtune, fitted oscillator and divider beyond it
     def settling():
-        modelled = open_loop(run_folder(folder, "open_model"), env, settle_start, n_int, frac, fit=fit)
+        modelled = open_loop(run_folder(folder, "open_model"), env, settle_start, n_int, frac, tstop=T_FIT, fit=fit)
         ref_delay, release = reference_for(modelled["divider"], modelled["ref_delay"], T_RELEASE, PHASE_STEP)
         path = deck(run_folder(folder, "settling"), env, settle_start, release, ref_delay, lock_vtune,
                     release + length, n_int, frac, fit=fit)
