@@ -293,7 +293,7 @@ def simulate(path):
 # ============================================================================
 # Concurrent runs
 # ============================================================================
-NGSPICE = ("ngspice", "-b")
+NGSPICE      = ("ngspice", "-b")
 RUNS_AT_ONCE = 3
 
 # live ngspice processes, the bench's stop, and processor seconds by run folder
@@ -342,6 +342,12 @@ def stop_runs():
                 os.kill(pid, signal.SIGKILL)
             except ProcessLookupError:
                 pass
+
+
+def stop_on_signal(number, frame):
+    """A terminated bench takes its ngspice processes with it."""
+    stop_runs()
+    raise SystemExit(f"loop: ended by signal {number}")
 
 
 def run_folder(folder, name):
@@ -643,7 +649,7 @@ def two_run(folder, env, params, start, fit, n_int=N_INT, frac=FRAC):
     np.save(folder / "model_error.npy", response)
     compared = comparison(transistor, response[:len(transistor)])
 
-    # the count and the sign need the settling run's offset, so they are read after both runs
+    # count and sign about the settling run's offset
     signs = count_and_sign(raw.read(short["path"].parent / "loop.raw"), short["release"], env["vdd"], LATENCY["cell"],
                            lock["settled_raw_ps"] * 1e-12, ratio)
 
@@ -722,6 +728,7 @@ def main():
 
     params = model.check_params(params)
     form = args.form or FORM[args.corner]
+    signal.signal(signal.SIGTERM, stop_on_signal)
     began = time.monotonic()
     start = settings(params, N_INT, FRAC)
 
@@ -738,6 +745,7 @@ def main():
     starts = seconds["cpu_start_low_s"] + seconds["cpu_start_high_s"]
     report(started | {"cpu_start_ends_s": starts} | figures | {"solver_retries": SOLVER_RETRIES["count"]}
            | seconds | {"wall_loop_s": time.monotonic() - began} | {f"form_{form}": 1})
+
 
 if __name__ == "__main__":
     try:
