@@ -207,8 +207,8 @@ zero-charge error give 0 of 7. The divider delay at slow is 349 ps before the 60
 are taken off, which is longer than the oscillator's period of 329 ps.
 
 The loop stage adds 14 to 17 processor minutes to the 4 minutes of the model stage's simulations, against an aim
-of 12 for the whole bench. The settling run costs most, because the fitted oscillator's edges set a time step of
-about 30 ps.
+of 12 for the whole bench. The settling run costs most. Its mean time step is about 30 ps, set by the switching of the
+detector, pump and buffers around each reference and divider edge (doc/notes/ci_time_loop.md, section 3).
 
 ## 15 Operating point of the transistor oscillator under KLU and Sparse
 
@@ -248,3 +248,24 @@ the table above (tt at 0.5 and 0.7 V, fast at 0.7 and 0.8 V, every band) the lad
 Sparse, 12 on KLU with the shunt and 12 on Sparse with it. Each retry is counted in solver_retries, each attempt keeps
 its log (loop_attemptN.log) until the next deck, and a deck that fails on every rung, or fails later in its run, still
 stops the bench.
+
+## 17 Runs side by side
+
+The loop stage runs its transistor decks as separate ngspice processes, one thread each and at most three at a time.
+The two starts and the fit run start together once the model stage's parameters are known. When the fit is done,
+the settling run (with its short open-loop run of the fitted model before it) and the ten transistor cycles start
+together. The count and the sign are read after both have ended, because the sign windows are placed about the
+settling run's offset.
+
+Each run has its own subfolder of the run folder (start_low, start_high, fit, open_model, settling, cycles), with its
+own loop.sp, analog.sp, loop.raw, logs and links to the compiled modulator models. Runs with fixed file names in one
+folder would read each other's decks and waveforms. The settling waveform is moved to settle.raw in the run folder,
+and phase_error.npy and model_error.npy are written there, as before.
+
+The processor time of each run is the resource usage of its own ngspice process, taken from wait4 when the process
+is reaped. The bench prints it per folder (cpu_start_low_s, cpu_fit_s, cpu_settling_s and so on), together with the
+former sums cpu_start_ends_s, cpu_transistor_s and cpu_settle_s, the wall time of the loop stage (wall_loop_s) and
+cpu_s, which still covers the whole bench. The first run that fails kills the others' processes, and the bench fails
+with every failure that this stop did not cause. A failed start is still counted in loop_start and stops nothing.
+Retries on the solver ladder are counted under a lock. doc/notes/ci_time_loop.md holds the timing and the
+comparison with the sequential bench.

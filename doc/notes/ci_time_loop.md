@@ -1,0 +1,169 @@
+# Loop bench, runs side by side and processor time
+
+## 1 Runs
+
+After the model stage's block measurements, the loop stage runs its decks as separate ngspice processes in two
+groups, with one thread an ngspice process and at most three processes at a time. Each run has its own subfolder of
+the run folder with its own deck, analog.sp, raw file, logs and links to the compiled modulator models. The
+processor time of a run is the resource usage of its own ngspice process, read by wait4 when that process is reaped.
+
+The table below lists the runs in the order in which they start.
+
+| Group | Folder     | Deck                                                  | Gives                                       |
+|-------|------------|-------------------------------------------------------|---------------------------------------------|
+| 1     | start_low  | whole deck, open loop at 2.925 GHz, 14 ns             | loop_start                                  |
+| 1     | start_high | whole deck, open loop at 3.075 GHz, 14 ns             | loop_start                                  |
+| 1     | fit        | whole deck, open loop at the preset, 21 ns, once or twice | fitted oscillator and divider, divider edges |
+| 2     | open_model | fitted model, open loop, 21 ns                        | divider edges of the settling deck          |
+| 2     | settling   | fitted model, settling length (2.38 us at tt)         | lock, model_settling, model_overshoot       |
+| 2     | cycles     | whole deck, release plus ten reference cycles         | loop_count, loop_sign                       |
+
+The settling run follows open_model in the same thread, and the cycles run starts beside them. The count and the
+sign are read after both have ended, because the sign windows are placed about the settling run's offset. The
+settling waveform goes to settle.raw in the run folder, next to phase_error.npy and model_error.npy, where
+`make run` and benches/plot_lock.py read them.
+
+A run that fails kills the live processes of the others, and the bench fails once every thread has ended. A start
+that fails to simulate or misses its frequency is counted in loop_start as before and stops nothing.
+
+## 2 Shortenings examined
+
+All figures in this section come from the schematic at tt. The decks are those of the bench's own run at commit
+a58ef71 (section 3), rerun by hand with other runs beside them, outside CI.
+
+### 2.1 Fit run length, taken
+
+The fit run lasted T_OPEN (28 ns) and read the frequency over its second half. The reference placement needs the
+first divider edge after T_RELEASE (12 ns), which lies at 18.4 ns at tt, and the divider delay needs two edges. The
+fit run now ends at T_FIT (21 ns) and reads the frequency from T_RELEASE on, over 27 oscillator periods. T_OPEN and
+T_RELEASE keep their values for the power and loop-timing benches. The open_model run is shortened to T_FIT as
+well.
+
+The table below compares the 28 ns fit run with the same waveform cut at 21 ns.
+
+| Figure                      | 28 ns, from 14 ns | 21 ns, from 12 ns | Difference |
+|-----------------------------|-------------------|-------------------|------------|
+| Frequency (MHz)             | 3038.953          | 3039.002          | +0.049     |
+| Divider delay (ps)          | 290.26            | 290.19            | -0.07      |
+| Reference path delay (ps)   | 376.799           | 376.803           | +0.004     |
+| Divider edges (ns)          | 10.503, 18.401, 26.298 | 10.503, 18.401 | none before 21 ns |
+
+The frequency moves by 0.05 MHz, against the 2 MHz of PRESET_LIMIT, and lock_vtune by 0.5 mV. Reading from 10.5 ns
+would have given 0.115 MHz, because the oscillator is still drifting down by a few tens of kilohertz a nanosecond.
+The edges before 21 ns are the same, so the cycles deck is the same apart from the reference phase in its fifth
+digit.
+
+### 2.2 Start run length, not taken
+
+The low start's waveform cut at 12 ns reads 0.029 % off its target against 0.027 % at 14 ns, with the divider edge at
+10.9 ns. The window from T_SWING (5 ns) to 12 ns holds 20.5 periods at 2.925 GHz, and the frequency reading needs 21
+rising crossings, so a start could fail on the window alone. Starting the window earlier would read the tank before
+the model stage's oscillator start time (4.4 ns at tt). The two starts cost 76 s at tt and run beside the fit, so the
+length is kept.
+
+### 2.3 Time step of the whole deck, not taken
+
+The 28 ns fit deck took 4434 accepted time points, against 4308 at its maximum step of 6.5 ps, so that step is what
+sets the cost of every whole-deck run. The trapezoidal rule lowers a resonator's frequency by about (ωh)²/12,
+which is 0.13 % at 6.5 ps and 0.30 % at 10 ps at 3.04 GHz. The longer step would move the start and fit frequencies
+by about 5 MHz against the model stage's curves, past PRESET_LIMIT, and it was not tried.
+
+### 2.4 Time step of the settling run, not taken
+
+The settling run's mean step is 32 ps, but the fitted oscillator does not set it. In a settled reference period the
+step stays at the deck's maximum of 50 ps for 5.3 ns (105 points). In the remaining 2.7 ns the detector, the pump and
+the reference and divider buffers switch, and 147 points are taken there at 18 ps on average. A quarter of all
+time points are rejected.
+
+The table below gives the same settling deck with a longer maximum step.
+
+| Maximum step | Accepted points | Rejected points | Processor s | lock_error_ps | settle_error_pct | overshoot_error_pct |
+|--------------|-----------------|-----------------|-------------|---------------|------------------|---------------------|
+| 50 ps        | 75497           |                 | 596         | 2.72          | 3.01             | 4.94                |
+| 100 ps       | 60473           | 20766           | 590         | 2.46          | 3.12             | 6.42                |
+| 200 ps       | 53842           | 20893           | 573         | 2.31          | 0.45             | 5.32                |
+
+The 50 ps row is the bench's own run (section 3), whose raw file holds its accepted points. A fourfold step saves 4 %
+and moves the comparison figures by up to 2.6 points, so the deck is kept. The spread of these figures under a pure
+change of time step is used as their tolerance in section 3.
+
+### 2.5 Settling run length, not taken
+
+The settling run lasts 1.5 times the model's settling time. Cutting the waveform of section 3's before run shows
+what a shorter run would read.
+
+| Margin | settle_transistor_us | settle_model_us | settle_error_pct | overshoot_error_pct | lock_error_ps |
+|--------|----------------------|-----------------|------------------|---------------------|---------------|
+| 1.5    | 1.424                | 1.381           | 3.01             | 4.94                | 2.72          |
+| 1.4    | 1.354                | 1.335           | 1.44             | 4.96                | 2.59          |
+| 1.3    | 1.321                | 1.296           | 1.86             | 5.01                | 2.64          |
+| 1.2    | 1.233                | 1.221           | 0.98             | 5.49                | 3.40          |
+
+Both settling times fall by 5 to 13 %, because the mean of the last 32 cycles that each error is referred to is
+taken on a tail that has not settled yet. The row figures stay inside their tolerance, but the settling times
+themselves are read less accurately, so the margin is kept.
+
+### 2.6 Second fit run
+
+A second fit run is made only when the first is more than 2 MHz off its target, which keeps the ten transistor
+cycles within about 50 ps of drift from the reference. At tt the first run is 1.5 MHz off and no second run is
+made. The second run is kept for the corners where it is needed.
+
+## 3 Before and after at tt
+
+The before run is `signoff sim signoff/nermash.toml loop --corner tt --samples 0` on an export of commit a58ef71,
+and the after run is the same command at commit 3ea1ac9. A second run of a58ef71 gave the same figures to the last
+digit and 1504 processor seconds. Both runs had other benches running beside them, which adds 10 to 30 % to their
+processor seconds. All figures come from the schematic.
+
+The tolerances follow from the accuracy each row needs. Counts must not change. The start error and the preset
+error may move by a tenth of their limits (0.1 points of 1 % and 0.2 MHz of 2 MHz), and the fitted divider delay by
+1 ps of its 329 ps oscillator period. The lock error may move by 1 ps,
+which is 5 % of its 20 ps limit and about the spread of section 2.4. The two comparison figures may move by
+3 points, which is their spread under a change of time step alone and leaves at least 10 points to the 20 % limit.
+That spread has a plain cause. Between 1.30 and 1.45 us the transistors' error stays within 2.4 to 3.9 % of its
+first value and moves by 0.2 to 0.3 points from cycle to cycle, so the cycle at which it last leaves the 3 % band
+can shift by several cycles with any change of the deck. The figures that feed the rows may move by the spread of
+section 2.4 with some room, which is 0.07 us for a settling time, 0.4 points for an overshoot and 10 ps for the
+measured step and the zero-charge shift.
+
+The table below holds every row figure of the bench and the figures that feed them.
+
+| Figure                                   | Row             | Before  | After   | Difference | Tolerance |
+|------------------------------------------|-----------------|---------|---------|------------|-----------|
+| start_failures                           | loop_start      | 0       | 0       | 0          | 0         |
+| start_error_pct                          | loop_start      | 0.0543  | 0.0543  | 0          | 0.1       |
+| preset_error_mhz                         |                 | 1.453   | 1.502   | +0.049     | 0.2       |
+| open_loop_runs                           |                 | 1       | 1       | 0          | 0         |
+| div_delay_ps                             |                 | 230.26  | 230.19  | -0.07      | 1         |
+| lock_error_ps                            | lock, lock_tt   | 2.72    | 1.99    | -0.73      | 1         |
+| initial_error_ps                         |                 | 575.6   | 577.3   | +1.7       | 10        |
+| settle_transistor_us                     | model_settling  | 1.424   | 1.373   | -0.051     | 0.07      |
+| settle_model_us                          | model_settling  | 1.381   | 1.381   | 0          | 0.07      |
+| settle_error_pct                         | model_settling  | 3.01    | 0.60    | -2.42      | 3         |
+| overshoot_transistor_pct                 | model_overshoot | 11.33   | 11.50   | +0.17      | 0.4       |
+| overshoot_model_pct                      | model_overshoot | 10.77   | 10.77   | 0          | 0.4       |
+| overshoot_error_pct                      | model_overshoot | 4.94    | 6.34    | +1.41      | 3         |
+| count_errors (of 8 periods)              | loop_count      | 0       | 0       | 0          | 0         |
+| wrong_sign (of 9 cycles)                 | loop_sign       | 0       | 0       | 0          | 0         |
+| sign_zero_shift_ps                       | loop_sign       | 99.5    | 99.8    | +0.3       | 10        |
+| settle_time_reversals                    |                 | 0       | 0       | 0          | printed   |
+| cosim_time_reversals                     |                 | 0       | 0       | 0          | printed   |
+| solver_retries                           |                 | 0       | 0       | 0          | printed   |
+
+Every figure stays inside its tolerance. The settling deck differs from the before run only in the fitted
+frequency (+0.05 MHz), the divider delay (-0.07 ps) and the start values that follow from them (0.5 mV).
+
+The table below gives the processor seconds of each run and the wall time. The before run prints its sums only.
+
+| Run                               | Before (s) | After (s) |
+|-----------------------------------|------------|-----------|
+| start_low and start_high          | 76         | 40 + 42   |
+| fit and cycles (cpu_transistor_s) | 299        | 64 + 238  |
+| open_model and settling (cpu_settle_s) | 596   | 8 + 596   |
+| whole bench (cpu_s)               | 1375       | 1401      |
+| loop stage, wall                  | 1018       | 677       |
+| whole bench, wall                 | 1422       | 1088      |
+
+The bench's processor time is unchanged within the load of the machine. The fit run is 7 ns shorter, which is
+about 18 % of its time. The loop stage's wall time falls by a third, because the settling run now sets it alone.
