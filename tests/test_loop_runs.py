@@ -16,7 +16,7 @@ import loop  # noqa: E402
 # Stands in for ngspice. The deck's first line says what it does.
 FAKE = """#!/bin/sh
 case "$(head -n 1 "$1")" in
-  *fail*)  while [ ! -s ../settling/pid ]; do sleep 0.05; done
+  *fail*)  n=0; while [ ! -s ../settling/pid ] && [ $n -lt 200 ]; do sleep 0.05; n=$((n + 1)); done
            echo "Error: no such model"; exit 1 ;;
   *start*) if grep -q klu "$1"; then echo "Timestep too small; initial timepoint: trouble with x"; exit 1; fi
            cp ../ok.raw loop.raw ;;
