@@ -167,3 +167,50 @@ The table below gives the processor seconds of each run and the wall time. The b
 
 The bench's processor time is unchanged within the load of the machine. The fit run is 7 ns shorter, which is
 about 18 % of its time. The loop stage's wall time falls by a third, because the settling run now sets it alone.
+
+## 4 Before and after at slow
+
+The slow corner was run in the same way, before on the export of commit a58ef71 and after at commit 5e099bf, whose
+loop stage differs from 3ea1ac9 only in the handling of a terminating signal. The before figures agree with the CI
+run of commit e11b4fb in README.md section 2. All figures come from the schematic.
+
+The table below holds the row figures at slow, with the tolerances of section 3.
+
+| Figure                                   | Row             | Before  | After   | Difference | Tolerance |
+|------------------------------------------|-----------------|---------|---------|------------|-----------|
+| start_failures                           | loop_start      | 0       | 0       | 0          | 0         |
+| start_error_pct                          | loop_start      | 0.0456  | 0.0456  | 0          | 0.1       |
+| preset_error_mhz                         |                 | 0.652   | 0.749   | +0.098     | 0.2       |
+| open_loop_runs                           |                 | 1       | 1       | 0          | 0         |
+| div_delay_ps                             |                 | 306.75  | 306.61  | -0.14      | 1         |
+| lock_error_ps                            | lock, lock_tt   | 2.27    | 2.12    | -0.15      | 1         |
+| initial_error_ps                         |                 | 242.7   | 243.2   | +0.4       | 10        |
+| settle_transistor_us                     | model_settling  | 1.638   | 1.657   | +0.020     | 0.07      |
+| settle_model_us                          | model_settling  | 1.520   | 1.520   | 0          | 0.07      |
+| settle_error_pct                         | model_settling  | 7.19    | 8.29    | +1.10      | 3         |
+| overshoot_transistor_pct                 | model_overshoot | 9.76    | 9.71    | -0.05      | 0.4       |
+| overshoot_model_pct                      | model_overshoot | 9.91    | 9.91    | 0          | 0.4       |
+| overshoot_error_pct                      | model_overshoot | 1.52    | 2.02    | +0.50      | 3         |
+| count_errors (of 8 periods)              | loop_count      | 0       | 0       | 0          | 0         |
+| wrong_sign (of 7 cycles)                 | loop_sign       | 0       | 0       | 0          | 0         |
+| sign_zero_shift_ps                       | loop_sign       | 44.6    | 46.4    | +1.8       | 10        |
+| settle_time_reversals                    |                 | 0       | 0       | 0          | printed   |
+| cosim_time_reversals                     |                 | 0       | 0       | 0          | printed   |
+| solver_retries                           |                 | 0       | 0       | 0          | printed   |
+
+Every figure stays inside its tolerance. The fit frequency rises by 0.10 MHz at slow, twice the shift at tt, which is
+still half of its tolerance.
+
+The table below gives the processor seconds at slow.
+
+| Run                               | Before (s) | After (s) |
+|-----------------------------------|------------|-----------|
+| start_low and start_high          | 71         | 35 + 35   |
+| fit and cycles (cpu_transistor_s) | 243        | 49 + 205  |
+| open_model and settling (cpu_settle_s) | 585   | 4 + 669   |
+| whole bench (cpu_s)               | 1299       | 1403      |
+| loop stage, wall                  | 910        | 752       |
+
+The settling deck is the same in both runs apart from the fitted values, yet it took 15 % more processor time
+after. Both runs had other benches beside them, and in the after run the cycles run was beside it as well. At tt the
+same run took the same time before and after, so the difference is put down to the load of the machine.
