@@ -15,7 +15,7 @@ The table below lists the runs in the order in which they start.
 | 1     | start_high | whole deck, open loop at 3.075 GHz, 14 ns             | loop_start                                  |
 | 1     | fit        | whole deck, open loop at the preset, 21 ns, once or twice | fitted oscillator and divider, divider edges |
 | 2     | open_model | fitted model, open loop, 21 ns                        | divider edges of the settling deck          |
-| 2     | settling   | fitted model, settling length (2.38 us at tt)         | lock, model_settling, model_overshoot       |
+| 2     | settling   | fitted model, settling length (2.38 µs at tt)         | lock, model_settling, model_overshoot       |
 | 2     | cycles     | whole deck, release plus ten reference cycles         | loop_count, loop_sign                       |
 
 The settling run follows open_model in the same thread, and the cycles run starts beside them. The count and the
@@ -28,8 +28,9 @@ that fails to simulate or misses its frequency is counted in loop_start as befor
 
 ## 2 Shortenings examined
 
-All figures in this section come from the schematic at tt. The decks are those of the bench's own run at commit
-a58ef71 (section 3), rerun by hand with other runs beside them, outside CI.
+All figures in this section come from the schematic at tt. The decks are those of the before run of section 3
+(commit a58ef71), or made from its parameters in the same way, and were rerun by hand outside CI with other runs
+beside them.
 
 ### 2.1 Fit run length, taken
 
@@ -46,10 +47,10 @@ The table below compares the 28 ns fit run with the same waveform cut at 21 ns.
 | Frequency (MHz)             | 3038.953          | 3039.002          | +0.049     |
 | Divider delay (ps)          | 290.26            | 290.19            | -0.07      |
 | Reference path delay (ps)   | 376.799           | 376.803           | +0.004     |
-| Divider edges (ns)          | 10.503, 18.401, 26.298 | 10.503, 18.401 | none before 21 ns |
+| Divider edges (ns)          | 10.503, 18.401, 26.298 | 10.503, 18.401 | same before 21 ns |
 
 The frequency moves by 0.05 MHz, against the 2 MHz of PRESET_LIMIT, and lock_vtune by 0.5 mV. Reading from 10.5 ns
-would have given 0.115 MHz, because the oscillator is still drifting down by a few tens of kilohertz a nanosecond.
+would have moved it by 0.115 MHz, because the oscillator is still drifting down by a few tens of kilohertz a nanosecond.
 The edges before 21 ns are the same, so the cycles deck is the same apart from the reference phase in its fifth
 digit.
 
@@ -57,7 +58,7 @@ digit.
 
 The low start's waveform cut at 12 ns reads 0.029 % off its target against 0.027 % at 14 ns, with the divider edge at
 10.9 ns. The window from T_SWING (5 ns) to 12 ns holds 20.5 periods at 2.925 GHz, and the frequency reading needs 21
-rising crossings, so a start could fail on the window alone. Starting the window earlier would read the tank before
+rising crossings. A start could then fail on the window alone. Starting the window earlier would read the tank before
 the model stage's oscillator start time (4.4 ns at tt). The two starts cost 76 s at tt and run beside the fit, so the
 length is kept.
 
@@ -113,18 +114,18 @@ made. The second run is kept for the corners where it is needed.
 
 The before run is `signoff sim signoff/nermash.toml loop --corner tt --samples 0` on an export of commit a58ef71,
 and the after run is the same command at commit 3ea1ac9. A second run of a58ef71 gave the same figures to the last
-digit and 1504 processor seconds. Both runs had other benches running beside them, which adds 10 to 30 % to their
-processor seconds. All figures come from the schematic.
+digit and 1504 processor seconds. Both runs had other benches running beside them, which raises their processor
+seconds. All figures come from the schematic.
 
 The tolerances follow from the accuracy each row needs. Counts must not change. The start error and the preset
 error may move by a tenth of their limits (0.1 points of 1 % and 0.2 MHz of 2 MHz), and the fitted divider delay by
-1 ps of its 329 ps oscillator period. The lock error may move by 1 ps,
-which is 5 % of its 20 ps limit and about the spread of section 2.4. The two comparison figures may move by
-3 points, which is their spread under a change of time step alone and leaves at least 10 points to the 20 % limit.
-That spread has a plain cause. Between 1.30 and 1.45 us the transistors' error stays within 2.4 to 3.9 % of its
+1 ps of its 329 ps oscillator period. The lock error may move by 1 ps, which is 5 % of its 20 ps limit and about
+the spread of section 2.4. The two comparison figures may move by 3 points, which is their spread under a change of
+time step alone and leaves at least 10 points to the 20 % limit.
+That spread has a plain cause. Between 1.30 and 1.45 µs the transistors' error stays within 2.4 to 3.9 % of its
 first value and moves by 0.2 to 0.3 points from cycle to cycle, so the cycle at which it last leaves the 3 % band
 can shift by several cycles with any change of the deck. The figures that feed the rows may move by the spread of
-section 2.4 with some room, which is 0.07 us for a settling time, 0.4 points for an overshoot and 10 ps for the
+section 2.4 with some room, which is 0.07 µs for a settling time, 0.4 points for an overshoot and 10 ps for the
 measured step and the zero-charge shift.
 
 The table below holds every row figure of the bench and the figures that feed them.
@@ -154,7 +155,8 @@ The table below holds every row figure of the bench and the figures that feed th
 Every figure stays inside its tolerance. The settling deck differs from the before run only in the fitted
 frequency (+0.05 MHz), the divider delay (-0.07 ps) and the start values that follow from them (0.5 mV).
 
-The table below gives the processor seconds of each run and the wall time. The before run prints its sums only.
+The table below gives the processor seconds of each run and the wall time. The before run prints its sums only, and
+its wall times are taken from the times of its files.
 
 | Run                               | Before (s) | After (s) |
 |-----------------------------------|------------|-----------|
@@ -165,8 +167,8 @@ The table below gives the processor seconds of each run and the wall time. The b
 | loop stage, wall                  | 1018       | 677       |
 | whole bench, wall                 | 1422       | 1088      |
 
-The bench's processor time is unchanged within the load of the machine. The fit run is 7 ns shorter, which is
-about 18 % of its time. The loop stage's wall time falls by a third, because the settling run now sets it alone.
+The bench's processor time is unchanged within the load of the machine. The fit run is 7 ns shorter and took 64 s,
+against 76 s of analysis for the 28 ns deck of section 2.3. The loop stage's wall time falls by a third, because the settling run now sets it alone.
 
 ## 4 Before and after at slow
 
