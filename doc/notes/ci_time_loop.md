@@ -216,3 +216,31 @@ The table below gives the processor seconds at slow.
 The settling deck is the same in both runs apart from the fitted values, yet it took 15 % more processor time
 after. Both runs had other benches beside them, and in the after run the cycles run was beside it as well. At tt the
 same run took the same time before and after, so the difference is put down to the load of the machine.
+
+## 5 After at fast
+
+The fast corner was run after only, at commit 5e099bf, and is held against the CI run of commit e11b4fb in
+README.md section 2, whose tt and slow figures the before runs of sections 3 and 4 repeat. All figures come from the
+schematic.
+
+The table below holds the row figures at fast.
+
+| Figure                       | Row             | CI run of e11b4fb | After  | Tolerance |
+|------------------------------|-----------------|-------------------|--------|-----------|
+| start_failures               | loop_start      | 0                 | 0      | 0         |
+| lock_error_ps                | lock, lock_tt   | 3.2               | 3.00   | 1         |
+| settle_error_pct             | model_settling  | 4.2               | 4.90   | 3         |
+| overshoot_error_pct          | model_overshoot | 1.0               | 1.64   | 3         |
+| count_errors                 | loop_count      | 0                 | 0 of 8 | 0         |
+| wrong_sign                   | loop_sign       | 0                 | 0 of 7 | 0         |
+| time reversals               |                 | 0, 0              | 0, 0   | printed   |
+| solver_retries               |                 | 0                 | 0      | printed   |
+
+At fast the first fit run lies more than 2 MHz off its target and a second run is made (open_loop_runs 2,
+cpu_fit_s 131 s for both). The first run's deck, rerun by hand for 28 ns, reads 2.028 MHz off from 14 ns and
+2.102 MHz off from 12 ns to 21 ns, so the former length would have made the second run as well. At fast the first
+divider edge comes at 5.2 ns instead of 10.5 ns at tt. The first edge after T_RELEASE lies at most one divider
+period (8.2 ns) after it, inside T_FIT at every corner.
+
+The loop stage took 622 s of wall time, and the processor seconds were 49 and 56 for the starts, 131 for the two fit
+runs, 4 for open_model, 474 for settling and 249 for cycles, with 1379 s for the whole bench.
