@@ -299,3 +299,37 @@ A reading of the plan for the logic, the model and the corners found the cases b
        own values (tests/cases/plant_design.json). vbuf's least swing is a row of the vco bench, and divider benches
        drive at the design minimum.
      - Row lock_time, the logic bench, row vbuf_clock_swing and the mmd bench's clock_pp_mv.
+
+5 Review of the CI time
+=======================
+
+A reading of the plan to bring CI's processor time down found the cases below before that work was built.
+
+.. list-table:: Review of the CI time
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-17
+     - The loop bench split into parallel ngspice processes. Its decks, raw files and logs had fixed names in one run
+       folder, so the settling run and the ten transistor cycles would pick up each other's top deck and waveforms,
+       and loop_count and loop_sign could be judged on the wrong run. Processor time taken from all children around
+       one call would count the other runs too.
+     - high
+     - Each concurrent run has a folder of its own, and its processor time is read from its own child process.
+     - The loop bench's runs (start_low, start_high, fit, open_model, settling, cycles), each in a folder of its own
+       with its processor time printed as cpu_<run>_s, the loop rows at every corner, and tests/test_loop_runs.py.
+   * - DR-20
+     - The faults kept a floor that the other levers could not lower. bleed_into_dummy reran the whole pump bench at
+       every corner (about 8 minutes at each), lf_r1_short the model bench (about 12 at fast), and the drawn cell's
+       configuration ran before the synthesizer's.
+     - medium
+     - lf_r1_short stays on the model bench, which is shortened, because one circuit fault must move a row of the
+       model. bleed_into_dummy moves to a short bench of the pump's offset with a row of its own. The drawn cell's
+       configuration runs beside the synthesizer's in `make test`.
+     - The fault bleed_into_dummy on row bleed_offset of the bench bleed, lf_r1_short on row bandwidth_low of the
+       model bench, and the wall and processor time that .ci/run prints (doc/notes/ci_time.md).
