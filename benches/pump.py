@@ -39,8 +39,8 @@ T_SETTLE    = 0.4e-9
 T_MEASURE   = 1.4e-9
 MIN_CYCLES  = 2
 
-# The oscillator runs in the vco bench's own deck, with its loads and time step. A change of band settles in about
-# 3.4 ns at slow, while the frequency follows a step of vtune within a cycle.
+# The oscillator runs in the vco bench's deck and time step, vbuf loaded by capacitors as in the model stage. A
+# change of band settles in about 3.4 ns at slow, while the frequency follows a step of vtune within a cycle.
 
 # ---- offset sweep, div behind ref, seconds ----
 DELAYS        = [-0.6e-9, 0.6e-9, 1.6e-9]
@@ -159,7 +159,7 @@ def tuning_schedule():
 def oscillator(folder, netlist_header, netlist, vdd):
     """Gain of the band of largest gain and the capacitance on vtune, at each point of VTUNE."""
     plateaus, bits, tune, stop = tuning_schedule()
-    ngspice(folder, "pump_tuning", vco.deck(netlist_header, netlist, folder, bits, tune, stop, vdd))
+    ngspice(folder, "pump_tuning", vco.deck(netlist_header, netlist, folder, bits, tune, stop, vdd, next_stages=False))
     wave = read_wave("pump", folder / "vco_wave.txt", 10)
     time = wave[:, 0]
     if time[-1] < 0.999 * stop:

@@ -172,3 +172,25 @@ settled_means refuses to carry the means on. At tt, three of the ten samples of 
 stopped in the oscillator run at its first step (6e-14 s). Those samples are not part of CI, and the shorter oscillator
 run has not been run at tt with samples.
 
+
+## 9 Oscillator run on the stand-in loads
+
+The oscillator run now takes the tuning deck of the model stage, where vbuf drives 200 fF a side on the divider clock
+and 25 fF a side on the output in place of div23_first, retime and outbuf (doc/notes/ci_time_model.md). The figures
+that the run gives are listed below, from `signoff sim signoff/nermash.toml pump --corner slow --samples 0` and the
+same at fast on the schematic, before and after the change (the after column of section 2, and the CI run of commit
+e0da414 at fast).
+
+| Corner | Figure              | Loaded deck | Stand-in loads | Difference | Tolerance |
+|--------|---------------------|-------------|----------------|------------|-----------|
+| slow   | kvco_v035_mhz_per_v | 88.10       | 88.34          | +0.27 %    | 5 %       |
+| slow   | kvco_v060_mhz_per_v | 96.03       | 96.06          | +0.03 %    | 5 %       |
+| slow   | kvco_v085_mhz_per_v | 75.05       | 75.21          | +0.21 %    | 5 %       |
+| slow   | ref_spur_dbc        | -62.51      | -62.48         | +0.03      | 1 dB      |
+| fast   | kvco_v035_mhz_per_v | 118.50      | 119.05         | +0.46 %    | 5 %       |
+| fast   | kvco_v060_mhz_per_v | 131.62      | 132.02         | +0.30 %    | 5 %       |
+| fast   | kvco_v085_mhz_per_v | 99.44       | 100.35         | +0.92 %    | 5 %       |
+| fast   | ref_spur_dbc        | -52.24      | -52.22         | +0.02      | 1 dB      |
+
+The run took 8.8 s at slow and 9.7 s at fast in place of about 24 s, so each of the 13 runs of the bench is about
+15 s shorter. The offsets and currents come from the sweep, which did not change.
