@@ -11,9 +11,10 @@ by the model bench, parts are the model's parameters that the blocks give.
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -65,6 +66,9 @@ C_VTUNE     = 0.5e-12
 BIAS_SHARE  = 0.9
 EN_RISE     = 1e-9
 
+# ---- runs ----
+RUNS_AT_ONCE = 3           # ngspice processes of measure at a time, one thread each
+
 # ---- oscillator start ----
 TANK_L      = 1.2e-9       # coil_pi, both halves in series
 START_BAND  = 8
@@ -88,17 +92,41 @@ class BlockError(RuntimeError):
 # ============================================================================
 
 def simulate(folder, name, text):
-    """Run one deck in folder; return (log, processor seconds)."""
+    """Run one deck in folder; return (log, processor seconds of its own ngspice process).
+
+    The time comes from wait4 on that process alone, so that runs side by side each get their own.
+    """
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = run.stdout + run.stderr
+    with tempfile.TemporaryFile("w+", errors="replace") as out, tempfile.TemporaryFile("w+", errors="replace") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        log = out.read() + err.read()
     (Path(folder) / f"{name}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", log):
+    if process.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", log):
         raise BlockError(f"ngspice failed on {name}; see {name}.log")
-    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return log, usage.ru_utime + usage.ru_stime
+
+
+def side_by_side(folder, decks):
+    """{name: (log, processor seconds)} of independent decks, RUNS_AT_ONCE at a time.
+
+    Every deck runs to its end; then each failure is named in one BlockError.
+    """
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        futures = {name: pool.submit(simulate, folder, name, text) for name, text in decks.items()}
+    results, failures = {}, []
+    for name, future in futures.items():
+        try:
+            results[name] = future.result()
+        except BlockError as error:
+            failures.append(str(error))
+    if failures:
+        raise BlockError("; ".join(failures))
+    return results
 
 
 def measured(log, names):
@@ -473,15 +501,25 @@ def vcomp_thresholds(table, vdd):
 # Oscillator bands, varactors and start
 # ============================================================================
 
-def tuning_run(env, folder, next_stages=True):
-    """The vco bench's transient through every band, with its deck or with vbuf's loads as capacitance."""
+def tuning_deck(env, folder, next_stages=True):
+    """(plateaus, stop time, deck) of the vco bench's transient through every band."""
     plateaus, bits, tune, stop = vco.schedule()
     text = vco.deck(env["header"], env["netlist"], Path(folder), bits, tune, stop, env["vdd"], next_stages)
-    log, seconds = simulate(folder, "vco", text)
+    return plateaus, stop, text
+
+
+def tuning_table(folder, stop):
     table = read_table(Path(folder) / "vco_wave.txt", 10)
     if table[-1, 0] < 0.999 * stop:
         raise BlockError(f"tuning transient stopped at {table[-1, 0]:.3e} s of {stop:.3e} s")
-    return plateaus, table, seconds
+    return table
+
+
+def tuning_run(env, folder, next_stages=True):
+    """The vco bench's transient through every band, with its deck or with vbuf's loads as capacitance."""
+    plateaus, stop, text = tuning_deck(env, folder, next_stages)
+    log, seconds = simulate(folder, "vco", text)
+    return plateaus, tuning_table(folder, stop), seconds
 
 
 def band_curves(plateaus, table):
@@ -549,11 +587,22 @@ def oscillator_start(table):
 # ============================================================================
 
 def measure(env, folder):
+    """Every block's deck run side by side, then each read in turn."""
     folder = Path(folder)
-    figures, parts, seconds = {}, {}, {}
+    figures, parts = {}, {}
+    vcomp_text, _ = vcomp_deck(env, folder)
+    plateaus, stop, vco_text = tuning_deck(env, folder, next_stages=False)
+    decks = {"pump_dc": pump_deck(env, folder), "pump_pulse": pulse_deck(env), "detector": detector_deck(env),
+             "filter_ac": filter_deck(env, folder), "vcomp": vcomp_text, "vco": vco_text,
+             "start": start_deck(env, folder)}
+    # longest first, so that the short runs fill in beside the oscillator's
+    order = ("vco", "pump_pulse", "vcomp", "detector", "pump_dc", "start", "filter_ac")
+    runs = side_by_side(folder, {name: decks[name] for name in order})
+    seconds = {"pump": runs["pump_dc"][1], "pulse": runs["pump_pulse"][1], "detector": runs["detector"][1],
+               "filter": runs["filter_ac"][1], "vcomp": runs["vcomp"][1], "vco": runs["vco"][1],
+               "start": runs["start"][1]}
 
     # pump
-    log, seconds["pump"] = simulate(folder, "pump_dc", pump_deck(env, folder))
     up, dn, bleed = pump_currents(pump_table(folder))
     middle = PUMP_POINTS.index(MID)
     icp = 0.5 * (up[:, middle] + dn[:, middle])
@@ -569,7 +618,7 @@ def measure(env, folder):
     figures["bleed_spread_pct"] = float(np.ptp(bleed[:, middle] / icp) / parts["bleed_fraction"] * 100)
 
     # pump in pulsed operation
-    log, seconds["pulse"] = simulate(folder, "pump_pulse", pulse_deck(env))
+    log = runs["pump_pulse"][0]
     pulsed = pulse_pump(pulse_charges(log), parts["icp_a"], parts["bleed_fraction"])
     parts.update(pulsed)
     for code in PULSE_CODES:
@@ -578,7 +627,7 @@ def measure(env, folder):
         figures[f"pump_offset_c{code}_ua"] = pulsed["pump_offset_a"][code] * 1e6
 
     # detector
-    log, seconds["detector"] = simulate(folder, "detector", detector_deck(env))
+    log = runs["detector"][0]
     together, late_up, late_dn = reset_delays(log)
     parts["reset_delay_s"] = together
     figures["reset_delay_ps"] = together * 1e12
@@ -586,7 +635,6 @@ def measure(env, folder):
     figures["reset_delay_late_dn_ps"] = late_dn * 1e12
 
     # filter
-    log, seconds["filter"] = simulate(folder, "filter_ac", filter_deck(env, folder))
     values = filter_values(read_table(folder / "filter_ac.txt", 8))
     parts.update({name: values[name] for name in ("r1", "c1", "c2", "r3", "force_divider_ohm", "force_switch_ohm")})
     figures["force_divider_ohm"] = values["force_divider_ohm"]
@@ -595,14 +643,12 @@ def measure(env, folder):
                     "r3_kohm": values["r3"] / 1e3, "c3_drawn_pf": values["c3_drawn"] * 1e12})
 
     # comparator and bias
-    text, _ = vcomp_deck(env, folder)
-    log, seconds["vcomp"] = simulate(folder, "vcomp", text)
     high, low, bias_start = vcomp_thresholds(read_table(folder / "vcomp_wave.txt", 6), env["vdd"])
     parts.update({"vcomp_high_v": high, "vcomp_low_v": low, "bias_start_s": bias_start})
     figures.update({"vcomp_high_v": high, "vcomp_low_v": low, "bias_start_ns": bias_start * 1e9})
 
     # oscillator
-    plateaus, table, seconds["vco"] = tuning_run(env, folder, next_stages=False)
+    table = tuning_table(folder, stop)
     parts["curves"] = band_curves(plateaus, table)
     parts["c_varactor"] = varactor_capacitance(plateaus, table)
     parts["c3"] = values["c3_drawn"] + parts["c_varactor"]
@@ -611,7 +657,6 @@ def measure(env, folder):
     figures["fmin_ghz"] = every.min() / 1e9
     figures["fmax_ghz"] = every.max() / 1e9
 
-    log, seconds["start"] = simulate(folder, "start", start_deck(env, folder))
     start, swing = oscillator_start(read_table(folder / "start_wave.txt", 10))
     parts["osc_start_s"] = start
     figures.update({"osc_start_ns": start * 1e9, "osc_start_swing_v": swing})

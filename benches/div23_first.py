@@ -210,6 +210,8 @@ def main():
     (folder / "cells.sp").write_text("".join(cells))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
+    if list(FREQUENCIES) != sorted(FREQUENCIES):
+        sys.exit("div23_first: FREQUENCIES must rise, so that the scan can stop at the first miscount")
     results = {}
     for frequency in FREQUENCIES:
         tag = f"f{frequency / 1e6:.0f}"
@@ -237,6 +239,13 @@ def main():
         results[frequency] = figures
         print(f"div23_first: {frequency / 1e9:.3f} GHz, " +
               ", ".join(f"{name} {value:.4g}" for name, value in figures.items()), file=sys.stderr)
+        # fmax_ghz is the highest clock below which every listed clock counts, so no higher clock can change it
+        if figures["count_errors"] != 0:
+            higher = [f"{f / 1e9:.3f}" for f in FREQUENCIES if f > frequency]
+            if higher:
+                print(f"div23_first: {frequency / 1e9:.3f} GHz miscounts, so {', '.join(higher)} GHz are not run",
+                      file=sys.stderr)
+            break
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"div23_first: {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f} CPU s "

@@ -417,16 +417,33 @@ class Filter:
             self.modes[key] = (lam, q)
         return self.modes[key]
 
+    def _terms(self, force, leak):
+        """Per mode k: lambda_k, the rows of Q^T C^(1/2) and Q^T C^(-1/2) u's two inputs, and C^(-1/2) Q."""
+        key = (force, leak, "terms")
+        if key not in self.modes:
+            lam, q = self._modes(force, leak)
+            root = self.root
+            into = [[float(q[j, k] * root[j]) for j in range(3)] for k in range(3)]
+            inputs = [(float(q[0, k] / root[0]), float(q[1, k] / root[1])) for k in range(3)]
+            out = [[float(q[i, k] / root[i]) for k in range(3)] for i in range(3)]
+            self.modes[key] = ([float(value) for value in lam], into, inputs, out)
+        return self.modes[key]
+
     def step(self, state, h, current, force, leak=0.0):
-        lam, q = self._modes(force, leak)
-        u = np.array([current, 0.0, 0.0])
-        if force:
-            u[1] += self.g_divider * self.vdd / 2
-        z = lam * h
-        with np.errstate(invalid="ignore", divide="ignore"):
-            phi = np.where(z == 0.0, 1.0, np.expm1(z) / np.where(z == 0.0, 1.0, z))
-        y = q @ (np.exp(z) * (q.T @ (self.root * state)) + h * phi * (q.T @ (u / self.root)))
-        return y / self.root
+        # The same propagation as above, written out for three nodes in floats: numpy's call overhead on
+        # 3-vectors was most of the model's run time.
+        lam, into, inputs, out = self._terms(force, leak)
+        s0, s1, s2 = float(state[0]), float(state[1]), float(state[2])
+        u0 = float(current)
+        u1 = self.g_divider * self.vdd / 2 if force else 0.0
+        w = []
+        for k in range(3):
+            z = lam[k] * h
+            phi = 1.0 if z == 0.0 else math.expm1(z) / z
+            row = into[k]
+            source = inputs[k]
+            w.append(math.exp(z) * (row[0] * s0 + row[1] * s1 + row[2] * s2) + h * phi * (source[0] * u0 + source[1] * u1))
+        return np.array([out[i][0] * w[0] + out[i][1] * w[1] + out[i][2] * w[2] for i in range(3)])
 
 
 # ============================================================================
@@ -585,7 +602,8 @@ class Plant:
     # ---- integration ----
     def _propagate(self, h, current):
         state = self.filter.step(self.state, h, current, self.force, self._leak())
-        return np.clip(state, 0.0, self.vdd)
+        vdd = self.vdd
+        return np.array([min(max(float(value), 0.0), vdd) for value in state])
 
     def _phase(self, curve, h, current):
         """Oscillator cycles over h by Simpson's rule, and the state at h."""

@@ -70,3 +70,44 @@ def test_deck_sets_every_state_once(tmp_path):
     assert text.count("\ndc vhold ") == len(blocks.CODES) * len(blocks.PUMP_STATES)
     assert "set num_threads=1" in text
     assert np.all([f"pump_dc_{state}{code}.txt" in text for code, state in blocks.pump_states()])
+
+
+# ---- decks side by side ----
+
+GOOD_DECK = """* resistor divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+.control
+op
+print v(b)
+quit
+.endc
+.end
+"""
+
+BAD_DECK = """* an instance of a subcircuit that is not defined
+v1 a 0 1
+r1 a b 1k
+x1 b 0 nosuch
+.control
+op
+quit
+.endc
+.end
+"""
+
+
+def test_side_by_side_gives_each_deck_its_log_and_time(tmp_path):
+    runs = blocks.side_by_side(tmp_path, {"one": GOOD_DECK, "two": GOOD_DECK.replace("r2 b 0 1k", "r2 b 0 3k")})
+    assert set(runs) == {"one", "two"}
+    assert "5.000000e-01" in runs["one"][0]
+    assert "7.500000e-01" in runs["two"][0]
+    assert all(seconds >= 0 for _, seconds in runs.values())
+    assert (tmp_path / "one.log").exists() and (tmp_path / "two.log").exists()
+
+
+def test_side_by_side_names_a_failed_deck_after_the_others_end(tmp_path):
+    with pytest.raises(blocks.BlockError, match="bad"):
+        blocks.side_by_side(tmp_path, {"bad": BAD_DECK, "good": GOOD_DECK})
+    assert "5.000000e-01" in (tmp_path / "good.log").read_text()
