@@ -21,46 +21,48 @@ ref_clk ---> [APB registers, sequencer, band search, lock detector, icp table]  
 
 ## 2 Results
 
-The table below holds the figures of `.ci/run` in a fresh clone of commit e11b4fb with an empty HOME and nothing
+The table below holds the figures of `.ci/run` in a fresh clone of commit b6c390c with an empty HOME and nothing
 beside it. It ended SIGNOFF OPEN, with only the rows of the logic's flow failing, which are listed in
-`signoff/pending`, and the three planted faults caught. The run took 74 minutes of wall time on 8 cores (4435 s, of
-which 3199 s for the rows and 1155 s for the faults) while a second fresh clone ran `make run`, which drew the plot and
-ended with status 0. Every transistor figure comes from the schematic netlists with estimated wire loads (no block is
-drawn yet), and every model figure from the phase-domain model fed by block simulations that the same bench ran at
-that corner. The source column says which.
+`signoff/pending`, and the three planted faults caught. The run took 3050 s of wall time (50.8 minutes) and 17 439
+processor seconds (290.6 minutes) on 8 cores of a machine on which the same CI of an earlier commit took 2.13 times
+the processor time that it took on another (doc/notes/ci_time.md). Every transistor figure comes from the schematic
+netlists with estimated wire loads (the drawn div23_first is judged in its own configuration and not yet simulated
+in the loop), and every model figure from the phase-domain model fed by block simulations that the same bench ran
+at that corner. The source column says which.
 
 | Bench and figure                                            | Source    | Limit        | tt      | slow    | fast    |
 |-------------------------------------------------------------|-----------|--------------|---------|---------|---------|
 | vco: lowest frequency, 0.3 to 0.9 V (GHz)                    | schematic | ≤ 2.925      | 2.747   | 2.632   | 2.878   |
-| vco: highest frequency, 0.3 to 0.9 V (GHz)                   | schematic | ≥ 3.075      | 3.259   | 3.124   | 3.406   |
-| vco: least overlap of adjacent bands (%)                     | schematic | ≥ 30         | 60.9    | 42.5    | 82.9    |
-| vco: least overlap inside vcomp's window, less its offset (%) | schematic | ≥ 10         | 29.6    | 10.6    | 49.1    |
+| vco: highest frequency, 0.3 to 0.9 V (GHz)                   | schematic | ≥ 3.075      | 3.259   | 3.124   | 3.405   |
+| vco: least overlap of adjacent bands (%)                     | schematic | ≥ 30         | 60.8    | 42.5    | 82.8    |
+| vco: least overlap inside vcomp's window, less its offset (%) | schematic | ≥ 10         | 29.6    | 10.45   | 49.1    |
 | vco: vbuf's least divider-clock swing, each side (V)          | schematic | ≥ 0.35       | 0.463   | 0.356   | 0.512   |
-| pump: reference spur, worst of 0.35, 0.6 and 0.85 V (dBc)     | schematic | ≤ -40        | -57.3   | -62.5   | -52.2   |
-| pump: reference spur, 10 mismatch samples (dBc)               | schematic | ≤ -40        |         | -62.2 worst |     |
-| pump: least static offset with the bleed (ps)                 | schematic | ≥ 700        | 938     | 931     | 947     |
-| dcc: duty cycle after correction (%)                          | schematic | 48 to 52     | 50.38   | 50.57   | 50.15   |
-| dcc: duty cycle, 10 mismatch samples (%)                      | schematic | 48 to 52     |         | 50.26 to 51.08 |  |
-| dcc: duty cycle at ss, 1.14 V, -40 °C, 0.36 V drive (%)       | schematic | 48 to 52     |         | 50.42   |         |
+| pump: reference spur, worst of 0.35, 0.6 and 0.85 V (dBc)     | schematic | ≤ -40        | -57.4   | -62.5   | -52.2   |
+| pump: reference spur, 10 mismatch samples (dBc)               | schematic | ≤ -40        |         | -62.0 worst |     |
+| pump: least static offset with the bleed (ps)                 | schematic | ≥ 700        | 936     | 932     | 942     |
+| bleed: least static offset, offset sweep alone (ps)           | schematic | ≥ 700        | 936     | 932     | 942     |
+| dcc: duty cycle after correction (%)                          | schematic | 48 to 52     | 50.38   | 50.56   | 50.17   |
+| dcc: duty cycle, 10 mismatch samples (%)                      | schematic | 48 to 52     |         | 50.25 to 51.08 |  |
+| dcc: duty cycle at ss, 1.14 V, -40 °C, 0.36 V drive (%)       | schematic | 48 to 52     |         | 50.41   |         |
 | lf: C1 after a 50 ns force from 0 V (mV from vdd / 2)         | schematic | ≤ 25         | 3.0     | 3.8     | 3.4     |
 | mmd: count errors at 3.075 GHz, p 0111 and 1000               | schematic | 0            |         | 0       | 0       |
 | mmd: time from a change of p to the next read (ns)            | schematic | ≥ 0          |         | 4.87    | 5.13    |
 | power: whole deck in lock at 3.0 GHz (mW)                     | schematic | ≤ 90         | 32.6    |         |         |
-| model: lock from cold start to 10 ppm, worst case (µs)        | model     | ≤ 10         | 6.81    | 8.09    | 6.66    |
-| model: least loop bandwidth over every band (MHz)             | model     | ≥ 0.7        | 0.854   | 0.744   | 0.858   |
-| model: greatest loop bandwidth over every band (MHz)          | model     | ≤ 1.3        | 1.075   | 0.994   | 1.276   |
-| model: closed-loop -3 dB bandwidth (MHz)                      | model     |              | 1.31 to 1.74 | 1.14 to 1.63 | 1.29 to 2.08 |
-| model: least phase margin (°)                                 | model     | ≥ 55         | 63.4    | 63.2    | 62.9    |
+| model: lock from cold start to 10 ppm, worst case (µs)        | model     | ≤ 10         | 6.87    | 8.13    | 6.66    |
+| model: least loop bandwidth over every band (MHz)             | model     | ≥ 0.7        | 0.858   | 0.745   | 0.857   |
+| model: greatest loop bandwidth over every band (MHz)          | model     | ≤ 1.3        | 1.085   | 0.998   | 1.279   |
+| model: closed-loop -3 dB bandwidth (MHz)                      | model     |              | 1.31 to 1.76 | 1.14 to 1.63 | 1.29 to 2.08 |
+| model: least phase margin (°)                                 | model     | ≥ 55         | 63.3    | 63.1    | 62.8    |
 | model: jitter 10 kHz to 40 MHz, estimate (ps rms)             | model     | ≤ 1.5        | 1.18    | 1.29    | 1.23    |
-| model: worst fractional spur, stretch row (dBc)               | model     | ≤ -45        | -60.1   | -61.9   | -57.8   |
-| loop: lock error, quantization phase removed (ps)             | schematic | ≤ 20         | 2.7     | 2.3     | 3.2     |
+| model: worst fractional spur, stretch row (dBc)               | model     | ≤ -45        | -60.1   | -61.8   | -57.9   |
+| loop: lock error, quantization phase removed (ps)             | schematic | ≤ 20         | 3.2     | 2.4     | 2.1     |
 | loop: divider count errors, ten cycles on transistors         | schematic | 0            | 0       | 0       | 0       |
 | loop: cycles whose pump charge has the wrong sign             | schematic | 0            | 0       | 0       | 0       |
 | loop: co-simulation time reversals, settling and ten-cycle runs | schematic |            | 0, 0    | 0, 0    | 0, 0    |
 | loop: starts at 2.925 and 3.075 GHz that fail                 | schematic | 0            | 0       | 0       | 0       |
-| loop: solver retries of its transistor runs                   | schematic |              | 0       | 0       | 0       |
-| loop: settling time, model against transistors (%)            | both      | ≤ 20         | 3.0     | 7.2     | 4.2     |
-| loop: overshoot, model against transistors (%)                | both      | ≤ 20         | 4.9     | 1.5     | 1.0     |
+| loop: solver retries of its transistor runs                   | schematic |              | 4       | 0       | 0       |
+| loop: settling time, model against transistors (%)            | both      | ≤ 20         | 0.1     | 12.0    | 3.4     |
+| loop: overshoot, model against transistors (%)                | both      | ≤ 20         | 4.0     | 2.7     | 0.7     |
 | logic: failed cases of 22, unknown outputs, modulator mismatches | model  | 0            | 0, 0, 0 |         |         |
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 2.1 to 4.0
@@ -68,12 +70,15 @@ processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_ti
 minutes for the settling run. The settling run keeps the bias, pump reference, detector, pump, filter and window
 comparator on transistors and replaces the oscillator and divider with a model fitted to open-loop transistor runs at
 the same corner. Its length is 1.5 times the model's settling time at that corner (2.38 µs at tt, 2.74 µs at slow,
-2.02 µs at fast). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
+2.06 µs at fast). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
 and the sign, with the modulator running in d_cosim in both runs. Its presets (band, vtune, pump code, the varactors'
 share) come from the block measurements of the same run. A transistor run that fails at its start is run again with
-the next solver of a fixed list, and the bench prints the count (solver_retries). The processor time of each bench
-run is printed at the end of `make test`. In that run the loop bench took 1566, 1513 and 1780 processor seconds at
-tt, slow and fast, and the model bench 641, 615 and 698.
+the next solver of a fixed list, and the bench prints the count (solver_retries). The block measurements, the two
+starts with the fit run, and then the settling run beside the ten cycles each run as separate ngspice processes,
+one thread each and at most three at a time, each in its own folder and with its own processor time
+(doc/notes/ci_time_loop.md). The processor time of each bench run is printed at the end of `make test`. In that run
+the loop bench took 2114, 1938 and 2282 processor seconds at tt, slow and fast, of which its settling runs took 978,
+1009 and 867, and the model bench took 460, 469 and 491.
 
 Figure 1 shows the settling run at tt with the model's response to the same step, figure 2 the tuning curves at tt,
 and figure 3 the phase noise at tt by source, an estimate from the oscillator's impulse sensitivity and the devices'
@@ -95,7 +100,7 @@ Two commands serve the project. Both need the tools listed in section 5 and the 
 | Command     | What it does |
 |-------------|--------------|
 | `make run`  | Runs the locked loop at the typical corner through the sign-off command and draws its lock transient, with the model's curve, in `doc/lock_transient.png`. It draws the plot whenever the bench left its settling run, whatever rows are still open, and fails when a simulation fails. |
-| `make test` | Builds the netlists, the layout of div23_first and the modulator model, runs the measurement tests, then `signoff run` whole on `signoff/div23_first.toml` and `signoff/nermash.toml`, and prints each bench run's processor time and `signoff/pending`. |
+| `make test` | Builds the netlists, the layout of div23_first and the modulator model, runs the measurement tests, then `signoff run` whole on `signoff/div23_first.toml` and `signoff/nermash.toml` side by side, and prints each bench run's processor time with their sum and `signoff/pending`. `.ci/run` calls it, and prints the core count, the wall time and its whole processor time. |
 
 Benches can be run one at a time while designing, for example `make vco CORNER=slow`, which calls
 `signoff sim signoff/nermash.toml vco --corner slow`. `make model` runs the phase-domain model with its block
@@ -139,7 +144,7 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| The whole CI run took 74 minutes of wall time against the 45 aimed at, with a second run beside it. The sign-off command starts the loop bench after the benches whose rows come first in the locked limits (the pump's ten mismatch samples take about 7 processor minutes each), the loop bench then needs 25 to 30 minutes at each corner, and the faults rerun the model and pump benches at every corner. | CI run of commit e11b4fb; 63 minutes (3794 s) for both configurations in a fresh clone of 1e1951e, with only short scratch runs beside it |
+| CI took 50.8 minutes of wall time and 290.6 processor minutes on 8 cores, against the 45 minutes and 150 processor minutes aimed at, so that on 2 cores of that machine it would need at least about 145 minutes, past the 120 that CI has. The same CI of commit dc61046 took 2.13 times as much processor time on that machine as on another (32.3 minutes and 155.6 processor minutes there). The loop bench takes 37 % of the processor time, most of it in its settling run of about 1000 s at each corner, and the sign-off command starts it 15 minutes into the rows' check. | CI run of commit b6c390c; doc/notes/ci_time.md |
 | The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. An amplitude loop on the tank is not built. | doc/notes/crossings_osc.md, signoff/pending (tank_swing_aim) |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V. | doc/notes/crossings_osc.md |
 | The crossover spans 0.744 to 1.276 MHz over every band and corner, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, because Kvco and the pump current times R1 move together over the corners and the table follows the output frequency only. | doc/notes/model.md section 9, signoff/pending (bandwidth_aim) |

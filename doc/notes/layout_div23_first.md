@@ -68,6 +68,12 @@ estimated wire loads were put back into it, so they carry no wire load on the ce
 | clock to output at 3.075 GHz (ps) | 100.7       | 109.6           | 113.7         | 120.7           | 104.3           |
 | cell power at 3.075 GHz (mW)    | 6.15          | 4.84            | 6.15          | 4.82            | 7.83            |
 
+The bench now ends its scan of clocks at the first one that miscounts, because fmax_ghz is the highest clock
+below which every listed clock counts and no higher clock can change it. At slow it then runs 3.075 GHz alone
+(52.8 processor seconds against 581.5 for the whole scan, with the same figures at 3.075 GHz, in
+`signoff sim signoff/div23_first.toml div23_first --corner slow` at commit b6c390c), so the figures above
+3.075 GHz at slow in this note come from the runs before that change.
+
 The clock nets carry most of the added wiring. Summing the extracted capacitors on each net (coupling counted on
 both nets) gives about 23 fF on ck_p and 22 fF on ck_n against the 10 fF estimated for each, 17.5 and 15.2 fF on
 out_p and out_n against 15 fF, and 20.1 fF on modout_n against 7.3 fF on modout_p, whose run across the cell on

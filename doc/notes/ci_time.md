@@ -1,0 +1,120 @@
+# Processor and wall time of CI
+
+CI has 120 minutes and may run on a machine with only 2 cores, so its processor time is aimed at 150 minutes or less
+(which leaves room for the drawn cell in every bench and the logic's flow under 180) and its wall time on 8 cores at
+45 minutes or less. This note gathers the runs of `.ci/run` that measured both, the processor time of each bench in
+them, and what the aim still misses. The shortening of each bench, with its figures before and after and the tolerance
+each row allows, is in its own note:
+
+| Benches            | Note                          |
+|--------------------|-------------------------------|
+| pump, bleed        | doc/notes/ci_time_pump.md     |
+| model, vco         | doc/notes/ci_time_model.md    |
+| dcc, power         | doc/notes/ci_time_dcc.md      |
+| loop               | doc/notes/ci_time_loop.md     |
+| div23_first        | doc/notes/layout_div23_first.md, section 2 |
+
+## 1 What is measured
+
+`.ci/run` prints the machine's core count first, and at its end the core count, the wall time and the processor time
+of its shell and of every child it waited for (bash `times`), whatever its status. `make test` runs the drawn cell's
+configuration beside the synthesizer's, then lists the processor seconds that each bench run printed as cpu_s (the
+bench's own process and every process it waited for, rows and planted faults alike) in build/bench_seconds.txt, with
+their sum. The difference between that sum and the run's total is the build, pytest and the sign-off command's own
+work. Time is printed and recorded; no test fails on it.
+
+## 2 Runs
+
+Runs B, C and D are `.ci/run` in a fresh clone with an empty HOME and nothing else running on the machine. Run A is
+the fresh-clone run of a58ef71 as it was recorded then, with its processor seconds by bench (section 3).
+
+| Run | Commit  | Machine                          | Wall time        | Processor time          | Sum of bench runs |
+|-----|---------|----------------------------------|------------------|-------------------------|-------------------|
+| A   | a58ef71 | 8 cores, the machine of that day | 85 min           | 337 min                 | about 20 260 s    |
+| B   | dc61046 | 8 cores, another machine         | 1939 s (32.3 min) | 9335 s (155.6 min)     | not kept          |
+| C   | dc61046 | 8 cores, AMD EPYC at 2.0 GHz     | 3881 s (64.7 min) | 19 847 s (330.8 min)   | 19 623 s          |
+| D   | b6c390c | 8 cores, the machine of run C    | 3050 s (50.8 min) | 17 439 s (290.6 min)   | 17 252 s          |
+
+Runs B and C are the same commit, and C took 2.13 times the processor seconds and 2.0 times the wall time of B. The
+machine of a run is not chosen, so a figure in minutes holds only for the machine it was taken on, and the shortening
+of a bench is judged in this note and the bench notes by runs on one machine. On the machine of run C a bench also
+takes more processor time when every core is busy: the model bench at tt, run alone with `signoff sim
+signoff/nermash.toml model --corner tt` on the code of b6c390c, with one short run beside it for its first minute,
+took 390.3 processor seconds against 598.3 inside run C, with every one of its printed figures the same except the
+processor seconds (its block runs took 111.9 s against 155.1 s for the oscillator's tuning and 92.9 s against 117.8 s
+for the pulsed pump).
+
+## 3 Processor seconds by bench
+
+The table below gives the processor seconds of each bench, summed over its runs, from the figures that the runs
+printed (run A from its record, C and D from build/bench_seconds.txt of the run). Run B kept only its total and the
+loop bench's runs (1093.7, 1017.7 and 1219.0 s at tt, slow and fast).
+
+| Bench                         | Runs | A, a58ef71 | C, dc61046 | D, b6c390c |
+|-------------------------------|------|------------|------------|------------|
+| loop                          | 3    | 5247       | 6862       | 6333       |
+| pump                          | 13   | 4880       | 2050       | 1932       |
+| dcc                           | 14   | 1650       | 1787       | 1640       |
+| vco                           | 3    | 849        | 1732       | 1605       |
+| model                         | 3    | 1790       | 1851       | 1419       |
+| div23_first                   | 3    | about 780  | 1478       | 847        |
+| mmd                           | 2    | 945 with power and logic | 606 | 612  |
+| power                         | 1    |            | 601        | 549        |
+| logic                         | 1    |            | 398        | 277        |
+| bleed                         | 3    | no bench   | 277        | 312        |
+| fault lf_r1_short (model)     | 3    | 4120 for the three faults | 1386 | 1233 |
+| fault bleed_into_dummy        | 3    | (pump bench) | 257      | 244        |
+| fault logic_search_direction (logic) | 1 |          | 337        | 246        |
+| All bench runs                | 53   | about 20 260 | 19 623   | 17 252     |
+
+Runs A and C/D were taken on different machines, so a bench's figures in column A and in columns C and D are not
+compared here; its own note compares it on one machine. Between C and D, the model bench and the lf_r1_short fault
+fell by the faster spur sweep and div23_first by the scan that ends at slow. The logic bench and its fault fell by
+about 30 %, which the faster model that its cases run around would explain; their cases were not timed apart. The loop
+bench took 8 % less with the same decks, its block runs now side by side, on a machine whose load differs from run to
+run. Every row figure of D is the same as in C at every corner, sample and crossing
+(build/signoff/nermash/spec/values.csv and build/signoff/div23_first/spec/values.csv compared line by line), and the
+three planted faults of the synthesizer and the layout fault of the drawn cell were caught in both.
+
+## 4 Changes after run C
+
+Three changes followed run C. None changes a deck that a row is measured on.
+
+1. **The block measurements side by side.** benches/blocks.py runs the seven block decks of the model stage
+   (pump, pulsed pump, detector, filter, comparator, tuning and start) three at a time, longest first, each with
+   the processor time of its own ngspice process from wait4, and reads them once all have ended. The model and
+   loop benches use it. Their processor time stays; their wall time falls by about the length of the shorter
+   runs. The model bench at tt gave every figure as in run C (section 2).
+2. **The model's filter step in floats.** The phase-domain model propagated the three filter nodes with numpy on
+   three-element vectors, whose call overhead was most of the model's time. nermash/model.py now writes the same
+   modal solution out in floats. On the tt parameters of run C, run alone, the fractional-spur sweep took 27.3
+   processor seconds against 63.7. frac_spur_dbc read -60.130703267 against -60.130703264 dBc, the four lock
+   cases gave the same band, pump code and lock time, and a 2 µs step response of the model moved by at most
+   4e-22 s. The model's tests pass unchanged.
+3. **The divider cell's clock scan ends at its first miscount.** fmax_ghz is the highest clock below which every
+   listed clock counts, so no higher clock can change it. At slow, where the extracted cell miscounts at 3.075 GHz,
+   the bench runs that clock alone: 52.8 processor seconds against 581.5, with the same figures.
+
+## 5 What the aim still misses
+
+Run D took 290.6 processor minutes against the 150 aimed at and 50.8 minutes of wall time against the 45 aimed at, on
+8 cores of the machine of run C. On 2 cores of that machine it would take at least about 145 minutes of wall time,
+past CI's 120. The same commit dc61046 took 155.6 processor minutes and 32.3 minutes of wall time on the machine of
+run B. Scaled by that ratio, run D would take about 136 processor minutes and 25 minutes of wall
+time there, but it was not run there, and such a scaling is an estimate only. So both aims stay open. What is still to
+be done, largest first:
+
+- **The loop bench, 37 % of run D.** Its settling runs took 978, 1009 and 867 processor seconds at tt, slow and
+  fast, its ten-cycle runs 378, 355 and 493 s, its fit runs 192, 92 and 302 s (two fit runs at fast, where the
+  first was more than 2 MHz off its target), and the rest went to its block measurements and its two starts. The
+  settling run's time step and length were examined in doc/notes/ci_time_loop.md, sections 2.4 and 2.5: a fourfold
+  step saved 4 %, and a shorter run read the settling times themselves 5 to 13 % low, so both were kept.
+- **The wall time.** In run D the sign-off command started the runs in the order of their rows in the locked limits,
+  so the loop bench began 887 to 905 s into the rows' check and its longest corner then took 1536 s: the block
+  runs, the fit and the settling run follow one another. The rows took 2440 s and the planted faults 510 s after them
+  (the lf_r1_short fault runs the model bench at its three corners).
+- **The pump's offset sweep.** It took 92 processor seconds on average in each of the pump bench's 13 runs (1202 s,
+  62 % of that bench), and the bleed bench and its fault run the same sweep six times more.
+- **The dcc bench's 14 runs** (1640 s) and the vco bench's tuning transient (313 to 431 s of each of its runs).
+- **Busy cores.** On this machine a run takes about half as much processor time again when every core is busy
+  (section 2), and the sign-off command kept all 8 cores busy for most of the rows' check.
