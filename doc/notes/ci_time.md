@@ -108,7 +108,8 @@ be done, largest first:
   fast, its ten-cycle runs 378, 355 and 493 s, its fit runs 192, 92 and 302 s (two fit runs at fast, where the
   first was more than 2 MHz off its target), and the rest went to its block measurements and its two starts. The
   settling run's time step and length were examined in doc/notes/ci_time_loop.md, sections 2.4 and 2.5: a fourfold
-  step saved 4 %, and a shorter run read the settling times themselves 5 to 13 % low, so both were kept.
+  step saved 4 %, and a shorter run read the settling times themselves 5 to 13 % low, so both were kept. Section
+  2.7 there finds nine tenths of the run in evaluating the devices that it keeps on transistors.
 - **The wall time.** In run D the sign-off command started the runs in the order of their rows in the locked limits,
   so the loop bench began 887 to 905 s into the rows' check and its longest corner then took 1536 s: the block
   runs, the fit and the settling run follow one another. The rows took 2440 s and the planted faults 510 s after them

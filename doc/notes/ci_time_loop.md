@@ -114,6 +114,24 @@ A second fit run is made only when the first is more than 2 MHz off its target, 
 cycles within about 50 ps of drift from the reference. At tt the first run is 1.5 MHz off and no second run is
 made. The second run is kept for the corners where it is needed.
 
+### 2.7 Where the settling run spends its time
+
+The settling deck of the tt run of CI at commit b6c390c was rerun by hand outside CI, cut to its first 300 ns, three
+copies side by side, with `rusage all` after the run. ngspice spent 95.5 of its 106.6 s in loading the matrix, that
+is in evaluating the devices, at 3.5 Newton iterations a time point (42 365 iterations, 11 965 points). The table
+below gives the copies.
+
+| Copy                                                                  | Points | Iterations | Processor s |
+|-----------------------------------------------------------------------|--------|------------|-------------|
+| the deck as CI ran it                                                 | 11 965 | 42 365     | 106.6       |
+| the bias outputs that feed blocks outside the deck held by 10 kΩ each | 11 960 | 42 306     | 106.5       |
+| the window comparator left out, to see its share only                 | 11 949 | 42 187     | 77.7        |
+
+The bias outputs left open cost nothing. The comparator, which samples vtune at every reference edge, takes about
+a quarter of the device load; it stays, because the settling run keeps every block of the loop that is not fitted
+on transistors. So the run's cost follows the devices that it keeps and the points that their edges need. The maximum step of
+section 2.4 is the only solver setting that was tried on it.
+
 ## 3 Before and after at tt
 
 The before run is `signoff sim signoff/nermash.toml loop --corner tt --samples 0` on an export of commit a58ef71,
