@@ -25,8 +25,8 @@ work. Time is printed and recorded; no test fails on it.
 
 ## 2 Runs
 
-Runs B, C and D are `.ci/run` in a fresh clone with an empty HOME and nothing else running on the machine. Run A is
-the fresh-clone run of a58ef71 as it was recorded then, with its processor seconds by bench (section 3).
+Runs B to E are `.ci/run` in a fresh clone with an empty HOME and nothing else running on the machine. Run A is the
+fresh-clone run of a58ef71 as it was recorded then, with its processor seconds by bench (section 3).
 
 | Run | Commit  | Machine                          | Wall time        | Processor time          | Sum of bench runs |
 |-----|---------|----------------------------------|------------------|-------------------------|-------------------|
@@ -34,15 +34,17 @@ the fresh-clone run of a58ef71 as it was recorded then, with its processor secon
 | B   | dc61046 | 8 cores, another machine         | 1939 s (32.3 min) | 9335 s (155.6 min)     | not kept          |
 | C   | dc61046 | 8 cores, AMD EPYC at 2.0 GHz     | 3881 s (64.7 min) | 19 847 s (330.8 min)   | 19 623 s          |
 | D   | b6c390c | 8 cores, the machine of run C    | 3050 s (50.8 min) | 17 439 s (290.6 min)   | 17 252 s          |
+| E   | 9cfac04 | 8 cores, the machine of run C    | 3117 s (52.0 min) | 17 659 s (294.3 min)   | 17 480 s          |
 
-Runs B and C are the same commit, and C took 2.13 times the processor seconds and 2.0 times the wall time of B. The
-machine of a run is not chosen, so a figure in minutes holds only for the machine it was taken on, and the shortening
-of a bench is judged in this note and the bench notes by runs on one machine. On the machine of run C a bench also
-takes more processor time when every core is busy: the model bench at tt, run alone with `signoff sim
-signoff/nermash.toml model --corner tt` on the code of b6c390c, with one short run beside it for its first minute,
-took 390.3 processor seconds against 598.3 inside run C, with every one of its printed figures the same except the
-processor seconds (its block runs took 111.9 s against 155.1 s for the oscillator's tuning and 92.9 s against 117.8 s
-for the pulsed pump).
+Run E differs from D in documents only; it took 2.2 % more wall time and 1.3 % more processor time than D, with every
+row figure the same, a measure of the spread of one machine from run to run. Runs B and C are the same commit, and C
+took 2.13 times the processor seconds and 2.0 times the wall time of B. The machine of a run is not chosen, so a
+figure in minutes holds only for the machine it was taken on, and the shortening of a bench is judged in this note and
+the bench notes by runs on one machine. On the machine of run C a bench also takes more processor time when every core
+is busy: the model bench at tt, run alone with `signoff sim signoff/nermash.toml model --corner tt` on the code of
+b6c390c, with one short run beside it for its first minute, took 390.3 processor seconds against 598.3 inside run C,
+with every one of its printed figures the same except the processor seconds (its block runs took 111.9 s against 155.1
+s for the oscillator's tuning and 92.9 s against 117.8 s for the pulsed pump).
 
 ## 3 Processor seconds by bench
 
@@ -100,9 +102,9 @@ Three changes followed run C. None changes a deck that a row is measured on.
 Run D took 290.6 processor minutes against the 150 aimed at and 50.8 minutes of wall time against the 45 aimed at, on
 8 cores of the machine of run C. On 2 cores of that machine it would take at least about 145 minutes of wall time,
 past CI's 120. The same commit dc61046 took 155.6 processor minutes and 32.3 minutes of wall time on the machine of
-run B. Scaled by that ratio, run D would take about 136 processor minutes and 25 minutes of wall
-time there, but it was not run there, and such a scaling is an estimate only. So both aims stay open. What is still to
-be done, largest first:
+run B. Scaled by that ratio, run D would take about 136 processor minutes and 25 minutes of wall time there, but it
+was not run there, and such a scaling is an estimate only. So both aims stay open. What is still to be done, largest
+first:
 
 - **The loop bench, 37 % of run D.** Its settling runs took 978, 1009 and 867 processor seconds at tt, slow and
   fast, its ten-cycle runs 378, 355 and 493 s, its fit runs 192, 92 and 302 s (two fit runs at fast, where the
