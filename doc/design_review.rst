@@ -9,8 +9,8 @@ nermash design review
 1 Plan review
 =============
 
-The plan was reviewed before design work by engineers who had only the requirements and the plan. They worked
-concrete cases through it at the worst corner and reported only faults they could show. The table below keeps each
+The faults below come from readings of the requirements and the plan before design work, which worked concrete
+cases through the plan at the worst corner and kept only faults that a case could show. The table below keeps each
 fault, its severity, the fix taken into the plan, and the test or run that covers it. A fault stands as not yet
 covered until its test runs in CI.
 

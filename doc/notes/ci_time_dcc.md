@@ -179,5 +179,5 @@ machine, with other runs beside them.
 
 Commit cd70fa0 changes only a comment of benches/dcc.py against bec23b7. Commit b2a62fc took 76 points every three
 periods at every corner. Runs F and P1 were made with the bench file of a58ef71 put back in place, and no other file
-that they use differs from that commit. The scratch runs of section 1 were run by hand with ngspice from the decks of runs B and T,
+that they use differs from that commit. The scratch runs of section 1 were run with ngspice from the decks of runs B and T,
 and the slow run at a step of 13.33 ps was the bench itself with that step written in.

@@ -33,7 +33,7 @@ that fails to simulate or misses its frequency is counted in loop_start as befor
 ## 2 Shortenings examined
 
 All figures in this section come from the schematic at tt. The decks are those of the before run of section 3
-(commit a58ef71), or made from its parameters in the same way, and were rerun by hand outside CI with other runs
+(commit a58ef71), or made from its parameters in the same way, and were rerun outside CI with other runs
 beside them.
 
 ### 2.1 Fit run length, taken
@@ -116,7 +116,7 @@ made. The second run is kept for the corners where it is needed.
 
 ### 2.7 Where the settling run spends its time
 
-The settling deck of the tt run of CI at commit b6c390c was rerun by hand outside CI, cut to its first 300 ns, three
+The settling deck of the tt run of CI at commit b6c390c was rerun outside CI, cut to its first 300 ns, three
 copies side by side, with `rusage all` after the run. ngspice spent 95.5 of its 106.6 s in loading the matrix, that
 is in evaluating the devices, at 3.5 Newton iterations a time point (42 365 iterations, 11 965 points). The table
 below gives the copies.
@@ -259,7 +259,7 @@ The table below holds the row figures at fast.
 | solver_retries               |                 | 0                 | 0      | printed   |
 
 At fast the first fit run lies more than 2 MHz off its target and a second run is made (open_loop_runs 2,
-cpu_fit_s 131 s for both). The first run's deck, rerun by hand for 28 ns, reads 2.028 MHz off from 14 ns and
+cpu_fit_s 131 s for both). The first run's deck, rerun for 28 ns, reads 2.028 MHz off from 14 ns and
 2.102 MHz off from 12 ns to 21 ns, so the former length would have made the second run as well. At fast the first
 divider edge comes at 5.2 ns instead of 10.5 ns at tt. The first edge after T_RELEASE lies at most one divider
 period (8.2 ns) after it, inside T_FIT at every corner.

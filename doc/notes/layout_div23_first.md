@@ -129,5 +129,5 @@ Each failure found by LVS or by DRC while the cell was drawn is listed below wit
 ## 5. Layout fault
 
 tests/faults/layout_ck_p_via.patch leaves out the Via2 that joins the right-hand ck_p jumper to its track, so the
-latches mm and ms lose ck_p. Applied by hand to a copy, `signoff extract` failed with the schematic's ck_p and ck_n
+latches mm and ms lose ck_p. Applied to a copy, `signoff extract` failed with the schematic's ck_p and ck_n
 unmatched; signoff/div23_first.toml plants it as a [[fault]] that lvs must catch.

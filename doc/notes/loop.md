@@ -176,7 +176,7 @@ loads, with every analog block on transistors except the oscillator side of the 
 doc/lock_transient.png. The fast column is `signoff sim signoff/nermash.toml loop --corner fast` at commit 366d0d7,
 whose start runs still read the frequency from 7 ns (so its one start failure is that window, not the oscillator)
 and whose sign count was made about the settling run's offset. The slow column is the bench at commit cae94b0, run
-by hand through a scratch driver that left out the model stage's fractional-spur sweep, because that sweep stops at
+through a scratch driver that left out the model stage's fractional-spur sweep, because that sweep stops at
 slow with "no band holds ratio 24.9980 for the spur run".
 
 | Figure                                      | tt         | fast       | slow       |
