@@ -104,10 +104,12 @@ signoff: all
 	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 
-# The drawn cell's configuration runs beside the synthesizer's, its output held until both end. Each bench
-# prints its own processor time as cpu_s, read back here from the logs of the rows' and the faults' runs.
+# The drawn cell's configuration runs beside the synthesizer's on two of the sign-off command's slots, its
+# output held until both end; every simulator of both takes one of the machine's cores (nermash/bench.py).
+# Each bench prints its own processor time as cpu_s, read back here from the logs of the rows' and the
+# faults' runs.
 test: all pytest
-	signoff run $(DRAWN) > $(BUILD)/div23_first.signoff.log 2>&1 & cell=$$!; \
+	signoff run $(DRAWN) -j 2 > $(BUILD)/div23_first.signoff.log 2>&1 & cell=$$!; \
 	signoff run $(CONFIG); status=$$?; \
 	wait $$cell; cell_status=$$?; \
 	echo "---- signoff run $(DRAWN) ----"; cat $(BUILD)/div23_first.signoff.log; \

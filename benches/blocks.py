@@ -11,9 +11,7 @@ by the model bench, parts are the model's parameters that the blocks give.
 import math
 import os
 import re
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import vco  # noqa: E402
-from nermash import tuning  # noqa: E402
+from nermash import bench, tuning  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BOLTZMANN = 1.380649e-23
@@ -92,23 +90,14 @@ class BlockError(RuntimeError):
 # ============================================================================
 
 def simulate(folder, name, text):
-    """Run one deck in folder; return (log, processor seconds of its own ngspice process).
-
-    The time comes from wait4 on that process alone, so that runs side by side each get their own.
-    """
+    """Run one deck in folder; return (log, processor seconds of its own ngspice process)."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
-    with tempfile.TemporaryFile("w+", errors="replace") as out, tempfile.TemporaryFile("w+", errors="replace") as err:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        out.seek(0)
-        err.seek(0)
-        log = out.read() + err.read()
+    code, log, seconds = bench.ngspice(folder, path.name)
     (Path(folder) / f"{name}.log").write_text(log)
-    if process.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", log):
+    if code != 0 or re.search(r"(?im)^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", log):
         raise BlockError(f"ngspice failed on {name}; see {name}.log")
-    return log, usage.ru_utime + usage.ru_stime
+    return log, seconds
 
 
 def side_by_side(folder, decks):

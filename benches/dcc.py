@@ -4,9 +4,7 @@
 # ============================================================================
 
 import os
-import resource
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from nermash.bench import processor_seconds  # noqa: E402
 from nermash import duty  # noqa: E402
-from nermash.bench import has_cell  # noqa: E402
+from nermash.bench import has_cell, ngspice  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import read_wave as bench_read_wave  # noqa: E402
 
@@ -163,14 +161,10 @@ def main():
     # ---- simulation ----
     kit = Path(env("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(kit, folder / ".spiceinit")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", "dcc.sp"], cwd=folder, capture_output=True, text=True,
-                         env={**os.environ, "PDK": "ihp-sg13g2"})
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "dcc.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.exit(f"dcc: ngspice exited with {run.returncode}, see {folder / 'dcc.log'}")
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    code, log, cpu = ngspice(folder, "dcc.sp", env={**os.environ, "PDK": "ihp-sg13g2"})
+    (folder / "dcc.log").write_text(log)
+    if code != 0:
+        sys.exit(f"dcc: ngspice exited with {code}, see {folder / 'dcc.log'}")
     print(f"dcc: {cpu:.0f} CPU s for {T_STOP * 1e9:.0f} ns", file=sys.stderr)
 
     wave = read_wave(folder / "dcc_wave.txt")

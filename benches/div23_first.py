@@ -5,7 +5,6 @@
 
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from nermash import count  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
-from nermash.bench import has_cell, processor_seconds  # noqa: E402
+from nermash.bench import has_cell, ngspice, processor_seconds  # noqa: E402
 from nermash.bench import read_wave as bench_read_wave  # noqa: E402
 
 
@@ -144,10 +143,10 @@ def deck(header, netlist, folder, frequency, source_pp, stop, changes, tag):
 
 def simulate(folder, text, tag, stop):
     (folder / f"{tag}.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{tag}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.exit(f"div23_first: ngspice exited with {run.returncode}, see {folder / (tag + '.log')}")
+    code, log, _ = ngspice(folder, f"{tag}.sp")
+    (folder / f"{tag}.log").write_text(log)
+    if code != 0:
+        sys.exit(f"div23_first: ngspice exited with {code}, see {folder / (tag + '.log')}")
     wave = bench_read_wave("div23_first", folder / f"{tag}_wave.txt", len(WAVES) + 1)
     if wave[-1, 0] < 0.999 * stop:
         sys.exit(f"div23_first: transient {tag} stopped at {wave[-1, 0]:.3e} s of {stop:.3e} s")

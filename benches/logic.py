@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from nermash import mash  # noqa: E402
-from nermash.bench import processor_seconds  # noqa: E402
+from nermash.bench import core, processor_seconds  # noqa: E402
 import logic_lock  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "plant_design.json"
@@ -86,9 +86,10 @@ def run_module(folder, build, module, params, workers=1):
 # ============================================================================
 
 def modulator_run(image, frac, dither, n_int):
-    result = subprocess.run(["vvp", "-n", str(image), f"+cycles={MODULATOR_CYCLES}", f"+frac={frac}",
-                             f"+n_int={n_int}", f"+dither={int(dither)}"],
-                            check=True, capture_output=True, text=True)
+    with core():
+        result = subprocess.run(["vvp", "-n", str(image), f"+cycles={MODULATOR_CYCLES}", f"+frac={frac}",
+                                 f"+n_int={n_int}", f"+dither={int(dither)}"],
+                                check=True, capture_output=True, text=True)
     u, p = mash.run(frac, MODULATOR_CYCLES, dither=dither, n_int=n_int)
     return len(mash.compare_trace(result.stdout, u, p))
 

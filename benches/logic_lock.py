@@ -4,11 +4,15 @@
 
 import json
 import shutil
+import sys
 from pathlib import Path
 
 from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from nermash.bench import core  # noqa: E402
 BENCH = ROOT / "benches" / "logic"
 RTL = [ROOT / "rtl" / name for name in (
     "nermash_pkg.sv", "reset_sync.sv", "ratio_sync.sv", "lock_detect.sv", "ctrl_regs.sv",
@@ -26,13 +30,15 @@ def build(folder):
 
 
 def run_cocotb(build_folder, module, results, environment, cases=None, label="all"):
-    """Run a test module of benches/logic, or some of its cases; return the path of its results file."""
+    """Run a test module of benches/logic, or some of its cases, on one of the machine's cores; return the
+    path of its results file."""
     runner = get_runner("icarus")
     results = Path(results)
     extra = {"LOGIC_RESULTS": str(results), **environment}
-    path = runner.test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module=module, test_dir=BENCH,
-                       build_dir=build_folder, testcase=cases, extra_env=extra,
-                       results_xml=str(results / f"results_{label}.xml"), log_file=results / f"sim_{label}.log")
+    with core():
+        path = runner.test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module=module, test_dir=BENCH,
+                           build_dir=build_folder, testcase=cases, extra_env=extra,
+                           results_xml=str(results / f"results_{label}.xml"), log_file=results / f"sim_{label}.log")
     if not Path(path).exists():
         raise RuntimeError(f"{module} left no results file")
     return Path(path)

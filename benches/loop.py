@@ -8,7 +8,6 @@ import re
 import signal
 import subprocess
 import sys
-import tempfile
 import threading
 import time
 import traceback
@@ -21,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from nermash.bench import processor_seconds  # noqa: E402
-from nermash import count, model, phase, raw, tuning  # noqa: E402
+from nermash import bench, count, model, phase, raw, tuning  # noqa: E402
 
 # ---- frequency plan of the run ----
 N_INT = 24
@@ -305,32 +304,33 @@ class RunStopped(LoopFailure):
 
 
 def ngspice(path):
-    """One ngspice process on the deck: (exit code, output, processor seconds of that process alone).
+    """One ngspice process on the deck, on one of the machine's cores: (exit code, output, processor seconds).
 
-    The time is the child's own resource usage from wait4. Usage of all children taken around the call
-    would also count every run that ended meanwhile in another thread.
+    The process is started under the bench's lock, so that a stop either comes before it and it never
+    starts, or finds it among the live processes and kills it.
     """
-    with tempfile.TemporaryFile("w+", errors="replace") as out, tempfile.TemporaryFile("w+", errors="replace") as err:
+    started = []
+
+    def launch(*args, **options):
         with LIVE["lock"]:
             if LIVE["stop"].is_set():
                 raise RunStopped(f"{path} not started, another run failed")
             (path.parent / "loop.raw").unlink(missing_ok=True)
-            process = subprocess.Popen([*NGSPICE, path.name], cwd=path.parent, stdout=out, stderr=err)
+            process = subprocess.Popen(*args, **options)
             LIVE["processes"].add(process.pid)
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            with LIVE["lock"]:
-                LIVE["processes"].discard(process.pid)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        seconds = usage.ru_utime + usage.ru_stime
+        started.append(process.pid)
+        return process
+
+    try:
+        code, output, seconds = bench.ngspice(path.parent, path.name, launch=launch, command=NGSPICE)
+    finally:
         with LIVE["lock"]:
-            LIVE["seconds"][path.parent] = LIVE["seconds"].get(path.parent, 0.0) + seconds
-            if LIVE["stop"].is_set():
-                raise RunStopped(f"{path} ended, another run failed")
-        out.seek(0)
-        err.seek(0)
-        return process.returncode, out.read() + err.read(), seconds
+            LIVE["processes"].difference_update(started)
+    with LIVE["lock"]:
+        LIVE["seconds"][path.parent] = LIVE["seconds"].get(path.parent, 0.0) + seconds
+        if LIVE["stop"].is_set():
+            raise RunStopped(f"{path} ended, another run failed")
+    return code, output, seconds
 
 
 def stop_runs():

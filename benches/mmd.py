@@ -4,8 +4,6 @@
 # ============================================================================
 
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from nermash.bench import processor_seconds  # noqa: E402
 from nermash import count  # noqa: E402
-from nermash.bench import has_cell  # noqa: E402
+from nermash.bench import has_cell, ngspice  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import read_wave as bench_read_wave  # noqa: E402
 
@@ -230,13 +228,10 @@ def main():
     (folder / "mmd.sp").write_text(deck(header, netlist, folder, stop, bias_cell))
 
     # ---- simulation ----
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", "mmd.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "mmd.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.exit(f"mmd: ngspice exited with {run.returncode}, see {folder / 'mmd.log'}")
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    code, log, cpu = ngspice(folder, "mmd.sp")
+    (folder / "mmd.log").write_text(log)
+    if code != 0:
+        sys.exit(f"mmd: ngspice exited with {code}, see {folder / 'mmd.log'}")
     wave = read_wave(folder / "mmd_wave.txt")
     time = wave[:, 0]
     if time[-1] < 0.999 * stop:

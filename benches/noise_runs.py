@@ -5,8 +5,6 @@
 
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nermash import noise, raw, tuning  # noqa: E402
+from nermash import bench, noise, raw, tuning  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -85,14 +83,11 @@ def simulate(folder, name, text):
     """Run one deck in the folder and return its processor seconds."""
     path = folder / f"{name}.sp"
     path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = done.stdout + done.stderr
+    code, output, seconds = bench.ngspice(folder, path.name)
     (folder / f"{name}.log").write_text(output)
-    if done.returncode or re.search(r"(?m)^(Error|ERROR)|simulation\(s\) aborted|Timestep too small", output):
+    if code or re.search(r"(?m)^(Error|ERROR)|simulation\(s\) aborted|Timestep too small", output):
         raise NoiseFailure(f"ngspice failed on {path}; see {name}.log")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return seconds
 
 
 def preamble(env, title):

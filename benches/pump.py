@@ -4,7 +4,6 @@
 # ============================================================================
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import vco  # noqa: E402
-from nermash.bench import processor_seconds  # noqa: E402
+from nermash.bench import ngspice, processor_seconds  # noqa: E402
 from nermash import spur, tuning  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import read_wave  # noqa: E402
@@ -268,13 +267,12 @@ def lock_deck(netlist_header, netlist, offset, capacitance, wave):
 
 def ngspice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    before = processor_seconds()
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    print(f"cpu_{name}_s = {processor_seconds() - before:.1f}")
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)", run.stdout + run.stderr):
+    code, log, seconds = ngspice(folder, f"{name}.sp")
+    print(f"cpu_{name}_s = {seconds:.1f}")
+    (folder / f"{name}.log").write_text(log)
+    if code != 0 or re.search(r"(?im)^\s*(error|fatal)", log):
         sys.exit(f"pump: ngspice failed on {name}, see {folder / (name + '.log')}")
-    return run.stdout
+    return log
 
 
 def measures(log, names):

@@ -7,7 +7,6 @@ import csv
 import math
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nermash.bench import processor_seconds  # noqa: E402
+from nermash.bench import ngspice, processor_seconds  # noqa: E402
 from nermash import swing, tuning  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import read_wave as bench_read_wave  # noqa: E402
@@ -324,10 +323,10 @@ def vcomp_deck(header, netlist, folder, tag, points, stop):
 
 
 def simulate(folder, name):
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.exit(f"vco: ngspice exited with {run.returncode}, see {folder / (name + '.log')}")
+    code, log, _ = ngspice(folder, f"{name}.sp")
+    (folder / f"{name}.log").write_text(log)
+    if code != 0:
+        sys.exit(f"vco: ngspice exited with {code}, see {folder / (name + '.log')}")
 
 
 def thresholds(folder, header_text, netlist, vdd, tag, seed=None):

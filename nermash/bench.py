@@ -1,11 +1,16 @@
 # ============================================================================
 # bench.py  environment that the sign-off command gives a bench
 # ============================================================================
-"""Settings a bench reads from its environment."""
+"""Settings a bench reads from its environment, and the runs of its simulators."""
 
+import contextlib
+import fcntl
 import os
 import resource
+import subprocess
 import sys
+import tempfile
+import time
 from pathlib import Path
 
 import numpy as np
@@ -39,3 +44,64 @@ def processor_seconds():
     """Processor time of this process and of every child that it has waited for, in seconds."""
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
+# ============================================================================
+# The machine's cores, shared by the simulators of every bench
+# ============================================================================
+# The sign-off command gives each bench run one core, and the model and loop benches run up to three
+# ngspice processes side by side, so that a run of CI could start more simulators than the machine has
+# cores. Each simulator process first takes one of as many lock files as the machine has cores, in a folder
+# that every bench of the project shares, and waits while all are taken. A process that ends, or dies,
+# leaves its lock file free.
+CORES_DIR = Path(__file__).resolve().parents[1] / "build" / "cores"
+CORE_POLL = 0.25             # seconds between looks at the lock files while every core is taken
+
+
+def core_count():
+    """Cores that this process may run on."""
+    return len(os.sched_getaffinity(0))
+
+
+@contextlib.contextmanager
+def core(folder=None, count=None):
+    """Hold one of the machine's cores for a simulator process; yields the core's index."""
+    folder = Path(folder or os.environ.get("NERMASH_CORES_DIR") or CORES_DIR)
+    count = count or core_count()
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"core{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(CORE_POLL)
+
+
+NGSPICE = ("ngspice", "-b")
+
+
+def ngspice(folder, deck, launch=subprocess.Popen, env=None, command=NGSPICE):
+    """ngspice -b (or command) on a deck in folder, on one of the machine's cores.
+
+    Returns (exit code, output, processor seconds of that process alone). The time is the child's own
+    resource usage from wait4, since usage of all children taken around the call would also count every
+    run that ended meanwhile in another thread. launch starts the process (subprocess.Popen, or a bench's
+    own that also keeps its process id).
+    """
+    with core(), tempfile.TemporaryFile("w+", errors="replace") as out, \
+            tempfile.TemporaryFile("w+", errors="replace") as err:
+        process = launch([*command, str(deck)], cwd=folder, stdout=out, stderr=err, env=env)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        return process.returncode, out.read() + err.read(), usage.ru_utime + usage.ru_stime
