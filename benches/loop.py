@@ -720,6 +720,8 @@ def main():
 
     args, env, folder = arguments(("--stage", {"choices": ("model", "loop"), "required": True}),
                                   ("--form", {"choices": ("whole", "two_run")}))
+    # the loop bench sets the length of CI, so its simulators take the machine's next free cores
+    bench.CLAIM["first"] = args.stage == "loop"
     # the loop bench needs the corner's parameters only, since the model bench prints the model's rows
     figures, params = model_stage.run(env, folder, model_rows=args.stage == "model")
     report(figures)

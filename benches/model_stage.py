@@ -3,6 +3,7 @@
 # ============================================================================
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -192,12 +193,14 @@ def rows(env, folder, params):
     params = model.save_params(params, params_path)
     table = model.read_table(PACKAGE)
 
-    figures = {"sampling_delay_ns": params["sampling_delay_s"] * 1e9}
-    figures.update(bandwidth_figures(loop_points(params, table), model.curves_of(params)))
-    figures.update(spur_figures(params, table))
-    figures.update(lock_figures(params_path, params, folder))
-
-    figures.update(noise_runs.jitter(env, folder, params))
+    # The noise runs are ngspice processes of their own, so they go on beside the model's sweeps and lock cases.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        noise = pool.submit(noise_runs.jitter, env, folder, params)
+        figures = {"sampling_delay_ns": params["sampling_delay_s"] * 1e9}
+        figures.update(bandwidth_figures(loop_points(params, table), model.curves_of(params)))
+        figures.update(spur_figures(params, table))
+        figures.update(lock_figures(params_path, params, folder))
+        figures.update(noise.result())
     return figures
 
 

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import vco  # noqa: E402
-from nermash.bench import ngspice, processor_seconds  # noqa: E402
+from nermash import bench  # noqa: E402
+from nermash.bench import processor_seconds  # noqa: E402
 from nermash import spur, tuning  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import read_wave  # noqa: E402
@@ -267,7 +268,7 @@ def lock_deck(netlist_header, netlist, offset, capacitance, wave):
 
 def ngspice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    code, log, seconds = ngspice(folder, f"{name}.sp")
+    code, log, seconds = bench.ngspice(folder, f"{name}.sp")
     print(f"cpu_{name}_s = {seconds:.1f}")
     (folder / f"{name}.log").write_text(log)
     if code != 0 or re.search(r"(?im)^\s*(error|fatal)", log):

@@ -10,6 +10,7 @@ import resource
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -54,8 +55,12 @@ def processor_seconds():
 # cores. Each simulator process first takes one of as many lock files as the machine has cores, in a folder
 # that every bench of the project shares, and waits while all are taken. A process that ends, or dies,
 # leaves its lock file free.
+#
+# The loop bench sets the length of CI, so its processes claim first: while one of them waits, it keeps a
+# locked file first-* in the folder, and no other process takes a core that comes free.
 CORES_DIR = Path(__file__).resolve().parents[1] / "build" / "cores"
 CORE_POLL = 0.25             # seconds between looks at the lock files while every core is taken
+CLAIM = {"first": False}     # set by a bench whose simulators claim first
 
 
 def core_count():
@@ -63,27 +68,70 @@ def core_count():
     return len(os.sched_getaffinity(0))
 
 
+def _take(folder, count):
+    """(index, locked handle) of a free core, or None."""
+    for index in range(count):
+        handle = open(folder / f"core{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return index, handle
+    return None
+
+
+def first_waiting(folder):
+    """Whether a process that claims first is waiting; a mark whose process has died is removed."""
+    for path in Path(folder).glob("first-*"):
+        try:
+            handle = open(path)
+        except FileNotFoundError:
+            continue
+        with handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return True
+            path.unlink(missing_ok=True)
+    return False
+
+
+def _mark(folder):
+    """A locked file first-* that says a process claiming first waits; it is locked before it is named."""
+    handle = tempfile.NamedTemporaryFile("w", dir=folder, prefix="wait-", delete=False)
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    path = Path(folder) / f"first-{os.getpid()}-{threading.get_ident()}"
+    os.rename(handle.name, path)
+    return handle, path
+
+
 @contextlib.contextmanager
-def core(folder=None, count=None):
+def core(folder=None, count=None, first=None):
     """Hold one of the machine's cores for a simulator process; yields the core's index."""
     folder = Path(folder or os.environ.get("NERMASH_CORES_DIR") or CORES_DIR)
     count = count or core_count()
+    first = CLAIM["first"] if first is None else first
     folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(count):
-            handle = open(folder / f"core{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(CORE_POLL)
+    mark = None
+    try:
+        while True:
+            taken = _take(folder, count) if first or not first_waiting(folder) else None
+            if taken:
+                break
+            if first and mark is None:
+                mark = _mark(folder)
+            time.sleep(CORE_POLL)
+    finally:
+        if mark is not None:
+            mark[1].unlink(missing_ok=True)
+            mark[0].close()
+    index, handle = taken
+    try:
+        yield index
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 NGSPICE = ("ngspice", "-b")

@@ -397,6 +397,7 @@ class Filter:
         caps = np.array([params["c2"], params["c1"], params["c3"]])
         self.root = np.sqrt(caps)
         self.modes = {}
+        self.terms = {}
         self.g1 = 1 / params["r1"]
         self.g3 = 1 / params["r3"]
         self.g_switch = 1 / params["force_switch_ohm"]
@@ -419,15 +420,15 @@ class Filter:
 
     def _terms(self, force, leak):
         """Per mode k: lambda_k, the rows of Q^T C^(1/2) and Q^T C^(-1/2) u's two inputs, and C^(-1/2) Q."""
-        key = (force, leak, "terms")
-        if key not in self.modes:
+        key = (force, leak)
+        if key not in self.terms:
             lam, q = self._modes(force, leak)
             root = self.root
             into = [[float(q[j, k] * root[j]) for j in range(3)] for k in range(3)]
             inputs = [(float(q[0, k] / root[0]), float(q[1, k] / root[1])) for k in range(3)]
             out = [[float(q[i, k] / root[i]) for k in range(3)] for i in range(3)]
-            self.modes[key] = ([float(value) for value in lam], into, inputs, out)
-        return self.modes[key]
+            self.terms[key] = ([float(value) for value in lam], into, inputs, out)
+        return self.terms[key]
 
     def step(self, state, h, current, force, leak=0.0):
         # The same propagation as above, written out for three nodes in floats: numpy's call overhead on

@@ -78,3 +78,32 @@ def test_ngspice_takes_a_core_of_the_shared_folder(tmp_path, monkeypatch):
     runner.join(timeout=10)
     code, output, seconds = found["result"]
     assert code == 0 and output.strip() == "ran deck.sp" and seconds >= 0
+
+
+def test_a_first_claim_takes_the_freed_core_before_an_earlier_waiter(tmp_path):
+    order = []
+
+    def wait(first):
+        with bench.core(tmp_path, 1, first=first):
+            order.append("first" if first else "other")
+
+    with bench.core(tmp_path, 1):
+        other = threading.Thread(target=wait, args=(False,))
+        other.start()
+        time.sleep(2 * bench.CORE_POLL)
+        claim = threading.Thread(target=wait, args=(True,))
+        claim.start()
+        time.sleep(2 * bench.CORE_POLL)
+        assert bench.first_waiting(tmp_path)
+    claim.join(timeout=10)
+    other.join(timeout=10)
+    assert order == ["first", "other"]
+    assert not list(tmp_path.glob("first-*"))
+
+
+def test_a_mark_left_by_a_dead_process_is_removed(tmp_path):
+    (tmp_path / "first-999999-1").write_text("")
+    assert not bench.first_waiting(tmp_path)
+    assert not (tmp_path / "first-999999-1").exists()
+    with bench.core(tmp_path, 1) as index:
+        assert index == 0
