@@ -571,24 +571,35 @@ def start_figures(results):
     return figures | {"start_failures": failures, "start_error_pct": worst * 100}
 
 
-def fit_oscillator(folder, env, start, params, n_int, frac):
-    """Open-loop transistor runs at the model stage's preset, and the band's gain from its measured curve."""
-    target = (n_int + frac / 2**24) / T_REF
-    slope = curve_slope(params, start["band"], start["vtune"])
-    if not slope > 0:
-        raise LoopFailure(f"the band's measured gain is {slope / 1e6:.1f} MHz/V; its sign or size is wrong")
-    found = open_loop(folder, env, start, n_int, frac, tstop=T_FIT, settled=T_RELEASE)
-    seconds, runs = found["seconds"], 1
-    if abs(found["frequency"] - target) > PRESET_LIMIT:
-        start = start | {"vtune": start["vtune"] + (target - found["frequency"]) / slope}
-        found = open_loop(folder, env, start, n_int, frac, tstop=T_FIT, settled=T_RELEASE)
-        seconds, runs = seconds + found["seconds"], 2
+def fitted(found, start, slope, target, seconds, runs):
+    """The oscillator and divider fitted to one open-loop run at start's vtune."""
     delay = found["div_delay"] - 60e-12
     if not delay > 0:
         raise LoopFailure(f"the divider delay of {found['div_delay'] * 1e12:.0f} ps leaves nothing for the model")
     return {"vtune": start["vtune"], "frequency": found["frequency"], "slope": slope, "delay": delay,
             "divider": found["divider"], "ref_path": found["ref_delay"], "seconds": seconds, "runs": runs,
             "target": target, "varactor": start["varactor"]}
+
+
+def fit_oscillator(folder, env, start, params, n_int, frac):
+    """An open-loop transistor run at the model stage's preset, and the band's gain from its measured curve."""
+    target = (n_int + frac / 2**24) / T_REF
+    slope = curve_slope(params, start["band"], start["vtune"])
+    if not slope > 0:
+        raise LoopFailure(f"the band's measured gain is {slope / 1e6:.1f} MHz/V; its sign or size is wrong")
+    found = open_loop(folder, env, start, n_int, frac, tstop=T_FIT, settled=T_RELEASE)
+    return fitted(found, start, slope, target, found["seconds"], 1)
+
+
+def refit(folder, env, start, fit, n_int, frac):
+    """The fit again from a second open-loop run at the vtune that the first puts on target, when the first
+    lies more than PRESET_LIMIT off; otherwise the first fit. The ten transistor cycles start from it.
+    """
+    if abs(fit["frequency"] - fit["target"]) <= PRESET_LIMIT:
+        return fit
+    start = start | {"vtune": fit["vtune"] + (fit["target"] - fit["frequency"]) / fit["slope"]}
+    found = open_loop(folder, env, start, n_int, frac, tstop=T_FIT, settled=T_RELEASE)
+    return fitted(found, start, fit["slope"], fit["target"], fit["seconds"] + found["seconds"], 2)
 
 
 def reference_for(divider, ref_path, after, step):
@@ -612,12 +623,13 @@ def two_run(folder, env, params, start, fit, n_int=N_INT, frac=FRAC):
     ratio = n_int + frac / 2**24
     figures = {"preset_band": start["band"], "preset_icp_code": start["icp"], "kvco_fit_mhz_per_v": fit["slope"] / 1e6,
                "preset_vtune_v": fit["vtune"], "preset_error_mhz": (fit["frequency"] - fit["target"]) / 1e6,
-               "open_loop_runs": fit["runs"], "div_delay_ps": fit["delay"] * 1e12}
+               "div_delay_ps": fit["delay"] * 1e12}
     length = model_settling(params, start, ratio)
     lock_vtune = fit["vtune"] + (fit["target"] - fit["frequency"]) / fit["slope"]
     settle_start = start | {"vtune": lock_vtune}
 
-    # settling run: transistors up to vtune, fitted oscillator and divider beyond it
+    # Settling run: transistors up to vtune, fitted oscillator and divider beyond it. It takes the first fit, a
+    # line through the measured point whichever side of the target that lies, so it never waits for a second.
     def settling():
         modelled = open_loop(run_folder(folder, "open_model"), env, settle_start, n_int, frac, tstop=T_FIT, fit=fit)
         ref_delay, release = reference_for(modelled["divider"], modelled["ref_delay"], T_RELEASE, PHASE_STEP)
@@ -627,13 +639,14 @@ def two_run(folder, env, params, start, fit, n_int=N_INT, frac=FRAC):
         return {"path": path, "release": release, "seconds": seconds + modelled["seconds"],
                 "reversals": reversals + modelled["reversals"]}
 
-    # ten cycles on transistors, started in lock with the same step
+    # ten cycles on transistors, started in lock with the same step, from a second fit where the first is far off
     def cycles():
-        ref_delay, release = reference_for(fit["divider"], fit["ref_path"], T_RELEASE, PHASE_STEP)
-        path = deck(run_folder(folder, "cycles"), env, start | {"vtune": fit["vtune"]}, release, ref_delay,
-                    fit["vtune"], release + SHORT_CYCLES * T_REF, n_int, frac)
+        near = refit(run_folder(folder, "fit"), env, start, fit, n_int, frac)
+        ref_delay, release = reference_for(near["divider"], near["ref_path"], T_RELEASE, PHASE_STEP)
+        path = deck(run_folder(folder, "cycles"), env, start | {"vtune": near["vtune"]}, release, ref_delay,
+                    near["vtune"], release + SHORT_CYCLES * T_REF, n_int, frac)
         seconds, reversals = simulate(path)
-        return {"path": path, "release": release, "seconds": seconds, "reversals": reversals}
+        return {"path": path, "release": release, "seconds": seconds, "reversals": reversals, "fit": near}
 
     runs = side_by_side({"settling": settling, "cycles": cycles})
     settled, short = runs["settling"], runs["cycles"]
@@ -655,11 +668,14 @@ def two_run(folder, env, params, start, fit, n_int=N_INT, frac=FRAC):
 
     return (figures | {"settle_run_us": length * 1e6} | lock | {"settle_time_reversals": settled["reversals"]}
             | compared | signs | {"cosim_time_reversals": short["reversals"]}
-            | {"cpu_settle_s": settled["seconds"], "cpu_transistor_s": fit["seconds"] + short["seconds"]})
+            | {"open_loop_runs": short["fit"]["runs"],
+               "cycles_preset_error_mhz": (short["fit"]["frequency"] - short["fit"]["target"]) / 1e6}
+            | {"cpu_settle_s": settled["seconds"], "cpu_transistor_s": short["fit"]["seconds"] + short["seconds"]})
 
 
 def whole(folder, env, params, start, fit, n_int=N_INT, frac=FRAC):
     ratio = n_int + frac / 2**24
+    fit = refit(run_folder(folder, "fit"), env, start, fit, n_int, frac)
     length = model_settling(params, start, ratio)
     ref_delay, release = reference_for(fit["divider"], fit["ref_path"], T_RELEASE, PHASE_STEP)
     path = deck(run_folder(folder, "whole"), env, start | {"vtune": fit["vtune"]}, release, ref_delay, fit["vtune"],

@@ -132,6 +132,23 @@ a quarter of the device load; it stays, because the settling run keeps every blo
 on transistors. So the run's cost follows the devices that it keeps and the points that their edges need. The maximum step of
 section 2.4 is the only solver setting that was tried on it.
 
+### 2.8 Solver tolerances of the settling run, not taken
+
+The settling deck of the tt run of CI at commit 79c7df9 (run G of doc/notes/ci_time.md) was cut to its first
+320 ns and run four times side by side on an otherwise idle machine, each copy with other options added to its
+solver line and `rusage all` after the run.
+
+| Options added to the solver line | Accepted points | Rejected points | Newton iterations | Processor s |
+|----------------------------------|-----------------|-----------------|-------------------|-------------|
+| none, the deck as CI ran it      | 10 089          | 2 651           | 45 072            | 135.4       |
+| abstol=1e-10 vntol=1e-5          | 10 098          | 2 635           | 43 140            | 131.7       |
+| trtol=10                         | 10 089          | 2 651           | 45 072            | 138.2       |
+| all three                        | 10 098          | 2 635           | 43 140            | 132.6       |
+
+trtol does not move a single time point, so the steps are set by the maximum step and the breakpoints of the
+switching edges, not by the truncation error. abstol a hundred times and vntol ten times looser save 4 % of the Newton
+iterations and 3 % of the time, so the deck keeps the kit's defaults.
+
 ## 3 Before and after at tt
 
 The before run is `signoff sim signoff/nermash.toml loop --corner tt --samples 0` on an export of commit a58ef71,
