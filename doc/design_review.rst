@@ -323,6 +323,9 @@ A reading of the plan to bring CI's processor time down found the cases below be
      - Each concurrent run has a folder of its own, and its processor time is read from its own child process.
      - The loop bench's runs (start_low, start_high, fit, open_model, settling, cycles), each in a folder of its own
        with its processor time printed as cpu_<run>_s, the loop rows at every corner, and tests/test_loop_runs.py.
+       Every ngspice process of the benches now starts through one runner, nermash/bench.py ngspice, which reads
+       the time from wait4 on that process and holds one of the machine's cores while it runs
+       (tests/test_cores.py).
    * - DR-20
      - The faults kept a floor that the other levers could not lower. bleed_into_dummy reran the whole pump bench at
        every corner (about 8 minutes at each), lf_r1_short the model bench (about 12 at fast), and the drawn cell's

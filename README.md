@@ -21,10 +21,10 @@ ref_clk ---> [APB registers, sequencer, band search, lock detector, icp table]  
 
 ## 2 Results
 
-The table below holds the figures of `.ci/run` in a fresh clone of commit b6c390c with an empty HOME and nothing
+The table below holds the figures of `.ci/run` in a fresh clone of commit 110e5f7 with an empty HOME and nothing
 beside it. It ended SIGNOFF OPEN, with only the rows of the logic's flow failing, which are listed in
-`signoff/pending`, and the three planted faults caught. The run took 3050 s of wall time (50.8 minutes) and 17 439
-processor seconds (290.6 minutes) on 8 cores of a machine on which the same CI of an earlier commit took 2.13 times
+`signoff/pending`, and the three planted faults caught. The run took 2820 s of wall time (47.0 minutes) and 16 832
+processor seconds (280.5 minutes) on 8 cores of a machine on which the same CI of an earlier commit took 2.13 times
 the processor time that it took on another (doc/notes/ci_time.md). Every transistor figure comes from the schematic
 netlists with estimated wire loads (the drawn div23_first is judged in its own configuration and not yet simulated
 in the loop), and every model figure from the phase-domain model fed by block simulations that the same bench ran
@@ -55,14 +55,14 @@ at that corner. The source column says which.
 | model: least phase margin (°)                                 | model     | ≥ 55         | 63.3    | 63.1    | 62.8    |
 | model: jitter 10 kHz to 40 MHz, estimate (ps rms)             | model     | ≤ 1.5        | 1.18    | 1.29    | 1.23    |
 | model: worst fractional spur, stretch row (dBc)               | model     | ≤ -45        | -60.1   | -61.8   | -57.9   |
-| loop: lock error, quantization phase removed (ps)             | schematic | ≤ 20         | 3.2     | 2.4     | 2.1     |
+| loop: lock error, quantization phase removed (ps)             | schematic | ≤ 20         | 3.2     | 2.4     | 2.2     |
 | loop: divider count errors, ten cycles on transistors         | schematic | 0            | 0       | 0       | 0       |
 | loop: cycles whose pump charge has the wrong sign             | schematic | 0            | 0       | 0       | 0       |
 | loop: co-simulation time reversals, settling and ten-cycle runs | schematic |            | 0, 0    | 0, 0    | 0, 0    |
 | loop: starts at 2.925 and 3.075 GHz that fail                 | schematic | 0            | 0       | 0       | 0       |
 | loop: solver retries of its transistor runs                   | schematic |              | 4       | 0       | 0       |
-| loop: settling time, model against transistors (%)            | both      | ≤ 20         | 0.1     | 12.0    | 3.4     |
-| loop: overshoot, model against transistors (%)                | both      | ≤ 20         | 4.0     | 2.7     | 0.7     |
+| loop: settling time, model against transistors (%)            | both      | ≤ 20         | 0.1     | 12.0    | 5.6     |
+| loop: overshoot, model against transistors (%)                | both      | ≤ 20         | 4.0     | 2.7     | 0.1     |
 | logic: failed cases of 22, unknown outputs, modulator mismatches | model  | 0            | 0, 0, 0 |         |         |
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 2.1 to 4.0
@@ -77,8 +77,9 @@ the next solver of a fixed list, and the bench prints the count (solver_retries)
 starts with the fit run, and then the settling run beside the ten cycles each run as separate ngspice processes,
 one thread each and at most three at a time, each in its own folder and with its own processor time
 (doc/notes/ci_time_loop.md). The processor time of each bench run is printed at the end of `make test`. In that run
-the loop bench took 2114, 1938 and 2282 processor seconds at tt, slow and fast, of which its settling runs took 978,
-1009 and 867, and the model bench took 460, 469 and 491.
+the loop bench took 2105, 1937 and 2272 processor seconds at tt, slow and fast, of which its settling runs took 1038,
+1023 and 954, and the model bench took 457, 460 and 528. The settling run takes the first fit run's oscillator, and a
+second fit run, where the first lies more than 2 MHz off (at fast), serves the ten cycles alone.
 
 Figure 1 shows the settling run at tt with the model's response to the same step, figure 2 the tuning curves at tt,
 and figure 3 the phase noise at tt by source, an estimate from the oscillator's impulse sensitivity and the devices'
@@ -100,7 +101,7 @@ Two commands serve the project. Both need the tools listed in section 5 and the 
 | Command     | What it does |
 |-------------|--------------|
 | `make run`  | Runs the locked loop at the typical corner through the sign-off command and draws its lock transient, with the model's curve, in `doc/lock_transient.png`. It draws the plot whenever the bench left its settling run, whatever rows are still open, and fails when a simulation fails. |
-| `make test` | Builds the netlists, the layout of div23_first and the modulator model, runs the measurement tests, then `signoff run` whole on `signoff/div23_first.toml` and `signoff/nermash.toml` side by side, and prints each bench run's processor time with their sum and `signoff/pending`. `.ci/run` calls it, and prints the core count, the wall time and its whole processor time. |
+| `make test` | Builds the netlists, the layout of div23_first and the modulator model, runs the measurement tests, then `signoff run` whole on `signoff/div23_first.toml` (on two of the command's slots) and `signoff/nermash.toml` side by side, with every simulator of both on one of the machine's cores at a time (`nermash/bench.py`), and prints each bench run's processor time with their sum and `signoff/pending`. `.ci/run` calls it, and prints the core count, the wall time and its whole processor time. |
 
 Benches can be run one at a time while designing, for example `make vco CORNER=slow`, which calls
 `signoff sim signoff/nermash.toml vco --corner slow`. `make model` runs the phase-domain model with its block
@@ -133,7 +134,7 @@ The folders of the repository are listed below.
 | `rtl/`               | Control logic (`pll_ctrl` and its parts, `nermash_pkg`), modulator (`mash111`), divider control (`divctl`), the top `nermash_logic` and the d_cosim wrapper |
 | `layout/`            | The layout script of div23_first (`make layout`) and the script that draws its picture (`make layout-png`) |
 | `benches/`           | One bench a file, run by `signoff`; `loop.py` serves the model and loop benches, and `benches/logic/` holds the cocotb cases |
-| `nermash/`           | The phase-domain model, the phase-noise arithmetic, the measurements used by the benches, and a bit-exact copy of the modulator |
+| `nermash/`           | The phase-domain model, the phase-noise arithmetic, the measurements used by the benches, the runner that gives each of their simulators one of the machine's cores, and a bit-exact copy of the modulator |
 | `tests/`             | pytest tests of the model and the measurements; `tests/cases/` holds inputs the project wrote, `tests/faults/` the planted faults |
 | `doc/`               | Design review, control logic, design notes (one a failure or a block, with the crossings in `doc/notes/crossings.md`) |
 
@@ -144,7 +145,8 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| CI took 50.8 minutes of wall time and 290.6 processor minutes on 8 cores, against the 45 minutes and 150 processor minutes aimed at, so that on 2 cores of that machine it would need at least about 145 minutes, past the 120 that CI has. The same CI of commit dc61046 took 2.13 times as much processor time on that machine as on another (32.3 minutes and 155.6 processor minutes there). The loop bench takes 37 % of the processor time, most of it in its settling run of about 1000 s at each corner, and the sign-off command starts it 15 minutes into the rows' check. | CI run of commit b6c390c; doc/notes/ci_time.md |
+| CI took 47.0 minutes of wall time and 280.5 processor minutes on 8 cores, against the 45 minutes and 150 processor minutes aimed at. On the same machine CI of commit dc61046 took 2.13 times the processor time that it took on another. The loop bench takes 38 % of the processor time, most of it in its settling run of about 1000 s at each corner, and the sign-off command starts it 15 minutes into the rows' check. Every simulator of the benches now holds one of the machine's cores, so a machine of 2 cores runs two at a time. | CI run of commit 110e5f7; doc/notes/ci_time.md, signoff/pending (ci_time) |
+| Under `signoff sim ... pump --corner tt`, 3 of the 10 mismatch samples, which CI runs at slow, stop at the start of the pump bench's oscillator run. | doc/notes/pump_tt_samples.md |
 | The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. An amplitude loop on the tank is not built. | doc/notes/crossings_osc.md, signoff/pending (tank_swing_aim) |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V. | doc/notes/crossings_osc.md |
 | The crossover spans 0.744 to 1.276 MHz over every band and corner, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, because Kvco and the pump current times R1 move together over the corners and the table follows the output frequency only. | doc/notes/model.md section 9, signoff/pending (bandwidth_aim) |

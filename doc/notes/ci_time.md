@@ -35,6 +35,17 @@ fresh-clone run of a58ef71 as it was recorded then, with its processor seconds b
 | C   | dc61046 | 8 cores, AMD EPYC at 2.0 GHz     | 3881 s (64.7 min) | 19 847 s (330.8 min)   | 19 623 s          |
 | D   | b6c390c | 8 cores, the machine of run C    | 3050 s (50.8 min) | 17 439 s (290.6 min)   | 17 252 s          |
 | E   | 9cfac04 | 8 cores, the machine of run C    | 3117 s (52.0 min) | 17 659 s (294.3 min)   | 17 480 s          |
+| F   | d215cd4 | 8 cores, the machine of run C    | 2828 s (47.1 min) | 15 188 s (253.1 min)   | 14 999 s, failed  |
+| G   | 79c7df9 | 8 cores, the machine of run C    | 3260 s (54.3 min) | 17 691 s (294.8 min)   | 17 507 s          |
+| H   | 110e5f7 | 8 cores, the machine of run C    | 2820 s (47.0 min) | 16 832 s (280.5 min)   | 16 629 s          |
+
+Run F failed: after the change to one ngspice runner, the pump bench's own function of that name called itself, so
+the pump and bleed benches and the bleed_into_dummy fault gave no figure; commit 79c7df9 mended it, and the other
+figures of F equal G's. Runs G and H are green, and every row figure of both equals D's at every corner, sample and
+crossing, except the three loop rows at fast that the settling run's first fit moves in H (doc/notes/ci_time_loop.md,
+section 2.9). In G the three settling runs took 1215, 1255 and 1210 processor seconds against 984, 968 and 874 in F
+and 1038, 1023 and 954 in H, on the same decks at tt and slow, so the loop bench's time in CI moves by a quarter
+from run to run on this machine for reasons outside the decks.
 
 Run E differs from D in documents only; it took 2.2 % more wall time and 1.3 % more processor time than D, with every
 row figure the same, a measure of the spread of one machine from run to run. Runs B and C are the same commit, and C
@@ -49,25 +60,25 @@ s for the oscillator's tuning and 92.9 s against 117.8 s for the pulsed pump).
 ## 3 Processor seconds by bench
 
 The table below gives the processor seconds of each bench, summed over its runs, from the figures that the runs
-printed (run A from its record, C and D from build/bench_seconds.txt of the run). Run B kept only its total and the
+printed (run A from its record, C, D and H from build/bench_seconds.txt of the run). Run B kept only its total and the
 loop bench's runs (1093.7, 1017.7 and 1219.0 s at tt, slow and fast).
 
-| Bench                         | Runs | A, a58ef71 | C, dc61046 | D, b6c390c |
-|-------------------------------|------|------------|------------|------------|
-| loop                          | 3    | 5247       | 6862       | 6333       |
-| pump                          | 13   | 4880       | 2050       | 1932       |
-| dcc                           | 14   | 1650       | 1787       | 1640       |
-| vco                           | 3    | 849        | 1732       | 1605       |
-| model                         | 3    | 1790       | 1851       | 1419       |
-| div23_first                   | 3    | about 780  | 1478       | 847        |
-| mmd                           | 2    | 945 with power and logic | 606 | 612  |
-| power                         | 1    |            | 601        | 549        |
-| logic                         | 1    |            | 398        | 277        |
-| bleed                         | 3    | no bench   | 277        | 312        |
-| fault lf_r1_short (model)     | 3    | 4120 for the three faults | 1386 | 1233 |
-| fault bleed_into_dummy        | 3    | (pump bench) | 257      | 244        |
-| fault logic_search_direction (logic) | 1 |          | 337        | 246        |
-| All bench runs                | 53   | about 20 260 | 19 623   | 17 252     |
+| Bench                         | Runs | A, a58ef71 | C, dc61046 | D, b6c390c | H, 110e5f7 |
+|-------------------------------|------|------------|------------|------------|------------|
+| loop                          | 3    | 5247       | 6862       | 6333       | 6314 |
+| pump                          | 13   | 4880       | 2050       | 1932       | 1776 |
+| dcc                           | 14   | 1650       | 1787       | 1640       | 1397 |
+| vco                           | 3    | 849        | 1732       | 1605       | 1380 |
+| model                         | 3    | 1790       | 1851       | 1419       | 1445 |
+| div23_first                   | 3    | about 780  | 1478       | 847        | 806 |
+| mmd                           | 2    | 945 with power and logic | 606 | 612  | 559 |
+| power                         | 1    |            | 601        | 549        | 500 |
+| logic                         | 1    |            | 398        | 277        | 256 |
+| bleed                         | 3    | no bench   | 277        | 312        | 275 |
+| fault lf_r1_short (model)     | 3    | 4120 for the three faults | 1386 | 1233 | 1374 |
+| fault bleed_into_dummy        | 3    | (pump bench) | 257      | 244        | 282 |
+| fault logic_search_direction (logic) | 1 |          | 337        | 246        | 264 |
+| All bench runs                | 53   | about 20 260 | 19 623   | 17 252     | 16 629 |
 
 Runs A and C/D were taken on different machines, so a bench's figures in column A and in columns C and D are not
 compared here; its own note compares it on one machine. Between C and D, the model bench and the lf_r1_short fault
@@ -97,7 +108,50 @@ Three changes followed run C. None changes a deck that a row is measured on.
    listed clock counts, so no higher clock can change it. At slow, where the extracted cell miscounts at 3.075 GHz,
    the bench runs that clock alone: 52.8 processor seconds against 581.5, with the same figures.
 
-## 5 What the aim still misses
+## 5 Changes after run E
+
+1. **One core for each simulator.** The sign-off command gives each bench run one of the machine's cores, but the
+   model and loop benches ran up to three ngspice processes on theirs, the logic bench three Icarus processes, and
+   `make test` ran the drawn cell's configuration beside the synthesizer's with all the machine's cores each, so a
+   run of CI could start more simulators than the machine has cores. That costs both processor and wall time. The
+   detector deck of the model stage, run N times side by side with nothing else on the machine, gave:
+
+   | Copies at once | Processor s a copy | Wall s a copy |
+   |----------------|--------------------|---------------|
+   | 1              | 15.7               | 15.7          |
+   | 4              | 19.0               | 19.1          |
+   | 8              | 20.6               | 20.7          |
+   | 12             | 25.0               | 36.1          |
+   | 16             | 27.5               | 54.3          |
+
+   Sixteen copies at once on 8 cores took 54 s, where two rounds of eight take 41 s, and a third more processor
+   time a copy. Every simulator process of the benches now first takes one of as many lock files as the machine has
+   cores, in build/cores, and waits while all are taken (nermash/bench.py, `core`; tests/test_cores.py). One runner,
+   `bench.ngspice`, starts every ngspice process of the benches on such a core and reads its time from wait4; the
+   loop bench starts its processes through it with a launch of its own that keeps the bench's stop. The drawn
+   cell's configuration runs on two of the sign-off command's slots. On 8 cores this changed the processor time
+   little (runs G and H against D); its purpose is a smaller machine, where the sign-off command runs as many benches
+   as there are cores and the model and loop benches would each have run three simulators on one.
+2. **The loop bench claims first.** It sets the length of CI, so its simulators take the next core that comes free
+   before any other waiting simulator (a locked file first-* in build/cores while one waits). Its block stage at tt
+   took 157 s of wall time in run G against 284 s in run F.
+3. **The model's noise runs beside its sweeps.** The noise runs go on in a thread beside the model's bandwidth
+   points, spur sweep and lock cases. The model bench at tt alone gave the same rows and took 3 min 40 s of wall time
+   against 4 min 4 s, with a pump run beside it for its first two minutes.
+4. **The settling run from the first fit** (doc/notes/ci_time_loop.md, section 2.9): at fast the settling run no
+   longer waits for the second fit run. In run H the rows took 2234 s against 2629 s in G and 2440 s in D.
+
+Solver tolerances of the settling run were also tried and not taken (doc/notes/ci_time_loop.md, section 2.8).
+
+## 6 What the aim still misses
+
+Run H took 280.5 processor minutes against the 150 aimed at and 47.0 minutes of wall time against the 45 aimed at,
+on 8 cores of the machine of run C. Both aims stay open, and the row ci_time in signoff/pending says so. The loop
+bench began 915 s into the rows' check, after the vco, model, pump, dcc and power runs that come before its rows in
+the locked limits, and its settling runs (about 1000 s each) then set the end of the rows' check; the planted faults
+took 480 s after it. The text below is the list as it stood after run D; its figures are run D's.
+
+
 
 Run D took 290.6 processor minutes against the 150 aimed at and 50.8 minutes of wall time against the 45 aimed at, on
 8 cores of the machine of run C. On 2 cores of that machine it would take at least about 145 minutes of wall time,

@@ -112,7 +112,8 @@ themselves are read less accurately, so the margin is kept.
 
 A second fit run is made only when the first is more than 2 MHz off its target, which keeps the ten transistor
 cycles within about 50 ps of drift from the reference. At tt the first run is 1.5 MHz off and no second run is
-made. The second run is kept for the corners where it is needed.
+made. The second run is kept for the corners where it is needed; since commit 110e5f7 it serves the ten cycles
+alone (section 2.9).
 
 ### 2.7 Where the settling run spends its time
 
@@ -148,6 +149,50 @@ solver line and `rusage all` after the run.
 trtol does not move a single time point, so the steps are set by the maximum step and the breakpoints of the
 switching edges, not by the truncation error. abstol a hundred times and vntol ten times looser save 4 % of the Newton
 iterations and 3 % of the time, so the deck keeps the kit's defaults.
+
+### 2.9 Settling run from the first fit, taken
+
+Where the first fit run lies more than 2 MHz off its target (at fast), the bench made a second one and only then
+started the settling run, so at fast the settling run, the longest of the bench, began one fit run later than at
+tt and slow. The settling run replaces the oscillator by a line through the measured point with the gain of the
+band's measured curve, and the line holds whichever side of the target that point lies. Only the ten transistor
+cycles need a start near lock, to keep them within about 50 ps of drift. So the settling run now takes the first
+fit, and the second fit run, where one is needed, runs before the ten cycles beside the settling run. The figure
+preset_error_mhz is now the first fit's error, which the settling run's model starts from; cycles_preset_error_mhz
+is the error of the fit that the ten cycles start from, and open_loop_runs counts both fit runs as before.
+
+The before run is the fast corner of run G of doc/notes/ci_time.md (commit 79c7df9, inside CI); the after run is
+`signoff sim signoff/nermash.toml loop --corner fast` on the code of commit 110e5f7, with nothing else running. The
+tolerances are those of section 3. All figures come from the schematic.
+
+| Figure                                   | Row             | Before   | After    | Difference | Tolerance |
+|------------------------------------------|-----------------|----------|----------|------------|-----------|
+| start_failures                           | loop_start      | 0        | 0        | 0          | 0         |
+| start_error_pct                          | loop_start      | 0.1415   | 0.1415   | 0          | 0.1       |
+| preset_error_mhz (fit of the settling run) |               | -0.061   | 2.877    | first fit  |           |
+| cycles_preset_error_mhz                  |                 | not printed | -0.061 | the same fit as before | 0.2 |
+| open_loop_runs                           |                 | 2        | 2        | 0          | 0         |
+| div_delay_ps                             |                 | 183.60   | 183.64   | +0.04      | 1         |
+| lock_error_ps                            | lock, lock_tt   | 2.09     | 2.16     | +0.07      | 1         |
+| initial_error_ps                         |                 | 480.5    | 481.2    | +0.7       | 10        |
+| settle_transistor_us                     | model_settling  | 1.267    | 1.297    | +0.030     | 0.07      |
+| settle_model_us                          | model_settling  | 1.224    | 1.224    | 0          | 0.07      |
+| settle_error_pct                         | model_settling  | 3.41     | 5.64     | +2.22      | 3         |
+| overshoot_transistor_pct                 | model_overshoot | 11.80    | 11.72    | -0.08      | 0.4       |
+| overshoot_model_pct                      | model_overshoot | 11.71    | 11.71    | 0          | 0.4       |
+| overshoot_error_pct                      | model_overshoot | 0.71     | 0.07     | -0.64      | 3         |
+| count_errors (of 8 periods)              | loop_count      | 0        | 0        | 0          | 0         |
+| wrong_sign (of 8 cycles)                 | loop_sign       | 0        | 0        | 0          | 0         |
+| sign_zero_shift_ps                       | loop_sign       | 82.4     | 83.1     | +0.6       | 10        |
+| settle_time_reversals, cosim_time_reversals, solver_retries | | 0, 0, 0 | 0, 0, 0 | 0          | printed   |
+
+Every figure stays inside its tolerance. The settling run's fitted line now passes through a point 32 mV from lock
+(2.88 MHz at 88.9 MHz/V) instead of through lock itself; the settling time on transistors moves by 0.03 µs, less
+than half its tolerance, and settle_error_pct by 2.2 points, inside the 3 points of a pure change of time step
+(section 2.4). The ten cycles ran from the same fit as before and gave the same count and sign. The bench's
+processor seconds were 2025 after against 2600 before, but the before run had the rest of CI beside it, so the two
+are not compared; in the after run the settling run began 8 s after the first fit, and the loop stage took 1000 s of
+wall time.
 
 ## 3 Before and after at tt
 
