@@ -18,9 +18,19 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL        := rtl/mash111.sv rtl/divctl.sv rtl/mod_cosim.sv
 
-.PHONY: all netlists layout layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic loop-timing run plots test pytest signoff clean
+.PHONY: all packages netlists layout layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic loop-timing run plots test pytest signoff clean
 
-all: netlists rtl layout
+all: packages netlists rtl layout
+
+# ---- Python packages of the benches and tests, installed once behind a stamp ----
+PACKAGES := $(BUILD)/requirements.stamp
+
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@mkdir -p $(@D)
+	python3 -m pip install -q --disable-pip-version-check -r $<
+	@cp $< $@
 
 # ---- xschem netlists ----
 netlists: $(NETLISTS)
@@ -68,7 +78,7 @@ vco mmd dcc pump bleed lf power model loop: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic bench simulates no transistor corner
-logic:
+logic: packages
 	signoff sim $(CONFIG) $@
 
 # records the processor time that fixes the loop bench's form at each corner
@@ -97,7 +107,7 @@ plots: all
 	python3 benches/plot_noise.py $(BUILD)/signoff/nermash.sim.model/spec/model/tt/phase_noise.npz doc/phase_noise.png
 
 # ---- tests ----
-pytest:
+pytest: packages
 	python3 -m pytest -q tests
 
 signoff: all

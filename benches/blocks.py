@@ -65,7 +65,12 @@ BIAS_SHARE  = 0.9
 EN_RISE     = 1e-9
 
 # ---- runs ----
-RUNS_AT_ONCE = 3           # ngspice processes of measure at a time, one thread each
+# The tuning run, the longest block run, goes through the bands in two decks side by side, and the pulsed pump
+# in one deck for each code, so that the longest run of measure is about half as long. Every ngspice process
+# still waits for a free core of the machine (nermash/bench.py), so five at a time start no more simulators
+# than there are cores.
+RUNS_AT_ONCE  = 5          # ngspice processes of measure at a time, one thread each
+TUNING_HALVES = {"vco_low": range(0, 8), "vco_high": range(8, 16)}
 
 # ---- oscillator start ----
 TANK_L      = 1.2e-9       # coil_pi, both halves in series
@@ -244,15 +249,15 @@ def pulse_cases():
     return cases
 
 
-def pulse_deck(env):
-    """Detector and pump with the bleed on, cp_out held, the divider a fixed lag behind the reference."""
+def pulse_deck(env, code):
+    """Detector and pump with the bleed on, cp_out held, the divider a fixed lag behind the reference; one code."""
     lines = head("pump charge in pulsed operation", env, stdcells=True)
     lines += clock("ref", T_CLOCK)
     for index, lag in enumerate(PULSE_LAGS):
         lines += clock(f"div{index}", T_CLOCK + lag)
     meas = []
     start, stop = T_CLOCK - 2e-9 + PULSE_FROM * T_REF, T_CLOCK - 2e-9 + PULSE_TO * T_REF
-    for tag, code, lag, hold in pulse_cases():
+    for tag, _, lag, hold in [case for case in pulse_cases() if case[1] == code]:
         divider = f"div{PULSE_LAGS.index(lag)}"
         lines += [f"xpfd_{tag} vdd 0 ref {divider} one up_{tag} upb_{tag} dn_{tag} dnb_{tag} pfd",
                   f"xref_{tag} vdd 0 one icp_ref_{tag} pump_ref",
@@ -490,15 +495,17 @@ def vcomp_thresholds(table, vdd):
 # Oscillator bands, varactors and start
 # ============================================================================
 
-def tuning_deck(env, folder, next_stages=True):
-    """(plateaus, stop time, deck) of the vco bench's transient through every band."""
-    plateaus, bits, tune, stop = vco.schedule()
+def tuning_deck(env, folder, next_stages=True, bands=vco.BANDS, name="vco"):
+    """(plateaus, stop time, deck) of the vco bench's transient through the bands, its waveform in NAME_wave.txt."""
+    plateaus, bits, tune, stop = vco.schedule(bands=bands)
     text = vco.deck(env["header"], env["netlist"], Path(folder), bits, tune, stop, env["vdd"], next_stages)
-    return plateaus, stop, text
+    if "vco_wave.txt" not in text:
+        raise BlockError("the vco bench's deck no longer writes vco_wave.txt")
+    return plateaus, stop, text.replace("vco_wave.txt", f"{name}_wave.txt")
 
 
-def tuning_table(folder, stop):
-    table = read_table(Path(folder) / "vco_wave.txt", 10)
+def tuning_table(folder, stop, name="vco"):
+    table = read_table(Path(folder) / f"{name}_wave.txt", 10)
     if table[-1, 0] < 0.999 * stop:
         raise BlockError(f"tuning transient stopped at {table[-1, 0]:.3e} s of {stop:.3e} s")
     return table
@@ -511,10 +518,10 @@ def tuning_run(env, folder, next_stages=True):
     return plateaus, tuning_table(folder, stop), seconds
 
 
-def band_curves(plateaus, table):
+def band_curves(plateaus, table, bands=vco.BANDS):
     time, tank = table[:, 0], table[:, 1] - table[:, 2]
     curves = []
-    for band in vco.BANDS:
+    for band in bands:
         frequency = []
         for vtune in vco.VTUNE:
             (start, end), = [(s, e) for b, v, s, e in plateaus if b == band and v == vtune]
@@ -580,16 +587,18 @@ def measure(env, folder):
     folder = Path(folder)
     figures, parts = {}, {}
     vcomp_text, _ = vcomp_deck(env, folder)
-    plateaus, stop, vco_text = tuning_deck(env, folder, next_stages=False)
-    decks = {"pump_dc": pump_deck(env, folder), "pump_pulse": pulse_deck(env), "detector": detector_deck(env),
-             "filter_ac": filter_deck(env, folder), "vcomp": vcomp_text, "vco": vco_text,
-             "start": start_deck(env, folder)}
+    tuning = {name: tuning_deck(env, folder, False, bands, name) for name, bands in TUNING_HALVES.items()}
+    decks = {"pump_dc": pump_deck(env, folder), "detector": detector_deck(env),
+             "filter_ac": filter_deck(env, folder), "vcomp": vcomp_text, "start": start_deck(env, folder)}
+    decks |= {name: text for name, (_, _, text) in tuning.items()}
+    decks |= {f"pump_pulse_c{code}": pulse_deck(env, code) for code in PULSE_CODES}
     # longest first, so that the short runs fill in beside the oscillator's
-    order = ("vco", "pump_pulse", "vcomp", "detector", "pump_dc", "start", "filter_ac")
+    order = (*TUNING_HALVES, *(f"pump_pulse_c{code}" for code in PULSE_CODES), "vcomp", "detector", "pump_dc",
+             "start", "filter_ac")
     runs = side_by_side(folder, {name: decks[name] for name in order})
-    seconds = {"pump": runs["pump_dc"][1], "pulse": runs["pump_pulse"][1], "detector": runs["detector"][1],
-               "filter": runs["filter_ac"][1], "vcomp": runs["vcomp"][1], "vco": runs["vco"][1],
-               "start": runs["start"][1]}
+    seconds = {"pump": runs["pump_dc"][1], "pulse": sum(runs[f"pump_pulse_c{code}"][1] for code in PULSE_CODES),
+               "detector": runs["detector"][1], "filter": runs["filter_ac"][1], "vcomp": runs["vcomp"][1],
+               "vco": sum(runs[name][1] for name in TUNING_HALVES), "start": runs["start"][1]}
 
     # pump
     up, dn, bleed = pump_currents(pump_table(folder))
@@ -607,7 +616,7 @@ def measure(env, folder):
     figures["bleed_spread_pct"] = float(np.ptp(bleed[:, middle] / icp) / parts["bleed_fraction"] * 100)
 
     # pump in pulsed operation
-    log = runs["pump_pulse"][0]
+    log = "".join(runs[f"pump_pulse_c{code}"][0] for code in PULSE_CODES)
     pulsed = pulse_pump(pulse_charges(log), parts["icp_a"], parts["bleed_fraction"])
     parts.update(pulsed)
     for code in PULSE_CODES:
@@ -637,9 +646,13 @@ def measure(env, folder):
     figures.update({"vcomp_high_v": high, "vcomp_low_v": low, "bias_start_ns": bias_start * 1e9})
 
     # oscillator
-    table = tuning_table(folder, stop)
-    parts["curves"] = band_curves(plateaus, table)
-    parts["c_varactor"] = varactor_capacitance(plateaus, table)
+    parts["curves"] = []
+    for name, bands in TUNING_HALVES.items():
+        plateaus, stop, _ = tuning[name]
+        table = tuning_table(folder, stop, name)
+        parts["curves"] += band_curves(plateaus, table, bands)
+        if vco.STEP_BAND in bands:
+            parts["c_varactor"] = varactor_capacitance(plateaus, table)
     parts["c3"] = values["c3_drawn"] + parts["c_varactor"]
     figures.update({"c_varactor_pf": parts["c_varactor"] * 1e12, "c3_total_pf": parts["c3"] * 1e12})
     every = np.array([curve["frequency"] for curve in parts["curves"]])

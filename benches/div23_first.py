@@ -4,7 +4,6 @@
 # ============================================================================
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -141,9 +140,13 @@ def deck(header, netlist, folder, frequency, source_pp, stop, changes, tag):
     return "\n".join(lines) + "\n"
 
 
+SECONDS = {"ngspice": 0.0}   # processor seconds of the bench's ngspice processes
+
+
 def simulate(folder, text, tag, stop):
     (folder / f"{tag}.sp").write_text(text)
-    code, log, _ = ngspice(folder, f"{tag}.sp")
+    code, log, seconds = ngspice(folder, f"{tag}.sp")
+    SECONDS["ngspice"] += seconds
     (folder / f"{tag}.log").write_text(log)
     if code != 0:
         sys.exit(f"div23_first: ngspice exited with {code}, see {folder / (tag + '.log')}")
@@ -207,8 +210,6 @@ def main():
         sys.exit("div23_first: the cell is not in the netlist")
     cells = [subcircuit(NETLISTS / f"{name}.spice") for name in ("bias", "div23", "retime")]
     (folder / "cells.sp").write_text("".join(cells))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-
     if list(FREQUENCIES) != sorted(FREQUENCIES):
         sys.exit("div23_first: FREQUENCIES must rise, so that the scan can stop at the first miscount")
     results = {}
@@ -246,9 +247,7 @@ def main():
                       file=sys.stderr)
             break
 
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"div23_first: {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f} CPU s "
-          "in ngspice", file=sys.stderr)
+    print(f"div23_first: {SECONDS['ngspice']:.1f} CPU s in ngspice", file=sys.stderr)
 
     # ---- figures ----
     row = results[F_ROW]

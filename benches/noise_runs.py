@@ -6,6 +6,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -141,14 +142,26 @@ def oscillator_lines(band, vtune):
 # ============================================================================
 # Impulse sensitivity of the oscillator
 # ============================================================================
+# The kicks go into ISF_PARTS runs side by side, each from the same start, so that the longest noise run is
+# about half as long; each run pays its own start of T_FIRST.
+ISF_PARTS = 2
 
-def kick_times(period):
-    """One kick a slot, each a further 1/KICKS of a period into the cycle."""
-    return np.array([T_FIRST + k * (KICK_CYCLES + 1 / KICKS) * period for k in range(KICKS)])
+
+def kick_times(period, part=0):
+    """Kicks of one of the ISF_PARTS runs: one a slot, each a further 1/KICKS of a period into the cycle.
+
+    Part p takes kicks p * KICKS / ISF_PARTS onwards of the single run's sequence, moved forward by whole slots
+    so that its first kick falls at T_FIRST plus its phase, and the parts together hold every phase once.
+    """
+    count = KICKS // ISF_PARTS
+    first = part * count
+    return np.array([T_FIRST + (first / KICKS + k * (KICK_CYCLES + 1 / KICKS)) * period
+                     for k in range(count)])
 
 
-def isf_deck(env, band, vtune, period):
-    times = kick_times(period)
+def isf_deck(env, band, vtune, period, part=0):
+    times = kick_times(period, part)
+    name = isf_name(part)
     peak = 2 * KICK_Q / KICK_WIDTH
     points = ["0 0"]
     for start in times:
@@ -167,7 +180,7 @@ def isf_deck(env, band, vtune, period):
         "set num_threads=1",
         "set filetype=binary",
         f"tran {step:.4e} {stop:.5e} 0 {step:.4e}",
-        "write isf.raw v(tank_p) v(tank_n) v(xvco.base_p) v(xvco.base_n) v(div_p) v(div_n)",
+        f"write {name}.raw v(tank_p) v(tank_n) v(xvco.base_p) v(xvco.base_n) v(div_p) v(div_n)",
         "quit",
         ".endc",
         ".end",
@@ -175,22 +188,42 @@ def isf_deck(env, band, vtune, period):
     return "\n".join(lines) + "\n", times, stop
 
 
-def isf_measure(folder, env, band, vtune, period):
-    """Phase step per kicked charge (rad/C) on the PHASES grid, and the bias points there."""
-    text, kicks, stop = isf_deck(env, band, vtune, period)
-    seconds = simulate(folder, "isf", text)
-    data = raw.read(folder / "isf.raw")
+def isf_name(part):
+    return "isf" if part == 0 else f"isf_{part}"
+
+
+def isf_part(folder, env, band, vtune, period, part):
+    """(waveform, crossings, kicks, phases, steps, processor seconds) of one kick run."""
+    text, kicks, stop = isf_deck(env, band, vtune, period, part)
+    name = isf_name(part)
+    seconds = simulate(folder, name, text)
+    data = raw.read(folder / f"{name}.raw")
     time = data["time"]
     if time[-1] < stop * (1 - 1e-6):
-        raise NoiseFailure(f"isf run stopped at {time[-1]:.4g} s of {stop:.4g} s")
+        raise NoiseFailure(f"{name} run stopped at {time[-1]:.4g} s of {stop:.4g} s")
     tank = data["v(tank_p)"] - data["v(tank_n)"]
     crossings = tuning.crossings(time, tank)
-    if len(crossings) < KICKS * KICK_CYCLES:
-        raise NoiseFailure(f"the oscillator gave {len(crossings)} crossings; it did not start")
+    if len(crossings) < len(kicks) * KICK_CYCLES:
+        raise NoiseFailure(f"the oscillator of {name} gave {len(crossings)} crossings; it did not start")
+    phases, steps = noise.kick_response(crossings, kicks + KICK_WIDTH / 2, FIT_BEFORE, FIT_AFTER)
+    return data, crossings, kicks, phases, steps, seconds
 
-    # sensitivity from the kicks
-    centres = kicks + KICK_WIDTH / 2
-    phases, steps = noise.kick_response(crossings, centres, FIT_BEFORE, FIT_AFTER)
+
+def isf_measure(folder, env, band, vtune, period):
+    """Phase step per kicked charge (rad/C) on the PHASES grid, and the bias points there."""
+    if KICKS % ISF_PARTS:
+        raise NoiseFailure(f"{KICKS} kicks do not split into {ISF_PARTS} runs")
+    with ThreadPoolExecutor(max_workers=ISF_PARTS) as pool:
+        futures = [pool.submit(isf_part, folder, env, band, vtune, period, part) for part in range(ISF_PARTS)]
+    parts = [future.result() for future in futures]
+    data, crossings, kicks = parts[0][:3]
+    time = data["time"]
+    tank = data["v(tank_p)"] - data["v(tank_n)"]
+    seconds = sum(part[5] for part in parts)
+
+    # sensitivity from the kicks of every run
+    phases = np.concatenate([part[3] for part in parts])
+    steps = np.concatenate([part[4] for part in parts])
     coefficients = noise.fourier_fit(phases, steps / KICK_Q, HARMONICS)
     grid = 2 * np.pi * np.arange(PHASES) / PHASES
     isf = noise.fourier_value(coefficients, grid)

@@ -159,7 +159,7 @@ def tuning_schedule():
 def oscillator(folder, netlist_header, netlist, vdd):
     """Gain of the band of largest gain and the capacitance on vtune, at each point of VTUNE."""
     plateaus, bits, tune, stop = tuning_schedule()
-    ngspice(folder, "pump_tuning", vco.deck(netlist_header, netlist, folder, bits, tune, stop, vdd, next_stages=False))
+    simulate(folder, "pump_tuning", vco.deck(netlist_header, netlist, folder, bits, tune, stop, vdd, next_stages=False))
     wave = read_wave("pump", folder / "vco_wave.txt", 10)
     time = wave[:, 0]
     if time[-1] < 0.999 * stop:
@@ -266,7 +266,7 @@ def lock_deck(netlist_header, netlist, offset, capacitance, wave):
 # Runs
 # ============================================================================
 
-def ngspice(folder, name, text):
+def simulate(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     code, log, seconds = bench.ngspice(folder, f"{name}.sp")
     print(f"cpu_{name}_s = {seconds:.1f}")
@@ -289,7 +289,7 @@ def measures(log, names):
 def offset_sweep(folder, netlist_header, netlist, vdd):
     """UP and DN currents and offset at each vtune point, the settling ratio and the detector's reset timing."""
     wave_path = folder / "pump_sweep.txt"
-    log = ngspice(folder, "pump_sweep", sweep_deck(netlist_header, netlist, vdd, wave_path))
+    log = simulate(folder, "pump_sweep", sweep_deck(netlist_header, netlist, vdd, wave_path))
     timing = measures(log, ["reset_delay", "reset_pulse"])
     for name, value in timing.items():
         if not 20e-12 < value < 2e-9:
@@ -339,7 +339,7 @@ def main():
     # ---- ripple in lock ----
     wave_path = folder / "pump_vtune.txt"
     offset = {point: sweep[point]["offset"] for point in VTUNE}
-    ngspice(folder, "pump_lock", lock_deck(netlist_header, netlist, offset, capacitance, wave_path))
+    simulate(folder, "pump_lock", lock_deck(netlist_header, netlist, offset, capacitance, wave_path))
     wave = read_wave("pump", wave_path, 1 + len(VTUNE))
     if wave[-1, 0] < T_START + (LOCK_CYCLES - 0.5) * PERIOD:
         sys.exit("pump: the lock run stopped early")

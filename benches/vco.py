@@ -6,7 +6,6 @@
 import csv
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -80,13 +79,13 @@ F_REF        = 125e6
 VCOMP_SEEDS  = range(1, 6)
 
 
-def schedule(settle=T_SETTLE):
-    """Plateaus of the run as (band, vtune, start, stop) and the PWL points."""
+def schedule(settle=T_SETTLE, bands=BANDS):
+    """Plateaus of the run through the bands as (band, vtune, start, stop) and the PWL points."""
     plateaus = []
     bits = {bit: [(0.0, 0.0)] for bit in range(4)}
     tune = [(0.0, VTUNE[0])]
     time = T_START
-    for band in BANDS:
+    for band in bands:
         for bit in range(4):
             level = (band >> bit) & 1
             bits[bit] += [(time, bits[bit][-1][1]), (time + T_EDGE, level)]
@@ -323,10 +322,12 @@ def vcomp_deck(header, netlist, folder, tag, points, stop):
 
 
 def simulate(folder, name):
-    code, log, _ = ngspice(folder, f"{name}.sp")
+    """Run the deck NAME.sp; returns the processor seconds of its ngspice process."""
+    code, log, seconds = ngspice(folder, f"{name}.sp")
     (folder / f"{name}.log").write_text(log)
     if code != 0:
         sys.exit(f"vco: ngspice exited with {code}, see {folder / (name + '.log')}")
+    return seconds
 
 
 def thresholds(folder, header_text, netlist, vdd, tag, seed=None):
@@ -365,10 +366,7 @@ def main():
     (folder / "vco.sp").write_text(deck(header, netlist, folder, bits, tune, stop, vdd))
 
     # ---- simulation ----
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    simulate(folder, "vco")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu = simulate(folder, "vco")
     print(f"vco: {cpu:.1f} CPU s for {stop * 1e9:.0f} ns, {cpu / (stop * 1e9):.3f} s/ns", file=sys.stderr)
 
     wave = read_wave(folder / "vco_wave.txt")

@@ -111,3 +111,37 @@ def test_side_by_side_names_a_failed_deck_after_the_others_end(tmp_path):
     with pytest.raises(blocks.BlockError, match="bad"):
         blocks.side_by_side(tmp_path, {"bad": BAD_DECK, "good": GOOD_DECK})
     assert "5.000000e-01" in (tmp_path / "good.log").read_text()
+
+
+# ---- the block runs split for time ----
+
+def test_tuning_halves_cover_every_band_once():
+    bands = [band for half in blocks.TUNING_HALVES.values() for band in half]
+    assert sorted(bands) == list(blocks.vco.BANDS)
+    assert any(blocks.vco.STEP_BAND in half for half in blocks.TUNING_HALVES.values())
+
+
+def test_half_schedule_keeps_each_bands_plateaus():
+    """A band's plateaus last as long in a half's run as in the run through every band, from its own start."""
+    whole, *_ = blocks.vco.schedule()
+    for half in blocks.TUNING_HALVES.values():
+        part, *_ = blocks.vco.schedule(bands=half)
+        assert {p[0] for p in part} == set(half)
+        for band in half:
+            mine = [(v, e - s) for b, v, s, e in part if b == band]
+            theirs = [(v, e - s) for b, v, s, e in whole if b == band]
+            assert [v for v, _ in mine] == [v for v, _ in theirs]
+            assert [d for _, d in mine] == pytest.approx([d for _, d in theirs])
+
+
+def test_pulse_decks_split_the_cases_by_code():
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.2}
+    tags = {tag for tag, *_ in blocks.pulse_cases()}
+    found = set()
+    for code in blocks.PULSE_CODES:
+        text = blocks.pulse_deck(env, code)
+        mine = {tag for tag, c, *_ in blocks.pulse_cases() if c == code}
+        assert all(f"xcp_{tag} " in text for tag in mine)
+        assert not any(f"xcp_{tag} " in text for tag in tags - mine)
+        found |= mine
+    assert found == tags

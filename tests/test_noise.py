@@ -370,3 +370,17 @@ def test_operating_point_fails_when_no_band_reaches():
     import noise_runs
     with pytest.raises(noise_runs.NoiseFailure):
         noise_runs.operating_point(LineModel([LineCurve(3.1e9, 3.2e9)]), {"t_ref": 8e-9}, 24)
+
+
+def test_isf_runs_together_kick_every_phase_once():
+    """The kicks of the split runs fall at each of KICKS phases of the cycle once, each in its own slot."""
+    import noise_runs
+
+    period = 1 / CARRIER
+    parts = [noise_runs.kick_times(period, part) for part in range(noise_runs.ISF_PARTS)]
+    slots = np.concatenate(parts)
+    phases = np.round(((slots - noise_runs.T_FIRST) / period % 1) * noise_runs.KICKS, 6)
+    assert sorted(phases) == list(range(noise_runs.KICKS))
+    for times in parts:
+        assert times[0] < noise_runs.T_FIRST + period
+        assert np.all(np.diff(times) > noise_runs.KICK_CYCLES * period)

@@ -95,8 +95,9 @@ again from fresh runs.
 
 ## 3 Use
 
-Two commands serve the project. Both need the tools listed in section 5 and the Python packages of
-`requirements.txt` (`python3 -m pip install -r requirements.txt`, which `.ci/run` does).
+Two commands serve the project, and they are the whole set-up on a fresh clone. Both need the tools listed in
+section 5; each installs the Python packages of `requirements.txt` itself the first time, behind the stamp
+`build/requirements.stamp` (`make packages`).
 
 | Command     | What it does |
 |-------------|--------------|
