@@ -21,14 +21,15 @@ ref_clk ---> [APB registers, sequencer, band search, lock detector, icp table]  
 
 ## 2 Results
 
-The table below holds the figures of `.ci/run` in a fresh clone of commit 110e5f7 with an empty HOME and nothing
-beside it. It ended SIGNOFF OPEN, with only the rows of the logic's flow failing, which are listed in
-`signoff/pending`, and the three planted faults caught. The run took 2820 s of wall time (47.0 minutes) and 16 832
-processor seconds (280.5 minutes) on 8 cores of a machine on which the same CI of an earlier commit took 2.13 times
-the processor time that it took on another (doc/notes/ci_time.md). Every transistor figure comes from the schematic
-netlists with estimated wire loads (the drawn div23_first is judged in its own configuration and not yet simulated
-in the loop), and every model figure from the phase-domain model fed by block simulations that the same bench ran
-at that corner. The source column says which.
+The table below holds the figures of `.ci/run` in a fresh clone of commit 35c7ddf with an empty HOME and nothing
+beside it (run I of doc/notes/ci_time.md). It ended SIGNOFF OPEN, with only the rows of the logic's flow failing,
+which are listed in `signoff/pending`, and the three planted faults caught. The run took 3011 s of wall time (50.2
+minutes) and 18 857 processor seconds (314.3 minutes) on 8 cores of a machine on which the same CI of an earlier
+commit took 2.13 times the processor time that it took on another, and whose speed moves by a quarter from day to day
+(run H of commit 110e5f7 took 47.0 and 280.5 minutes there; doc/notes/ci_time.md, section 6). Every transistor figure
+comes from the schematic netlists with estimated wire loads (the drawn div23_first is judged in its own configuration
+and not yet simulated in the loop), and every model figure from the phase-domain model fed by block simulations that
+the same bench ran at that corner. The source column says which.
 
 | Bench and figure                                            | Source    | Limit        | tt      | slow    | fast    |
 |-------------------------------------------------------------|-----------|--------------|---------|---------|---------|
@@ -48,21 +49,21 @@ at that corner. The source column says which.
 | mmd: count errors at 3.075 GHz, p 0111 and 1000               | schematic | 0            |         | 0       | 0       |
 | mmd: time from a change of p to the next read (ns)            | schematic | ≥ 0          |         | 4.87    | 5.13    |
 | power: whole deck in lock at 3.0 GHz (mW)                     | schematic | ≤ 90         | 32.6    |         |         |
-| model: lock from cold start to 10 ppm, worst case (µs)        | model     | ≤ 10         | 6.87    | 8.13    | 6.66    |
-| model: least loop bandwidth over every band (MHz)             | model     | ≥ 0.7        | 0.858   | 0.745   | 0.857   |
-| model: greatest loop bandwidth over every band (MHz)          | model     | ≤ 1.3        | 1.085   | 0.998   | 1.279   |
-| model: closed-loop -3 dB bandwidth (MHz)                      | model     |              | 1.31 to 1.76 | 1.14 to 1.63 | 1.29 to 2.08 |
-| model: least phase margin (°)                                 | model     | ≥ 55         | 63.3    | 63.1    | 62.8    |
-| model: jitter 10 kHz to 40 MHz, estimate (ps rms)             | model     | ≤ 1.5        | 1.18    | 1.29    | 1.23    |
+| model: lock from cold start to 10 ppm, worst case (µs)        | model     | ≤ 10         | 6.87    | 8.09    | 6.66    |
+| model: least loop bandwidth over every band (MHz)             | model     | ≥ 0.7        | 0.859   | 0.749   | 0.858   |
+| model: greatest loop bandwidth over every band (MHz)          | model     | ≤ 1.3        | 1.085   | 1.003   | 1.281   |
+| model: closed-loop -3 dB bandwidth (MHz)                      | model     |              | 1.32 to 1.76 | 1.15 to 1.64 | 1.29 to 2.09 |
+| model: least phase margin (°)                                 | model     | ≥ 55         | 63.2    | 63.1    | 62.8    |
+| model: jitter 10 kHz to 40 MHz, estimate (ps rms)             | model     | ≤ 1.5        | 1.18    | 1.28    | 1.23    |
 | model: worst fractional spur, stretch row (dBc)               | model     | ≤ -45        | -60.1   | -61.8   | -57.9   |
-| loop: lock error, quantization phase removed (ps)             | schematic | ≤ 20         | 3.2     | 2.4     | 2.2     |
+| loop: lock error, quantization phase removed (ps)             | schematic | ≤ 20         | 3.2     | 2.4     | 2.6     |
 | loop: divider count errors, ten cycles on transistors         | schematic | 0            | 0       | 0       | 0       |
 | loop: cycles whose pump charge has the wrong sign             | schematic | 0            | 0       | 0       | 0       |
 | loop: co-simulation time reversals, settling and ten-cycle runs | schematic |            | 0, 0    | 0, 0    | 0, 0    |
 | loop: starts at 2.925 and 3.075 GHz that fail                 | schematic | 0            | 0       | 0       | 0       |
-| loop: solver retries of its transistor runs                   | schematic |              | 4       | 0       | 0       |
-| loop: settling time, model against transistors (%)            | both      | ≤ 20         | 0.1     | 12.0    | 5.6     |
-| loop: overshoot, model against transistors (%)                | both      | ≤ 20         | 4.0     | 2.7     | 0.1     |
+| loop: solver retries of its transistor runs                   | schematic |              | 2       | 0       | 1       |
+| loop: settling time, model against transistors (%)            | both      | ≤ 20         | 0.3     | 12.1    | 4.7     |
+| loop: overshoot, model against transistors (%)                | both      | ≤ 20         | 4.0     | 2.6     | 0.4     |
 | logic: failed cases of 22, unknown outputs, modulator mismatches | model  | 0            | 0, 0, 0 |         |         |
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 2.1 to 4.0
@@ -73,12 +74,13 @@ the same corner. Its length is 1.5 times the model's settling time at that corne
 2.06 µs at fast). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
 and the sign, with the modulator running in d_cosim in both runs. Its presets (band, vtune, pump code, the varactors'
 share) come from the block measurements of the same run. A transistor run that fails at its start is run again with
-the next solver of a fixed list, and the bench prints the count (solver_retries). The block measurements, the two
-starts with the fit run, and then the settling run beside the ten cycles each run as separate ngspice processes,
-one thread each and at most three at a time, each in its own folder and with its own processor time
-(doc/notes/ci_time_loop.md). The processor time of each bench run is printed at the end of `make test`. In that run
-the loop bench took 2105, 1937 and 2272 processor seconds at tt, slow and fast, of which its settling runs took 1038,
-1023 and 954, and the model bench took 457, 460 and 528. The settling run takes the first fit run's oscillator, and a
+the next solver of a fixed list, and the bench prints the count (solver_retries). The block measurements (at most five
+at a time, the tuning run and the pulsed pump each split in two decks), the two starts with the fit run, and then
+the settling run beside the ten cycles each run as separate ngspice processes, one thread each and at most three at
+a time, each in its own folder and with its own processor time (doc/notes/ci_time_loop.md,
+doc/notes/ci_time_model.md). The processor time of each bench run is printed at the end of `make test`. In that run
+the loop bench took 2389, 2300 and 2723 processor seconds at tt, slow and fast, of which its settling runs took 1255,
+1283 and 1107, and the model bench took 454, 470 and 520. The settling run takes the first fit run's oscillator, and a
 second fit run, where the first lies more than 2 MHz off (at fast), serves the ten cycles alone.
 
 Figure 1 shows the settling run at tt with the model's response to the same step, figure 2 the tuning curves at tt,
@@ -146,7 +148,7 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| CI took 47.0 minutes of wall time and 280.5 processor minutes on 8 cores, against the 45 minutes and 150 processor minutes aimed at. On the same machine CI of commit dc61046 took 2.13 times the processor time that it took on another. The loop bench takes 38 % of the processor time, most of it in its settling run of about 1000 s at each corner, and the sign-off command starts it 15 minutes into the rows' check. Every simulator of the benches now holds one of the machine's cores, so a machine of 2 cores runs two at a time. | CI run of commit 110e5f7; doc/notes/ci_time.md, signoff/pending (ci_time) |
+| CI took 50.2 minutes of wall time and 314.3 processor minutes on 8 cores (47.0 and 280.5 for commit 110e5f7 on a faster day of the same machine), against the 45 minutes and 150 processor minutes aimed at. On the same machine CI of commit dc61046 took 2.13 times the processor time that it took on another. The loop bench takes 40 % of the processor time, most of it in its settling run of about 1000 to 1300 s at each corner, and the sign-off command starts it 15 minutes into the rows' check. Nine tenths of each simulation go to evaluating the transistors, so no solver setting tried saves more than the machine's own spread. Every simulator of the benches holds one of the machine's cores, so a machine of 2 cores runs two at a time. | CI run I of commit 35c7ddf; doc/notes/ci_time.md sections 6 and 7, signoff/pending (ci_time) |
 | Under `signoff sim ... pump --corner tt`, 3 of the 10 mismatch samples, which CI runs at slow, stop at the start of the pump bench's oscillator run. | doc/notes/pump_tt_samples.md |
 | The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. An amplitude loop on the tank is not built. | doc/notes/crossings_osc.md, signoff/pending (tank_swing_aim) |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V. | doc/notes/crossings_osc.md |

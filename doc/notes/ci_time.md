@@ -38,6 +38,7 @@ fresh-clone run of a58ef71 as it was recorded then, with its processor seconds b
 | F   | d215cd4 | 8 cores, the machine of run C    | 2828 s (47.1 min) | 15 188 s (253.1 min)   | 14 999 s, failed  |
 | G   | 79c7df9 | 8 cores, the machine of run C    | 3260 s (54.3 min) | 17 691 s (294.8 min)   | 17 507 s          |
 | H   | 110e5f7 | 8 cores, the machine of run C    | 2820 s (47.0 min) | 16 832 s (280.5 min)   | 16 629 s          |
+| I   | 35c7ddf | 8 cores, the machine of run C, another day | 3011 s (50.2 min) | 18 857 s (314.3 min) | 18 671 s |
 
 Run F failed: after the change to one ngspice runner, the pump bench's own function of that name called itself, so
 the pump and bleed benches and the bleed_into_dummy fault gave no figure; commit 79c7df9 mended it, and the other
@@ -60,25 +61,25 @@ s for the oscillator's tuning and 92.9 s against 117.8 s for the pulsed pump).
 ## 3 Processor seconds by bench
 
 The table below gives the processor seconds of each bench, summed over its runs, from the figures that the runs
-printed (run A from its record, C, D and H from build/bench_seconds.txt of the run). Run B kept only its total and the
+printed (run A from its record, C, D, H and I from build/bench_seconds.txt of the run). Run B kept only its total and the
 loop bench's runs (1093.7, 1017.7 and 1219.0 s at tt, slow and fast).
 
-| Bench                         | Runs | A, a58ef71 | C, dc61046 | D, b6c390c | H, 110e5f7 |
-|-------------------------------|------|------------|------------|------------|------------|
-| loop                          | 3    | 5247       | 6862       | 6333       | 6314 |
-| pump                          | 13   | 4880       | 2050       | 1932       | 1776 |
-| dcc                           | 14   | 1650       | 1787       | 1640       | 1397 |
-| vco                           | 3    | 849        | 1732       | 1605       | 1380 |
-| model                         | 3    | 1790       | 1851       | 1419       | 1445 |
-| div23_first                   | 3    | about 780  | 1478       | 847        | 806 |
-| mmd                           | 2    | 945 with power and logic | 606 | 612  | 559 |
-| power                         | 1    |            | 601        | 549        | 500 |
-| logic                         | 1    |            | 398        | 277        | 256 |
-| bleed                         | 3    | no bench   | 277        | 312        | 275 |
-| fault lf_r1_short (model)     | 3    | 4120 for the three faults | 1386 | 1233 | 1374 |
-| fault bleed_into_dummy        | 3    | (pump bench) | 257      | 244        | 282 |
-| fault logic_search_direction (logic) | 1 |          | 337        | 246        | 264 |
-| All bench runs                | 53   | about 20 260 | 19 623   | 17 252     | 16 629 |
+| Bench                         | Runs | A, a58ef71 | C, dc61046 | D, b6c390c | H, 110e5f7 | I, 35c7ddf |
+|-------------------------------|------|------------|------------|------------|------------|------------|
+| loop                          | 3    | 5247       | 6862       | 6333       | 6314 | 7411 |
+| pump                          | 13   | 4880       | 2050       | 1932       | 1776 | 1795 |
+| dcc                           | 14   | 1650       | 1787       | 1640       | 1397 | 1478 |
+| vco                           | 3    | 849        | 1732       | 1605       | 1380 | 1479 |
+| model                         | 3    | 1790       | 1851       | 1419       | 1445 | 1443 |
+| div23_first                   | 3    | about 780  | 1478       | 847        | 806 | 824 |
+| mmd                           | 2    | 945 with power and logic | 606 | 612  | 559 | 653 |
+| power                         | 1    |            | 601        | 549        | 500 | 593 |
+| logic                         | 1    |            | 398        | 277        | 256 | 268 |
+| bleed                         | 3    | no bench   | 277        | 312        | 275 | 336 |
+| fault lf_r1_short (model)     | 3    | 4120 for the three faults | 1386 | 1233 | 1374 | 1753 |
+| fault bleed_into_dummy        | 3    | (pump bench) | 257      | 244        | 282 | 330 |
+| fault logic_search_direction (logic) | 1 |          | 337        | 246        | 264 | 309 |
+| All bench runs                | 53   | about 20 260 | 19 623   | 17 252     | 16 629 | 18 671 |
 
 Runs A and C/D were taken on different machines, so a bench's figures in column A and in columns C and D are not
 compared here; its own note compares it on one machine. Between C and D, the model bench and the lf_r1_short fault
@@ -143,10 +144,96 @@ Three changes followed run C. None changes a deck that a row is measured on.
 
 Solver tolerances of the settling run were also tried and not taken (doc/notes/ci_time_loop.md, section 2.8).
 
-## 6 What the aim still misses
+## 6 Changes after run H
 
-Run H took 280.5 processor minutes against the 150 aimed at and 47.0 minutes of wall time against the 45 aimed at,
-on 8 cores of the machine of run C. Both aims stay open, and the row ci_time in signoff/pending says so. The loop
+### 6.1 Block runs side by side
+
+The model bench's wall time counts up to three times in CI: at every corner, again under the planted fault
+lf_r1_short (whose runs the sign-off command made two at a time in run H, so that its fast corner began only after
+its slow one, and the planted faults took 480 s after the rows), and in the block stage of the loop bench, whose
+settling run waits for it. The model bench's tuning run, its pulsed pump and its impulse-sensitivity run are now
+split into runs side by side (doc/notes/ci_time_model.md, section 6). Run beside the code of run H on the same
+machine at the same time, the model bench at tt took 156 s of wall time against 268 s, with the same processor
+time, and every figure inside its tolerance.
+
+### 6.2 KLU for the block decks, not taken
+
+The whole-deck runs and the settling run of the loop bench use KLU. Eight decks of run H were each run twice side
+by side outside CI, once as written (Sparse, the default) and once with `klu` on their options line, eight
+processes at a time on the 8 cores. The written waveforms and measures were the same to their last digit.
+
+| Deck (run H, tt)       | Sparse (s) | KLU (s) | Second pair, Sparse and KLU (s) |
+|------------------------|------------|---------|---------------------------------|
+| model: pulsed pump     | 113.0      | 102.8   |                                 |
+| model: tuning          | 149.8      | 121.4   |                                 |
+| model: comparator      | 43.3       | 43.9    |                                 |
+| model: detector        | 20.6       | 16.9    |                                 |
+| model: start           | 20.6       | 10.9    | 9.2 and 11.9                    |
+| pump: offset sweep     | 110.7      | 99.3    |                                 |
+| pump: lock             | 38.3       | 31.3    |                                 |
+| vco bench: tuning      | 276.3      | 261.1   |                                 |
+| vco bench: start       | 31.4       | 34.9    |                                 |
+| dcc                    | 151.6      | 188.2   | 147.9 and 147.6                 |
+| power: band sweep      | 47.3       | 51.4    | 61.8 and 57.4                   |
+
+The pairs scatter by up to a quarter either way, and a pair repeated can change sign, so these figures do not
+measure the solver. ngspice's own account does: in the pump's offset sweep under KLU, 65.6 s of the 72.1 s of
+analysis went to loading the matrix (evaluating the devices: about 2 060 PSP transistors in nine copies of the
+detector, reference and pump), 2.6 s to factoring and 0.8 s to solving. A solver can save at most those 3.4 s, 5 %
+of the run. The decks keep their solver.
+
+### 6.3 The machine's spread from hour to hour
+
+The comparator deck of the model bench at tt, unchanged, took 35.8 processor seconds inside run H (with the rest of
+CI beside it) and 44.4 s alone on the day of the comparison of section 6.1. The spread between runs of CI (section
+2) is therefore partly the machine's own speed, which moves by a quarter between hours, and a figure in processor
+seconds compares two codes only when both run at the same time, as in section 6.1.
+
+### 6.4 Run I
+
+Run I is `.ci/run` on a fresh clone of commit 35c7ddf with an empty HOME and nothing else running, on the machine of
+run C on the day of section 6.3. It was green: SIGNOFF OPEN with only the pending rows failing, the three planted
+faults and the layout fault caught. It took 3011 s of wall time and 18 857 processor seconds, 7 % and 12 % more than
+run H, on a day when the unchanged comparator deck ran a quarter slower; the loop bench, whose decks 35c7ddf leaves
+as they were, took 7411 processor seconds against 6314 in H. So the two runs do not compare the codes, and section
+6.1 does that. The planted faults, whose model bench runs were split, took 393 s after the rows against 480 s in
+run H, though their processor seconds rose by 27 %. The lf_r1_short fault's model runs took 217, 265 and 174 s of
+wall time at slow, tt and fast against 258, 263 and 221 s in H; its fast run starts when its slow one ends. The rows' check took 2519 s against 2234 s.
+
+Every row figure of I equals H's, except those that follow the model stage's parameters. The table below gives
+those, with the tolerances of doc/notes/ci_time_model.md section 2 and doc/notes/ci_time_loop.md section 3. All come
+from the model or the schematic as in H.
+
+| Row figure                 | Corner | H        | I        | Difference | Tolerance |
+|----------------------------|--------|----------|----------|------------|-----------|
+| lock_time_us               | slow   | 8.128    | 8.088    | -0.5 %     | 3 %       |
+| bw_min_mhz                 | tt, slow, fast | 0.8576, 0.7454, 0.8567 | 0.8588, 0.7492, 0.8584 | +0.13, +0.51, +0.19 % | 1 % |
+| bw_max_mhz                 | tt, slow, fast | 1.0845, 0.9978, 1.2786 | 1.0854, 1.0034, 1.2811 | +0.08, +0.56, +0.19 % | 1 % |
+| pm_min_deg                 | tt, slow, fast | 63.27, 63.13, 62.83 | 63.25, 63.08, 62.80 | -0.02, -0.05, -0.03 deg | 0.5 deg |
+| jitter_ps                  | tt, slow, fast | 1.1785, 1.2863, 1.2286 | 1.1784, 1.2820, 1.2299 | -0.01, -0.33, +0.10 % | 2 % |
+| frac_spur_dbc              | tt, slow, fast | -60.13, -61.84, -57.93 | -60.09, -61.78, -57.91 | +0.04, +0.06, +0.02 dB | 0.5 dB |
+| lock_error_ps              | fast   | 2.16     | 2.57     | +0.41      | 1         |
+| settle_error_pct           | tt, slow, fast | 0.12, 11.99, 5.64 | 0.25, 12.08, 4.68 | +0.13, +0.09, -0.96 | 3 |
+| overshoot_error_pct        | tt, slow, fast | 4.03, 2.67, 0.07 | 3.95, 2.59, 0.42 | -0.08, -0.07, +0.35 | 3 |
+| solver_retries             | tt, slow, fast | 4, 0, 0 | 2, 0, 1 | | printed |
+
+The lock error at tt and slow, the count, the sign, the starts and every figure of the other benches are the same
+in both runs.
+
+## 7 What the aim still misses
+
+Run I is the last run, and both aims stay open (section 6.4). The split of section 6.1 shortens the model bench's
+wall time, not its processor time. After it, nine tenths of a simulation's time are spent evaluating the PSP
+transistors (section 2.7 of doc/notes/ci_time_loop.md, section 6.2 here), so the processor time follows the
+transistors that a bench holds and the time points that their edges need; no solver setting tried moved it by more
+than the machine's own spread. What would still cut it changes what a bench simulates or the design: a duty-cycle
+loop that settles in fewer of the dcc bench's 1200 periods, fewer tuning points a band in the model stage (whose
+gain is a cubic through seven), or a loop bench that reads the block stage of the model bench of the same run
+instead of running its own, which the sign-off command's separate bench runs do not offer.
+
+
+Before run I, run H took 280.5 processor minutes against the 150 aimed at and 47.0 minutes of wall time against the
+45 aimed at, on 8 cores of the machine of run C. Both aims stayed open, and the row ci_time in signoff/pending says so. The loop
 bench began 915 s into the rows' check, after the vco, model, pump, dcc and power runs that come before its rows in
 the locked limits, and its settling runs (about 1000 s each) then set the end of the rows' check; the planted faults
 took 480 s after it. The text below is the list as it stood after run D; its figures are run D's.

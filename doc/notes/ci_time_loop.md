@@ -6,10 +6,11 @@ After the model stage's block measurements, the loop stage runs its decks as sep
 groups, with one thread an ngspice process and at most three processes at a time. Each run has its own subfolder of
 the run folder with its own deck, analog.sp, raw file, logs and links to the compiled modulator models. The
 processor time of a run is the resource usage of its own ngspice process, read by wait4 when that process is reaped.
-The block measurements themselves (pump, pulsed pump, detector, filter, comparator, tuning and start) run the
-same way since commit b6c390c, three processes at a time in the run folder, longest first, each deck with its
-own files, and are read once all have ended (benches/blocks.py, side_by_side). This shortens the wall time of
-the model stage in both the model and the loop bench and leaves their decks and figures as they were.
+The block measurements themselves (pump, pulsed pump, detector, filter, comparator, tuning and start) run the same way
+since commit b6c390c (three processes at a time then, five since 35c7ddf, doc/notes/ci_time_model.md section 6), in
+the run folder, longest first, each deck with its own files, and are read once all have ended (benches/blocks.py,
+side_by_side). This shortens the wall time of the model stage in both the model and the loop bench and left their
+decks and figures as they were; the split decks of 35c7ddf moved the figures inside their tolerances.
 
 The table below lists the runs in the order in which they start.
 

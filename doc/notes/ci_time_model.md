@@ -198,3 +198,82 @@ tests/faults/lf_r1_short.patch was applied to an export of commit ed8ca5e, the n
 --samples 0`). R1 measured 1.45 kΩ, and bandwidth_low failed at 0.384 MHz against its 0.7 MHz minimum. phase_margin
 (15.9 deg) and jitter (1.65 ps) failed beside it, and two of the four lock cases did not lock, so lock_time printed
 no figure and failed as well.
+
+## 6 Block runs split for wall time
+
+The model bench runs at every corner, the planted fault lf_r1_short runs it again at every corner (the sign-off
+command ran two of those three runs at a time in run H of doc/notes/ci_time.md), and the loop bench runs the same
+block stage before its transistor loop. So the wall time of one model bench counts up to three times in CI. Its
+wall time was set by two runs one after the other: the oscillator's tuning transient (about 125 s, the longest block
+run) and then the impulse-sensitivity run of the noise (about 87 s, of 92 s of noise runs, in the fault's run at fast
+in run H). Both are now split into runs side by side, each as its own ngspice process on its own core:
+
+| Run                    | Before                                   | After                                                  |
+|------------------------|------------------------------------------|--------------------------------------------------------|
+| tuning (model)         | one deck through the 16 bands            | bands 0 to 7 (vco_low) and 8 to 15 (vco_high), each from its own operating point, the same plateaus a band |
+| pulsed pump            | one deck with the six cases              | one deck for code 0 and one for code 7, three cases each |
+| impulse sensitivity    | one run with 16 kicks                    | two runs from the same start, kicks at phases 0 to 7 and 8 to 15 sixteenths, fitted together |
+| block runs at a time   | 3                                        | 5, each still waiting for a free core (nermash/bench.py) |
+
+Each split run pays its own operating point and start: the second tuning half its first 3 ns and band 8's 8 ns wait,
+the second kick run the 8 ns before its first kick. The vco bench's own tuning run, the power bench's and the pump
+bench's oscillator runs are not split.
+
+### 6.1 Figures at tt
+
+Before is the model bench at tt in run H (commit 110e5f7, inside CI); its decks are deterministic, and the vco and
+pump benches of the same code gave run H's figures to the last digit outside CI. After is `signoff sim
+signoff/nermash.toml model --corner tt` on the code of commit 35c7ddf. All figures come from the schematic; the
+tolerances are those of section 2.
+
+| Figure                   | Before   | After    | Difference | Tolerance |
+|--------------------------|----------|----------|------------|-----------|
+| bw_min_mhz               | 0.857602 | 0.85875  | +0.13 %    | 1 %       |
+| bw_max_mhz               | 1.08453  | 1.08535  | +0.08 %    | 1 %       |
+| pm_min_deg               | 63.2705  | 63.2457  | -0.02 deg  | 0.5 deg   |
+| lock_time_us             | 6.872    | 6.872    | 0          | 3 %       |
+| jitter_ps                | 1.17846  | 1.17835  | -0.01 %    | 2 %       |
+| frac_spur_dbc            | -60.131  | -60.087  | +0.04 dB   | 0.5 dB    |
+| icp_pulse_c0_ua          | 109.151  | 109.083  | -0.06 %    | 0.5 %     |
+| icp_pulse_c7_ua          | 197.177  | 197.438  | +0.13 %    | 0.5 %     |
+| pump_leak_c0_us          | 19.9196  | 19.8637  | -0.28 %    | 2 %       |
+| pump_leak_c7_us          | 17.3647  | 17.2741  | -0.52 %    | 2 %       |
+| pump_offset_c0_ua        | 10.8016  | 10.8874  | +0.79 %    | 2 %       |
+| pump_offset_c7_ua        | 10.4612  | 10.5526  | +0.87 %    | 2 %       |
+| reset_delay_ps           | 583.052  | 583.052  | 0          | 5 ps      |
+| fmin_ghz                 | 2.74622  | 2.74621  | -0.000 %   | 0.03 %    |
+| fmax_ghz                 | 3.25849  | 3.25849  | 0          | 0.03 %    |
+| kvco_min_mhz_per_v       | 65.4721  | 65.4155  | -0.09 %    | 1 %       |
+| kvco_max_mhz_per_v       | 110.809  | 110.809  | 0          | 1 %       |
+| c_varactor_pf            | 0.409745 | 0.409745 | 0          | 1 %       |
+| loop_points              | 83       | 83       | 0          | 0         |
+| osc_start_ns             | 4.450    | 4.450    | 0          | 5 %       |
+| vco_isf_rms_rad_per_pc   | 0.592658 | 0.592586 | -0.01 %    | 5 %       |
+| jitter_oscillator_ps     | 0.28269  | 0.28241  | -0.10 %    | 15 %      |
+| jitter_pump_ps           | 0.99045  | 0.98997  | -0.05 %    | 2 %       |
+
+Every figure stays inside its tolerance. The pulsed cases no longer share their time points with the cases of the
+other code, which moves the charges by up to 0.13 % and the fitted offset and leak, which are small differences of
+those charges, by up to 0.9 %. The bands of the first half, and band 15, read as before; the least gain moves by
+0.09 %. The lock cases gave 6.872, 2.792, 6.272 and 6.704 µs against 6.872, 2.808, 6.272 and 6.704 µs before. The
+impulse sensitivity's mean moved from -1.09e-3 to -0.99e-3 rad/pC, a value near zero, with the oscillator's share of
+the jitter moving by 0.1 %.
+
+### 6.2 Time
+
+The before and after code were run at the same time, each as `signoff sim signoff/nermash.toml model --corner tt` in
+its own tree, with both trees' simulators taking cores from one folder of lock files (NERMASH_CORES_DIR), so that
+the two saw the same machine.
+
+| Figure                   | Before (110e5f7 code) | After (35c7ddf) |
+|--------------------------|-----------------------|-----------------|
+| Wall time                | 268 s                 | 156 s           |
+| cpu_s                    | 546.3                 | 545.8           |
+| cpu_vco_s                | 150.0                 | 134.4 (two runs) |
+| cpu_pulse_s              | 119.9                 | 124.2 (two runs) |
+| noise_cpu_s              | 109.4                 | 128.4           |
+
+The processor time stays the same and the wall time falls by 42 %. The second kick run adds about 19 s of noise runs;
+the tuning halves took less between them than the single run, inside the spread of this machine
+(doc/notes/ci_time.md, section 6.3: the same unchanged comparator deck took 35.8 s in run H and 44.4 s alone on the
+day of this comparison).
