@@ -150,8 +150,9 @@ ISF_PARTS = 2
 def kick_times(period, part=0):
     """Kicks of one of the ISF_PARTS runs: one a slot, each a further 1/KICKS of a period into the cycle.
 
-    Part p takes kicks p * KICKS / ISF_PARTS onwards of the single run's sequence, moved forward by whole slots
-    so that its first kick falls at T_FIRST plus its phase, and the parts together hold every phase once.
+    Part p takes the kicks from p * KICKS / ISF_PARTS on of a single run's sequence, each moved earlier by the
+    same whole number of slots, so that its first kick falls within a period after T_FIRST and the parts together
+    kick at every phase once.
     """
     count = KICKS // ISF_PARTS
     first = part * count
