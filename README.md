@@ -70,8 +70,8 @@ The loop bench runs in its two-run form at every corner, because the whole trans
 processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt`), which would be 88 to 166
 minutes for the settling run. The settling run keeps the bias, pump reference, detector, pump, filter and window
 comparator on transistors and replaces the oscillator and divider with a model fitted to open-loop transistor runs at
-the same corner. Its length is 1.5 times the model's settling time at that corner (2.38 µs at tt, 2.74 µs at slow,
-2.06 µs at fast). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
+the same corner. Its length is 1.5 times the model's settling time at that corner (2.39 µs at tt, 2.74 µs at slow,
+2.03 µs at fast). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
 and the sign, with the modulator running in d_cosim in both runs. Its presets (band, vtune, pump code, the varactors'
 share) come from the block measurements of the same run. A transistor run that fails at its start is run again with
 the next solver of a fixed list, and the bench prints the count (solver_retries). The block measurements (at most five
