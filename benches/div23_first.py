@@ -140,20 +140,17 @@ def deck(header, netlist, folder, frequency, source_pp, stop, changes, tag):
     return "\n".join(lines) + "\n"
 
 
-SECONDS = {"ngspice": 0.0}   # processor seconds of the bench's ngspice processes
-
-
 def simulate(folder, text, tag, stop):
+    """(time, {wave: column}, processor seconds of the ngspice process) of one deck."""
     (folder / f"{tag}.sp").write_text(text)
     code, log, seconds = ngspice(folder, f"{tag}.sp")
-    SECONDS["ngspice"] += seconds
     (folder / f"{tag}.log").write_text(log)
     if code != 0:
         sys.exit(f"div23_first: ngspice exited with {code}, see {folder / (tag + '.log')}")
     wave = bench_read_wave("div23_first", folder / f"{tag}_wave.txt", len(WAVES) + 1)
     if wave[-1, 0] < 0.999 * stop:
         sys.exit(f"div23_first: transient {tag} stopped at {wave[-1, 0]:.3e} s of {stop:.3e} s")
-    return wave[:, 0], {name: wave[:, index + 1] for index, name in enumerate(WAVES)}
+    return wave[:, 0], {name: wave[:, index + 1] for index, name in enumerate(WAVES)}, seconds
 
 
 def clock_swing(time, column, start):
@@ -212,19 +209,21 @@ def main():
     (folder / "cells.sp").write_text("".join(cells))
     if list(FREQUENCIES) != sorted(FREQUENCIES):
         sys.exit("div23_first: FREQUENCIES must rise, so that the scan can stop at the first miscount")
-    results = {}
+    results, seconds = {}, 0.0
     for frequency in FREQUENCIES:
         tag = f"f{frequency / 1e6:.0f}"
 
         # ---- source trimmed to the design minimum at the cell ----
-        time, column = simulate(folder, deck(header, netlist, folder, frequency, SOURCE_PP, T_TRIM, [], tag + "_trim"),
-                                tag + "_trim", T_TRIM)
+        time, column, used = simulate(folder, deck(header, netlist, folder, frequency, SOURCE_PP, T_TRIM, [],
+                                                   tag + "_trim"), tag + "_trim", T_TRIM)
+        seconds += used
         source_pp = SOURCE_PP * CLOCK_PP / clock_swing(time, column, T_TRIM / 2)
 
         # ---- counted run ----
         changes, stop = schedule(frequency)
-        time, column = simulate(folder, deck(header, netlist, folder, frequency, source_pp, stop, changes, tag),
-                                tag, stop)
+        time, column, used = simulate(folder, deck(header, netlist, folder, frequency, source_pp, stop, changes, tag),
+                                      tag, stop)
+        seconds += used
         try:
             figures = measure(time, column, vdd, changes)
         except ValueError as error:
@@ -247,7 +246,7 @@ def main():
                       file=sys.stderr)
             break
 
-    print(f"div23_first: {SECONDS['ngspice']:.1f} CPU s in ngspice", file=sys.stderr)
+    print(f"div23_first: {seconds:.1f} CPU s in ngspice", file=sys.stderr)
 
     # ---- figures ----
     row = results[F_ROW]
