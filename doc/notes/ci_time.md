@@ -158,9 +158,11 @@ time, and every figure inside its tolerance.
 
 ### 6.2 KLU for the block decks, not taken
 
-The whole-deck runs and the settling run of the loop bench use KLU. Eight decks of run H were each run twice side
+The whole-deck runs and the settling run of the loop bench use KLU. Eleven decks of run H were each run twice side
 by side outside CI, once as written (Sparse, the default) and once with `klu` on their options line, eight
-processes at a time on the 8 cores. The written waveforms and measures were the same to their last digit.
+processes or fewer at a time on the 8 cores. For the pulsed pump, the offset sweep, the model's tuning and the dcc
+decks the two runs' measures and written waveforms were compared and agreed to their printed digits; the outputs
+of the other seven pairs were not compared.
 
 | Deck (run H, tt)       | Sparse (s) | KLU (s) | Second pair, Sparse and KLU (s) |
 |------------------------|------------|---------|---------------------------------|
