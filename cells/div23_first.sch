@@ -20,16 +20,16 @@ C {opin.sym} -600 -430 0 0 {name=p10 lab=out_n}
 C {opin.sym} -600 -400 0 0 {name=p11 lab=modout_p}
 C {opin.sym} -600 -370 0 0 {name=p12 lab=modout_n}
 T {Bias and reference} -60 -510 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1 l=0.5u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {diode for 50 uA, one 5u finger} 30 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 -400 0 0 {name=R1 w=1u l=17.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {diode for 50 uA, one 4.2u finger, tails at 1.19 times} 30 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 -400 0 0 {name=R1 w=1u l=14.32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -430 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 -370 0 0 {name=l6 sig_type=std_logic lab=vref}
-T {4500 ohm, vref 0.27 V below vdd at 60 uA} 290 -460 0 0 0.2 0.2 {}
+T {3780 ohm, vref 0.27 V below vdd at 71 uA} 290 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -400 0 0 {name=M2 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -430 0 0 {name=l7 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 500 -400 0 0 {name=l8 sig_type=std_logic lab=ibias}
@@ -41,14 +41,14 @@ C {lab_pin.sym} 780 -430 0 0 {name=l11 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 780 -370 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {holds vref against gate kickback} 810 -460 0 0 0.2 0.2 {}
 T {Clock amplifier} 2340 290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R2 w=2u l=2.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R2 w=2u l=1.93u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 370 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2400 430 0 0 {name=l14 sig_type=std_logic lab=ck_p}
-T {344 ohm for 0.66 V swing} 2430 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2660 400 0 0 {name=R3 w=2u l=2.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {289 ohm for 0.66 V swing} 2430 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2660 400 0 0 {name=R3 w=2u l=1.93u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2660 370 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2660 430 0 0 {name=l16 sig_type=std_logic lab=ck_n}
-T {344 ohm for 0.66 V swing} 2690 340 0 0 0.2 0.2 {}
+T {289 ohm for 0.66 V swing} 2690 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 400 0 0 {name=M3 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2940 370 0 0 {name=l17 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 2900 400 0 0 {name=l18 sig_type=std_logic lab=clk_p}
@@ -66,23 +66,7 @@ C {lab_pin.sym} 2420 570 0 0 {name=l25 sig_type=std_logic lab=ck_tl}
 C {lab_pin.sym} 2380 600 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2420 630 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 600 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {32 fingers of 6u, 1.2 diodes each} 2430 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2660 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2660 570 0 0 {name=l29 sig_type=std_logic lab=clk_p}
-C {lab_pin.sym} 2660 630 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {short input wire} 2690 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2920 600 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2920 570 0 0 {name=l31 sig_type=std_logic lab=clk_n}
-C {lab_pin.sym} 2920 630 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {short input wire} 2950 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3180 600 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3180 570 0 0 {name=l33 sig_type=std_logic lab=ck_p}
-C {lab_pin.sym} 3180 630 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {clock wire across the cell} 3210 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 800 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2400 770 0 0 {name=l35 sig_type=std_logic lab=ck_n}
-C {lab_pin.sym} 2400 830 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {clock wire across the cell} 2430 740 0 0 0.2 0.2 {}
+T {32 fingers of 6u, 1.43 diodes each} 2430 540 0 0 0.2 0.2 {}
 T {p to CML} 1140 -510 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -370 0 0 {name=l37 sig_type=std_logic lab=pb}
@@ -99,11 +83,11 @@ T {small, p settles once a cycle} 1490 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1720 -400 0 0 {name=R4 w=1u l=34.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 -430 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 -370 0 0 {name=l46 sig_type=std_logic lab=p_n}
-T {9000 ohm, 0.54 V at 60 uA} 1750 -460 0 0 0.2 0.2 {}
+T {9000 ohm, 0.64 V at 71 uA} 1750 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1980 -400 0 0 {name=R5 w=1u l=34.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980 -430 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 -370 0 0 {name=l48 sig_type=std_logic lab=p_p}
-T {9000 ohm, 0.54 V at 60 uA} 2010 -460 0 0 0.2 0.2 {}
+T {9000 ohm, 0.64 V at 71 uA} 2010 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=l49 sig_type=std_logic lab=p_n}
 C {lab_pin.sym} 1180 -200 0 0 {name=l50 sig_type=std_logic lab=p}
@@ -121,16 +105,16 @@ C {lab_pin.sym} 1740 -230 0 0 {name=l57 sig_type=std_logic lab=ps_tl}
 C {lab_pin.sym} 1700 -200 0 0 {name=l58 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1740 -170 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1740 -200 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {p settles once a cycle, so 60 uA} 1750 -260 0 0 0.2 0.2 {}
+T {p settles once a cycle, so 71 uA} 1750 -260 0 0 0.2 0.2 {}
 T {Prescaler flop} -60 290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R6 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R6 w=1u l=3.35u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 430 0 0 {name=l62 sig_type=std_logic lab=fm_n}
-T {1125 ohm, 0.54 V at 480 uA} 30 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R7 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {945 ohm, 0.54 V at 571 uA} 30 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R7 w=1u l=3.35u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 370 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 430 0 0 {name=l64 sig_type=std_logic lab=fm_p}
-T {1125 ohm, 0.54 V at 480 uA} 290 340 0 0 0.2 0.2 {}
+T {945 ohm, 0.54 V at 571 uA} 290 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M11 l=0.13u w=14.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l65 sig_type=std_logic lab=fm_n}
 C {lab_pin.sym} 500 400 0 0 {name=l66 sig_type=std_logic lab=out_n}
@@ -178,15 +162,15 @@ C {lab_pin.sym} 280 770 0 0 {name=l93 sig_type=std_logic lab=fm_tl}
 C {lab_pin.sym} 240 800 0 0 {name=l94 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 830 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 800 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {8 fingers of 6u, 1.2 diodes each} 290 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R8 w=1u l=2.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {8 fingers of 6u, 1.43 diodes each} 290 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R8 w=1u l=2.13u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 430 0 0 {name=l98 sig_type=std_logic lab=out_p}
-T {750 ohm, 0.54 V at 720 uA} 1230 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 400 0 0 {name=R9 w=1u l=2.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {630 ohm, 0.54 V at 857 uA} 1230 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 400 0 0 {name=R9 w=1u l=2.13u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 370 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 430 0 0 {name=l100 sig_type=std_logic lab=out_n}
-T {750 ohm, 0.54 V at 720 uA} 1490 340 0 0 0.2 0.2 {}
+T {630 ohm, 0.54 V at 857 uA} 1490 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 400 0 0 {name=M19 l=0.13u w=21.6u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 370 0 0 {name=l101 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1700 400 0 0 {name=l102 sig_type=std_logic lab=fm_p}
@@ -228,16 +212,16 @@ C {lab_pin.sym} 1220 770 0 0 {name=l125 sig_type=std_logic lab=fs_tl}
 C {lab_pin.sym} 1180 800 0 0 {name=l126 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 830 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {12 fingers of 6u, 1.2 diodes each} 1230 740 0 0 0.2 0.2 {}
+T {12 fingers of 6u, 1.43 diodes each} 1230 740 0 0 0.2 0.2 {}
 T {Modulus flop} -60 1290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R10 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R10 w=1u l=3.35u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1430 0 0 {name=l130 sig_type=std_logic lab=mm_p}
-T {1125 ohm, 0.45 V at 400 uA} 30 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=R11 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {945 ohm, 0.45 V at 476 uA} 30 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=R11 w=1u l=3.35u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1370 0 0 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 1430 0 0 {name=l132 sig_type=std_logic lab=mm_n}
-T {1125 ohm, 0.45 V at 400 uA} 290 1340 0 0 0.2 0.2 {}
+T {945 ohm, 0.45 V at 476 uA} 290 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M26 l=0.13u w=14.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 0 {name=l133 sig_type=std_logic lab=mm_p}
 C {lab_pin.sym} 500 1400 0 0 {name=l134 sig_type=std_logic lab=modin_n}
@@ -285,15 +269,15 @@ C {lab_pin.sym} 280 1770 0 0 {name=l161 sig_type=std_logic lab=mm_tl}
 C {lab_pin.sym} 240 1800 0 0 {name=l162 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 1830 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1800 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {8 fingers of 5u, as the diode} 290 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R12 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {8 fingers of 5u, 1.19 diodes each} 290 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R12 w=1u l=3.35u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1370 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 1430 0 0 {name=l166 sig_type=std_logic lab=modout_p}
-T {1125 ohm, 0.54 V at 480 uA} 1230 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 1400 0 0 {name=R13 w=1u l=4.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {945 ohm, 0.54 V at 571 uA} 1230 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 1400 0 0 {name=R13 w=1u l=3.35u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 1370 0 0 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 1430 0 0 {name=l168 sig_type=std_logic lab=modout_n}
-T {1125 ohm, 0.54 V at 480 uA} 1490 1340 0 0 0.2 0.2 {}
+T {945 ohm, 0.54 V at 571 uA} 1490 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1400 0 0 {name=M34 l=0.13u w=14.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 1370 0 0 {name=l169 sig_type=std_logic lab=modout_n}
 C {lab_pin.sym} 1700 1400 0 0 {name=l170 sig_type=std_logic lab=mm_p}
@@ -335,13 +319,13 @@ C {lab_pin.sym} 1220 1770 0 0 {name=l193 sig_type=std_logic lab=ms_tl}
 C {lab_pin.sym} 1180 1800 0 0 {name=l194 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 1830 0 0 {name=l195 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1800 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {8 fingers of 6u, 1.2 diodes each} 1230 1740 0 0 0.2 0.2 {}
+T {8 fingers of 6u, 1.43 diodes each} 1230 1740 0 0 0.2 0.2 {}
 T {Swallow gate} -60 2290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R14 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R14 w=1u l=7.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l197 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 2430 0 0 {name=l198 sig_type=std_logic lab=y_p}
 T {twice a latch load at half current} 30 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 2400 0 0 {name=R15 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 2400 0 0 {name=R15 w=1u l=7.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 2370 0 0 {name=l199 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 2430 0 0 {name=l200 sig_type=std_logic lab=y_n}
 T {twice a latch load at half current} 290 2340 0 0 0.2 0.2 {}
@@ -369,20 +353,3 @@ C {lab_pin.sym} 240 2600 0 0 {name=l214 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 2630 0 0 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 2600 0 0 {name=l216 sig_type=std_logic lab=vss}
 T {half a latch tail} 290 2540 0 0 0.2 0.2 {}
-T {Wire to the next cells} 2340 -510 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 -400 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2400 -430 0 0 {name=l217 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 2400 -370 0 0 {name=l218 sig_type=std_logic lab=vss}
-T {wire to the next cell clock} 2430 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2660 -400 0 0 {name=C7 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2660 -430 0 0 {name=l219 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 2660 -370 0 0 {name=l220 sig_type=std_logic lab=vss}
-T {wire to the next cell clock} 2690 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2920 -400 0 0 {name=C8 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2920 -430 0 0 {name=l221 sig_type=std_logic lab=modout_p}
-C {lab_pin.sym} 2920 -370 0 0 {name=l222 sig_type=std_logic lab=vss}
-T {wire to the previous cell} 2950 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3180 -400 0 0 {name=C9 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3180 -430 0 0 {name=l223 sig_type=std_logic lab=modout_n}
-C {lab_pin.sym} 3180 -370 0 0 {name=l224 sig_type=std_logic lab=vss}
-T {wire to the previous cell} 3210 -460 0 0 0.2 0.2 {}

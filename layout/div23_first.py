@@ -17,6 +17,7 @@ CUT     = 0.19      # via size
 CUT_GAP = 0.22
 PAD     = 0.29      # via with 0.05 enclosure on every side
 GATE_W  = 0.30      # gate track width
+DIODE_W = 4.2       # bias diode finger
 
 # Supply rails and tail wires carry up to 1.9 mA (the clock buffer), so they are drawn
 # 2 um wide and the tail jumpers get two cuts, which keeps every wire near 1 mA per um.
@@ -301,12 +302,12 @@ for y in (3.25, 14.5, 33.5):
 hwire(2, x_pb, m89['fingers'][1], 14.5, GATE_W, 'pb')
 
 # ---- bias and reference ----
-m1 = strip(9.3, TAIL_Y0, 5.0, 0.5, ['ibias'], ['vss', 'ibias'], {}, {'ibias': (IBIAS_Y, 'top')}, vss_down=True)
-metal(1, m1['columns'][1] - 0.08, TAIL_Y0 + 4.9, m1['columns'][1] + 0.08, IBIAS_Y + 0.1, 'ibias')
+m1 = strip(9.3, TAIL_Y0, DIODE_W, 0.5, ['ibias'], ['vss', 'ibias'], {}, {'ibias': (IBIAS_Y, 'top')}, vss_down=True)
+metal(1, m1['columns'][1] - 0.08, TAIL_Y0 + DIODE_W - 0.1, m1['columns'][1] + 0.08, IBIAS_Y + 0.1, 'ibias')
 via(1, m1['columns'][1], IBIAS_Y, 'ibias')
 m2 = strip(10.9, TAIL_Y0, 6.0, 0.5, ['ibias'], ['vss', 'vref'], {'vref': 6.0}, {'ibias': (IBIAS_Y, 'top')}, vss_down=True)
 x_vref = m2['columns'][1]
-r1 = rppd(x_vref - 0.5, 17.1, 1, 'vref')
+r1 = rppd(x_vref - 0.5, 14.32, 1, 'vref')
 via(2, x_vref, 6.0, 'vref')
 vwire(3, x_vref, 6.0, TRUNK['vref'], 0.4, 'vref')
 stack(x_vref, r1[1], 1, 3, 'vref')
@@ -337,7 +338,7 @@ m44 = strip(x_y, TAIL_Y0, 6.0, 0.5, ['ibias'] * 4, ['vss', 'y_tl', 'vss', 'y_tl'
 jumper(m44['columns'][1], 6.0, PAIR_SRC, 'y_tl', width=0.4)
 x_yp, x_yn = y_in['columns'][0] - 0.4, y_in['columns'][-1] + 0.4
 for net, x_load, track in (('y_p', x_yp, PAIR_N), ('y_n', x_yn, PAIR_P)):
-    centre, bottom, _ = rppd(x_load - 0.5, 8.43, 1, net)
+    centre, bottom, _ = rppd(x_load - 0.5, 7.03, 1, net)
     hwire(2, x_load, y_in['columns'][0 if net == 'y_p' else 4], track, 0.5, net)
     vwire(3, x_load, track, bottom, 0.4, net)
     via(2, x_load, track, net)
@@ -359,7 +360,7 @@ fm = latch(fm_x, 'fm',
            {'M11': ('out_n', 'fm_n', 4, 3.6, G3), 'M12': ('y_p', 'fm_n', 4, 3.6, G1), 'M13': ('vref', 'fm_p', 4, 3.6, G2)},
            {'M14': ('fm_n', 'fm_p', 3, 4.0, G1), 'M15': ('fm_p', 'fm_n', 3, 4.0, G2)},
            {'M16': ('ck_n', 'fm_sa', 4, 4.0), 'M17': ('ck_p', 'fm_ho', 4, 4.0)},
-           (8, 6.0), {'fm_n': (4.08, 'n'), 'fm_p': (4.08, 'p')},
+           (8, 6.0), {'fm_n': (3.35, 'n'), 'fm_p': (3.35, 'p')},
            pattern(['M11', 'M13', 'M12', 'M12', 'M13', 'M11'], {'M11': 'fm_n', 'M12': 'fm_n', 'M13': 'fm_p'}, 'fm_sa'),
            (['fm_p', 'fm_ho', 'fm_n', 'fm_ho', 'fm_p', 'fm_ho', 'fm_n'], ['M14', 'M15', 'M15', 'M14', 'M14', 'M15']),
            pattern(['M16', 'M17', 'M17', 'M16'], {'M16': 'fm_sa', 'M17': 'fm_ho'}, 'fm_tl'))
@@ -379,7 +380,7 @@ fs = latch(fs_x, 'fs',
            {'M19': ('fm_p', 'out_n', 5, 4.32, G2), 'M20': ('fm_n', 'out_p', 5, 4.32, G1)},
            {'M21': ('out_p', 'out_n', 4, 4.5, G1), 'M22': ('out_n', 'out_p', 4, 4.5, G3)},
            {'M23': ('ck_p', 'fs_sa', 6, 4.0), 'M24': ('ck_n', 'fs_ho', 6, 4.0)},
-           (12, 6.0), {'out_n': (2.63, 'n'), 'out_p': (2.63, 'p')},
+           (12, 6.0), {'out_n': (2.13, 'n'), 'out_p': (2.13, 'p')},
            (['out_n', 'fs_sa', 'out_p', 'fs_sa', 'out_n', 'fs_sa', 'out_p', 'fs_sa', 'out_n', 'fs_sa', 'out_p'],
             ['M19', 'M20', 'M20', 'M19', 'M19', 'M20', 'M20', 'M19', 'M19', 'M20']),
            pattern(['M21', 'M22', 'M22', 'M21'], {'M21': 'out_n', 'M22': 'out_p'}, 'fs_ho'),
@@ -420,7 +421,7 @@ for x_jog in (x_left, x_right):
 
 # loads R3 (ck_n) and R2 (ck_p) mirrored over the pair; vdd comes down to them on Metal3
 for net, x_load, track in (('ck_n', x_pair_clk + 4.32, SW_HIGH), ('ck_p', x_pair_clk + 12.3, SW_LOW)):
-    centre, bottom, top_head = rppd(x_load - 1.0, 2.38, 2, net, bottom=19.6)
+    centre, bottom, top_head = rppd(x_load - 1.0, 1.93, 2, net, bottom=19.6)
     stack(x_load, bottom, 1, 3, net)
     vwire(3, x_load, track, bottom, 0.4, net)
     via(2, x_load, track, net)
@@ -434,7 +435,7 @@ mm = latch(mm_x, 'mm',
            {'M26': ('modin_n', 'mm_p', 4, 3.6, G1), 'M27': ('out_p', 'mm_p', 4, 3.6, G3), 'M28': ('vref', 'mm_n', 4, 3.6, G2)},
            {'M29': ('mm_p', 'mm_n', 3, 4.0, G1), 'M30': ('mm_n', 'mm_p', 3, 4.0, G2)},
            {'M31': ('ck_n', 'mm_sa', 4, 4.0), 'M32': ('ck_p', 'mm_ho', 4, 4.0)},
-           (8, 5.0), {'mm_p': (4.08, 'n'), 'mm_n': (4.08, 'p')},
+           (8, 5.0), {'mm_p': (3.35, 'n'), 'mm_n': (3.35, 'p')},
            pattern(['M26', 'M28', 'M27', 'M27', 'M28', 'M26'], {'M26': 'mm_p', 'M27': 'mm_p', 'M28': 'mm_n'}, 'mm_sa'),
            (['mm_n', 'mm_ho', 'mm_p', 'mm_ho', 'mm_n', 'mm_ho', 'mm_p'], ['M29', 'M30', 'M30', 'M29', 'M29', 'M30']),
            pattern(['M31', 'M32', 'M32', 'M31'], {'M31': 'mm_sa', 'M32': 'mm_ho'}, 'mm_tl'))
@@ -444,7 +445,7 @@ ms = latch(ms_x, 'ms',
            {'M34': ('mm_p', 'modout_n', 4, 3.6, G1), 'M35': ('mm_n', 'modout_p', 4, 3.6, G2)},
            {'M36': ('modout_p', 'modout_n', 3, 4.0, G1), 'M37': ('modout_n', 'modout_p', 3, 4.0, G3)},
            {'M38': ('ck_p', 'ms_sa', 4, 4.0), 'M39': ('ck_n', 'ms_ho', 4, 4.0)},
-           (8, 6.0), {'modout_n': (4.08, 'n'), 'modout_p': (4.08, 'p')},
+           (8, 6.0), {'modout_n': (3.35, 'n'), 'modout_p': (3.35, 'p')},
            pattern(['M34', 'M35', 'M35', 'M34'], {'M34': 'modout_n', 'M35': 'modout_p'}, 'ms_sa'),
            (['modout_n', 'ms_ho', 'modout_p', 'ms_ho', 'modout_n', 'ms_ho', 'modout_p'], ['M36', 'M37', 'M37', 'M36', 'M36', 'M37']),
            pattern(['M38', 'M39', 'M39', 'M38'], {'M38': 'ms_sa', 'M39': 'ms_ho'}, 'ms_tl'))
