@@ -20,13 +20,13 @@ C {opin.sym} -600 -430 0 0 {name=p10 lab=out_n}
 C {opin.sym} -600 -400 0 0 {name=p11 lab=modout_p}
 C {opin.sym} -600 -370 0 0 {name=p12 lab=modout_n}
 T {Bias and reference} -60 -510 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1 l=0.5u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {diode for 50 uA, 5u fingers as in the tails} 30 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 -400 0 0 {name=R1 w=1u l=17.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {diode for 50 uA, one 4.2u finger, tails at 1.19 times} 30 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 -400 0 0 {name=R1 w=1u l=14.32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -430 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 -370 0 0 {name=l6 sig_type=std_logic lab=vref}
 T {twice a load at half current} 290 -460 0 0 0.2 0.2 {}
@@ -41,14 +41,14 @@ C {lab_pin.sym} 780 -430 0 0 {name=l11 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 780 -370 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {holds vref against gate kickback} 810 -460 0 0 0.2 0.2 {}
 T {Clock amplifier} 2340 290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R2 w=2u l=7.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R2 w=2u l=6.21u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 370 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2400 430 0 0 {name=l14 sig_type=std_logic lab=ck_p}
-T {1000 ohm for 0.5 V swing} 2430 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2660 400 0 0 {name=R3 w=2u l=7.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {842 ohm for 0.5 V swing} 2430 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2660 400 0 0 {name=R3 w=2u l=6.21u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2660 370 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2660 430 0 0 {name=l16 sig_type=std_logic lab=ck_n}
-T {1000 ohm for 0.5 V swing} 2690 340 0 0 0.2 0.2 {}
+T {842 ohm for 0.5 V swing} 2690 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 400 0 0 {name=M3 l=0.13u w=12u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2940 370 0 0 {name=l17 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 2900 400 0 0 {name=l18 sig_type=std_logic lab=clk_p}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 2420 570 0 0 {name=l25 sig_type=std_logic lab=ck_tl}
 C {lab_pin.sym} 2380 600 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2420 630 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 600 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {10 times the bias diode} 2430 540 0 0 0.2 0.2 {}
+T {11.9 times the bias diode} 2430 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2660 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2660 570 0 0 {name=l29 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 2660 630 0 0 {name=l30 sig_type=std_logic lab=vss}
@@ -96,11 +96,11 @@ C {lab_pin.sym} 1440 -400 0 0 {name=l42 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1480 -370 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 -400 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {small, p settles once a cycle} 1490 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1720 -400 0 0 {name=R4 w=1u l=34.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1720 -400 0 0 {name=R4 w=1u l=29.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 -430 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 -370 0 0 {name=l46 sig_type=std_logic lab=p_n}
 T {four loads at a quarter current} 1750 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1980 -400 0 0 {name=R5 w=1u l=34.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1980 -400 0 0 {name=R5 w=1u l=29.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980 -430 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 -370 0 0 {name=l48 sig_type=std_logic lab=p_p}
 T {four loads at a quarter current} 2010 -460 0 0 0.2 0.2 {}
@@ -123,14 +123,14 @@ C {lab_pin.sym} 1740 -170 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1740 -200 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {a quarter of a latch tail} 1750 -260 0 0 0.2 0.2 {}
 T {Prescaler flop} -60 290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R6 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R6 w=1u l=7.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 430 0 0 {name=l62 sig_type=std_logic lab=fm_n}
-T {2250 ohm, 0.45 V at 200 uA} 30 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R7 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1900 ohm, 0.45 V at 238 uA} 30 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R7 w=1u l=7.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 370 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 430 0 0 {name=l64 sig_type=std_logic lab=fm_p}
-T {2250 ohm, 0.45 V at 200 uA} 290 340 0 0 0.2 0.2 {}
+T {1900 ohm, 0.45 V at 238 uA} 290 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M11 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l65 sig_type=std_logic lab=fm_n}
 C {lab_pin.sym} 500 400 0 0 {name=l66 sig_type=std_logic lab=out_n}
@@ -178,15 +178,15 @@ C {lab_pin.sym} 280 770 0 0 {name=l93 sig_type=std_logic lab=fm_tl}
 C {lab_pin.sym} 240 800 0 0 {name=l94 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 830 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 800 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {4 times the bias diode} 290 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R8 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4.76 times the bias diode} 290 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R8 w=1u l=4.60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 430 0 0 {name=l98 sig_type=std_logic lab=out_p}
-T {1500 ohm, 0.45 V at 300 uA} 1230 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 400 0 0 {name=R9 w=1u l=5.53u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1270 ohm, 0.45 V at 357 uA} 1230 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 400 0 0 {name=R9 w=1u l=4.60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 370 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 430 0 0 {name=l100 sig_type=std_logic lab=out_n}
-T {1500 ohm, 0.45 V at 300 uA} 1490 340 0 0 0.2 0.2 {}
+T {1270 ohm, 0.45 V at 357 uA} 1490 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 400 0 0 {name=M19 l=0.13u w=10.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 370 0 0 {name=l101 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1700 400 0 0 {name=l102 sig_type=std_logic lab=fm_p}
@@ -228,16 +228,16 @@ C {lab_pin.sym} 1220 770 0 0 {name=l125 sig_type=std_logic lab=fs_tl}
 C {lab_pin.sym} 1180 800 0 0 {name=l126 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 830 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {6 times the bias diode} 1230 740 0 0 0.2 0.2 {}
+T {7.14 times the bias diode} 1230 740 0 0 0.2 0.2 {}
 T {Modulus flop} -60 1290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R10 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R10 w=1u l=7.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1430 0 0 {name=l130 sig_type=std_logic lab=mm_p}
-T {2250 ohm, 0.45 V at 200 uA} 30 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=R11 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1900 ohm, 0.45 V at 238 uA} 30 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=R11 w=1u l=7.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1370 0 0 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 1430 0 0 {name=l132 sig_type=std_logic lab=mm_n}
-T {2250 ohm, 0.45 V at 200 uA} 290 1340 0 0 0.2 0.2 {}
+T {1900 ohm, 0.45 V at 238 uA} 290 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M26 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 0 {name=l133 sig_type=std_logic lab=mm_p}
 C {lab_pin.sym} 500 1400 0 0 {name=l134 sig_type=std_logic lab=modin_n}
@@ -285,15 +285,15 @@ C {lab_pin.sym} 280 1770 0 0 {name=l161 sig_type=std_logic lab=mm_tl}
 C {lab_pin.sym} 240 1800 0 0 {name=l162 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 1830 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1800 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {4 times the bias diode} 290 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R12 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4.76 times the bias diode} 290 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R12 w=1u l=7.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1370 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 1430 0 0 {name=l166 sig_type=std_logic lab=modout_p}
-T {2250 ohm, 0.5 V at 220 uA} 1230 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 1400 0 0 {name=R13 w=1u l=8.43u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1900 ohm, 0.5 V at 262 uA} 1230 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 1400 0 0 {name=R13 w=1u l=7.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 1370 0 0 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 1430 0 0 {name=l168 sig_type=std_logic lab=modout_n}
-T {2250 ohm, 0.5 V at 220 uA} 1490 1340 0 0 0.2 0.2 {}
+T {1900 ohm, 0.5 V at 262 uA} 1490 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1400 0 0 {name=M34 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 1370 0 0 {name=l169 sig_type=std_logic lab=modout_n}
 C {lab_pin.sym} 1700 1400 0 0 {name=l170 sig_type=std_logic lab=mm_p}
@@ -335,13 +335,13 @@ C {lab_pin.sym} 1220 1770 0 0 {name=l193 sig_type=std_logic lab=ms_tl}
 C {lab_pin.sym} 1180 1800 0 0 {name=l194 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 1830 0 0 {name=l195 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1800 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {4 fingers of 5.5u, 1.1 diodes each} 1230 1740 0 0 0.2 0.2 {}
+T {4 fingers of 5.5u, 1.31 diodes each} 1230 1740 0 0 0.2 0.2 {}
 T {Swallow gate} -60 2290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R14 w=1u l=17.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R14 w=1u l=14.32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l197 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 2430 0 0 {name=l198 sig_type=std_logic lab=y_p}
 T {twice a latch load at half current} 30 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 2400 0 0 {name=R15 w=1u l=17.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 2400 0 0 {name=R15 w=1u l=14.32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 2370 0 0 {name=l199 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 2430 0 0 {name=l200 sig_type=std_logic lab=y_n}
 T {twice a latch load at half current} 290 2340 0 0 0.2 0.2 {}

@@ -214,14 +214,14 @@ C {lab_pin.sym} 1220 830 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {12 fingers of 6u, 1.43 diodes each} 1230 740 0 0 0.2 0.2 {}
 T {Modulus flop} -60 1290 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R10 w=1u l=3.35u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R10 w=1u l=2.75u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1430 0 0 {name=l130 sig_type=std_logic lab=mm_p}
-T {945 ohm, 0.45 V at 476 uA} 30 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=R11 w=1u l=3.35u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {790 ohm, 0.45 V at 571 uA} 30 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 1400 0 0 {name=R11 w=1u l=2.75u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1370 0 0 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 1430 0 0 {name=l132 sig_type=std_logic lab=mm_n}
-T {945 ohm, 0.45 V at 476 uA} 290 1340 0 0 0.2 0.2 {}
+T {790 ohm, 0.45 V at 571 uA} 290 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M26 l=0.13u w=14.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 0 {name=l133 sig_type=std_logic lab=mm_p}
 C {lab_pin.sym} 500 1400 0 0 {name=l134 sig_type=std_logic lab=modin_n}
@@ -264,12 +264,12 @@ C {lab_pin.sym} -20 1800 0 0 {name=l158 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 20 1830 0 0 {name=l159 sig_type=std_logic lab=mm_tl}
 C {lab_pin.sym} 20 1800 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {triode switch, narrowed to lighten ck} 30 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=M33 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=M33 l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1770 0 0 {name=l161 sig_type=std_logic lab=mm_tl}
 C {lab_pin.sym} 240 1800 0 0 {name=l162 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 1830 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1800 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {8 fingers of 5u, 1.19 diodes each} 290 1740 0 0 0.2 0.2 {}
+T {8 fingers of 6u, 1.43 diodes each} 290 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R12 w=1u l=3.35u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1370 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 1430 0 0 {name=l166 sig_type=std_logic lab=modout_p}

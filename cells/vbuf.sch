@@ -148,7 +148,7 @@ T {grounds the tail gates} 720 340 0 0 0.2 0.2 {}
 T {---- swing reference ----} -20 490 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RA
 w=0.5u
-l=21u
+l=30u
 model=rppd
 body=vss
 spiceprefix=X
@@ -157,7 +157,7 @@ m=1
 }
 C {lab_pin.sym} 0 570 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 630 0 0 {name=l40 sig_type=std_logic lab=vref}
-T {vref is 0.58 vdd, a swing of 0.42 vdd} 40 640 0 0 0.2 0.2 {}
+T {vref is 0.5 vdd, a swing of 0.5 vdd} 40 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 600 0 0 {name=RB
 w=0.5u
 l=30u
@@ -169,7 +169,7 @@ m=1
 }
 C {lab_pin.sym} 340 570 0 0 {name=l41 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 340 630 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {45 uA through the divider} 380 640 0 0 0.2 0.2 {}
+T {38 uA through the divider} 380 640 0 0 0.2 0.2 {}
 T {---- replica at a sixteenth of the divider buffer ----} -20 790 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RR1
 w=3.5u
