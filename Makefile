@@ -42,13 +42,7 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	@test -s $@
 
 # ---- drawn layout ----
-layout: $(BUILD)/gds/div23_first.gds $(BUILD)/lvs/div23_first.spice
-
-# The schematic's estimated wire loads stay for the loop, which still simulates it, and
-# leave the view that the layout is matched against.
-$(BUILD)/lvs/div23_first.spice: $(BUILD)/netlist/div23_first.spice
-	@mkdir -p $(@D)
-	grep -v ' cparasitic ' $< > $@
+layout: $(BUILD)/gds/div23_first.gds
 
 $(BUILD)/gds/div23_first.gds: layout/div23_first.py
 	@mkdir -p $(@D)

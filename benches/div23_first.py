@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nermash import count  # noqa: E402
+from nermash import clock, count  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import has_cell, ngspice, processor_seconds  # noqa: E402
 from nermash.bench import read_wave as bench_read_wave  # noqa: E402
@@ -22,16 +22,9 @@ def env(name):
     return bench_env("div23_first", name)
 
 
-# ---- divider clock at the design minimum of doc/notes/mmd.md ----
+# ---- divider clock at the design minimum, nermash/clock.py ----
 F_ROW       = 3.075e9
 FREQUENCIES = (3.075e9, 3.2e9, 3.3e9, 3.4e9, 3.5e9, 3.6e9, 3.8e9, 4.0e9)
-CLOCK_PP    = 0.35
-CLOCK_TOL   = 0.05
-
-# vbuf's divider load and the wire to the cell, as in the mmd bench
-SOURCE_RES  = "w=3.5u l=1.2u"
-C_SOURCE    = 25e-15
-SOURCE_PP   = 0.41
 
 # ---- next cell and the wires between them ----
 C_WIRE      = 5e-15
@@ -75,7 +68,6 @@ def schedule(frequency):
 
 def deck(header, netlist, folder, frequency, source_pp, stop, changes, tag):
     step = 1 / frequency / STEPS
-    half = source_pp / 2
     level, pwl = 0, ["0 0"]
     for change in changes:
         pwl += [f"{change:.4e} {{{level}*vdd}}", f"{change + 50e-12:.4e} {{{1 - level}*vdd}}"]
@@ -101,12 +93,9 @@ def deck(header, netlist, folder, frequency, source_pp, stop, changes, tag):
     lines += [
         "",
         "* divider clock, a sine through the source impedance of vbuf",
-        f"vcp clk_p_src 0 sin({{vdd-{half:.4f}}} {half:.4f} {frequency:.6e} 0 0 0)",
-        f"vcn clk_n_src 0 sin({{vdd-{half:.4f}}} {half:.4f} {frequency:.6e} 0 0 180)",
-        f"xrcp clk_p_src clk_p 0 rppd {SOURCE_RES} m=1 b=0",
-        f"xrcn clk_n_src clk_n 0 rppd {SOURCE_RES} m=1 b=0",
-        f"xccp clk_p 0 cparasitic c={C_SOURCE}",
-        f"xccn clk_n 0 cparasitic c={C_SOURCE}",
+    ]
+    lines += clock.source_lines(frequency, source_pp, "clk_p", "clk_n")
+    lines += [
         "",
         "* p from a gate, in blocks of next-cell periods",
         f"vpsrc p_src 0 pwl({' '.join(pwl)})",
@@ -214,10 +203,10 @@ def main():
         tag = f"f{frequency / 1e6:.0f}"
 
         # ---- source trimmed to the design minimum at the cell ----
-        time, column, used = simulate(folder, deck(header, netlist, folder, frequency, SOURCE_PP, T_TRIM, [],
+        time, column, used = simulate(folder, deck(header, netlist, folder, frequency, clock.SOURCE_PP, T_TRIM, [],
                                                    tag + "_trim"), tag + "_trim", T_TRIM)
         seconds += used
-        source_pp = SOURCE_PP * CLOCK_PP / clock_swing(time, column, T_TRIM / 2)
+        source_pp = clock.trimmed(clock.SOURCE_PP, clock_swing(time, column, T_TRIM / 2))
 
         # ---- counted run ----
         changes, stop = schedule(frequency)
@@ -231,9 +220,9 @@ def main():
                 sys.exit(f"div23_first: {error} at {frequency / 1e9:.3f} GHz")
             print(f"div23_first: {error} at {frequency / 1e9:.3f} GHz, counted as failing", file=sys.stderr)
             figures = {"count_errors": -1}
-        if figures["count_errors"] >= 0 and abs(figures["clock_pp_mv"] / (CLOCK_PP * 1e3) - 1) > CLOCK_TOL:
+        if figures["count_errors"] >= 0 and clock.off_target(figures["clock_pp_mv"] / 1e3):
             sys.exit(f"div23_first: the cell saw {figures['clock_pp_mv']:.0f} mV of clock at "
-                     f"{frequency / 1e9:.3f} GHz, not {CLOCK_PP * 1e3:.0f} mV")
+                     f"{frequency / 1e9:.3f} GHz, not {clock.DESIGN_MIN_PP * 1e3:.0f} mV")
         figures["source_pp_mv"] = source_pp * 1e3
         results[frequency] = figures
         print(f"div23_first: {frequency / 1e9:.3f} GHz, " +

@@ -5,6 +5,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,28 +14,29 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from nermash.bench import processor_seconds  # noqa: E402
-from nermash import count  # noqa: E402
+from nermash import clock, count, tuning  # noqa: E402
 from nermash.bench import has_cell, ngspice  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import read_wave as bench_read_wave  # noqa: E402
+import vco  # noqa: E402
 
 
 def env(name):
     return bench_env("mmd", name)
 
 
-# ---- divider clock at the design minimum ----
+# ---- divider clock at the design minimum, nermash/clock.py ----
 F_OSC      = 3.075e9
-CLOCK_PP   = 0.35
-CLOCK_TOL  = 0.05
-C_SOURCE   = 25e-15
+T_TRIM     = 3e-9
 
-# The cells' input capacitance takes about 14 % of the swing through the source
-# impedance, so the source is set above the minimum and the swing is read at the cells.
-SOURCE_PP  = 0.41
-
-# vbuf's divider load, which is the source impedance of the clock
-SOURCE_RES = "w=3.5u l=1.2u"
+# ---- p patterns, as the four bits p3 to p0 while the toggle flop is low and high ----
+# 0111 and 1000 give ratios 23 and 24 at the top of the range. 0100 and 1100 give 20 and 28, the
+# modulator's extremes, whose short cycle leaves the least read window; they run at the highest
+# frequency that the oscillator reaches on band 0 at the top of the varactor range.
+PATTERNS   = {"23_24": (7, 8), "20_28": (4, 12)}
+PERIODS_EXTREMES = 20
+TOP_BAND   = 0
+TOP_VTUNE  = 0.9
 
 # ---- bias stand-in, k vdd / R in rppd ----
 # 92.5 um of rppd carries 50 uA from 1.2 V at tt, the bias cell's value
@@ -71,7 +73,21 @@ NODES = sorted({node for nets in CELLS.values() for node in nets}) + ["q", "p0",
 WAVES = [f"v({node})" for node in NODES] + [f"i({source})" for source in SUPPLIES.values()]
 
 
-def deck(header, netlist, folder, stop, bias_cell, f_osc=F_OSC, source_pp=SOURCE_PP):
+def p_drivers(pattern):
+    """Gates that drive p3 to p0 from the toggle flop t, for one pair of codes."""
+    low, high = PATTERNS[pattern]
+    lines = []
+    for bit in range(4):
+        first, second = (low >> bit) & 1, (high >> bit) & 1
+        if first == second:
+            lines.append(f"xb{bit} p{bit} {'vdd' if first else '0'} vdd 0 sg13g2_buf_1")
+        else:
+            lines.append(f"xb{bit} p{bit} t vdd 0 sg13g2_{'buf' if second else 'inv'}_1")
+    return lines
+
+
+def deck(header, netlist, folder, stop, bias_cell, f_osc=F_OSC, source_pp=clock.SOURCE_PP, pattern="23_24",
+         tag="mmd"):
     step = 1 / f_osc / STEPS
     lines = [
         "* mmd count bench",
@@ -102,12 +118,9 @@ def deck(header, netlist, folder, stop, bias_cell, f_osc=F_OSC, source_pp=SOURCE
     lines += [
         "",
         "* divider clock, a sine through the source impedance of vbuf",
-        f"vcp clk_p_src 0 sin({{vdd-{source_pp / 2}}} {source_pp / 2} {f_osc} 0 0 0)",
-        f"vcn clk_n_src 0 sin({{vdd-{source_pp / 2}}} {source_pp / 2} {f_osc} 0 0 180)",
-        f"xrcp clk_p_src div_p 0 rppd {SOURCE_RES} m=1 b=0",
-        f"xrcn clk_n_src div_n 0 rppd {SOURCE_RES} m=1 b=0",
-        f"xccp div_p 0 cparasitic c={C_SOURCE}",
-        f"xccn div_n 0 cparasitic c={C_SOURCE}",
+    ]
+    lines += clock.source_lines(f_osc, source_pp, "div_p", "div_n")
+    lines += [
         "",
         "* divider and retime",
         "xmmd vdd 0 ib_div1 ib_div2 ib_div3 ib_div4 div_p div_n p0 p1 p2 p3 mod_p mod_n mmd",
@@ -121,11 +134,8 @@ def deck(header, netlist, folder, stop, bias_cell, f_osc=F_OSC, source_pp=SOURCE
         f"vrst rst_src 0 pwl(0 0 {T_RESET:.3e} 0 {T_RESET + 50e-12:.3e} {{vdd}})",
         "rrst rst_src rst_n 1k",
         "xtog t tn q tn rst_n vdd 0 sg13g2_dfrbp_1",
-        "xb3 p3 t vdd 0 sg13g2_buf_1",
-        "xb2 p2 t vdd 0 sg13g2_inv_1",
-        "xb1 p1 t vdd 0 sg13g2_inv_1",
-        "xb0 p0 t vdd 0 sg13g2_inv_1",
     ]
+    lines += p_drivers(pattern)
     lines += [f"cp{bit} p{bit} 0 {C_P_WIRE}" for bit in range(4)]
     lines += [
         "",
@@ -136,7 +146,7 @@ def deck(header, netlist, folder, stop, bias_cell, f_osc=F_OSC, source_pp=SOURCE
         "set wr_vecnames",
         "save " + " ".join(WAVES),
         f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-        f"wrdata {folder / 'mmd_wave.txt'} " + " ".join(WAVES),
+        f"wrdata {folder / (tag + '_wave.txt')} " + " ".join(WAVES),
         "quit",
         ".endc",
         ".end",
@@ -148,7 +158,7 @@ def read_wave(path):
     return bench_read_wave("mmd", path, len(WAVES) + 1)
 
 
-def measure(time, column, vdd, periods=PERIODS):
+def measure(time, column, vdd, periods=PERIODS, codes=PATTERNS["23_24"]):
     """Figures of one run, or ValueError when an event is missing."""
     def differential(positive, negative, rising=True):
         return count.crossings(time, column[f"v({positive})"] - column[f"v({negative})"], 0.0, rising=rising)
@@ -166,8 +176,8 @@ def measure(time, column, vdd, periods=PERIODS):
     bits = [column[f"v(p{bit})"] for bit in range(4)]
     applied = count.code_at(time, bits, output[:-1], vdd / 2, margin=0.2 * vdd)
     counts = count.cycles_between(clock, output)
-    if set(applied) != {7, 8}:
-        raise ValueError(f"p took the values {sorted(set(applied))}, not 7 and 8")
+    if set(applied) != set(codes):
+        raise ValueError(f"p took the values {sorted(set(applied))}, not {codes[0]} and {codes[1]}")
     figures = {"count_errors": count.count_errors(counts, 16 + applied), "periods": len(counts),
                "ratio_min": counts.min(), "ratio_max": counts.max()}
 
@@ -184,7 +194,9 @@ def measure(time, column, vdd, periods=PERIODS):
     modout = differential("mod_p", "mod_n")
     launch = np.searchsorted(clock, modout, side="right")
     launch = clock[launch[launch < len(clock)]]
-    launch = launch[(launch > T_START) & (launch < output[-1])]
+    # The chain's first modout pulse after start-up can come before retime samples; from the edge that launched
+    # the first q on, a missed pulse would also merge two periods and show as a count error.
+    launch = launch[(launch > max(T_START, output[0] - 1e-9)) & (launch < output[-1])]
     if len(launch) == 0:
         raise ValueError("no modout pulse of cell 1 is sampled")
     figures["clk_to_q_ps"] = (output[np.searchsorted(output, launch)] - launch).max() * 1e12
@@ -212,44 +224,114 @@ def measure(time, column, vdd, periods=PERIODS):
     return figures
 
 
+def simulate(folder, text, tag, stop):
+    """(time, {wave: column}, processor seconds) of one mmd deck."""
+    (folder / f"{tag}.sp").write_text(text)
+    code, log, cpu = ngspice(folder, f"{tag}.sp")
+    (folder / f"{tag}.log").write_text(log)
+    if code != 0:
+        sys.exit(f"mmd: ngspice exited with {code}, see {folder / (tag + '.log')}")
+    wave = read_wave(folder / f"{tag}_wave.txt")
+    if wave[-1, 0] < 0.999 * stop:
+        sys.exit(f"mmd: transient {tag} stopped at {wave[-1, 0]:.3e} s of {stop:.3e} s")
+    return wave[:, 0], {name: wave[:, index + 1] for index, name in enumerate(WAVES)}, cpu
+
+
+def cells_swing(time, column, start):
+    return min(np.ptp(column[f"v({node})"][time >= start]) for node in ("div_p", "div_n"))
+
+
+def counted(header, netlist, folder, bias_cell, vdd, f_osc, pattern, periods):
+    """Figures and processor seconds of one counted run, its source trimmed to the design minimum first."""
+    tag = f"mmd_{pattern}"
+    time, column, cpu = simulate(folder, deck(header, netlist, folder, T_TRIM, bias_cell, f_osc, clock.SOURCE_PP,
+                                              pattern, tag + "_trim"), tag + "_trim", T_TRIM)
+    source_pp = clock.trimmed(clock.SOURCE_PP, cells_swing(time, column, T_TRIM / 2))
+
+    stop = T_START + (periods + 2) * (16 + np.mean(PATTERNS[pattern])) / f_osc
+    time, column, used = simulate(folder, deck(header, netlist, folder, stop, bias_cell, f_osc, source_pp, pattern,
+                                               tag), tag, stop)
+    cpu += used
+    try:
+        figures = measure(time, column, vdd, periods, PATTERNS[pattern])
+    except ValueError as error:
+        sys.exit(f"mmd: {error} (ratios {pattern.replace('_', ' and ')}, {f_osc / 1e9:.3f} GHz)")
+    if clock.off_target(figures["clock_pp_mv"] / 1e3):
+        sys.exit(f"mmd: the cells saw {figures['clock_pp_mv']:.0f} mV of clock, not "
+                 f"{clock.DESIGN_MIN_PP * 1e3:.0f} mV (ratios {pattern.replace('_', ' and ')})")
+    figures["source_pp_mv"] = source_pp * 1e3
+    print(f"mmd: ratios {pattern.replace('_', ' and ')} at {f_osc / 1e9:.4f} GHz, {cpu:.1f} CPU s for "
+          f"{stop * 1e9:.0f} ns", file=sys.stderr)
+    return figures, cpu, stop
+
+
+def top_frequency(header, netlist, folder, vdd):
+    """Highest oscillator frequency of band TOP_BAND over the varactor range, and the run's processor seconds."""
+    plateaus, bits, tune, stop = vco.schedule(vco.BENCH_SETTLE, bands=[TOP_BAND])
+    (folder / "top.sp").write_text(vco.deck(header, netlist, folder, bits, tune, stop, vdd))
+    code, log, cpu = ngspice(folder, "top.sp")
+    (folder / "top.log").write_text(log)
+    if code != 0:
+        sys.exit(f"mmd: ngspice exited with {code}, see {folder / 'top.log'}")
+    wave = vco.read_wave(folder / "vco_wave.txt")
+    if wave[-1, 0] < 0.999 * stop:
+        sys.exit(f"mmd: the oscillator run stopped at {wave[-1, 0]:.3e} s of {stop:.3e} s")
+    tank = wave[:, 1] - wave[:, 2]
+    found = {}
+    for band, vtune, start, end in plateaus:
+        try:
+            found[vtune] = tuning.frequency(wave[:, 0], tank, start, end, min_cycles=3)
+        except ValueError as error:
+            sys.exit(f"mmd: band {band} at vtune {vtune} V does not oscillate ({error})")
+    if TOP_VTUNE not in found:
+        sys.exit(f"mmd: the oscillator run has no plateau at {TOP_VTUNE} V")
+    return max(found.values()), cpu
+
+
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     vdd = float(env("SIGNOFF_VDD"))
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ("div23_first", "div23", "retime"):
+    for name in ("div23_first", "div23", "retime", "vco", "vbuf", "outbuf"):
         if not has_cell(netlist, name):
             sys.exit(f"mmd: {name} is not in the netlist")
     bias_cell = has_cell(netlist, "bias")
     print("mmd: bias from " + ("the bias cell" if bias_cell else "a bench current of k vdd / R in rppd"),
           file=sys.stderr)
-    stop = T_START + (PERIODS + 2) * MEAN_RATIO / F_OSC
-    (folder / "mmd.sp").write_text(deck(header, netlist, folder, stop, bias_cell))
 
-    # ---- simulation ----
-    code, log, cpu = ngspice(folder, "mmd.sp")
-    (folder / "mmd.log").write_text(log)
-    if code != 0:
-        sys.exit(f"mmd: ngspice exited with {code}, see {folder / 'mmd.log'}")
-    wave = read_wave(folder / "mmd_wave.txt")
-    time = wave[:, 0]
-    if time[-1] < 0.999 * stop:
-        sys.exit(f"mmd: transient stopped at {time[-1]:.3e} s of {stop:.3e} s")
-    column = {name: wave[:, index + 1] for index, name in enumerate(WAVES)}
+    # ---- ratios 23 and 24 beside the oscillator's top, then 20 and 28 there ----
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        middle = pool.submit(counted, header, netlist, folder, bias_cell, vdd, F_OSC, "23_24", PERIODS)
+        top, top_cpu = top_frequency(header, netlist, folder, vdd)
+        extremes, extremes_cpu, _ = counted(header, netlist, folder, bias_cell, vdd, top, "20_28",
+                                            PERIODS_EXTREMES)
+        figures, cpu, stop = middle.result()
+    print(f"mmd: oscillator top {top / 1e9:.4f} GHz on band {TOP_BAND} at {TOP_VTUNE} V, {top_cpu:.1f} CPU s",
+          file=sys.stderr)
 
-    try:
-        figures = measure(time, column, vdd)
-    except ValueError as error:
-        sys.exit(f"mmd: {error}")
-    if abs(figures["clock_pp_mv"] / (CLOCK_PP * 1e3) - 1) > CLOCK_TOL:
-        sys.exit(f"mmd: the cells saw {figures['clock_pp_mv']:.0f} mV of clock, not {CLOCK_PP * 1e3:.0f} mV")
-    print(f"mmd: {cpu:.1f} CPU s for {stop * 1e9:.0f} ns", file=sys.stderr)
+    # ---- figures ----
+    # count_errors and the p timing hold over both runs; the rest belong to ratios 23 and 24 at F_OSC
+    figures["p_to_read_23_24_ps"] = figures["p_to_read_ps"]
+    figures["p_to_read_20_28_ps"] = extremes["p_to_read_ps"]
+    figures["p_to_read_ps"] = min(figures["p_to_read_ps"], extremes["p_to_read_ps"])
+    figures["count_errors"] += extremes["count_errors"]
+    figures["periods"] += extremes["periods"]
+    figures["ratio_min"] = min(figures["ratio_min"], extremes["ratio_min"])
+    figures["ratio_max"] = max(figures["ratio_max"], extremes["ratio_max"])
+    for name in ("q_to_p_ps", "clk_to_q_ps"):
+        figures[name] = max(figures[name], extremes[name])
+    for name in ("p_setup_ps", "p_hold_ps"):
+        figures[name] = min(figures[name], extremes[name])
+    figures["f_top_ghz"] = top / 1e9
     for name, value in figures.items():
         if not isinstance(value, float):
             print(f"{name} = {value}")
+        elif name.endswith("_mw") or name.endswith("_ghz"):
+            print(f"{name} = {value:.{4 if name.endswith('_ghz') else 2}f}")
         else:
-            print(f"{name} = {value:.2f}" if name.endswith("_mw") else f"{name} = {value:.1f}")
+            print(f"{name} = {value:.1f}")
     print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
 
 

@@ -6,6 +6,7 @@
 import contextlib
 import fcntl
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -137,7 +138,54 @@ def core(folder=None, count=None, first=None):
 NGSPICE = ("ngspice", "-b")
 
 
+# ============================================================================
+# Start of decks that hold the oscillator
+# ============================================================================
+# A deck that holds the oscillator starts it from a small offset held on the tank during the operating
+# point. With some netlists the HBTs' self-heating takes a NaN during the operating point's Newton steps,
+# and the first time step then fails at the oscillator's transistors, whichever solver runs. The offset
+# only starts the oscillation, so such a deck is run again with the next offset of TANK_KICKS, and each
+# failed attempt keeps its log.
+TANK_KICKS    = (0.004, 0.005, 0.003, 0.006)
+TANK_OFFSET   = re.compile(r"(?m)^\.ic v\(tank_p\)=(\S+) v\(tank_n\)=(\S+)$")
+START_FAILURE = re.compile(r"initial timepoint|operating point could not be simulated")
+
+
+def next_kick(text):
+    """The deck with its tank offset moved to the next of TANK_KICKS, or None after the last or without one."""
+    found = TANK_OFFSET.findall(text)
+    if len(found) != 1:
+        return None
+    positive, negative = (float(value) for value in found[0])
+    middle, kick = (positive + negative) / 2, (positive - negative) / 2
+    rung = min(range(len(TANK_KICKS)), key=lambda k: abs(TANK_KICKS[k] - kick))
+    if rung + 1 == len(TANK_KICKS):
+        return None
+    kick = TANK_KICKS[rung + 1]
+    return TANK_OFFSET.sub(f".ic v(tank_p)={middle + kick:.4f} v(tank_n)={middle - kick:.4f}", text)
+
+
 def ngspice(folder, deck, launch=subprocess.Popen, env=None, command=NGSPICE):
+    """ngspice on a deck in folder, run again with the next tank offset while a deck with one fails at its start.
+
+    Returns what run() returns for the last attempt, its processor seconds summed over every attempt.
+    """
+    path = Path(folder) / str(deck)
+    seconds, attempt = 0.0, 0
+    while True:
+        code, output, used = run(folder, deck, launch, env, command)
+        seconds += used
+        following = next_kick(path.read_text()) if START_FAILURE.search(output) else None
+        if following is None:
+            return code, output, seconds
+        attempt += 1
+        path.with_name(f"{path.stem}.start{attempt}.log").write_text(output)
+        path.write_text(following)
+        print(f"{path.name}: the run failed at its start, tried again with the next tank offset "
+              f"(attempt {attempt + 1}, failed log in {path.stem}.start{attempt}.log)", file=sys.stderr)
+
+
+def run(folder, deck, launch=subprocess.Popen, env=None, command=NGSPICE):
     """ngspice -b (or command) on a deck in folder, on one of the machine's cores.
 
     Returns (exit code, output, processor seconds of that process alone). The time is the child's own

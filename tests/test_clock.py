@@ -1,0 +1,100 @@
+# ============================================================================
+# test_clock.py  divider clock definition and the start ladder
+# ============================================================================
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from nermash import bench, clock
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# ---- one design minimum ----
+def test_vbuf_row_holds_vbuf_to_the_design_minimum():
+    config = tomllib.loads((ROOT / "signoff" / "nermash.toml").read_text())
+    row = [spec for spec in config["spec"] if spec["name"] == "vbuf_clock_swing"]
+    assert len(row) == 1
+    assert row[0]["min"] == clock.DESIGN_MIN_PP
+
+
+def test_both_divider_benches_take_the_shared_definition():
+    for name in ("mmd.py", "div23_first.py"):
+        text = (ROOT / "benches" / name).read_text()
+        assert "clock.source_lines(" in text and "clock.trimmed(" in text
+        assert "SOURCE_RES" not in text and "CLOCK_PP" not in text
+
+
+# ---- trim ----
+def test_trim_scales_the_source_to_the_target():
+    assert clock.trimmed(0.41, 0.30, target=0.35) == pytest.approx(0.41 * 0.35 / 0.30)
+    assert clock.trimmed(0.41, 0.70, target=0.35) == pytest.approx(0.205)
+
+
+def test_trim_refuses_a_missing_clock():
+    for seen in (0.0, -0.1, float("nan")):
+        with pytest.raises(ValueError):
+            clock.trimmed(0.41, seen)
+
+
+def test_tolerance_catches_a_factor_of_two_and_passes_a_near_value():
+    assert not clock.off_target(0.36, target=0.35)
+    assert clock.off_target(0.70, target=0.35)
+    assert clock.off_target(0.175, target=0.35)
+
+
+def test_source_sits_at_the_cml_levels_through_the_load_unit():
+    lines = clock.source_lines(3.075e9, 0.4, "div_p", "div_n")
+    assert "vcp div_p_src 0 sin({vdd-0.2000} 0.2000 3.075000e+09 0 0 0)" in lines
+    assert "vcn div_n_src 0 sin({vdd-0.2000} 0.2000 3.075000e+09 0 0 180)" in lines
+    assert f"xrcp div_p_src div_p 0 rppd {clock.SOURCE_RES} m=1 b=0" in lines
+
+
+# ---- start ladder ----
+DECK = "* t\n.ic v(tank_p)=1.2040 v(tank_n)=1.1960\n.end\n"
+
+
+def test_next_kick_moves_the_offset_about_the_same_middle():
+    following = bench.next_kick(DECK)
+    assert ".ic v(tank_p)=1.2050 v(tank_n)=1.1950" in following
+    assert ".ic v(tank_p)=1.2030 v(tank_n)=1.1970" in bench.next_kick(following)
+
+
+def test_next_kick_ends_after_the_last_and_without_an_offset():
+    last = DECK.replace("1.2040", "1.2060").replace("1.1960", "1.1940")
+    assert bench.next_kick(last) is None
+    assert bench.next_kick("* t\n.end\n") is None
+
+
+class Failing:
+    """A stand-in for ngspice whose first runs fail at their start."""
+
+    def __init__(self, failures):
+        self.failures, self.decks = failures, []
+
+    def __call__(self, arguments, cwd, stdout, stderr, env):
+        self.decks.append((Path(cwd) / arguments[-1]).read_text())
+        message = "Error: The operating point could not be simulated successfully.\n" if self.failures else "done\n"
+        self.failures -= 1
+        stdout.write(message)
+        stdout.flush()
+        return __import__("subprocess").Popen([sys.executable, "-c", "pass"])
+
+
+def test_a_deck_that_fails_at_its_start_runs_on_the_next_offset(tmp_path):
+    (tmp_path / "d.sp").write_text(DECK)
+    launch = Failing(1)
+    code, output, _ = bench.ngspice(tmp_path, "d.sp", launch=launch)
+    assert code == 0 and output.startswith("done")
+    assert len(launch.decks) == 2 and "1.2050" in launch.decks[1]
+    assert (tmp_path / "d.start1.log").exists()
+
+
+def test_a_deck_that_fails_on_every_offset_returns_the_failure(tmp_path):
+    (tmp_path / "d.sp").write_text(DECK)
+    launch = Failing(10)
+    _, output, _ = bench.ngspice(tmp_path, "d.sp", launch=launch)
+    assert "could not be simulated" in output
+    assert len(launch.decks) == len(bench.TANK_KICKS)
