@@ -336,3 +336,84 @@ A reading of the plan to bring CI's processor time down found the cases below be
        configuration runs beside the synthesizer's in `make test`.
      - The fault bleed_into_dummy on row bleed_offset of the bench bleed, lf_r1_short on row bandwidth_low of the
        model bench, and the wall and processor time that .ci/run prints (doc/notes/ci_time.md).
+
+6 Review of the drawn cell's repairs
+====================================
+
+The extracted div23_first missed its count at slow, so its repair was read against the plan and the project, and
+runs of the cell's own slow deck (extracted, 3.075 GHz, commit a58ef71's layout) located the miss. The cases of those
+runs come first, then the faults that the reading found between the parts.
+
+.. list-table:: Cases of the drawn cell's repair
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Case
+     - Fix
+     - Covered by
+   * - R6-1
+     - The cell's deck at slow at 50 time steps a cycle in place of 20 gives the same 7 count errors, so the miss is
+       the circuit's and not the solver's.
+     - None needed in the bench.
+     - Row div_count of signoff/div23_first.toml at tt, slow and fast.
+   * - R6-2
+     - With 0.43 V of clock at the cell in place of 0.35 V the cell counts at slow. vbuf held 0.356 V at slow against
+       the 0.35 V minimum, so neither side of the interface had margin.
+     - vbuf's swing reference at 0.5 vdd, and the cell made to need less swing (R6-3), so the design minimum stays at
+       0.35 V with margin on both sides. One definition in nermash/clock.py, the budget in
+       doc/notes/layout_div23_first.md section 6.
+     - Rows vbuf_clock_swing and div_count at every corner, tests/test_clock.py (the row equals the definition).
+   * - R6-3
+     - Even at 0.52 V of clock the extracted cell miscounted at 3.2 GHz at slow, under 4 % of frequency margin, and in
+       the chain retime missed cell 1's modout pulse at the oscillator's top.
+     - Every stage of cell 1 and of div23 at 1.19 times its current at the same swings, and cell 1's M master on 6 µm
+       tails (doc/notes/layout_div23_first.md section 5).
+     - Row div_count, the stretch row div_fmax (3.3 GHz at slow, listed in signoff/pending), rows mmd_count and
+       mmd_p_setup at slow and fast.
+   * - R6-4
+     - The design review said the plan was reviewed by people.
+     - Section 1 says that the faults come from readings of the requirements and the plan.
+     - This document.
+   * - R6-5
+     - A new user had to run a pip step before `make run`.
+     - `make` installs requirements.txt once behind build/requirements.stamp.
+     - `.ci/run`, which runs no pip step of its own.
+   * - R6-6
+     - The mmd bench timed p at ratios 23 and 24 only, while the modulator reaches 20 and 28.
+     - The mmd bench also counts ratios 20 and 28 at the oscillator's top frequency (band 0 at 0.9 V, measured in
+       the same run) and prints the least read window over all four.
+     - Rows mmd_count and mmd_p_setup at slow and fast, figure p_to_read_ps.
+
+.. list-table:: Faults of the drawn cell's repair
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-16
+     - With the cell's layout key set, the mmd bench would drive the chain from its own fixed source at 0.35 V and
+       stop when the cells saw another swing. The extracted chain at slow then counted no period, so mmd_count and
+       mmd_p_setup would fail with no figure.
+     - high
+     - One definition of the design minimum and of vbuf's source impedance (nermash/clock.py) for both divider
+       benches, each trimming its source to it in a short run of its own.
+     - Rows mmd_count and mmd_p_setup at slow and fast on the extracted cell, which signoff/nermash.toml simulates
+       through its layout key.
+   * - DR-18
+     - An output delay for p built from the read window at ratios 23 and 24 (5.34 ns at slow) would let the routed p
+       path run about 1.5 ns past the window at ratio 20.
+     - medium
+     - The mmd bench prints the least window over ratios 20, 23, 24 and 28 as p_to_read_ps, the figure that the
+       flow's constraint on p is to take.
+     - Row mmd_p_setup over the four ratios. The flow's constraint is not built yet (signoff/pending, row
+       case_p_constraint).
+   * - DR-19
+     - A redraw that gathers the latches about the clock tracks would move the ck_p jog that the planted layout
+       fault patches, and the fault could no longer apply.
+     - medium
+     - The patch is rewritten against the layout script of the same landing and seen caught.
+     - The fault of signoff/div23_first.toml, which lvs must catch.

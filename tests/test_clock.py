@@ -98,3 +98,30 @@ def test_a_deck_that_fails_on_every_offset_returns_the_failure(tmp_path):
     _, output, _ = bench.ngspice(tmp_path, "d.sp", launch=launch)
     assert "could not be simulated" in output
     assert len(launch.decks) == len(bench.TANK_KICKS)
+
+
+# ---- p drivers of the mmd bench ----
+sys.path.insert(0, str(ROOT / "benches"))
+import mmd  # noqa: E402
+
+
+def driven_codes(pattern):
+    """p3 to p0 as the drivers give them with the toggle flop t low and high."""
+    codes = []
+    for t in (0, 1):
+        code = 0
+        for line in mmd.p_drivers(pattern):
+            name, output, source, kind = line.split()[0], line.split()[1], line.split()[2], line.split()[-1]
+            level = {"vdd": 1, "0": 0, "t": t}[source]
+            if kind == "sg13g2_inv_1":
+                level = 1 - level
+            code |= level << int(output[1])
+        codes.append(code)
+    return tuple(codes)
+
+
+def test_p_drivers_give_each_pattern_its_two_codes():
+    assert driven_codes("23_24") == (7, 8)
+    assert driven_codes("20_28") == (4, 12)
+    for pattern, codes in mmd.PATTERNS.items():
+        assert driven_codes(pattern) == codes

@@ -51,35 +51,28 @@ above the buffer is unused.
 
 ## 2. Results
 
-The cell was judged by `signoff run signoff/div23_first.toml` on the extracted netlist (Magic, capacitance only),
-and the same bench ran on the schematic with `signoff sim signoff/div23_first.toml div23_first --schematic` at tt
-and slow. The bench (benches/div23_first.py) clocks the cell at 0.35 V peak to peak on each side, the divider's
-design minimum of doc/notes/mmd.md, through vbuf's source impedance, with the next cell (div23, dividing by 2) and
-retime as its loads and p switching in blocks of six next-cell periods. The schematic runs were made before the
-estimated wire loads were put back into it, so they carry no wire load on the cell's own nets.
+The cell is judged by `signoff run signoff/div23_first.toml` on the extracted netlist (Magic, capacitance only),
+and signoff/nermash.toml simulates the same extracted netlist in every bench that holds the cell. The bench
+(benches/div23_first.py) clocks the cell at the design minimum of nermash/clock.py (0.35 V peak to peak on each side)
+through vbuf's source impedance, with the next cell (div23, dividing by 2) and retime as its loads and p switching in
+blocks of six next-cell periods. The schematic holds no estimated wire loads, so the view that LVS matches is the
+netlist that xschem writes.
 
-| Check or figure                 | Schematic, tt | Schematic, slow | Extracted, tt | Extracted, slow | Extracted, fast |
-|---------------------------------|---------------|-----------------|---------------|-----------------|-----------------|
-| drc                             |               |                 | clean         |                 |                 |
-| lvs                             |               |                 | match         |                 |                 |
-| wiring capacitance (fF)         |               |                 | 336.7         |                 |                 |
-| count errors at 3.075 GHz       | 0             | 0               | 0             | 7               | 0               |
-| highest clock with no error (GHz) | 4.0, the top step | 3.6         | 3.8           | none            | 4.0, the top step |
-| clock to output at 3.075 GHz (ps) | 100.7       | 109.6           | 113.7         | 120.7           | 104.3           |
-| cell power at 3.075 GHz (mW)    | 6.15          | 4.84            | 6.15          | 4.82            | 7.83            |
+The table below gives the figures of the cell as now sized (section 5) from `signoff run signoff/div23_first.toml
+--only spec -j 3` at commit 0a2b8a3, extracted layout. The scan of clocks ends at the first one that miscounts,
+because fmax_ghz is the highest clock below which every listed clock counts.
 
-The bench now ends its scan of clocks at the first one that miscounts, because fmax_ghz is the highest clock
-below which every listed clock counts and no higher clock can change it. At slow it then runs 3.075 GHz alone
-(52.8 processor seconds against 581.5 for the whole scan, with the same figures at 3.075 GHz, in
-`signoff sim signoff/div23_first.toml div23_first --corner slow` at commit b6c390c), so the figures above
-3.075 GHz at slow in this note come from the runs before that change.
+| Figure                            | tt              | slow  | fast            |
+|-----------------------------------|-----------------|-------|-----------------|
+| count errors at 3.075 GHz         | 0               | 0     | 0               |
+| highest clock with no error (GHz) | 4.0, the top step | 3.3 | 4.0, the top step |
+| clock to output at 3.075 GHz (ps) | 99.9            | 109.4 | 91.1            |
+| cell power at 3.075 GHz (mW)      | 7.55            | 5.86  | 9.63            |
 
-The clock nets carry most of the added wiring. Summing the extracted capacitors on each net (coupling counted on
-both nets) gives about 23 fF on ck_p and 22 fF on ck_n against the 10 fF estimated for each, 17.5 and 15.2 fF on
-out_p and out_n against 15 fF, and 20.1 fF on modout_n against 7.3 fF on modout_p, whose run across the cell on
-Metal4 is the longest of the cell. The clock to output grows by 13 ps at tt and 11 ps at slow.
+At slow 3.4 GHz gives 12 count errors, so the stretch row div_fmax (3.4 GHz, 10 % over 3.075 GHz) is missed by one
+step and stands in signoff/pending.
 
-## 3. Count failure at slow
+## 3. First attempt: the count failure at slow
 
 At slow the extracted cell miscounts at every step from 3.075 GHz up, while the schematic counts to 3.6 GHz. In
 the mmd bench at slow, with the extracted cell in the chain, retime gave no output at all, and modout of the first
@@ -111,10 +104,84 @@ doc/notes/crossings_divider.md).
 
 What would mend it is either less wiring on the latch nodes (the hold pairs' gate tracks and the stage-to-stage
 runs are the long parts) or latches that are faster at slow, with lower load resistors and more tail current at the
-same swing. Neither is built yet, so signoff/nermash.toml still simulates the schematic with its estimated wire
-loads, and the row stands in signoff/pending. This is the first attempt.
+same swing. The runs of this section used the cell as first drawn (commit a58ef71) and are the first attempt.
 
-## 4. Failures met while drawing
+## 4. Second attempt: more clock swing at the interface
+
+The same extracted cell at slow counts once its clock is raised. Scratch copies of the bench at commit 9220d3b, with
+only the design minimum changed, gave the results below (the swing is the one read at the cell).
+
+| Clock at the cell (mV) | Count errors at 3.075 GHz | Count errors at 3.2 GHz |
+|------------------------|---------------------------|-------------------------|
+| 385                    | 9                         |                         |
+| 407                    | 13                        |                         |
+| 430                    | 0                         |                         |
+| 441                    | 0                         | 12                      |
+| 498                    | 0                         | 15                      |
+| 520                    | 0                         | 9                       |
+
+At -40 °C with ss and 1.14 V the cell counted with 386 mV. So the cell needed about 0.43 V at slow, and even 0.52 V
+left it under 4 % of frequency margin. vbuf could not supply 0.43 V with margin at slow. Its divider buffer was
+driven by a sine at band 15's tank swing at slow (0.574 V peak to peak differential, 2.7 GHz), loaded by the
+extracted cell and retime, in scratch decks at commit 9220d3b, and gave the least swings below.
+
+| vbuf's divider buffer                          | Least swing (V) | vbuf power (mW) |
+|------------------------------------------------|-----------------|-----------------|
+| as built, swing reference 0.42 vdd             | 0.351           | 6.02            |
+| swing reference 0.5 vdd                        | 0.390           | 7.00            |
+| reference 0.5 vdd, input pair 144 µm           | 0.417           | 7.13            |
+| reference 0.5 vdd, input pair 192 µm           | 0.429           | 7.21            |
+| reference 0.55 vdd, input pair 144 µm          | 0.429           | 7.54            |
+| as built, tank driven with 0.8 V differential  | 0.485           |                 |
+| as built, at 1 GHz                             | 0.396           |                 |
+
+The small tank swing at 125 °C leaves the input pair short of full switching, which the large drive shows, and a
+wider pair loads the tank, whose tuning range has 1.5 % of margin at slow. More swing alone therefore could not
+close the interface with margin on both sides, and the cell had to need less.
+
+## 5. Third attempt: faster latches
+
+Every stage of the cell runs at 1.19 times its current, with the bias diode cut from 5 µm to 4.2 µm, and every
+load is cut by the same factor, so each swing and the level of vref hold (the p level converter keeps its 9 kΩ loads
+and swings 0.64 V). The M master moves from 5 µm to 6 µm tail fingers and its loads to 790 Ω, so that it runs at the
+current of the other latches at its own 0.45 V swing. div23 gets the same 1.19 times with its loads cut to match.
+Every rppd length follows R = (258.6 l + 78) / w ohms with l and w in µm, the fit of the load values that the
+schematics already gave. Only
+load lengths and two device widths changed in the layout, which stays DRC clean and LVS matched.
+
+The M master's increase came from the chain. With the other stages at 1.19 times, the mmd bench at slow counted
+every period but gave no div_clk at the oscillator's top (3.12 GHz, ratios 20 and 28). Cell 1's modout pulse was 215
+ps wide against a period of 320 ps and rose to only 0.38 V of its 0.54 V swing, so retime missed it. The M master
+reads NOT F, and F fell only about 190 ps before the clock edge that closes the master, so the master was still
+regenerating when the slave opened, and modout rose 165 ps after that edge against 62 ps for its fall one period
+later. With the M master at the current of
+the other latches the pulse is 275 to 286 ps wide and the chain counts at slow at 3.075 and 3.12 GHz (mmd bench,
+`signoff sim signoff/nermash.toml mmd --corner slow` at commit 0a2b8a3). The cell then takes 7.55 mW at tt
+against 6.15 mW before, and the three div23 about 0.3 mW more each.
+
+## 6. Clock swing budget
+
+The divider's clock interface is held to one design minimum, 0.35 V peak to peak on each side of ck_p and ck_n at
+the cells, defined once in nermash/clock.py with vbuf's source impedance. The row vbuf_clock_swing holds vbuf to it,
+the div23_first and mmd benches trim their sources so that the cells see it, and a test holds the row and the
+definition equal. The minimum stays at 0.35 V because the third attempt lowered the swing that the cell needs. The
+table below gives both sides of the interface.
+
+| Side                                                        | slow  | ss, 1.14 V, -40 °C | tt    | fast  |
+|-------------------------------------------------------------|-------|--------------------|-------|-------|
+| least swing that counts at 3.075 GHz, extracted cell (V)    | LEASTSLOW | LEASTCOLD     |       |       |
+| design minimum (V)                                          | 0.35  | 0.35               | 0.35  | 0.35  |
+| vbuf's least divider-clock swing (V)                        | VBUFSLOW | VBUFCOLD        | VBUFTT | VBUFFAST |
+
+vbuf's swing reference moved from 0.58 vdd to 0.5 vdd (RA from 21 to 30 µm), a target swing of 0.5 vdd. It costs
+POWERCOST in vbuf at tt. More swing lowers the clock's low level. The tail node of the clock amplifier of div23_first
+fell from 0.304 to 0.273 V at slow and from 0.235 to 0.186 V at -40 °C, and retime's from 0.327 to 0.295 V and
+from 0.254 to 0.203 V (scratch decks of vbuf driving the extracted cell and retime from band 15's tank swing, at
+commits 9220d3b and 0a2b8a3). The cell still counts at 3.075 GHz with the full swing of each point driven into it:
+0.50 V at -40 °C, 0.57 V at tt and 0.61 V at fast, with clock to output within 2 ps of its figure at 0.35 V.
+TUNING
+
+## 7. Failures met while drawing
 
 Each failure found by LVS or by DRC while the cell was drawn is listed below with its cause and fix.
 
@@ -126,7 +193,7 @@ Each failure found by LVS or by DRC while the cell was drawn is listed below wit
 | drc    | M2.d, M4.d (area under 0.144 um²)               | lone 0.29 um pads in the middle of via stacks                | such islands grown to 0.38 um squares              |
 | drc    | TM1.a (width under 1.64 um)                     | the TopMetal1 tab to the vref via stood 0.8 um below C1's plate | C1 moved down so the tab lines up with its edge |
 
-## 5. Layout fault
+## 8. Layout fault
 
 tests/faults/layout_ck_p_via.patch leaves out the Via2 that joins the right-hand ck_p jumper to its track, so the
 latches mm and ms lose ck_p. Applied to a copy, `signoff extract` failed with the schematic's ck_p and ck_n
