@@ -249,7 +249,7 @@ def latch(x, name, inputs, hold, switch, tail, loads, order_in, order_hold, orde
 
 
 # ============================================================================
-# placement, left to right: p converter, bias, swallow gate, fm, fs, clock buffer, mm, ms
+# placement, left to right: p converter, bias, swallow gate, fm, fs, mm, ms, clock buffer
 # ============================================================================
 
 # ---- p level converter ----
@@ -351,7 +351,7 @@ for net, y_track, finger in (('p_n', G1, 1), ('vref', G2, 3), ('modout_n', G3, 5
     via(3, fx, TRUNK[net], net)
 hwire(4, 1.0, y_in['fingers'][1], TRUNK['p_n'], 0.4, 'p_n')
 
-# ---- the four latches and the clock buffer ----
+# ---- fm and fs ----
 ck = {'ck_p': (CKP_Y, 'bot'), 'ck_n': (CKN_Y, 'top')}
 
 # fm: three inputs in A C B B C A order, hold pair A B B A A B, switch A B B A
@@ -391,46 +391,8 @@ for track_y in (G1, G2):
     hwire(2, fm['hold']['fingers'][0], fs['in']['fingers'][-1], track_y, GATE_W, 'fm_n' if track_y == G1 else 'fm_p')
 hwire(2, fm['in']['fingers'][0], fs['hold']['fingers'][-1], G3, GATE_W, 'out_n')
 
-# ---- clock buffer ----
-# The buffer sits between the two flops, so ck_p and ck_n each reach two latches on either
-# side along straight Metal2 tracks, ck_p under and ck_n over the clocked pairs.
-x_clk = next_column(fs['right'])
-clk_columns = ['vss' if k % 2 == 0 else 'ck_tl' for k in range(33)]
-m5 = strip(x_clk, TAIL_Y0, 6.0, 0.5, ['ibias'] * 32, clk_columns, {'ck_tl': 6.0}, {'ibias': (IBIAS_Y, 'top')}, vss_down=True)
-for k in range(1, 33, 2):
-    via(1, m5['columns'][k], 6.0, 'ck_tl', ny=3)
-hwire(2, m5['columns'][1], m5['columns'][-2], 6.0, 1.6, 'ck_tl')
-
-x_pair_clk = x_clk + (m5['right'] - x_clk - 16.62) / 2
-clk_units = ['M3', 'M4', 'M4', 'M3'] * 4
-columns, gates = pattern(clk_units, {'M3': 'ck_n', 'M4': 'ck_p'}, 'ck_tl')
-m34 = strip(x_pair_clk, SW_Y0, 4.0, 0.13, ['clk_p' if g == 'M3' else 'clk_n' for g in gates], columns,
-            {'ck_p': SW_LOW, 'ck_tl': SW_MID, 'ck_n': SW_HIGH}, {'clk_p': (CKN_Y, 'top'), 'clk_n': (CKP_Y, 'bot')})
-for k in (6, 16, 26):
-    jumper(m34['columns'][k], 6.0, SW_MID, 'ck_tl', width=0.7, cuts=2)
-label(2, (m34['fingers'][0] + m34['fingers'][-1]) / 2, CKN_Y, 'clk_p')
-label(2, (m34['fingers'][0] + m34['fingers'][-1]) / 2, CKP_Y, 'clk_n')
-
-# the same short jog joins each side's clock tracks to the buffer's drains
-x_left, x_right = x_pair_clk - 0.8, m34['right'] + 0.8
-for x_jog in (x_left, x_right):
-    hwire(2, x_jog, (x_left + x_right) / 2, SW_HIGH, 0.5, 'ck_n')
-    hwire(2, x_jog, (x_left + x_right) / 2, SW_LOW, 0.5, 'ck_p')
-    jumper(x_jog, SW_HIGH, CKN_Y, 'ck_n')
-    jumper(x_jog, SW_LOW, CKP_Y, 'ck_p')
-
-# loads R3 (ck_n) and R2 (ck_p) mirrored over the pair; vdd comes down to them on Metal3
-for net, x_load, track in (('ck_n', x_pair_clk + 4.32, SW_HIGH), ('ck_p', x_pair_clk + 12.3, SW_LOW)):
-    centre, bottom, top_head = rppd(x_load - 1.0, 1.93, 2, net, bottom=19.6)
-    stack(x_load, bottom, 1, 3, net)
-    vwire(3, x_load, track, bottom, 0.4, net)
-    via(2, x_load, track, net)
-    stack(x_load, top_head, 1, 3, 'vdd')
-    vwire(3, x_load, top_head, VDD_Y, 0.6, 'vdd')
-    via(2, x_load, VDD_Y, 'vdd', nx=2, ny=2)
-
 # ---- mm and ms ----
-mm_x = next_column(m5['right'])
+mm_x = next_column(fs['right'])
 mm = latch(mm_x, 'mm',
            {'M26': ('modin_n', 'mm_p', 4, 3.6, G1), 'M27': ('out_p', 'mm_p', 4, 3.6, G3), 'M28': ('vref', 'mm_n', 4, 3.6, G2)},
            {'M29': ('mm_p', 'mm_n', 3, 4.0, G1), 'M30': ('mm_n', 'mm_p', 3, 4.0, G2)},
@@ -451,13 +413,49 @@ ms = latch(ms_x, 'ms',
            pattern(['M38', 'M39', 'M39', 'M38'], {'M38': 'ms_sa', 'M39': 'ms_ho'}, 'ms_tl'))
 for track_y in (G1, G2):
     hwire(2, mm['hold']['fingers'][0], ms['in']['fingers'][-1], track_y, GATE_W, 'mm_p' if track_y == G1 else 'mm_n')
-x_end = next_column(ms['right']) - 0.4
+
+# ---- clock buffer ----
+# The buffer stands at the right end, so the four latches sit side by side and ck_p and ck_n
+# run from it along straight Metal2 tracks, ck_p under and ck_n over the clocked pairs.
+x_clk = next_column(ms['right'])
+clk_columns = ['vss' if k % 2 == 0 else 'ck_tl' for k in range(33)]
+m5 = strip(x_clk, TAIL_Y0, 6.0, 0.5, ['ibias'] * 32, clk_columns, {'ck_tl': 6.0}, {'ibias': (IBIAS_Y, 'top')}, vss_down=True)
+for k in range(1, 33, 2):
+    via(1, m5['columns'][k], 6.0, 'ck_tl', ny=3)
+hwire(2, m5['columns'][1], m5['columns'][-2], 6.0, 1.6, 'ck_tl')
+
+# pair at the left end of its tail, next to the latches
+x_pair_clk = x_clk + 1.0
+clk_units = ['M3', 'M4', 'M4', 'M3'] * 4
+columns, gates = pattern(clk_units, {'M3': 'ck_n', 'M4': 'ck_p'}, 'ck_tl')
+m34 = strip(x_pair_clk, SW_Y0, 4.0, 0.13, ['clk_p' if g == 'M3' else 'clk_n' for g in gates], columns,
+            {'ck_p': SW_LOW, 'ck_tl': SW_MID, 'ck_n': SW_HIGH}, {'clk_p': (CKN_Y, 'top'), 'clk_n': (CKP_Y, 'bot')})
+for k in (6, 16, 26):
+    jumper(m34['columns'][k], 6.0, SW_MID, 'ck_tl', width=0.7, cuts=2)
+label(2, (m34['fingers'][0] + m34['fingers'][-1]) / 2, CKN_Y, 'clk_p')
+label(2, (m34['fingers'][0] + m34['fingers'][-1]) / 2, CKP_Y, 'clk_n')
+
+# one jog joins the buffer's drains to the clock tracks
+x_jog = x_pair_clk - 0.8
+hwire(2, x_jog, m34['columns'][1], SW_HIGH, 0.5, 'ck_n')
+hwire(2, x_jog, m34['columns'][3], SW_LOW, 0.5, 'ck_p')
+jumper(x_jog, SW_HIGH, CKN_Y, 'ck_n')
+jumper(x_jog, SW_LOW, CKP_Y, 'ck_p')
+
+# loads R3 (ck_n) and R2 (ck_p) mirrored over the pair; vdd comes down to them on Metal3
+for net, x_load, track in (('ck_n', x_pair_clk + 4.32, SW_HIGH), ('ck_p', x_pair_clk + 12.3, SW_LOW)):
+    centre, bottom, top_head = rppd(x_load - 1.0, 1.93, 2, net, bottom=19.6)
+    stack(x_load, bottom, 1, 3, net)
+    vwire(3, x_load, track, bottom, 0.4, net)
+    via(2, x_load, track, net)
+    stack(x_load, top_head, 1, 3, 'vdd')
+    vwire(3, x_load, top_head, VDD_Y, 0.6, 'vdd')
+    via(2, x_load, VDD_Y, 'vdd', nx=2, ny=2)
+x_end = next_column(m5['right']) - 0.4
 
 # ---- clock tracks across the latches ----
-hwire(2, fm['switch']['fingers'][0], x_left, CKN_Y, 0.5, 'ck_n')
-hwire(2, x_right, ms['switch']['fingers'][-1], CKN_Y, 0.5, 'ck_n')
-hwire(2, fm['switch']['fingers'][0], x_left, CKP_Y, 0.5, 'ck_p')
-hwire(2, x_right, ms['switch']['fingers'][-1], CKP_Y, 0.5, 'ck_p')
+hwire(2, fm['switch']['fingers'][0], x_jog, CKN_Y, 0.5, 'ck_n')
+hwire(2, fm['switch']['fingers'][0], x_jog, CKP_Y, 0.5, 'ck_p')
 
 # ---- trunks between stages on Metal4 ----
 fm_fingers, mm_fingers = fm['in']['fingers'], mm['in']['fingers']
@@ -476,7 +474,7 @@ via(3, x_modout_n, TRUNK['modout_n'], 'modout_n')
 hwire(4, y_in['fingers'][5], x_modout_n, TRUNK['modout_n'], 0.4, 'modout_n')
 
 # ---- rails and bias line ----
-hwire(2, m10['fingers'][0], ms['tail']['right'], IBIAS_Y, 0.4, 'ibias')
+hwire(2, m10['fingers'][0], m5['right'], IBIAS_Y, 0.4, 'ibias')
 ptap(4.7, 0.5, x_end - 4.7, 1.0)
 metal(1, 4.5, 0.0, x_end, RAIL_W, 'vss')
 metal(2, 4.5, 0.0, x_end, RAIL_W, 'vss')
@@ -491,7 +489,7 @@ while x < x_end - 1.0:
 # ---- ports ----
 label(2, 6.0, VSS_Y, 'vss')
 label(2, 6.0, VDD_Y, 'vdd')
-label(2, ms['tail']['right'] - 1.0, IBIAS_Y, 'ibias')
+label(2, m5['right'] - 1.0, IBIAS_Y, 'ibias')
 label(2, mm_fingers[0], G1, 'modin_n')
 hwire(2, mm_fingers[0] - 0.2, mm_fingers[0] + 0.6, G1 - 0.9, 0.4, 'modin_p')
 label(2, mm_fingers[0], G1 - 0.9, 'modin_p')
