@@ -33,8 +33,8 @@ SW_LOW, SW_MID, SW_HIGH = 12.9, 14.2, 15.5
 CKN_Y     = 17.3
 PAIR_Y0   = 18.6
 PAIR_SRC, PAIR_N, PAIR_P = 19.2, 20.5, 21.8
-G1, G2, G3 = 23.9, 24.5, 25.1
-TRUNK = {'y_p': 26.2, 'out_p': 27.0, 'modout_n': 27.8, 'p_n': 28.6, 'vref': 29.4}
+G1, G2, G3 = 23.9, 24.8, 25.7
+TRUNK = {'y_p': 26.2, 'out_p': 27.0, 'modout_n': 27.8, 'p_n': 28.6, 'vref': 29.4, 'out_n': 30.2}
 VDD_Y0    = 35.0     # rail bottom
 VDD_Y     = VDD_Y0 + RAIL_W / 2
 
@@ -139,13 +139,17 @@ def strip(x, y, ws, length, gates, columns, tracks, gate_tracks, device='nmos', 
             rect(POLY, fx - head / 2, y - 0.48, fx + head / 2, y - 0.1)
             cy = y - 0.33
         rect(CONT, fx - 0.08, cy - 0.08, fx + 0.08, cy + 0.08)
-        metal(1, fx - 0.13, min(cy, track_y) - 0.145, fx + 0.13, max(cy, track_y) + 0.145, net)
+        metal(1, fx - 0.08, min(cy, track_y) - 0.13, fx + 0.08, max(cy, track_y) + 0.13, net)
         via(1, fx, track_y, net)
     for net, (track_y, side) in gate_tracks.items():
         at = [finger_x[k] for k, name in enumerate(gates) if name == net]
         if at:
             hwire(2, at[0], at[-1], track_y, GATE_W, net)
-    return {'x': x, 'columns': column_x, 'fingers': finger_x, 'right': column_x[-1] + 0.15, 'top': top_y}
+    return {'x': x, 'columns': column_x, 'fingers': finger_x, 'gates': gates, 'right': column_x[-1] + 0.15, 'top': top_y}
+
+
+def first_finger(strip_info, net):
+    return next(fx for fx, gate in zip(strip_info['fingers'], strip_info['gates']) if gate == net)
 
 
 def pattern(units, drain, source):
@@ -226,9 +230,10 @@ def latch(x, name, inputs, hold, switch, tail, loads, order_in, order_hold, orde
 
     # drains to the hold gates and up to the loads
     hold_cols = strip_hold['columns']
-    for track_y, net in ((PAIR_N, n_net), (PAIR_P, p_net)):
-        hwire(2, strip_in['columns'][0], hold_cols[-1], track_y, 0.5, net)
     x_n, x_p = hold_cols[0] + 0.25, hold_cols[-1] - 0.25
+    for track_y, net, x_load in ((PAIR_N, n_net, x_n), (PAIR_P, p_net, x_p)):
+        at = [x_load] + [cx for cx, name in zip(strip_in['columns'] + hold_cols, order_in[0] + order_hold[0]) if name == net]
+        hwire(2, min(at), max(at), track_y, 0.5, net)
     placed = {}
     for net, x_load in ((n_net, x_n), (p_net, x_p)):
         length, _ = loads[net]
@@ -358,7 +363,7 @@ ck = {'ck_p': (CKP_Y, 'bot'), 'ck_n': (CKN_Y, 'top')}
 fm_x = 21.0
 fm = latch(fm_x, 'fm',
            {'M11': ('out_n', 'fm_n', 4, 3.6, G3), 'M12': ('y_p', 'fm_n', 4, 3.6, G1), 'M13': ('vref', 'fm_p', 4, 3.6, G2)},
-           {'M14': ('fm_n', 'fm_p', 3, 4.0, G1), 'M15': ('fm_p', 'fm_n', 3, 4.0, G2)},
+           {'M14': ('fm_n', 'fm_p', 3, 4.0, G1), 'M15': ('fm_p', 'fm_n', 3, 4.0, G3)},
            {'M16': ('ck_n', 'fm_sa', 4, 4.0), 'M17': ('ck_p', 'fm_ho', 4, 4.0)},
            (8, 6.0), {'fm_n': (3.35, 'n'), 'fm_p': (3.35, 'p')},
            pattern(['M11', 'M13', 'M12', 'M12', 'M13', 'M11'], {'M11': 'fm_n', 'M12': 'fm_n', 'M13': 'fm_p'}, 'fm_sa'),
@@ -377,7 +382,7 @@ ptap(19.6, 1.5, 1.0, 22.0)
 # fs: the pair A B B A A B B A A B, hold pair and switch in A B B A order
 fs_x = next_column(fm['right'])
 fs = latch(fs_x, 'fs',
-           {'M19': ('fm_p', 'out_n', 5, 4.32, G2), 'M20': ('fm_n', 'out_p', 5, 4.32, G1)},
+           {'M19': ('fm_p', 'out_n', 5, 4.32, G3), 'M20': ('fm_n', 'out_p', 5, 4.32, G1)},
            {'M21': ('out_p', 'out_n', 4, 4.5, G1), 'M22': ('out_n', 'out_p', 4, 4.5, G3)},
            {'M23': ('ck_p', 'fs_sa', 6, 4.0), 'M24': ('ck_n', 'fs_ho', 6, 4.0)},
            (12, 6.0), {'out_n': (2.13, 'n'), 'out_p': (2.13, 'p')},
@@ -386,16 +391,15 @@ fs = latch(fs_x, 'fs',
            pattern(['M21', 'M22', 'M22', 'M21'], {'M21': 'out_n', 'M22': 'out_p'}, 'fs_ho'),
            pattern(['M23', 'M24', 'M24', 'M23', 'M23', 'M24'], {'M23': 'fs_sa', 'M24': 'fs_ho'}, 'fs_tl'))
 
-# fm's hold gates run on into fs's pair, and fs's out_n back into fm's inputs
-for track_y in (G1, G2):
-    hwire(2, fm['hold']['fingers'][0], fs['in']['fingers'][-1], track_y, GATE_W, 'fm_n' if track_y == G1 else 'fm_p')
-hwire(2, fm['in']['fingers'][0], fs['hold']['fingers'][-1], G3, GATE_W, 'out_n')
+# fm's hold gates run on into fs's pair on G1 and G3, apart from each other
+for track_y, net in ((G1, 'fm_n'), (G3, 'fm_p')):
+    hwire(2, fm['hold']['fingers'][0], first_finger(fs['in'], net), track_y, GATE_W, net)
 
 # ---- mm and ms ----
 mm_x = next_column(fs['right'])
 mm = latch(mm_x, 'mm',
            {'M26': ('modin_n', 'mm_p', 4, 3.6, G1), 'M27': ('out_p', 'mm_p', 4, 3.6, G3), 'M28': ('vref', 'mm_n', 4, 3.6, G2)},
-           {'M29': ('mm_p', 'mm_n', 3, 4.0, G1), 'M30': ('mm_n', 'mm_p', 3, 4.0, G2)},
+           {'M29': ('mm_p', 'mm_n', 3, 4.0, G1), 'M30': ('mm_n', 'mm_p', 3, 4.0, G3)},
            {'M31': ('ck_n', 'mm_sa', 4, 4.0), 'M32': ('ck_p', 'mm_ho', 4, 4.0)},
            (8, 5.0), {'mm_p': (3.35, 'n'), 'mm_n': (3.35, 'p')},
            pattern(['M26', 'M28', 'M27', 'M27', 'M28', 'M26'], {'M26': 'mm_p', 'M27': 'mm_p', 'M28': 'mm_n'}, 'mm_sa'),
@@ -404,15 +408,15 @@ mm = latch(mm_x, 'mm',
 
 ms_x = next_column(mm['right'])
 ms = latch(ms_x, 'ms',
-           {'M34': ('mm_p', 'modout_n', 4, 3.6, G1), 'M35': ('mm_n', 'modout_p', 4, 3.6, G2)},
+           {'M34': ('mm_p', 'modout_n', 4, 3.6, G1), 'M35': ('mm_n', 'modout_p', 4, 3.6, G3)},
            {'M36': ('modout_p', 'modout_n', 3, 4.0, G1), 'M37': ('modout_n', 'modout_p', 3, 4.0, G3)},
            {'M38': ('ck_p', 'ms_sa', 4, 4.0), 'M39': ('ck_n', 'ms_ho', 4, 4.0)},
            (8, 6.0), {'modout_n': (3.35, 'n'), 'modout_p': (3.35, 'p')},
            pattern(['M34', 'M35', 'M35', 'M34'], {'M34': 'modout_n', 'M35': 'modout_p'}, 'ms_sa'),
            (['modout_n', 'ms_ho', 'modout_p', 'ms_ho', 'modout_n', 'ms_ho', 'modout_p'], ['M36', 'M37', 'M37', 'M36', 'M36', 'M37']),
            pattern(['M38', 'M39', 'M39', 'M38'], {'M38': 'ms_sa', 'M39': 'ms_ho'}, 'ms_tl'))
-for track_y in (G1, G2):
-    hwire(2, mm['hold']['fingers'][0], ms['in']['fingers'][-1], track_y, GATE_W, 'mm_p' if track_y == G1 else 'mm_n')
+for track_y, net in ((G1, 'mm_p'), (G3, 'mm_n')):
+    hwire(2, mm['hold']['fingers'][0], first_finger(ms['in'], net), track_y, GATE_W, net)
 
 # ---- clock buffer ----
 # The buffer stands at the right end, so the four latches sit side by side and ck_p and ck_n
@@ -469,6 +473,13 @@ hwire(4, x_vref, mm_fingers[2], TRUNK['vref'], 0.4, 'vref')
 x_out_p, x_out_n = fs['loads']['out_p'], fs['loads']['out_n']
 via(3, x_out_p, TRUNK['out_p'], 'out_p')
 hwire(4, x_out_p, mm_fingers[5], TRUNK['out_p'], 0.4, 'out_p')
+# out_n goes back to fm's inputs on Metal4, which keeps it off the fm_p track
+via(3, x_out_n, TRUNK['out_n'], 'out_n')
+x_drop = fm_fingers[11]
+vwire(3, x_drop, G3, TRUNK['out_n'], 0.4, 'out_n')
+via(2, x_drop, G3, 'out_n')
+via(3, x_drop, TRUNK['out_n'], 'out_n')
+hwire(4, x_drop, x_out_n, TRUNK['out_n'], 0.4, 'out_n')
 x_modout_n, x_modout_p = ms['loads']['modout_n'], ms['loads']['modout_p']
 via(3, x_modout_n, TRUNK['modout_n'], 'modout_n')
 hwire(4, y_in['fingers'][5], x_modout_n, TRUNK['modout_n'], 0.4, 'modout_n')
