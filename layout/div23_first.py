@@ -26,7 +26,7 @@ RAIL_W  = 2.0
 # ---- rows, bottom to top ----
 VSS_Y     = 1.0      # rail centre
 TAIL_Y0   = 3.0      # tail devices
-IBIAS_Y   = 9.9
+IBIAS_Y   = 9.6
 CKP_Y     = 11.1     # clock gate tracks around the switch row
 SW_Y0     = 12.2
 SW_LOW, SW_MID, SW_HIGH = 12.9, 14.2, 15.5
@@ -34,7 +34,7 @@ CKN_Y     = 17.3
 PAIR_Y0   = 18.6
 PAIR_SRC, PAIR_N, PAIR_P = 19.1, 20.35, 21.95
 G1, G2, G3 = 23.9, 24.8, 25.7
-TRUNK = {'y_p': 26.2, 'out_p': 27.0, 'modout_n': 27.8, 'p_n': 28.6, 'vref': 29.4, 'out_n': 30.2}
+TRUNK = {'y_p': 26.2, 'out_p': 27.0, 'modout_n': 27.8, 'p_n': 28.6, 'vref': 29.4, 'out_n': 31.0}
 VDD_Y0    = 35.0     # rail bottom
 VDD_Y     = VDD_Y0 + RAIL_W / 2
 
@@ -127,7 +127,9 @@ def strip(x, y, ws, length, gates, columns, tracks, gate_tracks, device='nmos', 
             for cx in at:
                 metal(1, cx - 0.08, VSS_Y, cx + 0.08, y + 0.1, 'vss')
 
-    # every finger gets its own poly head and a Metal1 riser to its gate track
+    # Every finger gets its own poly head and a Metal1 riser to its gate track. The risers are
+    # drawn at minimum width because neighbouring fingers of a cross-coupled pair belong to
+    # opposite nodes.
     head = max(0.30, length)
     for k, net in enumerate(gates):
         track_y, side = gate_tracks[net]
@@ -415,6 +417,8 @@ ms = latch(ms_x, 'ms',
            pattern(['M34', 'M35', 'M35', 'M34'], {'M34': 'modout_n', 'M35': 'modout_p'}, 'ms_sa'),
            (['modout_n', 'ms_ho', 'modout_p', 'ms_ho', 'modout_n', 'ms_ho', 'modout_p'], ['M36', 'M37', 'M37', 'M36', 'M36', 'M37']),
            pattern(['M38', 'M39', 'M39', 'M38'], {'M38': 'ms_sa', 'M39': 'ms_ho'}, 'ms_tl'))
+
+# mm's hold gates run on into ms's pair the same way
 for track_y, net in ((G1, 'mm_p'), (G3, 'mm_n')):
     hwire(2, mm['hold']['fingers'][0], first_finger(ms['in'], net), track_y, GATE_W, net)
 
@@ -473,7 +477,7 @@ hwire(4, x_vref, mm_fingers[2], TRUNK['vref'], 0.4, 'vref')
 x_out_p, x_out_n = fs['loads']['out_p'], fs['loads']['out_n']
 via(3, x_out_p, TRUNK['out_p'], 'out_p')
 hwire(4, x_out_p, mm_fingers[5], TRUNK['out_p'], 0.4, 'out_p')
-# out_n goes back to fm's inputs on Metal4, which keeps it off the fm_p track
+# out_n back to fm's inputs on Metal4, clear of the fm_p track
 via(3, x_out_n, TRUNK['out_n'], 'out_n')
 x_drop = fm_fingers[11]
 vwire(3, x_drop, G3, TRUNK['out_n'], 0.4, 'out_n')
