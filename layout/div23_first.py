@@ -26,15 +26,15 @@ RAIL_W  = 2.0
 # ---- rows, bottom to top ----
 VSS_Y     = 1.0      # rail centre
 TAIL_Y0   = 3.0      # tail devices
-IBIAS_Y   = 9.9
+IBIAS_Y   = 9.6
 CKP_Y     = 11.1     # clock gate tracks around the switch row
 SW_Y0     = 12.2
 SW_LOW, SW_MID, SW_HIGH = 12.9, 14.2, 15.5
 CKN_Y     = 17.3
 PAIR_Y0   = 18.6
-PAIR_SRC, PAIR_N, PAIR_P = 19.2, 20.5, 21.8
-G1, G2, G3 = 23.9, 24.5, 25.1
-TRUNK = {'y_p': 26.2, 'out_p': 27.0, 'modout_n': 27.8, 'p_n': 28.6, 'vref': 29.4}
+PAIR_SRC, PAIR_N, PAIR_P = 19.1, 20.35, 21.95
+G1, G2, G3 = 23.9, 24.8, 25.7
+TRUNK = {'y_p': 26.2, 'out_p': 27.0, 'modout_n': 27.8, 'p_n': 28.6, 'vref': 29.4, 'out_n': 31.0}
 VDD_Y0    = 35.0     # rail bottom
 VDD_Y     = VDD_Y0 + RAIL_W / 2
 
@@ -127,7 +127,9 @@ def strip(x, y, ws, length, gates, columns, tracks, gate_tracks, device='nmos', 
             for cx in at:
                 metal(1, cx - 0.08, VSS_Y, cx + 0.08, y + 0.1, 'vss')
 
-    # every finger gets its own poly head and a Metal1 riser to its gate track
+    # Every finger gets its own poly head and a Metal1 riser to its gate track. The risers are
+    # drawn at minimum width because neighbouring fingers of a cross-coupled pair belong to
+    # opposite nodes.
     head = max(0.30, length)
     for k, net in enumerate(gates):
         track_y, side = gate_tracks[net]
@@ -139,13 +141,17 @@ def strip(x, y, ws, length, gates, columns, tracks, gate_tracks, device='nmos', 
             rect(POLY, fx - head / 2, y - 0.48, fx + head / 2, y - 0.1)
             cy = y - 0.33
         rect(CONT, fx - 0.08, cy - 0.08, fx + 0.08, cy + 0.08)
-        metal(1, fx - 0.13, min(cy, track_y) - 0.145, fx + 0.13, max(cy, track_y) + 0.145, net)
+        metal(1, fx - 0.08, min(cy, track_y) - 0.13, fx + 0.08, max(cy, track_y) + 0.13, net)
         via(1, fx, track_y, net)
     for net, (track_y, side) in gate_tracks.items():
         at = [finger_x[k] for k, name in enumerate(gates) if name == net]
         if at:
             hwire(2, at[0], at[-1], track_y, GATE_W, net)
-    return {'x': x, 'columns': column_x, 'fingers': finger_x, 'right': column_x[-1] + 0.15, 'top': top_y}
+    return {'x': x, 'columns': column_x, 'fingers': finger_x, 'gates': gates, 'right': column_x[-1] + 0.15, 'top': top_y}
+
+
+def first_finger(strip_info, net):
+    return next(fx for fx, gate in zip(strip_info['fingers'], strip_info['gates']) if gate == net)
 
 
 def pattern(units, drain, source):
@@ -226,9 +232,10 @@ def latch(x, name, inputs, hold, switch, tail, loads, order_in, order_hold, orde
 
     # drains to the hold gates and up to the loads
     hold_cols = strip_hold['columns']
-    for track_y, net in ((PAIR_N, n_net), (PAIR_P, p_net)):
-        hwire(2, strip_in['columns'][0], hold_cols[-1], track_y, 0.5, net)
     x_n, x_p = hold_cols[0] + 0.25, hold_cols[-1] - 0.25
+    for track_y, net, x_load in ((PAIR_N, n_net, x_n), (PAIR_P, p_net, x_p)):
+        at = [x_load] + [cx for cx, name in zip(strip_in['columns'] + hold_cols, order_in[0] + order_hold[0]) if name == net]
+        hwire(2, min(at), max(at), track_y, 0.5, net)
     placed = {}
     for net, x_load in ((n_net, x_n), (p_net, x_p)):
         length, _ = loads[net]
@@ -249,7 +256,7 @@ def latch(x, name, inputs, hold, switch, tail, loads, order_in, order_hold, orde
 
 
 # ============================================================================
-# placement, left to right: p converter, bias, swallow gate, fm, fs, clock buffer, mm, ms
+# placement, left to right: p converter, bias, swallow gate, fm, fs, mm, ms, clock buffer
 # ============================================================================
 
 # ---- p level converter ----
@@ -351,14 +358,14 @@ for net, y_track, finger in (('p_n', G1, 1), ('vref', G2, 3), ('modout_n', G3, 5
     via(3, fx, TRUNK[net], net)
 hwire(4, 1.0, y_in['fingers'][1], TRUNK['p_n'], 0.4, 'p_n')
 
-# ---- the four latches and the clock buffer ----
+# ---- fm and fs ----
 ck = {'ck_p': (CKP_Y, 'bot'), 'ck_n': (CKN_Y, 'top')}
 
 # fm: three inputs in A C B B C A order, hold pair A B B A A B, switch A B B A
 fm_x = 21.0
 fm = latch(fm_x, 'fm',
            {'M11': ('out_n', 'fm_n', 4, 3.6, G3), 'M12': ('y_p', 'fm_n', 4, 3.6, G1), 'M13': ('vref', 'fm_p', 4, 3.6, G2)},
-           {'M14': ('fm_n', 'fm_p', 3, 4.0, G1), 'M15': ('fm_p', 'fm_n', 3, 4.0, G2)},
+           {'M14': ('fm_n', 'fm_p', 3, 4.0, G1), 'M15': ('fm_p', 'fm_n', 3, 4.0, G3)},
            {'M16': ('ck_n', 'fm_sa', 4, 4.0), 'M17': ('ck_p', 'fm_ho', 4, 4.0)},
            (8, 6.0), {'fm_n': (3.35, 'n'), 'fm_p': (3.35, 'p')},
            pattern(['M11', 'M13', 'M12', 'M12', 'M13', 'M11'], {'M11': 'fm_n', 'M12': 'fm_n', 'M13': 'fm_p'}, 'fm_sa'),
@@ -377,7 +384,7 @@ ptap(19.6, 1.5, 1.0, 22.0)
 # fs: the pair A B B A A B B A A B, hold pair and switch in A B B A order
 fs_x = next_column(fm['right'])
 fs = latch(fs_x, 'fs',
-           {'M19': ('fm_p', 'out_n', 5, 4.32, G2), 'M20': ('fm_n', 'out_p', 5, 4.32, G1)},
+           {'M19': ('fm_p', 'out_n', 5, 4.32, G3), 'M20': ('fm_n', 'out_p', 5, 4.32, G1)},
            {'M21': ('out_p', 'out_n', 4, 4.5, G1), 'M22': ('out_n', 'out_p', 4, 4.5, G3)},
            {'M23': ('ck_p', 'fs_sa', 6, 4.0), 'M24': ('ck_n', 'fs_ho', 6, 4.0)},
            (12, 6.0), {'out_n': (2.13, 'n'), 'out_p': (2.13, 'p')},
@@ -386,22 +393,47 @@ fs = latch(fs_x, 'fs',
            pattern(['M21', 'M22', 'M22', 'M21'], {'M21': 'out_n', 'M22': 'out_p'}, 'fs_ho'),
            pattern(['M23', 'M24', 'M24', 'M23', 'M23', 'M24'], {'M23': 'fs_sa', 'M24': 'fs_ho'}, 'fs_tl'))
 
-# fm's hold gates run on into fs's pair, and fs's out_n back into fm's inputs
-for track_y in (G1, G2):
-    hwire(2, fm['hold']['fingers'][0], fs['in']['fingers'][-1], track_y, GATE_W, 'fm_n' if track_y == G1 else 'fm_p')
-hwire(2, fm['in']['fingers'][0], fs['hold']['fingers'][-1], G3, GATE_W, 'out_n')
+# fm's hold gates run on into fs's pair on G1 and G3, apart from each other
+for track_y, net in ((G1, 'fm_n'), (G3, 'fm_p')):
+    hwire(2, fm['hold']['fingers'][0], first_finger(fs['in'], net), track_y, GATE_W, net)
+
+# ---- mm and ms ----
+mm_x = next_column(fs['right'])
+mm = latch(mm_x, 'mm',
+           {'M26': ('modin_n', 'mm_p', 4, 3.6, G1), 'M27': ('out_p', 'mm_p', 4, 3.6, G3), 'M28': ('vref', 'mm_n', 4, 3.6, G2)},
+           {'M29': ('mm_p', 'mm_n', 3, 4.0, G1), 'M30': ('mm_n', 'mm_p', 3, 4.0, G3)},
+           {'M31': ('ck_n', 'mm_sa', 4, 4.0), 'M32': ('ck_p', 'mm_ho', 4, 4.0)},
+           (8, 6.0), {'mm_p': (2.75, 'n'), 'mm_n': (2.75, 'p')},
+           pattern(['M26', 'M28', 'M27', 'M27', 'M28', 'M26'], {'M26': 'mm_p', 'M27': 'mm_p', 'M28': 'mm_n'}, 'mm_sa'),
+           (['mm_n', 'mm_ho', 'mm_p', 'mm_ho', 'mm_n', 'mm_ho', 'mm_p'], ['M29', 'M30', 'M30', 'M29', 'M29', 'M30']),
+           pattern(['M31', 'M32', 'M32', 'M31'], {'M31': 'mm_sa', 'M32': 'mm_ho'}, 'mm_tl'))
+
+ms_x = next_column(mm['right'])
+ms = latch(ms_x, 'ms',
+           {'M34': ('mm_p', 'modout_n', 4, 3.6, G1), 'M35': ('mm_n', 'modout_p', 4, 3.6, G3)},
+           {'M36': ('modout_p', 'modout_n', 3, 4.0, G1), 'M37': ('modout_n', 'modout_p', 3, 4.0, G3)},
+           {'M38': ('ck_p', 'ms_sa', 4, 4.0), 'M39': ('ck_n', 'ms_ho', 4, 4.0)},
+           (8, 6.0), {'modout_n': (3.35, 'n'), 'modout_p': (3.35, 'p')},
+           pattern(['M34', 'M35', 'M35', 'M34'], {'M34': 'modout_n', 'M35': 'modout_p'}, 'ms_sa'),
+           (['modout_n', 'ms_ho', 'modout_p', 'ms_ho', 'modout_n', 'ms_ho', 'modout_p'], ['M36', 'M37', 'M37', 'M36', 'M36', 'M37']),
+           pattern(['M38', 'M39', 'M39', 'M38'], {'M38': 'ms_sa', 'M39': 'ms_ho'}, 'ms_tl'))
+
+# mm's hold gates run on into ms's pair the same way
+for track_y, net in ((G1, 'mm_p'), (G3, 'mm_n')):
+    hwire(2, mm['hold']['fingers'][0], first_finger(ms['in'], net), track_y, GATE_W, net)
 
 # ---- clock buffer ----
-# The buffer sits between the two flops, so ck_p and ck_n each reach two latches on either
-# side along straight Metal2 tracks, ck_p under and ck_n over the clocked pairs.
-x_clk = next_column(fs['right'])
+# The buffer stands at the right end, so the four latches sit side by side and ck_p and ck_n
+# run from it along straight Metal2 tracks, ck_p under and ck_n over the clocked pairs.
+x_clk = next_column(ms['right'])
 clk_columns = ['vss' if k % 2 == 0 else 'ck_tl' for k in range(33)]
 m5 = strip(x_clk, TAIL_Y0, 6.0, 0.5, ['ibias'] * 32, clk_columns, {'ck_tl': 6.0}, {'ibias': (IBIAS_Y, 'top')}, vss_down=True)
 for k in range(1, 33, 2):
     via(1, m5['columns'][k], 6.0, 'ck_tl', ny=3)
 hwire(2, m5['columns'][1], m5['columns'][-2], 6.0, 1.6, 'ck_tl')
 
-x_pair_clk = x_clk + (m5['right'] - x_clk - 16.62) / 2
+# pair at the left end of its tail, next to the latches
+x_pair_clk = x_clk + 1.0
 clk_units = ['M3', 'M4', 'M4', 'M3'] * 4
 columns, gates = pattern(clk_units, {'M3': 'ck_n', 'M4': 'ck_p'}, 'ck_tl')
 m34 = strip(x_pair_clk, SW_Y0, 4.0, 0.13, ['clk_p' if g == 'M3' else 'clk_n' for g in gates], columns,
@@ -411,13 +443,12 @@ for k in (6, 16, 26):
 label(2, (m34['fingers'][0] + m34['fingers'][-1]) / 2, CKN_Y, 'clk_p')
 label(2, (m34['fingers'][0] + m34['fingers'][-1]) / 2, CKP_Y, 'clk_n')
 
-# the same short jog joins each side's clock tracks to the buffer's drains
-x_left, x_right = x_pair_clk - 0.8, m34['right'] + 0.8
-for x_jog in (x_left, x_right):
-    hwire(2, x_jog, (x_left + x_right) / 2, SW_HIGH, 0.5, 'ck_n')
-    hwire(2, x_jog, (x_left + x_right) / 2, SW_LOW, 0.5, 'ck_p')
-    jumper(x_jog, SW_HIGH, CKN_Y, 'ck_n')
-    jumper(x_jog, SW_LOW, CKP_Y, 'ck_p')
+# one jog joins the buffer's drains to the clock tracks
+x_jog = x_pair_clk - 0.8
+hwire(2, x_jog, m34['columns'][1], SW_HIGH, 0.5, 'ck_n')
+hwire(2, x_jog, m34['columns'][3], SW_LOW, 0.5, 'ck_p')
+jumper(x_jog, SW_HIGH, CKN_Y, 'ck_n')
+jumper(x_jog, SW_LOW, CKP_Y, 'ck_p')
 
 # loads R3 (ck_n) and R2 (ck_p) mirrored over the pair; vdd comes down to them on Metal3
 for net, x_load, track in (('ck_n', x_pair_clk + 4.32, SW_HIGH), ('ck_p', x_pair_clk + 12.3, SW_LOW)):
@@ -428,36 +459,11 @@ for net, x_load, track in (('ck_n', x_pair_clk + 4.32, SW_HIGH), ('ck_p', x_pair
     stack(x_load, top_head, 1, 3, 'vdd')
     vwire(3, x_load, top_head, VDD_Y, 0.6, 'vdd')
     via(2, x_load, VDD_Y, 'vdd', nx=2, ny=2)
-
-# ---- mm and ms ----
-mm_x = next_column(m5['right'])
-mm = latch(mm_x, 'mm',
-           {'M26': ('modin_n', 'mm_p', 4, 3.6, G1), 'M27': ('out_p', 'mm_p', 4, 3.6, G3), 'M28': ('vref', 'mm_n', 4, 3.6, G2)},
-           {'M29': ('mm_p', 'mm_n', 3, 4.0, G1), 'M30': ('mm_n', 'mm_p', 3, 4.0, G2)},
-           {'M31': ('ck_n', 'mm_sa', 4, 4.0), 'M32': ('ck_p', 'mm_ho', 4, 4.0)},
-           (8, 6.0), {'mm_p': (2.75, 'n'), 'mm_n': (2.75, 'p')},
-           pattern(['M26', 'M28', 'M27', 'M27', 'M28', 'M26'], {'M26': 'mm_p', 'M27': 'mm_p', 'M28': 'mm_n'}, 'mm_sa'),
-           (['mm_n', 'mm_ho', 'mm_p', 'mm_ho', 'mm_n', 'mm_ho', 'mm_p'], ['M29', 'M30', 'M30', 'M29', 'M29', 'M30']),
-           pattern(['M31', 'M32', 'M32', 'M31'], {'M31': 'mm_sa', 'M32': 'mm_ho'}, 'mm_tl'))
-
-ms_x = next_column(mm['right'])
-ms = latch(ms_x, 'ms',
-           {'M34': ('mm_p', 'modout_n', 4, 3.6, G1), 'M35': ('mm_n', 'modout_p', 4, 3.6, G2)},
-           {'M36': ('modout_p', 'modout_n', 3, 4.0, G1), 'M37': ('modout_n', 'modout_p', 3, 4.0, G3)},
-           {'M38': ('ck_p', 'ms_sa', 4, 4.0), 'M39': ('ck_n', 'ms_ho', 4, 4.0)},
-           (8, 6.0), {'modout_n': (3.35, 'n'), 'modout_p': (3.35, 'p')},
-           pattern(['M34', 'M35', 'M35', 'M34'], {'M34': 'modout_n', 'M35': 'modout_p'}, 'ms_sa'),
-           (['modout_n', 'ms_ho', 'modout_p', 'ms_ho', 'modout_n', 'ms_ho', 'modout_p'], ['M36', 'M37', 'M37', 'M36', 'M36', 'M37']),
-           pattern(['M38', 'M39', 'M39', 'M38'], {'M38': 'ms_sa', 'M39': 'ms_ho'}, 'ms_tl'))
-for track_y in (G1, G2):
-    hwire(2, mm['hold']['fingers'][0], ms['in']['fingers'][-1], track_y, GATE_W, 'mm_p' if track_y == G1 else 'mm_n')
-x_end = next_column(ms['right']) - 0.4
+x_end = next_column(m5['right']) - 0.4
 
 # ---- clock tracks across the latches ----
-hwire(2, fm['switch']['fingers'][0], x_left, CKN_Y, 0.5, 'ck_n')
-hwire(2, x_right, ms['switch']['fingers'][-1], CKN_Y, 0.5, 'ck_n')
-hwire(2, fm['switch']['fingers'][0], x_left, CKP_Y, 0.5, 'ck_p')
-hwire(2, x_right, ms['switch']['fingers'][-1], CKP_Y, 0.5, 'ck_p')
+hwire(2, fm['switch']['fingers'][0], x_jog, CKN_Y, 0.5, 'ck_n')
+hwire(2, fm['switch']['fingers'][0], x_jog, CKP_Y, 0.5, 'ck_p')
 
 # ---- trunks between stages on Metal4 ----
 fm_fingers, mm_fingers = fm['in']['fingers'], mm['in']['fingers']
@@ -471,12 +477,19 @@ hwire(4, x_vref, mm_fingers[2], TRUNK['vref'], 0.4, 'vref')
 x_out_p, x_out_n = fs['loads']['out_p'], fs['loads']['out_n']
 via(3, x_out_p, TRUNK['out_p'], 'out_p')
 hwire(4, x_out_p, mm_fingers[5], TRUNK['out_p'], 0.4, 'out_p')
+# out_n back to fm's inputs on Metal4, clear of the fm_p track
+via(3, x_out_n, TRUNK['out_n'], 'out_n')
+x_drop = fm_fingers[11]
+vwire(3, x_drop, G3, TRUNK['out_n'], 0.4, 'out_n')
+via(2, x_drop, G3, 'out_n')
+via(3, x_drop, TRUNK['out_n'], 'out_n')
+hwire(4, x_drop, x_out_n, TRUNK['out_n'], 0.4, 'out_n')
 x_modout_n, x_modout_p = ms['loads']['modout_n'], ms['loads']['modout_p']
 via(3, x_modout_n, TRUNK['modout_n'], 'modout_n')
 hwire(4, y_in['fingers'][5], x_modout_n, TRUNK['modout_n'], 0.4, 'modout_n')
 
 # ---- rails and bias line ----
-hwire(2, m10['fingers'][0], ms['tail']['right'], IBIAS_Y, 0.4, 'ibias')
+hwire(2, m10['fingers'][0], m5['right'], IBIAS_Y, 0.4, 'ibias')
 ptap(4.7, 0.5, x_end - 4.7, 1.0)
 metal(1, 4.5, 0.0, x_end, RAIL_W, 'vss')
 metal(2, 4.5, 0.0, x_end, RAIL_W, 'vss')
@@ -491,7 +504,7 @@ while x < x_end - 1.0:
 # ---- ports ----
 label(2, 6.0, VSS_Y, 'vss')
 label(2, 6.0, VDD_Y, 'vdd')
-label(2, ms['tail']['right'] - 1.0, IBIAS_Y, 'ibias')
+label(2, m5['right'] - 1.0, IBIAS_Y, 'ibias')
 label(2, mm_fingers[0], G1, 'modin_n')
 hwire(2, mm_fingers[0] - 0.2, mm_fingers[0] + 0.6, G1 - 0.9, 0.4, 'modin_p')
 label(2, mm_fingers[0], G1 - 0.9, 'modin_p')
