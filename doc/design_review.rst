@@ -367,10 +367,11 @@ runs come first, then the faults that the reading found between the parts.
    * - R6-3
      - Even at 0.52 V of clock the extracted cell miscounted at 3.2 GHz at slow, under 4 % of frequency margin, and in
        the chain retime missed cell 1's modout pulse at the oscillator's top.
-     - Every stage of cell 1 and of div23 at 1.19 times its current at the same swings, and cell 1's M master on 6 µm
-       tails (doc/notes/layout_div23_first.md section 5).
-     - Row div_count, the stretch row div_fmax (3.3 GHz at slow, listed in signoff/pending), rows mmd_count and
-       mmd_p_setup at slow and fast.
+     - Every stage of cell 1 and of div23 at 1.19 times its current at the same swings, cell 1's M master on 6 µm
+       tails, and a floorplan with the clock buffer at the end of the latches and the two sides of each master
+       latch kept apart (doc/notes/layout_div23_first.md sections 1 and 5).
+     - Row div_count and the stretch row div_fmax (3.4 GHz at slow), rows mmd_count and mmd_p_setup at slow and
+       fast.
    * - R6-4
      - The design review said the plan was reviewed by people.
      - Section 1 says that the faults come from readings of the requirements and the plan.
@@ -415,5 +416,6 @@ runs come first, then the faults that the reading found between the parts.
      - A redraw that gathers the latches about the clock tracks would move the ck_p jog that the planted layout
        fault patches, and the fault could no longer apply.
      - medium
-     - The patch is rewritten against the layout script of the same landing and seen caught.
-     - The fault of signoff/div23_first.toml, which lvs must catch.
+     - The floorplan was redrawn, with one ck_p jog at the clock buffer in place of two. The patch now leaves out the
+       Via2 of that jog, so the clocked pairs of all four latches lose ck_p, and it was seen caught by lvs.
+     - The fault of signoff/div23_first.toml, which lvs must catch in CI.

@@ -8,15 +8,17 @@ The cell is 98.95 um wide and 37.00 um high (3661 um²).
 
 The cell is built in columns between a vss rail along the bottom and a vdd rail along the top, both 2 um wide
 on Metal1 and Metal2. From left to right the columns hold the p level converter, the bias and reference, the
-swallow gate y, the latches fm and fs, the clock buffer, and the latches mm and ms. Every latch column has the
+swallow gate y, the latches fm, fs, mm and ms side by side, and the clock buffer at the right end. Every latch column has the
 same rows: its tail on the vss rail, the clocked pair above it, then the input pair and the hold pair side by
 side, and the rppd loads hanging from the vdd rail. The rows line up across the cell, so the bias line, the
 clock tracks and the gate tracks run straight from one column to the next.
 
-The clock buffer stands between the two flops, so ck_p and ck_n each reach two latches on either side. Both
-run on Metal2, ck_p under the clocked pairs and ck_n over them, and each clocked finger meets its track through
-a single contact and Metal1 riser. Both tracks join the buffer's drains by the same 1.8 um jog at each end, and
-the buffer's loads R2 and R3 are mirrored over its pair. clk_p and clk_n are labelled on the buffer's own gate
+The clock buffer stands at the end of the row of latches, with its pair at the left end of its own tail next to
+ms, so the four latches and y lie together and the swallow path (ms through modout_n and y back into fm) and the
+stage-to-stage nets stay short. ck_p and ck_n run on Metal2 from the buffer straight to fm, ck_p under the clocked
+pairs and ck_n over them, and each clocked finger meets its track through a single contact and a Metal1 riser of
+the least width (0.16 um). One Metal3 jog for each net joins the buffer's drains to its track, and the buffer's
+loads R2 and R3 are mirrored over its pair. clk_p and clk_n are labelled on the buffer's own gate
 tracks, which keeps the input wiring to the gate fingers themselves.
 
 Matched devices share one multi-finger PCell, so they share its diffusion. The table below gives the order of
@@ -36,9 +38,14 @@ the fingers in each group, in units of two fingers unless stated.
 
 Each tail lies directly under its clocked pair, with its vss columns dropped straight into the rail. The hold
 pair of each latch sits on the side of the next stage, so its gate tracks run on into that stage's inputs
-(fm into fs, mm into ms). The long stage-to-stage nets (out_p to mm, modout_n to y, y_p, vref and p_n) run on
-Metal4 above the pair rows. Rails, tail wires and the clock buffer's tail carry up to 1.9 mA and are drawn
-2 um wide (1.6 um for the buffer's tail track) with two cuts per tail jumper, which holds them near 1 mA per um.
+(fm into fs, mm into ms). Those two gate tracks run on G1 and G3, 1.8 um apart (gate rows at 23.9, 24.8 and 25.7
+um), because coupling between the two sides of a master latch took most of the margin at slow (section 5). For the
+same reason out_n returns to fm's inputs on a Metal4 trunk at 31.0 um, the drain tracks of each pair row stop at the
+columns they join and lie at 19.1, 20.35 and 21.95 um, and the bias line runs at 9.6 um, away from ck_p. The other
+stage-to-stage nets (out_p to mm, modout_n to y, y_p, vref and p_n) run on Metal4 above the pair rows. The clock
+buffer's tail carries 2.3 mA at the bias design point and the latch tails up to 0.86 mA. Rails and tail wires are
+drawn 2 um wide (1.6 um for the buffer's tail track) with two cuts per tail jumper. The current density of the
+wires is not checked by the DRC deck.
 
 R4 and R5 (34.5 um) are the longest bodies of the cell, so they stand at its left edge over the full height with
 their vdd ends in the top rail. The pmos M6 has its own NWell and a 1 um ntap1 under the vdd rail. C1 sits high
@@ -58,19 +65,19 @@ through vbuf's source impedance, with the next cell (div23, dividing by 2) and r
 blocks of six next-cell periods. The schematic holds no estimated wire loads, so the view that LVS matches is the
 netlist that xschem writes.
 
-The table below gives the figures of the cell as now sized (section 5) from `signoff run signoff/div23_first.toml
---only spec -j 3` at commit 0a2b8a3, extracted layout. The scan of clocks ends at the first one that miscounts,
-because fmax_ghz is the highest clock below which every listed clock counts.
+The table below gives the figures of the cell as now sized and drawn (sections 1 and 5) from `signoff run
+signoff/div23_first.toml --only spec,pex -j 3` at commit 4a30088, extracted layout. The scan of clocks ends at the
+first one that miscounts, because fmax_ghz is the highest clock below which every listed clock counts.
 
 | Figure                            | tt              | slow  | fast            |
 |-----------------------------------|-----------------|-------|-----------------|
 | count errors at 3.075 GHz         | 0               | 0     | 0               |
-| highest clock with no error (GHz) | 4.0, the top step | 3.3 | 4.0, the top step |
-| clock to output at 3.075 GHz (ps) | 99.9            | 109.4 | 91.1            |
+| highest clock with no error (GHz) | 4.0, the top step | 3.4 | 4.0, the top step |
+| clock to output at 3.075 GHz (ps) | 97.7            | 107.6 | 89.4            |
 | cell power at 3.075 GHz (mW)      | 7.55            | 5.86  | 9.63            |
 
-At slow 3.4 GHz gives 12 count errors, so the stretch row div_fmax (3.4 GHz, 10 % over 3.075 GHz) is missed by one
-step and stands in signoff/pending.
+At slow 3.5 GHz gives 14 count errors, so the stretch row div_fmax (3.4 GHz, 10 % over 3.075 GHz) is met at every
+corner. The wiring capacitance is 318.4 fF against 336.7 fF as first drawn.
 
 ## 3. First attempt: the count failure at slow
 
@@ -139,7 +146,7 @@ The small tank swing at 125 °C leaves the input pair short of full switching, w
 wider pair loads the tank, whose tuning range has 1.5 % of margin at slow. More swing alone therefore could not
 close the interface with margin on both sides, and the cell had to need less.
 
-## 5. Third attempt: faster latches
+## 5. Third attempt: faster latches and a new floorplan
 
 Every stage of the cell runs at 1.19 times its current, with the bias diode cut from 5 µm to 4.2 µm, and every
 load is cut by the same factor, so each swing and the level of vref hold (the p level converter keeps its 9 kΩ loads
@@ -154,10 +161,41 @@ every period but gave no div_clk at the oscillator's top (3.12 GHz, ratios 20 an
 ps wide against a period of 320 ps and rose to only 0.38 V of its 0.54 V swing, so retime missed it. The M master
 reads NOT F, and F fell only about 190 ps before the clock edge that closes the master, so the master was still
 regenerating when the slave opened, and modout rose 165 ps after that edge against 62 ps for its fall one period
-later. With the M master at the current of
-the other latches the pulse is 275 to 286 ps wide and the chain counts at slow at 3.075 and 3.12 GHz (mmd bench,
+later. With the M master at the current of the other latches the pulse is 275 to 286 ps wide and the chain counts at slow at 3.075 and 3.12 GHz (mmd bench,
 `signoff sim signoff/nermash.toml mmd --corner slow` at commit 0a2b8a3). The cell then takes 7.55 mW at tt
 against 6.15 mW before, and the three div23 about 0.3 mW more each.
+
+The floorplan was then redrawn (section 1). With the clock buffer between the flops, modout_n crossed the whole cell
+on Metal4. Moving the buffer to the end alone took about 5 fF off modout_n and out_p but left slow's highest clock
+where it was, and removing capacitors by groups from scratch copies of the extracted netlist at slow showed that the
+coupling between the two sides of fm and of mm set the limit. The hold gate tracks, out_n's return, the drain tracks
+and the bias line were moved for that (section 1). The table below compares the extracted capacitance of each net,
+summed with coupling counted on both nets, on the sizes of commit 5dcb015 (M master still on 5 µm tails).
+
+| Net      | As first drawn (fF) | Redrawn (fF) |
+|----------|---------------------|--------------|
+| fm_p     | 13.12               | 10.34        |
+| fm_n     | 13.71               | 11.97        |
+| mm_p     | 12.99               | 11.33        |
+| mm_n     | 10.99               | 9.39         |
+| modout_n | 20.36               | 14.22        |
+| modout_p | 7.39                | 6.72         |
+| out_p    | 17.56               | 11.82        |
+| out_n    | 15.22               | 13.97        |
+| y_p      | 6.44                | 6.13         |
+| ck_p     | 23.11               | 21.28        |
+| ck_n     | 21.88               | 21.15        |
+
+The coupling between fm_n and fm_p fell from 4.75 to 2.86 fF, and between mm_p and mm_n from 4.29 to 2.55 fF. The
+highest clock that counts at slow moved as listed below (div23_first bench on the extracted cell).
+
+| Cell                                                      | Commit  | Highest clock at slow (GHz) |
+|-----------------------------------------------------------|---------|-----------------------------|
+| as first drawn                                            | 9220d3b | none, 3.075 miscounts       |
+| stages at 1.19 times, first floorplan                     | 5dcb015 | 3.075                       |
+| stages at 1.19 times, redrawn                             | 98d5a18 | 3.2                         |
+| M master on 6 µm tails and div23 at 1.19 times, first floorplan | 0a2b8a3 | 3.3                   |
+| both, redrawn                                             | 4a30088 | 3.4                         |
 
 ## 6. Clock swing budget
 
@@ -167,19 +205,23 @@ the div23_first and mmd benches trim their sources so that the cells see it, and
 definition equal. The minimum stays at 0.35 V because the third attempt lowered the swing that the cell needs. The
 table below gives both sides of the interface.
 
-| Side                                                        | slow  | ss, 1.14 V, -40 °C | tt    | fast  |
-|-------------------------------------------------------------|-------|--------------------|-------|-------|
-| least swing that counts at 3.075 GHz, extracted cell (V)    | LEASTSLOW | LEASTCOLD     |       |       |
-| design minimum (V)                                          | 0.35  | 0.35               | 0.35  | 0.35  |
-| vbuf's least divider-clock swing (V)                        | VBUFSLOW | VBUFCOLD        | VBUFTT | VBUFFAST |
+| Side                                                   | slow  | ss, 1.14 V, -40 °C | tt    | fast  |
+|--------------------------------------------------------|-------|--------------------|-------|-------|
+| least swing run that counts at 3.075 GHz (V)           | 0.244 | 0.220              | 0.222 | 0.222 |
+| design minimum (V)                                     | 0.35  | 0.35               | 0.35  | 0.35  |
+| vbuf's least divider-clock swing (V)                   | 0.390 | 0.481              | 0.535 | 0.598 |
+
+The first row comes from scratch copies of the cell's bench at commit 4a30088 (extracted) with the design minimum
+changed; at slow 0.223 V gave 2 count errors, and at the other points 0.22 V was the lowest run. The last row is vbuf's
+figure from the vco bench (vco_vbuf_swing.md section 5). The cell's side thus has at least 43 % of margin and vbuf's
+11 %.
 
 vbuf's swing reference moved from 0.58 vdd to 0.5 vdd (RA from 21 to 30 µm), a target swing of 0.5 vdd. It costs
-POWERCOST in vbuf at tt. More swing lowers the clock's low level. The tail node of the clock amplifier of div23_first
-fell from 0.304 to 0.273 V at slow and from 0.235 to 0.186 V at -40 °C, and retime's from 0.327 to 0.295 V and
+1.8 mW in vbuf at tt (vco_vbuf_swing.md section 5). More swing lowers the clock's low level. The tail node
+of the clock amplifier of div23_first fell from 0.304 to 0.273 V at slow and from 0.235 to 0.186 V at -40 °C, and retime's from 0.327 to 0.295 V and
 from 0.254 to 0.203 V (scratch decks of vbuf driving the extracted cell and retime from band 15's tank swing, at
-commits 9220d3b and 0a2b8a3). The cell still counts at 3.075 GHz with the full swing of each point driven into it:
-0.50 V at -40 °C, 0.57 V at tt and 0.61 V at fast, with clock to output within 2 ps of its figure at 0.35 V.
-TUNING
+commits 9220d3b and 5dcb015). The cell still counts at 3.075 GHz with the full swing of each point driven into it:
+0.50 V at -40 °C, 0.57 V at tt and 0.61 V at fast (scratch copies of the bench at commit 5dcb015). The tuning range, which vbuf's input pair loads, keeps 1.45 % above 3.075 GHz at slow and 1.8 % below 2.925 GHz at fast.
 
 ## 7. Failures met while drawing
 
@@ -195,6 +237,9 @@ Each failure found by LVS or by DRC while the cell was drawn is listed below wit
 
 ## 8. Layout fault
 
-tests/faults/layout_ck_p_via.patch leaves out the Via2 that joins the right-hand ck_p jumper to its track, so the
-latches mm and ms lose ck_p. Applied to a copy, `signoff extract` failed with the schematic's ck_p and ck_n
-unmatched; signoff/div23_first.toml plants it as a [[fault]] that lvs must catch.
+tests/faults/layout_ck_p_via.patch leaves out the Via2 that joins the ck_p jumper beside the clock buffer to the
+ck_p track, so the buffer's drains and R2 keep ck_p while the clocked pairs of all four latches lose it. The patch
+was rewritten for the redrawn floorplan, whose single jog per clock net replaced the two jogs that the first patch
+cut. Applied to a copy of commit 98d5a18, `signoff extract` failed with 40 nets against 39 and ck_p and ck_n
+unmatched, and `signoff run signoff/div23_first.toml --only faults` caught it by lvs. signoff/div23_first.toml plants
+it as a [[fault]] that lvs must catch.

@@ -22,27 +22,29 @@ rppd load carrying a fraction of a tail current. The clock switches below the la
 at CML level, so each cell starts with a clock amplifier, a differential pair with rppd loads. The p input is
 level-shifted inside the cell by a CMOS inverter and a small differential pair.
 
-Every cell mirrors its bias input (ib_div1 to ib_div4, 50 uA at tt) with a diode of one 5 um finger. The cells are
+Every cell mirrors its bias input (ib_div1 to ib_div4, 50 uA at tt) with a diode of one 4.2 um finger. The cells are
 sized for a bias of the form k vdd / R in rppd. Every load of the cells is rppd too, so each swing is then a fixed
 multiple of vdd over process and temperature. Until the bias cell delivers that form, a bench current of the same form
-stands in for it in the crossing runs. The tail currents at tt are listed in the table below.
+stands in for it in the crossing runs. The tail currents for a bias input of 50 uA are listed in the table below.
 
 | Stage             | div23_first | div23   | Swing of div23_first | Swing of div23 |
 |-------------------|-------------|---------|----------------------|----------------|
-| Clock amplifier   | 1.92 mA     | 500 uA  | 0.66 V               | 0.5 V          |
-| F master          | 480 uA      | 200 uA  | 0.54 V               | 0.45 V         |
-| F slave (out)     | 720 uA      | 300 uA  | 0.54 V               | 0.45 V         |
-| M master          | 400 uA      | 200 uA  | 0.45 V               | 0.45 V         |
-| M slave (modout)  | 480 uA      | 220 uA  | 0.54 V               | 0.5 V          |
-| Swallow gate      | 240 uA      | 100 uA  | 0.54 V               | 0.45 V         |
-| vref and p        | 60 uA each  | 50 uA each |                   |                |
-| Supply current    | 4.36 mA     | 1.62 mA |                      |                |
+| Clock amplifier   | 2.29 mA     | 595 uA  | 0.66 V               | 0.5 V          |
+| F master          | 571 uA      | 238 uA  | 0.54 V               | 0.45 V         |
+| F slave (out)     | 857 uA      | 357 uA  | 0.54 V               | 0.45 V         |
+| M master          | 571 uA      | 238 uA  | 0.45 V               | 0.45 V         |
+| M slave (modout)  | 571 uA      | 262 uA  | 0.54 V               | 0.5 V          |
+| Swallow gate      | 286 uA      | 119 uA  | 0.54 V               | 0.45 V         |
+| vref and p        | 71 uA each  | 60 uA each |                   |                |
+| Supply current    | 5.34 mA     | 1.93 mA |                      |                |
 
 ## 2 Clock interface
 
 The design minimum of the divider clock is 0.35 V peak to peak on each side (div_p and div_n at the inputs of cell 1
-and retime, which are vbuf's ck_p and ck_n), at every corner and crossing. The vco bench holds vbuf to it, and the
-mmd bench drives the cells at it.
+and retime, which are vbuf's ck_p and ck_n), at every corner and crossing. It is defined once, with vbuf's source
+impedance, in nermash/clock.py. The vco bench holds vbuf to it (row vbuf_clock_swing), and the mmd and div23_first
+benches drive the cells at it, each setting its source from a short run of its own (3 ns) so that the swing read at
+the cells is the minimum. The budget of both sides is in layout_div23_first.md section 6.
 
 ## 3 Timing of p
 
@@ -76,6 +78,12 @@ runs at 1.2 times the current of its 0.45 V design with the same loads (6 um tai
 and the M slave of div23 at 1.1 times. The triode clock switches of cell 1 were narrowed by a fifth to lighten ck_p
 and ck_n. Short runs at the slow corner showed each of those increases needed and the M master able to stay at its
 design current (section 8).
+
+The wiring of the drawn cell took that margin (layout_div23_first.md). Every stage of both cells now runs at 1.19
+times the current above, from a bias diode of 4.2 um, with every load cut by the same factor so that each swing
+holds, and the M master of cell 1 runs on 6 um tail fingers at its own 0.45 V swing. The M master reads NOT F from
+its own cell's F, which leaves it one period before the edge that closes the master, so at the oscillator's top at
+slow (3.12 GHz) a slower master gave modout pulses too short and too small for retime.
 
 The layout of div23_first must keep the wiring on the nets below short and symmetric, because the slow corner has
 little margin on each of them.
@@ -148,10 +156,16 @@ above are sized for 50 uA at tt, so one of the two increases is enough.
 
 ## 7 Other ratios and frequencies
 
-Short runs of the bench deck with the p drivers changed counted every period against the p applied. They used the
-cells of commit 433ac5e with the bench bias of the form k vdd / R and a source of 0.40 V, and are not part of the
-sign-off bench. Their results are listed below. The steps of clock swing and frequency at the five points are in the
-note on the divider at the crossings.
+Since commit 29260f5 the bench also counts p alternating 0100 and 1100 (ratios 20 and 28, the modulator's extremes,
+20 periods) at the highest oscillator frequency of the same corner. That frequency is measured in the bench's own
+run of the oscillator with vbuf and its loads on band 0 with vtune at 0.9 V, the top of the varactor range and above
+every corner's upper comparator threshold, which bounds what the band search and the acquisition can reach. Both
+runs are trimmed to the design minimum. count_errors and the p timing figures hold over both runs, and p_to_read_ps
+is the least read window over the four ratios, printed with p_to_read_23_24_ps and p_to_read_20_28_ps. The flow's
+constraint on p is to take p_to_read_ps.
+
+Short runs made before that, with the cells of commit 433ac5e, the bench bias of the form k vdd / R and a source of
+0.40 V, counted the patterns below with no error. They are not part of the sign-off bench.
 
 | p pattern      | Ratios | Corners    | Periods each | Count errors |
 |----------------|--------|------------|--------------|--------------|
@@ -171,3 +185,6 @@ note on the divider at the crossings.
 | No modout from cell 1 at the slow corner with a bias of the form k vdd / R and the clock at 0.35 V (cells of commit d199875) | The tails fell to 0.83 of their tt current, the clock amplifier gave only 0.37 V on ck_p, and out_p settled only 0.07 V below vref when F was low, so the M master never saw modin AND NOT F | The stages of cell 1 and the M slave of div23 at 1.2 and 1.1 times their current, cell 1's clock switches narrowed (section 5) |
 | Cell 1 at 5.43 mW and div23 at 2.13 mW at tt after that mend (commit a31802e) | Every tail of both cells had been raised | Only the stages shown to need it kept the increase (commit aab0707) |
 | No div_clk at the slow corner with cell 1's clock amplifier cut to 1.44 mA (commit aab0707, mmd bench with the bench bias) | Its modout pulse peaked at 50 mV differential, too little for retime, although it still crossed zero | Clock amplifier back at 1.92 mA (commit 433ac5e). |
+| No div_clk at slow with the extracted div23_first in the chain (modout of cell 1 between 0.54 and 0.84 V) | The cell's wiring, 11 to 14 fF on each latch node, took the little margin the schematic had at slow | Every stage of cell 1 at 1.19 times its current with loads cut to hold the swings (commit 5dcb015), a floorplan with shorter latch nodes (layout_div23_first.md) and the two rows below |
+| After that, still no div_clk at slow at 3.075 GHz (mmd bench, cell 1 of commit 5dcb015): modout pulses 87 ps wide | The loop from cell 1's out through cell 2's clock amplifier and M slave back to cell 1 was too slow | div23 at 1.19 times its current with loads cut to hold the swings (commit 0a2b8a3) |
+| Then no div_clk at slow at the oscillator's top (3.12 GHz, ratios 20 and 28): modout pulses 215 ps wide, at 0.38 of their swing | Cell 1's M master, still at its design current, had not settled on NOT F when the slave opened | The M master on 6 um tails at its own 0.45 V swing (commit 0a2b8a3) |

@@ -68,3 +68,26 @@ vco_corner_coverage.md section 5, the vco bench gives the figures below (`signof
 | fast   | 0.512                | 14   | 0.510                  | 1.258          | 9.08       |
 
 The slow corner holds 6 mV above the divider's design minimum of 0.35 V. The cost is 0.2 mW more in vbuf at tt.
+
+## 5 Swing reference at 0.5 vdd
+
+The drawn div23_first at first needed about 0.43 V of clock at slow, against the 0.356 V that vbuf held there, and
+neither side of the interface had margin (layout_div23_first.md section 4). The swing reference moved from 0.58 vdd to
+0.5 vdd (RA from 21 to 30 µm, RA equal to RB), a target swing of 0.5 vdd, and the cell was made to need less swing,
+so the design minimum of 0.35 V (nermash/clock.py) stays. The divider buffer's pair and loads are unchanged, so the
+tank sees the same input devices. The table below gives the vco bench's figures in the fresh-clone CI run of commit
+29260f5 (tt, slow, fast) and `signoff sim signoff/nermash.toml vco --corner slow --at temp=-40` at the same commit,
+with the extracted div23_first and retime as the load.
+
+| Point                | ck_p, ck_n least (V) | Band | out_p, out_n least (V) | vbuf power (mW) | Before (V) |
+|----------------------|----------------------|------|------------------------|-----------------|------------|
+| tt                   | 0.535                | 15   | 0.501                  | 9.36            | 0.463      |
+| slow                 | 0.390                | 15   | 0.344                  | 7.02            | 0.356      |
+| fast                 | 0.598                | 14   | 0.592                  | 11.10           | 0.512      |
+| ss, 1.14 V, -40 °C   | 0.481                |      |                        |                 | 0.409      |
+
+The margin over the design minimum at slow rises from 2 % to 11 %. The extra swing costs 1.8 mW in vbuf at tt (9.36
+against 7.55 mW) and 1.0 mW at slow. With the pair at its larger current the
+highest frequency at slow fell from 3.1236 to 3.1197 GHz, 1.45 % above 3.075 GHz. The lowest at fast is 2.8717 GHz,
+1.8 % below 2.925 GHz. The clock's low level falls with the larger swing, and the tail headroom of the clocked
+pairs that it drives is in layout_div23_first.md section 6.
