@@ -204,6 +204,7 @@ def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac
         *modulator_lines(divider, n_int, frac, fit),
         *([] if fit else ["", "* ---- oscillator start ----", kick]),
         "",
+        *([] if fit else [HBT_NODESET]),
         f".ic v(xip.cp_out)={vtune:.5f} v(vtune)={vtune:.5f} v(xip.x_lf.c1_top)={vtune:.5f}",
         "* KLU gives the same edges as Sparse here in three quarters of the time; no .noise is run",
         SOLVERS[0],
@@ -228,6 +229,12 @@ def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac
 # x_vco.xq1. Which vtune values fail depends on the solver and the corner (doc/notes/loop.md, section on
 # the operating point), so each rung tries another linear solver or a 1 Tohm shunt from every node to
 # ground (1.2 pA at vdd against the pump's 22 uS leak). Every retry is counted and printed.
+# The HBTs' thermal nodes start the operating point's Newton steps at no temperature rise. From the kit's
+# default guess the self-heating can take a NaN at some netlists (the slow corner's ten-cycle deck failed
+# on every solver once the drawn cell and vbuf's larger swing were in it); a nodeset only guides the first
+# guess and leaves the solution as it is.
+HBT_NODESET = ".nodeset v(xip.x_vco.xq1.t)=0 v(xip.x_vco.xq2.t)=0"
+
 SOLVERS = (
     ".option method=trap klu",
     ".option method=trap",
