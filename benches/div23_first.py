@@ -14,8 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from nermash import clock, count  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
-from nermash.bench import has_cell, ngspice, processor_seconds  # noqa: E402
-from nermash.bench import read_wave as bench_read_wave  # noqa: E402
+from nermash.bench import has_cell, processor_seconds, transient  # noqa: E402
 
 
 def env(name):
@@ -130,16 +129,7 @@ def deck(header, netlist, folder, frequency, source_pp, stop, changes, tag):
 
 
 def simulate(folder, text, tag, stop):
-    """(time, {wave: column}, processor seconds of the ngspice process) of one deck."""
-    (folder / f"{tag}.sp").write_text(text)
-    code, log, seconds = ngspice(folder, f"{tag}.sp")
-    (folder / f"{tag}.log").write_text(log)
-    if code != 0:
-        sys.exit(f"div23_first: ngspice exited with {code}, see {folder / (tag + '.log')}")
-    wave = bench_read_wave("div23_first", folder / f"{tag}_wave.txt", len(WAVES) + 1)
-    if wave[-1, 0] < 0.999 * stop:
-        sys.exit(f"div23_first: transient {tag} stopped at {wave[-1, 0]:.3e} s of {stop:.3e} s")
-    return wave[:, 0], {name: wave[:, index + 1] for index, name in enumerate(WAVES)}, seconds
+    return transient("div23_first", folder, tag, text, WAVES, stop)
 
 
 def clock_swing(time, column, start):

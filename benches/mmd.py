@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from nermash.bench import processor_seconds  # noqa: E402
 from nermash import clock, count, tuning  # noqa: E402
-from nermash.bench import has_cell, ngspice  # noqa: E402
+from nermash.bench import has_cell, ngspice, transient  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import read_wave as bench_read_wave  # noqa: E402
 import vco  # noqa: E402
@@ -225,16 +225,7 @@ def measure(time, column, vdd, periods=PERIODS, codes=PATTERNS["23_24"]):
 
 
 def simulate(folder, text, tag, stop):
-    """(time, {wave: column}, processor seconds) of one mmd deck."""
-    (folder / f"{tag}.sp").write_text(text)
-    code, log, cpu = ngspice(folder, f"{tag}.sp")
-    (folder / f"{tag}.log").write_text(log)
-    if code != 0:
-        sys.exit(f"mmd: ngspice exited with {code}, see {folder / (tag + '.log')}")
-    wave = read_wave(folder / f"{tag}_wave.txt")
-    if wave[-1, 0] < 0.999 * stop:
-        sys.exit(f"mmd: transient {tag} stopped at {wave[-1, 0]:.3e} s of {stop:.3e} s")
-    return wave[:, 0], {name: wave[:, index + 1] for index, name in enumerate(WAVES)}, cpu
+    return transient("mmd", folder, tag, text, WAVES, stop)
 
 
 def cells_swing(time, column, start):

@@ -42,6 +42,23 @@ def read_wave(bench, path, columns):
     return data[keep]
 
 
+def transient(bench, folder, tag, text, waves, stop):
+    """(time, {wave: column}, processor seconds) of a deck TAG.sp that writes TAG_wave.txt with waves.
+
+    The bench stops when ngspice fails or the run ends before stop.
+    """
+    folder = Path(folder)
+    (folder / f"{tag}.sp").write_text(text)
+    code, log, seconds = ngspice(folder, f"{tag}.sp")
+    (folder / f"{tag}.log").write_text(log)
+    if code != 0:
+        sys.exit(f"{bench}: ngspice exited with {code}, see {folder / (tag + '.log')}")
+    wave = read_wave(bench, folder / f"{tag}_wave.txt", len(waves) + 1)
+    if wave[-1, 0] < 0.999 * stop:
+        sys.exit(f"{bench}: transient {tag} stopped at {wave[-1, 0]:.3e} s of {stop:.3e} s")
+    return wave[:, 0], {name: wave[:, index + 1] for index, name in enumerate(waves)}, seconds
+
+
 def processor_seconds():
     """Processor time of this process and of every child that it has waited for, in seconds."""
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
