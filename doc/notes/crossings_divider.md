@@ -21,6 +21,9 @@ bench of commit 802eea4, which differs only in the end-of-run fix listed in sect
 
 ## 2 Results
 
+These runs were made on the cells before the drawn div23_first's repair, which raised the currents of div23_first and
+div23 and vbuf's swing (layout_div23_first.md sections 5 and 6), and they have not been run again since.
+
 The table below lists the five points. The swing is the one read at the cells (div_p and div_n), and the currents
 are the supply current of each cell without its bias input.
 

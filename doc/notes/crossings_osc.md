@@ -50,6 +50,9 @@ At the cold crossing a scratch run of the same deck at commit 96d2f78, before th
 band 15 at vtune 0.3 V, where vbuf's output swing is least, with outbuf's threshold at vdd / 2 and the corrector off.
 clk_out toggled at the tank frequency (2.635 GHz) between -0.04 and 0.98 V.
 
+vbuf's swing reference has since moved to 0.5 vdd. Its divider-clock swing at slow and at the cold point from the runs
+after that change is in vco_vbuf_swing.md section 5 (0.390 and 0.481 V). The other figures above were not run again.
+
 ## 3 Failures
 
 The divider clock holds at least 0.35 V at all five points, and the rows tuning_low, tuning_high, band_overlap,
