@@ -155,6 +155,5 @@ is not met or not built is in `signoff/pending`.
 | The crossover spans 0.744 to 1.276 MHz over every band and corner, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, because Kvco and the pump current times R1 move together over the corners and the table follows the output frequency only. | doc/notes/model.md section 9, signoff/pending (bandwidth_aim) |
 | The pump's leak fitted in the loop (38 µS at fast) is larger than the pulsed bench's (22 µS). | doc/notes/model.md |
 | The detector's reset delay is 128 ps at fast, below the planned 150 ps. | doc/notes/pfd.md |
-| The divider counts at 3.1 GHz at slow and fails at 3.15 GHz, under 3 % of margin on the schematic. | doc/notes/crossings_divider.md |
-| div23_first is drawn, with DRC clean and LVS matched, but the extracted cell miscounts at 3.075 GHz at slow (7 errors), so the loop still simulates its schematic with estimated wire loads. | doc/notes/layout_div23_first.md, signoff/pending |
+| The divider chain with the extracted div23_first is counted at slow at 3.075 GHz and at the oscillator's top of 3.12 GHz only. Its margin above that, and the divider at the crossings since its repair, were not run. | doc/notes/mmd.md section 7, doc/notes/crossings_divider.md |
 | The flow of the logic is not built. | signoff/pending |

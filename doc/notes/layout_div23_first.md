@@ -222,6 +222,9 @@ of the clock amplifier of div23_first fell from 0.304 to 0.273 V at slow and fro
 from 0.254 to 0.203 V (scratch decks of vbuf driving the extracted cell and retime from band 15's tank swing, at
 commits 9220d3b and 5dcb015). The cell still counts at 3.075 GHz with the full swing of each point driven into it:
 0.50 V at -40 °C, 0.57 V at tt and 0.61 V at fast (scratch copies of the bench at commit 5dcb015). The tuning range, which vbuf's input pair loads, keeps 1.45 % above 3.075 GHz at slow and 1.8 % below 2.925 GHz at fast.
+outbuf's input takes vbuf's larger output swing too. The corrected duty cycle is 50.56 % at slow in the CI run of
+commit 29260f5, and `signoff sim signoff/nermash.toml dcc --corner slow --at temp=-40` at the same commit gives
+50.35 % with vbuf's output at 0.594 V, and 50.06 to 50.80 % over its ten mismatch samples.
 
 ## 7. Failures met while drawing
 
