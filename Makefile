@@ -18,9 +18,9 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL        := rtl/mash111.sv rtl/divctl.sv rtl/mod_cosim.sv
 
-.PHONY: all packages netlists layout layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic loop-timing run plots test pytest signoff clean
+.PHONY: all packages netlists layout extracted layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic loop-timing run plots test pytest signoff clean
 
-all: packages netlists rtl layout
+all: packages netlists rtl layout extracted
 
 # ---- Python packages of the benches and tests, installed once behind a stamp ----
 PACKAGES := $(BUILD)/requirements.stamp
@@ -43,6 +43,16 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 
 # ---- drawn layout ----
 layout: $(BUILD)/gds/div23_first.gds
+
+# The netlist that both configurations simulate: Magic's extraction through signoff, its couplings under
+# 0.1 fF lumped to vss. The planted layout fault rebuilds the layout alone, so that LVS is what catches it.
+EXTRACTED := $(BUILD)/extracted/div23_first_lumped.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(BUILD)/gds/div23_first.gds $(BUILD)/netlist/div23_first.spice layout/extracted.py
+	signoff extract $(DRAWN) div23_first -D netlist=
+	python3 layout/extracted.py $(BUILD)/extracted/div23_first.spice $@
 
 $(BUILD)/gds/div23_first.gds: layout/div23_first.py
 	@mkdir -p $(@D)
