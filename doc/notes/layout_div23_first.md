@@ -58,15 +58,19 @@ above the buffer is unused.
 
 ## 2. Results
 
-The cell is judged by `signoff run signoff/div23_first.toml` on the extracted netlist (Magic, capacitance only),
-and signoff/nermash.toml simulates the same extracted netlist in every bench that holds the cell. The bench
+The cell is judged by `signoff run signoff/div23_first.toml` on its extracted netlist, and signoff/nermash.toml
+simulates the same netlist in every bench that holds the cell. That netlist is Magic's capacitance-only extraction
+(`signoff extract`) with its couplings under 0.1 fF replaced by the same capacitance from each net to vss
+(layout/extracted.py), because those tiny couplings made the whole IP's time step collapse
+(loop_extracted_cell.md). No capacitance is dropped. The bench
 (benches/div23_first.py) clocks the cell at the design minimum of nermash/clock.py (0.35 V peak to peak on each side)
 through vbuf's source impedance, with the next cell (div23, dividing by 2) and retime as its loads and p switching in
 blocks of six next-cell periods. The schematic holds no estimated wire loads, so the view that LVS matches is the
 netlist that xschem writes.
 
 The table below gives the figures of the cell as now sized and drawn (sections 1 and 5) from `signoff run
-signoff/div23_first.toml --only spec,pex -j 3` at commit 4a30088, extracted layout. The scan of clocks ends at the
+signoff/div23_first.toml --only spec,pex -j 3` at commit 4a30088 on Magic's netlist, extracted layout. The same
+run on the lumped netlist at commit 7f70805 gave the same counts and highest clocks. The scan of clocks ends at the
 first one that miscounts, because fmax_ghz is the highest clock below which every listed clock counts.
 
 | Figure                            | tt              | slow  | fast            |
