@@ -21,66 +21,71 @@ ref_clk ---> [APB registers, sequencer, band search, lock detector, icp table]  
 
 ## 2 Results
 
-The table below holds the figures of `.ci/run` in a fresh clone of commit 35c7ddf with an empty HOME and nothing
-beside it (run I of doc/notes/ci_time.md). It ended SIGNOFF OPEN, with only the rows of the logic's flow failing,
-which are listed in `signoff/pending`, and the three planted faults caught. The run took 3011 s of wall time (50.2
-minutes) and 18 857 processor seconds (314.3 minutes) on 8 cores of a machine on which the same CI of an earlier
-commit took 2.13 times the processor time that it took on another, and whose speed moves by a quarter from day to day
-(run H of commit 110e5f7 took 47.0 and 280.5 minutes there; doc/notes/ci_time.md, section 6). Every transistor figure
-comes from the schematic netlists with estimated wire loads (the drawn div23_first is judged in its own configuration
-and not yet simulated in the loop), and every model figure from the phase-domain model fed by block simulations that
-the same bench ran at that corner. The source column says which.
+The table below holds the figures of `.ci/run` in a fresh clone of commit 7f70805 with an empty HOME and nothing
+else running on the machine (run L of doc/notes/ci_time.md). It ended SIGNOFF OPEN, with only the rows of the logic's
+flow failing, which are listed in `signoff/pending`, the three planted faults of the synthesizer caught, and SIGNOFF
+PASS for the drawn div23_first with its layout fault caught. The run took 2059 s of wall time (34.3 minutes) and
+13 934 processor seconds (232.2 minutes) on 8 cores. The source column says where each figure comes from. "layout"
+is the drawn div23_first alone, extracted. "extracted cell" is a bench whose netlist holds the extracted div23_first
+with every other cell from its schematic with estimated wire loads. "schematic" is a bench without div23_first, and
+"model" is the phase-domain model fed by block simulations that the same bench ran at that corner. The extracted
+div23_first is Magic's capacitance-only netlist with its couplings under 0.1 fF lumped to vss (doc/notes/layout_div23_first.md).
 
-| Bench and figure                                            | Source    | Limit        | tt      | slow    | fast    |
-|-------------------------------------------------------------|-----------|--------------|---------|---------|---------|
-| vco: lowest frequency, 0.3 to 0.9 V (GHz)                    | schematic | ≤ 2.925      | 2.747   | 2.632   | 2.878   |
-| vco: highest frequency, 0.3 to 0.9 V (GHz)                   | schematic | ≥ 3.075      | 3.259   | 3.124   | 3.405   |
-| vco: least overlap of adjacent bands (%)                     | schematic | ≥ 30         | 60.8    | 42.5    | 82.8    |
-| vco: least overlap inside vcomp's window, less its offset (%) | schematic | ≥ 10         | 29.6    | 10.45   | 49.1    |
-| vco: vbuf's least divider-clock swing, each side (V)          | schematic | ≥ 0.35       | 0.463   | 0.356   | 0.512   |
-| pump: reference spur, worst of 0.35, 0.6 and 0.85 V (dBc)     | schematic | ≤ -40        | -57.4   | -62.5   | -52.2   |
-| pump: reference spur, 10 mismatch samples (dBc)               | schematic | ≤ -40        |         | -62.0 worst |     |
-| pump: least static offset with the bleed (ps)                 | schematic | ≥ 700        | 936     | 932     | 942     |
-| bleed: least static offset, offset sweep alone (ps)           | schematic | ≥ 700        | 936     | 932     | 942     |
-| dcc: duty cycle after correction (%)                          | schematic | 48 to 52     | 50.38   | 50.56   | 50.17   |
-| dcc: duty cycle, 10 mismatch samples (%)                      | schematic | 48 to 52     |         | 50.25 to 51.08 |  |
-| dcc: duty cycle at ss, 1.14 V, -40 °C, 0.36 V drive (%)       | schematic | 48 to 52     |         | 50.41   |         |
-| lf: C1 after a 50 ns force from 0 V (mV from vdd / 2)         | schematic | ≤ 25         | 3.0     | 3.8     | 3.4     |
-| mmd: count errors at 3.075 GHz, p 0111 and 1000               | schematic | 0            |         | 0       | 0       |
-| mmd: time from a change of p to the next read (ns)            | schematic | ≥ 0          |         | 4.87    | 5.13    |
-| power: whole deck in lock at 3.0 GHz (mW)                     | schematic | ≤ 90         | 32.6    |         |         |
-| model: lock from cold start to 10 ppm, worst case (µs)        | model     | ≤ 10         | 6.87    | 8.09    | 6.66    |
-| model: least loop bandwidth over every band (MHz)             | model     | ≥ 0.7        | 0.859   | 0.749   | 0.858   |
-| model: greatest loop bandwidth over every band (MHz)          | model     | ≤ 1.3        | 1.085   | 1.003   | 1.281   |
-| model: closed-loop -3 dB bandwidth (MHz)                      | model     |              | 1.32 to 1.76 | 1.15 to 1.64 | 1.29 to 2.09 |
-| model: least phase margin (°)                                 | model     | ≥ 55         | 63.2    | 63.1    | 62.8    |
-| model: jitter 10 kHz to 40 MHz, estimate (ps rms)             | model     | ≤ 1.5        | 1.18    | 1.28    | 1.23    |
-| model: worst fractional spur, stretch row (dBc)               | model     | ≤ -45        | -60.1   | -61.8   | -57.9   |
-| loop: lock error, quantization phase removed (ps)             | schematic | ≤ 20         | 3.2     | 2.4     | 2.6     |
-| loop: divider count errors, ten cycles on transistors         | schematic | 0            | 0       | 0       | 0       |
-| loop: cycles whose pump charge has the wrong sign             | schematic | 0            | 0       | 0       | 0       |
-| loop: co-simulation time reversals, settling and ten-cycle runs | schematic |            | 0, 0    | 0, 0    | 0, 0    |
-| loop: starts at 2.925 and 3.075 GHz that fail                 | schematic | 0            | 0       | 0       | 0       |
-| loop: solver retries of its transistor runs                   | schematic |              | 2       | 0       | 1       |
-| loop: settling time, model against transistors (%)            | both      | ≤ 20         | 0.3     | 12.1    | 4.7     |
-| loop: overshoot, model against transistors (%)                | both      | ≤ 20         | 4.0     | 2.6     | 0.4     |
-| logic: failed cases of 22, unknown outputs, modulator mismatches | model  | 0            | 0, 0, 0 |         |         |
+| Bench and figure                                                          | Source         | Limit    | tt      | slow    | fast    |
+|---------------------------------------------------------------------------|----------------|----------|---------|---------|---------|
+| div23_first: count errors at 3.075 GHz                                    | layout         | 0        | 0       | 0       | 0       |
+| div23_first: highest clock with no error, stretch row (GHz)               | layout         | ≥ 3.4    | 4.0     | 3.4     | 4.0     |
+| vco: lowest frequency, 0.3 to 0.9 V (GHz)                                 | extracted cell | ≤ 2.925  | 2.742   | 2.630   | 2.872   |
+| vco: highest frequency, 0.3 to 0.9 V (GHz)                                | extracted cell | ≥ 3.075  | 3.250   | 3.120   | 3.397   |
+| vco: least overlap of adjacent bands (%)                                  | extracted cell | ≥ 30     | 61.4    | 42.6    | 83.6    |
+| vco: least overlap inside vcomp's window, less its offset (%)             | extracted cell | ≥ 10     | 30.07   | 10.60   | 49.46   |
+| vco: vbuf's least divider-clock swing, each side (V)                      | extracted cell | ≥ 0.35   | 0.535   | 0.390   | 0.598   |
+| pump: reference spur, worst of 0.35, 0.6 and 0.85 V (dBc)                 | schematic      | ≤ -40    | -57.4   | -62.5   | -52.2   |
+| pump: reference spur, 10 mismatch samples (dBc)                           | schematic      | ≤ -40    |         | -62.1 worst |         |
+| pump: least static offset with the bleed (ps)                             | schematic      | ≥ 700    | 936     | 932     | 942     |
+| bleed: least static offset, offset sweep alone (ps)                       | schematic      | ≥ 700    | 936     | 932     | 942     |
+| dcc: duty cycle after correction (%)                                      | schematic      | 48 to 52 | 50.36   | 50.56   | 50.17   |
+| dcc: duty cycle, 10 mismatch samples (%)                                  | schematic      | 48 to 52 |         | 50.25 to 51.07 |         |
+| dcc: duty cycle at ss, 1.14 V, -40 °C, 0.36 V drive (%)                   | schematic      | 48 to 52 |         | 50.41   |         |
+| lf: C1 after a 50 ns force from 0 V (mV from vdd / 2)                     | schematic      | ≤ 25     | 3.0     | 3.8     | 3.4     |
+| mmd: count errors, ratios 23 and 24 at 3.075 GHz and 20 and 28 at the top | extracted cell | 0        |         | 0       | 0       |
+| mmd: time from a change of p to the next read (ns)                        | extracted cell | ≥ 0      |         | 3.83    | 3.73    |
+| mmd: least read window of p over ratios 20 to 28 (ns)                     | extracted cell |          |         | 4.23    | 3.94    |
+| mmd: oscillator's top, band 0 at 0.9 V (GHz)                              | extracted cell |          |         | 3.120   | 3.397   |
+| power: whole deck in lock at 3.0 GHz (mW)                                 | extracted cell | ≤ 90     | 37.2    |         |         |
+| model: lock from cold start to 10 ppm, worst case (µs)                    | model          | ≤ 10     | 7.86    | 8.09    | 6.35    |
+| model: least loop bandwidth over every band (MHz)                         | model          | ≥ 0.7    | 0.868   | 0.748   | 0.874   |
+| model: greatest loop bandwidth over every band (MHz)                      | model          | ≤ 1.3    | 1.094   | 1.000   | 1.285   |
+| model: closed-loop -3 dB bandwidth (MHz)                                  | model          |          | 1.33 to 1.78 | 1.15 to 1.64 | 1.32 to 2.10 |
+| model: least phase margin (°)                                             | model          | ≥ 55     | 63.2    | 63.1    | 62.8    |
+| model: jitter 10 kHz to 40 MHz, estimate (ps rms)                         | model          | ≤ 1.5    | 1.21    | 1.26    | 1.22    |
+| model: worst fractional spur, stretch row (dBc)                           | model          | ≤ -45    | -60.2   | -61.7   | -57.8   |
+| loop: lock error, quantization phase removed (ps)                         | extracted cell | ≤ 20     | 2.8     | 2.4     | 1.8     |
+| loop: divider count errors, ten cycles on transistors                     | extracted cell | 0        | 0       | 0       | 0       |
+| loop: cycles whose pump charge has the wrong sign                         | extracted cell | 0        | 0       | 0       | 0       |
+| loop: co-simulation time reversals, settling and ten-cycle runs           | extracted cell |          | 0, 0    | 0, 0    | 0, 0    |
+| loop: starts at 2.925 and 3.075 GHz that fail                             | extracted cell | 0        | 0       | 0       | 0       |
+| loop: solver retries of its transistor runs                               | extracted cell |          | 3       | 3       | 1       |
+| loop: settling time, model against transistors (%)                        | both           | ≤ 20     | 4.2     | 7.7     | 4.1     |
+| loop: overshoot, model against transistors (%)                            | both           | ≤ 20     | 6.7     | 4.4     | 2.9     |
+| logic: failed cases of 22, unknown outputs, modulator mismatches          | model          | 0        | 0, 0, 0 |         |         |
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 2.1 to 4.0
 processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt`), which would be 88 to 166
 minutes for the settling run. The settling run keeps the bias, pump reference, detector, pump, filter and window
 comparator on transistors and replaces the oscillator and divider with a model fitted to open-loop transistor runs at
-the same corner. Its length is 1.5 times the model's settling time at that corner (2.39 µs at tt, 2.74 µs at slow,
-2.03 µs at fast). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
+the same corner. Its length is 1.5 times the model's settling time at that corner (2.34 µs at tt, 2.70 µs at slow,
+2.09 µs at fast). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
 and the sign, with the modulator running in d_cosim in both runs. Its presets (band, vtune, pump code, the varactors'
 share) come from the block measurements of the same run. A transistor run that fails at its start is run again with
-the next solver of a fixed list, and the bench prints the count (solver_retries). The block measurements (at most five
+the next solver of a fixed list, and the bench prints the count (solver_retries). Every deck that holds the transistor
+oscillator starts the operating point with the HBTs' thermal nodes at no temperature rise (doc/notes/loop_extracted_cell.md). The block measurements (at most five
 at a time, the tuning run and the pulsed pump each split in two decks), the two starts with the fit run, and then
 the settling run beside the ten cycles each run as separate ngspice processes, one thread each and at most three at
 a time, each in its own folder and with its own processor time (doc/notes/ci_time_loop.md,
 doc/notes/ci_time_model.md). The processor time of each bench run is printed at the end of `make test`. In that run
-the loop bench took 2389, 2300 and 2723 processor seconds at tt, slow and fast, of which its settling runs took 1255,
-1283 and 1107, and the model bench took 454, 470 and 520. The settling run takes the first fit run's oscillator, and a
+the loop bench took 1640, 1583 and 1902 processor seconds at tt, slow and fast, of which its settling runs took 747,
+698 and 671, and the model bench took 306, 292 and 324. The settling run takes the first fit run's oscillator, and a
 second fit run, where the first lies more than 2 MHz off (at fast), serves the ten cycles alone.
 
 Figure 1 shows the settling run at tt with the model's response to the same step, figure 2 the tuning curves at tt,
@@ -135,7 +140,7 @@ The folders of the repository are listed below.
 | `cells/`             | Leaf cells as xschem schematics, each size with its reason |
 | `spice/`             | Hand-written levels above the cells (`mmd`, `nermash_analog`, `modulator`), the coil model and behavioural stand-ins |
 | `rtl/`               | Control logic (`pll_ctrl` and its parts, `nermash_pkg`), modulator (`mash111`), divider control (`divctl`), the top `nermash_logic` and the d_cosim wrapper |
-| `layout/`            | The layout script of div23_first (`make layout`) and the script that draws its picture (`make layout-png`) |
+| `layout/`            | The layout script of div23_first (`make layout`), the script that writes the netlist its configurations simulate from its extraction (`make extracted`), and the script that draws its picture (`make layout-png`) |
 | `benches/`           | One bench a file, run by `signoff`; `loop.py` serves the model and loop benches, and `benches/logic/` holds the cocotb cases |
 | `nermash/`           | The phase-domain model, the phase-noise arithmetic, the measurements used by the benches, the runner that gives each of their simulators one of the machine's cores, and a bit-exact copy of the modulator |
 | `tests/`             | pytest tests of the model and the measurements; `tests/cases/` holds inputs the project wrote, `tests/faults/` the planted faults |
@@ -148,7 +153,7 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| CI took 50.2 minutes of wall time and 314.3 processor minutes on 8 cores (47.0 and 280.5 for commit 110e5f7 on a faster day of the same machine), against the 45 minutes and 150 processor minutes aimed at. On the same machine CI of commit dc61046 took 2.13 times the processor time that it took on another. The loop bench takes 40 % of the processor time, most of it in its settling run of about 1000 to 1300 s at each corner, and the sign-off command starts it 15 minutes into the rows' check. Nine tenths of each simulation go to evaluating the transistors, so no solver setting tried saves more than the machine's own spread. Every simulator of the benches holds one of the machine's cores, so a machine of 2 cores runs two at a time. | CI run I of commit 35c7ddf; doc/notes/ci_time.md sections 6 and 7, signoff/pending (ci_time) |
+| CI took 34.3 minutes of wall time and 232.2 processor minutes on 8 cores (run L of commit 7f70805), against the 45 minutes and 150 processor minutes aimed at; the processor time is still over its aim. Run I of commit 35c7ddf took 50.2 and 314.3 minutes on the same machine on another day. The loop bench and the dcc bench's 14 runs take most of it. Every simulator of the benches holds one of the machine's cores, so a machine of 2 cores runs two at a time. | CI run L; doc/notes/ci_time.md section 8, signoff/pending (ci_time) |
 | Under `signoff sim ... pump --corner tt`, 3 of the 10 mismatch samples, which CI runs at slow, stop at the start of the pump bench's oscillator run. | doc/notes/pump_tt_samples.md |
 | The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. An amplitude loop on the tank is not built. | doc/notes/crossings_osc.md, signoff/pending (tank_swing_aim) |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V. | doc/notes/crossings_osc.md |

@@ -39,6 +39,9 @@ fresh-clone run of a58ef71 as it was recorded then, with its processor seconds b
 | G   | 79c7df9 | 8 cores, the machine of run C    | 3260 s (54.3 min) | 17 691 s (294.8 min)   | 17 507 s          |
 | H   | 110e5f7 | 8 cores, the machine of run C    | 2820 s (47.0 min) | 16 832 s (280.5 min)   | 16 629 s          |
 | I   | 35c7ddf | 8 cores, the machine of run C, another day | 3011 s (50.2 min) | 18 857 s (314.3 min) | 18 671 s |
+| J   | 29260f5 | 8 cores, the machine of run C, with other runs beside it | 3669 s (61.2 min) | 13 784 s (229.7 min) | failed, loop at slow |
+| K   | a4dfb01 | 8 cores, the machine of run C, with other runs beside it | 3687 s (61.5 min) | 15 268 s (254.5 min) | failed, loop at slow |
+| L   | 7f70805 | 8 cores, the machine of run C, another day | 2059 s (34.3 min) | 13 934 s (232.2 min) | 13 771 s |
 
 Run F failed: after the change to one ngspice runner, the pump bench's own function of that name called itself, so
 the pump and bleed benches and the bleed_into_dummy fault gave no figure; commit 79c7df9 mended it, and the other
@@ -264,3 +267,40 @@ first:
 - **The dcc bench's 14 runs** (1640 s) and the vco bench's tuning transient (313 to 431 s of each of its runs).
 - **Busy cores.** On this machine a run takes about half as much processor time again when every core is busy
   (section 2), and the sign-off command kept all 8 cores busy for most of the rows' check.
+
+## 8 Runs J to L, the drawn cell in the loop
+
+Runs J to L simulate the extracted div23_first in every bench that holds it. J and K ran with other simulations of
+the same work beside them, so their times are not compared. Both failed on the loop bench at slow alone, J at the
+start of its ten-cycle deck and K on the bench's 45 minutes, and both causes are in doc/notes/loop_extracted_cell.md.
+Run L is `.ci/run` on a fresh clone of commit 7f70805 with an empty HOME and nothing else running. It was green:
+SIGNOFF OPEN with only the pending rows failing, the three planted faults of the synthesizer caught, and SIGNOFF PASS
+for div23_first with its layout fault caught.
+
+The table below gives the processor seconds of each bench in runs I and L, from build/bench_seconds.txt.
+
+| Bench                         | I, 35c7ddf | L, 7f70805 |
+|-------------------------------|------------|------------|
+| loop                          | 7411       | 5125       |
+| vco                           | 1479       | 1484       |
+| pump                          | 1795       | 1332       |
+| mmd                           | 653        | 1074       |
+| dcc                           | 1478       | 1097       |
+| model                         | 1443       | 922        |
+| div23_first                   | 824        | 611        |
+| power                         | 593        | 463        |
+| bleed                         | 336        | 214        |
+| logic                         | 268        | 157        |
+| fault lf_r1_short (model)     | 1753       | 952        |
+| fault bleed_into_dummy        | 330        | 197        |
+| fault logic_search_direction  | 309        | 143        |
+| All bench runs                | 18 671     | 13 771     |
+
+The machine ran faster on the day of run L. The dcc, bleed and logic benches, whose decks did not change, took 26 %,
+36 % and 41 % less than in run I, so the fall of the total does not measure the change. The mmd bench grew by its new
+parts, the oscillator's run on band 0 and the count of ratios 20 and 28 at its top, each with a short run that trims
+the clock source (1074 s against 653 s, while the unchanged benches fell). The loop bench took 1640, 1583 and 1902 s at
+tt, slow and fast, its settling runs 747, 698 and 671 s. With Magic's extraction in the whole IP, before the smallest
+couplings were lumped, one start run at tt took 1920 s in run J against 186 s for the other (section 2 of
+loop_extracted_cell.md). Processor time stays over the 150 minutes aimed at, and the wall time of run L is inside the
+45 minutes.

@@ -154,6 +154,30 @@ error at tt and slow. At tt it gave cell1_mw 6.16, cell2_mw to cell4_mw 2.26 to 
 17.0 mW in all and over the plan, and a short run of 8 periods at slow counted with no error at 3.3 GHz. The cells
 above are sized for 50 uA at tt, so one of the two increases is enough.
 
+The table below holds the figures of the bench as it now stands (both patterns, the extracted div23_first in the
+chain, the bias cell) in the fresh-clone CI run L of commit 7f70805. The figures above it in this section are older
+runs on the schematics with estimated wire loads.
+
+| Figure             | slow   | fast   | Unit |
+|--------------------|--------|--------|------|
+| count_errors       | 0      | 0      |      |
+| periods            | 62     | 62     |      |
+| f_top_ghz          | 3.1197 | 3.3966 | GHz  |
+| clock_pp_mv        | 352    | 352    | mV   |
+| clk_to_q_ps        | 387    | 255    | ps   |
+| p_to_read_23_24_ps | 5271   | 5319   | ps   |
+| p_to_read_20_28_ps | 4234   | 3941   | ps   |
+| p_to_read_ps       | 4234   | 3941   | ps   |
+| q_to_p_ps          | 464    | 238    | ps   |
+| p_setup_ps         | 3826   | 3734   | ps   |
+| p_hold_ps          | 765    | 449    | ps   |
+| cell1_mw           | 5.87   | 9.64   | mW   |
+| cell2_mw           | 2.16   | 3.49   | mW   |
+| retime_mw          | 3.17   | 5.12   | mW   |
+| mmd_mw             | 15.54  | 25.29  | mW   |
+
+The least read window is 3.94 ns, at fast with ratio 20 at 3.40 GHz, and the flow's constraint on p is to take it.
+
 ## 7 Other ratios and frequencies
 
 Since commit 29260f5 the bench also counts p alternating 0100 and 1100 (ratios 20 and 28, the modulator's extremes,
