@@ -18,7 +18,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL        := rtl/mash111.sv rtl/divctl.sv rtl/mod_cosim.sv
 
-.PHONY: all packages netlists layout extracted layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic loop-timing run plots test pytest signoff clean
+.PHONY: all packages netlists layout extracted layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic loop-timing range-starts crossings run plots test pytest signoff clean
 
 all: packages netlists rtl layout extracted
 
@@ -92,6 +92,38 @@ loop-timing: all
 	       signoff sim $(CONFIG) loop_timing --corner $$corner | sed -n "s/^loop_timing $$corner: /$$corner /p"; \
 	   done; } > benches/loop_timing.txt
 	cat benches/loop_timing.txt
+
+# ---- once, outside CI: the ends of the range ----
+# range-starts runs the model stage and the pump bench, its mismatch samples too, at each corner's process
+# with the supply and the temperature at both ends; crossings runs the model and loop benches at the
+# crossings. Open rows make signoff sim exit 1, so its status is not used; each table's script fails on a
+# deck that did not start or a run it cannot read. Run crossings again after a change to the oscillator,
+# the pump or its reference, before the datasheet takes its figures.
+JOBS         ?= $(shell nproc)
+RANGE_STARTS := $(BUILD)/range_starts
+CROSSINGS    := $(BUILD)/crossings
+COMMIT        = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes not committed'), $$(date -u +%Y-%m-%d)
+
+range-starts: all
+	echo "$(COMMIT)" > $(BUILD)/range_starts.commit
+	-signoff sim $(CONFIG) model pump --corner tt,slow,fast --at vdd=1.14,1.26 --at temp=-40,125 --samples 10 \
+	    -j $(JOBS) --out $(RANGE_STARTS) > $(BUILD)/range_starts.log 2>&1
+	cp $(BUILD)/range_starts.commit $(RANGE_STARTS)/commit.txt
+	python3 benches/range_starts.py $(RANGE_STARTS) doc/notes/crossings.md
+
+crossings: all
+	@mkdir -p $(CROSSINGS)
+	echo "$(COMMIT)" > $(CROSSINGS)/commit
+	-signoff sim $(CONFIG) model loop --corner slow --at temp=-40 --out $(CROSSINGS)/slow_cold \
+	    > $(CROSSINGS)/slow_cold.log 2>&1 & \
+	signoff sim $(CONFIG) model loop --corner fast --at vdd=1.14 --at temp=125 --out $(CROSSINGS)/fast_hot_low \
+	    > $(CROSSINGS)/fast_hot_low.log 2>&1 & \
+	signoff sim $(CONFIG) model loop --corner fast --at temp=125 --out $(CROSSINGS)/fast_hot \
+	    > $(CROSSINGS)/fast_hot.log 2>&1 & \
+	wait
+	for point in slow_cold fast_hot_low fast_hot; do cp $(CROSSINGS)/commit $(CROSSINGS)/$$point/commit.txt; done
+	python3 benches/crossings.py doc/notes/crossings.md "slow and cold=$(CROSSINGS)/slow_cold" \
+	    "fast and hot, 1.14 V=$(CROSSINGS)/fast_hot_low" "fast and hot, 1.26 V=$(CROSSINGS)/fast_hot"
 
 # ---- the locked loop at tt, with its plot ----
 # Rows still open make signoff sim exit 1, so its status is not used. The plot needs the settling run's

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import pump  # noqa: E402
-from nermash.bench import processor_seconds  # noqa: E402
+from nermash.bench import processor_seconds, retries  # noqa: E402
 
 
 def main():
@@ -28,4 +28,5 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print(f"start_retries = {retries()}")
     print(f"cpu_s = {processor_seconds():.1f}")

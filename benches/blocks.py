@@ -80,10 +80,8 @@ START_KICK  = 0.1e-9
 START_STOP  = 20e-9
 
 
-# The detector's flops defeat both kinds of gmin stepping, and their operating point is found only by
-# source stepping, so the pulsed decks go there at once. Their 20 ps step stays, because at 50 ps the
-# reset pulses widen by 30 ps and the charges move by up to 4 %.
-NO_GMIN = "gminsteps=0"
+# The pulsed and detector decks hold the flops' ladder (bench.FLOPS). Their 20 ps step stays, because at
+# 50 ps the reset pulses widen by 30 ps and the charges move by up to 4 %.
 
 
 class BlockError(RuntimeError):
@@ -159,8 +157,9 @@ def head(title, env, stdcells=False):
                     "vzero zero_src 0 0", "rzero zero_src zero 1k", ""]
 
 
-def control(analysis, tail, options=""):
-    return [f".options method=trap {options}".rstrip(), ".control", "set num_threads=1", "set wr_singlescale",
+def control(analysis, tail, ladder=None):
+    rung = [ladder.rungs[0]] if ladder else []
+    return [".options method=trap", *rung, ".control", "set num_threads=1", "set wr_singlescale",
             "set wr_vecnames", analysis, *tail, "quit", ".endc", ".end"]
 
 
@@ -265,7 +264,7 @@ def pulse_deck(env, code):
                   f"cp_{tag} cp",
                   f"vcp_{tag} cp_{tag} 0 {hold}"]
         meas.append(f"meas tran q_{tag} integ i(vcp_{tag}) from={start:.4e} to={stop:.4e}")
-    lines += control(f"tran 10p {stop + 1e-9:.4e} 0 20p", meas, options=NO_GMIN)
+    lines += control(f"tran 10p {stop + 1e-9:.4e} 0 20p", meas, ladder=bench.FLOPS)
     return "\n".join(lines) + "\n"
 
 
@@ -281,8 +280,9 @@ def pulse_pump(charges, icp, bleed_fraction):
 
     The charge per period is taken as q = Ip lag - bleed_fraction Icp T + (I0 - G v) T, with Icp and
     the bleed from the DC sweep. Ip is the charge per second of lag, G the conductance that the
-    steered nodes' charge gives at cp_out (v), and I0 the rest. Codes between the two measured ones
-    are interpolated linearly in code, as the banks add their currents linearly.
+    steered nodes' charge gives at cp_out (v), and I0 the rest. The bank's codes step geometrically, so
+    each figure is taken per ampere of the DC current at the two measured codes, drawn linearly in code
+    between them, and scaled by the DC current of every code.
     """
     found = {}
     for code in PULSE_CODES:
@@ -301,7 +301,8 @@ def pulse_pump(charges, icp, bleed_fraction):
     for code in CODES:
         share = (code - first) / (last - first)
         for index, name in enumerate(parts):
-            parts[name].append(float((1 - share) * found[first][index] + share * found[last][index]))
+            per_ampere = (1 - share) * found[first][index] / icp[first] + share * found[last][index] / icp[last]
+            parts[name].append(float(per_ampere * icp[code]))
     return parts
 
 
@@ -326,7 +327,7 @@ def detector_deck(env):
             for k in PULSES:
                 meas.append(f"meas tran w_{line}_{tag}_{k} trig v({line}_{tag}) val={env['vdd'] / 2:.4f} rise={k} "
                             f"targ v({line}_{tag}) val={env['vdd'] / 2:.4f} fall={k}")
-    lines += control(f"tran 10p {stop:.4e} 0 20p", meas, options=NO_GMIN)
+    lines += control(f"tran 10p {stop:.4e} 0 20p", meas, ladder=bench.FLOPS)
     return "\n".join(lines) + "\n"
 
 

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nermash.bench import processor_seconds  # noqa: E402
+from nermash.bench import processor_seconds, retries  # noqa: E402
 from nermash import duty  # noqa: E402
 from nermash.bench import has_cell, ngspice  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
@@ -220,4 +220,5 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print(f"start_retries = {retries()}")
     print(f"cpu_s = {processor_seconds():.1f}")

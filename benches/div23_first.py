@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from nermash import clock, count  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
-from nermash.bench import has_cell, processor_seconds, transient  # noqa: E402
+from nermash.bench import has_cell, processor_seconds, retries, transient  # noqa: E402
 
 
 def env(name):
@@ -244,4 +244,5 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print(f"start_retries = {retries()}")
     print(f"cpu_s = {processor_seconds():.1f}")

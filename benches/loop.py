@@ -224,11 +224,11 @@ def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac
 
 
 # The first solver line of a deck, then the others in this order when its operating point or its first
-# time step fails. In the whole IP the HBTs' self-heating takes a NaN during the operating point's Newton
-# steps at some start voltages, which gmin stepping survives, and the first time step then fails at
-# x_vco.xq1. Which vtune values fail depends on the solver and the corner (doc/notes/loop.md, section on
-# the operating point), so each rung tries another linear solver or a 1 Tohm shunt from every node to
-# ground (1.2 pA at vdd against the pump's 22 uS leak). Every retry is counted and printed.
+# time step fails (the ladder of bench.ngspice). In the whole IP the HBTs' self-heating takes a NaN during the
+# operating point's Newton steps at some start voltages, which gmin stepping survives, and the first time
+# step then fails at x_vco.xq1. Which vtune values fail depends on the solver and the corner
+# (doc/notes/loop.md, section on the operating point), so each rung tries another linear solver or a 1 Tohm
+# shunt from every node to ground (1.2 pA at vdd against the pump's 22 uS leak).
 # The HBTs' thermal nodes start the operating point's Newton steps at no temperature rise. From the kit's
 # default guess the self-heating can take a NaN at some netlists (the slow corner's ten-cycle deck failed
 # on every solver once the drawn cell and vbuf's larger swing were in it); a nodeset only guides the first
@@ -241,29 +241,8 @@ SOLVERS = (
     ".option rshunt=1e12 method=trap klu",
     ".option rshunt=1e12 method=trap",
 )
-START_FAILURE = re.compile(r"initial timepoint|operating point could not be simulated"
-                           r"|Timestep too small; time = (\S+),")
-SOLVER_RETRIES = {"count": 0}
+LADDER = bench.Ladder("loop", SOLVERS, start_within=KICK_START)
 REVERSALS = re.compile(r"(?m)^Error: time reversal \(\S+\) in Icarus Shim VPI!\n")
-
-
-def next_solver(text):
-    """The deck with its solver line moved to the next rung of SOLVERS, or None after the last."""
-    lines = text.split("\n")
-    found = [k for k, line in enumerate(lines) if line in SOLVERS]
-    if len(found) != 1:
-        raise LoopFailure(f"the deck has {len(found)} solver lines, expected one")
-    rung = SOLVERS.index(lines[found[0]]) + 1
-    if rung == len(SOLVERS):
-        return None
-    lines[found[0]] = SOLVERS[rung]
-    return "\n".join(lines)
-
-
-def failed_at_start(output):
-    """True when the run stopped at its operating point or before the oscillator's kick."""
-    found = START_FAILURE.search(output)
-    return bool(found) and (found[1] is None or float(found[1]) < KICK_START)
 
 
 def simulate(path):
@@ -271,25 +250,11 @@ def simulate(path):
 
     The shim reports a time reversal when the analog solver rejects a step after the modulator has
     advanced. The run goes on, so these lines are counted and printed beside the figures of that run.
-    A run that fails at its start is run again on the next rung of SOLVERS; each attempt keeps its log
-    until the next deck of the folder.
     """
-    seconds = 0.0
-    for attempt in range(len(SOLVERS)):
-        code, output, used = ngspice(path)
-        seconds += used
-        (path.parent / (path.stem + ".log")).write_text(output)
-        (path.parent / f"{path.stem}_attempt{attempt}.log").write_text(output)
-        failed = code or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted",
-                                   REVERSALS.sub("", output))
-        if not failed:
-            break
-        following = next_solver(path.read_text()) if failed_at_start(output) else None
-        if following is None:
-            raise LoopFailure(f"ngspice failed on {path} (exit {code}); see {path.stem}.log")
-        path.write_text(following)
-        with LIVE["lock"]:
-            SOLVER_RETRIES["count"] += 1
+    code, output, seconds = ngspice(path)
+    (path.parent / (path.stem + ".log")).write_text(output)
+    if code or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted", REVERSALS.sub("", output)):
+        raise LoopFailure(f"ngspice failed on {path} (exit {code}); see {path.stem}.log")
     stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", path.read_text())[1])
     if raw.read(path.parent / "loop.raw")["time"][-1] < stop * (1 - 1e-6):
         raise LoopFailure(f"{path.name} stopped before its end time of {stop:.4g} s")
@@ -329,7 +294,8 @@ def ngspice(path):
         return process
 
     try:
-        code, output, seconds = bench.ngspice(path.parent, path.name, launch=launch, command=NGSPICE)
+        code, output, seconds = bench.ngspice(path.parent, path.name, launch=launch, command=NGSPICE,
+                                              ladders=(LADDER,))
     finally:
         with LIVE["lock"]:
             LIVE["processes"].difference_update(started)
@@ -747,9 +713,10 @@ def main():
     bench.CLAIM["first"] = args.stage == "loop"
     # the loop bench needs the corner's parameters only, since the model bench prints the model's rows
     figures, params = model_stage.run(env, folder, model_rows=args.stage == "model")
-    report(figures)
     if args.stage == "model":
+        report(figures | {"start_retries": bench.retries()})
         return
+    report(figures)
 
     params = model.check_params(params)
     form = args.form or FORM[args.corner]
@@ -768,7 +735,7 @@ def main():
 
     seconds = run_seconds(folder)
     starts = seconds["cpu_start_low_s"] + seconds["cpu_start_high_s"]
-    report(started | {"cpu_start_ends_s": starts} | figures | {"solver_retries": SOLVER_RETRIES["count"]}
+    report(started | {"cpu_start_ends_s": starts} | figures | {"start_retries": bench.retries()}
            | seconds | {"wall_loop_s": time.monotonic() - began} | {f"form_{form}": 1})
 
 

@@ -66,8 +66,8 @@ SHARED = ("xvco.xmt.", "xvco.xmd.", "xbias.")
 
 # .noise needs an input source with an AC value; this one drives nothing
 NOISE_INPUT = ["vinput input 0 dc 0 ac 1", "rinput input 0 1k"]
-# KLU gives wrong .noise results, so every noise deck names the sparse solver
-SPARSE = ".options sparse"
+# KLU gives wrong .noise results, so every noise deck holds the Sparse ladder
+SPARSE = bench.NOISE.rungs[0]
 
 SOURCES = ("oscillator", "pump", "filter", "reference", "divider", "quantization")
 

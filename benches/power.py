@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import loop  # noqa: E402
 import vco  # noqa: E402
-from nermash import model, raw, supply, tuning  # noqa: E402
+from nermash import bench, model, raw, supply, tuning  # noqa: E402
 
 N_INT, FRAC = 24, 0
 T_AVERAGE   = 2 * loop.T_REF
@@ -136,6 +136,7 @@ def main():
     print(f"cpu_bands_s = {seconds_bands:.1f}")
     print(f"cpu_open_s = {found['seconds']:.1f}")
     print(f"cpu_closed_s = {seconds_closed:.1f}")
+    print(f"start_retries = {bench.retries()}")
     print(f"cpu_s = {seconds_bands + found['seconds'] + seconds_closed:.1f}")
 
 

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import vco  # noqa: E402
 from nermash import bench  # noqa: E402
-from nermash.bench import processor_seconds  # noqa: E402
+from nermash.bench import processor_seconds, retries  # noqa: E402
 from nermash import spur, tuning  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import read_wave  # noqa: E402
@@ -123,10 +123,9 @@ def header(title, netlist_header, netlist):
 
 def transient(stop, ceiling, trtol):
     """Options and tran line of the sweep and lock decks."""
-    # Gmin stepping fails on these decks and costs more than the source stepping that then finds the operating
-    # point, so it is skipped.
     return [
-        f".options method=trap trtol={trtol} gminsteps=0",
+        f".options method=trap trtol={trtol}",
+        bench.FLOPS.rungs[0],
         ".control",
         "set num_threads=1",
         f"tran {T_STEP:.2e} {stop:.4e} 0 {ceiling:.2e}",
@@ -377,4 +376,5 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print(f"start_retries = {retries()}")
     print(f"cpu_s = {processor_seconds():.1f}")

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nermash.bench import ngspice, processor_seconds  # noqa: E402
+from nermash.bench import ngspice, processor_seconds, retries  # noqa: E402
 from nermash import swing, tuning  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import read_wave as bench_read_wave  # noqa: E402
@@ -477,4 +477,5 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print(f"start_retries = {retries()}")
     print(f"cpu_s = {processor_seconds():.1f}")

@@ -156,53 +156,148 @@ NGSPICE = ("ngspice", "-b")
 
 
 # ============================================================================
-# Start of decks that hold the oscillator
+# Start ladders
 # ============================================================================
-# A deck that holds the oscillator starts it from a small offset held on the tank during the operating
-# point. With some netlists the HBTs' self-heating takes a NaN during the operating point's Newton steps,
-# and the first time step then fails at the oscillator's transistors, whichever solver runs. The offset
-# only starts the oscillation, so such a deck is run again with the next offset of TANK_KICKS, and each
-# failed attempt keeps its log.
-TANK_KICKS    = (0.004, 0.005, 0.003, 0.006)
-TANK_OFFSET   = re.compile(r"(?m)^\.ic v\(tank_p\)=(\S+) v\(tank_n\)=(\S+)$")
+# A deck names its kind by holding exactly one line of a ladder, its first rung. When a run fails at its
+# operating point or its first time step, that line moves to the next rung and the deck runs again. Each
+# failed attempt keeps its log as DECK.startN.log, and every retry is counted for the bench to print.
 START_FAILURE = re.compile(r"initial timepoint|operating point could not be simulated")
+NOISE_ANALYSIS = re.compile(r"(?im)^\s*\.?noise\s")
+RETRIES = {"lock": threading.Lock(), "count": 0}
+
+
+class DeckError(RuntimeError):
+    """A deck that the runner must not start."""
+
+
+class Ladder:
+    """Option lines tried in turn on a deck whose run fails at its start."""
+
+    def __init__(self, name, rungs, start_within=None):
+        self.name, self.rungs, self.start_within = name, tuple(rungs), start_within
+
+    def position(self, text):
+        """Index of the deck's rung, or None when the deck holds none; more than one is an error."""
+        found = [line for line in text.split("\n") if line in self.rungs]
+        if len(found) > 1:
+            raise DeckError(f"the deck holds {len(found)} lines of the {self.name} ladder, expected one")
+        return self.rungs.index(found[0]) if found else None
+
+    def following(self, text):
+        """The deck on its next rung, or None after the last."""
+        rung = self.position(text)
+        if rung is None or rung + 1 == len(self.rungs):
+            return None
+        return "\n".join(self.rungs[rung + 1] if line == self.rungs[rung] else line for line in text.split("\n"))
+
+    def failed_at_start(self, output):
+        """Whether the run stopped at its operating point, or at a time step before start_within."""
+        if START_FAILURE.search(output):
+            return True
+        if self.start_within is None:
+            return False
+        found = re.search(r"Timestep too small; time = (\S+),", output)
+        return bool(found) and float(found[1]) < self.start_within
+
+
+class TankLadder(Ladder):
+    """The tank's start offset held during the operating point, moved through TANK_KICKS.
+
+    With some netlists the HBTs' self-heating takes a NaN during the operating point's Newton steps, and
+    the first time step then fails at the oscillator's transistors, whichever solver runs. The offset only
+    starts the oscillation.
+    """
+
+    OFFSET = re.compile(r"(?m)^\.ic v\(tank_p\)=(\S+) v\(tank_n\)=(\S+)$")
+
+    def __init__(self, kicks):
+        super().__init__("tank", kicks)
+
+    def position(self, text):
+        found = self.OFFSET.findall(text)
+        if len(found) > 1:
+            raise DeckError(f"the deck holds {len(found)} tank offsets, expected one")
+        if not found:
+            return None
+        positive, negative = (float(value) for value in found[0])
+        return min(range(len(self.rungs)), key=lambda k: abs(self.rungs[k] - (positive - negative) / 2))
+
+    def following(self, text):
+        rung = self.position(text)
+        if rung is None or rung + 1 == len(self.rungs):
+            return None
+        positive, negative = (float(value) for value in self.OFFSET.findall(text)[0])
+        middle, kick = (positive + negative) / 2, self.rungs[rung + 1]
+        return self.OFFSET.sub(f".ic v(tank_p)={middle + kick:.4f} v(tank_n)={middle - kick:.4f}", text)
+
+
+# ---- the ladders ----
+# Detector, pulsed-pump and pump-sweep decks: their flops defeat gmin stepping at most points, so source
+# stepping is tried at once, and ngspice's own dynamic gmin stepping (gminsteps=1) follows when that fails.
+FLOPS = Ladder("flops", (".options gminsteps=0", ".options gminsteps=1"))
+
+# Noise decks run on Sparse alone, because KLU gives wrong noise densities without an error.
+NOISE = Ladder("noise", (".options sparse",))
+
+TANK_KICKS = (0.004, 0.005, 0.003, 0.006)
+TANK = TankLadder(TANK_KICKS)
+
+LADDERS = (FLOPS, NOISE, TANK)
 
 
 def next_kick(text):
     """The deck with its tank offset moved to the next of TANK_KICKS, or None after the last or without one."""
-    found = TANK_OFFSET.findall(text)
-    if len(found) != 1:
-        return None
-    positive, negative = (float(value) for value in found[0])
-    middle, kick = (positive + negative) / 2, (positive - negative) / 2
-    rung = min(range(len(TANK_KICKS)), key=lambda k: abs(TANK_KICKS[k] - kick))
-    if rung + 1 == len(TANK_KICKS):
-        return None
-    kick = TANK_KICKS[rung + 1]
-    return TANK_OFFSET.sub(f".ic v(tank_p)={middle + kick:.4f} v(tank_n)={middle - kick:.4f}", text)
+    return TANK.following(text)
 
 
-def ngspice(folder, deck, launch=subprocess.Popen, env=None, command=NGSPICE):
-    """ngspice on a deck in folder, run again with the next tank offset while a deck with one fails at its start.
+def check_deck(text, ladders):
+    """The ladders that the deck holds; a noise deck must hold the noise ladder and name no KLU."""
+    held = [ladder for ladder in ladders if ladder.position(text) is not None]
+    if NOISE_ANALYSIS.search(text):
+        if NOISE not in held:
+            raise DeckError(f"a noise deck must hold {NOISE.rungs[0]!r}")
+        if re.search(r"(?i)\bklu\b", text) or any("klu" in line for ladder in held for line in ladder.rungs):
+            raise DeckError("a noise deck must not run on KLU")
+    return held
 
-    Returns what run() returns for the last attempt, its processor seconds summed over every attempt.
+
+def retries():
+    """Start retries of this process so far."""
+    with RETRIES["lock"]:
+        return RETRIES["count"]
+
+
+def ngspice(folder, deck, launch=subprocess.Popen, env=None, command=None, ladders=LADDERS):
+    """ngspice on a deck in folder, run again on the next rung of its ladders while it fails at its start.
+
+    On a failed start the first of the deck's ladders that has a rung left moves on. Returns what run()
+    returns for the last attempt, its processor seconds summed over every attempt.
     """
     path = Path(folder) / str(deck)
+    held = check_deck(path.read_text(), ladders)
     seconds, attempt = 0.0, 0
     while True:
         code, output, used = run(folder, deck, launch, env, command)
         seconds += used
-        following = next_kick(path.read_text()) if START_FAILURE.search(output) else None
+        text = path.read_text()
+        following = None
+        for ladder in held:
+            if ladder.failed_at_start(output):
+                following = ladder.following(text)
+                if following is not None:
+                    break
         if following is None:
             return code, output, seconds
         attempt += 1
+        with RETRIES["lock"]:
+            RETRIES["count"] += 1
         path.with_name(f"{path.stem}.start{attempt}.log").write_text(output)
         path.write_text(following)
-        print(f"{path.name}: the run failed at its start, tried again with the next tank offset "
+        print(f"{path.name}: the run failed at its start, tried again on the next rung "
               f"(attempt {attempt + 1}, failed log in {path.stem}.start{attempt}.log)", file=sys.stderr)
 
 
-def run(folder, deck, launch=subprocess.Popen, env=None, command=NGSPICE):
+def run(folder, deck, launch=subprocess.Popen, env=None, command=None):
     """ngspice -b (or command) on a deck in folder, on one of the machine's cores.
 
     Returns (exit code, output, processor seconds of that process alone). The time is the child's own
@@ -212,7 +307,7 @@ def run(folder, deck, launch=subprocess.Popen, env=None, command=NGSPICE):
     """
     with core(), tempfile.TemporaryFile("w+", errors="replace") as out, \
             tempfile.TemporaryFile("w+", errors="replace") as err:
-        process = launch([*command, str(deck)], cwd=folder, stdout=out, stderr=err, env=env)
+        process = launch([*(command or NGSPICE), str(deck)], cwd=folder, stdout=out, stderr=err, env=env)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         out.seek(0)

@@ -19,8 +19,7 @@ import numpy as np
 
 from . import mash
 
-BANDS = 16
-CODES = 8
+BANDS = 16          # oscillator bands
 PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "nermash_pkg.sv"
 
 # name: (kind, lower bound, upper bound); kind "value" is a positive float
@@ -899,49 +898,82 @@ def fractional_spur(params, band, icp_code, ratio, cycles=SPUR_CYCLES, dither=Fa
 # Pump table
 # ============================================================================
 
-TABLE_LINE = re.compile(r"^\s*localparam\s+logic\s*\[\s*47\s*:\s*0\s*\]\s*ICP_TABLE_RESET\s*=\s*\{(?P<codes>[^}]*)\}\s*;")
-FIELD = re.compile(r"^3'd([0-7])$")
 CONSTANT = re.compile(r"^\s*localparam\s+int\s+(?P<name>\w+)\s*=\s*(?P<value>\d+)\s*;", re.M)
+TABLE_LINE = re.compile(r"^\s*localparam\s+logic\s*\[\s*(?P<high>[^:\]]*?)\s*:\s*0\s*\]\s*ICP_TABLE_RESET\s*=\s*"
+                        r"\{(?P<codes>[^}]*)\}\s*;")
+WIDTH = re.compile(r"^ICP_ENTRIES\s*\*\s*ICP_CODE_BITS\s*-\s*1$")
+FIELD = re.compile(r"^(?P<size>\d+)'d(?P<code>\d+)$")
+TABLE_CONSTANTS = ("ICP_ENTRIES", "ICP_CODE_BITS", "RATIO_FRAC_BITS", "ICP_INDEX_BASE", "ICP_INDEX_STEP")
+
+
+def _package_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read the pump table from {path}: {error}") from None
+
+
+def _table_constants(text, name):
+    constants = {}
+    for found in CONSTANT.finditer(text):
+        if found["name"] in constants:
+            raise ModelError(f"{name} sets {found['name']} twice")
+        constants[found["name"]] = int(found["value"])
+    for constant in TABLE_CONSTANTS:
+        if constant not in constants:
+            raise ModelError(f"{name} does not set {constant}")
+    for constant in ("ICP_ENTRIES", "ICP_CODE_BITS", "ICP_INDEX_STEP"):
+        if constants[constant] <= 0:
+            raise ModelError(f"{constant} must be positive in {name}")
+    return {constant: constants[constant] for constant in TABLE_CONSTANTS}
+
+
+def package_constants(path):
+    """Table size, code width and index constants of the package file, by their SystemVerilog names."""
+    return _table_constants(_package_text(path), Path(path).name)
 
 
 def read_table(path):
-    """Pump codes by entry (entry 0 first) and the index constants from the package file.
+    """Pump codes by entry (entry 0 first), the code width and the index constants from the package file.
 
-    The table line holds 16 fields of 3'dN with entry 15 leftmost. Raises
-    ModelError on a missing file, a missing or second table line, or a field
-    that is not a 3-bit code.
+    The table line holds ICP_ENTRIES fields of N'dK, N being ICP_CODE_BITS, with
+    the last entry leftmost. Raises ModelError on a missing file, constant or
+    table line, a second table line, a width other than ICP_ENTRIES *
+    ICP_CODE_BITS, a wrong field count, or a field of another size or out of range.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ModelError(f"cannot read the pump table from {path}: {error}") from None
+    text = _package_text(path)
+    constants = _table_constants(text, path.name)
+    entries, bits = constants["ICP_ENTRIES"], constants["ICP_CODE_BITS"]
+
     lines = [line for line in text.splitlines() if "ICP_TABLE_RESET" in line and not line.lstrip().startswith("//")]
     if len(lines) != 1:
         raise ModelError(f"{path.name} has {len(lines)} lines that set ICP_TABLE_RESET, expected one")
     match = TABLE_LINE.match(lines[0])
-    if not match:
-        raise ModelError(f"the ICP_TABLE_RESET line of {path.name} is not a 48-bit concatenation: {lines[0]!r}")
-    fields = [field.strip() for field in match["codes"].split(",")]
-    if len(fields) != BANDS or not all(FIELD.match(field) for field in fields):
-        raise ModelError(f"ICP_TABLE_RESET must hold {BANDS} fields of 3'd0 to 3'd7, found {fields}")
-    codes = [int(FIELD.match(field)[1]) for field in reversed(fields)]
+    high = match["high"] if match else ""
+    if not (WIDTH.match(high) or (high.isdigit() and int(high) == entries * bits - 1)):
+        raise ModelError(f"the ICP_TABLE_RESET line of {path.name} is not a {entries * bits}-bit concatenation: "
+                         f"{lines[0]!r}")
 
-    constants = {found["name"]: int(found["value"]) for found in CONSTANT.finditer(text)}
-    for name in ("ICP_INDEX_BASE", "ICP_INDEX_STEP", "RATIO_FRAC_BITS"):
-        if name not in constants:
-            raise ModelError(f"{path.name} does not set {name}")
-    if constants["ICP_INDEX_STEP"] <= 0:
-        raise ModelError("ICP_INDEX_STEP must be positive")
-    return {"codes": codes, "base": constants["ICP_INDEX_BASE"], "step": constants["ICP_INDEX_STEP"],
-            "frac_bits": constants["RATIO_FRAC_BITS"]}
+    fields = [field.strip() for field in match["codes"].split(",")]
+    found = [FIELD.match(field) for field in fields]
+    if len(fields) != entries or not all(field and int(field["size"]) == bits and int(field["code"]) < 2 ** bits
+                                         for field in found):
+        raise ModelError(f"ICP_TABLE_RESET must hold {entries} fields of {bits}'d0 to {bits}'d{2 ** bits - 1}, "
+                         f"found {fields}")
+    codes = [int(field["code"]) for field in reversed(found)]
+    return {"codes": codes, "code_bits": bits, "base": constants["ICP_INDEX_BASE"],
+            "step": constants["ICP_INDEX_STEP"], "frac_bits": constants["RATIO_FRAC_BITS"]}
 
 
 def table_index(table, n_int, frac):
-    """Entry of the table for a ratio word, as the logic computes it: clamp(floor((N - base) / step), 0, 15)."""
+    """Entry of the table for a ratio word, as icp_index in the package computes it.
+
+    The entry is clamp(floor((N - base) / step), 0, entries - 1).
+    """
     word = (n_int << table["frac_bits"]) + frac
     difference = word - table["base"]
-    return 0 if difference < 0 else min(difference // table["step"], BANDS - 1)
+    return 0 if difference < 0 else min(difference // table["step"], len(table["codes"]) - 1)
 
 
 def table_code(ratio, table=None):
@@ -954,3 +986,9 @@ def table_code(ratio, table=None):
 def icp_code_for(ratio, package=PACKAGE):
     """Reset code of the pump table that the logic writes for a ratio."""
     return table_code(ratio, read_table(package))
+
+
+# pump codes and table entries as the package sets them
+_PACKAGE_CONSTANTS = package_constants(PACKAGE)
+CODES = 2 ** _PACKAGE_CONSTANTS["ICP_CODE_BITS"]
+TABLE_ENTRIES = _PACKAGE_CONSTANTS["ICP_ENTRIES"]

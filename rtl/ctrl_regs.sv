@@ -7,41 +7,41 @@
 module ctrl_regs
     import nermash_pkg::*;
 (
-    input  logic        ref_clk,
-    input  logic        ref_rst_n,
+    input  logic                      ref_clk,
+    input  logic                      ref_rst_n,
 
     // APB
-    input  logic        psel,
-    input  logic        penable,
-    input  logic        pwrite,
-    input  logic [7:0]  paddr,
-    input  logic [31:0] pwdata,
-    output logic [31:0] prdata,
-    output logic        pready,
-    output logic        pslverr,
+    input  logic                      psel,
+    input  logic                      penable,
+    input  logic                      pwrite,
+    input  logic [7:0]                paddr,
+    input  logic [31:0]               pwdata,
+    output logic [31:0]               prdata,
+    output logic                      pready,
+    output logic                      pslverr,
 
     // control fields
-    output logic        enable,
-    output logic        auto_relock,
-    output logic        dither,
-    output logic        bleed,
-    output logic        manual,
-    output logic        dcc,
-    output logic [3:0]  manual_band,
-    output logic [28:0] ratio,
-    output logic [47:0] icp_table,
-    output logic        ndiv_write,
-    output logic        restart,
+    output logic                      enable,
+    output logic                      auto_relock,
+    output logic                      dither,
+    output logic                      bleed,
+    output logic                      manual,
+    output logic                      dcc,
+    output logic [3:0]                manual_band,
+    output logic [28:0]               ratio,
+    output logic [ICP_TABLE_BITS-1:0] icp_table,
+    output logic                      ndiv_write,
+    output logic                      restart,
 
     // status
-    input  logic        lock,
-    input  logic        lol_event,
-    input  logic        cal_fail,
-    input  logic        ratio_busy,
-    input  logic [3:0]  band,
-    input  logic [3:0]  state,
-    output logic        lol,
-    output logic        ndiv_err
+    input  logic                      lock,
+    input  logic                      lol_event,
+    input  logic                      cal_fail,
+    input  logic                      ratio_busy,
+    input  logic [3:0]                band,
+    input  logic [3:0]                state,
+    output logic                      lol,
+    output logic                      ndiv_err
 );
 
     // ------------------------------------------------------------------------
@@ -56,6 +56,15 @@ module ctrl_regs
     localparam logic [7:0] ADDR_STATUS    = 8'h14;
 
     localparam logic [28:0] RATIO_RESET   = {5'd24, 24'd0};
+
+    // Each ICP word holds eight codes in 4-bit slots, entries 0 to 7 in
+    // ADDR_ICP_LOW and 8 to 15 in ADDR_ICP_HIGH.
+    localparam int ICP_SLOT_BITS = 4;
+    localparam int ICP_PER_WORD  = 8;
+
+    if (ICP_CODE_BITS > ICP_SLOT_BITS || ICP_ENTRIES != 2 * ICP_PER_WORD) begin : icp_map_check
+        $error("the pump table does not fit the two ICP registers");
+    end
 
     logic mapped;
     logic access;
@@ -106,11 +115,13 @@ module ctrl_regs
                 ADDR_NDIV:     ratio       <= pwdata[28:0];
                 ADDR_BAND:     manual_band <= pwdata[3:0];
                 ADDR_ICP_LOW:
-                    for (int entry = 0; entry < 8; entry++)
-                        icp_table[3 * entry +: 3] <= pwdata[4 * entry +: 3];
+                    for (int entry = 0; entry < ICP_PER_WORD; entry++)
+                        icp_table[ICP_CODE_BITS * entry +: ICP_CODE_BITS]
+                            <= pwdata[ICP_SLOT_BITS * entry +: ICP_CODE_BITS];
                 ADDR_ICP_HIGH:
-                    for (int entry = 0; entry < 8; entry++)
-                        icp_table[3 * (entry + 8) +: 3] <= pwdata[4 * entry +: 3];
+                    for (int entry = 0; entry < ICP_PER_WORD; entry++)
+                        icp_table[ICP_CODE_BITS * (entry + ICP_PER_WORD) +: ICP_CODE_BITS]
+                            <= pwdata[ICP_SLOT_BITS * entry +: ICP_CODE_BITS];
                 default: ;
             endcase
         end
@@ -158,11 +169,13 @@ module ctrl_regs
                 ADDR_BAND:
                     prdata[11:0] = {band, 4'd0, manual_band};
                 ADDR_ICP_LOW:
-                    for (int entry = 0; entry < 8; entry++)
-                        prdata[4 * entry +: 3] = icp_table[3 * entry +: 3];
+                    for (int entry = 0; entry < ICP_PER_WORD; entry++)
+                        prdata[ICP_SLOT_BITS * entry +: ICP_CODE_BITS]
+                            = icp_table[ICP_CODE_BITS * entry +: ICP_CODE_BITS];
                 ADDR_ICP_HIGH:
-                    for (int entry = 0; entry < 8; entry++)
-                        prdata[4 * entry +: 3] = icp_table[3 * (entry + 8) +: 3];
+                    for (int entry = 0; entry < ICP_PER_WORD; entry++)
+                        prdata[ICP_SLOT_BITS * entry +: ICP_CODE_BITS]
+                            = icp_table[ICP_CODE_BITS * (entry + ICP_PER_WORD) +: ICP_CODE_BITS];
                 ADDR_STATUS:
                     prdata[11:0] = {state, 3'd0, ratio_busy, ndiv_err, cal_fail, lol, lock};
                 default: ;

@@ -15,30 +15,30 @@ module ctrl_sequencer
     parameter int OUTSIDE_CYCLES = 40,
     parameter int TRIAL_CYCLES   = 250
 ) (
-    input  logic        ref_clk,
-    input  logic        ref_rst_n,
+    input  logic                      ref_clk,
+    input  logic                      ref_rst_n,
 
-    input  logic        enable,
-    input  logic        manual,
-    input  logic [3:0]  manual_band,
-    input  logic        auto_relock,
-    input  logic [28:0] ratio,
-    input  logic [47:0] icp_table,
-    input  logic        restart,
-    input  logic        ratio_busy,
-    input  logic        loss,
-    input  logic [7:0]  div_count,
-    input  logic        hi,
-    input  logic        lo,
+    input  logic                      enable,
+    input  logic                      manual,
+    input  logic [3:0]                manual_band,
+    input  logic                      auto_relock,
+    input  logic [28:0]               ratio,
+    input  logic [ICP_TABLE_BITS-1:0] icp_table,
+    input  logic                      restart,
+    input  logic                      ratio_busy,
+    input  logic                      loss,
+    input  logic [7:0]                div_count,
+    input  logic                      hi,
+    input  logic                      lo,
 
-    output logic        en,
-    output logic        pfd_rst_n,
-    output logic        vtune_force,
-    output logic [3:0]  band,
-    output logic [2:0]  icp,
-    output logic        cal_fail,
-    output logic        armed,
-    output logic [3:0]  state
+    output logic                      en,
+    output logic                      pfd_rst_n,
+    output logic                      vtune_force,
+    output logic [3:0]                band,
+    output logic [ICP_CODE_BITS-1:0]  icp,
+    output logic                      cal_fail,
+    output logic                      armed,
+    output logic [3:0]                state
 );
 
     // ------------------------------------------------------------------------
@@ -63,14 +63,9 @@ module ctrl_sequencer
     // Pump table index from the ratio
     // ------------------------------------------------------------------------
 
-    logic [3:0] icp_index;
+    logic [ICP_INDEX_BITS-1:0] icp_entry;
 
-    always_comb begin
-        icp_index = '0;
-        for (int entry = 1; entry < ICP_ENTRIES; entry++)
-            if (32'(ratio) >= 32'(ICP_INDEX_BASE + entry * ICP_INDEX_STEP))
-                icp_index = 4'(entry);
-    end
+    assign icp_entry = icp_index(32'(ratio));
 
     // The first trial is the band that holds the ratio at the design values,
     // band 10 at 23.4 down to band 5 at 24.6, so that a typical part ends its
@@ -78,7 +73,7 @@ module ctrl_sequencer
     // that follows.
     logic [3:0] first_band;
 
-    assign first_band = 4'd10 - 4'((6'd3 * 6'(icp_index)) >> 3);
+    assign first_band = 4'd10 - 4'((6'd3 * 6'(icp_entry)) >> 3);
 
     // ------------------------------------------------------------------------
     // Trial decision
@@ -185,7 +180,7 @@ module ctrl_sequencer
             lowest       <= '0;
             highest      <= 4'd15;
             band         <= 4'd7;
-            icp          <= 3'd3;
+            icp          <= ICP_CODE_BITS'(3);
             cal_fail     <= 1'b0;
             run          <= '0;
             last_high    <= 1'b0;
@@ -221,7 +216,7 @@ module ctrl_sequencer
                 lowest   <= '0;
                 highest  <= 4'd15;
                 band     <= manual ? manual_band : first_band;
-                icp      <= icp_table[3 * icp_index +: 3];
+                icp      <= icp_table[ICP_CODE_BITS * icp_entry +: ICP_CODE_BITS];
                 cal_fail <= 1'b0;
                 retried  <= 1'b0;
             end
@@ -246,7 +241,7 @@ module ctrl_sequencer
                 cal_fail <= 1'b1;
 
             if (state_next == TABLE)
-                icp <= icp_table[3 * icp_index +: 3];
+                icp <= icp_table[ICP_CODE_BITS * icp_entry +: ICP_CODE_BITS];
         end
     end
 

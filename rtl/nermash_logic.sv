@@ -4,7 +4,9 @@
 
 `timescale 1ps / 1ps
 
-module nermash_logic (
+module nermash_logic
+    import nermash_pkg::*;
+(
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        div_clk,
@@ -25,7 +27,7 @@ module nermash_logic (
     output logic        en,
     output logic        pfd_rst_n,
     output logic [3:0]  band,
-    output logic [2:0]  icp,
+    output logic [ICP_CODE_BITS-1:0] icp,
     output logic        bleed_en,
     output logic        vtune_force,
     output logic        dcc_en,

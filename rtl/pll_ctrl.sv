@@ -4,7 +4,9 @@
 
 `timescale 1ps / 1ps
 
-module pll_ctrl (
+module pll_ctrl
+    import nermash_pkg::*;
+(
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        div_clk,
@@ -25,7 +27,7 @@ module pll_ctrl (
     output logic        en,
     output logic        pfd_rst_n,
     output logic [3:0]  band,
-    output logic [2:0]  icp,
+    output logic [ICP_CODE_BITS-1:0] icp,
     output logic        bleed_en,
     output logic        vtune_force,
     output logic        dcc_en,
@@ -67,7 +69,7 @@ module pll_ctrl (
     logic        enable, auto_relock, dither_ref, bleed, manual, dcc;
     logic [3:0]  manual_band;
     logic [28:0] ratio;
-    logic [47:0] icp_table;
+    logic [ICP_TABLE_BITS-1:0] icp_table;
     logic        ndiv_write, restart;
     logic        lock_ref, loss, lol_ref, ndiv_err;
     logic        ratio_busy;

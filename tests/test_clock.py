@@ -1,5 +1,5 @@
 # ============================================================================
-# test_clock.py  divider clock definition and the start ladder
+# test_clock.py  divider clock definition and the p drivers
 # ============================================================================
 import sys
 import tomllib
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from nermash import bench, clock
+from nermash import clock
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -50,54 +50,6 @@ def test_source_sits_at_the_cml_levels_through_the_load_unit():
     assert "vcp div_p_src 0 sin({vdd-0.2000} 0.2000 3.075000e+09 0 0 0)" in lines
     assert "vcn div_n_src 0 sin({vdd-0.2000} 0.2000 3.075000e+09 0 0 180)" in lines
     assert f"xrcp div_p_src div_p 0 rppd {clock.SOURCE_RES} m=1 b=0" in lines
-
-
-# ---- start ladder ----
-DECK = "* t\n.ic v(tank_p)=1.2040 v(tank_n)=1.1960\n.end\n"
-
-
-def test_next_kick_moves_the_offset_about_the_same_middle():
-    following = bench.next_kick(DECK)
-    assert ".ic v(tank_p)=1.2050 v(tank_n)=1.1950" in following
-    assert ".ic v(tank_p)=1.2030 v(tank_n)=1.1970" in bench.next_kick(following)
-
-
-def test_next_kick_ends_after_the_last_and_without_an_offset():
-    last = DECK.replace("1.2040", "1.2060").replace("1.1960", "1.1940")
-    assert bench.next_kick(last) is None
-    assert bench.next_kick("* t\n.end\n") is None
-
-
-class Failing:
-    """A stand-in for ngspice whose first runs fail at their start."""
-
-    def __init__(self, failures):
-        self.failures, self.decks = failures, []
-
-    def __call__(self, arguments, cwd, stdout, stderr, env):
-        self.decks.append((Path(cwd) / arguments[-1]).read_text())
-        message = "Error: The operating point could not be simulated successfully.\n" if self.failures else "done\n"
-        self.failures -= 1
-        stdout.write(message)
-        stdout.flush()
-        return __import__("subprocess").Popen([sys.executable, "-c", "pass"])
-
-
-def test_a_deck_that_fails_at_its_start_runs_on_the_next_offset(tmp_path):
-    (tmp_path / "d.sp").write_text(DECK)
-    launch = Failing(1)
-    code, output, _ = bench.ngspice(tmp_path, "d.sp", launch=launch)
-    assert code == 0 and output.startswith("done")
-    assert len(launch.decks) == 2 and "1.2050" in launch.decks[1]
-    assert (tmp_path / "d.start1.log").exists()
-
-
-def test_a_deck_that_fails_on_every_offset_returns_the_failure(tmp_path):
-    (tmp_path / "d.sp").write_text(DECK)
-    launch = Failing(10)
-    _, output, _ = bench.ngspice(tmp_path, "d.sp", launch=launch)
-    assert "could not be simulated" in output
-    assert len(launch.decks) == len(bench.TANK_KICKS)
 
 
 # ---- p drivers of the mmd bench ----

@@ -65,6 +65,7 @@ def test_ngspice_takes_a_core_of_the_shared_folder(tmp_path, monkeypatch):
     script = tmp_path / "fake_ngspice"
     script.write_text("#!/bin/sh\necho ran $1\n")
     script.chmod(0o755)
+    (tmp_path / "deck.sp").write_text("* deck\n.end\n")
     found = {}
 
     def run():

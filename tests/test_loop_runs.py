@@ -36,7 +36,7 @@ def bench(tmp_path, monkeypatch):
     script.chmod(0o755)
     monkeypatch.setattr(loop, "NGSPICE", (str(script),))
     monkeypatch.setattr(loop, "LIVE", {"lock": threading.Lock(), "stop": threading.Event(), "processes": set(), "seconds": {}})
-    monkeypatch.setitem(loop.SOLVER_RETRIES, "count", 0)
+    monkeypatch.setitem(loop.bench.RETRIES, "count", 0)
 
     # a raw file that reaches the decks' end time
     lines = ["Title: fake", "Flags: real", "No. Variables: 1", "No. Points: 2", "Variables:", "\t0\ttime\ttime"]
@@ -97,9 +97,9 @@ def test_each_run_keeps_its_own_processor_time(bench):
 def test_every_retry_of_concurrent_runs_is_counted(bench):
     paths = [fake_deck(bench, f"run{k}", "start") for k in range(3)]
     loop.side_by_side({path.parent.name: (lambda path=path: loop.simulate(path)) for path in paths})
-    assert loop.SOLVER_RETRIES["count"] == 3
+    assert loop.bench.retries() == 3
     assert all(path.read_text().split("\n")[1] == loop.SOLVERS[1] for path in paths)
-    assert all((path.parent / "loop_attempt0.log").exists() for path in paths)
+    assert all((path.parent / "loop.start1.log").exists() for path in paths)
 
 
 def test_start_figures_count_failures_and_the_worst_error():

@@ -537,6 +537,7 @@ PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "nermash_pkg.sv"
 def test_table_parser_reads_the_real_package():
     table = model.read_table(PACKAGE)
     assert len(table["codes"]) == 16
+    assert table["code_bits"] == 3
     assert all(0 <= code <= 7 for code in table["codes"])
     assert table["base"] == round(23.4 * 2 ** 24)
     assert table["step"] == round(1.2 / 16 * 2 ** 24)
@@ -556,7 +557,10 @@ def test_table_entry_15_is_the_leftmost_field(tmp_path):
     lambda line: line.replace("3'd", "", 1).replace(",", "", 1),
     lambda line: line.replace("3'd", "3'd9", 1),
     lambda line: line.replace("3'd", "2'd", 1),
-    lambda line: line.replace("[47:0]", "[44:0]"),
+    lambda line: line.replace("ICP_ENTRIES * ICP_CODE_BITS - 1", "44"),
+    lambda line: line.replace("ICP_CODE_BITS - 1", "ICP_CODE_BITS - 2"),
+    lambda line: line.replace("ICP_TABLE_RESET = {", "ICP_TABLE_RESET = {3'd0, "),
+    lambda line: line.replace("};", ""),
     lambda line: line + "\n" + line,
     lambda line: "// " + line,
 ])
@@ -680,11 +684,25 @@ def test_pulse_pump_of_a_known_pump():
     assert parts["pump_leak_s"][0] == pytest.approx(22e-6, rel=1e-6)
     assert parts["pump_leak_s"][7] == pytest.approx(20e-6, rel=1e-6)
     assert parts["pump_offset_a"][7] == pytest.approx(14e-6, rel=1e-6)
-    assert parts["icp_pulse_a"][3] == pytest.approx(180e-6 + 120e-6 * 3 / 7, rel=1e-6)
+    assert parts["icp_pulse_a"][3] == pytest.approx(icp[3] * (4 / 7 * 180 / 200 + 3 / 7 * 300 / 350), rel=1e-6)
     # a leak of the other sign is read as such, not folded into the gain
     other = blocks.pulse_pump(blocks.pulse_charges(pulse_log(leak=(-5e-6, 22e-6))), icp, 0.125)
     assert other["pump_leak_s"][0] == pytest.approx(-5e-6, rel=1e-6)
     assert other["icp_pulse_a"][0] == pytest.approx(180e-6, rel=1e-6)
+
+
+def test_pulse_pump_follows_a_geometric_ladder_by_its_dc_current():
+    icp = [200e-6 * 1.09 ** code for code in range(8)]
+    log = pulse_log(gain=(0.9 * icp[0], 0.9 * icp[7]), leak=(0.1 * icp[0], 0.1 * icp[7]),
+                    offset=(0.05 * icp[0], 0.05 * icp[7]), icp=(icp[0], icp[7]))
+    parts = blocks.pulse_pump(blocks.pulse_charges(log), icp, 0.125)
+    for code in range(8):
+        assert parts["icp_pulse_a"][code] == pytest.approx(0.9 * icp[code], rel=1e-6)
+        assert parts["pump_leak_s"][code] == pytest.approx(0.1 * icp[code], rel=1e-6)
+        assert parts["pump_offset_a"][code] == pytest.approx(0.05 * icp[code], rel=1e-6)
+    # a straight line between the two measured codes lies above the ladder in between
+    straight = 0.9 * (icp[0] + (icp[7] - icp[0]) * 3 / 7)
+    assert straight > 1.03 * parts["icp_pulse_a"][3]
 
 
 def test_pulse_pump_refuses_a_missing_measure_or_a_wrong_gain():
@@ -781,7 +799,7 @@ def test_oscillator_start_of_a_known_envelope():
 def test_generator_centres_each_entry():
     params = straight()
     table = model.read_table(PACKAGE)
-    chosen = icp_table.codes_for(params, table)
+    chosen = icp_table.codes_for([params], table)
     assert [entry for entry, *_ in chosen] == list(range(16))
     for _, _, low, high, _ in chosen:
         assert 0.7e6 < low <= high < 1.3e6
@@ -791,12 +809,31 @@ def test_generator_picks_the_code_nearest_the_centre():
     params = straight()
     curves = model.curves_of(params)
     point = [(7, 0.6, 24.0)]
-    code, low, high, _ = icp_table.choose(params, point, curves)
-    below = icp_table.choose(dict(params, icp_pulse_a=params["icp_pulse_a"][::-1]), point, curves)[0]
+    code, low, high, _ = icp_table.choose([(params, point, curves)])
+    below = icp_table.choose([(dict(params, icp_pulse_a=params["icp_pulse_a"][::-1]), point, curves)])[0]
     assert below == 7 - code
     worse = [abs(math.log(model.crossover(params, icp, 64e6, 24.0)[0] / icp_table.CENTRE_HZ))
              for icp in params["icp_pulse_a"]]
     assert worse[code] == min(worse)
+
+
+def test_generator_keeps_the_worst_corner_nearest_the_centre():
+    params = straight()
+    curves = model.curves_of(params)
+    point = [(7, 0.6, 24.0)]
+    low_corner = dict(params, icp_pulse_a=[0.8 * icp for icp in params["icp_pulse_a"]])
+    high_corner = dict(params, icp_pulse_a=[1.25 * icp for icp in params["icp_pulse_a"]])
+    corners = [(low_corner, point, curves), (high_corner, point, curves)]
+    code, low, high, _ = icp_table.choose(corners)
+
+    def worst(code):
+        found = [model.crossover(corner, corner["icp_pulse_a"][code], 64e6, 24.0)[0] for corner, *_ in corners]
+        return max(math.log(max(found) / icp_table.CENTRE_HZ), math.log(icp_table.CENTRE_HZ / min(found)))
+
+    assert worst(code) == min(worst(k) for k in range(model.CODES))
+    assert low < icp_table.CENTRE_HZ < high
+    # either corner alone picks another code
+    assert icp_table.choose(corners[:1])[0] != code or icp_table.choose(corners[1:])[0] != code
 
 
 def test_generator_rewrites_one_line(tmp_path):

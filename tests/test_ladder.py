@@ -1,0 +1,181 @@
+# ============================================================================
+# test_ladder.py  start ladders of the decks
+# ============================================================================
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from nermash import bench
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks  # noqa: E402
+import loop  # noqa: E402
+import noise_runs  # noqa: E402
+import pump  # noqa: E402
+
+START_FAILED = "Error: The operating point could not be simulated successfully.\n"
+FLOPS_DECK = f"* detector\n.options method=trap\n{bench.FLOPS.rungs[0]}\n.control\ntran 10p 1n\n.endc\n.end\n"
+TANK_DECK = "* t\n.ic v(tank_p)=1.2040 v(tank_n)=1.1960\n.end\n"
+
+
+class Failing:
+    """Stands in for ngspice: its first runs fail at their start, and every deck it is given is kept."""
+
+    def __init__(self, failures, message=START_FAILED):
+        self.failures, self.message, self.decks = failures, message, []
+
+    def __call__(self, arguments, cwd, stdout, stderr, env):
+        self.decks.append((Path(cwd) / arguments[-1]).read_text())
+        stdout.write(self.message if self.failures > 0 else "done\n")
+        stdout.flush()
+        self.failures -= 1
+        return subprocess.Popen([sys.executable, "-c", "pass"])
+
+
+@pytest.fixture
+def counted(monkeypatch):
+    monkeypatch.setitem(bench.RETRIES, "count", 0)
+
+
+# ---- flops ladder ----
+def test_a_flops_deck_that_fails_its_first_rung_starts_on_the_next(tmp_path, counted):
+    (tmp_path / "detector.sp").write_text(FLOPS_DECK)
+    launch = Failing(1)
+    code, output, _ = bench.ngspice(tmp_path, "detector.sp", launch=launch)
+    assert code == 0 and output == "done\n"
+    assert [bench.FLOPS.position(deck) for deck in launch.decks] == [0, 1]
+    assert ".options gminsteps=1" in launch.decks[1] and "gminsteps=0" not in launch.decks[1]
+    assert launch.decks[1].replace(".options gminsteps=1", ".options gminsteps=0") == FLOPS_DECK
+    assert (tmp_path / "detector.start1.log").read_text() == START_FAILED
+    assert bench.retries() == 1
+
+
+def test_a_flops_deck_that_fails_every_rung_fails_its_bench(tmp_path, counted, monkeypatch):
+    script = tmp_path / "fake_ngspice"
+    script.write_text(f"#!/bin/sh\necho '{START_FAILED.strip()}'\n")
+    script.chmod(0o755)
+    monkeypatch.setattr(bench, "NGSPICE", (str(script),))
+    with pytest.raises(blocks.BlockError, match="detector"):
+        blocks.simulate(tmp_path, "detector", FLOPS_DECK)
+    assert bench.retries() == len(bench.FLOPS.rungs) - 1
+    assert (tmp_path / "detector.start1.log").exists()
+    with pytest.raises(SystemExit, match="pump_sweep"):
+        pump.simulate(tmp_path, "pump_sweep", FLOPS_DECK)
+    assert bench.retries() == 2 * (len(bench.FLOPS.rungs) - 1)
+
+
+def test_a_failure_after_the_start_is_not_retried(tmp_path, counted):
+    (tmp_path / "detector.sp").write_text(FLOPS_DECK)
+    launch = Failing(1, "Error: no such model\n")
+    code, output, _ = bench.ngspice(tmp_path, "detector.sp", launch=launch)
+    assert output.startswith("Error: no such model") and len(launch.decks) == 1
+    assert bench.retries() == 0
+
+
+def test_the_pulsed_and_pump_decks_hold_the_flops_ladder():
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    decks = [blocks.pulse_deck(env, code) for code in blocks.PULSE_CODES] + [blocks.detector_deck(env)]
+    decks += [pump.sweep_deck("header.spice", "cells.spice", 1.2, "wave.txt")]
+    for deck in decks:
+        assert bench.FLOPS.position(deck) == 0
+        assert "gminsteps" not in deck.replace(bench.FLOPS.rungs[0], "")
+
+
+# ---- noise decks ----
+NOISE_DECK = "* n\n.options sparse\n.control\nnoise v(sense) vinput dec 10 1e3 1e8 1\n.endc\n.end\n"
+
+
+def test_no_noise_deck_runs_on_klu(tmp_path):
+    assert not any("klu" in rung for rung in bench.NOISE.rungs)
+    for deck in (NOISE_DECK.replace(".options sparse", ".options klu"),
+                 NOISE_DECK.replace(".options sparse", ".options method=trap"),
+                 NOISE_DECK.replace(".options sparse\n", ".options sparse\n.option klu\n")):
+        (tmp_path / "n.sp").write_text(deck)
+        launch = Failing(0)
+        with pytest.raises(bench.DeckError):
+            bench.ngspice(tmp_path, "n.sp", launch=launch)
+        assert launch.decks == []
+
+
+def test_a_noise_deck_fails_without_a_rung_to_climb(tmp_path, counted):
+    (tmp_path / "n.sp").write_text(NOISE_DECK)
+    launch = Failing(10)
+    _, output, _ = bench.ngspice(tmp_path, "n.sp", launch=launch)
+    assert output == START_FAILED and len(launch.decks) == 1 and bench.retries() == 0
+
+
+def test_every_noise_deck_of_the_bench_holds_the_sparse_ladder():
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    decks = [noise_runs.pump_deck(env, 3, 0.6), noise_runs.edge_deck(env, 0.9),
+             noise_runs.held_tank_deck(env, 5, 0.6, [(0.0, 1.2, 1.2, 0.9, 0.9)])]
+    for deck in decks:
+        assert bench.NOISE_ANALYSIS.search(deck)
+        assert bench.check_deck(deck, bench.LADDERS) == [bench.NOISE]
+
+
+# ---- tank offsets ----
+def test_next_kick_moves_the_offset_about_the_same_middle():
+    following = bench.next_kick(TANK_DECK)
+    assert ".ic v(tank_p)=1.2050 v(tank_n)=1.1950" in following
+    assert ".ic v(tank_p)=1.2030 v(tank_n)=1.1970" in bench.next_kick(following)
+
+
+def test_next_kick_ends_after_the_last_and_without_an_offset():
+    last = TANK_DECK.replace("1.2040", "1.2060").replace("1.1960", "1.1940")
+    assert bench.next_kick(last) is None
+    assert bench.next_kick("* t\n.end\n") is None
+
+
+def test_a_deck_that_fails_at_its_start_runs_on_the_next_offset(tmp_path, counted):
+    (tmp_path / "d.sp").write_text(TANK_DECK)
+    launch = Failing(1)
+    code, output, _ = bench.ngspice(tmp_path, "d.sp", launch=launch)
+    assert code == 0 and output.startswith("done")
+    assert len(launch.decks) == 2 and "1.2050" in launch.decks[1]
+    assert (tmp_path / "d.start1.log").exists() and bench.retries() == 1
+
+
+def test_a_deck_that_fails_on_every_offset_returns_the_failure(tmp_path, counted):
+    (tmp_path / "d.sp").write_text(TANK_DECK)
+    launch = Failing(10)
+    _, output, _ = bench.ngspice(tmp_path, "d.sp", launch=launch)
+    assert "could not be simulated" in output
+    assert len(launch.decks) == len(bench.TANK_KICKS) and bench.retries() == len(bench.TANK_KICKS) - 1
+
+
+# ---- whole-loop decks ----
+def test_the_loop_ladder_climbs_in_order_and_stops_after_the_last_rung():
+    deck = f"* title\n{loop.SOLVERS[0]}\n.tran 1p 1n\n"
+    seen = [deck]
+    while (following := loop.LADDER.following(seen[-1])) is not None:
+        seen.append(following)
+    assert len(seen) == len(loop.SOLVERS) == 4
+    assert [text.split("\n")[1] for text in seen] == list(loop.SOLVERS)
+    assert "klu" in seen[0] and "klu" not in seen[1] and "rshunt" not in seen[1]
+    assert "rshunt=1e12" in seen[2] and "klu" in seen[2]
+    assert all(text.endswith(".tran 1p 1n\n") for text in seen)
+
+
+def test_a_deck_with_two_lines_of_one_ladder_is_refused(tmp_path):
+    with pytest.raises(bench.DeckError):
+        loop.LADDER.position(f"{loop.SOLVERS[0]}\n{loop.SOLVERS[1]}\n")
+    (tmp_path / "d.sp").write_text(f"{bench.FLOPS.rungs[0]}\n{bench.FLOPS.rungs[1]}\n")
+    with pytest.raises(bench.DeckError):
+        bench.ngspice(tmp_path, "d.sp", launch=Failing(0))
+
+
+def test_loop_start_failures_are_told_from_later_ones():
+    failed = loop.LADDER.failed_at_start
+    assert failed("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x")
+    assert failed("Error: The operating point could not be simulated successfully.")
+    assert failed("TRAN:  Timestep too small; time = 2e-14, timestep = 5e-24: trouble with x")
+    # a failure after the kick is a failure of the run, not of its start
+    assert not failed("TRAN:  Timestep too small; time = 3.1e-09, timestep = 5e-24: trouble with x")
+    assert not failed("Error: time reversal (1e-9) in Icarus Shim VPI!")
+    assert not failed("")
+    # the flops' decks have no kick, so a later time step is never taken for their start
+    assert not bench.FLOPS.failed_at_start("TRAN:  Timestep too small; time = 2e-14, timestep = 5e-24: trouble")

@@ -1,0 +1,86 @@
+# ============================================================================
+# test_range_starts.py  table of deck starts over the range
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+from nermash import bench
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import range_starts  # noqa: E402
+
+FAILED = "Error: The operating point could not be simulated successfully.\n"
+
+
+def make_run(folder, decks, retries_printed=None, ended=True, vdd=1.14, temp=-40.0):
+    """A run folder: decks is {name: (rung line or '', failed start logs, final log failed)}."""
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(f"* slow temp={temp}\n.temp {temp}\n.param vdd={vdd}\n")
+    retries = 0
+    for name, (rung, failed_logs, final_failed) in decks.items():
+        (folder / f"{name}.sp").write_text(f"* {name}\n{rung}\n.end\n")
+        for attempt in range(1, failed_logs + 1):
+            (folder / f"{name}.start{attempt}.log").write_text(FAILED)
+        (folder / f"{name}.log").write_text(FAILED if final_failed else "done\n")
+        retries += failed_logs
+    lines = [f"start_retries = {retries if retries_printed is None else retries_printed}"]
+    if ended:
+        lines.append("cpu_s = 10.0")
+    else:
+        lines.append("blocks.BlockError: ngspice failed on detector")
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def out(tmp_path):
+    later = bench.FLOPS.rungs[1]
+    make_run(tmp_path / "spec/model/slow_vdd_1.14_temp_-40.0",
+             {"detector": (later, 1, False), "vco_low": ("", 0, False)})
+    make_run(tmp_path / "spec/pump/slow_vdd_1.14_temp_-40.0", {"pump_sweep": (bench.FLOPS.rungs[0], 0, False)})
+    make_run(tmp_path / "spec/pump/slow_vdd_1.14_temp_-40.0_sample_1", {"pump_sweep": (later, 1, False)})
+    make_run(tmp_path / "spec/pump/slow_vdd_1.14_temp_-40.0_sample_2", {"pump_sweep": (later, 1, True)},
+             ended=False)
+    return tmp_path
+
+
+def test_the_table_counts_climbs_and_failed_starts(out):
+    rows, not_started = range_starts.markdown(range_starts.collect(out))
+    assert len(rows) == 3 and not_started == 1
+    cells = [cell.strip() for cell in rows[2].split("|")[1:-1]]
+    assert cells[:3] == ["slow", "1.14", "-40"]
+    assert cells[3] == "ended; 1 retries; later rung: detector (flops 2)"
+    assert cells[4] == "ended; 0 retries"
+    assert cells[5].startswith("1 of 2 ended; 2 retries; later rung: pump_sweep (flops 2); NOT STARTED: pump_sweep")
+
+
+def test_points_are_read_from_the_header(out):
+    folder = out / "spec/pump/slow_vdd_1.14_temp_-40.0_sample_2"
+    assert range_starts.point(folder) == ("slow", 1.14, -40.0, 2)
+    (folder / "header.spice").write_text("* slow\n.param vdd=1.14\n")
+    with pytest.raises(range_starts.StartsError):
+        range_starts.point(folder)
+
+
+def test_a_missing_bench_or_header_or_a_wrong_count_fails(tmp_path, out):
+    make_run(tmp_path / "other/spec/model/tt", {"a": ("", 0, False)})
+    with pytest.raises(range_starts.StartsError, match="pump"):
+        range_starts.collect(tmp_path / "other")
+    (out / "spec/model/slow_vdd_1.14_temp_-40.0/header.spice").unlink()
+    with pytest.raises(range_starts.StartsError, match="header"):
+        range_starts.collect(out)
+    make_run(tmp_path / "counts", {"a": (bench.FLOPS.rungs[1], 1, False)}, retries_printed=0)
+    with pytest.raises(range_starts.StartsError, match="retries"):
+        range_starts.run(tmp_path / "counts")
+
+
+def test_the_table_goes_between_the_markers(tmp_path):
+    note = tmp_path / "note.md"
+    note.write_text(f"# N\n\ntext\n{range_starts.BEGIN}\nold\n{range_starts.END}\nafter\n")
+    text = range_starts.insert(note, ["| a |", "| b |"])
+    assert text == f"# N\n\ntext\n{range_starts.BEGIN}\n| a |\n| b |\n{range_starts.END}\nafter\n"
+    note.write_text("# N\n")
+    with pytest.raises(range_starts.StartsError):
+        range_starts.insert(note, [])
