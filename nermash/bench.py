@@ -210,8 +210,8 @@ class TankLadder(Ladder):
 
     OFFSET = re.compile(r"(?m)^\.ic v\(tank_p\)=(\S+) v\(tank_n\)=(\S+)$")
 
-    def __init__(self, kicks):
-        super().__init__("tank", kicks)
+    def __init__(self, kicks, start_within):
+        super().__init__("tank", kicks, start_within)
 
     def position(self, text):
         found = self.OFFSET.findall(text)
@@ -239,8 +239,10 @@ FLOPS = Ladder("flops", (".options gminsteps=0", ".options gminsteps=1"))
 # Noise decks run on Sparse alone, because KLU gives wrong noise densities without an error.
 NOISE = Ladder("noise", (".options sparse",))
 
+# A failure in the first few time steps is taken as the start's too: under some mismatch draws the pump
+# bench's oscillator run stops at 60 fs (doc/notes/pump_tt_samples.md).
 TANK_KICKS = (0.004, 0.005, 0.003, 0.006)
-TANK = TankLadder(TANK_KICKS)
+TANK = TankLadder(TANK_KICKS, start_within=20e-12)
 
 LADDERS = (FLOPS, NOISE, TANK)
 

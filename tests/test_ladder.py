@@ -147,6 +147,18 @@ def test_a_deck_that_fails_on_every_offset_returns_the_failure(tmp_path, counted
     assert len(launch.decks) == len(bench.TANK_KICKS) and bench.retries() == len(bench.TANK_KICKS) - 1
 
 
+def test_a_tank_deck_that_stops_in_its_first_steps_runs_on_the_next_offset(tmp_path, counted):
+    (tmp_path / "d.sp").write_text(TANK_DECK)
+    early = "doAnalyses: TRAN:  Timestep too small; time = 6e-14, timestep = 7.5e-24: trouble with node x\n"
+    launch = Failing(1, early)
+    bench.ngspice(tmp_path, "d.sp", launch=launch)
+    assert len(launch.decks) == 2 and bench.retries() == 1
+    late = early.replace("6e-14", "3e-09")
+    launch = Failing(1, late)
+    _, output, _ = bench.ngspice(tmp_path, "d.sp", launch=launch)
+    assert output == late and len(launch.decks) == 1 and bench.retries() == 1
+
+
 # ---- whole-loop decks ----
 def test_the_loop_ladder_climbs_in_order_and_stops_after_the_last_rung():
     deck = f"* title\n{loop.SOLVERS[0]}\n.tran 1p 1n\n"

@@ -66,7 +66,8 @@ The block figures are listed below.
 | Oscillator start (ns)       | 4.3     | 6.4     | 3.0     |
 | Sampling delay (ns)         | 4.79    | 4.91    | 4.72    |
 
-The model's rows with the generated table (every entry at code 0) are listed below.
+The model's rows of that run, with the table generated then (every entry at code 0), are listed below. Section 3 gives
+the present table's figures.
 
 | Row                               | tt                  | slow                | fast                | Limit        |
 |-----------------------------------|---------------------|---------------------|---------------------|--------------|
@@ -85,23 +86,32 @@ gave 1.14 to 1.52 MHz with 54.9 deg. The block runs take about 213 processor sec
 
 ## 3 Pump table
 
-benches/icp_table.py reads a corner's params.json and writes ICP_TABLE_RESET in rtl/nermash_pkg.sv. For each table
-entry it takes every lock point that the index rule sends there and picks the code whose least and greatest
-crossovers lie nearest, on a log scale, to 0.98 MHz. The current table was made from the tt run above, and every
-entry chose code 0, because the measured codes (167 to 284 µA at tt) lie above the currents that centre the entries.
+The pump's bank steps geometrically, by 8.2 to 9.4 % a code (58 to 106 fingers). The pulsed gain, leak and offset
+are measured at codes 0 and 7, taken per ampere of the DC current at those codes, drawn linearly in code between
+them, and scaled by the DC current measured at every code (benches/blocks.py, pulse_pump). A straight line in code
+between the two pulsed measurements would lie 1.9 to 4.1 % above this at codes 1 to 6 at every corner, against
+about 6 % of margin on bandwidth_low at slow.
 
-The currents that centre the entries at each corner are listed below, with the same currents expressed at tt for
-the same code (a code's current is 0.834 of its tt value at slow and 1.228 at fast).
+benches/icp_table.py reads the model stage's params.json of tt, slow and fast and writes ICP_TABLE_RESET in
+rtl/nermash_pkg.sv. For each entry it takes every lock point that the index rule sends there at each corner, and
+picks the code that keeps the worse end of those crossovers nearest, on a log scale, to 0.98 MHz. The code width,
+the entry count and the index rule are set once, in the package, and the model reads them from there; a test runs
+the package's icp_index in Icarus against the model's table_index at every entry boundary and every lock ratio
+(tests/test_pump_table.py).
 
-| Corner | Centring Icp at the corner (µA) | The same codes at tt (µA) |
-|--------|---------------------------------|---------------------------|
-| tt     | 151 to 173                      | 151 to 173                |
-| slow   | 138 to 173                      | 166 to 208                |
-| fast   | 157 to 189                      | 128 to 154                |
+The table below gives the model's crossover and margin with the present table, from one run of the model bench at
+each corner on the schematic (`signoff sim signoff/nermash.toml model --corner tt,slow,fast`, the code of commit
+25a9357). A table chosen at tt alone gave 1.331 MHz at fast and was replaced by the one chosen over the three.
 
-No fixed code centres all three corners, because Kvco and Icp R1 both fall at slow and rise at fast. A pump range
-of about 130 to 210 µA at tt holds every corner's centre, but a table chosen at one corner leaves the others about
-20 % off. The table must be generated again once the pump's codes and the oscillator's bank and bias have changed.
+| Corner | Least crossover (MHz) | Greatest crossover (MHz) | Least margin (deg) |
+|--------|-----------------------|--------------------------|--------------------|
+| tt     | 0.831, band 3         | 1.094, band 8            | 63.2               |
+| slow   | 0.742, band 0         | 1.000, band 5            | 63.1               |
+| fast   | 0.837, band 7         | 1.247, band 13           | 62.9               |
+
+No fixed code centres all three corners, because Kvco and Icp R1 both fall at slow and rise at fast, so the table
+spends the room between the corners and the limits (section 9). The table must be generated again once the pump's
+codes or the oscillator's bank and bias have changed.
 
 ## 4 Failures met
 
