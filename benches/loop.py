@@ -232,8 +232,11 @@ def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac
 # The HBTs' thermal nodes start the operating point's Newton steps at no temperature rise. From the kit's
 # default guess the self-heating can take a NaN at some netlists (the slow corner's ten-cycle deck failed
 # on every solver once the drawn cell and vbuf's larger swing were in it); a nodeset only guides the first
-# guess and leaves the solution as it is.
+# guess and leaves the solution as it is. At ss, 1.14 V and -40 C the same NaN comes with the nodeset on
+# every solver and not without it (doc/notes/start_ladder.md), so the nodeset is a ladder of its own, and
+# is dropped once the solvers' rungs are spent.
 HBT_NODESET = ".nodeset v(xip.x_vco.xq1.t)=0 v(xip.x_vco.xq2.t)=0"
+HBT_GUESS = bench.Ladder("hbt", (HBT_NODESET, "* the HBTs' thermal nodes start from the kit's own guess"))
 
 SOLVERS = (
     ".option method=trap klu",
@@ -295,7 +298,7 @@ def ngspice(path):
 
     try:
         code, output, seconds = bench.ngspice(path.parent, path.name, launch=launch, command=NGSPICE,
-                                              ladders=(LADDER,))
+                                              ladders=(LADDER, HBT_GUESS))
     finally:
         with LIVE["lock"]:
             LIVE["processes"].difference_update(started)

@@ -419,3 +419,92 @@ runs come first, then the faults that the reading found between the parts.
      - The floorplan was redrawn, with one ck_p jog at the clock buffer in place of two. The patch now leaves out the
        Via2 of that jog, so the clocked pairs of all four latches lose ck_p, and it was seen caught by lvs.
      - The fault of signoff/div23_first.toml, which lvs must catch in CI.
+
+7 Review of the range's ends
+============================
+
+The model, loop and pump benches were run at the crossings of the specified ranges on commit 9220d3b (schematic with
+estimated wire loads), some of them with the kit's gmin stepping in place of the fixed source stepping. The cases of
+those runs come first, then the faults that a reading of the parts found. The figures of the present code at the
+crossings are in doc/notes/crossings.md sections 3 and 4, written by `make range-starts` and `make crossings`.
+
+.. list-table:: Cases at the range's ends
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Case
+     - Fix
+     - Covered by
+   * - R7-1
+     - At ss, wcs, 1.14 V, -40 °C the detector and pulsed-pump decks failed their operating point ("trouble with
+       node one"), so the model and loop benches stopped.
+     - One runner with a ladder for each kind of deck (nermash/bench.py). The detector, pulsed-pump and pump-sweep
+       decks try source stepping first and ngspice's own gmin stepping next, and each retry keeps its log and is
+       printed as start_retries.
+     - tests/test_ladder.py; `make range-starts` (doc/notes/crossings.md section 3); `make crossings` at slow and
+       cold.
+   * - R7-2
+     - With gmin stepping the model at slow and cold gave a least crossover of 0.538 MHz (band 15, vtune 0.807 V,
+       pump code 7) against at least 0.7.
+     - Not mended here. The oscillator's gain at the window's top is the cause (DR-22).
+     - `make crossings`, listed in signoff/pending with its figure.
+   * - R7-3
+     - At ff, bcs, 1.14 V, 125 °C (with gmin stepping) the loop bench's overshoot differed by 23.4 % between the
+       model (11.8 %) and the transistors (9.6 %) against at most 20 %, from an initial error of 416 ps.
+     - Not mended here (DR-23).
+     - `make crossings`, listed in signoff/pending with its figure.
+   * - R7-4
+     - At ff, bcs, 1.26 V, 125 °C (as committed) the same difference was 34.7 % (model 10.9 %, transistors 8.1 %,
+       333 ps initial error).
+     - Not mended here (DR-23).
+     - `make crossings`, listed in signoff/pending with its figure.
+   * - R7-5
+     - At ss, wcs, 1.14 V, -40 °C 8 of the pump bench's 10 mismatch samples stopped in the offset sweep's operating
+       point ("trouble with node en").
+     - The pump-sweep deck holds the same ladder as the detector's.
+     - `make range-starts`, every sample at every corner's process and every end of the range.
+   * - R7-6
+     - Under `signoff sim ... pump --corner tt` two of the ten mismatch samples stopped at 60 fs in the pump
+       bench's oscillator run (doc/notes/pump_tt_samples.md).
+     - The oscillator's ladder takes a failure inside the first 20 ps as a failed start and moves to the next tank
+       offset.
+     - tests/test_ladder.py; `make range-starts`.
+
+.. list-table:: Faults of the range's ends
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - The loop's benches could not start at slow and cold, and a ladder shared naively would put KLU on the
+       `.noise` decks, which gives wrong densities without an error.
+     - high
+     - One runner with a ladder for each kind of deck: source stepping then gmin stepping for the detector and pump
+       decks, Sparse alone for noise decks, the solver list for whole-loop decks, the tank offsets for the
+       oscillator. The runner refuses a noise deck that does not hold Sparse or that names KLU.
+     - tests/test_ladder.py (a deck that starts on a later rung, a deck that fails every rung and so fails its
+       bench, no noise deck on KLU); `make range-starts`.
+   * - DR-24
+     - The model drew the pulsed gain linearly between codes 0 and 7, while the bank steps geometrically, so codes 1
+       to 6 read 1.9 to 4.1 % high against about 6 % of margin on bandwidth_low at slow. A changed code width would
+       also have broken the Python table reader.
+     - medium
+     - The pulsed gain, leak and offset are taken per ampere of the DC current at codes 0 and 7 and scaled by the
+       DC current of every code. The code width, entry count and index rule are defined once in
+       rtl/nermash_pkg.sv (function icp_index) and read from there by the model and the table's generator, which
+       now chooses each entry's code over tt, slow and fast.
+     - tests/test_pump_table.py (Icarus against the model at every entry boundary and lock ratio, and a 4-bit copy
+       of the package); tests/test_model.py; the model bench's rows at tt, slow and fast in CI.
+   * - DR-25
+     - A later change to the oscillator or the pump would leave the crossing figures stale, since the loop's runs
+       at the crossings stay outside CI.
+     - medium
+     - `make crossings` reruns the model and loop benches at the three crossings and writes their table with the
+       commit and run folders.
+     - doc/notes/crossings.md section 4 and signoff/pending; the datasheet takes its crossing figures from that
+       table.

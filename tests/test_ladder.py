@@ -172,6 +172,16 @@ def test_the_loop_ladder_climbs_in_order_and_stops_after_the_last_rung():
     assert all(text.endswith(".tran 1p 1n\n") for text in seen)
 
 
+def test_the_loop_drops_the_hbt_nodeset_after_the_last_solver(tmp_path, counted):
+    (tmp_path / "loop.sp").write_text(f"* loop\n{loop.HBT_NODESET}\n{loop.SOLVERS[0]}\n.tran 1p 1n\n")
+    launch = Failing(10)
+    bench.ngspice(tmp_path, "loop.sp", launch=launch, ladders=(loop.LADDER, loop.HBT_GUESS))
+    assert len(launch.decks) == len(loop.SOLVERS) + 1 and bench.retries() == len(loop.SOLVERS)
+    assert [deck.split("\n")[2] for deck in launch.decks] == [*loop.SOLVERS, loop.SOLVERS[-1]]
+    assert all(loop.HBT_NODESET in deck for deck in launch.decks[:-1])
+    assert loop.HBT_NODESET not in launch.decks[-1] and loop.HBT_GUESS.rungs[1] in launch.decks[-1]
+
+
 def test_a_deck_with_two_lines_of_one_ladder_is_refused(tmp_path):
     with pytest.raises(bench.DeckError):
         loop.LADDER.position(f"{loop.SOLVERS[0]}\n{loop.SOLVERS[1]}\n")

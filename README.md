@@ -65,7 +65,7 @@ div23_first is Magic's capacitance-only netlist with its couplings under 0.1 fF 
 | loop: cycles whose pump charge has the wrong sign                         | extracted cell | 0        | 0       | 0       | 0       |
 | loop: co-simulation time reversals, settling and ten-cycle runs           | extracted cell |          | 0, 0    | 0, 0    | 0, 0    |
 | loop: starts at 2.925 and 3.075 GHz that fail                             | extracted cell | 0        | 0       | 0       | 0       |
-| loop: solver retries of its transistor runs                               | extracted cell |          | 3       | 3       | 1       |
+| loop: start retries of the model stage and the transistor runs            | extracted cell |          | 3       | 3       | 1       |
 | loop: settling time, model against transistors (%)                        | both           | ≤ 20     | 4.2     | 7.7     | 4.1     |
 | loop: overshoot, model against transistors (%)                            | both           | ≤ 20     | 6.7     | 4.4     | 2.9     |
 | logic: failed cases of 22, unknown outputs, modulator mismatches          | model          | 0        | 0, 0, 0 |         |         |
@@ -77,8 +77,10 @@ comparator on transistors and replaces the oscillator and divider with a model f
 the same corner. Its length is 1.5 times the model's settling time at that corner (2.34 µs at tt, 2.70 µs at slow,
 2.09 µs at fast). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
 and the sign, with the modulator running in d_cosim in both runs. Its presets (band, vtune, pump code, the varactors'
-share) come from the block measurements of the same run. A transistor run that fails at its start is run again with
-the next solver of a fixed list, and the bench prints the count (solver_retries). Every deck that holds the transistor
+share) come from the block measurements of the same run. A transistor run that fails at its start is run again on
+the next rung of its kind's ladder (`nermash/bench.py`: the next solver of a fixed list for the whole loop, gmin
+stepping after source stepping for the detector and pump decks, the next tank offset for the oscillator, and Sparse
+alone for every noise deck), and every bench prints its count (start_retries). Every deck that holds the transistor
 oscillator starts the operating point with the HBTs' thermal nodes at no temperature rise (doc/notes/loop_extracted_cell.md). The block measurements (at most five
 at a time, the tuning run and the pulsed pump each split in two decks), the two starts with the fit run, and then
 the settling run beside the ten cycles each run as separate ngspice processes, one thread each and at most three at
@@ -114,8 +116,15 @@ section 5; each installs the Python packages of `requirements.txt` itself the fi
 Benches can be run one at a time while designing, for example `make vco CORNER=slow`, which calls
 `signoff sim signoff/nermash.toml vco --corner slow`. `make model` runs the phase-domain model with its block
 measurements, `make logic` the control logic's bench, and `make plots` draws the tuning curves and the phase noise.
-`benches/icp_table.py` writes the pump table's reset codes in `rtl/nermash_pkg.sv` from the model bench's tt
-parameters.
+`benches/icp_table.py` writes the pump table's reset codes in `rtl/nermash_pkg.sv` from the model bench's tt, slow
+and fast parameters.
+
+Two targets run once, outside CI, over the ends of the specified range, and write their tables into
+`doc/notes/crossings.md`. `make range-starts` runs the model stage and the pump bench, with its ten mismatch
+samples, at each corner's process with the supply at 1.14 and 1.26 V and the temperature at -40 and 125 °C, and
+fails when a deck did not start. `make crossings` runs the model and loop benches at the crossings (slow and cold,
+fast and hot at 1.14 V, fast at 125 °C). It must be run again after a change to the oscillator, the pump or its
+reference, before the datasheet takes its figures.
 
 ## 4 Sign-off
 
