@@ -234,7 +234,10 @@ class TankLadder(Ladder):
 # ---- the ladders ----
 # Detector, pulsed-pump and pump-sweep decks: their flops defeat gmin stepping at most points, so source
 # stepping is tried at once, and ngspice's own dynamic gmin stepping (gminsteps=1) follows when that fails.
-FLOPS = Ladder("flops", (".options gminsteps=0", ".options gminsteps=1"))
+# Where both fail (ss, 1.26 V, -40 C), a 1 Tohm shunt from every node to ground starts them; it draws 1.3 pA
+# at vdd against the pump's 80 uA and more.
+FLOPS = Ladder("flops", (".options gminsteps=0", ".options gminsteps=1", ".options gminsteps=0 rshunt=1e12",
+                         ".options gminsteps=1 rshunt=1e12"))
 
 # Noise decks run on Sparse alone, because KLU gives wrong noise densities without an error.
 NOISE = Ladder("noise", (".options sparse",))

@@ -14,7 +14,9 @@ Newton steps, and then the operating point fails at x_vco.xq1 (run of `make cros
 ## 2 Cause
 
 The detector's flops defeat source stepping at this point, and ngspice's own dynamic gmin stepping finds their
-operating point. The HBTs' self-heating takes a NaN from the nodeset of 0 on their thermal nodes at -40 °C. The same
+operating point. At ss, 1.26 V and -40 °C (a `make range-starts` run of commit dfcd12f) the pulsed-pump deck at code 0
+failed on both, and its deck cut to 200 ps started with a 1 Tohm shunt from every node to ground on either kind of
+stepping (12 and 15 s), or with the detector held in reset through the operating point. The HBTs' self-heating takes a NaN from the nodeset of 0 on their thermal nodes at -40 °C. The same
 nodeset is what starts the ten-cycle deck at slow (125 °C) (doc/notes/loop_extracted_cell.md). The start deck at 2.925
 GHz, cut to 100 ps, was run by hand with one change at a time. It failed with the nodeset on every setting tried
 (gmin stepping skipped, gmin of 1e-10, noopiter, the tank nodes set to vdd as well). Without the nodeset it started,
@@ -23,7 +25,8 @@ on Sparse with the 1 Tohm shunt.
 ## 3 Fix
 
 Every deck now starts through one runner (nermash/bench.py) with a ladder for each kind of deck. The detector,
-pulsed-pump and pump-sweep decks start on source stepping and fall back to ngspice's gmin stepping (gminsteps=1). The
+pulsed-pump and pump-sweep decks start on source stepping, fall back to ngspice's gmin stepping (gminsteps=1), and
+then try each with the 1 Tohm shunt, which draws 1.3 pA at vdd against pump currents of 80 µA and more. The
 loop decks climb the four solver lines first, and after the last one the HBT nodeset is dropped (benches/loop.py,
 HBT_GUESS). Each failed attempt keeps its log as DECK.startN.log, and each bench prints its count as start_retries.
 
