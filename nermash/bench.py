@@ -242,9 +242,10 @@ FLOPS = Ladder("flops", (".options gminsteps=0", ".options gminsteps=1", ".optio
 # Noise decks run on Sparse alone, because KLU gives wrong noise densities without an error.
 NOISE = Ladder("noise", (".options sparse",))
 
-# A failure in the first few time steps is taken as the start's too: under some mismatch draws the pump
-# bench's oscillator run stops at 60 fs (doc/notes/pump_tt_samples.md).
-TANK_KICKS = (0.004, 0.005, 0.003, 0.006)
+# A failure in the first few time steps is taken as the start's too: under some mismatch draws and at some
+# ends of the range the pump bench's oscillator run stops at 60 fs on three of the first four offsets
+# (doc/notes/pump_tt_samples.md). Such a failure costs about a second, so the list is long.
+TANK_KICKS = (0.004, 0.005, 0.003, 0.006, 0.002, 0.007, 0.008)
 TANK = TankLadder(TANK_KICKS, start_within=20e-12)
 
 LADDERS = (FLOPS, NOISE, TANK)

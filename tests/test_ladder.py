@@ -125,8 +125,13 @@ def test_next_kick_moves_the_offset_about_the_same_middle():
 
 
 def test_next_kick_ends_after_the_last_and_without_an_offset():
-    last = TANK_DECK.replace("1.2040", "1.2060").replace("1.1960", "1.1940")
+    kick = bench.TANK_KICKS[-1]
+    last = TANK_DECK.replace("1.2040", f"{1.2 + kick:.4f}").replace("1.1960", f"{1.2 - kick:.4f}")
     assert bench.next_kick(last) is None
+    seen = [TANK_DECK]
+    while (following := bench.next_kick(seen[-1])) is not None:
+        seen.append(following)
+    assert len(seen) == len(bench.TANK_KICKS) == len(set(bench.TANK_KICKS))
     assert bench.next_kick("* t\n.end\n") is None
 
 

@@ -19,7 +19,7 @@ The same run on commit 25a9357 (with the extracted div23_first) stopped in sampl
 Sample 1's deck was run by hand with its other tank offsets: at 4 and 5 mV it stops there, with a nodeset of 0 on
 the HBTs' thermal nodes and with Sparse as well, and at 3 mV it runs. The cause inside the first time step was not
 found. The fix is the oscillator's start ladder (nermash/bench.py), which now takes a failure inside the first 20 ps
-as a failed start and runs the deck again on the next tank offset (4, 5, 3 and 6 mV in turn). The offset only
+as a failed start and runs the deck again on the next tank offset (4, 5, 3, 6, 2, 7 and 8 mV in turn). The offset only
 starts the oscillation, and the gain and capacitance come from plateaus measured after it has settled. The pump
 bench prints the retries, and `make range-starts` runs the ten samples at every corner's process at the ends of
 the range (doc/notes/crossings.md section 3).
