@@ -267,6 +267,32 @@ def check_deck(text, ladders):
     return held
 
 
+def first_rung(text, ladder):
+    """The deck with the ladder's line set back to its first rung."""
+    rung = ladder.position(text)
+    while rung:
+        text, rung = previous(text, ladder, rung), rung - 1
+    return text
+
+
+def previous(text, ladder, rung):
+    if isinstance(ladder, TankLadder):
+        positive, negative = (float(value) for value in ladder.OFFSET.findall(text)[0])
+        middle, kick = (positive + negative) / 2, ladder.rungs[rung - 1]
+        return ladder.OFFSET.sub(f".ic v(tank_p)={middle + kick:.4f} v(tank_n)={middle - kick:.4f}", text)
+    return "\n".join(ladder.rungs[rung - 1] if line == ladder.rungs[rung] else line for line in text.split("\n"))
+
+
+def next_combination(text, ladders):
+    """The deck on the next combination of its ladders' rungs, or None after the last."""
+    for ladder in ladders:
+        following = ladder.following(text)
+        if following is not None:
+            return following
+        text = first_rung(text, ladder)
+    return None
+
+
 def retries():
     """Start retries of this process so far."""
     with RETRIES["lock"]:
@@ -276,8 +302,9 @@ def retries():
 def ngspice(folder, deck, launch=subprocess.Popen, env=None, command=None, ladders=LADDERS):
     """ngspice on a deck in folder, run again on the next rung of its ladders while it fails at its start.
 
-    On a failed start the first of the deck's ladders that has a rung left moves on. Returns what run()
-    returns for the last attempt, its processor seconds summed over every attempt.
+    The deck's ladders turn like an odometer: on a failed start the first ladder moves on, and once it is
+    spent it goes back to its first rung while the next ladder moves, so every combination of rungs is
+    tried. Returns what run() returns for the last attempt, its processor seconds summed over every attempt.
     """
     path = Path(folder) / str(deck)
     held = check_deck(path.read_text(), ladders)
@@ -285,13 +312,9 @@ def ngspice(folder, deck, launch=subprocess.Popen, env=None, command=None, ladde
     while True:
         code, output, used = run(folder, deck, launch, env, command)
         seconds += used
-        text = path.read_text()
         following = None
-        for ladder in held:
-            if ladder.failed_at_start(output):
-                following = ladder.following(text)
-                if following is not None:
-                    break
+        if any(ladder.failed_at_start(output) for ladder in held):
+            following = next_combination(path.read_text(), held)
         if following is None:
             return code, output, seconds
         attempt += 1

@@ -170,21 +170,34 @@ def test_the_loop_ladder_climbs_in_order_and_stops_after_the_last_rung():
     seen = [deck]
     while (following := loop.LADDER.following(seen[-1])) is not None:
         seen.append(following)
-    assert len(seen) == len(loop.SOLVERS) == 4
+    assert len(seen) == len(loop.SOLVERS) == 5
     assert [text.split("\n")[1] for text in seen] == list(loop.SOLVERS)
     assert "klu" in seen[0] and "klu" not in seen[1] and "rshunt" not in seen[1]
     assert "rshunt=1e12" in seen[2] and "klu" in seen[2]
     assert all(text.endswith(".tran 1p 1n\n") for text in seen)
 
 
-def test_the_loop_drops_the_hbt_nodeset_after_the_last_solver(tmp_path, counted):
+def test_the_loop_tries_every_solver_with_and_without_the_hbt_nodeset(tmp_path, counted):
     (tmp_path / "loop.sp").write_text(f"* loop\n{loop.HBT_NODESET}\n{loop.SOLVERS[0]}\n.tran 1p 1n\n")
-    launch = Failing(10)
+    launch = Failing(100)
     bench.ngspice(tmp_path, "loop.sp", launch=launch, ladders=(loop.LADDER, loop.HBT_GUESS))
-    assert len(launch.decks) == len(loop.SOLVERS) + 1 and bench.retries() == len(loop.SOLVERS)
-    assert [deck.split("\n")[2] for deck in launch.decks] == [*loop.SOLVERS, loop.SOLVERS[-1]]
-    assert all(loop.HBT_NODESET in deck for deck in launch.decks[:-1])
-    assert loop.HBT_NODESET not in launch.decks[-1] and loop.HBT_GUESS.rungs[1] in launch.decks[-1]
+    combinations = [(deck.split("\n")[1], deck.split("\n")[2]) for deck in launch.decks]
+    assert combinations == [(guess, solver) for guess in loop.HBT_GUESS.rungs for solver in loop.SOLVERS]
+    assert bench.retries() == len(combinations) - 1
+
+
+def test_a_later_combination_that_starts_ends_the_climb(tmp_path, counted):
+    (tmp_path / "loop.sp").write_text(f"* loop\n{loop.HBT_NODESET}\n{loop.SOLVERS[0]}\n.tran 1p 1n\n")
+    launch = Failing(len(loop.SOLVERS) + 1)
+    code, output, _ = bench.ngspice(tmp_path, "loop.sp", launch=launch, ladders=(loop.LADDER, loop.HBT_GUESS))
+    assert output == "done\n" and len(launch.decks) == len(loop.SOLVERS) + 2
+    assert (tmp_path / "loop.sp").read_text().split("\n")[1:3] == [loop.HBT_GUESS.rungs[1], loop.SOLVERS[1]]
+
+
+def test_a_tank_ladder_goes_back_to_its_first_offset():
+    last = bench.TANK_KICKS[-1]
+    deck = TANK_DECK.replace("1.2040", f"{1.2 + last:.4f}").replace("1.1960", f"{1.2 - last:.4f}")
+    assert bench.first_rung(deck, bench.TANK) == TANK_DECK
 
 
 def test_a_deck_with_two_lines_of_one_ladder_is_refused(tmp_path):

@@ -16,20 +16,30 @@ Newton steps, and then the operating point fails at x_vco.xq1 (run of `make cros
 The detector's flops defeat source stepping at this point, and ngspice's own dynamic gmin stepping finds their
 operating point. At ss, 1.26 V and -40 °C (a `make range-starts` run of commit dfcd12f) the pulsed-pump deck at code 0
 failed on both, and its deck cut to 200 ps started with a 1 Tohm shunt from every node to ground on either kind of
-stepping (12 and 15 s), or with the detector held in reset through the operating point. The HBTs' self-heating takes a NaN from the nodeset of 0 on their thermal nodes at -40 °C. The same
-nodeset is what starts the ten-cycle deck at slow (125 °C) (doc/notes/loop_extracted_cell.md). The start deck at 2.925
-GHz, cut to 100 ps, was run by hand with one change at a time. It failed with the nodeset on every setting tried
-(gmin stepping skipped, gmin of 1e-10, noopiter, the tank nodes set to vdd as well). Without the nodeset it started,
-on Sparse with the 1 Tohm shunt.
+stepping (12 and 15 s), or with the detector held in reset through the operating point.
+
+In the loop's decks the detector's nodes run away to 1e7 V or more in the first Newton steps, and the HBTs'
+self-heating then takes a NaN that spreads over the whole deck. The three decks were cut to 100 ps and run by hand
+on commit dfcd12f, and each started on another setting, as listed below. No single setting started all three.
+
+| Deck                   | Starts with                                               | Fails with                                 |
+|------------------------|-----------------------------------------------------------|--------------------------------------------|
+| start at 2.925 GHz     | no nodeset, 1 Tohm shunt, Sparse                          | the same with gminsteps=0                  |
+| start at 3.075 GHz     | 1 Tohm shunt, Sparse, gminsteps=0, with or without nodeset | the first three solver lines with the nodeset |
+| fit run                | no nodeset, 1 Tohm shunt, Sparse, gminsteps=0             | the same with the nodeset, or without gminsteps=0 |
+
+The nodeset of 0 on the HBTs' thermal nodes is what starts the ten-cycle deck at slow (125 °C)
+(doc/notes/loop_extracted_cell.md).
 
 ## 3 Fix
 
 Every deck now starts through one runner (nermash/bench.py) with a ladder for each kind of deck. The detector,
 pulsed-pump and pump-sweep decks start on source stepping, fall back to ngspice's gmin stepping (gminsteps=1), and
-then try each with the 1 Tohm shunt, which draws 1.3 pA at vdd against pump currents of 80 µA and more. The
-loop decks climb the four solver lines first, and after the last one the HBT nodeset is dropped (benches/loop.py,
-HBT_GUESS). Each failed attempt keeps its log as DECK.startN.log, and each bench prints its count as start_retries.
+then try each with the 1 Tohm shunt, which draws 1.3 pA at vdd against pump currents of 80 µA and more. The loop's
+decks hold two ladders, the five solver lines (the fifth with the shunt and source stepping alone) and the HBT nodeset
+or none, and the runner tries every pair in turn, the solver lines first. Each failed attempt keeps its log as
+DECK.startN.log, and each bench prints its count as start_retries.
 
-With the ladder the model bench at slow and cold ran to its end with 3 retries (the detector and both pulsed decks
-on gmin stepping), and gave the figures of doc/notes/crossings.md section 4. The loop's figures there come from the
-same ladder.
+With the ladder the model bench at slow and cold runs to its end with 3 retries (the detector and both pulsed decks
+on gmin stepping). The figures of both benches at the crossings, with their retries, are in doc/notes/crossings.md
+section 4.
