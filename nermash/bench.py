@@ -159,7 +159,7 @@ NGSPICE = ("ngspice", "-b")
 # Start ladders
 # ============================================================================
 # A deck names its kind by holding exactly one line of a ladder, its first rung. When a run fails at its
-# operating point or its first time step, that line moves to the next rung and the deck runs again. Each
+# operating point or its first time steps, that line moves to the next rung and the deck runs again. Each
 # failed attempt keeps its log as DECK.startN.log, and every retry is counted for the bench to print.
 START_FAILURE = re.compile(r"initial timepoint|operating point could not be simulated")
 NOISE_ANALYSIS = re.compile(r"(?im)^\s*\.?noise\s")
@@ -171,7 +171,7 @@ class DeckError(RuntimeError):
 
 
 class Ladder:
-    """Option lines tried in turn on a deck whose run fails at its start."""
+    """Deck lines tried in turn on a deck whose run fails at its start."""
 
     def __init__(self, name, rungs, start_within=None):
         self.name, self.rungs, self.start_within = name, tuple(rungs), start_within
@@ -188,7 +188,12 @@ class Ladder:
         rung = self.position(text)
         if rung is None or rung + 1 == len(self.rungs):
             return None
-        return "\n".join(self.rungs[rung + 1] if line == self.rungs[rung] else line for line in text.split("\n"))
+        return self.moved(text, rung + 1)
+
+    def moved(self, text, rung):
+        """The deck, which holds a rung of this ladder, on the given rung."""
+        held = self.rungs[self.position(text)]
+        return "\n".join(self.rungs[rung] if line == held else line for line in text.split("\n"))
 
     def failed_at_start(self, output):
         """Whether the run stopped at its operating point, or at a time step before start_within."""
@@ -222,12 +227,9 @@ class TankLadder(Ladder):
         positive, negative = (float(value) for value in found[0])
         return min(range(len(self.rungs)), key=lambda k: abs(self.rungs[k] - (positive - negative) / 2))
 
-    def following(self, text):
-        rung = self.position(text)
-        if rung is None or rung + 1 == len(self.rungs):
-            return None
+    def moved(self, text, rung):
         positive, negative = (float(value) for value in self.OFFSET.findall(text)[0])
-        middle, kick = (positive + negative) / 2, self.rungs[rung + 1]
+        middle, kick = (positive + negative) / 2, self.rungs[rung]
         return self.OFFSET.sub(f".ic v(tank_p)={middle + kick:.4f} v(tank_n)={middle - kick:.4f}", text)
 
 
@@ -267,29 +269,13 @@ def check_deck(text, ladders):
     return held
 
 
-def first_rung(text, ladder):
-    """The deck with the ladder's line set back to its first rung."""
-    rung = ladder.position(text)
-    while rung:
-        text, rung = previous(text, ladder, rung), rung - 1
-    return text
-
-
-def previous(text, ladder, rung):
-    if isinstance(ladder, TankLadder):
-        positive, negative = (float(value) for value in ladder.OFFSET.findall(text)[0])
-        middle, kick = (positive + negative) / 2, ladder.rungs[rung - 1]
-        return ladder.OFFSET.sub(f".ic v(tank_p)={middle + kick:.4f} v(tank_n)={middle - kick:.4f}", text)
-    return "\n".join(ladder.rungs[rung - 1] if line == ladder.rungs[rung] else line for line in text.split("\n"))
-
-
 def next_combination(text, ladders):
     """The deck on the next combination of its ladders' rungs, or None after the last."""
     for ladder in ladders:
         following = ladder.following(text)
         if following is not None:
             return following
-        text = first_rung(text, ladder)
+        text = ladder.moved(text, 0)
     return None
 
 

@@ -197,7 +197,7 @@ def test_a_later_combination_that_starts_ends_the_climb(tmp_path, counted):
 def test_a_tank_ladder_goes_back_to_its_first_offset():
     last = bench.TANK_KICKS[-1]
     deck = TANK_DECK.replace("1.2040", f"{1.2 + last:.4f}").replace("1.1960", f"{1.2 - last:.4f}")
-    assert bench.first_rung(deck, bench.TANK) == TANK_DECK
+    assert bench.TANK.moved(deck, 0) == TANK_DECK
 
 
 def test_a_deck_with_two_lines_of_one_ladder_is_refused(tmp_path):
