@@ -18,7 +18,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL        := rtl/mash111.sv rtl/divctl.sv rtl/mod_cosim.sv
 
-.PHONY: all packages netlists layout extracted layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic loop-timing range-starts crossings run plots test pytest signoff clean
+.PHONY: all packages netlists layout extracted layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic loop-timing range-starts crossings crossings-model crossings-loop run plots test pytest signoff clean
 
 all: packages netlists rtl layout extracted
 
@@ -111,17 +111,21 @@ range-starts: all
 	cp $(BUILD)/range_starts.commit $(RANGE_STARTS)/commit.txt
 	python3 benches/range_starts.py $(RANGE_STARTS) doc/notes/crossings.md
 
-crossings: all
+# The loop bench's simulators take free cores first, so the model benches run before the loop benches, each
+# within its own time-out; each point's benches are side by side.
+CROSSING_POINTS := slow_cold fast_hot_low fast_hot
+AT_slow_cold    := --corner slow --at temp=-40
+AT_fast_hot_low := --corner fast --at vdd=1.14 --at temp=125
+AT_fast_hot     := --corner fast --at temp=125
+
+crossings-model crossings-loop: crossings-%: all
 	@mkdir -p $(CROSSINGS)
-	echo "$(COMMIT)" > $(CROSSINGS)/commit
-	-signoff sim $(CONFIG) model loop --corner slow --at temp=-40 --out $(CROSSINGS)/slow_cold \
-	    > $(CROSSINGS)/slow_cold.log 2>&1 & \
-	signoff sim $(CONFIG) model loop --corner fast --at vdd=1.14 --at temp=125 --out $(CROSSINGS)/fast_hot_low \
-	    > $(CROSSINGS)/fast_hot_low.log 2>&1 & \
-	signoff sim $(CONFIG) model loop --corner fast --at temp=125 --out $(CROSSINGS)/fast_hot \
-	    > $(CROSSINGS)/fast_hot.log 2>&1 & \
-	wait
-	for point in slow_cold fast_hot_low fast_hot; do cp $(CROSSINGS)/commit $(CROSSINGS)/$$point/commit.txt; done
+	echo "$(COMMIT)" > $(CROSSINGS)/$*.commit
+	-$(foreach point,$(CROSSING_POINTS),signoff sim $(CONFIG) $* $(AT_$(point)) --out $(CROSSINGS)/$(point)/$* \
+	    > $(CROSSINGS)/$(point).$*.log 2>&1 &) wait
+	for point in $(CROSSING_POINTS); do cp $(CROSSINGS)/$*.commit $(CROSSINGS)/$$point/$*/commit.txt; done
+
+crossings: crossings-model crossings-loop
 	python3 benches/crossings.py doc/notes/crossings.md "slow and cold=$(CROSSINGS)/slow_cold" \
 	    "fast and hot, 1.14 V=$(CROSSINGS)/fast_hot_low" "fast and hot, 1.26 V=$(CROSSINGS)/fast_hot"
 

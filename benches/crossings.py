@@ -4,7 +4,7 @@
 # ============================================================================
 """Table of the model and loop benches' figures at the crossings, from `make crossings` runs.
 
-Each POINT=FOLDER is the --out folder of one `signoff sim` of both benches. The table goes between the
+Each POINT=FOLDER holds the --out folders model/ and loop/ of that point's two `signoff sim` runs. The table goes between the
 markers of the note, and every figure outside its row's limit is printed as a miss.
 """
 
@@ -54,7 +54,7 @@ def limits(path=LIMITS):
 
 def figures(folder, bench):
     """{name: value} that one bench printed in the single run under folder."""
-    runs = sorted((Path(folder) / "spec" / bench).glob("*/command.log"))
+    runs = sorted((Path(folder) / bench / "spec" / bench).glob("*/command.log"))
     if len(runs) != 1:
         raise CrossingsError(f"{folder} holds {len(runs)} runs of the {bench} bench, expected one")
     text = runs[0].read_text(errors="replace")
@@ -120,8 +120,9 @@ def main():
             raise CrossingsError(f"{item!r} is not POINT=FOLDER")
         points[point] = folder
     lines, runs, misses = table(points, limits())
-    commits = {range_starts.commit(folder) for folder in points.values()}
-    text = [f"Run: {', '.join(sorted(commits))}. Run folders: " + "; ".join(runs) + ".", "", *lines, "",
+    commits = {f"{bench} bench on {range_starts.commit(Path(folder) / bench)}"
+               for folder in points.values() for bench in ("model", "loop")}
+    text = [f"Runs: {'; '.join(sorted(commits))}. Run folders: " + "; ".join(runs) + ".", "", *lines, "",
             "Misses: " + ("; ".join(misses) if misses else "none") + "."]
     Path(args.note).write_text(range_starts.insert(args.note, text, BEGIN, END))
     print("\n".join(text))

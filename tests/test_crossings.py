@@ -18,12 +18,12 @@ LOOP = {"lock_error_ps": 3.4, "count_errors": 0, "wrong_sign": 0, "settle_error_
 
 def make_point(folder, model=MODEL, loop=LOOP, loop_ended=True):
     for bench, values, ended in (("model", model, True), ("loop", loop, loop_ended)):
-        run = folder / "spec" / bench / "slow_temp_-40.0"
+        run = folder / bench / "spec" / bench / "slow_temp_-40.0"
         run.mkdir(parents=True)
         lines = [f"{name} = {value}" for name, value in values.items()] + ["form_whole = 1", "note = text"]
         lines += ["cpu_s = 12.0"] if ended else ["loop: ngspice failed"]
         (run / "command.log").write_text("\n".join(lines) + "\n")
-    (folder / "commit.txt").write_text("commit abc1234")
+        (folder / bench / "commit.txt").write_text("commit abc1234")
     return folder
 
 
