@@ -94,7 +94,7 @@ loop-timing: all
 	cat benches/loop_timing.txt
 
 # ---- once, outside CI: the ends of the range ----
-# range-starts runs the model stage and the pump bench, its mismatch samples too, at each corner's process
+# range-starts runs the model stage, and then the pump bench with its mismatch samples, at each corner's process
 # with the supply and the temperature at both ends; crossings runs the model and loop benches at the
 # crossings. Open rows make signoff sim exit 1, so its status is not used; each table's script fails on a
 # deck that did not start or a run it cannot read. Run crossings again after a change to the oscillator,
@@ -106,8 +106,10 @@ COMMIT        = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD ||
 
 range-starts: all
 	echo "$(COMMIT)" > $(BUILD)/range_starts.commit
-	-signoff sim $(CONFIG) model pump --corner tt,slow,fast --at vdd=1.14,1.26 --at temp=-40,125 --samples 10 \
-	    -j $(JOBS) --out $(RANGE_STARTS) > $(BUILD)/range_starts.log 2>&1
+	-signoff sim $(CONFIG) model --corner tt,slow,fast --at vdd=1.14,1.26 --at temp=-40,125 --samples 0 \
+	    -j $(JOBS) --out $(RANGE_STARTS)/model > $(BUILD)/range_starts.model.log 2>&1
+	-signoff sim $(CONFIG) pump --corner tt,slow,fast --at vdd=1.14,1.26 --at temp=-40,125 --samples 10 \
+	    -j $(JOBS) --out $(RANGE_STARTS)/pump > $(BUILD)/range_starts.pump.log 2>&1
 	cp $(BUILD)/range_starts.commit $(RANGE_STARTS)/commit.txt
 	python3 benches/range_starts.py $(RANGE_STARTS) doc/notes/crossings.md
 

@@ -4,7 +4,8 @@
 # ============================================================================
 """Table of the deck starts of a `signoff sim` run of the model and pump benches over the range's ends.
 
-Reads every run folder under OUT/spec/{model,pump}, and writes the table between the markers of a note.
+Reads every run folder under OUT/model/spec/model and OUT/pump/spec/pump, and writes the table between the
+markers of a note.
 """
 
 import argparse
@@ -89,14 +90,16 @@ def run(folder):
 # ============================================================================
 
 def collect(out):
-    """{(corner, vdd, temp): {bench or 'samples': [run, ...]}} of every run under OUT/spec."""
+    """{(corner, vdd, temp): {bench or 'samples': [run, ...]}} of every run under OUT/BENCH/spec."""
     table = defaultdict(lambda: defaultdict(list))
     for name in BENCHES:
-        folders = sorted(path for path in (Path(out) / "spec" / name).glob("*") if path.is_dir())
+        folders = sorted(path for path in (Path(out) / name / "spec" / name).glob("*") if path.is_dir())
         if not folders:
             raise StartsError(f"{out} holds no run of the {name} bench")
         for folder in folders:
             corner, vdd, temp, sample = point(folder)
+            if sample is not None and name != "pump":
+                raise StartsError(f"{folder} is a mismatch sample of the {name} bench, which runs without samples")
             table[(corner, vdd, temp)][name if sample is None else "samples"].append(run(folder))
     return table
 

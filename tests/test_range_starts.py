@@ -37,11 +37,11 @@ def make_run(folder, decks, retries_printed=None, ended=True, vdd=1.14, temp=-40
 @pytest.fixture
 def out(tmp_path):
     later = bench.FLOPS.rungs[1]
-    make_run(tmp_path / "spec/model/slow_vdd_1.14_temp_-40.0",
+    make_run(tmp_path / "model/spec/model/slow_vdd_1.14_temp_-40.0",
              {"detector": (later, 1, False), "vco_low": ("", 0, False)})
-    make_run(tmp_path / "spec/pump/slow_vdd_1.14_temp_-40.0", {"pump_sweep": (bench.FLOPS.rungs[0], 0, False)})
-    make_run(tmp_path / "spec/pump/slow_vdd_1.14_temp_-40.0_sample_1", {"pump_sweep": (later, 1, False)})
-    make_run(tmp_path / "spec/pump/slow_vdd_1.14_temp_-40.0_sample_2", {"pump_sweep": (later, 1, True)},
+    make_run(tmp_path / "pump/spec/pump/slow_vdd_1.14_temp_-40.0", {"pump_sweep": (bench.FLOPS.rungs[0], 0, False)})
+    make_run(tmp_path / "pump/spec/pump/slow_vdd_1.14_temp_-40.0_sample_1", {"pump_sweep": (later, 1, False)})
+    make_run(tmp_path / "pump/spec/pump/slow_vdd_1.14_temp_-40.0_sample_2", {"pump_sweep": (later, 1, True)},
              ended=False)
     return tmp_path
 
@@ -57,7 +57,7 @@ def test_the_table_counts_climbs_and_failed_starts(out):
 
 
 def test_points_are_read_from_the_header(out):
-    folder = out / "spec/pump/slow_vdd_1.14_temp_-40.0_sample_2"
+    folder = out / "pump/spec/pump/slow_vdd_1.14_temp_-40.0_sample_2"
     assert range_starts.point(folder) == ("slow", 1.14, -40.0, 2)
     (folder / "header.spice").write_text("* slow\n.param vdd=1.14\n")
     with pytest.raises(range_starts.StartsError):
@@ -65,15 +65,21 @@ def test_points_are_read_from_the_header(out):
 
 
 def test_a_missing_bench_or_header_or_a_wrong_count_fails(tmp_path, out):
-    make_run(tmp_path / "other/spec/model/tt", {"a": ("", 0, False)})
+    make_run(tmp_path / "other/model/spec/model/tt", {"a": ("", 0, False)})
     with pytest.raises(range_starts.StartsError, match="pump"):
         range_starts.collect(tmp_path / "other")
-    (out / "spec/model/slow_vdd_1.14_temp_-40.0/header.spice").unlink()
+    (out / "model/spec/model/slow_vdd_1.14_temp_-40.0/header.spice").unlink()
     with pytest.raises(range_starts.StartsError, match="header"):
         range_starts.collect(out)
     make_run(tmp_path / "counts", {"a": (bench.FLOPS.rungs[1], 1, False)}, retries_printed=0)
     with pytest.raises(range_starts.StartsError, match="retries"):
         range_starts.run(tmp_path / "counts")
+
+
+def test_a_model_sample_is_refused(out):
+    make_run(out / "model/spec/model/slow_vdd_1.14_temp_-40.0_sample_1", {"a": ("", 0, False)})
+    with pytest.raises(range_starts.StartsError, match="sample"):
+        range_starts.collect(out)
 
 
 def test_the_table_goes_between_the_markers(tmp_path):

@@ -43,3 +43,13 @@ DECK.startN.log, and each bench prints its count as start_retries.
 With the ladder the model bench at slow and cold runs to its end with 3 retries (the detector and both pulsed decks
 on gmin stepping). The figures of both benches at the crossings, with their retries, are in doc/notes/crossings.md
 section 4.
+
+## 4 Still open
+
+The loop bench's ten-cycle deck at ss, wcs, 1.14 V, -40 °C starts on no pair of the ladder. In the `make crossings`
+run of commit e109cea it failed with the nodeset on the first four solver lines, and its deck cut to 100 ps was then
+run by hand on the rest: without the nodeset it failed on all five lines, and with the nodeset on the fifth it had not
+ended after 15 minutes. A nodeset of every node from the same deck's operating point at 125 °C, where it converges in
+14 s, did not help either (KLU ran out of memory, Sparse took the same NaN). The bench's starts, its fit run and its
+settling run do start there. The loop's figures at slow and cold are therefore missing, and the crossing stays listed
+in signoff/pending (loop_slow_cold).
