@@ -37,6 +37,8 @@ def test_misses_are_marked_on_both_sides_of_a_limit(tmp_path):
     assert rows["model.bw_max_mhz (MHz)"] == ["1.01", "**1.4 miss**"]
     assert rows["loop.overshoot_error_pct (%)"] == ["**23.4 miss**", "5"]
     assert rows["model.pm_min_deg (°)"] == ["62.6", "62.6"]
+    assert [line.split("|")[2].strip() for line in lines if "lock_error_ps" in line] == ["lock, at most 20"]
+    assert [line.split("|")[2].strip() for line in lines if "start_failures" in line] == ["loop_start, at most 0"]
     assert misses == ["bandwidth_low at slow-cold: 0.536 MHz", "bandwidth_high at fast-hot: 1.4 MHz",
                       "model_overshoot at slow-cold: 23.4 %"]
     assert len(runs) == 2 and "spec/loop/slow_temp_-40.0" in runs[0]
