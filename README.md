@@ -21,11 +21,12 @@ ref_clk ---> [APB registers, sequencer, band search, lock detector, icp table]  
 
 ## 2 Results
 
-The table below holds the figures of `.ci/run` in a fresh clone of commit 7f70805 with an empty HOME and nothing
-else running on the machine (run L of doc/notes/ci_time.md). It ended SIGNOFF OPEN, with only the rows of the logic's
+The table below holds the figures of `.ci/run` in a fresh clone of commit aa40676 with an empty HOME and nothing
+else running on the machine (run M of doc/notes/ci_time.md). It ended SIGNOFF OPEN, with only the rows of the logic's
 flow failing, which are listed in `signoff/pending`, the three planted faults of the synthesizer caught, and SIGNOFF
-PASS for the drawn div23_first with its layout fault caught. The run took 2059 s of wall time (34.3 minutes) and
-13 934 processor seconds (232.2 minutes) on 8 cores. The source column says where each figure comes from. "layout"
+PASS for the drawn div23_first with its layout fault caught. The run took 1974 s of wall time (32.9 minutes) and
+13 019 processor seconds (217.0 minutes) on 8 cores. Run L of commit 7f70805 took 2059 s and 13 934 processor
+seconds (232.2 minutes) on the same machine the day before. The source column says where each figure comes from. "layout"
 is the drawn div23_first alone, extracted. "extracted cell" is a bench whose netlist holds the extracted div23_first
 with every other cell from its schematic with estimated wire loads. "schematic" is a bench without div23_first, and
 "model" is the phase-domain model fed by block simulations that the same bench ran at that corner. The extracted
@@ -53,21 +54,21 @@ div23_first is Magic's capacitance-only netlist with its couplings under 0.1 fF 
 | mmd: least read window of p over ratios 20 to 28 (ns)                     | extracted cell |          |         | 4.23    | 3.94    |
 | mmd: oscillator's top, band 0 at 0.9 V (GHz)                              | extracted cell |          |         | 3.120   | 3.397   |
 | power: whole deck in lock at 3.0 GHz (mW)                                 | extracted cell | ≤ 90     | 37.2    |         |         |
-| model: lock from cold start to 10 ppm, worst case (µs)                    | model          | ≤ 10     | 7.86    | 8.09    | 6.35    |
-| model: least loop bandwidth over every band (MHz)                         | model          | ≥ 0.7    | 0.868   | 0.748   | 0.874   |
-| model: greatest loop bandwidth over every band (MHz)                      | model          | ≤ 1.3    | 1.094   | 1.000   | 1.285   |
-| model: closed-loop -3 dB bandwidth (MHz)                                  | model          |          | 1.33 to 1.78 | 1.15 to 1.64 | 1.32 to 2.10 |
-| model: least phase margin (°)                                             | model          | ≥ 55     | 63.2    | 63.1    | 62.8    |
-| model: jitter 10 kHz to 40 MHz, estimate (ps rms)                         | model          | ≤ 1.5    | 1.21    | 1.26    | 1.22    |
-| model: worst fractional spur, stretch row (dBc)                           | model          | ≤ -45    | -60.2   | -61.7   | -57.8   |
-| loop: lock error, quantization phase removed (ps)                         | extracted cell | ≤ 20     | 2.8     | 2.4     | 1.8     |
+| model: lock from cold start to 10 ppm, worst case (µs)                    | model          | ≤ 10     | 7.86    | 8.09    | 6.25    |
+| model: least loop bandwidth over every band (MHz)                         | model          | ≥ 0.7    | 0.831   | 0.742   | 0.837   |
+| model: greatest loop bandwidth over every band (MHz)                      | model          | ≤ 1.3    | 1.094   | 1.000   | 1.247   |
+| model: closed-loop -3 dB bandwidth (MHz)                                  | model          |          | 1.26 to 1.78 | 1.13 to 1.64 | 1.25 to 2.03 |
+| model: least phase margin (°)                                             | model          | ≥ 55     | 63.2    | 63.1    | 62.9    |
+| model: jitter 10 kHz to 40 MHz, estimate (ps rms)                         | model          | ≤ 1.5    | 1.18    | 1.24    | 1.18    |
+| model: worst fractional spur, stretch row (dBc)                           | model          | ≤ -45    | -60.4   | -62.1   | -58.1   |
+| loop: lock error, quantization phase removed (ps)                         | extracted cell | ≤ 20     | 2.2     | 2.1     | 1.7     |
 | loop: divider count errors, ten cycles on transistors                     | extracted cell | 0        | 0       | 0       | 0       |
 | loop: cycles whose pump charge has the wrong sign                         | extracted cell | 0        | 0       | 0       | 0       |
 | loop: co-simulation time reversals, settling and ten-cycle runs           | extracted cell |          | 0, 0    | 0, 0    | 0, 0    |
 | loop: starts at 2.925 and 3.075 GHz that fail                             | extracted cell | 0        | 0       | 0       | 0       |
 | loop: start retries of the model stage and the transistor runs            | extracted cell |          | 3       | 3       | 1       |
-| loop: settling time, model against transistors (%)                        | both           | ≤ 20     | 4.2     | 7.7     | 4.1     |
-| loop: overshoot, model against transistors (%)                            | both           | ≤ 20     | 6.7     | 4.4     | 2.9     |
+| loop: settling time, model against transistors (%)                        | both           | ≤ 20     | 0.4     | 4.9     | 1.5     |
+| loop: overshoot, model against transistors (%)                            | both           | ≤ 20     | 7.4     | 4.4     | 2.1     |
 | logic: failed cases of 22, unknown outputs, modulator mismatches          | model          | 0        | 0, 0, 0 |         |         |
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 2.1 to 4.0
@@ -86,8 +87,8 @@ at a time, the tuning run and the pulsed pump each split in two decks), the two 
 the settling run beside the ten cycles each run as separate ngspice processes, one thread each and at most three at
 a time, each in its own folder and with its own processor time (doc/notes/ci_time_loop.md,
 doc/notes/ci_time_model.md). The processor time of each bench run is printed at the end of `make test`. In that run
-the loop bench took 1640, 1583 and 1902 processor seconds at tt, slow and fast, of which its settling runs took 747,
-698 and 671, and the model bench took 306, 292 and 324. The settling run takes the first fit run's oscillator, and a
+the loop bench took 1379, 1429 and 1708 processor seconds at tt, slow and fast, of which its settling runs took 622,
+645 and 623, and the model bench took 326, 364 and 341. The settling run takes the first fit run's oscillator, and a
 second fit run, where the first lies more than 2 MHz off (at fast), serves the ten cycles alone.
 
 Figure 1 shows the settling run at tt with the model's response to the same step, figure 2 the tuning curves at tt,
@@ -162,7 +163,7 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| CI took 34.3 minutes of wall time and 232.2 processor minutes on 8 cores (run L of commit 7f70805), against the 45 minutes and 150 processor minutes aimed at; the processor time is still over its aim. Run I of commit 35c7ddf took 50.2 and 314.3 minutes on the same machine on another day. The loop bench and the dcc bench's 14 runs take most of it. Every simulator of the benches holds one of the machine's cores, so a machine of 2 cores runs two at a time. | CI run L; doc/notes/ci_time.md section 8, signoff/pending (ci_time) |
+| CI took 32.9 minutes of wall time and 217.0 processor minutes on 8 cores (run M of commit aa40676), against the 45 minutes and 150 processor minutes aimed at; the processor time is still over its aim. Run L of commit 7f70805 took 34.3 and 232.2 minutes on the same machine the day before. The loop bench and the dcc bench's 14 runs take most of it. Every simulator of the benches holds one of the machine's cores, so a machine of 2 cores runs two at a time. | CI run M; doc/notes/ci_time.md section 9, signoff/pending (ci_time) |
 | The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. An amplitude loop on the tank is not built. | doc/notes/crossings_osc.md, signoff/pending (tank_swing_aim) |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V. | doc/notes/crossings_osc.md |
 | The crossover spans 0.742 to 1.247 MHz over every band at tt, slow and fast, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, because Kvco and the pump current times R1 move together over the corners and the table follows the output frequency only. | doc/notes/model.md sections 3 and 9, signoff/pending (bandwidth_aim) |

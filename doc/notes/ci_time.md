@@ -304,3 +304,35 @@ tt, slow and fast, its settling runs 747, 698 and 671 s. With Magic's extraction
 couplings were lumped, one start run at tt took 1920 s in run J against 186 s for the other (section 2 of
 loop_extracted_cell.md). Processor time stays over the 150 minutes aimed at, and the wall time of run L is inside the
 45 minutes.
+
+## 9 Run M, the start ladders and the pump's code ladder
+
+Run M is `.ci/run` on a fresh clone of commit aa40676 with an empty HOME and nothing else running, on the machine of
+run L one day later. It was green with the same verdicts as run L, in 1974 s of wall time and 13 019 processor
+seconds (217.0 minutes) against 2059 s and 13 934 s. The change adds the ladder tests, the Icarus test of the pump
+table and the tables' tests to pytest, and no simulation at the signed-off corners, where every deck but the loop's
+started on its first rung as before (start_retries 0 in the model bench, 3, 3 and 1 in the loop bench). The table
+below gives the processor seconds of each bench in runs L and M, from build/bench_seconds.txt.
+
+| Bench                         | L, 7f70805 | M, aa40676 |
+|-------------------------------|------------|------------|
+| loop                          | 5125       | 4516       |
+| vco                           | 1484       | 1661       |
+| pump                          | 1332       | 1393       |
+| mmd                           | 1074       | 894        |
+| dcc                           | 1097       | 949        |
+| model                         | 922        | 1031       |
+| div23_first                   | 611        | 605        |
+| power                         | 463        | 373        |
+| bleed                         | 214        | 187        |
+| logic                         | 157        | 127        |
+| fault lf_r1_short (model)     | 952        | 818        |
+| fault bleed_into_dummy        | 197        | 178        |
+| fault logic_search_direction  | 143        | 124        |
+| All bench runs                | 13 771     | 12 857     |
+
+The unchanged dcc, bleed and logic benches took 13 to 19 % less than in run L, so the machine again ran faster, and
+the fall of the total is not the change's. The vco bench, whose decks did not change, took 12 % more. The model bench
+took 12 % more; its decks changed only by the flops' option line and the new table's codes in its noise runs, and the
+cause of its growth was not measured. The loop bench's settling runs took
+622, 645 and 623 s. Processor time stays over the 150 minutes aimed at.
