@@ -233,8 +233,8 @@ def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac
 # default guess the self-heating can take a NaN at some netlists (the slow corner's ten-cycle deck failed
 # on every solver once the drawn cell and vbuf's larger swing were in it); a nodeset only guides the first
 # guess and leaves the solution as it is. At ss, 1.14 V and -40 C the same NaN comes with the nodeset on
-# every solver, and each deck there starts on another pair of solver line and nodeset or none
-# (doc/notes/start_ladder.md), so the nodeset is a ladder of its own, turned after every solver line.
+# the first four solver lines, and every deck there starts on the fifth, a 10 pA shunt from every node to
+# ground (doc/notes/start_ladder.md). The nodeset is a ladder of its own, turned after every solver line.
 HBT_NODESET = ".nodeset v(xip.x_vco.xq1.t)=0 v(xip.x_vco.xq2.t)=0"
 HBT_GUESS = bench.Ladder("hbt", (HBT_NODESET, "* the HBTs' thermal nodes start from the kit's own guess"))
 
@@ -243,7 +243,7 @@ SOLVERS = (
     ".option method=trap",
     ".option rshunt=1e12 method=trap klu",
     ".option rshunt=1e12 method=trap",
-    ".option rshunt=1e12 method=trap gminsteps=0",
+    ".option rshunt=1e11 method=trap",
 )
 LADDER = bench.Ladder("loop", SOLVERS, start_within=KICK_START)
 REVERSALS = re.compile(r"(?m)^Error: time reversal \(\S+\) in Icarus Shim VPI!\n")
