@@ -443,9 +443,8 @@ crossings are in doc/notes/crossings.md sections 3 and 4, written by `make range
        decks try source stepping first and ngspice's own gmin stepping next, and each retry keeps its log and is
        printed as start_retries.
      - tests/test_ladder.py; `make range-starts` (doc/notes/crossings.md section 3), where every deck of the model
-       and pump benches starts; `make crossings` at slow and cold, where the loop bench's starts, fit and settling
-       run start and its ten-cycle deck still does not (doc/notes/start_ladder.md section 4, signoff/pending
-       loop_slow_cold).
+       and pump benches starts; `make crossings` at slow and cold, where every deck of the loop bench starts, the last
+       ones on a fifth solver line with a 100 Gohm shunt (doc/notes/start_ladder.md section 4).
    * - R7-2
      - With gmin stepping the model at slow and cold gave a least crossover of 0.538 MHz (band 15, vtune 0.807 V,
        pump code 7) against at least 0.7.
@@ -490,8 +489,7 @@ crossings are in doc/notes/crossings.md sections 3 and 4, written by `make range
        decks, Sparse alone for noise decks, the solver list for whole-loop decks, the tank offsets for the
        oscillator. The runner refuses a noise deck that does not hold Sparse or that names KLU.
      - tests/test_ladder.py (a deck that starts on a later rung, a deck that fails every rung and so fails its
-       bench, no noise deck on KLU); `make range-starts`. The loop's ten-cycle deck at slow and cold is still open
-       (signoff/pending, loop_slow_cold).
+       bench, no noise deck on KLU); `make range-starts`; `make crossings` at slow and cold.
    * - DR-24
      - The model drew the pulsed gain linearly between codes 0 and 7, while the bank steps geometrically, so codes 1
        to 6 read 1.9 to 4.1 % high against about 6 % of margin on bandwidth_low at slow. A changed code width would

@@ -170,5 +170,5 @@ is not met or not built is in `signoff/pending`.
 | The pump's leak fitted in the loop (38 µS at fast) is larger than the pulsed bench's (22 µS). | doc/notes/model.md |
 | The detector's reset delay is 128 ps at fast, below the planned 150 ps. | doc/notes/pfd.md |
 | The divider chain with the extracted div23_first is counted at slow at 3.075 GHz and at the oscillator's top of 3.12 GHz only. Its margin above that, and the divider at the crossings since its repair, were not run. | doc/notes/mmd.md section 7, doc/notes/crossings_divider.md |
-| At the crossings (`make crossings`) the least crossover falls to 0.536 MHz at ss, 1.14 V, -40 °C, and the model's overshoot differs from the transistors' by 27.1 % at ff, 1.14 V, 125 °C and 38.4 % at ff, 1.26 V, 125 °C. The loop bench stops at ss, 1.14 V, -40 °C, because its ten-cycle deck does not start there. | doc/notes/crossings.md section 4, doc/notes/start_ladder.md, signoff/pending |
+| At the crossings (`make crossings`) the least crossover falls to 0.536 MHz at ss, 1.14 V, -40 °C, and the model's overshoot differs from the transistors' by 27.1 % at ff, 1.14 V, 125 °C and 38.4 % at ff, 1.26 V, 125 °C. The loop at ss, 1.14 V, -40 °C meets its rows there. | doc/notes/crossings.md section 4, signoff/pending |
 | The flow of the logic is not built. | signoff/pending |

@@ -36,7 +36,7 @@ The nodeset of 0 on the HBTs' thermal nodes is what starts the ten-cycle deck at
 Every deck now starts through one runner (nermash/bench.py) with a ladder for each kind of deck. The detector,
 pulsed-pump and pump-sweep decks start on source stepping, fall back to ngspice's gmin stepping (gminsteps=1), and
 then try each with the 1 Tohm shunt, which draws 1.3 pA at vdd against pump currents of 80 µA and more. The loop's
-decks hold two ladders, the five solver lines (the fifth with the shunt and source stepping alone) and the HBT nodeset
+decks hold two ladders, the five solver lines (the fifth with a 100 Gohm shunt) and the HBT nodeset
 or none, and the runner tries every pair in turn, the solver lines first. Each failed attempt keeps its log as
 DECK.startN.log, and each bench prints its count as start_retries.
 
@@ -44,12 +44,21 @@ With the ladder the model bench at slow and cold runs to its end with 3 retries 
 on gmin stepping). The figures of both benches at the crossings, with their retries, are in doc/notes/crossings.md
 section 4.
 
-## 4 Still open
+## 4 The ten-cycle deck
 
-The loop bench's ten-cycle deck at ss, wcs, 1.14 V, -40 °C starts on no pair of the ladder. In the `make crossings`
-run of commit e109cea it failed with the nodeset on the first four solver lines, and its deck cut to 100 ps was then
-run by hand on the rest: without the nodeset it failed on all five lines, and with the nodeset on the fifth it had not
-ended after 15 minutes. A nodeset of every node from the same deck's operating point at 125 °C, where it converges in
-14 s, did not help either (KLU ran out of memory, Sparse took the same NaN). The bench's starts, its fit run and its
-settling run do start there. The loop's figures at slow and cold are therefore missing, and the crossing stays listed
-in signoff/pending (loop_slow_cold).
+The loop bench's ten-cycle deck at ss, wcs, 1.14 V, -40 °C started on no pair of the ladder of section 3 with
+`gminsteps=0` as its fifth line. In the `make crossings` run of commit 8e9adf3 it failed with the nodeset on the
+first four solver lines and then ran without end on the fifth, until signoff's 45-minute time-out stopped the bench.
+Its deck cut to 100 ps was run by hand: without the nodeset it failed on all five lines, and a nodeset of every
+node from the same deck's operating point at 125 °C, where it converges in 14 s, did not help (KLU ran out of memory,
+Sparse took the same NaN). A stronger shunt from every node to ground started it on Sparse, with or without the
+nodeset: 1, 10 and 100 Gohm all did, in 9 to 29 s. With the nodeset and 100 Gohm the two start decks and the fit
+run started as well, so the fifth solver line is now `.option rshunt=1e11 method=trap`, which draws 11 pA at vdd
+and moves cp_out's charge by under 0.1 fC a reference period.
+
+With that line the loop bench at slow and cold ran to its end (`signoff sim signoff/nermash.toml loop --corner slow
+--at temp=-40`, the command of `make crossings-loop`, on commit fe5a405, run alone). Its two starts, fit run and
+ten-cycle deck started on the fifth line, after 18 retries in all, and the settling run on the first. It locked with
+a lock error of 1.84 ps, no count or sign error, and the model within 8.5 % on settling and 7.8 % on overshoot
+(doc/notes/crossings.md section 4). The fast points' loop runs of commit 8e9adf3 reached the third line at most, so
+the change of the fifth line does not bear on them.
