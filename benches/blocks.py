@@ -52,6 +52,7 @@ PULSES      = (2,)         # pulses 2 and 3 agree within 0.2 ps at tt and fast
 F_LOW       = 1e3
 F_HIGH      = 1e7
 F_OUTPUT    = 1e6
+LEAK_POINTS = (0.45, 0.75)  # plate leak, every node held at each, V
 
 # ---- comparator and bias ----
 T_BIAS      = 0.5e-6
@@ -355,12 +356,27 @@ def filter_deck(env, folder):
     lines = head("loop filter values", env)
     lines += ["xlf_a vdd 0 zero cp_a vt_a lf", "vac_a cp_a 0 dc {vdd/2} ac 1", "vvt_a vt_a 0 dc {vdd/2}",
               "xlf_b vdd 0 zero cp_b vt_b lf", "vcp_b cp_b 0 dc {vdd/2}", "vac_b vt_b 0 dc {vdd/2} ac 1",
-              "xlf_c vdd 0 one cp_c vt_c lf", "vac_c cp_c 0 dc {vdd/2} ac 1", "vvt_c vt_c 0 dc {vdd/2}"]
-    lines += control("ac dec 1 1e3 1e8",
+              "xlf_c vdd 0 one cp_c vt_c lf", "vac_c cp_c 0 dc {vdd/2} ac 1", "vvt_c vt_c 0 dc {vdd/2}",
+              "* every node held at one voltage, for the leak of C1's top plate",
+              "xlf_d vdd 0 zero cp_d vt_d lf", "vleak held 0 dc {vdd/2}", "vcp_d cp_d held 0", "vvt_d vt_d held 0",
+              "vplate_d xlf_d.c1_top held 0"]
+    sweep = " ".join(f"{value:g}" for value in (LEAK_POINTS[0], LEAK_POINTS[1], LEAK_POINTS[1] - LEAK_POINTS[0]))
+    lines += control(f"dc vleak {sweep}\nwrdata {folder / 'filter_leak.txt'} i(vplate_d)\nac dec 1 1e3 1e8",
                      ["let ya = -i(vac_a)", "let yb = -i(vac_b)", "let yc = -i(vac_c)", "let vc = v(xlf_c.c1_top)",
                       f"wrdata {folder / 'filter_ac.txt'} real(ya) imag(ya) real(yb) imag(yb) real(yc) imag(yc) "
                       "real(vc)"])
     return "\n".join(lines) + "\n"
+
+
+def plate_leak(table):
+    """(a, s) of the current a - s v that C1's top plate takes from the cell's other devices."""
+    if table.shape != (2, 2) or not np.allclose(table[:, 0], LEAK_POINTS, atol=1e-6):
+        raise BlockError(f"the plate's leak table holds {table.shape[0]} points, not {len(LEAK_POINTS)}")
+    (v_low, i_low), (v_high, i_high) = table
+    if not np.all(np.abs(table[:, 1]) < 1e-5):
+        raise BlockError(f"the plate's leak of {i_low * 1e6:.3g} and {i_high * 1e6:.3g} uA is not plausible")
+    slope = (i_low - i_high) / (v_high - v_low)
+    return float(i_high + slope * v_high), float(slope)
 
 
 def at_frequency(table, frequency):
@@ -636,6 +652,9 @@ def measure(env, folder):
     # filter
     values = filter_values(read_table(folder / "filter_ac.txt", 8))
     parts.update({name: values[name] for name in ("r1", "c1", "c2", "r3", "force_divider_ohm", "force_switch_ohm")})
+    parts["plate_leak_a"], parts["plate_leak_s"] = plate_leak(read_table(folder / "filter_leak.txt", 2))
+    figures["plate_leak_ua"] = (parts["plate_leak_a"] - parts["plate_leak_s"] * env["vdd"] / 2) * 1e6
+    figures["plate_leak_us"] = parts["plate_leak_s"] * 1e6
     figures["force_divider_ohm"] = values["force_divider_ohm"]
     figures["force_switch_ohm"] = values["force_switch_ohm"]
     figures.update({"r1_kohm": values["r1"] / 1e3, "c1_pf": values["c1"] * 1e12, "c2_pf": values["c2"] * 1e12,

@@ -61,13 +61,18 @@ KICK_WIDTH       = 50e-12
 
 # divider periods from the edge that makes p to the period that counts it
 LATENCY = {"model": 0, "cell": 1}
-FILTER_CAPS = {"x_lf.c1_top": 63e-12, "cp_out": 2.6e-12, "vtune": 0.5e-12}
+# filter nodes and the measured capacitance on each
+FILTER_NODES = {"x_lf.c1_top": "c1", "cp_out": "c2", "vtune": "c3"}
 
 PROBES = ["xip.ref", "div_clk", "p0", "p1", "p2", "p3", "xip.cp_out", "xip.vtune", "xip.x_lf.c1_top"]
 TANK_PROBES = ["xip.ck_p", "xip.ck_n", "xip.mod_p", "xip.mod_n"]
 
 # blocks of nermash_analog that the settling run leaves to the oscillator model
 OSCILLATOR_SIDE = ("vco", "coil_pi", "vbuf", "mmd", "retime", "outbuf", "dcc")
+
+# The window comparator only watches vtune in lock and holds a quarter of the settling run's devices, so that
+# run leaves it out with the oscillator side. Its gate load on vtune is a few fF against c3.
+SETTLING_DROP = OSCILLATOR_SIDE + ("vcomp",)
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -108,7 +113,8 @@ def settings(params, n_int, frac):
     """Band, vtune, pump code and varactor share that the loop starts from."""
     ratio = n_int + frac / 2**24
     band, vtune = preset(params, ratio / T_REF)
-    return {"band": band, "vtune": vtune, "icp": model.table_code(ratio), "varactor": params["c_varactor"]}
+    return {"band": band, "vtune": vtune, "icp": model.table_code(ratio), "varactor": params["c_varactor"],
+            **{name: params[name] for name in ("r1", "plate_leak_a", "plate_leak_s")}}
 
 
 # ============================================================================
@@ -165,8 +171,9 @@ def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac
     divider = "model" if fit else "cell"
     # en rst_n b0..b3 icp0..icp2 bleed_en vtune_force dcc_en hi lo vtune
     pins = " ".join(["en", "rst_n"] + ["vdd" if bit else "0" for bit in band + code] + ["bleed_en", "0", "vdd", "hi", "lo", "vtune"])
-    (folder / "analog.sp").write_text(analog_top(swap=env["swap"], drop=OSCILLATOR_SIDE if fit else ()))
+    (folder / "analog.sp").write_text(analog_top(swap=env["swap"], drop=SETTLING_DROP if fit else ()))
     probes = probes or PROBES + ([] if fit else TANK_PROBES)
+    plate = model.plate_voltage(start, vtune) if "r1" in start else vtune
     kick = (f"ikick xip.tank_n xip.tank_p pwl(0 0 {KICK_START:.3g} 0 {KICK_START + 10e-12:.3g} {KICK_AMPS:.3g}"
             f" {KICK_START + KICK_WIDTH:.3g} {KICK_AMPS:.3g} {KICK_START + KICK_WIDTH + 10e-12:.3g} 0)")
     lines = [
@@ -205,7 +212,9 @@ def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac
         *([] if fit else ["", "* ---- oscillator start ----", kick]),
         "",
         *([] if fit else [HBT_NODESET]),
-        f".ic v(xip.cp_out)={vtune:.5f} v(vtune)={vtune:.5f} v(xip.x_lf.c1_top)={vtune:.5f}",
+        # C1's plate starts where its leak holds it in lock, a few mV from vtune when hot, so that the
+        # run holds the phase step alone and no step of the plate's voltage with it
+        f".ic v(xip.cp_out)={vtune:.5f} v(vtune)={vtune:.5f} v(xip.x_lf.c1_top)={plate:.5f}",
         "* KLU gives the same edges as Sparse here in three quarters of the time; no .noise is run",
         SOLVERS[0],
         f".tran {MAX_STEP[divider]:.3g} {tstop:.6g}",
@@ -414,14 +423,15 @@ def applied_ratios(data, divider, vdd):
     return 16 + count.code_at(data["time"], bits, instants, vdd / 2, margin=0.2 * vdd)
 
 
-def pump_charges(data, reference, settled, ratio):
+def pump_charges(data, reference, settled, ratio, params):
     """Net charge into the filter in a window of one period about each detector event.
 
     The varactors put a ripple of tens of millivolts at twice the oscillator frequency on vtune and cp_out, so
     each voltage is averaged over three oscillator periods at the window's ends.
     """
-    nodes = [f"v({'' if node == 'vtune' else 'xip.'}{node})" for node in FILTER_CAPS]
-    return phase.net_charge(data["time"], [data[node] for node in nodes], list(FILTER_CAPS.values()),
+    nodes = [f"v({'' if node == 'vtune' else 'xip.'}{node})" for node in FILTER_NODES]
+    caps = [params[name] for name in FILTER_NODES.values()]
+    return phase.net_charge(data["time"], [data[node] for node in nodes], caps,
                             np.asarray(reference) + settled, T_REF, smoothing=3 * T_REF / ratio)
 
 
@@ -455,7 +465,7 @@ def lock_figures(data, release, vdd, latency, ratio):
     }, cleaned
 
 
-def count_and_sign(data, release, vdd, latency, settled, ratio):
+def count_and_sign(data, release, vdd, latency, settled, ratio, params):
     """Divider counts against the p applied, and cycles whose pump charge has the wrong sign."""
     paired, errors, divider = cycle_errors(data, release, vdd)
     ratios = applied_ratios(data, divider, vdd)
@@ -463,7 +473,7 @@ def count_and_sign(data, release, vdd, latency, settled, ratio):
     expected = ratios[:len(ratios) - latency]
     measured = counts[latency:latency + len(expected)]
     usable = min(len(measured), len(expected))
-    charges = pump_charges(data, paired, settled, ratio)
+    charges = pump_charges(data, paired, settled, ratio, params)
     keep = np.isfinite(charges)
     # The cycles are judged about this run's own zero-charge error. The settling run's offset, with the
     # fitted divider, lay 67 ps below it at fast and put a cycle 60 ps late on the wrong side.
@@ -641,7 +651,7 @@ def two_run(folder, env, params, start, fit, n_int=N_INT, frac=FRAC):
 
     # count and sign about the settling run's offset
     signs = count_and_sign(raw.read(short["path"].parent / "loop.raw"), short["release"], env["vdd"], LATENCY["cell"],
-                           lock["settled_raw_ps"] * 1e-12, ratio)
+                           lock["settled_raw_ps"] * 1e-12, ratio, params)
 
     return (figures | {"settle_run_us": length * 1e6} | lock | {"settle_time_reversals": settled["reversals"]}
             | compared | signs | {"cosim_time_reversals": short["reversals"]}
@@ -665,7 +675,7 @@ def whole(folder, env, params, start, fit, n_int=N_INT, frac=FRAC):
     np.save(folder / "phase_error.npy", cleaned)
     np.save(folder / "model_error.npy", response)
     compared = comparison(transistor, response[:len(cleaned)])
-    short = count_and_sign(data, release, env["vdd"], LATENCY["cell"], lock["settled_raw_ps"] * 1e-12, ratio)
+    short = count_and_sign(data, release, env["vdd"], LATENCY["cell"], lock["settled_raw_ps"] * 1e-12, ratio, params)
     (path.parent / "loop.raw").rename(folder / "settle.raw")
     return (lock | compared | short | {"cosim_time_reversals": reversals}
             | {"cpu_transistor_s": fit["seconds"] + seconds})

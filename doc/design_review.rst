@@ -448,18 +448,18 @@ crossings are in doc/notes/crossings.md sections 3 and 4, written by `make range
    * - R7-2
      - With gmin stepping the model at slow and cold gave a least crossover of 0.538 MHz (band 15, vtune 0.807 V,
        pump code 7) against at least 0.7.
-     - Not mended here. The oscillator's gain at the window's top is the cause (DR-22).
+     - Not mended (DR-22).
      - `make crossings`, listed in signoff/pending with its figure.
    * - R7-3
      - At ff, bcs, 1.14 V, 125 °C (with gmin stepping) the loop bench's overshoot differed by 23.4 % between the
        model (11.8 %) and the transistors (9.6 %) against at most 20 %, from an initial error of 416 ps.
-     - Not mended here (DR-23).
-     - `make crossings`, listed in signoff/pending with its figure.
+     - Mended (DR-23).
+     - Rows model_overshoot_hot and model_settling_hot in CI.
    * - R7-4
      - At ff, bcs, 1.26 V, 125 °C (as committed) the same difference was 34.7 % (model 10.9 %, transistors 8.1 %,
        333 ps initial error).
-     - Not mended here (DR-23).
-     - `make crossings`, listed in signoff/pending with its figure.
+     - Mended (DR-23).
+     - `make crossings`.
    * - R7-5
      - At ss, wcs, 1.14 V, -40 °C 8 of the pump bench's 10 mismatch samples stopped in the offset sweep's operating
        point ("trouble with node en").
@@ -490,6 +490,26 @@ crossings are in doc/notes/crossings.md sections 3 and 4, written by `make range
        oscillator. The runner refuses a noise deck that does not hold Sparse or that names KLU.
      - tests/test_ladder.py (a deck that starts on a later rung, a deck that fails every rung and so fails its
        bench, no noise deck on KLU); `make range-starts`; `make crossings` at slow and cold.
+   * - DR-22
+     - The least crossover at ss, wcs, 1.14 V, -40 °C was 0.538 MHz (band 15 at the window's top, 9 MHz/V) against
+       at least 0.7.
+     - Not mended. Three attempts on the oscillator's tail are recorded in doc/notes/vco_amplitude.md: a longer tail
+       mirror, an amplitude loop on the tank, and a tail raised by half. The last brought the cold swing to tt's and
+       the least crossover only to 0.552 MHz, because the swing is the minor cause. The inversion NMOS varactor's C-V
+       step lies 124 mV lower in vtune at cold than at tt (vdd, temperature and the ss models), so at the window's
+       top it sits at its floor. A bias of the varactors' gates that follows that step is the remedy, not built.
+     - Rows bandwidth_low_cold, bandwidth_high_cold and phase_margin_cold (model bench at ss, wcs, 1.14 V, -40 °C in
+       CI), the first listed in signoff/pending with its figure; `make crossings`.
+   * - DR-23
+     - The model's overshoot lay 2.2 to 3.2 points above the transistors' at ff, bcs and 125 °C (23.4 and 34.7 %
+       apart against at most 20).
+     - The cause was the bench's start, not the pump. The lf cell's force path leaks about 0.4 µA into C1's top
+       plate at 125 °C, so in lock the plate sits 4.7 mV above vtune, while the settling deck started it at vtune
+       and so stepped the plate as well as the phase. The model stage measures the plate's leak at each corner, the
+       model carries it, and the loop bench starts the plate where the leak holds it (doc/notes/model.md section
+       8.1). The agreement is 0.01 % at 1.14 V and 2.8 % at 1.26 V.
+     - Rows model_overshoot_hot and model_settling_hot (loop bench at ff, bcs, 1.14 V, 125 °C in CI);
+       `make crossings` at ff, bcs, 1.26 V, 125 °C; tests/test_model.py and tests/test_blocks.py (the plate's leak).
    * - DR-24
      - The model drew the pulsed gain linearly between codes 0 and 7, while the bank steps geometrically, so codes 1
        to 6 read 1.9 to 4.1 % high against about 6 % of margin on bandwidth_low at slow. A changed code width would

@@ -49,6 +49,8 @@ PARAMETERS = {
 OPTIONAL = {
     "force_divider_ohm": 150.0,
     "force_switch_ohm": 150.0,
+    "plate_leak_a": 0.0,
+    "plate_leak_s": 0.0,
     "source": "",
 }
 
@@ -110,6 +112,9 @@ def check_params(params):
     for name in ("force_divider_ohm", "force_switch_ohm"):
         if name in params:
             checked[name] = _number(name, params[name], 1.0, 1e5)
+    for name in ("plate_leak_a", "plate_leak_s"):
+        if name in params:
+            checked[name] = _number(name, params[name], -1e-4, 1e-4)
     if "source" in params:
         if not isinstance(params["source"], str):
             raise ModelError("parameter source must be a string")
@@ -282,12 +287,13 @@ def curves_of(params):
 def filter_impedance(params, frequency, leak=0.0):
     """Transimpedance from pump current at cp_out to vtune, in ohms.
 
-    Z = Zcp / (1 + s R3 C3), with Zcp = 1/(s C2) || 1/G || (R1 + 1/(s C1)) || (R3 + 1/(s C3)),
-    where G is the pump's leak at cp_out (zero for an ideal pump).
+    Z = Zcp / (1 + s R3 C3), with Zcp = 1/(s C2) || 1/G || (R1 + 1/(s C1 + Gp)) || (R3 + 1/(s C3)),
+    where G is the pump's leak at cp_out (zero for an ideal pump) and Gp the leak of C1's top plate.
     """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     r1, c1, c2, r3, c3 = (params[name] for name in ("r1", "c1", "c2", "r3", "c3"))
-    admittance = s * c2 + leak + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
+    plate = params.get("plate_leak_s", 0.0)
+    admittance = s * c2 + leak + 1 / (r1 + 1 / (s * c1 + plate)) + 1 / (r3 + 1 / (s * c3))
     return 1 / admittance / (1 + s * r3 * c3)
 
 
@@ -389,6 +395,7 @@ class Filter:
     vdd / 2 through force_divider_ohm and joined to cp_out through
     force_switch_ohm. A leak G at cp_out (the pump's steered nodes) adds G to
     cp_out's own conductance, and the caller's current carries its source.
+    The plate's own leak, plate_leak_a - plate_leak_s v, is always there.
     """
 
     def __init__(self, params):
@@ -401,13 +408,15 @@ class Filter:
         self.g3 = 1 / params["r3"]
         self.g_switch = 1 / params["force_switch_ohm"]
         self.g_divider = 1 / params["force_divider_ohm"]
+        self.plate_a = params.get("plate_leak_a", 0.0)
+        self.plate_s = params.get("plate_leak_s", 0.0)
 
     def _modes(self, force, leak):
         key = (force, leak)
         if key not in self.modes:
             g1 = self.g1 + (self.g_switch if force else 0.0)
             g = np.array([[g1 + self.g3 + leak, -g1, -self.g3],
-                          [-g1, g1, 0.0],
+                          [-g1, g1 + self.plate_s, 0.0],
                           [-self.g3, 0.0, self.g3]])
             if force:
                 g[1, 1] += self.g_divider
@@ -435,7 +444,7 @@ class Filter:
         lam, into, inputs, out = self._terms(force, leak)
         s0, s1, s2 = float(state[0]), float(state[1]), float(state[2])
         u0 = float(current)
-        u1 = self.g_divider * self.vdd / 2 if force else 0.0
+        u1 = self.plate_a + (self.g_divider * self.vdd / 2 if force else 0.0)
         w = []
         for k in range(3):
             z = lam[k] * h
@@ -529,8 +538,8 @@ class Plant:
         return self.curves[self.band](self.vtune) if self._oscillator_on(self.time) else 0.0
 
     def preset(self, vtune):
-        """Every filter node at vtune, as after a long settling there."""
-        self.state = np.full(3, float(vtune))
+        """Every filter node at vtune and C1's plate where its leak holds it, as after a long settling there."""
+        self.state = np.array([float(vtune), plate_voltage(self.params, vtune), float(vtune)])
 
     # ---- controls and event times ----
     def _bias_at(self):
@@ -733,13 +742,26 @@ def settled_vtune(params, band, ratio):
     return curves_of(params)[band].vtune_for(ratio / params["t_ref"])
 
 
+def plate_voltage(params, vtune):
+    """C1's top plate in lock, where its leak flows out through R1 to cp_out at vtune."""
+    r1 = params["r1"]
+    return (vtune + r1 * params.get("plate_leak_a", 0.0)) / (1 + r1 * params.get("plate_leak_s", 0.0))
+
+
+def plate_current(params, vtune):
+    """The plate's leak in lock."""
+    return params.get("plate_leak_a", 0.0) - params.get("plate_leak_s", 0.0) * plate_voltage(params, vtune)
+
+
 def lock_offset(params, icp_code, vtune, bleed=True):
     """Divider lag behind the reference at which the pump's net charge per period is zero.
 
-    Ip lag = bleed_fraction Icp T - (I0 - G vtune) T, since cp_out sits at vtune in lock.
+    Ip lag = bleed_fraction Icp T - (I0 - G vtune + Ip0) T, since cp_out sits at vtune in lock and the
+    plate's leak Ip0 reaches cp_out through R1.
     """
     t_ref = params["t_ref"]
-    rest = (params["pump_offset_a"][icp_code] - params["pump_leak_s"][icp_code] * vtune) * t_ref
+    rest = (params["pump_offset_a"][icp_code] - params["pump_leak_s"][icp_code] * vtune
+            + plate_current(params, vtune)) * t_ref
     charge = (params["bleed_fraction"] * params["icp_a"][icp_code] * t_ref if bleed else 0.0) - rest
     return charge / params["icp_pulse_a"][icp_code]
 

@@ -145,3 +145,31 @@ def test_pulse_decks_split_the_cases_by_code():
         assert not any(f"xcp_{tag} " in text for tag in tags - mine)
         found |= mine
     assert found == tags
+
+
+# ---- leak of C1's top plate ----
+
+def test_plate_leak_reads_offset_and_slope():
+    # 0.9 uA - 0.7 uS v at 0.45 and 0.75 V
+    table = np.array([[0.45, 0.9e-6 - 0.7e-6 * 0.45], [0.75, 0.9e-6 - 0.7e-6 * 0.75]])
+    offset, slope = blocks.plate_leak(table)
+    assert offset == pytest.approx(0.9e-6, rel=1e-9)
+    assert slope == pytest.approx(0.7e-6, rel=1e-9)
+    # a current that rises with v is a negative slope, not its mirror
+    rising = np.array([[0.45, 0.2e-6], [0.75, 0.5e-6]])
+    assert blocks.plate_leak(rising)[1] == pytest.approx(-1e-6, rel=1e-9)
+
+
+def test_plate_leak_table_of_the_wrong_shape_or_size_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_leak(np.array([[0.45, 1e-7]]))
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_leak(np.array([[0.3, 1e-7], [0.9, 2e-7]]))
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_leak(np.array([[0.45, 1e-7], [0.75, 1e-3]]))
+    garbled = tmp_path / "filter_leak.txt"
+    garbled.write_text(" v-sweep i(vplate_d)\n 4.5e-01 nan?\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.plate_leak(blocks.read_table(garbled, 2))
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(tmp_path / "missing.txt", 2)

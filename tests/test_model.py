@@ -847,3 +847,43 @@ def test_generator_rewrites_one_line(tmp_path):
     assert copy.read_text() == once
     assert once.count("benches/icp_table.py") == 1
     assert len(once.splitlines()) == len(PACKAGE.read_text().splitlines())
+
+
+# ---- leak of C1's top plate ----
+
+def test_plate_settles_where_its_leak_meets_r1():
+    params = dict(design(), plate_leak_a=0.9e-6, plate_leak_s=0.7e-6)
+    plate = model.plate_voltage(params, 0.7)
+    # 0.9 uA less 0.7 uS at the plate, out through R1 to cp_out at 0.7 V
+    assert (plate - 0.7) / params["r1"] == pytest.approx(0.9e-6 - 0.7e-6 * plate, rel=1e-9)
+    assert plate > 0.7
+    # the pump takes the leak away at cp_out, so every node stays put
+    start = np.array([0.7, plate, 0.7])
+    state = model.Filter(params).step(start, 20e-6, -model.plate_current(params, 0.7), False)
+    assert np.allclose(state, start, atol=1e-6)
+    drifted = model.Filter(params).step(start, 20e-6, 0.0, False)
+    assert drifted[1] > plate + 0.01
+
+
+def test_plate_leak_of_either_sign_moves_the_lock_offset():
+    params = pulsed(straight())
+    vtune = 0.6
+    base = model.lock_offset(params, 3, vtune)
+    into = model.lock_offset(dict(params, plate_leak_a=1e-6), 3, vtune)
+    out = model.lock_offset(dict(params, plate_leak_a=-1e-6), 3, vtune)
+    shift = 1e-6 * T_REF / params["icp_pulse_a"][3]
+    assert into == pytest.approx(base - shift, rel=1e-6)
+    assert out == pytest.approx(base + shift, rel=1e-6)
+
+
+def test_plate_leak_starts_the_step_response_in_lock():
+    params = dict(pulsed(straight(), gain=1.0, leak=30e-6), plate_leak_a=1e-6, plate_leak_s=0.5e-6)
+    _, still = model.step_response(params, 7, 3, 24.0, 0.0, 1e-6)
+    assert np.max(np.abs(still)) < 3e-12
+
+
+def test_plate_leak_out_of_range_is_refused():
+    with pytest.raises(model.ModelError):
+        model.check_params(dict(design(), plate_leak_a=1e-3))
+    with pytest.raises(model.ModelError):
+        model.check_params(dict(design(), plate_leak_s="0.5u"))

@@ -195,6 +195,23 @@ processor seconds were 2025 after against 2600 before, but the before run had th
 are not compared; in the after run the settling run began 8 s after the first fit, and the loop stage took 1000 s of
 wall time.
 
+### 2.10 Window comparator out of the settling run, taken
+
+The window comparator only watches vtune once the loop is locked, and it holds about a quarter of the settling
+run's devices. The settling run now leaves it out with the oscillator side (SETTLING_DROP in benches/loop.py). The
+same settling deck was run with and without it, side by side on one machine, from the run of the loop bench at ff,
+bcs, 1.26 V and 125 °C (schematic) before the plate's start was changed (doc/notes/model.md section 8.1).
+
+| Settling deck      | Processor s | initial_error_ps | Settled lag (ps) | Overshoot (%) | lock_error_ps |
+|--------------------|-------------|------------------|------------------|---------------|---------------|
+| With vcomp         | 707         | 262.3            | 1337.3           | 8.05          | 1.93          |
+| Without vcomp      | 533         | 269.3            | 1334.3           | 7.94          | 1.58          |
+
+The comparator's clocked kickback on vtune moves the settled lag by 3 ps and the step by 7 ps. The model holds no
+comparator either, so the run without it is the closer match. A third run without the comparator and with a
+100 ps maximum step, started 7 minutes later under another load, took 457 s and read 8.00 %. Section 2.4 measured
+1 % for that step, so the two readings disagree and the step was kept at 50 ps.
+
 ## 3 Before and after at tt
 
 The before run is `signoff sim signoff/nermash.toml loop --corner tt --samples 0` on an export of commit a58ef71,

@@ -62,7 +62,7 @@ not met.
 | Item | Points | Cause | Status |
 |------|--------|-------|--------|
 | Tank swing within ±25 % of tt | slow, fast, cold | The tail current is vdd / 4 over rppd, and the coil is not rppd, so the swing follows the rppd corner (±10 %) and vdd (±5 %). The tail mirror loses a further 15 % at cold, where the emitters sit at 0.3 V and the 0.26 µm tail runs with little drain voltage. At slow the swing falls 31 % on 14 % less current, so losses in the tank at 125 °C take the rest, and which device loses most was not isolated. | Listed. An amplitude loop on the tank is the remedy and is not built. |
-| Gain inside the window at cold | cold | The small swing no longer smooths the varactors' C-V curve, so the gain of band 15 falls from 76 MHz/V between 0.6 and 0.75 V to 9 MHz/V between 0.85 and 0.9 V, and band 0's from 104 to 33 MHz/V. Before the bias change band 0 fell to 14 MHz/V. | Listed with the tank swing. The model's search uses the measured curves. |
+| Gain inside the window at cold | cold | The small swing no longer smooths the varactors' C-V curve, so the gain of band 15 falls from 76 MHz/V between 0.6 and 0.75 V to 9 MHz/V between 0.85 and 0.9 V, and band 0's from 104 to 33 MHz/V. Before the bias change band 0 fell to 14 MHz/V. | Listed. A tail raised until the cold swing equals tt's lifts band 15 to 22.8 MHz/V only, because the NMOS varactor's C-V step lies 124 mV lower at cold (vco_amplitude.md section 4). |
 | Lowest frequency at hot | hot | 2.8842 GHz is 1.4 % below 2.925 GHz, under the 1.5 % that a drawn tank needs, because hot keeps the fast passives at a lower supply. | Listed. The signed-off fast corner holds 1.60 %. |
 | ib_vcomp at cold | cold | The beta multiplier gives 32.3 µA, which the comparator, outbuf and the corrector take. The comparator's thresholds at cold are within 5 mV of slow's, and its offset within 1 mV. | Listed for outbuf and the corrector, whose benches are not part of this run. |
 

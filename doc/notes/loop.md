@@ -151,6 +151,12 @@ of the bench met).
 | Count errors and wrong sign, ten cycles   | 0, 0 of 9     |
 | Processor seconds: starts, transistors, settling | 139, 498, 657 |
 
+At ff, bcs and 125 °C the lf cell's force path leaks about 0.4 µA into C1's top plate, which in lock holds the plate
+4.7 mV above vtune. Every deck now starts the plate there (model.plate_voltage on the model stage's plate_leak_a and
+plate_leak_s), so that the settling run steps the phase alone (doc/notes/model.md section 8.1). The settling run
+also leaves out the window comparator (doc/notes/ci_time_loop.md section 2.10), and the ten cycles' charges are
+weighed with the corner's measured capacitances.
+
 ## 12 Sign of the pump's charge in the ten cycles
 
 At fast the ten-cycle run counted one cycle of the wrong sign: a cycle 60 ps late against the settling run's offset

@@ -32,6 +32,7 @@ The parameters are one JSON dict. Each is measured by benches/blocks.py at the c
 | osc_start_s                           | Tank reaching half its swing after a kick of its kT/C charge, bias already up, next stages as capacitance |
 | icp_pulse_a, pump_leak_s, pump_offset_a | Charge per period into cp_out held at 0.45 and 0.75 V, divider 0.8 and 1.6 ns behind the reference, detector and pump with the bleed on, codes 0 and 7, linear in code between them |
 | force_divider_ohm, force_switch_ohm   | Admittance at cp_out while force is high, split by the voltage of C1's top plate |
+| plate_leak_a, plate_leak_s            | Current into C1's top plate from the lf cell's own devices, every node held at 0.45 and 0.75 V |
 | sampling_delay_s                      | Computed from t_ref, bleed_fraction and reset_delay_s                            |
 
 The model bench prints the block figures, the extremes of bandwidth and margin with the band, vtune and ratio that
@@ -193,13 +194,45 @@ The pulsed gain alone lowers the loop gain and raises the overshoot (16.57 % at 
 brings the model to the transistors.
 
 The model now carries the measured pulse gain, leak and offset, and the Plant starts the locked run at the lag where
-the net charge is zero, Ip lag = bleed_fraction Icp T - (I0 - G vtune) T. The leak fitted in the loop (row 3) is
-larger than the bench's, which holds cp_out with a stiff source while in the loop it rises by about 80 mV during each
-pulse. The loop bench at fast with this change (commit 8c7b202, schematic) gave an overshoot of 12.50 % on
+the net charge is zero, Ip lag = bleed_fraction Icp T - (I0 - G vtune) T. Row 3 weighed the filter's voltages with
+the design's capacitances rather than the corner's, which moved its fit (section 8.1). The loop bench at fast with this change (commit 8c7b202, schematic) gave an overshoot of 12.50 % on
 transistors and 12.24 % in the model, so overshoot_error_pct is 2.07 and settle_error_pct 0.39. Its other figures
 are given in doc/notes/loop.md section 11. The tt and slow corners were not rerun on transistors.
 
 The pump bench in pulsed operation adds about 110 processor seconds to the model stage at fast.
+
+### 8.1 Leak of C1's top plate when hot
+
+At ff, bcs and 125 °C the model's overshoot lay 2.2 to 3.2 points above the transistors' (40.5 % apart at 1.26 V,
+loop bench at fast with temp 125, schematic, run build/x20/fast_hot of this change before the fix). Scratch scripts
+on that run's settling waveform compared each link of the loop with the model.
+
+| Link                                   | Transistors                                | Model               |
+|----------------------------------------|--------------------------------------------|---------------------|
+| Charge a period against lag and v(cp_out), the corner's capacitances | 210.9 µA, 37.1 µS, residual 1.7 fC | 218.5 µA, 26.7 µS |
+| The same with the previous period's lag as well | 207.5 µA, -8.0 µA of memory, 26.3 µS, residual 0.9 fC | no memory |
+| C1 from the current in R1 and the plate's voltage, with a constant term | 56.8 pF and 0.4 µA into the plate | 55.9 pF, no leak |
+| Oscillator cycles per divider period against the fitted line | integer within 0.001 | the same line |
+| C1's plate at the step, against its own settled value | -5.1 mV | -0.5 mV |
+
+Neither the fitted pump (overshoot 9.9 % in the model) nor a memory of the previous lag (11.2 %) closed the gap. The
+plate did. The force path of the lf cell leaks about 0.4 µA into C1's top plate at 125 °C (ff), which in lock
+flows out through R1, so the plate settles I R1 = 4.7 mV above vtune. The settling deck started every filter node at
+vtune, so the transistors stepped the plate's voltage as well as the phase. The model with the plate moved by
+-4.7 mV at the step gives 7.92 % against the transistors' 7.94 %.
+
+The model stage now measures the plate's leak at each corner, with every node of the lf cell held at 0.45 and at
+0.75 V (plate_leak_a - plate_leak_s v), and the model carries it in the filter, in its lock offset and in the
+preset of the plate. The loop bench starts the plate where the leak holds it in lock. Its figures after the change
+are listed below (loop bench, schematic, runs build/x20/fast_hot of the change's code with the committed cells).
+
+| Point                   | Plate leak at vdd / 2 (µA) | Overshoot, transistors and model (%) | overshoot_error_pct | settle_error_pct |
+|-------------------------|----------------------------|--------------------------------------|---------------------|------------------|
+| ff, bcs, 1.26 V, 125 °C | 0.49                       | 10.84, 11.14                         | 2.76                | 1.60             |
+| ff, bcs, 1.14 V, 125 °C | 0.47                       | 11.93, 11.93                         | 0.01                | 3.60             |
+
+The leak changes nothing in the product beyond a static offset. The pump supplies the 0.4 µA, which moves the
+divider's lag by 15 ps against the bleed's 1 ns.
 
 ## 9 Crossover against the 0.8 to 1.2 MHz aimed at
 
