@@ -114,8 +114,11 @@ range-starts: all
 	python3 benches/range_starts.py $(RANGE_STARTS) doc/notes/crossings.md
 
 # The loop bench's simulators take free cores first, so the model benches run before the loop benches, each
-# within its own time-out; each point's benches are side by side.
+# within its own time-out; each point's benches are side by side. A loop run at fast with 125 C also runs the
+# rows of fast, 1.14 V and 125 C, so that run serves both hot points and is made once.
 CROSSING_POINTS := slow_cold fast_hot_low fast_hot
+POINTS_model    := $(CROSSING_POINTS)
+POINTS_loop     := slow_cold fast_hot
 AT_slow_cold    := --corner slow --at temp=-40
 AT_fast_hot_low := --corner fast --at vdd=1.14 --at temp=125
 AT_fast_hot     := --corner fast --at temp=125
@@ -123,13 +126,15 @@ AT_fast_hot     := --corner fast --at temp=125
 crossings-model crossings-loop: crossings-%: all
 	@mkdir -p $(CROSSINGS)
 	echo "$(COMMIT)" > $(CROSSINGS)/$*.commit
-	-$(foreach point,$(CROSSING_POINTS),signoff sim $(CONFIG) $* $(AT_$(point)) --out $(CROSSINGS)/$(point)/$* \
+	-$(foreach point,$(POINTS_$*),signoff sim $(CONFIG) $* $(AT_$(point)) --out $(CROSSINGS)/$(point)/$* \
 	    > $(CROSSINGS)/$(point).$*.log 2>&1 &) wait
-	for point in $(CROSSING_POINTS); do cp $(CROSSINGS)/$*.commit $(CROSSINGS)/$$point/$*/commit.txt; done
+	for point in $(POINTS_$*); do cp $(CROSSINGS)/$*.commit $(CROSSINGS)/$$point/$*/commit.txt; done
+	if [ $* = loop ]; then mkdir -p $(CROSSINGS)/fast_hot_low && ln -sfn ../fast_hot/loop $(CROSSINGS)/fast_hot_low/loop; fi
 
 crossings: crossings-model crossings-loop
-	python3 benches/crossings.py doc/notes/crossings.md "slow and cold=$(CROSSINGS)/slow_cold" \
-	    "fast and hot, 1.14 V=$(CROSSINGS)/fast_hot_low" "fast and hot, 1.26 V=$(CROSSINGS)/fast_hot"
+	python3 benches/crossings.py doc/notes/crossings.md "slow and cold=$(CROSSINGS)/slow_cold@slow_temp_-40.0" \
+	    "fast and hot, 1.14 V=$(CROSSINGS)/fast_hot_low@fast_temp_125.0_vdd_1.14" \
+	    "fast and hot, 1.26 V=$(CROSSINGS)/fast_hot@fast_temp_125.0"
 
 # ---- the locked loop at tt, with its plot ----
 # Rows still open make signoff sim exit 1, so its status is not used. The plot needs the settling run's

@@ -56,11 +56,17 @@ def limits(paths=LIMITS):
     return rows
 
 
-def figures(folder, bench):
-    """{name: value} that one bench printed in the single run under folder."""
+def figures(folder, bench, run=None):
+    """{name: value} that one bench printed in the single run under folder, or in its run named run.
+
+    A signoff sim at one point also runs the rows whose own point lies at that corner, so a folder can hold more.
+    """
     runs = sorted((Path(folder) / bench / "spec" / bench).glob("*/command.log"))
+    if run is not None:
+        runs = [path for path in runs if path.parent.name == run]
     if len(runs) != 1:
-        raise CrossingsError(f"{folder} holds {len(runs)} runs of the {bench} bench, expected one")
+        named = f" named {run}" if run else ""
+        raise CrossingsError(f"{folder} holds {len(runs)} runs{named} of the {bench} bench, expected one")
     text = runs[0].read_text(errors="replace")
     if not re.search(r"(?m)^cpu_s = ", text):
         return None, runs[0].parent
@@ -84,8 +90,9 @@ def cell(value, limit):
 def table(points, rows):
     """Markdown rows: a figure a line, a point a column, and the run folder of each point."""
     found = {}
-    for point, folder in points.items():
-        found[point] = {bench: figures(folder, bench) for bench in ("model", "loop")}
+    for point, place in points.items():
+        folder, run = place if isinstance(place, tuple) else (place, None)
+        found[point] = {bench: figures(folder, bench, run) for bench in ("model", "loop")}
     lines = ["| Figure | Row and limit | " + " | ".join(points) + " |",
              "|---|---|" + "---|" * len(points)]
     misses = []
@@ -115,17 +122,19 @@ def table(points, rows):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("note")
-    parser.add_argument("points", nargs="+", help="POINT=FOLDER, the --out folder of each point's run")
+    parser.add_argument("points", nargs="+",
+                        help="POINT=FOLDER@RUN, the --out folder of each point's runs and the run folder's name")
     args = parser.parse_args()
     points = {}
     for item in args.points:
-        point, _, folder = item.partition("=")
-        if not folder:
-            raise CrossingsError(f"{item!r} is not POINT=FOLDER")
-        points[point] = folder
+        point, _, place = item.partition("=")
+        folder, _, run = place.partition("@")
+        if not (folder and run):
+            raise CrossingsError(f"{item!r} is not POINT=FOLDER@RUN")
+        points[point] = (folder, run)
     lines, runs, misses = table(points, limits())
     commits = {f"{bench} bench on {range_starts.commit(Path(folder) / bench)}"
-               for folder in points.values() for bench in ("model", "loop")}
+               for folder, _ in points.values() for bench in ("model", "loop")}
     text = [f"Runs: {'; '.join(sorted(commits))}. Run folders: " + "; ".join(runs) + ".", "", *lines, "",
             "Misses: " + ("; ".join(misses) if misses else "none") + "."]
     Path(args.note).write_text(range_starts.insert(args.note, text, BEGIN, END))

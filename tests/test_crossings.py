@@ -54,3 +54,18 @@ def test_a_stopped_bench_is_a_miss_and_a_missing_run_fails(tmp_path):
     make_point(tmp_path / "c", model={k: v for k, v in MODEL.items() if k != "jitter_ps"})
     with pytest.raises(crossings.CrossingsError, match="jitter_ps"):
         crossings.table({"c": tmp_path / "c"}, crossings.limits())
+
+
+def test_the_named_run_is_read_where_a_folder_holds_two(tmp_path):
+    folder = make_point(tmp_path / "a")
+    other = folder / "loop" / "spec" / "loop" / "fast_temp_125.0"
+    other.mkdir(parents=True)
+    (other / "command.log").write_text("overshoot_error_pct = 2.5\ncpu_s = 1.0\n")
+    with pytest.raises(crossings.CrossingsError, match="2 runs"):
+        crossings.figures(folder, "loop")
+    values, path = crossings.figures(folder, "loop", "fast_temp_125.0")
+    assert values["overshoot_error_pct"] == 2.5 and path == other
+    values, _ = crossings.figures(folder, "loop", "slow_temp_-40.0")
+    assert values["overshoot_error_pct"] == 23.4
+    with pytest.raises(crossings.CrossingsError, match="named fast_temp_125.0_vdd_1.14"):
+        crossings.figures(folder, "loop", "fast_temp_125.0_vdd_1.14")

@@ -80,9 +80,11 @@ signoff/pending (pump_sweep_bound).
 ## 4 The loop at the crossings
 
 `make crossings` runs the model and loop benches at the slow and cold crossing, at fast and hot with the supply
-at 1.14 V, and at the fast corner with 125 °C. The three model benches run side by side first and then the three
-loop benches (`make crossings-model`, `make crossings-loop`), because the loop bench's simulators take free cores
-first and would hold the model benches past their 20-minute time-out. The model's rows come from the phase-domain model with the
+at 1.14 V, and at the fast corner with 125 °C. The three model benches run side by side first and then the loop
+benches (`make crossings-model`, `make crossings-loop`), because the loop bench's simulators take free cores
+first and would hold the model benches past their 20-minute time-out. The loop bench at the fast corner with
+125 °C also runs the rows of CI at fast, 1.14 V and 125 °C, so that one command gives the loop's figures at both hot
+points. The model's rows come from the phase-domain model with the
 block figures that its own run measured on the schematic, and the loop's from the transistors with the
 extracted div23_first. The target is run again after any change to the oscillator, the pump or its reference,
 and before the datasheet takes its figures. The table below is written by that target, and each miss stands in
