@@ -164,10 +164,10 @@ is not met or not built is in `signoff/pending`.
 | Item | Seen in |
 |------|---------|
 | CI took 32.9 minutes of wall time and 217.0 processor minutes on 8 cores (run M of commit aa40676), against the 45 minutes and 150 processor minutes aimed at; the processor time is still over its aim. Run L of commit 7f70805 took 34.3 and 232.2 minutes on the same machine the day before. The loop bench and the dcc bench's 14 runs take most of it. Every simulator of the benches holds one of the machine's cores, so a machine of 2 cores runs two at a time. | CI run M; doc/notes/ci_time.md section 9, signoff/pending (ci_time) |
-| The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. An amplitude loop on the tank is not built. | doc/notes/crossings_osc.md, signoff/pending (tank_swing_aim) |
-| At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V. | doc/notes/crossings_osc.md |
+| The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. Three attempts on the tail are recorded, the best an amplitude loop at -29 to +28 %, which was not kept. | doc/notes/vco_amplitude.md, signoff/pending (tank_swing_aim) |
+| At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V, so the least crossover there is 0.536 MHz against at least 0.7. The inversion NMOS varactor's C-V step lies 124 mV lower in vtune than at tt, and a swing as large as tt's lifts the crossover to 0.552 MHz only. | doc/notes/vco_amplitude.md section 4, signoff/pending (bandwidth_low_cold) |
 | The crossover spans 0.742 to 1.247 MHz over every band at tt, slow and fast, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, because Kvco and the pump current times R1 move together over the corners and the table follows the output frequency only. | doc/notes/model.md sections 3 and 9, signoff/pending (bandwidth_aim) |
-| The pump's leak fitted in the loop (38 µS at fast) is larger than the pulsed bench's (22 µS). | doc/notes/model.md |
+| The pump's charge in the loop depends on the previous period's lag by -8 µA (4 % of the pulse gain) at ff, 1.26 V, 125 °C, which the model does not carry. Its overshoot there agrees within 2.8 %. | doc/notes/model.md section 8.1 |
 | The detector's reset delay is 128 ps at fast, below the planned 150 ps. | doc/notes/pfd.md |
 | The divider chain with the extracted div23_first is counted at slow at 3.075 GHz and at the oscillator's top of 3.12 GHz only. Its margin above that, and the divider at the crossings since its repair, were not run. | doc/notes/mmd.md section 7, doc/notes/crossings_divider.md |
 | At the crossings (`make crossings`) the least crossover falls to 0.536 MHz at ss, 1.14 V, -40 °C, and the model's overshoot differs from the transistors' by 27.1 % at ff, 1.14 V, 125 °C and 38.4 % at ff, 1.26 V, 125 °C. The loop at ss, 1.14 V, -40 °C meets its rows there. | doc/notes/crossings.md section 4, signoff/pending |
