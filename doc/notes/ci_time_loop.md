@@ -200,7 +200,7 @@ wall time.
 The window comparator only watches vtune once the loop is locked, and it holds about a quarter of the settling
 run's devices. The settling run now leaves it out with the oscillator side (SETTLING_DROP in benches/loop.py). The
 same settling deck was run with and without it, side by side on one machine, from the run of the loop bench at ff,
-bcs, 1.26 V and 125 °C (schematic) before the plate's start was changed (doc/notes/model.md section 8.1).
+bcs, 1.26 V and 125 °C (schematic) of doc/notes/model.md section 8.1 before the plate's start was changed.
 
 | Settling deck      | Processor s | initial_error_ps | Settled lag (ps) | Overshoot (%) | lock_error_ps |
 |--------------------|-------------|------------------|------------------|---------------|---------------|

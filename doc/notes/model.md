@@ -204,7 +204,8 @@ The pump bench in pulsed operation adds about 110 processor seconds to the model
 ### 8.1 Leak of C1's top plate when hot
 
 At ff, bcs and 125 °C the model's overshoot lay 2.2 to 3.2 points above the transistors' (40.5 % apart at 1.26 V,
-loop bench at fast with temp 125, schematic, run build/x20/fast_hot of this change before the fix). Scratch scripts
+loop bench at fast with temp 125 on the schematic, a run outside CI on commit 270082a with the window comparator
+already out of the settling run). Scratch scripts
 on that run's settling waveform compared each link of the loop with the model.
 
 | Link                                   | Transistors                                | Model               |
@@ -224,7 +225,7 @@ vtune, so the transistors stepped the plate's voltage as well as the phase. The 
 The model stage now measures the plate's leak at each corner, with every node of the lf cell held at 0.45 and at
 0.75 V (plate_leak_a - plate_leak_s v), and the model carries it in the filter, in its lock offset and in the
 preset of the plate. The loop bench starts the plate where the leak holds it in lock. Its figures after the change
-are listed below (loop bench, schematic, runs build/x20/fast_hot of the change's code with the committed cells).
+are listed below (loop bench, schematic, `make crossings` on commit 7e620c9, doc/notes/crossings.md section 4).
 
 | Point                   | Plate leak at vdd / 2 (µA) | Overshoot, transistors and model (%) | overshoot_error_pct | settle_error_pct |
 |-------------------------|----------------------------|--------------------------------------|---------------------|------------------|
