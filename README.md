@@ -21,12 +21,13 @@ ref_clk ---> [APB registers, sequencer, band search, lock detector, icp table]  
 
 ## 2 Results
 
-The table below holds the figures of `.ci/run` in a fresh clone of commit aa40676 with an empty HOME and nothing
-else running on the machine (run M of doc/notes/ci_time.md). It ended SIGNOFF OPEN, with only the rows of the logic's
-flow failing, which are listed in `signoff/pending`, the three planted faults of the synthesizer caught, and SIGNOFF
-PASS for the drawn div23_first with its layout fault caught. The run took 1974 s of wall time (32.9 minutes) and
-13 019 processor seconds (217.0 minutes) on 8 cores. Run L of commit 7f70805 took 2059 s and 13 934 processor
-seconds (232.2 minutes) on the same machine the day before. The source column says where each figure comes from. "layout"
+The table below holds the figures of `.ci/run` in a fresh clone of commit 93e4f24 with an empty HOME and nothing
+else running on the machine (run O of doc/notes/ci_time.md). It ended SIGNOFF OPEN, with only the rows of the logic's
+flow and bandwidth_low_cold failing, which are listed in `signoff/pending`, the three planted faults of the
+synthesizer caught, and SIGNOFF PASS for the drawn div23_first with its layout fault caught. The run took 2387 s of
+wall time (39.8 minutes) and 14 631 processor seconds (243.9 minutes) on 8 cores. Run N of commit 270082a, before
+the rows at the crossings were added, took 2193 s and 14 629 processor seconds (243.8 minutes) on the same machine
+the same day. The source column says where each figure comes from. "layout"
 is the drawn div23_first alone, extracted. "extracted cell" is a bench whose netlist holds the extracted div23_first
 with every other cell from its schematic with estimated wire loads. "schematic" is a bench without div23_first, and
 "model" is the phase-domain model fed by block simulations that the same bench ran at that corner. The extracted
@@ -61,21 +62,27 @@ div23_first is Magic's capacitance-only netlist with its couplings under 0.1 fF 
 | model: least phase margin (°)                                             | model          | ≥ 55     | 63.2    | 63.1    | 62.9    |
 | model: jitter 10 kHz to 40 MHz, estimate (ps rms)                         | model          | ≤ 1.5    | 1.18    | 1.24    | 1.18    |
 | model: worst fractional spur, stretch row (dBc)                           | model          | ≤ -45    | -60.4   | -62.1   | -58.1   |
-| loop: lock error, quantization phase removed (ps)                         | extracted cell | ≤ 20     | 2.2     | 2.1     | 1.7     |
+| loop: lock error, quantization phase removed (ps)                         | extracted cell | ≤ 20     | 2.3     | 2.3     | 2.5     |
 | loop: divider count errors, ten cycles on transistors                     | extracted cell | 0        | 0       | 0       | 0       |
 | loop: cycles whose pump charge has the wrong sign                         | extracted cell | 0        | 0       | 0       | 0       |
 | loop: co-simulation time reversals, settling and ten-cycle runs           | extracted cell |          | 0, 0    | 0, 0    | 0, 0    |
 | loop: starts at 2.925 and 3.075 GHz that fail                             | extracted cell | 0        | 0       | 0       | 0       |
-| loop: start retries of the model stage and the transistor runs            | extracted cell |          | 3       | 3       | 1       |
-| loop: settling time, model against transistors (%)                        | both           | ≤ 20     | 0.4     | 4.9     | 1.5     |
-| loop: overshoot, model against transistors (%)                            | both           | ≤ 20     | 7.4     | 4.4     | 2.1     |
+| loop: start retries of the model stage and the transistor runs            | extracted cell |          | 3       | 1       | 1       |
+| loop: settling time, model against transistors (%)                        | both           | ≤ 20     | 0.6     | 1.6     | 1.5     |
+| loop: overshoot, model against transistors (%)                            | both           | ≤ 20     | 5.7     | 2.5     | 2.7     |
 | logic: failed cases of 22, unknown outputs, modulator mismatches          | model          | 0        | 0, 0, 0 |         |         |
+
+Two rows of the project hold the loop at the crossings of the ranges, each at one point of run O. At ss, wcs, 1.14 V
+and -40 °C the model bench gives a least crossover of 0.536 MHz against at least 0.7 (bandwidth_low_cold, listed in
+`signoff/pending`), a greatest of 1.008 MHz and a least phase margin of 62.6°. At ff, bcs, 1.14 V and 125 °C the loop
+bench's settling and overshoot agree with the model within 3.6 and 0.01 % (model_settling_hot, model_overshoot_hot).
+The other crossing figures are in doc/notes/crossings.md section 4.
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 2.1 to 4.0
 processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt`), which would be 88 to 166
-minutes for the settling run. The settling run keeps the bias, pump reference, detector, pump, filter and window
-comparator on transistors and replaces the oscillator and divider with a model fitted to open-loop transistor runs at
-the same corner. Its length is 1.5 times the model's settling time at that corner (2.34 µs at tt, 2.70 µs at slow,
+minutes for the settling run. The settling run keeps the bias, pump reference, detector, pump and filter on
+transistors, leaves out the window comparator, and replaces the oscillator and divider with a model fitted to
+open-loop transistor runs at the same corner. Its length is 1.5 times the model's settling time at that corner (2.34 µs at tt, 2.70 µs at slow,
 2.09 µs at fast). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
 and the sign, with the modulator running in d_cosim in both runs. Its presets (band, vtune, pump code, the varactors'
 share) come from the block measurements of the same run. A transistor run that fails at its start is run again on
@@ -86,9 +93,9 @@ oscillator starts the operating point with the HBTs' thermal nodes at no tempera
 at a time, the tuning run and the pulsed pump each split in two decks), the two starts with the fit run, and then
 the settling run beside the ten cycles each run as separate ngspice processes, one thread each and at most three at
 a time, each in its own folder and with its own processor time (doc/notes/ci_time_loop.md,
-doc/notes/ci_time_model.md). The processor time of each bench run is printed at the end of `make test`. In that run
-the loop bench took 1379, 1429 and 1708 processor seconds at tt, slow and fast, of which its settling runs took 622,
-645 and 623, and the model bench took 326, 364 and 341. The settling run takes the first fit run's oscillator, and a
+doc/notes/ci_time_model.md). The processor time of each bench run is printed at the end of `make test`. In run O
+the loop bench took 1370, 1312 and 1691 processor seconds at tt, slow and fast, of which its settling runs took 543,
+558 and 521, and the model bench took 317, 323 and 310. The settling run takes the first fit run's oscillator, and a
 second fit run, where the first lies more than 2 MHz off (at fast), serves the ten cycles alone.
 
 Figure 1 shows the settling run at tt with the model's response to the same step, figure 2 the tuning curves at tt,
@@ -163,12 +170,12 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| CI took 32.9 minutes of wall time and 217.0 processor minutes on 8 cores (run M of commit aa40676), against the 45 minutes and 150 processor minutes aimed at; the processor time is still over its aim. Run L of commit 7f70805 took 34.3 and 232.2 minutes on the same machine the day before. The loop bench and the dcc bench's 14 runs take most of it. Every simulator of the benches holds one of the machine's cores, so a machine of 2 cores runs two at a time. | CI run M; doc/notes/ci_time.md section 9, signoff/pending (ci_time) |
+| CI took 39.8 minutes of wall time and 243.9 processor minutes on 8 cores (run O of commit 93e4f24), against the 45 minutes and 150 processor minutes aimed at; the processor time is still over its aim. Run N of commit 270082a took 36.6 and 243.8 minutes on the same machine the same day. The loop bench and the dcc bench's 14 runs take most of it. Every simulator of the benches holds one of the machine's cores, so a machine of 2 cores runs two at a time. | CI runs N and O; doc/notes/ci_time.md section 10, signoff/pending (ci_time) |
 | The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. Three attempts on the tail are recorded, the best an amplitude loop at -29 to +28 %, which was not kept. | doc/notes/vco_amplitude.md, signoff/pending (tank_swing_aim) |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V, so the least crossover there is 0.536 MHz against at least 0.7. The inversion NMOS varactor's C-V step lies 124 mV lower in vtune than at tt, and a swing as large as tt's lifts the crossover to 0.552 MHz only. | doc/notes/vco_amplitude.md section 4, signoff/pending (bandwidth_low_cold) |
 | The crossover spans 0.742 to 1.247 MHz over every band at tt, slow and fast, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, because Kvco and the pump current times R1 move together over the corners and the table follows the output frequency only. | doc/notes/model.md sections 3 and 9, signoff/pending (bandwidth_aim) |
 | The pump's charge in the loop depends on the previous period's lag by -8 µA (4 % of the pulse gain) at ff, 1.26 V, 125 °C, which the model does not carry. Its overshoot there agrees within 2.8 %. | doc/notes/model.md section 8.1 |
 | The detector's reset delay is 128 ps at fast, below the planned 150 ps. | doc/notes/pfd.md |
 | The divider chain with the extracted div23_first is counted at slow at 3.075 GHz and at the oscillator's top of 3.12 GHz only. Its margin above that, and the divider at the crossings since its repair, were not run. | doc/notes/mmd.md section 7, doc/notes/crossings_divider.md |
-| At the crossings (`make crossings`) the least crossover falls to 0.536 MHz at ss, 1.14 V, -40 °C, and the model's overshoot differs from the transistors' by 27.1 % at ff, 1.14 V, 125 °C and 38.4 % at ff, 1.26 V, 125 °C. The loop at ss, 1.14 V, -40 °C meets its rows there. | doc/notes/crossings.md section 4, signoff/pending |
+| At the crossings (`make crossings`) the least crossover falls to 0.536 MHz at ss, 1.14 V, -40 °C. Every other row of the model and loop benches is met at the three crossings. | doc/notes/crossings.md section 4, signoff/pending |
 | The flow of the logic is not built. | signoff/pending |

@@ -336,3 +336,38 @@ the fall of the total is not the change's. The vco bench, whose decks did not ch
 took 12 % more; its decks changed only by the flops' option line and the new table's codes in its noise runs, and the
 cause of its growth was not measured. The loop bench's settling runs took
 622, 645 and 623 s. Processor time stays over the 150 minutes aimed at.
+
+## 10 Runs N and O, the rows at the crossings
+
+Run N is `.ci/run` on a fresh clone of commit 270082a and run O on a fresh clone of commit 93e4f24, both with an
+empty HOME on one machine of 8 cores on the same day. Nothing else ran beside run O. For the first 10 to 15 minutes
+of run N up to three scratch ngspice runs of the oscillator ran beside it, so its wall time is high by an unknown
+amount. Both were green. Run O adds the model bench at ss, wcs, 1.14 V and -40 °C and the loop bench at ff, bcs,
+1.14 V and 125 °C, and its settling runs leave out the window comparator (doc/notes/ci_time_loop.md section 2.10).
+The table below gives the processor seconds of each bench, from build/bench_seconds.txt.
+
+| Bench                         | N, 270082a | O, 93e4f24 |
+|-------------------------------|------------|------------|
+| loop                          | 5389       | 5576       |
+| vco                           | 1643       | 1477       |
+| model                         | 1013       | 1348       |
+| pump                          | 1370       | 1252       |
+| fault lf_r1_short (model)     | 992        | 1069       |
+| mmd                           | 1069       | 1043       |
+| dcc                           | 1143       | 1003       |
+| div23_first                   | 675        | 582        |
+| power                         | 452        | 395        |
+| fault bleed_into_dummy        | 203        | 212        |
+| bleed                         | 215        | 201        |
+| fault logic_search_direction  | 146        | 152        |
+| logic                         | 161        | 150        |
+| All bench runs                | 14 470     | 14 459     |
+| Whole run, wall (s)           | 2193       | 2387       |
+| Whole run, processor (s)      | 14 629     | 14 631     |
+
+The loop bench's settling runs at tt, slow and fast took 767, 748 and 684 s in run N and 543, 558 and 521 s in run
+O, which pays for most of the new loop run at the hot crossing (1202 s, of which 454 s settling). The new model run at
+the cold crossing took 399 s. The unchanged vco, pump, dcc and div23_first benches took 8 to 14 % less in run O, which
+suggests that the scratch runs beside run N cost about that share of its time. That share was not measured. The wall time grew by 194 s, because
+the hot loop run is one of the last to start. Processor time stays over the 150 minutes aimed at.
+
