@@ -69,11 +69,14 @@ def run(folder):
     climbed, failed = {}, []
     for deck in decks:
         name = str(deck.relative_to(folder).with_suffix(""))
-        final = deck.with_suffix(".log")
-        if final.exists() and bench.START_FAILURE.search(final.read_text(errors="replace")):
-            failed.append(name)
-        elif rung := rung_name(deck.read_text()):
-            climbed[name] = rung
+        text, final = deck.read_text(), deck.with_suffix(".log")
+        try:
+            if final.exists() and bench.failed_at_start(text, final.read_text(errors="replace")):
+                failed.append(name)
+            elif rung := rung_name(text):
+                climbed[name] = rung
+        except bench.DeckError as error:
+            raise StartsError(f"{deck}: {error}") from None
     retries = len(list(folder.rglob("*.start*.log")))
     text = log.read_text(errors="replace")
     printed = re.search(r"(?m)^start_retries = (\d+)$", text)

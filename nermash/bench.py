@@ -253,6 +253,12 @@ TANK = TankLadder(TANK_KICKS, start_within=20e-12)
 LADDERS = (FLOPS, NOISE, TANK)
 
 
+def failed_at_start(text, output, ladders=LADDERS):
+    """Whether a run of the deck failed at its start, by the general test or that of any ladder it holds."""
+    held = [ladder for ladder in ladders if ladder.position(text) is not None]
+    return bool(START_FAILURE.search(output)) or any(ladder.failed_at_start(output) for ladder in held)
+
+
 def next_kick(text):
     """The deck with its tank offset moved to the next of TANK_KICKS, or None after the last or without one."""
     return TANK.following(text)
@@ -299,7 +305,7 @@ def ngspice(folder, deck, launch=subprocess.Popen, env=None, command=None, ladde
         code, output, used = run(folder, deck, launch, env, command)
         seconds += used
         following = None
-        if any(ladder.failed_at_start(output) for ladder in held):
+        if failed_at_start(path.read_text(), output, held):
             following = next_combination(path.read_text(), held)
         if following is None:
             return code, output, seconds
