@@ -18,7 +18,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL        := rtl/mash111.sv rtl/divctl.sv rtl/mod_cosim.sv
 
-.PHONY: all packages netlists layout extracted layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic loop-timing range-starts crossings crossings-model crossings-loop run plots test pytest signoff clean
+.PHONY: all packages netlists layout extracted layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic loop-timing range-starts crossings crossings-blocks crossings-loop run plots test pytest signoff clean
 
 all: packages netlists rtl layout extracted
 
@@ -95,16 +95,18 @@ loop-timing: all
 
 # ---- once, outside CI: the ends of the range ----
 # range-starts runs the model stage, and then the pump bench with its mismatch samples, at each corner's process
-# with the supply and the temperature at both ends; crossings runs the model and loop benches at the
-# crossings. Open rows make signoff sim exit 1, so its status is not used; each table's script fails on a
-# deck that did not start or a run it cannot read. Run crossings again after a change to the oscillator,
-# the pump or its reference, before the datasheet takes its figures.
+# with the supply and the temperature at both ends; crossings runs every block's shortest bench, the model and
+# the loop at the crossings. Open rows make signoff sim exit 1, so its status is not used; each table's script
+# fails on a deck that did not start or a run it cannot read. Run crossings again after a change to any block,
+# before the datasheet takes its figures.
 JOBS         ?= $(shell nproc)
 RANGE_STARTS := $(BUILD)/range_starts
 CROSSINGS    := $(BUILD)/crossings
+PASSIVES     := crossings/passives.toml
 COMMIT        = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes not committed'), $$(date -u +%Y-%m-%d)
 
 range-starts: all
+	rm -rf $(RANGE_STARTS) && mkdir -p $(RANGE_STARTS)
 	echo "$(COMMIT)" > $(BUILD)/range_starts.commit
 	-signoff sim $(CONFIG) model --corner tt,slow,fast --at vdd=1.14,1.26 --at temp=-40,125 --samples 0 \
 	    -j $(JOBS) --out $(RANGE_STARTS)/model > $(BUILD)/range_starts.model.log 2>&1
@@ -113,28 +115,56 @@ range-starts: all
 	cp $(BUILD)/range_starts.commit $(RANGE_STARTS)/commit.txt
 	python3 benches/range_starts.py $(RANGE_STARTS) doc/notes/crossings.md
 
-# The loop bench's simulators take free cores first, so the model benches run before the loop benches, each
-# within its own time-out; each point's benches are side by side. A loop run at fast with 125 C also runs the
-# rows of fast, 1.14 V and 125 C, so that run serves both hot points and is made once.
-CROSSING_POINTS := slow_cold fast_hot_low fast_hot
-POINTS_model    := $(CROSSING_POINTS)
-POINTS_loop     := slow_cold fast_hot
-AT_slow_cold    := --corner slow --at temp=-40
-AT_fast_hot_low := --corner fast --at vdd=1.14 --at temp=125
-AT_fast_hot     := --corner fast --at temp=125
+# Points, named PROCESS_TEMPERATURE_SUPPLY, and the benches of the blocks stage at each (doc/notes/crossings.md
+# section 1 gives the choice of supply). The loop stage runs the loop bench alone.
+AT_slow_cold_1v14   := --corner slow   --at vdd=1.14 --at temp=-40
+AT_fast_hot_1v14    := --corner fast   --at vdd=1.14 --at temp=125
+AT_fast_hot_1v26    := --corner fast   --at vdd=1.26 --at temp=125
+AT_ss_bcs_cold_1v14 := --corner ss_bcs --at vdd=1.14 --at temp=-40
+AT_ss_bcs_cold_1v26 := --corner ss_bcs --at vdd=1.26 --at temp=-40
+AT_ss_bcs_hot_1v14  := --corner ss_bcs --at vdd=1.14 --at temp=125
+AT_ss_bcs_hot_1v26  := --corner ss_bcs --at vdd=1.26 --at temp=125
+AT_ff_wcs_cold_1v14 := --corner ff_wcs --at vdd=1.14 --at temp=-40
+AT_ff_wcs_cold_1v26 := --corner ff_wcs --at vdd=1.26 --at temp=-40
+AT_ff_wcs_hot_1v14  := --corner ff_wcs --at vdd=1.14 --at temp=125
+AT_ff_wcs_hot_1v26  := --corner ff_wcs --at vdd=1.26 --at temp=125
 
-crossings-model crossings-loop: crossings-%: all
+BOTH_ENDS                := vco pump lf dcc bleed
+BENCHES_slow_cold_1v14   := model
+BENCHES_fast_hot_1v14    := model
+BENCHES_fast_hot_1v26    := model
+BENCHES_ss_bcs_cold_1v14 := $(BOTH_ENDS) mmd model
+BENCHES_ss_bcs_cold_1v26 := $(BOTH_ENDS)
+BENCHES_ss_bcs_hot_1v14  := $(BOTH_ENDS) mmd model
+BENCHES_ss_bcs_hot_1v26  := $(BOTH_ENDS)
+BENCHES_ff_wcs_cold_1v14 := $(BOTH_ENDS) mmd
+BENCHES_ff_wcs_cold_1v26 := $(BOTH_ENDS) model
+BENCHES_ff_wcs_hot_1v14  := $(BOTH_ENDS) mmd
+BENCHES_ff_wcs_hot_1v26  := $(BOTH_ENDS) model
+
+# The waves run one after another, and the benches of a wave's points (joined by +) side by side. The model
+# benches run before the loop benches, whose simulators take free cores first and would hold a model bench
+# past its time-out, and two loop benches of up to three simulators each fill the machine.
+WAVES_blocks := slow_cold_1v14+fast_hot_1v14+fast_hot_1v26 ss_bcs_cold_1v14 ss_bcs_cold_1v26 ss_bcs_hot_1v14 \
+                ss_bcs_hot_1v26 ff_wcs_cold_1v14 ff_wcs_cold_1v26 ff_wcs_hot_1v14 ff_wcs_hot_1v26
+WAVES_loop   := slow_cold_1v14+fast_hot_1v14 fast_hot_1v26+ss_bcs_cold_1v14
+stage_benches = $(if $(filter loop,$(1)),loop,$(BENCHES_$(2)))
+stage_runs    = $(foreach wave,$(WAVES_$(1)),$(foreach point,$(subst +, ,$(wave)),\
+                    $(foreach bench,$(call stage_benches,$(1),$(point)),$(CROSSINGS)/$(point)/$(bench))))
+
+# Each run's folder is removed first, so that a run that never started leaves no folder to be read.
+crossing_run  = rm -rf $(2) && mkdir -p $(dir $(2)) && { signoff sim $(PASSIVES) $(notdir $(2)) $(AT_$(1)) \
+                    --samples 0 --out $(2) > $(2).log 2>&1; cp $(CROSSINGS)/$(3).commit $(2)/commit.txt; } &
+crossing_wave = $(foreach point,$(subst +, ,$(2)),$(foreach bench,$(call stage_benches,$(1),$(point)),\
+                    $(call crossing_run,$(point),$(CROSSINGS)/$(point)/$(bench),$(1)))) wait;
+
+crossings-blocks crossings-loop: crossings-%: all
 	@mkdir -p $(CROSSINGS)
 	echo "$(COMMIT)" > $(CROSSINGS)/$*.commit
-	-$(foreach point,$(POINTS_$*),signoff sim $(CONFIG) $* $(AT_$(point)) --out $(CROSSINGS)/$(point)/$* \
-	    > $(CROSSINGS)/$(point).$*.log 2>&1 &) wait
-	for point in $(POINTS_$*); do cp $(CROSSINGS)/$*.commit $(CROSSINGS)/$$point/$*/commit.txt; done
-	if [ $* = loop ]; then mkdir -p $(CROSSINGS)/fast_hot_low && ln -sfn ../fast_hot/loop $(CROSSINGS)/fast_hot_low/loop; fi
+	$(foreach wave,$(WAVES_$*),$(call crossing_wave,$*,$(wave)))
 
-crossings: crossings-model crossings-loop
-	python3 benches/crossings.py doc/notes/crossings.md "slow and cold=$(CROSSINGS)/slow_cold@slow_temp_-40.0" \
-	    "fast and hot, 1.14 V=$(CROSSINGS)/fast_hot_low@fast_temp_125.0_vdd_1.14" \
-	    "fast and hot, 1.26 V=$(CROSSINGS)/fast_hot@fast_temp_125.0"
+crossings: crossings-blocks crossings-loop
+	python3 benches/crossings.py doc/notes/crossings.md $(call stage_runs,blocks) $(call stage_runs,loop)
 
 # ---- the locked loop at tt, with its plot ----
 # Rows still open make signoff sim exit 1, so its status is not used. The plot needs the settling run's
