@@ -197,13 +197,13 @@ def report(folders):
     points = {}
     for item in runs:
         points.setdefault(item["point"], {"wheres": set(), "commits": set()})
-        points[item["point"]]["wheres"].add(item["where"] or "no figure")
+        points[item["point"]]["wheres"].update([item["where"]] if item["where"] else [])
         points[item["point"]]["commits"].add(item["commit"])
     failures += [f"the runs at {point} name {len(found['wheres'])} points" for point, found in points.items()
                  if len(found["wheres"]) > 1]
-    lines = ["The points are named as signoff names their runs.", "",
+    lines = ["Each point is listed below with signoff's name for it and the commit of its runs.", "",
              "| Point | Where | Runs |", "|---|---|---|"]
-    lines += [f"| {point} | {'; '.join(sorted(found['wheres']))} | {'; '.join(sorted(found['commits']))} |"
+    lines += [f"| {point} | {'; '.join(sorted(found['wheres'])) or 'no figure'} | {'; '.join(sorted(found['commits']))} |"
               for point, found in points.items()]
     misses = []
     for bench in dict.fromkeys(item["bench"] for item in runs):
@@ -214,7 +214,9 @@ def report(folders):
             for row in item["rows"]:
                 name = row["name"] or row["row"]
                 if row["status"].startswith("missed"):
-                    misses.append(f"{name} at {item['point']} ({figure(row['values'][0][1])} {row['unit']})".replace(" )", ")"))
+                    stretch = ", stretch" if row["status"].endswith("(stretch)") else ""
+                    misses.append(f"{name} at {item['point']} ({figure(row['values'][0][1])} {row['unit']}".rstrip()
+                                  + f"{stretch})")
                 elif not row["values"]:
                     failures.append(f"{name} not measured at {item['point']} (the {bench} bench, {row['status']})")
     lines += ["", "Missed: " + ("; ".join(misses) if misses else "none") + "."]

@@ -108,6 +108,10 @@ def test_a_missing_or_garbled_file_fails(tmp_path):
         folder = make_run(tmp_path / f"garbled{index}" / "lf", values=values, table=table)
         with pytest.raises(crossings.CrossingsError, match=words):
             crossings.run(folder)
+    other = make_run(tmp_path / "mixed" / "bleed", "bleed", table=(KNOWN / "table.md").read_text().replace(WHERE, "tt"),
+                     values=(KNOWN / "values.csv").read_text().replace(WHERE, "tt"))
+    _, failures = crossings.report([other, make_run(tmp_path / "mixed" / "lf")])
+    assert failures == ["the runs at mixed name 2 points"]
     (tmp_path / "garbled0" / "lf" / "commit.txt").unlink()
     lines, failures = crossings.report([tmp_path / "garbled0" / "lf", make_run(tmp_path / "good" / "lf")])
     assert len(failures) == 1 and failures[0].startswith("unreadable run:") and lines[-1].startswith("Failed: ")
