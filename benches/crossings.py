@@ -234,7 +234,7 @@ def main():
     Path(args.note).write_text(range_starts.insert(args.note, lines, BEGIN, END))
     print("\n".join(lines))
     if failures:
-        sys.exit(f"crossings: {len(failures)} runs or rows could not be read or measured")
+        sys.exit(f"crossings: {len(failures)} failures, listed under the tables")
 
 
 if __name__ == "__main__":

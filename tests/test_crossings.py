@@ -170,6 +170,6 @@ def test_the_tables_go_between_the_markers(tmp_path):
     assert "old" not in text and "| lf_release | at most 25 | mV | schematic | 14.77 met |" in text
     assert text.endswith(f"Missed: none.\n{crossings.END}\nafter\n")
     sys.argv = ["crossings.py", str(note), str(tmp_path / "none" / "lf")]
-    with pytest.raises(SystemExit, match="could not be read"):
+    with pytest.raises(SystemExit, match="failures, listed"):
         crossings.main()
     assert "Failed: unreadable run:" in note.read_text()

@@ -2,9 +2,9 @@
 
 ## 1 Runs
 
-Every block was run once, outside CI, at the crossings that the specified ranges allow as well as at the three
-signed-off corners, each in the shortest bench that holds it, on the schematic with estimated wire loads. The
-first two crossings keep the process and passive corner of the signed-off corner nearest to them and move the
+Every block was run once, outside CI, at the first two crossings that the specified ranges allow as well as at
+the three signed-off corners, each in the shortest bench that holds it, on the schematic with estimated wire
+loads. These crossings keep the process and passive corner of the signed-off corner nearest to them and move the
 supply and temperature with `--at`.
 
 | Point          | Process, passives | vdd (V) | Temperature (°C) |
@@ -15,7 +15,7 @@ supply and temperature with `--at`.
 The third crossing sets the transistors against the resistors and capacitors. The configuration
 crossings/passives.toml includes signoff/nermash.toml and adds the two corners below, which `make crossings` runs
 at -40 and 125 °C. The HBTs take the transistors' side. The configuration stays outside signoff/, so CI does not
-run it.
+run it. These points have not been run whole yet, and their tables will be in section 4.
 
 | Corner | MOS | HBT | Resistors and capacitors |
 |--------|-----|-----|--------------------------|
@@ -44,6 +44,7 @@ The blocks, the bench and the note that holds the table of each are listed below
 | div23_first, div23, retime    | mmd              | crossings_divider.md              |
 | pfd, cp, pump_ref, lf         | pump, lf         | crossings_pump.md                 |
 | outbuf, dcc                   | dcc              | crossings_output.md               |
+| pump_ref, pfd, cp             | bleed            | section 4 (passive crossings)     |
 
 ## 2 Results
 
@@ -126,7 +127,9 @@ datasheet takes its figures.
 Not yet written by this form of the target.
 <!-- end crossings -->
 
-The passive crossings have not been run whole yet. The target's former form ran the model and loop benches at the
+The passive crossings have not been run whole yet. The target was run with the lf and bleed benches alone at
+ff_wcs, 1.26 V, 125 °C on commit 8baf368 (schematic, folder outside the project), and signoff's tables gave
+lf_preset 6.86 mV, lf_release 6.28 mV and bleed_offset 958.6 ps, each met. The target's former form ran the model and loop benches at the
 first three points alone, on commit 7e620c9, and marked the misses by its own reading of the limits. Its table is in
 this file as of commit 69f7976, and CI's rows at slow and cold and at fast and hot have held its findings since. In it
 the model meets every row at both fast and hot points, and at slow and cold every row but bandwidth_low, whose least
