@@ -2,15 +2,39 @@
 
 ## 1 Runs
 
-Every block was run once, outside CI, at the two crossings that the specified ranges allow as well as at the three
-signed-off corners. The crossings keep the process and passive corner of the signed-off corner nearest to them and
-move the supply and temperature with `--at`. Each block was run in the shortest bench that holds it, on the
-schematic with estimated wire loads.
+Every block was run once, outside CI, at the first two crossings that the specified ranges allow as well as at
+the three signed-off corners, each in the shortest bench that holds it, on the schematic with estimated wire
+loads. These crossings keep the process and passive corner of the signed-off corner nearest to them and move the
+supply and temperature with `--at`.
 
 | Point          | Process, passives | vdd (V) | Temperature (°C) |
 |----------------|-------------------|---------|------------------|
 | Slow and cold  | ss, wcs           | 1.14    | -40              |
 | Fast and hot   | ff, bcs           | 1.14    | 125              |
+
+The third crossing sets the transistors against the resistors and capacitors. The configuration
+crossings/passives.toml includes signoff/nermash.toml and adds the two corners below, which `make crossings` runs
+at -40 and 125 °C. The HBTs take the transistors' side. The configuration stays outside signoff/, so CI does not
+run it. These points have not been run whole yet, and their tables will be in section 4.
+
+| Corner | MOS | HBT | Resistors and capacitors |
+|--------|-----|-----|--------------------------|
+| ss_bcs | ss  | wcs | bcs                      |
+| ff_wcs | ff  | bcs | wcs                      |
+
+Each bench runs at the supply end that is worse for its blocks, or at both ends where that is not clear, as
+listed below.
+
+| Bench | ss_bcs (V)   | ff_wcs (V)   | Reason |
+|-------|--------------|--------------|--------|
+| vco   | 1.14, 1.26   | 1.14, 1.26   | The varactor's C-V step follows the tank's common mode and vcomp's window follows vdd, and the two do not move alike (DR-28 of doc/design_review.rst), so the coverage inside the window can shrink at either end. vbuf's swing binds at 1.14 V. |
+| mmd   | 1.14         | 1.14         | The CML cells' swing and speed and the read window of p bind at the low end, and the wcs passives of ff_wcs slow the cells. The fast cells at 1.26 V are held in CI at the fast corner. |
+| pump  | 1.14, 1.26   | 1.14, 1.26   | The cascodes' headroom at vtune 0.85 V binds at 1.14 V, and the mismatch of the UP and DN currents and the switches' leakage grow at 1.26 V. |
+| lf    | 1.14, 1.26   | 1.14, 1.26   | The force switch's on-resistance sets the preset at 1.14 V, and its leakage into C1 after release grows at 1.26 V. |
+| dcc   | 1.14, 1.26   | 1.14, 1.26   | outbuf's headroom binds at 1.14 V, and the corrector's loop gain, which is 28 times apart between the first two crossings, is highest at 1.26 V. |
+| bleed | 1.14, 1.26   | 1.14, 1.26   | The offset is the bleed current against the pump's currents, whose headroom binds at 1.14 V and whose mismatch grows at 1.26 V. |
+| model | 1.14         | 1.26         | The least crossover comes with the least oscillator gain, pump current and R1, which all fall with ss transistors, bcs resistors and the low supply (the slow and cold miss of section 4 is at 1.14 V). The greatest crossover and the least phase margin come with ff transistors, wcs resistors and 1.26 V. |
+| loop  | 1.14, -40 °C | not run      | The point of least bandwidth, with the longest settling, and the coldest start of the whole deck, whose starts took the most retries at slow and cold (18 in the former run of section 4). |
 
 The blocks, the bench and the note that holds the table of each are listed below.
 
@@ -20,6 +44,7 @@ The blocks, the bench and the note that holds the table of each are listed below
 | div23_first, div23, retime    | mmd              | crossings_divider.md              |
 | pfd, cp, pump_ref, lf         | pump, lf         | crossings_pump.md                 |
 | outbuf, dcc                   | dcc              | crossings_output.md               |
+| pump_ref, pfd, cp             | bleed            | section 4 (passive crossings)     |
 
 ## 2 Results
 
@@ -48,7 +73,10 @@ the whole-loop decks on the loop bench's four solver lines. `make range-starts` 
 CI, at each corner's process with the supply at 1.14 and 1.26 V and the temperature at -40 and 125 °C, and the
 pump bench's ten mismatch samples at each of those points. The table below is written by that target from its
 run folders. A deck is counted on a later rung when its final deck holds a rung past the first, and as not
-started when its last attempt failed at its start.
+started when its last attempt failed at its start by the test of any ladder that the deck holds. For the tank
+ladder that includes a time step that fails before 20 ps, so a deck whose every tank offset failed that way is not
+started, and the target then fails. The block below is still the one of the target's first form, kept by hand
+(its first line), and the target's next run replaces it.
 
 <!-- begin range-starts: generated by make range-starts (benches/range_starts.py); do not edit -->
 Run: commit 9c8e5a8, 2026-12-24 (the target's first form, one signoff sim of both benches; it was stopped after every pump run had ended, when signoff went on to run the model bench under the samples too, and those 13 partial model runs are left out), folder build/range_starts.
@@ -77,43 +105,34 @@ bench's own plausibility check refused a DN current of 430.4 µA at 0.6 V agains
 check guards the offset sweep's reading and is not a limit of the specification, and the case stays listed in
 signoff/pending (pump_sweep_bound).
 
-## 4 The loop at the crossings
+## 4 The benches at the crossings
 
-`make crossings` runs the model and loop benches at the slow and cold crossing, at fast and hot with the supply
-at 1.14 V, and at the fast corner with 125 °C. The three model benches run side by side first and then the loop
-benches (`make crossings-model`, `make crossings-loop`), because the loop bench's simulators take free cores
-first and would hold the model benches past their 20-minute time-out. The loop bench at the fast corner with
-125 °C also runs the rows of CI at fast, 1.14 V and 125 °C, so that one command gives the loop's figures at both hot
-points. The model's rows come from the phase-domain model with the
-block figures that its own run measured on the schematic, and the loop's from the transistors with the
-extracted div23_first. The target is run again after any change to the oscillator, the pump or its reference,
-and before the datasheet takes its figures. The table below is written by that target, and each miss stands in
-signoff/pending.
+`make crossings` runs the model bench at slow and cold and at fast and hot with the supply at 1.14 and 1.26 V, and
+the benches of section 1 at the four points of the passive crossing. The loop bench follows at the first three
+points and at ss_bcs, 1.14 V, -40 °C. Each run goes into its own --out folder, build/crossings/POINT/BENCH, where
+POINT is named PROCESS_TEMPERATURE_SUPPLY (for example ss_bcs_cold_1v14). A point's benches run side by side, and
+the points follow one another. The model benches run before the loop benches, because the loop bench's simulators
+take free cores first and would hold a model bench past its 20-minute time-out, and two loop benches run at a
+time. Every run sets both vdd and temp, so that each row of its bench runs at that point alone and one folder
+holds one point. The model's rows come from the phase-domain model with the block figures that its own run
+measured on the schematic, and the loop's from the transistors with the extracted div23_first.
+
+The tables below are written by benches/crossings.py from the runs' own folders. Each figure is the one in the
+run's spec/values.csv and each verdict the one in its spec/table.md, both left by `signoff sim`. A run that is
+missing or cannot be read, or a row that was not measured, is listed under the tables and fails the target.
+Each miss stands in signoff/pending. The target is run again after any change to a block, and before the
+datasheet takes its figures.
 
 <!-- begin crossings: generated by make crossings (benches/crossings.py); do not edit -->
-Runs: loop bench on commit 7e620c9, 2026-12-24; model bench on commit 7e620c9, 2026-12-24. Run folders: slow and cold: build/crossings/slow_cold/model/spec/model/slow_temp_-40.0 and build/crossings/slow_cold/loop/spec/loop/slow_temp_-40.0; fast and hot, 1.14 V: build/crossings/fast_hot_low/model/spec/model/fast_temp_125.0_vdd_1.14 and build/crossings/fast_hot_low/loop/spec/loop/fast_temp_125.0_vdd_1.14; fast and hot, 1.26 V: build/crossings/fast_hot/model/spec/model/fast_temp_125.0 and build/crossings/fast_hot/loop/spec/loop/fast_temp_125.0.
-
-| Figure | Row and limit | slow and cold | fast and hot, 1.14 V | fast and hot, 1.26 V |
-|---|---|---|---|---|
-| model.lock_time_us (µs) | lock_time, at most 10 | 8.7 | 6.1 | 6.88 |
-| model.bw_min_mhz (MHz) | bandwidth_low, at least 0.7 | **0.536 miss** | 0.832 | 0.911 |
-| model.bw_max_mhz (MHz) | bandwidth_high, at most 1.3 | 1.01 | 1.07 | 1.17 |
-| model.pm_min_deg (°) | phase_margin, at least 55 | 62.6 | 64.5 | 63.5 |
-| model.jitter_ps (ps) | jitter, at most 1.5 | 1.22 | 1.14 | 1.13 |
-| model.frac_spur_dbc (dBc) | frac_spur, at most -45 | -61.8 | -59.3 | -58.4 |
-| loop.lock_error_ps (ps) | lock, at most 20 | 2.32 | 1.72 | 2.18 |
-| loop.count_errors | loop_count, at most 0 | 0 | 0 | 0 |
-| loop.wrong_sign | loop_sign, at most 0 | 0 | 0 | 0 |
-| loop.settle_error_pct (%) | model_settling, at most 20 | 8.75 | 3.6 | 1.6 |
-| loop.overshoot_error_pct (%) | model_overshoot, at most 20 | 10.5 | 0.00684 | 2.76 |
-| loop.start_failures | loop_start, at most 0 | 0 | 0 | 0 |
-| model.start_retries |  | 3 | 0 | 0 |
-| loop.start_retries |  | 18 | 0 | 4 |
-
-Misses: bandwidth_low at slow and cold: 0.5363 MHz.
+Not yet written by this form of the target.
 <!-- end crossings -->
 
-The model meets every row at both fast and hot points, and at slow and cold every row but bandwidth_low, whose least
+The passive crossings have not been run whole yet. The target was run with the lf and bleed benches alone at
+ff_wcs, 1.26 V, 125 °C on commit 8baf368 (schematic, folder outside the project), and signoff's tables gave
+lf_preset 6.86 mV, lf_release 6.28 mV and bleed_offset 958.6 ps, each met. The target's former form ran the model and loop benches at the
+first three points alone, on commit 7e620c9, and marked the misses by its own reading of the limits. Its table is in
+this file as of commit 69f7976, and CI's rows at slow and cold and at fast and hot have held its findings since. In it
+the model meets every row at both fast and hot points, and at slow and cold every row but bandwidth_low, whose least
 crossover of 0.536 MHz (band 15 at the window's top, pump code 7) comes from the oscillator's gain there. Three
 attempts on the oscillator's tail did not mend it, because the inversion NMOS varactor's C-V step lies 124 mV lower
 at cold (doc/notes/vco_amplitude.md section 4). The loop locks at all three points with no count or sign error, and
