@@ -169,26 +169,27 @@ C {sg13g2_pr/cap_cpara.sym} 600 780 0 0 {name=CW0 model=cparasitic C=15f spicepr
 C {lab_pin.sym} 600 750 0 0 {name=l38 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 600 810 0 0 {name=l39 sig_type=std_logic lab=vss}
 T {wire to the oscillator} 620 820 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 0 1040 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 0 1040 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 1040 0 0 {name=l40 sig_type=std_logic lab=force}
 C {lab_pin.sym} 40 1040 0 0 {name=l41 sig_type=std_logic lab=force_n}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 300 1040 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 300 1040 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 260 1040 0 0 {name=l42 sig_type=std_logic lab=force_n}
 C {lab_pin.sym} 340 1040 0 0 {name=l43 sig_type=std_logic lab=force_on}
 T {NMOS gate follows the PMOS gate, so a slow edge never pulls C1 up} 260 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1040 0 0 {name=MF0
+T {inv_16 for the stacked switches' fourfold gate. With inv_4 the NMOS half stayed on longer at release and pulled C1 down by 25 mV at slow and cold} 0 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1040 0 0 {name=MF0A
 l=0.13u
-w=90u
-ng=18
+w=180u
+ng=36
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 1070 0 0 {name=l44 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 620 1070 0 0 {name=l44 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 580 1040 0 0 {name=l45 sig_type=std_logic lab=force_n}
 C {lab_pin.sym} 620 1010 0 0 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 1040 0 0 {name=l47 sig_type=std_logic lab=vdd}
-T {25 ohm at slow} 640 1080 0 0 0.2 0.2 {}
+T {180 um each, so MF0A and MF0B in series give 25 ohm at slow} 640 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1040 0 0 {name=RF0
 w=4u
 l=2.5u
@@ -213,19 +214,19 @@ m=1
 C {lab_pin.sym} 1200 1010 0 0 {name=l50 sig_type=std_logic lab=c1_top}
 C {lab_pin.sym} 1200 1070 0 0 {name=l51 sig_type=std_logic lab=fn}
 T {matches RF0} 1240 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1040 0 0 {name=MF1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1040 0 0 {name=MF1A
 l=0.13u
-w=30u
-ng=6
+w=60u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 1010 0 0 {name=l52 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1520 1010 0 0 {name=l52 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 1480 1040 0 0 {name=l53 sig_type=std_logic lab=force_on}
 C {lab_pin.sym} 1520 1070 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1040 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {under 150 ohm seen by C1 at every corner} 1540 1080 0 0 0.2 0.2 {}
+T {60 um each; in series with MF1B it keeps C1's source under 150 ohm at every corner} 1540 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MF2
 l=0.13u
 w=4u
@@ -252,3 +253,55 @@ C {lab_pin.sym} 280 1300 0 0 {name=l61 sig_type=std_logic lab=force_n}
 C {lab_pin.sym} 320 1270 0 0 {name=l62 sig_type=std_logic lab=c1_top}
 C {lab_pin.sym} 320 1300 0 0 {name=l63 sig_type=std_logic lab=vdd}
 T {PMOS half of the gate, twice the NMOS} 340 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1300 0 0 {name=MF0B
+l=0.13u
+w=180u
+ng=36
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1270 0 0 {name=l64 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} 580 1300 0 0 {name=l65 sig_type=std_logic lab=force_n}
+C {lab_pin.sym} 620 1330 0 0 {name=l66 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 620 1300 0 0 {name=l67 sig_type=std_logic lab=vdd}
+T {drain on fp, the smaller diffusion; its junction to the well is the plate's remaining leak} 640 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=MH0
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1270 0 0 {name=l68 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} 880 1300 0 0 {name=l69 sig_type=std_logic lab=force_n}
+C {lab_pin.sym} 920 1330 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1300 0 0 {name=l71 sig_type=std_logic lab=vss}
+T {holds mid_p at vss while idle, so MF0B's gate sits vdd / 2 above its plate side and MF0A leaks into vss. Small, so that it draws little through MF0B as that turns off} 940 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=MF1B
+l=0.13u
+w=60u
+ng=12
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1270 0 0 {name=l72 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1180 1300 0 0 {name=l73 sig_type=std_logic lab=force_on}
+C {lab_pin.sym} 1220 1330 0 0 {name=l74 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 1220 1300 0 0 {name=l75 sig_type=std_logic lab=vss}
+T {drain on fn} 1240 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1300 0 0 {name=MH1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1270 0 0 {name=l76 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 1300 0 0 {name=l77 sig_type=std_logic lab=force_on}
+C {lab_pin.sym} 1520 1330 0 0 {name=l78 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 1520 1300 0 0 {name=l79 sig_type=std_logic lab=vdd}
+T {holds mid_n at vdd while idle, the mirror of MH0 at twice its width} 1540 1340 0 0 0.2 0.2 {}
