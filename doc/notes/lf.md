@@ -7,8 +7,9 @@ cp_out to vtune and C3 on vtune. The drawn C3 is 0.105 pF with 15 fF of wire to 
 add 0.38 pF at 0.6 V (vco bench, tt). The pump bench measures 0.52, 0.39 and 0.27 pF of varactor at 0.35, 0.6 and 0.85 V
 (tt, schematic), so C3 in total runs from 0.39 to 0.64 pF. At 0.64 pF the design point of pump.md crosses at 0.99 MHz
 with 59.0° of margin, and 56.4° at 1.3 times the loop gain (model, the expression of pump.md). The preset is a divider
-of two 180 Ω rppd halves on C1's top plate, connected to vdd and vss by switches that conduct only while force is high,
-and a transmission gate from C1's top plate to cp_out.
+of two 180 Ω rppd halves on C1's top plate, connected to vdd and vss by stacked switches that conduct only while force
+is high, and a transmission gate from C1's top plate to cp_out. While force is low, the middle node of each stack is
+held at the opposite rail, so that no switch leaks into the plate (section 4).
 
 ## 2 Failures
 
@@ -41,3 +42,49 @@ whose tank sits at vdd as the coil holds it in DC, so the load follows the cell 
 gives lf_preset of 2.9 mV and lf_release of 7.6 mV at tt, and crossings_pump.md lists both rows at the other corners
 and crossings. Because lf_release can fall below 1 mV (0.39 mV at fast), the bench's entry lists both figures in
 as_printed, so that the sign-off command does not take them for a value in the wrong unit.
+
+## 4 Leak into C1's top plate
+
+The single switch MF0 (LV PMOS, 90 µm by 0.13 µm) from vdd to the divider held its gate at vdd while idle, with vdd
+less the plate's voltage across it. Its subthreshold current at ff and 125 °C flowed into the plate, less the smaller
+current of MF1 to vss. In lock that current leaves through R1, so the plate sits I R1 above vtune and the pump must
+supply it.
+
+Each switch is now a pair in series with twice the width, so that the path keeps about its former resistance at every
+corner. While force is low, MH0 holds the middle node of the PMOS pair at vss and MH1 holds that of the NMOS pair at
+vdd. The inner device then has its gate about vdd / 2 beyond its plate side, so its channel is cut off, and the outer
+device leaks into the holding device instead of the plate. What remains is the junction of MF0B's plate-side
+diffusion to its well at vdd. The stacked gates are four times those of the single switches. With the former inv_4
+drivers the NMOS half turned off late enough to pull C1 down, and lf_release read 25.6 mV at ss, 1.14 V and -40 °C
+(lf bench, schematic, an uncommitted version with inv_4). The two drivers are therefore sg13g2_inv_16.
+
+A longer single switch was not used. In a scratch operating point at ff, 1.14 V and 125 °C with the drain at
+0.45 V (schematic devices, not in CI), an LV PMOS of 346 µm by 0.5 µm, about the resistance of MF0, still leaked
+394 nA against MF0's 711 nA, and an LV NMOS leaked more at 0.5 µm than at 0.13 µm.
+
+The lf bench measures the leak in its own run, on two more copies of the cell with force low and every filter node
+held at 0.45 and at 0.75 V, as the model stage holds them. The current into the plate is listed below, from
+`signoff sim signoff/nermash.toml lf` with `--samples 0` at each point (schematic), before the change at commit 4e8c0ee
+and after it at commit e63446a.
+
+| Point                     | Before, 0.45 V (nA) | Before, 0.75 V (nA) | After, 0.45 V (nA) | After, 0.75 V (nA) |
+|---------------------------|---------------------|---------------------|--------------------|--------------------|
+| fast (ff, 1.26 V, -40 °C) | 0.61                | 0.32                | 0.15               | 0.05               |
+| ff, 1.14 V, 125 °C        | 555.9               | 352.7               | 15.1               | 8.6                |
+| ff, 1.26 V, 125 °C        | 622.2               | 407.8               | 17.7               | 11.2               |
+| slow (ss, 1.14 V, 125 °C) | 18.9                | 10.4                | 12.6               | 7.3                |
+
+The preset rows at the same runs are listed below (lf_preset and lf_release, each at most 25 mV).
+
+| Point                  | lf_preset before (mV) | lf_preset after (mV) | lf_release before (mV) | lf_release after (mV) |
+|------------------------|-----------------------|----------------------|------------------------|-----------------------|
+| tt                     | 2.96                  | 3.21                 | 7.64                   | 6.69                  |
+| slow                   | 3.85                  | 4.36                 | 9.30                   | 8.37                  |
+| fast                   | 3.37                  | 3.21                 | 0.45                   | 0.60                  |
+| ss, 1.14 V, -40 °C     | 7.17                  | 7.55                 | 14.08                  | 13.02                 |
+| ff, 1.14 V, 125 °C     | 10.34                 | 10.00                | 8.75                   | 7.39                  |
+| ff, 1.26 V, 125 °C     | 10.10                 | 9.81                 | 9.36                   | 7.87                  |
+
+The bench also prints the leak into cp_out (cp_leak_low_na, cp_leak_high_na), which comes from the junctions of the
+transmission gate and stays below 1 nA at every point. Note that the holding devices carry the outer switches' leak
+from vdd to vss, so the idle cell draws about 3 µA at ff, 1.26 V and 125 °C (scratch operating point, not in CI).
