@@ -50,4 +50,8 @@ rvt_high vt_high_ohm held_high 1
 .meas tran plate_leak_high_na find par('1e9 * i(vplate_high)') at=400n
 .meas tran cp_leak_low_na find par('1e9 * i(vcp_low)') at=400n
 .meas tran cp_leak_high_na find par('1e9 * i(vcp_high)') at=400n
+
+* at vdd / 2 as the model reads plate_leak_a and plate_leak_s; a failed hold above voids the run
+.meas tran plate_leak_na param='plate_leak_low_na + (plate_leak_high_na - plate_leak_low_na) * (vdd / 2 - 0.45) / 0.3'
+.meas tran cp_leak_na param='cp_leak_low_na + (cp_leak_high_na - cp_leak_low_na) * (vdd / 2 - 0.45) / 0.3'
 .end
