@@ -63,16 +63,17 @@ A longer single switch was not used. In a scratch operating point at ff, 1.14 V 
 394 nA against MF0's 711 nA, and an LV NMOS leaked more at 0.5 µm than at 0.13 µm.
 
 The lf bench measures the leak in its own run, on two more copies of the cell with force low and every filter node
-held at 0.45 and at 0.75 V, as the model stage holds them. The current into the plate is listed below, from
-`signoff sim signoff/nermash.toml lf` with `--samples 0` at each point (schematic), before the change at commit 4e8c0ee
-and after it at commit e63446a.
+held at 0.45 and at 0.75 V, as the model stage holds them, and prints it also at vdd / 2 as the model reads it. The
+current into the plate is listed below, from `signoff sim signoff/nermash.toml lf` with `--samples 0` at each point
+(schematic). The runs before the change used the deck of commit 40fb34d on the schematic of commit 4e8c0ee, and
+the runs after it used commit 40fb34d.
 
-| Point                     | Before, 0.45 V (nA) | Before, 0.75 V (nA) | After, 0.45 V (nA) | After, 0.75 V (nA) |
-|---------------------------|---------------------|---------------------|--------------------|--------------------|
-| fast (ff, 1.26 V, -40 °C) | 0.61                | 0.32                | 0.15               | 0.05               |
-| ff, 1.14 V, 125 °C        | 555.9               | 352.7               | 15.1               | 8.6                |
-| ff, 1.26 V, 125 °C        | 622.2               | 407.8               | 17.7               | 11.2               |
-| slow (ss, 1.14 V, 125 °C) | 18.9                | 10.4                | 12.6               | 7.3                |
+| Point                     | Before, 0.45 V (nA) | Before, 0.75 V (nA) | Before, vdd / 2 (nA) | After, 0.45 V (nA) | After, 0.75 V (nA) | After, vdd / 2 (nA) |
+|---------------------------|---------------------|---------------------|----------------------|--------------------|--------------------|---------------------|
+| fast (ff, 1.26 V, -40 °C) | 0.61                | 0.32                | 0.44                 | 0.15               | 0.05               | 0.09                |
+| ff, 1.14 V, 125 °C        | 555.9               | 352.7               | 474.6                | 15.1               | 8.6                | 12.5                |
+| ff, 1.26 V, 125 °C        | 622.2               | 407.8               | 493.5                | 17.7               | 11.2               | 13.8                |
+| slow (ss, 1.14 V, 125 °C) | 18.9                | 10.4                | 15.5                 | 12.6               | 7.3                | 10.5                |
 
 The preset rows at the same runs are listed below (lf_preset and lf_release, each at most 25 mV).
 
