@@ -57,6 +57,14 @@ STEPS      = 20
 C_P_WIRE   = 10e-15
 C_Q_WIRE   = 20e-15
 
+# The oscillator run's operating point starts with no temperature rise in the HBTs, as in the loop's decks.
+HBT_NODESET = ".nodeset v(xvco.xq1.t)=0 v(xvco.xq2.t)=0"
+
+# ---- merge of the two ratio runs ----
+SUMMED     = ("count_errors", "periods")
+LEAST      = ("ratio_min", "p_to_read_ps", "p_setup_ps", "p_hold_ps")
+MOST       = ("ratio_max", "q_to_p_ps", "clk_to_q_ps")
+
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # ---- cells, with the clock that each one reads p on ----
@@ -259,7 +267,10 @@ def counted(header, netlist, folder, bias_cell, vdd, f_osc, pattern, periods):
 def top_frequency(header, netlist, folder, vdd):
     """Highest oscillator frequency of band TOP_BAND over the varactor range, and the run's processor seconds."""
     plateaus, bits, tune, stop = vco.schedule(vco.BENCH_SETTLE, bands=[TOP_BAND])
-    (folder / "top.sp").write_text(vco.deck(header, netlist, folder, bits, tune, stop, vdd))
+    text = vco.deck(header, netlist, folder, bits, tune, stop, vdd)
+    if text.count("\n.control\n") != 1:
+        sys.exit("mmd: the oscillator deck has no single .control block for the HBT nodeset")
+    (folder / "top.sp").write_text(text.replace("\n.control\n", f"\n{HBT_NODESET}\n.control\n"))
     code, log, cpu = ngspice(folder, "top.sp")
     (folder / "top.log").write_text(log)
     if code != 0:
@@ -277,6 +288,27 @@ def top_frequency(header, netlist, folder, vdd):
     if TOP_VTUNE not in found:
         sys.exit(f"mmd: the oscillator run has no plateau at {TOP_VTUNE} V")
     return max(found.values()), cpu
+
+
+def merge(middle, extremes):
+    """Figures of both ratio runs: counts summed, p timing and ratios at their worst, the rest from middle."""
+    for pattern, figures in (("23 and 24", middle), ("20 and 28", extremes)):
+        for name in SUMMED + LEAST + MOST:
+            value = figures.get(name)
+            number = isinstance(value, (int, float, np.integer, np.floating)) and not isinstance(value, bool)
+            if not (number and np.isfinite(value)):
+                raise ValueError(f"the run of ratios {pattern} has no {name} ({value!r})")
+
+    merged = dict(middle)
+    merged["p_to_read_23_24_ps"] = middle["p_to_read_ps"]
+    merged["p_to_read_20_28_ps"] = extremes["p_to_read_ps"]
+    for name in SUMMED:
+        merged[name] = middle[name] + extremes[name]
+    for name in LEAST:
+        merged[name] = min(middle[name], extremes[name])
+    for name in MOST:
+        merged[name] = max(middle[name], extremes[name])
+    return merged
 
 
 def main():
@@ -304,17 +336,10 @@ def main():
 
     # ---- figures ----
     # count_errors and the p timing hold over both runs; the rest belong to ratios 23 and 24 at F_OSC
-    figures["p_to_read_23_24_ps"] = figures["p_to_read_ps"]
-    figures["p_to_read_20_28_ps"] = extremes["p_to_read_ps"]
-    figures["p_to_read_ps"] = min(figures["p_to_read_ps"], extremes["p_to_read_ps"])
-    figures["count_errors"] += extremes["count_errors"]
-    figures["periods"] += extremes["periods"]
-    figures["ratio_min"] = min(figures["ratio_min"], extremes["ratio_min"])
-    figures["ratio_max"] = max(figures["ratio_max"], extremes["ratio_max"])
-    for name in ("q_to_p_ps", "clk_to_q_ps"):
-        figures[name] = max(figures[name], extremes[name])
-    for name in ("p_setup_ps", "p_hold_ps"):
-        figures[name] = min(figures[name], extremes[name])
+    try:
+        figures = merge(figures, extremes)
+    except ValueError as error:
+        sys.exit(f"mmd: {error}")
     figures["f_top_ghz"] = top / 1e9
     for name, value in figures.items():
         if not isinstance(value, float):
