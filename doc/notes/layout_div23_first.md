@@ -66,7 +66,8 @@ simulates the same netlist in every bench that holds the cell. That netlist is M
 (benches/div23_first.py) clocks the cell at the design minimum of nermash/clock.py (0.35 V peak to peak on each side)
 through vbuf's source impedance, with the next cell (div23, dividing by 2) and retime as its loads and p switching in
 blocks of six next-cell periods. The schematic holds no estimated wire loads, so the view that LVS matches is the
-netlist that xschem writes.
+netlist that xschem writes. The cell's wires to its next blocks are carried one level above, in spice/mmd.sp and in
+the bench's deck alike, from the floorplan of wire_loads.md.
 
 The table below gives the figures of the cell as now sized and drawn (sections 1 and 5) from `signoff run
 signoff/div23_first.toml --only spec,pex -j 3` at commit 4a30088 on Magic's netlist, extracted layout. The same

@@ -1,0 +1,75 @@
+# Wires between the divider blocks
+
+## 1 Design
+
+A block that is still a schematic carries estimated loads for its own wires and for the wires to its next stages.
+A drawn block keeps only its extraction, which ends at its pins, so the wires from a drawn block to its neighbours are
+estimated one level above it. div23_first is the only drawn block, and its wires are in spice/mmd.sp. The wire from
+cell 1's modout to retime belongs between mmd and retime in nermash_analog, but it is placed inside mmd, so that a
+deck that leaves mmd out (the loop's settling run) drops the wire with it and leaves no floating node.
+
+Each wire is a kit cparasitic (cap_cpara), which follows the cap corner, of the floorplan length times the capacitance
+per micron of Metal3. It is never less than the estimate that the same net carried before the cell was drawn, which
+was the cell schematic's own load (15 fF on out and modout, 5 fF on each clock input) and, on out, the 5 fF of
+mmd.sp's routing.
+
+## 2 Capacitance per micron
+
+Metal3 is taken at 0.183 fF/µm, the value of the kit's layer table for parasitic estimation
+(`$PDK_ROOT/ihp-sg13g2/libs.tech/librelane/config.tcl`, LAYERS_RC, Metal3 cap 1.82832E-04 pF/µm, an RC fit of
+routed designs that includes their neighbours). Magic's extraction rules of the kit
+(`libs.tech/magic/ihp-sg13g2-extract.tech`) give Metal3 11.994 aF/µm² of area and 31.352 aF/µm of fringe on each
+edge to the substrate, which is 0.068 fF/µm for a 0.4 µm wire with no neighbour, so the table's value is the more
+pessimistic of the two. The cell's outputs are labelled on Metal3, and its clock inputs on Metal2.
+
+## 3 Floorplan
+
+Only cell 1 is drawn (98.95 µm by 37.00 µm), so the floorplan below places the other blocks around its pins. It is
+an estimate until those blocks are drawn.
+
+- Cells 2, 3 and 4 stand in a column above cell 1, each in a row 37 µm high with cell 1's order of columns. Their
+  pins are taken at cell 1's positions moved up by one row per cell.
+- vbuf's divider clock (ck_p and ck_n) rises along the right edge of cell 1. Its own wire is vbuf's 25 fF
+  (cells/vbuf.sch), and cell 1's inputs take stubs from it.
+- retime stands to the right of that trunk beside cell 1, with its modout inputs at its left edge, taken at
+  x = 104 µm and y = 27.4 µm.
+
+The pins of cell 1 that the wires reach are listed below, from build/gds/div23_first.gds.
+
+| Pin      | x (µm) | y (µm) | Layer  |
+|----------|--------|--------|--------|
+| out_n    | 40.18  | 27.4   | Metal3 |
+| out_p    | 43.76  | 27.4   | Metal3 |
+| modout_n | 64.30  | 27.4   | Metal3 |
+| modout_p | 66.86  | 27.4   | Metal3 |
+| clk_n    | 78.33  | 11.1   | Metal2 |
+| clk_p    | 78.33  | 17.3   | Metal2 |
+| modin_p  | 46.51  | 23.0   | Metal2 |
+| modin_n  | 46.51  | 23.9   | Metal2 |
+
+Each length is the Manhattan distance between the pins of the pair's longer side, plus 10 µm for the jogs and vias
+at both ends, rounded up to a whole micron.
+
+## 4 Wires
+
+The table below lists every wire between the divider blocks, with the load that the simulated decks carry on it.
+
+| Net (mmd.sp)       | From               | To                     | Length (µm) | Reason for the length                            | Layer  | fF/µm | From length (fF) | Before drawing (fF)         | Carried (fF) | Where                  |
+|--------------------|--------------------|------------------------|-------------|--------------------------------------------------|--------|-------|------------------|-----------------------------|--------------|------------------------|
+| o1_p, o1_n         | cell 1 out         | cell 2 clock           | 72          | 34.6 across and 26.9 up to the next row, and 10  | Metal3 | 0.183 | 13.2             | 15 in cell 1, 5 in mmd.sp   | 20           | mmd.sp                 |
+| mod_p, mod_n       | cell 1 modout      | retime                 | 50          | 39.7 across to retime's left edge, and 10        | Metal3 | 0.183 | 9.2              | 15 in cell 1                | 15           | mmd.sp                 |
+| clk_p, clk_n       | vbuf's trunk       | cell 1 clock amplifier | 31          | 20.6 in from the cell's edge, and 10             | Metal3 | 0.183 | 5.7              | 5 in cell 1                 | 5.7          | mmd.sp                 |
+| m2_p, m2_n         | cell 2 modout      | cell 1 modin           | 72          | 20.4 across and 41.4 down, and 10                | Metal3 | 0.183 | 13.2             | 15 in div23, 5 in mmd.sp    | 20           | div23.sch and mmd.sp   |
+| o2, o3, m3, m4     | div23 out, modout  | next cell              | 72          | as o1 and m2, one row higher                     | Metal3 | 0.183 | 13.2             | 15 in div23, 5 in mmd.sp    | 20           | div23.sch and mmd.sp   |
+
+The floor set by the earlier estimate governs every wire except the clock stubs, and the loads of the div23 nets are
+unchanged. div23 keeps its own estimates until it is drawn. When it is, its wires move to mmd.sp in the same way.
+The div23_first bench (benches/div23_first.py) loads its cell with the same wires as mmd.sp, and tests/test_mmd.py
+holds the two equal.
+
+## 5 Loads added to the decks
+
+Against commit 69f7976, every deck that includes spice/mmd.sp (the mmd bench, and the loop bench through
+nermash_analog) carries 15 fF more on o1_p and o1_n, 15 fF on mod_p and mod_n (none before) and 5.7 fF on clk_p
+and clk_n, which are vbuf's ck_p and ck_n in nermash_analog. The div23_first bench carries 15 fF more on out_p and
+out_n, 10 fF more on mod_p and mod_n and 5.7 fF on clk_p and clk_n.
