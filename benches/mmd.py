@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from nermash import bench  # noqa: E402
 from nermash.bench import processor_seconds, retries  # noqa: E402
 from nermash import clock, count, tuning  # noqa: E402
 from nermash.bench import has_cell, ngspice, transient  # noqa: E402
@@ -57,8 +58,11 @@ STEPS      = 20
 C_P_WIRE   = 10e-15
 C_Q_WIRE   = 20e-15
 
-# The oscillator run's operating point starts with no temperature rise in the HBTs, as in the loop's decks.
-HBT_NODESET = ".nodeset v(xvco.xq1.t)=0 v(xvco.xq2.t)=0"
+# The oscillator run starts from the kit's guess for the HBTs' thermal nodes, and tries them at no
+# temperature rise when that fails. At slow the nodeset alone took the operating point to NaN on the first
+# two tank offsets, while the same deck without it started in the vco bench.
+HBT_GUESS = bench.Ladder("hbt", ("* the HBTs' thermal nodes start from the kit's own guess",
+                                 ".nodeset v(xvco.xq1.t)=0 v(xvco.xq2.t)=0"))
 
 # ---- merge of the two ratio runs ----
 SUMMED     = ("count_errors", "periods")
@@ -264,14 +268,22 @@ def counted(header, netlist, folder, bias_cell, vdd, f_osc, pattern, periods):
     return figures, cpu, stop
 
 
+def oscillator_deck(header, netlist, folder, bits, tune, stop, vdd):
+    """The vco bench's loaded deck on the first rung of HBT_GUESS."""
+    text = vco.deck(header, netlist, folder, bits, tune, stop, vdd)
+    if text.count("\n.control\n") != 1:
+        raise ValueError("the oscillator deck has no single .control block for the HBT guess")
+    return text.replace("\n.control\n", f"\n{HBT_GUESS.rungs[0]}\n.control\n")
+
+
 def top_frequency(header, netlist, folder, vdd):
     """Highest oscillator frequency of band TOP_BAND over the varactor range, and the run's processor seconds."""
     plateaus, bits, tune, stop = vco.schedule(vco.BENCH_SETTLE, bands=[TOP_BAND])
-    text = vco.deck(header, netlist, folder, bits, tune, stop, vdd)
-    if text.count("\n.control\n") != 1:
-        sys.exit("mmd: the oscillator deck has no single .control block for the HBT nodeset")
-    (folder / "top.sp").write_text(text.replace("\n.control\n", f"\n{HBT_NODESET}\n.control\n"))
-    code, log, cpu = ngspice(folder, "top.sp")
+    try:
+        (folder / "top.sp").write_text(oscillator_deck(header, netlist, folder, bits, tune, stop, vdd))
+    except ValueError as error:
+        sys.exit(f"mmd: {error}")
+    code, log, cpu = ngspice(folder, "top.sp", ladders=(HBT_GUESS, bench.TANK))
     (folder / "top.log").write_text(log)
     if code != 0:
         sys.exit(f"mmd: ngspice exited with {code}, see {folder / 'top.log'}")

@@ -55,6 +55,11 @@ PFD_INPUT   = 10e-15
 CLOCK_OUT   = 100e-15
 CLOCK_GATES = 250e-15
 
+# ---- wires of cell 1 to its next blocks, as spice/mmd.sp carries them ----
+C_OUT_WIRE  = 20e-15
+C_MOD_WIRE  = 15e-15
+C_CLK_WIRE  = 5.7e-15
+
 # Stand-in for div23_first and retime on vbuf's divider clock when the deck leaves them out. The value
 # was set so that every band's frequency matches the loaded deck's within 0.013 % at tt.
 CLOCK_STAND_IN = 200e-15
@@ -151,6 +156,11 @@ def deck(header, netlist, folder, bits, tune, stop, vdd, next_stages=True):
             "xdiv vdd 0 ib_div1 div_p div_n 0 vdd 0 dout_p dout_n dmod_p dmod_n div23_first",
             f"cdo1 dout_p 0 {CELL2_CLOCK}",
             f"cdo2 dout_n 0 {CELL2_CLOCK}",
+        ]
+        lines += [f"xw{net} {net} 0 cparasitic c={C_OUT_WIRE}" for net in ("dout_p", "dout_n")]
+        lines += [f"xw{net} {net} 0 cparasitic c={C_MOD_WIRE}" for net in ("dmod_p", "dmod_n")]
+        lines += [f"xw{net} {net} 0 cparasitic c={C_CLK_WIRE}" for net in ("div_p", "div_n")]
+        lines += [
             "",
             "xret vdd 0 ib_retime dmod_p dmod_n div_p div_n div_clk retime",
             f"cq div_clk 0 {PFD_INPUT}",

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import div23_first  # noqa: E402
 import mmd  # noqa: E402
+import vco  # noqa: E402
 
 
 def run(**changes):
@@ -96,3 +97,40 @@ def test_cell_bench_loads_its_cell_as_the_chain_does():
                            ("clk_p", "clk_p"), ("clk_n", "clk_n"), ("mi_p", "m2_p"), ("mi_n", "m2_n"),
                            ("nx_p", "o2_p"), ("nx_n", "o2_n")):
         assert bench[net] == pytest.approx(chain[chain_net]), net
+
+
+def test_oscillator_bench_loads_cell_one_as_the_chain_does():
+    chain = wires((ROOT / "spice" / "mmd.sp").read_text())
+    bits = [[(0.0, 0)] for _ in range(4)]
+    text = vco.deck("h", "n", Path("/tmp"), bits, [(0.0, 0.6)], 1e-9, 1.2)
+    bench = wires(text)
+    for net, chain_net in (("dout_p", "o1_p"), ("dout_n", "o1_n"), ("dmod_p", "mod_p"), ("dmod_n", "mod_n"),
+                           ("div_p", "clk_p"), ("div_n", "clk_n")):
+        assert bench[net] == pytest.approx(chain[chain_net]), net
+
+
+def test_oscillator_bench_without_the_cells_has_no_cell_wires():
+    bits = [[(0.0, 0)] for _ in range(4)]
+    text = vco.deck("h", "n", Path("/tmp"), bits, [(0.0, 0.6)], 1e-9, 1.2, next_stages=False)
+    assert "div23_first" not in text and not wires(text)
+
+
+# ---- start of the oscillator run ----
+def oscillator_deck():
+    plateaus, bits, tune, stop = mmd.vco.schedule(mmd.vco.BENCH_SETTLE, bands=[mmd.TOP_BAND])
+    return mmd.oscillator_deck("h", "n", Path("/tmp"), bits, tune, stop, 1.2)
+
+
+def test_oscillator_run_starts_on_the_kit_guess_then_the_nodeset():
+    text = oscillator_deck()
+    assert mmd.HBT_GUESS.position(text) == 0
+    assert mmd.bench.TANK.position(text) == 0
+    following = mmd.bench.next_combination(text, (mmd.HBT_GUESS, mmd.bench.TANK))
+    assert ".nodeset v(xvco.xq1.t)=0 v(xvco.xq2.t)=0" in following.split("\n")
+    assert following.index(".nodeset") < following.index("\n.control\n")
+
+
+def test_oscillator_deck_without_a_control_block_fails(monkeypatch):
+    monkeypatch.setattr(mmd.vco, "deck", lambda *args: "* deck\n.end\n")
+    with pytest.raises(ValueError, match="control"):
+        oscillator_deck()
