@@ -58,9 +58,9 @@ STEPS      = 20
 C_P_WIRE   = 10e-15
 C_Q_WIRE   = 20e-15
 
-# The oscillator run starts from the kit's guess for the HBTs' thermal nodes, and tries them at no
-# temperature rise when that fails. At slow the nodeset alone took the operating point to NaN on the first
-# two tank offsets, while the same deck without it started in the vco bench.
+# The oscillator run tries the HBTs' thermal nodes from the kit's own guess and at no temperature rise, on
+# each tank offset in turn. Which pair starts it depends on the netlist, and at slow neither started it on
+# the first tank offset (doc/notes/wire_loads.md).
 HBT_GUESS = bench.Ladder("hbt", ("* the HBTs' thermal nodes start from the kit's own guess",
                                  ".nodeset v(xvco.xq1.t)=0 v(xvco.xq2.t)=0"))
 

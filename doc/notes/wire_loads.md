@@ -72,4 +72,16 @@ holds the two equal.
 Against commit 69f7976, every deck that includes spice/mmd.sp (the mmd bench, and the loop bench through
 nermash_analog) carries 15 fF more on o1_p and o1_n, 15 fF on mod_p and mod_n (none before) and 5.7 fF on clk_p
 and clk_n, which are vbuf's ck_p and ck_n in nermash_analog. The div23_first bench carries 15 fF more on out_p and
-out_n, 10 fF more on mod_p and mod_n and 5.7 fF on clk_p and clk_n.
+out_n, 10 fF more on mod_p and mod_n and 5.7 fF on clk_p and clk_n. The vco bench's loaded deck, whose
+tuning run the mmd bench also uses for the oscillator's top, carries the same wires on its cell 1 (20 fF on dout_p
+and dout_n beside cell 2's 25 fF clock load, 15 fF on dmod_p and dmod_n and 5.7 fF on div_p and div_n), where it
+carried none before.
+
+## 6 Start of the mmd bench's oscillator run
+
+At commit bac0b86 the mmd bench's oscillator run held a nodeset of the HBTs' thermal nodes at no temperature rise on
+every try, and at slow it failed at its operating point on the 4 and 5 mV tank offsets ("The temperature limiting
+function received NaN", then the first time step at xvco.xq1). The nodeset is now a ladder of its own beside the
+tank offsets (benches/mmd.py, HBT_GUESS), so the runner tries the kit's guess and the nodeset on every offset. At
+commit 1743ef0, with cell 1's wires in the deck, the run failed at 4 mV with either guess and at 5 mV with the kit's
+guess, and started with the nodeset at 5 mV (start_retries 3 in the run of section 7).
