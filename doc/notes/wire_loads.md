@@ -104,6 +104,8 @@ beside those of CI run O of commit 93e4f24 (README section 2), which had none of
 
 Run O's figures are rounded as README prints them, and the wires move none of them by more than that rounding.
 
-The div23_first bench was started as `signoff sim signoff/div23_first.toml div23_first --corner slow` at commit
+The div23_first bench was run as `signoff sim signoff/div23_first.toml div23_first --corner slow` at commit
 9f7a850 on the lumped extraction. Its first step counted 19 periods at 3.075 GHz with no error, with a clock to
-output of 113 ps against 107.6 ps without the wires (layout_div23_first.md section 5).
+output of 113 ps against 107.6 ps without the wires (layout_div23_first.md section 5). The bench then waited for a
+core of the shared machine until signoff's 20-minute time-out stopped it, so its rows were not measured and the
+highest clock at slow is not known with the wires. Neither bench has been run at slow and -40 °C with the wires.
