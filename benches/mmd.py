@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from nermash import bench  # noqa: E402
 from nermash.bench import processor_seconds, retries  # noqa: E402
 from nermash import clock, count, tuning  # noqa: E402
 from nermash.bench import has_cell, ngspice, transient  # noqa: E402
@@ -56,6 +57,17 @@ STEPS      = 20
 # ---- next-stage loads ----
 C_P_WIRE   = 10e-15
 C_Q_WIRE   = 20e-15
+
+# The oscillator run tries the HBTs' thermal nodes from the kit's own guess and at no temperature rise, on
+# each tank offset in turn. Which pair starts it depends on the netlist, and at slow neither started it on
+# the first tank offset (doc/notes/wire_loads.md).
+HBT_GUESS = bench.Ladder("hbt", ("* the HBTs' thermal nodes start from the kit's own guess",
+                                 ".nodeset v(xvco.xq1.t)=0 v(xvco.xq2.t)=0"))
+
+# ---- merge of the two ratio runs ----
+SUMMED     = ("count_errors", "periods")
+LEAST      = ("ratio_min", "p_to_read_ps", "p_setup_ps", "p_hold_ps")
+MOST       = ("ratio_max", "q_to_p_ps", "clk_to_q_ps")
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -256,11 +268,22 @@ def counted(header, netlist, folder, bias_cell, vdd, f_osc, pattern, periods):
     return figures, cpu, stop
 
 
+def oscillator_deck(header, netlist, folder, bits, tune, stop, vdd):
+    """The vco bench's loaded deck on the first rung of HBT_GUESS."""
+    text = vco.deck(header, netlist, folder, bits, tune, stop, vdd)
+    if text.count("\n.control\n") != 1:
+        raise ValueError("the oscillator deck has no single .control block for the HBT guess")
+    return text.replace("\n.control\n", f"\n{HBT_GUESS.rungs[0]}\n.control\n")
+
+
 def top_frequency(header, netlist, folder, vdd):
     """Highest oscillator frequency of band TOP_BAND over the varactor range, and the run's processor seconds."""
     plateaus, bits, tune, stop = vco.schedule(vco.BENCH_SETTLE, bands=[TOP_BAND])
-    (folder / "top.sp").write_text(vco.deck(header, netlist, folder, bits, tune, stop, vdd))
-    code, log, cpu = ngspice(folder, "top.sp")
+    try:
+        (folder / "top.sp").write_text(oscillator_deck(header, netlist, folder, bits, tune, stop, vdd))
+    except ValueError as error:
+        sys.exit(f"mmd: {error}")
+    code, log, cpu = ngspice(folder, "top.sp", ladders=(HBT_GUESS, bench.TANK))
     (folder / "top.log").write_text(log)
     if code != 0:
         sys.exit(f"mmd: ngspice exited with {code}, see {folder / 'top.log'}")
@@ -277,6 +300,27 @@ def top_frequency(header, netlist, folder, vdd):
     if TOP_VTUNE not in found:
         sys.exit(f"mmd: the oscillator run has no plateau at {TOP_VTUNE} V")
     return max(found.values()), cpu
+
+
+def merge(middle, extremes):
+    """Figures of both ratio runs: counts summed, p timing and ratios at their worst, the rest from middle."""
+    for pattern, figures in (("23 and 24", middle), ("20 and 28", extremes)):
+        for name in SUMMED + LEAST + MOST:
+            value = figures.get(name)
+            number = isinstance(value, (int, float, np.integer, np.floating)) and not isinstance(value, bool)
+            if not (number and np.isfinite(value)):
+                raise ValueError(f"the run of ratios {pattern} has no {name} ({value!r})")
+
+    merged = dict(middle)
+    merged["p_to_read_23_24_ps"] = middle["p_to_read_ps"]
+    merged["p_to_read_20_28_ps"] = extremes["p_to_read_ps"]
+    for name in SUMMED:
+        merged[name] = middle[name] + extremes[name]
+    for name in LEAST:
+        merged[name] = min(middle[name], extremes[name])
+    for name in MOST:
+        merged[name] = max(middle[name], extremes[name])
+    return merged
 
 
 def main():
@@ -304,17 +348,10 @@ def main():
 
     # ---- figures ----
     # count_errors and the p timing hold over both runs; the rest belong to ratios 23 and 24 at F_OSC
-    figures["p_to_read_23_24_ps"] = figures["p_to_read_ps"]
-    figures["p_to_read_20_28_ps"] = extremes["p_to_read_ps"]
-    figures["p_to_read_ps"] = min(figures["p_to_read_ps"], extremes["p_to_read_ps"])
-    figures["count_errors"] += extremes["count_errors"]
-    figures["periods"] += extremes["periods"]
-    figures["ratio_min"] = min(figures["ratio_min"], extremes["ratio_min"])
-    figures["ratio_max"] = max(figures["ratio_max"], extremes["ratio_max"])
-    for name in ("q_to_p_ps", "clk_to_q_ps"):
-        figures[name] = max(figures[name], extremes[name])
-    for name in ("p_setup_ps", "p_hold_ps"):
-        figures[name] = min(figures[name], extremes[name])
+    try:
+        figures = merge(figures, extremes)
+    except ValueError as error:
+        sys.exit(f"mmd: {error}")
     figures["f_top_ghz"] = top / 1e9
     for name, value in figures.items():
         if not isinstance(value, float):
