@@ -24,6 +24,14 @@ def env(name):
     return bench_env("dcc", name)
 
 
+# ---- tail of the error amplifier ----
+# The kit's PSP model reports vds, vdss and ids of a PMOS in its own sign, so that they read positive.
+TAIL = "@n.xdcc.xmt1.nsg13_lv_pmos"
+TAIL_MIRROR = "@n.xdcc.xmb3.nsg13_lv_pmos"
+PROBES = ("v(clk_out)", "v(vthr)", "i(vvout)", "v(out_p)",
+          f"{TAIL}[vds]", f"{TAIL}[vdss]", f"{TAIL}[ids]", f"{TAIL_MIRROR}[ids]")
+
+
 # ---- clock source ----
 F_CLOCK         = 3.0e9
 TANK_SWING      = 0.35
@@ -120,9 +128,9 @@ def deck(header, netlist, folder, real, out_swing, corner):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(clk_out) v(vthr) i(vvout) v(out_p)",
+        f"save {' '.join(PROBES)}",
         f"tran {step:.6e} {T_STOP:.4e} 0 {step:.6e}",
-        f"wrdata {folder / 'dcc_wave.txt'} v(clk_out) v(vthr) i(vvout) v(out_p)",
+        f"wrdata {folder / 'dcc_wave.txt'} {' '.join(PROBES)}",
         "quit",
         ".endc",
         ".end",
@@ -131,7 +139,7 @@ def deck(header, netlist, folder, real, out_swing, corner):
 
 
 def read_wave(path):
-    return bench_read_wave("dcc", path, 5)
+    return bench_read_wave("dcc", path, len(PROBES) + 1)
 
 
 def main():
@@ -168,7 +176,7 @@ def main():
     print(f"dcc: {cpu:.0f} CPU s for {T_STOP * 1e9:.0f} ns", file=sys.stderr)
 
     wave = read_wave(folder / "dcc_wave.txt")
-    time, clock, vthr, supply, drive = (wave[:, column] for column in range(5))
+    time, clock, vthr, supply, drive, tail_vds, tail_vdsat, tail_current, mirror_current = wave.T
     if time[-1] < 0.999 * T_STOP:
         sys.exit(f"dcc: transient stopped at {time[-1]:.3e} s of {T_STOP:.3e} s")
 
@@ -184,6 +192,8 @@ def main():
         freq = 1 / duty.period(time, clock, threshold, start, T_STOP)
         settle = duty.settling_time(time, clock, threshold, T_ENABLE, closed / 100, WINDOW, SETTLED_PCT / 100)
         rise_rate, fall_rate = duty.edge_rates(time, clock, EDGE_LOW * vdd, EDGE_HIGH * vdd, start, T_STOP)
+        tail = duty.saturation_headroom(time, tail_vds, tail_vdsat, start, T_STOP)
+        tail_ratio = duty.current_ratio(time, tail_current, mirror_current, start, T_STOP)
     except ValueError as error:
         sys.exit(f"dcc: {error}")
     # The settling run doubles as a slow sweep of vthr, so the duty cycle's slope against it is read from the groups
@@ -213,6 +223,10 @@ def main():
     print(f"f_out_ghz = {freq / 1e9:.4f}")
     print(f"clk_rise_v_per_ns = {rise_rate * 1e-9:.2f}")
     print(f"clk_fall_v_per_ns = {fall_rate * 1e-9:.2f}")
+    print(f"tail_vds_v = {tail[0]:.4f}")
+    print(f"tail_vdsat_v = {tail[1]:.4f}")
+    print(f"tail_headroom_v = {tail[2]:.4f}")
+    print(f"tail_current_ratio = {tail_ratio:.3f}")
     if slope is not None:
         print(f"duty_pct_per_mv = {slope * 100 / 1000:.4f}")
         print(f"fall_ps_per_mv = {slope / freq * 1e12 / 1000:.4f}")

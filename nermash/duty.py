@@ -131,3 +131,40 @@ def duty_slope(time, value, threshold, control, start, stop, window, least_span)
     if np.ptp(levels) < least_span:
         raise ValueError(f"control spans {np.ptp(levels):.3g}, at least {least_span:.3g} needed")
     return np.polyfit(levels, duties, 1)[0]
+
+
+# ============================================================================
+# Headroom of a current source
+# ============================================================================
+def _window(time, value, start, stop):
+    time, value = checked(time, value)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two samples in the window")
+    return time[inside], value[inside]
+
+
+def _mean(time, value):
+    return np.trapezoid(value, time) / (time[-1] - time[0])
+
+
+def saturation_headroom(time, vds, vdsat, start, stop):
+    """(mean vds, mean vdsat, least vds - vdsat) of a transistor between start and stop.
+
+    Both voltages are taken in the device's own sign, so a PMOS reads as positive like an NMOS.
+    """
+    window, drain = _window(time, vds, start, stop)
+    _, saturation = _window(time, vdsat, start, stop)
+    if np.mean(drain) <= 0 or np.mean(saturation) <= 0:
+        raise ValueError("drain-source and saturation voltages must be positive")
+    return _mean(window, drain), _mean(window, saturation), float(np.min(drain - saturation))
+
+
+def current_ratio(time, current, reference, start, stop):
+    """Mean of current over mean of reference between start and stop, for two currents of one sign."""
+    window, numerator = _window(time, current, start, stop)
+    _, denominator = _window(time, reference, start, stop)
+    numerator, denominator = _mean(window, numerator), _mean(window, denominator)
+    if denominator == 0 or numerator * denominator <= 0:
+        raise ValueError("the currents must be non-zero and of one sign")
+    return numerator / denominator

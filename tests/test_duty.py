@@ -217,3 +217,77 @@ def test_duty_slope_needs_groups():
     time, value, control = swept_clock(2.0, periods=25)
     with pytest.raises(ValueError):
         duty.duty_slope(time, value, 0.6, control, 0.0, time[-1], 10, 0.001)
+
+
+# ---- headroom of a current source ----
+def rippled(mean, ripple, dip_at=None, dip=0.0):
+    """Sine of the clock's period about mean, with one sample lowered by dip at time dip_at."""
+    time = np.linspace(0, 20 * PERIOD, 2001)
+    value = mean + ripple * np.sin(2 * np.pi * time / PERIOD)
+    if dip_at is not None:
+        value[np.argmin(abs(time - dip_at))] -= dip
+    return time, value
+
+
+def test_headroom_of_a_saturated_source():
+    time, vds = rippled(0.30, 0.01)
+    _, vdsat = rippled(0.12, 0.0)
+    mean_vds, mean_vdsat, least = duty.saturation_headroom(time, vds, vdsat, 0, time[-1])
+    assert mean_vds == pytest.approx(0.30, abs=1e-4)
+    assert mean_vdsat == pytest.approx(0.12, abs=1e-6)
+    assert least == pytest.approx(0.17, abs=1e-4)
+
+
+def test_headroom_of_a_source_in_triode_is_negative():
+    time, vds = rippled(0.12, 0.0)
+    _, vdsat = rippled(0.30, 0.0)
+    assert duty.saturation_headroom(time, vds, vdsat, 0, time[-1])[2] == pytest.approx(-0.18, abs=1e-6)
+
+
+@pytest.mark.parametrize("dip_at", [3.2 * PERIOD, 15.7 * PERIOD])
+def test_headroom_is_the_least_in_the_window(dip_at):
+    time, vds = rippled(0.30, 0.0, dip_at, 0.1)
+    _, vdsat = rippled(0.12, 0.0)
+    assert duty.saturation_headroom(time, vds, vdsat, 0, time[-1])[2] == pytest.approx(0.08, abs=1e-6)
+    before, after = (0, dip_at - PERIOD), (dip_at + PERIOD, time[-1])
+    for start, stop in (before, after):
+        assert duty.saturation_headroom(time, vds, vdsat, start, stop)[2] == pytest.approx(0.18, abs=1e-6)
+
+
+def test_headroom_needs_samples_in_the_window():
+    time, vds = rippled(0.30, 0.0)
+    with pytest.raises(ValueError):
+        duty.saturation_headroom(time, vds, vds / 2, time[-1] + 1e-9, time[-1] + 2e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "sign"])
+def test_headroom_refuses_garbled_input(garble):
+    time, vds = rippled(0.30, 0.0)
+    vdsat = np.full_like(vds, 0.12)
+    if garble == "nan":
+        vds[50] = np.nan
+    elif garble == "length":
+        vdsat = vdsat[:-3]
+    else:
+        vds, vdsat = -vds, -vdsat
+    with pytest.raises(ValueError):
+        duty.saturation_headroom(time, vds, vdsat, 0, time[-1])
+
+
+@pytest.mark.parametrize("current, reference, expected", [(6e-6, 12e-6, 0.5), (12e-6, 6e-6, 2.0)])
+def test_current_ratio(current, reference, expected):
+    time, tail = rippled(current, 0.1 * current)
+    _, mirror = rippled(reference, 0.0)
+    assert duty.current_ratio(time, tail, mirror, 0, time[-1]) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("reference", [0.0, -6e-6])
+def test_current_ratio_refuses_zero_or_opposite_currents(reference):
+    time, tail = rippled(6e-6, 0.0)
+    with pytest.raises(ValueError):
+        duty.current_ratio(time, tail, np.full_like(tail, reference), 0, time[-1])
+
+
+def test_current_ratio_refuses_a_missing_current():
+    with pytest.raises(ValueError):
+        duty.current_ratio([], [], [], 0, 1e-9)
