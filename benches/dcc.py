@@ -44,17 +44,19 @@ CLK_LOAD        = 100e-15
 DIV_STAND_IN    = 25e-15
 
 # ---- timing ----
-# The slow corner runs at 76 points every three periods, which fall at three phases of the clock. Its edges at
+# The ss process runs at 76 points every three periods, which fall at three phases of the clock. Its edges at
 # clk_out are about 1.5 times slower than at tt, and that step holds the corrected duty cycle within 0.04 % of a
-# run at 50 points a period, where at tt it moves it by 0.11 %. The stand-in drive keeps 50 points a period at
-# every corner, because at vbuf's least swing the start of the clock in outbuf, and with it the open duty cycle
-# and the loop's first error, moves with the time step.
+# run at 50 points a period, where at tt it moves it by 0.11 %. The step is keyed on the process and not on the
+# corner's name, because the process sets the edges' speed. The stand-in drive keeps 50 points a period at every
+# corner, because at vbuf's least swing the start of the clock in outbuf, and with it the open duty cycle and the
+# loop's first error, moves with the time step.
 # The slowest tail of the loop (about 120 ns at slow) is below 0.05 % of duty after 1200 periods.
 T_ENABLE        = 40e-9
 T_OPEN_FROM     = 20e-9
 T_EDGE          = 100e-12
 STEPS           = 50
 STEPS_SLOW      = 76 / 3
+SLOW_PROCESS    = "ss"
 SETTLE_PERIODS  = 1200
 MEASURE_PERIODS = 60
 DRIFT_PERIODS   = 150
@@ -67,7 +69,7 @@ LEAST_SPAN      = 2e-3
 T_STOP          = T_ENABLE + (SETTLE_PERIODS + MEASURE_PERIODS) / F_CLOCK
 
 
-def deck(header, netlist, folder, real, out_swing, corner):
+def deck(header, netlist, folder, real, out_swing, process):
     lines = [
         "* dcc bench, outbuf and dcc closed around vbuf",
         f".include {header}",
@@ -115,7 +117,7 @@ def deck(header, netlist, folder, real, out_swing, corner):
             f"rcml_n out_n_src out_n {CML_SOURCE}",
         ]
 
-    step = 1 / ((STEPS_SLOW if corner == "slow" and out_swing is None else STEPS) * F_CLOCK)
+    step = 1 / ((STEPS_SLOW if process == SLOW_PROCESS and out_swing is None else STEPS) * F_CLOCK)
     lines += [
         "",
         "* output and corrector",
@@ -164,7 +166,7 @@ def main():
         out_swing = CML_SWING
     else:
         out_swing = None
-    (folder / "dcc.sp").write_text(deck(header, netlist, folder, real, out_swing, env("SIGNOFF_CORNER")))
+    (folder / "dcc.sp").write_text(deck(header, netlist, folder, real, out_swing, env("SIGNOFF_PROCESS")))
 
     # ---- simulation ----
     kit = Path(env("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
