@@ -57,7 +57,7 @@ C {lab_pin.sym} 1020 30 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {200 fF, ripple on avg below 5 mV} 980 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 0 0 0 {name=RS3
 w=0.5u
-l=228u
+l=114u
 model=rppd
 body=vss
 spiceprefix=X
@@ -66,7 +66,7 @@ m=1
 }
 C {lab_pin.sym} 1360 -30 0 0 {name=lrs3a sig_type=std_logic lab=avg}
 C {lab_pin.sym} 1360 30 0 0 {name=lrs3b sig_type=std_logic lab=vss}
-T {120 k, avg at 0.8 of the mean of clk_out} 1320 55 0 0 0.2 0.2 {}
+T {60 k, avg at 2/3 of the mean of clk_out, so the tail keeps 80 mV over its saturation voltage} 1320 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 0 0 0 {name=RD1
 w=0.5u
 l=38u
@@ -93,7 +93,7 @@ C {lab_pin.sym} 0 910 0 0 {name=lrd2b sig_type=std_logic lab=ref2}
 T {Copy of RS2} -40 935 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 880 0 0 {name=RD3
 w=0.5u
-l=228u
+l=114u
 model=rppd
 body=vss
 spiceprefix=X
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1020 910 0 0 {name=lrd5b sig_type=std_logic lab=ref}
 T {Copy of RS2} 980 935 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 880 0 0 {name=RD6
 w=0.5u
-l=228u
+l=114u
 model=rppd
 body=vss
 spiceprefix=X
@@ -138,7 +138,7 @@ m=1
 }
 C {lab_pin.sym} 1360 850 0 0 {name=lrd6a sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1360 910 0 0 {name=lrd6b sig_type=std_logic lab=vss}
-T {Copy of RS3, ref at 0.4 of vdd} 1320 935 0 0 0.2 0.2 {}
+T {Copy of RS3, ref at 1/3 of vdd} 1320 935 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MB1
 l=0.5u
 w=2u
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1380 220 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {Opens the tail when en is low, under 10 mV across it} 1320 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 220 0 0 {name=MP1
 l=2u
-w=32u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -216,10 +216,10 @@ C {lab_pin.sym} 1720 250 0 1 {name=l33 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 1680 220 0 0 {name=l34 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1720 190 0 1 {name=l35 sig_type=std_logic lab=src}
 C {lab_pin.sym} 1720 220 0 1 {name=l36 sig_type=std_logic lab=src}
-T {Input pair in its own well, wide for low saturation voltage, 0.4 mV sigma of offset} 1660 275 0 0 0.2 0.2 {}
+T {Input pair in its own well, 0.8 mV sigma of offset, narrow to keep its gate off avg} 1660 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MP2
 l=2u
-w=32u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -258,13 +258,13 @@ C {lab_pin.sym} 700 440 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {Mirror output} 640 495 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 440 0 0 {name=CI1
 model=cap_cmim
-w=56u
-l=56u
+w=41u
+l=41u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1020 410 0 0 {name=l49 sig_type=std_logic lab=vthr}
 C {lab_pin.sym} 1020 470 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {4.7 pF integrator, the loop gain of the 4 pF design at slow} 980 495 0 0 0.2 0.2 {}
+T {2.5 pF integrator, 0.9 of the loop gain of the 4 pF design} 980 495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 440 0 0 {name=MX1
 l=0.13u
 w=0.5u
