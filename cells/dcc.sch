@@ -24,7 +24,7 @@ m=1
 }
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=clk_out}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=sense1}
-T {20 k, ladder pole 16 to 22 MHz} -40 55 0 0 0.2 0.2 {}
+T {20 k, ladder pole near 24 MHz with CS2 and the gate of MP2} -40 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 340 0 0 0 {name=CS1
 model=cap_cmim
 w=5.5u
