@@ -18,8 +18,8 @@ matched rppd. The error amplifier is a PMOS pair (8 um by 2 um, in its own well)
 mirror devices are sized in strong inversion so that their gate voltage follows vthr over the corners, which keeps the
 systematic offset below 3 mV over vthr of 0.5 to 0.65 V.
 
-The input level sets how the supply less vthr is shared between the tail and the pair. The pair's source rests 0.47
-to 0.58 V above its gates, so at vdd / 3 the tail keeps 0.24 to 0.28 V across it against a saturation voltage of 0.10
+The input level sets how the supply less vthr is shared between the tail and the pair. The pair's source rests 0.45
+to 0.52 V above its gates, so at vdd / 3 the tail keeps 0.24 to 0.28 V across it against a saturation voltage of 0.10
 to 0.16 V at ss, while the pair's drains (vthr, 0.54 to 0.63 V) stay below its gates plus a threshold. The 60 k tap
 scales the loop gain by 2/3, and the pair's 3 uA gives it 37.7 uS against 44.9 uS at the 4 uA of the earlier 4 pF
 design, so 2.5 pF gives 0.9 of that design's loop gain.
@@ -75,13 +75,13 @@ and of its diode MB3, all in the PMOS's own sign.
 | tail_headroom_v    | Least of vds less vdss of MT1, negative in triode |
 | tail_current_ratio | Mean current of MT1 over that of MB3, near 1 in saturation |
 
-At the ss process the transient takes 76 points every three clock periods (13.2 ps), which fall at three phases of
-the clock. The bench picks this step from the corner's process and not from its name, because the process sets the
-speed of the edges. The corrected duty cycle then reads about 0.04 % below a run at 50 points a period, and the open one 0.06 %
-below. The edges of clk_out are 1.5 to 2 times faster at tt and fast, where the same step moves the corrected duty
-cycle by 0.11 %, so these corners keep 50 points a period. The stand-in drive keeps 50 points a period at every
-corner, because at vbuf's least swing the start of the clock in outbuf moves with the step, and with it the open duty
-cycle and the loop's first error.
+At the ss process the transient takes 76 points every three clock periods (13.2 ps), which fall at three phases of the
+clock. The bench picks this step from the corner's process and not from its name, because the process sets the speed of
+the edges. The corrected duty cycle then reads about 0.04 % below a run at 50 points a period, and the open one 0.06 %
+below. The edges of clk_out are 1.5 to 2 times faster at tt and fast, where the same step moves the corrected duty cycle
+by 0.11 %, so these corners keep 50 points a period. The stand-in drive keeps 50 points a period at every corner,
+because at vbuf's least swing the start of the clock in outbuf moves with the step, and with it the open duty cycle and
+the loop's first error.
 
 The slope against vthr is fitted over the range that vthr passes through while settling, so it is a chord between the
 neutral and the settled value rather than the slope at 50 % alone. It is not printed when vthr moves less than 2 mV.
