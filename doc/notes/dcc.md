@@ -119,24 +119,24 @@ its saturation voltage. Its current stays 1 to 5 % below the diode's because MB3
 | slow, -40 C, 0.36 V | 0.238      | 0.096        | 0.142           | 0.953              |
 | fast, 0.36 V        | 0.390      | 0.102        | 0.287           | 0.988              |
 
-Ten fixed-seed mismatch samples at the slow corner (`--corner slow --samples 10`, same commit) gave the figures below.
+Ten fixed-seed mismatch samples at the slow corner (`signoff sim signoff/nermash.toml dcc --corner slow -j 3`, same
+commit) gave the figures below. Sample 1 was not simulated, because its run waited for a free core beyond the bench's
+20 minutes on a loaded machine.
 
-| Seed | duty_pct | duty_open_pct | drift_pct | settle_periods |
-|------|----------|---------------|-----------|----------------|
-| 1    | 50.55    | 56.24         | -0.003    | 630            |
-| 2    | 50.69    | 53.38         | -0.015    | 550            |
-| 3    | 51.08    | 54.70         | -0.005    | 650            |
-| 4    | 50.71    | 53.51         | -0.011    | 560            |
-| 5    | 50.31    | 49.81         | 0.009     | 10             |
-| 6    | 50.59    | 54.50         | -0.008    | 520            |
-| 7    | 50.78    | 52.53         | -0.023    | 530            |
-| 8    | 50.58    | 55.10         | -0.009    | 680            |
-| 9    | 50.56    | 49.89         | 0.012     | 230            |
-| 10   | 50.26    | 51.62         | -0.001    | 330            |
+| Seed | duty_pct | duty_open_pct | drift_pct | settle_periods | tail_headroom_v |
+|------|----------|---------------|-----------|----------------|-----------------|
+| 2    | 50.51    | 53.27         | -0.037    | 610            | 0.125           |
+| 3    | 50.71    | 54.97         | -0.038    | 650            | 0.127           |
+| 4    | 50.66    | 53.75         | -0.046    | 650            | 0.122           |
+| 5    | 50.40    | 50.77         | -0.020    | 300            | 0.127           |
+| 6    | 50.94    | 54.93         | -0.025    | 610            | 0.127           |
+| 7    | 50.32    | 52.60         | -0.048    | 610            | 0.122           |
+| 8    | 50.78    | 54.90         | -0.035    | 640            | 0.130           |
+| 9    | 50.57    | 49.30         | 0.004     | 40             | 0.124           |
+| 10   | 50.17    | 52.03         | -0.042    | 590            | 0.123           |
 
-Every sample holds 48 to 52 %. The slowest (seed 8) settles in 680 periods, and no sample moves by more than 0.023 %
-over the last 150 periods. The open duty cycle spreads from 49.8 to 56.2 %, against 38.0 to 60.9 % with the
-four-unit starved stage of commit d199875.
+Every sample run holds 48 to 52 %. The slowest settle in 650 periods, and no sample moves by more than 0.048 % over
+the last 150 periods. The open duty cycle spreads from 49.3 to 55.0 %.
 
 The edge rate at clk_out and the duty cycle's slope against vthr, which the jitter estimate needs for the output's
 share, are listed below from the corner runs above.
