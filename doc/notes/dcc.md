@@ -135,7 +135,7 @@ commit) gave the figures below. Sample 1 was not simulated, because its run wait
 | 9    | 50.57    | 49.30         | 0.004     | 40             | 0.124           |
 | 10   | 50.17    | 52.03         | -0.042    | 590            | 0.123           |
 
-Every sample run holds 48 to 52 %. The slowest settle in 650 periods, and no sample moves by more than 0.048 % over
+Every sample run holds 48 to 52 %. The slowest samples settle in 650 periods, and no sample moves by more than 0.048 % over
 the last 150 periods. The open duty cycle spreads from 49.3 to 55.0 %.
 
 The edge rate at clk_out and the duty cycle's slope against vthr, which the jitter estimate needs for the output's
