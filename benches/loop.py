@@ -28,9 +28,8 @@ FRAC = round(0.3 * 2**24)
 T_REF = 8e-9
 RANGE_ENDS = {"low": 2.925e9, "high": 3.075e9}
 
-# Form of the run at each corner, fixed from `make loop-timing` (benches/loop_timing.txt): the whole deck
-# would take hours for the settling time, so every corner takes the two-run form.
-FORM = {"tt": "two_run", "slow": "two_run", "fast": "two_run"}
+# The whole deck takes 88 to 166 minutes at tt, slow and fast (benches/loop_timing.txt), so any corner runs two_run.
+FORM = "two_run"
 
 # ---- run lengths and steps ----
 T_RELEASE        = 12e-9      # detector held in reset while oscillator and divider start
@@ -70,9 +69,6 @@ TANK_PROBES = ["xip.ck_p", "xip.ck_n", "xip.mod_p", "xip.mod_n"]
 # blocks of nermash_analog that the settling run leaves to the oscillator model
 OSCILLATOR_SIDE = ("vco", "coil_pi", "vbuf", "mmd", "retime", "outbuf", "dcc")
 
-# The window comparator only watches vtune in lock and holds a quarter of the settling run's devices, so that
-# run leaves it out with the oscillator side. Its gate load on vtune is a few fF against c3.
-SETTLING_DROP = OSCILLATOR_SIDE + ("vcomp",)
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -171,7 +167,7 @@ def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac
     divider = "model" if fit else "cell"
     # en rst_n b0..b3 icp0..icp2 bleed_en vtune_force dcc_en hi lo vtune
     pins = " ".join(["en", "rst_n"] + ["vdd" if bit else "0" for bit in band + code] + ["bleed_en", "0", "vdd", "hi", "lo", "vtune"])
-    (folder / "analog.sp").write_text(analog_top(swap=env["swap"], drop=SETTLING_DROP if fit else ()))
+    (folder / "analog.sp").write_text(analog_top(swap=env["swap"], drop=OSCILLATOR_SIDE if fit else ()))
     probes = probes or PROBES + ([] if fit else TANK_PROBES)
     plate = model.plate_voltage(start, vtune) if "r1" in start else vtune
     kick = (f"ikick xip.tank_n xip.tank_p pwl(0 0 {KICK_START:.3g} 0 {KICK_START + 10e-12:.3g} {KICK_AMPS:.3g}"
@@ -733,7 +729,7 @@ def main():
     report(figures)
 
     params = model.check_params(params)
-    form = args.form or FORM[args.corner]
+    form = args.form or FORM
     signal.signal(signal.SIGTERM, stop_on_signal)
     began = time.monotonic()
     start = settings(params, N_INT, FRAC)
