@@ -353,18 +353,24 @@ def reset_delays(log):
 
 def filter_deck(env, folder):
     """The filter driven at cp_out with vtune held, at vtune with cp_out held, and at cp_out while forced."""
-    lines = head("loop filter values", env)
+    lines = head("loop filter values", env, stdcells=True)
     lines += ["xlf_a vdd 0 zero cp_a vt_a lf", "vac_a cp_a 0 dc {vdd/2} ac 1", "vvt_a vt_a 0 dc {vdd/2}",
               "xlf_b vdd 0 zero cp_b vt_b lf", "vcp_b cp_b 0 dc {vdd/2}", "vac_b vt_b 0 dc {vdd/2} ac 1",
               "xlf_c vdd 0 one cp_c vt_c lf", "vac_c cp_c 0 dc {vdd/2} ac 1", "vvt_c vt_c 0 dc {vdd/2}",
               "* every node held at one voltage, for the leak of C1's top plate",
               "xlf_d vdd 0 zero cp_d vt_d lf", "vleak held 0 dc {vdd/2}", "vcp_d cp_d held 0", "vvt_d vt_d held 0",
-              "vplate_d xlf_d.c1_top held 0"]
+              "vplate_d xlf_d.c1_top held 0",
+              "* the window comparator's inputs on vtune, biased and enabled",
+              "xbias_e vdd 0 one ib_vco_e ib_vbuf_e ib_div1_e ib_div2_e ib_div3_e ib_div4_e ib_retime_e ib_outbuf_e "
+              "ib_dcc_e ib_vcomp_e bias",
+              *[f"rib_{name}_e {name}_e 0 10k" for name in ("ib_vco", "ib_vbuf", "ib_div1", "ib_div2", "ib_div3",
+                                                            "ib_div4", "ib_retime", "ib_outbuf", "ib_dcc")],
+              "xvcomp_e vdd 0 one ib_vcomp_e vt_e zero hi_e lo_e vcomp", "vac_e vt_e 0 dc {vdd/2} ac 1"]
     sweep = " ".join(f"{value:g}" for value in (LEAK_POINTS[0], LEAK_POINTS[1], LEAK_POINTS[1] - LEAK_POINTS[0]))
     lines += control(f"dc vleak {sweep}\nwrdata {folder / 'filter_leak.txt'} i(vplate_d)\nac dec 1 1e3 1e8",
                      ["let ya = -i(vac_a)", "let yb = -i(vac_b)", "let yc = -i(vac_c)", "let vc = v(xlf_c.c1_top)",
                       f"wrdata {folder / 'filter_ac.txt'} real(ya) imag(ya) real(yb) imag(yb) real(yc) imag(yc) "
-                      "real(vc)"])
+                      "real(vc)", "let ye = -i(vac_e)", f"wrdata {folder / 'vcomp_input.txt'} real(ye) imag(ye)"])
     return "\n".join(lines) + "\n"
 
 
@@ -426,6 +432,15 @@ def filter_values(table):
         raise BlockError("the path from cp_out to C1 while forced is not below R1")
     return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3_drawn": c3,
             "force_divider_ohm": plate / forced, "force_switch_ohm": 1 / (1 / path - 1 / r1)}
+
+
+def vcomp_input(table):
+    """Capacitance that the window comparator's inputs put on vtune, from its AC admittance."""
+    out = at_frequency(table, F_OUTPUT)
+    capacitance = out[2] / (2 * math.pi * F_OUTPUT)
+    if not 0 < capacitance < 1e-12 or abs(out[1]) > out[2]:
+        raise BlockError(f"the comparator's input admittance of {out[1]:.3g} + j{out[2]:.3g} S is not a capacitance")
+    return float(capacitance)
 
 
 # ============================================================================
@@ -673,8 +688,11 @@ def measure(env, folder):
         parts["curves"] += band_curves(plateaus, table, bands)
         if vco.STEP_BAND in bands:
             parts["c_varactor"] = varactor_capacitance(plateaus, table)
-    parts["c3"] = values["c3_drawn"] + parts["c_varactor"]
-    figures.update({"c_varactor_pf": parts["c_varactor"] * 1e12, "c3_total_pf": parts["c3"] * 1e12})
+    # vcomp sits on vtune in the loop, so its inputs count in C3 with the drawn capacitor and the varactors
+    c_vcomp = vcomp_input(read_table(folder / "vcomp_input.txt", 3))
+    parts["c3"] = values["c3_drawn"] + parts["c_varactor"] + c_vcomp
+    figures.update({"c_varactor_pf": parts["c_varactor"] * 1e12, "c_vcomp_pf": c_vcomp * 1e12,
+                    "c3_total_pf": parts["c3"] * 1e12})
     every = np.array([curve["frequency"] for curve in parts["curves"]])
     figures["fmin_ghz"] = every.min() / 1e9
     figures["fmax_ghz"] = every.max() / 1e9

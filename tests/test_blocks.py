@@ -173,3 +173,33 @@ def test_plate_leak_table_of_the_wrong_shape_or_size_fails(tmp_path):
         blocks.plate_leak(blocks.read_table(garbled, 2))
     with pytest.raises(blocks.BlockError):
         blocks.read_table(tmp_path / "missing.txt", 2)
+
+
+# ---- window comparator's load on vtune ----
+
+def comparator_admittance(folder, capacitance, conductance=1e-10):
+    """vcomp_input.txt as the filter deck writes it, one point a decade."""
+    rows = [f" {f:.8e}  {conductance:.8e}  {2 * np.pi * f * capacitance:.8e}" for f in (1e3, 1e4, 1e5, 1e6, 1e7)]
+    path = folder / "vcomp_input.txt"
+    path.write_text(" frequency real(ye) imag(ye)\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_comparator_input_reads_its_capacitance(tmp_path):
+    found = blocks.vcomp_input(blocks.read_table(comparator_admittance(tmp_path, 68e-15), 3))
+    assert found == pytest.approx(68e-15, rel=1e-6)
+    assert blocks.vcomp_input(blocks.read_table(comparator_admittance(tmp_path, 30e-15), 3)) == pytest.approx(30e-15, rel=1e-6)
+
+
+def test_comparator_input_that_is_no_capacitance_fails(tmp_path):
+    for capacitance, conductance in ((-68e-15, 1e-10), (68e-15, 1e-6), (2e-12, 1e-10)):
+        with pytest.raises(blocks.BlockError):
+            blocks.vcomp_input(blocks.read_table(comparator_admittance(tmp_path, capacitance, conductance), 3))
+    with pytest.raises(blocks.BlockError):
+        blocks.vcomp_input(blocks.read_table(comparator_admittance(tmp_path, 68e-15), 3)[:3])
+    garbled = tmp_path / "vcomp_input.txt"
+    garbled.write_text(" frequency real(ye) imag(ye)\n 1e6 4e-7\n 1e7 x\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(garbled, 3)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(tmp_path / "missing.txt", 3)
