@@ -80,9 +80,9 @@ The other crossing figures are in doc/notes/crossings.md section 4.
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 2.1 to 4.0
 processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt`), which would be 88 to 166
-minutes for the settling run. The settling run keeps the bias, pump reference, detector, pump and filter on
-transistors, leaves out the window comparator, and replaces the oscillator and divider with a model fitted to
-open-loop transistor runs at the same corner. Its length is 1.5 times the model's settling time at that corner (2.34 µs at tt, 2.70 µs at slow,
+minutes for the settling run. The settling run keeps the bias, pump reference, detector, pump, filter and window
+comparator on transistors, and replaces the oscillator and divider with a model fitted to open-loop transistor runs
+at the same corner. The settling runs of run O still left out the comparator (doc/notes/loop.md section 18). Its length is 1.5 times the model's settling time at that corner (2.34 µs at tt, 2.70 µs at slow,
 2.09 µs at fast). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
 and the sign, with the modulator running in d_cosim in both runs. Its presets (band, vtune, pump code, the varactors'
 share) come from the block measurements of the same run. A transistor run that fails at its start is run again on

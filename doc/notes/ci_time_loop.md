@@ -195,10 +195,11 @@ processor seconds were 2025 after against 2600 before, but the before run had th
 are not compared; in the after run the settling run began 8 s after the first fit, and the loop stage took 1000 s of
 wall time.
 
-### 2.10 Window comparator out of the settling run, taken
+### 2.10 Window comparator out of the settling run, taken and withdrawn
 
 The window comparator only watches vtune once the loop is locked, and it holds about a quarter of the settling
-run's devices. The settling run now leaves it out with the oscillator side (SETTLING_DROP in benches/loop.py). The
+run's devices. The settling run left it out with the oscillator side until commit 56c96cd, which put it back,
+because only the oscillator and the dividers may be behavioural there (section 6, doc/notes/loop.md section 18). The
 same settling deck was run with and without it, side by side on one machine, from the run of the loop bench at ff,
 bcs, 1.26 V and 125 °C (schematic) of doc/notes/model.md section 8.1 before the plate's start was changed.
 
@@ -346,3 +347,41 @@ period (8.2 ns) after it, inside T_FIT at every corner.
 
 The loop stage took 622 s of wall time, and the processor seconds were 49 and 56 for the starts, 131 for the two fit
 runs, 4 for open_model, 474 for settling and 249 for cycles, with 1379 s for the whole bench.
+
+## 6 Window comparator back in the settling run
+
+With vcomp back, the settling run is the deck of section 2.10's first row, so it costs about 170 s more at each
+corner, or about 700 s over the four settling runs of CI (tt, slow, fast and the fast-hot crossing). The run below is
+`signoff sim signoff/nermash.toml loop --corner tt --samples 0` at commit 56c96cd (schematic), made while other
+bench runs and a CI run shared the machine, with a load average of 8 to 9 on its 8 cores.
+
+The table below gives its processor seconds by run against the after run of section 3, whose decks are the same
+apart from vcomp in the settling run and the plate's start voltage.
+
+| Run                               | Section 3, 3ea1ac9 (s) | 56c96cd (s) | Ratio |
+|-----------------------------------|------------------------|-------------|-------|
+| block stage                       | not printed            | 477         |       |
+| start_low and start_high          | 40 + 42                | 184 + 188   | 4.5   |
+| fit                               | 64                     | 131         | 2.1   |
+| cycles                            | 238                    | 613         | 2.6   |
+| open_model and settling           | 8 + 596                | 14 + 1431   | 2.4   |
+| whole bench (cpu_s)               | 1401                   | 3042        | 2.2   |
+
+Decks that did not change took 2.1 to 2.6 times their former processor time, so the load of the machine, and not
+the comparator, sets the ratios of this run. Each start made its first attempt on the first rung of the solver
+ladder and failed at its start (start_retries 3), as in run O. The block stage took 212 s for the tuning halves,
+152 s for the pulsed pump, 66 s for the comparator, 24 s for the detector, 13 s for the oscillator start, 9 s for
+the DC pump and 0.6 s for the filter. The bench's own Python took 4 s.
+
+No shortening was taken. The candidates were judged as follows.
+
+* Time step, solver tolerances and length of the settling run: sections 2.4, 2.5, 2.7 and 2.8 measured them, and
+  none saves more than 4 % of that run without moving a settling time or a comparison figure.
+* Block stage: every deck but the oscillator start feeds the presets or the model that the rows compare with. The
+  start deck's 13 s give the lock time only, which the loop bench does not compute.
+* Second fit run: it is made at fast alone, where it took 65 s of section 5's 131 s. Without it the ten cycles
+  would start about 2.9 MHz off, which is 75 ps of drift over ten cycles against the 50 ps that PRESET_LIMIT keeps.
+
+The model bench makes the same block decks at the same corner, 477 s of this run. A loop bench that
+read the model bench's parameters of the same CI run instead of measuring them again would save more than the
+comparator costs, but it would make one bench wait for another, and it was not tried.

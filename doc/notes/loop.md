@@ -153,9 +153,9 @@ of the bench met).
 
 At ff, bcs and 125 °C the lf cell's force path leaks about 0.4 µA into C1's top plate, which in lock holds the plate
 4.7 mV above vtune. Every deck now starts the plate there (model.plate_voltage on the model stage's plate_leak_a and
-plate_leak_s), so that the settling run steps the phase alone (doc/notes/model.md section 8.1). The settling run
-also leaves out the window comparator (doc/notes/ci_time_loop.md section 2.10), and the ten cycles' charges are
-weighed with the corner's measured capacitances.
+plate_leak_s), so that the settling run steps the phase alone (doc/notes/model.md section 8.1). The ten cycles'
+charges are weighed with the corner's measured capacitances. The settling run of this table left out the window
+comparator, which it now holds again (section 18).
 
 ## 12 Sign of the pump's charge in the ten cycles
 
@@ -275,3 +275,31 @@ cpu_s, which still covers the whole bench. The first run that fails kills the ot
 with every failure that this stop did not cause. A failed start is still counted in loop_start and stops nothing.
 Retries on the solver ladder are counted under a lock. doc/notes/ci_time_loop.md holds the timing and the
 comparison with the sequential bench.
+
+## 18 Window comparator in the settling run
+
+The settling run had left vcomp out for CI's time (doc/notes/ci_time_loop.md section 2.10), although only the
+oscillator and the dividers may be behavioural there. It now holds vcomp on transistors, like the ten cycles and
+the open-loop runs. The comparator's inputs load vtune, and the model did not carry that load. The run below is
+`signoff sim signoff/nermash.toml loop --corner tt --samples 0` at commit 56c96cd (schematic). Run O of commit
+93e4f24 left vcomp out and ran the extracted div23_first, which the settling run sees only through the fit, and its
+bench code is otherwise the same.
+
+| Figure                         | Run O, without vcomp | 56c96cd, with vcomp | Model with vcomp's load |
+|--------------------------------|----------------------|---------------------|-------------------------|
+| lock_error_ps                  | 2.3                  | 1.77                |                         |
+| settle_transistor_us           |                      | 1.467               | 1.467                   |
+| settle_model_us                |                      | 1.422               | 1.420                   |
+| settle_error_pct               | 0.6                  | 3.02                | 3.18                    |
+| overshoot_transistor_pct       |                      | 11.53               | 11.53                   |
+| overshoot_model_pct            |                      | 10.59               | 10.79                   |
+| overshoot_error_pct            | 5.7                  | 8.13                | 6.46                    |
+
+The comparator's input capacitance on vtune is now measured at each corner by an AC source on vtune with the bias
+and vcomp enabled, in the filter deck of the block stage (c_vcomp_pf), and counts in the model's C3 with the drawn
+capacitor and the varactors. At tt it is 68.1 fF against 536 fF before, mostly the gate of the low comparator's
+16 µm PMOS input. The last column is the model recomputed with that C3 on the transistor waveform of the same run
+(the settling deck does not read C3), and it gives back 1.7 of the 2.4 points that the overshoot error gained. The
+same C3 moves the tt model rows from 0.831, 1.094 MHz and 63.2° to 0.830, 1.091 MHz and 62.4° (bw_min, bw_max,
+pm_min, recomputed from the run's parameters). The filter deck takes about 2 s instead of 0.6 s with the bias and vcomp in it. The
+loop and model benches were not rerun with the new C3.
