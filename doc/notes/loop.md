@@ -295,11 +295,10 @@ bench code is otherwise the same.
 | overshoot_model_pct            |                      | 10.59               | 10.79                   |
 | overshoot_error_pct            | 5.7                  | 8.13                | 6.46                    |
 
-The comparator's input capacitance on vtune is now measured at each corner by an AC source on vtune with the bias
-and vcomp enabled, in the filter deck of the block stage (c_vcomp_pf), and counts in the model's C3 with the drawn
-capacitor and the varactors. At tt it is 68.1 fF against 536 fF before, mostly the gate of the low comparator's
-16 µm PMOS input. The last column is the model recomputed with that C3 on the transistor waveform of the same run
+The comparator's input capacitance on vtune is now measured at each corner by an AC source at vdd / 2 on vtune with
+the bias and vcomp enabled, in the filter deck of the block stage (c_vcomp_pf), and counts in the model's C3 with the
+drawn capacitor and the varactors. At tt it is 68.1 fF, against a C3 of 536 fF before. The last column is the model recomputed with that C3 on the transistor waveform of the same run
 (the settling deck does not read C3), and it gives back 1.7 of the 2.4 points that the overshoot error gained. The
 same C3 moves the tt model rows from 0.831, 1.094 MHz and 63.2° to 0.830, 1.091 MHz and 62.4° (bw_min, bw_max,
-pm_min, recomputed from the run's parameters). The filter deck takes about 2 s instead of 0.6 s with the bias and vcomp in it. The
-loop and model benches were not rerun with the new C3.
+pm_min, recomputed from the run's parameters). The filter deck takes about 2 s instead of 0.6 s with the bias and
+vcomp in it. The loop and model benches were not rerun with the new C3.
