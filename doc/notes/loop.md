@@ -301,4 +301,22 @@ drawn capacitor and the varactors. At tt it is 68.1 fF, against a C3 of 536 fF b
 (the settling deck does not read C3), and it gives back 1.7 of the 2.4 points that the overshoot error gained. The
 same C3 moves the tt model rows from 0.831, 1.094 MHz and 63.2° to 0.830, 1.091 MHz and 62.4° (bw_min, bw_max,
 pm_min, recomputed from the run's parameters). The filter deck takes about 2 s instead of 0.6 s with the bias and
-vcomp in it. The loop and model benches were not rerun with the new C3.
+vcomp in it.
+
+The slow corner was run in the same way at commit 56c96cd, and the model recomputed with the comparator's 72.4 fF
+measured at slow by the new filter deck on that run's header and netlist.
+
+| Figure                         | Run O, without vcomp | 56c96cd, with vcomp | Model with vcomp's load |
+|--------------------------------|----------------------|---------------------|-------------------------|
+| lock_error_ps                  | 2.3                  | 2.30                |                         |
+| settle_transistor_us           |                      | 1.587               | 1.587                   |
+| settle_model_us                |                      | 1.554               | 1.553                   |
+| settle_error_pct               | 1.6                  | 2.10                | 2.16                    |
+| overshoot_transistor_pct       |                      | 10.21               | 10.21                   |
+| overshoot_model_pct            |                      | 9.71                | 9.91                    |
+| overshoot_error_pct            | 2.5                  | 4.89                | 2.92                    |
+
+At slow the load takes the overshoot error back to within 0.4 points of run O. Both corners' counts, signs and
+starts stayed at zero. The slow model rows move from 0.742, 1.000 MHz and 63.1° to 0.741, 0.997 MHz and 62.3°, and
+the least crossover at slow-cold (bandwidth_low_cold, pending) will fall by about the same 0.2 %. The fast corner
+and the fast-hot crossing were not run with vcomp, and the loop bench was not rerun with the new C3.
