@@ -373,6 +373,10 @@ ladder and failed at its start (start_retries 3), as in run O. The block stage t
 152 s for the pulsed pump, 66 s for the comparator, 24 s for the detector, 13 s for the oscillator start, 9 s for
 the DC pump and 0.6 s for the filter. The bench's own Python took 4 s.
 
+The slow corner, run next in the same way and under the same load, took 2791 s against 1403 s in section 4: 400 s
+for the block stage, 107 and 150 s for the starts, 151 s for the fit, 525 s for the cycles and 11 and 1443 s for
+open_model and settling.
+
 No shortening was taken. The candidates were judged as follows.
 
 * Time step, solver tolerances and length of the settling run: sections 2.4, 2.5, 2.7 and 2.8 measured them, and

@@ -318,5 +318,6 @@ measured at slow by the new filter deck on that run's header and netlist.
 
 At slow the load takes the overshoot error back to within 0.4 points of run O. Both corners' counts, signs and
 starts stayed at zero. The slow model rows move from 0.742, 1.000 MHz and 63.1° to 0.741, 0.997 MHz and 62.3°, and
-the least crossover at slow-cold (bandwidth_low_cold, pending) will fall by about the same 0.2 %. The fast corner
+the least crossover at slow-cold (bandwidth_low_cold, pending) can be expected to fall by a similar share, which
+was not computed. The fast corner
 and the fast-hot crossing were not run with vcomp, and the loop bench was not rerun with the new C3.
