@@ -300,7 +300,9 @@ the bias and vcomp enabled, in the filter deck of the block stage (c_vcomp_pf), 
 drawn capacitor and the varactors. At tt it is 68.1 fF, against a C3 of 536 fF before. The last column is the model recomputed with that C3 on the transistor waveform of the same run
 (the settling deck does not read C3), and it gives back 1.7 of the 2.4 points that the overshoot error gained. The
 same C3 moves the tt model rows from 0.831, 1.094 MHz and 63.2° to 0.830, 1.091 MHz and 62.4° (bw_min, bw_max,
-pm_min, recomputed from the run's parameters). The filter deck takes about 2 s instead of 0.6 s with the bias and
+pm_min). `signoff sim signoff/nermash.toml model --corner tt --samples 0` at commit 1ee9185 gave exactly these
+figures with c_vcomp_pf 0.0681, and met every row, with a lock time of 7.86 µs, 1.17 ps of jitter and a worst
+fractional spur of -60.8 dBc. The filter deck takes about 2 s instead of 0.6 s with the bias and
 vcomp in it.
 
 The slow corner was run in the same way at commit 56c96cd, and the model recomputed with the comparator's 72.4 fF
