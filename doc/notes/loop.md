@@ -153,9 +153,9 @@ of the bench met).
 
 At ff, bcs and 125 °C the lf cell's force path leaks about 0.4 µA into C1's top plate, which in lock holds the plate
 4.7 mV above vtune. Every deck now starts the plate there (model.plate_voltage on the model stage's plate_leak_a and
-plate_leak_s), so that the settling run steps the phase alone (doc/notes/model.md section 8.1). The settling run
-also leaves out the window comparator (doc/notes/ci_time_loop.md section 2.10), and the ten cycles' charges are
-weighed with the corner's measured capacitances.
+plate_leak_s), so that the settling run steps the phase alone (doc/notes/model.md section 8.1). The ten cycles'
+charges are weighed with the corner's measured capacitances. The settling run of this table left out the window
+comparator, which it now holds again (section 18).
 
 ## 12 Sign of the pump's charge in the ten cycles
 
@@ -275,3 +275,51 @@ cpu_s, which still covers the whole bench. The first run that fails kills the ot
 with every failure that this stop did not cause. A failed start is still counted in loop_start and stops nothing.
 Retries on the solver ladder are counted under a lock. doc/notes/ci_time_loop.md holds the timing and the
 comparison with the sequential bench.
+
+## 18 Window comparator in the settling run
+
+The settling run had left vcomp out for CI's time (doc/notes/ci_time_loop.md section 2.10), although only the
+oscillator and the dividers may be behavioural there. It now holds vcomp on transistors, like the ten cycles and
+the open-loop runs. The comparator's inputs load vtune, and the model did not carry that load. The run below is
+`signoff sim signoff/nermash.toml loop --corner tt --samples 0` at commit 56c96cd (schematic). Run O of commit
+93e4f24 left vcomp out and ran the extracted div23_first, which the settling run sees only through the fit, and its
+bench code is otherwise the same.
+
+| Figure                         | Run O, without vcomp | 56c96cd, with vcomp | Model with vcomp's load |
+|--------------------------------|----------------------|---------------------|-------------------------|
+| lock_error_ps                  | 2.3                  | 1.77                |                         |
+| settle_transistor_us           |                      | 1.467               | 1.467                   |
+| settle_model_us                |                      | 1.422               | 1.420                   |
+| settle_error_pct               | 0.6                  | 3.02                | 3.18                    |
+| overshoot_transistor_pct       |                      | 11.53               | 11.53                   |
+| overshoot_model_pct            |                      | 10.59               | 10.79                   |
+| overshoot_error_pct            | 5.7                  | 8.13                | 6.46                    |
+
+The comparator's input capacitance on vtune is now measured at each corner by an AC source at vdd / 2 on vtune with
+the bias and vcomp enabled, in the filter deck of the block stage (c_vcomp_pf), and counts in the model's C3 with the
+drawn capacitor and the varactors. At tt it is 68.1 fF, against a C3 of 536 fF before. The last column is the model recomputed with that C3 on the transistor waveform of the same run
+(the settling deck does not read C3), and it gives back 1.7 of the 2.4 points that the overshoot error gained. The
+same C3 moves the tt model rows from 0.831, 1.094 MHz and 63.2° to 0.830, 1.091 MHz and 62.4° (bw_min, bw_max,
+pm_min). `signoff sim signoff/nermash.toml model --corner tt --samples 0` at commit 1ee9185 gave exactly these
+figures with c_vcomp_pf 0.0681, and met every row, with a lock time of 7.86 µs, 1.17 ps of jitter and a worst
+fractional spur of -60.8 dBc. The filter deck takes about 2 s instead of 0.6 s with the bias and
+vcomp in it.
+
+The slow corner was run in the same way at commit 56c96cd, and the model recomputed with the comparator's 72.4 fF
+measured at slow by the new filter deck on that run's header and netlist.
+
+| Figure                         | Run O, without vcomp | 56c96cd, with vcomp | Model with vcomp's load |
+|--------------------------------|----------------------|---------------------|-------------------------|
+| lock_error_ps                  | 2.3                  | 2.30                |                         |
+| settle_transistor_us           |                      | 1.587               | 1.587                   |
+| settle_model_us                |                      | 1.554               | 1.553                   |
+| settle_error_pct               | 1.6                  | 2.10                | 2.16                    |
+| overshoot_transistor_pct       |                      | 10.21               | 10.21                   |
+| overshoot_model_pct            |                      | 9.71                | 9.91                    |
+| overshoot_error_pct            | 2.5                  | 4.89                | 2.92                    |
+
+At slow the load takes the overshoot error back to within 0.4 points of run O. Both corners' counts, signs and
+starts stayed at zero. The slow model rows move from 0.742, 1.000 MHz and 63.1° to 0.741, 0.997 MHz and 62.3°, and
+the least crossover at slow-cold (bandwidth_low_cold, pending) can be expected to fall by a similar share, which
+was not computed. The fast corner
+and the fast-hot crossing were not run with vcomp, and the loop bench was not rerun with the new C3.
