@@ -127,6 +127,7 @@ def oscillator_lines(band, vtune):
         "xcoil tank_p tank_n vdd coil_pi",
         f"xvco vdd 0 en ib_vco vtune {b0} {b1} {b2} {b3} tank_p tank_n vco",
         "xvbuf vdd 0 ib_vbuf tank_p tank_n div_p div_n out_p out_n vbuf",
+        bench.hbt_nodeset("xvco"),
         "",
         "* next stages by their input capacitance; drawn cells here would double the run",
         f"cdp div_p 0 {DIVIDER_INPUT}",

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nermash.bench import ngspice, processor_seconds, retries  # noqa: E402
+from nermash.bench import hbt_nodeset, ngspice, processor_seconds, retries  # noqa: E402
 from nermash import swing, tuning  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import read_wave as bench_read_wave  # noqa: E402
@@ -174,6 +174,7 @@ def deck(header, netlist, folder, bits, tune, stop, vdd, next_stages=True):
     lines += [
         "",
         f".ic v(tank_p)={vdd + 0.004:.4f} v(tank_n)={vdd - 0.004:.4f}",
+        hbt_nodeset("xvco"),
         ".options method=trap",
         ".control",
         "set num_threads=1",
@@ -226,6 +227,7 @@ def start_deck(header, netlist, folder, vdd, temp):
         "* tank noise current, 4kT/R over the step's bandwidth, seeded by the run",
         f"inoise tank_p tank_n dc 0 trrandom(2 {T_NOISE:.3e} 0 {sigma:.4e} 0)",
         "",
+        hbt_nodeset("xvco"),
         ".options method=trap",
         ".control",
         "set num_threads=1",

@@ -253,6 +253,17 @@ TANK = TankLadder(TANK_KICKS, start_within=20e-12)
 LADDERS = (FLOPS, NOISE, TANK)
 
 
+def hbt_nodeset(oscillator):
+    """Nodeset of the oscillator's two HBTs' thermal nodes at no temperature rise; oscillator is its instance path.
+
+    From the kit's own first guess the self-heating can take a NaN in the operating point's Newton steps
+    (doc/notes/loop_extracted_cell.md). A nodeset only guides the first guess and leaves the solution as it is.
+    """
+    if not re.fullmatch(r"[a-z_][\w.]*", oscillator) or oscillator.endswith("."):
+        raise DeckError(f"{oscillator!r} is not an instance path")
+    return f".nodeset v({oscillator}.xq1.t)=0 v({oscillator}.xq2.t)=0"
+
+
 def next_kick(text):
     """The deck with its tank offset moved to the next of TANK_KICKS, or None after the last or without one."""
     return TANK.following(text)

@@ -16,6 +16,7 @@ import blocks  # noqa: E402
 import loop  # noqa: E402
 import noise_runs  # noqa: E402
 import pump  # noqa: E402
+import vco  # noqa: E402
 
 START_FAILED = "Error: The operating point could not be simulated successfully.\n"
 FLOPS_DECK = f"* detector\n.options method=trap\n{bench.FLOPS.rungs[0]}\n.control\ntran 10p 1n\n.endc\n.end\n"
@@ -162,6 +163,38 @@ def test_a_tank_deck_that_stops_in_its_first_steps_runs_on_the_next_offset(tmp_p
     launch = Failing(1, late)
     _, output, _ = bench.ngspice(tmp_path, "d.sp", launch=launch)
     assert output == late and len(launch.decks) == 1 and bench.retries() == 1
+
+
+# ---- HBT thermal nodeset ----
+def test_the_hbt_nodeset_names_both_thermal_nodes_of_the_instance():
+    assert bench.hbt_nodeset("xvco") == ".nodeset v(xvco.xq1.t)=0 v(xvco.xq2.t)=0"
+    assert bench.hbt_nodeset("xip.x_vco") == loop.HBT_NODESET
+    for path in ("", "xvco.", "x vco", "v(xvco)", "1xvco"):
+        with pytest.raises(bench.DeckError):
+            bench.hbt_nodeset(path)
+
+
+def oscillator_decks(tmp_path):
+    """Every deck of these benches that holds the oscillator, by name."""
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    plateaus, bits, tune, stop = vco.schedule()
+    return {
+        "vco tuning": vco.deck("header.spice", "cells.spice", tmp_path, bits, tune, stop, 1.2),
+        "vco tuning, loads as capacitance": vco.deck("header.spice", "cells.spice", tmp_path, bits, tune, stop, 1.2,
+                                                     next_stages=False),
+        "vco start": vco.start_deck("header.spice", "cells.spice", tmp_path, 1.2, 27.0),
+        "blocks tuning": blocks.tuning_deck(env, tmp_path)[2],
+        "blocks start": blocks.start_deck(env, tmp_path),
+        "isf": noise_runs.isf_deck(env, 5, 0.6, 1 / 3e9)[0],
+        "held tank": noise_runs.held_tank_deck(env, 5, 0.6, [(1.2, 1.2, 0.9, 0.9)]),
+    }
+
+
+def test_every_oscillator_deck_holds_the_hbt_nodeset_once(tmp_path):
+    for name, deck in oscillator_decks(tmp_path).items():
+        assert "xvco " in deck, name
+        assert deck.split("\n").count(bench.hbt_nodeset("xvco")) == 1, name
+        assert deck.count(".nodeset") == 1, name
 
 
 # ---- whole-loop decks ----
