@@ -71,6 +71,10 @@ TRTOL_LOCK  = 7
 # ---- varactor stand-in, F/m2 ----
 MIM_DENSITY = 1.5e-3
 
+# ---- bias cell's outputs, in its port order ----
+BIAS_OUTPUTS = ["ib_vco", "ib_vbuf", "ib_div1", "ib_div2", "ib_div3", "ib_div4", "ib_retime", "ib_outbuf", "ib_dcc",
+                "ib_vcomp"]
+
 
 def stdcells():
     return Path(env("PDK_ROOT")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -114,6 +118,16 @@ def pump(name, ref, div):
         f"xref_{name} vdd 0 en icp_ref_{name} pump_ref",
         f"xcp_{name} vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} icp0 icp1 icp2 bleed_en vtune_force "
         f"icp_ref_{name} cp_{name} cp",
+    ]
+
+
+def comparator(name):
+    """vcomp on the copy's vtune, clocked by its reference and fed by a bias cell of its own, as in the IP."""
+    currents = [f"{output}_{name}" for output in BIAS_OUTPUTS]
+    return [
+        f"xbias_{name} vdd 0 en {' '.join(currents)} bias",
+        *[f"r{current} {current} 0 10k" for current in currents if not current.startswith("ib_vcomp")],
+        f"xvcomp_{name} vdd 0 en ib_vcomp_{name} vtune_{name} ref_{name} hi_{name} lo_{name} vcomp",
     ]
 
 
@@ -245,6 +259,7 @@ def lock_deck(netlist_header, netlist, offset, capacitance, wave):
         lines += [
             f"xlf_{name} vdd 0 force cp_{name} vtune_{name} lf",
             f"xvar_{name} vtune_{name} 0 cap_cmim w={side:.2f}u l={side:.2f}u",
+            *comparator(name),
         ]
         conditions += [f"v(xlf_{name}.c1_top)={point:.4f}", f"v(cp_{name})={point:.4f}", f"v(vtune_{name})={point:.4f}"]
         vectors.append(f"v(vtune_{name})")
