@@ -45,6 +45,15 @@ MIN_CYCLES  = 2
 # ---- offset sweep, div behind ref, seconds ----
 DELAYS        = [-0.6e-9, 0.6e-9, 1.6e-9]
 SWEEP_PERIODS = 3
+IDLE_TOLERANCE = 1e-4        # relative; copies of different draws differ by about 1e-2
+
+# ---- bounds of a swept UP or DN current at code 7, amperes ----
+ICP_TOP  = 205.5e-6          # code 7 at tt, where RSET is trimmed
+ICP_LOW  = ICP_TOP / 2
+ICP_HIGH = ICP_TOP * 2
+
+# Over the corners and crossings the swept UP and DN currents at code 7 lie within 0.68 to 1.28 times ICP_TOP
+# (crossings_pump.md), so a reading off by a factor of 2 from ICP_TOP is a fault of the sweep, not of the pump.
 
 # ---- lock run ----
 LOCK_CYCLES = 6
@@ -215,19 +224,18 @@ def sweep_windows():
     return [T_START - PERIOD / 4 + k * PERIOD for k in range(SWEEP_PERIODS)]
 
 
-def sweep_deck(netlist_header, netlist, vdd, wave):
-    """Copies of the pump, cp held at each vtune point, each with its own div delay and its own buffers."""
+def sweep_deck(netlist_header, netlist, vdd, wave, index):
+    """One pump at each vtune point, cp held there, with div behind ref by DELAYS[index]."""
+    delay = DELAYS[index]
     lines = header("pump offset sweep", netlist_header, netlist) + controls()
     vectors = []
     for point in VTUNE:
-        for index, delay in enumerate(DELAYS):
-            name = f"{tag(point)}_{index}"
-            # The earlier clock of every copy rises at T_START, so that the edges of a copy where div leads fall on
-            # the time points of those where it lags.
-            lines += clock(f"ref_{name}", T_START + max(0.0, -delay)) + clock(f"div_{name}", T_START + max(0.0, delay))
-            lines += pump(name, f"ref_{name}", f"div_{name}")
-            lines += [f"vout_{name} cp_{name} 0 {point:.4f}"]
-            vectors.append(f"i(vout_{name})")
+        # The earlier clock rises at T_START in every copy and deck, so that the edges of all copies share time points.
+        name = tag(point)
+        lines += clock(f"ref_{name}", T_START + max(0.0, -delay)) + clock(f"div_{name}", T_START + max(0.0, delay))
+        lines += pump(name, f"ref_{name}", f"div_{name}")
+        lines += [f"vout_{name} cp_{name} 0 {point:.4f}"]
+        vectors.append(f"i(vout_{name})")
 
     # The means are taken from the written currents, because meas avg stops at the first time point past its end,
     # which lies up to a whole step beyond the period once the steps are long.
@@ -235,14 +243,15 @@ def sweep_deck(netlist_header, netlist, vdd, wave):
     lines += transient(starts[-1] + PERIOD + T_EDGE, T_MAX_SWEEP, TRTOL_SWEEP)
     lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {wave} " + " ".join(vectors)]
 
-    # reset path, from the copy where div leads so that the UP pulse is the reset pulse alone
-    name, half, start = f"{tag(0.6)}_0", vdd / 2, starts[-1]
-    lines += [
-        f"meas tran reset_delay trig v(xpfd_{name}.both_n) val={half:.4f} fall=1 td={start:.4e} "
-        f"targ v(xpfd_{name}.dly6) val={half:.4f} fall=1 td={start:.4e}",
-        f"meas tran reset_pulse trig v(up_{name}) val={half:.4f} rise=1 td={start:.4e} "
-        f"targ v(up_{name}) val={half:.4f} fall=1 td={start:.4e}",
-    ]
+    # reset path, where div leads so that the UP pulse is the reset pulse alone
+    if delay < 0:
+        name, half, start = tag(0.6), vdd / 2, starts[-1]
+        lines += [
+            f"meas tran reset_delay trig v(xpfd_{name}.both_n) val={half:.4f} fall=1 td={start:.4e} "
+            f"targ v(xpfd_{name}.dly6) val={half:.4f} fall=1 td={start:.4e}",
+            f"meas tran reset_pulse trig v(up_{name}) val={half:.4f} rise=1 td={start:.4e} "
+            f"targ v(up_{name}) val={half:.4f} fall=1 td={start:.4e}",
+        ]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -300,40 +309,78 @@ def measures(log, names):
     return found
 
 
+def same_pumps(idle, tolerance=IDLE_TOLERANCE):
+    """Whether the idle currents of every deck agree, [deck][point], so that each point holds one pump throughout."""
+    idle = np.asarray(idle, dtype=float)
+    if idle.ndim != 2 or idle.shape[0] < 2 or not np.all(np.isfinite(idle)):
+        raise ValueError("idle currents must be finite, [deck][point], from two decks or more")
+    scale = np.max(np.abs(idle), axis=0)
+    if np.any(scale == 0):
+        raise ValueError("a pump draws no idle current")
+    return bool(np.all(np.ptp(idle, axis=0) <= tolerance * scale))
+
+
+def check_currents(sweep, low=ICP_LOW, high=ICP_HIGH):
+    """Stops the bench on an UP or DN current of the sweep outside low to high."""
+    for point in VTUNE:
+        for side in ("up", "dn"):
+            value = sweep.get(point, {}).get(side)
+            if value is None or not np.isfinite(value):
+                sys.exit(f"pump: the sweep gives no {side} current at {point} V")
+            if not low < value < high:
+                sys.exit(f"pump: {side} current {value * 1e6:.1f} uA at {point} V lies outside "
+                         f"{low * 1e6:.0f} to {high * 1e6:.0f} uA")
+
+
 def offset_sweep(folder, netlist_header, netlist, vdd):
     """UP and DN currents and offset at each vtune point, the settling ratio and the detector's reset timing."""
-    wave_path = folder / "pump_sweep.txt"
-    log = simulate(folder, "pump_sweep", sweep_deck(netlist_header, netlist, vdd, wave_path))
-    timing = measures(log, ["reset_delay", "reset_pulse"])
+    # Each delay runs in a deck of its own, the same deck but for the delay. Under mismatch every instance draws its
+    # own devices, so copies at one point with different delays in one deck would be different pumps, and a line
+    # through their currents gives no pump's current (a DN current of 430 uA at ff, 1.26 V, -40 C, sample 1). The
+    # decks draw in the same order, so each point holds the same pump in every deck, which the idle currents at
+    # time zero confirm.
+    starts = sweep_windows()
+    waves, timing = [], None
+    for index in range(len(DELAYS)):
+        name = f"pump_sweep_{index}"
+        wave_path = folder / f"{name}.txt"
+        log = simulate(folder, name, sweep_deck(netlist_header, netlist, vdd, wave_path, index))
+        if DELAYS[index] < 0:
+            timing = measures(log, ["reset_delay", "reset_pulse"])
+        wave = read_wave("pump", wave_path, 1 + len(VTUNE))
+        if wave[-1, 0] < starts[-1] + PERIOD:
+            sys.exit(f"pump: the sweep {name} stopped early")
+        waves.append(wave)
+    if timing is None:
+        sys.exit("pump: no sweep has div ahead of ref, so the reset path is not measured")
     for name, value in timing.items():
         if not 20e-12 < value < 2e-9:
             sys.exit(f"pump: {name} of {value * 1e12:.1f} ps is not plausible")
+    try:
+        same = same_pumps([wave[0, 1:] for wave in waves])
+    except ValueError as error:
+        sys.exit(f"pump: the sweep's idle currents are unusable ({error})")
+    if not same:
+        sys.exit("pump: the sweep's decks hold different pumps at one point (their idle currents differ)")
 
     # The dummy node of each pump settles with a time constant of about 10 ns once the clocks start, and the mean
     # current of each period follows it geometrically. Each period is measured and carried to its final value.
-    copies = [f"{tag(point)}_{index}" for point in VTUNE for index in range(len(DELAYS))]
-    wave = read_wave("pump", wave_path, 1 + len(copies))
-    starts = sweep_windows()
-    if wave[-1, 0] < starts[-1] + PERIOD:
-        sys.exit("pump: the sweep stopped early")
-    means = [[tuning.whole_cycle_mean(wave[:, 0], wave[:, column], [start, start + PERIOD]) for start in starts]
-             for column in range(1, 1 + len(copies))]
+    rows = [(index, column) for column in range(1, 1 + len(VTUNE)) for index in range(len(DELAYS))]
+    means = [[tuning.whole_cycle_mean(waves[index][:, 0], waves[index][:, column], [start, start + PERIOD])
+              for start in starts] for index, column in rows]
     try:
         settled, ratio = spur.settled_means(means)
     except ValueError as error:
         sys.exit(f"pump: the sweep's mean currents have not settled ({error})")
-    current = dict(zip(copies, settled))
 
     sweep = {}
-    for point in VTUNE:
-        average = [current[f"{tag(point)}_{index}"] for index in range(len(DELAYS))]
+    for position, point in enumerate(VTUNE):
+        average = settled[position * len(DELAYS):(position + 1) * len(DELAYS)]
         try:
             sweep[point] = spur.pump_sweep(DELAYS, average, PERIOD)
         except ValueError as error:
             sys.exit(f"pump: sweep at {point} V gives no pump currents ({error})")
-        for side in ("up", "dn"):
-            if not 80e-6 < sweep[point][side] < 400e-6:
-                sys.exit(f"pump: {side} current {sweep[point][side] * 1e6:.1f} uA at {point} V is not plausible")
+    check_currents(sweep)
     return sweep, ratio, timing
 
 

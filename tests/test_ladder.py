@@ -80,7 +80,8 @@ def test_a_failure_after_the_start_is_not_retried(tmp_path, counted):
 def test_the_pulsed_and_pump_decks_hold_the_flops_ladder():
     env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
     decks = [blocks.pulse_deck(env, code) for code in blocks.PULSE_CODES] + [blocks.detector_deck(env)]
-    decks += [pump.sweep_deck("header.spice", "cells.spice", 1.2, "wave.txt")]
+    decks += [pump.sweep_deck("header.spice", "cells.spice", 1.2, "wave.txt", index)
+              for index in range(len(pump.DELAYS))]
     for deck in decks:
         assert bench.FLOPS.position(deck) == 0
         assert "gminsteps" not in deck.replace(bench.FLOPS.rungs[0], "")

@@ -65,16 +65,28 @@ The bench runs three simulations at each corner.
    stepped through bands 0 and 15 with vtune held 75 mV either side of 0.35, 0.6 and 0.85 V. The gain at each point is
    the larger secant of the two bands. The capacitance on vtune is the charge that the vtune source delivers between the
    two plateaus of that band, over 150 mV.
-2. Nine copies of pfd, pump_ref and cp at code 7 hold cp_out at 0.35, 0.6 and 0.85 V with div behind ref by -0.6, 0.6
-   and 1.6 ns. The mean output current of each copy is taken over each of the first three periods and carried to its
-   settled value (section 6). For each point, the two positive delays give the UP current and the current at zero
-   delay, the negative one gives the DN current, and the offset is the delay of zero mean current (nermash/spur.py,
-   pump_sweep). The copy where div leads also gives the reset delay (the NAND output to the end of the inverter chain)
-   and the width of the reset pulse at the up output.
+2. Three decks, one for each delay of div behind ref (-0.6, 0.6 and 1.6 ns), each hold three copies of pfd, pump_ref
+   and cp at code 7 with cp_out held at 0.35, 0.6 and 0.85 V. The decks are the same but for the delay. The mean output
+   current of each copy is taken over each of the first three periods and carried to its settled value (section 6).
+   For each point, the two positive delays give the UP current and the current at zero delay, the negative one gives
+   the DN current, and the offset is the delay of zero mean current (nermash/spur.py, pump_sweep). The deck where div
+   leads also gives the reset delay (the NAND output to the end of the inverter chain) and the width of the reset
+   pulse at the up output.
 3. Three copies of pfd, pump_ref, cp and lf run in lock for 6 reference periods, each with div placed at its own
    offset, the filter preset to its point and vtune loaded by a MIM capacitor equal to the varactors' capacitance there.
+   vcomp sits on each vtune as in the IP, clocked by the copy's buffered reference and fed by a bias cell of its own.
    The spur at each point is 20 log10(Kvco A1 / (2 f_ref)) with A1 the amplitude of vtune at f_ref over the last 2
    periods and Kvco the gain at that point. ref_spur_dbc is the worst of the three.
+
+Under mismatch every instance draws its own devices, so the three delays of one point must run on one pump. Each
+point therefore keeps its instance names and its place in every deck, and ngspice draws the same devices for it in
+each. The bench checks this on the idle current of each copy at time zero (bleed and leakage, before the detector
+leaves reset), which must agree between the decks within 1e-4 of its value. Copies of different draws differ by
+about 1 %.
+
+The bench stops on a swept UP or DN current outside half to twice 205.5 µA, the current of code 7 at tt to which RSET
+is trimmed (pump_ref.md). Over the three corners and both crossings the swept currents at code 7 lie within 0.68 to
+1.28 times that value (crossings_pump.md), so a reading beyond the bound is a fault of the sweep and not of the pump.
 
 The band of largest gain is band 0 at every corner, because the gain follows the output frequency. The vco bench's
 secants at tt over 0.35 to 0.85 V fall steadily from 95.9 MHz/V (band 0) to 64.3 MHz/V (band 15) without a reversal
