@@ -45,7 +45,7 @@ MIN_CYCLES  = 2
 # ---- offset sweep, div behind ref, seconds ----
 DELAYS        = [-0.6e-9, 0.6e-9, 1.6e-9]
 SWEEP_PERIODS = 3
-IDLE_TOLERANCE = 1e-4        # relative; copies of different draws differ by about 1e-2
+IDLE_TOLERANCE = 1e-4        # relative; copies of different draws differed by up to 0.2
 
 # ---- bounds of a swept UP or DN current at code 7, amperes ----
 ICP_TOP  = 205.5e-6          # code 7 at tt, where RSET is trimmed

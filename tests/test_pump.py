@@ -4,6 +4,10 @@
 import sys
 from pathlib import Path
 
+import pytest
+
+from nermash import spur
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -36,3 +40,78 @@ def test_the_comparator_current_is_not_loaded_and_the_others_are():
     loads = [line.split()[1] for line in lines if line.startswith("r")]
     assert "ib_vcomp_v060" not in loads
     assert sorted(loads) == sorted(f"{output}_v060" for output in pump.BIAS_OUTPUTS if output != "ib_vcomp")
+
+
+# ---- current bounds ----
+def sweep_of(up, dn):
+    return {point: {"up": up, "dn": dn, "offset": 1e-9} for point in pump.VTUNE}
+
+
+def test_the_bounds_are_half_and_twice_code_7_at_tt():
+    assert pump.ICP_LOW == pytest.approx(102.75e-6) and pump.ICP_HIGH == pytest.approx(411e-6)
+
+
+def test_currents_just_inside_the_bounds_pass():
+    pump.check_currents(sweep_of(pump.ICP_LOW * 1.001, pump.ICP_HIGH * 0.999))
+    pump.check_currents(sweep_of(pump.ICP_HIGH * 0.999, pump.ICP_LOW * 1.001))
+
+
+@pytest.mark.parametrize("up, dn, side", [
+    (200e-6, pump.ICP_HIGH * 1.001, "dn"),
+    (pump.ICP_HIGH * 1.001, 200e-6, "up"),
+    (200e-6, pump.ICP_LOW * 0.999, "dn"),
+    (pump.ICP_LOW * 0.999, 200e-6, "up"),
+])
+def test_a_current_just_outside_stops_the_bench(up, dn, side):
+    with pytest.raises(SystemExit, match=f"{side} current"):
+        pump.check_currents(sweep_of(up, dn))
+
+
+def test_a_missing_current_stops_the_bench():
+    for sweep in (sweep_of(200e-6, float("nan")), {0.35: {"up": 2e-4, "dn": 2e-4}}, {}):
+        with pytest.raises(SystemExit, match="gives no"):
+            pump.check_currents(sweep)
+    partial = sweep_of(200e-6, 200e-6)
+    del partial[0.6]["up"]
+    with pytest.raises(SystemExit, match="no up current at 0.6 V"):
+        pump.check_currents(partial)
+
+
+def test_three_draws_at_one_point_give_no_pump_current_and_one_draw_does():
+    # means of sample 1 at ff, 1.26 V, -40 C, 0.6 V, in uA: three copies of different draws, then one pump
+    mixed = spur.pump_sweep(pump.DELAYS, [-56.77e-6, -10.21e-6, 13.61e-6], pump.PERIOD)
+    assert mixed["dn"] == pytest.approx(430e-6, rel=0.01)
+    with pytest.raises(SystemExit):
+        pump.check_currents({point: mixed for point in pump.VTUNE})
+    up, dn, offset = 242.8e-6, 257.6e-6, 1.0643e-9
+    at_zero = -up * offset / pump.PERIOD
+    one = [at_zero + (up if delay > 0 else dn) * delay / pump.PERIOD for delay in pump.DELAYS]
+    single = spur.pump_sweep(pump.DELAYS, one, pump.PERIOD)
+    assert single["dn"] == pytest.approx(dn) and single["up"] == pytest.approx(up)
+    pump.check_currents({point: single for point in pump.VTUNE})
+
+
+# ---- one pump at each point in every deck ----
+IDLE = [[-32.121308e-6, -32.800682e-6, -34.699519e-6]] * 3
+
+
+def test_decks_with_equal_idle_currents_hold_the_same_pumps():
+    assert pump.same_pumps(IDLE)
+    nudged = [row[:] for row in IDLE]
+    nudged[2][1] *= 1 + 0.5 * pump.IDLE_TOLERANCE
+    assert pump.same_pumps(nudged)
+
+
+def test_decks_with_other_draws_are_told_apart_in_either_order():
+    other = [row[:] for row in IDLE]
+    other[1][2] = -33.418e-6
+    assert not pump.same_pumps(other)
+    assert not pump.same_pumps(other[::-1])
+    assert not pump.same_pumps([IDLE[0], [value * (1 + 3 * pump.IDLE_TOLERANCE) for value in IDLE[0]]])
+
+
+@pytest.mark.parametrize("idle", [[IDLE[0]], [[1e-6, float("nan")], [1e-6, 1e-6]], [[0.0, 1e-6], [0.0, 1e-6]],
+                                  [1e-6, 1e-6], []])
+def test_garbled_idle_currents_are_refused(idle):
+    with pytest.raises(ValueError):
+        pump.same_pumps(idle)

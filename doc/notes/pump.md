@@ -81,8 +81,8 @@ The bench runs three simulations at each corner.
 Under mismatch every instance draws its own devices, so the three delays of one point must run on one pump. Each
 point therefore keeps its instance names and its place in every deck, and ngspice draws the same devices for it in
 each. The bench checks this on the idle current of each copy at time zero (bleed and leakage, before the detector
-leaves reset), which must agree between the decks within 1e-4 of its value. Copies of different draws differ by
-about 1 %.
+leaves reset), which must agree between the decks within 1e-4 of its value. Copies of different draws differ by far
+more (29.8 to 36.2 µA at 0.6 V in sample 1 at fast, section 5).
 
 The bench stops on a swept UP or DN current outside half to twice 205.5 µA, the current of code 7 at tt to which RSET
 is trimmed (pump_ref.md). Over the three corners and both crossings the swept currents at code 7 lie within 0.68 to
