@@ -48,12 +48,15 @@ SWEEP_PERIODS = 3
 IDLE_TOLERANCE = 1e-4        # relative; copies of different draws differed by up to 0.2
 
 # ---- bounds of a swept UP or DN current at code 7, amperes ----
-ICP_TOP  = 205.5e-6          # code 7 at tt, where RSET is trimmed
-ICP_LOW  = ICP_TOP / 2
-ICP_HIGH = ICP_TOP * 2
+ICP_TOP     = 205.5e-6       # the ladder's top code at tt, where RSET is trimmed
+SPREAD_LOW  = 0.68           # UP at 0.85 V, ss, wcs, 1.14 V, -40 C
+SPREAD_HIGH = 1.28           # DN at 0.85 V, ff, bcs, 1.14 V, 125 C
+DRAW_MARGIN = 1.25           # mismatch samples and crossings not yet run
+ICP_LOW     = ICP_TOP * SPREAD_LOW / DRAW_MARGIN
+ICP_HIGH    = ICP_TOP * SPREAD_HIGH * DRAW_MARGIN
 
-# Over the corners and crossings the swept UP and DN currents at code 7 lie within 0.68 to 1.28 times ICP_TOP
-# (crossings_pump.md), so a reading off by a factor of 2 from ICP_TOP is a fault of the sweep, not of the pump.
+# A reading outside 112 to 329 uA is a fault of the sweep, not of the pump. Twice or half the tt current falls outside,
+# and so does the line through three different pumps that once read 430 uA.
 
 # ---- lock run ----
 LOCK_CYCLES = 6

@@ -47,8 +47,22 @@ def sweep_of(up, dn):
     return {point: {"up": up, "dn": dn, "offset": 1e-9} for point in pump.VTUNE}
 
 
-def test_the_bounds_are_half_and_twice_code_7_at_tt():
-    assert pump.ICP_LOW == pytest.approx(102.75e-6) and pump.ICP_HIGH == pytest.approx(411e-6)
+def test_the_bounds_are_the_top_code_over_the_corners_spread_and_margin():
+    assert pump.ICP_LOW == pytest.approx(111.79e-6, rel=1e-4) and pump.ICP_HIGH == pytest.approx(328.8e-6, rel=1e-4)
+
+
+def test_the_ends_of_the_corners_spread_pass():
+    low, high = pump.ICP_TOP * pump.SPREAD_LOW, pump.ICP_TOP * pump.SPREAD_HIGH
+    pump.check_currents(sweep_of(low, high))
+    pump.check_currents(sweep_of(high, low))
+
+
+@pytest.mark.parametrize("scale, side", [(2.0, "up"), (0.5, "up"), (2.0, "dn"), (0.5, "dn")])
+def test_twice_or_half_the_tt_current_stops_the_bench(scale, side):
+    currents = {"up": pump.ICP_TOP, "dn": pump.ICP_TOP}
+    currents[side] *= scale
+    with pytest.raises(SystemExit, match=f"{side} current"):
+        pump.check_currents(sweep_of(currents["up"], currents["dn"]))
 
 
 def test_currents_just_inside_the_bounds_pass():
