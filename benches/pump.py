@@ -49,8 +49,8 @@ IDLE_TOLERANCE = 1e-4        # relative; copies of different draws differed by u
 
 # ---- bounds of a swept UP or DN current at code 7, amperes ----
 ICP_TOP     = 205.5e-6       # the ladder's top code at tt, where RSET is trimmed
-SPREAD_LOW  = 0.68           # UP at 0.85 V, ss, wcs, 1.14 V, -40 C
-SPREAD_HIGH = 1.28           # DN at 0.85 V, ff, bcs, 1.14 V, 125 C
+SPREAD_LOW  = 0.68           # UP at 0.85 V, cold crossing
+SPREAD_HIGH = 1.28           # DN at 0.85 V, fast
 DRAW_MARGIN = 1.25           # mismatch samples and crossings not yet run
 ICP_LOW     = ICP_TOP * SPREAD_LOW / DRAW_MARGIN
 ICP_HIGH    = ICP_TOP * SPREAD_HIGH * DRAW_MARGIN

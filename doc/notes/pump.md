@@ -84,15 +84,20 @@ each. The bench checks this on the idle current of each copy at time zero (bleed
 leaves reset), which must agree between the decks within 1e-4 of its value. Copies of different draws differ by far
 more (29.8 to 36.2 µA at 0.6 V in sample 1 at fast, section 5).
 
-The bench stops on a swept UP or DN current outside half to twice 205.5 µA, the current of code 7 at tt to which RSET
-is trimmed (pump_ref.md). Over the three corners and both crossings the swept currents at code 7 lie within 0.68 to
-1.28 times that value (crossings_pump.md), so a reading beyond the bound is a fault of the sweep and not of the pump.
+The bench stops on a swept UP or DN current outside 111.8 to 328.8 µA. The bound starts from 205.5 µA, the current of
+the ladder's top code (7) at tt, to which RSET is trimmed (pump_ref.md). Over the corners and the crossings already run
+the swept currents at code 7 lie within 0.68 times that value (UP at 0.85 V at the cold crossing) and 1.28 times (DN at
+0.85 V at fast, 263.8 µA). The bound widens that spread by 1.25 on each side for mismatch and for the crossings of
+passives against transistors not yet run. Under mismatch at fast the samples reach 280.3 µA (section 5), 1.36 times the
+tt current. Twice or half the tt current lies outside the bound, so a sweep that reads a factor of 2 off at tt stops
+the bench.
 
 The band of largest gain is band 0 at every corner, because the gain follows the output frequency. The vco bench's
 secants at tt over 0.35 to 0.85 V fall steadily from 95.9 MHz/V (band 0) to 64.3 MHz/V (band 15) without a reversal
 (kvco_b00 to kvco_b15, vco bench at tt on the cells of commit d199875). Band 15 is measured as well, so that a change
 of that order at one of the three points is caught. Code 7 is the largest current, so the spur is the bound for any
-code that the table can choose. The bench takes about 100 processor seconds at one corner (ci_time_pump.md).
+code that the table can choose. The bench took 176 processor seconds at fast on commit b9c9c2b, against 134 s before the comparator was
+placed in the lock run (ci_time_pump.md). The lock run alone went from 26.5 to 69.4 s.
 
 ## 4 Results
 
@@ -128,7 +133,7 @@ The row pump_offset holds the least offset at 700 ps or more, above the modulato
 
 ## 5 Failures
 
-Three faults were met in earlier versions of the bench.
+Four faults were met in earlier versions of the bench.
 
 - With a 10 ps step limit and 200 ns of warm-up the offset run alone took 8 minutes at tt. The step limit set the number
   of time points, and most of the time was spent in the device models. The step limit was then raised to 20 ps, which
@@ -138,6 +143,25 @@ Three faults were met in earlier versions of the bench.
 - The bench took Kvco and the varactor capacitance from earlier vco runs, typed in per corner, and held cp_out at 0.6 V
   alone. The oscillator's own run now gives both at each point, and the mismatch and charge sharing of the dummy branch,
   which grow towards the ends of the range, are measured at 0.35 and 0.85 V as well.
+- At ff, bcs, 1.26 V, -40 °C, mismatch sample 1, the bench stopped on a DN current of 430.4 µA at 0.6 V (`make
+  range-starts` of commit 9c8e5a8). The bound then was 80 to 400 µA. The current was wrong, not the bound. The sweep
+  held the three delays of each point in one deck, as three copies, and under mismatch each copy draws its own
+  devices. The idle currents of the three copies at 0.6 V were 36.2, 29.8 and 33.4 µA, and a line through the mean
+  currents of three different pumps (-56.8, -10.2 and 13.6 µA) gives a DN current that no pump has. A scratch deck of
+  pump_ref and cp at code 7 with the same sample gives a static DN current of 280.7 µA at 0.6 V (271.6 µA without
+  mismatch). Each delay now runs in a deck of its own (section 3), and the bound follows the top code and the
+  corners' spread (section 3). The fault came from the bench, on the schematic.
+
+After the last fix the run `signoff sim signoff/nermash.toml pump --corner fast` on commit b9c9c2b (nominal and 10
+mismatch samples, schematic) completed every run. Sample 1 now reads UP 242.8 µA, DN 257.6 µA and an offset of 1064 ps
+at 0.6 V. Its figures and the range over the samples are listed below.
+
+| Figure                              | Nominal        | Sample 1       | Samples 1 to 10  |
+|-------------------------------------|----------------|----------------|------------------|
+| ref_spur_dbc (dBc)                  | -53.34         | -53.24         | -53.89 to -52.41 |
+| offset_min_ps                       | 942.7          | 848.9          | 800.5 to 1011.2  |
+| Swept UP and DN, every point (µA)   | 231.1 to 263.8 | 223.0 to 280.3 | 222.9 to 280.3   |
+| start_retries                       | 0              | 0              | 0                |
 
 ## 6 Run length
 
