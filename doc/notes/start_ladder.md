@@ -62,3 +62,25 @@ ten-cycle deck started on the fifth line, after 18 retries in all, and the settl
 a lock error of 1.84 ps, no count or sign error, and the model within 8.5 % on settling and 7.8 % on overshoot
 (doc/notes/crossings.md section 4). The fast points' loop runs of commit 8e9adf3 reached the third line at most, so
 the change of the fifth line does not bear on them.
+
+## 5 The HBT nodeset in the oscillator decks
+
+Every deck that holds the transistor oscillator now starts its operating point with the two HBTs' thermal nodes at no
+temperature rise, as the loop bench's decks do. The line comes from one function (nermash/bench.py, hbt_nodeset),
+which takes the oscillator's instance path. The vco bench's tuning and start decks and the noise decks of the
+oscillator hold it, and so do the pump, power, mmd and blocks decks built on the vco bench's deck. The loop bench
+keeps its own line, which the function reproduces for xip.x_vco. The tank ladder was then judged again on the runs
+listed below (schematic).
+
+| Run                                                                                         | Commit  | Oscillator decks                    | Starts on                                |
+|---------------------------------------------------------------------------------------------|---------|-------------------------------------|------------------------------------------|
+| `signoff sim signoff/nermash.toml pump --corner tt --at vdd=1.26 --at temp=-40 --samples 0` | 2c15a96 | pump_tuning, 4 attempts             | the fourth offset (6 mV)                 |
+| `signoff sim signoff/nermash.toml pump --corner fast`                                       | b9c9c2b | pump_tuning, nominal and 10 samples | the first offset, start_retries 0 in all |
+
+With the nodeset the pump's oscillator deck at tt, 1.26 V, -40 °C still fails on the offsets of 4, 5 and 3 mV, each
+at 60 fs with "Timestep too small ... trouble with node vt#branch". Every attempt's log still shows "The temperature
+limiting function received NaN" before ngspice's gmin stepping finds the operating point. At fast the same message
+appears in the oscillator decks of samples 1, 7 and 10, which start on the first offset all the same. The NaN
+therefore does not come from the thermal nodes' first guess alone, and the nodeset does not replace the ladder. The
+tank ladder stays, because it is still climbed at tt, 1.26 V, -40 °C. The run folder of that point was not kept, and
+its samples, which climbed to the second, fourth and sixth offsets in `make range-starts`, were not run again.
