@@ -73,9 +73,10 @@ Every deck of both benches started at every point, on the first rung at most of 
 -40 °C needs gmin stepping for the detector and pulsed decks, and the 1 Tohm shunt for some of them and for the
 pump's sweep and lock decks under mismatch. The pump's oscillator run at tt, 1.26 V, -40 °C climbs as far as the
 sixth tank offset. One run stopped after its decks had started: at ff, 1.26 V, -40 °C, mismatch sample 1, the pump
-bench's own plausibility check refused a DN current of 430.4 µA at 0.6 V against its bound of 80 to 400 µA. That
-check guards the offset sweep's reading and is not a limit of the specification, and the case stays listed in
-signoff/pending (pump_sweep_bound).
+bench's own plausibility check refused a DN current of 430.4 µA at 0.6 V against its bound of 80 to 400 µA. The
+reading came from three different pumps under mismatch, and each delay of the sweep now runs in a deck of its own.
+That point is the fast corner, and the run `signoff sim signoff/nermash.toml pump --corner fast` on commit b9c9c2b
+completed the nominal run and all ten samples (pump.md section 5).
 
 ## 4 The loop at the crossings
 
