@@ -84,3 +84,7 @@ appears in the oscillator decks of samples 1, 7 and 10, which start on the first
 therefore does not come from the thermal nodes' first guess alone, and the nodeset does not replace the ladder. The
 tank ladder stays, because it is still climbed at tt, 1.26 V, -40 °C. The run folder of that point was not kept, and
 its samples, which climbed to the second, fourth and sixth offsets in `make range-starts`, were not run again.
+
+The vco bench was not judged. Its run `signoff sim signoff/nermash.toml vco --corner tt` on commit b9c9c2b waited 20
+minutes for a free core while every core ran other simulations, and signoff's time-out stopped it before its first
+deck. Its start_retries at tt, slow and fast, and those of the power and noise benches, are still to be read.
