@@ -74,7 +74,7 @@ listed below (schematic).
 
 | Run                                                                                         | Commit  | Oscillator decks                    | Starts on                                |
 |---------------------------------------------------------------------------------------------|---------|-------------------------------------|------------------------------------------|
-| `signoff sim signoff/nermash.toml pump --corner tt --at vdd=1.26 --at temp=-40 --samples 0` | 2c15a96 | pump_tuning, 4 attempts             | the fourth offset (6 mV)                 |
+| `signoff sim signoff/nermash.toml pump --corner tt --at vdd=1.26 --at temp=-40 --samples 0` | b8ddb0e | pump_tuning, 4 attempts             | the fourth offset (6 mV)                 |
 | `signoff sim signoff/nermash.toml pump --corner fast`                                       | b9c9c2b | pump_tuning, nominal and 10 samples | the first offset, start_retries 0 in all |
 
 With the nodeset the pump's oscillator deck at tt, 1.26 V, -40 °C still fails on the offsets of 4, 5 and 3 mV, each
@@ -82,8 +82,9 @@ at 60 fs with "Timestep too small ... trouble with node vt#branch". Every attemp
 limiting function received NaN" before ngspice's gmin stepping finds the operating point. At fast the same message
 appears in the oscillator decks of samples 1, 7 and 10, which start on the first offset all the same. The NaN
 therefore does not come from the thermal nodes' first guess alone, and the nodeset does not replace the ladder. The
-tank ladder stays, because it is still climbed at tt, 1.26 V, -40 °C. The run folder of that point was not kept, and
-its samples, which climbed to the second, fourth and sixth offsets in `make range-starts`, were not run again.
+tank ladder stays, because it is still climbed at tt, 1.26 V, -40 °C. An earlier run of that point on commit 2c15a96
+climbed the same way. Its samples, which climbed to the second, fourth and sixth offsets in `make range-starts`, were
+not run again.
 
 The vco bench was not judged. Its run `signoff sim signoff/nermash.toml vco --corner tt` on commit b9c9c2b waited 20
 minutes for a free core while every core ran other simulations, and signoff's time-out stopped it before its first
