@@ -163,6 +163,10 @@ at 0.6 V. Its figures and the range over the samples are listed below.
 | Swept UP and DN, every point (µA)   | 231.1 to 263.8 | 223.0 to 280.3 | 222.9 to 280.3   |
 | start_retries                       | 0              | 0              | 0                |
 
+With `--samples 0` on commit 06589af the bench at tt read ref_spur_dbc -59.10 dBc, offset_min_ps 935.9 and swept
+currents of 187.1 to 218.6 µA, with no retry. At tt, 1.26 V, -40 °C on commit b8ddb0e it read -58.40 dBc, 927.6 ps
+and 196.8 to 226.9 µA, with 3 retries of the oscillator deck (start_ladder.md section 5).
+
 ## 6 Run length
 
 Each of the three runs is cut to what its figures need. The cuts were checked on the waveforms of longer runs at tt and
