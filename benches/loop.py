@@ -240,8 +240,8 @@ def deck(folder, env, start, release, ref_delay, vtune, tstop, n_int=N_INT, frac
 # guess and leaves the solution as it is. At ss, 1.14 V and -40 C the same NaN comes with the nodeset on
 # the first four solver lines, and every deck there starts on the fifth, a 10 pA shunt from every node to
 # ground (doc/notes/start_ladder.md). The nodeset is a ladder of its own, turned after every solver line.
-HBT_NODESET = ".nodeset v(xip.x_vco.xq1.t)=0 v(xip.x_vco.xq2.t)=0"
-HBT_GUESS = bench.Ladder("hbt", (HBT_NODESET, "* the HBTs' thermal nodes start from the kit's own guess"))
+HBT_GUESS = bench.hbt_guess("xip.x_vco")
+HBT_NODESET = HBT_GUESS.rungs[0]
 
 SOLVERS = (
     ".option method=trap klu",

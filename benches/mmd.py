@@ -58,12 +58,6 @@ STEPS      = 20
 C_P_WIRE   = 10e-15
 C_Q_WIRE   = 20e-15
 
-# The oscillator run tries the HBTs' thermal nodes from the kit's own guess and at no temperature rise, on
-# each tank offset in turn. Which pair starts it depends on the netlist, and at slow neither started it on
-# the first tank offset (doc/notes/wire_loads.md).
-HBT_GUESS = bench.Ladder("hbt", ("* the HBTs' thermal nodes start from the kit's own guess",
-                                 ".nodeset v(xvco.xq1.t)=0 v(xvco.xq2.t)=0"))
-
 # ---- merge of the two ratio runs ----
 SUMMED     = ("count_errors", "periods")
 LEAST      = ("ratio_min", "p_to_read_ps", "p_setup_ps", "p_hold_ps")
@@ -268,22 +262,11 @@ def counted(header, netlist, folder, bias_cell, vdd, f_osc, pattern, periods):
     return figures, cpu, stop
 
 
-def oscillator_deck(header, netlist, folder, bits, tune, stop, vdd):
-    """The vco bench's loaded deck on the first rung of HBT_GUESS."""
-    text = vco.deck(header, netlist, folder, bits, tune, stop, vdd)
-    if text.count("\n.control\n") != 1:
-        raise ValueError("the oscillator deck has no single .control block for the HBT guess")
-    return text.replace("\n.control\n", f"\n{HBT_GUESS.rungs[0]}\n.control\n")
-
-
 def top_frequency(header, netlist, folder, vdd):
     """Highest oscillator frequency of band TOP_BAND over the varactor range, and the run's processor seconds."""
     plateaus, bits, tune, stop = vco.schedule(vco.BENCH_SETTLE, bands=[TOP_BAND])
-    try:
-        (folder / "top.sp").write_text(oscillator_deck(header, netlist, folder, bits, tune, stop, vdd))
-    except ValueError as error:
-        sys.exit(f"mmd: {error}")
-    code, log, cpu = ngspice(folder, "top.sp", ladders=(HBT_GUESS, bench.TANK))
+    (folder / "top.sp").write_text(vco.deck(header, netlist, folder, bits, tune, stop, vdd))
+    code, log, cpu = ngspice(folder, "top.sp")
     (folder / "top.log").write_text(log)
     if code != 0:
         sys.exit(f"mmd: ngspice exited with {code}, see {folder / 'top.log'}")

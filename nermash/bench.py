@@ -250,13 +250,9 @@ NOISE = Ladder("noise", (".options sparse",))
 TANK_KICKS = (0.004, 0.005, 0.003, 0.006, 0.002, 0.007, 0.008)
 TANK = TankLadder(TANK_KICKS, start_within=20e-12)
 
-LADDERS = (FLOPS, NOISE, TANK)
-
-
-def failed_at_start(text, output, ladders=LADDERS):
-    """Whether a run of the deck failed at its start, by the general test or that of any ladder it holds."""
-    held = [ladder for ladder in ladders if ladder.position(text) is not None]
-    return bool(START_FAILURE.search(output)) or any(ladder.failed_at_start(output) for ladder in held)
+# The oscillator decks start from the HBTs' nodeset first and from the kit's own guess next, on every tank
+# offset in turn. Which of the two starts a deck depends on its netlist and corner (doc/notes/start_ladder.md).
+HBT_KIT_GUESS = "* the HBTs' thermal nodes start from the kit's own guess"
 
 
 def hbt_nodeset(oscillator):
@@ -268,6 +264,22 @@ def hbt_nodeset(oscillator):
     if not re.fullmatch(r"[a-z_][\w.]*", oscillator) or oscillator.endswith("."):
         raise DeckError(f"{oscillator!r} is not an instance path")
     return f".nodeset v({oscillator}.xq1.t)=0 v({oscillator}.xq2.t)=0"
+
+
+def hbt_guess(oscillator):
+    """Ladder of the oscillator's HBT start: the nodeset at no temperature rise, then the kit's own guess."""
+    return Ladder("hbt", (hbt_nodeset(oscillator), HBT_KIT_GUESS))
+
+
+HBT = hbt_guess("xvco")
+
+LADDERS = (FLOPS, NOISE, HBT, TANK)
+
+
+def failed_at_start(text, output, ladders=LADDERS):
+    """Whether a run of the deck failed at its start, by the general test or that of any ladder it holds."""
+    held = [ladder for ladder in ladders if ladder.position(text) is not None]
+    return bool(START_FAILURE.search(output)) or any(ladder.failed_at_start(output) for ladder in held)
 
 
 def next_kick(text):

@@ -112,11 +112,12 @@ def test_a_noise_deck_fails_without_a_rung_to_climb(tmp_path, counted):
 
 def test_every_noise_deck_of_the_bench_holds_the_sparse_ladder():
     env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
-    decks = [noise_runs.pump_deck(env, 3, 0.6), noise_runs.edge_deck(env, 0.9),
-             noise_runs.held_tank_deck(env, 5, 0.6, [(0.0, 1.2, 1.2, 0.9, 0.9)])]
-    for deck in decks:
+    decks = {"pump": noise_runs.pump_deck(env, 3, 0.6), "edge": noise_runs.edge_deck(env, 0.9),
+             "tank": noise_runs.held_tank_deck(env, 5, 0.6, [(0.0, 1.2, 1.2, 0.9, 0.9)])}
+    for name, deck in decks.items():
         assert bench.NOISE_ANALYSIS.search(deck)
-        assert bench.check_deck(deck, bench.LADDERS) == [bench.NOISE]
+        expected = [bench.NOISE, bench.HBT] if name == "tank" else [bench.NOISE]
+        assert bench.check_deck(deck, bench.LADDERS) == expected, name
 
 
 # ---- tank offsets ----

@@ -116,21 +116,13 @@ def test_oscillator_bench_without_the_cells_has_no_cell_wires():
 
 
 # ---- start of the oscillator run ----
-def oscillator_deck():
+def test_oscillator_run_starts_on_the_nodeset_then_the_kit_guess():
     plateaus, bits, tune, stop = mmd.vco.schedule(mmd.vco.BENCH_SETTLE, bands=[mmd.TOP_BAND])
-    return mmd.oscillator_deck("h", "n", Path("/tmp"), bits, tune, stop, 1.2)
+    text = mmd.vco.deck("h", "n", Path("/tmp"), bits, tune, stop, 1.2)
+    ladders = mmd.bench.check_deck(text, mmd.bench.LADDERS)
+    assert ladders == [mmd.bench.HBT, mmd.bench.TANK]
+    assert mmd.bench.HBT.position(text) == 0 and mmd.bench.TANK.position(text) == 0
+    following = mmd.bench.next_combination(text, ladders)
+    assert mmd.bench.HBT.position(following) == 1 and mmd.bench.TANK.position(following) == 0
+    assert ".nodeset" not in following
 
-
-def test_oscillator_run_starts_on_the_kit_guess_then_the_nodeset():
-    text = oscillator_deck()
-    assert mmd.HBT_GUESS.position(text) == 0
-    assert mmd.bench.TANK.position(text) == 0
-    following = mmd.bench.next_combination(text, (mmd.HBT_GUESS, mmd.bench.TANK))
-    assert ".nodeset v(xvco.xq1.t)=0 v(xvco.xq2.t)=0" in following.split("\n")
-    assert following.index(".nodeset") < following.index("\n.control\n")
-
-
-def test_oscillator_deck_without_a_control_block_fails(monkeypatch):
-    monkeypatch.setattr(mmd.vco, "deck", lambda *args: "* deck\n.end\n")
-    with pytest.raises(ValueError, match="control"):
-        oscillator_deck()
