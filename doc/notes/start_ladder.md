@@ -68,9 +68,8 @@ the change of the fifth line does not bear on them.
 Every deck that holds the transistor oscillator now starts its operating point with the two HBTs' thermal nodes at no
 temperature rise, as the loop bench's decks do. The line comes from one function (nermash/bench.py, hbt_nodeset),
 which takes the oscillator's instance path. The vco bench's tuning and start decks and the noise decks of the
-oscillator hold it, and so do the pump, power, mmd and blocks decks built on the vco bench's deck. The loop bench
-keeps its own line, which the function reproduces for xip.x_vco. The tank ladder was then judged again on the runs
-listed below (schematic).
+oscillator hold it, and so do the pump, power, mmd and blocks decks built on the vco bench's deck. The tank ladder
+was then judged again on the runs listed below (schematic).
 
 | Run                                                                                         | Commit  | Oscillator decks                    | Starts on                                |
 |---------------------------------------------------------------------------------------------|---------|-------------------------------------|------------------------------------------|
@@ -89,3 +88,10 @@ not run again.
 The vco bench was not judged. Its run `signoff sim signoff/nermash.toml vco --corner tt` on commit b9c9c2b waited 20
 minutes for a free core while every core ran other simulations, and signoff's time-out stopped it before its first
 deck. Its start_retries at tt, slow and fast, and those of the power and noise benches, are still to be read.
+
+The nodeset alone did not start every deck. The mmd bench's oscillator run at slow failed with it on the 4 and 5 mV
+offsets and started with the kit's guess at neither, but with the nodeset at 5 mV (doc/notes/wire_loads.md section 6),
+and the loop bench already turned the nodeset against the kit's guess. So the nodeset line is the first rung of a
+ladder of its own (nermash/bench.py, hbt_guess and HBT for xvco), whose second rung leaves the kit's guess. The runner
+turns it before the tank offset, so every offset is tried with both guesses. The loop bench takes the same ladder for
+xip.x_vco. The runs above were made before this ladder, with the nodeset on every attempt.

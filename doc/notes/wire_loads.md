@@ -81,10 +81,12 @@ carried none before.
 
 At commit bac0b86 the mmd bench's oscillator run held a nodeset of the HBTs' thermal nodes at no temperature rise on
 every try, and at slow it failed at its operating point on the 4 and 5 mV tank offsets ("The temperature limiting
-function received NaN", then the first time step at xvco.xq1). The nodeset is now a ladder of its own beside the
-tank offsets (benches/mmd.py, HBT_GUESS), so the runner tries the kit's guess and the nodeset on every offset. At
-commit 1743ef0, with cell 1's wires in the deck, the run failed at 4 mV with either guess and at 5 mV with the kit's
-guess, and started with the nodeset at 5 mV (start_retries 3 in the run of section 7).
+function received NaN", then the first time step at xvco.xq1). The nodeset became a ladder beside the tank offsets,
+so the runner tries the kit's guess and the nodeset on every offset. At commit 1743ef0, with cell 1's wires in the
+deck, the run failed at 4 mV with either guess and at 5 mV with the kit's guess, and started with the nodeset at
+5 mV (start_retries 3 in the run of section 7). Every oscillator deck now takes the same ladder from
+nermash/bench.py (HBT, nodeset first), and the mmd bench runs the vco bench's deck unchanged
+(doc/notes/start_ladder.md section 5).
 
 ## 7 Results
 
