@@ -529,3 +529,101 @@ crossings are in doc/notes/crossings.md sections 3 and 4, written by `make range
        commit and run folders.
      - doc/notes/crossings.md section 4 and signoff/pending; the datasheet takes its crossing figures from that
        table.
+
+8 Review of the drawn cell in the loop and the loop over the range
+==================================================================
+
+The landings that put the extracted div23_first in the loop and started every deck over the range were read again,
+and CI was run on a fresh clone of commit 69f7976. The model bench was also run at points that the project had not
+run. The table below keeps each fault of that reading, its fix and what covers it now. Figures named "CI run Q" come
+from the fresh-clone run of section 2 of the README.
+
+.. list-table:: Faults of the drawn cell in the loop
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-26
+     - When div23_first was drawn, its schematic lost the 15 fF wire to the next cells on out_p, out_n and modout,
+       and the extraction holds only the wiring inside the cell. Cell 1's out saw 5 fF in spice/mmd.sp, and mod_p
+       and mod_n saw none on their way to retime.
+     - high
+     - The wires from the drawn cell to its neighbours are Metal3 kit cparasitics at the level above (spice/mmd.sp),
+       each from a floorplan length and the kit's 0.183 fF/µm, never below the former estimate: 20 fF on cell 1's
+       out, 15 fF on modout, 5.7 fF on each clock input. The div23_first and vco benches load the cell with the
+       same wires (doc/notes/wire_loads.md).
+     - tests/test_mmd.py (the benches' wires equal mmd.sp's); rows mmd_count and mmd_p_setup at slow and fast and
+       div_count in CI; mmd at slow and at slow and cold and div23_first at slow and cold in
+       doc/notes/wire_loads.md section 7.
+   * - DR-27
+     - The settling run left the window comparator out, although only the oscillator and the dividers may be
+       behavioural there, and the pump's spur deck had no comparator on vtune.
+     - high
+     - vcomp is on transistors in the settling run and on vtune in the pump's lock run. The agreement rows moved,
+       so the block stage measures vcomp's capacitance on vtune at each corner (68 fF at tt against C3's 536 fF)
+       and the model carries it in C3 (doc/notes/loop.md section 18). The 700 processor seconds that it costs
+       were not found inside the loop bench (doc/notes/ci_time_loop.md section 6).
+     - Rows model_settling and model_overshoot at tt, slow and fast and model_settling_hot and
+       model_overshoot_hot in CI; tests/test_blocks.py (the capacitance measurement).
+   * - DR-28
+     - The cold bandwidth miss is the inversion NMOS varactor's step against vcomp's window, not the tank's swing:
+       the gain at the window's top at slow and cold is 36 to 44 MHz/V.
+     - high
+     - Not mended. The pending reason of bandwidth_low_cold says what the attempts showed. The remedy is a design
+       change that holds the loop's gain over the window and the range.
+     - Rows bandwidth_low_cold, bandwidth_high_cold and phase_margin_cold in CI; `make crossings`; signoff/pending.
+   * - DR-29
+     - The force switch MF0 of lf leaked about 0.5 µA from vdd into C1's top plate at ff and 125 °C.
+     - medium
+     - Each force switch is a stacked pair whose middle node is held to its off rail while force is low, and the
+       drivers are sg13g2_inv_16. The leak at vdd / 2 fell from 474.6 to 12.5 nA at ff, 1.14 V, 125 °C and from
+       493.5 to 13.8 nA at 1.26 V (doc/notes/lf.md). The model keeps the measured leak.
+     - The lf bench prints the plate's leak at every corner; rows lf_preset and lf_release in CI; the planted fault
+       lf_r1_short still applies and is caught.
+   * - DR-30
+     - benches/crossings.py judged the crossing rows itself, and a NaN figure passed.
+     - high
+     - The table prints each figure from the run's spec/values.csv and takes its verdict from its spec/table.md, both
+       left by `signoff sim`.
+     - tests/test_crossings.py (a missing or garbled file, a row missing from either file, values in both orders);
+       `make crossings`.
+   * - DR-31
+     - range_starts.py counted a deck whose every tank offset failed before 20 ps as climbed to a later rung.
+     - medium
+     - One test of a failed start (nermash/bench.py, failed_at_start) takes the general failure and that of every
+       ladder the deck holds, for the runner and for the table alike. The target empties its folder first and
+       writes its own block in doc/notes/crossings.md section 3.
+     - tests/test_range_starts.py (a tank-ladder case); `make range-starts` at the head.
+   * - DR-32
+     - The mmd bench merged its ratio runs in main() with no test, so a swapped min and max would pass.
+     - medium
+     - The merge is a function (benches/mmd.py, merge): counts summed, read windows by the least, delays by the
+       greatest.
+     - tests/test_mmd.py (unequal values in both orders, a run missing a figure).
+   * - DR-33
+     - The crossings of passives against transistors were never run, and the loop bench keyed its form by the
+       corner's name, so it stopped at any other corner.
+     - high
+     - crossings/passives.toml adds ss_bcs and ff_wcs outside signoff/, and `make crossings` runs every block's
+       shortest bench and the model there at -40 and 125 °C, and the loop at four points. The loop takes the
+       two-run form at every corner, and the dcc bench keys its time step on the process.
+     - doc/notes/crossings.md section 4, each miss in signoff/pending.
+   * - DR-34
+     - `make run` ran the loop twice, because the fast-hot rows ran again at tt.
+     - low
+     - The fast-hot rows read a second bench entry, loop_hot, with the same command, so the loop bench holds the
+       corners' rows alone.
+     - CI runs loop at tt, slow and fast and loop_hot at ff, bcs, 1.14 V, 125 °C.
+   * - DR-40
+     - dcc's tail MT1 had 57 to 146 mV across it against a saturation voltage of 176 to 310 mV, so it sat in triode
+       at every corner.
+     - medium
+     - avg and ref are sensed at vdd / 3 through matched 60 k rppd dividers, the pair is 8 µm by 2 µm, and the
+       integrator is 2.5 pF, which keeps 0.9 of the former loop gain. The tail keeps at least 121 mV above its
+       saturation voltage in every run of doc/notes/dcc.md section 4. The sense ladder's pole as built is 22.7 MHz.
+     - The dcc bench prints the tail's headroom at every corner and crossing; rows duty_cycle, duty_drift,
+       duty_cycle_mismatch and duty_cycle_cold_drive in CI; `make crossings`.

@@ -130,9 +130,12 @@ and fast parameters.
 Two targets run once, outside CI, over the ends of the specified range, and write their tables into
 `doc/notes/crossings.md`. `make range-starts` runs the model stage and the pump bench, with its ten mismatch
 samples, at each corner's process with the supply at 1.14 and 1.26 V and the temperature at -40 and 125 °C, and
-fails when a deck did not start. `make crossings` runs the model and loop benches at the crossings (slow and cold,
-fast and hot at 1.14 V, fast at 125 °C). It must be run again after a change to the oscillator, the pump or its
-reference, before the datasheet takes its figures.
+fails when a deck did not start. `make crossings` runs the model bench at slow and cold and at fast and hot, and
+every block's shortest bench (vco, mmd, pump, lf, dcc, bleed) and the model bench at the crossings of transistors
+against passives (ss with bcs resistors and capacitors, ff with wcs, named in `crossings/passives.toml`) at -40 and
+125 °C, and then the loop bench at four of those points. Its table takes each figure and verdict from the files that
+`signoff sim` leaves in each run's folder. It must be run again after a change to any block, before the datasheet
+takes its figures.
 
 ## 4 Sign-off
 
