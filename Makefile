@@ -147,7 +147,8 @@ BENCHES_ff_wcs_hot_1v26  := $(BOTH_ENDS) model
 # past its time-out, and two loop benches of up to three simulators each fill the machine.
 WAVES_blocks := slow_cold_1v14+fast_hot_1v14+fast_hot_1v26 ss_bcs_cold_1v14 ss_bcs_cold_1v26 ss_bcs_hot_1v14 \
                 ss_bcs_hot_1v26 ff_wcs_cold_1v14 ff_wcs_cold_1v26 ff_wcs_hot_1v14 ff_wcs_hot_1v26
-WAVES_loop   := slow_cold_1v14+fast_hot_1v14 fast_hot_1v26+ss_bcs_cold_1v14
+# The loop at fast, hot and 1.14 V is CI's bench loop_hot, so it is not run here again.
+WAVES_loop   := slow_cold_1v14+ss_bcs_cold_1v14 fast_hot_1v26
 stage_benches = $(if $(filter loop,$(1)),loop,$(BENCHES_$(2)))
 stage_runs    = $(foreach wave,$(WAVES_$(1)),$(foreach point,$(subst +, ,$(wave)),\
                     $(foreach bench,$(call stage_benches,$(1),$(point)),$(CROSSINGS)/$(point)/$(bench))))

@@ -109,8 +109,9 @@ completed the nominal run and all ten samples (pump.md section 5).
 ## 4 The benches at the crossings
 
 `make crossings` runs the model bench at slow and cold and at fast and hot with the supply at 1.14 and 1.26 V, and
-the benches of section 1 at the four points of the passive crossing. The loop bench follows at the first three
-points and at ss_bcs, 1.14 V, -40 °C. Each run goes into its own --out folder, build/crossings/POINT/BENCH, where
+the benches of section 1 at the four points of the passive crossing. The loop bench follows at slow and cold, at
+fast and hot with 1.26 V, and at ss_bcs, 1.14 V, -40 °C. Fast and hot with 1.14 V is the point of CI's loop_hot
+bench, so it is not run again here. Each run goes into its own --out folder, build/crossings/POINT/BENCH, where
 POINT is named PROCESS_TEMPERATURE_SUPPLY (for example ss_bcs_cold_1v14). A point's benches run side by side, and
 the points follow one another. The model benches run before the loop benches, because the loop bench's simulators
 take free cores first and would hold a model bench past its 20-minute time-out, and two loop benches run at a
