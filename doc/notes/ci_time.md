@@ -371,3 +371,34 @@ the cold crossing took 399 s. The unchanged vco, pump, dcc and div23_first bench
 suggests that the scratch runs beside run N cost about that share of its time. That share was not measured. The wall time grew by 194 s, because
 the hot loop run is one of the last to start. Processor time stays over the 150 minutes aimed at.
 
+
+## 11 Run Q, the window comparator in the settling run, stopped
+
+Run Q is `.ci/run` on a fresh clone of commit d4ba3d3 with an empty HOME, confined by `taskset -c 4-7` to four of
+the machine's eight cores, while `make crossings` ran on the other four. It is the first CI run on this machine, and
+no run of the former commit was made here alone, so it has no figure to be compared with. A run of commit 69f7976
+beside other benches on the shared core lock was not usable: its benches waited for cores past their time-outs.
+
+Run Q was stopped after 91 minutes, when the loop bench at slow had passed its 45-minute time-out. The loop benches
+of tt, slow and fast started together and shared the four cores with the other benches, and the slow corner's
+settling run began 29 minutes into its bench, after the other two corners' runs. The benches that had ended took
+the processor seconds below, by their own cpu_s.
+
+| Bench         | Runs ended | Processor s, run Q | Processor s, run O, same runs |
+|---------------|------------|--------------------|-------------------------------|
+| loop, tt      | 1          | 2861               | 1370                          |
+| loop, fast    | 1          | 3173               | 1691                          |
+| vco           | 2          | 1769               | about 985                     |
+| model         | 4          | 2076               | 1348                          |
+| pump          | 13         | 1955               | 1252                          |
+| dcc           | 14         | 1753               | 1003                          |
+| mmd           | 2          | 1706               | 1043                          |
+| div23_first   | 3          | 1029               | 582                           |
+
+The benches whose decks did not change (vco, div23_first) took 1.8 times their processor seconds of run O, so this
+machine is slower by about that share. The settling run took 1342 s at tt and 1222 s at fast, against 543 and 521 s
+in run O, or 1.37 and 1.30 times run O once the machine's share is taken out. That is the window comparator
+(section 2.10 of doc/notes/ci_time_loop.md measured 1.33 times), and it is not yet paid for inside the loop bench.
+At this machine's speed the loop bench no longer fits its time-out when three corners share four cores, and a
+CI machine of two cores would pass its 120 minutes. The processor time of the loop bench must come down before the
+next fresh-clone run.
