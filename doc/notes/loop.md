@@ -323,3 +323,16 @@ starts stayed at zero. The slow model rows move from 0.742, 1.000 MHz and 63.1°
 the least crossover at slow-cold (bandwidth_low_cold, pending) can be expected to fall by a similar share, which
 was not computed. The fast corner
 and the fast-hot crossing were not run with vcomp, and the loop bench was not rerun with the new C3.
+
+The loop bench with the comparator's capacitance in the model ran in run Q (doc/notes/ci_time.md section 11,
+commit d4ba3d3, extracted div23_first) at tt and fast. Its agreement rows and lock figures are listed below. The
+run at slow passed the bench's time-out and gave no figure, and loop_hot did not run.
+
+| Figure                   | tt    | fast  |
+|--------------------------|-------|-------|
+| c_vcomp_pf               | 0.068 | 0.056 |
+| lock_error_ps            | 2.15  | 2.19  |
+| settle_error_pct         | 0.94  | 0.94  |
+| overshoot_error_pct      | 4.37  | 4.09  |
+| count_errors, wrong_sign | 0, 0  | 0, 0  |
+| start_retries            | 3     | 0     |
