@@ -72,6 +72,28 @@ div23_first is Magic's capacitance-only netlist with its couplings under 0.1 fF 
 | loop: overshoot, model against transistors (%)                            | both           | ≤ 20     | 5.7     | 2.5     | 2.7     |
 | logic: failed cases of 22, unknown outputs, modulator mismatches          | model          | 0        | 0, 0, 0 |         |         |
 
+Since run O the divider's wires to its next blocks, the filter's force switch, the corrector's amplifier and the
+window comparator in the settling run have changed, and no fresh-clone run of the present code has ended yet. Run Q
+(doc/notes/ci_time.md section 11, commit d4ba3d3, four cores beside other runs) was stopped when the loop bench at
+slow passed its time-out, so its verdict is not known. The benches that ended in run Q gave the figures below, which
+replace the same rows of run O for the present design.
+
+| Bench and figure                                         | Source         | Limit    | tt     | slow   | fast   |
+|----------------------------------------------------------|----------------|----------|--------|--------|--------|
+| dcc: duty cycle after correction (%)                     | schematic      | 48 to 52 | 50.34  | 50.69  | 50.08  |
+| dcc: tail's margin above its saturation voltage (V)      | schematic      |          | 0.201  | 0.121  | 0.287  |
+| pump: reference spur, worst of 0.35, 0.6 and 0.85 V (dBc) | schematic     | ≤ -40    | -59.1  | -64.1  | -53.3  |
+| pump: least static offset with the bleed (ps)            | schematic      | ≥ 700    | 936    | 926    | 943    |
+| model: least loop bandwidth over every band (MHz)        | model          | ≥ 0.7    | 0.830  | 0.741  | 0.836  |
+| model: greatest loop bandwidth over every band (MHz)     | model          | ≤ 1.3    | 1.091  | 0.997  | 1.244  |
+| model: least phase margin (°)                            | model          | ≥ 55     | 62.5   | 62.3   | 62.3   |
+| loop: settling time, model against transistors (%)       | both           | ≤ 20     | 0.9    |        | 0.9    |
+| loop: overshoot, model against transistors (%)           | both           | ≤ 20     | 4.4    |        | 4.1    |
+| loop: lock error, quantization phase removed (ps)        | extracted cell | ≤ 20     | 2.1    |        | 2.2    |
+
+In run Q the model bench at ss, wcs, 1.14 V, -40 °C gave a least crossover of 0.536 MHz, and the loop's count and sign
+rows were 0 at tt and fast.
+
 Two rows of the project hold the loop at the crossings of the ranges, each at one point of run O. At ss, wcs, 1.14 V
 and -40 °C the model bench gives a least crossover of 0.536 MHz against at least 0.7 (bandwidth_low_cold, listed in
 `signoff/pending`), a greatest of 1.008 MHz and a least phase margin of 62.6°. At ff, bcs, 1.14 V and 125 °C the loop
