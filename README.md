@@ -195,7 +195,7 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| CI took 39.8 minutes of wall time and 243.9 processor minutes on 8 cores (run O of commit 93e4f24), against the 45 minutes and 150 processor minutes aimed at; the processor time is still over its aim. Run N of commit 270082a took 36.6 and 243.8 minutes on the same machine the same day. The loop bench and the dcc bench's 14 runs take most of it. Every simulator of the benches holds one of the machine's cores, so a machine of 2 cores runs two at a time. | CI runs N and O; doc/notes/ci_time.md section 10, signoff/pending (ci_time) |
+| CI took 39.8 minutes of wall time and 243.9 processor minutes on 8 cores (run O of commit 93e4f24), against the 45 minutes and 150 processor minutes aimed at. With the window comparator back in the settling run, the loop bench takes 1.3 to 1.4 times its former processor time, and in run Q, on four cores of a slower machine, it passed its 45-minute time-out at slow. The loop bench's time must come down before CI is green again. Every simulator of the benches holds one of the machine's cores, so a machine of 2 cores runs two at a time. | CI runs O and Q; doc/notes/ci_time.md sections 10 and 11, signoff/pending (ci_time) |
 | The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. Three attempts on the tail are recorded, the best an amplitude loop at -29 to +28 %, which was not kept. | doc/notes/vco_amplitude.md, signoff/pending (tank_swing_aim) |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V, so the least crossover there is 0.536 MHz against at least 0.7. The inversion NMOS varactor's C-V step lies 124 mV lower in vtune than at tt, and a swing as large as tt's lifts the crossover to 0.552 MHz only. | doc/notes/vco_amplitude.md section 4, signoff/pending (bandwidth_low_cold) |
 | The crossover spans 0.742 to 1.247 MHz over every band at tt, slow and fast, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, because Kvco and the pump current times R1 move together over the corners and the table follows the output frequency only. | doc/notes/model.md sections 3 and 9, signoff/pending (bandwidth_aim) |
