@@ -535,8 +535,9 @@ crossings are in doc/notes/crossings.md sections 3 and 4, written by `make range
 
 The landings that put the extracted div23_first in the loop and started every deck over the range were read again,
 and CI was run on a fresh clone of commit 69f7976. The model bench was also run at points that the project had not
-run. The table below keeps each fault of that reading, its fix and what covers it now. Figures named "CI run Q" come
-from the fresh-clone run of section 2 of the README.
+run. The table below keeps each fault of that reading, its fix and what covers it now. A row that names CI holds at
+the corners of CI when its bench ends, and run Q, the first fresh-clone run with these fixes, was stopped before
+every bench had ended (doc/notes/ci_time.md section 11).
 
 .. list-table:: Faults of the drawn cell in the loop
    :header-rows: 1
@@ -565,8 +566,10 @@ from the fresh-clone run of section 2 of the README.
      - high
      - vcomp is on transistors in the settling run and on vtune in the pump's lock run. The agreement rows moved,
        so the block stage measures vcomp's capacitance on vtune at each corner (68 fF at tt against C3's 536 fF)
-       and the model carries it in C3 (doc/notes/loop.md section 18). The 700 processor seconds that it costs
-       were not found inside the loop bench (doc/notes/ci_time_loop.md section 6).
+       and the model carries it in C3 (doc/notes/loop.md section 18). In run Q the agreement was 0.9 % on settling
+       and 4.4 and 4.1 % on overshoot at tt and fast. The settling run takes 1.3 to 1.4 times its former processor
+       time, which was not yet found inside the loop bench (doc/notes/ci_time_loop.md section 6), and the loop
+       bench at slow passed its time-out in run Q.
      - Rows model_settling and model_overshoot at tt, slow and fast and model_settling_hot and
        model_overshoot_hot in CI; tests/test_blocks.py (the capacitance measurement).
    * - DR-28
