@@ -1,0 +1,38 @@
+# Transistors against passives
+
+## 1 Runs
+
+`make crossings` at commit 99c77aa ran every block's shortest bench and the model bench at the two corners of
+crossings/passives.toml (ss_bcs: ss MOS, wcs HBT, bcs resistors and capacitors; ff_wcs: ff MOS, bcs HBT, wcs resistors
+and capacitors), each at -40 and 125 °C and at the supply ends of doc/notes/crossings.md section 1. The mmd decks
+hold the extracted div23_first, and every other cell is its schematic. The whole table is in doc/notes/crossings.md
+section 4. The failures are listed below, and none is mended yet. Each stands in signoff/pending.
+
+## 2 Failures
+
+| Point               | Bench | Row                  | Figure                          | Limit     |
+|---------------------|-------|----------------------|---------------------------------|-----------|
+| ss_bcs, 1.14 V, -40 °C | model | bandwidth_low     | 0.605 MHz                       | ≥ 0.7     |
+| ff_wcs, 1.26 V, -40 °C | model | bandwidth_high    | 1.313 MHz (band 4, 0.373 V, code 7) | ≤ 1.3 |
+| ff_wcs, 1.14 V, -40 °C | vco   | vcomp_window_overlap | 1.01 % (band 14)             | ≥ 10      |
+| ff_wcs, 1.14 V, 125 °C | vco   | vcomp_window_overlap | 0.27 % (band 14)             | ≥ 10      |
+| ss_bcs, 1.14 V, 125 °C | mmd   | mmd_count, mmd_p_setup | no period counted at 3.417 GHz | 0 errors |
+| ss_bcs, 1.14 V, -40 °C | dcc   | duty_cycle_cold_drive | clk_out does not toggle at 0.36 V drive | 48 to 52 % |
+
+The least crossover at ss_bcs and cold has the cause of bandwidth_low_cold (doc/design_review.rst, DR-28): the
+varactor's step against vcomp's window at cold, with the pump ladder at its top code. The bcs resistors lower R1 as
+well, and the crossover is 0.605 MHz against 0.536 MHz at slow and cold.
+
+The greatest crossover at ff_wcs sits at the low end of the range with the pump ladder's top code. The pump table is
+chosen over tt, slow and fast alone, and the wcs resistors raise R1 and the pump reference's current together.
+
+At ff_wcs the wcs capacitors move every band down (2.62 to 3.11 GHz), and at 1.14 V the bands next to band 14 barely
+overlap inside vcomp's window, while they overlap by 12.7 to 18.4 % at 1.26 V. The cause was not analysed.
+
+At ss_bcs the bcs capacitors move the oscillator's top to 3.417 GHz, above the 3.4 GHz at which the drawn cell still
+counts at slow, and the hot ss transistors slow the cells further. The divider must count at the oscillator's top,
+so that band search never sees a divider that drops pulses.
+
+At ss_bcs and cold the stand-in drive at vbuf's design minimum leaves outbuf without a clock, as it once did at slow
+and cold (doc/design_review.rst, R3-1). The bcs MIM couples less of the swing into the self-biased first inverter.
+This cause is read from the sizes and was not confirmed by a run.
