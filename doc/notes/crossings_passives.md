@@ -23,8 +23,10 @@ The least crossover at ss_bcs and cold has the cause of bandwidth_low_cold (doc/
 varactor's step against vcomp's window at cold, with the pump ladder at its top code. The bcs resistors lower R1 as
 well, and the crossover is 0.605 MHz against 0.536 MHz at slow and cold.
 
-The greatest crossover at ff_wcs sits at the low end of the range with the pump ladder's top code. The pump table is
-chosen over tt, slow and fast alone, and the wcs resistors raise R1 and the pump reference's current together.
+The greatest crossover at ff_wcs sits at the low end of the range (ratio 23.36) with the pump ladder's top code,
+which the table, chosen over tt, slow and fast alone, gives there. The pump reference sets its current as k vdd / R
+with the same resistor type as R1, so their product follows the resistor corner little, and the rise is the
+oscillator's gain. The cause was not analysed further.
 
 At ff_wcs the wcs capacitors move every band down (2.62 to 3.11 GHz), and at 1.14 V the bands next to band 14 barely
 overlap inside vcomp's window, while they overlap by 12.7 to 18.4 % at 1.26 V. The cause was not analysed.
