@@ -106,8 +106,19 @@ beside those of CI run O of commit 93e4f24 (README section 2), which had none of
 
 Run O's figures are rounded as README prints them, and the wires move none of them by more than that rounding.
 
-The div23_first bench was run as `signoff sim signoff/div23_first.toml div23_first --corner slow` at commit
-9f7a850 on the lumped extraction. Its first step counted 19 periods at 3.075 GHz with no error, with a clock to
-output of 113 ps against 107.6 ps without the wires (layout_div23_first.md section 5). The bench then waited for a
-core of the shared machine until signoff's 20-minute time-out stopped it, so its rows were not measured and the
-highest clock at slow is not known with the wires. Neither bench has been run at slow and -40 °C with the wires.
+The div23_first bench and the mmd bench were run again with the wires at commit 99c77aa, at slow and at slow with
+-40 °C, each alone on a core (`signoff sim signoff/div23_first.toml div23_first --corner slow`, the same with
+`--at temp=-40`, and `signoff sim signoff/nermash.toml mmd --corner slow --at temp=-40 --samples 0`). The table
+below gives their figures, all on the extracted div23_first.
+
+| Figure                                        | div23_first, slow | div23_first, slow, -40 °C | mmd, slow, -40 °C | Limit  |
+|-----------------------------------------------|-------------------|---------------------------|-------------------|--------|
+| count errors at 3.075 GHz                     | 0 of 19 periods   | 0 of 19 periods           | 0 of 62 periods   | 0      |
+| highest clock with no error (GHz)             | 3.3               | 3.8                       |                   | ≥ 3.4 (stretch) |
+| clock to output (ps)                          | 113               | 112.1                     |                   |        |
+| least read window of p, ratios 20 to 28 (ns)  |                   |                           | 4.257             |        |
+| time from a change of p to its next read (ns) |                   |                           | 3.852             | ≥ 0    |
+
+Every count holds with the wires. The stretch row div_fmax falls from 3.4 GHz (run O, no wires) to 3.3 GHz at slow,
+so the cell's speed margin above the 3.075 GHz that it must count is 7 % at slow, and the row stands in
+signoff/pending. The cell was not changed for it.
