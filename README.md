@@ -201,7 +201,7 @@ is not met or not built is in `signoff/pending`.
 | The crossover spans 0.742 to 1.247 MHz over every band at tt, slow and fast, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, because Kvco and the pump current times R1 move together over the corners and the table follows the output frequency only. | doc/notes/model.md sections 3 and 9, signoff/pending (bandwidth_aim) |
 | The pump's charge in the loop depends on the previous period's lag by -8 µA (4 % of the pulse gain) at ff, 1.26 V, 125 °C, which the model does not carry. Its overshoot there agrees within 2.8 %. | doc/notes/model.md section 8.1 |
 | The detector's reset delay is 128 ps at fast, below the planned 150 ps. | doc/notes/pfd.md |
-| The divider chain with the extracted div23_first is counted at slow at 3.075 GHz and at the oscillator's top of 3.12 GHz only. Its margin above that, and the divider at the crossings since its repair, were not run. | doc/notes/mmd.md section 7, doc/notes/crossings_divider.md |
+| The divider chain with the extracted div23_first is counted in CI at slow and fast, at 3.075 GHz and at the oscillator's top. At the crossings of transistors against passives it counts at every point but ss_bcs, 1.14 V, 125 °C, where the oscillator's top is 3.417 GHz. | doc/notes/mmd.md section 7, doc/notes/crossings_passives.md |
 | At the crossings (`make crossings`) the least crossover falls to 0.536 MHz at ss, 1.14 V, -40 °C and to 0.605 MHz at ss transistors with bcs passives at the same point. The crossings of transistors against passives also miss the greatest crossover (1.313 MHz at ff_wcs, 1.26 V, -40 °C), the band overlap inside vcomp's window (0.27 to 1.01 % at ff_wcs, 1.14 V), the divider's count at the oscillator's top of 3.417 GHz (ss_bcs, 1.14 V, 125 °C) and outbuf's clock at the design minimum drive (ss_bcs, 1.14 V, -40 °C). None is mended yet. | doc/notes/crossings.md section 4, doc/notes/crossings_passives.md, signoff/pending |
 | With its wires to the next blocks, div23_first counts at slow up to 3.3 GHz, under the stretch row's 3.4 GHz. | doc/notes/wire_loads.md section 7, signoff/pending (div_fmax_wires) |
 | The flow of the logic is not built. | signoff/pending |
