@@ -600,7 +600,8 @@ every bench had ended (doc/notes/ci_time.md section 11).
      - One test of a failed start (nermash/bench.py, failed_at_start) takes the general failure and that of every
        ladder the deck holds, for the runner and for the table alike. The target empties its folder first and
        writes its own block in doc/notes/crossings.md section 3.
-     - tests/test_range_starts.py (a tank-ladder case); `make range-starts` at the head.
+     - tests/test_range_starts.py (a tank-ladder case). `make range-starts` has not been run at the present
+       commit, so its block in doc/notes/crossings.md section 3 is still the hand-kept one.
    * - DR-32
      - The mmd bench merged its ratio runs in main() with no test, so a swapped min and max would pass.
      - medium
@@ -612,7 +613,7 @@ every bench had ended (doc/notes/ci_time.md section 11).
        corner's name, so it stopped at any other corner.
      - high
      - crossings/passives.toml adds ss_bcs and ff_wcs outside signoff/, and `make crossings` runs every block's
-       shortest bench and the model there at -40 and 125 °C, and the loop at four points. The loop takes the
+       shortest bench and the model there at -40 and 125 °C, and the loop at three points (doc/notes/crossings_passives.md). The loop takes the
        two-run form at every corner, and the dcc bench keys its time step on the process.
      - doc/notes/crossings.md section 4, each miss in signoff/pending.
    * - DR-34

@@ -155,7 +155,7 @@ samples, at each corner's process with the supply at 1.14 and 1.26 V and the tem
 fails when a deck did not start. `make crossings` runs the model bench at slow and cold and at fast and hot, and
 every block's shortest bench (vco, mmd, pump, lf, dcc, bleed) and the model bench at the crossings of transistors
 against passives (ss with bcs resistors and capacitors, ff with wcs, named in `crossings/passives.toml`) at -40 and
-125 °C, and then the loop bench at four of those points. Its table takes each figure and verdict from the files that
+125 °C, and then the loop bench at slow and cold, fast and hot with 1.26 V, and ss_bcs with 1.14 V and -40 °C. Its table takes each figure and verdict from the files that
 `signoff sim` leaves in each run's folder. It must be run again after a change to any block, before the datasheet
 takes its figures.
 
