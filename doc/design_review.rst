@@ -493,6 +493,7 @@ crossings are in doc/notes/crossings.md sections 3 and 4, written by `make range
    * - DR-22
      - The least crossover at ss, wcs, 1.14 V, -40 °C was 0.538 MHz (band 15 at the window's top, 9 MHz/V) against
        at least 0.7.
+     - high
      - Not mended. Three attempts on the oscillator's tail are recorded in doc/notes/vco_amplitude.md: a longer tail
        mirror, an amplitude loop on the tank, and a tail raised by half. The last brought the cold swing to tt's and
        the least crossover only to 0.552 MHz, because the swing is the minor cause. The inversion NMOS varactor's C-V
