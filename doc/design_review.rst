@@ -504,6 +504,7 @@ crossings are in doc/notes/crossings.md sections 3 and 4, written by `make range
    * - DR-23
      - The model's overshoot lay 2.2 to 3.2 points above the transistors' at ff, bcs and 125 °C (23.4 and 34.7 %
        apart against at most 20).
+     - high
      - The cause was the bench's start, not the pump. The lf cell's force path leaks about 0.4 µA into C1's top
        plate at 125 °C, so in lock the plate sits 4.7 mV above vtune, while the settling deck started it at vtune
        and so stepped the plate as well as the phase. The model stage measures the plate's leak at each corner, the
