@@ -25,10 +25,7 @@ def env(name):
 F_ROW       = 3.075e9
 FREQUENCIES = (3.075e9, 3.2e9, 3.3e9, 3.4e9, 3.5e9, 3.6e9, 3.8e9, 4.0e9)
 
-# ---- wires to the next blocks, as spice/mmd.sp carries them ----
-C_OUT_WIRE  = 20e-15
-C_MOD_WIRE  = 15e-15
-C_CLK_WIRE  = 5.7e-15
+# ---- next cell and its wires ----
 C_WIRE      = 5e-15
 C_Q_WIRE    = 20e-15
 
@@ -97,7 +94,7 @@ def deck(header, netlist, folder, frequency, source_pp, stop, changes, tag):
         "* divider clock, a sine through the source impedance of vbuf",
     ]
     lines += clock.source_lines(frequency, source_pp, "clk_p", "clk_n")
-    lines += [f"xw{net} {net} 0 cparasitic c={C_CLK_WIRE}" for net in ("clk_p", "clk_n")]
+    lines += [f"xw{net} {net} 0 cparasitic c={clock.CELL1_CLK_WIRE}" for net in ("clk_p", "clk_n")]
     lines += [
         "",
         "* p from a gate, in blocks of next-cell periods",
@@ -108,14 +105,14 @@ def deck(header, netlist, folder, frequency, source_pp, stop, changes, tag):
         "xdut vdd_cell 0 ib_div1 clk_p clk_n p mi_p mi_n out_p out_n mod_p mod_n div23_first",
         "xnext vdd 0 ib_div2 out_p out_n 0 vdd 0 nx_p nx_n mi_p mi_n div23",
     ]
-    lines += [f"xw{net} {net} 0 cparasitic c={C_OUT_WIRE}" for net in ("out_p", "out_n")]
+    lines += [f"xw{net} {net} 0 cparasitic c={clock.CELL1_OUT_WIRE}" for net in ("out_p", "out_n")]
     lines += [f"xw{net} {net} 0 cparasitic c={C_WIRE}" for net in ("mi_p", "mi_n", "nx_p", "nx_n")]
     lines += [
         "",
         "* modout into retime, as in the divider chain",
         "xret vdd 0 ib_retime mod_p mod_n clk_p clk_n q retime",
-        f"xwmp mod_p 0 cparasitic c={C_MOD_WIRE}",
-        f"xwmn mod_n 0 cparasitic c={C_MOD_WIRE}",
+        f"xwmp mod_p 0 cparasitic c={clock.CELL1_MOD_WIRE}",
+        f"xwmn mod_n 0 cparasitic c={clock.CELL1_MOD_WIRE}",
         f"xwq q 0 cparasitic c={C_Q_WIRE}",
         "",
         ".options method=trap",

@@ -69,7 +69,6 @@ TANK_PROBES = ["xip.ck_p", "xip.ck_n", "xip.mod_p", "xip.mod_n"]
 # blocks of nermash_analog that the settling run leaves to the oscillator model
 OSCILLATOR_SIDE = ("vco", "coil_pi", "vbuf", "mmd", "retime", "outbuf", "dcc")
 
-
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from nermash.bench import hbt_nodeset, ngspice, processor_seconds, retries  # noqa: E402
-from nermash import swing, tuning  # noqa: E402
+from nermash import clock, swing, tuning  # noqa: E402
 from nermash.bench import env as bench_env  # noqa: E402
 from nermash.bench import read_wave as bench_read_wave  # noqa: E402
 
@@ -54,11 +54,6 @@ CELL2_CLOCK = 25e-15
 PFD_INPUT   = 10e-15
 CLOCK_OUT   = 100e-15
 CLOCK_GATES = 250e-15
-
-# ---- wires of cell 1 to its next blocks, as spice/mmd.sp carries them ----
-C_OUT_WIRE  = 20e-15
-C_MOD_WIRE  = 15e-15
-C_CLK_WIRE  = 5.7e-15
 
 # Stand-in for div23_first and retime on vbuf's divider clock when the deck leaves them out. The value
 # was set so that every band's frequency matches the loaded deck's within 0.013 % at tt.
@@ -157,9 +152,9 @@ def deck(header, netlist, folder, bits, tune, stop, vdd, next_stages=True):
             f"cdo1 dout_p 0 {CELL2_CLOCK}",
             f"cdo2 dout_n 0 {CELL2_CLOCK}",
         ]
-        lines += [f"xw{net} {net} 0 cparasitic c={C_OUT_WIRE}" for net in ("dout_p", "dout_n")]
-        lines += [f"xw{net} {net} 0 cparasitic c={C_MOD_WIRE}" for net in ("dmod_p", "dmod_n")]
-        lines += [f"xw{net} {net} 0 cparasitic c={C_CLK_WIRE}" for net in ("div_p", "div_n")]
+        lines += [f"xw{net} {net} 0 cparasitic c={clock.CELL1_OUT_WIRE}" for net in ("dout_p", "dout_n")]
+        lines += [f"xw{net} {net} 0 cparasitic c={clock.CELL1_MOD_WIRE}" for net in ("dmod_p", "dmod_n")]
+        lines += [f"xw{net} {net} 0 cparasitic c={clock.CELL1_CLK_WIRE}" for net in ("div_p", "div_n")]
         lines += [
             "",
             "xret vdd 0 ib_retime dmod_p dmod_n div_p div_n div_clk retime",

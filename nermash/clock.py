@@ -42,3 +42,11 @@ def trimmed(source_pp, seen_pp, target=DESIGN_MIN_PP):
 def off_target(seen_pp, target=DESIGN_MIN_PP):
     """Whether the swing read at the cells lies outside the tolerance around the target."""
     return abs(seen_pp / target - 1) > TOLERANCE
+
+
+# ---- wires of the drawn cell 1 to its next blocks ----
+# spice/mmd.sp carries the same values (doc/notes/wire_loads.md), and the divider and oscillator benches take them
+# from here.
+CELL1_OUT_WIRE = 20e-15
+CELL1_MOD_WIRE = 15e-15
+CELL1_CLK_WIRE = 5.7e-15
