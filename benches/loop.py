@@ -253,13 +253,14 @@ LADDER = bench.Ladder("loop", SOLVERS, start_within=KICK_START)
 REVERSALS = re.compile(r"(?m)^Error: time reversal \(\S+\) in Icarus Shim VPI!\n")
 
 
-def simulate(path):
+def simulate(path, first=False):
     """Run ngspice in the deck's folder; return (processor seconds, time reversals of the Icarus shim).
+    first: the settling run, which goes ahead of the queue for the machine's cores (bench.core).
 
     The shim reports a time reversal when the analog solver rejects a step after the modulator has
     advanced. The run goes on, so these lines are counted and printed beside the figures of that run.
     """
-    code, output, seconds = ngspice(path)
+    code, output, seconds = ngspice(path, first)
     (path.parent / (path.stem + ".log")).write_text(output)
     if code or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted", REVERSALS.sub("", output)):
         raise LoopFailure(f"ngspice failed on {path} (exit {code}); see {path.stem}.log")
@@ -283,7 +284,7 @@ class RunStopped(LoopFailure):
     """Ended because another run of the bench failed."""
 
 
-def ngspice(path):
+def ngspice(path, first=False):
     """One ngspice process on the deck, on one of the machine's cores: (exit code, output, processor seconds).
 
     The process is started under the bench's lock, so that a stop either comes before it and it never
@@ -303,7 +304,7 @@ def ngspice(path):
 
     try:
         code, output, seconds = bench.ngspice(path.parent, path.name, launch=launch, command=NGSPICE,
-                                              ladders=(LADDER, HBT_GUESS))
+                                              ladders=(LADDER, HBT_GUESS), first=first)
     finally:
         with LIVE["lock"]:
             LIVE["processes"].difference_update(started)
@@ -617,7 +618,7 @@ def two_run(folder, env, params, start, fit, n_int=N_INT, frac=FRAC):
         ref_delay, release = reference_for(modelled["divider"], modelled["ref_delay"], T_RELEASE, PHASE_STEP)
         path = deck(run_folder(folder, "settling"), env, settle_start, release, ref_delay, lock_vtune,
                     release + length, n_int, frac, fit=fit)
-        seconds, reversals = simulate(path)
+        seconds, reversals = simulate(path, first=True)
         return {"path": path, "release": release, "seconds": seconds + modelled["seconds"],
                 "reversals": reversals + modelled["reversals"]}
 
@@ -718,8 +719,6 @@ def main():
 
     args, env, folder = arguments(("--stage", {"choices": ("model", "loop"), "required": True}),
                                   ("--form", {"choices": ("whole", "two_run")}))
-    # the loop bench sets the length of CI, so its simulators take the machine's next free cores
-    bench.CLAIM["first"] = args.stage == "loop"
     # the loop bench needs the corner's parameters only, since the model bench prints the model's rows
     figures, params = model_stage.run(env, folder, model_rows=args.stage == "model")
     if args.stage == "model":

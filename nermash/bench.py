@@ -74,11 +74,13 @@ def processor_seconds():
 # that every bench of the project shares, and waits while all are taken. A process that ends, or dies,
 # leaves its lock file free.
 #
-# The loop bench sets the length of CI, so its processes claim first: while one of them waits, it keeps a
-# locked file first-* in the folder, and no other process takes a core that comes free.
+# Waiting processes are served in the order they came, so that no bench waits past its time-out while later
+# runs take the cores that come free. Each waits behind a locked ticket wait-* in the folder. The loop
+# bench's settling run is the longest run of CI and the end of the bench's critical path, so its ticket
+# goes ahead of the others, while the runs that go ahead so hold fewer than half of the cores: the other
+# benches keep at least half of the machine.
 CORES_DIR = Path(__file__).resolve().parents[1] / "build" / "cores"
 CORE_POLL = 0.25             # seconds between looks at the lock files while every core is taken
-CLAIM = {"first": False}     # set by a bench whose simulators claim first
 
 
 def core_count():
@@ -99,9 +101,28 @@ def _take(folder, count):
     return None
 
 
-def first_waiting(folder):
-    """Whether a process that claims first is waiting; a mark whose process has died is removed."""
-    for path in Path(folder).glob("first-*"):
+def _free(folder, count):
+    """Cores whose lock file nobody holds at this moment."""
+    free = 0
+    for index in range(count):
+        with open(folder / f"core{index}", "a") as handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                continue
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            free += 1
+    return free
+
+
+def _live(folder, pattern):
+    """Names of the marks that match pattern and whose process holds them; a dead process's mark is removed.
+
+    A mark is locked by its own process, so a shared lock fails on a live one (also from the owner's
+    process, as flock locks belong to the open file and not the process).
+    """
+    names = []
+    for path in Path(folder).glob(pattern):
         try:
             handle = open(path)
         except FileNotFoundError:
@@ -110,44 +131,66 @@ def first_waiting(folder):
             try:
                 fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
             except BlockingIOError:
-                return True
+                names.append(path.name)
+                continue
             path.unlink(missing_ok=True)
-    return False
+    return names
 
 
-def _mark(folder):
-    """A locked file first-* that says a process claiming first waits; it is locked before it is named."""
-    handle = tempfile.NamedTemporaryFile("w", dir=folder, prefix="wait-", delete=False)
+def _mark(folder, name):
+    """A locked file of this name in folder; it is locked before it is named, so no one finds it unlocked."""
+    handle = tempfile.NamedTemporaryFile("w", dir=folder, prefix="new-", delete=False)
     fcntl.flock(handle, fcntl.LOCK_EX)
-    path = Path(folder) / f"first-{os.getpid()}-{threading.get_ident()}"
+    path = Path(folder) / name
     os.rename(handle.name, path)
     return handle, path
 
 
+def _unmark(mark):
+    mark[1].unlink(missing_ok=True)
+    mark[0].close()
+
+
+def queue(folder, count):
+    """Live tickets in the order they are served: settling runs first while their holders stay under half
+    of the cores, then every ticket by the time it was taken.
+    """
+    ahead = len(_live(folder, "held-*")) < count // 2
+
+    def key(name):
+        _, kind, stamp, _ = name.split("-", 3)
+        return (0 if kind == "first" and ahead else 1, int(stamp), name)
+
+    return sorted(_live(folder, "wait-*"), key=key)
+
+
 @contextlib.contextmanager
-def core(folder=None, count=None, first=None):
-    """Hold one of the machine's cores for a simulator process; yields the core's index."""
+def core(folder=None, count=None, first=False):
+    """Hold one of the machine's cores for a simulator process; yields the core's index.
+
+    first: the process is the loop bench's settling run, which goes ahead of the queue (see above).
+    """
     folder = Path(folder or os.environ.get("NERMASH_CORES_DIR") or CORES_DIR)
     count = count or core_count()
-    first = CLAIM["first"] if first is None else first
     folder.mkdir(parents=True, exist_ok=True)
-    mark = None
+    name = f"wait-{'first' if first else 'other'}-{time.time_ns():020d}-{os.getpid()}.{threading.get_ident()}"
+    ticket = _mark(folder, name)
     try:
         while True:
-            taken = _take(folder, count) if first or not first_waiting(folder) else None
+            order = queue(folder, count)
+            taken = _take(folder, count) if name in order[:_free(folder, count)] else None
             if taken:
                 break
-            if first and mark is None:
-                mark = _mark(folder)
             time.sleep(CORE_POLL)
+        held = _mark(folder, f"held-{os.getpid()}.{threading.get_ident()}") if first else None
     finally:
-        if mark is not None:
-            mark[1].unlink(missing_ok=True)
-            mark[0].close()
+        _unmark(ticket)
     index, handle = taken
     try:
         yield index
     finally:
+        if held:
+            _unmark(held)
         fcntl.flock(handle, fcntl.LOCK_UN)
         handle.close()
 
@@ -314,7 +357,7 @@ def retries():
         return RETRIES["count"]
 
 
-def ngspice(folder, deck, launch=subprocess.Popen, env=None, command=None, ladders=LADDERS):
+def ngspice(folder, deck, launch=subprocess.Popen, env=None, command=None, ladders=LADDERS, first=False):
     """ngspice on a deck in folder, run again on the next rung of its ladders while it fails at its start.
 
     The deck's ladders turn like an odometer: on a failed start the first ladder moves on, and once it is
@@ -325,7 +368,7 @@ def ngspice(folder, deck, launch=subprocess.Popen, env=None, command=None, ladde
     held = check_deck(path.read_text(), ladders)
     seconds, attempt = 0.0, 0
     while True:
-        code, output, used = run(folder, deck, launch, env, command)
+        code, output, used = run(folder, deck, launch, env, command, first)
         seconds += used
         following = None
         if failed_at_start(path.read_text(), output, held):
@@ -341,15 +384,15 @@ def ngspice(folder, deck, launch=subprocess.Popen, env=None, command=None, ladde
               f"(attempt {attempt + 1}, failed log in {path.stem}.start{attempt}.log)", file=sys.stderr)
 
 
-def run(folder, deck, launch=subprocess.Popen, env=None, command=None):
+def run(folder, deck, launch=subprocess.Popen, env=None, command=None, first=False):
     """ngspice -b (or command) on a deck in folder, on one of the machine's cores.
 
     Returns (exit code, output, processor seconds of that process alone). The time is the child's own
     resource usage from wait4, since usage of all children taken around the call would also count every
     run that ended meanwhile in another thread. launch starts the process (subprocess.Popen, or a bench's
-    own that also keeps its process id).
+    own that also keeps its process id). first: see core().
     """
-    with core(), tempfile.TemporaryFile("w+", errors="replace") as out, \
+    with core(first=first), tempfile.TemporaryFile("w+", errors="replace") as out, \
             tempfile.TemporaryFile("w+", errors="replace") as err:
         process = launch([*(command or NGSPICE), str(deck)], cwd=folder, stdout=out, stderr=err, env=env)
         _, status, usage = os.wait4(process.pid, 0)

@@ -81,30 +81,70 @@ def test_ngspice_takes_a_core_of_the_shared_folder(tmp_path, monkeypatch):
     assert code == 0 and output.strip() == "ran deck.sp" and seconds >= 0
 
 
-def test_a_first_claim_takes_the_freed_core_before_an_earlier_waiter(tmp_path):
+def waiter(folder, count, order, label, first=False, release=None):
+    """A thread that waits for a core, notes its label once it has one, and holds the core until release is
+    set (if given); it is started after its ticket is in.
+    """
+    def wait():
+        with bench.core(folder, count, first=first):
+            order.append(label)
+            if release is not None:
+                release.wait(timeout=10)
+
+    thread = threading.Thread(target=wait)
+    thread.start()
+    time.sleep(2 * bench.CORE_POLL)
+    return thread
+
+
+def test_waiters_are_served_in_the_order_they_came(tmp_path):
     order = []
-
-    def wait(first):
-        with bench.core(tmp_path, 1, first=first):
-            order.append("first" if first else "other")
-
     with bench.core(tmp_path, 1):
-        other = threading.Thread(target=wait, args=(False,))
-        other.start()
-        time.sleep(2 * bench.CORE_POLL)
-        claim = threading.Thread(target=wait, args=(True,))
-        claim.start()
-        time.sleep(2 * bench.CORE_POLL)
-        assert bench.first_waiting(tmp_path)
-    claim.join(timeout=10)
+        threads = [waiter(tmp_path, 1, order, label) for label in ("a", "b", "c")]
+        assert order == []
+    for thread in threads:
+        thread.join(timeout=10)
+    assert order == ["a", "b", "c"]
+    assert not list(tmp_path.glob("wait-*"))
+
+
+def test_a_settling_run_goes_ahead_of_an_earlier_waiter(tmp_path):
+    order, release = [], threading.Event()
+    with bench.core(tmp_path, 2):
+        with bench.core(tmp_path, 2):
+            other = waiter(tmp_path, 2, order, "other")
+            first = waiter(tmp_path, 2, order, "first", first=True, release=release)
+            assert order == []
+        # one core came free: the settling run takes it, and the earlier waiter waits on
+        time.sleep(3 * bench.CORE_POLL)
+        assert order == ["first"]
+        release.set()
+    first.join(timeout=10)
     other.join(timeout=10)
     assert order == ["first", "other"]
-    assert not list(tmp_path.glob("first-*"))
+    assert not list(tmp_path.glob("held-*"))
 
 
-def test_a_mark_left_by_a_dead_process_is_removed(tmp_path):
-    (tmp_path / "first-999999-1").write_text("")
-    assert not bench.first_waiting(tmp_path)
-    assert not (tmp_path / "first-999999-1").exists()
+def test_settling_runs_go_ahead_only_while_they_hold_under_half_of_the_cores(tmp_path):
+    order, release = [], threading.Event()
+    with bench.core(tmp_path, 2, first=True):
+        assert len(list(tmp_path.glob("held-*"))) == 1
+        with bench.core(tmp_path, 2):
+            other = waiter(tmp_path, 2, order, "other", release=release)
+            first = waiter(tmp_path, 2, order, "first", first=True)
+        # one core came free, and a settling run holds the other: the earlier waiter takes it
+        time.sleep(3 * bench.CORE_POLL)
+        assert order == ["other"]
+        release.set()
+        other.join(timeout=10)
+    first.join(timeout=10)
+    assert order == ["other", "first"]
+
+
+def test_a_ticket_left_by_a_dead_process_is_removed(tmp_path):
+    (tmp_path / "wait-other-00000000000000000001-999999.1").write_text("")
+    (tmp_path / "held-999999.1").write_text("")
+    assert bench.queue(tmp_path, 2) == []
+    assert not list(tmp_path.glob("wait-*")) and not list(tmp_path.glob("held-*"))
     with bench.core(tmp_path, 1) as index:
         assert index == 0
