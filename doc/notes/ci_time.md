@@ -402,3 +402,27 @@ in run O, or 1.37 and 1.30 times run O once the machine's share is taken out. Th
 At this machine's speed the loop bench no longer fits its time-out when three corners share four cores, and a
 CI machine of two cores would pass its 120 minutes. The processor time of the loop bench must come down before the
 next fresh-clone run.
+
+
+## 12 The CI run of commit 5510e79, and the queue for the cores
+
+The CI run of commit 5510e79 on a machine of 8 cores failed after 3918 s of wall time and 24 374 processor seconds
+(406.2 minutes). Of its log only the end was kept: it shows the planted faults logic_search_direction and
+bleed_into_dummy failing because their rows, logic_bench and bleed_offset, failed without the fault too. The start
+of the log, with the rows' own reasons, was not kept, so the cause below is read from run Q and not from that run.
+
+In run Q the logic bench started 20 minutes after the three loop benches, while their simulators held every core,
+and took 13 min 54 s of its 15-minute time-out for about 150 processor seconds of work; the bleed bench started
+after it. Until then each simulator of the loop bench took the next core that came free before any other
+waiting simulator (section 5, item 2). Three or four loop benches with up to three simulators each kept a loop
+simulator waiting nearly all the time, so every other bench waited behind all of them, and a bench with a short
+time-out (bleed 10 minutes, logic 15) ran out of time while it waited. With the window comparator the loop's runs
+are longer, and the wait with them.
+
+The cores are now served in the order the simulators came (nermash/bench.py, `core`; tests/test_cores.py). Each
+waiting simulator holds a locked ticket wait-* in build/cores, named by the time it came, and takes a free core
+once its ticket is among the first as many tickets as there are free cores. Only the loop bench's settling run,
+the longest run of CI and the end of its bench's critical path, goes ahead of earlier tickets, and only while the
+settling runs that hold cores hold fewer than half of them (each holds a locked mark held-* in build/cores). So the
+other benches keep at least half of the machine, and a bench waits at most behind the simulators that came before
+it. The loop bench's block decks, starts, fit and cycles runs wait in the queue like any other run.
