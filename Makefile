@@ -143,8 +143,8 @@ BENCHES_ff_wcs_hot_1v14  := $(BOTH_ENDS) mmd
 BENCHES_ff_wcs_hot_1v26  := $(BOTH_ENDS) model
 
 # The waves run one after another, and the benches of a wave's points (joined by +) side by side. The model
-# benches run before the loop benches, whose simulators take free cores first and would hold a model bench
-# past its time-out, and two loop benches of up to three simulators each fill the machine.
+# benches run before the loop benches, so that a model bench never waits behind the loop's runs for cores
+# (nermash/bench.py) within its time-out, and two loop benches of up to three simulators each fill the machine.
 WAVES_blocks := slow_cold_1v14+fast_hot_1v14+fast_hot_1v26 ss_bcs_cold_1v14 ss_bcs_cold_1v26 ss_bcs_hot_1v14 \
                 ss_bcs_hot_1v26 ff_wcs_cold_1v14 ff_wcs_cold_1v26 ff_wcs_hot_1v14 ff_wcs_hot_1v26
 # The loop at fast, hot and 1.14 V is CI's bench loop_hot, so it is not run here again.

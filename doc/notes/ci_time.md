@@ -412,8 +412,8 @@ bleed_into_dummy failing because their rows, logic_bench and bleed_offset, faile
 of the log, with the rows' own reasons, was not kept, so the cause below is read from run Q and not from that run.
 
 In run Q the logic bench started 20 minutes after the three loop benches, while their simulators held every core,
-and took 13 min 54 s of its 15-minute time-out for about 150 processor seconds of work; the bleed bench started
-after it. Until then each simulator of the loop bench took the next core that came free before any other
+and its run folder was last written 13 min 54 s after it was made, for about 150 processor seconds of work; the
+bleed bench started after it. Until then each simulator of the loop bench took the next core that came free before any other
 waiting simulator (section 5, item 2). Three or four loop benches with up to three simulators each kept a loop
 simulator waiting nearly all the time, so every other bench waited behind all of them, and a bench with a short
 time-out (bleed 10 minutes, logic 15) ran out of time while it waited. With the window comparator the loop's runs
@@ -426,3 +426,18 @@ the longest run of CI and the end of its bench's critical path, goes ahead of ea
 settling runs that hold cores hold fewer than half of them (each holds a locked mark held-* in build/cores). So the
 other benches keep at least half of the machine, and a bench waits at most behind the simulators that came before
 it. The loop bench's block decks, starts, fit and cycles runs wait in the queue like any other run.
+
+### 12.1 Run R, the code before the wire loads and the comparator, on this machine
+
+Run R is `.ci/run` on a fresh clone of commit 69f7976 with an empty HOME, with nothing else running on a machine of
+8 cores, the same machine as runs Q and S. It failed after 3650 s of wall time and 22 733 processor seconds (378.9
+minutes): the power bench (20-minute time-out) and the logic bench (15 minutes) had not ended when their time-outs
+came, so the rows power, logic_bench, logic_reset and modulator_bit_exact had no figure and the planted fault
+logic_search_direction could catch nothing. The loop benches started 17 minutes into the sign-off run, beside the
+power and logic benches, and the logic bench's folder was last written 267 s after it was made: its simulators
+then waited behind the loop's until the time-out. So the commit that was green on the machine of runs N and O fails
+on this one in the same way as the CI run of 5510e79, and the cause is the order in which the cores were served.
+The processor time of the two benches that were stopped is missing from both totals.
+
+The loop bench took 2083, 2056 and 2716 processor seconds at tt, slow and fast and 1724 s at the hot crossing,
+against 1370, 1312, 1691 and 1202 s in run O, so this machine is about 1.5 times slower than run O's.

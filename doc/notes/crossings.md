@@ -116,9 +116,10 @@ the benches of section 1 at the four points of the passive crossing. The loop be
 fast and hot with 1.26 V, and at ss_bcs, 1.14 V, -40 °C. Fast and hot with 1.14 V is the point of CI's loop_hot
 bench, so it is not run again here. Each run goes into its own --out folder, build/crossings/POINT/BENCH, where
 POINT is named PROCESS_TEMPERATURE_SUPPLY (for example ss_bcs_cold_1v14). A point's benches run side by side, and
-the points follow one another. The model benches run before the loop benches, because the loop bench's simulators
-take free cores first and would hold a model bench past its 20-minute time-out, and two loop benches run at a
-time. Every run sets both vdd and temp, so that each row of its bench runs at that point alone and one folder
+the points follow one another. The model benches run before the loop benches, so that no model bench waits for cores
+behind the loop's runs within its 20-minute time-out (the runs of section 4 were made while the loop bench's
+simulators took free cores first; since then only its settling run goes ahead of the queue, nermash/bench.py), and
+two loop benches run at a time. Every run sets both vdd and temp, so that each row of its bench runs at that point alone and one folder
 holds one point. The model's rows come from the phase-domain model with the block figures that its own run
 measured on the schematic, and the loop's from the transistors with the extracted div23_first.
 
