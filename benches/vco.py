@@ -7,6 +7,7 @@ import csv
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -77,6 +78,12 @@ RAMP_RATE    = 2e6          # at 4e6 vtune lags too far behind its source for th
 T_RAMP_HOLD  = 20e-9
 F_REF        = 125e6
 VCOMP_SEEDS  = range(1, 6)
+
+# ---- runs side by side ----
+# The run through the bands is split in two halves, each from its own operating point, as the model stage's is
+# (benches/blocks.py), so that the bench's longest run is half as long; every run waits for a core of its own.
+HALVES       = {"vco_low": range(0, 8), "vco_high": range(8, 16)}
+RUNS_AT_ONCE = 3
 
 
 def schedule(settle=T_SETTLE, bands=BANDS):
@@ -361,68 +368,21 @@ def read_wave(path):
     return bench_read_wave("vco", path, 10)
 
 
-def main():
-    folder = Path(env("SIGNOFF_DIR"))
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    vdd = float(env("SIGNOFF_VDD"))
-    temp = float(env("SIGNOFF_TEMP"))
-    folder.mkdir(parents=True, exist_ok=True)
+def tuning_half(folder, name, bands, header, netlist, vdd):
+    """One half of the run through the bands: (plateaus, wave, processor seconds), its waveform in NAME_wave.txt."""
+    plateaus, bits, tune, stop = schedule(BENCH_SETTLE, bands)
+    text = deck(header, netlist, folder, bits, tune, stop, vdd)
+    (folder / f"{name}.sp").write_text(text.replace("vco_wave.txt", f"{name}_wave.txt"))
+    cpu = simulate(folder, name)
+    print(f"vco: {name} {cpu:.1f} CPU s for {stop * 1e9:.0f} ns, {cpu / (stop * 1e9):.3f} s/ns", file=sys.stderr)
+    wave = read_wave(folder / f"{name}_wave.txt")
+    if wave[-1, 0] < 0.999 * stop:
+        sys.exit(f"vco: {name} stopped at {wave[-1, 0]:.3e} s of {stop:.3e} s")
+    return plateaus, wave, cpu
 
-    plateaus, bits, tune, stop = schedule(BENCH_SETTLE)
-    (folder / "vco.sp").write_text(deck(header, netlist, folder, bits, tune, stop, vdd))
 
-    # ---- simulation ----
-    cpu = simulate(folder, "vco")
-    print(f"vco: {cpu:.1f} CPU s for {stop * 1e9:.0f} ns, {cpu / (stop * 1e9):.3f} s/ns", file=sys.stderr)
-
-    wave = read_wave(folder / "vco_wave.txt")
-    time = wave[:, 0]
-    if time[-1] < 0.999 * stop:
-        sys.exit(f"vco: transient stopped at {time[-1]:.3e} s of {stop:.3e} s")
-    tank = wave[:, 1] - wave[:, 2]
-
-    # ---- frequency of every plateau ----
-    freq = {}
-    for band, vtune, start, end in plateaus:
-        if vtune not in VTUNE:
-            continue
-        try:
-            freq[band, vtune] = tuning.frequency(time, tank, start, end, min_cycles=3)
-        except ValueError as error:
-            sys.exit(f"vco: band {band} at vtune {vtune} V does not oscillate ({error})")
-
-    curves = {band: (np.array(VTUNE), np.array([freq[band, v] for v in VTUNE])) for band in BANDS}
-    with open(folder / "tuning.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band", "vtune", "f_ghz"])
-        for band in BANDS:
-            for vtune in VTUNE:
-                writer.writerow([band, vtune, f"{freq[band, vtune] / 1e9:.6f}"])
-
-    # ---- capacitance on vtune ----
-    charge = np.concatenate(([0.0], np.cumsum(0.5 * (wave[1:, 7] + wave[:-1, 7]) * np.diff(time))))
-    edges = tuning.crossings(time, tank)
-    (_, _, s0, e0), (_, _, s1, e1) = [p for p in plateaus if p[0] == STEP_BAND and p[1] in (MID, VTUNE_STEP)]
-    q0 = tuning.whole_cycle_mean(time, charge, edges[(edges >= s0) & (edges <= e0)])
-    q1 = tuning.whole_cycle_mean(time, charge, edges[(edges >= s1) & (edges <= e1)])
-    cvtune = abs(q1 - q0) / (VTUNE_STEP - MID)
-
-    # ---- swings over every plateau ----
-    measured = [(band, start, end) for band, vtune, start, end in plateaus if vtune in VTUNE]
-    windows = [(start, end) for _, start, end in measured]
-    try:
-        tank_pp = [swing.side_swing(time, tank, tank, start, end) for start, end in windows]
-        ck_swing, _, ck_window = swing.least_side_swing(time, [wave[:, 3], wave[:, 4]], tank, windows)
-        out_swing, _, _ = swing.least_side_swing(time, [wave[:, 5], wave[:, 6]], tank, windows)
-    except ValueError as error:
-        sys.exit(f"vco: swing not measured ({error})")
-    high_level = max(wave[(time >= start) & (time <= end), 3:7].max() for start, end in windows)
-    settled = time >= T_START
-    power_vco = -vdd * np.mean(wave[settled, 8])
-    power_vbuf = -vdd * np.mean(wave[settled, 9])
-
-    # ---- start from enable ----
+def start_run(folder, header, netlist, vdd, temp):
+    """Time from enable to the tank's settled swing, from the start-up run."""
     (folder / "start.sp").write_text(start_deck(header, netlist, folder, vdd, temp))
     simulate(folder, "start")
     start_wave = bench_read_wave("vco", folder / "start_wave.txt", 4)
@@ -432,17 +392,96 @@ def main():
     if enable.size != 1:
         sys.exit(f"vco: en crosses vdd / 2 {enable.size} times in the start-up run")
     try:
-        osc_start = swing.start_time(start_wave[:, 0], start_wave[:, 1] - start_wave[:, 2], enable[0],
-                                     T_START_RUN - T_SETTLED)
+        return swing.start_time(start_wave[:, 0], start_wave[:, 1] - start_wave[:, 2], enable[0],
+                                T_START_RUN - T_SETTLED)
     except ValueError as error:
         sys.exit(f"vco: oscillator does not start ({error})")
 
-    # ---- comparator thresholds, nominal and mismatch ----
+
+def side_by_side(jobs):
+    """{name: result} of jobs run in threads, at most RUNS_AT_ONCE at a time, in the order given (longest first);
+    each simulator waits for a core of its own (nermash/bench.py).
+    """
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def main():
+    folder = Path(env("SIGNOFF_DIR"))
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    vdd = float(env("SIGNOFF_VDD"))
+    temp = float(env("SIGNOFF_TEMP"))
+    folder.mkdir(parents=True, exist_ok=True)
     header_text = Path(header).read_text()
-    vcomp_low, vcomp_high = thresholds(folder, header_text, netlist, vdd, "nominal")
+
+    # ---- simulation: both halves of the band run, the start-up run and the comparator's runs ----
+    jobs = {name: (lambda name=name, bands=bands: tuning_half(folder, name, bands, header, netlist, vdd))
+            for name, bands in HALVES.items()}
+    jobs["start"] = lambda: start_run(folder, header, netlist, vdd, temp)
+    jobs["nominal"] = lambda: thresholds(folder, header_text, netlist, vdd, "nominal")
+    for seed in VCOMP_SEEDS:
+        jobs[f"seed{seed}"] = lambda seed=seed: thresholds(folder, header_text, netlist, vdd, f"seed{seed}", seed)
+    runs = side_by_side(jobs)
+
+    # ---- frequency of every plateau, and the swings and supply currents of each half ----
+    freq, tank_pp, swings, high_level, power = {}, [], [], 0.0, {"vco": [], "vbuf": [], "span": []}
+    for name in HALVES:
+        plateaus, wave, _ = runs[name]
+        time = wave[:, 0]
+        tank = wave[:, 1] - wave[:, 2]
+        for band, vtune, start, end in plateaus:
+            if vtune not in VTUNE:
+                continue
+            try:
+                freq[band, vtune] = tuning.frequency(time, tank, start, end, min_cycles=3)
+            except ValueError as error:
+                sys.exit(f"vco: band {band} at vtune {vtune} V does not oscillate ({error})")
+
+        # capacitance on vtune, over the step on its step band
+        if STEP_BAND in HALVES[name]:
+            charge = np.concatenate(([0.0], np.cumsum(0.5 * (wave[1:, 7] + wave[:-1, 7]) * np.diff(time))))
+            edges = tuning.crossings(time, tank)
+            (_, _, s0, e0), (_, _, s1, e1) = [p for p in plateaus if p[0] == STEP_BAND and p[1] in (MID, VTUNE_STEP)]
+            q0 = tuning.whole_cycle_mean(time, charge, edges[(edges >= s0) & (edges <= e0)])
+            q1 = tuning.whole_cycle_mean(time, charge, edges[(edges >= s1) & (edges <= e1)])
+            cvtune = abs(q1 - q0) / (VTUNE_STEP - MID)
+
+        measured = [(band, start, end) for band, vtune, start, end in plateaus if vtune in VTUNE]
+        windows = [(start, end) for _, start, end in measured]
+        try:
+            tank_pp += [swing.side_swing(time, tank, tank, start, end) for start, end in windows]
+            ck, _, ck_window = swing.least_side_swing(time, [wave[:, 3], wave[:, 4]], tank, windows)
+            out, _, _ = swing.least_side_swing(time, [wave[:, 5], wave[:, 6]], tank, windows)
+        except ValueError as error:
+            sys.exit(f"vco: swing not measured ({error})")
+        swings.append((ck, measured[ck_window][0], out))
+        high_level = max(high_level, max(wave[(time >= start) & (time <= end), 3:7].max() for start, end in windows))
+        settled = time >= T_START
+        span = time[settled][-1] - time[settled][0]
+        power["vco"].append(-vdd * np.trapezoid(wave[settled, 8], time[settled]))
+        power["vbuf"].append(-vdd * np.trapezoid(wave[settled, 9], time[settled]))
+        power["span"].append(span)
+
+    curves = {band: (np.array(VTUNE), np.array([freq[band, v] for v in VTUNE])) for band in BANDS}
+    with open(folder / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vtune", "f_ghz"])
+        for band in BANDS:
+            for vtune in VTUNE:
+                writer.writerow([band, vtune, f"{freq[band, vtune] / 1e9:.6f}"])
+    ck_swing, ck_band, _ = min(swings)
+    out_swing = min(out for _, _, out in swings)
+    power_vco = sum(power["vco"]) / sum(power["span"])
+    power_vbuf = sum(power["vbuf"]) / sum(power["span"])
+    osc_start = runs["start"]
+
+    # ---- comparator thresholds, nominal and mismatch ----
+    vcomp_low, vcomp_high = runs["nominal"]
     offsets = []
     for seed in VCOMP_SEEDS:
-        low, upper = thresholds(folder, header_text, netlist, vdd, f"seed{seed}", seed)
+        low, upper = runs[f"seed{seed}"]
         offsets += [abs(low - vcomp_low), abs(upper - vcomp_high)]
     offset = max(offsets)
     window = (vcomp_low + offset, vcomp_high - offset)
@@ -474,7 +513,7 @@ def main():
     print(f"tank_swing_min_vpp = {min(tank_pp):.3f}")
     print(f"tank_swing_max_vpp = {max(tank_pp):.3f}")
     print(f"vbuf_ck_swing_v = {ck_swing:.3f}")
-    print(f"vbuf_ck_swing_band = {measured[ck_window][0]}")
+    print(f"vbuf_ck_swing_band = {ck_band}")
     print(f"vbuf_out_swing_v = {out_swing:.3f}")
     print(f"vbuf_high_v = {high_level:.3f}")
     print(f"osc_start_s = {osc_start:.4e}")

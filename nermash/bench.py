@@ -13,6 +13,7 @@ import sys
 import tempfile
 import threading
 import time
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -74,11 +75,13 @@ def processor_seconds():
 # that every bench of the project shares, and waits while all are taken. A process that ends, or dies,
 # leaves its lock file free.
 #
-# Waiting processes are served in the order they came, so that no bench waits past its time-out while later
-# runs take the cores that come free. Each waits behind a locked ticket wait-* in the folder. The loop
-# bench's settling run is the longest run of CI and the end of the bench's critical path, so its ticket
-# goes ahead of the others, while the runs that go ahead so hold fewer than half of the cores: the other
-# benches keep at least half of the machine.
+# The sign-off command runs as many bench runs at once as the machine has cores, so each bench run may count on one
+# core: the first simulator that a bench run holds or waits for at a time is its own, and any more that it runs
+# beside it, in threads or in worker processes, are extra (a locked file own-* in the folder, named after the run's
+# folder, marks the own one). Waiting simulators are served own before extra, so that no bench waits behind another
+# bench's extra runs past its time-out, and in the order they came within each kind. Each waits behind a locked
+# ticket wait-* in the folder. The loop bench's settling run is the longest run of CI and the end of the bench's
+# critical path, so it goes ahead of all, while the settling runs that hold cores hold fewer than half of them.
 CORES_DIR = Path(__file__).resolve().parents[1] / "build" / "cores"
 CORE_POLL = 0.25             # seconds between looks at the lock files while every core is taken
 
@@ -152,47 +155,73 @@ def _unmark(mark):
 
 
 def queue(folder, count):
-    """Live tickets in the order they are served: settling runs first while their holders stay under half
-    of the cores, then every ticket by the time it was taken.
+    """Live tickets in the order they are served: settling runs while their holders stay under half of the
+    cores, then own simulators, then extra ones, each kind in the order its tickets were taken.
     """
     ahead = len(_live(folder, "held-*")) < count // 2
+    rank = {"first": 0 if ahead else 1, "own": 1, "extra": 2}
 
     def key(name):
         _, kind, stamp, _ = name.split("-", 3)
-        return (0 if kind == "first" and ahead else 1, int(stamp), name)
+        return (rank[kind], int(stamp), name)
 
     return sorted(_live(folder, "wait-*"), key=key)
 
 
+def _own(folder, run=None):
+    """The locked mark of this bench run's own simulator, or None when another simulator of the run holds it.
+
+    The run is named by its folder ($SIGNOFF_DIR), or by the process outside the sign-off command.
+    """
+    run = run or os.environ.get("SIGNOFF_DIR") or f"process {os.getpid()}"
+    path = Path(folder) / f"own-{zlib.crc32(os.path.abspath(run).encode()):08x}"
+    handle = open(path, "a")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
 @contextlib.contextmanager
-def core(folder=None, count=None, first=False):
+def core(folder=None, count=None, first=False, run=None):
     """Hold one of the machine's cores for a simulator process; yields the core's index.
 
     first: the process is the loop bench's settling run, which goes ahead of the queue (see above).
+    run: the bench run's name, for its own core; by default its folder.
     """
     folder = Path(folder or os.environ.get("NERMASH_CORES_DIR") or CORES_DIR)
     count = count or core_count()
     folder.mkdir(parents=True, exist_ok=True)
-    name = f"wait-{'first' if first else 'other'}-{time.time_ns():020d}-{os.getpid()}.{threading.get_ident()}"
-    ticket = _mark(folder, name)
+    own = _own(folder, run)
+    kind = "first" if first else "own" if own else "extra"
+    name = f"wait-{kind}-{time.time_ns():020d}-{os.getpid()}.{threading.get_ident()}"
+    held = None
     try:
-        while True:
-            order = queue(folder, count)
-            taken = _take(folder, count) if name in order[:_free(folder, count)] else None
-            if taken:
-                break
-            time.sleep(CORE_POLL)
-        held = _mark(folder, f"held-{os.getpid()}.{threading.get_ident()}") if first else None
+        ticket = _mark(folder, name)
+        try:
+            while True:
+                order = queue(folder, count)
+                taken = _take(folder, count) if name in order[:_free(folder, count)] else None
+                if taken:
+                    break
+                time.sleep(CORE_POLL)
+            held = _mark(folder, f"held-{os.getpid()}.{threading.get_ident()}") if first else None
+        finally:
+            _unmark(ticket)
+        index, handle = taken
+        try:
+            yield index
+        finally:
+            if held:
+                _unmark(held)
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            handle.close()
     finally:
-        _unmark(ticket)
-    index, handle = taken
-    try:
-        yield index
-    finally:
-        if held:
-            _unmark(held)
-        fcntl.flock(handle, fcntl.LOCK_UN)
-        handle.close()
+        if own:
+            fcntl.flock(own, fcntl.LOCK_UN)
+            own.close()
 
 
 NGSPICE = ("ngspice", "-b")

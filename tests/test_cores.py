@@ -81,12 +81,12 @@ def test_ngspice_takes_a_core_of_the_shared_folder(tmp_path, monkeypatch):
     assert code == 0 and output.strip() == "ran deck.sp" and seconds >= 0
 
 
-def waiter(folder, count, order, label, first=False, release=None):
-    """A thread that waits for a core, notes its label once it has one, and holds the core until release is
-    set (if given); it is started after its ticket is in.
+def waiter(folder, count, order, label, first=False, run="a", release=None):
+    """A thread of bench run `run` that waits for a core, notes its label once it has one, and holds the core until
+    release is set (if given); it is started after its ticket is in.
     """
     def wait():
-        with bench.core(folder, count, first=first):
+        with bench.core(folder, count, first=first, run=run):
             order.append(label)
             if release is not None:
                 release.wait(timeout=10)
@@ -97,52 +97,74 @@ def waiter(folder, count, order, label, first=False, release=None):
     return thread
 
 
-def test_waiters_are_served_in_the_order_they_came(tmp_path):
+def test_a_run_has_one_own_core_at_a_time(tmp_path):
+    own = bench._own(tmp_path, "a")
+    assert own is not None
+    assert bench._own(tmp_path, "a") is None
+    other = bench._own(tmp_path, "b")
+    assert other is not None
+    own.close()
+    assert bench._own(tmp_path, "a") is not None
+
+
+def test_waiters_of_one_kind_are_served_in_the_order_they_came(tmp_path):
     order = []
-    with bench.core(tmp_path, 1):
+    with bench.core(tmp_path, 1, run="a"):
         threads = [waiter(tmp_path, 1, order, label) for label in ("a", "b", "c")]
         assert order == []
+        assert all("-extra-" in name for name in bench.queue(tmp_path, 1))
     for thread in threads:
         thread.join(timeout=10)
     assert order == ["a", "b", "c"]
     assert not list(tmp_path.glob("wait-*"))
 
 
+def test_a_runs_own_simulator_goes_ahead_of_an_earlier_extra_one(tmp_path):
+    order = []
+    with bench.core(tmp_path, 1, run="a"):
+        extra = waiter(tmp_path, 1, order, "extra of a", run="a")
+        own = waiter(tmp_path, 1, order, "own of b", run="b")
+        assert order == []
+    extra.join(timeout=10)
+    own.join(timeout=10)
+    assert order == ["own of b", "extra of a"]
+
+
 def test_a_settling_run_goes_ahead_of_an_earlier_waiter(tmp_path):
     order, release = [], threading.Event()
-    with bench.core(tmp_path, 2):
-        with bench.core(tmp_path, 2):
-            other = waiter(tmp_path, 2, order, "other")
-            first = waiter(tmp_path, 2, order, "first", first=True, release=release)
+    with bench.core(tmp_path, 2, run="a"):
+        with bench.core(tmp_path, 2, run="a"):
+            other = waiter(tmp_path, 2, order, "own of b", run="b")
+            first = waiter(tmp_path, 2, order, "settling of a", first=True, release=release)
             assert order == []
         # one core came free: the settling run takes it, and the earlier waiter waits on
         time.sleep(3 * bench.CORE_POLL)
-        assert order == ["first"]
+        assert order == ["settling of a"]
         release.set()
     first.join(timeout=10)
     other.join(timeout=10)
-    assert order == ["first", "other"]
+    assert order == ["settling of a", "own of b"]
     assert not list(tmp_path.glob("held-*"))
 
 
 def test_settling_runs_go_ahead_only_while_they_hold_under_half_of_the_cores(tmp_path):
     order, release = [], threading.Event()
-    with bench.core(tmp_path, 2, first=True):
+    with bench.core(tmp_path, 2, first=True, run="a"):
         assert len(list(tmp_path.glob("held-*"))) == 1
-        with bench.core(tmp_path, 2):
-            other = waiter(tmp_path, 2, order, "other", release=release)
-            first = waiter(tmp_path, 2, order, "first", first=True)
+        with bench.core(tmp_path, 2, run="a"):
+            other = waiter(tmp_path, 2, order, "own of b", run="b", release=release)
+            first = waiter(tmp_path, 2, order, "settling of c", first=True, run="c")
         # one core came free, and a settling run holds the other: the earlier waiter takes it
         time.sleep(3 * bench.CORE_POLL)
-        assert order == ["other"]
+        assert order == ["own of b"]
         release.set()
         other.join(timeout=10)
     first.join(timeout=10)
-    assert order == ["other", "first"]
+    assert order == ["own of b", "settling of c"]
 
 
 def test_a_ticket_left_by_a_dead_process_is_removed(tmp_path):
-    (tmp_path / "wait-other-00000000000000000001-999999.1").write_text("")
+    (tmp_path / "wait-own-00000000000000000001-999999.1").write_text("")
     (tmp_path / "held-999999.1").write_text("")
     assert bench.queue(tmp_path, 2) == []
     assert not list(tmp_path.glob("wait-*")) and not list(tmp_path.glob("held-*"))
