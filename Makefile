@@ -100,6 +100,7 @@ loop-timing: all
 # fails on a deck that did not start or a run it cannot read. Run crossings again after a change to any block,
 # before the datasheet takes its figures.
 JOBS         ?= $(shell nproc)
+HALF         := $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 RANGE_STARTS := $(BUILD)/range_starts
 CROSSINGS    := $(BUILD)/crossings
 PASSIVES     := crossings/passives.toml
@@ -193,12 +194,14 @@ signoff: all
 	signoff run $(CONFIG)
 
 # The drawn cell's configuration runs beside the synthesizer's on two of the sign-off command's slots, its
-# output held until both end; every simulator of both takes one of the machine's cores (nermash/bench.py).
+# output held until both end. The synthesizer's runs half as many bench runs at once as the machine has cores,
+# so that each run's own simulator has its core and the other half serves the extra simulators that the loop,
+# model and vco benches run beside their own (nermash/bench.py).
 # Each bench prints its own processor time as cpu_s, read back here from the logs of the rows' and the
 # faults' runs.
 test: all pytest
 	signoff run $(DRAWN) -j 2 > $(BUILD)/div23_first.signoff.log 2>&1 & cell=$$!; \
-	signoff run $(CONFIG); status=$$?; \
+	signoff run $(CONFIG) -j $(HALF); status=$$?; \
 	wait $$cell; cell_status=$$?; \
 	echo "---- signoff run $(DRAWN) ----"; cat $(BUILD)/div23_first.signoff.log; \
 	echo "---- processor seconds of each bench run ----"; \

@@ -69,21 +69,20 @@ def processor_seconds():
 # ============================================================================
 # The machine's cores, shared by the simulators of every bench
 # ============================================================================
-# The sign-off command gives each bench run one core, and the model and loop benches run up to three
-# ngspice processes side by side, so that a run of CI could start more simulators than the machine has
-# cores. Each simulator process first takes one of as many lock files as the machine has cores, in a folder
-# that every bench of the project shares, and waits while all are taken. A process that ends, or dies,
-# leaves its lock file free.
+# The sign-off command gives each bench run one core and runs as many bench runs at once as it is told (-j; the
+# Makefile gives it half of the machine in CI). The model, loop and vco benches run up to three ngspice processes
+# side by side, so a bench run's first simulator at a time is its own and runs at once on the core that the
+# sign-off command gave the run, while each further one is extra and waits for a core that no bench run's own
+# simulator and no other extra one uses. The own simulator holds a locked file own-* named after the run's folder;
+# an extra one holds one of as many lock files core* as the machine has cores, and takes one only while the own
+# simulators and the extra ones that hold cores leave one free. A process that ends, or dies, leaves its files free.
 #
-# The sign-off command runs as many bench runs at once as the machine has cores, so each bench run may count on one
-# core: the first simulator that a bench run holds or waits for at a time is its own, and any more that it runs
-# beside it, in threads or in worker processes, are extra (a locked file own-* in the folder, named after the run's
-# folder, marks the own one). Waiting simulators are served own before extra, so that no bench waits behind another
-# bench's extra runs past its time-out, and in the order they came within each kind. Each waits behind a locked
-# ticket wait-* in the folder. The loop bench's settling run is the longest run of CI and the end of the bench's
-# critical path, so it goes ahead of all, while the settling runs that hold cores hold fewer than half of them.
+# So no bench ever waits for its own work, whatever the others run, and a bench's time-out counts its own work
+# alone. Extra simulators wait in the order they came, each behind a locked ticket wait-* in the folder. The loop
+# bench's settling run is the longest run of CI and the end of the bench's critical path, so when it is extra it
+# goes ahead of the other extra ones, while the settling runs that hold cores hold fewer than half of them.
 CORES_DIR = Path(__file__).resolve().parents[1] / "build" / "cores"
-CORE_POLL = 0.25             # seconds between looks at the lock files while every core is taken
+CORE_POLL = 0.25             # seconds between looks at the lock files while no core is free
 
 
 def core_count():
@@ -91,31 +90,36 @@ def core_count():
     return len(os.sched_getaffinity(0))
 
 
+def _locked(path, shared=False):
+    """An open handle of path, locked without waiting, or None when another handle holds the lock."""
+    handle = open(path, "a")
+    try:
+        fcntl.flock(handle, (fcntl.LOCK_SH if shared else fcntl.LOCK_EX) | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
 def _take(folder, count):
-    """(index, locked handle) of a free core, or None."""
+    """(index, locked handle) of a free core file, or None."""
     for index in range(count):
-        handle = open(folder / f"core{index}", "a")
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            handle.close()
-            continue
-        return index, handle
+        handle = _locked(folder / f"core{index}")
+        if handle:
+            return index, handle
     return None
 
 
-def _free(folder, count):
-    """Cores whose lock file nobody holds at this moment."""
-    free = 0
-    for index in range(count):
-        with open(folder / f"core{index}", "a") as handle:
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                continue
-            fcntl.flock(handle, fcntl.LOCK_UN)
-            free += 1
-    return free
+def held(folder, pattern):
+    """How many files of folder matching pattern are locked now (by a live process)."""
+    number = 0
+    for path in Path(folder).glob(pattern):
+        handle = _locked(path, shared=True)
+        if handle:
+            handle.close()
+        else:
+            number += 1
+    return number
 
 
 def _live(folder, pattern):
@@ -155,73 +159,73 @@ def _unmark(mark):
 
 
 def queue(folder, count):
-    """Live tickets in the order they are served: settling runs while their holders stay under half of the
-    cores, then own simulators, then extra ones, each kind in the order its tickets were taken.
+    """Live tickets of extra simulators in the order they are served: settling runs while their holders stay
+    under half of the cores, then every ticket in the order it was taken.
     """
     ahead = len(_live(folder, "held-*")) < count // 2
-    rank = {"first": 0 if ahead else 1, "own": 1, "extra": 2}
 
     def key(name):
         _, kind, stamp, _ = name.split("-", 3)
-        return (rank[kind], int(stamp), name)
+        return (0 if kind == "first" and ahead else 1, int(stamp), name)
 
     return sorted(_live(folder, "wait-*"), key=key)
+
+
+def free_cores(folder, count):
+    """Cores that neither an own simulator nor an extra one uses now."""
+    return count - held(folder, "own-*") - held(folder, "core*")
 
 
 def _own(folder, run=None):
     """The locked mark of this bench run's own simulator, or None when another simulator of the run holds it.
 
-    The run is named by its folder ($SIGNOFF_DIR), or by the process outside the sign-off command.
+    The run is named by its folder ($SIGNOFF_DIR), or by the process outside the sign-off command. The files
+    stay, one a run, since a file removed while another process opens it would give two owners.
     """
     run = run or os.environ.get("SIGNOFF_DIR") or f"process {os.getpid()}"
-    path = Path(folder) / f"own-{zlib.crc32(os.path.abspath(run).encode()):08x}"
-    handle = open(path, "a")
-    try:
-        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    except BlockingIOError:
-        handle.close()
-        return None
-    return handle
+    return _locked(Path(folder) / f"own-{zlib.crc32(os.path.abspath(run).encode()):08x}")
 
 
 @contextlib.contextmanager
 def core(folder=None, count=None, first=False, run=None):
-    """Hold one of the machine's cores for a simulator process; yields the core's index.
+    """Hold a core for a simulator process: the bench run's own, or a free one; yields the core file's index,
+    or None for the own core.
 
-    first: the process is the loop bench's settling run, which goes ahead of the queue (see above).
+    first: the process is the loop bench's settling run, which goes ahead of the other extra ones (see above).
     run: the bench run's name, for its own core; by default its folder.
     """
     folder = Path(folder or os.environ.get("NERMASH_CORES_DIR") or CORES_DIR)
     count = count or core_count()
     folder.mkdir(parents=True, exist_ok=True)
     own = _own(folder, run)
-    kind = "first" if first else "own" if own else "extra"
-    name = f"wait-{kind}-{time.time_ns():020d}-{os.getpid()}.{threading.get_ident()}"
-    held = None
-    try:
-        ticket = _mark(folder, name)
+    if own:
         try:
-            while True:
-                order = queue(folder, count)
-                taken = _take(folder, count) if name in order[:_free(folder, count)] else None
-                if taken:
-                    break
-                time.sleep(CORE_POLL)
-            held = _mark(folder, f"held-{os.getpid()}.{threading.get_ident()}") if first else None
+            yield None
         finally:
-            _unmark(ticket)
-        index, handle = taken
-        try:
-            yield index
-        finally:
-            if held:
-                _unmark(held)
-            fcntl.flock(handle, fcntl.LOCK_UN)
-            handle.close()
-    finally:
-        if own:
             fcntl.flock(own, fcntl.LOCK_UN)
             own.close()
+        return
+    name = f"wait-{'first' if first else 'extra'}-{time.time_ns():020d}-{os.getpid()}.{threading.get_ident()}"
+    ticket = _mark(folder, name)
+    settling = None
+    try:
+        while True:
+            free = free_cores(folder, count)
+            taken = _take(folder, count) if free > 0 and name in queue(folder, count)[:free] else None
+            if taken:
+                break
+            time.sleep(CORE_POLL)
+        settling = _mark(folder, f"held-{os.getpid()}.{threading.get_ident()}") if first else None
+    finally:
+        _unmark(ticket)
+    index, handle = taken
+    try:
+        yield index
+    finally:
+        if settling:
+            _unmark(settling)
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 NGSPICE = ("ngspice", "-b")
