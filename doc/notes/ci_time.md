@@ -419,14 +419,6 @@ simulator waiting nearly all the time, so every other bench waited behind all of
 time-out (bleed 10 minutes, logic 15) ran out of time while it waited. With the window comparator the loop's runs
 are longer, and the wait with them.
 
-The cores are now served in the order the simulators came (nermash/bench.py, `core`; tests/test_cores.py). Each
-waiting simulator holds a locked ticket wait-* in build/cores, named by the time it came, and takes a free core
-once its ticket is among the first as many tickets as there are free cores. Only the loop bench's settling run,
-the longest run of CI and the end of its bench's critical path, goes ahead of earlier tickets, and only while the
-settling runs that hold cores hold fewer than half of them (each holds a locked mark held-* in build/cores). So the
-other benches keep at least half of the machine, and a bench waits at most behind the simulators that came before
-it. The loop bench's block decks, starts, fit and cycles runs wait in the queue like any other run.
-
 ### 12.1 Run R, the code before the wire loads and the comparator, on this machine
 
 Run R is `.ci/run` on a fresh clone of commit 69f7976 with an empty HOME, with nothing else running on a machine of
@@ -441,3 +433,29 @@ The processor time of the two benches that were stopped is missing from both tot
 
 The loop bench took 2083, 2056 and 2716 processor seconds at tt, slow and fast and 1724 s at the hot crossing,
 against 1370, 1312, 1691 and 1202 s in run O, so this machine is about 1.5 times slower than run O's.
+
+### 12.2 The cores as shared now
+
+A first change served the waiting simulators in the order they came, with the loop's settling run ahead. Run S,
+`.ci/run` on a fresh clone of commit 6a7c53f on the same machine with nothing else running, was stopped about 40
+minutes into the sign-off run, as it could no longer pass: with the sign-off command running 8 bench runs at once,
+the three loop benches' settling and ten-cycle runs held six of the eight cores for 10 to 22 minutes, and the
+power bench (20-minute time-out) and two bleed runs (10 minutes) waited behind eleven tickets. The vco bench also
+ran out of its 20 minutes at slow and fast, before any loop bench started: its band run alone took 792 and 921
+processor seconds there (880 at tt, where the bench ended at 1172 s of its 1200), and the start-up run and six
+comparator runs follow it one after another.
+
+So two things changed (nermash/bench.py `core`, tests/test_cores.py; benches/vco.py; Makefile `test`):
+
+1. **Each bench run's own simulator runs at once.** The sign-off command gives each bench run one core, so the
+   first simulator that a bench run holds at a time is its own and starts at once, marked by a locked file own-*
+   named after the run's folder; a further simulator of the same run (a thread or a worker process) is extra and
+   takes a core only while the own simulators and the extra ones that hold cores leave one free. Extra simulators
+   are served in the order they came, the loop's settling run first while the settling runs that hold cores hold
+   fewer than half of them. A bench's time-out now counts its own work and never a wait behind another bench.
+   `make test` runs the synthesizer's configuration with `-j` half the cores (4 of 8 here), beside the drawn
+   cell's two, so that the extra simulators of the loop, model and vco benches have cores to run on.
+2. **The vco bench runs side by side.** Its run through the bands is split in two halves from their own
+   operating points, as the model stage's already was, and both halves, the start-up run and the six comparator
+   runs go through a pool of three threads, longest first. The supply powers p_vco_mw and p_vbuf_mw are now the
+   time average of both halves' supply currents, where the one run took the mean of its samples.
