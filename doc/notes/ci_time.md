@@ -459,3 +459,8 @@ So two things changed (nermash/bench.py `core`, tests/test_cores.py; benches/vco
    operating points, as the model stage's already was, and both halves, the start-up run and the six comparator
    runs go through a pool of three threads, longest first. The supply powers p_vco_mw and p_vbuf_mw are now the
    time average of both halves' supply currents, where the one run took the mean of its samples.
+   `signoff sim signoff/nermash.toml vco --corner tt` of commit 40f0fc4, alone on the machine, took 6 min 24 s of
+   wall time and 885 processor seconds (383 and 371 for the halves), and printed every figure of run S's vco
+   bench at tt to its last digit, except the gains of bands 8, 9 and 11 to 15 (at most 0.45 % apart, band 8),
+   their frequencies at 0.6 V (at most 70 kHz) and kvco_spread_pct (6.43 against 6.22 %), which no row holds;
+   the second half now starts on band 8 from its own operating point.
