@@ -21,91 +21,75 @@ ref_clk ---> [APB registers, sequencer, band search, lock detector, icp table]  
 
 ## 2 Results
 
-The table below holds the figures of `.ci/run` in a fresh clone of commit 93e4f24 with an empty HOME and nothing
-else running on the machine (run O of doc/notes/ci_time.md). It ended SIGNOFF OPEN, with only the rows of the logic's
-flow and bandwidth_low_cold failing, which are listed in `signoff/pending`, the three planted faults of the
-synthesizer caught, and SIGNOFF PASS for the drawn div23_first with its layout fault caught. The run took 2387 s of
-wall time (39.8 minutes) and 14 631 processor seconds (243.9 minutes) on 8 cores. Run N of commit 270082a, before
-the rows at the crossings were added, took 2193 s and 14 629 processor seconds (243.8 minutes) on the same machine
-the same day. The source column says where each figure comes from. "layout"
-is the drawn div23_first alone, extracted. "extracted cell" is a bench whose netlist holds the extracted div23_first
-with every other cell from its schematic with estimated wire loads. "schematic" is a bench without div23_first, and
-"model" is the phase-domain model fed by block simulations that the same bench ran at that corner. The extracted
-div23_first is Magic's capacitance-only netlist with its couplings under 0.1 fF lumped to vss (doc/notes/layout_div23_first.md).
+The table below holds the figures of `.ci/run` in a fresh clone of commit 8861017 with an empty HOME and nothing
+else running on a machine of 8 cores (run T of doc/notes/ci_time.md; the commits after it change notes only). It
+ended SIGNOFF OPEN, with only the rows of the logic's flow and bandwidth_low_cold failing, which are listed in
+`signoff/pending`, the three planted faults of the synthesizer caught, and SIGNOFF PASS for the drawn div23_first
+with its layout fault caught. The run took 5640 s of wall time (94 minutes) and 28 211 processor seconds (470.2
+minutes). Run R, `.ci/run` on a fresh clone of commit 69f7976 (before the wire loads, the window comparator in the
+settling run, the filter's switch and the corrector's amplifier) on the same machine alone, took 3650 s and
+22 733 processor seconds (378.9 minutes) and failed: its power and logic benches waited for cores behind the loop
+benches past their time-outs, so their processor time is missing from that total. That machine is about 1.5 times
+slower than run O's, on which commit 93e4f24 took 39.8 minutes and 243.9 processor minutes. The source column says
+where each figure comes from. "layout" is the drawn div23_first alone, extracted. "extracted cell" is a bench whose
+netlist holds the extracted div23_first with every other cell from its schematic with estimated wire loads, and
+the wires from div23_first to its next blocks at the level above (doc/notes/wire_loads.md). "schematic" is a bench
+without div23_first, and "model" is the phase-domain model fed by block simulations that the same bench ran at that
+corner. The extracted div23_first is Magic's capacitance-only netlist with its couplings under 0.1 fF lumped to vss
+(doc/notes/layout_div23_first.md).
 
 | Bench and figure                                                          | Source         | Limit    | tt      | slow    | fast    |
 |---------------------------------------------------------------------------|----------------|----------|---------|---------|---------|
 | div23_first: count errors at 3.075 GHz                                    | layout         | 0        | 0       | 0       | 0       |
-| div23_first: highest clock with no error, stretch row (GHz)               | layout         | ≥ 3.4    | 4.0     | 3.4     | 4.0     |
+| div23_first: highest clock with no error, stretch row (GHz)               | layout         | ≥ 3.4    | 4.0     | 3.3     | 4.0     |
 | vco: lowest frequency, 0.3 to 0.9 V (GHz)                                 | extracted cell | ≤ 2.925  | 2.742   | 2.630   | 2.872   |
 | vco: highest frequency, 0.3 to 0.9 V (GHz)                                | extracted cell | ≥ 3.075  | 3.250   | 3.120   | 3.397   |
-| vco: least overlap of adjacent bands (%)                                  | extracted cell | ≥ 30     | 61.4    | 42.6    | 83.6    |
-| vco: least overlap inside vcomp's window, less its offset (%)             | extracted cell | ≥ 10     | 30.07   | 10.60   | 49.46   |
-| vco: vbuf's least divider-clock swing, each side (V)                      | extracted cell | ≥ 0.35   | 0.535   | 0.390   | 0.598   |
-| pump: reference spur, worst of 0.35, 0.6 and 0.85 V (dBc)                 | schematic      | ≤ -40    | -57.4   | -62.5   | -52.2   |
-| pump: reference spur, 10 mismatch samples (dBc)                           | schematic      | ≤ -40    |         | -62.1 worst |         |
-| pump: least static offset with the bleed (ps)                             | schematic      | ≥ 700    | 936     | 932     | 942     |
-| bleed: least static offset, offset sweep alone (ps)                       | schematic      | ≥ 700    | 936     | 932     | 942     |
-| dcc: duty cycle after correction (%)                                      | schematic      | 48 to 52 | 50.36   | 50.56   | 50.17   |
-| dcc: duty cycle, 10 mismatch samples (%)                                  | schematic      | 48 to 52 |         | 50.25 to 51.07 |         |
-| dcc: duty cycle at ss, 1.14 V, -40 °C, 0.36 V drive (%)                   | schematic      | 48 to 52 |         | 50.41   |         |
-| lf: C1 after a 50 ns force from 0 V (mV from vdd / 2)                     | schematic      | ≤ 25     | 3.0     | 3.8     | 3.4     |
+| vco: least overlap of adjacent bands (%)                                  | extracted cell | ≥ 30     | 61.4    | 42.7    | 83.6    |
+| vco: least overlap inside vcomp's window, less its offset (%)             | extracted cell | ≥ 10     | 30.16   | 10.71   | 49.53   |
+| vco: vbuf's least divider-clock swing, each side (V)                      | extracted cell | ≥ 0.35   | 0.534   | 0.388   | 0.597   |
+| pump: reference spur, worst of 0.35, 0.6 and 0.85 V (dBc)                 | schematic      | ≤ -40    | -59.1   | -64.1   | -53.3   |
+| pump: reference spur, 10 mismatch samples (dBc)                           | schematic      | ≤ -40    |         | -63.5 worst |         |
+| pump: least static offset with the bleed (ps)                             | schematic      | ≥ 700    | 936     | 926     | 943     |
+| bleed: least static offset, offset sweep alone (ps)                       | schematic      | ≥ 700    | 936     | 926     | 943     |
+| dcc: duty cycle after correction (%)                                      | schematic      | 48 to 52 | 50.34   | 50.69   | 50.08   |
+| dcc: duty cycle, 10 mismatch samples (%)                                  | schematic      | 48 to 52 |         | 49.95 to 50.94 |         |
+| dcc: duty cycle at ss, 1.14 V, -40 °C, 0.36 V drive (%)                   | schematic      | 48 to 52 |         | 50.47   |         |
+| dcc: tail's margin above its saturation voltage (V)                       | schematic      |          | 0.201   | 0.121   | 0.287   |
+| lf: C1 after a 50 ns force from 0 V (mV from vdd / 2)                     | schematic      | ≤ 25     | 3.2     | 4.4     | 3.2     |
 | mmd: count errors, ratios 23 and 24 at 3.075 GHz and 20 and 28 at the top | extracted cell | 0        |         | 0       | 0       |
-| mmd: time from a change of p to the next read (ns)                        | extracted cell | ≥ 0      |         | 3.83    | 3.73    |
-| mmd: least read window of p over ratios 20 to 28 (ns)                     | extracted cell |          |         | 4.23    | 3.94    |
+| mmd: time from a change of p to the next read (ns)                        | extracted cell | ≥ 0      |         | 3.83    | 3.74    |
+| mmd: least read window of p over ratios 20 to 28 (ns)                     | extracted cell |          |         | 4.24    | 3.95    |
 | mmd: oscillator's top, band 0 at 0.9 V (GHz)                              | extracted cell |          |         | 3.120   | 3.397   |
-| power: whole deck in lock at 3.0 GHz (mW)                                 | extracted cell | ≤ 90     | 37.2    |         |         |
+| power: whole deck in lock at 3.0 GHz (mW)                                 | extracted cell | ≤ 90     | 37.1    |         |         |
 | model: lock from cold start to 10 ppm, worst case (µs)                    | model          | ≤ 10     | 7.86    | 8.09    | 6.25    |
-| model: least loop bandwidth over every band (MHz)                         | model          | ≥ 0.7    | 0.831   | 0.742   | 0.837   |
-| model: greatest loop bandwidth over every band (MHz)                      | model          | ≤ 1.3    | 1.094   | 1.000   | 1.247   |
-| model: closed-loop -3 dB bandwidth (MHz)                                  | model          |          | 1.26 to 1.78 | 1.13 to 1.64 | 1.25 to 2.03 |
-| model: least phase margin (°)                                             | model          | ≥ 55     | 63.2    | 63.1    | 62.9    |
-| model: jitter 10 kHz to 40 MHz, estimate (ps rms)                         | model          | ≤ 1.5    | 1.18    | 1.24    | 1.18    |
-| model: worst fractional spur, stretch row (dBc)                           | model          | ≤ -45    | -60.4   | -62.1   | -58.1   |
-| loop: lock error, quantization phase removed (ps)                         | extracted cell | ≤ 20     | 2.3     | 2.3     | 2.5     |
+| model: least loop bandwidth over every band (MHz)                         | model          | ≥ 0.7    | 0.830   | 0.741   | 0.836   |
+| model: greatest loop bandwidth over every band (MHz)                      | model          | ≤ 1.3    | 1.091   | 0.997   | 1.244   |
+| model: closed-loop -3 dB bandwidth (MHz)                                  | model          |          | 1.27 to 1.79 | 1.14 to 1.65 | 1.26 to 2.04 |
+| model: least phase margin (°)                                             | model          | ≥ 55     | 62.5    | 62.3    | 62.3    |
+| model: jitter 10 kHz to 40 MHz, estimate (ps rms)                         | model          | ≤ 1.5    | 1.17    | 1.24    | 1.16    |
+| model: worst fractional spur, stretch row (dBc)                           | model          | ≤ -45    | -60.8   | -62.6   | -58.4   |
+| loop: lock error, quantization phase removed (ps)                         | extracted cell | ≤ 20     | 2.1     | 2.8     | 2.2     |
 | loop: divider count errors, ten cycles on transistors                     | extracted cell | 0        | 0       | 0       | 0       |
 | loop: cycles whose pump charge has the wrong sign                         | extracted cell | 0        | 0       | 0       | 0       |
 | loop: co-simulation time reversals, settling and ten-cycle runs           | extracted cell |          | 0, 0    | 0, 0    | 0, 0    |
 | loop: starts at 2.925 and 3.075 GHz that fail                             | extracted cell | 0        | 0       | 0       | 0       |
-| loop: start retries of the model stage and the transistor runs            | extracted cell |          | 3       | 1       | 1       |
-| loop: settling time, model against transistors (%)                        | both           | ≤ 20     | 0.6     | 1.6     | 1.5     |
-| loop: overshoot, model against transistors (%)                            | both           | ≤ 20     | 5.7     | 2.5     | 2.7     |
+| loop: start retries of the model stage and the transistor runs            | extracted cell |          | 3       | 1       | 0       |
+| loop: settling time, model against transistors (%)                        | both           | ≤ 20     | 0.9     | 4.4     | 0.9     |
+| loop: overshoot, model against transistors (%)                            | both           | ≤ 20     | 4.4     | 1.4     | 4.1     |
 | logic: failed cases of 22, unknown outputs, modulator mismatches          | model          | 0        | 0, 0, 0 |         |         |
 
-Since run O the divider's wires to its next blocks, the filter's force switch, the corrector's amplifier and the
-window comparator in the settling run have changed, and no fresh-clone run of the present code has ended yet. Run Q
-(doc/notes/ci_time.md section 11, commit d4ba3d3, four cores beside other runs) was stopped when the loop bench at
-slow passed its time-out, so its verdict is not known. The benches that ended in run Q gave the figures below, which
-replace the same rows of run O for the present design.
-
-| Bench and figure                                         | Source         | Limit    | tt     | slow   | fast   |
-|----------------------------------------------------------|----------------|----------|--------|--------|--------|
-| dcc: duty cycle after correction (%)                     | schematic      | 48 to 52 | 50.34  | 50.69  | 50.08  |
-| dcc: tail's margin above its saturation voltage (V)      | schematic      |          | 0.201  | 0.121  | 0.287  |
-| pump: reference spur, worst of 0.35, 0.6 and 0.85 V (dBc) | schematic     | ≤ -40    | -59.1  | -64.1  | -53.3  |
-| pump: least static offset with the bleed (ps)            | schematic      | ≥ 700    | 936    | 926    | 943    |
-| model: least loop bandwidth over every band (MHz)        | model          | ≥ 0.7    | 0.830  | 0.741  | 0.836  |
-| model: greatest loop bandwidth over every band (MHz)     | model          | ≤ 1.3    | 1.091  | 0.997  | 1.244  |
-| model: least phase margin (°)                            | model          | ≥ 55     | 62.5   | 62.3   | 62.3   |
-| loop: settling time, model against transistors (%)       | both           | ≤ 20     | 0.9    |        | 0.9    |
-| loop: overshoot, model against transistors (%)           | both           | ≤ 20     | 4.4    |        | 4.1    |
-| loop: lock error, quantization phase removed (ps)        | extracted cell | ≤ 20     | 2.1    |        | 2.2    |
-
-In run Q the model bench at ss, wcs, 1.14 V, -40 °C gave a least crossover of 0.536 MHz, and the loop's count and sign
-rows were 0 at tt and fast.
-
-Two rows of the project hold the loop at the crossings of the ranges, each at one point of run O. At ss, wcs, 1.14 V
+Two rows of the project hold the loop at the crossings of the ranges, each at one point of run T. At ss, wcs, 1.14 V
 and -40 °C the model bench gives a least crossover of 0.536 MHz against at least 0.7 (bandwidth_low_cold, listed in
-`signoff/pending`), a greatest of 1.008 MHz and a least phase margin of 62.6°. At ff, bcs, 1.14 V and 125 °C the loop
-bench's settling and overshoot agree with the model within 3.6 and 0.01 % (model_settling_hot, model_overshoot_hot).
-The other crossing figures are in doc/notes/crossings.md section 4.
+`signoff/pending`), a greatest of 1.006 MHz and a least phase margin of 62.0°. At ff, bcs, 1.14 V and 125 °C the loop
+bench's settling and overshoot agree with the model within 2.8 and 3.0 % (model_settling_hot, model_overshoot_hot,
+bench loop_hot). The other crossing figures are in doc/notes/crossings.md section 4.
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 2.1 to 4.0
 processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt`), which would be 88 to 166
 minutes for the settling run. The settling run keeps the bias, pump reference, detector, pump, filter and window
 comparator on transistors, and replaces the oscillator and divider with a model fitted to open-loop transistor runs
-at the same corner. The settling runs of run O still left out the comparator (doc/notes/loop.md section 18). Its length is 1.5 times the model's settling time at that corner (2.34 µs at tt, 2.70 µs at slow,
-2.09 µs at fast). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
+at the same corner. Its length is 1.5 times the model's settling time at that corner (2.38 µs at tt, 2.73 µs at slow, 2.14 µs at
+fast in run T). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
 and the sign, with the modulator running in d_cosim in both runs. Its presets (band, vtune, pump code, the varactors'
 share) come from the block measurements of the same run. A transistor run that fails at its start is run again on
 the next rung of its kind's ladder (`nermash/bench.py`: the next solver of a fixed list for the whole loop, gmin
@@ -115,14 +99,14 @@ oscillator starts the operating point with the HBTs' thermal nodes at no tempera
 at a time, the tuning run and the pulsed pump each split in two decks), the two starts with the fit run, and then
 the settling run beside the ten cycles each run as separate ngspice processes, one thread each and at most three at
 a time, each in its own folder and with its own processor time (doc/notes/ci_time_loop.md,
-doc/notes/ci_time_model.md). The processor time of each bench run is printed at the end of `make test`. In run O
-the loop bench took 1370, 1312 and 1691 processor seconds at tt, slow and fast, of which its settling runs took 543,
-558 and 521, and the model bench took 317, 323 and 310. The settling run takes the first fit run's oscillator, and a
-second fit run, where the first lies more than 2 MHz off (at fast), serves the ten cycles alone.
+doc/notes/ci_time_model.md). The processor time of each bench run is printed at the end of `make test`. In run T
+the loop bench took 2963, 2735 and 3411 processor seconds at tt, slow and fast, of which its settling runs took
+1453, 1417 and 1347, and the model bench took 643, 680 and 664. The settling run takes the first fit run's
+oscillator, and a second fit run, where the first lies more than 2 MHz off (at fast), serves the ten cycles alone.
 
 Figure 1 shows the settling run at tt with the model's response to the same step, figure 2 the tuning curves at tt,
 and figure 3 the phase noise at tt by source, an estimate from the oscillator's impulse sensitivity and the devices'
-noise by .noise, shaped by the model's loop. All three are drawn from the run folders of the same CI run
+noise by .noise, shaped by the model's loop. All three are drawn from the run folders of CI run T
 (`benches/plot_lock.py`, `benches/plot_tuning.py`, `benches/plot_noise.py`). `make run` and `make plots` draw them
 again from fresh runs.
 
@@ -141,7 +125,7 @@ section 5; each installs the Python packages of `requirements.txt` itself the fi
 | Command     | What it does |
 |-------------|--------------|
 | `make run`  | Runs the locked loop at the typical corner through the sign-off command and draws its lock transient, with the model's curve, in `doc/lock_transient.png`. It draws the plot whenever the bench left its settling run, whatever rows are still open, and fails when a simulation fails. |
-| `make test` | Builds the netlists, the layout of div23_first and the modulator model, runs the measurement tests, then `signoff run` whole on `signoff/div23_first.toml` (on two of the command's slots) and `signoff/nermash.toml` side by side, with every simulator of both on one of the machine's cores at a time (`nermash/bench.py`), and prints each bench run's processor time with their sum and `signoff/pending`. `.ci/run` calls it, and prints the core count, the wall time and its whole processor time. |
+| `make test` | Builds the netlists, the layout of div23_first and the modulator model, runs the measurement tests, then `signoff run` whole on `signoff/div23_first.toml` (on two of the command's slots) and `signoff/nermash.toml` (on half as many slots as the machine has cores) side by side; each bench run's own simulator runs at once, and the further simulators that the loop, model and vco benches run beside it take only cores that are free (`nermash/bench.py`), and prints each bench run's processor time with their sum and `signoff/pending`. `.ci/run` calls it, and prints the core count, the wall time and its whole processor time. |
 
 Benches can be run one at a time while designing, for example `make vco CORNER=slow`, which calls
 `signoff sim signoff/nermash.toml vco --corner slow`. `make model` runs the phase-domain model with its block
@@ -195,7 +179,7 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| CI took 39.8 minutes of wall time and 243.9 processor minutes on 8 cores (run O of commit 93e4f24), against the 45 minutes and 150 processor minutes aimed at. With the window comparator back in the settling run, the loop bench takes 1.3 to 1.4 times its former processor time, and in run Q, on four cores of a slower machine, it passed its 45-minute time-out at slow. The loop bench's time must come down before CI is green again. Every simulator of the benches holds one of the machine's cores, so a machine of 2 cores runs two at a time. | CI runs O and Q; doc/notes/ci_time.md sections 10 and 11, signoff/pending (ci_time) |
+| CI took 94 minutes of wall time and 470.2 processor minutes on 8 cores of a machine about 1.5 times slower than run O's (run T of commit 8861017), against the 45 minutes and 150 processor minutes aimed at; run O of commit 93e4f24 took 39.8 and 243.9 on its machine. The window comparator in the settling run made the loop bench 1.3 to 1.4 times longer, and no shortening of its own was found that keeps its rows' accuracy (doc/notes/ci_time_loop.md section 6). The synthesizer's sign-off runs half as many bench runs as there are cores, so that no bench waits past its time-out for another's simulators, and the machine is half idle while the benches of one simulator each run and while the hot loop run ends alone. A machine of 2 cores would pass the 120 minutes. | CI runs O, R and T; doc/notes/ci_time.md sections 10 to 12, signoff/pending (ci_time) |
 | The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. Three attempts on the tail are recorded, the best an amplitude loop at -29 to +28 %, which was not kept. | doc/notes/vco_amplitude.md, signoff/pending (tank_swing_aim) |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V, so the least crossover there is 0.536 MHz against at least 0.7. The inversion NMOS varactor's C-V step lies 124 mV lower in vtune than at tt, and a swing as large as tt's lifts the crossover to 0.552 MHz only. | doc/notes/vco_amplitude.md section 4, signoff/pending (bandwidth_low_cold) |
 | The crossover spans 0.742 to 1.247 MHz over every band at tt, slow and fast, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, because Kvco and the pump current times R1 move together over the corners and the table follows the output frequency only. | doc/notes/model.md sections 3 and 9, signoff/pending (bandwidth_aim) |

@@ -464,3 +464,46 @@ So two things changed (nermash/bench.py `core`, tests/test_cores.py; benches/vco
    bench at tt to its last digit, except the gains of bands 8, 9 and 11 to 15 (at most 0.45 % apart, band 8),
    their frequencies at 0.6 V (at most 70 kHz) and kvco_spread_pct (6.43 against 6.22 %), which no row holds;
    the second half now starts on band 8 from its own operating point.
+
+### 12.3 Run T, the present code
+
+Run T is `.ci/run` on a fresh clone of commit 8861017 with an empty HOME, with nothing else running on the machine
+of runs R and S. It was green: SIGNOFF OPEN for the synthesizer with the same four rows open as in run O (the three
+rows of the logic's flow and bandwidth_low_cold), its three planted faults caught, and SIGNOFF PASS for the drawn
+div23_first. It took 5640 s of wall time (94 minutes) and 28 211 processor seconds (470.2 minutes). The table gives
+the processor seconds of each bench, from build/bench_seconds.txt of both runs; the loop bench's row holds its run at
+the hot crossing (loop_hot in run T). Run R's power and logic benches were stopped at their time-outs and printed no
+processor time.
+
+| Bench | R, 69f7976 | T, 8861017 |
+|-------|------------|------------|
+| loop | 8578 | 11300 |
+| vco | 2497 | 3332 |
+| model | 2368 | 2735 |
+| pump | 1823 | 2192 |
+| mmd | 1692 | 1825 |
+| dcc | 1396 | 1789 |
+| fault lf_r1_short (model) | 1677 | 1547 |
+| div23_first | 990 | 1218 |
+| power | stopped at its time-out | 900 |
+| bleed | 327 | 257 |
+| logic | stopped at its time-out | 322 |
+| fault logic_search_direction (logic) | 315 | 292 |
+| fault bleed_into_dummy (bleed) | 309 | 232 |
+| all bench runs | 21973 | 27940 |
+
+The loop bench took 2963, 2735 and 3411 processor seconds at tt, slow and fast and 2191 s at the hot crossing,
+against 2083, 2056, 2716 and 1724 s in run R: 1.32 times in all. Its settling runs took 1453, 1417 and 1347 s at tt,
+slow and fast. Of the benches whose decks did not change between the runs beyond the wires of cell 1 and the HBTs'
+nodeset, div23_first took 1.23 times and vco 1.33 times run R's processor seconds, although vco alone on the machine
+took 885 s at tt against 1139 s here; so part of the rise comes from the load of the machine, which this pair of
+runs does not separate.
+
+No bench run reached its time-out: the loop benches at tt, slow and fast took 31, 30 and 30 minutes of wall time
+(their run folders' times) and loop_hot 22, against their 45, the vco bench 10 to 15 minutes and the power bench 15,
+against their 20. The wall time rose from run R's
+3650 s: with four of the synthesizer's bench runs at a time the machine's load average stayed near 4 while the
+benches of one simulator each ran (the dcc and pump samples), and the hot loop run started last and ran its last
+19 minutes alone, with a load average near 1. Running more bench runs at once would use those cores, at the price
+of the extra simulators that the loop benches need beside their own; that was not tried.
+
