@@ -602,8 +602,8 @@ every bench had ended (doc/notes/ci_time.md section 11).
      - One test of a failed start (nermash/bench.py, failed_at_start) takes the general failure and that of every
        ladder the deck holds, for the runner and for the table alike. The target empties its folder first and
        writes its own block in doc/notes/crossings.md section 3.
-     - tests/test_range_starts.py (a tank-ladder case). `make range-starts` has not been run at the present
-       commit, so its block in doc/notes/crossings.md section 3 is still the hand-kept one.
+     - tests/test_range_starts.py (a tank-ladder case). `make range-starts` at commit 3080962 wrote its own
+       block in doc/notes/crossings.md section 3.
    * - DR-32
      - The mmd bench merged its ratio runs in main() with no test, so a swapped min and max would pass.
      - medium
