@@ -71,7 +71,7 @@ EN_RISE     = 1e-9
 # still waits for a free core of the machine (nermash/bench.py), so five at a time start no more simulators
 # than there are cores.
 RUNS_AT_ONCE  = 5          # ngspice processes of measure at a time, one thread each
-TUNING_HALVES = {"vco_low": range(0, 8), "vco_high": range(8, 16)}
+TUNING_HALVES = vco.HALVES     # the vco bench's own split of the band run
 
 # ---- oscillator start ----
 TANK_L      = 1.2e-9       # coil_pi, both halves in series
