@@ -181,7 +181,7 @@ The fields of CTRL are listed below.
    * - 5
      - manual
      - 0
-     - The next search uses BAND.manual_band without trials.
+     - The next search uses BAND.manual_band without trials. A write that changes it starts a new search.
    * - 6
      - dcc
      - 1
@@ -233,7 +233,7 @@ lies outside 19 to 27 returns PSLVERR, sets ndiv_err and keeps the old ratio, an
      - 2
      - cal_fail
      - RO
-     - The search found no band
+     - The search found no band, div_clk did not come, or the loop did not lock (section 5)
    * - STATUS
      - 3
      - ndiv_err
@@ -285,12 +285,12 @@ nearly a whole period (section 8 of doc/notes/logic.md).
      - OSC
      - 1
      - 0
-     - Once div_clk has counted 16 cycles and no ratio is outstanding
+     - Once div_clk has counted 16 cycles and no ratio is outstanding, or to FAIL after 255 cycles (2.04 us)
    * - 3
      - WAIT_RATIO
      - 1
      - 0
-     - Once no ratio is outstanding
+     - Once no ratio is outstanding, or to FAIL after 255 cycles (2.04 us)
    * - 4
      - PRESET
      - 1
@@ -315,7 +315,7 @@ nearly a whole period (section 8 of doc/notes/logic.md).
      - LOCKING
      - 1
      - 1
-     - Loss of lock with auto_relock set
+     - Loss of lock with auto_relock set, or no lock after 2048 cycles (16.4 us), see section 5
    * - 9
      - FAIL
      - 1
@@ -327,7 +327,11 @@ progress is aborted and a new one starts once the last ratio has been acknowledg
 waited for in OSC. Clearing enable returns to OFF from any state.
 
 The oscillator's start is taken from div_clk itself, so the sequencer does not depend on a start-up time. A ratio
-written while div_clk is stopped stays outstanding until the oscillator runs, which OSC waits for.
+written while div_clk is stopped stays outstanding until the oscillator runs, which OSC waits for. OSC and
+WAIT_RATIO end within about 20 divider cycles once the oscillator runs, and the oscillator starts within 20 ns of
+its bias at every corner (vco bench, osc_start_s), so their limit of 255 cycles runs out only when div_clk never
+comes. The sequencer then goes to FAIL and sets cal_fail. A new ratio or a restart in OSC or WAIT_RATIO starts
+their limit again.
 
 5 Band search
 =============
@@ -350,10 +354,23 @@ of section 6, which runs from band 10 at 23.4 to band 5 at 24.6. At the design v
 search on the first trial, and the shift of a few bands at a corner is found by the bisection that follows. In manual mode the only
 trial is BAND.manual_band, and the sequencer goes on to TABLE after ACQUIRE without a decision.
 
-cal_fail is set only when band 0 still asks for more frequency or band 15 for less. The loop is then opened
+The search sets cal_fail when band 0 still asks for more frequency or band 15 for less. The loop is then opened
 (pfd_rst_n low), en stays high, and the band stays at that end until a new ratio, a restart or a disable. When the
 two neighbours of the target have both been rejected, one of the readings was a phase transient longer than the
-acquisition wait, so the other neighbour is tried once more. If it is rejected again, the search ends on it.
+acquisition wait, so the other neighbour is tried once more. If it is rejected again, the search ends on it and the
+loop gets its chance in LOCKING, because the second reading can be a transient too.
+
+LOCKING allows 2048 cycles (16.4 us) for the first lock. This is longer than the whole 10 us lock budget from
+enable plus the lock detector's four windows of 64 cycles, so a loop that can lock at the slowest corner does
+within it. A loop that has not locked by then is searched once more if auto_relock is set, and a second miss sets
+cal_fail. Without auto_relock the first miss sets cal_fail. Once the loop has locked, the limit no longer applies,
+and a loss of lock is handled as in section 7. A target between the windows of two adjacent bands, or a comparator
+stuck inside the window, therefore ends flagged instead of waiting in LOCKING.
+
+cal_fail thus covers three faults: no band holds the ratio at the range's ends, div_clk did not come within the
+limit of OSC or WAIT_RATIO, and the loop did not lock within the limit of LOCKING. The state field of STATUS reads
+FAIL in each case. A write of CTRL that changes manual starts a new search, and the manual mode is taken at the
+start of each search, so a search in progress never ends on a trial band that the new mode did not choose.
 
 The 10 ppm lock times from enable that the logic bench measured around the design plant are given in section 11.
 
@@ -486,6 +503,26 @@ The cases are listed below. Their results are in section 11.
    * - reset_divider_stopped
      - Locked, then disabled so that div_clk stops, reset, and written 23.7 and 24.3. Each write completes in two
        cycles, p is 8 and NDIV 24.0 after reset, and after enable the loop locks at 24.3.
+     - pass
+   * - search_between_windows
+     - vcomp reads above the window on bands 6 and up and below it on 5 and down at 24.0 with auto_relock (CTRL
+       0x5d). The search ends beside the gap, the loop fails to lock, is searched again, and cal_fail is set
+       within twice the longest search and the LOCKING limit (8052 cycles), the loop open, state FAIL, no lock on
+       the way. With the comparator restored, a new write of 24.0 locks.
+     - pass
+   * - vcomp_stuck_low
+     - Neither hi nor lo ever rises, at 26.0, far above the first trial band. One search ends on the first band,
+       and cal_fail is set within the longest search and the LOCKING limit (4026 cycles). A new write of 24.0
+       with the comparator restored locks.
+     - pass
+   * - divider_held
+     - div_clk never rises. cal_fail is set in OSC within bias and OSC's limit (334 cycles) with ratio_busy
+       shown, a new write then waits in WAIT_RATIO and returns to FAIL after its limit, and once div_clk runs a
+       write of 24.0 locks.
+     - pass
+   * - manual_mid_search
+     - manual set, with a neighbouring band that holds 24.0, during the first acquisition of the search of 24.0.
+       The search restarts, ends on the manual band with no other trial, locks there, and BAND reads it as found.
      - pass
    * - bad_input
      - NDIV with n_int 0, 18, 28 and 31 returns PSLVERR, sets ndiv_err (cleared by writing 1) and restarts no

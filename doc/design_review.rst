@@ -624,6 +624,33 @@ every bench had ended (doc/notes/ci_time.md section 11).
      - The fast-hot rows read a second bench entry, loop_hot, with the same command, so the loop bench holds the
        corners' rows alone.
      - CI runs loop at tt, slow and fast and loop_hot at ff, bcs, 1.14 V, 125 °C.
+   * - DR-37
+     - A band search whose retried neighbour was rejected again entered LOCKING, which it left only on a loss of a
+       lock that was never set. With vcomp high on bands 6 and up and low on 5 and down at 24.0 (CTRL 0x5d) the
+       sequencer waited from 5.61 µs on with lock, lol and cal_fail low, and a comparator stuck low did the same
+       on the first band.
+     - medium
+     - LOCKING allows 2048 reference cycles (16.4 µs) for the first lock, longer than the 10 µs lock budget plus the
+       detector's four windows. Under auto_relock a miss starts one more search and a second miss sets cal_fail,
+       without it the first does. The retried band is kept for the loop to try under that limit, because its second
+       reading can be a transient too (doc/control_logic.rst section 5).
+     - Logic bench cases search_between_windows (cal_fail after two searches, 43.2 µs against the bound of 64.4) and
+       vcomp_stuck_low (one search, 18.2 µs against 32.2), each failing on the former RTL.
+   * - DR-38
+     - OSC and WAIT_RATIO waited for div_clk with no limit, so with div_clk held the sequencer stayed in OSC with en
+       high and no flag, and an NDIV write stayed busy for good.
+     - medium
+     - OSC and WAIT_RATIO each end in FAIL with cal_fail after 255 reference cycles (2.04 µs), ten times what they
+       take once the oscillator runs.
+     - Logic bench case divider_held (cal_fail in OSC within 334 cycles, then WAIT_RATIO back to FAIL within its
+       limit, then lock once div_clk runs), failing on the former RTL.
+   * - DR-39
+     - ACQUIRE read the live manual bit while the band took manual_band only at the search's start, so setting
+       manual during the first acquisition ended the search on the untried trial band.
+     - low
+     - A CTRL write that changes manual restarts the search, and the mode is latched at each search's start.
+     - Logic bench case manual_mid_search (the search restarts and locks on the manual band), failing on the former
+       RTL.
    * - DR-40
      - dcc's tail MT1 had 57 to 146 mV across it against a saturation voltage of 176 to 310 mV, so it sat in triode
        at every corner.

@@ -85,7 +85,10 @@ module ctrl_regs
     assign pslverr    = access & (!mapped | (pwrite & paddr == ADDR_NDIV & !ndiv_valid));
     assign write      = access & pwrite & !pslverr;
     assign ndiv_write = write & paddr == ADDR_NDIV;
-    assign restart    = write & paddr == ADDR_CTRL & pwdata[1];
+
+    // A change of manual starts a new search, so that a search never ends on
+    // a trial band that the new mode did not choose.
+    assign restart    = write & paddr == ADDR_CTRL & (pwdata[1] | pwdata[5] != manual);
 
     // ------------------------------------------------------------------------
     // Writable registers

@@ -13,7 +13,9 @@ module ctrl_sequencer
     parameter int ACQUIRE_CYCLES = 75,
     parameter int DWELL_CYCLES   = 63,
     parameter int OUTSIDE_CYCLES = 40,
-    parameter int TRIAL_CYCLES   = 250
+    parameter int TRIAL_CYCLES   = 250,
+    parameter int WAIT_CYCLES    = 255,
+    parameter int LOCK_CYCLES    = 2048
 ) (
     input  logic                      ref_clk,
     input  logic                      ref_rst_n,
@@ -27,6 +29,7 @@ module ctrl_sequencer
     input  logic                      restart,
     input  logic                      ratio_busy,
     input  logic                      loss,
+    input  logic                      locked,
     input  logic [7:0]                div_count,
     input  logic                      hi,
     input  logic                      lo,
@@ -59,6 +62,13 @@ module ctrl_sequencer
     // PRESET to FAIL are the states after start-up, and ACQUIRE to LOCKING
     // close the loop, so both sets are selected by range.
 
+    // Limits. OSC and WAIT_RATIO end within about 20 divider cycles once the
+    // oscillator runs (it starts in under 20 ns at every corner), so 255
+    // reference cycles (2.04 us) only run out when div_clk never comes.
+    // LOCKING's 2048 cycles (16.4 us) from the end of the search exceed the
+    // whole 10 us lock budget from enable plus the detector's four windows
+    // of 64 cycles, so a loop that can lock at the slowest corner does.
+
     // ------------------------------------------------------------------------
     // Pump table index from the ratio
     // ------------------------------------------------------------------------
@@ -79,7 +89,7 @@ module ctrl_sequencer
     // Trial decision
     // ------------------------------------------------------------------------
 
-    logic [9:0] timer;
+    logic [10:0] timer;
     logic [7:0] run;
     logic       last_high;
     logic       last_outside;
@@ -92,7 +102,7 @@ module ctrl_sequencer
     // limit by the side it left last.
     assign settled = !hi && !lo && (last_outside ? 8'd1 : run + 8'd1) >= 8'(DWELL_CYCLES);
     assign decided = (hi || lo) && ((hi == last_high && last_outside) ? run + 8'd1 : 8'd1) >= 8'(OUTSIDE_CYCLES)
-                   || timer == 10'(TRIAL_CYCLES - 1);
+                   || timer == 11'(TRIAL_CYCLES - 1);
 
     // ------------------------------------------------------------------------
     // Search bounds
@@ -128,18 +138,29 @@ module ctrl_sequencer
 
     logic [7:0] count_start;
     logic [3:0] state_next;
+    logic       waited_out;
+    logic       lock_seen;
+    logic       timed_out;
+    logic       manual_search;
+
+    assign waited_out = timer == 11'(WAIT_CYCLES - 1);
 
     always_comb begin
         state_next = state;
         case (state)
             OFF:        if (enable) state_next = BIAS;
-            BIAS:       if (timer == 10'(BIAS_CYCLES - 1)) state_next = OSC;
+            BIAS:       if (timer == 11'(BIAS_CYCLES - 1)) state_next = OSC;
             OSC:        if (div_count - count_start >= 8'(OSC_COUNTS) && !ratio_busy)
                             state_next = PRESET;
-            WAIT_RATIO: if (!ratio_busy) state_next = PRESET;
-            PRESET:     if (timer == 10'(FORCE_CYCLES - 1)) state_next = ACQUIRE;
-            ACQUIRE:    if (timer == 10'(ACQUIRE_CYCLES - 1))
-                            state_next = manual ? TABLE : DWELL;
+                        else if (waited_out)
+                            state_next = FAIL;
+            WAIT_RATIO: if (!ratio_busy)
+                            state_next = PRESET;
+                        else if (waited_out)
+                            state_next = FAIL;
+            PRESET:     if (timer == 11'(FORCE_CYCLES - 1)) state_next = ACQUIRE;
+            ACQUIRE:    if (timer == 11'(ACQUIRE_CYCLES - 1))
+                            state_next = manual_search ? TABLE : DWELL;
             DWELL:
                 if (settled) begin
                     state_next = TABLE;
@@ -152,7 +173,14 @@ module ctrl_sequencer
                         state_next = PRESET;
                 end
             TABLE:      state_next = LOCKING;
-            LOCKING:    if (loss && auto_relock) state_next = WAIT_RATIO;
+            // A loop that never locks is searched once more under
+            // auto_relock, because a trial can be misread in a phase
+            // transient, and flagged after that.
+            LOCKING:
+                if (loss && auto_relock)
+                    state_next = WAIT_RATIO;
+                else if (!lock_seen && timer == 11'(LOCK_CYCLES - 1))
+                    state_next = auto_relock && !timed_out ? WAIT_RATIO : FAIL;
             FAIL:       ;
             default:    state_next = OFF;
         endcase
@@ -174,21 +202,25 @@ module ctrl_sequencer
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            state        <= OFF;
-            timer        <= '0;
-            count_start  <= '0;
-            lowest       <= '0;
-            highest      <= 4'd15;
-            band         <= 4'd7;
-            icp          <= ICP_CODE_BITS'(3);
-            cal_fail     <= 1'b0;
-            run          <= '0;
-            last_high    <= 1'b0;
-            last_outside <= 1'b0;
-            retried      <= 1'b0;
+            state         <= OFF;
+            timer         <= '0;
+            count_start   <= '0;
+            lowest        <= '0;
+            highest       <= 4'd15;
+            band          <= 4'd7;
+            icp           <= ICP_CODE_BITS'(3);
+            cal_fail      <= 1'b0;
+            run           <= '0;
+            last_high     <= 1'b0;
+            last_outside  <= 1'b0;
+            retried       <= 1'b0;
+            lock_seen     <= 1'b0;
+            timed_out     <= 1'b0;
+            manual_search <= 1'b0;
         end else begin
             state <= state_next;
-            timer <= state_next == state ? timer + 10'd1 : '0;
+            // a new request during OSC or WAIT_RATIO restarts their limit
+            timer <= state_next == state && !(restart && state >= OSC) ? timer + 11'd1 : '0;
 
             // runs of vcomp samples on one side
             if (state != DWELL) begin
@@ -211,14 +243,25 @@ module ctrl_sequencer
             if (state_next == OFF)
                 cal_fail <= 1'b0;
 
+            // limit of LOCKING
+            if (state != LOCKING)
+                lock_seen <= 1'b0;
+            else if (locked)
+                lock_seen <= 1'b1;
+            if (state_next == OFF || restart || (state == LOCKING && locked))
+                timed_out <= 1'b0;
+            else if (state == LOCKING && state_next == WAIT_RATIO && !loss)
+                timed_out <= 1'b1;
+
             // new search over every band
             if (search_start) begin
-                lowest   <= '0;
-                highest  <= 4'd15;
-                band     <= manual ? manual_band : first_band;
-                icp      <= icp_table[ICP_CODE_BITS * icp_entry +: ICP_CODE_BITS];
-                cal_fail <= 1'b0;
-                retried  <= 1'b0;
+                lowest        <= '0;
+                highest       <= 4'd15;
+                band          <= manual ? manual_band : first_band;
+                manual_search <= manual;
+                icp           <= icp_table[ICP_CODE_BITS * icp_entry +: ICP_CODE_BITS];
+                cal_fail      <= 1'b0;
+                retried       <= 1'b0;
             end
 
             // Next trial band. When two neighbours have both been rejected,

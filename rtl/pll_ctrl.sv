@@ -152,6 +152,7 @@ module pll_ctrl
         .restart     (ndiv_write | restart),
         .ratio_busy  (ratio_busy),
         .loss        (loss),
+        .locked      (lock_ref),
         .div_count   (div_count),
         .hi          (hi),
         .lo          (lo),

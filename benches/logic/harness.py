@@ -50,9 +50,19 @@ TOLERANCE_PPM = 10.0
 # averaged over whole reference cycles, which removes the pump's ripple.
 AVERAGE_CYCLES = 64
 
-# sequencer states, as in ctrl_sequencer
+# sequencer states and limits, as in ctrl_sequencer
+STATE_WAIT_RATIO = 3
 STATE_LOCKING = 8
 STATE_FAIL = 9
+
+BIAS_CYCLES = 63
+WAIT_CYCLES = 255
+LOCK_CYCLES = 2048
+
+# The longest search: bias and oscillator waits, then at most four bisection
+# trials and one retry, each of preset, acquisition and the longest dwell.
+TRIAL_CYCLES = 7 + 75 + 250
+SEARCH_CYCLES = BIAS_CYCLES + WAIT_CYCLES + 5 * TRIAL_CYCLES
 
 
 def ndiv_word(ratio):
@@ -162,6 +172,8 @@ class Loop:
         self.task = None
         self.modulus_offset = lambda: 0
         self.ref_running = True
+        self.vcomp = None
+        self.divider_held = False
         self.enabled_at = None
         self.lock_at = None
         self.samples = []
@@ -216,8 +228,9 @@ class Loop:
         plant.icp_code = int(dut.icp.value)
         plant.bleed = bool(dut.bleed_en.value)
         plant.force = bool(dut.vtune_force.value)
-        dut.hi.value = int(plant.hi)
-        dut.lo.value = int(plant.lo)
+        hi, lo = (plant.hi, plant.lo) if self.vcomp is None else self.vcomp(plant)
+        dut.hi.value = int(hi)
+        dut.lo.value = int(lo)
         lock = bool(dut.lock.value)
         if plant.en and self.enabled_at is None:
             self.enabled_at = plant.time
@@ -256,6 +269,8 @@ class Loop:
         dut = self.dut
         await self._at(t)
         modulus = 16 + self.p_latest + self.modulus_offset()
+        if self.divider_held:
+            return modulus
         dut.div_clk.value = 1
         await Timer(1, unit="ps")
         self.p_latest = int(dut.p.value)

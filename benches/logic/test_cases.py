@@ -5,9 +5,10 @@
 import cocotb
 from cocotb.triggers import RisingEdge
 
-from harness import (AUTO_RELOCK, BAND, BLEED, CAL_FAIL, CTRL, DCC, DITHER, ENABLE, ICP_HIGH, ICP_LOW,
-                     LOCK, LOL, MANUAL, NDIV, NDIV_ERR, RATIO_BUSY, RESTART, STATE_FAIL, STATE_LOCKING, STATUS,
-                     Apb, Check, Loop, model, ndiv_word, params_path, reset, word_ratio)
+from harness import (AUTO_RELOCK, BAND, BIAS_CYCLES, BLEED, CAL_FAIL, CTRL, DCC, DITHER, ENABLE, ICP_HIGH, ICP_LOW,
+                     LOCK, LOCK_CYCLES, LOL, MANUAL, NDIV, NDIV_ERR, RATIO_BUSY, RESTART, SEARCH_CYCLES,
+                     STATE_FAIL, STATE_LOCKING, STATE_WAIT_RATIO, STATUS, WAIT_CYCLES, Apb, Check, Loop, model,
+                     ndiv_word, params_path, reset, word_ratio)
 
 RUN_S = 14e-6
 LOCK_BUDGET_S = 10e-6
@@ -207,6 +208,149 @@ async def cal_fail_below_coverage(dut):
     params = design()
     bottom = min(window_frequencies(params, params["vcomp_low_v"]))
     await cal_fail_case(dut, "cal_fail_below_coverage", word_ratio(ndiv_word(bottom * 0.996 * params["t_ref"])))
+
+
+# ============================================================================
+# Limits of the sequencer
+# ============================================================================
+
+def searches(loop, since):
+    """Searches since a time: runs of force pulses that are LOCK_CYCLES or more apart."""
+    forced = [sample[0] for sample in loop.samples if sample[5] and sample[0] >= since]
+    gap = (LOCK_CYCLES - 8) * loop.t_ref
+    return sum(1 for before, after in zip([None] + forced, forced) if before is None or after - before > gap)
+
+
+async def flagged_case(check, loop, apb, bound_cycles):
+    """Wait for cal_fail up to the bound; return the time it took from now, with the loop found open in FAIL."""
+    began = loop.plant.time
+    flagged = await loop.wait_for(lambda: loop.dut.cal_fail.value == 1, bound_cycles * loop.t_ref)
+    took = loop.plant.time - began
+    check(flagged, f"cal_fail not set within {bound_cycles} reference cycles")
+    status, _ = await apb.read(STATUS)
+    check(status & CAL_FAIL, f"STATUS {status:#06x} shows no cal_fail")
+    check(not any(sample[4] for sample in loop.samples if sample[0] >= began), "lock set on the way")
+    check(loop.dut.pfd_rst_n.value == 0, "loop still closed after cal_fail")
+    check((status >> 8) & 0xF == STATE_FAIL, f"sequencer in state {(status >> 8) & 0xF}, not FAIL")
+    return took
+
+
+async def relock_after(check, loop, apb, label):
+    """Nothing hangs: a ratio in range locks once the fault is gone."""
+    loop.vcomp = None
+    loop.divider_held = False
+    since = loop.plant.time
+    await apb.write(NDIV, ndiv_word(24.0))
+    await loop.wait(RELOCK_S)
+    await check_lock(check, loop, apb, 24.0, label, since)
+
+
+@cocotb.test()
+async def search_between_windows(dut):
+    """vcomp high on bands 6 and up and low on 5 and down at 24.0 with auto_relock: searched twice, then cal_fail."""
+    check = Check(dut, "search_between_windows")
+    loop = Loop(dut, design())
+    loop.vcomp = lambda plant: (plant.band >= 6, plant.band <= 5)
+    loop.start()
+    await reset(dut)
+    apb = Apb(dut)
+    await apb.write(NDIV, ndiv_word(24.0))
+    since = loop.plant.time
+    await apb.write(CTRL, NORMAL | AUTO_RELOCK)
+    took = await flagged_case(check, loop, apb, 2 * (SEARCH_CYCLES + LOCK_CYCLES))
+    count = searches(loop, since)
+    check(count == 2, f"{count} searches before cal_fail, not 2")
+    band = int(dut.band.value)
+    check(band in (5, 6), f"search ended on band {band}, not beside the gap")
+    dut._log.info(loop.trace())
+    await relock_after(check, loop, apb, "after the comparator recovers")
+    loop.stop()
+    check.finish(flag_us=took * 1e6, bound_us=2 * (SEARCH_CYCLES + LOCK_CYCLES) * loop.t_ref * 1e6,
+                 searches=count, band_at_fail=band)
+
+
+@cocotb.test()
+async def vcomp_stuck_low(dut):
+    """Neither comparator output ever rises, at 26.0, far above the first band: one search, then cal_fail."""
+    check = Check(dut, "vcomp_stuck_low")
+    loop = Loop(dut, design())
+    loop.vcomp = lambda plant: (False, False)
+    loop.start()
+    await reset(dut)
+    apb = Apb(dut)
+    await apb.write(NDIV, ndiv_word(26.0))
+    since = loop.plant.time
+    await apb.write(CTRL, NORMAL)
+    took = await flagged_case(check, loop, apb, SEARCH_CYCLES + LOCK_CYCLES)
+    count = searches(loop, since)
+    check(count == 1, f"{count} searches before cal_fail, not 1")
+    dut._log.info(loop.trace())
+    await relock_after(check, loop, apb, "after the comparator recovers")
+    loop.stop()
+    check.finish(flag_us=took * 1e6, bound_us=(SEARCH_CYCLES + LOCK_CYCLES) * loop.t_ref * 1e6, searches=count)
+
+
+@cocotb.test()
+async def divider_held(dut):
+    """div_clk never rises: OSC and then WAIT_RATIO each end in cal_fail within their limit."""
+    check = Check(dut, "divider_held")
+    loop = Loop(dut, design())
+    loop.divider_held = True
+    loop.start()
+    await reset(dut)
+    apb = Apb(dut)
+    await apb.write(NDIV, ndiv_word(24.0))
+    await apb.write(CTRL, NORMAL)
+    bound = BIAS_CYCLES + WAIT_CYCLES + 16
+    took = await flagged_case(check, loop, apb, bound)
+    status, _ = await apb.read(STATUS)
+    check(status & RATIO_BUSY, "no ratio shown in flight with div_clk held")
+
+    # a new ratio waits in WAIT_RATIO, for no longer than its limit
+    error = await apb.write(NDIV, ndiv_word(23.8))
+    check(not error, "write refused in FAIL")
+    status, _ = await apb.read(STATUS)
+    check((status >> 8) & 0xF == STATE_WAIT_RATIO, f"state {(status >> 8) & 0xF} after a write, not WAIT_RATIO")
+    await loop.wait(WAIT_CYCLES * loop.t_ref)
+    status, _ = await apb.read(STATUS)
+    check((status >> 8) & 0xF == STATE_FAIL and status & CAL_FAIL,
+          f"STATUS {status:#06x} {WAIT_CYCLES} cycles after the write, not FAIL with cal_fail")
+
+    await relock_after(check, loop, apb, "after div_clk runs")
+    loop.stop()
+    check.finish(flag_us=took * 1e6, bound_us=bound * loop.t_ref * 1e6)
+
+
+@cocotb.test()
+async def manual_mid_search(dut):
+    """manual set during the first acquisition restarts the search, which ends on the manual band."""
+    check = Check(dut, "manual_mid_search")
+    params = design()
+    curves = model.curves_of(params)
+    target = 24.0 / params["t_ref"]
+    low, high = params["vcomp_low_v"] + 0.02, params["vcomp_high_v"] - 0.02
+    loop, apb = await start(dut, 24.0)
+    await loop.wait_for(lambda: dut.vtune_force.value == 1, 3e-6, poll=8e-9)
+    first = int(dut.band.value)
+    holding = [other for other in (first - 1, first + 1)
+               if 0 <= other < 16 and curves[other](low) < target < curves[other](high)]
+    check(holding, f"no neighbour of band {first} holds 24.0 inside the window")
+    manual = holding[0] if holding else first
+    await loop.wait_for(lambda: dut.vtune_force.value == 0, 1e-6, poll=8e-9)
+    await apb.write(BAND, manual)
+    since = loop.plant.time
+    await apb.write(CTRL, NORMAL | MANUAL)
+    await loop.wait(RELOCK_S)
+    check(loop.searched_since(since), "setting manual started no search")
+    bands = held_band(loop, since)
+    check(bands <= {first, manual} and int(dut.band.value) == manual,
+          f"manual band {manual} after trial band {first}: bands {sorted(bands)}")
+    await check_lock(check, loop, apb, 24.0, "on the manual band", since)
+    word, _ = await apb.read(BAND)
+    check(word == (manual << 8) | manual, f"BAND reads {word:#x}")
+    dut._log.info(loop.trace())
+    loop.stop()
+    check.finish(trial_band=first, manual_band=manual)
 
 
 # ============================================================================

@@ -153,3 +153,21 @@ falling edge. In phase_error_early_4ns the divider edge placed 4 ns before the r
 release itself, so the bench moves it 0.001 oscillator cycles later. With this change every case passed, and the
 restart stayed on band 7 (signoff sim signoff/nermash.toml logic --corner tt at commit e92c174, model, design values,
 failures = 0, lock_time_max_us = 4.71).
+
+## 9 Sequencer states with no limit
+
+A search whose retried neighbour was rejected again entered LOCKING, which it left only on a loss of a lock that was
+never set. OSC and WAIT_RATIO waited for div_clk with no limit, and ACQUIRE read the live manual bit, so a search
+could end on a trial band that manual mode never chose. In each case the sequencer waited for good with lock, lol and
+cal_fail low, or ended on the wrong band. The four cases of the logic bench that show it (search_between_windows,
+vcomp_stuck_low, divider_held, manual_mid_search) each failed on the RTL of commit ead2219, with 13 failed checks in
+all (the cases run alone on that RTL through benches/logic_lock.py, model plant, design values).
+
+### Fix
+
+LOCKING allows 2048 reference cycles for the first lock, with one more search under auto_relock, and OSC and
+WAIT_RATIO allow 255 cycles each. Each limit ends in FAIL with cal_fail. A CTRL write that changes manual restarts
+the search, and the mode is latched at the search's start. All 26 cases passed, and cal_fail came 43.2 µs after
+enable in search_between_windows, 18.2 µs in vcomp_stuck_low and 2.60 µs in divider_held (signoff sim
+signoff/nermash.toml logic with the change, before its commit; model, design values; failures = 0,
+lock_time_max_us = 4.71).
