@@ -169,5 +169,5 @@ LOCKING allows 2048 reference cycles for the first lock, with one more search un
 WAIT_RATIO allow 255 cycles each. Each limit ends in FAIL with cal_fail. A CTRL write that changes manual restarts
 the search, and the mode is latched at the search's start. All 26 cases passed, and cal_fail came 43.2 µs after
 enable in search_between_windows, 18.2 µs in vcomp_stuck_low and 2.60 µs in divider_held (signoff sim
-signoff/nermash.toml logic with the change, before its commit; model, design values; failures = 0,
+signoff/nermash.toml logic on the RTL and cases of commit ab017d6; model, design values; failures = 0,
 lock_time_max_us = 4.71).
