@@ -7,7 +7,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from cocotb_tools.runner import get_runner
+from cocotb_tools.runner import Icarus, get_runner
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -20,6 +20,13 @@ RTL = [ROOT / "rtl" / name for name in (
 TOP = "nermash_logic"
 
 
+class DumpingIcarus(Icarus):
+    """Icarus runner that leaves $dumpvars in VCD; the stock one turns dumps off unless it writes FST."""
+
+    def _test_command(self):
+        return [["-vcd" if part == "-none" else part for part in command] for command in super()._test_command()]
+
+
 def build(folder):
     """Compile nermash_logic for Icarus into folder and return it."""
     folder = Path(folder)
@@ -29,10 +36,23 @@ def build(folder):
     return folder
 
 
-def run_cocotb(build_folder, module, results, environment, cases=None, label="all"):
-    """Run a test module of benches/logic, or some of its cases, on one of the machine's cores; return the
-    path of its results file."""
+def build_netlist(folder, sources, extra_top):
+    """Compile a gate-level nermash_logic from sources (netlist and cell models), with a second top-level
+    module extra_top beside it, into folder and return it."""
+    folder = Path(folder)
+    missing = [str(path) for path in sources if not Path(path).exists()]
+    if missing:
+        raise FileNotFoundError(f"gate-level sources missing: {', '.join(missing)}")
     runner = get_runner("icarus")
+    runner.build(sources=[Path(path) for path in sources], hdl_toplevel=TOP, build_dir=folder, always=True,
+                 build_args=["-s", extra_top], timescale=("1ps", "1ps"), log_file=folder / "build.log")
+    return folder
+
+
+def run_cocotb(build_folder, module, results, environment, cases=None, label="all", dumping=False):
+    """Run a test module of benches/logic, or some of its cases, on one of the machine's cores; return the
+    path of its results file. dumping keeps a VCD that a module of the build asks for."""
+    runner = DumpingIcarus() if dumping else get_runner("icarus")
     results = Path(results)
     extra = {"LOGIC_RESULTS": str(results), **environment}
     with core():
@@ -48,8 +68,9 @@ def microseconds(value):
     return "never" if value is None else f"{value:.2f} us"
 
 
-def lock_cases(params_path, cases, folder):
-    """Run each case (name, n_int, frac) from cold start with the plant's parameters.
+def lock_cases(params_path, cases, folder, sim_build=None, dumping=False):
+    """Run each case (name, n_int, frac) from cold start with the plant's parameters, on the RTL or on a
+    build that is given.
 
     Returns {name: {locked, lock_time_us, band, icp_code, cal_fail, lock_pin_us}}. The
     lock time runs from enable to the loop staying within 10 ppm of the target,
@@ -66,9 +87,10 @@ def lock_cases(params_path, cases, folder):
     results = folder / "logic_lock"
     shutil.rmtree(results, ignore_errors=True)
     results.mkdir(parents=True)
-    sim_build = build(folder / "logic_build")
+    if sim_build is None:
+        sim_build = build(folder / "logic_build")
     run_cocotb(sim_build, "test_lock", results,
-               {"LOGIC_PARAMS": str(params_path), "LOGIC_CASES": json.dumps(list(cases))})
+               {"LOGIC_PARAMS": str(params_path), "LOGIC_CASES": json.dumps(list(cases))}, dumping=dumping)
 
     outcome = {}
     for case in cases:
