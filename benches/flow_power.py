@@ -341,6 +341,9 @@ def measure(netlist, spef, sdc, folder):
         "cpu_s": time.process_time() - started + simulation_s + sta_s,
     }
     (folder / "power.json").write_text(json.dumps(figures, indent=1))
+    print(f"logic power {total:.3f} mW with div_clk at 160 MHz ({recorded['Total'][3]:.3f} mW with its data "
+          f"at the simulated {recorded_hz / 1e6:.1f} MHz), clock network {figures['clock_network_mw']:.3f} mW, "
+          f"{share:.1%} of pins annotated; processor time {simulation_s:.1f} s simulation, {sta_s:.1f} s STA")
     return figures
 
 

@@ -190,3 +190,11 @@ def test_script_carries_the_scale():
     assert "$density * 1.328 * 1e-9" in text
     assert "read_vcd -scope nermash_logic a.vcd" in text
     assert text.index("==== recorded") < text.index("set_power_activity") < text.index("==== timed")
+
+
+def test_dumping_runner_keeps_vcd(tmp_path):
+    runner = flow_power.logic_lock.DumpingIcarus()
+    runner.pre_cmd, runner.plusargs, runner.waves, runner.gui, runner.test_args = None, ["+a"], False, False, []
+    runner.build_dir = tmp_path
+    command = runner._test_command()[0]
+    assert "-vcd" in command and "-none" not in command
