@@ -18,7 +18,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL        := rtl/mash111.sv rtl/divctl.sv rtl/mod_cosim.sv
 
-.PHONY: all packages netlists layout extracted layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic loop-timing range-starts crossings crossings-blocks crossings-loop run plots test pytest signoff clean
+.PHONY: all packages netlists layout extracted layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic flow flow-png loop-timing range-starts crossings crossings-blocks crossings-loop run plots test pytest signoff clean
 
 all: packages netlists rtl layout extracted
 
@@ -83,6 +83,10 @@ vco mmd dcc pump bleed lf power model loop: all
 
 # the logic bench simulates no transistor corner
 logic: packages
+	signoff sim $(CONFIG) $@
+
+# the control logic through ORFS, timed at the kit's own corners
+flow: packages
 	signoff sim $(CONFIG) $@
 
 # records the processor time that fixes the loop bench's form at each corner
