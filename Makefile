@@ -11,6 +11,7 @@ BUILD      := build
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/nermash.toml
 DRAWN      := signoff/div23_first.toml
+FLOW_RUN   := $(BUILD)/signoff/nermash.sim.flow/spec/flow/tt
 CORNER     ?= tt
 LOOP_RUN   := $(BUILD)/signoff/nermash.sim.loop/spec/loop/tt
 
@@ -88,6 +89,10 @@ logic: packages
 # the control logic through ORFS, timed at the kit's own corners
 flow: packages
 	signoff sim $(CONFIG) $@
+
+flow-png:
+	klayout -zz -r layout/draw_png.py -rd gds=$(FLOW_RUN)/results/ihp-sg13g2/nermash_logic/base/6_final.gds \
+	    -rd png=doc/logic_flow.png -rd width=700 -rd height=700
 
 # records the processor time that fixes the loop bench's form at each corner
 loop-timing: all

@@ -109,6 +109,13 @@ report_checks -path_delay max -group_path_count 3 -fields {{slew cap fanout}} -d
 report_checks -path_delay min -group_path_count 3 -fields {{slew cap fanout}} -digits 3 > {folder}/hold_{corner}.rpt
 report_check_types -max_slew -max_capacitance -max_fanout -violators > {folder}/electrical_{corner}.rpt
 check_setup -verbose > {folder}/check_setup_{corner}.rpt
+report_checks -to [get_ports {{p[*]}}] -digits 3 > {folder}/p_{corner}.rpt
+report_checks -from [get_clocks ref_clk] -to [get_clocks div_clk] -group_path_count 100 -format end -digits 3 \
+    > {folder}/crossings_{corner}.rpt
+report_checks -from [get_clocks div_clk] -to [get_clocks ref_clk] -group_path_count 100 -format end -digits 3 \
+    >> {folder}/crossings_{corner}.rpt
+report_clock_skew -digits 3 > {folder}/clock_skew_{corner}.rpt
+report_clock_latency -digits 3 > {folder}/clock_latency_{corner}.rpt
 
 puts "nermash max_slew [sta::max_slew_violation_count]"
 puts "nermash max_capacitance [sta::max_capacitance_violation_count]"

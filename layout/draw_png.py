@@ -1,15 +1,15 @@
 # ============================================================================
 # draw_png.py  picture of a built layout for the documents
 # ============================================================================
-# klayout -zz -r layout/draw_png.py -rd gds=build/gds/CELL.gds -rd png=doc/layout_CELL.png
+# klayout -zz -r layout/draw_png.py -rd gds=build/gds/CELL.gds -rd png=doc/layout_CELL.png [-rd width=W -rd height=H]
 
 import os
 import sys
 
 import pya
 
-WIDTH  = 900
-HEIGHT = 400
+WIDTH  = int(globals().get("width", 900))
+HEIGHT = int(globals().get("height", 400))
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 gds = globals().get("gds")
