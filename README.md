@@ -129,7 +129,8 @@ section 5; each installs the Python packages of `requirements.txt` itself the fi
 
 Benches can be run one at a time while designing, for example `make vco CORNER=slow`, which calls
 `signoff sim signoff/nermash.toml vco --corner slow`. `make model` runs the phase-domain model with its block
-measurements, `make logic` the control logic's bench, and `make plots` draws the tuning curves and the phase noise.
+measurements, `make logic` the control logic's bench, `make flow` takes the control logic through the ORFS flow and
+times it (doc/logic_flow.rst), and `make plots` draws the tuning curves and the phase noise.
 `benches/icp_table.py` writes the pump table's reset codes in `rtl/nermash_pkg.sv` from the model bench's tt, slow
 and fast parameters.
 
@@ -167,6 +168,7 @@ The folders of the repository are listed below.
 | `spice/`             | Hand-written levels above the cells (`mmd`, `nermash_analog`, `modulator`), the coil model and behavioural stand-ins |
 | `rtl/`               | Control logic (`pll_ctrl` and its parts, `nermash_pkg`), modulator (`mash111`), divider control (`divctl`), the top `nermash_logic` and the d_cosim wrapper |
 | `layout/`            | The layout script of div23_first (`make layout`), the script that writes the netlist its configurations simulate from its extraction (`make extracted`), and the script that draws its picture (`make layout-png`) |
+| `flow/`              | ORFS configuration, constraints and hooks of the control logic, and `flow/run`, which runs the flow into a folder it is given |
 | `benches/`           | One bench a file, run by `signoff`; `loop.py` serves the model and loop benches, and `benches/logic/` holds the cocotb cases |
 | `nermash/`           | The phase-domain model, the phase-noise arithmetic, the measurements used by the benches, the runner that gives each of their simulators one of the machine's cores, and a bit-exact copy of the modulator |
 | `tests/`             | pytest tests of the model and the measurements; `tests/cases/` holds inputs the project wrote, `tests/faults/` the planted faults |
