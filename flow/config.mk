@@ -18,6 +18,9 @@ export NERMASH_SDC       = $(SDC_FILE)
 # ---- synthesis ----
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS         = -noabc
+# The platform reads ABC's target from a literal -period in the SDC, and this SDC names its periods by variable,
+# so ABC would be given 0 ps. It gets div_clk's 6.0 ns instead.
+export ABC_CLOCK_PERIOD_IN_PS = 6000
 
 # ---- corners ----
 # The flow repairs at both Liberty corners; typical is left to the power figure.
