@@ -10,10 +10,10 @@ nermash control logic, routed
 ===========
 
 nermash_logic (doc/control_logic.rst) is taken from RTL to GDS by the stock OpenROAD-flow-scripts flow for
-ihp-sg13g2, with flow/config.mk and flow/constraint.sdc. Yosys reads the SystemVerilog through read_slang and maps it
-without ABC. The block is a square with its core at 40 % utilisation, and the platform's power ring and grid surround
+ihp-sg13g2, with flow/config.mk and flow/constraint.sdc. Yosys reads the SystemVerilog through read_slang, skips
+the generic ABC pass of synth (-noabc), and maps to the cells with ABC against div_clk's 6.0 ns. The block is a square with its core at 40 % utilisation, and the platform's power ring and grid surround
 it. Every figure in this document comes from the routed layout of one run, ``signoff sim signoff/nermash.toml flow
---out /tmp/flow-try`` at commit 83a3e8a (section 8).
+--out /tmp/flow-try2`` at commit feb3125 (section 8).
 
 The floorplan of that run is summarised below.
 
@@ -50,7 +50,7 @@ sg13g2_fill_1 and sg13g2_fill_2 fill the rows, because the decap cells break rul
 .. image:: logic_flow.png
    :width: 60 %
 
-The picture shows the routed block of the same run, drawn by ``make flow-png FLOW_RUN=/tmp/flow-try/spec/flow/tt``.
+The picture shows the routed block of the same run, drawn by ``make flow-png FLOW_RUN=/tmp/flow-try2/spec/flow/tt``.
 
 2 Clocks and trees
 ==================
@@ -349,7 +349,7 @@ flow bench fails at that step until it is, so no power figure of the routed logi
 8 Runs
 ======
 
-The figures come from ``signoff sim signoff/nermash.toml flow --out /tmp/flow-try`` at commit 83a3e8a, which ran
+The figures come from ``signoff sim signoff/nermash.toml flow --out /tmp/flow-try2`` at commit feb3125, which ran
 flow/run in its own folder and timed 6_final.odb with 6_final.spef in one openroad session for each corner. The flow
 held two cores.
 
@@ -363,16 +363,23 @@ The run's times are listed below.
      - Value
      - Unit
    * - Flow, wall clock
-     - 6.9
+     - 7.5
      - min
    * - Flow, processor
-     - 12.1
+     - 13.0
      - min
    * - Detailed route, wall clock
-     - 273
+     - 295
      - s
    * - Global route, wall clock
-     - 53
+     - 59
+     - s
+   * - Whole bench, processor (cpu_s)
+     - 787
      - s
 
-No DRC or LVS deck of the kit was run on the GDS, and the flow's own LVS step was not run.
+The tracks on the cells' grid and the routing adjustment of 0.3 keep the flow at about two thirds of the time of a
+stock run of this RTL on two cores (11.7 min wall clock and 21.6 processor minutes).
+
+No DRC or LVS deck of the kit was run on the GDS, and the flow's own LVS step was not run. The power step of the bench
+failed, as section 7 says, so the run exited with 1 after printing every other figure.
