@@ -378,8 +378,5 @@ The run's times are listed below.
      - 787
      - s
 
-The tracks on the cells' grid and the routing adjustment of 0.3 keep the flow at about two thirds of the time of a
-stock run of this RTL on two cores (11.7 min wall clock and 21.6 processor minutes).
-
 No DRC or LVS deck of the kit was run on the GDS, and the flow's own LVS step was not run. The power step of the bench
 failed, as section 7 says, so the run exited with 1 after printing every other figure.
