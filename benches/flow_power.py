@@ -198,8 +198,10 @@ STA_SCRIPT = """\
 read_liberty {liberty}
 read_verilog {netlist}
 link_design {top}
-read_sdc {sdc}
-set_propagated_clock [all_clocks]
+# The SDC takes div_clk's period and the built tree from these two variables.
+set div_period {div_period}
+set ::clock_tree_built 1
+source {sdc}
 {spef}
 read_vcd -scope {scope} {vcd}
 
@@ -250,7 +252,8 @@ def run_sta(netlist, spef, sdc, vcd, scale, folder):
     script = folder / "power.tcl"
     script.write_text(STA_SCRIPT.format(
         liberty=LIBERTY, netlist=netlist, top=logic_lock.TOP, sdc=sdc, vcd=vcd, scope=logic_lock.TOP,
-        spef=f"read_spef {spef}" if spef else "", div_clock=DIV_CLOCK, scale=repr(scale)))
+        spef=f"read_spef {spef}" if spef else "", div_clock=DIV_CLOCK, scale=repr(scale),
+        div_period=f"{1e9 / DIV_TIMED_HZ:.4f}"))
     sta = shutil.which("sta")
     command = [sta, "-no_init", "-exit", str(script)] if sta else None
     if not command:

@@ -186,7 +186,8 @@ def test_locked_case_without_vcd_raises(tmp_path, monkeypatch):
 def test_script_carries_the_scale():
     text = flow_power.STA_SCRIPT.format(liberty="a.lib", netlist="a.v", top="nermash_logic", sdc="a.sdc",
                                         vcd="a.vcd", scope="nermash_logic", spef="", div_clock="div_clk",
-                                        scale="1.328")
+                                        scale="1.328", div_period="6.2500")
+    assert text.index("set div_period 6.2500") < text.index("source a.sdc") < text.index("read_vcd")
     assert "$density * 1.328 * 1e-9" in text
     assert "read_vcd -scope nermash_logic a.vcd" in text
     assert text.index("==== recorded") < text.index("set_power_activity") < text.index("==== timed")
