@@ -154,7 +154,8 @@ item with its reason. That file also lists every part of the specification not b
 
 ## 5 Tools
 
-ngspice 45 with the XSPICE d_cosim model, Icarus Verilog 13, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
+ngspice 45 with the XSPICE d_cosim model, Icarus Verilog 13, xschem, KLayout, Magic, Netgen, the IHP SG13G2 PDK
+under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, OpenSTA and Yosys with read_slang, Python 3
 with NumPy, pytest, Matplotlib and cocotb, and the `signoff` command. `.ci/run` installs the Python packages and checks
 for the rest.
 
