@@ -13,7 +13,7 @@ nermash_logic (doc/control_logic.rst) is taken from RTL to GDS by the stock Open
 ihp-sg13g2, with flow/config.mk and flow/constraint.sdc. Yosys reads the SystemVerilog through read_slang, skips
 the generic ABC pass of synth (-noabc), and maps to the cells with ABC against div_clk's 6.0 ns. The block is a square with its core at 40 % utilisation, and the platform's power ring and grid surround
 it. Every figure in this document comes from the routed layout of one run, ``signoff sim signoff/nermash.toml flow
---out /tmp/flow-try2`` at commit feb3125 (section 8).
+--out /tmp/flow-main2`` at commit 0c8377c (section 8).
 
 The floorplan of that run is summarised below.
 
@@ -25,19 +25,19 @@ The floorplan of that run is summarised below.
      - Value
      - Unit
    * - Die
-     - 371.0 x 371.0
+     - 375.8 x 375.8
      - um
    * - Core
-     - 335.5 x 332.6
+     - 340.3 x 336.4
      - um
    * - Rows
-     - 88 of 699 sites
+     - 89 of 709 sites
      -
    * - Cells after synthesis
-     - 2854
+     - 2962
      -
    * - Utilisation at floorplan
-     - 40.5
+     - 40.6
      - %
    * - Place density
      - 0.55
@@ -50,7 +50,7 @@ sg13g2_fill_1 and sg13g2_fill_2 fill the rows, because the decap cells break rul
 .. image:: logic_flow.png
    :width: 60 %
 
-The picture shows the routed block of the same run, drawn by ``make flow-png FLOW_RUN=/tmp/flow-try2/spec/flow/tt``.
+The picture shows the routed block of the same run, drawn by ``make flow-png FLOW_RUN=/tmp/flow-main2/spec/flow/tt``.
 
 2 Clocks and trees
 ==================
@@ -76,17 +76,17 @@ same run.
    * - ref_clk
      - 8.0
      - 8.0
-     - 0.449 to 0.636
-     - 0.200 to 0.285
-     - 0.161
-     - 0.072
+     - 0.544 to 0.629
+     - 0.240 to 0.285
+     - 0.085
+     - 0.045
    * - div_clk
      - 6.25
      - 6.0
-     - 0.457 to 0.515
-     - 0.199 to 0.231
-     - 0.034
-     - 0.021
+     - 0.456 to 0.528
+     - 0.199 to 0.246
+     - 0.072
+     - 0.046
 
 3 Constraints
 =============
@@ -218,49 +218,49 @@ parasitics.
      - recovery
      - control.ref_reset.rst_sync_n$_DFF_PN0_
      - control.sequencer.pfd_rst_n$_DFF_NN0_
-     - 3.303
+     - 3.337
    * - slow
      - setup
      - crossing
      - rst_n
      - control.div_reset.stage$_DFF_PN0_
-     - 5.156
+     - 5.152
    * - slow
      - setup
      - div_clk
      - modulator.acc2[0]$_DFF_PN0_
-     - modulator.acc3[23]$_DFF_PN0_
-     - 1.503
+     - modulator.carry2$_DFF_PN0_
+     - 1.882
    * - slow
      - setup
      - ref_clk
      - paddr[7]
-     - prdata[20]
-     - 0.337
+     - prdata[21]
+     - 0.438
    * - slow
      - hold
      - removal
-     - control.ref_reset.rst_sync_n$_DFF_PN0_
-     - control.sequencer.count_start[3]$_DFFE_PN0P_
-     - 0.608
+     - control.div_reset.rst_sync_n$_DFF_PN0_
+     - modulator.lfsr[14]$_DFF_PN1_
+     - 0.553
    * - slow
      - hold
      - div_clk
-     - modulator.lfsr[11]$_DFF_PN1_
-     - modulator.lfsr[12]$_DFF_PN1_
-     - 0.267
+     - modulator.lfsr[15]$_DFF_PN1_
+     - modulator.lfsr[16]$_DFF_PN1_
+     - 0.255
    * - slow
      - hold
      - ref_clk
-     - pwdata[30]
-     - control.registers.icp_table[47]$_DFFE_PN1P_
-     - 0.206
+     - pwdata[29]
+     - control.registers.icp_table[22]$_DFFE_PN1P_
+     - 0.202
    * - fast
      - setup
      - recovery
      - control.ref_reset.rst_sync_n$_DFF_PN0_
      - control.sequencer.pfd_rst_n$_DFF_NN0_
-     - 3.718
+     - 3.724
    * - fast
      - setup
      - crossing
@@ -272,36 +272,36 @@ parasitics.
      - div_clk
      - divider_control.p[3]$_DFF_PN1_
      - p[3]
-     - 3.506
+     - 3.488
    * - fast
      - setup
      - ref_clk
      - paddr[7]
-     - prdata[20]
-     - 2.022
+     - prdata[21]
+     - 2.068
    * - fast
      - hold
      - removal
-     - control.ref_reset.rst_sync_n$_DFF_PN0_
-     - control.sequencer.count_start[3]$_DFFE_PN0P_
-     - 0.246
+     - control.div_reset.rst_sync_n$_DFF_PN0_
+     - modulator.lfsr[14]$_DFF_PN1_
+     - 0.224
    * - fast
      - hold
      - div_clk
-     - modulator.lfsr[11]$_DFF_PN1_
-     - modulator.lfsr[12]$_DFF_PN1_
-     - 0.111
+     - modulator.lfsr[15]$_DFF_PN1_
+     - modulator.lfsr[16]$_DFF_PN1_
+     - 0.097
    * - fast
      - hold
      - ref_clk
-     - pwdata[30]
-     - control.registers.icp_table[47]$_DFFE_PN1P_
+     - pwdata[29]
+     - control.registers.icp_table[22]$_DFFE_PN1P_
      - 0.084
 
-The worst setup slack is 0.337 ns and the worst hold slack 0.084 ns, both met. The setup limit is set by the APB
-read path from paddr through the register multiplexer to prdata at the slow corner. The p outputs have 2.936 ns of
-setup slack at the slow corner and 3.506 ns at the fast one. The flow's own report of the routed layout, with both
-Liberty corners in one session, gives a worst setup slack of 0.34 ns (6_finish.rpt).
+The worst setup slack is 0.438 ns and the worst hold slack 0.084 ns, both met. The setup limit is set by the APB
+read path from paddr through the register multiplexer to prdata at the slow corner. The p outputs have 2.887 ns of
+setup slack at the slow corner and 3.488 ns at the fast one. The flow's own report of the routed layout, with both
+Liberty corners in one session, gives a worst setup slack of 0.44 ns (6_finish.rpt).
 
 5 Violations
 ============
@@ -337,21 +337,57 @@ The routed layout of the same run has the violations below.
 6 Area
 ======
 
-In the same run the routed block holds 2958 cells, fill cells aside, with 49640 um\ :sup:`2` of standard-cell area.
+In the same run the routed block holds 2993 cells, fill cells aside, with 49421 um\ :sup:`2` of standard-cell area.
+Synthesis gave 46457 um\ :sup:`2`, of which 44.9 % are flip-flops.
 
 7 Power
 =======
 
-The power row (flow.power_mw, at the typical Liberty with div_clk at 160 MHz and the activity of a gate-level
-simulation of the logic bench's lock case) comes from benches/flow_power.py, which is not yet part of this branch. The
-flow bench fails at that step until it is, so no power figure of the routed logic is given here.
+The power of the routed logic is taken at the typical Liberty (1.2 V, 25 °C) by benches/flow_power.py. The routed
+netlist 6_final.v runs the logic bench's lock case lock_24p0 in Icarus with the kit's cell models and zero delay,
+from cold start through lock, and its VCD gives every pin's activity to OpenSTA with the flow's SPEF. The case
+reached 10 ppm at 4.41 us and the lock pin at 4.06 us, on band 7 with pump code 5, in 16.07 us of simulated time,
+and the VCD annotated every pin of the netlist.
+
+The SDC's clocks set the clock nets, so div_clk runs at 160 MHz there. The lock case runs div_clk at 120.5 MHz on
+average over its whole length, so the toggle rate of each data pin launched by div_clk alone is scaled by 160 over
+120.5, which keeps its toggles per div_clk cycle. Pins of ref_clk and pins that see both clocks keep their recorded
+rates. Glitches are not counted, because the simulation has no cell delays.
+
+The power of the same run is listed below.
+
+.. list-table:: Power at the typical corner
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Item
+     - Value
+     - Unit
+   * - Total, div_clk at 160 MHz (flow.power_mw)
+     - 6.417
+     - mW
+   * - Internal
+     - 5.365
+     - mW
+   * - Switching
+     - 1.051
+     - mW
+   * - Leakage
+     - 0.0006
+     - mW
+   * - Clock network
+     - 2.558
+     - mW
+   * - Total with data at the simulated 120.5 MHz
+     - 6.316
+     - mW
 
 8 Runs
 ======
 
-The figures come from ``signoff sim signoff/nermash.toml flow --out /tmp/flow-try2`` at commit feb3125, which ran
-flow/run in its own folder and timed 6_final.odb with 6_final.spef in one openroad session for each corner. The flow
-held two cores.
+The figures come from ``signoff sim signoff/nermash.toml flow --out /tmp/flow-main2`` at commit 0c8377c, which ran
+flow/run in its own folder, timed 6_final.odb with 6_final.spef in one openroad session for each corner and took the
+power of section 7. The flow held two cores.
 
 The run's times are listed below.
 
@@ -363,20 +399,19 @@ The run's times are listed below.
      - Value
      - Unit
    * - Flow, wall clock
-     - 7.5
+     - 7.4
      - min
    * - Flow, processor
-     - 13.0
+     - 13.1
      - min
    * - Detailed route, wall clock
-     - 295
+     - 309
      - s
    * - Global route, wall clock
-     - 59
+     - 54
      - s
    * - Whole bench, processor (cpu_s)
-     - 787
+     - 801
      - s
 
-No DRC or LVS deck of the kit was run on the GDS, and the flow's own LVS step was not run. The power step of the bench
-failed, as section 7 says, so the run exited with 1 after printing every other figure.
+No DRC or LVS deck of the kit was run on the GDS, and the flow's own LVS step was not run.
