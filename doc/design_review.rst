@@ -89,7 +89,8 @@ covered until its test runs in CI.
      - div_clk can reach 165 MHz on the first search step.
      - medium
      - The flow also times div_clk at 6.0 ns on the fast Liberty.
-     - Not yet covered. The flow is not built and stands in signoff/pending.
+     - The flow bench times the routed logic with div_clk at 6.25 ns on the slow Liberty and 6.0 ns on the fast one
+       (rows logic_setup and logic_hold in CI, doc/logic_flow.rst).
 
 2 Second review
 ===============
@@ -120,7 +121,9 @@ shows it. The rules for the logic are in doc/control_logic.rst.
      - The routed logic's clock tree and output delay could push p past the read window of the last cell at slow.
      - The read window is a whole divider cycle (section DR-1), so the delay of the routed logic only has to stay
        below about 19 oscillator periods. The flow will constrain div_clk to p[3:0] with the tree included.
-     - Handled in the divider. The flow constraint is not built yet and is listed in signoff/pending.
+     - Handled in the divider. flow/constraint.sdc holds p within the least read window less 0.3 ns of wire, counted
+       from div_clk's port with the tree's latency, and the flow bench times it at both corners (doc/logic_flow.rst
+       section 4).
    * - R2-4
      - With the bleed off, divider edges wander by two oscillator periods around the sampling edge, so exact window
        counts of 64 seldom come four times in a row.
@@ -410,8 +413,8 @@ runs come first, then the faults that the reading found between the parts.
      - medium
      - The mmd bench prints the least window over ratios 20, 23, 24 and 28 as p_to_read_ps, the figure that the
        flow's constraint on p is to take.
-     - Row mmd_p_setup over the four ratios. The flow's constraint is not built yet (signoff/pending, row
-       case_p_constraint).
+     - Row mmd_p_setup over the four ratios. flow/constraint.sdc takes p_to_read_ps of 4238 ps at slow (CI run T of
+       commit 8861017), and the flow bench times p against it (rows logic_setup and logic_hold).
    * - DR-19
      - A redraw that gathers the latches about the clock tracks would move the ck_p jog that the planted layout
        fault patches, and the fault could no longer apply.
