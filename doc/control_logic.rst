@@ -570,8 +570,8 @@ the patch applied).
 11 Results
 ==========
 
-The results below come from signoff sim signoff/nermash.toml logic --corner tt at commit e92c174, on the model plant
-with the design values. Every case passed, and the figures were failures = 0, unknown_outputs = 0,
+The results below come from the logic bench of CI run U (`.ci/run` on a fresh clone of commit 4344d20), on the model
+plant with the design values. All 26 cases passed, and the figures were failures = 0, unknown_outputs = 0,
 modulator_mismatches = 0 and lock_time_max_us = 4.71. The rows logic_bench, logic_reset and modulator_bit_exact were
 met.
 
@@ -621,9 +621,14 @@ chose from the model stage at tt.
    * - lock_bleed_off_near_one
      - 23.999
      - 8
-     - 5
+     - 6
      - 4.02
-     - 3.96
+     - 3.94
+
+In the cases of the sequencer's limits, cal_fail was set 43.2 us after enable in search_between_windows, after
+two searches, against its bound of 64.4 us, 18.2 us after enable in vcomp_stuck_low against 32.2 us, and 2.60 us
+after enable in divider_held against 2.67 us. In manual_mid_search the trial band was 7 and the loop locked on the
+manual band 8.
 
 In lock_sweep the 10 ppm lock times of the 25 ratios lay between 1.73 us (23.75) and 4.71 us (24.05), so every
 ratio locked within 5.0 us. The corner plants of the model bench are the ones that decide the margin to the 10 us

@@ -414,4 +414,8 @@ The run's times are listed below.
      - 801
      - s
 
+The flow bench of CI run U (`.ci/run` on a fresh clone of commit 4344d20, doc/notes/ci_time.md section 13) printed
+the same slack, violations, cells, area and power. Beside the other benches there, the flow took 594 s of wall time
+and 1048 processor seconds, and the whole bench 1068 processor seconds.
+
 No DRC or LVS deck of the kit was run on the GDS, and the flow's own LVS step was not run.
