@@ -21,16 +21,16 @@ ref_clk ---> [APB registers, sequencer, band search, lock detector, icp table]  
 
 ## 2 Results
 
-The table below holds the figures of `.ci/run` in a fresh clone of commit 8861017 with an empty HOME and nothing
-else running on a machine of 8 cores (run T of doc/notes/ci_time.md; the commits after it change notes only). It
-ended SIGNOFF OPEN, with only the rows of the logic's flow and bandwidth_low_cold failing, which are listed in
-`signoff/pending`, the three planted faults of the synthesizer caught, and SIGNOFF PASS for the drawn div23_first
-with its layout fault caught. The run took 5640 s of wall time (94 minutes) and 28 211 processor seconds (470.2
-minutes). Run R, `.ci/run` on a fresh clone of commit 69f7976 (before the wire loads, the window comparator in the
-settling run, the filter's switch and the corrector's amplifier) on the same machine alone, took 3650 s and
-22 733 processor seconds (378.9 minutes) and failed: its power and logic benches waited for cores behind the loop
-benches past their time-outs, so their processor time is missing from that total. That machine is about 1.5 times
-slower than run O's, on which commit 93e4f24 took 39.8 minutes and 243.9 processor minutes. The source column says
+The table below holds the figures of `.ci/run` in a fresh clone of commit 4344d20 with an empty HOME and nothing
+else running on a machine of 8 cores (run U of doc/notes/ci_time.md). It ended SIGNOFF OPEN, with only
+bandwidth_low_cold failing, which is listed in `signoff/pending`, the three planted faults of the synthesizer caught,
+and SIGNOFF PASS for the drawn div23_first with its layout fault caught. The run took 4838 s of wall time (80.6
+minutes) and 24 788 processor seconds (413.1 minutes), of which the flow bench of the control logic took 1068
+processor seconds and 594 s of wall time. Run T, `.ci/run` on a fresh clone of commit 8861017 before the flow, on
+the same machine alone, took 5640 s and 28 211 processor seconds (470.2 minutes) and gave the same figure in every
+row that both runs hold. The benches that did not change took 0.72 to 0.94 of their run T time in run U, so the
+machine's speed moved the totals by more than the flow added (doc/notes/ci_time.md section 13). Run O's faster
+machine took 39.8 minutes and 243.9 processor minutes for commit 93e4f24. The source column says
 where each figure comes from. "layout" is the drawn div23_first alone, extracted. "extracted cell" is a bench whose
 netlist holds the extracted div23_first with every other cell from its schematic with estimated wire loads, and
 the wires from div23_first to its next blocks at the level above (doc/notes/wire_loads.md). "schematic" is a bench
@@ -76,9 +76,14 @@ corner. The extracted div23_first is Magic's capacitance-only netlist with its c
 | loop: start retries of the model stage and the transistor runs            | extracted cell |          | 3       | 1       | 0       |
 | loop: settling time, model against transistors (%)                        | both           | ≤ 20     | 0.9     | 4.4     | 0.9     |
 | loop: overshoot, model against transistors (%)                            | both           | ≤ 20     | 4.4     | 1.4     | 4.1     |
-| logic: failed cases of 22, unknown outputs, modulator mismatches          | model          | 0        | 0, 0, 0 |         |         |
+| logic: failed cases of 26, unknown outputs, modulator mismatches          | model          | 0        | 0, 0, 0 |         |         |
+| flow: worst setup slack of the routed logic, slow and fast Liberty (ns)    | routed layout  | ≥ 0      |         | 0.438   | 2.068   |
+| flow: worst hold slack of the routed logic, slow and fast Liberty (ns)     | routed layout  | ≥ 0      |         | 0.202   | 0.084   |
+| flow: routing DRC, antenna, unrouted, slew, capacitance, fanout violations | routed layout  | 0        | 0       |         |         |
+| flow: power of the routed logic, typical Liberty, div_clk 160 MHz (mW)     | routed layout  |          | 6.42    |         |         |
+| power and routed logic together, the specification's power (mW)            | both           | ≤ 90     | 43.5    |         |         |
 
-Two rows of the project hold the loop at the crossings of the ranges, each at one point of run T. At ss, wcs, 1.14 V
+Two rows of the project hold the loop at the crossings of the ranges, each at one point of run U. At ss, wcs, 1.14 V
 and -40 °C the model bench gives a least crossover of 0.536 MHz against at least 0.7 (bandwidth_low_cold, listed in
 `signoff/pending`), a greatest of 1.006 MHz and a least phase margin of 62.0°. At ff, bcs, 1.14 V and 125 °C the loop
 bench's settling and overshoot agree with the model within 2.8 and 3.0 % (model_settling_hot, model_overshoot_hot,
@@ -89,7 +94,7 @@ processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_ti
 minutes for the settling run. The settling run keeps the bias, pump reference, detector, pump, filter and window
 comparator on transistors, and replaces the oscillator and divider with a model fitted to open-loop transistor runs
 at the same corner. Its length is 1.5 times the model's settling time at that corner (2.38 µs at tt, 2.73 µs at slow, 2.14 µs at
-fast in run T). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
+fast in run U). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
 and the sign, with the modulator running in d_cosim in both runs. Its presets (band, vtune, pump code, the varactors'
 share) come from the block measurements of the same run. A transistor run that fails at its start is run again on
 the next rung of its kind's ladder (`nermash/bench.py`: the next solver of a fixed list for the whole loop, gmin
@@ -99,14 +104,19 @@ oscillator starts the operating point with the HBTs' thermal nodes at no tempera
 at a time, the tuning run and the pulsed pump each split in two decks), the two starts with the fit run, and then
 the settling run beside the ten cycles each run as separate ngspice processes, one thread each and at most three at
 a time, each in its own folder and with its own processor time (doc/notes/ci_time_loop.md,
-doc/notes/ci_time_model.md). The processor time of each bench run is printed at the end of `make test`. In run T
-the loop bench took 2963, 2735 and 3411 processor seconds at tt, slow and fast, of which its settling runs took
-1453, 1417 and 1347, and the model bench took 643, 680 and 664. The settling run takes the first fit run's
+doc/notes/ci_time_model.md). The processor time of each bench run is printed at the end of `make test`. In run U
+the loop bench took 2671, 2415 and 3008 processor seconds at tt, slow and fast, of which its settling runs took
+1246, 1225 and 1181, and the model bench took 458, 494 and 531. The settling run takes the first fit run's
 oscillator, and a second fit run, where the first lies more than 2 MHz off (at fast), serves the ten cycles alone.
+
+The control logic (doc/control_logic.rst) is taken through the stock OpenROAD-flow-scripts flow by `flow/run` and
+timed at the kit's slow Liberty (1.08 V, 125 °C, div_clk at 6.25 ns) and fast Liberty (6.0 ns) with a 5 % derate. In
+run U it held 2993 cells in 49 421 µm² and drew 6.42 mW at the typical Liberty with the activity of the logic bench's
+lock case on the routed netlist. Its floorplan, constraints, worst paths and power are in doc/logic_flow.rst.
 
 Figure 1 shows the settling run at tt with the model's response to the same step, figure 2 the tuning curves at tt,
 and figure 3 the phase noise at tt by source, an estimate from the oscillator's impulse sensitivity and the devices'
-noise by .noise, shaped by the model's loop. All three are drawn from the run folders of CI run T
+noise by .noise, shaped by the model's loop. All three are drawn from the run folders of CI run T, whose figures run U repeated
 (`benches/plot_lock.py`, `benches/plot_tuning.py`, `benches/plot_noise.py`). `make run` and `make plots` draw them
 again from fresh runs.
 
@@ -182,7 +192,7 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| CI took 94 minutes of wall time and 470.2 processor minutes on 8 cores of a machine about 1.5 times slower than run O's (run T of commit 8861017), against the 45 minutes and 150 processor minutes aimed at; run O of commit 93e4f24 took 39.8 and 243.9 on its machine. The window comparator in the settling run made the loop bench 1.3 to 1.4 times longer, and no shortening of its own was found that keeps its rows' accuracy (doc/notes/ci_time_loop.md section 6). The synthesizer's sign-off runs half as many bench runs as there are cores, so that no bench waits past its time-out for another's simulators, and the machine is half idle while the benches of one simulator each run and while the hot loop run ends alone. A machine of 2 cores would pass the 120 minutes. | CI runs O, R and T; doc/notes/ci_time.md sections 10 to 12, signoff/pending (ci_time) |
+| CI took 80.6 minutes of wall time and 413.1 processor minutes on 8 cores (run U of commit 4344d20, with the logic's flow bench at 1068 processor seconds), against the 45 minutes and 150 processor minutes aimed at; run T of commit 8861017, before the flow, took 94 and 470.2 on the same machine, whose speed differed between the two runs by more than the flow adds, and run O of commit 93e4f24 took 39.8 and 243.9 on a faster machine. The window comparator in the settling run made the loop bench 1.3 to 1.4 times longer, and no shortening of its own was found that keeps its rows' accuracy (doc/notes/ci_time_loop.md section 6). The synthesizer's sign-off runs half as many bench runs as there are cores, so that no bench waits past its time-out for another's simulators, and the machine is half idle while the benches of one simulator each run and while the hot loop run ends alone. A machine of 2 cores would pass the 120 minutes. | CI runs O, R, T and U; doc/notes/ci_time.md sections 10 to 13, signoff/pending (ci_time) |
 | The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. Three attempts on the tail are recorded, the best an amplitude loop at -29 to +28 %, which was not kept. | doc/notes/vco_amplitude.md, signoff/pending (tank_swing_aim) |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V, so the least crossover there is 0.536 MHz against at least 0.7. The inversion NMOS varactor's C-V step lies 124 mV lower in vtune than at tt, and a swing as large as tt's lifts the crossover to 0.552 MHz only. | doc/notes/vco_amplitude.md section 4, signoff/pending (bandwidth_low_cold) |
 | The crossover spans 0.742 to 1.247 MHz over every band at tt, slow and fast, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, because Kvco and the pump current times R1 move together over the corners and the table follows the output frequency only. | doc/notes/model.md sections 3 and 9, signoff/pending (bandwidth_aim) |
@@ -191,4 +201,3 @@ is not met or not built is in `signoff/pending`.
 | The divider chain with the extracted div23_first is counted in CI at slow and fast, at 3.075 GHz and at the oscillator's top. At the crossings of transistors against passives it counts at every point but ss_bcs, 1.14 V, 125 °C, where the oscillator's top is 3.417 GHz. | doc/notes/mmd.md section 7, doc/notes/crossings_passives.md |
 | At the crossings (`make crossings`) the least crossover falls to 0.536 MHz at ss, 1.14 V, -40 °C and to 0.605 MHz at ss transistors with bcs passives at the same point. The crossings of transistors against passives also miss the greatest crossover (1.313 MHz at ff_wcs, 1.26 V, -40 °C), the band overlap inside vcomp's window (0.27 to 1.01 % at ff_wcs, 1.14 V), the divider's count at the oscillator's top of 3.417 GHz (ss_bcs, 1.14 V, 125 °C) and outbuf's clock at the design minimum drive (ss_bcs, 1.14 V, -40 °C). None is mended yet. | doc/notes/crossings.md section 4, doc/notes/crossings_passives.md, signoff/pending |
 | With its wires to the next blocks, div23_first counts at slow up to 3.3 GHz, under the stretch row's 3.4 GHz. | doc/notes/wire_loads.md section 7, signoff/pending (div_fmax_wires) |
-| The flow of the logic is not built. | signoff/pending |

@@ -507,3 +507,39 @@ benches of one simulator each ran (the dcc and pump samples), and the hot loop r
 19 minutes alone, with a load average near 1. Running more bench runs at once would use those cores, at the price
 of the extra simulators that the loop benches need beside their own; that was not tried.
 
+
+## 13 Run U, the logic's flow in CI
+
+Run U is `.ci/run` on a fresh clone of commit 4344d20 with an empty HOME, alone on the machine of runs R to T (one
+boot, 8 cores). It adds the flow bench, which takes the control logic through the ORFS flow on two of the machine's
+cores and times and measures it (doc/logic_flow.rst), and the logic bench's four cases of the sequencer's limits. It
+was green: SIGNOFF OPEN for the synthesizer with bandwidth_low_cold its only open row, every figure of run T's rows
+the same, the three planted faults caught, and SIGNOFF PASS for div23_first. It took 4838 s of wall time (80.6
+minutes) and 24 788 processor seconds (413.1 minutes), against run T's 5640 s and 28 211 s.
+
+The processor seconds of each bench in both runs, from build/bench_seconds.txt, are listed below.
+
+| Bench | T, 8861017 | U, 4344d20 | U / T |
+|-------|------------|------------|-------|
+| loop | 11300 | 10072 | 0.89 |
+| vco | 3332 | 2518 | 0.76 |
+| model | 2735 | 2137 | 0.78 |
+| mmd | 1825 | 1636 | 0.90 |
+| pump | 2192 | 1583 | 0.72 |
+| fault lf_r1_short (model) | 1547 | 1453 | 0.94 |
+| dcc | 1789 | 1373 | 0.77 |
+| flow | not built | 1068 | |
+| div23_first | 1218 | 913 | 0.75 |
+| power | 900 | 828 | 0.92 |
+| logic | 322 | 294 | 0.92 |
+| fault logic_search_direction (logic) | 292 | 283 | 0.97 |
+| bleed | 257 | 217 | 0.84 |
+| fault bleed_into_dummy (bleed) | 232 | 215 | 0.93 |
+| all bench runs | 27940 | 24589 | 0.88 |
+
+The flow bench took 1068 processor seconds, of which the flow itself 1048, and 594 s of wall time (594 s and 1048 s
+are flow_wall_s and flow_cpu_s of its log). Alone on the machine at commit 0c8377c it took 442 s and 784 processor
+seconds, with detailed routing 309 s and global routing 54 s of its wall time. The benches whose decks did not
+change took 0.72 to 0.94 of their run T time, so the machine ran faster or less loaded during run U, and that moved
+the totals by more than the flow added. The two runs therefore show that the flow costs about 18 processor minutes
+and 10 minutes of wall time beside the other benches, not that CI became shorter.
