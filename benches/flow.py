@@ -38,16 +38,23 @@ class FigureError(RuntimeError):
 # Parsers
 # ============================================================================
 
+def numbers(pattern, text, what):
+    """{name: number} of the (name, value) pairs that pattern finds; a name found twice or a value that is no
+    number raises."""
+    found = {}
+    for name, value in re.findall(pattern, text):
+        if name in found:
+            raise FigureError(f"{what} {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise FigureError(f"{what} {name} reads {value!r}") from None
+    return found
+
+
 def worst_slacks(text):
     """(setup, hold) in ns from the two lines of report_worst_slack -max and -min."""
-    found = {}
-    for side, value in re.findall(r"(?m)^worst slack (max|min) (\S+)\s*$", text):
-        if side in found:
-            raise FigureError(f"report_worst_slack -{side} printed twice")
-        try:
-            found[side] = float(value)
-        except ValueError:
-            raise FigureError(f"worst slack {side} reads {value!r}") from None
+    found = numbers(r"(?m)^worst slack (max|min) (\S+)\s*$", text, "worst slack")
     for side in ("max", "min"):
         if side not in found:
             raise FigureError(f"no worst slack {side} in the timing session's output")
@@ -56,15 +63,7 @@ def worst_slacks(text):
 
 def tagged(text):
     """{name: number} of the session's own 'nermash NAME VALUE' lines."""
-    figures = {}
-    for name, value in re.findall(r"(?m)^nermash (\w+) (\S+)\s*$", text):
-        if name in figures:
-            raise FigureError(f"{name} printed twice")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise FigureError(f"{name} reads {value!r}") from None
-    return figures
+    return numbers(r"(?m)^nermash (\w+) (\S+)\s*$", text, "figure")
 
 
 def need(figures, name):

@@ -10,14 +10,13 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from nermash.bench import core  # noqa: E402
+from nermash.bench import core, processor_seconds  # noqa: E402
 import logic_lock  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -70,8 +69,9 @@ def parse_power(text):
         if not match:
             raise PowerError(f"unreadable row in the power report: {line.strip()!r}")
         rows[match.group(1)] = tuple(float(match.group(index)) * scale for index in range(2, 6))
-    if "Total" not in rows:
-        raise PowerError("the power report has no Total row")
+    for group in ("Sequential", "Combinational", "Clock", "Total"):
+        if group not in rows:
+            raise PowerError(f"the power report has no {group} row")
     internal, switching, leakage, total = rows["Total"]
     if abs(internal + switching + leakage - total) > 1e-3 * abs(total) + 1e-12:
         raise PowerError(f"the Total row does not add up ({internal} + {switching} + {leakage} != {total})")
@@ -255,22 +255,17 @@ def run_sta(netlist, spef, sdc, vcd, scale, folder):
         spef=f"read_spef {spef}" if spef else "", div_clock=DIV_CLOCK, scale=repr(scale),
         div_period=f"{1e9 / DIV_TIMED_HZ:.4f}"))
     sta = shutil.which("sta")
-    command = [sta, "-no_init", "-exit", str(script)] if sta else None
-    if not command:
-        openroad = shutil.which("openroad")
-        if not openroad:
-            raise PowerError("neither sta nor openroad is installed")
-        command = [openroad, "-no_init", "-threads", "1", "-exit", str(script)]
+    if not sta:
+        raise PowerError("OpenSTA (sta) is not installed")
     with core():
-        before = os.times()
-        result = subprocess.run(command, capture_output=True, text=True)
-        after = os.times()
+        before = processor_seconds()
+        result = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True)
+        seconds = processor_seconds() - before
     (folder / "sta.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise PowerError(f"OpenSTA failed (exit {result.returncode}), see {folder / 'sta.log'}")
     if re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
         raise PowerError(f"OpenSTA reported an error, see {folder / 'sta.log'}")
-    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     return result.stdout, seconds
 
 
@@ -290,11 +285,9 @@ def measure(netlist, spef, sdc, folder):
             raise PowerError(f"{path} is missing")
     folder.mkdir(parents=True, exist_ok=True)
 
-    started = time.process_time()
-    before = os.times()
+    started = processor_seconds()
     vcd, outcome = simulate(netlist, folder)
-    after = os.times()
-    simulation_s = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    simulation_s = processor_seconds() - started
 
     edges, seconds = vcd_clock(vcd, DIV_CLOCK)
     if edges == 0:
@@ -330,9 +323,9 @@ def measure(netlist, spef, sdc, folder):
         "internal_mw": internal,
         "switching_mw": switching,
         "leakage_mw": leakage,
-        "clock_network_mw": timed.get("Clock", (0.0,) * 4)[3],
-        "sequential_mw": timed.get("Sequential", (0.0,) * 4)[3],
-        "combinational_mw": timed.get("Combinational", (0.0,) * 4)[3],
+        "clock_network_mw": timed["Clock"][3],
+        "sequential_mw": timed["Sequential"][3],
+        "combinational_mw": timed["Combinational"][3],
         "unscaled_power_mw": recorded["Total"][3],
         "div_clk_recorded_mhz": recorded_hz / 1e6,
         "div_clk_scaled_pins": int(scaled.group(1)),
@@ -341,7 +334,7 @@ def measure(netlist, spef, sdc, folder):
         "simulated_us": seconds * 1e6,
         "simulation_cpu_s": simulation_s,
         "sta_cpu_s": sta_s,
-        "cpu_s": time.process_time() - started + simulation_s + sta_s,
+        "cpu_s": processor_seconds() - started,
     }
     (folder / "power.json").write_text(json.dumps(figures, indent=1))
     print(f"logic power {total:.3f} mW with div_clk at 160 MHz ({recorded['Total'][3]:.3f} mW with its data "

@@ -96,6 +96,7 @@ def test_milliwatt_heading_is_not_scaled_again():
     REPORT.replace("Total                3.504000e-03", "Total                3.5O4000e-03"),
     REPORT.replace("3.780500e-03 100.0%", "3.780500e-02 100.0%"),
     "\n".join(line for line in REPORT.splitlines() if not line.startswith("Total")),
+    "\n".join(line for line in REPORT.splitlines() if not line.startswith("Clock")),
     REPORT.replace("7.503000e-04  19.9%", "7.503000e-04"),
 ])
 def test_missing_or_garbled_report_raises(text):
