@@ -109,6 +109,16 @@ def bandwidth_figures(points, curves):
         figures[f"{name}_vtune_v"] = point["vtune"]
         figures[f"{name}_ratio"] = point["ratio"]
         figures[f"{name}_icp_code"] = point["icp_code"]
+
+    # per band
+    for band in range(len(curves)):
+        held = [point for point in points if point["band"] == band]
+        if not held:
+            raise StageError(f"no lock point on band {band}")
+        figures[f"bw_band{band}_min_mhz"] = min(point["bw_hz"] for point in held) * 1e-6
+        figures[f"bw_band{band}_max_mhz"] = max(point["bw_hz"] for point in held) * 1e-6
+        figures[f"pm_band{band}_min_deg"] = min(point["pm_deg"] for point in held)
+
     gains = [point["kvco"] for point in points]
     figures["curve_residual_max_mhz"] = max(curve.residual() for curve in curves) / 1e6
     figures["kvco_min_mhz_per_v"] = min(gains) / 1e6

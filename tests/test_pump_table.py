@@ -172,3 +172,32 @@ def test_numeric_width_must_match_the_package(tmp_path):
     copy.write_text(text.replace("[ICP_ENTRIES * ICP_CODE_BITS - 1:0]", "[47:0]"))
     with pytest.raises(model.ModelError):
         model.read_table(copy)
+
+
+# ---- figures by band ----
+class Curve:
+    def residual(self):
+        return 0.0
+
+
+def point(band, bw, pm):
+    return {"band": band, "bw_hz": bw, "pm_deg": pm, "bw3db_hz": 1.4 * bw, "kvco": 70e6, "vtune": 0.6,
+            "ratio": 24.0, "icp_code": 3}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_figures_take_each_band_alone(order):
+    points = [point(0, 0.9e6, 61.0), point(0, 1.1e6, 58.0), point(1, 0.75e6, 63.0), point(1, 1.25e6, 57.0)][::order]
+    figures = model_stage.bandwidth_figures(points, [Curve(), Curve()])
+    assert figures["bw_band0_min_mhz"] == pytest.approx(0.9)
+    assert figures["bw_band0_max_mhz"] == pytest.approx(1.1)
+    assert figures["pm_band0_min_deg"] == pytest.approx(58.0)
+    assert figures["bw_band1_min_mhz"] == pytest.approx(0.75)
+    assert figures["bw_band1_max_mhz"] == pytest.approx(1.25)
+    assert figures["pm_band1_min_deg"] == pytest.approx(57.0)
+    assert figures["bw_min_mhz"] == pytest.approx(0.75) and figures["bw_max_mhz"] == pytest.approx(1.25)
+
+
+def test_band_figures_fail_on_a_band_with_no_point():
+    with pytest.raises(model_stage.StageError, match="band 1"):
+        model_stage.bandwidth_figures([point(0, 0.9e6, 61.0)], [Curve(), Curve()])
