@@ -364,6 +364,23 @@ PUMP_STATES = {          # up, dn
     "reset": (1, 1),
 }
 
+# ---- pump devices by the branches their noise reaches, instance below xcp or xref ----
+# The mirror chain to pg and pc sets UP, DN and the bleed. The stack from pg to ng and nc sets DN and
+# the bleed alone, so its noise does not cancel at lock.
+PUMP_RULES = (
+    ("shared",   "xref", r".+"),
+    ("shared",   "xcp",  r"xmr0|xmpa0|xmpb0|xrp|xmb\d|xmk\d|x[2-8]|xmf[0-2]"),
+    ("dn_bleed", "xcp",  r"xmpa1|xmpb1|xrn|xmnb0|xmna0|xmf[34]"),
+    ("up",       "xcp",  r"xmpa2|xmpb2|xmsu\d"),
+    ("dn",       "xcp",  r"xmna2|xmnb2|xmsd\d"),
+    ("bleed",    "xcp",  r"xmna3|xmnb3|xmsb0"),
+    ("buffer",   "xcp",  r"x?(mbf|rbf|cbf)\w*|xrd[01]|xcd"),
+    ("hold",     "xcp",  r"xmh[01]|xrh[01]|x1"),
+)
+PUMP_CLASSES = ("shared", "dn_bleed", "up", "dn", "bleed", "buffer", "hold")
+DECK_OWN = ("onoise_rinput",)
+TOTAL_TOLERANCE = 0.01
+
 
 def pump_deck(env, code, vtune):
     vdd = env["vdd"]
@@ -397,7 +414,7 @@ def pump_deck(env, code, vtune):
             f"alter vdnb dc = {(1 - dn) * vdd}",
             "op",
             f"print i(vhold) > pump_{state}.op",
-            f"noise v(sense) vinput {PUMP_SWEEP}",
+            f"noise v(sense) vinput {PUMP_SWEEP} 1",
             f"setplot noise{2 * index + 1}",
             f"write pump_{state}.raw",
         ]
@@ -405,39 +422,126 @@ def pump_deck(env, code, vtune):
     return "\n".join(lines) + "\n"
 
 
-def pump_noise(folder, env, code, vtune, params):
-    """Pump current density over the reference cycle (A^2/Hz) on OFFSETS, and the measured Icp.
+def pump_class_of(device):
+    """Class of a pump device path, None for the deck's own input, or a NoiseFailure naming it."""
+    if device in DECK_OWN:
+        return None
+    cell, _, rest = device.partition(".")
+    instance = rest.split(".", 1)[0]
+    for name, owner, pattern in PUMP_RULES:
+        if cell == owner and re.fullmatch(pattern, instance):
+            return name
+    raise NoiseFailure(f"pump device {device} has no branch class")
 
-    The bleed runs all the time. The UP source reaches cp_out for the bleed's
-    share of the cycle plus the reset delay, and the DN source for the reset
-    delay, so each source's own noise (its state less the state before it) is
-    seen through that window.
+
+def pump_windows(params):
+    """UP and DN windows as (start, share) of the reference cycle; both end at the reset."""
+    f_ref = 1 / params["t_ref"]
+    share_dn = params["reset_delay_s"] * f_ref
+    share_up = params["bleed_fraction"] + share_dn
+    if not 0 < share_dn < share_up < 1:
+        raise NoiseFailure(f"pump windows of {share_up:.3f} and {share_dn:.3f} of a cycle are out of range")
+    return (0.0, share_up), (share_up - share_dn, share_dn)
+
+
+def pump_branches(states, currents, params, offsets=OFFSETS):
+    """Pump current density by branch class over the lock cycle (A^2/Hz) on offsets.
+
+    states holds each state's noise plot with its device totals, currents the
+    current into cp_out printed in each state (A).
     """
+    for state in PUMP_STATES:
+        if state not in states or state not in currents:
+            raise NoiseFailure(f"pump state {state} has no noise plot or no current")
+        if "frequency" not in states[state] or "onoise_spectrum" not in states[state]:
+            raise NoiseFailure(f"pump state {state} has no frequency or no total density")
+    grid = states["idle"]["frequency"]
+    totals = {}
+    for state in PUMP_STATES:
+        data = states[state]
+        if len(data["frequency"]) != len(grid) or not np.allclose(data["frequency"], grid, rtol=1e-9):
+            raise NoiseFailure(f"pump state {state} has its own frequency grid")
+        totals[state] = device_totals(data)
+        if not totals[state]:
+            raise NoiseFailure(f"pump state {state} lists no device totals")
+        whole = data["onoise_spectrum"]
+        listed = sum(totals[state].values())
+        if not np.all(np.abs(listed - whole) <= TOTAL_TOLERANCE * whole):
+            raise NoiseFailure(f"the device totals of pump state {state} do not add up to its density")
+    devices = set(totals["idle"])
+    for state in PUMP_STATES:
+        if set(totals[state]) != devices:
+            missing = sorted(devices ^ set(totals[state]))
+            raise NoiseFailure(f"pump state {state} differs in its devices: {', '.join(missing)}")
+
+    bleed = -currents["idle"]
+    up = currents["up"] - currents["idle"]
+    dn = currents["up"] - currents["reset"]
+    if not (bleed > 0 and up > 0 and dn > 0):
+        raise NoiseFailure(f"pump currents UP {up:.4g}, DN {dn:.4g} and bleed {bleed:.4g} A are not all positive")
+    (up_start, up_share), (dn_start, dn_share) = pump_windows(params)
+    f_ref = 1 / params["t_ref"]
+
+    # Per-ampere densities of the shared devices. UP and DN make every band of the net window but its
+    # mean, so a shared device is read in the UP state, where it reaches cp_out through UP less the
+    # bleed. The stack to ng and nc is read in the reset state, through DN and the bleed together.
+    per_ampere = {
+        "shared":   ("up", up - bleed),
+        "dn_bleed": ("reset", dn + bleed),
+    }
+    pulses = {
+        "shared":   [(up, up_start, up_share), (-dn, dn_start, dn_share), (-bleed, 0.0, 1.0)],
+        "dn_bleed": [(-dn, dn_start, dn_share), (-bleed, 0.0, 1.0)],
+    }
+    sums = {name: np.zeros_like(grid) for name in PUMP_CLASSES}
+    whole_cycle = {name: np.zeros_like(grid) for name in ("buffer", "hold")}
+    for device in sorted(devices):
+        name = pump_class_of(device)
+        if name is None:
+            if any(np.any(totals[state][device] > 1e-6 * states[state]["onoise_spectrum"]) for state in PUMP_STATES):
+                raise NoiseFailure(f"the deck's own {device} reaches cp_out")
+            continue
+        if name in per_ampere:
+            state, current = per_ampere[name]
+            sums[name] += totals[state][device] / current**2
+        elif name == "up":
+            sums[name] += totals["up"][device]
+        elif name in ("dn", "bleed"):
+            sums[name] += totals["reset" if name == "dn" else "idle"][device]
+        else:
+            # These sit on cp_out or the dummy node in every state; the largest state is taken.
+            whole_cycle[name] += np.max([totals[state][device] for state in PUMP_STATES], axis=0)
+    for name in ("buffer", "hold"):
+        sums[name] = whole_cycle[name]
+    for name, value in sums.items():
+        if not np.any(value > 0):
+            raise NoiseFailure(f"no pump device of the class {name!r} in the noise listing")
+
+    return {
+        "shared":   noise.pulse_density(offsets, grid, sums["shared"], pulses["shared"], f_ref, skip_mean=True),
+        "dn_bleed": noise.pulse_density(offsets, grid, sums["dn_bleed"], pulses["dn_bleed"], f_ref),
+        "up":       noise.windowed_density(offsets, grid, sums["up"], up_share, f_ref),
+        "dn":       noise.windowed_density(offsets, grid, sums["dn"], dn_share, f_ref),
+        "bleed":    loglog(offsets, grid, sums["bleed"]),
+        "buffer":   loglog(offsets, grid, sums["buffer"]),
+        "hold":     loglog(offsets, grid, sums["hold"]),
+    }
+
+
+def pump_noise(folder, env, code, vtune, params):
+    """Pump current density by branch class over the reference cycle (A^2/Hz) on OFFSETS, and the measured Icp."""
     seconds = simulate(folder, "pump_noise", pump_deck(env, code, vtune))
-    density, current = {}, {}
+    states, currents = {}, {}
     for state in PUMP_STATES:
         path = folder / f"pump_{state}.raw"
         if not path.exists():
             raise NoiseFailure(f"no pump noise written in state {state}")
-        data = raw.read(path)
-        if np.any(data["onoise_spectrum"] <= 0):
+        states[state] = raw.read(path)
+        if np.any(states[state]["onoise_spectrum"] <= 0):
             raise NoiseFailure(f"pump noise in state {state} is not positive")
-        grid = data["frequency"]
-        density[state] = data["onoise_spectrum"]
-        current[state] = read_print(folder / f"pump_{state}.op", "i(vhold)")
-
-    f_ref = 1 / params["t_ref"]
-    share_reset = params["reset_delay_s"] * f_ref
-    share_up = params["bleed_fraction"] + share_reset
-    if not 0 < share_reset < share_up < 1:
-        raise NoiseFailure(f"pump windows of {share_up:.3f} and {share_reset:.3f} of a cycle are out of range")
-    up_source = np.clip(density["up"] - density["idle"], 0, None)
-    dn_source = np.clip(density["reset"] - density["up"], 0, None)
-    average = (loglog(OFFSETS, grid, density["idle"])
-               + noise.windowed_density(OFFSETS, grid, up_source, share_up, f_ref)
-               + noise.windowed_density(OFFSETS, grid, dn_source, share_reset, f_ref))
-    icp = abs(current["up"] - current["idle"])
-    return average, icp, seconds
+        currents[state] = read_print(folder / f"pump_{state}.op", "i(vhold)")
+    branches = pump_branches(states, currents, params)
+    return branches, currents["up"] - currents["idle"], seconds
 
 
 def read_print(path, name):
@@ -532,14 +636,19 @@ def temperature(env):
 # Jitter by source
 # ============================================================================
 
-def budget_spectra(params, gain, osc, pump_density, icp, sigma_edge, kvco, celsius, ratio):
+def pump_spectra(pump, icp, ratio, gain):
+    """Output L(f) of each pump class (ratio), on OFFSETS."""
+    return {name: noise.pump_phase_noise(OFFSETS, density, icp, ratio, gain) for name, density in pump.items()}
+
+
+def budget_spectra(params, gain, osc, pump, icp, sigma_edge, kvco, celsius, ratio):
     """Output L(f) of every source (ratio), on OFFSETS."""
     f_ref = 1 / params["t_ref"]
     carrier = ratio * f_ref
     filter_values = [params[name] for name in ("r1", "c1", "c2", "r3", "c3")]
     return {
         "oscillator": sum(osc.values()) * noise.high_pass(gain),
-        "pump": noise.pump_phase_noise(OFFSETS, pump_density, icp, ratio, gain),
+        "pump": sum(pump_spectra(pump, icp, ratio, gain).values()),
         "filter": sum(noise.resistor_phase_noise(OFFSETS, which, *filter_values, kvco, gain, celsius)
                       for which in ("r1", "r3")),
         "reference": noise.reference_phase_noise(OFFSETS, REF_FLOOR, ratio, gain),
@@ -569,15 +678,18 @@ def jitter(env, folder, params):
 
     found = isf_measure(decks, env, band, vtune, params["t_ref"] / ratio)
     osc, seconds_osc = oscillator_noise(decks, env, band, vtune, found)
-    pump_density, icp_found, seconds_pump = pump_noise(decks, env, code, vtune, params)
+    pump, icp_found, seconds_pump = pump_noise(decks, env, code, vtune, params)
     sigma_edge, seconds_edge = edge_jitter(decks, env, found)
 
-    spectra = budget_spectra(params, gain, osc, pump_density, icp, sigma_edge, kvco, celsius, ratio)
+    spectra = budget_spectra(params, gain, osc, pump, icp, sigma_edge, kvco, celsius, ratio)
+    branches = pump_spectra(pump, icp, ratio, gain)
     total = sum(spectra.values())
     carrier = ratio / params["t_ref"]
     figures = {"jitter_ps": noise.jitter(OFFSETS, noise.to_dbc(total), carrier) * 1e12}
     for source in SOURCES:
         figures[f"jitter_{source}_ps"] = noise.jitter(OFFSETS, noise.to_dbc(spectra[source]), carrier) * 1e12
+    for name in PUMP_CLASSES:
+        figures[f"jitter_pump_{name}_ps"] = noise.jitter(OFFSETS, noise.to_dbc(branches[name]), carrier) * 1e12
     free_running = sum(osc.values())
     figures |= {
         "vco_l1mhz_dbc": float(noise.to_dbc(loglog(1e6, OFFSETS, free_running))),
@@ -593,6 +705,7 @@ def jitter(env, folder, params):
     np.savez(folder / "phase_noise.npz", offset=OFFSETS, total=noise.to_dbc(total),
              **{source: noise.to_dbc(spectra[source]) for source in SOURCES},
              **{f"vco_{group.replace(' ', '_').replace(',', '')}": noise.to_dbc(value) for group, value in osc.items()},
+             **{f"pump_{name}": noise.to_dbc(value) for name, value in branches.items()},
              run=np.array(f"{env['corner']} corner, band {band}, code {code}, ratio {ratio:g}"),
              jitter_ps=figures["jitter_ps"])
     print(f"noise: jitter figures at {env['corner']} are estimates from .noise densities and the kicked "

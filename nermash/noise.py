@@ -224,6 +224,45 @@ def windowed_density(freq, grid, density, share, f_ref, harmonics=64):
     return share**2 * total
 
 
+def pulse_density(freq, grid, density, pulses, f_ref, skip_mean=False, harmonics=64):
+    """Density at freq of a noise that scales a current made of pulses in every reference cycle.
+
+    density is the source's density per ampere of the current it scales
+    (1/Hz), and pulses hold (amplitude in A, start, share) with start and
+    share as parts of the cycle. The charge of each cycle is the noise seen
+    through the cycle's current w(t), so the band about every multiple of
+    f_ref aliases down with the window's transform W. skip_mean drops the
+    band about zero offset, which the loop nulls when the pulses carry no net
+    charge at lock. One pulse of 1 A reproduces windowed_density.
+    """
+    freq = _offsets(freq)
+    grid = _offsets(grid)
+    density = _finite("density", density)
+    if density.shape != grid.shape or np.any(density < 0):
+        raise ValueError("density must be one value, not negative, at each grid frequency")
+    if len(pulses) == 0:
+        raise ValueError("a pulse train needs at least one pulse")
+    for amplitude, start, share in pulses:
+        _finite("pulse amplitude", amplitude)
+        if not (0 < share <= 1 and 0 <= start and start + share <= 1 + 1e-12):
+            raise ValueError(f"pulse from {start!r} for {share!r} of the cycle does not fit in one cycle")
+    total = np.zeros_like(freq)
+    for m in range(-harmonics, harmonics + 1):
+        if skip_mean and m == 0:
+            continue
+        shifted = freq + m * f_ref
+        away = np.abs(shifted)
+        if np.any((away < grid[0]) | (away > grid[-1])):
+            raise ValueError(f"the density grid {grid[0]:g} to {grid[-1]:g} Hz does not reach harmonic {m}")
+        # transform of each pulse over f_ref, centred on its own middle
+        window = np.zeros_like(freq, dtype=complex)
+        for amplitude, start, share in pulses:
+            middle = (start + share / 2) / f_ref
+            window += amplitude * share * np.sinc(shifted * share / f_ref) * np.exp(-2j * np.pi * shifted * middle)
+        total += np.abs(window) ** 2 * np.interp(np.log10(away), np.log10(grid), density)
+    return total
+
+
 def pump_phase_noise(freq, current_density, icp, ratio, gain):
     """L(f) of the pump's current noise (A^2/Hz, averaged over the reference cycle)."""
     freq = _offsets(freq)
