@@ -85,7 +85,7 @@ def test_sinusoidal_isf():
     isf = height * np.cos(phases)
     got = noise.isf_phase_noise(GRID, isf, np.full(24, density))
     expected = height**2 * density / (4 * (2 * np.pi * GRID) ** 2)
-    assert np.allclose(got, expected, rtol=1e-9)
+    assert np.allclose(got, expected, rtol=1e-9, atol=0)
 
 
 def test_isf_mean_upconverts_flicker():
@@ -97,7 +97,7 @@ def test_isf_mean_upconverts_flicker():
     got = noise.isf_phase_noise(GRID, isf, np.full(24, density), low)
     omega = 2 * np.pi * GRID
     expected = ((mean**2 + height**2 / 2) * density + mean**2 * density * corner / GRID) / (2 * omega**2)
-    assert np.allclose(got, expected, rtol=1e-9)
+    assert np.allclose(got, expected, rtol=1e-9, atol=0)
 
 
 def test_isf_sign_turns_an_odd_sensitivity_into_a_mean():
@@ -110,10 +110,10 @@ def test_isf_sign_turns_an_odd_sensitivity_into_a_mean():
     plain = noise.isf_phase_noise(GRID, isf, np.full(24, density), low)
     signed = noise.isf_phase_noise(GRID, isf, np.full(24, density), low, sign)
     omega = 2 * np.pi * GRID
-    assert np.allclose(plain, height**2 / 2 * density / (2 * omega**2), rtol=1e-9)
+    assert np.allclose(plain, height**2 / 2 * density / (2 * omega**2), rtol=1e-9, atol=0)
     mean = np.mean(np.abs(isf))
     expected = (height**2 / 2 * density + mean**2 * density * corner / GRID) / (2 * omega**2)
-    assert np.allclose(signed, expected, rtol=1e-9)
+    assert np.allclose(signed, expected, rtol=1e-9, atol=0)
     assert abs(mean - 2 * height / np.pi) < 0.01 * height
 
 
@@ -174,7 +174,7 @@ def test_model_gain_matches_design_formula():
     d = DESIGN
     params = {"r1": d["r1"], "c1": d["c1"], "c2": d["c2"], "r3": d["r3"], "c3": d["c3"]}
     got = model.open_loop(params, GRID, d["icp"], d["kvco"], d["ratio"], delay=1e-9)
-    assert np.allclose(got, design_gain(GRID, 1e-9), rtol=1e-9)
+    assert np.allclose(got, design_gain(GRID, 1e-9), rtol=1e-9, atol=0)
     crossover = GRID[np.argmin(np.abs(np.abs(got) - 1))]
     assert 0.8e6 < crossover < 1.25e6
 
@@ -201,7 +201,7 @@ def test_resistor_noise_in_band_is_r1_over_r1_c1():
                                                      + 1 / (d["r3"] + 1 / (s * d["c3"]))) / (1 + s * d["c3"] * d["r3"])
     expected = 0.5 * (d["kvco"] / f) ** 2 * np.abs(transfer) ** 2 * 4 * noise.BOLTZMANN * 300.15 * d["r1"]
     got = noise.resistor_phase_noise(f, "r1", d["r1"], d["c1"], d["c2"], d["r3"], d["c3"], d["kvco"], np.zeros(2))
-    assert np.allclose(got, expected, rtol=1e-9)
+    assert np.allclose(got, expected, rtol=1e-9, atol=0)
     assert np.all(r3 > 0)
     with pytest.raises(ValueError):
         noise.resistor_phase_noise(GRID, "r2", 1, 1, 1, 1, 1, 1, gain)
@@ -224,14 +224,14 @@ def test_pump_noise_referred_to_the_output():
 def test_window_passes_share_of_white_noise():
     grid = np.logspace(2, 11, 200)
     got = noise.windowed_density(np.array([1e4, 1e6]), grid, np.full(200, 1e-22), 0.125, F_REF, harmonics=700)
-    assert np.allclose(got, 0.125 * 1e-22, rtol=0.01)
+    assert np.allclose(got, 0.125 * 1e-22, rtol=0.01, atol=0)
 
 
 def test_window_passes_share_squared_of_slow_noise():
     grid = np.logspace(2, 11, 200)
     slow = np.where(grid < 1e7, 1e-20, 0.0)
     got = noise.windowed_density(np.array([1e4, 1e6]), grid, slow, 0.125, F_REF)
-    assert np.allclose(got, 0.125**2 * 1e-20, rtol=0.01)
+    assert np.allclose(got, 0.125**2 * 1e-20, rtol=0.01, atol=0)
 
 
 def test_window_rejects_a_short_grid():
@@ -384,3 +384,211 @@ def test_isf_runs_together_kick_every_phase_once():
     for times in parts:
         assert times[0] < noise_runs.T_FIRST + period
         assert np.all(np.diff(times) > noise_runs.KICK_CYCLES * period)
+
+
+# ---- pump branches ----
+
+LOCK = {"up": 180e-6, "dn": 190e-6, "share_up": 0.2, "share_dn": 0.07}
+LOCK["bleed"] = LOCK["up"] * LOCK["share_up"] - LOCK["dn"] * LOCK["share_dn"]
+WIDE = np.logspace(2, 11, 400)
+PUMP_GRID = np.logspace(3, 10, 71)
+
+
+def lock_pulses(up=LOCK["up"], dn=LOCK["dn"], bleed=LOCK["bleed"]):
+    share_up, share_dn = LOCK["share_up"], LOCK["share_dn"]
+    return [(up, 0.0, share_up), (-dn, share_up - share_dn, share_dn), (-bleed, 0.0, 1.0)]
+
+
+def test_single_pulse_matches_the_window():
+    slow = np.where(WIDE < 1e7, 1e-20, 1e-23)
+    offsets = np.array([1e4, 1e6, 3e7])
+    got = noise.pulse_density(offsets, WIDE, slow, [(1.0, 0.3, 0.125)], F_REF)
+    assert np.allclose(got, noise.windowed_density(offsets, WIDE, slow, 0.125, F_REF), rtol=1e-9, atol=0)
+
+
+def test_lock_ratio_cancels_slow_noise():
+    slow = np.where(WIDE < 1e7, 1e-8, 0.0)
+    offsets = np.array([1e4, 1e5, 1e6])
+    net = noise.pulse_density(offsets, WIDE, slow, lock_pulses(), F_REF)
+    alone = noise.pulse_density(offsets, WIDE, slow, lock_pulses()[:1], F_REF)
+    assert np.allclose(alone, (LOCK["up"] * LOCK["share_up"]) ** 2 * 1e-8, rtol=1e-3, atol=0)
+    assert net[0] < 1e-6 * alone[0]
+    assert np.all(noise.pulse_density(offsets, WIDE, slow, lock_pulses(), F_REF, skip_mean=True) == 0)
+
+
+def test_net_window_passes_its_mean_square_of_white_noise():
+    # every band but the mean: white density times the cycle's mean of w^2
+    up, dn, bleed = LOCK["up"], LOCK["dn"], LOCK["bleed"]
+    share_up, share_dn = LOCK["share_up"], LOCK["share_dn"]
+    mean_square = ((share_up - share_dn) * (up - bleed) ** 2 + share_dn * (up - dn - bleed) ** 2
+                   + (1 - share_up) * bleed**2)
+    got = noise.pulse_density(np.array([1e4, 1e6]), WIDE, np.full(400, 1e-8), lock_pulses(), F_REF,
+                              skip_mean=True, harmonics=700)
+    assert np.allclose(got, mean_square * 1e-8, rtol=0.01, atol=0)
+
+
+def test_pulse_train_rejects_a_pulse_past_the_cycle():
+    with pytest.raises(ValueError):
+        noise.pulse_density(GRID, WIDE, np.ones(400), [(1.0, 0.9, 0.2)], F_REF)
+    with pytest.raises(ValueError):
+        noise.pulse_density(GRID, WIDE, np.ones(400), [], F_REF)
+
+
+def pump_params():
+    return {"t_ref": 1 / F_REF, "reset_delay_s": LOCK["share_dn"] / F_REF,
+            "bleed_fraction": LOCK["share_up"] - LOCK["share_dn"]}
+
+
+def pump_currents():
+    up, dn, bleed = LOCK["up"], LOCK["dn"], LOCK["bleed"]
+    return {"idle": -bleed, "up": up - bleed, "reset": up - dn - bleed}
+
+
+def pump_states(devices):
+    """Noise plots of the three states from {device: (idle, up, reset)} densities."""
+    states = {}
+    for index, state in enumerate(("idle", "up", "reset")):
+        data = {"frequency": PUMP_GRID, "onoise_rinput": np.zeros(71)}
+        for device, densities in devices.items():
+            data[f"onoise_n.{device}"] = np.broadcast_to(densities[index], (71,)).astype(float)
+            data[f"onoise_n.{device}_flicker"] = data[f"onoise_n.{device}"] / 2
+        data["onoise_spectrum"] = sum(data[f"onoise_n.{device}"] for device in devices)
+        states[state] = data
+    return states
+
+
+def pump_devices(shared, up_alone, buffer=(1e-30, 1e-30, 1e-30)):
+    """One device a class; shared is a density per ampere, the others are currents' densities."""
+    up, dn, bleed = LOCK["up"], LOCK["dn"], LOCK["bleed"]
+    quiet = np.full(71, 1e-34)
+    slow = np.where(PUMP_GRID < 1e7, 1e-9, 0.0)
+    return {
+        "xref.xmp0.nsg13_lv_pmos": (bleed**2 * shared, (up - bleed) ** 2 * shared, (up - dn - bleed) ** 2 * shared),
+        "xcp.xmna0.nsg13_lv_nmos": (bleed**2 * slow, bleed**2 * slow, (dn + bleed) ** 2 * slow),
+        "xcp.xmpa2.nsg13_lv_pmos": (quiet, up_alone, up_alone),
+        "xcp.xmna2.nsg13_lv_nmos": (quiet, quiet, np.full(71, 3e-22)),
+        "xcp.xmna3.nsg13_lv_nmos": (np.full(71, 5e-22),) * 3,
+        "xcp.xrd0.nr1": buffer,
+        "xcp.xmh0.nsg13_lv_pmos": (np.full(71, 1e-28),) * 3,
+    }
+
+
+def test_pump_branches_by_class():
+    import noise_runs
+    slow = np.where(PUMP_GRID < 1e7, 1e-10, 0.0)
+    up_alone = np.where(PUMP_GRID < 1e7, 2e-21, 0.0)
+    states = pump_states(pump_devices(slow, up_alone))
+    got = noise_runs.pump_branches(states, pump_currents(), pump_params(), np.array([1e4, 1e5]))
+    assert set(got) == set(noise_runs.PUMP_CLASSES)
+
+    # the shared chain in the lock ratio leaves nothing at low offset, as it would on UP alone
+    assert np.all(got["shared"] == 0)
+    assert np.allclose(got["up"], LOCK["share_up"] ** 2 * 2e-21, rtol=1e-3, atol=0)
+    assert np.allclose(got["dn"], LOCK["share_dn"] * 3e-22, rtol=0.05, atol=0)
+    assert np.allclose(got["bleed"], 5e-22, rtol=1e-9, atol=0)
+
+    # the stack to ng feeds DN and the bleed, whose mean current is what the UP pulse balances
+    mean = LOCK["dn"] * LOCK["share_dn"] + LOCK["bleed"]
+    assert np.allclose(got["dn_bleed"], mean**2 * 1e-9, rtol=0.01, atol=0)
+
+
+def test_pump_shared_white_noise_through_the_net_window():
+    # 64 harmonics keep about 98.5 % of the white noise's bands
+    import noise_runs
+    up, dn, bleed = LOCK["up"], LOCK["dn"], LOCK["bleed"]
+    share_up, share_dn = LOCK["share_up"], LOCK["share_dn"]
+    mean_square = ((share_up - share_dn) * (up - bleed) ** 2 + share_dn * (up - dn - bleed) ** 2
+                   + (1 - share_up) * bleed**2)
+    states = pump_states(pump_devices(np.full(71, 1e-12), np.full(71, 1e-22)))
+    got = noise_runs.pump_branches(states, pump_currents(), pump_params(), np.array([1e4, 1e6]))
+    assert np.allclose(got["shared"], mean_square * 1e-12, rtol=0.03, atol=0)
+    assert np.allclose(got["up"], share_up * 1e-22, rtol=0.03, atol=0)
+
+
+def test_pump_shared_noise_near_the_reference_frequency():
+    # a band about f_ref alone aliases down with the net window's first coefficient, both sides
+    import noise_runs
+    up, dn = LOCK["up"], LOCK["dn"]
+    share_up, share_dn = LOCK["share_up"], LOCK["share_dn"]
+    turn = np.exp(-2j * np.pi * share_up)
+    first = (up * (1 - turn) - dn * (np.exp(-2j * np.pi * (share_up - share_dn)) - turn)) / (2j * np.pi)
+    band = np.where((PUMP_GRID > 0.9e8) & (PUMP_GRID < 1.3e8), 1e-12, 0.0)
+    states = pump_states(pump_devices(band, np.full(71, 1e-22)))
+    got = noise_runs.pump_branches(states, pump_currents(), pump_params(), np.array([1e4, 1e5]))
+    assert np.allclose(got["shared"], 2 * abs(first) ** 2 * 1e-12, rtol=1e-3, atol=0)
+
+
+@pytest.mark.parametrize("densities, expected", [((4e-28, 1e-28, 1e-28), 4e-28), ((1e-28, 4e-28, 1e-28), 4e-28),
+                                                 ((1e-28, 1e-28, 4e-28), 4e-28)])
+def test_pump_buffer_takes_its_largest_state(densities, expected):
+    import noise_runs
+    states = pump_states(pump_devices(np.full(71, 1e-12), np.full(71, 1e-22), densities))
+    got = noise_runs.pump_branches(states, pump_currents(), pump_params(), np.array([1e4, 1e6]))
+    assert np.allclose(got["buffer"], expected, rtol=1e-9, atol=0)
+
+
+def test_pump_device_classes():
+    import noise_runs
+    assert noise_runs.pump_class_of("xcp.xmr0.nsg13_lv_nmos") == "shared"
+    assert noise_runs.pump_class_of("xref.xrset.nr1") == "shared"
+    assert noise_runs.pump_class_of("xcp.x4.xn0.nsg13_lv_nmos") == "shared"
+    assert noise_runs.pump_class_of("xcp.xmpb1.nsg13_lv_pmos") == "dn_bleed"
+    assert noise_runs.pump_class_of("xcp.xmsu1.nsg13_lv_pmos") == "up"
+    assert noise_runs.pump_class_of("xcp.xmsd0.nsg13_lv_nmos") == "dn"
+    assert noise_runs.pump_class_of("xcp.xmsb0.nsg13_lv_nmos") == "bleed"
+    for device in ("xcp.xmbf0.nsg13_lv_pmos", "xcp.xrbf1.nr1", "xcp.xcbf0.r1", "xcp.rbf2", "xcp.xcd.r1"):
+        assert noise_runs.pump_class_of(device) == "buffer"
+    assert noise_runs.pump_class_of("xcp.x1.xp0.nsg13_lv_pmos") == "hold"
+    assert noise_runs.pump_class_of("onoise_rinput") is None
+
+
+def test_pump_device_without_a_class_fails():
+    import noise_runs
+    with pytest.raises(noise_runs.NoiseFailure, match="xcp.xmz9.nsg13_lv_nmos"):
+        noise_runs.pump_class_of("xcp.xmz9.nsg13_lv_nmos")
+    with pytest.raises(noise_runs.NoiseFailure, match="xvco.xmt"):
+        noise_runs.pump_class_of("xvco.xmt.nsg13_lv_nmos")
+    devices = pump_devices(np.full(71, 1e-12), np.full(71, 1e-22))
+    devices["xcp.x9.xn0.nsg13_lv_nmos"] = (np.full(71, 1e-24),) * 3
+    with pytest.raises(noise_runs.NoiseFailure, match="xcp.x9.xn0"):
+        noise_runs.pump_branches(pump_states(devices), pump_currents(), pump_params())
+
+
+def test_pump_missing_or_garbled_input_fails():
+    import noise_runs
+    devices = pump_devices(np.full(71, 1e-12), np.full(71, 1e-22))
+
+    def fails(states, currents=None):
+        with pytest.raises(noise_runs.NoiseFailure):
+            noise_runs.pump_branches(states, currents or pump_currents(), pump_params())
+
+    states = pump_states(devices)
+    del states["reset"]
+    fails(states)
+    currents = pump_currents()
+    del currents["idle"]
+    fails(pump_states(devices), currents)
+    fails(pump_states(devices), {**pump_currents(), "idle": 1e-6})
+
+    # a device total missing in one state, no totals at all, totals short of the whole
+    states = pump_states(devices)
+    del states["up"]["onoise_n.xcp.xmpa2.nsg13_lv_pmos"]
+    fails(states)
+    states = pump_states(devices)
+    states["idle"] = {"frequency": PUMP_GRID, "onoise_spectrum": states["idle"]["onoise_spectrum"]}
+    fails(states)
+    states = pump_states(devices)
+    states["up"]["onoise_spectrum"] = states["up"]["onoise_spectrum"] * 1.5
+    fails(states)
+    states = pump_states(devices)
+    del states["idle"]["onoise_spectrum"]
+    fails(states)
+
+    # a class with no device, and the deck's own input at cp_out
+    fewer = dict(devices)
+    del fewer["xcp.xmna3.nsg13_lv_nmos"]
+    fails(pump_states(fewer))
+    states = pump_states(devices)
+    states["up"]["onoise_rinput"] = states["up"]["onoise_spectrum"] * 0.001
+    states["up"]["onoise_spectrum"] = states["up"]["onoise_spectrum"] * 1.001
+    fails(states)
