@@ -493,8 +493,8 @@ def pump_branches(states, currents, params, offsets=OFFSETS):
         "shared":   [(up, up_start, up_share), (-dn, dn_start, dn_share), (-bleed, 0.0, 1.0)],
         "dn_bleed": [(-dn, dn_start, dn_share), (-bleed, 0.0, 1.0)],
     }
+    own_state = {"up": "up", "dn": "reset", "bleed": "idle"}
     sums = {name: np.zeros_like(grid) for name in PUMP_CLASSES}
-    whole_cycle = {name: np.zeros_like(grid) for name in ("buffer", "hold")}
     for device in sorted(devices):
         name = pump_class_of(device)
         if name is None:
@@ -504,19 +504,16 @@ def pump_branches(states, currents, params, offsets=OFFSETS):
         if name in per_ampere:
             state, current = per_ampere[name]
             sums[name] += totals[state][device] / current**2
-        elif name == "up":
-            sums[name] += totals["up"][device]
-        elif name in ("dn", "bleed"):
-            sums[name] += totals["reset" if name == "dn" else "idle"][device]
+        elif name in own_state:
+            sums[name] += totals[own_state[name]][device]
         else:
-            # These sit on cp_out or the dummy node in every state; the largest state is taken.
-            whole_cycle[name] += np.max([totals[state][device] for state in PUMP_STATES], axis=0)
-    for name in ("buffer", "hold"):
-        sums[name] = whole_cycle[name]
+            # The buffer and hold sit on cp_out or the dummy node in every state, so the largest state is taken.
+            sums[name] += np.max([totals[state][device] for state in PUMP_STATES], axis=0)
     for name, value in sums.items():
         if not np.any(value > 0):
             raise NoiseFailure(f"no pump device of the class {name!r} in the noise listing")
 
+    # The loop holds the net window's mean at zero, so the shared chain's band about zero offset is dropped.
     return {
         "shared":   noise.pulse_density(offsets, grid, sums["shared"], pulses["shared"], f_ref, skip_mean=True),
         "dn_bleed": noise.pulse_density(offsets, grid, sums["dn_bleed"], pulses["dn_bleed"], f_ref),
