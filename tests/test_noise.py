@@ -394,9 +394,9 @@ WIDE = np.logspace(2, 11, 400)
 PUMP_GRID = np.logspace(3, 10, 71)
 
 
-def lock_pulses(up=LOCK["up"], dn=LOCK["dn"], bleed=LOCK["bleed"]):
+def lock_pulses():
     share_up, share_dn = LOCK["share_up"], LOCK["share_dn"]
-    return [(up, 0.0, share_up), (-dn, share_up - share_dn, share_dn), (-bleed, 0.0, 1.0)]
+    return [(LOCK["up"], 0.0, share_up), (-LOCK["dn"], share_up - share_dn, share_dn), (-LOCK["bleed"], 0.0, 1.0)]
 
 
 def test_single_pulse_matches_the_window():
