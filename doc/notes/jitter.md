@@ -15,7 +15,7 @@ The sources and the way each is obtained are listed below.
 | Source       | Obtained from                                                                                 | Output shaping              |
 |--------------|------------------------------------------------------------------------------------------------|-----------------------------|
 | Oscillator   | Impulse sensitivity from 16 charge kicks in one transient, device densities by .noise at 12 bias points of the cycle | \|1 / (1 + G)\|²  |
-| Pump         | .noise of cp and pump_ref at cp_out in three states of the lock cycle, each seen through its on-time | N² \|G / (1 + G)\|²  |
+| Pump         | .noise of cp and pump_ref at cp_out in three states of the lock cycle, each device seen through the window of the branches it feeds | N² \|G / (1 + G)\|²  |
 | Filter       | 4kTR of R1 and R3 through the filter to vtune and Kvco / f                                     | \|1 / (1 + G)\|²            |
 | Reference    | Flat floor of -150 dBc/Hz at 125 MHz, the architecture's assumption                            | N² \|G / (1 + G)\|²         |
 | Divider      | .noise of the retime clock stage at the clock crossing, over the clock's slew                  | N² \|G / (1 + G)\|²         |
@@ -44,11 +44,44 @@ current flows through the coil and does not reach the tank's capacitance.
 
 ### 1.2 Pump
 
-The pump is held at the lock's vtune with code and bleed on. The bleed sinks Icp / 8 all the time, the UP source
-reaches cp_out for the bleed's eighth of the period plus the reset delay, and the DN source for the reset delay.
-.noise is run with UP and DN off, with UP on, and with both on. The idle state's density is taken whole. The UP
-source's own density (UP state less idle) and the DN source's (both less UP) are each seen through their window,
-which passes white noise in proportion to the on-time and slow noise in proportion to its square.
+The pump is held at the lock's vtune with its code and the bleed on, and .noise is run with UP and DN off (idle), with
+UP on, and with both on (reset). ngspice lists every device's share of the density at cp_out, and the current into
+cp_out printed in each state gives the bleed (idle), UP (UP state less idle) and DN (UP state less reset). In lock the
+bleed sinks all the time, UP sources from the reference edge for the bleed's fraction of the period plus the reset
+delay, and DN sinks for the reset delay, ending with UP at the reset. The windows come from the model's parameters
+(bleed_fraction, reset_delay_s, t_ref).
+
+Every device of cp and pump_ref is placed in one class by the branches its noise reaches, and each class is seen
+through its own window. A device that no rule places stops the run with its name, and so does a state whose device
+totals are missing or do not add up to its density. The classes are listed below.
+
+| Class        | Devices                                                          | Density read in                      | Window over the cycle                          |
+|--------------|------------------------------------------------------------------|--------------------------------------|------------------------------------------------|
+| Shared       | All of pump_ref, MR0, the code bank and its gates, MPA0, MPB0, RP, MF0 to MF2 | UP state, per ampere of UP less the bleed | I_up·rect_up − I_dn·rect_dn − I_bleed, bands about nonzero multiples of f_ref only |
+| DN and bleed | MPA1, MPB1, RN, MNB0, MNA0, MF3, MF4                             | Reset state, per ampere of DN plus the bleed | −(I_dn·rect_dn + I_bleed), every band  |
+| UP           | MPA2, MPB2, MSU0, MSU1                                           | UP state                             | UP window                                      |
+| DN           | MNA2, MNB2, MSD0, MSD1                                           | Reset state                          | DN window                                      |
+| Bleed        | MNA3, MNB3, MSB0                                                 | Idle state                           | Whole cycle                                    |
+| Buffer       | Devices named MBF, RBF or CBF, and RD0, RD1 and CD               | Largest of the three states          | Whole cycle                                    |
+| Hold         | MH0, MH1, RH0, RH1 and the force inverter                        | Largest of the three states          | Whole cycle                                    |
+
+rect_up and rect_dn are 1 while UP or DN is on and 0 otherwise. The model bench prints each class's jitter
+(jitter_pump_shared_ps, jitter_pump_dn_bleed_ps, jitter_pump_up_ps, jitter_pump_dn_ps, jitter_pump_bleed_ps,
+jitter_pump_buffer_ps and jitter_pump_hold_ps), and jitter_pump_ps is their RSS.
+
+The mirror chain to pg and pc scales UP, DN and the bleed by one fraction. At lock the loop holds
+I_up·t_up − I_dn·t_dn − I_bleed·T_ref at zero, so the chain's slow noise leaves no charge, and only its bands about
+multiples of f_ref fold down to the loop. Those bands come from the UP and DN pulses, because the bleed is steady,
+which is why such a device's density per ampere is read in the UP state. The stack from pg to ng and nc sets DN and the
+bleed but not UP, so its noise does not cancel, and the mean of its window, I_dn·t_dn / T_ref + I_bleed, passes its
+slow noise whole. A window passes white noise in proportion to the cycle's mean of its square and slow noise in
+proportion to the square of its mean.
+
+The run in section 2 bears the classes out. The UP state's density over the idle state's is 51 for pump_ref, MR0 and
+the code bank (50 for MPA0 and MPB0) against 47 from the currents, and 1.0 for the stack to ng, whose reset state
+gives 82 against 82. The
+shared chain therefore reaches UP with about 4 % more gain than the bleed, which leaves a mean of about 1 µA in its
+window. That part's slow noise is under 1 % of the DN and bleed class at 10 kHz and is not counted.
 
 ### 1.3 Divider
 
@@ -60,62 +93,93 @@ about a fifth of any white edge jitter to the output, so 200 fs a detector edge 
 
 ## 2 Results
 
-The estimate at tt comes from `noise_runs.jitter()` of commit 4060f4f (model, schematic cells), called from a
-scratch driver with the corner's header and netlist from `signoff sim` and with the parameters that benches/blocks.py
-and `model_stage.parameters()` of the same commit measured just before it. The loop point is band 7 at vtune
-0.734 V, with Kvco 76.9 MHz/V and pump code 0 from the generated pump table (167 µA), which crosses over at
-1.00 MHz with 60.1° of margin. The noise runs took 71 processor seconds, about 60 of them in the kicked transient.
+The estimate at tt comes from the model bench, `signoff sim signoff/nermash.toml model --corner tt --samples 0` at
+commit d2f6855 (model, schematic cells), which runs benches/noise_runs.py with the parameters that benches/blocks.py
+has just measured at the corner. The loop point is band 6 at vtune 0.481 V, with Kvco 88.3 MHz/V and pump code 5 from
+the generated pump table (167 µA), which crosses over at 0.95 MHz with 63.9° of margin. The noise runs took 108
+processor seconds. Figure 3 of the README (doc/phase_noise.png) is drawn from this run's phase_noise.npz.
 
 The architecture's budget and the estimate are compared below.
 
 | Source                 | Budget (ps) | Estimate at tt (ps) | Counted here                             |
 |------------------------|-------------|---------------------|------------------------------------------|
-| Pump and PFD           | 0.6         | 0.96                | Pump only                                |
+| Pump and PFD           | 0.6         | 0.61                | Pump only                                |
 | Quantization           | 0.5         | 0.50                | MASH 1-1-1 through the loop              |
-| Oscillator             | 0.4         | 0.32                | ISF with the devices of vco, coil, vbuf and bias |
-| Filter resistors       | 0.3         | 0.13                | R1 and R3                                |
-| Divider and output     | 0.2         | 0.002               | Retime clock stage only                  |
-| Reference              | 0.1         | 0.084               | -150 dBc/Hz floor                        |
-| Total (RSS)            | 0.95        | 1.14                |                                          |
+| Oscillator             | 0.4         | 0.24                | ISF with the devices of vco, coil, vbuf and bias |
+| Filter resistors       | 0.3         | 0.15                | R1 and R3                                |
+| Divider and output     | 0.2         | 0.0015              | Retime clock stage only                  |
+| Reference              | 0.1         | 0.079               | -150 dBc/Hz floor                        |
+| Total (RSS)            | 0.95        | 0.84                |                                          |
 
-The total lies under the specification's 1.5 ps, but the pump exceeds its share.
+The total lies under the specification's 1.5 ps and the budget's 0.95 ps. The pump is at its share, with 0.61 ps
+against 0.6 ps.
 
-The pump gives 0.96 ps against 0.6 ps. Its density is flicker noise of the reference chain. The output pair of
-pump_ref (MP0 and MP1, 8 µm by 1 µm) and the pump's diode MR0 (8 µm by 1 µm) lead the list, and the UP source carries
-their noise at the gain of the mirror chain. The bleed source (MNA3, first in the idle state's list) takes the same
-reference and runs all the time, so its noise is not reduced by any on-time. At 10 kHz the bleed alone gives 1.6e-21
-A²/Hz and the windowed UP source 1.9e-21 A²/Hz. A larger gate area in those mirrors, or an RC low-pass on the pump's
-gate lines, would lower both. Neither change is in the cells measured here.
+The pump's classes are listed below with the devices that lead each one. The figure of a device is its own jitter
+through its class's window, computed from the same run's pump_*.raw files by a scratch script that is not part of the
+project.
 
-Quantization rises at 40 dB per decade in phase, so it follows the loop's bandwidth. The same parameters at code 3
-(218 µA, 1.27 MHz) give 0.66 ps, against 0.50 ps at the table's code 0.
+| Class        | Jitter (ps) | Leading devices (ps alone)                                             |
+|--------------|-------------|------------------------------------------------------------------------|
+| DN and bleed | 0.451       | MNA0 0.31, MPA1 0.30, MPB1 0.10, MNB0 0.05                             |
+| Bleed        | 0.274       | MNA3 0.27, MNB3 0.04                                                   |
+| UP           | 0.220       | MPA2 0.20, MPB2 0.08, MSU0 0.03                                        |
+| Shared       | 0.189       | MPA0 0.10, MR0 0.08, MB0 0.07, MP1 and MP0 of pump_ref 0.07 and 0.05   |
+| DN           | 0.098       | MNA2 0.09, MNB2 0.04                                                   |
+| Hold         | 0.0004      | RH0, RH1                                                               |
+| Buffer       | 0.0001      | RD0, RD1                                                               |
+| Pump (RSS)   | 0.610       |                                                                        |
 
-At 1 MHz the free-running oscillator shows -111.0 dBc/Hz, where the tail group (the tail mirror and the bias cell)
-gives -112.0 dBc/Hz and the tank pair -120.5 dBc/Hz. The bias cell's flicker noise is mirrored into the tail with
-the mirror's ratio of 80, and the ISF upconverts it. The sensitivity has an rms of 0.563 rad/pC and a mean of
--0.0008 rad/pC, and the five-harmonic fit leaves 0.7 % of the rms. The kicked oscillator ran at 3.0017 GHz.
+The earlier method added the idle state's density whole and the UP and reset states' excess through their windows. On
+the same cells it gave 1.01 ps for the pump and 1.17 ps in total at tt (CI run U of commit 4344d20), with every other
+source as above. It counted the shared chain's slow noise as UP's own, and it clipped the reset state's excess, which
+is negative for the shared chain, so DN's own noise was dropped as well.
+
+The leading noise is the flicker noise of the stack that sets ng and nc. MNA0 (16 µm by 0.5 µm) and MPA1 (32 µm by
+0.5 µm) reach cp_out through DN and the bleed, whose mean of about 37 µA is what the UP pulse balances, and the
+bleed's own mirror MNA3 (8 µm by 0.5 µm) runs all the cycle. A larger gate area in MNA0, MPA1 and MNA3 would lower the
+two leading classes, and an RC low-pass on ng would filter the stack's noise but not MNA3's. pump_ref and MR0, which
+led the list of the earlier method, now count only through the bands about f_ref, so a low-pass on pg would gain
+little. Neither change is in the cells measured here.
+
+Quantization rises at 40 dB per decade in phase, so it follows the loop's bandwidth.
+
+At 1 MHz the free-running oscillator shows -113.6 dBc/Hz, where the tail group (the tail mirror and the bias cell)
+gives -115.9 dBc/Hz and the tank pair -120.0 dBc/Hz. The bias cell's flicker noise is mirrored into the tail with
+the mirror's ratio of 80, and the ISF upconverts it. The sensitivity has an rms of 0.601 rad/pC and a mean of
+-0.00003 rad/pC, and the five-harmonic fit leaves 0.6 % of the rms. The kicked oscillator ran at 2.9989 GHz.
 
 ### 2.1 Other corners
 
-The same driver ran at slow and fast with commit 4060f4f, each with parameters from its own block runs. In every run
-the pump code from the table was 0 and the kicked oscillator ran within 0.1 % of 3.0 GHz. The loop points and
-figures by corner are listed below.
+The model bench ran at slow and fast with commit d2f6855 in the same way
+(`signoff sim signoff/nermash.toml model --corner slow --samples 0`, and `--corner fast`), each with parameters from
+its own block runs. In every run the pump code from the table was 5 and the kicked oscillator ran within 0.1 % of
+3.0 GHz. The loop points by corner are listed below.
 
 | Corner | Band | vtune (V) | Kvco (MHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) |
 |--------|------|-----------|--------------|----------|-----------------|------------|
-| tt     | 7    | 0.734     | 76.9         | 167      | 1.00            | 60.1       |
-| slow   | 2    | 0.489     | 81.1         | 139      | 0.97            | 59.5       |
-| fast   | 12   | 0.636     | 73.4         | 205      | 1.06            | 59.7       |
+| tt     | 6    | 0.481     | 88.3         | 167      | 0.95            | 63.9       |
+| slow   | 3    | 0.769     | 82.1         | 141      | 0.83            | 64.5       |
+| fast   | 11   | 0.597     | 86.5         | 205      | 1.02            | 63.9       |
 
 The jitter by source at those points is listed below.
 
 | Corner | Total (ps) | Pump (ps) | Quantization (ps) | Oscillator (ps) | Filter (ps) | Reference (ps) | Oscillator at 1 MHz (dBc/Hz) |
 |--------|------------|-----------|-------------------|-----------------|-------------|----------------|------------------------------|
-| tt     | 1.14       | 0.96      | 0.50              | 0.32            | 0.13        | 0.084          | -111.0                       |
-| slow   | 1.22       | 1.12      | 0.40              | 0.17            | 0.17        | 0.082          | -116.7                       |
-| fast   | 1.19       | 0.83      | 0.62              | 0.55            | 0.10        | 0.087          | -105.6                       |
+| tt     | 0.84       | 0.61      | 0.50              | 0.24            | 0.15        | 0.079          | -113.6                       |
+| slow   | 0.83       | 0.66      | 0.36              | 0.31            | 0.18        | 0.074          | -112.1                       |
+| fast   | 0.94       | 0.55      | 0.65              | 0.35            | 0.11        | 0.083          | -110.1                       |
 
-At fast (-40 °C) the tail group's flicker noise raises the oscillator by 5 dB at 1 MHz. At slow the pump leads.
+The pump's classes by corner are listed below, in ps.
+
+| Corner | DN and bleed | Bleed | UP    | Shared | DN    | Hold   | Buffer |
+|--------|--------------|-------|-------|--------|-------|--------|--------|
+| tt     | 0.451        | 0.274 | 0.220 | 0.189  | 0.098 | 0.0004 | 0.0001 |
+| slow   | 0.509        | 0.253 | 0.261 | 0.157  | 0.121 | 0.0012 | 0.0001 |
+| fast   | 0.386        | 0.276 | 0.182 | 0.209  | 0.073 | 0.0002 | 0.0001 |
+
+The earlier method gave 1.24 ps in total with 1.13 ps of pump at slow, and 1.16 ps with 0.89 ps at fast (CI run U of
+commit 4344d20), with the other sources as above. At fast (-40 °C) the loop is widest, so quantization leads, and the
+tail group's flicker noise raises the oscillator by 3.5 dB at 1 MHz. At slow the pump leads.
 
 ## 3 Limits of the estimate
 
@@ -123,3 +187,8 @@ Common-mode injection into the tank, the PFD's flip-flops, the retime's latches 
 duty-cycle corrector are not counted. vtune is held by a source in the oscillator runs, so the filter's impedance and
 the varactors' ripple on vtune are left out there. The sign rule for shared sources assumes that their current splits
 between the sides as the bases do. The kicked run is noiseless, so no jitter is read from a transient.
+
+The pump's devices are seen at cp_out in fixed states, so the charge that the dummy node's noise voltage leaves on the
+switches' common nodes at each change of state is not counted, and the buffer and hold classes carry only what reaches
+cp_out directly. The shared chain's bands about f_ref are read through UP's path, which rolls off later than the
+bleed's, and DN is taken to see them with the same gain.
