@@ -46,6 +46,7 @@ MIN_CYCLES  = 2
 DELAYS        = [-0.6e-9, 0.6e-9, 1.6e-9]
 SWEEP_PERIODS = 3
 IDLE_TOLERANCE = 1e-4        # relative; copies of different draws differed by up to 0.2
+SWEEP_SCATTER  = 2.5e-12     # offset, seconds, by which the step control alone moves one period's mean
 
 # ---- bounds of a swept UP or DN current at code 7, amperes ----
 ICP_TOP     = 205.5e-6       # the ladder's top code at tt, where RSET is trimmed
@@ -335,6 +336,14 @@ def check_currents(sweep, low=ICP_LOW, high=ICP_HIGH):
                          f"{low * 1e6:.0f} to {high * 1e6:.0f} uA")
 
 
+def spread(offset):
+    """Largest less least static offset over the vtune points, {vtune: seconds}."""
+    values = [offset.get(point) for point in VTUNE]
+    if any(value is None or not np.isfinite(value) for value in values):
+        raise ValueError("an offset is missing or not finite")
+    return float(max(values) - min(values))
+
+
 def offset_sweep(folder, netlist_header, netlist, vdd):
     """UP and DN currents and offset at each vtune point, the settling ratio and the detector's reset timing."""
     # Each delay runs in a deck of its own, the same deck but for the delay. Under mismatch every instance draws its
@@ -366,13 +375,14 @@ def offset_sweep(folder, netlist_header, netlist, vdd):
     if not same:
         sys.exit("pump: the sweep's decks hold different pumps at one point (their idle currents differ)")
 
-    # The dummy node of each pump settles with a time constant of about 10 ns once the clocks start, and the mean
-    # current of each period follows it geometrically. Each period is measured and carried to its final value.
+    # The mean current of each period settles geometrically once the clocks start, and each period is measured and
+    # carried to its final value. The dummy node follows cp_out within the first period, so the last differences
+    # are often the step control's scatter alone, whose ratio means nothing.
     rows = [(index, column) for column in range(1, 1 + len(VTUNE)) for index in range(len(DELAYS))]
     means = [[tuning.whole_cycle_mean(waves[index][:, 0], waves[index][:, column], [start, start + PERIOD])
               for start in starts] for index, column in rows]
     try:
-        settled, ratio = spur.settled_means(means)
+        settled, ratio = spur.settled_means(means, scatter=SWEEP_SCATTER * ICP_TOP / PERIOD)
     except ValueError as error:
         sys.exit(f"pump: the sweep's mean currents have not settled ({error})")
 
@@ -431,6 +441,7 @@ def main():
     print(f"ref_spur_dbc = {spurs[worst]:.2f}")
     print(f"ref_spur_worst_vtune_v = {worst:.2f}")
     print(f"offset_min_ps = {min(offset.values()) * 1e12:.1f}")
+    print(f"offset_spread_ps = {spread(offset) * 1e12:.1f}")
     print(f"offset_max_ps = {max(offset.values()) * 1e12:.1f}")
     print(f"icp_ua = {0.5 * (sweep[0.6]['up'] + sweep[0.6]['dn']) * 1e6:.2f}")
     print(f"icp_code = {CODE}")

@@ -109,18 +109,24 @@ def pump_sweep(delay, current, period):
     return {"up": float(up), "dn": float(dn), "offset": float(offset)}
 
 
-def settled_means(means, limit=0.8):
+def settled_means(means, limit=0.8, scatter=0.0):
     """Final values of per-period means that settle geometrically at one ratio shared by every row.
 
     means is (rows, periods), and the last three periods are used. Each row is taken as m + a r^k with its own m and
     a, and r is fitted to the last two differences of all rows together, so that a row that has nearly settled
     borrows the ratio of the rows that have not. The result is each row's last mean plus the rest of its tail.
+
+    scatter is the size of a difference that the simulator's step control alone can make. Where every row's last
+    difference lies within it, a ratio outside 0 to limit is that scatter and not a settling, so the last means are
+    returned with a ratio of 0.
     """
     means = np.asarray(means, dtype=float)
     if means.ndim != 2 or means.shape[0] < 1 or means.shape[1] < 3:
         raise ValueError("means must be rows of at least three periods")
     if not np.all(np.isfinite(means)):
         raise ValueError("a mean is not finite")
+    if not (np.isfinite(scatter) and scatter >= 0):
+        raise ValueError("scatter must be zero or positive")
     first = means[:, -2] - means[:, -3]
     second = means[:, -1] - means[:, -2]
     power = float(np.dot(first, first))
@@ -128,6 +134,8 @@ def settled_means(means, limit=0.8):
         return means[:, -1].copy(), 0.0
     ratio = float(np.dot(first, second)) / power
     if not 0 <= ratio < limit:
+        if np.all(np.abs(second) <= scatter):
+            return means[:, -1].copy(), 0.0
         raise ValueError(f"the means do not settle geometrically (ratio {ratio:.3f} a period)")
     return means[:, -1] + second * ratio / (1 - ratio), ratio
 

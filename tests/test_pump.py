@@ -129,3 +129,37 @@ def test_decks_with_other_draws_are_told_apart_in_either_order():
 def test_garbled_idle_currents_are_refused(idle):
     with pytest.raises(ValueError):
         pump.same_pumps(idle)
+
+
+# ---- offset spread ----
+def test_the_spread_is_largest_less_least_in_any_order():
+    assert pump.spread({0.35: 1.00e-9, 0.6: 1.02e-9, 0.85: 1.09e-9}) == pytest.approx(90e-12)
+    assert pump.spread({0.35: 1.09e-9, 0.6: 1.02e-9, 0.85: 1.00e-9}) == pytest.approx(90e-12)
+    assert pump.spread({0.35: 0.94e-9, 0.6: 1.34e-9, 0.85: 1.10e-9}) == pytest.approx(400e-12)
+    assert pump.spread({point: 1e-9 for point in pump.VTUNE}) == 0.0
+
+
+@pytest.mark.parametrize("offset", [{0.35: 1e-9, 0.6: 1e-9}, {0.35: 1e-9, 0.6: float("nan"), 0.85: 1e-9}, {}])
+def test_a_missing_offset_gives_no_spread(offset):
+    with pytest.raises(ValueError):
+        pump.spread(offset)
+
+
+# ---- settling of the sweep's means ----
+def test_the_scatter_of_a_settled_sweep_is_taken_as_settled():
+    # per-period means in uA of a sweep at tt whose dummy node followed cp_out at once; the last differences are the
+    # step control's alone, and their ratio is negative
+    means = [[-43.4777, -43.4840, -43.4852], [-10.6638, -10.6466, -10.6469], [16.4281, 16.4262, 16.3945],
+             [-44.2549, -44.2601, -44.2612], [-11.1204, -11.0896, -11.0899], [15.8779, 15.8860, 15.8673],
+             [-44.5956, -44.5963, -44.5967], [-11.6768, -11.6390, -11.6391], [14.8637, 14.8665, 14.8677]]
+    means = [[value * 1e-6 for value in row] for row in means]
+    scatter = pump.SWEEP_SCATTER * pump.ICP_TOP / pump.PERIOD
+    assert scatter == pytest.approx(0.0642e-6, rel=1e-3)
+    with pytest.raises(ValueError, match="ratio -0.033"):
+        spur.settled_means(means)
+    settled, ratio = spur.settled_means(means, scatter=scatter)
+    assert ratio == 0.0 and settled == pytest.approx([row[-1] for row in means], rel=1e-12)
+    # the same record with one last difference twice the scatter is not settled
+    means[7][2] = means[7][1] - 2 * scatter
+    with pytest.raises(ValueError):
+        spur.settled_means(means, scatter=scatter)

@@ -166,3 +166,22 @@ def test_settled_means_bad_input_raises(bad):
     with pytest.raises(ValueError):
         spur.settled_means(bad)
 
+
+
+def test_settled_means_within_scatter_are_taken_as_they_stand():
+    # alternating at -0.5 a period, last difference 0.75; drifting at 0.9, last difference 0.09
+    for ratio, last in ((-0.5, 0.75), (0.9, 0.09)):
+        record = settling([2.0, -1.0], [1.0, -1.0], ratio, 3)
+        means, found = spur.settled_means(record, scatter=1.001 * last)
+        assert found == 0.0 and means == pytest.approx(record[:, -1], rel=1e-12)
+        with pytest.raises(ValueError):
+            spur.settled_means(record, scatter=0.999 * last)
+    # a ratio inside the limit is still carried to the end, whatever the scatter
+    means, found = spur.settled_means(settling([1.0], [1.0], 0.4, 3), scatter=10.0)
+    assert found == pytest.approx(0.4) and means == pytest.approx([1.0])
+
+
+@pytest.mark.parametrize("scatter", [-1e-9, float("nan")])
+def test_settled_means_bad_scatter_raises(scatter):
+    with pytest.raises(ValueError):
+        spur.settled_means(np.full((2, 3), 3.0), scatter=scatter)
