@@ -278,40 +278,146 @@ C {lab_pin.sym} 620 1560 0 0 {name=l119 sig_type=std_logic lab=bleed_en}
 C {lab_pin.sym} 660 1590 0 0 {name=l120 sig_type=std_logic lab=cp_out}
 C {lab_pin.sym} 660 1560 0 0 {name=l121 sig_type=std_logic lab=vss}
 T {bleed switch, 26 uA at most} 680 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RD0
-w=0.5u
-l=19u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MBF0
+l=0.5u
+w=32u
+ng=8
 m=1
-}
-C {lab_pin.sym} 0 1790 0 0 {name=l122 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 1850 0 0 {name=l123 sig_type=std_logic lab=dummy}
-T {10 k each, dummy held near vdd / 2} 40 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 1820 0 0 {name=RD1
-w=0.5u
-l=19u
-model=rppd
-body=vss
+model=sg13_lv_nmos
 spiceprefix=X
-b=0
-m=1
 }
-C {lab_pin.sym} 320 1790 0 0 {name=l124 sig_type=std_logic lab=dummy}
-C {lab_pin.sym} 320 1850 0 0 {name=l125 sig_type=std_logic lab=vss}
-T {matches RD0} 360 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=CD
+C {lab_pin.sym} 20 1790 0 0 {name=l389 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} -20 1820 0 0 {name=l390 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 20 1850 0 0 {name=l391 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1820 0 0 {name=l392 sig_type=std_logic lab=vss}
+T {Icp / 2 tail, twice MNA0} 40 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1820 0 0 {name=MBF1
+l=0.5u
+w=32u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 1790 0 0 {name=l393 sig_type=std_logic lab=pload}
+C {lab_pin.sym} 300 1820 0 0 {name=l394 sig_type=std_logic lab=cp_out}
+C {lab_pin.sym} 340 1850 0 0 {name=l395 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 340 1820 0 0 {name=l396 sig_type=std_logic lab=vss}
+T {W/L 64 near weak inversion, on from 0.45 V} 360 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1820 0 0 {name=MBF2
+l=0.5u
+w=32u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 660 1790 0 0 {name=l397 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 620 1820 0 0 {name=l398 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 660 1850 0 0 {name=l399 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 660 1820 0 0 {name=l400 sig_type=std_logic lab=vss}
+T {matches MBF1} 680 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1820 0 0 {name=MBF3
+l=0.5u
+w=64u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 1790 0 0 {name=l401 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 1820 0 0 {name=l402 sig_type=std_logic lab=pload}
+C {lab_pin.sym} 980 1850 0 0 {name=l403 sig_type=std_logic lab=pload}
+C {lab_pin.sym} 980 1820 0 0 {name=l404 sig_type=std_logic lab=vdd}
+T {wide, MBF1 stays saturated at 0.9 V} 1000 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1820 0 0 {name=MBF4
+l=0.5u
+w=64u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 1790 0 0 {name=l405 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 1820 0 0 {name=l406 sig_type=std_logic lab=pload}
+C {lab_pin.sym} 1300 1850 0 0 {name=l407 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 1300 1820 0 0 {name=l408 sig_type=std_logic lab=vdd}
+T {matches MBF3} 1320 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1820 0 0 {name=MBF5
+l=0.5u
+w=64u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1790 0 0 {name=l409 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 1820 0 0 {name=l410 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1620 1850 0 0 {name=l411 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 1620 1820 0 0 {name=l412 sig_type=std_logic lab=vdd}
+T {Icp / 2 tail, twice MPA0} 1640 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1820 0 0 {name=MBF6
+l=0.25u
+w=64u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1940 1790 0 0 {name=l413 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 1900 1820 0 0 {name=l414 sig_type=std_logic lab=cp_out}
+C {lab_pin.sym} 1940 1850 0 0 {name=l415 sig_type=std_logic lab=nload}
+C {lab_pin.sym} 1940 1820 0 0 {name=l416 sig_type=std_logic lab=ptail}
+T {W/L 256, bulk on source, on up to 0.55 V} 1960 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1820 0 0 {name=MBF7
+l=0.25u
+w=64u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2260 1790 0 0 {name=l417 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 2220 1820 0 0 {name=l418 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 2260 1850 0 0 {name=l419 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 2260 1820 0 0 {name=l420 sig_type=std_logic lab=ptail}
+T {matches MBF6} 2280 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 1820 0 0 {name=MBF8
+l=1u
+w=64u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2580 1790 0 0 {name=l421 sig_type=std_logic lab=nload}
+C {lab_pin.sym} 2540 1820 0 0 {name=l422 sig_type=std_logic lab=nload}
+C {lab_pin.sym} 2580 1850 0 0 {name=l423 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2580 1820 0 0 {name=l424 sig_type=std_logic lab=vss}
+T {long for output resistance} 2600 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 1820 0 0 {name=MBF9
+l=1u
+w=64u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2900 1790 0 0 {name=l425 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 2860 1820 0 0 {name=l426 sig_type=std_logic lab=nload}
+C {lab_pin.sym} 2900 1850 0 0 {name=l427 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 1820 0 0 {name=l428 sig_type=std_logic lab=vss}
+T {matches MBF8} 2920 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 1820 0 0 {name=CD
 model=cap_cmim
 w=36u
 l=36u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 640 1790 0 0 {name=l126 sig_type=std_logic lab=dummy}
-C {lab_pin.sym} 640 1850 0 0 {name=l127 sig_type=std_logic lab=vss}
-T {2 pF absorbs the 0.2 pC of one offset pulse} 680 1860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3200 1790 0 0 {name=l429 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 3200 1850 0 0 {name=l430 sig_type=std_logic lab=vss}
+T {2 pF takes the DN charge of the UP window} 3240 1860 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2080 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 2080 0 0 {name=l128 sig_type=std_logic lab=vtune_force}
 C {lab_pin.sym} 40 2080 0 0 {name=l129 sig_type=std_logic lab=force_n}
