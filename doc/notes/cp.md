@@ -12,8 +12,8 @@ device's drain voltage. The UP and DN sources are four times their reference. Th
 reference, which is Icp / 8 from the same code.
 
 Both sources run all the time and are steered by switch pairs, to cp_out by up (upb on the PMOS gate) and dn, and
-otherwise to a dummy node that an rppd divider and 2 pF hold near vdd / 2. vtune_force pulls every gate line to its
-rail, so no source conducts, and connects a switched 5 k divider to cp_out.
+otherwise to a dummy node that a unity-gain follower of cp_out and 2 pF hold at the output's voltage (section 6).
+vtune_force pulls every gate line to its rail, so no source conducts, and connects a switched 5 k divider to cp_out.
 
 ## 2 Failure
 
@@ -38,10 +38,7 @@ currents of the first bank at its code 3, with 16 µA of icp_ref into cp_out hel
 | slow   | 207.7            | 197.1            | 205.7            | 212.2            |
 | fast   | 231.0            | 225.7            | 231.6            | 235.7            |
 
-Between 0.3 and 0.9 V each source stays within 5 % of its value at mid supply at every corner. The dummy node is
-held by a divider and not by a buffer that follows cp_out, so the switch node shares charge with cp_out at every
-edge in proportion to the difference between cp_out and vdd / 2. This moves the static offset with vtune, which the
-pump bench measures at 0.35, 0.6 and 0.85 V (pump.md).
+Between 0.3 and 0.9 V each source stays within 5 % of its value at mid supply at every corner.
 
 ## 5 Current over the codes
 
@@ -66,6 +63,62 @@ The DN source exceeds the UP source towards 0.85 V, where the PMOS cascode has t
 worst. The cascode gate offset across RP falls with the current and is the likely cause there, but it has not been
 isolated. The pump bench measures the currents as
 they switch, from the mean output current against the ref-to-div delay, and finds larger differences at code 7 (see
-pump.md). The switched mean is about 5 % below the static mean, because the sweep includes the charge that each edge
-injects and shares with the dummy branch. RSET is set for the switched value, because that is the current the loop
-sees.
+pump.md). RSET is set for the switched value, because that is the current the loop sees. With the dummy node on the
+rppd divider the switched mean was about 5 % below the static mean, because each edge shared the steered node's charge
+with cp_out. With the follower of section 6 the two agree within 1 % at code 7 (219.0 µA at tt), and RSET has not
+been set again (pump_dummy.md).
+
+## 6 Dummy node follower
+
+The dummy node is driven by a unity-gain follower of cp_out, so each steered node (upc, dnc) stays at the output's
+voltage whichever way its source is steered and carries no charge into the filter at an edge. The follower is two
+single-stage transconductors with complementary inputs, whose output currents sum on the dummy node. The node's 2 pF
+(CD) is the only compensation and takes the DN charge of each UP window, about 0.25 pC at code 7, which the follower
+returns within the period. Both tails are mirrored from the pump's own gate lines (ng and pg), so the follower's current
+follows the code, en and vtune_force with the sources it serves, and no pin is added. While vtune_force is high both
+tails are off and the dummy node floats, as the sources are off too.
+
+The devices are listed below. Every name starts with MBF, so the noise estimate can tell the follower's devices from
+the sources'.
+
+| Device     | Type | W / L (µm) | Fingers | Gates            | Purpose                                                    |
+|------------|------|------------|---------|------------------|------------------------------------------------------------|
+| MBF0       | NMOS | 32 / 0.5   | 8       | ng               | Tail of the NMOS pair, Icp / 2 (twice MNA0)                |
+| MBF1, MBF2 | NMOS | 32 / 0.5   | 4       | cp_out, dummy    | NMOS pair, W/L 64 near weak inversion                      |
+| MBF3, MBF4 | PMOS | 64 / 0.5   | 8       | pload            | Mirror load, low gate drive keeps MBF1 saturated at 0.9 V  |
+| MBF5       | PMOS | 64 / 0.5   | 8       | pg               | Tail of the PMOS pair, Icp / 2 (twice MPA0)                |
+| MBF6, MBF7 | PMOS | 64 / 0.25  | 8       | cp_out, dummy    | PMOS pair, W/L 256, bulk on its tail                       |
+| MBF8, MBF9 | NMOS | 64 / 1     | 8       | nload            | Mirror load, long for output resistance                    |
+| CD         | MIM  | 36 / 36    |         |                  | 2 pF on the dummy node                                     |
+
+At 1.14 V and tt the NMOS pair needs about 0.45 V at its gates and the PMOS pair stops near 0.55 V, so one pair or
+both follow cp_out from 0.3 to 0.9 V, with a low-frequency gain of 0.83 or more at tt, ss and ff and at -40 and
+125 °C. The tail of each pair carries half the code's current (about 100 µA at code 7, tt), so either pair alone can
+deliver the mean load of the dummy node in lock (the bleed, Icp / 8, plus the UP and DN mismatch) with room for the
+pump bench's sweep, where the load reaches about a quarter of Icp.
+
+The figures below come from scratch decks of pump_ref and cp at code 7 and 1.14 V (schematic, cells of commit
+ef6cb17), with the detector idle, so both sources feed the dummy node and their own mismatch is part of the load.
+The offset is dummy less cp_out, with nothing more drawn and with 40 µA drawn from the dummy node, about the mean
+load in lock.
+
+| Process, temperature | Offset at 0.3 / 0.6 / 0.9 V (mV) | With 40 µA drawn (mV) | Bandwidth at 0.3 / 0.6 / 0.9 V (MHz) | Current at 0.35 / 0.6 / 0.85 V (µA) |
+|----------------------|----------------------------------|-----------------------|---------------------------------------|-------------------------------------|
+| tt, 27 °C            | 6.3 / -7.7 / -24.8               | -17.7 / -26.2 / -57.0 | 108 / 145 / 64                        | 209 / 236 / 151                     |
+| ss, 125 °C           | 8.3 / -9.3 / -31.7               | -21.2 / -33.7 / -71.1 | 77 / 100 / 33                         | 197 / 222 / 152                     |
+| ss, -40 °C           | 4.0 / -5.8 / -22.6               | -28.6 / -25.3 / -55.7 | 71 / 130 / 68                         | 131 / 166 / 116                     |
+| ff, -40 °C           | 5.4 / -6.8 / -20.5               | -13.0 / -20.7 / -45.3 | 153 / 209 / 100                       | 244 / 272 / 169                     |
+| ff, 125 °C           | 7.8 / -10.8 / -33.4              | -12.7 / -29.5 / -58.4 | 120 / 145 / 64                        | 294 / 317 / 252                     |
+
+The bandwidth is the frequency at which the closed loop's gain from cp_out to the dummy node falls to 0.707, and the
+response has no peak above its low-frequency gain (0.83 to 0.98) at any point. The current is the follower's supply current. At code 0 the
+current falls with the code (157 µA at 0.6 V, tt) and the offsets stay within a few millivolts of code 7. The
+follower adds 50 to 105 fF to cp_out (C2 is 2.6 pF), against 54 to 61 fF for the old cell's switches at tt.
+
+The offset from mismatch is about 1.2 to 1.4 mV (one sigma) over 10 fixed-seed samples at tt, 1.2 V, with both sources
+steered to cp_out so that the dummy node carries no load (systematic 5.8, -4.2 and -10.9 mV at 0.35, 0.6 and 0.85 V).
+Pelgrom's law with the kit's figures (3.9 mV µm for NMOS and 2.2 mV µm for PMOS threshold) gives 1.5 mV for the NMOS
+pair with its load and 1.0 mV for the PMOS pair with its load. The steered nodes hold about 0.14 pF (the old cell's
+leak of 17 µS times the 8 ns period), so 10 mV between the dummy node and cp_out shares 1.4 fC each period, 7 ps of
+static offset at code 7. The follower's offsets therefore move the pump's static offset by tens of picoseconds and
+its spread over vtune by less.

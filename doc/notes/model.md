@@ -191,7 +191,8 @@ move between the two at every detector event, so each period they carry a charge
 into cp_out. That charge follows v(cp_out) like a conductance of C / T (about 0.18 pF over 8 ns at fast), which
 makes the filter's integrator lossy and damps the loop. The DC sweep holds the switches still and cannot see it.
 The pulsed gain alone lowers the loop gain and raises the overshoot (16.57 % at fast), so the leak is the effect that
-brings the model to the transistors.
+brings the model to the transistors. The dummy node has since been driven by a follower of cp_out, which takes the
+leak at tt from 17 to 20 µS down to 1.1 to 2.6 µS (pump_dummy.md).
 
 The model now carries the measured pulse gain, leak and offset, and the Plant starts the locked run at the lag where
 the net charge is zero, Ip lag = bleed_fraction Icp T - (I0 - G vtune) T. Row 3 weighed the filter's voltages with

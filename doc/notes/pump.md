@@ -131,6 +131,10 @@ spur of each corner is listed below with the pump current and the detector's res
 The row pump_offset holds the least offset at 700 ps or more, above the modulator's wander of two oscillator periods
 (684 ps at 2.925 GHz), so that the pump works on one side as the plan requires.
 
+The figures above were taken with the dummy node on its rppd divider. With the follower of cp.md section 6 the offset
+lies between 994 and 1099 ps over the corners and points, its spread over vtune (offset_spread_ps) is 15 to 105 ps
+instead of 361 to 479 ps, and the ripple is 7 to 10 % lower (pump_dummy.md).
+
 ## 5 Failures
 
 Four faults were met in earlier versions of the bench.
@@ -177,10 +181,10 @@ slow. Each plateau therefore holds 0.4 ns of settling and 1.4 ns of measurement,
 and a change of band is given 4 ns. The oscillator still has 5 ns to start before the first plateau. The run is
 30.6 ns long instead of 45.4 ns.
 
-In the offset sweep, the dummy node of each pump (2 pF held by its rppd divider) settles with a time constant of about
-10 ns once the clocks start, and the mean output current of each period approaches its final value geometrically. The
-offsets of each period at slow are listed below, from the sweep of the earlier bench held to 20 ps and run for eight
-periods.
+In the offset sweep, the mean output current of each period approaches its final value geometrically once the clocks
+start. While the dummy node was held by an rppd divider and 2 pF, it settled with a time constant of about 10 ns. The
+offsets of each period at slow with that cell are listed below, from the sweep of the earlier bench held to 20 ps and
+run for eight periods.
 
 | Period | Offset at 0.35 V (ps) | Offset at 0.6 V (ps) | Offset at 0.85 V (ps) |
 |--------|-----------------------|----------------------|-----------------------|
@@ -196,6 +200,13 @@ copies together (nermash/spur.py, settled_means), then adds the rest of each cop
 about 0.4 a period at tt, 0.5 at slow and 0.25 at fast. On the run above, periods 0 to 2 carried this way give
 931.9, 1125.5 and 1405.0 ps, periods 5 to 7 give 932.4, 1126.0 and 1405.3 ps, and the mean of periods 4 to 7 that the
 earlier bench printed was 931.1, 1124.6 and 1403.7 ps.
+
+The follower that now drives the dummy node (cp.md section 6) settles within the first period, and the ratio reads
+0.06 at tt, 0.16 at slow and 0.18 at fast (pump_dummy.md). The last differences are then often the step control's
+scatter alone, up to 0.032 µA in scratch sweeps at tt and fast, and their ratio can come out negative. A scratch sweep
+at tt with an ideal follower stopped that way (ratio -0.033). settled_means therefore takes the last means as they
+stand, and the bench prints a ratio of 0, when the ratio lies outside 0 to 0.8 and every last difference is within
+2.5 ps of offset at the top code's current (0.064 µA).
 
 The sweep's step follows the truncation error with trtol set to 1 and a ceiling of 100 ps, so the quiet part of each
 period is crossed in long steps. Against a run held to 5 ps at slow, the offsets are within 2.4 ps and the UP and DN
