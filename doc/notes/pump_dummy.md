@@ -39,6 +39,11 @@ own, because an ideal follower in a scratch copy of the sweep gives 994, 1011 an
 1074 ps at slow. The switched current at code 7 rose by 5.6 to 6.9 %, because the edges no longer lose the steered
 nodes' charge.
 
+Three mismatch samples at slow (`signoff sim signoff/nermash.toml pump --corner slow --samples 3`, commit 84130d0)
+read ref_spur_dbc -64.68 to -65.01, offset_min_ps 892.6 to 1036.9 and offset_spread_ps 49.7 to 232.5, against
+spreads of 332 to 591 ps in the same samples of CI run U. Under mismatch each point is its own pump, so the spread
+there also holds the differences between three draws.
+
 The model bench's block figures at tt are listed below. Before is CI run U of commit 4344d20, after is `signoff sim
 signoff/nermash.toml model --corner tt --samples 0` on commit 5d6141f, whose cells are those of ef6cb17.
 
@@ -58,5 +63,5 @@ been chosen again.
 
 The bleed bench at tt (`signoff sim signoff/nermash.toml bleed --corner tt`, commit 5d6141f) reads offset_min_ps
 1006.5 and meets bleed_offset (at least 700 ps). With the planted fault bleed_into_dummy applied to a copy of that
-commit it reads -6.2 ps, so the row still catches the fault. The slow and fast corners of the model and bleed benches
-were not run, nor were mismatch samples of the pump bench.
+commit it reads -6.2 ps at tt, -13.5 ps at slow and -4.9 ps at fast, so the row still catches the fault. The slow and
+fast corners of the model and bleed benches were not run without the fault.
