@@ -836,6 +836,37 @@ def test_generator_keeps_the_worst_corner_nearest_the_centre():
     assert icp_table.choose(corners[:1])[0] != code or icp_table.choose(corners[1:])[0] != code
 
 
+def test_generator_keeps_inside_the_limits_before_the_centre():
+    params = straight()
+    curves = model.curves_of(params)
+    point = [(7, 0.6, 24.0)]
+    found = [model.crossover(params, icp, 64e6, 24.0)[0] for icp in params["icp_pulse_a"]]
+    centred = min(range(model.CODES), key=lambda code: abs(math.log(found[code] / icp_table.CENTRE_HZ)))
+    corners = [(params, point, curves)]
+    assert icp_table.choose(corners, limits=(0.1e6, 10e6))[0] == centred
+
+    # the centred code just over the top limit, and just under the bottom one
+    over = icp_table.choose(corners, limits=(0.1e6, 0.999 * found[centred]))
+    under = icp_table.choose(corners, limits=(1.001 * found[centred], 10e6))
+    assert over[0] == centred - 1 and over[2] < 0.999 * found[centred]
+    assert under[0] == centred + 1 and under[1] > 1.001 * found[centred]
+
+    # no code fits: the one nearest the limit it misses
+    assert icp_table.choose(corners, limits=(0.1e6, 0.5 * min(found)))[0] == 0
+    assert icp_table.choose(corners, limits=(2 * max(found), 10 * max(found)))[0] == model.CODES - 1
+
+
+def test_generator_reads_the_bandwidth_limits(tmp_path):
+    assert icp_table.bandwidth_limits() == (pytest.approx(0.7e6), pytest.approx(1.3e6))
+    rows = tmp_path / "limits.toml"
+    rows.write_text('[[spec]]\nname = "bandwidth_low"\nfigure = "model.bw_min_mhz"\nmin = 0.7\nunit = "MHz"\n')
+    with pytest.raises(model.ModelError, match="bandwidth_high"):
+        icp_table.bandwidth_limits(rows)
+    rows.write_text(rows.read_text() + '[[spec]]\nname = "bandwidth_high"\nmax = 1300\nunit = "kHz"\n')
+    with pytest.raises(model.ModelError, match="kHz"):
+        icp_table.bandwidth_limits(rows)
+
+
 def test_generator_rewrites_one_line(tmp_path):
     copy = tmp_path / "pkg.sv"
     copy.write_text(PACKAGE.read_text())
