@@ -19,7 +19,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL        := rtl/mash111.sv rtl/divctl.sv rtl/mod_cosim.sv
 
-.PHONY: all packages netlists layout extracted layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic flow flow-png loop-timing range-starts crossings crossings-blocks crossings-loop run plots test pytest signoff clean
+.PHONY: all packages netlists layout extracted layout-png div23_first rtl vco mmd dcc pump bleed lf power model loop logic flow flow-png loop-timing range-starts band-table crossings crossings-blocks crossings-loop run plots test pytest signoff clean
 
 all: packages netlists rtl layout extracted
 
@@ -185,6 +185,11 @@ run: all
 	@test -s $(LOOP_RUN)/phase_error.npy || { echo "make run: the loop bench left no settling run in $(LOOP_RUN)"; exit 1; }
 	python3 benches/plot_lock.py $(LOOP_RUN) doc/lock_transient.png
 	@grep -q '^form_' $(LOOP_RUN)/command.log || { echo "make run: the loop bench failed; see $(LOOP_RUN)/command.log"; exit 1; }
+
+# ---- crossover and margin by band, into doc/notes/model.md ----
+band-table: all
+	-signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0
+	python3 benches/band_table.py $(BUILD)/signoff/nermash.sim.model/spec/model doc/notes/model.md
 
 # ---- plots for the datasheet ----
 # an open row does not stop a plot; a run that left no data does, in the plotting script

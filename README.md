@@ -144,7 +144,8 @@ Benches can be run one at a time while designing, for example `make vco CORNER=s
 measurements, `make logic` the control logic's bench, `make flow` takes the control logic through the ORFS flow and
 times it (doc/logic_flow.rst), and `make plots` draws the tuning curves and the phase noise.
 `benches/icp_table.py` writes the pump table's reset codes in `rtl/nermash_pkg.sv` from the model bench's tt, slow
-and fast parameters.
+and fast parameters, and `make band-table` writes the model's crossover and margin on every band at those corners
+into `doc/notes/model.md`.
 
 Two targets run once, outside CI, over the ends of the specified range, and write their tables into
 `doc/notes/crossings.md`. `make range-starts` runs the model stage and the pump bench, with its ten mismatch
