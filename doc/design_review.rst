@@ -627,6 +627,33 @@ every bench had ended (doc/notes/ci_time.md section 11).
      - The fast-hot rows read a second bench entry, loop_hot, with the same command, so the loop bench holds the
        corners' rows alone.
      - CI runs loop at tt, slow and fast and loop_hot at ff, bcs, 1.14 V, 125 °C.
+   * - DR-35
+     - The pump's dummy node was held near vdd / 2 by an rppd divider, so the steered nodes shared charge with the
+       filter at every event. The model read a conductance of 17 to 24 µS at cp_out, and the static offset moved
+       from 936 to 1338 ps between vtune 0.35 and 0.85 V at tt.
+     - high
+     - A unity-gain follower of cp_out drives the dummy node, two complementary transconductors on the node's 2 pF
+       biased from the pump's gate lines (doc/notes/cp.md section 6). The offset's spread over vtune fell from 361 to
+       479 ps to 15 to 105 ps and the leak at tt from 17 to 20 µS to 1.1 to 2.6 µS (doc/notes/pump_dummy.md). The
+       loop's gain rose, so the pump table was chosen again with the rows' limits first; the model gives 0.712 to
+       1.222 MHz and at least 58.7° over every band at tt, slow and fast with the filter unchanged (doc/notes/model.md
+       section 3).
+     - The pump bench prints offset_spread_ps and the model bench pump_leak_c0_us and pump_leak_c7_us at every
+       corner; rows ref_spur, pump_offset, bleed_offset, bandwidth_low, bandwidth_high and phase_margin in CI;
+       `make band-table` and `make crossings` of commit 33a782e; the planted fault bleed_into_dummy, regenerated for
+       the new cell, is still caught.
+   * - DR-36
+     - The pump's noise added its states as independent powers, so the mirror chain that sets UP, DN and the bleed
+       together counted as baseband noise although its slow part leaves no net charge at lock, and the clipped
+       difference of the reset state dropped DN's own noise.
+     - medium
+     - Every device of cp and pump_ref is classed from the .noise device totals as shared, DN and bleed, UP, DN,
+       bleed, buffer or hold, and each class is seen through its own window; the shared chain through the net
+       window without its band at zero offset. A device with no class stops the run. The pump's term at tt fell from
+       1.01 to about 0.6 ps (doc/notes/jitter.md section 1.2).
+     - tests/test_noise.py (a source on all three branches in the lock ratio gives nothing at low offset, one on UP
+       alone its windowed density, an unclassed device fails); the model bench prints jitter_pump_shared_ps to
+       jitter_pump_hold_ps at every corner; row jitter in CI.
    * - DR-37
      - A band search whose retried neighbour was rejected again entered LOCKING, which it left only on a loss of a
        lock that was never set. With vcomp high on bands 6 and up and low on 5 and down at 24.0 (CTRL 0x5d) the
