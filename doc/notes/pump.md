@@ -36,8 +36,9 @@ The ladder sits 2 % below the centre of the span, because the bandwidth budget h
 from 0.77 to 1.28 to 0.75 to 1.28, still inside 0.7 to 1.3.
 
 The bank and its decode are described in cp.md. icp_ref is vdd / 4 over RSET, an rppd of the same width as R1, so Icp R1
-follows vdd alone over the resistor corners. RSET is trimmed so that the pump bench measures about 205.5 µA at code 7 at
-tt. The codes are listed below with the mean of the static UP and DN currents at cp_out = 0.6 V, from a scratch deck of
+follows vdd alone over the resistor corners. RSET was trimmed so that the pump bench measured about 205.5 µA at code 7 at
+tt with the dummy node on its rppd divider. With the follower the bench reads 219.0 µA there (pump_dummy.md), and
+RSET was kept, because the pump table was chosen again around the measured currents (model.md section 3). The codes are listed below with the mean of the static UP and DN currents at cp_out = 0.6 V, from a scratch deck of
 pump_ref and cp at tt (schematic), and the switched current that the loop sees.
 
 | Code | Fingers | Step (%) | Static mean at 0.6 V (µA) | Switched, scaled from code 7 (µA) | Kvco at 1 MHz, N 24 (MHz/V) |
