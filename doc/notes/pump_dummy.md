@@ -65,3 +65,20 @@ The bleed bench at tt (`signoff sim signoff/nermash.toml bleed --corner tt`, com
 1006.5 and meets bleed_offset (at least 700 ps). With the planted fault bleed_into_dummy applied to a copy of that
 commit it reads -6.2 ps at tt, -13.5 ps at slow and -4.9 ps at fast, so the row still catches the fault. The slow and
 fast corners of the model and bleed benches were not run without the fault.
+
+## 5 The loop chosen again
+
+The pump table was chosen again from the model stage's parameters of the follower's pump (benches/icp_table.py on
+the model runs of commit 73cf8a2), with codes inside the bandwidth rows' limits ranked first (model.md section 3).
+The filter kept its values. The model bench on the new table (`signoff sim signoff/nermash.toml model --corner
+tt,slow,fast --samples 0`, commit 33a782e, schematic blocks) reads the figures below.
+
+| Corner | Crossover over every band (MHz) | Least margin (°) | Lock time (µs) | Jitter (ps) |
+|--------|---------------------------------|------------------|----------------|-------------|
+| tt     | 0.804 to 1.054                  | 59.2             | 7.49           | 0.83        |
+| slow   | 0.712 to 0.953                  | 59.5             | 8.09           | 0.84        |
+| fast   | 0.824 to 1.222                  | 58.7             | 6.32           | 0.91        |
+
+At slow and -40 °C the same runs give 0.490 MHz, against 0.536 MHz before, because the lower codes that the higher
+gain takes at the three corners also serve the cold corner, whose gain at the window's top is low (DR-28). That row
+stays listed in signoff/pending.
