@@ -62,7 +62,7 @@ totals are missing or do not add up to its density. The classes are listed below
 | UP           | MPA2, MPB2, MSU0, MSU1                                           | UP state                             | UP window                                      |
 | DN           | MNA2, MNB2, MSD0, MSD1                                           | Reset state                          | DN window                                      |
 | Bleed        | MNA3, MNB3, MSB0                                                 | Idle state                           | Whole cycle                                    |
-| Buffer       | Devices named MBF, RBF or CBF, and RD0, RD1 and CD               | Largest of the three states          | Whole cycle                                    |
+| Buffer       | MBF0 to MBF9 (the dummy node's follower) and CD                  | Largest of the three states          | Whole cycle                                    |
 | Hold         | MH0, MH1, RH0, RH1 and the force inverter                        | Largest of the three states          | Whole cycle                                    |
 
 rect_up and rect_dn are 1 while UP or DN is on and 0 otherwise. The model bench prints each class's jitter
@@ -77,11 +77,14 @@ bleed but not UP, so its noise does not cancel, and the mean of its window, I_dn
 slow noise whole. A window passes white noise in proportion to the cycle's mean of its square and slow noise in
 proportion to the square of its mean.
 
-The run in section 2 bears the classes out. The UP state's density over the idle state's is 51 for pump_ref, MR0 and
-the code bank (50 for MPA0 and MPB0) against 47 from the currents, and 1.0 for the stack to ng, whose reset state
-gives 82 against 82. The
-shared chain therefore reaches UP with about 4 % more gain than the bleed, which leaves a mean of about 1 µA in its
-window. That part's slow noise is under 1 % of the DN and bleed class at 10 kHz and is not counted.
+The run in section 2 bears the classes out. At tt the UP state's density over the idle state's is 51 for pump_ref,
+MR0 and the code bank (50 for MPA0 and MPB0) against 47 from the currents, and 1.0 for the stack to ng, whose reset
+state gives 82 against 82. The shared class therefore reaches UP with 4 % more gain than the bleed (8 % at slow),
+which leaves a mean of 1.4 µA in its window (2.3 µA at slow). That part's slow noise is 0.5 % of the DN and bleed
+class at 10 kHz (1.8 % at slow) and is not counted. RP's densities over the idle state's are 13 in the UP state and
+20 in the reset state at tt, and 1.8 and 88 at slow, so much of its noise reaches cp_out through the cascode of the DN
+and bleed stack. Counted with that class in place of the shared one, it moves the pump's figure by under 0.3 % at
+every corner.
 
 ### 1.3 Divider
 
@@ -93,53 +96,57 @@ about a fifth of any white edge jitter to the output, so 200 fs a detector edge 
 
 ## 2 Results
 
-The estimate at tt comes from the model bench, `signoff sim signoff/nermash.toml model --corner tt --samples 0` at
-commit d2f6855 (model, schematic cells), which runs benches/noise_runs.py with the parameters that benches/blocks.py
-has just measured at the corner. The loop point is band 6 at vtune 0.481 V, with Kvco 88.3 MHz/V and pump code 5 from
-the generated pump table (167 µA), which crosses over at 0.95 MHz with 63.9° of margin. The noise runs took 108
-processor seconds. Figure 3 of the README (doc/phase_noise.png) is drawn from this run's phase_noise.npz.
+The estimate comes from the model bench, `signoff sim signoff/nermash.toml model --corner tt,slow,fast --samples 0
+--out /tmp/m28-b` at commit 33a782e (model, schematic cells, with the dummy node's follower and the pump table of that
+commit), which runs benches/noise_runs.py with the parameters that benches/blocks.py has just measured at the corner.
+At tt the loop point is band 6 at vtune 0.481 V, with Kvco 88.3 MHz/V and pump code 3 from the pump table (150 µA of
+pulsed gain), which crosses over at 1.00 MHz with 59.7° of margin. The noise runs took 121 processor seconds. Figure 3
+of the README (doc/phase_noise.png) is drawn from this run's phase_noise.npz at tt.
 
 The architecture's budget and the estimate are compared below.
 
 | Source                 | Budget (ps) | Estimate at tt (ps) | Counted here                             |
 |------------------------|-------------|---------------------|------------------------------------------|
-| Pump and PFD           | 0.6         | 0.61                | Pump only                                |
-| Quantization           | 0.5         | 0.50                | MASH 1-1-1 through the loop              |
+| Pump and PFD           | 0.6         | 0.62                | Pump only                                |
+| Quantization           | 0.5         | 0.47                | MASH 1-1-1 through the loop              |
 | Oscillator             | 0.4         | 0.24                | ISF with the devices of vco, coil, vbuf and bias |
 | Filter resistors       | 0.3         | 0.15                | R1 and R3                                |
 | Divider and output     | 0.2         | 0.0015              | Retime clock stage only                  |
-| Reference              | 0.1         | 0.079               | -150 dBc/Hz floor                        |
-| Total (RSS)            | 0.95        | 0.84                |                                          |
+| Reference              | 0.1         | 0.084               | -150 dBc/Hz floor                        |
+| Total (RSS)            | 0.95        | 0.83                |                                          |
 
-The total lies under the specification's 1.5 ps and the budget's 0.95 ps. The pump is at its share, with 0.61 ps
-against 0.6 ps.
+The total lies under the specification's 1.5 ps and the budget's 0.95 ps. The pump exceeds its share by 0.02 ps
+(0.62 ps against 0.6 ps), which quantization and the oscillator more than make up.
 
 The pump's classes are listed below with the devices that lead each one. The figure of a device is its own jitter
-through its class's window, computed from the same run's pump_*.raw files by a scratch script that is not part of the
-project.
+through its class's window, computed from the same run's pump_*.raw and pump_*.op files at tt by a scratch script
+that is not part of the project.
 
 | Class        | Jitter (ps) | Leading devices (ps alone)                                             |
 |--------------|-------------|------------------------------------------------------------------------|
-| DN and bleed | 0.451       | MNA0 0.31, MPA1 0.30, MPB1 0.10, MNB0 0.05                             |
-| Bleed        | 0.274       | MNA3 0.27, MNB3 0.04                                                   |
-| UP           | 0.220       | MPA2 0.20, MPB2 0.08, MSU0 0.03                                        |
-| Shared       | 0.189       | MPA0 0.10, MR0 0.08, MB0 0.07, MP1 and MP0 of pump_ref 0.07 and 0.05   |
-| DN           | 0.098       | MNA2 0.09, MNB2 0.04                                                   |
-| Hold         | 0.0004      | RH0, RH1                                                               |
-| Buffer       | 0.0001      | RD0, RD1                                                               |
-| Pump (RSS)   | 0.610       |                                                                        |
+| DN and bleed | 0.458       | MNA0 0.31, MPA1 0.31, MPB1 0.11, MNB0 0.06                             |
+| Bleed        | 0.276       | MNA3 0.27, MNB3 0.05                                                   |
+| UP           | 0.240       | MPA2 0.22, MPB2 0.10, MSU0 0.04                                        |
+| Shared       | 0.160       | MPA0 0.08, MB0 0.07, MR0 0.06, RP 0.05, MP1 and MP0 of pump_ref 0.05 and 0.04 |
+| DN           | 0.106       | MNA2 0.09, MNB2 0.05, MSD0 0.02                                        |
+| Buffer       | 0.0018      | MBF5 0.0015, MBF0 0.0007, MBF6 0.0004                                  |
+| Hold         | 0.0004      | MH0 0.0004, MH1 0.0002                                                 |
+| Pump (RSS)   | 0.616       |                                                                        |
+
+The follower's devices and CD give 0.0018 ps at tt and fast and 0.0028 ps at slow, under 2·10⁻⁵ of the pump's noise
+power at every corner. MBF5, the tail of the PMOS pair, leads it at every corner, and CD adds no noise.
 
 The earlier method added the idle state's density whole and the UP and reset states' excess through their windows. On
-the same cells it gave 1.01 ps for the pump and 1.17 ps in total at tt (CI run U of commit 4344d20), with every other
-source as above. It counted the shared chain's slow noise as UP's own, and it clipped the reset state's excess, which
-is negative for the shared chain, so DN's own noise was dropped as well.
+the cells of commit 4344d20, before the follower and the present pump table, it gave 1.01 ps for the pump and 1.17 ps
+in total at tt (CI run U). It counted the shared chain's slow noise as UP's own, and it clipped the reset state's
+excess, which is negative for the shared chain, so DN's own noise was dropped as well.
 
 The leading noise is the flicker noise of the stack that sets ng and nc. MNA0 (16 µm by 0.5 µm) and MPA1 (32 µm by
-0.5 µm) reach cp_out through DN and the bleed, whose mean of about 37 µA is what the UP pulse balances, and the
+0.5 µm) reach cp_out through DN and the bleed, whose mean of about 31 µA at tt is what the UP pulse balances, and the
 bleed's own mirror MNA3 (8 µm by 0.5 µm) runs all the cycle. A larger gate area in MNA0, MPA1 and MNA3 would lower the
-two leading classes, and an RC low-pass on ng would filter the stack's noise but not MNA3's. pump_ref and MR0, which
-led the list of the earlier method, now count only through the bands about f_ref, so a low-pass on pg would gain
-little. Neither change is in the cells measured here.
+two leading classes, and an RC low-pass on ng would filter the stack's noise but not MNA3's. pump_ref and MR0 count
+only through the bands about f_ref, so a low-pass on pg would gain little. Neither change is in the cells measured
+here.
 
 Quantization rises at 40 dB per decade in phase, so it follows the loop's bandwidth.
 
@@ -150,36 +157,35 @@ the mirror's ratio of 80, and the ISF upconverts it. The sensitivity has an rms 
 
 ### 2.1 Other corners
 
-The model bench ran at slow and fast with commit d2f6855 in the same way
-(`signoff sim signoff/nermash.toml model --corner slow --samples 0`, and `--corner fast`), each with parameters from
-its own block runs. In every run the pump code from the table was 5 and the kicked oscillator ran within 0.1 % of
-3.0 GHz. The loop points by corner are listed below.
+The same run covered slow and fast, each with parameters from its own block runs. At every corner the pump table gave
+code 3 and the kicked oscillator ran within 0.06 % of 3.0 GHz. The loop points by corner are listed below.
 
 | Corner | Band | vtune (V) | Kvco (MHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) |
 |--------|------|-----------|--------------|----------|-----------------|------------|
-| tt     | 6    | 0.481     | 88.3         | 167      | 0.95            | 63.9       |
-| slow   | 3    | 0.769     | 82.1         | 141      | 0.83            | 64.5       |
-| fast   | 11   | 0.597     | 86.5         | 205      | 1.02            | 63.9       |
+| tt     | 6    | 0.481     | 88.3         | 150      | 1.00            | 59.7       |
+| slow   | 3    | 0.769     | 82.1         | 126      | 0.86            | 60.5       |
+| fast   | 11   | 0.597     | 86.5         | 186      | 1.09            | 59.5       |
 
 The jitter by source at those points is listed below.
 
 | Corner | Total (ps) | Pump (ps) | Quantization (ps) | Oscillator (ps) | Filter (ps) | Reference (ps) | Oscillator at 1 MHz (dBc/Hz) |
 |--------|------------|-----------|-------------------|-----------------|-------------|----------------|------------------------------|
-| tt     | 0.84       | 0.61      | 0.50              | 0.24            | 0.15        | 0.079          | -113.6                       |
-| slow   | 0.83       | 0.66      | 0.36              | 0.31            | 0.18        | 0.074          | -112.1                       |
-| fast   | 0.94       | 0.55      | 0.65              | 0.35            | 0.11        | 0.083          | -110.1                       |
+| tt     | 0.83       | 0.62      | 0.47              | 0.24            | 0.15        | 0.084          | -113.6                       |
+| slow   | 0.84       | 0.68      | 0.33              | 0.31            | 0.18        | 0.077          | -112.1                       |
+| fast   | 0.91       | 0.55      | 0.62              | 0.34            | 0.11        | 0.089          | -110.1                       |
 
 The pump's classes by corner are listed below, in ps.
 
 | Corner | DN and bleed | Bleed | UP    | Shared | DN    | Hold   | Buffer |
 |--------|--------------|-------|-------|--------|-------|--------|--------|
-| tt     | 0.451        | 0.274 | 0.220 | 0.189  | 0.098 | 0.0004 | 0.0001 |
-| slow   | 0.509        | 0.253 | 0.261 | 0.157  | 0.121 | 0.0012 | 0.0001 |
-| fast   | 0.386        | 0.276 | 0.182 | 0.209  | 0.073 | 0.0002 | 0.0001 |
+| tt     | 0.458        | 0.276 | 0.240 | 0.160  | 0.106 | 0.0004 | 0.0018 |
+| slow   | 0.522        | 0.258 | 0.286 | 0.135  | 0.132 | 0.0014 | 0.0028 |
+| fast   | 0.389        | 0.278 | 0.197 | 0.176  | 0.080 | 0.0002 | 0.0018 |
 
-The earlier method gave 1.24 ps in total with 1.13 ps of pump at slow, and 1.16 ps with 0.89 ps at fast (CI run U of
-commit 4344d20), with the other sources as above. At fast (-40 °C) the loop is widest, so quantization leads, and the
-tail group's flicker noise raises the oscillator by 3.5 dB at 1 MHz. At slow the pump leads.
+The same devices lead each class at slow and fast, by the scratch script of section 2, and at slow MPA1 (0.36 ps)
+leads MNA0 (0.32 ps). At fast (-40 °C) the loop is widest, so quantization leads, and the tail group's flicker noise
+raises the oscillator by 3.5 dB at 1 MHz. At slow the pump leads. The earlier method gave 1.24 ps in total with
+1.13 ps of pump at slow, and 1.16 ps with 0.89 ps at fast, on the cells of commit 4344d20 (CI run U).
 
 ## 3 Limits of the estimate
 
