@@ -118,9 +118,9 @@ Figure 1 shows the settling run at tt with the model's response to the same step
 and figure 3 the phase noise at tt by source, an estimate from the oscillator's impulse sensitivity and the devices'
 noise by .noise, shaped by the model's loop. Figures 1 and 2 are drawn from the run folders of CI run T, whose figures
 run U repeated (`benches/plot_lock.py`, `benches/plot_tuning.py`). Figure 3 (`benches/plot_noise.py`) is drawn from the
-model bench at tt of commit d2f6855, which counts the pump's noise by branch (doc/notes/jitter.md). Its 0.84 ps stands
-against the 1.17 ps of run U in the table, whose pump term came from the earlier method. `make run` and `make plots`
-draw them again from fresh runs.
+model bench at tt of commit 33a782e, which counts the pump's noise by branch (doc/notes/jitter.md). Its 0.83 ps stands
+against the 1.17 ps of run U in the table, whose pump term came from the earlier method and from the pump before its
+dummy node's follower. `make run` and `make plots` draw them again from fresh runs.
 
 ![Lock transient](doc/lock_transient.png)
 
