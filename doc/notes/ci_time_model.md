@@ -54,7 +54,8 @@ band. A faster comparator ramp (4 mV/ns) was tried and failed, because vtune lag
 
 The model bench was run on the schematic with `signoff sim signoff/nermash.toml model --corner tt --samples 0`,
 before at commit a58ef71 and after at commit ed8ca5e. The row figures at tt are compared below, with the tolerance
-that each row allows.
+that each row allows. Every jitter figure in this note belongs to the run named with it and counts the pump by the
+earlier method of doc/notes/jitter.md, so it compares two versions of the code and is not the present estimate.
 
 | Row figure               | Before   | After    | Difference | Tolerance | Limit     |
 |--------------------------|----------|----------|------------|-----------|-----------|
@@ -69,9 +70,9 @@ bandwidth_low keeps about 6 % of margin at slow and bandwidth_high about 2 % at 
 crossover follows the loop gain almost in proportion, so both bandwidth figures are held to 1 %. On the before run's
 parameters a pulse gain 1 % higher raises both crossovers by 0.92 % and lowers the least margin by 0.08 deg. The
 margin row has 8 deg in hand, so 0.5 deg is allowed. The lock time is the last of four cases and moves in steps of the
-harness's band search, so 3 % (0.2 µs) is allowed against 3.2 µs of margin. The jitter has 17 to 27 % of margin over
-the corners and the spur 12.8 dB or more, so 2 % and 0.5 dB are allowed. The lock cases read 6.872, 2.808, 6.272 and
-6.704 µs after, against 6.752, 2.920, 6.272 and 6.808 µs before.
+harness's band search, so 3 % (0.2 µs) is allowed against 3.2 µs of margin. In these runs the jitter had 17 to 27 %
+of margin over the corners and the spur 12.8 dB or more, so 2 % and 0.5 dB are allowed. The lock cases read 6.872,
+2.808, 6.272 and 6.704 µs after, against 6.752, 2.920, 6.272 and 6.808 µs before.
 
 The block figures at tt that feed the rows are compared below. The pump, filter and oscillator figures are held to a
 fraction of the 1 % that the loop gain must keep.
@@ -106,8 +107,8 @@ fraction of the 1 % that the loop gain must keep.
 
 The frequencies are held to 0.03 %, below the 0.05 % that moves a lock point to another table entry. The whole reset
 delay costs about 0.2 deg of margin through the sampling delay (model.md section 5). A leak 2 % higher lowers the
-crossovers by 0.3 %, and the offset does not enter them. The oscillator carries 4 to 6 % of the jitter's power, so
-15 % on its share is under 1 % on the row.
+crossovers by 0.3 %, and the offset does not enter them. In these runs the oscillator carried 4 to 6 % of the
+jitter's power, so 15 % on its share was under 1 % on the row.
 
 The same comparison at slow, where bandwidth_low has the least margin, is listed below. The before run used an
 export of commit a58ef71 and the after run commit ed8ca5e, with the same command at `--corner slow`.
