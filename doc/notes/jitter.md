@@ -97,7 +97,7 @@ about a fifth of any white edge jitter to the output, so 200 fs a detector edge 
 ## 2 Results
 
 The estimate comes from the model bench, `signoff sim signoff/nermash.toml model --corner tt,slow,fast --samples 0`
-at commit 33a782e (the run of `make band-table`, model.md section 3) (model, schematic cells, with the dummy node's follower and the pump table of that
+at commit 33a782e, the run of the band table in model.md section 3 (model, schematic cells, with the dummy node's follower and the pump table of that
 commit), which runs benches/noise_runs.py with the parameters that benches/blocks.py has just measured at the corner.
 At tt the loop point is band 6 at vtune 0.481 V, with Kvco 88.3 MHz/V and pump code 3 from the pump table (150 µA of
 pulsed gain), which crosses over at 1.00 MHz with 59.7° of margin. The noise runs took 121 processor seconds. Figure 3
