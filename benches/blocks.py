@@ -322,12 +322,15 @@ def detector_deck(env):
                   f"cp_{tag} cp",
                   f"vcp_{tag} cp_{tag} 0 {{vdd/2}}"]
     stop = T_CLOCK + (max(PULSES) + 1) * T_REF
+    # Each pulse is found after half a period ahead of its reference edge, because the operating point can leave
+    # either flop set at time zero (up high at ss_bcs, 1.14 V, -40 C), which shifts a count of edges from zero.
     meas = []
     for tag in ("a", "b"):
         for line in ("up", "dn"):
             for k in PULSES:
-                meas.append(f"meas tran w_{line}_{tag}_{k} trig v({line}_{tag}) val={env['vdd'] / 2:.4f} rise={k} "
-                            f"targ v({line}_{tag}) val={env['vdd'] / 2:.4f} fall={k}")
+                after = T_CLOCK + (k - 1) * T_REF - T_REF / 2
+                meas.append(f"meas tran w_{line}_{tag}_{k} trig v({line}_{tag}) val={env['vdd'] / 2:.4f} rise=1 "
+                            f"td={after:.4e} targ v({line}_{tag}) val={env['vdd'] / 2:.4f} fall=1 td={after:.4e}")
     lines += control(f"tran 10p {stop:.4e} 0 20p", meas, ladder=bench.FLOPS)
     return "\n".join(lines) + "\n"
 

@@ -735,6 +735,19 @@ def test_reset_delays_read_every_measure():
         blocks.reset_delays("\n".join(lines).replace("w_dn_b_2          =  3.000000e-10", "w_dn_b_2 failed"))
 
 
+def test_detector_pulses_are_found_from_their_own_edge():
+    # a flop left set at time zero must not shift the pulse that is measured
+    deck = blocks.detector_deck({"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2})
+    measures = [line for line in deck.splitlines() if line.startswith("meas tran w_")]
+    assert len(measures) == 4 * len(blocks.PULSES)
+    for k in blocks.PULSES:
+        edge = blocks.T_CLOCK + (k - 1) * blocks.T_REF
+        for line in [m for m in measures if m.split()[2].endswith(f"_{k}")]:
+            fields = dict(part.split("=") for part in line.split() if "=" in part and not part.startswith("val"))
+            assert fields["rise"] == "1" and fields["fall"] == "1"
+            assert line.count(f"td={edge - blocks.T_REF / 2:.4e}") == 2
+
+
 def vcomp_table(high=0.84, low=0.36, vdd=1.2, start=200e-9):
     points, stop = blocks.vcomp_schedule(vdd)
     time = np.arange(0, stop, 50e-12)
