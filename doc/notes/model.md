@@ -160,6 +160,12 @@ of 0.799 V fell outside. The ramps now run 80 mV either side of 0.29 vdd and 0.7
 The enable's edge couples a spike into the comparator's bias current, which at fast exceeded 90 % of the settled
 current and gave a bias start of 0.05 ns. The start is now the last rise through 90 %.
 
+The detector's reset delay was first read from the second rise and the second fall of each output counted from
+time zero. At ss_bcs, 1.14 V, -40 °C (`make crossings` of commit 33a782e) the operating point left up set in one
+detector and dn in the other, so the count paired a fall with the rise of the next period and read -7.2 ns, which
+stopped the bench. Each pulse is now found from half a period ahead of its own reference edge, and the same deck
+then reads 0.80, 0.80, 1.80 and 0.79 ns for the four widths (ngspice on that run's deck).
+
 ## 5 Open findings
 
 The lock time misses 10 µs at fast (16.0 µs) and lies within 0.5 µs of it at tt and slow. The loop's own settling does
