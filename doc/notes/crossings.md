@@ -131,31 +131,31 @@ Each point is listed below with signoff's name for it and the commit of its runs
 
 | Point | Where | Runs |
 |---|---|---|
-| slow_cold_1v14 | slow temp=-40.0 vdd=1.14 | commit 99c77aa, 2026-12-25; commit c585d59, 2026-12-25 |
-| fast_hot_1v14 | fast temp=125.0 vdd=1.14 | commit 99c77aa, 2026-12-25 |
-| fast_hot_1v26 | fast temp=125.0 vdd=1.26 | commit 99c77aa, 2026-12-25; commit c585d59, 2026-12-25 |
-| ss_bcs_cold_1v14 | ss_bcs temp=-40.0 vdd=1.14 | commit 99c77aa, 2026-12-25; commit c585d59, 2026-12-25 |
-| ss_bcs_cold_1v26 | ss_bcs temp=-40.0 vdd=1.26 | commit 99c77aa, 2026-12-25 |
-| ss_bcs_hot_1v14 | ss_bcs temp=125.0 vdd=1.14 | commit 99c77aa, 2026-12-25 |
-| ss_bcs_hot_1v26 | ss_bcs temp=125.0 vdd=1.26 | commit 99c77aa, 2026-12-25 |
-| ff_wcs_cold_1v14 | ff_wcs temp=-40.0 vdd=1.14 | commit 99c77aa, 2026-12-25 |
-| ff_wcs_cold_1v26 | ff_wcs temp=-40.0 vdd=1.26 | commit 99c77aa, 2026-12-25 |
-| ff_wcs_hot_1v14 | ff_wcs temp=125.0 vdd=1.14 | commit 99c77aa, 2026-12-25 |
-| ff_wcs_hot_1v26 | ff_wcs temp=125.0 vdd=1.26 | commit 99c77aa, 2026-12-25 |
+| slow_cold_1v14 | slow temp=-40.0 vdd=1.14 | commit 33a782e, 2026-12-25; commit bd2380c, 2026-12-25 |
+| fast_hot_1v14 | fast temp=125.0 vdd=1.14 | commit 33a782e, 2026-12-25 |
+| fast_hot_1v26 | fast temp=125.0 vdd=1.26 | commit 33a782e, 2026-12-25; commit bd2380c, 2026-12-25 |
+| ss_bcs_cold_1v14 | ss_bcs temp=-40.0 vdd=1.14 | commit 33a782e, 2026-12-25; commit bd2380c, 2026-12-25 |
+| ss_bcs_cold_1v26 | ss_bcs temp=-40.0 vdd=1.26 | commit 33a782e, 2026-12-25 |
+| ss_bcs_hot_1v14 | ss_bcs temp=125.0 vdd=1.14 | commit 33a782e, 2026-12-25 |
+| ss_bcs_hot_1v26 | ss_bcs temp=125.0 vdd=1.26 | commit 33a782e, 2026-12-25 |
+| ff_wcs_cold_1v14 | ff_wcs temp=-40.0 vdd=1.14 | commit 33a782e, 2026-12-25 |
+| ff_wcs_cold_1v26 | ff_wcs temp=-40.0 vdd=1.26 | commit 33a782e, 2026-12-25 |
+| ff_wcs_hot_1v14 | ff_wcs temp=125.0 vdd=1.14 | commit 33a782e, 2026-12-25 |
+| ff_wcs_hot_1v26 | ff_wcs temp=125.0 vdd=1.26 | commit 33a782e, 2026-12-25 |
 
 The model bench gave the figures below, each with signoff's verdict.
 
 | Row | Limit | Unit | Netlist | slow_cold_1v14 | fast_hot_1v14 | fast_hot_1v26 | ss_bcs_cold_1v14 | ss_bcs_hot_1v14 | ff_wcs_cold_1v26 | ff_wcs_hot_1v26 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lock_time | at most 10 | us | schematic | 8.44 met | 6.168 met | 6.88 met | 6.696 met | 6.72 met | 7.36 met | 7.472 met |
-| bandwidth_low | at least 0.7 | MHz | schematic | **0.5356 missed** | 0.8299 met | 0.9085 met | **0.6054 missed** | 0.7687 met | 0.773 met | 0.8941 met |
-| bandwidth_high | at most 1.3 | MHz | schematic | 1.006 met | 1.064 met | 1.165 met | 1.023 met | 1.057 met | **1.313 missed** | 1.14 met |
-| phase_margin | at least 55 | deg | schematic | 61.95 met | 63.9 met | 62.9 met | 61.25 met | 63.11 met | 58.96 met | 60.98 met |
-| jitter | at most 1.5 | ps | schematic | 1.215 met | 1.116 met | 1.103 met | 1.208 met | 1.244 met | 1.095 met | 1.071 met |
-| frac_spur | at most -45 | dBc | schematic | -62.21 met (stretch) | -59.74 met (stretch) | -58.9 met (stretch) | -59.77 met (stretch) | -59.71 met (stretch) | -61.39 met (stretch) | -61.81 met (stretch) |
-| bandwidth_low_cold | at least 0.7 | MHz | schematic | **0.5356 missed** | 0.8299 met | 0.9085 met | **0.6054 missed** | 0.7687 met | 0.773 met | 0.8941 met |
-| bandwidth_high_cold | at most 1.3 | MHz | schematic | 1.006 met | 1.064 met | 1.165 met | 1.023 met | 1.057 met | **1.313 missed** | 1.14 met |
-| phase_margin_cold | at least 55 | deg | schematic | 61.95 met | 63.9 met | 62.9 met | 61.25 met | 63.11 met | 58.96 met | 60.98 met |
+| lock_time | at most 10 | us | schematic | 8.44 met | 6.232 met | **not measured** | 6.264 met | 6.064 met | 7.744 met | 7.376 met |
+| bandwidth_low | at least 0.7 | MHz | schematic | **0.4905 missed** | 0.8345 met | 0.9163 met | **0.5426 missed** | 0.7205 met | 0.7813 met | 0.925 met |
+| bandwidth_high | at most 1.3 | MHz | schematic | 0.9152 met | 1.066 met | 1.17 met | 0.9144 met | 0.9866 met | **1.311 missed** | 1.172 met |
+| phase_margin | at least 55 | deg | schematic | 60.49 met | 59.7 met | 58.75 met | 57.11 met | 60 met | **54.46 missed** | 55.74 met |
+| jitter | at most 1.5 | ps | schematic | 0.8509 met | 0.8018 met | 0.8173 met | 0.8769 met | 0.8849 met | 0.7925 met | 0.7361 met |
+| frac_spur | at most -45 | dBc | schematic | -63.47 met (stretch) | -60.81 met (stretch) | -59.9 met (stretch) | -61.45 met (stretch) | -61.29 met (stretch) | -61.47 met (stretch) | -61.74 met (stretch) |
+| bandwidth_low_cold | at least 0.7 | MHz | schematic | **0.4905 missed** | 0.8345 met | 0.9163 met | **0.5426 missed** | 0.7205 met | 0.7813 met | 0.925 met |
+| bandwidth_high_cold | at most 1.3 | MHz | schematic | 0.9152 met | 1.066 met | 1.17 met | 0.9144 met | 0.9866 met | **1.311 missed** | 1.172 met |
+| phase_margin_cold | at least 55 | deg | schematic | 60.49 met | 59.7 met | 58.75 met | 57.11 met | 60 met | **54.46 missed** | 55.74 met |
 
 The vco bench gave the figures below, each with signoff's verdict.
 
@@ -163,16 +163,16 @@ The vco bench gave the figures below, each with signoff's verdict.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tuning_low | at most 2.925 | GHz | schematic | 2.888 met | 2.878 met | 2.89 met | 2.88 met | 2.626 met | 2.617 met | 2.624 met | 2.617 met |
 | tuning_high | at least 3.075 | GHz | schematic | 3.417 met | 3.408 met | 3.417 met | 3.401 met | 3.116 met | 3.107 met | 3.11 met | 3.101 met |
-| band_overlap | at least 30 | % | schematic | 70.53 met | 86.4 met | 71.45 met | 72.71 met | 38.57 met | 48.28 met | 38.56 met | 39.64 met |
-| vcomp_window_overlap | at least 10 | % | schematic | 38.23 met | 57.87 met | 34.67 met | 47.19 met | **1.01 missed** | 18.4 met | **0.27 missed** | 12.72 met |
-| vbuf_clock_swing | at least 0.35 | V | schematic | 0.564 met | 0.626 met | 0.449 met | 0.546 met | 0.465 met | 0.525 met | 0.398 met | 0.449 met |
+| band_overlap | at least 30 | % | schematic | 70.75 met | 86.4 met | 71.45 met | 72.71 met | 38.57 met | 48.28 met | 38.56 met | 39.64 met |
+| vcomp_window_overlap | at least 10 | % | schematic | 38.23 met | 57.87 met | 34.67 met | 47.19 met | **1.23 missed** | 18.48 met | **0.16 missed** | 12.72 met |
+| vbuf_clock_swing | at least 0.35 | V | schematic | 0.565 met | 0.627 met | 0.449 met | 0.546 met | 0.465 met | 0.525 met | 0.398 met | 0.449 met |
 
 The pump bench gave the figures below, each with signoff's verdict.
 
 | Row | Limit | Unit | Netlist | ss_bcs_cold_1v14 | ss_bcs_cold_1v26 | ss_bcs_hot_1v14 | ss_bcs_hot_1v26 | ff_wcs_cold_1v14 | ff_wcs_cold_1v26 | ff_wcs_hot_1v14 | ff_wcs_hot_1v26 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ref_spur | at most -40 | dBc | schematic | -55.38 met | -53.96 met | -55.52 met | -54.72 met | -62.44 met | -61.41 met | -62.51 met | -61.6 met |
-| pump_offset | at least 700 | ps | schematic | 934.5 met | 922.1 met | 930.2 met | 918.2 met | 951.1 met | 930.7 met | 978.9 met | 957.9 met |
+| ref_spur | at most -40 | dBc | schematic | -56.4 met | -53.4 met | -56.43 met | **not measured** | -63.12 met | -62.29 met | -63.49 met | -62.46 met |
+| pump_offset | at least 700 | ps | schematic | 998.9 met | 1010 met | 988.3 met | **not measured** | 1010 met | 1008 met | 1024 met | 1025 met |
 
 The lf bench gave the figures below, each with signoff's verdict.
 
@@ -193,7 +193,7 @@ The bleed bench gave the figures below, each with signoff's verdict.
 
 | Row | Limit | Unit | Netlist | ss_bcs_cold_1v14 | ss_bcs_cold_1v26 | ss_bcs_hot_1v14 | ss_bcs_hot_1v26 | ff_wcs_cold_1v14 | ff_wcs_cold_1v26 | ff_wcs_hot_1v14 | ff_wcs_hot_1v26 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| bleed_offset | at least 700 | ps | schematic | 934.5 met | 922.1 met | 930.2 met | 918.2 met | 951.1 met | 930.7 met | 978.9 met | 957.9 met |
+| bleed_offset | at least 700 | ps | schematic | 998.9 met | 1010 met | 988.3 met | **not measured** | 1010 met | 1008 met | 1024 met | 1025 met |
 
 The mmd bench gave the figures below, each with signoff's verdict.
 
@@ -206,26 +206,32 @@ The loop bench gave the figures below, each with signoff's verdict.
 
 | Row | Limit | Unit | Netlist | slow_cold_1v14 | ss_bcs_cold_1v14 | fast_hot_1v26 |
 |---|---|---|---|---|---|---|
-| lock_tt | at most 20 | ps | schematic | 2.773 met | 3.411 met | 1.529 met |
-| lock | at most 20 | ps | schematic | 2.773 met | 3.411 met | 1.529 met |
+| lock_tt | at most 20 | ps | schematic | 1.942 met | 2.537 met | 1.599 met |
+| lock | at most 20 | ps | schematic | 1.942 met | 2.537 met | 1.599 met |
 | loop_count | at most 0 |  | schematic | 0 met | 0 met | 0 met |
 | loop_sign | at most 0 |  | schematic | 0 met | 0 met | 0 met |
-| model_settling | at most 20 | % | schematic | 7.62 met | 1.499 met | 5.904 met |
-| model_overshoot | at most 20 | % | schematic | 13.04 met | 6.634 met | 0.2333 met |
+| model_settling | at most 20 | % | schematic | 0.4277 met | 0.2452 met | 1.229 met |
+| model_overshoot | at most 20 | % | schematic | 11.27 met | 9.794 met | 10.51 met |
 | loop_start | at most 0 |  | schematic | 0 met | 0 met | 0 met |
 
-Missed: bandwidth_low at slow_cold_1v14 (0.5356 MHz); bandwidth_low_cold at slow_cold_1v14 (0.5356 MHz); bandwidth_low at ss_bcs_cold_1v14 (0.6054 MHz); bandwidth_low_cold at ss_bcs_cold_1v14 (0.6054 MHz); bandwidth_high at ff_wcs_cold_1v26 (1.313 MHz); bandwidth_high_cold at ff_wcs_cold_1v26 (1.313 MHz); vcomp_window_overlap at ff_wcs_cold_1v14 (1.01 %); vcomp_window_overlap at ff_wcs_hot_1v14 (0.27 %).
+Missed: bandwidth_low at slow_cold_1v14 (0.4905 MHz); bandwidth_low_cold at slow_cold_1v14 (0.4905 MHz); bandwidth_low at ss_bcs_cold_1v14 (0.5426 MHz); bandwidth_low_cold at ss_bcs_cold_1v14 (0.5426 MHz); bandwidth_high at ff_wcs_cold_1v26 (1.311 MHz); phase_margin at ff_wcs_cold_1v26 (54.46 deg); bandwidth_high_cold at ff_wcs_cold_1v26 (1.311 MHz); phase_margin_cold at ff_wcs_cold_1v26 (54.46 deg); vcomp_window_overlap at ff_wcs_cold_1v14 (1.23 %); vcomp_window_overlap at ff_wcs_hot_1v14 (0.16 %).
 
-Failed: Output duty cycle after correction at ss, 1.14 V and -40 C, outbuf driven by a stand-in at vbuf's design minimum of 0.35 V per side (transistors) not measured at ss_bcs_cold_1v14 (the dcc bench, not measured); Divider periods at 3.075 GHz, p alternating 0111 and 1000, whose count differs from the p applied (transistors) not measured at ss_bcs_hot_1v14 (the mmd bench, not measured); Least time from a change of p to the next read of p by any divider cell (transistors) not measured at ss_bcs_hot_1v14 (the mmd bench, not measured).
+Failed: Lock from cold start, band search included, to within 10 ppm, worst over the output range (model) not measured at fast_hot_1v26 (the model bench, not measured); Reference spur, from the detector-and-pump bench in lock with the oscillator's gain (transistors) not measured at ss_bcs_hot_1v26 (the pump bench, not measured); Least static offset of div behind ref at vtune 0.35, 0.6 and 0.85 V, which the bleed must hold above the modulator's wander of two oscillator periods (684 ps at 2.925 GHz) so that the pump works on one side (transistors) not measured at ss_bcs_hot_1v26 (the pump bench, not measured); Output duty cycle after correction at ss, 1.14 V and -40 C, outbuf driven by a stand-in at vbuf's design minimum of 0.35 V per side (transistors) not measured at ss_bcs_cold_1v14 (the dcc bench, not measured); Least static offset of div behind ref at vtune 0.35, 0.6 and 0.85 V, from the pump's offset sweep alone, without the oscillator and lock runs (transistors) not measured at ss_bcs_hot_1v26 (the bleed bench, not measured); Divider periods at 3.075 GHz, p alternating 0111 and 1000, whose count differs from the p applied (transistors) not measured at ss_bcs_hot_1v14 (the mmd bench, not measured); Least time from a change of p to the next read of p by any divider cell (transistors) not measured at ss_bcs_hot_1v14 (the mmd bench, not measured).
 <!-- end crossings -->
 
-The tables above come from `make crossings`, whose blocks stage ran at commit 99c77aa and whose loop stage ran at
-commit c585d59, which differs from it in the Makefile's loop points and in notes only. The netlist column is
-signoff sim's own word, and the mmd and loop decks hold the extracted div23_first. The loop meets every row at its
-three points, and its settling and overshoot agree with the model within 7.6 and 13.0 % at slow and cold. The model meets every row at both fast and hot points. At slow and cold and at ss_bcs,
-1.14 V, -40 °C bandwidth_low misses (0.536 and 0.605 MHz), from the oscillator's gain at the window's top (DR-28 of
-doc/design_review.rst). The passive crossings add four more failures: the greatest crossover at ff_wcs, 1.26 V,
--40 °C, the band overlap inside vcomp's window at ff_wcs and 1.14 V, the divider at the oscillator's top at ss_bcs,
-1.14 V, 125 °C, and outbuf at the design minimum drive at ss_bcs, 1.14 V, -40 °C. They are described in
-crossings_passives.md, and each stands in signoff/pending. The rows that the table lists as not measured are the
-last two, whose benches stopped.
+The tables above come from `make crossings` on commit 33a782e, the pump with the dummy node's follower and the pump
+table chosen again for it (pump_dummy.md). Its loop stage ran at commit bd2380c, which adds the detector bench's fix
+of model.md section 4, and the model bench at ss_bcs, 1.14 V, -40 °C, which had stopped on that fault, was run again
+at bd2380c. The netlist column is signoff sim's own word, and the mmd and loop decks hold the extracted div23_first.
+The loop meets every row at its three points, and its settling and overshoot agree with the model within 1.3 and
+11.3 %. At slow and cold and at ss_bcs, 1.14 V, -40 °C bandwidth_low misses (0.490 and 0.543 MHz), from the
+oscillator's gain at the window's top (DR-28 of doc/design_review.rst); the follower raised the loop's gain at the
+three corners, so the table took lower codes, which the cold points feel. At ff_wcs, 1.26 V, -40 °C the greatest
+crossover (1.311 MHz) and now the phase margin (54.46°) miss at one point, band 4 at the window's low end, because
+the margin falls with the pump's leak gone. At fast, 1.26 V, 125 °C the lock case at ratio 23.4 ends its search on a
+band whose lock point lies 3.5 mV inside vcomp's window, and the lock detector never sees a whole window inside, so
+lock_time has no figure. At ss_bcs, 1.26 V, 125 °C the pump and bleed benches stopped in their offset sweep, whose
+means settle within the first period with the follower and whose last differences lie just above the bench's bound
+for the step control's scatter. The band overlap inside vcomp's window at ff_wcs and 1.14 V, the divider at the
+oscillator's top at ss_bcs, 1.14 V, 125 °C and outbuf at the design minimum drive at ss_bcs, 1.14 V, -40 °C miss as
+before (crossings_passives.md). Each miss stands in signoff/pending with its figure.
