@@ -223,7 +223,7 @@ The tables above come from `make crossings` on commit 33a782e, the pump with the
 table chosen again for it (pump_dummy.md). Its loop stage ran at commit bd2380c, which adds the detector bench's fix
 of model.md section 4, and the model bench at ss_bcs, 1.14 V, -40 °C, which had stopped on that fault, was run again
 at bd2380c. The netlist column is signoff sim's own word, and the mmd and loop decks hold the extracted div23_first.
-The loop meets every row at its three points, and its settling and overshoot agree with the model within 1.3 and
+The loop meets every row at its three points, and its settling and overshoot agree with the model within 1.2 and
 11.3 %. At slow and cold and at ss_bcs, 1.14 V, -40 °C bandwidth_low misses (0.490 and 0.543 MHz), from the
 oscillator's gain at the window's top (DR-28 of doc/design_review.rst); the follower raised the loop's gain at the
 three corners, so the table took lower codes, which the cold points feel. At ff_wcs, 1.26 V, -40 °C the greatest
