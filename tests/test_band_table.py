@@ -49,8 +49,15 @@ def test_a_missing_run_and_a_garbled_figure_fail(tmp_path):
         band_table.table(tmp_path)
 
 
-def test_markers(tmp_path):
-    note = f"# Note\n\n{band_table.BEGIN}\nold\n{band_table.END}\n"
-    assert "new" in band_table.replace_between(note, "new") and "old" not in band_table.replace_between(note, "new")
-    with pytest.raises(band_table.TableError):
-        band_table.replace_between("# Note\n", "new")
+def test_the_note_takes_the_table_between_its_markers(tmp_path, monkeypatch):
+    write_runs(tmp_path / "runs")
+    note = tmp_path / "note.md"
+    note.write_text(f"# Note\n\n{band_table.BEGIN}\nold\n{band_table.END}\n\nafter\n")
+    monkeypatch.setattr(sys, "argv", ["band_table.py", str(tmp_path / "runs"), str(note)])
+    band_table.main()
+    text = note.read_text()
+    assert "old" not in text and "| All | 0.700 to 1.150 |" in text and text.endswith("after\n")
+
+    note.write_text("# Note without markers\n")
+    with pytest.raises(SystemExit, match="markers"):
+        band_table.main()
