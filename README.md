@@ -21,15 +21,16 @@ ref_clk ---> [APB registers, sequencer, band search, lock detector, icp table]  
 
 ## 2 Results
 
-The table below holds the figures of `.ci/run` in a fresh clone of commit 4344d20 with an empty HOME and nothing
-else running on a machine of 8 cores (run U of doc/notes/ci_time.md). It ended SIGNOFF OPEN, with only
-bandwidth_low_cold failing, which is listed in `signoff/pending`, the three planted faults of the synthesizer caught,
-and SIGNOFF PASS for the drawn div23_first with its layout fault caught. The run took 4838 s of wall time (80.6
-minutes) and 24 788 processor seconds (413.1 minutes), of which the flow bench of the control logic took 1068
-processor seconds and 594 s of wall time. Run T, `.ci/run` on a fresh clone of commit 8861017 before the flow, on
-the same machine alone, took 5640 s and 28 211 processor seconds (470.2 minutes) and gave the same figure in every
-row that both runs hold. The benches that did not change took 0.72 to 0.94 of their run T time in run U, so the
-machine's speed moved the totals by more than the flow added (doc/notes/ci_time.md section 13). Run O's faster
+The table below holds the figures of `.ci/run` in a fresh clone of commit bd2380c with an empty HOME on a machine of
+8 cores (run V of doc/notes/ci_time.md), whose first 15 minutes shared the machine with the last loop run of
+`make crossings`. It ended SIGNOFF OPEN, with only bandwidth_low_cold failing, which is listed in `signoff/pending`,
+the three planted faults of the synthesizer caught, and SIGNOFF PASS for the drawn div23_first with its layout fault
+caught. The run took 4395 s of wall time (73.3 minutes) and 22 072 processor seconds (367.9 minutes), of which the
+flow bench of the control logic took 787 processor seconds. Run U, `.ci/run` on a fresh clone of commit 4344d20
+before the pump's dummy node had its follower, on the same machine alone, took 4838 s and 24 788 processor seconds
+(413.1 minutes); the follower adds a few devices to each pump and shortened no deck, and the benches whose decks
+did not change took 0.84 to 0.99 of their run U time, so the difference is mostly the machine's
+(doc/notes/ci_time.md section 14). Run O's faster
 machine took 39.8 minutes and 243.9 processor minutes for commit 93e4f24. The source column says
 where each figure comes from. "layout" is the drawn div23_first alone, extracted. "extracted cell" is a bench whose
 netlist holds the extracted div23_first with every other cell from its schematic with estimated wire loads, and
@@ -47,10 +48,10 @@ corner. The extracted div23_first is Magic's capacitance-only netlist with its c
 | vco: least overlap of adjacent bands (%)                                  | extracted cell | ≥ 30     | 61.4    | 42.7    | 83.6    |
 | vco: least overlap inside vcomp's window, less its offset (%)             | extracted cell | ≥ 10     | 30.16   | 10.71   | 49.53   |
 | vco: vbuf's least divider-clock swing, each side (V)                      | extracted cell | ≥ 0.35   | 0.534   | 0.388   | 0.597   |
-| pump: reference spur, worst of 0.35, 0.6 and 0.85 V (dBc)                 | schematic      | ≤ -40    | -59.1   | -64.1   | -53.3   |
-| pump: reference spur, 10 mismatch samples (dBc)                           | schematic      | ≤ -40    |         | -63.5 worst |         |
-| pump: least static offset with the bleed (ps)                             | schematic      | ≥ 700    | 936     | 926     | 943     |
-| bleed: least static offset, offset sweep alone (ps)                       | schematic      | ≥ 700    | 936     | 926     | 943     |
+| pump: reference spur, worst of 0.35, 0.6 and 0.85 V (dBc)                 | schematic      | ≤ -40    | -59.8   | -64.9   | -54.0   |
+| pump: reference spur, 10 mismatch samples (dBc)                           | schematic      | ≤ -40    |         | -64.5 worst |         |
+| pump: least static offset with the bleed (ps)                             | schematic      | ≥ 700    | 1006    | 994     | 1012    |
+| bleed: least static offset, offset sweep alone (ps)                       | schematic      | ≥ 700    | 1006    | 994     | 1012    |
 | dcc: duty cycle after correction (%)                                      | schematic      | 48 to 52 | 50.34   | 50.69   | 50.08   |
 | dcc: duty cycle, 10 mismatch samples (%)                                  | schematic      | 48 to 52 |         | 49.95 to 50.94 |         |
 | dcc: duty cycle at ss, 1.14 V, -40 °C, 0.36 V drive (%)                   | schematic      | 48 to 52 |         | 50.47   |         |
@@ -60,41 +61,41 @@ corner. The extracted div23_first is Magic's capacitance-only netlist with its c
 | mmd: time from a change of p to the next read (ns)                        | extracted cell | ≥ 0      |         | 3.83    | 3.74    |
 | mmd: least read window of p over ratios 20 to 28 (ns)                     | extracted cell |          |         | 4.24    | 3.95    |
 | mmd: oscillator's top, band 0 at 0.9 V (GHz)                              | extracted cell |          |         | 3.120   | 3.397   |
-| power: whole deck in lock at 3.0 GHz (mW)                                 | extracted cell | ≤ 90     | 37.1    |         |         |
-| model: lock from cold start to 10 ppm, worst case (µs)                    | model          | ≤ 10     | 7.86    | 8.09    | 6.25    |
-| model: least loop bandwidth over every band (MHz)                         | model          | ≥ 0.7    | 0.830   | 0.741   | 0.836   |
-| model: greatest loop bandwidth over every band (MHz)                      | model          | ≤ 1.3    | 1.091   | 0.997   | 1.244   |
-| model: closed-loop -3 dB bandwidth (MHz)                                  | model          |          | 1.27 to 1.79 | 1.14 to 1.65 | 1.26 to 2.04 |
-| model: least phase margin (°)                                             | model          | ≥ 55     | 62.5    | 62.3    | 62.3    |
-| model: jitter 10 kHz to 40 MHz, estimate (ps rms)                         | model          | ≤ 1.5    | 1.17    | 1.24    | 1.16    |
-| model: worst fractional spur, stretch row (dBc)                           | model          | ≤ -45    | -60.8   | -62.6   | -58.4   |
-| loop: lock error, quantization phase removed (ps)                         | extracted cell | ≤ 20     | 2.1     | 2.8     | 2.2     |
+| power: whole deck in lock at 3.0 GHz (mW)                                 | extracted cell | ≤ 90     | 37.2    |         |         |
+| model: lock from cold start to 10 ppm, worst case (µs)                    | model          | ≤ 10     | 7.49    | 8.09    | 6.32    |
+| model: least loop bandwidth over every band (MHz)                         | model          | ≥ 0.7    | 0.804   | 0.712   | 0.824   |
+| model: greatest loop bandwidth over every band (MHz)                      | model          | ≤ 1.3    | 1.054   | 0.953   | 1.222   |
+| model: closed-loop -3 dB bandwidth (MHz)                                  | model          |          | 1.29 to 1.78 | 1.14 to 1.62 | 1.30 to 2.08 |
+| model: least phase margin (°)                                             | model          | ≥ 55     | 59.2    | 59.5    | 58.7    |
+| model: jitter 10 kHz to 40 MHz, estimate (ps rms)                         | model          | ≤ 1.5    | 0.83    | 0.84    | 0.91    |
+| model: worst fractional spur, stretch row (dBc)                           | model          | ≤ -45    | -62.1   | -63.3   | -59.6   |
+| loop: lock error, quantization phase removed (ps)                         | extracted cell | ≤ 20     | 2.8     | 2.1     | 2.3     |
 | loop: divider count errors, ten cycles on transistors                     | extracted cell | 0        | 0       | 0       | 0       |
 | loop: cycles whose pump charge has the wrong sign                         | extracted cell | 0        | 0       | 0       | 0       |
 | loop: co-simulation time reversals, settling and ten-cycle runs           | extracted cell |          | 0, 0    | 0, 0    | 0, 0    |
 | loop: starts at 2.925 and 3.075 GHz that fail                             | extracted cell | 0        | 0       | 0       | 0       |
-| loop: start retries of the model stage and the transistor runs            | extracted cell |          | 3       | 1       | 0       |
-| loop: settling time, model against transistors (%)                        | both           | ≤ 20     | 0.9     | 4.4     | 0.9     |
-| loop: overshoot, model against transistors (%)                            | both           | ≤ 20     | 4.4     | 1.4     | 4.1     |
+| loop: start retries of the model stage and the transistor runs            | extracted cell |          | 2       | 2       | 0       |
+| loop: settling time, model against transistors (%)                        | both           | ≤ 20     | 2.5     | 1.1     | 0.2     |
+| loop: overshoot, model against transistors (%)                            | both           | ≤ 20     | 5.2     | 1.7     | 4.1     |
 | logic: failed cases of 26, unknown outputs, modulator mismatches          | model          | 0        | 0, 0, 0 |         |         |
-| flow: worst setup slack of the routed logic, slow and fast Liberty (ns)    | routed layout  | ≥ 0      |         | 0.438   | 2.068   |
-| flow: worst hold slack of the routed logic, slow and fast Liberty (ns)     | routed layout  | ≥ 0      |         | 0.202   | 0.084   |
+| flow: worst setup slack of the routed logic, slow and fast Liberty (ns)    | routed layout  | ≥ 0      |         | 0.207   | 1.993   |
+| flow: worst hold slack of the routed logic, slow and fast Liberty (ns)     | routed layout  | ≥ 0      |         | 0.207   | 0.083   |
 | flow: routing DRC, antenna, unrouted, slew, capacitance, fanout violations | routed layout  | 0        | 0       |         |         |
-| flow: power of the routed logic, typical Liberty, div_clk 160 MHz (mW)     | routed layout  |          | 6.42    |         |         |
-| power and routed logic together, the specification's power (mW)            | both           | ≤ 90     | 43.5    |         |         |
+| flow: power of the routed logic, typical Liberty, div_clk 160 MHz (mW)     | routed layout  |          | 6.52    |         |         |
+| power and routed logic together, the specification's power (mW)            | both           | ≤ 90     | 43.7    |         |         |
 
-Two rows of the project hold the loop at the crossings of the ranges, each at one point of run U. At ss, wcs, 1.14 V
-and -40 °C the model bench gives a least crossover of 0.536 MHz against at least 0.7 (bandwidth_low_cold, listed in
-`signoff/pending`), a greatest of 1.006 MHz and a least phase margin of 62.0°. At ff, bcs, 1.14 V and 125 °C the loop
-bench's settling and overshoot agree with the model within 2.8 and 3.0 % (model_settling_hot, model_overshoot_hot,
+Two rows of the project hold the loop at the crossings of the ranges, each at one point of run V. At ss, wcs, 1.14 V
+and -40 °C the model bench gives a least crossover of 0.490 MHz against at least 0.7 (bandwidth_low_cold, listed in
+`signoff/pending`), a greatest of 0.915 MHz and a least phase margin of 60.5°. At ff, bcs, 1.14 V and 125 °C the loop
+bench's settling and overshoot agree with the model within 1.0 and 5.7 % (model_settling_hot, model_overshoot_hot,
 bench loop_hot). The other crossing figures are in doc/notes/crossings.md section 4.
 
 The loop bench runs in its two-run form at every corner, because the whole transistor deck takes 2.1 to 4.0
 processor seconds a nanosecond (`make loop-timing`, recorded in `benches/loop_timing.txt`), which would be 88 to 166
 minutes for the settling run. The settling run keeps the bias, pump reference, detector, pump, filter and window
 comparator on transistors, and replaces the oscillator and divider with a model fitted to open-loop transistor runs
-at the same corner. Its length is 1.5 times the model's settling time at that corner (2.38 µs at tt, 2.73 µs at slow, 2.14 µs at
-fast in run U). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
+at the same corner. Its length is 1.5 times the model's settling time at that corner (2.39 µs at tt, 2.78 µs at slow, 2.10 µs at
+fast in run V). Ten reference cycles on transistors alone, started in lock with the same phase step, give the count
 and the sign, with the modulator running in d_cosim in both runs. Its presets (band, vtune, pump code, the varactors'
 share) come from the block measurements of the same run. A transistor run that fails at its start is run again on
 the next rung of its kind's ladder (`nermash/bench.py`: the next solver of a fixed list for the whole loop, gmin
@@ -104,23 +105,22 @@ oscillator starts the operating point with the HBTs' thermal nodes at no tempera
 at a time, the tuning run and the pulsed pump each split in two decks), the two starts with the fit run, and then
 the settling run beside the ten cycles each run as separate ngspice processes, one thread each and at most three at
 a time, each in its own folder and with its own processor time (doc/notes/ci_time_loop.md,
-doc/notes/ci_time_model.md). The processor time of each bench run is printed at the end of `make test`. In run U
-the loop bench took 2671, 2415 and 3008 processor seconds at tt, slow and fast, of which its settling runs took
-1246, 1225 and 1181, and the model bench took 458, 494 and 531. The settling run takes the first fit run's
+doc/notes/ci_time_model.md). The processor time of each bench run is printed at the end of `make test`. In run V
+the loop bench took 2258, 2155 and 2671 processor seconds at tt, slow and fast, of which its settling runs took
+1045, 1075 and 982, and the model bench took 465, 422 and 477. The settling run takes the first fit run's
 oscillator, and a second fit run, where the first lies more than 2 MHz off (at fast), serves the ten cycles alone.
 
 The control logic (doc/control_logic.rst) is taken through the stock OpenROAD-flow-scripts flow by `flow/run` and
 timed at the kit's slow Liberty (1.08 V, 125 °C, div_clk at 6.25 ns) and fast Liberty (6.0 ns) with a 5 % derate. In
-run U it held 2993 cells in 49 421 µm² and drew 6.42 mW at the typical Liberty with the activity of the logic bench's
+run V it held 2990 cells in 49 575 µm² and drew 6.52 mW at the typical Liberty with the activity of the logic bench's
 lock case on the routed netlist. Its floorplan, constraints, worst paths and power are in doc/logic_flow.rst.
 
 Figure 1 shows the settling run at tt with the model's response to the same step, figure 2 the tuning curves at tt,
 and figure 3 the phase noise at tt by source, an estimate from the oscillator's impulse sensitivity and the devices'
-noise by .noise, shaped by the model's loop. Figures 1 and 2 are drawn from the run folders of CI run T, whose figures
-run U repeated (`benches/plot_lock.py`, `benches/plot_tuning.py`). Figure 3 (`benches/plot_noise.py`) is drawn from the
-model bench at tt of commit 33a782e, which counts the pump's noise by branch (doc/notes/jitter.md). Its 0.83 ps stands
-against the 1.17 ps of run U in the table, whose pump term came from the earlier method and from the pump before its
-dummy node's follower. `make run` and `make plots` draw them again from fresh runs.
+noise by .noise, shaped by the model's loop. Figure 1 is drawn from the loop bench at tt of run V
+(`benches/plot_lock.py`), figure 2 from the vco bench at tt of CI run T, whose figures runs U and V repeated
+(`benches/plot_tuning.py`), and figure 3 (`benches/plot_noise.py`) from the model bench at tt of commit 33a782e,
+whose figures run V repeated (0.83 ps), with the pump's noise counted by branch (doc/notes/jitter.md). `make run` and `make plots` draw them again from fresh runs.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -195,7 +195,7 @@ is not met or not built is in `signoff/pending`.
 
 | Item | Seen in |
 |------|---------|
-| CI took 80.6 minutes of wall time and 413.1 processor minutes on 8 cores (run U of commit 4344d20, with the logic's flow bench at 1068 processor seconds), against the 45 minutes and 150 processor minutes aimed at; run T of commit 8861017, before the flow, took 94 and 470.2 on the same machine, whose speed differed between the two runs by more than the flow adds, and run O of commit 93e4f24 took 39.8 and 243.9 on a faster machine. The window comparator in the settling run made the loop bench 1.3 to 1.4 times longer, and no shortening of its own was found that keeps its rows' accuracy (doc/notes/ci_time_loop.md section 6). The synthesizer's sign-off runs half as many bench runs as there are cores, so that no bench waits past its time-out for another's simulators, and the machine is half idle while the benches of one simulator each run and while the hot loop run ends alone. A machine of 2 cores would pass the 120 minutes. | CI runs O, R, T and U; doc/notes/ci_time.md sections 10 to 13, signoff/pending (ci_time) |
+| CI took 73.3 minutes of wall time and 367.9 processor minutes on 8 cores (run V of commit bd2380c, with the pump's dummy-node follower, whose first 15 minutes shared the machine with a crossing run), against the 45 minutes and 150 processor minutes aimed at; run U of commit 4344d20 took 80.6 and 413.1 on the same machine, run T of commit 8861017, before the flow, took 94 and 470.2 on the same machine, whose speed differed between the two runs by more than the flow adds, and run O of commit 93e4f24 took 39.8 and 243.9 on a faster machine. The window comparator in the settling run made the loop bench 1.3 to 1.4 times longer, and no shortening of its own was found that keeps its rows' accuracy (doc/notes/ci_time_loop.md section 6). The synthesizer's sign-off runs half as many bench runs as there are cores, so that no bench waits past its time-out for another's simulators, and the machine is half idle while the benches of one simulator each run and while the hot loop run ends alone. A machine of 2 cores would pass the 120 minutes. | CI runs O, R, T, U and V; doc/notes/ci_time.md sections 10 to 14, signoff/pending (ci_time) |
 | The tank swing moves by -31 % at slow, +40 % at fast and -33 % at ss, 1.14 V, -40 °C against tt, outside the ±25 % aimed at, because the coil is not rppd. Three attempts on the tail are recorded, the best an amplitude loop at -29 to +28 %, which was not kept. | doc/notes/vco_amplitude.md, signoff/pending (tank_swing_aim) |
 | At ss, 1.14 V, -40 °C the oscillator's gain falls to 9 to 33 MHz/V between 0.85 and 0.9 V, so the least crossover there is 0.536 MHz against at least 0.7. The inversion NMOS varactor's C-V step lies 124 mV lower in vtune than at tt, and a swing as large as tt's lifts the crossover to 0.552 MHz only. | doc/notes/vco_amplitude.md section 4, signoff/pending (bandwidth_low_cold) |
 | The crossover spans 0.742 to 1.247 MHz over every band at tt, slow and fast, inside the rows' 0.7 to 1.3 MHz but outside the 0.8 to 1.2 MHz aimed at, because Kvco and the pump current times R1 move together over the corners and the table follows the output frequency only. | doc/notes/model.md sections 3 and 9, signoff/pending (bandwidth_aim) |

@@ -543,3 +543,38 @@ seconds, with detailed routing 309 s and global routing 54 s of its wall time. T
 change took 0.72 to 0.94 of their run T time, so the machine ran faster or less loaded during run U, and that moved
 the totals by more than the flow added. The two runs therefore show that the flow costs about 18 processor minutes
 and 10 minutes of wall time beside the other benches, not that CI became shorter.
+
+## 14 Run V, the pump's dummy-node follower
+
+Run V is `.ci/run` on a fresh clone of commit bd2380c with an empty HOME, on the machine of runs R to U (one boot,
+8 cores). The last loop run of `make crossings` (fast, 1.26 V, 125 °C) shared the machine with it for its first 15
+minutes. It adds the follower that drives the pump's dummy node (about ten devices in each pump), the pump table
+chosen again, the noise by branch and the detector bench's fix. It was green: SIGNOFF OPEN for the synthesizer with
+bandwidth_low_cold its only open row, the three planted faults caught, and SIGNOFF PASS for div23_first. It took
+4395 s of wall time (73.3 minutes) and 22 072 processor seconds (367.9 minutes), against run U's 4838 s and
+24 788 s.
+
+The processor seconds of each bench in both runs, from build/bench_seconds.txt, are listed below.
+
+| Bench | U, 4344d20 | V, bd2380c | V / U |
+|-------|------------|------------|-------|
+| loop, four runs | 10072 | 8795 | 0.87 |
+| vco | 2518 | 2468 | 0.98 |
+| model | 2137 | 1930 | 0.90 |
+| mmd | 1636 | 1377 | 0.84 |
+| pump | 1583 | 1491 | 0.94 |
+| fault lf_r1_short (model) | 1453 | 1256 | 0.86 |
+| dcc | 1373 | 1241 | 0.90 |
+| flow | 1068 | 787 | 0.74 |
+| div23_first | 913 | 907 | 0.99 |
+| power | 828 | 731 | 0.88 |
+| logic | 294 | 263 | 0.89 |
+| fault logic_search_direction (logic) | 283 | 248 | 0.88 |
+| bleed | 217 | 198 | 0.91 |
+| fault bleed_into_dummy (bleed) | 215 | 187 | 0.87 |
+| all bench runs | 24589 | 21882 | 0.89 |
+
+The benches whose decks did not change (vco, mmd, dcc, div23_first, logic) took 0.84 to 0.99 of their run U time,
+so the machine ran faster during run V, and the pump and bleed benches, whose decks hold the follower, fell with them.
+The flow bench fell most, because the table's new reset codes changed the logic it routes. No bench became longer,
+so the follower costs no processor time that the runs can resolve.
