@@ -418,7 +418,7 @@ The flow bench of CI run U (`.ci/run` on a fresh clone of commit 4344d20, doc/no
 the same slack, violations, cells, area and power. Beside the other benches there, the flow took 594 s of wall time
 and 1048 processor seconds, and the whole bench 1068 processor seconds.
 
-The flow bench of CI run V (`.ci/run` on a fresh clone of commit bd2380c, doc/notes/ci_time.md section 14) routed
+The flow bench of CI run V (``.ci/run`` on a fresh clone of commit bd2380c, doc/notes/ci_time.md section 14) routed
 the logic with the pump table's new reset codes (rtl/nermash_pkg.sv) and printed a worst setup slack of 0.207 ns at
 the slow corner and 1.993 ns at the fast one, a worst hold slack of 0.207 and 0.083 ns, no violation, 2990 cells in
 49 575 um\ :sup:`2` and 6.522 mW. Its worst paths were not read, so the sections above keep the paths of commit
