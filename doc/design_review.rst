@@ -640,7 +640,7 @@ every bench had ended (doc/notes/ci_time.md section 11).
        section 3).
      - The pump bench prints offset_spread_ps and the model bench pump_leak_c0_us and pump_leak_c7_us at every
        corner; rows ref_spur, pump_offset, bleed_offset, bandwidth_low, bandwidth_high and phase_margin in CI;
-       `make band-table` and `make crossings` of commit 33a782e; the planted fault bleed_into_dummy, regenerated for
+       the model bench's band table and `make crossings` of commit 33a782e; the planted fault bleed_into_dummy, regenerated for
        the new cell, is still caught.
    * - DR-36
      - The pump's noise added its states as independent powers, so the mirror chain that sets UP, DN and the bleed

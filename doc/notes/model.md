@@ -107,7 +107,8 @@ follower removed the pump's leak at cp_out and raised the switched current by 6 
 1.332 MHz at tt and 1.545 MHz at fast. Centring alone then left entry 0 at 0.772 to 1.318 MHz and entry 15 at 0.775
 to 1.310 MHz, because their window-end points span a gain ratio of 1.71 over the corners and the codes step by 9 %.
 The limits therefore rank first. The table below gives the model's crossover and margin on every band with the
-present table (`make band-table`, which runs `signoff sim signoff/nermash.toml model --corner tt,slow,fast --samples 0`, commit 33a782e, schematic
+present table (`signoff sim signoff/nermash.toml model --corner tt,slow,fast --samples 0` at commit 33a782e, read by
+benches/band_table.py, which `make band-table` runs after the same command; schematic
 blocks). Each cell spans the band's lock points, its window's ends and centre and every ratio that it holds inside the
 window.
 
