@@ -374,7 +374,7 @@ PUMP_RULES = (
     ("up",       "xcp",  r"xmpa2|xmpb2|xmsu\d"),
     ("dn",       "xcp",  r"xmna2|xmnb2|xmsd\d"),
     ("bleed",    "xcp",  r"xmna3|xmnb3|xmsb0"),
-    ("buffer",   "xcp",  r"x?(mbf|rbf|cbf)\w*|xrd[01]|xcd"),
+    ("buffer",   "xcp",  r"xmbf\d+|xcd"),
     ("hold",     "xcp",  r"xmh[01]|xrh[01]|x1"),
 )
 PUMP_CLASSES = ("shared", "dn_bleed", "up", "dn", "bleed", "buffer", "hold")

@@ -196,6 +196,13 @@ def isf_phase_noise(freq, isf, carrier_density, low_density=None, sign=None):
 # Sources referred to the output
 # ----------------------------------------------------------------------------
 
+def _grid_density(grid, density):
+    density = _finite("density", density)
+    if density.shape != grid.shape or np.any(density < 0):
+        raise ValueError("density must be one value, not negative, at each grid frequency")
+    return density
+
+
 def windowed_density(freq, grid, density, share, f_ref, harmonics=64):
     """Density at freq of a current that reaches the filter for share of every reference cycle.
 
@@ -204,24 +211,12 @@ def windowed_density(freq, grid, density, share, f_ref, harmonics=64):
     the window's sinc^2. White noise is scaled by share, and noise much slower
     than the window by share^2.
     """
-    freq = _offsets(freq)
-    grid = _offsets(grid)
-    density = _finite("density", density)
-    if density.shape != grid.shape or np.any(density < 0):
-        raise ValueError("density must be one value, not negative, at each grid frequency")
     if not 0 < share <= 1:
         raise ValueError(f"share {share!r} of the cycle is outside 0 to 1")
-    if share == 1:
-        return np.interp(np.log10(freq), np.log10(grid), density)
-    width = share / f_ref
-    total = np.zeros_like(freq)
-    for m in range(-harmonics, harmonics + 1):
-        shifted = freq + m * f_ref
-        away = np.abs(shifted)
-        if np.any((away < grid[0]) | (away > grid[-1])):
-            raise ValueError(f"the density grid {grid[0]:g} to {grid[-1]:g} Hz does not reach harmonic {m}")
-        total += np.sinc(shifted * width) ** 2 * np.interp(np.log10(away), np.log10(grid), density)
-    return share**2 * total
+    if share < 1:
+        return pulse_density(freq, grid, density, [(1.0, 0.0, share)], f_ref, harmonics=harmonics)
+    grid = _offsets(grid)
+    return np.interp(np.log10(_offsets(freq)), np.log10(grid), _grid_density(grid, density))
 
 
 def pulse_density(freq, grid, density, pulses, f_ref, skip_mean=False, harmonics=64):
@@ -233,13 +228,11 @@ def pulse_density(freq, grid, density, pulses, f_ref, skip_mean=False, harmonics
     through the cycle's current w(t), so the band about every multiple of
     f_ref aliases down with the window's transform W. skip_mean drops the
     band about zero offset, which the loop nulls when the pulses carry no net
-    charge at lock. One pulse of 1 A reproduces windowed_density.
+    charge at lock.
     """
     freq = _offsets(freq)
     grid = _offsets(grid)
-    density = _finite("density", density)
-    if density.shape != grid.shape or np.any(density < 0):
-        raise ValueError("density must be one value, not negative, at each grid frequency")
+    density = _grid_density(grid, density)
     if len(pulses) == 0:
         raise ValueError("a pulse train needs at least one pulse")
     for amplitude, start, share in pulses:

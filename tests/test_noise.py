@@ -468,7 +468,7 @@ def pump_devices(shared, up_alone, buffer=(1e-30, 1e-30, 1e-30)):
         "xcp.xmpa2.nsg13_lv_pmos": (quiet, up_alone, up_alone),
         "xcp.xmna2.nsg13_lv_nmos": (quiet, quiet, np.full(71, 3e-22)),
         "xcp.xmna3.nsg13_lv_nmos": (np.full(71, 5e-22),) * 3,
-        "xcp.xrd0.nr1": buffer,
+        "xcp.xmbf0.nsg13_lv_nmos": buffer,
         "xcp.xmh0.nsg13_lv_pmos": (np.full(71, 1e-28),) * 3,
     }
 
@@ -536,7 +536,7 @@ def test_pump_device_classes():
     assert noise_runs.pump_class_of("xcp.xmsu1.nsg13_lv_pmos") == "up"
     assert noise_runs.pump_class_of("xcp.xmsd0.nsg13_lv_nmos") == "dn"
     assert noise_runs.pump_class_of("xcp.xmsb0.nsg13_lv_nmos") == "bleed"
-    for device in ("xcp.xmbf0.nsg13_lv_pmos", "xcp.xrbf1.nr1", "xcp.xcbf0.r1", "xcp.rbf2", "xcp.xcd.r1"):
+    for device in ("xcp.xmbf0.nsg13_lv_nmos", "xcp.xmbf9.nsg13_lv_nmos", "xcp.xcd.r1"):
         assert noise_runs.pump_class_of(device) == "buffer"
     assert noise_runs.pump_class_of("xcp.x1.xp0.nsg13_lv_pmos") == "hold"
     assert noise_runs.pump_class_of("onoise_rinput") is None
@@ -546,6 +546,8 @@ def test_pump_device_without_a_class_fails():
     import noise_runs
     with pytest.raises(noise_runs.NoiseFailure, match="xcp.xmz9.nsg13_lv_nmos"):
         noise_runs.pump_class_of("xcp.xmz9.nsg13_lv_nmos")
+    with pytest.raises(noise_runs.NoiseFailure, match="xcp.xrd0"):
+        noise_runs.pump_class_of("xcp.xrd0.nr1")
     with pytest.raises(noise_runs.NoiseFailure, match="xvco.xmt"):
         noise_runs.pump_class_of("xvco.xmt.nsg13_lv_nmos")
     devices = pump_devices(np.full(71, 1e-12), np.full(71, 1e-22))
